@@ -1,0 +1,49 @@
+# Tulvane build
+
+BLOCKS := ref_buffer ring_enable dco_core divider bbpd monitor_counter out_buffer
+NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+RTL := $(wildcard rtl/*.sv)
+PYTHON ?= python3
+
+export PDK ?= ihp-sg13g2
+
+.PHONY: all netlists logic setup coldstart test check signoff pending clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem needs its user folder; parallel starts want the in-memory undo
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym) $(wildcard cells/*_*.sch)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) -N $(@F) $(abspath $<) >$@.log 2>&1
+	@test -s $@ || { cat $@.log; exit 1; }
+
+logic: build/logic/tulvane_ctrl.vvp
+
+build/logic/tulvane_ctrl.vvp: $(RTL) benches/tulvane_ctrl_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s tulvane_ctrl_cosim -o $@ $^
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# main job: the cold start at typical, every block on transistors
+coldstart: all
+	$(PYTHON) benches/coldstart.py --ratio 18
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/tulvane.toml
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: test pending signoff
+
+clean:
+	rm -rf build runs spec

@@ -1,0 +1,262 @@
+#!/usr/bin/env python3
+"""Bang-bang phase detector testbench: search comparisons, ties, offset and decision time."""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+EDGE = 80e-12
+VDD = 1.2
+PERIOD = 20e-9
+HALF = VDD / 2
+
+
+def header(args):
+    netlist = Path(args.netlist).resolve()
+    return f"""* bbpd bench
+.lib cornerMOSlv.lib mos_{args.process}
+.include {netlist}
+.temp {args.temp}
+.param vsupply={args.vdd}
+
+vvdd vdd 0 {{vsupply}}
+vvss vss 0 0
+
+* logic-gate drivers
+.subckt drive in out vdd vss
+xp1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xp2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xn2 out mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends
+
+xref ref_src ref_cmp vdd vss drive
+xdiv div_src div_clk vdd vss drive
+xarm arm_src arm vdd vss drive
+xclr clear_src clear vdd vss drive
+
+xdut ref_cmp div_clk arm clear fast vdd vss bbpd
+
+* next stage input
+cfast fast 0 5f
+"""
+
+
+def pwl(name, node, initial, edges, stop):
+    """Source with linear edges; edges is a sorted list of (time, level)."""
+    level = initial * VDD
+    points = [(0.0, level)]
+    for time, new in edges:
+        if time + EDGE >= stop:
+            break
+        new *= VDD
+        if new == level:
+            continue
+        points += [(time, level), (time + EDGE, new)]
+        level = new
+    points.append((stop, level))
+    body = " ".join(f"{t:.15g} {v:g}" for t, v in points)
+    return f"v{name} {node} 0 pwl({body})\n"
+
+
+def clock_edges(start, stop, offsets=None):
+    """50 % duty clock rising at start + k PERIOD (+ offsets[k])."""
+    edges = []
+    k = 0
+    while start + k * PERIOD < stop:
+        t = start + k * PERIOD + (offsets[k] if offsets and k < len(offsets) else 0.0)
+        edges += [(t, 1), (t + PERIOD / 2, 0)]
+        k += 1
+    return edges
+
+
+def run(deck, name, rundir, measures):
+    path = rundir / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    proc = subprocess.run(["ngspice", "-b", path.name], cwd=rundir, env=env,
+                          capture_output=True, text=True)
+    (rundir / f"{name}.log").write_text(proc.stdout + proc.stderr)
+    values = {}
+    for line in proc.stdout.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    missing = [m for m in measures if m.lower() not in values]
+    if proc.returncode != 0 or missing:
+        sys.exit(f"{name}: ngspice rc {proc.returncode}, missing measures {missing[:8]}")
+    return values
+
+
+def control(tran, measures):
+    # tight reltol: the arbiter must resolve sub-picosecond skews, and the loose default
+    # gives readings that are not monotonic at 0.2 ps steps
+    lines = [".control", "set num_threads=1", "option reltol=1e-4", tran]
+    lines += measures
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def search(args, rundir):
+    # each comparison: R0, arm up at R0+10n, ref edge R1 = R0+20n, divided edge at R1+delta,
+    # arm down and clear up at R1+10n, clear down at R1+20n (the next R0)
+    cases = [(-200e-12, 1), (200e-12, 0), (200e-12, 0), (-200e-12, 1),
+             (20e-12, 0), (-20e-12, 1), (None, 0), (-5e-9, 1), (5e-9, 0),
+             (-20e-12, 1), (20e-12, 0)]
+    start = 10e-9
+    stop = start + 40e-9 * len(cases) + 10e-9
+    arm, clear, div = [], [(start, 0)], []
+    for i, (delta, _) in enumerate(cases):
+        r0 = start + 40e-9 * i
+        r1 = r0 + 20e-9
+        arm += [(r0 + 10e-9, 1), (r1 + 10e-9, 0)]
+        clear += [(r1 + 10e-9, 1), (r1 + 20e-9, 0)] if i < len(cases) - 1 else [(r1 + 10e-9, 1)]
+        if delta is not None:
+            div += [(r1 + delta, 1), (r1 + delta + 4e-9, 0)]
+    deck = header(args)
+    deck += pwl("ref", "ref_src", 0, clock_edges(start, stop), stop)
+    deck += pwl("div", "div_src", 0, div, stop)
+    deck += pwl("arm", "arm_src", 0, arm, stop)
+    deck += pwl("clr", "clear_src", 1, clear, stop)
+
+    meas, names = [], []
+    for i, (delta, _) in enumerate(cases):
+        r0 = start + 40e-9 * i
+        r1 = r0 + 20e-9
+        meas.append(f"meas tran fast_{i} find v(fast) at={r1 + 9.9e-9:.6g}")
+        meas.append(f"meas tran held_{i} find v(fast) at={r1 + 19.9e-9:.6g}")
+        meas.append(f"meas tran early_{i} find v(fast) at={r0 + 19.5e-9:.6g}")
+        meas.append(f"meas tran refq_r0_{i} max v(xdut.ref_q) from={r0:.6g} to={r0 + 9e-9:.6g}")
+        meas.append(f"meas tran tref_{i} when v(ref_cmp)={HALF} rise=1 td={r1 - 2e-9:.6g}")
+        names += [f"fast_{i}", f"held_{i}", f"early_{i}", f"refq_r0_{i}", f"tref_{i}"]
+        if delta is not None:
+            meas.append(f"meas tran tdiv_{i} when v(div_clk)={HALF} rise=1 td={r1 + delta - 2e-9:.6g}")
+            names.append(f"tdiv_{i}")
+        previous = cases[i - 1][1] if i else None
+        if previous is not None and previous != cases[i][1]:
+            # settled: within 10 % of the rail
+            level = 0.9 * VDD if cases[i][1] else 0.1 * VDD
+            meas.append(f"meas tran tfast_{i} when v(fast)={level:.4g} cross=1 td={r1 - 2e-9:.6g}")
+            names.append(f"tfast_{i}")
+    meas.append(f"meas tran ivdd_search avg i(vvdd) from={start:.6g} to={stop - 10e-9:.6g}")
+    names.append("ivdd_search")
+    deck += control(f"tran 1p {stop:.6g} 0 100p", meas)
+    v = run(deck, "search", rundir, names)
+
+    failures = 0
+    decisions = []
+    for i, (delta, want) in enumerate(cases):
+        got = int(v[f"fast_{i}"] > HALF)
+        held = int(v[f"held_{i}"] > HALF)
+        if got != want or held != want:
+            failures += 1
+            print(f"# comparison {i} delta {delta}: read {got}, after clear {held}, want {want}")
+        if i and int(v[f"early_{i}"] > HALF) != cases[i - 1][1]:
+            failures += 1
+            print(f"# comparison {i}: fast moved between R0 and R1")
+        if v[f"refq_r0_{i}"] > HALF:
+            failures += 1
+            print(f"# comparison {i}: restart edge captured")
+        if f"tfast_{i}" in v:
+            later = max(v[f"tref_{i}"], v.get(f"tdiv_{i}", 0.0))
+            decisions.append((v[f"tfast_{i}"] - later, v[f"tfast_{i}"] - v[f"tref_{i}"], delta))
+    ref_only = [d[1] for d in decisions if d[2] is None]
+    return {
+        "search_failures": failures,
+        "search_comparisons": len(cases),
+        "decision_ps_max": max(d[0] for d in decisions) * 1e12,
+        "decision_from_ref_ps_max": max(d[1] for d in decisions) * 1e12,
+        "decision_ref_only_ps": ref_only[0] * 1e12 if ref_only else float("nan"),
+        "search_power_uw": -v["ivdd_search"] * args.vdd * 1e6,
+    }
+
+
+def tracking(args, rundir, offsets, name):
+    """Tracking mode: armed, never cleared; divided edge offsets[k] from the k-th reference edge."""
+    start = 10e-9
+    stop = start + PERIOD * len(offsets) + 2e-9
+    deck = header(args)
+    deck += pwl("ref", "ref_src", 0, clock_edges(start, stop), stop)
+    deck += pwl("div", "div_src", 0, clock_edges(start, stop, offsets), stop)
+    deck += pwl("arm", "arm_src", 1, [], stop)
+    deck += pwl("clr", "clear_src", 0, [], stop)
+    meas, names = [], []
+    for k in range(len(offsets)):
+        edge = start + k * PERIOD
+        meas.append(f"meas tran fast_{k} find v(fast) at={edge + 5e-9:.6g}")
+        meas.append(f"meas tran skew_{k} trig v(ref_cmp) val={HALF} rise=1 td={edge - 1e-9:.6g} "
+                    f"targ v(div_clk) val={HALF} rise=1 td={edge - 1e-9:.6g}")
+        meas.append(f"meas tran qclear_{k} find v(xdut.ref_q) at={edge + 15e-9:.6g}")
+        names += [f"fast_{k}", f"skew_{k}", f"qclear_{k}"]
+    meas.append(f"meas tran ivdd_track avg i(vvdd) from={start:.6g} to={stop - 2e-9:.6g}")
+    names.append("ivdd_track")
+    deck += control(f"tran 1p {stop:.6g} 0 {args.step}", meas)
+    v = run(deck, name, rundir, names)
+    points = [(v[f"skew_{k}"], int(v[f"fast_{k}"] > HALF)) for k in range(len(offsets))]
+    stuck = sum(v[f"qclear_{k}"] > HALF for k in range(len(offsets)))
+    return points, stuck, -v["ivdd_track"] * args.vdd
+
+
+def crossing(points):
+    """Skew where fast switches from 1 (divided edge first, negative skew) to 0."""
+    points = sorted(points)
+    ones = [s for s, f in points if f == 1]
+    zeros = [s for s, f in points if f == 0]
+    if not ones or not zeros:
+        return None, 0
+    last_one, first_zero = max(ones), min(zeros)
+    # count non-monotonic readings
+    bad = sum(1 for s, f in points if (f == 1 and s > first_zero) or (f == 0 and s < last_one))
+    return 0.5 * (last_one + first_zero), bad
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--netlist", default=str(REPO / "build/netlist/bbpd.spice"))
+    parser.add_argument("--rundir", default=str(REPO / "runs/bbpd"))
+    parser.add_argument("--process", default="tt")
+    parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--temp", type=float, default=25)
+    parser.add_argument("--step", default="100p", help="tracking sweep maximum step")
+    args = parser.parse_args()
+    rundir = Path(args.rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    shutil.copy(init, rundir / ".spiceinit")
+
+    results = search(args, rundir)
+
+    # ties at +-20 ps and the offset, coarse then fine
+    coarse = [k * 2e-12 for k in range(-10, 11)]
+    points, stuck, power = tracking(args, rundir, coarse, "track_coarse")
+    mid, bad = crossing(points)
+    if mid is None:
+        sys.exit("tracking: no crossing in +-20 ps")
+    fine = [mid - 2e-12 + k * 0.2e-12 for k in range(21)]
+    fine_points, fine_stuck, _ = tracking(args, rundir, fine, "track_fine")
+    offset, fine_bad = crossing(fine_points)
+    if offset is None:
+        sys.exit("tracking: no crossing in the fine sweep")
+    tie_failures = sum(1 for s, f in points if abs(s) > 19e-12 and f != int(s < 0))
+
+    results.update({
+        "tie_20ps_failures": tie_failures,
+        "offset_ps": offset * 1e12,
+        "offset_nonmonotonic": bad + fine_bad,
+        "track_reset_failures": stuck + fine_stuck,
+        "track_power_uw": power * 1e6,
+    })
+    for key, value in results.items():
+        print(f"{key} = {value:.6g}")
+    failed = (results["search_failures"] or results["tie_20ps_failures"]
+              or results["track_reset_failures"] or abs(results["offset_ps"]) > 20
+              or results["decision_ps_max"] > 2000)
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,229 @@
+#!/usr/bin/env python3
+"""Divider testbench: first edge after a restart, steady ratio and power."""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+CORNERS = {"tt": ("mos_tt", 1.20, 25), "ss": ("mos_ss", 1.14, 125), "ff": ("mos_ff", 1.26, -40)}
+RATIOS = (9, 12, 16, 18)
+FREQUENCIES = (450e6, 900e6, 1.5e9)
+CLEAR_TIME = 10e-9
+EDGE = 50e-12
+STEADY_EDGES = 2
+
+
+def schedule(ratio, period):
+    """Clock and clear as the search drives them, two restarts in a row.
+
+    The clock rests high while clear is high. After clear falls the clock
+    falls half a period later and rises one period later. The first run stops
+    a few edges past the first divided edge, so the second restart has to
+    rebuild the chain from a state that is not the reset one.
+    """
+    first_run = ratio + 3
+    second_run = (STEADY_EDGES + 1) * ratio + 2
+    release = [CLEAR_TIME]
+    stop = CLEAR_TIME + first_run * period + period / 4
+    release.append(stop + CLEAR_TIME)
+    end = release[1] + (second_run + 1) * period
+    return first_run, second_run, release, stop, end
+
+
+def pwl(points):
+    return " ".join(f"{t:.12g} {v:.6g}" for t, v in points)
+
+
+def clock_points(vdd, period, release, runs, end):
+    """Clock at the driver input, inverted twice on the way to dco_clk."""
+    points = [(0.0, vdd)]
+    for start, cycles in zip(release, runs):
+        for k in range(cycles):
+            fall = start + k * period + period / 2
+            rise = start + (k + 1) * period
+            points += [(fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0),
+                       (rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd)]
+    points.append((end, vdd))
+    return points
+
+
+def deck(corner, ratio, frequency, netlist):
+    model, vdd, temp = CORNERS[corner]
+    period = 1 / frequency
+    first_run, second_run, release, stop, end = schedule(ratio, period)
+    clock = clock_points(vdd, period, release, (first_run, second_run), end)
+    clear = [(0.0, vdd), (release[0] - EDGE / 2, vdd), (release[0] + EDGE / 2, 0.0),
+             (stop - EDGE / 2, 0.0), (stop + EDGE / 2, vdd),
+             (release[1] - EDGE / 2, vdd), (release[1] + EDGE / 2, 0.0), (end, 0.0)]
+    bits = [(ratio >> k) & 1 for k in range(5)]
+
+    # edge counts at the divider pins
+    first = ratio
+    restart = first_run + ratio
+    lines = [
+        f"* divider, N = {ratio}, {frequency / 1e6:g} MHz, {corner}",
+        f".lib cornerMOSlv.lib {model}",
+        f".include {netlist}",
+        ".include sg13g2_stdcell.spice",
+        f".temp {temp}",
+        "",
+        "* supplies, the divider's own is measured",
+        f"vdd vdd 0 {vdd}",
+        f"vdrive vdrive 0 {vdd}",
+        "",
+        "* dco_clk through two kit inverters, plus the monitor and output buffer inputs",
+        f"vclock clock_src 0 pwl({pwl(clock)})",
+        "xclock1 clock_b clock_src vdrive 0 sg13g2_inv_2",
+        "xclock2 dco_clk clock_b vdrive 0 sg13g2_inv_4",
+        "cother dco_clk 0 10f",
+        "",
+        "* clear from the ring_enable side, two kit inverters",
+        f"vclear clear_src 0 pwl({pwl(clear)})",
+        "xclear1 clear_b clear_src vdrive 0 sg13g2_inv_1",
+        "xclear2 clear clear_b vdrive 0 sg13g2_inv_1",
+        "",
+        "* ratio bits from logic outputs",
+    ]
+    for k, bit in enumerate(bits):
+        lines.append(f"vn{k} n{k}_src 0 {0 if bit else vdd}")
+        lines.append(f"xn{k} n{k} n{k}_src vdrive 0 sg13g2_inv_1")
+    lines += [
+        "",
+        "xdut dco_clk n0 n1 n2 n3 n4 clear div_clk vdd 0 divider",
+        "",
+        "* detector capture flop clock input and its wire",
+        "xload load_q div_clk 0 vdrive vdrive 0 sg13g2_dfrbpq_1",
+        "cwire div_clk 0 2f",
+        "",
+        "* trtol=1 holds edge times within about 2 ps at this step",
+        ".option trtol=1",
+        f".tran 1p {end:.6g} 0 {min(period / 60, 20e-12):.6g}",
+        "",
+        f".meas tran dco_first when v(dco_clk)={vdd / 2} rise={first}",
+        f".meas tran div_first when v(div_clk)={vdd / 2} rise=1",
+        f".meas tran div_first_fall when v(div_clk)={vdd / 2} fall=1",
+        f".meas tran dco_restart when v(dco_clk)={vdd / 2} rise={restart}",
+        f".meas tran div_restart when v(div_clk)={vdd / 2} rise=2",
+    ]
+    for k in range(1, STEADY_EDGES + 1):
+        lines.append(f".meas tran dco_steady{k} when v(dco_clk)={vdd / 2} rise={restart + k * ratio}")
+        lines.append(f".meas tran div_steady{k} when v(div_clk)={vdd / 2} rise={2 + k}")
+    lines += [
+        f".meas tran div_extra when v(div_clk)={vdd / 2} rise={3 + STEADY_EDGES}",
+        f".meas tran div_clear_max max v(div_clk) from={stop + 1e-9:.6g} to={release[1]:.6g}",
+        f".meas tran div_reset_max max v(div_clk) from=1n to={release[0]:.6g}",
+        f".meas tran supply_current avg i(vdd) from={release[1] + period * ratio:.6g}"
+        f" to={release[1] + period * (STEADY_EDGES + 1) * ratio:.6g}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    info = {"period": period, "vdd": vdd, "stop": stop, "release": release}
+    return "\n".join(lines) + "\n", info
+
+
+def simulate(text, name, folder):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
+                         capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    values = {}
+    for line in run.stdout.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return run.returncode, values
+
+
+def evaluate(ratio, values, info):
+    """Derived figures and the checks that they must pass."""
+    needed = ["dco_first", "div_first", "div_first_fall", "dco_restart", "div_restart",
+              "div_clear_max", "div_reset_max", "supply_current"]
+    needed += [f"{kind}_steady{k}" for kind in ("dco", "div") for k in range(1, STEADY_EDGES + 1)]
+    missing = [name for name in needed if name not in values]
+    if missing:
+        return None, [f"missing measures: {', '.join(missing)}"]
+
+    period = info["period"]
+    figures = {
+        "tcq_first": values["div_first"] - values["dco_first"],
+        "tcq_restart": values["div_restart"] - values["dco_restart"],
+        "pulse_width": values["div_first_fall"] - values["div_first"],
+    }
+    offsets = [values[f"div_steady{k}"] - values[f"dco_steady{k}"] for k in range(1, STEADY_EDGES + 1)]
+    figures["tcq_spread"] = max(offsets) - min(offsets)
+    dco_period = (values[f"dco_steady{STEADY_EDGES}"] - values["dco_restart"]) / (STEADY_EDGES * ratio)
+    div_period = (values[f"div_steady{STEADY_EDGES}"] - values["div_restart"]) / STEADY_EDGES
+    figures["ratio"] = div_period / dco_period
+    figures["power_mw"] = -values["supply_current"] * info["vdd"] * 1e3
+
+    failures = []
+    for name in ("tcq_first", "tcq_restart"):
+        if not 0 < figures[name] < 0.5 * period:
+            failures.append(f"{name} {figures[name]:.4g} s is not on the right dco_clk edge")
+    if abs(figures["ratio"] - ratio) > 1e-3:
+        failures.append(f"ratio {figures['ratio']:.5f} is not {ratio}")
+    if figures["tcq_spread"] > 5e-12:
+        failures.append(f"steady edges spread {figures['tcq_spread']:.3g} s")
+    if abs(figures["tcq_first"] - figures["tcq_restart"]) > 5e-12:
+        failures.append("first and restarted edges differ")
+    if values["div_first"] < info["release"][0] or values["div_restart"] < info["release"][1]:
+        failures.append("div_clk rose while clear was high")
+    if max(values["div_clear_max"], values["div_reset_max"]) > 0.1 * info["vdd"]:
+        failures.append("div_clk not held low by clear")
+    if "div_extra" in values:
+        failures.append("more divided edges than dco_clk edges allow")
+    return figures, failures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--netlist", default=str(REPO / "build/netlist/divider.spice"))
+    parser.add_argument("--folder", default=str(REPO / "runs/divider"))
+    parser.add_argument("--ratios", type=int, nargs="*", default=list(RATIOS))
+    parser.add_argument("--frequencies", type=float, nargs="*", default=list(FREQUENCIES))
+    args = parser.parse_args()
+
+    folder = Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    netlist = Path(args.netlist).resolve()
+    if not netlist.is_file():
+        sys.exit(f"{netlist}: no netlist, run make first")
+
+    failed = False
+    for frequency in args.frequencies:
+        for ratio in args.ratios:
+            tag = f"n{ratio}_{frequency / 1e6:.0f}mhz"
+            text, info = deck(args.corner, ratio, frequency, netlist)
+            code, values = simulate(text, f"divider_{args.corner}_{tag}", folder)
+            figures, failures = evaluate(ratio, values, info)
+            if code:
+                failures.append(f"ngspice exit {code}")
+            if figures:
+                print(f"tcq_{tag} = {figures['tcq_first'] * 1e12:.2f}")
+                print(f"tcq_restart_{tag} = {figures['tcq_restart'] * 1e12:.2f}")
+                print(f"ratio_{tag} = {figures['ratio']:.5f}")
+                print(f"pulse_width_{tag} = {figures['pulse_width'] * 1e12:.1f}")
+                print(f"power_{tag} = {figures['power_mw']:.4f}")
+            for failure in failures:
+                print(f"FAIL {tag}: {failure}", file=sys.stderr)
+            failed |= bool(failures)
+    print(f"failures = {int(failed)}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,192 @@
+#!/usr/bin/env python3
+"""Testbench of out_buffer: duty and delay at the far end of the tile-clock load, supply power,
+and the shortest pulse while out_en toggles at 20 phases of dco_clk."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+PHASES = 20
+BLOCK = 12          # dco_clk periods per out_en toggle
+FIRST_BLOCK = 50    # periods before the phase sweep
+STEADY = (20, 40)   # periods used for duty, delay and power
+
+DECK = """out_buffer testbench
+.lib cornerMOSlv.lib {mos}
+.lib cornerRES.lib {res}
+.lib cornerCAP.lib {cap}
+.include {netlist}
+.include {load}
+.temp {temp}
+
+* stand-in for a logic or DCO output stage
+.subckt driver a y vdd vss wn=1u wp=2.2u
+XMP1 mid a vdd vdd sg13_lv_pmos w={{wp}} l=0.13u ng=1 m=1
+XMN1 mid a vss vss sg13_lv_nmos w={{wn}} l=0.13u ng=1 m=1
+XMP2 y mid vdd vdd sg13_lv_pmos w={{wp}} l=0.13u ng=1 m=1
+XMN2 y mid vss vss sg13_lv_nmos w={{wn}} l=0.13u ng=1 m=1
+.ends driver
+
+Vdd vdd 0 {vdd}
+Vdrv vdrv 0 {vdd}
+Vclk clk_src 0 PULSE(0 {vdd} {delay} 50p 50p {width} {period})
+Xclk clk_src dco_clk vdrv 0 driver wn=2u wp=4.4u
+Ven en_src 0 PWL({pwl})
+Xen en_src out_en vdrv 0 driver wn=0.5u wp=1.1u
+
+Xdut dco_clk out_en clk_out vdd 0 out_buffer
+Xload clk_out 0 tile_clock_load
+
+.control
+set num_threads=1
+set wr_singlescale
+tran 2p {stop} 0 {step}
+meas tran supply_current AVG i(Vdd) FROM={t0} TO={t1}
+wrdata {wave} v(dco_clk) v(out_en) v(clk_out) v(xload.far)
+.endc
+.end
+"""
+
+
+def crossings(t, v, level, rising):
+    above = v > level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    idx = idx[above[idx + 1] == rising]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def duty(t, v, level, start, stop):
+    rise = crossings(t, v, level, True)
+    fall = crossings(t, v, level, False)
+    rise = rise[(rise >= start) & (rise <= stop)]
+    if len(rise) < 3:
+        raise RuntimeError("too few edges for duty")
+    high = [fall[(fall > a) & (fall < b)] for a, b in zip(rise[:-1], rise[1:])]
+    if any(len(f) != 1 for f in high):
+        raise RuntimeError("irregular edges in the steady window")
+    widths = np.array([f[0] for f in high]) - rise[:-1]
+    return np.mean(widths / np.diff(rise))
+
+
+def pulses(t, v, vdd, start):
+    """Shortest high and low pulse at mid-supply after start, and how many rising edges cross
+    20 % of the supply without reaching 80 % (runts), over the whole run."""
+    counts = [len(crossings(t, v, f * vdd, True)) for f in (0.2, 0.5, 0.8)]
+    rise = crossings(t, v, vdd / 2, True)
+    fall = crossings(t, v, vdd / 2, False)
+    rise, fall = rise[rise > start], fall[fall > start]
+    edges = sorted([(x, 1) for x in rise] + [(x, 0) for x in fall])
+    high = [b[0] - a[0] for a, b in zip(edges[:-1], edges[1:]) if a[1] == 1 and b[1] == 0]
+    low = [b[0] - a[0] for a, b in zip(edges[:-1], edges[1:]) if a[1] == 0 and b[1] == 1]
+    if not high or not low:
+        raise RuntimeError("no pulses at the load")
+    return min(high), min(low), len(rise), int(max(counts) - min(counts))
+
+
+def run(args, freq, workdir):
+    phases = args.phases
+    period = 1 / freq
+    tag = f"f{int(round(freq / 1e6))}mhz"
+    times = [(0, 0.0), (3.3 * period, 0.0), (3.3 * period + 50e-12, args.vdd),
+             (45.6 * period, args.vdd), (45.6 * period + 50e-12, 0.0)]
+    opens = []
+    for k in range(phases):
+        base = (FIRST_BLOCK + BLOCK * k) * period
+        phase = args.phase_start + args.phase_span * k / phases
+        t_on = base + phase * period
+        t_off = base + 6 * period + ((phase + args.off_offset) % 1) * period
+        opens.append(t_on)
+        times += [(t_on, 0.0), (t_on + 50e-12, args.vdd), (t_off, args.vdd), (t_off + 50e-12, 0.0)]
+    stop = (FIRST_BLOCK + BLOCK * phases + 4) * period
+    pwl = " ".join(f"{t:.6e} {v:g}" for t, v in times)
+    wave = workdir / f"{tag}.dat"
+    deck = workdir / f"{tag}.sp"
+    t0, t1 = STEADY[0] * period, STEADY[1] * period
+    deck.write_text(DECK.format(mos=args.mos, res=args.res, cap=args.cap, netlist=args.netlist,
+                                load=ROOT / "spice/tile_clock_load.spice", temp=args.temp,
+                                vdd=args.vdd, delay=0.5 * period, width=period / 2 - 50e-12,
+                                period=period, pwl=pwl, stop=stop, step=period / 200,
+                                t0=t0, t1=t1, wave=wave))
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    out = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
+                         capture_output=True, text=True)
+    (workdir / f"{tag}.log").write_text(out.stdout + out.stderr)
+    if out.returncode != 0:
+        raise RuntimeError(f"{tag}: ngspice failed")
+    m = re.search(r"^supply_current\s*=\s*([-+0-9.eE]+)", out.stdout, re.M)
+    if not m:
+        raise RuntimeError(f"{tag}: measure supply_current failed")
+    current = -float(m.group(1))
+
+    if not wave.exists():
+        raise RuntimeError(f"{tag}: no waveform written")
+    data = np.loadtxt(wave)
+    t, clk, far, near = data[:, 0], data[:, 1], data[:, 4], data[:, 3]
+    mid = args.vdd / 2
+    clk_rise = crossings(t, clk, mid, True)
+    far_rise = crossings(t, far, mid, True)
+    clk_rise = clk_rise[(clk_rise > t0) & (clk_rise < t1)]
+    delay = np.mean([far_rise[far_rise > e][0] - e for e in clk_rise])
+    shortest_high, shortest_low, edges, runts = pulses(t, far, args.vdd, 45 * period)
+    steady_high, steady_low, _, _ = pulses(t[t < t1], far[t < t1], args.vdd, t0)
+    return tag, {
+        "duty_far_pct": 100 * duty(t, far, mid, t0, t1),
+        "duty_near_pct": 100 * duty(t, near, mid, t0, t1),
+        "duty_dco_clk_pct": 100 * duty(t, clk, mid, t0, t1),
+        "delay_ps": delay * 1e12,
+        "supply_power_mw": current * args.vdd * 1e3,
+        "shortest_high_ps": shortest_high * 1e12,
+        "shortest_low_ps": shortest_low * 1e12,
+        "half_period_ps": period / 2 * 1e12,
+        "truncation_ps": max(steady_high - shortest_high, steady_low - shortest_low) * 1e12,
+        "gated_edges": edges,
+        "runts": runts,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--netlist", default=str(ROOT / "build/netlist/out_buffer.spice"))
+    parser.add_argument("--workdir", default=str(ROOT / "runs/out_buffer"))
+    parser.add_argument("--mos", default="mos_tt")
+    parser.add_argument("--res", default="res_typ")
+    parser.add_argument("--cap", default="cap_typ")
+    parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--temp", type=float, default=25)
+    parser.add_argument("--phases", type=int, default=PHASES)
+    parser.add_argument("--phase-start", type=float, default=0.0)
+    parser.add_argument("--phase-span", type=float, default=1.0)
+    parser.add_argument("--off-offset", type=float, default=0.525,
+                        help="phase of the closing edge after the opening edge")
+    parser.add_argument("--freq", type=float, nargs="+", default=[900e6, 450e6])
+    args = parser.parse_args()
+    args.netlist = str(Path(args.netlist).resolve())
+
+    workdir = Path(args.workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    shutil.copy(spiceinit, workdir / ".spiceinit")
+
+    shortest = None
+    for freq in args.freq:
+        tag, res = run(args, freq, workdir)
+        for key, value in res.items():
+            print(f"{tag}_{key} = {value:.4g}")
+        pulse = min(res["shortest_high_ps"], res["shortest_low_ps"])
+        shortest = pulse if shortest is None else min(shortest, pulse)
+    print(f"shortest_pulse_ps = {shortest:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RuntimeError as err:
+        print(f"error: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,240 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=l1 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 sig_type=std_logic lab=dco_clk}
+C {devices/lab_pin.sym} 20 -130 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {input load, one small inverter} -20 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 70 0 1 {name=l5 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l6 sig_type=std_logic lab=dco_clk}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 100 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {input load, one small inverter} -20 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -70 0 1 {name=l9 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 280 -100 0 0 {name=l10 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 320 -130 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 -100 0 1 {name=l12 sig_type=std_logic lab=vdd}
+T {drives NAND and phases} 280 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 70 0 1 {name=l13 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 280 100 0 0 {name=l14 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 320 130 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 100 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {drives NAND and phases} 280 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -70 0 1 {name=l17 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 580 -100 0 0 {name=l18 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 620 -130 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 -100 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {latch clock, small} 580 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 70 0 1 {name=l21 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 580 100 0 0 {name=l22 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 620 130 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 100 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {latch clock, small} 580 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -70 0 1 {name=l25 sig_type=std_logic lab=ckd}
+C {devices/lab_pin.sym} 880 -100 0 0 {name=l26 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 920 -130 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 -100 0 1 {name=l28 sig_type=std_logic lab=vdd}
+T {delayed latch clock} 880 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 70 0 1 {name=l29 sig_type=std_logic lab=ckd}
+C {devices/lab_pin.sym} 880 100 0 0 {name=l30 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 920 130 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 100 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {delayed latch clock} 880 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=M9 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -170 0 1 {name=l33 sig_type=std_logic lab=mi_p}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l34 sig_type=std_logic lab=out_en}
+C {devices/lab_pin.sym} 1220 -230 0 1 {name=l35 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 -200 0 1 {name=l36 sig_type=std_logic lab=vdd}
+T {small, light load} 1180 -265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=M10 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -70 0 1 {name=l37 sig_type=std_logic lab=mst}
+C {devices/lab_pin.sym} 1180 -100 0 0 {name=l38 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 1220 -130 0 1 {name=l39 sig_type=std_logic lab=mi_p}
+C {devices/lab_pin.sym} 1220 -100 0 1 {name=l40 sig_type=std_logic lab=vdd}
+T {small, light load} 1180 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 70 0 1 {name=l41 sig_type=std_logic lab=mst}
+C {devices/lab_pin.sym} 1180 100 0 0 {name=l42 sig_type=std_logic lab=ckd}
+C {devices/lab_pin.sym} 1220 130 0 1 {name=l43 sig_type=std_logic lab=mi_n}
+C {devices/lab_pin.sym} 1220 100 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {small, light load} 1180 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=l45 sig_type=std_logic lab=mi_n}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l46 sig_type=std_logic lab=out_en}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {small, light load} 1180 135 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=M13 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -70 0 1 {name=l49 sig_type=std_logic lab=mstb}
+C {devices/lab_pin.sym} 1480 -100 0 0 {name=l50 sig_type=std_logic lab=mst}
+C {devices/lab_pin.sym} 1520 -130 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1520 -100 0 1 {name=l52 sig_type=std_logic lab=vdd}
+T {latch inverter, small} 1480 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 70 0 1 {name=l53 sig_type=std_logic lab=mstb}
+C {devices/lab_pin.sym} 1480 100 0 0 {name=l54 sig_type=std_logic lab=mst}
+C {devices/lab_pin.sym} 1520 130 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 100 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {latch inverter, small} 1480 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -170 0 1 {name=l57 sig_type=std_logic lab=mf_p}
+C {devices/lab_pin.sym} 1780 -200 0 0 {name=l58 sig_type=std_logic lab=mstb}
+C {devices/lab_pin.sym} 1820 -230 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 -200 0 1 {name=l60 sig_type=std_logic lab=vdd}
+T {weak keeper} 1780 -265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -70 0 1 {name=l61 sig_type=std_logic lab=mst}
+C {devices/lab_pin.sym} 1780 -100 0 0 {name=l62 sig_type=std_logic lab=ckd}
+C {devices/lab_pin.sym} 1820 -130 0 1 {name=l63 sig_type=std_logic lab=mf_p}
+C {devices/lab_pin.sym} 1820 -100 0 1 {name=l64 sig_type=std_logic lab=vdd}
+T {weak keeper} 1780 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 70 0 1 {name=l65 sig_type=std_logic lab=mst}
+C {devices/lab_pin.sym} 1780 100 0 0 {name=l66 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 1820 130 0 1 {name=l67 sig_type=std_logic lab=mf_n}
+C {devices/lab_pin.sym} 1820 100 0 1 {name=l68 sig_type=std_logic lab=vss}
+T {weak keeper} 1780 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 170 0 1 {name=l69 sig_type=std_logic lab=mf_n}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l70 sig_type=std_logic lab=mstb}
+C {devices/lab_pin.sym} 1820 230 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 200 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {weak keeper} 1780 135 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -200 0 0 {name=M19 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -170 0 1 {name=l73 sig_type=std_logic lab=si_p}
+C {devices/lab_pin.sym} 2080 -200 0 0 {name=l74 sig_type=std_logic lab=mst}
+C {devices/lab_pin.sym} 2120 -230 0 1 {name=l75 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2120 -200 0 1 {name=l76 sig_type=std_logic lab=vdd}
+T {small, light load} 2080 -265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -100 0 0 {name=M20 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -70 0 1 {name=l77 sig_type=std_logic lab=gate_en}
+C {devices/lab_pin.sym} 2080 -100 0 0 {name=l78 sig_type=std_logic lab=ckd}
+C {devices/lab_pin.sym} 2120 -130 0 1 {name=l79 sig_type=std_logic lab=si_p}
+C {devices/lab_pin.sym} 2120 -100 0 1 {name=l80 sig_type=std_logic lab=vdd}
+T {small, light load} 2080 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 100 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 70 0 1 {name=l81 sig_type=std_logic lab=gate_en}
+C {devices/lab_pin.sym} 2080 100 0 0 {name=l82 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 2120 130 0 1 {name=l83 sig_type=std_logic lab=si_n}
+C {devices/lab_pin.sym} 2120 100 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {small, light load} 2080 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 170 0 1 {name=l85 sig_type=std_logic lab=si_n}
+C {devices/lab_pin.sym} 2080 200 0 0 {name=l86 sig_type=std_logic lab=mst}
+C {devices/lab_pin.sym} 2120 230 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 200 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {small, light load} 2080 135 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -100 0 0 {name=M23 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -70 0 1 {name=l89 sig_type=std_logic lab=gate_enb}
+C {devices/lab_pin.sym} 2380 -100 0 0 {name=l90 sig_type=std_logic lab=gate_en}
+C {devices/lab_pin.sym} 2420 -130 0 1 {name=l91 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2420 -100 0 1 {name=l92 sig_type=std_logic lab=vdd}
+T {latch inverter, small} 2380 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 70 0 1 {name=l93 sig_type=std_logic lab=gate_enb}
+C {devices/lab_pin.sym} 2380 100 0 0 {name=l94 sig_type=std_logic lab=gate_en}
+C {devices/lab_pin.sym} 2420 130 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2420 100 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {latch inverter, small} 2380 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -200 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -170 0 1 {name=l97 sig_type=std_logic lab=sf_p}
+C {devices/lab_pin.sym} 2680 -200 0 0 {name=l98 sig_type=std_logic lab=gate_enb}
+C {devices/lab_pin.sym} 2720 -230 0 1 {name=l99 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2720 -200 0 1 {name=l100 sig_type=std_logic lab=vdd}
+T {weak keeper} 2680 -265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -100 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -70 0 1 {name=l101 sig_type=std_logic lab=gate_en}
+C {devices/lab_pin.sym} 2680 -100 0 0 {name=l102 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 2720 -130 0 1 {name=l103 sig_type=std_logic lab=sf_p}
+C {devices/lab_pin.sym} 2720 -100 0 1 {name=l104 sig_type=std_logic lab=vdd}
+T {weak keeper} 2680 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 100 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 70 0 1 {name=l105 sig_type=std_logic lab=gate_en}
+C {devices/lab_pin.sym} 2680 100 0 0 {name=l106 sig_type=std_logic lab=ckd}
+C {devices/lab_pin.sym} 2720 130 0 1 {name=l107 sig_type=std_logic lab=sf_n}
+C {devices/lab_pin.sym} 2720 100 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {weak keeper} 2680 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 200 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 170 0 1 {name=l109 sig_type=std_logic lab=sf_n}
+C {devices/lab_pin.sym} 2680 200 0 0 {name=l110 sig_type=std_logic lab=gate_enb}
+C {devices/lab_pin.sym} 2720 230 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2720 200 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {weak keeper} 2680 135 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -100 0 0 {name=M29 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -70 0 1 {name=l113 sig_type=std_logic lab=gated_b}
+C {devices/lab_pin.sym} 2980 -100 0 0 {name=l114 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 3020 -130 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3020 -100 0 1 {name=l116 sig_type=std_logic lab=vdd}
+T {NAND pull-up, as inverter} 2980 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3150 -100 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3170 -70 0 1 {name=l117 sig_type=std_logic lab=gated_b}
+C {devices/lab_pin.sym} 3130 -100 0 0 {name=l118 sig_type=std_logic lab=gate_en}
+C {devices/lab_pin.sym} 3170 -130 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3170 -100 0 1 {name=l120 sig_type=std_logic lab=vdd}
+T {NAND pull-up, as inverter} 3130 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=M31 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3020 70 0 1 {name=l121 sig_type=std_logic lab=gated_b}
+C {devices/lab_pin.sym} 2980 100 0 0 {name=l122 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 3020 130 0 1 {name=l123 sig_type=std_logic lab=nand_mid}
+C {devices/lab_pin.sym} 3020 100 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {series pair, doubled} 2980 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 200 0 0 {name=M32 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3020 170 0 1 {name=l125 sig_type=std_logic lab=nand_mid}
+C {devices/lab_pin.sym} 2980 200 0 0 {name=l126 sig_type=std_logic lab=gate_en}
+C {devices/lab_pin.sym} 3020 230 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3020 200 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {series pair, doubled} 2980 135 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3450 -100 0 0 {name=M33 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3470 -70 0 1 {name=l129 sig_type=std_logic lab=drive_a}
+C {devices/lab_pin.sym} 3430 -100 0 0 {name=l130 sig_type=std_logic lab=gated_b}
+C {devices/lab_pin.sym} 3470 -130 0 1 {name=l131 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3470 -100 0 1 {name=l132 sig_type=std_logic lab=vdd}
+T {taper about 3} 3430 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3450 100 0 0 {name=M34 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3470 70 0 1 {name=l133 sig_type=std_logic lab=drive_a}
+C {devices/lab_pin.sym} 3430 100 0 0 {name=l134 sig_type=std_logic lab=gated_b}
+C {devices/lab_pin.sym} 3470 130 0 1 {name=l135 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3470 100 0 1 {name=l136 sig_type=std_logic lab=vss}
+T {taper about 3} 3430 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3750 -100 0 0 {name=M35 l=0.13u w=11u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3770 -70 0 1 {name=l137 sig_type=std_logic lab=drive_b}
+C {devices/lab_pin.sym} 3730 -100 0 0 {name=l138 sig_type=std_logic lab=drive_a}
+C {devices/lab_pin.sym} 3770 -130 0 1 {name=l139 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3770 -100 0 1 {name=l140 sig_type=std_logic lab=vdd}
+T {taper about 3} 3730 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3750 100 0 0 {name=M36 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3770 70 0 1 {name=l141 sig_type=std_logic lab=drive_b}
+C {devices/lab_pin.sym} 3730 100 0 0 {name=l142 sig_type=std_logic lab=drive_a}
+C {devices/lab_pin.sym} 3770 130 0 1 {name=l143 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3770 100 0 1 {name=l144 sig_type=std_logic lab=vss}
+T {taper about 3} 3730 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4050 -100 0 0 {name=M37 l=0.13u w=36u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4070 -70 0 1 {name=l145 sig_type=std_logic lab=clk_out}
+C {devices/lab_pin.sym} 4030 -100 0 0 {name=l146 sig_type=std_logic lab=drive_b}
+C {devices/lab_pin.sym} 4070 -130 0 1 {name=l147 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 4070 -100 0 1 {name=l148 sig_type=std_logic lab=vdd}
+T {drives 1 pF pi} 4030 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4050 100 0 0 {name=M38 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4070 70 0 1 {name=l149 sig_type=std_logic lab=clk_out}
+C {devices/lab_pin.sym} 4030 100 0 0 {name=l150 sig_type=std_logic lab=drive_b}
+C {devices/lab_pin.sym} 4070 130 0 1 {name=l151 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4070 100 0 1 {name=l152 sig_type=std_logic lab=vss}
+T {drives 1 pF pi} 4030 35 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=dco_clk}
+C {devices/ipin.sym} -400 -370 0 0 {name=p2 lab=out_en}
+C {devices/opin.sym} -400 -340 0 0 {name=p3 lab=clk_out}
+C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vss}
+T {out_buffer} -400 -480 0 0 0.4 0.4 {}

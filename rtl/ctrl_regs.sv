@@ -1,0 +1,89 @@
+`timescale 1ns/1ps
+
+// Register file on the reference clock. Writes land on the rising edge and
+// reads are registered, so cfg_rdata is valid one rising edge after cfg_addr.
+// A RATIO write outside 9 to 18 is dropped and sets the sticky err bit, which
+// a write of 1 to STATUS bit 3 clears.
+module ctrl_regs #(
+    parameter logic [4:0] RATIO_RESET     = 5'd18,
+    parameter logic [8:0] THRESHOLD_RESET = 9'd3
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic        cfg_we,
+    input  logic [2:0]  cfg_addr,
+    input  logic [15:0] cfg_wdata,
+    output logic [15:0] cfg_rdata,
+
+    output logic        out_enable,
+    output logic        auto_relock,
+    output logic [4:0]  ratio,
+    output logic [8:0]  threshold,
+
+    input  logic [15:0] status,
+    input  logic [9:0]  word,
+    input  logic [6:0]  track,
+    input  logic [8:0]  count
+);
+
+    localparam logic [2:0] ADDR_CTRL      = 3'd0;
+    localparam logic [2:0] ADDR_RATIO     = 3'd1;
+    localparam logic [2:0] ADDR_THRESHOLD = 3'd2;
+    localparam logic [2:0] ADDR_STATUS    = 3'd3;
+    localparam logic [2:0] ADDR_CODE      = 3'd4;
+    localparam logic [2:0] ADDR_TRACK     = 3'd5;
+    localparam logic [2:0] ADDR_COUNT     = 3'd6;
+
+    logic err;
+    logic ratio_ok;
+
+    assign ratio_ok = (cfg_wdata[15:5] == 11'd0) &&
+                      (cfg_wdata[4:0] >= 5'd9) && (cfg_wdata[4:0] <= 5'd18);
+
+    // writes
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            out_enable  <= 1'b0;
+            auto_relock <= 1'b0;
+            ratio       <= RATIO_RESET;
+            threshold   <= THRESHOLD_RESET;
+            err         <= 1'b0;
+        end else if (cfg_we) begin
+            case (cfg_addr)
+                ADDR_CTRL: begin
+                    out_enable  <= cfg_wdata[0];
+                    auto_relock <= cfg_wdata[1];
+                end
+                ADDR_RATIO: begin
+                    if (ratio_ok)
+                        ratio <= cfg_wdata[4:0];
+                    else
+                        err <= 1'b1;
+                end
+                ADDR_THRESHOLD: threshold <= cfg_wdata[8:0];
+                ADDR_STATUS:    if (cfg_wdata[3]) err <= 1'b0;
+                default: ;
+            endcase
+        end
+    end
+
+    // registered read
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cfg_rdata <= 16'd0;
+        end else begin
+            case (cfg_addr)
+                ADDR_CTRL:      cfg_rdata <= {14'd0, auto_relock, out_enable};
+                ADDR_RATIO:     cfg_rdata <= {11'd0, ratio};
+                ADDR_THRESHOLD: cfg_rdata <= {7'd0, threshold};
+                ADDR_STATUS:    cfg_rdata <= {status[15:4], err, status[2:0]};
+                ADDR_CODE:      cfg_rdata <= {6'd0, word};
+                ADDR_TRACK:     cfg_rdata <= {9'd0, track};
+                ADDR_COUNT:     cfg_rdata <= {7'd0, count};
+                default:        cfg_rdata <= 16'd0;
+            endcase
+        end
+    end
+
+endmodule

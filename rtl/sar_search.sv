@@ -1,0 +1,50 @@
+`timescale 1ns/1ps
+
+// Subtraction-only successive approximation over {band, fine}. The word starts
+// with only the MSB set as its trial, and every sample keeps or clears the
+// current trial bit and sets the next one on the same edge. Bits above the
+// trial are never written, so a kept bit stays kept until the next start.
+module sar_search (
+    input  logic       clk,
+    input  logic       rst_n,
+
+    input  logic       start,
+    input  logic       sample,
+    input  logic       fast,
+
+    output logic [9:0] word,
+    output logic [9:0] word_next,
+    output logic [3:0] trial,
+    output logic       last_trial
+);
+
+    logic [3:0] trial_next;
+
+    assign last_trial = (trial == 4'd0);
+
+    always_comb begin
+        word_next  = word;
+        trial_next = trial;
+        if (start) begin
+            word_next  = 10'b10_0000_0000;
+            trial_next = 4'd9;
+        end else if (sample) begin
+            word_next[trial] = fast;
+            if (!last_trial) begin
+                word_next[trial - 4'd1] = 1'b1;
+                trial_next = trial - 4'd1;
+            end
+        end
+    end
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            word  <= 10'd0;
+            trial <= 4'd0;
+        end else begin
+            word  <= word_next;
+            trial <= trial_next;
+        end
+    end
+
+endmodule

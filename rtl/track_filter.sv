@@ -1,0 +1,165 @@
+`timescale 1ns/1ps
+
+// Bang-bang proportional-integral filter on the tracking code, with a
+// first-order sigma-delta on the fractional bits at the reference rate.
+// The gains step down one gear at each reversal of the decisions. In the
+// gears flagged in AVERAGE the integral is first reset to the mean code of
+// the run that just ended, which removes the overshoot that a ramping
+// integral leaves when the phase crosses zero.
+module track_filter #(
+    parameter int FRAC   = 9,
+    parameter int GEARS  = 7,
+    // gains in LSB scaled by 2**FRAC, gear 0 first
+    parameter logic [GEARS*16-1:0] KP = {16'd32, 16'd64, 16'd128, 16'd256, 16'd512, 16'd1024, 16'd2048},
+    parameter logic [GEARS*16-1:0] KI = {16'd1, 16'd2, 16'd8, 16'd32, 16'd128, 16'd256, 16'd1024},
+    parameter logic [GEARS*4-1:0]  DWELL   = {4'd1, 4'd1, 4'd1, 4'd1, 4'd1, 4'd1, 4'd2},
+    parameter logic [GEARS-1:0]    AVERAGE = 7'b000_0011,
+    parameter logic [6:0] PRESET = 7'd66
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+
+    input  logic       load,
+    input  logic       active,
+    input  logic       decide,
+    input  logic       fast,
+
+    output logic [6:0] track_next,
+    output logic [2:0] gear,
+    output logic [3:0] run_length,
+    output logic [2:0] gear_after,
+    output logic [3:0] run_after,
+    output logic       saturated
+);
+
+    localparam int W = 7 + FRAC;
+    localparam logic [W+1:0] TOP = {2'b00, 7'd127, {FRAC{1'b0}}};
+
+    logic [W-1:0]   integral;
+    logic [W-1:0]   run_start;
+    logic [FRAC-1:0] dither;
+    logic            last_fast;
+    logic [3:0]      dwell_count;
+    logic [6:0]      track_q;
+
+    logic [15:0] kp_now, ki_next, kp_next;
+    logic [3:0]  dwell_now;
+    logic        reversal, shift;
+    logic [2:0]  gear_next;
+
+    logic [W+1:0] mean, integral_base, integral_sum, code_sum;
+    logic [W-1:0] integral_next;
+    logic [W-1:0] value;
+    logic [FRAC:0] dither_sum;
+    logic [7:0]   code_int;
+
+    function automatic logic [W-1:0] clamp(input logic [W+1:0] x);
+        if (x[W+1])
+            clamp = '0;
+        else if (x > TOP)
+            clamp = TOP[W-1:0];
+        else
+            clamp = x[W-1:0];
+    endfunction
+
+    // gear step on reversal
+    assign kp_now    = KP[gear*16 +: 16];
+    assign dwell_now = DWELL[gear*4 +: 4];
+    assign reversal  = decide && (fast != last_fast) && (run_length != 4'd0);
+    assign shift     = reversal && (dwell_count >= dwell_now) && (gear != 3'(GEARS - 1));
+    assign gear_next = shift ? gear + 3'd1 : gear;
+    assign ki_next   = KI[gear_next*16 +: 16];
+    assign kp_next   = KP[gear_next*16 +: 16];
+
+    // integral, averaged over the last run where asked
+    assign mean = ({2'b00, run_start} + {2'b00, integral}) >> 1;
+
+    always_comb begin
+        integral_base = {2'b00, integral};
+        if (shift && AVERAGE[gear]) begin
+            if (last_fast)
+                integral_base = mean + {{(W+2-16){1'b0}}, kp_now};
+            else
+                integral_base = mean - {{(W+2-16){1'b0}}, kp_now};
+        end
+        if (fast)
+            integral_sum = integral_base + {{(W+2-16){1'b0}}, ki_next};
+        else
+            integral_sum = integral_base - {{(W+2-16){1'b0}}, ki_next};
+        integral_next = clamp(integral_sum);
+
+        if (fast)
+            code_sum = {2'b00, integral_next} + {{(W+2-16){1'b0}}, kp_next};
+        else
+            code_sum = {2'b00, integral_next} - {{(W+2-16){1'b0}}, kp_next};
+        value = clamp(code_sum);
+    end
+
+    // sigma-delta on the fraction
+    assign dither_sum = {1'b0, dither} + {1'b0, (decide ? value[FRAC-1:0] : integral[FRAC-1:0])};
+    assign code_int   = {1'b0, (decide ? value[W-1:FRAC] : integral[W-1:FRAC])} + {7'd0, dither_sum[FRAC]};
+
+    always_comb begin
+        if (load)
+            track_next = PRESET;
+        else if (!active)
+            track_next = 7'd64;
+        else if (code_int > 8'd127)
+            track_next = 7'd127;
+        else
+            track_next = code_int[6:0];
+    end
+
+    // decision state as it will be after this edge
+    assign gear_after = decide ? gear_next : gear;
+    always_comb begin
+        if (!decide)
+            run_after = run_length;
+        else if (reversal)
+            run_after = 4'd1;
+        else if (run_length != 4'hf)
+            run_after = run_length + 4'd1;
+        else
+            run_after = run_length;
+    end
+
+    assign saturated = active && !load && ((track_next == 7'd0) || (track_next == 7'd127));
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            integral    <= {7'd64, {FRAC{1'b0}}};
+            run_start   <= {7'd64, {FRAC{1'b0}}};
+            dither      <= '0;
+            last_fast   <= 1'b0;
+            run_length  <= 4'd0;
+            dwell_count <= 4'd0;
+            gear        <= 3'd0;
+        end else if (load) begin
+            integral    <= {PRESET, {FRAC{1'b0}}};
+            run_start   <= {PRESET, {FRAC{1'b0}}};
+            dither      <= '0;
+            last_fast   <= 1'b0;
+            run_length  <= 4'd0;
+            dwell_count <= 4'd0;
+            gear        <= 3'd0;
+        end else if (active) begin
+            dither <= dither_sum[FRAC-1:0];
+            if (decide) begin
+                integral  <= integral_next;
+                last_fast <= fast;
+                gear      <= gear_next;
+                if (shift)
+                    dwell_count <= 4'd1;
+                else if (dwell_count != 4'hf)
+                    dwell_count <= dwell_count + 4'd1;
+                if (reversal) begin
+                    run_start  <= integral_base[W-1:0];
+                    run_length <= 4'd1;
+                end else if (run_length != 4'hf) begin
+                    run_length <= run_length + 4'd1;
+                end
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,21 @@
+* Behavioural stand-in of dco_core, for loop bring-up and the two-run form, never in a signed-off run
+* f = f_fastest * band_ratio^band * (1 - fine_step*fine) * (1 - track_step*(track-64))
+.subckt dco_core en band_sel0 band_sel1 band_sel2 band_sel3 band_sel4 band_sel5 band_sel6 band_sel7
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 track0 track1 track2 track3 track4 track5 track6
++ dco_clk vdd vss
++ params: f_fastest=1.34e9 band_ratio=0.835 fine_step=0.002 track_step=0.0005
+bband band vss v = u(v(band_sel1)-{vdd}/2)*1 + u(v(band_sel2)-{vdd}/2)*2 + u(v(band_sel3)-{vdd}/2)*3
++ + u(v(band_sel4)-{vdd}/2)*4 + u(v(band_sel5)-{vdd}/2)*5 + u(v(band_sel6)-{vdd}/2)*6 + u(v(band_sel7)-{vdd}/2)*7
+bfine fine vss v = u(v(fine0)-{vdd}/2)*1 + u(v(fine1)-{vdd}/2)*2 + u(v(fine2)-{vdd}/2)*4 + u(v(fine3)-{vdd}/2)*8
++ + u(v(fine4)-{vdd}/2)*16 + u(v(fine5)-{vdd}/2)*32 + u(v(fine6)-{vdd}/2)*64
+btrack track vss v = u(v(track0)-{vdd}/2)*1 + u(v(track1)-{vdd}/2)*2 + u(v(track2)-{vdd}/2)*4 + u(v(track3)-{vdd}/2)*8
++ + u(v(track4)-{vdd}/2)*16 + u(v(track5)-{vdd}/2)*32 + u(v(track6)-{vdd}/2)*64
+bfrequency frequency vss v = {f_fastest}*pow({band_ratio}, v(band))*(1-{fine_step}*v(fine))*(1-{track_step}*(v(track)-64))
+
+* phase in cycles on a 1 F integrator, reset while en is low
+bphase vss phase i = u(v(en)-{vdd}/2)*v(frequency) - (1-u(v(en)-{vdd}/2))*v(phase)*1e10
+cphase phase vss 1
+bclk clk_raw vss v = {vdd}/2*(1+tanh(30*(sin(2*pi*v(phase))+0.05)))
+rclk clk_raw dco_clk 1k
+cclk dco_clk vss 10f
+.ends dco_core

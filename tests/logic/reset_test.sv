@@ -1,0 +1,57 @@
+`timescale 1ns/1ps
+
+// Reset test: every output of tulvane_ctrl must be known after reset.
+module reset_test;
+
+    logic        ref_clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        go = 1'b0;
+    logic        cfg_we = 1'b0;
+    logic [2:0]  cfg_addr = 3'd3;
+    logic [15:0] cfg_wdata = 16'd0;
+    logic        fast = 1'bx;
+    logic [8:0]  count = 9'bx;
+
+    logic [15:0] cfg_rdata;
+    logic        run, track_mode, window, count_clear, out_en, lock, mon_flag;
+    logic [7:0]  band_sel;
+    logic [6:0]  fine, track;
+    logic [4:0]  n;
+
+    integer failed = 0;
+
+    tulvane_ctrl dut (.*);
+
+    always #10 ref_clk = ~ref_clk;
+
+    task automatic check_known(input string when);
+        logic [73:0] outputs;
+        outputs = {cfg_rdata, run, track_mode, band_sel, fine, track, n,
+                   window, count_clear, out_en, lock, mon_flag};
+        if ($isunknown(outputs)) begin
+            failed++;
+            $display("FAIL unknown output %s: cfg_rdata=%b run=%b track_mode=%b band_sel=%b fine=%b track=%b n=%b window=%b count_clear=%b out_en=%b lock=%b mon_flag=%b",
+                     when, cfg_rdata, run, track_mode, band_sel, fine, track, n,
+                     window, count_clear, out_en, lock, mon_flag);
+        end
+    endtask
+
+    initial begin
+        // asserted reset with the clock running, then inputs still unknown
+        #35 check_known("during reset");
+        #40 rst_n = 1'b1;
+        repeat (5) begin
+            @(posedge ref_clk) #1 check_known("after reset, rising edge");
+            @(negedge ref_clk) #1 check_known("after reset, falling edge");
+        end
+        fast = 1'b0;
+        count = 9'd0;
+        repeat (20) @(negedge ref_clk) #1 check_known("idle");
+        if (failed == 0)
+            $display("reset test: 1 passed, 0 failed");
+        else
+            $display("reset test: 0 passed, 1 failed (%0d unknown samples)", failed);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,439 @@
+`timescale 1ns/1ps
+
+// Closed-loop testbench of tulvane_ctrl around behavioural ring_enable, DCO,
+// divider, bbpd and monitor counter.
+module tulvane_ctrl_tb;
+
+    localparam real TREF = 20.0;
+
+    logic        ref_clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        go = 1'b0;
+    logic        cfg_we = 1'b0;
+    logic [2:0]  cfg_addr = 3'd0;
+    logic [15:0] cfg_wdata = 16'd0;
+    logic        fast = 1'b0;
+    logic [8:0]  count = 9'd0;
+
+    logic [15:0] cfg_rdata;
+    logic        run, track_mode, window, count_clear, out_en, lock, mon_flag;
+    logic [7:0]  band_sel;
+    logic [6:0]  fine, track;
+    logic [4:0]  n;
+
+    tulvane_ctrl dut (.*);
+
+    always #(TREF / 2) ref_clk = ~ref_clk;
+
+    // loop parameters
+    real f0        = 1.34;     // GHz at code 0
+    real scale     = 1.0;      // DCO offset, set per case
+    real restart   = 0.04;     // ns, reference path minus divider path
+    real t_buffer  = 0.15;
+    real t_replica = 0.15;
+    bit  dco_stop  = 1'b0;
+
+    integer passed = 0;
+    integer failed = 0;
+
+    task automatic check(input bit ok, input string what);
+        if (ok) begin
+            passed++;
+            $display("PASS %s", what);
+        end else begin
+            failed++;
+            $display("FAIL %s (t = %0.1f ns)", what, $realtime);
+        end
+    endtask
+
+    // behavioural ring_enable
+    logic en = 1'b0, arm = 1'b0, clear = 1'b1, ref_cmp = 1'b0;
+    integer busy = 0;
+    integer stop_count = 0;
+
+    always @(posedge ref_clk) begin
+        if (track_mode) begin
+            en <= 1'b1;
+            clear <= 1'b0;
+            stop_count <= 2;
+        end else if (stop_count > 0) begin
+            stop_count <= stop_count - 1;
+            if (stop_count == 1) begin
+                en <= 1'b0;
+                arm <= 1'b0;
+                clear <= 1'b1;
+            end
+        end else if (busy == 0 && run) begin
+            en <= 1'b1;
+            clear <= 1'b0;
+            busy <= 1;
+        end else if (busy == 0) begin
+            clear <= 1'b1;
+        end
+    end
+
+    always @(negedge ref_clk) begin
+        if (track_mode && en)
+            arm <= 1'b1;
+        else if (stop_count == 0 && !track_mode) begin
+            if (busy == 1) begin
+                arm <= 1'b1;
+                busy <= 2;
+            end else if (busy == 2) begin
+                en <= 1'b0;
+                arm <= 1'b0;
+                clear <= 1'b1;
+                busy <= 0;
+            end
+        end
+    end
+
+    always @(ref_clk) ref_cmp <= #(t_replica + restart) ref_clk;
+
+    // behavioural DCO: period from the code, first edge one period after en
+    logic dco_clk = 1'b1;
+    real  period_ns;
+
+    function automatic real dco_freq();
+        integer b;
+        real f;
+        b = 0;
+        for (int i = 0; i < 8; i++) if (band_sel[i]) b = i;
+        f = f0 * scale * (0.84 ** b) * (0.998 ** fine) * (0.9995 ** (real'(track) - 64.0));
+        return f;
+    endfunction
+
+    always @(posedge en) begin : ring
+        real t_next;
+        t_next = $realtime + t_buffer;
+        while (en) begin
+            period_ns = 1.0 / dco_freq();
+            t_next = t_next + period_ns;
+            #(t_next - period_ns / 2.0 - $realtime);
+            if (!en) disable ring;
+            if (!dco_stop) dco_clk = 1'b0;
+            #(t_next - $realtime);
+            if (!dco_stop) dco_clk = 1'b1;
+        end
+    end
+
+    always @(negedge en) dco_clk <= #0.2 1'b1;
+
+    // divider
+    integer div_count = 0;
+    logic   div_clk = 1'b0;
+
+    always @(posedge dco_clk or posedge clear) begin
+        if (clear) begin
+            div_count <= 0;
+            div_clk <= 1'b0;
+        end else begin
+            if (div_count == n - 1) begin
+                div_count <= 0;
+                div_clk <= 1'b1;
+            end else begin
+                div_count <= div_count + 1;
+                if (div_count == n / 2) div_clk <= 1'b0;
+            end
+        end
+    end
+
+    // bbpd
+    bit  ref_seen = 0, div_seen = 0;
+    real t_div_edge = 0.0, t_ref_edge = 0.0, phase_ps = 0.0;
+
+    always @(posedge ref_cmp) begin
+        if (arm && !clear) begin
+            t_ref_edge = $realtime;
+            if (div_seen) begin
+                phase_ps = (t_div_edge - t_ref_edge) * 1000.0;
+                fast <= #1.0 1'b1;
+                div_seen = 0;
+            end else begin
+                fast <= #1.0 1'b0;
+                ref_seen = 1;
+            end
+        end
+    end
+
+    always @(posedge div_clk) begin
+        t_div_edge = $realtime;
+        if (!clear) begin
+            if (ref_seen) begin
+                phase_ps = (t_div_edge - t_ref_edge) * 1000.0;
+                ref_seen = 0;
+            end else begin
+                div_seen = 1;
+            end
+        end
+    end
+
+    always @(posedge clear) begin
+        ref_seen = 0;
+        div_seen = 0;
+    end
+
+    // monitor counter
+    logic window_dco = 1'b0;
+    always @(posedge dco_clk) window_dco <= window;
+    always @(posedge dco_clk or posedge count_clear) begin
+        if (count_clear)
+            count <= 9'd0;
+        else if (window_dco && count != 9'h1ff)
+            count <= count + 9'd1;
+    end
+
+    // invariants
+    logic [9:0] word_seen, kept;
+    logic [9:0] band_word;
+    logic       in_search;
+    integer     lock_with_flag = 0, kept_cleared = 0, band_changed = 0;
+    integer     searches = 0;
+    logic [7:0] band_frozen;
+    logic [6:0] fine_frozen;
+
+    always @(posedge lock) begin
+        #0.1;
+        if (mon_flag) lock_with_flag++;
+    end
+
+    always @(negedge ref_clk) if (dut.start) searches++;
+
+    logic track_seen = 1'b0;
+
+    always @(negedge ref_clk) begin
+        #1;
+        if (dut.state == 3'd1) begin
+            kept = 10'd0;
+        end else if (dut.state == 3'd2) begin
+            if (((dut.word & kept) != kept)) kept_cleared++;
+            for (int i = 9; i >= 0; i--)
+                if (i > dut.trial && dut.word[i]) kept[i] = 1'b1;
+        end
+        if (track_mode && track_seen) begin
+            if (band_sel != band_frozen || fine != fine_frozen) band_changed++;
+        end else begin
+            band_frozen = band_sel;
+            fine_frozen = fine;
+        end
+        track_seen = track_mode;
+    end
+
+    // residual injection at the start of tracking
+    bit  inject = 0;
+    real residual = 0.0;
+    real target_ghz;
+
+    always @(posedge track_mode) begin
+        if (inject) begin
+            real f_at_mid;
+            target_ghz = n / TREF;
+            scale = 1.0;
+            #0.01;
+            f_at_mid = f0 * (0.84 ** dut.word[9:7]) * (0.998 ** dut.word[6:0]);
+            scale = target_ghz * (1.0 + residual) / f_at_mid;
+        end
+    end
+
+    // stimulus helpers
+    task automatic write_reg(input [2:0] addr, input [15:0] data);
+        @(negedge ref_clk);
+        cfg_addr = addr;
+        cfg_wdata = data;
+        cfg_we = 1'b1;
+        @(negedge ref_clk);
+        cfg_we = 1'b0;
+    endtask
+
+    task automatic pulse_go(input real width);
+        go = 1'b1;
+        #(width);
+        go = 1'b0;
+    endtask
+
+    real t_go, t_lock;
+
+    // waits for lock and checks time and phase
+    task automatic expect_lock(input string name);
+        real limit;
+        limit = t_go + 40.0 * TREF;
+        fork
+            begin
+                wait (lock === 1'b1);
+            end
+            begin
+                #(limit - $realtime + 1.0);
+            end
+        join_any
+        disable fork;
+        t_lock = $realtime;
+        check(lock === 1'b1 && t_lock <= limit,
+              $sformatf("%s: lock after %0.1f periods (limit 40)", name, (t_lock - t_go) / TREF));
+        check(lock === 1'b1 && phase_ps < 100.0 && phase_ps > -100.0,
+              $sformatf("%s: phase error at lock %0.1f ps", name, phase_ps));
+    endtask
+
+    task automatic expect_hold(input string name, input integer periods);
+        integer drops;
+        real worst;
+        drops = 0;
+        worst = 0.0;
+        repeat (periods) begin
+            @(negedge ref_clk);
+            if (!lock) drops++;
+            if (phase_ps > worst) worst = phase_ps;
+            if (-phase_ps > worst) worst = -phase_ps;
+        end
+        check(drops == 0 && !mon_flag,
+              $sformatf("%s: lock held %0d periods, worst phase %0.1f ps, count %0d", name, periods, worst, dut.count_read));
+    endtask
+
+    task automatic start_search(input [4:0] ratio);
+        write_reg(3'd1, {11'd0, ratio});
+        @(posedge ref_clk);
+        #3;
+        t_go = $realtime;
+        pulse_go(2.0);
+    endtask
+
+    initial begin
+        $display("tulvane_ctrl closed-loop bench");
+        #55 rst_n = 1'b1;
+        #100;
+        write_reg(3'd0, 16'h0001);
+
+        // cold start at N = 18
+        restart = 0.04;
+        start_search(5'd18);
+        expect_lock("cold start N=18");
+        check(out_en === 1'b1, "cold start N=18: out_en follows lock");
+        expect_hold("cold start N=18", 100);
+
+        // relock 18 to 9, then 9 to 18
+        restart = -0.06;
+        start_search(5'd9);
+        wait (lock === 1'b0);
+        expect_lock("relock N=9");
+        expect_hold("relock N=9", 100);
+
+        restart = 0.02;
+        start_search(5'd18);
+        fork
+            begin : drop
+                real t0;
+                t0 = $realtime;
+                wait (lock === 1'b0);
+                check(($realtime - t0) <= 4.0 * TREF && out_en === 1'b0,
+                      $sformatf("relock 9 to 18: lock falls %0.1f periods after go, gate closed", ($realtime - t0) / TREF));
+            end
+        join
+        expect_lock("relock 9 to 18");
+        expect_hold("relock 9 to 18", 100);
+
+        // residual after the search: +1 fine step plus 80 ps, and -2 fine steps
+        restart = 0.08;
+        inject = 1;
+        residual = 0.002 + 0.004;
+        start_search(5'd12);
+        wait (lock === 1'b0);
+        expect_lock("residual +1 fine step +80 ps N=12");
+        expect_hold("residual +1 fine step +80 ps N=12", 200);
+
+        restart = 0.0;
+        residual = -0.004;
+        start_search(5'd15);
+        wait (lock === 1'b0);
+        expect_lock("residual -2 fine steps N=15");
+        expect_hold("residual -2 fine steps N=15", 200);
+        inject = 0;
+        scale = 1.0;
+
+        // go pulses during a search give one more search
+        searches = 0;
+        start_search(5'd16);
+        repeat (8) @(negedge ref_clk);
+        for (int k = 0; k < 5; k++) begin
+            repeat (3) @(posedge ref_clk);
+            #(0.3 + 3.7 * k);
+            pulse_go(1.0);
+        end
+        wait (dut.state == 3'd3);
+        @(negedge ref_clk);
+        t_go = $realtime - 3.0 * TREF;
+        wait (dut.state == 3'd2);
+        wait (dut.state == 3'd3);
+        expect_lock("go during search N=16");
+        check(searches == 2, $sformatf("go during search: %0d searches (expect 2)", searches));
+
+        // a go held for 100 periods starts one search
+        searches = 0;
+        @(posedge ref_clk);
+        t_go = $realtime;
+        go = 1'b1;
+        repeat (100) @(posedge ref_clk);
+        go = 1'b0;
+        repeat (10) @(posedge ref_clk);
+        check(searches == 1 && lock === 1'b1, $sformatf("held go: %0d searches, lock %b", searches, lock));
+
+        // stopped DCO
+        begin
+            real t_stop;
+            integer periods;
+            t_stop = $realtime;
+            dco_stop = 1'b1;
+            fork
+                wait (mon_flag === 1'b1);
+                #(30 * TREF);
+            join_any
+            disable fork;
+            periods = int'(($realtime - t_stop) / TREF);
+            check(mon_flag === 1'b1 && lock === 1'b0 && out_en === 1'b0 && periods <= 20,
+                  $sformatf("stopped DCO flagged after %0d periods, count %0d, lock %b", periods, dut.count_read, lock));
+            dco_stop = 1'b0;
+        end
+
+        // target outside the range
+        f0 = 0.6;
+        start_search(5'd18);
+        repeat (60) @(negedge ref_clk);
+        check(dut.cal_fail === 1'b1 && lock === 1'b0 && out_en === 1'b0,
+              $sformatf("target out of range: cal_fail %b, word %h, lock %b", dut.cal_fail, dut.word, lock));
+        f0 = 1.34;
+
+        // recovery from cal_fail, auto-relock on a stopped DCO
+        write_reg(3'd0, 16'h0003);
+        start_search(5'd10);
+        expect_lock("after cal_fail N=10");
+        dco_stop = 1'b1;
+        repeat (80) @(negedge ref_clk);
+        check(dut.cal_fail === 1'b1 && lock === 1'b0,
+              $sformatf("auto-relock on a stopped DCO ends in cal_fail (attempt %0d)", dut.attempt));
+        dco_stop = 1'b0;
+
+        // refused ratio
+        write_reg(3'd1, 16'd19);
+        write_reg(3'd3, 16'd0);
+        @(negedge ref_clk);
+        check(cfg_rdata[3] === 1'b1, "ratio 19 refused, err set");
+        cfg_addr = 3'd1;
+        @(negedge ref_clk);
+        @(negedge ref_clk);
+        check(cfg_rdata[4:0] === 5'd10, $sformatf("ratio kept at %0d", cfg_rdata[4:0]));
+
+        check(lock_with_flag == 0, "invariant: lock never rose with mon_flag high");
+        check(kept_cleared == 0, "invariant: no kept search bit cleared");
+        check(band_changed == 0, "invariant: band and fine frozen while tracking");
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+    initial begin
+        #400000;
+        $display("FAIL bench timeout");
+        failed++;
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+endmodule
