@@ -202,16 +202,20 @@ def tracking(args, rundir, offsets, name):
 
 
 def crossing(points):
-    """Skew where fast switches from 1 (divided edge first, negative skew) to 0."""
+    """Skew where fast switches from 1 (divided edge first, negative skew) to 0.
+
+    Near the tie the reading can flip back and forth over a fraction of a picosecond of
+    numerical noise, so we place the crossing by the count of ones and report the width of
+    the mixed band separately.
+    """
     points = sorted(points)
-    ones = [s for s, f in points if f == 1]
-    zeros = [s for s, f in points if f == 0]
-    if not ones or not zeros:
-        return None, 0
-    last_one, first_zero = max(ones), min(zeros)
-    # count non-monotonic readings
-    bad = sum(1 for s, f in points if (f == 1 and s > first_zero) or (f == 0 and s < last_one))
-    return 0.5 * (last_one + first_zero), bad
+    ones = sum(f for _, f in points)
+    if ones == 0 or ones == len(points):
+        return None, 0.0
+    estimate = 0.5 * (points[ones - 1][0] + points[ones][0])
+    last_one = max(s for s, f in points if f == 1)
+    first_zero = min(s for s, f in points if f == 0)
+    return estimate, max(0.0, last_one - first_zero)
 
 
 def main():
@@ -236,18 +240,23 @@ def main():
     mid, bad = crossing(points)
     if mid is None:
         sys.exit("tracking: no crossing in +-20 ps")
+
+    # the last decision leaves a little memory, so sweep both ways and take the mean
     fine = [mid - 2e-12 + k * 0.2e-12 for k in range(21)]
-    fine_points, fine_stuck, _ = tracking(args, rundir, fine, "track_fine")
-    offset, fine_bad = crossing(fine_points)
-    if offset is None:
-        sys.exit("tracking: no crossing in the fine sweep")
+    up_points, up_stuck, _ = tracking(args, rundir, fine, "track_up")
+    down_points, down_stuck, _ = tracking(args, rundir, fine[::-1], "track_down")
+    up, up_bad = crossing(up_points)
+    down, down_bad = crossing(down_points)
+    if up is None or down is None:
+        sys.exit("tracking: no crossing in the fine sweeps")
     tie_failures = sum(1 for s, f in points if abs(s) > 19e-12 and f != int(s < 0))
 
     results.update({
         "tie_20ps_failures": tie_failures,
-        "offset_ps": offset * 1e12,
-        "offset_nonmonotonic": bad + fine_bad,
-        "track_reset_failures": stuck + fine_stuck,
+        "offset_ps": 0.5 * (up + down) * 1e12,
+        "offset_hysteresis_ps": abs(up - down) * 1e12,
+        "offset_mixed_band_ps": max(bad, up_bad, down_bad) * 1e12,
+        "track_reset_failures": stuck + up_stuck + down_stuck,
         "track_power_uw": power * 1e6,
     })
     for key, value in results.items():

@@ -16,6 +16,7 @@ WINDOW = 8 * REFERENCE
 FIRST_OPEN = 20e-9
 CONTROL_EDGE = 100e-12
 CLOCK_EDGE = 50e-12
+CPU_SECONDS = []
 CORNERS = {"tt": (1.20, 25), "ss": (1.14, 125), "ff": (1.26, -40)}
 
 
@@ -100,7 +101,7 @@ xdut dco_clk window count_clear count0 count1 count2 count3 count4 count5 count6
 .control
 set num_threads=1
 tran {step:.4g} {stop:.6g} 0 {step:.4g}
-wrdata {name}_gated.txt v(xdut.count_clk)
+wrdata {name}_gated.txt v(xdut.count_clk_b)
 .endc
 .end
 """
@@ -118,6 +119,10 @@ def run(args, name, frequency, frames, rest=None):
     if result.returncode != 0:
         sys.exit(f"ngspice failed on {name}, see {name}.log")
     values = {}
+    seconds = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", result.stdout)
+    if seconds:
+        CPU_SECONDS.append(float(seconds.group(1)))
+        print(f"cpu_seconds_{name} = {float(seconds.group(1)):.1f}")
     for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M):
         values[match.group(1).lower()] = float(match.group(2))
     expected = [line.split()[2] for line in text.splitlines() if line.startswith(".meas")]
@@ -139,13 +144,13 @@ def word(values, prefix, vdd):
 
 
 def pulse_widths(path, vdd):
-    """Shortest high and low time of the gated clock, from its waveform."""
+    """Shortest high and low time of the gated clock, from its inverted waveform."""
     times, levels = [], []
     for line in Path(path).read_text().split("\n"):
         parts = line.split()
         if len(parts) >= 2:
             times.append(float(parts[0]))
-            levels.append(float(parts[1]))
+            levels.append(vdd - float(parts[1]))
     crossings = []
     for k in range(1, len(times)):
         a, b = levels[k - 1] - vdd / 2, levels[k] - vdd / 2
@@ -212,6 +217,7 @@ def main():
         print(f"stopped_{rest}_window1 = {second}")
         failures += abs(first - 144) > 1 or cleared != 0 or second != 0
 
+    print(f"cpu_seconds_total = {sum(CPU_SECONDS):.1f}")
     print(f"failures = {failures}")
     return 1 if failures else 0
 

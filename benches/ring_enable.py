@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Transient testbench of ring_enable: search runs, tracking entry and exit, power-on settling."""
 import os
+import resource
 import subprocess
 import sys
 
@@ -13,6 +14,7 @@ RUN_DIR = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "runs/ring_enable"))
 PROCESS = os.environ.get("SIGNOFF_PROCESS", "tt")
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 TEMP = float(os.environ.get("SIGNOFF_TEMP", "25"))
+RESISTOR = os.environ.get("SIGNOFF_RES", {"ff": "bcs", "ss": "wcs"}.get(PROCESS, "typ"))
 
 PERIOD = 20e-9
 T0 = 5e-9                  # first rising edge of the reference source
@@ -21,6 +23,7 @@ WINDOW = 2e-9              # an output edge must follow its reference edge withi
 MAX_STEP = float(os.environ.get("RING_ENABLE_MAX_STEP", "25e-12"))
 
 failures = []
+cpu_seconds = {}
 
 
 def rise(k):
@@ -46,6 +49,7 @@ def deck(name, stop, run_changes, track_changes, initial=""):
     stdcells = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     return f"""* ring_enable {name}
 .lib cornerMOSlv.lib mos_{PROCESS}
+.lib cornerRES.lib res_{RESISTOR}
 .include {stdcells}
 .include {NETLIST}
 .temp {TEMP}
@@ -67,8 +71,9 @@ Rtrack track_src track_mode 1k
 
 Xdut ref_clk run track_mode en arm clear ref_cmp vdd 0 ring_enable
 
-* next-stage gate loads: ring NAND, bbpd inputs, divider reset
-Cen en 0 5f
+* next-stage loads: ring NAND behind its rppd, bbpd inputs, divider reset
+Xen_r en en_nand 0 rppd w=1.0e-6 l=0.45e-6 m=1 b=0
+Cen en_nand 0 30f
 Carm arm 0 5f
 Cclear clear 0 15f
 Cref_cmp ref_cmp 0 5f
@@ -78,7 +83,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5p {stop:.4e} 0 {MAX_STEP:.3e}
-wrdata {name}.txt v(ref_clk) v(en) v(arm) v(clear) v(ref_cmp) v(run) v(track_mode) i(Vdut) v(xdut.ren) v(xdut.rclk)
+wrdata {name}.txt v(ref_clk) v(en) v(arm) v(clear) v(ref_cmp) v(run) v(track_mode) i(Vdut) v(xdut.en_copy) v(xdut.clk_copy) v(en_nand)
 quit
 .endc
 .end
@@ -90,8 +95,11 @@ def simulate(name, text):
     with open(path, "w") as f:
         f.write(text)
     env = dict(os.environ, PDK="ihp-sg13g2")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=RUN_DIR, env=env,
                             capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_seconds[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     with open(os.path.join(RUN_DIR, f"{name}.log"), "w") as f:
         f.write(result.stdout + result.stderr)
     data_path = os.path.join(RUN_DIR, f"{name}.txt")
@@ -100,7 +108,7 @@ def simulate(name, text):
         sys.exit(1)
     data = np.loadtxt(data_path, skiprows=1)
     os.remove(data_path)
-    columns = ["time", "ref_clk", "en", "arm", "clear", "ref_cmp", "run", "track_mode", "idd", "en_copy", "dco_copy"]
+    columns = ["time", "ref_clk", "en", "arm", "clear", "ref_cmp", "run", "track_mode", "idd", "en_copy", "dco_copy", "en_nand"]
     return {c: data[:, i] for i, c in enumerate(columns)}
 
 
@@ -166,6 +174,10 @@ def sequence():
         for label, d in delays:
             results[f"{signal}_{kind}_{label}_ps"] = d * 1e12
 
+    # between its own edges every output sits near a rail
+    for signal in ("en", "arm", "clear", "ref_cmp"):
+        check_levels(wave, signal, settle)
+
     # replica: every rising reference edge after settling gives one rising ref_cmp
     cmp_rise = crossings(t, wave["ref_cmp"], +1)
     cmp_delays = []
@@ -175,6 +187,10 @@ def sequence():
         if len(hits):
             cmp_delays.append(hits[0] - r)
     check(np.sum(cmp_rise > settle) == np.sum(ref_rise > settle), "ref_cmp: extra rising edges")
+    cmp_fall = crossings(t, wave["ref_cmp"], -1)
+    for r in ref_rise[ref_rise > settle][1:]:
+        check(np.any((cmp_fall > r - PERIOD) & (cmp_fall < r - 1e-9)),
+              f"ref_cmp: not low before the ref_clk rise at {r * 1e9:.2f} ns")
     cmp_delays = np.array(cmp_delays)
 
     # replica stages, for trimming against the real restart path
@@ -184,6 +200,8 @@ def sequence():
         stages.append(np.mean([edges[(edges > r) & (edges < r + WINDOW)][0] - r
                                for r in ref_rise[ref_rise > settle]]))
     results["replica_en_copy_ps"] = stages[0] * 1e12
+    results["replica_en_copy_minus_en_ps"] = stages[0] * 1e12 - np.mean(
+        [results[f"en_rise_{label}_ps"] for label in ("s1", "s2", "s3", "track")])
     results["replica_dco_buffer_ps"] = (stages[1] - stages[0]) * 1e12
     results["replica_retime_and_buffer_ps"] = (stages[2] - stages[1]) * 1e12
 
@@ -199,6 +217,19 @@ def sequence():
     return results
 
 
+def check_levels(wave, signal, after):
+    """No excursion beyond 15 % of the supply except within 1 ns of a full edge."""
+    t, v = wave["time"], wave[signal]
+    edges = np.concatenate([crossings(t, v, +1), crossings(t, v, -1)])
+    busy = np.zeros(len(t), dtype=bool)
+    for e in edges:
+        busy |= (t > e - 0.3e-9) & (t < e + 1e-9)
+    quiet = (t > after) & ~busy
+    middle = (v > 0.15 * VDD) & (v < 0.85 * VDD)
+    bad = quiet & middle
+    check(not np.any(bad), f"{signal}: glitch or slow level near {t[bad][0] * 1e9:.2f} ns" if np.any(bad) else "")
+
+
 def match_edge(wave, signal, direction, label, nominal, ref_edges, after):
     edges = crossings(wave["time"], wave[signal], direction)
     edges = edges[edges > after]
@@ -209,18 +240,19 @@ def match_edge(wave, signal, direction, label, nominal, ref_edges, after):
     return [(label, hits[0] - ref if len(hits) else float("nan"))]
 
 
-# Power-on states that take longest to clear: en high with the tracking history set.
-# Nodes are slave storage of rising-edge flops (q = not s) and master storage of
-# falling-edge flops (q = m), since those hold while ref_clk starts low.
+# Power-on states with en high. ref_clk starts low, so the nodes that hold are the
+# falling-edge master mf (en = mf) and the track history t, t1.
 POWER_ON_STATES = {
-    "en_high_track_history": {"a_s": 0, "ab_s": 1, "b_m": 0, "t_s": 0, "t1_s": 1, "mid_s": 0, "c_m": 1},
-    "en_high_exit_pending": {"a_s": 1, "ab_s": 0, "b_m": 1, "t_s": 1, "t1_s": 0, "mid_s": 0, "c_m": 1},
-    "en_high_no_history": {"a_s": 0, "ab_s": 1, "b_m": 0, "t_s": 1, "t1_s": 1, "mid_s": 1, "c_m": 0},
-    "pair_out_of_step": {"a_s": 1, "ab_s": 1, "b_m": 0, "t_s": 1, "t1_s": 1, "mid_s": 1, "c_m": 1},
+    "en_high_track_history": {"mf": 1, "t": 1, "t1": 1},
+    "en_high_track_entry": {"mf": 1, "t": 1, "t1": 0},
+    "en_high_exit_pending": {"mf": 1, "t": 0, "t1": 1},
+    "en_high_no_history": {"mf": 1, "t": 0, "t1": 0},
 }
 
 
 def power_on():
+    if os.environ.get("RING_ENABLE_SKIP_POWER_ON"):
+        return {}
     worst = 0
     for name, state in POWER_ON_STATES.items():
         ic = ".ic " + " ".join(f"v(xdut.{node})={level * VDD:.2f}" for node, level in state.items())
@@ -241,6 +273,11 @@ def power_on():
     return {"power_on_settle_periods_worst": worst}
 
 
+def count_devices():
+    with open(NETLIST) as f:
+        return sum(1 for line in f if line[:1] in ("X", "C", "R", "M"))
+
+
 def main():
     os.makedirs(RUN_DIR, exist_ok=True)
     init = os.path.join(RUN_DIR, ".spiceinit")
@@ -249,6 +286,9 @@ def main():
             dst.write(src.read())
     results = sequence()
     results.update(power_on())
+    results["device_count"] = count_devices()
+    results["cpu_seconds_sequence"] = cpu_seconds["sequence"]
+    results["cpu_seconds_total"] = sum(cpu_seconds.values())
     for key, value in results.items():
         print(f"{key} = {value:.4g}")
         check(np.isfinite(value), f"{key} missing")

@@ -8,6 +8,9 @@ read_slang {*}[lmap name $sources {string cat rtl/ $name .sv}] --top tulvane_ctr
 hierarchy -check -top tulvane_ctrl
 synth -top tulvane_ctrl -flatten
 
+# no combinational loops
+check -assert
+
 # no latches before or after mapping
 select -assert-none t:\$dlatch t:\$_DLATCH*
 dfflibmap -liberty $liberty

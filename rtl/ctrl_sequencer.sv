@@ -19,7 +19,7 @@ module ctrl_sequencer #(
     input  logic       lock,
     input  logic       trouble,
     input  logic       last_trial,
-    input  logic [9:0] word_next,
+    input  logic [9:0] word_final,
 
     output logic       run,
     output logic       track_mode,
@@ -82,7 +82,7 @@ module ctrl_sequencer #(
     assign attempt_failed = tracking && ((lock && trouble) || (!lock && wait_count == LOCK_TIMEOUT));
     assign retry          = attempt_failed && auto_relock && (attempt < 2'(ATTEMPTS - 1));
     assign sample         = (state == SEARCH) && phase;
-    assign out_of_range   = (word_next == 10'd0) || (word_next == 10'h3ff);
+    assign out_of_range   = (word_final == 10'd0) || (word_final == 10'h3ff);
 
     always_comb begin
         state_next = state;

@@ -19,6 +19,7 @@ module freq_monitor (
     output logic       count_clear,
     output logic [8:0] count_read,
     output logic       read,
+    output logic       flag_now,
     output logic       flag_next,
     output logic       mon_flag,
     output logic       clean_seen
@@ -76,14 +77,10 @@ module freq_monitor (
     assign expected   = {1'b0, ratio, 3'b000};
     assign difference = (count >= expected) ? count - expected : expected - count;
 
-    always_comb begin
-        if (restart)
-            flag_next = 1'b0;
-        else if (read)
-            flag_next = (difference >= threshold);
-        else
-            flag_next = mon_flag;
-    end
+    // The sequencer sees the flag before the restart term, because its
+    // retry decision drives restart and would otherwise close a loop.
+    assign flag_now  = read ? (difference >= threshold) : mon_flag;
+    assign flag_next = flag_now && !restart;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -8,7 +8,7 @@
 // search.
 module lock_detect #(
     parameter logic [2:0] LOCK_GEAR = 3'd2,
-    parameter logic [3:0] LOCK_RUN  = 4'd2
+    parameter logic [3:0] LOCK_RUN  = 4'd3
 ) (
     input  logic       clk,
     input  logic       rst_n,

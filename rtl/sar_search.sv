@@ -14,6 +14,7 @@ module sar_search (
 
     output logic [9:0] word,
     output logic [9:0] word_next,
+    output logic [9:0] word_final,
     output logic [3:0] trial,
     output logic       last_trial
 );
@@ -21,6 +22,9 @@ module sar_search (
     logic [3:0] trial_next;
 
     assign last_trial = (trial == 4'd0);
+
+    // result if this is the last sample, kept apart from the start path
+    assign word_final = {word[9:1], fast};
 
     always_comb begin
         word_next  = word;

@@ -5,15 +5,18 @@
 // The gains step down one gear at each reversal of the decisions. In the
 // gears flagged in AVERAGE the integral is first reset to the mean code of
 // the run that just ended, which removes the overshoot that a ramping
-// integral leaves when the phase crosses zero.
+// integral leaves when the phase crosses zero. The first decision after a
+// load is ignored, because its sign comes from where the search stopped
+// inside a fine step, not from the frequency error.
 module track_filter #(
     parameter int FRAC   = 9,
     parameter int GEARS  = 7,
     // gains in LSB scaled by 2**FRAC, gear 0 first
-    parameter logic [GEARS*16-1:0] KP = {16'd32, 16'd64, 16'd128, 16'd256, 16'd512, 16'd1024, 16'd2048},
-    parameter logic [GEARS*16-1:0] KI = {16'd1, 16'd2, 16'd8, 16'd32, 16'd128, 16'd256, 16'd1024},
-    parameter logic [GEARS*4-1:0]  DWELL   = {4'd1, 4'd1, 4'd1, 4'd1, 4'd1, 4'd1, 4'd2},
-    parameter logic [GEARS-1:0]    AVERAGE = 7'b000_0011,
+    parameter logic [GEARS*16-1:0] KP = {16'd32, 16'd64, 16'd128, 16'd256, 16'd512, 16'd2048, 16'd2048},
+    parameter logic [GEARS*16-1:0] KI = {16'd1, 16'd2, 16'd4, 16'd16, 16'd64, 16'd512, 16'd2048},
+    // decisions spent in a gear before a reversal may step it down
+    parameter logic [GEARS*4-1:0]  DWELL   = {4'd4, 4'd4, 4'd4, 4'd4, 4'd1, 4'd1, 4'd2},
+    parameter logic [GEARS-1:0]    AVERAGE = 7'b000_0111,
     parameter logic [6:0] PRESET = 7'd66
 ) (
     input  logic       clk,
@@ -40,7 +43,8 @@ module track_filter #(
     logic [FRAC-1:0] dither;
     logic            last_fast;
     logic [3:0]      dwell_count;
-    logic [6:0]      track_q;
+    logic            primed;
+    logic            step;
 
     logic [15:0] kp_now, ki_next, kp_next;
     logic [3:0]  dwell_now;
@@ -65,7 +69,8 @@ module track_filter #(
     // gear step on reversal
     assign kp_now    = KP[gear*16 +: 16];
     assign dwell_now = DWELL[gear*4 +: 4];
-    assign reversal  = decide && (fast != last_fast) && (run_length != 4'd0);
+    assign step      = decide && primed;
+    assign reversal  = step && (fast != last_fast) && (run_length != 4'd0);
     assign shift     = reversal && (dwell_count >= dwell_now) && (gear != 3'(GEARS - 1));
     assign gear_next = shift ? gear + 3'd1 : gear;
     assign ki_next   = KI[gear_next*16 +: 16];
@@ -96,8 +101,8 @@ module track_filter #(
     end
 
     // sigma-delta on the fraction
-    assign dither_sum = {1'b0, dither} + {1'b0, (decide ? value[FRAC-1:0] : integral[FRAC-1:0])};
-    assign code_int   = {1'b0, (decide ? value[W-1:FRAC] : integral[W-1:FRAC])} + {7'd0, dither_sum[FRAC]};
+    assign dither_sum = {1'b0, dither} + {1'b0, (step ? value[FRAC-1:0] : integral[FRAC-1:0])};
+    assign code_int   = {1'b0, (step ? value[W-1:FRAC] : integral[W-1:FRAC])} + {7'd0, dither_sum[FRAC]};
 
     always_comb begin
         if (load)
@@ -111,9 +116,9 @@ module track_filter #(
     end
 
     // decision state as it will be after this edge
-    assign gear_after = decide ? gear_next : gear;
+    assign gear_after = step ? gear_next : gear;
     always_comb begin
-        if (!decide)
+        if (!step)
             run_after = run_length;
         else if (reversal)
             run_after = 4'd1;
@@ -134,6 +139,7 @@ module track_filter #(
             run_length  <= 4'd0;
             dwell_count <= 4'd0;
             gear        <= 3'd0;
+            primed      <= 1'b0;
         end else if (load) begin
             integral    <= {PRESET, {FRAC{1'b0}}};
             run_start   <= {PRESET, {FRAC{1'b0}}};
@@ -142,9 +148,12 @@ module track_filter #(
             run_length  <= 4'd0;
             dwell_count <= 4'd0;
             gear        <= 3'd0;
+            primed      <= 1'b0;
         end else if (active) begin
             dither <= dither_sum[FRAC-1:0];
-            if (decide) begin
+            if (decide)
+                primed <= 1'b1;
+            if (step) begin
                 integral  <= integral_next;
                 last_fast <= fast;
                 gear      <= gear_next;

@@ -41,7 +41,7 @@ module tulvane_ctrl (
     logic [2:0]  state;
     logic [1:0]  attempt;
 
-    logic [9:0]  word, word_next;
+    logic [9:0]  word, word_next, word_final;
     logic [3:0]  trial;
     logic        last_trial;
 
@@ -51,7 +51,7 @@ module tulvane_ctrl (
     logic        saturated;
 
     logic [8:0]  count_read;
-    logic        read, flag_next, clean_seen;
+    logic        read, flag_now, flag_next, clean_seen;
     logic        lock_next, lock_drop;
 
     // reset, released on a rising edge
@@ -76,8 +76,8 @@ module tulvane_ctrl (
     ctrl_sequencer sequencer (
         .clk(ref_clk), .rst_n(rst_sync_n), .go,
         .ratio, .auto_relock, .lock,
-        .trouble(flag_next || saturated),
-        .last_trial, .word_next,
+        .trouble(flag_now || saturated),
+        .last_trial, .word_final,
         .run, .track_mode, .n,
         .start, .sample, .load, .tracking, .stay_tracking, .decide,
         .cal_fail, .state, .attempt, .go_waiting
@@ -86,7 +86,7 @@ module tulvane_ctrl (
     sar_search search (
         .clk(ref_clk), .rst_n(rst_sync_n),
         .start, .sample, .fast,
-        .word, .word_next, .trial, .last_trial
+        .word, .word_next, .word_final, .trial, .last_trial
     );
 
     track_filter filter (
@@ -99,7 +99,7 @@ module tulvane_ctrl (
         .clk(ref_clk), .rst_n(rst_sync_n),
         .tracking(track_mode), .restart(start),
         .ratio(n), .threshold, .count,
-        .window, .count_clear, .count_read, .read, .flag_next, .mon_flag, .clean_seen
+        .window, .count_clear, .count_read, .read, .flag_now, .flag_next, .mon_flag, .clean_seen
     );
 
     lock_detect lock_flag (

@@ -19,6 +19,7 @@ module reset_test;
     logic [4:0]  n;
 
     integer failed = 0;
+    logic [11:0] unknown_outputs = '0;
 
     tulvane_ctrl dut (.*);
 
@@ -30,6 +31,10 @@ module reset_test;
                    window, count_clear, out_en, lock, mon_flag};
         if ($isunknown(outputs)) begin
             failed++;
+            unknown_outputs |= {$isunknown(cfg_rdata), $isunknown(run), $isunknown(track_mode),
+                                $isunknown(band_sel), $isunknown(fine), $isunknown(track),
+                                $isunknown(n), $isunknown(window), $isunknown(count_clear),
+                                $isunknown(out_en), $isunknown(lock), $isunknown(mon_flag)};
             $display("FAIL unknown output %s: cfg_rdata=%b run=%b track_mode=%b band_sel=%b fine=%b track=%b n=%b window=%b count_clear=%b out_en=%b lock=%b mon_flag=%b",
                      when, cfg_rdata, run, track_mode, band_sel, fine, track, n,
                      window, count_clear, out_en, lock, mon_flag);
@@ -47,6 +52,7 @@ module reset_test;
         fast = 1'b0;
         count = 9'd0;
         repeat (20) @(negedge ref_clk) #1 check_known("idle");
+        $display("reset_unknowns = %0d", $countones(unknown_outputs));
         if (failed == 0)
             $display("reset test: 1 passed, 0 failed");
         else

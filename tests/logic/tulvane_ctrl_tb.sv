@@ -93,6 +93,16 @@ module tulvane_ctrl_tb;
     // behavioural DCO: period from the code, first edge one period after en
     logic dco_clk = 1'b1;
     real  period_ns;
+    real  jitter_ps = 0.0;     // rms over one reference period
+    integer seed = 7;
+
+    // Gaussian period jitter, scaled so that the divided edge gathers
+    // jitter_ps rms over one reference period
+    function automatic real period_jitter();
+        if (jitter_ps == 0.0)
+            return 0.0;
+        return jitter_ps * 1.0e-3 / $sqrt(real'(n)) * real'($dist_normal(seed, 0, 1000)) / 1000.0;
+    endfunction
 
     function automatic real dco_freq();
         integer b;
@@ -107,7 +117,7 @@ module tulvane_ctrl_tb;
         real t_next;
         t_next = $realtime + t_buffer;
         while (en) begin
-            period_ns = 1.0 / dco_freq();
+            period_ns = 1.0 / dco_freq() + period_jitter();
             t_next = t_next + period_ns;
             #(t_next - period_ns / 2.0 - $realtime);
             if (!en) disable ring;
@@ -219,7 +229,10 @@ module tulvane_ctrl_tb;
         track_seen = track_mode;
     end
 
-    // residual injection at the start of tracking
+    // Residual injection at the start of tracking. The search ends with the
+    // restart error already in the frequency, so the case sets restart to
+    // the matching sign and then forces the frequency at mid-scale to
+    // target * (1 + residual).
     bit  inject = 0;
     real residual = 0.0;
     real target_ghz;
@@ -289,11 +302,78 @@ module tulvane_ctrl_tb;
     endtask
 
     task automatic start_search(input [4:0] ratio);
+        scale = 1.0;
         write_reg(3'd1, {11'd0, ratio});
         @(posedge ref_clk);
         #3;
         t_go = $realtime;
         pulse_go(2.0);
+    endtask
+
+    task automatic cold_start(input [4:0] ratio);
+        @(negedge ref_clk);
+        rst_n = 1'b0;
+        repeat (3) @(negedge ref_clk);
+        rst_n = 1'b1;
+        repeat (3) @(negedge ref_clk);
+        write_reg(3'd0, 16'h0001);
+        start_search(ratio);
+    endtask
+
+    task automatic relock(input [4:0] ratio, input string name);
+        start_search(ratio);
+        fork
+            begin
+                real t0;
+                t0 = $realtime;
+                wait (lock === 1'b0);
+                check(($realtime - t0) <= 4.0 * TREF && out_en === 1'b0,
+                      $sformatf("%s: lock falls %0.1f periods after go, gate closed", name, ($realtime - t0) / TREF));
+            end
+        join
+        expect_lock(name);
+        expect_hold(name, 100);
+    endtask
+
+    task automatic residual_case(input [4:0] ratio, input real error, input real restart_ns, input string name);
+        restart = restart_ns;
+        inject = 1;
+        residual = error;
+        start_search(ratio);
+        wait (lock === 1'b0);
+        expect_lock(name);
+        expect_hold(name, 200);
+        inject = 0;
+    endtask
+
+    // acquisition set, run once for each jitter value
+    task automatic acquisition(input real jitter);
+        string j;
+        jitter_ps = jitter;
+        j = $sformatf(" (jitter %0.0f ps)", jitter);
+
+        restart = 0.04;
+        cold_start(5'd18);
+        expect_lock({"cold start N=18", j});
+        check(out_en === 1'b1, {"cold start N=18: out_en follows lock", j});
+        expect_hold({"cold start N=18", j}, 100);
+
+        restart = -0.06;
+        relock(5'd9, {"relock 18 to 9", j});
+        restart = 0.02;
+        relock(5'd18, {"relock 9 to 18", j});
+
+        restart = -0.03;
+        cold_start(5'd9);
+        expect_lock({"cold start N=9", j});
+        expect_hold({"cold start N=9", j}, 100);
+
+        residual_case(5'd18, 0.002 + 0.004, -0.08, {"residual +1 fine step +80 ps N=18", j});
+        residual_case(5'd9, 0.002 + 0.004, -0.08, {"residual +1 fine step +80 ps N=9", j});
+        residual_case(5'd18, -0.004, 0.08, {"residual -2 fine steps N=18", j});
+        residual_case(5'd9, -0.004, 0.08, {"residual -2 fine steps N=9", j});
+        restart = 0.04;
+        scale = 1.0;
     endtask
 
     initial begin
@@ -302,70 +382,32 @@ module tulvane_ctrl_tb;
         #100;
         write_reg(3'd0, 16'h0001);
 
-        // cold start at N = 18
-        restart = 0.04;
-        start_search(5'd18);
-        expect_lock("cold start N=18");
-        check(out_en === 1'b1, "cold start N=18: out_en follows lock");
-        expect_hold("cold start N=18", 100);
+        acquisition(0.0);
+        acquisition(2.0);
+        jitter_ps = 0.0;
 
-        // relock 18 to 9, then 9 to 18
-        restart = -0.06;
-        start_search(5'd9);
-        wait (lock === 1'b0);
-        expect_lock("relock N=9");
-        expect_hold("relock N=9", 100);
-
-        restart = 0.02;
-        start_search(5'd18);
-        fork
-            begin : drop
-                real t0;
-                t0 = $realtime;
-                wait (lock === 1'b0);
-                check(($realtime - t0) <= 4.0 * TREF && out_en === 1'b0,
-                      $sformatf("relock 9 to 18: lock falls %0.1f periods after go, gate closed", ($realtime - t0) / TREF));
-            end
-        join
-        expect_lock("relock 9 to 18");
-        expect_hold("relock 9 to 18", 100);
-
-        // residual after the search: +1 fine step plus 80 ps, and -2 fine steps
-        restart = 0.08;
-        inject = 1;
-        residual = 0.002 + 0.004;
-        start_search(5'd12);
-        wait (lock === 1'b0);
-        expect_lock("residual +1 fine step +80 ps N=12");
-        expect_hold("residual +1 fine step +80 ps N=12", 200);
-
-        restart = 0.0;
-        residual = -0.004;
-        start_search(5'd15);
-        wait (lock === 1'b0);
-        expect_lock("residual -2 fine steps N=15");
-        expect_hold("residual -2 fine steps N=15", 200);
-        inject = 0;
-        scale = 1.0;
-
-        // go pulses during a search give one more search
-        searches = 0;
-        start_search(5'd16);
-        repeat (8) @(negedge ref_clk);
-        for (int k = 0; k < 5; k++) begin
-            repeat (3) @(posedge ref_clk);
-            #(0.3 + 3.7 * k);
+        // a go at each search bit queues exactly one more search
+        for (int bit_index = 9; bit_index >= 0; bit_index--) begin
+            real t_second;
+            searches = 0;
+            start_search(5'd16);
+            wait (dut.state == 3'd2 && dut.trial == bit_index);
+            @(posedge ref_clk);
+            #(0.3 + 1.7 * bit_index);
             pulse_go(1.0);
+            wait (dut.state == 3'd3);
+            wait (dut.start === 1'b1);
+            t_second = $realtime;
+            // the queued search gets the 3 periods of go entry in the budget
+            t_go = t_second - 3.0 * TREF;
+            expect_lock($sformatf("go at search bit %0d", bit_index));
+            repeat (20) @(negedge ref_clk);
+            check(searches == 2 && lock === 1'b1,
+                  $sformatf("go at search bit %0d: %0d searches (expect 2), lock %b", bit_index, searches, lock));
         end
-        wait (dut.state == 3'd3);
-        @(negedge ref_clk);
-        t_go = $realtime - 3.0 * TREF;
-        wait (dut.state == 3'd2);
-        wait (dut.state == 3'd3);
-        expect_lock("go during search N=16");
-        check(searches == 2, $sformatf("go during search: %0d searches (expect 2)", searches));
 
         // a go held for 100 periods starts one search
+        check(lock === 1'b1, "held go starts from lock");
         searches = 0;
         @(posedge ref_clk);
         t_go = $realtime;
@@ -376,6 +418,7 @@ module tulvane_ctrl_tb;
         check(searches == 1 && lock === 1'b1, $sformatf("held go: %0d searches, lock %b", searches, lock));
 
         // stopped DCO
+        check(lock === 1'b1, "stopped DCO starts from lock");
         begin
             real t_stop;
             integer periods;
@@ -424,14 +467,16 @@ module tulvane_ctrl_tb;
         check(kept_cleared == 0, "invariant: no kept search bit cleared");
         check(band_changed == 0, "invariant: band and fine frozen while tracking");
 
+        $display("invariant_violations = %0d", lock_with_flag + kept_cleared + band_changed);
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end
 
     initial begin
-        #400000;
+        #2000000;
         $display("FAIL bench timeout");
         failed++;
+        $display("invariant_violations = %0d", lock_with_flag + kept_cleared + band_changed);
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed twice before the circuits were built, each time by reading and hand
+calculation against the specification. The first review found DR1 to DR11 and the plan was fixed
+before any design work. The second review found R1 to R4 in the fixed plan, and the fixes went into
+the first circuits. Each row names the test or run that covers it. A row marked "not built yet"
+stands on the pending list in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - The detector's clear was asserted on the compared edge and released on the restart edge,
+       so a slow trial could keep a stale decision, or the restart edge was captured and every
+       trial read slow.
+     - serious
+     - ``ring_enable`` arms the reference side from the falling edge inside the run to the sampling
+       edge after R1, then clears the detector and the divider until the restart. ``fast`` sits
+       in an output latch that ``clear`` never touches.
+     - Restart and detector bench ``benches/restart.py`` at typical (comparison sequences).
+       Slow corner and crossings: not built yet.
+   * - DR2
+     - Nothing matched the restart path against the reference into ``bbpd``, so the search ended
+       1 to 1.8 % fast.
+     - serious
+     - ``ref_cmp``, the reference through a replica of the restart path in ``ring_enable``.
+     - ``benches/restart.py`` prints the restart error at typical, N = 9 and 18. Other corners:
+       not built yet.
+   * - DR3
+     - One tracking LSB moves the divided edge 10 ps a period, so the bang-bang loop's bandwidth
+       was far above 2.5 MHz.
+     - serious
+     - Fractional bits, first-order sigma-delta dither of the tracking LSB, gears stepping down to
+       a tracking gear of about 1/16 and 1/512 LSB.
+     - Model jitter-transfer sweep: not built yet.
+   * - DR4
+     - The lock test on sign changes never held with a one-period latency.
+     - serious
+     - Lock on acquisition finished, phase captured, a clean monitor window and a tracking code off
+       both ends. Half-period decision latency.
+     - ``tests/logic/tulvane_ctrl_tb.sv`` and the transistor cold start. Model relock cases: not
+       built yet.
+   * - DR5
+     - No cycles were budgeted for pulling in the search's leftover error, so lock came at 46
+       periods.
+     - serious
+     - Tracking preset half a fine step slow of mid-scale, the replica of DR2, acquisition gears
+       inside the first monitor window, lock table recounted to 34 periods.
+     - ``tests/logic/tulvane_ctrl_tb.sv`` residual cases. Model relock at every corner: not built
+       yet.
+   * - DR6
+     - A go strobe left lock high through a relock, a short go could be missed, a held go restarted
+       the search every period, and a go during a search reset kept bits.
+     - serious
+     - Go toggles a flip-flop, then a synchroniser and an edge detector. A go during a search waits
+       for its end. Lock is low whenever the sequencer is not tracking.
+     - ``tests/logic/tulvane_ctrl_tb.sv`` go cases. The cocotb bench with 1 and 2 ns pulses at 40
+       phases: not built yet.
+   * - DR7
+     - Sweeping every code for 16 periods would cost 80 minutes a corner.
+     - serious
+     - Band edges and carry weights only, one transient per ratio, measured CPU time.
+     - Seconds per DCO period at typical and slow, recorded in the README. Whole CI under 30
+       minutes: see the README.
+   * - DR8
+     - ``.noise`` on a running ring linearises an unstable point.
+     - serious
+     - Noise sources from one stage biased along the cycle, weighted by the impulse sensitivity.
+     - Not built yet.
+   * - DR9
+     - The fine span was under 1.4 times the band step.
+     - minor
+     - Band steps of 16 to 18 %.
+     - ``benches/dco_core_tune.py`` prints the overlap of every band.
+   * - DR10
+     - The monitor's read and next window shared a period with no slot to clear the counter.
+     - minor
+     - A clear slot before each window (see R4).
+     - Monitor bench with three locked windows: not built yet. ``benches/monitor_counter.py``
+       reads three windows in a row at 450, 900 and 1500 MHz.
+   * - DR11
+     - A reset during tracking could stop the ring before the output gate closed, sending a runt
+       to the tile.
+     - minor
+     - ``ring_enable`` drops ``en`` only on the second rising edge after ``track_mode`` falls.
+     - ``benches/reset_in_tracking.py`` on transistors at typical.
+   * - R1
+     - With ``en`` high for exactly one period, the deciding edge of a code less than one stage
+       delay fast never passed the ring's NAND, so the search misjudged it.
+     - serious
+     - ``en`` stays high until the falling edge after R1, where ``fast`` is sampled.
+     - The cold start's comparison log and ``benches/restart.py``.
+   * - R2
+     - Lock rose before the phase was captured, and the tracking gear then let the phase drift by
+       nanoseconds.
+     - serious
+     - Gears step down as decisions reverse, and lock waits until the decisions show the phase is
+       captured.
+     - ``tests/logic/tulvane_ctrl_tb.sv`` checks the phase at lock. Model relock: not built yet.
+   * - R3
+     - A fixed replica cannot match a restart delay that contains the ring's NAND, whose delay
+       follows the code.
+     - serious
+     - ``dco_clk`` is taken from the NAND's feedback input, which first rises one full period
+       after ``en``, and the NAND is left out of the replica.
+     - ``benches/dco_core_tune.py`` prints the restart offset at band edges; ``benches/restart.py``
+       at N = 9 and 18. Corners: not built yet.
+   * - R4
+     - A stopped DCO left the last count in the counter, so the monitor reported it as correct.
+     - serious
+     - The count is read midway through the ninth period and the counter is then cleared
+       asynchronously by ``count_clear`` before the next window.
+     - ``benches/monitor_counter.py`` reads 0 with the clock stopped high and low. A stopped-DCO
+       case in the monitor bench: not built yet.
