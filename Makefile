@@ -8,9 +8,9 @@ PYTHON ?= python3
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists logic setup coldstart test check signoff pending clean
+.PHONY: all netlists logic synth plots setup coldstart test check signoff pending clean
 
-all: netlists logic
+all: netlists logic synth
 
 netlists: $(NETLISTS)
 
@@ -27,12 +27,24 @@ build/logic/tulvane_ctrl.vvp: $(RTL) benches/tulvane_ctrl_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s tulvane_ctrl_cosim -o $@ $^
 
+# synthesis onto sg13g2_stdcell: no loops, no latches
+synth: build/logic/synth_stat.txt
+
+build/logic/synth_stat.txt: $(RTL) flow/synth_check.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c flow/synth_check.tcl
+
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # main job: the cold start at typical, every block on transistors
 coldstart: all
 	$(PYTHON) benches/coldstart.py --ratio 18
+
+# plots for the README, from the last DCO bench and cold-start runs
+plots:
+	$(PYTHON) doc/plots/plot_tuning.py runs/dco_core/tuning_curve_tt_1.20V_25C.csv doc/plots/tuning_curve.png
+	$(PYTHON) doc/plots/plot_lock.py runs/coldstart/coldstart.raw doc/plots/lock_transient.png
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -30,18 +30,22 @@ BUS_SIGNALS = ([f"band_sel{bit}" for bit in range(8)] + [f"fine{bit}" for bit in
                + [f"track{bit}" for bit in range(7)] + [f"count{bit}" for bit in range(9)])
 
 
-def typical_header(run_dir):
+CORNERS = {"typical": ("tt", "typ", 1.20, 25), "slow": ("ss", "wcs", 1.14, 125), "fast": ("ff", "bcs", 1.26, -40)}
+
+
+def corner_header(run_dir, corner):
     """The corner header that signoff writes, for runs outside it."""
+    process, passives, vdd, temperature = CORNERS[corner]
     models = KIT_NGSPICE / "models"
-    lines = ["* typ_1p20V_25C",
-             f".lib {models}/cornerMOSlv.lib mos_tt",
-             f".lib {models}/cornerRES.lib res_typ",
-             f".lib {models}/cornerCAP.lib cap_typ",
-             ".temp 25",
-             ".param vdd=1.2"]
+    lines = [f"* {corner}",
+             f".lib {models}/cornerMOSlv.lib mos_{process}",
+             f".lib {models}/cornerRES.lib res_{passives}",
+             f".lib {models}/cornerCAP.lib cap_{passives}",
+             f".temp {temperature}",
+             f".param vdd={vdd}"]
     path = run_dir / "header.spice"
     path.write_text("\n".join(lines) + "\n")
-    return path, 1.2
+    return path, vdd
 
 
 def built_netlist(run_dir, transistor_blocks):
@@ -128,7 +132,7 @@ def write_deck(run_dir, header, netlist, stand_ins, vdd, ratio, go_time, stop_ti
     lines += stimulus(vdd, ratio, go_time)
     lines += ["",
               f".tran 20p {stop_time:.4e} 0 25p",
-              ".option method=trap klu",
+              ".option method=trap",
               ".control",
               "set num_threads=1",
               "set filetype=binary",
@@ -153,9 +157,10 @@ def run_ngspice(run_dir, deck):
     if result.returncode != 0 or "Simulation interrupted" in text or not (run_dir / "coldstart.raw").is_file():
         print(text[-3000:])
         sys.exit(f"coldstart: ngspice failed (exit {result.returncode}), see {run_dir / 'ngspice.log'}")
-    for line in text.splitlines():
-        if "Total analysis time" in line:
-            print(f"# {line.strip()}")
+    seconds = [float(line.split("=")[1]) for line in text.splitlines() if "Total analysis time" in line]
+    if len(seconds) != 1:
+        sys.exit("coldstart: ngspice printed no analysis time")
+    return seconds[0]
 
 
 def code_at(vectors, prefix, bits, vdd, times):
@@ -242,6 +247,8 @@ def main():
     parser.add_argument("--cycles", type=int, default=60, help="reference cycles after go")
     parser.add_argument("--stand-ins", default="", help="blocks to simulate behaviourally, comma-separated")
     parser.add_argument("--run-dir", default=None)
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="typical",
+                        help="outside signoff only; signoff gives its own corner")
     arguments = parser.parse_args()
 
     stand_ins = [block for block in arguments.stand_ins.split(",") if block]
@@ -258,7 +265,7 @@ def main():
         header, vdd = Path(os.environ["SIGNOFF_HEADER"]), float(os.environ["SIGNOFF_VDD"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
     else:
-        header, vdd = typical_header(run_dir)
+        header, vdd = corner_header(run_dir, arguments.corner)
         netlist = built_netlist(run_dir, [block for block in BLOCKS if block not in stand_ins])
 
     logic_vvp = compile_verilog(run_dir, "tulvane_ctrl_cosim",
@@ -269,10 +276,12 @@ def main():
     stop_time = go_time + arguments.cycles * REFERENCE_PERIOD
     deck = write_deck(run_dir, header, netlist, stand_ins, vdd, arguments.ratio, go_time, stop_time,
                       logic_vvp)
-    run_ngspice(run_dir, deck)
+    seconds = run_ngspice(run_dir, deck)
 
     vectors = rawfile.read_raw(run_dir / "coldstart.raw")
     figures = evaluate(vectors, vdd, arguments.ratio, go_time)
+    figures["cpu_seconds"] = seconds
+    figures["cpu_seconds_per_reference_period"] = seconds / (stop_time / REFERENCE_PERIOD)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -91,6 +91,8 @@ def run_block(tag, band, fine, track, vdd, t_en, cycles=CYCLES, maxstep=None, sc
         f"meas tran t_a when v(dco_clk)={mid} rise={SKIP + 1}",
         f"meas tran t_b when v(dco_clk)={mid} rise={SKIP + 1 + cycles}",
         f"meas tran t_fb when v(xdut.fb)={mid} rise={SKIP + 1}",
+        f"meas tran t_fall when v(dco_clk)={mid} fall={SKIP + 2}",
+        f"meas tran t_fb_fall when v(xdut.fb)={mid} fall={SKIP + 2}",
         f"meas tran fb_low min v(xdut.fb) from=$&t_a to=$&t_b",
         f"meas tran fb_high max v(xdut.fb) from=$&t_a to=$&t_b",
         f"meas tran i_avg avg i(vdd) from=$&t_a to=$&t_b",
@@ -99,13 +101,15 @@ def run_block(tag, band, fine, track, vdd, t_en, cycles=CYCLES, maxstep=None, sc
         f"echo RES {tag} t_a $&t_a",
         f"echo RES {tag} t_b $&t_b",
         f"echo RES {tag} t_fb $&t_fb",
+        f"echo RES {tag} t_fall $&t_fall",
+        f"echo RES {tag} t_fb_fall $&t_fb_fall",
         f"echo RES {tag} fb_low $&fb_low",
         f"echo RES {tag} fb_high $&fb_high",
         f"echo RES {tag} i_avg $&i_avg",
         "rusage trantime",
         "destroy all",
         # a failed measure must never leave an old value behind
-        "unlet t_en t_first t_a t_b t_fb fb_low fb_high i_avg",
+        "unlet t_en t_first t_a t_b t_fb t_fall t_fb_fall fb_low fb_high i_avg",
     ]
     return out, cycles, tstop * 1e-9
 
@@ -151,7 +155,7 @@ def simulate(codes, args, workdir, name, scale=1.0):
     for k, tag in enumerate(codes):
         if len(tran_times) >= 2 * k + 2:
             results[tag]["cpu"] = tran_times[2 * k + 1] - tran_times[2 * k]
-    need = ["t_en", "t_first", "t_a", "t_b", "t_fb", "fb_low", "fb_high", "i_avg"]
+    need = ["t_en", "t_first", "t_a", "t_b", "t_fb", "t_fall", "t_fb_fall", "fb_low", "fb_high", "i_avg"]
     short = {tag: codes[tag] for tag, res in results.items() if any(n not in res for n in need)}
     if short:
         if scale > 5:
@@ -164,6 +168,10 @@ def simulate(codes, args, workdir, name, scale=1.0):
         res["period"] = (res["t_b"] - res["t_a"]) / cycles
         res["f"] = 1 / res["period"]
         res["t_buf"] = res["t_a"] - res["t_fb"]
+        res["t_buf_fall"] = res["t_fall"] - res["t_fb_fall"]
+        res["duty"] = (res["t_fall"] - res["t_a"]) / res["period"]
+        # what the loop sees: first rising dco_clk edge less one period after en
+        res["start"] = res["t_first"] - res["t_en"] - res["period"]
         res["restart"] = res["t_first"] - res["t_en"] - res["t_buf"] - res["period"]
         res["power"] = -res["i_avg"] * args.vdd
         res["cpu_total"] = after.children_user + after.children_system \
@@ -204,6 +212,10 @@ def main():
     for band in range(8):
         for fine in ([0, 127] if args.quick else fines):
             codes[f"b{band}f{fine}t64"] = (band, fine, 64)
+    # codes used from 450 to 900 MHz
+    spread_codes = [(1, 112), (3, 0), (5, 112), (7, 16)]
+    for band, fine in spread_codes:
+        codes[f"b{band}f{fine}t64"] = (band, fine, 64)
     res = simulate(codes, args, workdir, f"curve_{corner}")
     for band in range(8):
         put(f"f_band{band}_fine0_mhz", res[f"b{band}f0t64"]["f"] / 1e6)
@@ -222,6 +234,17 @@ def main():
     put("restart_offset_band0_ps", res["b0f0t64"]["restart"] * 1e12)
     put("restart_offset_band7_ps", res["b7f127t64"]["restart"] * 1e12)
     put("buffer_delay_band0_ps", res["b0f0t64"]["t_buf"] * 1e12)
+    for band, fine in spread_codes:
+        r = res[f"b{band}f{fine}t64"]
+        name = f"band{band}_fine{fine}"
+        put(f"f_{name}_mhz", r["f"] / 1e6)
+        put(f"buffer_rise_{name}_ps", r["t_buf"] * 1e12)
+        put(f"buffer_fall_{name}_ps", r["t_buf_fall"] * 1e12)
+        put(f"start_{name}_ps", r["start"] * 1e12)
+        put(f"duty_{name}_pct", r["duty"] * 100)
+    starts = [res[f"b{band}f{fine}t64"]["start"] for band, fine in spread_codes]
+    put("start_spread_ps", (max(starts) - min(starts)) * 1e12)
+    put("duty_error_max_pct", max(abs(r["duty"] - 0.5) for r in res.values()) * 100)
     if not args.quick:
         csv_path = Path(args.csv) if args.csv else workdir / f"tuning_curve_{corner}.csv"
         with open(csv_path, "w", newline="") as fh:

@@ -12,6 +12,8 @@ REPO = Path(__file__).resolve().parents[1]
 CORNERS = {"tt": ("mos_tt", 1.20, 25), "ss": ("mos_ss", 1.14, 125), "ff": ("mos_ff", 1.26, -40)}
 RATIOS = (9, 12, 16, 18)
 FREQUENCIES = (450e6, 900e6, 1.5e9)
+# both ends of N at both ends of the clock range, power at the nominal top
+REDUCED = ((9, 450e6), (18, 450e6), (9, 1.5e9), (18, 1.5e9), (18, 900e6))
 CLEAR_TIME = 10e-9
 EDGE = 50e-12
 STEADY_EDGES = 2
@@ -191,9 +193,17 @@ def main():
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--netlist", default=str(REPO / "build/netlist/divider.spice"))
     parser.add_argument("--folder", default=str(REPO / "runs/divider"))
-    parser.add_argument("--ratios", type=int, nargs="*", default=list(RATIOS))
-    parser.add_argument("--frequencies", type=float, nargs="*", default=list(FREQUENCIES))
+    parser.add_argument("--full", action="store_true",
+                        help=f"every ratio in {RATIOS} at every frequency")
+    parser.add_argument("--ratios", type=int, nargs="*", help="sweep these ratios")
+    parser.add_argument("--frequencies", type=float, nargs="*", help="sweep these frequencies")
     args = parser.parse_args()
+
+    if args.full or args.ratios or args.frequencies:
+        cases = [(ratio, frequency) for frequency in args.frequencies or FREQUENCIES
+                 for ratio in args.ratios or RATIOS]
+    else:
+        cases = list(REDUCED)
 
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -204,23 +214,22 @@ def main():
         sys.exit(f"{netlist}: no netlist, run make first")
 
     failed = False
-    for frequency in args.frequencies:
-        for ratio in args.ratios:
-            tag = f"n{ratio}_{frequency / 1e6:.0f}mhz"
-            text, info = deck(args.corner, ratio, frequency, netlist)
-            code, values = simulate(text, f"divider_{args.corner}_{tag}", folder)
-            figures, failures = evaluate(ratio, values, info)
-            if code:
-                failures.append(f"ngspice exit {code}")
-            if figures:
-                print(f"tcq_{tag} = {figures['tcq_first'] * 1e12:.2f}")
-                print(f"tcq_restart_{tag} = {figures['tcq_restart'] * 1e12:.2f}")
-                print(f"ratio_{tag} = {figures['ratio']:.5f}")
-                print(f"pulse_width_{tag} = {figures['pulse_width'] * 1e12:.1f}")
-                print(f"power_{tag} = {figures['power_mw']:.4f}")
-            for failure in failures:
-                print(f"FAIL {tag}: {failure}", file=sys.stderr)
-            failed |= bool(failures)
+    for ratio, frequency in cases:
+        tag = f"n{ratio}_{frequency / 1e6:.0f}mhz"
+        text, info = deck(args.corner, ratio, frequency, netlist)
+        code, values = simulate(text, f"divider_{args.corner}_{tag}", folder)
+        figures, failures = evaluate(ratio, values, info)
+        if code:
+            failures.append(f"ngspice exit {code}")
+        if figures:
+            print(f"tcq_{tag} = {figures['tcq_first'] * 1e12:.2f}")
+            print(f"tcq_restart_{tag} = {figures['tcq_restart'] * 1e12:.2f}")
+            print(f"ratio_{tag} = {figures['ratio']:.5f}")
+            print(f"pulse_width_{tag} = {figures['pulse_width'] * 1e12:.1f}")
+            print(f"power_{tag} = {figures['power_mw']:.4f}")
+        for failure in failures:
+            print(f"FAIL {tag}: {failure}", file=sys.stderr)
+        failed |= bool(failures)
     print(f"failures = {int(failed)}")
     return 1 if failed else 0
 

@@ -251,8 +251,6 @@ POWER_ON_STATES = {
 
 
 def power_on():
-    if os.environ.get("RING_ENABLE_SKIP_POWER_ON"):
-        return {}
     worst = 0
     for name, state in POWER_ON_STATES.items():
         ic = ".ic " + " ".join(f"v(xdut.{node})={level * VDD:.2f}" for node, level in state.items())

@@ -21,3 +21,117 @@ The stand-in enable rose 1.14 ns after the reference instead of the 0.1 ns writt
 Verilog, and the divided edge came almost a DCO period late. The d_cosim model has its own
 output delay parameter, 1 ns by default. The logic's model now sets ``delay`` to 150 ps, a
 flip-flop's clock to output, and every XSPICE gate and bridge sets its delays explicitly.
+
+An unknown logic level clocked the RTL twice
+--------------------------------------------
+
+In the first closed loop on stand-ins the search stepped every period instead of every second one,
+and monitor windows lasted 5 or 12 periods. The adc_bridge into the logic had thresholds at 0.45
+and 0.55 of the supply and passed an unknown state between them, and in Verilog both 1 to x and x
+to 0 are falling edges, so the logic saw two edges for each edge of ``ref_clk``. The bridge into
+the logic now switches at one threshold, half the supply.
+
+The closed loop's operating point failed with KLU
+-------------------------------------------------
+
+With ``.option klu`` the first transistor loop stopped before the transient: gmin and source
+stepping both failed at a singular matrix on a dynamic node of ``ring_enable``. The default sparse
+solver finds the operating point by source stepping. KLU saved only 10 % of run time, so the loop
+decks use the default solver.
+
+Closed-loop run time
+--------------------
+
+The first loop on transistors had 1,414 devices and took about 35 ms of CPU per time point, about
+25 us per device, since ngspice evaluates every PSP device at every time point whether it switches
+or not. A cold start of 1.2 us would have taken close to an hour. The blocks were redrawn with
+compact dynamic and clocked-inverter flip-flops: ``ring_enable`` from 400 to 111 devices,
+``divider`` from 433 to about 150, ``monitor_counter`` from 302 to 118.
+
+Reference buffer gain below one
+-------------------------------
+
+The first ``ref_buffer`` had a 10 kohm feedback resistor, far below the inverter's own output
+resistance, so its first stage swung only 0.43 to 0.59 V and the duty cycle was 55 %. The feedback
+is now a 300 kohm ``rhigh`` with a 200 fF coupling capacitor, which keeps a 60 ns time constant and
+gives a rail-to-rail first stage.
+
+Output buffer duty cycle
+------------------------
+
+The first taper into the tile-clock load gave 51.45 % duty at the far end, because the pull-ups
+were too strong along the chain. Narrower PMOS devices (4, 11 and 36 um) give 49.99 % at 900 MHz.
+
+DCO too slow at twice the minimum length
+----------------------------------------
+
+With twice-minimum channel length and three banks of band transmission gates the ring reached only
+964 MHz with no fine load, because of the band paths' series resistance and junction capacitance.
+The ring now uses the minimum length. This costs flicker noise and is open until the noise estimate
+is built.
+
+DCO feedback node swing
+-----------------------
+
+With the fine and tracking banks both on the feedback node, that node swung only 0.18 to 0.80 V in
+the slow bands, and band 7 at fine code 127 stopped oscillating. The fine bank was split evenly over
+the two nodes after the band paths, and only the tracking bank stays on the feedback node, which now
+swings at least 1.13 V.
+
+DCO restart offset
+------------------
+
+The first rising ``dco_clk`` came 20 to 32 ps early against one steady period, because the sharp
+``en`` edge at the NAND beats the slower feedback edge. A kit ``rppd`` of about 190 ohm in series
+with ``en`` sets the slope of the start edge and brings the offset to +1 to +11 ps at fine code 0.
+It still grows to +50 ps at band 7 with fine code 127, where the nodes behind the weakest band
+paths do not settle; that is open.
+
+Sub-schematic symbols not found
+-------------------------------
+
+A divider drawn with sub-schematics netlisted without them, because xschem looks for ``./x.sym``
+in the working folder and the kit's xschemrc does not search ``cells/``. Every block is now one flat
+schematic, with the groups that another block copies (the divider's retiming flip-flop) labelled.
+
+Divider tap too slow for 2 GHz
+------------------------------
+
+A four-level AND-OR selecting the divider's terminal state delivered its tap 447 ps after the
+clock, too late at 2 GHz. The tap is now taken one state early and registered per group, which
+brings it to 331 ps at typical.
+
+Detector readings not monotonic
+-------------------------------
+
+The ``bbpd`` offset sweep at the default reltol gave readings that flipped back and forth at
+0.4 ps steps, from integration noise. The bench runs at reltol 1e-4, sweeps both ways and reports
+the mean crossing and the hysteresis.
+
+Enable delay alternating with the toggle direction
+--------------------------------------------------
+
+The first ``ring_enable`` built ``en`` as the XOR of a toggling flip-flop pair and its start delay
+alternated by 25 ps between runs, because the twin flip-flops had unequal loads. The redrawn block
+drives ``en`` from one node with one clocked-inverter flip-flop for each clock edge, and its start
+delay spreads by 3 ps.
+
+Acquisition too slow for the lock limit
+---------------------------------------
+
+With the planned acquisition gear (proportional 4, integral 1 tracking LSB for eight decisions) a
+residual of 10 to 12 tracking LSB took about 14 decisions to the first reversal, the phase was then
+200 ps off, and relock missed 40 reference periods. The filter now steps down one gear at each
+reversal through seven gears, sets the integral to the mean code of the run that just ended when it
+leaves the first three gears, and ignores the first decision after the search, whose sign reflects
+only where the search stopped inside a fine step. The behavioural bench locks in 32 to 38 periods
+with the phase under 60 ps at the lock flag.
+
+Combinational loops in the logic
+--------------------------------
+
+The closed-loop bench hung once the loop was locked: the monitor flag, the sequencer's retry and
+the search start formed a loop that oscillated in zero time, and a second one ran through the
+out-of-range test of the search word. Synthesis had warned of both. The sequencer now takes its
+trouble input before the restart clear, the out-of-range test reads a copy of the word that does
+not pass through the start path, and the synthesis check fails on any combinational loop.

@@ -19,4 +19,6 @@ opt_clean
 select -assert-none t:\$_DLATCH* t:sg13g2_dlh* t:sg13g2_dll*
 select -assert-none t:\$_*
 
-tee -o runs/logic/synth_stat.txt stat -liberty $liberty
+file mkdir build/logic
+tee -o build/logic/synth_stat.txt stat -liberty $liberty
+write_verilog -noattr build/logic/tulvane_ctrl_synth.v
