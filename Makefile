@@ -5,8 +5,10 @@ NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 RTL := $(wildcard rtl/*.sv)
 PYTHON ?= python3
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 .PHONY: all netlists logic synth plots setup coldstart test check signoff pending clean
 
@@ -40,6 +42,14 @@ setup:
 # main job: the cold start at typical, every block on transistors
 coldstart: all
 	$(PYTHON) benches/coldstart.py --ratio 18
+
+# block and design-review benches at typical; longer than CI allows, results recorded in the README
+BENCHES := ref_buffer ring_enable dco_core_tune divider bbpd monitor_counter out_buffer restart reset_in_tracking
+.PHONY: benches $(BENCHES)
+benches: $(BENCHES)
+$(BENCHES): all
+	@mkdir -p runs
+	$(PYTHON) benches/$@.py | tee runs/$@.txt
 
 # plots for the README, from the last DCO bench and cold-start runs
 plots:
