@@ -135,3 +135,15 @@ the search start formed a loop that oscillated in zero time, and a second one ra
 out-of-range test of the search word. Synthesis had warned of both. The sequencer now takes its
 trouble input before the restart clear, the out-of-range test reads a copy of the word that does
 not pass through the start path, and the synthesis check fails on any combinational loop.
+
+Phase drift after lock
+----------------------
+
+The first cold start on transistors locked at 35 periods with the phase at -86 ps, and the phase
+then ran out to -174 ps over the next ten periods before it turned back. The behavioural bench
+showed 150 to 240 ps. The second gear had been averaged over a run that began at the first gear's
+overshoot, which left the integral 2 to 3 LSB off as lock rose, and the later gears stepped down
+long before they had settled. The second gear now has a proportional gain of 6 LSB and no
+averaging, the third holds with 2 LSB, and from the fourth gear on every gear keeps Kp/Ki at 16
+decisions and dwells 12 decisions. The behavioural bench now holds the 10-period mean phase within
+25 ps for 200 periods after lock.

@@ -5,6 +5,10 @@
 module tulvane_ctrl_tb;
 
     localparam real TREF = 20.0;
+    localparam real PHASE_MEAN_LIMIT = 60.0;
+    localparam real PHASE_PEAK_LIMIT = 100.0;
+
+    bit trace = 1'b0;
 
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -32,6 +36,8 @@ module tulvane_ctrl_tb;
     real t_buffer  = 0.15;
     real t_replica = 0.15;
     bit  dco_stop  = 1'b0;
+
+    real t_go = 0.0, t_lock = 0.0;
 
     integer passed = 0;
     integer failed = 0;
@@ -248,6 +254,13 @@ module tulvane_ctrl_tb;
         end
     end
 
+    // per-period trace of tracking with +trace
+    always @(negedge ref_clk)
+        if (trace && dut.tracking)
+            $display("trace %0.1f phase %0.1f fast %b track %0d gear %0d run %0d integral %0.4f lock %b",
+                     (t_go > 0.0) ? ($realtime - t_go) / TREF : 0.0, phase_ps, fast, track, dut.gear,
+                     dut.run_length, real'(dut.filter.integral) / real'(1 << dut.filter.FRAC), lock);
+
     // stimulus helpers
     task automatic write_reg(input [2:0] addr, input [15:0] data);
         @(negedge ref_clk);
@@ -263,8 +276,6 @@ module tulvane_ctrl_tb;
         #(width);
         go = 1'b0;
     endtask
-
-    real t_go, t_lock;
 
     // waits for lock and checks time and phase
     task automatic expect_lock(input string name);
@@ -286,19 +297,38 @@ module tulvane_ctrl_tb;
               $sformatf("%s: phase error at lock %0.1f ps", name, phase_ps));
     endtask
 
+    // Lock must hold, and from the lock flag on the phase must stay inside
+    // the specification's static phase error limit as a 10-period mean, with
+    // a wider bound on single decisions.
     task automatic expect_hold(input string name, input integer periods);
-        integer drops;
-        real worst;
+        integer drops, taken;
+        real    recent[10];
+        real    sum, mean, worst_mean, peak;
         drops = 0;
-        worst = 0.0;
+        taken = 0;
+        sum = 0.0;
+        worst_mean = 0.0;
+        peak = 0.0;
         repeat (periods) begin
             @(negedge ref_clk);
             if (!lock) drops++;
-            if (phase_ps > worst) worst = phase_ps;
-            if (-phase_ps > worst) worst = -phase_ps;
+            if (phase_ps > peak) peak = phase_ps;
+            if (-phase_ps > peak) peak = -phase_ps;
+            if (taken >= 10) sum -= recent[taken % 10];
+            recent[taken % 10] = phase_ps;
+            sum += phase_ps;
+            taken++;
+            if (taken >= 10) begin
+                mean = sum / 10.0;
+                if (mean > worst_mean) worst_mean = mean;
+                if (-mean > worst_mean) worst_mean = -mean;
+            end
         end
         check(drops == 0 && !mon_flag,
-              $sformatf("%s: lock held %0d periods, worst phase %0.1f ps, count %0d", name, periods, worst, dut.count_read));
+              $sformatf("%s: lock held %0d periods, count %0d", name, periods, dut.count_read));
+        check(worst_mean <= PHASE_MEAN_LIMIT && peak <= PHASE_PEAK_LIMIT,
+              $sformatf("%s: phase after lock, worst 10-period mean %0.1f ps, peak %0.1f ps",
+                        name, worst_mean, peak));
     endtask
 
     task automatic start_search(input [4:0] ratio);
@@ -332,7 +362,7 @@ module tulvane_ctrl_tb;
             end
         join
         expect_lock(name);
-        expect_hold(name, 100);
+        expect_hold(name, 200);
     endtask
 
     task automatic residual_case(input [4:0] ratio, input real error, input real restart_ns, input string name);
@@ -356,7 +386,7 @@ module tulvane_ctrl_tb;
         cold_start(5'd18);
         expect_lock({"cold start N=18", j});
         check(out_en === 1'b1, {"cold start N=18: out_en follows lock", j});
-        expect_hold({"cold start N=18", j}, 100);
+        expect_hold({"cold start N=18", j}, 200);
 
         restart = -0.06;
         relock(5'd9, {"relock 18 to 9", j});
@@ -366,7 +396,7 @@ module tulvane_ctrl_tb;
         restart = -0.03;
         cold_start(5'd9);
         expect_lock({"cold start N=9", j});
-        expect_hold({"cold start N=9", j}, 100);
+        expect_hold({"cold start N=9", j}, 200);
 
         residual_case(5'd18, 0.002 + 0.004, -0.08, {"residual +1 fine step +80 ps N=18", j});
         residual_case(5'd9, 0.002 + 0.004, -0.08, {"residual +1 fine step +80 ps N=9", j});
@@ -378,6 +408,7 @@ module tulvane_ctrl_tb;
 
     initial begin
         $display("tulvane_ctrl closed-loop bench");
+        trace = $test$plusargs("trace");
         #55 rst_n = 1'b1;
         #100;
         write_reg(3'd0, 16'h0001);
