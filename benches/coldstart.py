@@ -124,7 +124,8 @@ def write_deck(run_dir, header, netlist, stand_ins, vdd, ratio, go_time, stop_ti
     # flip-flop clock to output
     lines.append(f'.model tulvane_logic d_cosim simulation="ivlng" sim_args=["{logic_vvp}"] delay=150p')
     lines += ["",
-              "vvdd vdd 0 {vdd}",
+              # supply ramped from zero, so the operating point is trivial and the dynamic nodes settle
+              "vvdd vdd 0 pwl(0 0 2n {vdd})",
               f"xreference ref_in 0 reference_source delay={REFERENCE_DELAY}",
               f"xtulvane {ports} tulvane",
               "xload clk_out 0 tile_clock_load",

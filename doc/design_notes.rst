@@ -147,3 +147,14 @@ long before they had settled. The second gear now has a proportional gain of 6 L
 averaging, the third holds with 2 LSB, and from the fourth gear on every gear keeps Kp/Ki at 16
 decisions and dwells 12 decisions. The behavioural bench now holds the 10-period mean phase within
 25 ps for 200 periods after lock.
+
+Restart error followed the band
+-------------------------------
+
+The restart and detector bench measured a restart error of 56 ps at 900 MHz (band 1) but 149 to
+186 ps at 450 MHz (bands 5 to 7), against the plan's 80 ps. The ``dco_clk`` buffer switched at half
+the supply, so its delay followed the slow edges of the feedback node behind the weak band paths of
+the slow bands. Its first inverter now switches low (NMOS twice the PMOS), which halves the spread
+across the bands, and a weak pull-up in the second inverter restores the duty cycle, which had been
+45.5 %. The replica in ``ring_enable`` copies the new buffer and carries a gate-capacitor trim on its
+copy of the feedback node, which centres the error: -26 ps at N = 18 and +27 ps at N = 9.
