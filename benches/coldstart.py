@@ -198,7 +198,11 @@ def evaluate(vectors, vdd, ratio, go_time):
     track_start = measure.rising_edges(time, node("track_mode"), vdd)
     search_end = track_start[0] if len(track_start) else time[-1]
     restarts = [t for t in enable_rising if go_time < t < search_end]
-    print("# comparison  restart_ns  after_ref_edge_ps  running_ns  trial_word  fast  next_trial")
+    compare_edges = measure.rising_edges(time, node("ref_cmp"), vdd)
+    divided_edges = measure.rising_edges(time, node("div_clk"), vdd)
+    dco_edges = measure.rising_edges(time, node("dco_clk"), vdd)
+    restart_errors = []
+    print("# comparison  restart_ns  after_ref_edge_ps  running_ns  restart_error_ps  trial_word  fast  next_trial")
     for index, start in enumerate(restarts):
         reference_edge = reference_rising[reference_rising <= start][-1]
         stops = enable_falling[enable_falling > start]
@@ -209,9 +213,15 @@ def evaluate(vectors, vdd, ratio, go_time):
         sample_time = samples[0]
         fast = int(measure.sample_digital(time, node("fast"), vdd, np.array([sample_time]))[0])
         trial, kept = search_word(vectors, vdd, np.array([start + 1e-9, sample_time + 1e-9]))
+        error = measure.restart_error(reference_edge, start, stops[0], compare_edges, divided_edges,
+                                      dco_edges, ratio)
+        if not np.isnan(error):
+            restart_errors.append(error)
         print(f"# {index:10d}  {start * 1e9:10.2f}  {(start - reference_edge) * 1e12:17.1f}"
-              f"  {(stops[0] - start) * 1e9:10.2f}  {trial:010b}  {fast:4d}  {kept:010b}")
+              f"  {(stops[0] - start) * 1e9:10.2f}  {error * 1e12:16.1f}  {trial:010b}  {fast:4d}  {kept:010b}")
     figures["comparisons"] = len(restarts)
+    if restart_errors:
+        figures["restart_error_abs_max_ps"] = max(abs(error) for error in restart_errors) * 1e12
 
     # lock
     settled = reference_rising[reference_rising < time[-1] - 5e-9]
@@ -233,8 +243,6 @@ def evaluate(vectors, vdd, ratio, go_time):
     dco_edges = measure.between(measure.rising_edges(time, node("dco_clk"), vdd), t0, t1)
     figures["dco_mhz"] = measure.frequency(dco_edges) / 1e6
     figures["dco_period_pp_ps"] = measure.period_deviation_pp(dco_edges) * 1e12
-    compare_edges = measure.rising_edges(time, node("ref_cmp"), vdd)
-    divided_edges = measure.rising_edges(time, node("div_clk"), vdd)
     figures["phase_error_ps"] = measure.static_phase_error(compare_edges, divided_edges, t0, t1) * 1e12
     tracking = code_at(vectors, "track", 7, vdd, measure.between(reference_falling, t0, t1))
     figures["track_code_min"] = int(tracking.min())

@@ -224,3 +224,26 @@ def static_phase_error(reference_edges, divided_edges, t0, t1):
     if np.any(np.isnan(error[window])):
         raise ValueError("a reference edge in the window has no divided edge near it")
     return float(np.mean(error[window]))
+
+
+def restart_error(reference_edge, start, stop, compare_edges, divided_edges, clock_edges, ratio):
+    """First divided edge of a run, less the reference's replica edge, less ratio steady periods.
+
+    The run starts at start (en rising) on reference_edge and stops at stop. The replica edge is
+    the first compare edge after reference_edge, and the steady period is the median DCO period
+    inside the run. NaN when the run has no divided edge.
+    """
+    if not reference_edge <= start < stop:
+        raise ValueError("need reference_edge <= start < stop")
+    if ratio < 1:
+        raise ValueError("ratio must be at least 1")
+    compare = _edges(compare_edges, 1)
+    compare = compare[compare > reference_edge]
+    clock = between(_edges(clock_edges, 3), start, stop)
+    if compare.size == 0 or clock.size < 3:
+        raise ValueError("no replica edge or too few DCO edges in the run")
+    divided = between(_edges(divided_edges, 1), start, stop)
+    if divided.size == 0:
+        return float("nan")
+    period = float(np.median(np.diff(clock)))
+    return float(divided[0] - compare[0] - ratio * period)

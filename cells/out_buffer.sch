@@ -4,30 +4,30 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l1 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 sig_type=std_logic lab=dco_clk}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {input load, one small inverter} -20 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak, low switching point} -20 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l5 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l6 sig_type=std_logic lab=dco_clk}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {input load, one small inverter} -20 35 0 0 0.2 0.2 {}
+T {strong, catches slow dco_clk rise} -20 35 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -70 0 1 {name=l9 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l10 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 320 -130 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {drives NAND and phases} 280 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 70 0 1 {name=l13 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l14 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {drives NAND and phases} 280 35 0 0 0.2 0.2 {}
+T {trimmed for 50 % duty at load} 280 35 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -70 0 1 {name=l17 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l18 sig_type=std_logic lab=ck}

@@ -213,3 +213,38 @@ def test_missing_divided_edge():
         measure.static_phase_error(reference, divided, 0, 100e-9)
     with pytest.raises(ValueError, match="no reference edge"):
         measure.static_phase_error(reference, divided, 101e-9, 102e-9)
+
+
+def test_restart_error_known_answer_and_sign():
+    period = 1.1e-9
+    clock = 10e-9 + period * np.arange(1, 30)
+    compare = np.array([10.5e-9, 30.5e-9])
+    late = measure.restart_error(10e-9, 10.1e-9, 40e-9, compare, [10.5e-9 + 18 * period + 40e-12],
+                                 clock, 18)
+    early = measure.restart_error(10e-9, 10.1e-9, 40e-9, compare, [10.5e-9 + 18 * period - 40e-12],
+                                  clock, 18)
+    assert late == pytest.approx(40e-12, abs=1e-15)
+    assert early == pytest.approx(-40e-12, abs=1e-15)
+
+
+def test_restart_error_uses_the_ratio():
+    period = 1.1e-9
+    clock = period * np.arange(1, 30)
+    divided = [0.5e-9 + 9 * period]
+    assert measure.restart_error(0, 0.1e-9, 40e-9, [0.5e-9], divided, clock, 9) == pytest.approx(0, abs=1e-15)
+    assert abs(measure.restart_error(0, 0.1e-9, 40e-9, [0.5e-9], divided, clock, 18)) > 9e-9
+
+
+def test_restart_error_without_divided_edge_is_nan():
+    clock = 1e-9 * np.arange(1, 10)
+    assert np.isnan(measure.restart_error(0, 0.1e-9, 5e-9, [0.5e-9], [7e-9], clock, 9))
+
+
+def test_restart_error_garbled_input_fails():
+    clock = 1e-9 * np.arange(1, 10)
+    with pytest.raises(ValueError):
+        measure.restart_error(0, 5e-9, 1e-9, [0.5e-9], [3e-9], clock, 9)
+    with pytest.raises(ValueError):
+        measure.restart_error(0, 0.1e-9, 5e-9, [], [3e-9], clock, 9)
+    with pytest.raises(ValueError):
+        measure.restart_error(0, 0.1e-9, 5e-9, [0.5e-9], [3e-9], [1e-9, 2e-9], 9)

@@ -25,7 +25,49 @@ ref_in ─► ref_buffer ─► ref_clk ─┬─► tulvane_ctrl (logic, 50 MHz
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlists at the typical corner (tt, 1.20 V, 25 C),
+deterministic unless it says otherwise. No layout is drawn yet, and the slow and fast corners are
+not run yet. The run that made each figure is named beside it.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| cold start at N = 18: comparisons, each with the ring stopped and restarted on a reference edge | 10 | | `signoff run`, bench `coldstart` |
+| lock flag raised and held to the end of the run | yes, at LOCK_CYCLES reference cycles from go | raised and held (stretch: 22 cycles) | `signoff run`, bench `coldstart` |
+| DCO frequency in lock, last ten reference periods | DCO_MHZ MHz | 900 | `signoff run`, bench `coldstart` |
+| DCO period deviation in lock, noiseless transient (deterministic) | PERIOD_PP ps p-p | 40 (loop bench, not built) | `signoff run`, bench `coldstart` |
+| mean phase at the detector inputs, last ten periods | PHASE ps | 60 (loop bench, not built) | `signoff run`, bench `coldstart` |
+| analog supply power in lock, with the tile-clock load | POWER mW | 20 with the logic (logic share not built) | `signoff run`, bench `coldstart` |
+| monitor flags during the cold start | MON_FLAGS | 0 | `signoff run`, bench `coldstart` |
+| restart error, N = 18 (900 MHz) and N = 9 (450 MHz) | -26 ps and +27 ps | 80 ps (the plan's) | `make restart` |
+| comparisons read right: 2 fine steps fast then slow, slow then fast, no divided edge | 6 of 6, restart edge never captured | all | `make restart` (before the replica trim) |
+| shortest pulse at the tile-clock load, reset at 20 phases in tracking | DR11_PULSE ps | 555 ps | `make reset_in_tracking` |
+| DCO range, code 0 and last code | 1478 and 321 MHz | at least 900, at most 450 | `make dco_core_tune` |
+| DCO band step, fine LSB, fine span over band step | 12.8 to 15.8 %, 0.23 to 0.26 %, 1.95 to 2.57 | | `make dco_core_tune` |
+| DCO power at 898 MHz | 2.16 mW | | `make dco_core_tune` |
+| bbpd offset and slowest decision | -1.9 ps, 0.72 ns | 60 ps with mismatch (not built) | `make bbpd` |
+| divider clock to output, power at 900 MHz, N = 18 | 209 ps, 0.16 mW | | `make divider` |
+| monitor counts at 450, 900, 1500 MHz, and with the DCO stopped | 72, 144, 240, and 0 | exact | `make monitor_counter` |
+| reference buffer duty, 0.4 to 1.2 V p-p, 1 and 2 ns edges | 50.4 to 51.2 %, 6 to 8 uA | 50 +- 5 %, 400 uA | `make ref_buffer` |
+| logic: reset test, invariants, closed-loop bench around a behavioural loop | 0 unknown outputs, 0 violations, 113 passed | 0, 0 | `signoff run`, bench `logic` |
+| logic synthesised on sg13g2_stdcell | 1,396 cells, no latch, no loop | | `make synth` |
+
+The cold start's phase at the detector has not settled by the end of the run: the tracking gear is
+still pulling it in (see the design notes), and the static phase error row is judged later by the
+loop bench.
+
+## Simulation time
+
+ngspice evaluates every PSP device at every time point, about 25 to 45 us per device. The whole
+loop has 713 devices and a cold start of 52 reference cycles after go takes COLD_CPU s of CPU
+(COLD_PER_PERIOD s a reference period over the whole run) in the run above, which had the
+machine to itself. Measured per DCO period:
+
+| run | corner | CPU seconds |
+|---|---|---|
+| DCO alone, one period at 898 MHz | typical | 0.25 |
+| DCO alone, one period | slow (ss, 1.14 V, 125 C) | 0.30 to 0.33 |
+| whole loop, one reference period during the search (ring running 1.5 of every 2 periods) | typical | about 41, with four other simulations on the machine |
+| whole loop, 16 reference periods from power-up through two search comparisons | slow | 290 in all, 18 a period |
 
 ## Running it
 
@@ -63,4 +105,10 @@ cell and fault that is not met or not built yet with its reason. CI prints that 
 
 | block | devices | function |
 |---|---|---|
-BLOCK_TABLE
+| `ref_buffer` | 8 MOS, MIM, `rhigh` | AC-coupled self-biased inverter and squaring chain |
+| `ring_enable` | 112 | starts the ring on a reference edge, arms and clears the detector, `ref_cmp` replica of the restart path |
+| `dco_core` | 125 MOS, `rppd` | three-stage ring, NAND first, transmission-gate band paths, MOS-capacitor fine and tracking banks |
+| `divider` | 158 | TSPC counter, N from 9 to 18, retimed to `dco_clk` |
+| `bbpd` | 150 | edge-capture flip-flops, NAND-latch arbiter, output flip-flop that `clear` never touches |
+| `monitor_counter` | 118 | retimed window, 9-bit TSPC ripple counter with asynchronous clear |
+| `out_buffer` | 38 | latch-based glitch-free gate and taper into the tile-clock load |
