@@ -122,7 +122,8 @@ def write_deck(run_dir, header, netlist, stand_ins, vdd, ratio, go_time, stop_ti
     lines += [f".include {ROOT / 'spice' / name}" for name in
               ["tulvane_analog.spice", "tulvane.spice", "reference_source.spice", "tile_clock_load.spice"]]
     # flip-flop clock to output
-    lines.append(f'.model tulvane_logic d_cosim simulation="ivlng" sim_args=["{logic_vvp}"] delay=150p')
+    # ngspice lower-cases the path, so it names the program in the run folder, where ngspice starts
+    lines.append(f'.model tulvane_logic d_cosim simulation="ivlng" sim_args=["{logic_vvp.name}"] delay=150p')
     lines += ["",
               # supply ramped from zero, so the operating point is trivial and the dynamic nodes settle
               "vvdd vdd 0 pwl(0 0 2n {vdd})",
@@ -155,7 +156,10 @@ def run_ngspice(run_dir, deck):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=log,
                                 stderr=subprocess.STDOUT, env=environment)
     text = (run_dir / "ngspice.log").read_text(errors="replace")
-    if result.returncode != 0 or "Simulation interrupted" in text or not (run_dir / "coldstart.raw").is_file():
+    # d_cosim only warns when it cannot load the logic, and the loop then runs without it
+    cosim_failed = "Unable to open" in text or "mismatched XSPICE/co-simulator" in text
+    if (result.returncode != 0 or cosim_failed or "Simulation interrupted" in text
+            or not (run_dir / "coldstart.raw").is_file()):
         print(text[-3000:])
         sys.exit(f"coldstart: ngspice failed (exit {result.returncode}), see {run_dir / 'ngspice.log'}")
     seconds = [float(line.split("=")[1]) for line in text.splitlines() if "Total analysis time" in line]

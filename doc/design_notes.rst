@@ -158,3 +158,24 @@ the slow bands. Its first inverter now switches low (NMOS twice the PMOS), which
 across the bands, and a weak pull-up in the second inverter restores the duty cycle, which had been
 45.5 %. The replica in ``ring_enable`` copies the new buffer and carries a gate-capacitor trim on its
 copy of the feedback node, which centres the error: -26 ps at N = 18 and +27 ps at N = 9.
+
+The logic silently missing under signoff
+----------------------------------------
+
+The first cold start under ``signoff run`` never raised ``run``: the ring did not start and the
+bench failed only later, on missing DCO edges. ngspice lower-cases string parameters, so the
+d_cosim path to the compiled logic in signoff's run folder (``typ_1p20V_25C``) did not exist, and
+d_cosim only warned about mismatched port counts and ran without the logic. The deck now names the
+compiled logic relative to the run folder, and the bench fails when ngspice reports that it could
+not load it.
+
+Output buffer centred on an ideal clock
+---------------------------------------
+
+With the real DCO driving it, the tile-clock load saw 505 ps high and 608 ps low pulses at 898 MHz
+(45.4 % duty), although ``dco_clk`` itself was 49.4 %: the buffer's input inverter switched at half
+the supply while ``dco_clk`` rises more slowly than it falls. The input inverter now switches low
+(PMOS 0.6 um, NMOS 1 um) and the next pull-down is trimmed, which gives 50.0 % at the load and
+shortest pulses of 555.5 ps. The block's own bench drives ``dco_clk`` from an ideal pulse with equal
+edges and now reads 53.9 % duty there, so the reset-in-tracking bench, which has the DCO in it, is
+the one that judges the duty.
