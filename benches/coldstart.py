@@ -241,6 +241,8 @@ def evaluate(vectors, vdd, ratio, go_time):
     figures["mon_flags"] = int(np.sum(measure.sample_digital(time, node("mon_flag"), vdd, reference_falling)))
 
     # in lock: the last ten reference periods
+    if not figures["locked"]:
+        return figures
     t1 = reference_rising[-1]
     t0 = t1 - 10 * REFERENCE_PERIOD
     figures["analog_power_mw"] = measure.average_power(time, vectors["i(vvdd)"], vdd, t0, t1) * 1e3

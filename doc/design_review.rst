@@ -24,15 +24,17 @@ stands on the pending list in ``signoff/pending``.
      - ``ring_enable`` arms the reference side from the falling edge inside the run to the sampling
        edge after R1, then clears the detector and the divider until the restart. ``fast`` sits
        in an output latch that ``clear`` never touches.
-     - Restart and detector bench ``benches/restart.py`` at typical (comparison sequences).
-       Slow corner and crossings: not built yet.
+     - Restart and detector bench ``benches/restart.py`` at typical: 2 fine steps fast then slow
+       and the reverse read 1 then 0 and 0 then 1, a trial with no divided edge reads 0, and the
+       restart edge is never captured. Slow corner and crossings: not built yet.
    * - DR2
      - Nothing matched the restart path against the reference into ``bbpd``, so the search ended
        1 to 1.8 % fast.
      - serious
      - ``ref_cmp``, the reference through a replica of the restart path in ``ring_enable``.
-     - ``benches/restart.py`` prints the restart error at typical, N = 9 and 18. Other corners:
-       not built yet.
+     - ``benches/restart.py`` prints the restart error at typical: -26 ps at N = 18 and +27 ps at
+       N = 9. The cold start under ``signoff run`` prints it for each of its ten comparisons. Other
+       corners: not built yet.
    * - DR3
      - One tracking LSB moves the divided edge 10 ps a period, so the bang-bang loop's bandwidth
        was far above 2.5 MHz.
@@ -90,7 +92,8 @@ stands on the pending list in ``signoff/pending``.
        to the tile.
      - minor
      - ``ring_enable`` drops ``en`` only on the second rising edge after ``track_mode`` falls.
-     - ``benches/reset_in_tracking.py`` on transistors at typical.
+     - ``benches/reset_in_tracking.py`` on transistors at typical, reset at 20 phases: no runt,
+       shortest pulse at the load 555.5 ps. Corners: not built yet.
    * - R1
      - With ``en`` high for exactly one period, the deciding edge of a code less than one stage
        delay fast never passed the ring's NAND, so the search misjudged it.

@@ -31,16 +31,17 @@ not run yet. The run that made each figure is named beside it.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| cold start at N = 18: comparisons, each with the ring stopped and restarted on a reference edge | 10 | | `signoff run`, bench `coldstart` |
-| lock flag raised and held to the end of the run | yes, at LOCK_CYCLES reference cycles from go | raised and held (stretch: 22 cycles) | `signoff run`, bench `coldstart` |
-| DCO frequency in lock, last ten reference periods | DCO_MHZ MHz | 900 | `signoff run`, bench `coldstart` |
-| DCO period deviation in lock, noiseless transient (deterministic) | PERIOD_PP ps p-p | 40 (loop bench, not built) | `signoff run`, bench `coldstart` |
-| mean phase at the detector inputs, last ten periods | PHASE ps | 60 (loop bench, not built) | `signoff run`, bench `coldstart` |
-| analog supply power in lock, with the tile-clock load | POWER mW | 20 with the logic (logic share not built) | `signoff run`, bench `coldstart` |
-| monitor flags during the cold start | MON_FLAGS | 0 | `signoff run`, bench `coldstart` |
+| cold start at N = 18: comparisons, each with the ring stopped and restarted on a reference edge | 10, ending at band 3 fine 0 (901.6 MHz at tracking code 64) | | `signoff run`, bench `coldstart` |
+| restart error of those comparisons, worst | 37 ps | 80 ps (the plan's) | `signoff run`, bench `coldstart` |
+| lock flag raised and held to the end of the run | yes, at 33 reference cycles from go, held 19 cycles to the end | raised and held (stretch: 22 cycles) | `signoff run`, bench `coldstart` |
+| DCO frequency in lock, last ten reference periods | 899.96 MHz | 900 | `signoff run`, bench `coldstart` |
+| DCO period deviation in lock, noiseless transient (deterministic) | 5.8 ps p-p | 40 (loop bench, not built) | `signoff run`, bench `coldstart` |
+| mean phase at the detector inputs, last ten periods | +3.4 ps | 60 (loop bench, not built) | `signoff run`, bench `coldstart` |
+| analog supply power in lock, with the tile-clock load | 3.48 mW | 20 with the logic (logic share not built) | `signoff run`, bench `coldstart` |
+| monitor flags during the cold start | 0 | 0 | `signoff run`, bench `coldstart` |
 | restart error, N = 18 (900 MHz) and N = 9 (450 MHz) | -26 ps and +27 ps | 80 ps (the plan's) | `make restart` |
-| comparisons read right: 2 fine steps fast then slow, slow then fast, no divided edge | 6 of 6, restart edge never captured | all | `make restart` (before the replica trim) |
-| shortest pulse at the tile-clock load, reset at 20 phases in tracking | DR11_PULSE ps | 555 ps | `make reset_in_tracking` |
+| comparisons read right: 2 fine steps fast then slow, slow then fast, no divided edge | 6 of 6, restart edge never captured | all | `make restart` |
+| shortest pulse at the tile-clock load, reset at 20 phases in tracking, 898 MHz | 555.5 ps (duty 50.0 %), no runt | 555 ps | `make reset_in_tracking` |
 | DCO range, code 0 and last code | 1478 and 321 MHz | at least 900, at most 450 | `make dco_core_tune` |
 | DCO band step, fine LSB, fine span over band step | 12.8 to 15.8 %, 0.23 to 0.26 %, 1.95 to 2.57 | | `make dco_core_tune` |
 | DCO power at 898 MHz | 2.16 mW | | `make dco_core_tune` |
@@ -51,23 +52,36 @@ not run yet. The run that made each figure is named beside it.
 | logic: reset test, invariants, closed-loop bench around a behavioural loop | 0 unknown outputs, 0 violations, 113 passed | 0, 0 | `signoff run`, bench `logic` |
 | logic synthesised on sg13g2_stdcell | 1,396 cells, no latch, no loop | | `make synth` |
 
-The cold start's phase at the detector has not settled by the end of the run: the tracking gear is
-still pulling it in (see the design notes), and the static phase error row is judged later by the
-loop bench.
+The cold start is a first look at the figures that the loop bench will judge at every corner
+(period deviation, static phase error, monitor quiet); until that bench exists those rows stay
+pending. The DCO ring restarted briefly at power-up, before the reset was released, because
+`ring_enable` has no reset and settles within 1.3 periods; the plot shows that point at -7 cycles.
+
+## Plots
+
+![DCO tuning at typical](doc/plots/tuning_curve.png)
+
+![Cold start at N = 18](doc/plots/lock_transient.png)
+
+Both are generated. `doc/plots/plot_tuning.py` draws the tuning curve from the CSV that
+`make dco_core_tune` writes (every band against the fine code, tracking code 64), and
+`doc/plots/plot_lock.py` draws the cold start (search word, tracking code, `fast`, lock flag and the
+DCO frequency of each reference period in which the ring ran throughout) from the cold start's raw
+file. `make plots` redraws both from the last runs.
 
 ## Simulation time
 
 ngspice evaluates every PSP device at every time point, about 25 to 45 us per device. The whole
-loop has 713 devices and a cold start of 52 reference cycles after go takes COLD_CPU s of CPU
-(COLD_PER_PERIOD s a reference period over the whole run) in the run above, which had the
-machine to itself. Measured per DCO period:
+loop has 712 devices and a cold start of 52 reference cycles after go took 2,103 s of CPU
+(35 s a reference period over the whole run) in the run above, which had the machine to
+itself. The whole of `.ci/run` took about 37 minutes, over its aim of 30. Measured run times:
 
 | run | corner | CPU seconds |
 |---|---|---|
-| DCO alone, one period at 898 MHz | typical | 0.25 |
-| DCO alone, one period | slow (ss, 1.14 V, 125 C) | 0.30 to 0.33 |
-| whole loop, one reference period during the search (ring running 1.5 of every 2 periods) | typical | about 41, with four other simulations on the machine |
-| whole loop, 16 reference periods from power-up through two search comparisons | slow | 290 in all, 18 a period |
+| DCO alone, one DCO period at 898 MHz (`make dco_core_tune`) | typical | 0.25 |
+| DCO alone, one DCO period (`benches/dco_core_tune.py --process ss --vdd 1.14 --temp 125`) | slow (ss, 1.14 V, 125 C) | 0.30 to 0.33 |
+| whole loop, cold start, per reference period (`signoff run`, bench `coldstart`) | typical | 35 |
+| whole loop, power-up and the first two comparisons, per reference period (`benches/coldstart.py --corner slow --cycles 8`, with other simulations on the machine) | slow | 18 |
 
 ## Running it
 
