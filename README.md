@@ -90,8 +90,10 @@ the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45, xschem, Icarus Verilog and Yosys)
 
 ```
 make setup coldstart     # the main job: cold start at N = 18 on transistors, typical corner
-bash .ci/run             # the tests: builds from source, pytest, logic bench, signoff run
+make setup check         # the tests: builds from source, pytest, prints signoff/pending, signoff run
 ```
+
+`.ci/run` checks that the tools are there, installs the Python packages and runs `make check`.
 
 `make coldstart` netlists the seven schematics, compiles the logic, runs go, band search and
 tracking to lock with every analog block on transistors and the logic as RTL in ngspice's
