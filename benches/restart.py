@@ -15,9 +15,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import rawfile  # noqa: E402
+from coldstart import CORNERS, KIT_NGSPICE, corner_header  # noqa: E402,F401
 ROOT = Path(__file__).resolve().parent.parent
-KIT_NGSPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-CORNERS = {"typical": ("tt", "typ", 1.20, 25), "slow": ("ss", "wcs", 1.14, 125), "fast": ("ff", "bcs", 1.26, -40)}
 BLOCKS = ["ring_enable", "dco_core", "divider", "bbpd"]
 
 # 50 % points of the reference pulse
@@ -41,20 +40,6 @@ def source_rise(index):
 
 def source_fall(index):
     return source_rise(index) + REFERENCE_PERIOD / 2
-
-
-def corner_header(run_dir, corner):
-    process, passive, vdd, temperature = CORNERS[corner]
-    models = KIT_NGSPICE / "models"
-    lines = [f"* {corner}: {process}, {vdd:.2f} V, {temperature} C",
-             f".lib {models}/cornerMOSlv.lib mos_{process}",
-             f".lib {models}/cornerRES.lib res_{passive}",
-             f".lib {models}/cornerCAP.lib cap_{passive}",
-             f".temp {temperature}",
-             f".param vdd={vdd}"]
-    path = run_dir / "header.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path, vdd
 
 
 def copy_netlists(run_dir, blocks):
