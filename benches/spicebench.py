@@ -1,0 +1,161 @@
+"""Shared bench plumbing: corner headers, block netlists, the one-thread ngspice runner, raw files."""
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+from pathlib import Path
+
+import rawfile
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_NGSPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+BLOCKS = ["ref_buffer", "ring_enable", "dco_core", "divider", "bbpd", "monitor_counter", "out_buffer"]
+
+# name: (MOS corner, passive corner, supply, temperature)
+CORNERS = {
+    "typical": ("tt", "typ", 1.20, 25),
+    "slow": ("ss", "wcs", 1.14, 125),
+    "fast": ("ff", "bcs", 1.26, -40),
+    # crossings the specification's ranges allow
+    "slow_cold": ("ss", "wcs", 1.14, -40),
+    "fast_hot_low": ("ff", "bcs", 1.14, 125),
+    "slow_bcs_passives": ("ss", "bcs", 1.14, 125),
+    "fast_wcs_passives": ("ff", "wcs", 1.26, -40),
+}
+
+read_raw = rawfile.read_raw
+read_plots = rawfile.read_plots
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def in_signoff():
+    return "SIGNOFF_DIR" in os.environ
+
+
+def corner_header(run_dir, corner):
+    """The corner header that signoff writes, for runs outside it. Returns (path, vdd)."""
+    if corner not in CORNERS:
+        raise BenchError(f"unknown corner {corner}")
+    process, passives, vdd, temperature = CORNERS[corner]
+    models = KIT_NGSPICE / "models"
+    lines = [f"* {corner}",
+             f".lib {models}/cornerMOSlv.lib mos_{process}",
+             f".lib {models}/cornerRES.lib res_{passives}",
+             f".lib {models}/cornerCAP.lib cap_{passives}",
+             f".temp {temperature}",
+             f".param vdd={vdd}"]
+    path = Path(run_dir) / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path, vdd
+
+
+def built_netlist(run_dir, blocks):
+    """One file with the xschem netlists of the named blocks, from build/netlist."""
+    parts = []
+    for block in blocks:
+        netlist = ROOT / "build" / "netlist" / f"{block}.spice"
+        if not netlist.is_file():
+            raise BenchError(f"{netlist} is missing; run make netlists")
+        parts.append(netlist.read_text())
+    path = Path(run_dir) / "cells.spice"
+    path.write_text("\n".join(parts))
+    return path
+
+
+def setup(run_dir, corner, blocks):
+    """Header, netlist and supply: signoff's when it runs the bench, else this corner's and build/netlist.
+
+    Returns (header path, netlist path, vdd).
+    """
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    if in_signoff():
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                float(os.environ["SIGNOFF_VDD"]))
+    header, vdd = corner_header(run_dir, corner)
+    return header, built_netlist(run_dir, blocks), vdd
+
+
+def run_folder(default_name, given=None):
+    """The bench's run folder: as given, signoff's, or runs/NAME."""
+    folder = Path(given or os.environ.get("SIGNOFF_DIR") or ROOT / "runs" / default_name).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def control(analysis, commands=(), options="reltol=1e-4"):
+    """A .control block for a batch run on one thread."""
+    lines = [".control", "set num_threads=1"]
+    if options:
+        lines.append(f"option {options}")
+    lines.append(analysis)
+    lines += list(commands)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def printed_values(text):
+    """Every 'name = number' line of an ngspice log, by lower-case name (measures, print, echo)."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(rf"^\s*([A-Za-z_][\w.\[\]()]*)\s*=\s*({NUMBER})(?:\s|$)", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def run_ngspice(run_dir, deck_name, measures=(), outputs=(), timeout=None):
+    """Run ngspice in batch mode in run_dir and return (printed values, log text, CPU seconds).
+
+    Fails on a non-zero exit, an error or interruption in the log, a measure that failed or is
+    missing, and an output file that was not written.
+    """
+    run_dir = Path(run_dir)
+    shutil.copy(KIT_NGSPICE / ".spiceinit", run_dir / ".spiceinit")
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    log_path = run_dir / (Path(deck_name).stem + ".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        with open(log_path, "w") as log:
+            result = subprocess.run(["ngspice", "-b", str(deck_name)], cwd=run_dir, stdout=log,
+                                    stderr=subprocess.STDOUT, env=environment, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{run_dir / deck_name}: ngspice passed its time-out of {timeout} s") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log_path.read_text(errors="replace")
+
+    problems = []
+    if result.returncode != 0:
+        problems.append(f"exit {result.returncode}")
+    for pattern in (r"^\s*Error\b", r"Simulation interrupted", r"doAnalyses:.*aborted",
+                    r"Unable to open", r"mismatched XSPICE/co-simulator", r"timestep too small"):
+        for line in text.splitlines():
+            if re.search(pattern, line, re.IGNORECASE):
+                problems.append(f"log says '{line.strip()}'")
+                break
+    values = printed_values(text)
+    failed = set(re.findall(r"^\s*(\w+)\s*(?:=\s*)?failed", text, re.MULTILINE | re.IGNORECASE))
+    for name in measures:
+        if name.lower() not in values or name.lower() in {f.lower() for f in failed}:
+            problems.append(f"measure {name} failed or missing")
+    for output in outputs:
+        if not (run_dir / output).is_file():
+            problems.append(f"{output} was not written")
+    if problems:
+        raise BenchError(f"{log_path}: " + "; ".join(problems[:8]))
+    return values, text, cpu_seconds
+
+
+def print_figures(figures):
+    """Figures as 'name = number' lines, the form signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
