@@ -3,9 +3,12 @@
 // Start-up sequencer, clocked on the falling reference edge so that run and
 // track_mode never change near the rising edges that ring_enable acts on.
 // A go toggles a flop, crosses a two-flop synchroniser and is taken as one
-// request, which waits while a search runs. Each search holds the ring
-// stopped, steps the successive approximation every second period, then
-// hands over to tracking, and a lost lock can start the next attempt.
+// request, which waits while a search or warm restart runs. A search holds
+// the ring stopped, steps the successive approximation every second period
+// and hands over to tracking. A warm start holds the ring stopped the same
+// way and then tracks from the stored word. Failed attempts are retried up
+// to ATTEMPTS in all, and a warm start that fails before lock falls back to a
+// search, which counts as the first attempt.
 module ctrl_sequencer #(
     parameter int         ATTEMPTS     = 3,
     parameter logic [6:0] LOCK_TIMEOUT = 7'd48
@@ -16,6 +19,7 @@ module ctrl_sequencer #(
 
     input  logic [4:0] ratio,
     input  logic       auto_relock,
+    input  logic       warm,
     input  logic       lock,
     input  logic       trouble,
     input  logic       last_trial,
@@ -25,15 +29,19 @@ module ctrl_sequencer #(
     output logic       track_mode,
     output logic [4:0] n,
     output logic       start,
+    output logic       first_trial,
     output logic       sample,
     output logic       load,
+    output logic       preset,
     output logic       tracking,
     output logic       stay_tracking,
     output logic       decide,
+    output logic       hold_clear,
     output logic       cal_fail,
     output logic [2:0] state,
     output logic [1:0] attempt,
-    output logic       go_waiting
+    output logic       go_waiting,
+    output logic       warm_active
 );
 
     localparam logic [2:0] IDLE   = 3'd0;
@@ -41,11 +49,13 @@ module ctrl_sequencer #(
     localparam logic [2:0] SEARCH = 3'd2;
     localparam logic [2:0] TRACK  = 3'd3;
     localparam logic [2:0] FAIL   = 3'd4;
+    localparam logic [2:0] WARM   = 3'd5;
 
     logic       go_toggle;
     logic [2:0] go_sync;
     logic       go_edge;
     logic       request;
+    logic       accept;
     logic       searching;
 
     logic [2:0] state_next;
@@ -53,9 +63,10 @@ module ctrl_sequencer #(
     logic       phase;
     logic       started;
     logic [6:0] wait_count;
-    logic       attempt_failed;
-    logic       retry;
-    logic       out_of_range;
+
+    logic       search_done, out_of_range;
+    logic       lost, timed_out, warm_failed, attempts_left, retry;
+    logic       new_series;
 
     // go request
     always_ff @(posedge go or negedge rst_n) begin
@@ -73,39 +84,65 @@ module ctrl_sequencer #(
     end
 
     assign go_edge   = go_sync[2] ^ go_sync[1];
-    assign searching = (state == HOLD) || (state == SEARCH);
+    assign searching = (state == HOLD) || (state == SEARCH) || (state == WARM);
     assign request   = go_edge || go_waiting;
+    assign accept    = request && !searching;
 
     // attempt bookkeeping
-    assign tracking       = (state == TRACK);
-    assign decide         = tracking && started;
-    assign attempt_failed = tracking && ((lock && trouble) || (!lock && wait_count == LOCK_TIMEOUT));
-    assign retry          = attempt_failed && auto_relock && (attempt < 2'(ATTEMPTS - 1));
-    assign sample         = (state == SEARCH) && phase;
-    assign out_of_range   = (word_final == 10'd0) || (word_final == 10'h3ff);
+    assign tracking      = (state == TRACK);
+    assign decide        = tracking && started;
+    assign sample        = (state == SEARCH) && phase;
+    assign search_done   = sample && last_trial;
+    assign out_of_range  = (word_final == 10'd0) || (word_final == 10'h3ff);
+    assign lost          = tracking && lock && trouble;
+    assign timed_out     = tracking && !lock && (wait_count == LOCK_TIMEOUT);
+    assign warm_failed   = tracking && warm_active && !lock && (trouble || wait_count == LOCK_TIMEOUT);
+    assign attempts_left = (attempt < 2'(ATTEMPTS - 1));
+
+    // A lost lock starts a new series of attempts, since the one before it
+    // succeeded. A timeout or an untrackable result uses up one attempt.
+    assign retry      = auto_relock && (lost || ((timed_out || (search_done && out_of_range)) && attempts_left));
+    assign new_series = accept || warm_failed || lost;
 
     always_comb begin
-        state_next = state;
-        start      = 1'b0;
-        load       = 1'b0;
-        if (request && !searching) begin
-            state_next = HOLD;
+        state_next  = state;
+        start       = 1'b0;
+        first_trial = 1'b0;
+        load        = 1'b0;
+        preset      = 1'b0;
+        if (accept) begin
+            state_next = warm ? WARM : HOLD;
             start      = 1'b1;
         end else begin
             case (state)
                 HOLD:
-                    if (!hold_long)
-                        state_next = SEARCH;
+                    if (!hold_long) begin
+                        state_next  = SEARCH;
+                        first_trial = 1'b1;
+                    end
+                WARM:
+                    if (!hold_long) begin
+                        state_next = TRACK;
+                        load       = 1'b1;
+                        preset     = 1'b1;
+                    end
                 SEARCH:
-                    if (sample && last_trial) begin
-                        state_next = out_of_range ? FAIL : TRACK;
-                        load       = !out_of_range;
+                    if (search_done) begin
+                        if (!out_of_range) begin
+                            state_next = TRACK;
+                            load       = 1'b1;
+                        end else if (retry) begin
+                            state_next = HOLD;
+                            start      = 1'b1;
+                        end else begin
+                            state_next = FAIL;
+                        end
                     end
                 TRACK:
-                    if (retry) begin
+                    if (warm_failed || retry) begin
                         state_next = HOLD;
                         start      = 1'b1;
-                    end else if (attempt_failed && (auto_relock || !lock)) begin
+                    end else if (timed_out) begin
                         state_next = FAIL;
                     end
                 default: ;
@@ -114,20 +151,22 @@ module ctrl_sequencer #(
     end
 
     assign stay_tracking = (state_next == TRACK);
+    assign hold_clear    = start || searching;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state      <= IDLE;
-            go_waiting <= 1'b0;
-            hold_long  <= 1'b0;
-            phase      <= 1'b0;
-            started    <= 1'b0;
-            wait_count <= 7'd0;
-            attempt    <= 2'd0;
-            run        <= 1'b0;
-            track_mode <= 1'b0;
-            n          <= 5'd18;
-            cal_fail   <= 1'b0;
+            state       <= IDLE;
+            go_waiting  <= 1'b0;
+            hold_long   <= 1'b0;
+            phase       <= 1'b0;
+            started     <= 1'b0;
+            wait_count  <= 7'd0;
+            attempt     <= 2'd0;
+            warm_active <= 1'b0;
+            run         <= 1'b0;
+            track_mode  <= 1'b0;
+            n           <= 5'd18;
+            cal_fail    <= 1'b0;
         end else begin
             state <= state_next;
 
@@ -137,16 +176,19 @@ module ctrl_sequencer #(
                 go_waiting <= 1'b0;
 
             // ring_enable holds en for two rising edges after tracking ends,
-            // so a search from tracking waits one more period
+            // so a restart from tracking waits one more period
             if (start)
                 hold_long <= tracking;
             else
                 hold_long <= 1'b0;
 
             if (start) begin
-                n        <= ratio;
-                cal_fail <= 1'b0;
-                attempt  <= retry ? attempt + 2'd1 : 2'd0;
+                n           <= ratio;
+                cal_fail    <= 1'b0;
+                attempt     <= new_series ? 2'd0 : attempt + 2'd1;
+                warm_active <= accept && warm;
+            end else if (lock) begin
+                warm_active <= 1'b0;
             end
 
             if (state_next == FAIL && state != FAIL)

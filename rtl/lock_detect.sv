@@ -5,7 +5,7 @@
 // old (the phase is captured), a monitor window has read clean and the code
 // is off both ends. It falls on the same edge as the monitor flag, a
 // saturated code or the end of tracking, and then stays low until the next
-// search.
+// search. While hold freezes the filter, lock can fall but never rise.
 module lock_detect #(
     parameter logic [2:0] LOCK_GEAR = 3'd2,
     parameter logic [3:0] LOCK_RUN  = 4'd3
@@ -23,6 +23,7 @@ module lock_detect #(
     input  logic       flag_next,
     input  logic       clean_seen,
     input  logic       read,
+    input  logic       hold,
     input  logic       out_enable,
 
     output logic       lock,
@@ -36,7 +37,7 @@ module lock_detect #(
     logic clean;
     logic keep;
 
-    assign captured = decide && (gear_after >= LOCK_GEAR) && (run_after <= LOCK_RUN);
+    assign captured = decide && !hold && (gear_after >= LOCK_GEAR) && (run_after <= LOCK_RUN);
     assign clean    = clean_seen || (read && !flag_next);
     assign keep     = tracking && stay_tracking && !flag_next && !saturated && !lost;
 

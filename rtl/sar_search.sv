@@ -1,9 +1,10 @@
 `timescale 1ns/1ps
 
-// Subtraction-only successive approximation over {band, fine}. The word starts
-// with only the MSB set as its trial, and every sample keeps or clears the
-// current trial bit and sets the next one on the same edge. Bits above the
-// trial are never written, so a kept bit stays kept until the next start.
+// Subtraction-only successive approximation over {band, fine}. The first
+// trial sets only the MSB, and every sample keeps or clears the current trial
+// bit and sets the next one on the same edge. Bits above the trial are never
+// written, so a kept bit stays kept until the next search. A warm start loads
+// the stored word instead and runs no trial.
 module sar_search (
     input  logic       clk,
     input  logic       rst_n,
@@ -11,6 +12,8 @@ module sar_search (
     input  logic       start,
     input  logic       sample,
     input  logic       fast,
+    input  logic       preset,
+    input  logic [9:0] warm_word,
 
     output logic [9:0] word,
     output logic [9:0] word_next,
@@ -29,7 +32,10 @@ module sar_search (
     always_comb begin
         word_next  = word;
         trial_next = trial;
-        if (start) begin
+        if (preset) begin
+            word_next  = warm_word;
+            trial_next = 4'd0;
+        end else if (start) begin
             word_next  = 10'b10_0000_0000;
             trial_next = 4'd9;
         end else if (sample) begin

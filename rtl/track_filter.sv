@@ -12,6 +12,8 @@
 // error is below the next gear's proportional step when that gear takes over.
 // The first decision after a load is ignored, because its sign comes from
 // where the search stopped inside a fine step, not from the frequency error.
+// While freeze is high the code, the integral with its fraction, the dither
+// and the gear state all stand still.
 module track_filter #(
     parameter int FRAC   = 9,
     parameter int GEARS  = 8,
@@ -33,6 +35,8 @@ module track_filter #(
     input  logic       active,
     input  logic       decide,
     input  logic       fast,
+    input  logic       freeze,
+    input  logic [6:0] code_now,
 
     output logic [6:0] track_next,
     output logic [2:0] gear,
@@ -76,7 +80,7 @@ module track_filter #(
     // gear step on reversal
     assign kp_now    = KP[gear*16 +: 16];
     assign dwell_now = DWELL[gear*4 +: 4];
-    assign step      = decide && primed;
+    assign step      = decide && primed && !freeze;
     assign reversal  = step && (fast != last_fast) && (run_length != 4'd0);
     assign shift     = reversal && (dwell_count >= dwell_now) && (gear != 3'(GEARS - 1));
     assign gear_next = shift ? gear + 3'd1 : gear;
@@ -116,6 +120,8 @@ module track_filter #(
             track_next = PRESET;
         else if (!active)
             track_next = 7'd64;
+        else if (freeze)
+            track_next = code_now;
         else if (code_int > 8'd127)
             track_next = 7'd127;
         else
@@ -156,7 +162,7 @@ module track_filter #(
             dwell_count <= 4'd0;
             gear        <= 3'd0;
             primed      <= 1'b0;
-        end else if (active) begin
+        end else if (active && !freeze) begin
             dither <= dither_sum[FRAC-1:0];
             if (decide)
                 primed <= 1'b1;

@@ -31,13 +31,14 @@ module tulvane_ctrl (
     logic [1:0] reset_sync;
     logic       rst_sync_n;
 
-    logic        out_enable, auto_relock;
+    logic        out_enable, auto_relock, warm, hold, hold_clear, freeze;
     logic [4:0]  ratio;
     logic [8:0]  threshold;
+    logic [9:0]  warm_word;
     logic [15:0] status;
 
-    logic        start, sample, load, tracking, stay_tracking, decide;
-    logic        cal_fail, go_waiting;
+    logic        start, first_trial, sample, load, preset, tracking, stay_tracking, decide;
+    logic        cal_fail, go_waiting, warm_active;
     logic [2:0]  state;
     logic [1:0]  attempt;
 
@@ -67,31 +68,35 @@ module tulvane_ctrl (
     ctrl_regs regs (
         .clk(ref_clk), .rst_n(rst_sync_n),
         .cfg_we, .cfg_addr, .cfg_wdata, .cfg_rdata,
-        .out_enable, .auto_relock, .ratio, .threshold,
-        .status, .word, .track, .count(count_read)
+        .out_enable, .auto_relock, .warm, .hold, .ratio, .threshold, .warm_word,
+        .hold_clear, .status, .word, .track, .count(count_read)
     );
 
-    assign status = {2'b00, go_waiting, attempt, gear, state, 1'b0, 1'b0, cal_fail, mon_flag, lock};
+    // bit 3 is err and bit 4 is kept for the self-test
+    assign status = {1'b0, warm_active, go_waiting, attempt, gear, state, 1'b0, 1'b0, cal_fail, mon_flag, lock};
 
     ctrl_sequencer sequencer (
         .clk(ref_clk), .rst_n(rst_sync_n), .go,
-        .ratio, .auto_relock, .lock,
+        .ratio, .auto_relock, .warm, .lock,
         .trouble(flag_now || saturated),
         .last_trial, .word_final,
         .run, .track_mode, .n,
-        .start, .sample, .load, .tracking, .stay_tracking, .decide,
-        .cal_fail, .state, .attempt, .go_waiting
+        .start, .first_trial, .sample, .load, .preset, .tracking, .stay_tracking, .decide,
+        .hold_clear, .cal_fail, .state, .attempt, .go_waiting, .warm_active
     );
 
     sar_search search (
         .clk(ref_clk), .rst_n(rst_sync_n),
-        .start, .sample, .fast,
+        .start(first_trial), .sample, .fast, .preset, .warm_word,
         .word, .word_next, .word_final, .trial, .last_trial
     );
 
+    // hold acts only while tracking
+    assign freeze = hold && tracking;
+
     track_filter filter (
         .clk(ref_clk), .rst_n(rst_sync_n),
-        .load, .active(tracking), .decide, .fast,
+        .load, .active(tracking), .decide, .fast, .freeze, .code_now(track),
         .track_next, .gear, .run_length, .gear_after, .run_after, .saturated
     );
 
@@ -105,7 +110,7 @@ module tulvane_ctrl (
     lock_detect lock_flag (
         .clk(ref_clk), .rst_n(rst_sync_n),
         .restart(start), .tracking, .stay_tracking, .decide,
-        .gear_after, .run_after, .saturated, .flag_next, .clean_seen, .read,
+        .gear_after, .run_after, .saturated, .flag_next, .clean_seen, .read, .hold(freeze),
         .out_enable,
         .lock, .lock_next, .lock_drop, .out_en
     );
