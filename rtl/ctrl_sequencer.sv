@@ -150,8 +150,11 @@ module ctrl_sequencer #(
         end
     end
 
+    // hold_clear goes to the rising-edge registers, so it comes from the state
+    // flops alone. start would carry the monitor compare, which reads a cleared
+    // counter for the half period after each read.
     assign stay_tracking = (state_next == TRACK);
-    assign hold_clear    = start || searching;
+    assign hold_clear    = searching;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin

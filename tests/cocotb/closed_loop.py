@@ -1,0 +1,437 @@
+"""cocotb cases of tulvane_ctrl closed around the loop model's plant."""
+
+import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+import plants
+from harness import (ADDR_CODE, ADDR_COUNT, ADDR_CTRL, ADDR_RATIO, ADDR_STATUS, ADDR_TRACK, ADDR_WARM,
+                     ADDR_THRESHOLD, AUTO_RELOCK, FAIL, HOLD_BIT, IDLE, OUT_EN, PERIOD_PS, SEARCH, TRACK,
+                     WARM_BIT, Loop, bits)
+
+RELOCK_LIMIT = 40
+ERR = 1 << 3
+CAL_FAIL = 1 << 2
+
+
+def state_of(status):
+    return (status >> 5) & 7
+
+
+class Case:
+    """Failed checks of one case, reported together at its end."""
+
+    def __init__(self, loop, name):
+        self.loop = loop
+        self.name = name
+        self.failures = []
+
+    def check(self, ok, text):
+        if not ok:
+            self.failures.append(text)
+        self.loop.dut._log.info("%s %s", "pass" if ok else "FAIL", text)
+
+    def finish(self):
+        loop = self.loop
+        loop.dut._log.info("lock edges %s, flag edges %s", loop.lock_edges, loop.flag_edges)
+        loop.record(self.name)
+        problems = list(self.failures)
+        if any(loop.summary().values()):
+            problems.append(f"invariant violations {loop.summary()}")
+        problems += loop.faults
+        assert not problems, "; ".join(problems)
+
+
+async def open_loop(dut, name, ratio=18, table=None, ctrl=OUT_EN, restart_error=0.0):
+    table = table or plants.typical_table()
+    loop = Loop(plants.factory(table, restart_error)(ratio), dut)
+    await loop.begin()
+    await loop.write(ADDR_CTRL, ctrl)
+    await loop.write(ADDR_RATIO, ratio)
+    return loop, Case(loop, name)
+
+
+async def lock_at(loop, case, ratio, what, limit=RELOCK_LIMIT, width_ps=2000):
+    """A go at the written ratio; checks lock time and returns the periods from go."""
+    t_go = await loop.go(width_ps)
+    periods = await loop.wait_lock(t_go, limit)
+    case.check(periods is not None and periods <= limit,
+               f"{what}: lock after {periods} periods from go (limit {limit})")
+    return t_go, periods
+
+
+async def check_locked_count(loop, case, ratio, what, periods=30):
+    missing = await loop.hold_lock(periods)
+    count = await loop.read(ADDR_COUNT)
+    case.check(missing == 0, f"{what}: lock held with the gate open for {periods} periods ({missing} missed)")
+    case.check(abs(count - 8 * ratio) <= 1, f"{what}: monitor count {count}, expected {8 * ratio} +- 1")
+
+
+@cocotb.test()
+@cocotb.parametrize(ratio=list(range(9, 19)))
+async def cold_start(dut, ratio):
+    loop, case = await open_loop(dut, f"cold_start_{ratio}", ratio)
+    _, periods = await lock_at(loop, case, ratio, f"cold start N = {ratio}")
+    dut._log.info("figure cold_start_%d_lock_periods = %s", ratio, periods)
+    case.check(loop.searches == 1, f"one search ({loop.searches})")
+    case.check(bits(dut.n) == ratio, f"ratio latched {bits(dut.n)}")
+    await check_locked_count(loop, case, ratio, f"N = {ratio}", 60)
+    case.finish()
+
+
+@cocotb.test()
+@cocotb.parametrize((("first", "second"), [(9, 18), (18, 9)]))
+async def relock(dut, first, second):
+    loop, case = await open_loop(dut, f"relock_{first}_to_{second}", first)
+    await lock_at(loop, case, first, f"N = {first}")
+    await check_locked_count(loop, case, first, f"N = {first}", 20)
+
+    await loop.write(ADDR_RATIO, second)
+    t_go = await loop.go()
+    fall = await loop.wait_for(lambda: bits(dut.lock) == 0, 6)
+    case.check(fall is not None and fall <= 4 and bits(dut.out_en) == 0,
+               f"lock and gate fall {fall} periods after go (at most 4, go synchroniser and edge)")
+    periods = await loop.wait_lock(t_go, RELOCK_LIMIT)
+    dut._log.info("figure relock_%d_to_%d_periods = %s", first, second, periods)
+    case.check(periods is not None and periods <= RELOCK_LIMIT,
+               f"relock {first} to {second}: {periods} periods from go (limit {RELOCK_LIMIT})")
+    gate_early = [edge for edge in loop.lock_edges if edge[1] == 1]
+    case.check(len(gate_early) == 2, f"lock rose once per search ({len(gate_early)} rises)")
+    await check_locked_count(loop, case, second, f"N = {second}", 60)
+    case.finish()
+
+
+async def locked_word(dut, ratio, name, ctrl=OUT_EN, table=None):
+    loop, case = await open_loop(dut, name, ratio, table=table, ctrl=ctrl)
+    await lock_at(loop, case, ratio, f"cold start N = {ratio}")
+    await loop.periods(10)
+    word = await loop.read(ADDR_CODE)
+    return loop, case, word
+
+
+@cocotb.test()
+async def warm_start_good_word(dut):
+    ratio = 13
+    loop, case, word = await locked_word(dut, ratio, "warm_start_good_word")
+
+    # from tracking
+    await loop.write(ADDR_WARM, word)
+    case.check(await loop.read(ADDR_WARM) == word, "WARM reads back the word written")
+    await loop.write(ADDR_CTRL, OUT_EN | WARM_BIT)
+    searches = loop.searches
+    t_go, periods = await lock_at(loop, case, ratio, "warm start from tracking", limit=22)
+    dut._log.info("figure warm_start_tracking_lock_periods = %s", periods)
+    case.check(loop.searches == searches and loop.warm_starts == 1,
+               f"no search, one warm start ({loop.searches - searches} searches, {loop.warm_starts} warm)")
+    case.check(await loop.read(ADDR_CODE) == word, "the warm word is the calibrated band")
+    await check_locked_count(loop, case, ratio, "warm start from tracking", 40)
+
+    # from a stopped ring, after a reset that cleared every register
+    await loop.reset()
+    case.check(await loop.read(ADDR_WARM) == 0, "reset clears WARM")
+    await loop.write(ADDR_WARM, word)
+    await loop.write(ADDR_RATIO, ratio)
+    await loop.write(ADDR_CTRL, OUT_EN | WARM_BIT)
+    t_go, periods = await lock_at(loop, case, ratio, "warm start from a stopped ring", limit=18)
+    dut._log.info("figure warm_start_stopped_lock_periods = %s", periods)
+    case.check(loop.searches == searches and loop.warm_starts == 2, "still no search")
+    await check_locked_count(loop, case, ratio, "warm start from a stopped ring", 40)
+    case.finish()
+
+
+async def warm_fallback(dut, name, ratio, offset, ctrl):
+    """Warm start from a word whose frequency is off by offset; it must fall back to a search."""
+    table = plants.typical_table()
+    loop, case, word = await locked_word(dut, ratio, name, table=table)
+    stale = plants.word_for(table, ratio * 50e6 * (1 + offset)) if offset is not None else 0
+    dut._log.info("good word %03x, stale word %03x", word, stale)
+    await loop.write(ADDR_WARM, stale)
+    await loop.write(ADDR_CTRL, ctrl | WARM_BIT)
+    searches = loop.searches
+    t_go = await loop.go()
+    periods = await loop.wait_lock(t_go, 80)
+    dut._log.info("figure %s_lock_periods = %s", name, periods)
+    case.check(periods is not None and periods <= 80, f"locked after the fallback, {periods} periods from go")
+    case.check(loop.searches == searches + 1, f"one fallback search ({loop.searches - searches})")
+    case.check(loop.search_attempts[-1] == 0, f"the fallback is the first attempt ({loop.search_attempts[-1]})")
+    case.check(await loop.read(ADDR_CODE) == word, "the fallback finds the cold start's word")
+    status = await loop.read(ADDR_STATUS)
+    case.check(not status & CAL_FAIL, "no cal_fail")
+    await check_locked_count(loop, case, ratio, name, 40)
+    case.finish()
+
+
+@cocotb.test()
+async def warm_start_word_fast(dut):
+    await warm_fallback(dut, "warm_start_word_6pct_fast", 18, +0.06, OUT_EN)
+
+
+@cocotb.test()
+async def warm_start_word_slow(dut):
+    await warm_fallback(dut, "warm_start_word_6pct_slow", 9, -0.06, OUT_EN | AUTO_RELOCK)
+
+
+@cocotb.test()
+async def warm_start_word_zero(dut):
+    await warm_fallback(dut, "warm_start_word_zero", 14, None, OUT_EN)
+
+
+@cocotb.test()
+async def warm_write_refused(dut):
+    ratio = 16
+    loop, case, word = await locked_word(dut, ratio, "warm_write_refused")
+    await loop.write(ADDR_WARM, word)
+    await loop.write(ADDR_STATUS, ERR)
+    await loop.write(ADDR_WARM, 0x400 | (word ^ 0x0F0))
+    status = await loop.read(ADDR_STATUS)
+    case.check(bool(status & ERR), "WARM write above bit 9 sets err")
+    case.check(await loop.read(ADDR_WARM) == word, "WARM keeps the old word")
+    await loop.write(ADDR_WARM, 0x8000)
+    case.check(await loop.read(ADDR_WARM) == word, "WARM keeps the old word after a write of bit 15")
+    await loop.write(ADDR_STATUS, ERR)
+    case.check(not (await loop.read(ADDR_STATUS)) & ERR, "err clears")
+    await loop.write(ADDR_CTRL, OUT_EN | WARM_BIT)
+    searches = loop.searches
+    await lock_at(loop, case, ratio, "warm start after a refused write", limit=22)
+    case.check(loop.searches == searches, "no search")
+    await check_locked_count(loop, case, ratio, "after a refused write", 30)
+    case.finish()
+
+
+@cocotb.test()
+@cocotb.parametrize(auto_relock=[0, 1])
+async def hold_then_flag(dut, auto_relock):
+    ratio = 12
+    ctrl = OUT_EN | (AUTO_RELOCK if auto_relock else 0)
+    table = plants.typical_table()
+    loop, case = await open_loop(dut, f"hold_then_flag_{auto_relock}", ratio, table=table, ctrl=ctrl)
+    await lock_at(loop, case, ratio, "cold start")
+    await loop.periods(20)
+
+    # holdover: code, fraction and dither stand still, the monitor keeps reading
+    await loop.write(ADDR_CTRL, ctrl | HOLD_BIT)
+    case.check(await loop.read(ADDR_CTRL) == ctrl | HOLD_BIT, "CTRL reads back hold")
+    held = bits(dut.track)
+    fraction = bits(dut.filter.integral)
+    reads = bits(dut.monitor.count_read)
+    changes = 0
+    for _ in range(40):
+        await FallingEdge(dut.ref_clk)
+        await Timer(2, unit="ns")
+        changes += bits(dut.track) != held or bits(dut.filter.integral) != fraction
+    case.check(changes == 0, f"tracking code and integral frozen for 40 periods ({changes} changes)")
+    case.check(bits(dut.lock) == 1, "lock stays in holdover")
+    count = await loop.read(ADDR_COUNT)
+    case.check(abs(count - 8 * ratio) <= 1, f"monitor still counts in holdover ({count})")
+
+    # a 5 % step that the frozen loop cannot follow
+    flags = len(loop.flag_edges)
+    loop.step_frequency(1.05)
+    flagged = await loop.wait_for(lambda: bits(dut.mon_flag) == 1 or bits(dut.lock) == 0, 25)
+    case.check(flagged is not None and flagged <= 20, f"step seen {flagged} periods after it (limit 20)")
+    if auto_relock:
+        # the retry takes the flag on its edge, so mon_flag itself stays low
+        drops = [cycle for cycle, level in loop.lock_edges if level == 0]
+        case.check(drops and drops[0] in loop.restart_edges,
+                   f"lock fell on the edge that starts the search ({drops}, {loop.restart_edges})")
+        relocked = await loop.wait_for(lambda: bits(dut.lock) == 1, 80)
+        case.check(relocked is not None and relocked <= 45, f"relock {relocked} periods after the flag")
+        case.check(loop.searches == 2, f"one search after the flag ({loop.searches - 1})")
+        case.check(not (await loop.read(ADDR_CTRL)) & HOLD_BIT, "the search cleared hold")
+        await check_locked_count(loop, case, ratio, "after relock", 30)
+    else:
+        case.check(loop.same_edge_drops == 1, f"lock fell on the flag's edge ({loop.same_edge_drops})")
+        failed = await loop.wait_for(lambda: bits(dut.cal_fail) == 1, 70)
+        case.check(failed is not None, f"cal_fail {failed} periods after the flag")
+        case.check(loop.searches == 1, "no search without auto_relock")
+        case.check(bits(dut.lock) == 0 and bits(dut.out_en) == 0, "lock low, output gated")
+        await loop.periods(20)
+        case.check(bits(dut.state) == FAIL, "stays in cal_fail")
+    case.finish()
+
+
+@cocotb.test()
+async def go_during_search(dut):
+    ratio = 16
+    loop, case = await open_loop(dut, "go_during_search", ratio)
+    await lock_at(loop, case, ratio, "first lock")
+    for bit_index in range(9, -1, -1):
+        searches = loop.searches
+        await loop.go()
+        reached = await loop.wait_for(lambda: bits(dut.state) == SEARCH and bits(dut.trial) == bit_index, 30)
+        await RisingEdge(dut.ref_clk)
+        await Timer(300 + 1700 * bit_index, unit="ps")
+        dut.go.value = 1
+        await Timer(1000, unit="ps")
+        dut.go.value = 0
+        ended = await loop.wait_for(lambda: bits(dut.state) != SEARCH, 25)
+        second = await loop.wait_for(lambda: loop.searches == searches + 2, 8)
+        # the queued go is taken in tracking, so its search starts after 3 periods of
+        # go entry and 2 of the ring stopping
+        t_second = loop_time_ps() - 2000 - 5 * PERIOD_PS
+        periods = await loop.wait_lock(t_second, RELOCK_LIMIT)
+        await loop.periods(10)
+        case.check(reached is not None and ended is not None and second is not None,
+                   f"go at bit {bit_index}: the queued search follows the first")
+        case.check(periods is not None and periods <= RELOCK_LIMIT,
+                   f"go at bit {bit_index}: lock {periods} periods after the queued go is taken")
+        case.check(loop.searches == searches + 2 and bits(dut.lock) == 1,
+                   f"go at bit {bit_index}: {loop.searches - searches} searches (expect 2)")
+    case.finish()
+
+
+def loop_time_ps():
+    from cocotb.utils import get_sim_time
+    return get_sim_time(unit="ps")
+
+
+# go phases from an unrelated clock (7.777 ns), folded into one reference period
+PHASES_PS = [round(index * 7777) % PERIOD_PS for index in range(40)]
+
+
+@cocotb.test()
+@cocotb.parametrize(width_ps=[1000, 2000])
+async def go_pulses(dut, width_ps):
+    ratio = 11
+    loop, case = await open_loop(dut, f"go_pulses_{width_ps}ps", ratio)
+    await lock_at(loop, case, ratio, "first lock")
+    worst = 0
+    for phase in PHASES_PS:
+        searches = loop.searches
+        await RisingEdge(dut.ref_clk)
+        await Timer(phase or 1, unit="ps")
+        t_go = loop_time_ps()
+        dut.go.value = 1
+        await Timer(width_ps, unit="ps")
+        dut.go.value = 0
+        periods = await loop.wait_lock(t_go, RELOCK_LIMIT)
+        await loop.periods(6)
+        worst = max(worst, periods if periods is not None else 999)
+        case.check(loop.searches == searches + 1 and periods is not None and periods <= RELOCK_LIMIT,
+                   f"{width_ps} ps go at {phase} ps: {loop.searches - searches} searches, lock after {periods}")
+    dut._log.info("figure go_pulses_%dps_worst_lock_periods = %s", width_ps, worst)
+    case.finish()
+
+
+@cocotb.test()
+async def go_held(dut):
+    ratio = 15
+    loop, case = await open_loop(dut, "go_held", ratio)
+    await lock_at(loop, case, ratio, "first lock")
+    searches = loop.searches
+    await RisingEdge(dut.ref_clk)
+    dut.go.value = 1
+    await loop.periods(100)
+    dut.go.value = 0
+    await loop.periods(10)
+    case.check(loop.searches == searches + 1 and bits(dut.lock) == 1,
+               f"go held 100 periods: {loop.searches - searches} searches, lock {bits(dut.lock)}")
+    case.finish()
+
+
+@cocotb.test()
+async def ratio_refused(dut):
+    loop, case = await open_loop(dut, "ratio_refused", 10)
+    for value in (19, 8, 0x0112, 0):
+        await loop.write(ADDR_STATUS, ERR)
+        await loop.write(ADDR_RATIO, value)
+        status = await loop.read(ADDR_STATUS)
+        case.check(bool(status & ERR), f"ratio write {value:#x} refused with err")
+        case.check(await loop.read(ADDR_RATIO) == 10, f"ratio kept at 10 after {value:#x}")
+    await lock_at(loop, case, 10, "go after refused writes")
+    case.check(bits(dut.n) == 10, f"search at the kept ratio ({bits(dut.n)})")
+    await check_locked_count(loop, case, 10, "kept ratio", 30)
+    case.finish()
+
+
+async def reset_check(loop, case, what):
+    dut = loop.dut
+    await loop.reset()
+    outputs = {name: getattr(dut, name).value for name in
+               ("cfg_rdata", "run", "track_mode", "band_sel", "fine", "track", "n", "window",
+                "count_clear", "out_en", "lock", "mon_flag")}
+    unknown = [name for name, value in outputs.items() if not value.is_resolvable]
+    case.check(not unknown, f"{what}: outputs known after reset ({unknown})")
+    case.check(bits(dut.lock) == 0 and bits(dut.out_en) == 0 and bits(dut.run) == 0
+               and bits(dut.track_mode) == 0 and bits(dut.state) == IDLE,
+               f"{what}: idle after reset")
+    case.check(await loop.read(ADDR_RATIO) == 18 and await loop.read(ADDR_CTRL) == 0,
+               f"{what}: registers at their reset values")
+
+
+@cocotb.test()
+async def reset_mid_search(dut):
+    loop, case = await open_loop(dut, "reset_mid_search", 17)
+    await loop.go()
+    await loop.wait_for(lambda: bits(dut.state) == SEARCH and bits(dut.trial) == 4, 40)
+    await reset_check(loop, case, "reset in the search")
+    await loop.write(ADDR_CTRL, OUT_EN)
+    await loop.write(ADDR_RATIO, 17)
+    await lock_at(loop, case, 17, "go after the reset")
+    await check_locked_count(loop, case, 17, "after the reset", 30)
+    case.finish()
+
+
+@cocotb.test()
+async def reset_mid_tracking(dut):
+    loop, case = await open_loop(dut, "reset_mid_tracking", 10)
+    await lock_at(loop, case, 10, "first lock")
+    await loop.periods(17)
+    await reset_check(loop, case, "reset in tracking")
+    await loop.write(ADDR_CTRL, OUT_EN)
+    await loop.write(ADDR_RATIO, 10)
+    await lock_at(loop, case, 10, "go after the reset")
+    await check_locked_count(loop, case, 10, "after the reset", 30)
+    case.finish()
+
+
+@cocotb.test()
+async def stopped_dco_auto_relock(dut):
+    ratio = 12
+    loop, case = await open_loop(dut, "stopped_dco_auto_relock", ratio, ctrl=OUT_EN | AUTO_RELOCK)
+    await lock_at(loop, case, ratio, "first lock")
+    await loop.periods(10)
+    loop.set_stopped(True)
+    flagged = await loop.wait_for(lambda: bits(dut.lock) == 0, 25)
+    case.check(flagged is not None and flagged <= 20, f"stopped DCO seen after {flagged} periods (limit 20)")
+    failed = await loop.wait_for(lambda: bits(dut.cal_fail) == 1, 120)
+    case.check(failed is not None, "cal_fail after the attempts")
+    case.check(loop.searches == 4 and loop.search_attempts[1:] == [0, 1, 2],
+               f"three attempts after the stop (attempts {loop.search_attempts[1:]})")
+    await loop.periods(60)
+    case.check(bits(dut.state) == FAIL and loop.searches == 4 and bits(dut.out_en) == 0,
+               "stays in cal_fail with the output gated")
+    case.finish()
+
+
+@cocotb.test()
+@cocotb.parametrize((("ratio", "factor", "auto_relock"), [(18, 0.55, 0), (18, 0.55, 1), (9, 1.9, 0)]))
+async def target_outside_range(dut, ratio, factor, auto_relock):
+    table = plants.scaled(plants.typical_table(), factor)
+    ctrl = OUT_EN | (AUTO_RELOCK if auto_relock else 0)
+    loop, case = await open_loop(dut, f"target_outside_range_{ratio}_{auto_relock}", ratio, table=table, ctrl=ctrl)
+    await loop.go()
+    failed = await loop.wait_for(lambda: bits(dut.cal_fail) == 1, 100)
+    attempts = 3 if auto_relock else 1
+    case.check(failed is not None, f"N = {ratio}, DCO scaled {factor}: cal_fail after {failed} periods")
+    case.check(loop.searches == attempts, f"{loop.searches} searches (expect {attempts})")
+    await loop.periods(20)
+    case.check(bits(dut.lock) == 0 and bits(dut.out_en) == 0 and bits(dut.state) == FAIL,
+               "lock low, output gated, sequencer stopped")
+    case.check(not loop.lock_edges, "lock never rose")
+    case.finish()
+
+
+@cocotb.test()
+async def flag_while_locked(dut):
+    ratio = 18
+    table = plants.typical_table()
+    loop, case = await open_loop(dut, "flag_while_locked", ratio, table=table)
+    await lock_at(loop, case, ratio, "first lock")
+    await loop.periods(40)
+    case.check(bits(dut.lock) == 1, "locked before the step")
+    loop.step_frequency(0.95)
+    flagged = await loop.wait_for(lambda: bits(dut.mon_flag) == 1, 25)
+    case.check(flagged is not None and flagged <= 20, f"5 % step flagged after {flagged} periods (limit 20)")
+    case.check(loop.same_edge_drops == 1, f"lock fell on the flag's edge ({loop.same_edge_drops})")
+    case.check(len([edge for edge in loop.lock_edges if edge[1] == 0]) == 1, "lock fell once")
+    case.finish()

@@ -1,0 +1,325 @@
+"""Closed loop of tulvane_ctrl around the loop model's plant, with the invariant checks."""
+
+import json
+import os
+from collections import Counter
+
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+from plants import dco_edges
+
+TREF_NS = 20
+PERIOD_PS = TREF_NS * 1000
+
+IDLE, HOLD, SEARCH, TRACK, FAIL, WARM = range(6)
+ADDR_CTRL, ADDR_RATIO, ADDR_THRESHOLD, ADDR_STATUS, ADDR_CODE, ADDR_TRACK, ADDR_COUNT, ADDR_WARM = range(8)
+OUT_EN, AUTO_RELOCK, WARM_BIT, HOLD_BIT = 1, 2, 4, 8
+INVARIANTS = ("lock_with_flag", "kept_bit_cleared", "code_outside_band")
+
+
+def bits(handle):
+    return int(handle.value)
+
+
+class Loop:
+    """Drives the logic's analog inputs from the plant and watches every cycle.
+
+    ring_enable is emulated edge for edge: a run starts on the rising edge R0
+    that sees run, the comparison decides on the next rising edge R1, and
+    tracking holds the ring running until the second rising edge after
+    track_mode falls. bbpd's decision reaches fast 1 ns after the deciding
+    edge. The monitor counter is cleared while count_clear is high and shows
+    its count 1 ns after the rising edge that closes the window.
+    """
+
+    def __init__(self, plant, dut):
+        self.dut = dut
+        self.plant = plant
+
+        # ring_enable state
+        self.start = False
+        self.started = False
+        self.track1 = False
+        self.track2 = False
+        self.free = False
+        self.comparison = None
+        self.window = False
+        self.window_start = None
+        self.comparisons = 0
+        self.decisions = 0
+
+        # watch state
+        self.violations = Counter()
+        self.faults = []
+        self.kept = 0
+        self.calibrated = None
+        self.band_patterns = {}
+        self.last_state = IDLE
+        self.last_lock = 0
+        self.last_flag = 0
+        self.searches = 0
+        self.search_attempts = []
+        self.warm_starts = 0
+        self.lock_edges = []
+        self.flag_edges = []
+        self.restart_edges = []
+        self.same_edge_drops = 0
+        self.cycle = 0
+
+    # plant access
+    def set_stopped(self, stopped):
+        self.plant.stopped = stopped
+
+    def step_frequency(self, scale):
+        self.plant.scale = scale
+
+    def fault(self, text):
+        if len(self.faults) < 20:
+            self.faults.append(f"cycle {self.cycle}: {text}")
+
+    # processes
+    async def begin(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.go.value = 0
+        dut.cfg_we.value = 0
+        dut.cfg_addr.value = 0
+        dut.cfg_wdata.value = 0
+        dut.fast.value = 0
+        dut.count.value = 0
+        Clock(dut.ref_clk, TREF_NS, unit="ns").start(start_high=False)
+        self.analog_task = _start(self.analog())
+        self.watch_task = _start(self.watch())
+        await self.reset()
+
+    async def reset(self, periods=3):
+        await FallingEdge(self.dut.ref_clk)
+        self.dut.rst_n.value = 0
+        for _ in range(periods):
+            await FallingEdge(self.dut.ref_clk)
+        self.dut.rst_n.value = 1
+        for _ in range(3):
+            await FallingEdge(self.dut.ref_clk)
+
+    async def analog(self):
+        dut = self.dut
+        plant = self.plant
+        while True:
+            await RisingEdge(dut.ref_clk)
+            run = bits(dut.run)
+            track_mode = bits(dut.track_mode)
+            plant.ratio = max(1, bits(dut.n))
+            code = (bits(dut.word), bits(dut.track))
+
+            # detector: a free-running period ends at this edge, or a comparison decides
+            decision = None
+            if self.start:
+                decision = self.comparison
+                self.comparisons += 1
+            elif self.free:
+                decision = plant.period(*code)
+                self.decisions += 1
+            was_free = self.free
+
+            # ring_enable flops
+            restart = bool(track_mode) and not self.track1
+            self.start = bool(run) and not self.start and not track_mode
+            self.track2 = self.track1
+            self.track1 = bool(track_mode)
+            if self.start:
+                if was_free:
+                    self.fault("a comparison starts while the ring still runs from tracking")
+                self.comparison = plant.comparison(*code)
+            if restart:
+                plant.restart(*code)
+            self.free = self.track1 or self.track2
+
+            # monitor counter, from the DCO's running phase at this edge
+            running = was_free or restart
+            at_edge = plant.cycles_at_reference if running and not plant.stopped else None
+
+            await Timer(1, unit="ns")
+            if decision is not None:
+                dut.fast.value = int(bool(decision))
+            window = bool(bits(dut.window))
+            if self.window and not window:
+                count = 0
+                if at_edge is not None and self.window_start is not None:
+                    count = min(511, dco_edges(self.window_start, at_edge))
+                dut.count.value = count
+            if window and not self.window:
+                self.window_start = at_edge
+            self.window = window
+
+    async def watch(self):
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.ref_clk)
+            await Timer(1, unit="ns")
+            self.cycle += 1
+            if bits(dut.count_clear):
+                dut.count.value = 0
+            if not bits(dut.rst_n):
+                self.kept = 0
+                self.calibrated = None
+                self.last_state = IDLE
+                self.last_lock = 0
+                self.last_flag = 0
+                continue
+            self.check()
+
+    def check(self):
+        dut = self.dut
+        state = bits(dut.state)
+        word = bits(dut.word)
+        trial = bits(dut.trial)
+        lock = bits(dut.lock)
+        flag = bits(dut.mon_flag)
+        band_sel = bits(dut.band_sel)
+        fine = bits(dut.fine)
+        track_mode = bits(dut.track_mode)
+
+        # lock never rises while the monitor flags
+        if lock and flag:
+            self.violations["lock_with_flag"] += 1
+            self.fault("lock high while mon_flag is high")
+
+        # no kept search bit is cleared during a search
+        if state in (IDLE, HOLD, WARM):
+            self.kept = 0
+        else:
+            if word & self.kept != self.kept:
+                self.violations["kept_bit_cleared"] += 1
+                self.fault(f"kept bits {self.kept:010b} cleared in word {word:010b}")
+            if state == SEARCH:
+                self.kept |= word & ~((2 << trial) - 1) & 0x3FF
+
+        # codes follow the word, and the band decode is one pattern per band
+        band = word >> 7
+        if fine != word & 0x7F:
+            self.fault(f"fine {fine} does not follow word {word:010b}")
+        known = self.band_patterns.setdefault(band, band_sel)
+        if known != band_sel or list(self.band_patterns.values()).count(band_sel) != 1:
+            self.fault(f"band_sel {band_sel:08b} for band {band} is not a one-to-one decode")
+
+        # no code outside the calibrated band while the ring runs from tracking
+        if track_mode and self.last_state != TRACK and state == TRACK:
+            self.calibrated = (band_sel, fine)
+            if self.last_state == WARM:
+                self.warm_starts += 1
+                if word != bits(dut.warm_word):
+                    self.violations["code_outside_band"] += 1
+                    self.fault(f"warm start tracks word {word:010b}, WARM holds {bits(dut.warm_word):010b}")
+        if self.calibrated is not None and (track_mode or self.free):
+            if (band_sel, fine) != self.calibrated:
+                self.violations["code_outside_band"] += 1
+                self.fault(f"band_sel {band_sel:08b} fine {fine} applied to a running ring "
+                           f"calibrated at {self.calibrated[0]:08b} {self.calibrated[1]}")
+        elif not track_mode and not self.free:
+            self.calibrated = None
+
+        # bookkeeping of searches, lock and flag edges
+        if self.last_state == TRACK and state in (HOLD, WARM):
+            self.restart_edges.append(self.cycle)
+        if self.last_state == HOLD and state == SEARCH:
+            self.searches += 1
+            self.search_attempts.append(bits(dut.attempt))
+        if lock != self.last_lock:
+            self.lock_edges.append((self.cycle, lock))
+        if flag != self.last_flag:
+            self.flag_edges.append((self.cycle, flag))
+            if flag and self.last_lock and not lock:
+                self.same_edge_drops += 1
+        if bits(dut.out_en) and not lock:
+            self.fault("out_en high without lock")
+        self.last_state = state
+        self.last_lock = lock
+        self.last_flag = flag
+
+    # register port and go
+    async def write(self, addr, data):
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.cfg_addr.value = addr
+        dut.cfg_wdata.value = data
+        dut.cfg_we.value = 1
+        await FallingEdge(dut.ref_clk)
+        dut.cfg_we.value = 0
+
+    async def read(self, addr):
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.cfg_addr.value = addr
+        await FallingEdge(dut.ref_clk)
+        return bits(dut.cfg_rdata)
+
+    async def go(self, width_ps=2000, delay_ps=3000):
+        """A go pulse delay_ps after the next rising edge; returns the time of go in ps."""
+        await RisingEdge(self.dut.ref_clk)
+        if delay_ps:
+            await Timer(delay_ps, unit="ps")
+        time = _now_ps()
+        self.dut.go.value = 1
+        await Timer(width_ps, unit="ps")
+        self.dut.go.value = 0
+        return time
+
+    async def wait_for(self, condition, periods):
+        """Falling edges until condition() holds; the periods taken, or None."""
+        for taken in range(1, periods + 1):
+            await FallingEdge(self.dut.ref_clk)
+            await Timer(2, unit="ns")
+            if condition():
+                return taken
+        return None
+
+    async def wait_lock(self, since_ps, limit=40):
+        """Periods from since_ps to the next rise of the lock flag, or None when none comes by limit + 20."""
+        low = [bits(self.dut.lock) == 0]
+
+        def risen():
+            lock = bits(self.dut.lock)
+            if lock and low[0]:
+                return True
+            low[0] = low[0] or not lock
+            return False
+
+        taken = await self.wait_for(risen, limit + 20 + 4)
+        if taken is None:
+            return None
+        return (_now_ps() - 2000 - since_ps) / PERIOD_PS
+
+    async def periods(self, count):
+        for _ in range(count):
+            await FallingEdge(self.dut.ref_clk)
+
+    async def hold_lock(self, periods):
+        """Periods of the next 'periods' in which lock or out_en was low or the monitor flagged."""
+        missing = 0
+        for _ in range(periods):
+            await FallingEdge(self.dut.ref_clk)
+            await Timer(2, unit="ns")
+            if not (bits(self.dut.lock) and bits(self.dut.out_en)) or bits(self.dut.mon_flag):
+                missing += 1
+        return missing
+
+    def summary(self):
+        return {name: self.violations[name] for name in INVARIANTS}
+
+    def record(self, test_name):
+        """Appends this case's invariant counts to the file the bench sums."""
+        path = os.environ.get("LOGIC_INVARIANT_LOG")
+        if path:
+            with open(path, "a") as log:
+                log.write(json.dumps({"test": test_name, "cycles": self.cycle, **self.summary()}) + "\n")
+
+
+def _now_ps():
+    from cocotb.utils import get_sim_time
+    return get_sim_time(unit="ps")
+
+
+def _start(coroutine):
+    import cocotb
+    return cocotb.start_soon(coroutine)
