@@ -10,9 +10,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import rawfile  # noqa: E402
-from restart import (CORNERS, LOGIC_DELAY, MAX_STEP, ROOT, BenchError, band_fine_sources,  # noqa: E402
-                     copy_netlists, corner_header, level_source, reference_driver, run_ngspice, source_fall,
-                     source_rise)
+import spicebench  # noqa: E402
+from restart import (LOGIC_DELAY, MAX_STEP, band_fine_sources, level_source, reference_driver,  # noqa: E402
+                     source_fall, source_rise)
+from spicebench import CORNERS, ROOT, BenchError  # noqa: E402
 
 BLOCKS = ["ring_enable", "dco_core", "out_buffer"]
 CODE = (1, 112)
@@ -58,6 +59,23 @@ xmp_monitor monitor_b dco_clk vdd vdd sg13_lv_pmos w=2.7u l=0.13u ng=1 m=1
 xmn_monitor monitor_b dco_clk vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 m=1
 .ends dco_clk_load
 """
+
+
+def device_count(netlist, blocks):
+    """Device lines inside the named subcircuits of a netlist."""
+    counts, block = {}, None
+    for line in Path(netlist).read_text().splitlines():
+        words = line.lower().split()
+        if words[:1] == [".subckt"] and len(words) > 1:
+            block = words[1] if words[1] in blocks else None
+        elif words[:1] == [".ends"]:
+            block = None
+        elif block and line[:1].lower() in ("x", "m"):
+            counts[block] = counts.get(block, 0) + 1
+    missing = [name for name in blocks if not counts.get(name)]
+    if missing:
+        raise BenchError(f"{netlist} holds no devices of {', '.join(missing)}")
+    return sum(counts.values())
 
 
 def write_deck(run_dir, header, netlist, vdd, phases):
@@ -174,20 +192,20 @@ def evaluate(vectors, vdd, cases):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run-dir", default=str(ROOT / "runs" / "reset_in_tracking"))
+    parser.add_argument("--run-dir", default=None)
     parser.add_argument("--phases", type=int, default=20)
-    parser.add_argument("--corner", choices=sorted(CORNERS), default="typical")
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="typical",
+                        help="outside signoff only; signoff gives its own corner")
     arguments = parser.parse_args()
 
-    run_dir = Path(arguments.run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    header, vdd = corner_header(run_dir, arguments.corner)
-    netlist, device_count = copy_netlists(run_dir, BLOCKS)
-    print(f"device_count = {device_count}")
+    run_dir = spicebench.run_folder("reset_in_tracking", arguments.run_dir)
+    header, netlist, vdd = spicebench.setup(run_dir, arguments.corner, BLOCKS)
+    print(f"device_count = {device_count(netlist, BLOCKS)}")
 
     deck, cases = write_deck(run_dir, header, netlist, vdd, arguments.phases)
-    cpu = run_ngspice(run_dir, deck, "reset_in_tracking.raw")
-    vectors = rawfile.read_raw(run_dir / "reset_in_tracking.raw")
+    (run_dir / "reset_in_tracking.raw").unlink(missing_ok=True)
+    _, _, cpu = spicebench.run_ngspice(run_dir, deck.name, outputs=["reset_in_tracking.raw"])
+    vectors = spicebench.read_raw(run_dir / "reset_in_tracking.raw")
     results = evaluate(vectors, vdd, cases)
 
     failures = []

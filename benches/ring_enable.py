@@ -1,20 +1,22 @@
 #!/usr/bin/env python3
 """Transient testbench of ring_enable: search runs, tracking entry and exit, power-on settling."""
+import argparse
 import os
-import resource
-import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
-ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rawfile  # noqa: E402
+import spicebench  # noqa: E402
+from spicebench import BenchError  # noqa: E402
+
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-NETLIST = os.environ.get("SIGNOFF_NETLIST", os.path.join(ROOT, "build/netlist/ring_enable.spice"))
-RUN_DIR = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "runs/ring_enable"))
-PROCESS = os.environ.get("SIGNOFF_PROCESS", "tt")
-VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-TEMP = float(os.environ.get("SIGNOFF_TEMP", "25"))
-RESISTOR = os.environ.get("SIGNOFF_RES", {"ff": "bcs", "ss": "wcs"}.get(PROCESS, "typ"))
+RUN_DIR = None
+HEADER = None
+NETLIST = None
+VDD = 1.2
 
 PERIOD = 20e-9
 T0 = 5e-9                  # first rising edge of the reference source
@@ -24,6 +26,9 @@ MAX_STEP = float(os.environ.get("RING_ENABLE_MAX_STEP", "25e-12"))
 
 failures = []
 cpu_seconds = {}
+COLUMNS = {"ref_clk": "v(ref_clk)", "en": "v(en)", "arm": "v(arm)", "clear": "v(clear)",
+           "ref_cmp": "v(ref_cmp)", "run": "v(run)", "track_mode": "v(track_mode)", "idd": "i(vdut)",
+           "en_copy": "v(xdut.en_copy)", "dco_copy": "v(xdut.clk_copy)", "en_nand": "v(en_nand)"}
 
 
 def rise(k):
@@ -48,11 +53,9 @@ def pwl(changes, start):
 def deck(name, stop, run_changes, track_changes, initial=""):
     stdcells = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     return f"""* ring_enable {name}
-.lib cornerMOSlv.lib mos_{PROCESS}
-.lib cornerRES.lib res_{RESISTOR}
+.include {HEADER}
 .include {stdcells}
 .include {NETLIST}
-.temp {TEMP}
 
 * supplies, the block on its own source
 Vdut vdd 0 {VDD}
@@ -80,10 +83,9 @@ Cref_cmp ref_cmp 0 5f
 {initial}
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
+set filetype=binary
 tran 5p {stop:.4e} 0 {MAX_STEP:.3e}
-wrdata {name}.txt v(ref_clk) v(en) v(arm) v(clear) v(ref_cmp) v(run) v(track_mode) i(Vdut) v(xdut.en_copy) v(xdut.clk_copy) v(en_nand)
+write {name}.raw {" ".join(COLUMNS.values())}
 quit
 .endc
 .end
@@ -91,25 +93,14 @@ quit
 
 
 def simulate(name, text):
-    path = os.path.join(RUN_DIR, f"{name}.sp")
-    with open(path, "w") as f:
-        f.write(text)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=RUN_DIR, env=env,
-                            capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_seconds[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    with open(os.path.join(RUN_DIR, f"{name}.log"), "w") as f:
-        f.write(result.stdout + result.stderr)
-    data_path = os.path.join(RUN_DIR, f"{name}.txt")
-    if result.returncode != 0 or not os.path.exists(data_path):
-        print(f"ngspice failed on {name}, see {name}.log", file=sys.stderr)
-        sys.exit(1)
-    data = np.loadtxt(data_path, skiprows=1)
-    os.remove(data_path)
-    columns = ["time", "ref_clk", "en", "arm", "clear", "ref_cmp", "run", "track_mode", "idd", "en_copy", "dco_copy", "en_nand"]
-    return {c: data[:, i] for i, c in enumerate(columns)}
+    path = RUN_DIR / f"{name}.sp"
+    path.write_text(text)
+    (RUN_DIR / f"{name}.raw").unlink(missing_ok=True)
+    _, _, cpu_seconds[name] = spicebench.run_ngspice(RUN_DIR, path.name, outputs=[f"{name}.raw"])
+    vectors = spicebench.read_raw(RUN_DIR / f"{name}.raw")
+    wave = {"time": vectors["time"]}
+    wave.update({column: vectors[vector] for column, vector in COLUMNS.items()})
+    return wave
 
 
 def crossings(t, v, direction):
@@ -272,16 +263,31 @@ def power_on():
 
 
 def count_devices():
-    with open(NETLIST) as f:
-        return sum(1 for line in f if line[:1] in ("X", "C", "R", "M"))
+    """Device lines inside the ring_enable subcircuit."""
+    inside, count = False, 0
+    for line in Path(NETLIST).read_text().splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", "ring_enable"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and line[:1] in ("X", "C", "R", "M", "x", "c", "r", "m"):
+            count += 1
+    if count == 0:
+        raise BenchError(f"{NETLIST} holds no ring_enable devices")
+    return count
 
 
 def main():
-    os.makedirs(RUN_DIR, exist_ok=True)
-    init = os.path.join(RUN_DIR, ".spiceinit")
-    if not os.path.exists(init):
-        with open(os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")) as src, open(init, "w") as dst:
-            dst.write(src.read())
+    global RUN_DIR, HEADER, NETLIST, VDD
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run-dir", default=None)
+    parser.add_argument("--corner", choices=sorted(spicebench.CORNERS), default="typical",
+                        help="outside signoff only; signoff gives its own corner")
+    arguments = parser.parse_args()
+    RUN_DIR = spicebench.run_folder("ring_enable", arguments.run_dir)
+    HEADER, NETLIST, VDD = spicebench.setup(RUN_DIR, arguments.corner, ["ring_enable"])
+
     results = sequence()
     results.update(power_on())
     results["device_count"] = count_devices()
@@ -295,4 +301,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (BenchError, rawfile.RawFileError, KeyError, ValueError) as error:
+        print(f"ring_enable: {error}", file=sys.stderr)
+        sys.exit(2)

@@ -2,6 +2,7 @@
 """Writes lock_transient.png from the raw file of a cold-start run (benches/coldstart.py)."""
 
 import sys
+import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -12,7 +13,8 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 import measure  # noqa: E402
 import rawfile  # noqa: E402
-from coldstart import REFERENCE_PERIOD, code_at, search_word  # noqa: E402
+import loopdeck  # noqa: E402
+from loopdeck import REFERENCE_PERIOD, bus_at, search_word  # noqa: E402
 
 
 def main(source, target, vdd=1.2):
@@ -24,8 +26,10 @@ def main(source, target, vdd=1.2):
     go = measure.rising_edges(time, vectors["v(go)"], vdd)[0]
     cycles = (samples - go) / REFERENCE_PERIOD
 
-    word = search_word(vectors, vdd, samples)
-    track = code_at(vectors, "track", 7, vdd, samples)
+    with tempfile.TemporaryDirectory() as folder:
+        table = loopdeck.band_table(folder)
+    word = search_word(vectors, vdd, samples, table)
+    track = bus_at(vectors, "track", 7, vdd, samples)
     fast = measure.sample_digital(time, vectors["v(xtulvane.fast)"], vdd, samples - 1e-9).astype(int)
     lock = measure.sample_digital(time, vectors["v(lock)"], vdd, samples).astype(int)
 
