@@ -122,10 +122,10 @@ def run(work):
     reset = simulate("reset_test", TESTS["reset_test"], work)
     loop = simulate("tulvane_ctrl_tb", TESTS["tulvane_ctrl_tb"], work)
     sv_passed, sv_failed = summary(loop)
-    summary(reset)
+    _, reset_failed = summary(reset)
     names, failed, totals, cocotb_log = run_cocotb(work)
     sv_violations = figure(loop, "invariant_violations")
-    figures = {"failures": len(failed) + (1 if sv_failed else 0),
+    figures = {"failures": len(failed) + (1 if sv_failed else 0) + (1 if reset_failed else 0),
                "reset_unknowns": figure(reset, "reset_unknowns"),
                "invariant_violations": sum(totals.values()) + sv_violations,
                "cocotb_tests": len(names),
@@ -139,6 +139,7 @@ def run(work):
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="tulvane_logic_"))
+    work.mkdir(parents=True, exist_ok=True)
     try:
         figures, failed, log, cocotb_log = run(work)
     except (RuntimeError, ValueError, subprocess.TimeoutExpired) as error:

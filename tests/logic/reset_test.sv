@@ -41,6 +41,16 @@ module reset_test;
         end
     endtask
 
+    task automatic write(input [2:0] addr, input [15:0] data);
+        @(negedge ref_clk);
+        cfg_addr = addr;
+        cfg_wdata = data;
+        cfg_we = 1'b1;
+        @(negedge ref_clk);
+        cfg_we = 1'b0;
+        cfg_addr = 3'd3;
+    endtask
+
     initial begin
         // asserted reset with the clock running, then inputs still unknown
         #35 check_known("during reset");
@@ -52,11 +62,44 @@ module reset_test;
         fast = 1'b0;
         count = 9'd0;
         repeat (20) @(negedge ref_clk) #1 check_known("idle");
+
+        // reset again in a warm start's tracking with hold set
+        write(3'd7, 16'h0155);
+        write(3'd0, 16'h0005);
+        #3 go = 1'b1;
+        #2 go = 1'b0;
+        repeat (20) begin
+            @(negedge ref_clk) #1 check_known("warm start");
+            fast = ~fast;
+            count = 9'd144;
+        end
+        write(3'd0, 16'h000d);
+        repeat (5) @(negedge ref_clk) #1 check_known("hold");
+        if (dut.state !== 3'd3 || dut.freeze !== 1'b1) begin
+            failed++;
+            $display("FAIL warm start did not reach tracking with hold (state %0d, freeze %b)", dut.state, dut.freeze);
+        end
+        #7 rst_n = 1'b0;
+        fast = 1'bx;
+        count = 9'bx;
+        #1 check_known("reset in a warm start with hold");
+        repeat (2) @(negedge ref_clk) #1 check_known("reset in a warm start with hold");
+        rst_n = 1'b1;
+        cfg_addr = 3'd0;
+        repeat (5) begin
+            @(posedge ref_clk) #1 check_known("after the second reset, rising edge");
+            @(negedge ref_clk) #1 check_known("after the second reset, falling edge");
+        end
+        if (cfg_rdata !== 16'd0 || lock !== 1'b0 || track_mode !== 1'b0) begin
+            failed++;
+            $display("FAIL registers and state not cleared by reset: CTRL %h lock %b track_mode %b",
+                     cfg_rdata, lock, track_mode);
+        end
         $display("reset_unknowns = %0d", $countones(unknown_outputs));
         if (failed == 0)
             $display("reset test: 1 passed, 0 failed");
         else
-            $display("reset test: 0 passed, 1 failed (%0d unknown samples)", failed);
+            $display("reset test: 0 passed, 1 failed (%0d failed samples)", failed);
         $finish;
     end
 

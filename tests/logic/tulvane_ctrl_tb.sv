@@ -213,7 +213,7 @@ module tulvane_ctrl_tb;
         if (mon_flag) lock_with_flag++;
     end
 
-    always @(negedge ref_clk) if (dut.start) searches++;
+    always @(negedge ref_clk) if (dut.first_trial) searches++;
 
     logic track_seen = 1'b0;
 
@@ -226,13 +226,15 @@ module tulvane_ctrl_tb;
             for (int i = 9; i >= 0; i--)
                 if (i > dut.trial && dut.word[i]) kept[i] = 1'b1;
         end
-        if (track_mode && track_seen) begin
+        if (!rst_n) begin
+            track_seen = 1'b0;
+        end else if (track_seen && (track_mode || stop_count > 0)) begin
             if (band_sel != band_frozen || fine != fine_frozen) band_changed++;
         end else begin
             band_frozen = band_sel;
             fine_frozen = fine;
+            track_seen = track_mode;
         end
-        track_seen = track_mode;
     end
 
     // Residual injection at the start of tracking. The search ends with the
@@ -448,6 +450,57 @@ module tulvane_ctrl_tb;
         repeat (10) @(posedge ref_clk);
         check(searches == 1 && lock === 1'b1, $sformatf("held go: %0d searches, lock %b", searches, lock));
 
+        // warm start from tracking with the word of the last lock
+        begin : warm_case
+            logic [9:0] stored;
+            integer     earlier;
+            stored = dut.word;
+            write_reg(3'd7, {6'd0, stored});
+            write_reg(3'd7, 16'h0400);
+            write_reg(3'd0, 16'h0005);
+            earlier = searches;
+            start_search(5'd16);
+            wait (lock === 1'b0);
+            expect_lock("warm start N=16");
+            check(searches == earlier, $sformatf("warm start: %0d searches", searches - earlier));
+            check(dut.word === stored && dut.regs.warm_word === stored && dut.regs.err === 1'b1,
+                  $sformatf("warm start: tracks the stored word %h (word %h, err %b)", stored, dut.word, dut.regs.err));
+            check(t_lock - t_go <= 18.0 * TREF, $sformatf("warm start: lock after %0.1f periods (at most 18)",
+                                                         (t_lock - t_go) / TREF));
+            expect_hold("warm start N=16", 100);
+            write_reg(3'd3, 16'h0008);
+        end
+
+        // holdover, then a 5 % step that the frozen loop cannot follow
+        begin : hold_case
+            logic [6:0] held;
+            integer     moved;
+            write_reg(3'd0, 16'h0009);
+            @(negedge ref_clk);
+            held = track;
+            moved = 0;
+            repeat (40) begin
+                @(negedge ref_clk);
+                if (track !== held) moved++;
+            end
+            check(moved == 0 && lock === 1'b1, $sformatf("hold: tracking code frozen (%0d moves), lock %b", moved, lock));
+            scale = 1.05;
+            fork
+                wait (mon_flag === 1'b1);
+                #(25 * TREF);
+            join_any
+            disable fork;
+            #1;
+            check(mon_flag === 1'b1 && lock === 1'b0 && out_en === 1'b0, "hold: a 5 % step flags and drops lock");
+            repeat (70) @(negedge ref_clk);
+            check(dut.cal_fail === 1'b1 && dut.regs.hold === 1'b1, "hold: without auto_relock the loss ends in cal_fail");
+            scale = 1.0;
+            write_reg(3'd0, 16'h0001);
+            start_search(5'd15);
+            expect_lock("after holdover");
+            check(dut.regs.hold === 1'b0, "hold cleared by the search");
+        end
+
         // stopped DCO
         check(lock === 1'b1, "stopped DCO starts from lock");
         begin
@@ -478,10 +531,12 @@ module tulvane_ctrl_tb;
         write_reg(3'd0, 16'h0003);
         start_search(5'd10);
         expect_lock("after cal_fail N=10");
+        searches = 0;
         dco_stop = 1'b1;
-        repeat (80) @(negedge ref_clk);
-        check(dut.cal_fail === 1'b1 && lock === 1'b0,
-              $sformatf("auto-relock on a stopped DCO ends in cal_fail (attempt %0d)", dut.attempt));
+        repeat (120) @(negedge ref_clk);
+        check(dut.cal_fail === 1'b1 && lock === 1'b0 && searches == 3 && dut.attempt == 2'd2,
+              $sformatf("auto-relock on a stopped DCO: %0d searches (expect 3), attempt %0d, cal_fail %b",
+                        searches, dut.attempt, dut.cal_fail));
         dco_stop = 1'b0;
 
         // refused ratio
