@@ -111,7 +111,9 @@ def run_cocotb(work):
     except SystemExit as error:
         raise RuntimeError(f"cocotb run failed ({error}), see {build / 'test.log'}") from error
     if not results.exists():
-        raise RuntimeError(f"cocotb wrote no results, see {build / 'test.log'}")
+        log = (build / "test.log").read_text() if (build / "test.log").exists() else ""
+        errors = [line.strip() for line in log.splitlines() if "Error" in line][-3:]
+        raise RuntimeError(f"cocotb wrote no results ({'; '.join(errors)}), see {build / 'test.log'}")
     names, failed = cocotb_results(results.read_text())
     passed = [name for name in names if name not in failed]
     totals = invariant_counts(invariants.read_text() if invariants.exists() else "", passed)

@@ -41,9 +41,10 @@ class Case:
         assert not problems, "; ".join(problems)
 
 
-async def open_loop(dut, name, ratio=18, table=None, ctrl=OUT_EN, restart_error=0.0):
+async def open_loop(dut, name, ratio=18, table=None, ctrl=OUT_EN, restart_error=0.0, jitter_ps=0.0,
+                    latency="half"):
     table = table or plants.typical_table()
-    loop = Loop(plants.factory(table, restart_error)(ratio), dut)
+    loop = Loop(plants.factory(table, restart_error, jitter_ps)(ratio), dut, latency)
     await loop.begin()
     await loop.write(ADDR_CTRL, ctrl)
     await loop.write(ADDR_RATIO, ratio)
@@ -97,6 +98,39 @@ async def relock(dut, first, second):
     gate_early = [edge for edge in loop.lock_edges if edge[1] == 1]
     case.check(len(gate_early) == 2, f"lock rose once per search ({len(gate_early)} rises)")
     await check_locked_count(loop, case, second, f"N = {second}", 60)
+    case.finish()
+
+
+# Relock stress: the restart error at the plan's 80 ps either way, on top of the search's own
+# residual of up to one fine step, at the RTL's half-period latency and at one period.
+@cocotb.test()
+@cocotb.parametrize(latency=["half", "one"], jitter_ps=[0.0, 1.0, 3.0], restart_ps=[80, -80])
+async def relock_stress(dut, latency, jitter_ps, restart_ps):
+    name = f"relock_stress_{latency}_{jitter_ps:g}ps_{restart_ps}ps"
+    loop, case = await open_loop(dut, name, 9, restart_error=restart_ps * 1e-12, jitter_ps=jitter_ps,
+                                 latency=latency)
+    await lock_at(loop, case, 9, "N = 9")
+    await loop.periods(20)
+    await loop.write(ADDR_RATIO, 18)
+    _, periods = await lock_at(loop, case, 18, "relock 9 to 18")
+    dut._log.info("figure %s_periods = %s", name, periods)
+    await check_locked_count(loop, case, 18, "N = 18", 100)
+    case.finish()
+
+
+# A restart error of 150 ps leaves about 3 fine steps (0.75 %) to the tracking filter. That is
+# beyond the plan's allowance, so the lock time is printed and only lock itself is required.
+@cocotb.test()
+@cocotb.parametrize(restart_ps=[150, -150])
+async def relock_three_fine_steps(dut, restart_ps):
+    name = f"relock_three_fine_steps_{restart_ps}ps"
+    loop, case = await open_loop(dut, name, 9, restart_error=restart_ps * 1e-12)
+    await lock_at(loop, case, 9, "N = 9", limit=60)
+    await loop.periods(20)
+    await loop.write(ADDR_RATIO, 18)
+    _, periods = await lock_at(loop, case, 18, "relock 9 to 18", limit=60)
+    dut._log.info("figure %s_periods = %s", name, periods)
+    await check_locked_count(loop, case, 18, "N = 18", 100)
     case.finish()
 
 

@@ -30,12 +30,18 @@ class Loop:
     tracking holds the ring running until the second rising edge after
     track_mode falls. bbpd's decision reaches fast 1 ns after the deciding
     edge. The monitor counter is cleared while count_clear is high and shows
-    its count 1 ns after the rising edge that closes the window.
+    its count 1 ns after the rising edge that closes the window. The RTL's
+    decision-to-code latency is half a period; latency "one" makes the DCO
+    take each tracking code on the rising edge after the logic sets it.
     """
 
-    def __init__(self, plant, dut):
+    def __init__(self, plant, dut, latency="half"):
+        if latency not in ("half", "one"):
+            raise ValueError(f"latency is half or one period, not {latency!r}")
         self.dut = dut
         self.plant = plant
+        self.latency = latency
+        self.previous_code = None
 
         # ring_enable state
         self.start = False
@@ -118,8 +124,15 @@ class Loop:
                 decision = self.comparison
                 self.comparisons += 1
             elif self.free:
-                decision = plant.period(*code)
+                if self.latency == "one" and self.previous_code is not None:
+                    # the code set on the last falling edge reaches the DCO only now, half a period late
+                    decision = plant.period(*self.previous_code)
+                    plant.cycles += ((plant.frequency(*code) - plant.frequency(*self.previous_code))
+                                     * plant.reference_period / 2)
+                else:
+                    decision = plant.period(*code)
                 self.decisions += 1
+            self.previous_code = code
             was_free = self.free
 
             # ring_enable flops
@@ -171,6 +184,10 @@ class Loop:
 
     def check(self):
         dut = self.dut
+        if os.environ.get("LOGIC_TRACE") and bits(dut.state) == TRACK:
+            dut._log.info("trace state %d track %d gear %d run %d fast %d read %d clean %d lock %d phase %.1f",
+                          bits(dut.state), bits(dut.track), bits(dut.gear), bits(dut.run_length), bits(dut.fast),
+                          bits(dut.read), bits(dut.clean_seen), bits(dut.lock), self.plant.phase * 1e12)
         state = bits(dut.state)
         word = bits(dut.word)
         trial = bits(dut.trial)
