@@ -4,9 +4,8 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 import plants
-from harness import (ADDR_CODE, ADDR_COUNT, ADDR_CTRL, ADDR_RATIO, ADDR_STATUS, ADDR_TRACK, ADDR_WARM,
-                     ADDR_THRESHOLD, AUTO_RELOCK, FAIL, HOLD_BIT, IDLE, OUT_EN, PERIOD_PS, SEARCH, TRACK,
-                     WARM_BIT, Loop, bits)
+from harness import (ADDR_CODE, ADDR_COUNT, ADDR_CTRL, ADDR_RATIO, ADDR_STATUS, ADDR_THRESHOLD, ADDR_WARM,
+                     AUTO_RELOCK, FAIL, HOLD_BIT, IDLE, OUT_EN, PERIOD_PS, SEARCH, WARM, WARM_BIT, Loop, bits, now_ps)
 
 RELOCK_LIMIT = 40
 ERR = 1 << 3
@@ -172,12 +171,13 @@ async def warm_start_good_word(dut):
     case.finish()
 
 
-async def warm_fallback(dut, name, ratio, offset, ctrl):
+async def warm_fallback(dut, name, ratio, offset, ctrl, threshold=3):
     """Warm start from a word whose frequency is off by offset; it must fall back to a search."""
     table = plants.typical_table()
     loop, case, word = await locked_word(dut, ratio, name, table=table)
     stale = plants.word_for(table, ratio * 50e6 * (1 + offset)) if offset is not None else 0
     dut._log.info("good word %03x, stale word %03x", word, stale)
+    await loop.write(ADDR_THRESHOLD, threshold)
     await loop.write(ADDR_WARM, stale)
     await loop.write(ADDR_CTRL, ctrl | WARM_BIT)
     searches = loop.searches
@@ -187,6 +187,9 @@ async def warm_fallback(dut, name, ratio, offset, ctrl):
     case.check(periods is not None and periods <= 80, f"locked after the fallback, {periods} periods from go")
     case.check(loop.searches == searches + 1, f"one fallback search ({loop.searches - searches})")
     case.check(loop.search_attempts[-1] == 0, f"the fallback is the first attempt ({loop.search_attempts[-1]})")
+    if threshold > 8 * ratio:
+        case.check(loop.restart_tracks[-1:] in ([0], [127]),
+                   f"with the monitor blind the saturated code makes the fallback ({loop.restart_tracks})")
     case.check(await loop.read(ADDR_CODE) == word, "the fallback finds the cold start's word")
     status = await loop.read(ADDR_STATUS)
     case.check(not status & CAL_FAIL, "no cal_fail")
@@ -207,6 +210,32 @@ async def warm_start_word_slow(dut):
 @cocotb.test()
 async def warm_start_word_zero(dut):
     await warm_fallback(dut, "warm_start_word_zero", 14, None, OUT_EN)
+
+
+# A threshold above 8N keeps the monitor from flagging, so only the saturated code can end the warm start
+@cocotb.test()
+async def warm_start_word_saturates(dut):
+    await warm_fallback(dut, "warm_start_word_saturates", 9, -0.06, OUT_EN, threshold=200)
+
+
+@cocotb.test()
+async def warm_start_stopped_dco(dut):
+    ratio = 12
+    loop, case, word = await locked_word(dut, ratio, "warm_start_stopped_dco", ctrl=OUT_EN | AUTO_RELOCK)
+    await loop.write(ADDR_WARM, word)
+    await loop.write(ADDR_CTRL, OUT_EN | AUTO_RELOCK | WARM_BIT)
+    searches = loop.searches
+    await loop.go()
+    await loop.wait_for(lambda: bits(dut.state) == WARM, 6)
+    loop.set_stopped(True)
+    failed = await loop.wait_for(lambda: bits(dut.cal_fail) == 1, 130)
+    case.check(failed is not None, f"cal_fail {failed} periods after go")
+    case.check(loop.warm_starts == 1 and loop.search_attempts[searches:] == [0, 1, 2],
+               f"warm start, then the fallback as attempt 0 and two more ({loop.warm_starts} warm, attempts {loop.search_attempts[searches:]})")
+    await loop.periods(40)
+    case.check(bits(dut.state) == FAIL and bits(dut.lock) == 0 and bits(dut.out_en) == 0,
+               f"stays in cal_fail with the output gated (state {bits(dut.state)})")
+    case.finish()
 
 
 @cocotb.test()
@@ -301,7 +330,7 @@ async def go_during_search(dut):
         second = await loop.wait_for(lambda: loop.searches == searches + 2, 8)
         # the queued go is taken in tracking, so its search starts after 3 periods of
         # go entry and 2 of the ring stopping
-        t_second = loop_time_ps() - 2000 - 5 * PERIOD_PS
+        t_second = now_ps() - 2000 - 5 * PERIOD_PS
         periods = await loop.wait_lock(t_second, RELOCK_LIMIT)
         await loop.periods(10)
         case.check(reached is not None and ended is not None and second is not None,
@@ -311,11 +340,6 @@ async def go_during_search(dut):
         case.check(loop.searches == searches + 2 and bits(dut.lock) == 1,
                    f"go at bit {bit_index}: {loop.searches - searches} searches (expect 2)")
     case.finish()
-
-
-def loop_time_ps():
-    from cocotb.utils import get_sim_time
-    return get_sim_time(unit="ps")
 
 
 # go phases from an unrelated clock (7.777 ns), folded into one reference period
@@ -333,7 +357,7 @@ async def go_pulses(dut, width_ps):
         searches = loop.searches
         await RisingEdge(dut.ref_clk)
         await Timer(phase or 1, unit="ps")
-        t_go = loop_time_ps()
+        t_go = now_ps()
         dut.go.value = 1
         await Timer(width_ps, unit="ps")
         dut.go.value = 0

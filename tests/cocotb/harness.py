@@ -4,8 +4,10 @@ import json
 import os
 from collections import Counter
 
+import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from plants import dco_edges
 
@@ -45,15 +47,12 @@ class Loop:
 
         # ring_enable state
         self.start = False
-        self.started = False
         self.track1 = False
         self.track2 = False
         self.free = False
         self.comparison = None
         self.window = False
         self.window_start = None
-        self.comparisons = 0
-        self.decisions = 0
 
         # watch state
         self.violations = Counter()
@@ -70,6 +69,7 @@ class Loop:
         self.lock_edges = []
         self.flag_edges = []
         self.restart_edges = []
+        self.restart_tracks = []
         self.same_edge_drops = 0
         self.cycle = 0
 
@@ -95,8 +95,8 @@ class Loop:
         dut.fast.value = 0
         dut.count.value = 0
         Clock(dut.ref_clk, TREF_NS, unit="ns").start(start_high=False)
-        self.analog_task = _start(self.analog())
-        self.watch_task = _start(self.watch())
+        cocotb.start_soon(self.analog())
+        cocotb.start_soon(self.watch())
         await self.reset()
 
     async def reset(self, periods=3):
@@ -122,7 +122,6 @@ class Loop:
             decision = None
             if self.start:
                 decision = self.comparison
-                self.comparisons += 1
             elif self.free:
                 if self.latency == "one" and self.previous_code is not None:
                     # the code set on the last falling edge reaches the DCO only now, half a period late
@@ -131,7 +130,6 @@ class Loop:
                                      * plant.reference_period / 2)
                 else:
                     decision = plant.period(*code)
-                self.decisions += 1
             self.previous_code = code
             was_free = self.free
 
@@ -239,6 +237,7 @@ class Loop:
         # bookkeeping of searches, lock and flag edges
         if self.last_state == TRACK and state in (HOLD, WARM):
             self.restart_edges.append(self.cycle)
+            self.restart_tracks.append(bits(dut.track))
         if self.last_state == HOLD and state == SEARCH:
             self.searches += 1
             self.search_attempts.append(bits(dut.attempt))
@@ -276,7 +275,7 @@ class Loop:
         await RisingEdge(self.dut.ref_clk)
         if delay_ps:
             await Timer(delay_ps, unit="ps")
-        time = _now_ps()
+        time = now_ps()
         self.dut.go.value = 1
         await Timer(width_ps, unit="ps")
         self.dut.go.value = 0
@@ -305,7 +304,7 @@ class Loop:
         taken = await self.wait_for(risen, limit + 20 + 4)
         if taken is None:
             return None
-        return (_now_ps() - 2000 - since_ps) / PERIOD_PS
+        return (now_ps() - 2000 - since_ps) / PERIOD_PS
 
     async def periods(self, count):
         for _ in range(count):
@@ -332,11 +331,5 @@ class Loop:
                 log.write(json.dumps({"test": test_name, "cycles": self.cycle, **self.summary()}) + "\n")
 
 
-def _now_ps():
-    from cocotb.utils import get_sim_time
+def now_ps():
     return get_sim_time(unit="ps")
-
-
-def _start(coroutine):
-    import cocotb
-    return cocotb.start_soon(coroutine)
