@@ -1,29 +1,22 @@
 #!/usr/bin/env python3
 """Bang-bang phase detector testbench: search comparisons, ties, offset and decision time."""
 import argparse
-import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicebench  # noqa: E402
+
 EDGE = 80e-12
-VDD = 1.2
 PERIOD = 20e-9
-HALF = VDD / 2
 
 
 def header(args):
-    netlist = Path(args.netlist).resolve()
     return f"""* bbpd bench
-.lib cornerMOSlv.lib mos_{args.process}
-.include {netlist}
-.temp {args.temp}
-.param vsupply={args.vdd}
+.include {args.header}
+.include {args.netlist}
 
-vvdd vdd 0 {{vsupply}}
+vvdd vdd 0 {args.vdd}
 vvss vss 0 0
 
 * logic-gate drivers
@@ -46,14 +39,14 @@ cfast fast 0 5f
 """
 
 
-def pwl(name, node, initial, edges, stop):
+def pwl(name, node, initial, edges, stop, vdd):
     """Source with linear edges; edges is a sorted list of (time, level)."""
-    level = initial * VDD
+    level = initial * vdd
     points = [(0.0, level)]
     for time, new in edges:
         if time + EDGE >= stop:
             break
-        new *= VDD
+        new *= vdd
         if new == level:
             continue
         points += [(time, level), (time + EDGE, new)]
@@ -77,28 +70,18 @@ def clock_edges(start, stop, offsets=None):
 def run(deck, name, rundir, measures):
     path = rundir / f"{name}.sp"
     path.write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    proc = subprocess.run(["ngspice", "-b", path.name], cwd=rundir, env=env,
-                          capture_output=True, text=True)
-    (rundir / f"{name}.log").write_text(proc.stdout + proc.stderr)
-    values = {}
-    for line in proc.stdout.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    missing = [m for m in measures if m.lower() not in values]
-    if proc.returncode != 0 or missing:
-        sys.exit(f"{name}: ngspice rc {proc.returncode}, missing measures {missing[:8]}")
+    values, _, seconds = spicebench.run_ngspice(rundir, path.name, measures=measures)
+    CPU_SECONDS.append(seconds)
     return values
+
+
+CPU_SECONDS = []
 
 
 def control(tran, measures):
     # tight reltol: the arbiter must resolve sub-picosecond skews, and the loose default
     # gives readings that are not monotonic at 0.2 ps steps
-    lines = [".control", "set num_threads=1", "option reltol=1e-4", tran]
-    lines += measures
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return spicebench.control(tran, measures, options="reltol=1e-4")
 
 
 def search(args, rundir):
@@ -118,10 +101,11 @@ def search(args, rundir):
         if delta is not None:
             div += [(r1 + delta, 1), (r1 + delta + 4e-9, 0)]
     deck = header(args)
-    deck += pwl("ref", "ref_src", 0, clock_edges(start, stop), stop)
-    deck += pwl("div", "div_src", 0, div, stop)
-    deck += pwl("arm", "arm_src", 0, arm, stop)
-    deck += pwl("clr", "clear_src", 1, clear, stop)
+    deck += pwl("ref", "ref_src", 0, clock_edges(start, stop), stop, args.vdd)
+    deck += pwl("div", "div_src", 0, div, stop, args.vdd)
+    deck += pwl("arm", "arm_src", 0, arm, stop, args.vdd)
+    deck += pwl("clr", "clear_src", 1, clear, stop, args.vdd)
+    half = args.vdd / 2
 
     meas, names = [], []
     for i, (delta, _) in enumerate(cases):
@@ -131,15 +115,15 @@ def search(args, rundir):
         meas.append(f"meas tran held_{i} find v(fast) at={r1 + 19.9e-9:.6g}")
         meas.append(f"meas tran early_{i} find v(fast) at={r0 + 19.5e-9:.6g}")
         meas.append(f"meas tran refq_r0_{i} max v(xdut.ref_q) from={r0:.6g} to={r0 + 9e-9:.6g}")
-        meas.append(f"meas tran tref_{i} when v(ref_cmp)={HALF} rise=1 td={r1 - 2e-9:.6g}")
+        meas.append(f"meas tran tref_{i} when v(ref_cmp)={half} rise=1 td={r1 - 2e-9:.6g}")
         names += [f"fast_{i}", f"held_{i}", f"early_{i}", f"refq_r0_{i}", f"tref_{i}"]
         if delta is not None:
-            meas.append(f"meas tran tdiv_{i} when v(div_clk)={HALF} rise=1 td={r1 + delta - 2e-9:.6g}")
+            meas.append(f"meas tran tdiv_{i} when v(div_clk)={half} rise=1 td={r1 + delta - 2e-9:.6g}")
             names.append(f"tdiv_{i}")
         previous = cases[i - 1][1] if i else None
         if previous is not None and previous != cases[i][1]:
             # settled: within 10 % of the rail
-            level = 0.9 * VDD if cases[i][1] else 0.1 * VDD
+            level = 0.9 * args.vdd if cases[i][1] else 0.1 * args.vdd
             meas.append(f"meas tran tfast_{i} when v(fast)={level:.4g} cross=1 td={r1 - 2e-9:.6g}")
             names.append(f"tfast_{i}")
     meas.append(f"meas tran ivdd_search avg i(vvdd) from={start:.6g} to={stop - 10e-9:.6g}")
@@ -150,15 +134,15 @@ def search(args, rundir):
     failures = 0
     decisions = []
     for i, (delta, want) in enumerate(cases):
-        got = int(v[f"fast_{i}"] > HALF)
-        held = int(v[f"held_{i}"] > HALF)
+        got = int(v[f"fast_{i}"] > half)
+        held = int(v[f"held_{i}"] > half)
         if got != want or held != want:
             failures += 1
             print(f"# comparison {i} delta {delta}: read {got}, after clear {held}, want {want}")
-        if i and int(v[f"early_{i}"] > HALF) != cases[i - 1][1]:
+        if i and int(v[f"early_{i}"] > half) != cases[i - 1][1]:
             failures += 1
             print(f"# comparison {i}: fast moved between R0 and R1")
-        if v[f"refq_r0_{i}"] > HALF:
+        if v[f"refq_r0_{i}"] > half:
             failures += 1
             print(f"# comparison {i}: restart edge captured")
         if f"tfast_{i}" in v:
@@ -180,24 +164,25 @@ def tracking(args, rundir, offsets, name):
     start = 10e-9
     stop = start + PERIOD * len(offsets) + 2e-9
     deck = header(args)
-    deck += pwl("ref", "ref_src", 0, clock_edges(start, stop), stop)
-    deck += pwl("div", "div_src", 0, clock_edges(start, stop, offsets), stop)
-    deck += pwl("arm", "arm_src", 1, [], stop)
-    deck += pwl("clr", "clear_src", 0, [], stop)
+    deck += pwl("ref", "ref_src", 0, clock_edges(start, stop), stop, args.vdd)
+    deck += pwl("div", "div_src", 0, clock_edges(start, stop, offsets), stop, args.vdd)
+    deck += pwl("arm", "arm_src", 1, [], stop, args.vdd)
+    deck += pwl("clr", "clear_src", 0, [], stop, args.vdd)
+    half = args.vdd / 2
     meas, names = [], []
     for k in range(len(offsets)):
         edge = start + k * PERIOD
         meas.append(f"meas tran fast_{k} find v(fast) at={edge + 5e-9:.6g}")
-        meas.append(f"meas tran skew_{k} trig v(ref_cmp) val={HALF} rise=1 td={edge - 1e-9:.6g} "
-                    f"targ v(div_clk) val={HALF} rise=1 td={edge - 1e-9:.6g}")
+        meas.append(f"meas tran skew_{k} trig v(ref_cmp) val={half} rise=1 td={edge - 1e-9:.6g} "
+                    f"targ v(div_clk) val={half} rise=1 td={edge - 1e-9:.6g}")
         meas.append(f"meas tran qclear_{k} find v(xdut.ref_q) at={edge + 15e-9:.6g}")
         names += [f"fast_{k}", f"skew_{k}", f"qclear_{k}"]
     meas.append(f"meas tran ivdd_track avg i(vvdd) from={start:.6g} to={stop - 2e-9:.6g}")
     names.append("ivdd_track")
     deck += control(f"tran 1p {stop:.6g} 0 {args.step}", meas)
     v = run(deck, name, rundir, names)
-    points = [(v[f"skew_{k}"], int(v[f"fast_{k}"] > HALF)) for k in range(len(offsets))]
-    stuck = sum(v[f"qclear_{k}"] > HALF for k in range(len(offsets)))
+    points = [(v[f"skew_{k}"], int(v[f"fast_{k}"] > half)) for k in range(len(offsets))]
+    stuck = sum(v[f"qclear_{k}"] > half for k in range(len(offsets)))
     return points, stuck, -v["ivdd_track"] * args.vdd
 
 
@@ -220,17 +205,14 @@ def crossing(points):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--netlist", default=str(REPO / "build/netlist/bbpd.spice"))
-    parser.add_argument("--rundir", default=str(REPO / "runs/bbpd"))
-    parser.add_argument("--process", default="tt")
-    parser.add_argument("--vdd", type=float, default=1.2)
-    parser.add_argument("--temp", type=float, default=25)
+    parser.add_argument("--corner", choices=list(spicebench.CORNERS), default="typical")
+    parser.add_argument("--rundir", help="run folder, runs/bbpd/CORNER by default")
     parser.add_argument("--step", default="100p", help="tracking sweep maximum step")
+    parser.add_argument("--quick", action="store_true",
+                        help="search comparisons and the coarse offset sweep only")
     args = parser.parse_args()
-    rundir = Path(args.rundir)
-    rundir.mkdir(parents=True, exist_ok=True)
-    init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(init, rundir / ".spiceinit")
+    rundir = spicebench.run_folder(f"bbpd/{args.corner}", args.rundir)
+    args.header, args.netlist, args.vdd = spicebench.setup(rundir, args.corner, ["bbpd"])
 
     results = search(args, rundir)
 
@@ -240,16 +222,20 @@ def main():
     mid, bad = crossing(points)
     if mid is None:
         sys.exit("tracking: no crossing in +-20 ps")
-
-    # the last decision leaves a little memory, so sweep both ways and take the mean
-    fine = [mid - 2e-12 + k * 0.2e-12 for k in range(21)]
-    up_points, up_stuck, _ = tracking(args, rundir, fine, "track_up")
-    down_points, down_stuck, _ = tracking(args, rundir, fine[::-1], "track_down")
-    up, up_bad = crossing(up_points)
-    down, down_bad = crossing(down_points)
-    if up is None or down is None:
-        sys.exit("tracking: no crossing in the fine sweeps")
     tie_failures = sum(1 for s, f in points if abs(s) > 19e-12 and f != int(s < 0))
+
+    if args.quick:
+        up = down = mid
+        up_bad = down_bad = up_stuck = down_stuck = 0
+    else:
+        # the last decision leaves a little memory, so sweep both ways and take the mean
+        fine = [mid - 2e-12 + k * 0.2e-12 for k in range(21)]
+        up_points, up_stuck, _ = tracking(args, rundir, fine, "track_up")
+        down_points, down_stuck, _ = tracking(args, rundir, fine[::-1], "track_down")
+        up, up_bad = crossing(up_points)
+        down, down_bad = crossing(down_points)
+        if up is None or down is None:
+            sys.exit("tracking: no crossing in the fine sweeps")
 
     results.update({
         "tie_20ps_failures": tie_failures,
@@ -258,6 +244,7 @@ def main():
         "offset_mixed_band_ps": max(bad, up_bad, down_bad) * 1e12,
         "track_reset_failures": stuck + up_stuck + down_stuck,
         "track_power_uw": power * 1e6,
+        "cpu_seconds": sum(CPU_SECONDS),
     })
     for key, value in results.items():
         print(f"{key} = {value:.6g}")
@@ -268,4 +255,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except spicebench.BenchError as error:
+        sys.exit(f"bbpd: {error}")

@@ -1,22 +1,28 @@
 #!/usr/bin/env python3
-"""Divider testbench: first edge after a restart, steady ratio and power."""
+"""Divider testbench: first edge after a restart, steady ratio and power, and every ratio at speed."""
 import argparse
-import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-REPO = Path(__file__).resolve().parents[1]
-CORNERS = {"tt": ("mos_tt", 1.20, 25), "ss": ("mos_ss", 1.14, 125), "ff": ("mos_ff", 1.26, -40)}
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicebench  # noqa: E402
+
 RATIOS = (9, 12, 16, 18)
 FREQUENCIES = (450e6, 900e6, 1.5e9)
 # both ends of N at both ends of the clock range, power at the nominal top
 REDUCED = ((9, 450e6), (18, 450e6), (9, 1.5e9), (18, 1.5e9), (18, 900e6))
+ALL_RATIOS = tuple(range(9, 19))
+# DCO code 0 by corner; the others take the 1.3 GHz cap, the harder case
+CODE0 = {"typical": 1.478e9, "slow": 1.03e9}
+TRIAL_CAP = 1.3e9
 CLEAR_TIME = 10e-9
 EDGE = 50e-12
 STEADY_EDGES = 2
+
+
+def at_speed(corner, code0=None):
+    """1.1 times the lower of the fastest search trial and the DCO's code 0."""
+    return 1.1 * min(TRIAL_CAP, code0 or CODE0.get(corner, TRIAL_CAP))
 
 
 def schedule(ratio, period):
@@ -53,8 +59,7 @@ def clock_points(vdd, period, release, runs, end):
     return points
 
 
-def deck(corner, ratio, frequency, netlist):
-    model, vdd, temp = CORNERS[corner]
+def deck(corner, ratio, frequency, header, netlist, vdd):
     period = 1 / frequency
     first_run, second_run, release, stop, end = schedule(ratio, period)
     clock = clock_points(vdd, period, release, (first_run, second_run), end)
@@ -68,10 +73,9 @@ def deck(corner, ratio, frequency, netlist):
     restart = first_run + ratio
     lines = [
         f"* divider, N = {ratio}, {frequency / 1e6:g} MHz, {corner}",
-        f".lib cornerMOSlv.lib {model}",
+        f".include {header}",
         f".include {netlist}",
         ".include sg13g2_stdcell.spice",
-        f".temp {temp}",
         "",
         "* supplies, the divider's own is measured",
         f"vdd vdd 0 {vdd}",
@@ -115,21 +119,16 @@ def deck(corner, ratio, frequency, netlist):
         lines.append(f".meas tran dco_steady{k} when v(dco_clk)={vdd / 2} rise={restart + k * ratio}")
         lines.append(f".meas tran div_steady{k} when v(div_clk)={vdd / 2} rise={2 + k}")
     lines += [
-        f".meas tran div_extra when v(div_clk)={vdd / 2} rise={3 + STEADY_EDGES}",
+        f".meas tran div_last when v(div_clk)={vdd / 2} rise=last",
         f".meas tran div_clear_max max v(div_clk) from={stop + 1e-9:.6g} to={release[1]:.6g}",
         f".meas tran div_reset_max max v(div_clk) from=1n to={release[0]:.6g}",
         f".meas tran supply_current avg i(vdd) from={release[1] + period * ratio:.6g}"
         f" to={release[1] + period * (STEADY_EDGES + 1) * ratio:.6g}",
         "",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "quit",
-        ".endc",
-        ".end",
     ]
+    lines.append(spicebench.control("run", options=""))
     info = {"period": period, "vdd": vdd, "stop": stop, "release": release}
-    return "\n".join(lines) + "\n", info
+    return "\n".join(lines), info
 
 
 def simulate(text, name, folder):
@@ -147,12 +146,15 @@ def simulate(text, name, folder):
     return run.returncode, values
 
 
+def measures():
+    names = ["dco_first", "div_first", "div_first_fall", "dco_restart", "div_restart",
+             "div_last", "div_clear_max", "div_reset_max", "supply_current"]
+    return names + [f"{kind}_steady{k}" for kind in ("dco", "div") for k in range(1, STEADY_EDGES + 1)]
+
+
 def evaluate(ratio, values, info):
     """Derived figures and the checks that they must pass."""
-    needed = ["dco_first", "div_first", "div_first_fall", "dco_restart", "div_restart",
-              "div_clear_max", "div_reset_max", "supply_current"]
-    needed += [f"{kind}_steady{k}" for kind in ("dco", "div") for k in range(1, STEADY_EDGES + 1)]
-    missing = [name for name in needed if name not in values]
+    missing = [name for name in measures() if name not in values]
     if missing:
         return None, [f"missing measures: {', '.join(missing)}"]
 
@@ -183,44 +185,50 @@ def evaluate(ratio, values, info):
         failures.append("div_clk rose while clear was high")
     if max(values["div_clear_max"], values["div_reset_max"]) > 0.1 * info["vdd"]:
         failures.append("div_clk not held low by clear")
-    if "div_extra" in values:
+    if values["div_last"] > values[f"div_steady{STEADY_EDGES}"] + 0.5 * period:
         failures.append("more divided edges than dco_clk edges allow")
     return figures, failures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
-    parser.add_argument("--netlist", default=str(REPO / "build/netlist/divider.spice"))
-    parser.add_argument("--folder", default=str(REPO / "runs/divider"))
+    parser.add_argument("--corner", choices=list(spicebench.CORNERS), default="typical")
+    parser.add_argument("--folder", help="run folder, runs/divider by default")
     parser.add_argument("--full", action="store_true",
                         help=f"every ratio in {RATIOS} at every frequency")
     parser.add_argument("--ratios", type=int, nargs="*", help="sweep these ratios")
     parser.add_argument("--frequencies", type=float, nargs="*", help="sweep these frequencies")
+    parser.add_argument("--at-speed", action="store_true",
+                        help="every ratio from 9 to 18 at 1.1 times the lower of 1.3 GHz and code 0")
+    parser.add_argument("--code0", type=float, help="DCO code 0 at this corner in Hz, for --at-speed")
     args = parser.parse_args()
 
-    if args.full or args.ratios or args.frequencies:
+    if args.at_speed:
+        frequency = at_speed(args.corner, args.code0)
+        print(f"at_speed_mhz = {frequency / 1e6:.1f}")
+        cases = [(ratio, frequency) for ratio in args.ratios or ALL_RATIOS]
+    elif args.full or args.ratios or args.frequencies:
         cases = [(ratio, frequency) for frequency in args.frequencies or FREQUENCIES
                  for ratio in args.ratios or RATIOS]
     else:
         cases = list(REDUCED)
 
-    folder = Path(args.folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    netlist = Path(args.netlist).resolve()
-    if not netlist.is_file():
-        sys.exit(f"{netlist}: no netlist, run make first")
+    folder = spicebench.run_folder(f"divider/{args.corner}", args.folder)
+    header, netlist, vdd = spicebench.setup(folder, args.corner, ["divider"])
 
-    failed = False
+    failed = 0
+    cpu = 0.0
     for ratio, frequency in cases:
         tag = f"n{ratio}_{frequency / 1e6:.0f}mhz"
-        text, info = deck(args.corner, ratio, frequency, netlist)
-        code, values = simulate(text, f"divider_{args.corner}_{tag}", folder)
-        figures, failures = evaluate(ratio, values, info)
-        if code:
-            failures.append(f"ngspice exit {code}")
+        text, info = deck(args.corner, ratio, frequency, header, netlist, vdd)
+        name = f"divider_{tag}.sp"
+        (folder / name).write_text(text)
+        try:
+            values, _, seconds = spicebench.run_ngspice(folder, name, measures=measures())
+            cpu += seconds
+            figures, failures = evaluate(ratio, values, info)
+        except spicebench.BenchError as error:
+            figures, failures = None, [str(error)]
         if figures:
             print(f"tcq_{tag} = {figures['tcq_first'] * 1e12:.2f}")
             print(f"tcq_restart_{tag} = {figures['tcq_restart'] * 1e12:.2f}")
@@ -229,8 +237,9 @@ def main():
             print(f"power_{tag} = {figures['power_mw']:.4f}")
         for failure in failures:
             print(f"FAIL {tag}: {failure}", file=sys.stderr)
-        failed |= bool(failures)
-    print(f"failures = {int(failed)}")
+        failed += bool(failures)
+    print(f"cpu_seconds = {cpu:.1f}")
+    print(f"failures = {failed}")
     return 1 if failed else 0
 
 

@@ -1,15 +1,12 @@
 #!/usr/bin/env python3
 """Frequency monitor counter testbench: window counts, stopped clock and power."""
 import argparse
-import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-REPO = Path(__file__).resolve().parents[1]
-VDD = 1.2
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicebench  # noqa: E402
+
 REFERENCE = 20e-9
 FRAME = 9 * REFERENCE
 WINDOW = 8 * REFERENCE
@@ -17,7 +14,6 @@ FIRST_OPEN = 20e-9
 CONTROL_EDGE = 100e-12
 CLOCK_EDGE = 50e-12
 CPU_SECONDS = []
-CORNERS = {"tt": (1.20, 25), "ss": (1.14, 125), "ff": (1.26, -40)}
 
 
 def window_times(frame):
@@ -25,16 +21,16 @@ def window_times(frame):
     return opens, opens + WINDOW, opens + WINDOW + REFERENCE / 2
 
 
-def control_sources(frames, stop):
+def control_sources(frames, stop, vdd):
     """Window and count_clear as PWL sources, each behind 1 kohm like a logic output."""
     window = [(0.0, 0.0)]
-    clear = [(0.0, VDD), (FIRST_OPEN, VDD), (FIRST_OPEN + CONTROL_EDGE, 0.0)]
+    clear = [(0.0, vdd), (FIRST_OPEN, vdd), (FIRST_OPEN + CONTROL_EDGE, 0.0)]
     for frame in range(frames):
         opens, closes, read = window_times(frame)
-        window += [(opens, 0.0), (opens + CONTROL_EDGE, VDD), (closes, VDD), (closes + CONTROL_EDGE, 0.0)]
+        window += [(opens, 0.0), (opens + CONTROL_EDGE, vdd), (closes, vdd), (closes + CONTROL_EDGE, 0.0)]
         if frame < frames - 1:
-            clear += [(read, 0.0), (read + CONTROL_EDGE, VDD),
-                      (opens + FRAME, VDD), (opens + FRAME + CONTROL_EDGE, 0.0)]
+            clear += [(read, 0.0), (read + CONTROL_EDGE, vdd),
+                      (opens + FRAME, vdd), (opens + FRAME + CONTROL_EDGE, 0.0)]
     window.append((stop, 0.0))
     clear.append((stop, 0.0))
 
@@ -46,7 +42,7 @@ def control_sources(frames, stop):
 
 
 def deck(args, frequency, frames, rest, name):
-    vdd, temp = CORNERS[args.corner]
+    vdd = args.vdd
     period = 1 / frequency
     stop = window_times(frames - 1)[2] + 2e-9
     # keep clock edges away from the control edges
@@ -72,12 +68,10 @@ def deck(args, frequency, frames, rest, name):
         opens, _, _ = window_times(1)
         measures.append(f".meas tran supply_current avg i(vvdd) from={opens:.6g} to={opens + FRAME:.6g}")
 
-    netlist = Path(args.netlist).resolve()
     step = period / 50
     return f"""* monitor_counter bench
-.lib cornerMOSlv.lib mos_{args.corner}
-.include {netlist}
-.temp {temp}
+.include {args.header}
+.include {args.netlist}
 
 vvdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
@@ -90,7 +84,7 @@ xn1 clock_mid clock_src 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xp2 dco_clk clock_mid vdrive vdrive sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xn2 dco_clk clock_mid 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
-{control_sources(frames, stop)}
+{control_sources(frames, stop, vdd)}
 xdut dco_clk window count_clear count0 count1 count2 count3 count4 count5 count6 count7 count8 vdd vss monitor_counter
 
 * logic inputs
@@ -108,27 +102,15 @@ wrdata {name}_gated.txt v(xdut.count_clk_b)
 
 
 def run(args, name, frequency, frames, rest=None):
-    folder = Path(args.out).resolve()
+    folder = args.out
     text = deck(args, frequency, frames, rest, name)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.exit(f"ngspice failed on {name}, see {name}.log")
-    values = {}
-    seconds = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", result.stdout)
-    if seconds:
-        CPU_SECONDS.append(float(seconds.group(1)))
-        print(f"cpu_seconds_{name} = {float(seconds.group(1)):.1f}")
-    for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M):
-        values[match.group(1).lower()] = float(match.group(2))
     expected = [line.split()[2] for line in text.splitlines() if line.startswith(".meas")]
-    missing = [m for m in expected if m not in values]
-    if missing:
-        sys.exit(f"{name}: measures failed: {' '.join(missing)}")
+    values, _, seconds = spicebench.run_ngspice(folder, path.name, measures=expected,
+                                                outputs=[f"{name}_gated.txt"])
+    CPU_SECONDS.append(seconds)
+    print(f"cpu_seconds_{name} = {seconds:.1f}")
     return values
 
 
@@ -138,7 +120,7 @@ def word(values, prefix, vdd):
     for bit in range(9):
         level = values[f"{prefix}_bit{bit}"]
         if 0.1 * vdd < level < 0.9 * vdd:
-            sys.exit(f"{prefix}: count{bit} at {level:.3f} V is not a logic level")
+            raise spicebench.BenchError(f"{prefix}: count{bit} at {level:.3f} V is not a logic level")
         count |= (level > vdd / 2) << bit
     return count
 
@@ -165,17 +147,14 @@ def pulse_widths(path, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
-    parser.add_argument("--netlist", default=str(REPO / "build/netlist/monitor_counter.spice"))
-    parser.add_argument("--out", default=str(REPO / "runs/monitor_counter"))
+    parser.add_argument("--corner", choices=list(spicebench.CORNERS), default="typical")
+    parser.add_argument("--out", help="run folder, runs/monitor_counter/CORNER by default")
     parser.add_argument("--frequencies", default="450e6,900e6,1.5e9", help="dco_clk in Hz, comma separated")
     parser.add_argument("--no-stopped", action="store_true", help="skip the stopped-clock runs")
     args = parser.parse_args()
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(spiceinit, out / ".spiceinit")
-    vdd = CORNERS[args.corner][0]
+    out = args.out = spicebench.run_folder(f"monitor_counter/{args.corner}", args.out)
+    args.header, args.netlist, args.vdd = spicebench.setup(out, args.corner, ["monitor_counter"])
+    vdd = args.vdd
     failures = 0
 
     # three windows in a row at each frequency
@@ -223,4 +202,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except spicebench.BenchError as error:
+        sys.exit(f"monitor_counter: {error}")

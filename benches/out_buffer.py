@@ -3,28 +3,25 @@
 and the shortest pulse while out_en toggles at 20 phases of dco_clk."""
 
 import argparse
-import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicebench  # noqa: E402
+
+ROOT = spicebench.ROOT
+CPU_SECONDS = []
 PHASES = 20
 BLOCK = 12          # dco_clk periods per out_en toggle
 FIRST_BLOCK = 50    # periods before the phase sweep
 STEADY = (20, 40)   # periods used for duty, delay and power
 
 DECK = """out_buffer testbench
-.lib cornerMOSlv.lib {mos}
-.lib cornerRES.lib {res}
-.lib cornerCAP.lib {cap}
+.include {header}
 .include {netlist}
 .include {load}
-.temp {temp}
 
 * stand-in for a logic or DCO output stage
 .subckt driver a y vdd vss wn=1u wp=2.2u
@@ -109,24 +106,15 @@ def run(args, freq, workdir):
     wave = workdir / f"{tag}.dat"
     deck = workdir / f"{tag}.sp"
     t0, t1 = STEADY[0] * period, STEADY[1] * period
-    deck.write_text(DECK.format(mos=args.mos, res=args.res, cap=args.cap, netlist=args.netlist,
-                                load=ROOT / "spice/tile_clock_load.spice", temp=args.temp,
+    deck.write_text(DECK.format(header=args.header, netlist=args.netlist,
+                                load=ROOT / "spice/tile_clock_load.spice",
                                 vdd=args.vdd, delay=0.5 * period, width=period / 2 - 50e-12,
                                 period=period, pwl=pwl, stop=stop, step=period / 200,
                                 t0=t0, t1=t1, wave=wave))
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    out = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
-                         capture_output=True, text=True)
-    (workdir / f"{tag}.log").write_text(out.stdout + out.stderr)
-    if out.returncode != 0:
-        raise RuntimeError(f"{tag}: ngspice failed")
-    m = re.search(r"^supply_current\s*=\s*([-+0-9.eE]+)", out.stdout, re.M)
-    if not m:
-        raise RuntimeError(f"{tag}: measure supply_current failed")
-    current = -float(m.group(1))
-
-    if not wave.exists():
-        raise RuntimeError(f"{tag}: no waveform written")
+    meas, _, seconds = spicebench.run_ngspice(workdir, deck.name, measures=["supply_current"],
+                                              outputs=[wave.name])
+    CPU_SECONDS.append(seconds)
+    current = -meas["supply_current"]
     data = np.loadtxt(wave)
     t, clk, far, near = data[:, 0], data[:, 1], data[:, 4], data[:, 3]
     mid = args.vdd / 2
@@ -153,13 +141,8 @@ def run(args, freq, workdir):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--netlist", default=str(ROOT / "build/netlist/out_buffer.spice"))
-    parser.add_argument("--workdir", default=str(ROOT / "runs/out_buffer"))
-    parser.add_argument("--mos", default="mos_tt")
-    parser.add_argument("--res", default="res_typ")
-    parser.add_argument("--cap", default="cap_typ")
-    parser.add_argument("--vdd", type=float, default=1.2)
-    parser.add_argument("--temp", type=float, default=25)
+    parser.add_argument("--workdir", help="run folder, runs/out_buffer/CORNER by default")
+    parser.add_argument("--corner", choices=list(spicebench.CORNERS), default="typical")
     parser.add_argument("--phases", type=int, default=PHASES)
     parser.add_argument("--phase-start", type=float, default=0.0)
     parser.add_argument("--phase-span", type=float, default=1.0)
@@ -167,12 +150,8 @@ def main():
                         help="phase of the closing edge after the opening edge")
     parser.add_argument("--freq", type=float, nargs="+", default=[900e6, 450e6])
     args = parser.parse_args()
-    args.netlist = str(Path(args.netlist).resolve())
-
-    workdir = Path(args.workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(spiceinit, workdir / ".spiceinit")
+    workdir = spicebench.run_folder(f"out_buffer/{args.corner}", args.workdir)
+    args.header, args.netlist, args.vdd = spicebench.setup(workdir, args.corner, ["out_buffer"])
 
     shortest = None
     for freq in args.freq:
@@ -182,11 +161,12 @@ def main():
         pulse = min(res["shortest_high_ps"], res["shortest_low_ps"])
         shortest = pulse if shortest is None else min(shortest, pulse)
     print(f"shortest_pulse_ps = {shortest:.4g}")
+    print(f"cpu_seconds = {sum(CPU_SECONDS):.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except RuntimeError as err:
+    except (RuntimeError, spicebench.BenchError) as err:
         print(f"error: {err}", file=sys.stderr)
         sys.exit(1)

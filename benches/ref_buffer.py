@@ -2,27 +2,24 @@
 """Testbench of ref_buffer: duty, delay, supply current and start-up settling."""
 
 import argparse
-import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicebench  # noqa: E402
+
+ROOT = spicebench.ROOT
+CPU_SECONDS = []
 PERIOD = 20e-9
 STOP = 500e-9
 CASES = [(0.4, 1e-9), (0.4, 2e-9), (1.2, 1e-9), (1.2, 2e-9)]
 
 DECK = """ref_buffer testbench
-.lib cornerMOSlv.lib {mos}
-.lib cornerRES.lib {res}
-.lib cornerCAP.lib {cap}
+.include {header}
 .include {netlist}
 .include {source}
-.temp {temp}
 
 Vdd vdd 0 {vdd}
 Xsrc ref_in 0 reference_source amp={amp} edge={edge} delay=0
@@ -85,24 +82,13 @@ def run(args, amp, edge, workdir):
     tag = f"a{int(amp * 1000)}mv_e{int(edge * 1e10)}"
     wave = workdir / f"{tag}.dat"
     deck = workdir / f"{tag}.sp"
-    deck.write_text(DECK.format(mos=args.mos, res=args.res, cap=args.cap, netlist=args.netlist,
-                                source=ROOT / "spice/reference_source.spice", temp=args.temp,
+    deck.write_text(DECK.format(header=args.header, netlist=args.netlist,
+                                source=ROOT / "spice/reference_source.spice",
                                 vdd=args.vdd, amp=amp, edge=edge, stop=STOP, half=amp / 2,
                                 mid=args.vdd / 2, wave=wave))
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    out = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
-                         capture_output=True, text=True)
-    (workdir / f"{tag}.log").write_text(out.stdout + out.stderr)
-    if out.returncode != 0:
-        raise RuntimeError(f"{tag}: ngspice failed")
-    meas = {}
-    for name in ("delay_rise", "delay_fall", "supply_current"):
-        m = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", out.stdout, re.M)
-        if not m:
-            raise RuntimeError(f"{tag}: measure {name} failed")
-        meas[name] = float(m.group(1))
-    if not wave.exists():
-        raise RuntimeError(f"{tag}: no waveform written")
+    measures = ("delay_rise", "delay_fall", "supply_current")
+    meas, _, seconds = spicebench.run_ngspice(workdir, deck.name, measures=measures, outputs=[wave.name])
+    CPU_SECONDS.append(seconds)
     data = np.loadtxt(wave)
     duty, settle, in_limit, first, missing = settling(data[:, 0], data[:, 1], data[:, 2], args.vdd, amp)
     return tag, {"duty_pct": 100 * duty, "delay_rise_ns": meas["delay_rise"] * 1e9,
@@ -115,20 +101,11 @@ def run(args, amp, edge, workdir):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--netlist", default=str(ROOT / "build/netlist/ref_buffer.spice"))
-    parser.add_argument("--workdir", default=str(ROOT / "runs/ref_buffer"))
-    parser.add_argument("--mos", default="mos_tt")
-    parser.add_argument("--res", default="res_typ")
-    parser.add_argument("--cap", default="cap_typ")
-    parser.add_argument("--vdd", type=float, default=1.2)
-    parser.add_argument("--temp", type=float, default=25)
+    parser.add_argument("--workdir", help="run folder, runs/ref_buffer/CORNER by default")
+    parser.add_argument("--corner", choices=list(spicebench.CORNERS), default="typical")
     args = parser.parse_args()
-    args.netlist = str(Path(args.netlist).resolve())
-
-    workdir = Path(args.workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(spiceinit, workdir / ".spiceinit")
+    workdir = spicebench.run_folder(f"ref_buffer/{args.corner}", args.workdir)
+    args.header, args.netlist, args.vdd = spicebench.setup(workdir, args.corner, ["ref_buffer"])
 
     worst = {}
     for amp, edge in CASES:
@@ -141,11 +118,12 @@ def main():
         worst["missing_edges"] = max(worst.get("missing_edges", 0), abs(res["missing_edges"]))
     for key, value in worst.items():
         print(f"worst_{key} = {value:.4g}")
+    print(f"cpu_seconds = {sum(CPU_SECONDS):.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except RuntimeError as err:
+    except (RuntimeError, spicebench.BenchError) as err:
         print(f"error: {err}", file=sys.stderr)
         sys.exit(1)

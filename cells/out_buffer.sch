@@ -201,40 +201,97 @@ C {devices/lab_pin.sym} 3470 -70 0 1 {name=l129 sig_type=std_logic lab=drive_a}
 C {devices/lab_pin.sym} 3430 -100 0 0 {name=l130 sig_type=std_logic lab=gated_b}
 C {devices/lab_pin.sym} 3470 -130 0 1 {name=l131 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3470 -100 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {taper about 3} 3430 -165 0 0 0.2 0.2 {}
+T {taper of about 3 a stage, minimum L: PMOS 4 um, under twice the NMOS to centre the duty at the load} 3430 -165 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3450 100 0 0 {name=M34 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3470 70 0 1 {name=l133 sig_type=std_logic lab=drive_a}
 C {devices/lab_pin.sym} 3430 100 0 0 {name=l134 sig_type=std_logic lab=gated_b}
 C {devices/lab_pin.sym} 3470 130 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3470 100 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {taper about 3} 3430 35 0 0 0.2 0.2 {}
+T {taper of about 3 a stage, minimum L: NMOS 2 um} 3430 35 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3750 -100 0 0 {name=M35 l=0.13u w=11u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3770 -70 0 1 {name=l137 sig_type=std_logic lab=drive_b}
 C {devices/lab_pin.sym} 3730 -100 0 0 {name=l138 sig_type=std_logic lab=drive_a}
 C {devices/lab_pin.sym} 3770 -130 0 1 {name=l139 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3770 -100 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {taper about 3} 3730 -165 0 0 0.2 0.2 {}
+T {taper of about 3 a stage: PMOS 11 um in two fingers, trimmed for 50 % duty at the load} 3730 -165 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3750 100 0 0 {name=M36 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3770 70 0 1 {name=l141 sig_type=std_logic lab=drive_b}
 C {devices/lab_pin.sym} 3730 100 0 0 {name=l142 sig_type=std_logic lab=drive_a}
 C {devices/lab_pin.sym} 3770 130 0 1 {name=l143 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3770 100 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {taper about 3} 3730 35 0 0 0.2 0.2 {}
+T {taper of about 3 a stage: NMOS 6 um in two fingers} 3730 35 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4050 -100 0 0 {name=M37 l=0.13u w=36u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4070 -70 0 1 {name=l145 sig_type=std_logic lab=clk_out}
 C {devices/lab_pin.sym} 4030 -100 0 0 {name=l146 sig_type=std_logic lab=drive_b}
 C {devices/lab_pin.sym} 4070 -130 0 1 {name=l147 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4070 -100 0 1 {name=l148 sig_type=std_logic lab=vdd}
-T {drives 1 pF pi} 4030 -165 0 0 0.2 0.2 {}
+T {36 um in eight fingers, about 3 times drive_b: drives the 1 pF pi of the tile clock, PMOS trimmed for 50 % duty} 4030 -165 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4050 100 0 0 {name=M38 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4070 70 0 1 {name=l149 sig_type=std_logic lab=clk_out}
 C {devices/lab_pin.sym} 4030 100 0 0 {name=l150 sig_type=std_logic lab=drive_b}
 C {devices/lab_pin.sym} 4070 130 0 1 {name=l151 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4070 100 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {drives 1 pF pi} 4030 35 0 0 0.2 0.2 {}
+T {20 um in eight fingers, about 3 times drive_b: drives the 1 pF pi of the tile clock} 4030 35 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=dco_clk}
 C {devices/ipin.sym} -400 -370 0 0 {name=p2 lab=out_en}
 C {devices/opin.sym} -400 -340 0 0 {name=p3 lab=clk_out}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vss}
 T {out_buffer} -400 -480 0 0 0.4 0.4 {}
+T {estimated wire loads, 0.2 fF per um of route} -80 430 0 0 0.35 0.35 {}
+C {devices/capa.sym} 0 550 0 0 {name=C_wire_out_ck m=1 value=2.4f}
+C {devices/lab_pin.sym} 0 520 0 0 {name=lw0 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 0 580 0 0 {name=lw1 sig_type=std_logic lab=vss}
+T {12 um} -20 595 0 0 0.15 0.15 {}
+C {devices/capa.sym} 200 550 0 0 {name=C_wire_out_ckb m=1 value=1.6f}
+C {devices/lab_pin.sym} 200 520 0 0 {name=lw2 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 200 580 0 0 {name=lw3 sig_type=std_logic lab=vss}
+T {8 um} 180 595 0 0 0.15 0.15 {}
+C {devices/capa.sym} 400 550 0 0 {name=C_wire_out_ckd m=1 value=1.6f}
+C {devices/lab_pin.sym} 400 520 0 0 {name=lw4 sig_type=std_logic lab=ckd}
+C {devices/lab_pin.sym} 400 580 0 0 {name=lw5 sig_type=std_logic lab=vss}
+T {8 um} 380 595 0 0 0.15 0.15 {}
+C {devices/capa.sym} 600 550 0 0 {name=C_wire_out_clk_out m=1 value=1.6f}
+C {devices/lab_pin.sym} 600 520 0 0 {name=lw6 sig_type=std_logic lab=clk_out}
+C {devices/lab_pin.sym} 600 580 0 0 {name=lw7 sig_type=std_logic lab=vss}
+T {8 um} 580 595 0 0 0.15 0.15 {}
+C {devices/capa.sym} 800 550 0 0 {name=C_wire_out_drive_b m=1 value=1.6f}
+C {devices/lab_pin.sym} 800 520 0 0 {name=lw8 sig_type=std_logic lab=drive_b}
+C {devices/lab_pin.sym} 800 580 0 0 {name=lw9 sig_type=std_logic lab=vss}
+T {8 um} 780 595 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1000 550 0 0 {name=C_wire_out_gate_en m=1 value=1.2f}
+C {devices/lab_pin.sym} 1000 520 0 0 {name=lw10 sig_type=std_logic lab=gate_en}
+C {devices/lab_pin.sym} 1000 580 0 0 {name=lw11 sig_type=std_logic lab=vss}
+T {6 um} 980 595 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1200 550 0 0 {name=C_wire_out_dco_clk m=1 value=0.6f}
+C {devices/lab_pin.sym} 1200 520 0 0 {name=lw12 sig_type=std_logic lab=dco_clk}
+C {devices/lab_pin.sym} 1200 580 0 0 {name=lw13 sig_type=std_logic lab=vss}
+T {3 um} 1180 595 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1400 550 0 0 {name=C_wire_out_drive_a m=1 value=0.6f}
+C {devices/lab_pin.sym} 1400 520 0 0 {name=lw14 sig_type=std_logic lab=drive_a}
+C {devices/lab_pin.sym} 1400 580 0 0 {name=lw15 sig_type=std_logic lab=vss}
+T {3 um} 1380 595 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1600 550 0 0 {name=C_wire_out_gate_enb m=1 value=0.6f}
+C {devices/lab_pin.sym} 1600 520 0 0 {name=lw16 sig_type=std_logic lab=gate_enb}
+C {devices/lab_pin.sym} 1600 580 0 0 {name=lw17 sig_type=std_logic lab=vss}
+T {3 um} 1580 595 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1800 550 0 0 {name=C_wire_out_gated_b m=1 value=0.6f}
+C {devices/lab_pin.sym} 1800 520 0 0 {name=lw18 sig_type=std_logic lab=gated_b}
+C {devices/lab_pin.sym} 1800 580 0 0 {name=lw19 sig_type=std_logic lab=vss}
+T {3 um} 1780 595 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2000 550 0 0 {name=C_wire_out_mst m=1 value=0.6f}
+C {devices/lab_pin.sym} 2000 520 0 0 {name=lw20 sig_type=std_logic lab=mst}
+C {devices/lab_pin.sym} 2000 580 0 0 {name=lw21 sig_type=std_logic lab=vss}
+T {3 um} 1980 595 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2200 550 0 0 {name=C_wire_out_mstb m=1 value=0.6f}
+C {devices/lab_pin.sym} 2200 520 0 0 {name=lw22 sig_type=std_logic lab=mstb}
+C {devices/lab_pin.sym} 2200 580 0 0 {name=lw23 sig_type=std_logic lab=vss}
+T {3 um} 2180 595 0 0 0.15 0.15 {}
+C {devices/capa.sym} 0 710 0 0 {name=C_wire_out_out_en m=1 value=0.6f}
+C {devices/lab_pin.sym} 0 680 0 0 {name=lw24 sig_type=std_logic lab=out_en}
+C {devices/lab_pin.sym} 0 740 0 0 {name=lw25 sig_type=std_logic lab=vss}
+T {3 um} -20 755 0 0 0.15 0.15 {}
+C {devices/capa.sym} 200 710 0 0 {name=C_wire_out_clkb m=1 value=0.4f}
+C {devices/lab_pin.sym} 200 680 0 0 {name=lw26 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 200 740 0 0 {name=lw27 sig_type=std_logic lab=vss}
+T {2 um} 180 755 0 0 0.15 0.15 {}
