@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench: the Icarus reset test, the SystemVerilog bench and the cocotb bench around the loop model."""
 
+import argparse
 import json
 import os
 import re
@@ -87,7 +88,7 @@ def simulate(top, bench, work):
     return result.stdout
 
 
-def run_cocotb(work):
+def run_cocotb(work, cases=None):
     from cocotb_tools.runner import get_runner
 
     build = work / "cocotb"
@@ -104,12 +105,17 @@ def run_cocotb(work):
     for path in (str(ROOT), str(COCOTB_DIR)):
         if path not in sys.path:
             sys.path.insert(0, path)
+    # Under pytest the runner exits on the first failed case, so it is told it is not.
+    pytest_test = os.environ.pop("PYTEST_CURRENT_TEST", None)
     try:
         runner.test(test_module=COCOTB_MODULE, hdl_toplevel="tulvane_ctrl", build_dir=build,
-                    test_dir=build, results_xml=str(results), log_file=build / "test.log",
+                    test_dir=build, results_xml=str(results), log_file=build / "test.log", test_filter=cases,
                     extra_env={"LOGIC_INVARIANT_LOG": str(invariants)})
     except SystemExit as error:
         raise RuntimeError(f"cocotb run failed ({error}), see {build / 'test.log'}") from error
+    finally:
+        if pytest_test is not None:
+            os.environ["PYTEST_CURRENT_TEST"] = pytest_test
     if not results.exists():
         log = (build / "test.log").read_text() if (build / "test.log").exists() else ""
         errors = [line.strip() for line in log.splitlines() if "Error" in line][-3:]
@@ -120,12 +126,12 @@ def run_cocotb(work):
     return names, failed, totals, (build / "test.log").read_text()
 
 
-def run(work):
+def run(work, cases=None):
     reset = simulate("reset_test", TESTS["reset_test"], work)
     loop = simulate("tulvane_ctrl_tb", TESTS["tulvane_ctrl_tb"], work)
     sv_passed, sv_failed = summary(loop)
     _, reset_failed = summary(reset)
-    names, failed, totals, cocotb_log = run_cocotb(work)
+    names, failed, totals, cocotb_log = run_cocotb(work, cases)
     sv_violations = figure(loop, "invariant_violations")
     figures = {"failures": len(failed) + (1 if sv_failed else 0) + (1 if reset_failed else 0),
                "reset_unknowns": figure(reset, "reset_unknowns"),
@@ -140,10 +146,13 @@ def run(work):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cases", help="regular expression that picks the cocotb cases to run (default: all)")
+    arguments = parser.parse_args()
     work = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="tulvane_logic_"))
     work.mkdir(parents=True, exist_ok=True)
     try:
-        figures, failed, log, cocotb_log = run(work)
+        figures, failed, log, cocotb_log = run(work, arguments.cases)
     except (RuntimeError, ValueError, subprocess.TimeoutExpired) as error:
         sys.exit(f"logic bench: {error}")
     (work / "tulvane_ctrl_tb.log").write_text(log)

@@ -1,11 +1,20 @@
 import json
+import os
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 import logic  # noqa: E402
+
+# each invariant check against a logic that breaks it, on a few cases
+BROKEN = [("logic_lock_ignores_flag.patch", "lock_with_flag_violations", "flag_while_locked"),
+          ("logic_kept_bit_cleared.patch", "kept_bit_cleared_violations", "cold_start/ratio=9$"),
+          ("logic_trial_before_stop.patch", "code_outside_band_violations", "relock/first=9")]
 
 RESULTS = """<testsuites><testsuite name="all">
 <testcase classname="closed_loop" name="cold_start/ratio=9" time="1"/>
@@ -80,3 +89,16 @@ def test_logic_benches_pass(tmp_path):
     assert figures["behavioural_loop_passed"] > 0
     assert figures["cocotb_tests"] >= 30
     assert figures["failures"] == 0, failed
+
+
+@pytest.mark.parametrize(("patch", "name", "cases"), BROKEN)
+def test_invariant_check_counts_a_broken_logic(tmp_path, patch, name, cases):
+    copy = tmp_path / "copy"
+    for part in ("rtl", "benches", "model", "tests/cocotb", "tests/logic", "tests/cases", "tests/faults"):
+        shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-s", "-i", str(copy / "tests" / "faults" / patch)], cwd=copy, check=True)
+    result = subprocess.run([sys.executable, "benches/logic.py", "--cases", cases], cwd=copy, capture_output=True,
+                            text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path / "work")}, timeout=300)
+    assert result.returncode == 0, result.stderr
+    assert logic.figure(result.stdout, name) > 0
+    assert logic.figure(result.stdout, "failures") > 0
