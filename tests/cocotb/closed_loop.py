@@ -12,10 +12,6 @@ ERR = 1 << 3
 CAL_FAIL = 1 << 2
 
 
-def state_of(status):
-    return (status >> 5) & 7
-
-
 class Case:
     """Failed checks of one case, reported together at its end."""
 
@@ -94,8 +90,8 @@ async def relock(dut, first, second):
     dut._log.info("figure relock_%d_to_%d_periods = %s", first, second, periods)
     case.check(periods is not None and periods <= RELOCK_LIMIT,
                f"relock {first} to {second}: {periods} periods from go (limit {RELOCK_LIMIT})")
-    gate_early = [edge for edge in loop.lock_edges if edge[1] == 1]
-    case.check(len(gate_early) == 2, f"lock rose once per search ({len(gate_early)} rises)")
+    rises = [edge for edge in loop.lock_edges if edge[1] == 1]
+    case.check(len(rises) == 2, f"lock rose once per search ({len(rises)} rises)")
     await check_locked_count(loop, case, second, f"N = {second}", 60)
     case.finish()
 
@@ -230,8 +226,9 @@ async def warm_start_stopped_dco(dut):
     loop.set_stopped(True)
     failed = await loop.wait_for(lambda: bits(dut.cal_fail) == 1, 130)
     case.check(failed is not None, f"cal_fail {failed} periods after go")
-    case.check(loop.warm_starts == 1 and loop.search_attempts[searches:] == [0, 1, 2],
-               f"warm start, then the fallback as attempt 0 and two more ({loop.warm_starts} warm, attempts {loop.search_attempts[searches:]})")
+    attempts = loop.search_attempts[searches:]
+    case.check(loop.warm_starts == 1 and attempts == [0, 1, 2],
+               f"warm start, then the fallback as attempt 0 and two more ({loop.warm_starts} warm, {attempts})")
     await loop.periods(40)
     case.check(bits(dut.state) == FAIL and bits(dut.lock) == 0 and bits(dut.out_en) == 0,
                f"stays in cal_fail with the output gated (state {bits(dut.state)})")
@@ -273,21 +270,19 @@ async def hold_then_flag(dut, auto_relock):
     # holdover: code, fraction and dither stand still, the monitor keeps reading
     await loop.write(ADDR_CTRL, ctrl | HOLD_BIT)
     case.check(await loop.read(ADDR_CTRL) == ctrl | HOLD_BIT, "CTRL reads back hold")
-    held = bits(dut.track)
-    fraction = bits(dut.filter.integral)
-    reads = bits(dut.monitor.count_read)
-    changes = 0
+    held = (bits(dut.track), bits(dut.filter.integral), bits(dut.filter.dither))
+    changes = reads = 0
     for _ in range(40):
         await FallingEdge(dut.ref_clk)
         await Timer(2, unit="ns")
-        changes += bits(dut.track) != held or bits(dut.filter.integral) != fraction
-    case.check(changes == 0, f"tracking code and integral frozen for 40 periods ({changes} changes)")
+        changes += (bits(dut.track), bits(dut.filter.integral), bits(dut.filter.dither)) != held
+        reads += bits(dut.read)
+    case.check(changes == 0, f"code, integral and dither frozen for 40 periods ({changes} changes)")
     case.check(bits(dut.lock) == 1, "lock stays in holdover")
     count = await loop.read(ADDR_COUNT)
-    case.check(abs(count - 8 * ratio) <= 1, f"monitor still counts in holdover ({count})")
+    case.check(reads >= 4 and abs(count - 8 * ratio) <= 1, f"monitor still counts in holdover ({reads} reads, {count})")
 
     # a 5 % step that the frozen loop cannot follow
-    flags = len(loop.flag_edges)
     loop.step_frequency(1.05)
     flagged = await loop.wait_for(lambda: bits(dut.mon_flag) == 1 or bits(dut.lock) == 0, 25)
     case.check(flagged is not None and flagged <= 20, f"step seen {flagged} periods after it (limit 20)")
