@@ -1,39 +1,60 @@
 #!/usr/bin/env python3
-"""DCO core tuning bench: band edges, fine carries, tracking bank, restart, power."""
+"""DCO core tuning bench: band edges, fine carries, tracking bank, restart offset, power."""
+
 import argparse
 import csv
 import os
-import re
-import subprocess
+import resource
 import sys
+import threading
 from pathlib import Path
 
-REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicebench  # noqa: E402
+from spicebench import BenchError  # noqa: E402
 
-HEADER = """* dco_core tuning bench
-.lib cornerMOSlv.lib mos_{process}
-.lib cornerRES.lib res_{res}
+BANDS = 8
+FINE_BITS = 7
+TRACK_BITS = 7
+TRACK_MID = 64
+LAST_FINE = 2 ** FINE_BITS - 1
+
+# periods skipped after the start, then periods averaged
+SKIP = 4
+CYCLES = 10
+STEPS_PER_PERIOD = 60
+
+# period at code 0 and last code at typical, and each corner's speed against typical, for run lengths
+TYPICAL_FASTEST_NS = 0.62
+TYPICAL_SLOWEST_NS = 3.3
+PROCESS_SLOWDOWN = {"tt": 1.0, "ss": 1.5, "ff": 0.8}
+RUN_MARGIN = 1.5
+
+CURVE_FINES = (0, 32, 64, 96, LAST_FINE)
+# codes the loop uses between 450 and 900 MHz, for buffer delay and duty
+SPREAD_CODES = ((1, 100), (3, 40), (5, 60), (6, 100))
+MEASURES = ("t_en", "t_first", "t_a", "t_b", "t_fb", "t_fall", "t_fb_fall", "fb_low", "fb_high", "i_avg")
+
+DECK = """* dco_core tuning, {name}
+.include {header}
 .include {netlist}
-.temp {temp}
-.param vsup={vdd}
 .option method=trap
 
-vdd vdd 0 {{vsup}}
-vload vdd_load 0 {{vsup}}
+vvdd vdd 0 {{vdd}}
+vload vdd_load 0 {{vdd}}
 
 * en from a logic gate, 50 ps edges through 1 kohm
-ven en_drive 0 PULSE(0 {{vsup}} {t_en}n 50p 50p 1 2)
+ven en_drive 0 PULSE(0 {{vdd}} {t_en}n 50p 50p 1 2)
 ren en_drive en 1k
 
-{controls}
+{levels}
 
 xdut en {bands} {fines} {tracks} dco_clk vdd 0 dco_core
 
-* next stages: divider, monitor counter, output buffer inputs
+* next stages: divider, monitor counter, output buffer inputs, and the dco_clk route between blocks
 xload1 dco_clk load1 vdd_load 0 load_inverter
 xload2 dco_clk load2 vdd_load 0 load_inverter
 xload3 dco_clk load3 vdd_load 0 load_inverter
-* estimated wire load of the dco_clk route
 cwire dco_clk 0 5f
 
 .subckt load_inverter a y vdd vss
@@ -41,283 +62,310 @@ xmp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xmn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 cnext y vss 2f
 .ends
-
-.control
-set num_threads=1
-{runs}
-quit
-.endc
-.end
 """
 
-# cycles skipped before the period is measured, and cycles averaged
-SKIP = 4
-CYCLES = 10
-# time steps a period at most
-STEPS = 80
+
+def band_select(band):
+    """Thermometer band select: band b turns on paths b to 7, so band 0 uses every path."""
+    if not 0 <= band < BANDS:
+        raise ValueError(f"band {band} outside 0 to {BANDS - 1}")
+    return (0xFF << band) & 0xFF
 
 
-def control_sources():
+def band_of_select(select):
+    """The band that band_select() maps to this select word."""
+    for band in range(BANDS):
+        if band_select(band) == select:
+            return band
+    raise ValueError(f"band select {select:#04x} is not a thermometer code")
+
+
+def process_of(corner):
+    """The MOS corner, signoff's when it runs the bench."""
+    if spicebench.in_signoff():
+        return os.environ["SIGNOFF_PROCESS"]
+    return spicebench.CORNERS[corner][0]
+
+
+def estimate_period_ns(band, fine, corner):
+    """A generous guess of the period, for the run length only."""
+    ratio = (TYPICAL_SLOWEST_NS / TYPICAL_FASTEST_NS) ** ((band + fine / LAST_FINE * 1.4) / (BANDS - 1 + 1.4))
+    return TYPICAL_FASTEST_NS * ratio * PROCESS_SLOWDOWN[process_of(corner)]
+
+
+def level_lines():
     lines = ["* static code levels from flip-flops through 1 kohm"]
-    for name in [f"band_sel{i}" for i in range(8)] + [f"fine{i}" for i in range(7)] \
-            + [f"track{i}" for i in range(7)]:
-        lines.append(f"v_{name} {name}_drive 0 dc 0")
-        lines.append(f"r_{name} {name}_drive {name} 1k")
+    for name in bus("band_sel", BANDS) + bus("fine", FINE_BITS) + bus("track", TRACK_BITS):
+        lines += [f"v_{name} {name}_drive 0 dc 0", f"r_{name} {name}_drive {name} 1k"]
     return "\n".join(lines)
 
 
-def estimate_period_ns(band, fine):
-    return 0.75 * 1.19 ** band * (1 + 0.32 * fine / 127)
+def bus(name, width):
+    return [f"{name}{bit}" for bit in range(width)]
 
 
-def run_block(tag, band, fine, track, vdd, t_en, cycles=CYCLES, maxstep=None, scale=1.0):
-    """ngspice control lines for one code: set levels, run, measure."""
-    period = estimate_period_ns(band, fine) * scale
-    tstop = t_en + (SKIP + cycles + 3) * period * 1.6 + 1.0
-    if maxstep is None:
-        maxstep = period * 1000 / STEPS
-    out = []
-    for i in range(8):
-        out.append(f"alter v_band_sel{i} dc = {vdd if i == band else 0}")
-    for i in range(7):
-        out.append(f"alter v_fine{i} dc = {vdd if fine >> i & 1 else 0}")
-        out.append(f"alter v_track{i} dc = {vdd if track >> i & 1 else 0}")
-    out.append("rusage trantime")
-    out.append(f"tran 1p {tstop:.3f}n 0 {maxstep:.2f}p")
-    mid = vdd / 2
-    out += [
-        f"meas tran t_en when v(en)={mid} rise=1",
-        f"meas tran t_first when v(dco_clk)={mid} rise=1",
-        f"meas tran t_a when v(dco_clk)={mid} rise={SKIP + 1}",
-        f"meas tran t_b when v(dco_clk)={mid} rise={SKIP + 1 + cycles}",
-        f"meas tran t_fb when v(xdut.fb)={mid} rise={SKIP + 1}",
-        f"meas tran t_fall when v(dco_clk)={mid} fall={SKIP + 2}",
-        f"meas tran t_fb_fall when v(xdut.fb)={mid} fall={SKIP + 2}",
-        f"meas tran fb_low min v(xdut.fb) from=$&t_a to=$&t_b",
-        f"meas tran fb_high max v(xdut.fb) from=$&t_a to=$&t_b",
-        f"meas tran i_avg avg i(vdd) from=$&t_a to=$&t_b",
-        f"echo RES {tag} t_en $&t_en",
-        f"echo RES {tag} t_first $&t_first",
-        f"echo RES {tag} t_a $&t_a",
-        f"echo RES {tag} t_b $&t_b",
-        f"echo RES {tag} t_fb $&t_fb",
-        f"echo RES {tag} t_fall $&t_fall",
-        f"echo RES {tag} t_fb_fall $&t_fb_fall",
-        f"echo RES {tag} fb_low $&fb_low",
-        f"echo RES {tag} fb_high $&fb_high",
-        f"echo RES {tag} i_avg $&i_avg",
-        "rusage trantime",
-        "destroy all",
-        # a failed measure must never leave an old value behind
-        "unlet t_en t_first t_a t_b t_fb t_fall t_fb_fall fb_low fb_high i_avg",
+def code_levels(band, fine, track, vdd):
+    select = band_select(band)
+    levels = {f"band_sel{bit}": select >> bit & 1 for bit in range(BANDS)}
+    levels.update({f"fine{bit}": fine >> bit & 1 for bit in range(FINE_BITS)})
+    levels.update({f"track{bit}": track >> bit & 1 for bit in range(TRACK_BITS)})
+    return [f"alter v_{name} dc = {vdd * level:g}" for name, level in levels.items()]
+
+
+def code_commands(tag, code, vdd, corner, t_en):
+    """ngspice commands for one code: set levels, run, measure, print as 'tag_name = value'."""
+    band, fine, track = code
+    period = estimate_period_ns(band, fine, corner)
+    stop = t_en + (SKIP + CYCLES + 2) * period * RUN_MARGIN + 0.5
+    middle = vdd / 2
+    lines = code_levels(band, fine, track, vdd)
+    lines.append(f"tran 1p {stop:.3f}n 0 {period * 1000 / STEPS_PER_PERIOD:.2f}p")
+    lines += [
+        f"meas tran t_en when v(en)={middle} rise=1",
+        f"meas tran t_first when v(dco_clk)={middle} rise=1",
+        f"meas tran t_a when v(dco_clk)={middle} rise={SKIP + 1}",
+        f"meas tran t_b when v(dco_clk)={middle} rise={SKIP + 1 + CYCLES}",
+        f"meas tran t_fb when v(xdut.fb)={middle} rise={SKIP + 1}",
+        f"meas tran t_fall when v(dco_clk)={middle} fall={SKIP + 2}",
+        f"meas tran t_fb_fall when v(xdut.fb)={middle} fall={SKIP + 2}",
+        "meas tran fb_low min v(xdut.fb) from=$&t_a to=$&t_b",
+        "meas tran fb_high max v(xdut.fb) from=$&t_a to=$&t_b",
+        "meas tran i_avg avg i(vvdd) from=$&t_a to=$&t_b",
     ]
-    return out, cycles, tstop * 1e-9
+    lines += [f"echo {tag}_{name} = $&{name}" for name in MEASURES]
+    # a failed measure must never leave the last code's value behind
+    lines += ["destroy all", "unlet " + " ".join(MEASURES)]
+    return lines, stop * 1e-9
 
 
-def simulate(codes, args, workdir, name, scale=1.0):
-    """Run every code in one ngspice process; returns {tag: figures}.
+def code_figures(times, vdd):
+    """Figures of one code from its measured times (s), levels (V) and supply current (A)."""
+    period = (times["t_b"] - times["t_a"]) / CYCLES
+    if not period > 0:
+        raise BenchError(f"period {period} from t_a {times['t_a']} and t_b {times['t_b']}")
+    buffer_rise = times["t_a"] - times["t_fb"]
+    return {
+        "f": 1 / period,
+        "period": period,
+        "buffer_rise": buffer_rise,
+        "buffer_fall": times["t_fall"] - times["t_fb_fall"],
+        "duty": (times["t_fall"] - times["t_a"]) / period,
+        # first rising dco_clk against one steady period after en, with and without the buffer
+        "start": times["t_first"] - times["t_en"] - period,
+        "restart": times["t_first"] - times["t_en"] - buffer_rise - period,
+        "fb_swing": times["fb_high"] - times["fb_low"],
+        "power": -times["i_avg"] * vdd,
+    }
 
-    A code whose run was too short for its measures is run again, longer.
+
+def simulate(codes, run_dir, name, header, netlist, vdd, corner, t_en, processes=2):
+    """Run the codes in up to two ngspice processes; returns ({tag: figures}, CPU s, periods)."""
+    tags = list(codes)
+    groups = [tags[index::processes] for index in range(processes) if tags[index::processes]]
+    results, errors, stops = {}, [], {}
+
+    def run(index, group):
+        lines, measures = [".control", "set num_threads=1", "option reltol=1e-4"], []
+        for tag in group:
+            commands, stops[tag] = code_commands(tag, codes[tag], vdd, corner, t_en)
+            lines += commands
+            measures += [f"{tag}_{measure}" for measure in MEASURES]
+        lines += [".endc", ".end", ""]
+        deck_name = f"{name}_{index}.sp"
+        deck = DECK.format(name=name, header=header, netlist=netlist, t_en=t_en, levels=level_lines(),
+                           bands=" ".join(bus("band_sel", BANDS)), fines=" ".join(bus("fine", FINE_BITS)),
+                           tracks=" ".join(bus("track", TRACK_BITS)))
+        (run_dir / deck_name).write_text(deck + "\n".join(lines))
+        try:
+            values, _, _ = spicebench.run_ngspice(run_dir, deck_name, measures=measures)
+        except BenchError as error:
+            errors.append(error)
+            return
+        for tag in group:
+            results[tag] = {measure: values[f"{tag}_{measure}".lower()] for measure in MEASURES}
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    threads = [threading.Thread(target=run, args=(index, group)) for index, group in enumerate(groups)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if errors:
+        raise errors[0]
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    figures = {tag: code_figures(results[tag], vdd) for tag in tags}
+    return figures, cpu, sum(stops[tag] * figures[tag]["f"] for tag in tags)
+
+
+def tag_of(band, fine, track=TRACK_MID):
+    return f"b{band}f{fine}t{track}"
+
+
+def step_pct(faster, slower):
+    """Frequency removed going from faster to slower, in percent of the faster."""
+    return 100 * (faster - slower) / faster
+
+
+def monotonic_errors(curves, band_starts):
+    """Steps the wrong way: along each band's fine codes and band by band at fine code 0.
+
+    curves[band] is the frequency at increasing fine codes; band_starts the fine-0 frequency per band.
     """
-    runs, meta = [], {}
-    for tag, (band, fine, track) in codes.items():
-        lines, cycles, tstop = run_block(tag, band, fine, track, args.vdd, args.t_en, scale=scale)
-        runs += lines
-        meta[tag] = (cycles, tstop)
-    deck = HEADER.format(
-        process=args.process, res={"tt": "typ", "ss": "wcs", "ff": "bcs"}.get(args.process, "typ"),
-        netlist=args.netlist, temp=args.temp, vdd=args.vdd, t_en=args.t_en,
-        controls=control_sources(),
-        bands=" ".join(f"band_sel{i}" for i in range(8)),
-        fines=" ".join(f"fine{i}" for i in range(7)),
-        tracks=" ".join(f"track{i}" for i in range(7)),
-        runs="\n".join(runs))
-    deck_path = workdir / f"{name}.sp"
-    deck_path.write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    before = os.times()
-    proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, env=env,
-                          capture_output=True, text=True)
-    after = os.times()
-    (workdir / f"{name}.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0:
-        sys.exit(f"ngspice failed on {deck_path}, see {name}.log")
-    results = {tag: {} for tag in codes}
-    tran_times = [float(m) for m in re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", proc.stdout)]
-    for line in proc.stdout.splitlines():
-        m = re.match(r"RES (\S+) (\S+) (\S+)", line)
-        if m:
-            try:
-                results[m.group(1)][m.group(2)] = float(m.group(3))
-            except ValueError:
-                pass
-    # rusage trantime is cumulative; it is printed before and after every run
-    for k, tag in enumerate(codes):
-        if len(tran_times) >= 2 * k + 2:
-            results[tag]["cpu"] = tran_times[2 * k + 1] - tran_times[2 * k]
-    need = ["t_en", "t_first", "t_a", "t_b", "t_fb", "t_fall", "t_fb_fall", "fb_low", "fb_high", "i_avg"]
-    short = {tag: codes[tag] for tag, res in results.items() if any(n not in res for n in need)}
-    if short:
-        if scale > 5:
-            sys.exit(f"measures missing for {sorted(short)} (see {name}.log)")
-        results.update(simulate(short, args, workdir, name + "_long", scale * 2.5))
-    for tag, res in results.items():
-        if tag in short:
-            continue
-        cycles, res["tstop"] = meta[tag]
-        res["period"] = (res["t_b"] - res["t_a"]) / cycles
-        res["f"] = 1 / res["period"]
-        res["t_buf"] = res["t_a"] - res["t_fb"]
-        res["t_buf_fall"] = res["t_fall"] - res["t_fb_fall"]
-        res["duty"] = (res["t_fall"] - res["t_a"]) / res["period"]
-        # what the loop sees: first rising dco_clk edge less one period after en
-        res["start"] = res["t_first"] - res["t_en"] - res["period"]
-        res["restart"] = res["t_first"] - res["t_en"] - res["t_buf"] - res["period"]
-        res["power"] = -res["i_avg"] * args.vdd
-        res["cpu_total"] = after.children_user + after.children_system \
-            - before.children_user - before.children_system
-    return results
+    wrong = sum(1 for curve in curves for faster, slower in zip(curve, curve[1:]) if slower >= faster)
+    return wrong + sum(1 for faster, slower in zip(band_starts, band_starts[1:]) if slower >= faster)
+
+
+def widest_gap_steps(edges, low, high):
+    """Widest stretch of [low, high] that no code reaches, in fine steps of the band above it.
+
+    edges[band] = (fastest, slowest, fine step), each band reaching its interval in fine steps, so
+    overlapping bands leave one fine step at most, a hole between bands its width, and a range
+    end that no band reaches an infinite gap.
+    """
+    bands = sorted(edges, reverse=True)
+    if bands[0][0] < high or min(slowest for _, slowest, _ in bands) > low:
+        return float("inf")
+    worst = 1.0
+    reached, step = bands[0][1], bands[0][2]
+    for fastest, slowest, next_step in bands[1:]:
+        if fastest < reached and fastest < high and reached > low:
+            worst = max(worst, (reached - fastest) / step)
+        if slowest < reached:
+            reached, step = slowest, next_step
+    return worst
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--netlist", default=os.environ.get(
-        "SIGNOFF_NETLIST", str(REPO / "build/netlist/dco_core.spice")))
-    ap.add_argument("--process", default=os.environ.get("SIGNOFF_PROCESS", "tt"))
-    ap.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", 1.2)))
-    ap.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", 25)))
-    ap.add_argument("--workdir", default=str(REPO / "runs/dco_core"))
-    ap.add_argument("--csv", default=None)
-    ap.add_argument("--quick", action="store_true", help="band edges only")
-    ap.add_argument("--carry-bands", default="0,7")
-    ap.add_argument("--t-en", dest="t_en", type=float, default=1.0)
-    args = ap.parse_args()
-    args.netlist = str(Path(args.netlist).resolve())
-    workdir = Path(args.workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    corner = f"{args.process}_{args.vdd:.2f}V_{args.temp:g}C"
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(spicebench.CORNERS),
+                        default="typical")
+    parser.add_argument("--netlist", help="dco_core netlist instead of build/netlist/dco_core.spice")
+    parser.add_argument("--workdir", "--run-dir", dest="run_dir", help="run folder (default runs/dco_core)")
+    parser.add_argument("--csv", help="tuning-curve CSV (default runs/dco_core/tuning_curve_CORNER.csv)")
+    parser.add_argument("--quick", action="store_true", help="band edges only")
+    parser.add_argument("--carry-bands", default="0,7")
+    parser.add_argument("--t-en", dest="t_en", type=float, default=1.0, help="en rising edge, ns")
+    arguments = parser.parse_args()
 
-    def pct(a, b):
-        return 100 * (a - b) / a
-
-    figures = []
+    corner = arguments.corner
+    run_dir = spicebench.run_folder("dco_core", arguments.run_dir)
+    header, netlist, vdd = spicebench.setup(run_dir, corner, ["dco_core"])
+    if arguments.netlist and not spicebench.in_signoff():
+        netlist = Path(arguments.netlist).resolve()
+    print(f"# corner {corner}")
 
     def put(name, value):
-        figures.append((name, value))
         print(f"{name} = {value:.6g}", flush=True)
 
+    def run(codes, name):
+        figures, cpu, periods = simulate(codes, run_dir, f"{name}_{corner}", header, netlist, vdd, corner,
+                                         arguments.t_en)
+        put(f"cpu_seconds_{name}", cpu)
+        put(f"cpu_seconds_per_period_{name}", cpu / periods)
+        return figures
+
     # band edges and tuning curve
-    fines = list(range(0, 128, 16)) + [127]
-    codes = {}
-    for band in range(8):
-        for fine in ([0, 127] if args.quick else fines):
-            codes[f"b{band}f{fine}t64"] = (band, fine, 64)
-    # codes used from 450 to 900 MHz
-    spread_codes = [(1, 112), (3, 0), (5, 112), (7, 16)]
-    for band, fine in spread_codes:
-        codes[f"b{band}f{fine}t64"] = (band, fine, 64)
-    res = simulate(codes, args, workdir, f"curve_{corner}")
-    for band in range(8):
-        put(f"f_band{band}_fine0_mhz", res[f"b{band}f0t64"]["f"] / 1e6)
-        put(f"f_band{band}_fine127_mhz", res[f"b{band}f127t64"]["f"] / 1e6)
-    for band in range(7):
-        put(f"band_step{band}_pct", pct(res[f"b{band}f0t64"]["f"], res[f"b{band + 1}f0t64"]["f"]))
-        put(f"overlap{band}_ratio", pct(res[f"b{band}f0t64"]["f"], res[f"b{band}f127t64"]["f"])
-            / pct(res[f"b{band}f0t64"]["f"], res[f"b{band + 1}f0t64"]["f"]))
-    for band in range(8):
-        put(f"fine_lsb_band{band}_pct",
-            pct(res[f"b{band}f0t64"]["f"], res[f"b{band}f127t64"]["f"]) / 127)
-    put("f_fastest_mhz", res["b0f0t64"]["f"] / 1e6)
-    put("f_slowest_mhz", res["b7f127t64"]["f"] / 1e6)
-    put("fb_swing_min_v", min(r["fb_high"] - r["fb_low"] for r in res.values()))
-    put("restart_offset_max_ps", max(abs(r["restart"]) for r in res.values()) * 1e12)
-    put("restart_offset_band0_ps", res["b0f0t64"]["restart"] * 1e12)
-    put("restart_offset_band7_ps", res["b7f127t64"]["restart"] * 1e12)
-    put("buffer_delay_band0_ps", res["b0f0t64"]["t_buf"] * 1e12)
-    for band, fine in spread_codes:
-        r = res[f"b{band}f{fine}t64"]
+    fines = (0, LAST_FINE) if arguments.quick else CURVE_FINES
+    codes = {tag_of(band, fine): (band, fine, TRACK_MID) for band in range(BANDS) for fine in fines}
+    codes.update({tag_of(band, fine): (band, fine, TRACK_MID) for band, fine in SPREAD_CODES})
+    curve = run(codes, "curve")
+
+    def f(band, fine, track=TRACK_MID, figures=curve):
+        return figures[tag_of(band, fine, track)]["f"]
+
+    for band in range(BANDS):
+        put(f"f_band{band}_fine0_mhz", f(band, 0) / 1e6)
+        put(f"f_band{band}_fine{LAST_FINE}_mhz", f(band, LAST_FINE) / 1e6)
+    for band in range(BANDS - 1):
+        put(f"band_step{band}_pct", step_pct(f(band, 0), f(band + 1, 0)))
+        put(f"overlap{band}_ratio", step_pct(f(band, 0), f(band, LAST_FINE)) / step_pct(f(band, 0), f(band + 1, 0)))
+    lsb = {band: step_pct(f(band, 0), f(band, LAST_FINE)) / LAST_FINE for band in range(BANDS)}
+    for band in range(BANDS):
+        put(f"fine_lsb_band{band}_pct", lsb[band])
+    put("f_fastest_mhz", f(0, 0) / 1e6)
+    put("f_slowest_mhz", f(BANDS - 1, LAST_FINE) / 1e6)
+    put("tuning_ratio", f(0, 0) / f(BANDS - 1, LAST_FINE))
+    put("band_step_min_pct", min(step_pct(f(b, 0), f(b + 1, 0)) for b in range(BANDS - 1)))
+    put("band_step_max_pct", max(step_pct(f(b, 0), f(b + 1, 0)) for b in range(BANDS - 1)))
+    put("overlap_min_ratio", min(step_pct(f(b, 0), f(b, LAST_FINE)) / step_pct(f(b, 0), f(b + 1, 0))
+                                 for b in range(BANDS - 1)))
+    curves = [[f(band, fine) for fine in fines] for band in range(BANDS)]
+    put("curve_wrong_way_steps", monotonic_errors(curves, [f(band, 0) for band in range(BANDS)]))
+    edges = [(f(band, 0), f(band, LAST_FINE), f(band, 0) * lsb[band] / 100) for band in range(BANDS)]
+    put("widest_gap_450_900_fine_steps", widest_gap_steps(edges, 450e6, 900e6))
+    put("fb_swing_min_v", min(r["fb_swing"] for r in curve.values()))
+    put("restart_offset_max_ps", max(abs(r["restart"]) for r in curve.values()) * 1e12)
+    put("restart_offset_band0_ps", curve[tag_of(0, 0)]["restart"] * 1e12)
+    put(f"restart_offset_band7_fine{LAST_FINE}_ps", curve[tag_of(BANDS - 1, LAST_FINE)]["restart"] * 1e12)
+    for band, fine in SPREAD_CODES:
+        figures = curve[tag_of(band, fine)]
         name = f"band{band}_fine{fine}"
-        put(f"f_{name}_mhz", r["f"] / 1e6)
-        put(f"buffer_rise_{name}_ps", r["t_buf"] * 1e12)
-        put(f"buffer_fall_{name}_ps", r["t_buf_fall"] * 1e12)
-        put(f"start_{name}_ps", r["start"] * 1e12)
-        put(f"duty_{name}_pct", r["duty"] * 100)
-    starts = [res[f"b{band}f{fine}t64"]["start"] for band, fine in spread_codes]
+        put(f"f_{name}_mhz", figures["f"] / 1e6)
+        put(f"buffer_rise_{name}_ps", figures["buffer_rise"] * 1e12)
+        put(f"buffer_fall_{name}_ps", figures["buffer_fall"] * 1e12)
+        put(f"start_{name}_ps", figures["start"] * 1e12)
+        put(f"duty_{name}_pct", figures["duty"] * 100)
+    starts = [curve[tag_of(band, fine)]["start"] for band, fine in SPREAD_CODES]
     put("start_spread_ps", (max(starts) - min(starts)) * 1e12)
-    put("duty_error_max_pct", max(abs(r["duty"] - 0.5) for r in res.values()) * 100)
-    if not args.quick:
-        csv_path = Path(args.csv) if args.csv else workdir / f"tuning_curve_{corner}.csv"
-        with open(csv_path, "w", newline="") as fh:
-            w = csv.writer(fh)
-            w.writerow(["band", "fine", "track", "f_mhz", "restart_ps", "power_mw"])
-            for tag, (band, fine, track) in codes.items():
-                r = res[tag]
-                w.writerow([band, fine, track, f"{r['f'] / 1e6:.4f}", f"{r['restart'] * 1e12:.3f}",
-                            f"{r['power'] * 1e3:.4f}"])
-        # gaps from 450 to 900 MHz: every fine code of a band lies between its edges
-        gaps = []
-        for target in range(450, 901, 5):
-            inside = [b for b in range(8) if res[f"b{b}f127t64"]["f"] / 1e6 <= target
-                      <= res[f"b{b}f0t64"]["f"] / 1e6]
-            gaps.append(0 if inside else 1)
-        put("uncovered_points_450_900", sum(gaps))
-        # monotonic on the coarse curve
-        wrong = 0
-        for band in range(8):
-            fs = [res[f"b{band}f{fine}t64"]["f"] for fine in fines]
-            wrong += sum(1 for a, b in zip(fs, fs[1:]) if b >= a)
-        wrong += sum(1 for b in range(7) if res[f"b{b + 1}f0t64"]["f"] >= res[f"b{b}f0t64"]["f"])
-        put("curve_wrong_way_steps", wrong)
-    if args.quick:
+    put("duty_error_max_pct", max(abs(r["duty"] - 0.5) for r in curve.values()) * 100)
+
+    csv_path = Path(arguments.csv) if arguments.csv else run_dir / f"tuning_curve_{corner}.csv"
+    with open(csv_path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "band", "fine", "track", "f_mhz", "restart_ps", "power_mw"])
+        for tag, (band, fine, track) in codes.items():
+            figures = curve[tag]
+            writer.writerow([corner, band, fine, track, f"{figures['f'] / 1e6:.4f}",
+                             f"{figures['restart'] * 1e12:.3f}", f"{figures['power'] * 1e3:.4f}"])
+    if arguments.quick:
         return
 
-    # fine carries, tracking bank
+    # fine carries and tracking bank
+    carry_bands = [int(band) for band in arguments.carry_bands.split(",")]
     codes = {}
-    carry_bands = [int(b) for b in args.carry_bands.split(",")]
     for band in carry_bands:
-        for k in range(1, 7):
-            codes[f"b{band}f{2 ** k - 1}t64"] = (band, 2 ** k - 1, 64)
-            codes[f"b{band}f{2 ** k}t64"] = (band, 2 ** k, 64)
-        codes[f"b{band}f0t64"] = (band, 0, 64)
-        codes[f"b{band}f1t64"] = (band, 1, 64)
-        codes[f"b{band}f127t64"] = (band, 127, 64)
-        for track in (0, 63, 65, 127):
-            codes[f"b{band}f0t{track}"] = (band, 0, track)
-    res = simulate(codes, args, workdir, f"carry_{corner}")
+        for fine in [0, 1, LAST_FINE] + [value for k in range(1, FINE_BITS) for value in (2 ** k - 1, 2 ** k)]:
+            codes[tag_of(band, fine)] = (band, fine, TRACK_MID)
+        for track in (0, TRACK_MID - 1, TRACK_MID + 1, 2 ** TRACK_BITS - 1):
+            codes[tag_of(band, 0, track)] = (band, 0, track)
+    carry = run(codes, "carry")
     for band in carry_bands:
-        f0 = res[f"b{band}f0t64"]["f"]
-        lsb = pct(f0, res[f"b{band}f127t64"]["f"]) / 127
-        put(f"fine_bit0_band{band}_pct", pct(res[f"b{band}f0t64"]["f"], res[f"b{band}f1t64"]["f"]))
-        for k in range(1, 7):
-            lo, hi = res[f"b{band}f{2 ** k - 1}t64"]["f"], res[f"b{band}f{2 ** k}t64"]["f"]
-            step = pct(lo, hi)
+        weight = step_pct(f(band, 0, figures=carry), f(band, LAST_FINE, figures=carry)) / LAST_FINE
+        bit0 = step_pct(f(band, 0, figures=carry), f(band, 1, figures=carry))
+        put(f"fine_bit0_band{band}_pct", bit0)
+        put(f"fine_bit0_band{band}_lsb", bit0 / weight)
+        for k in range(1, FINE_BITS):
+            step = step_pct(f(band, 2 ** k - 1, figures=carry), f(band, 2 ** k, figures=carry))
             put(f"fine_carry{k}_band{band}_pct", step)
-            put(f"fine_carry{k}_band{band}_lsb", step / lsb)
-        tr = {t: res[f"b{band}f0t{t}"]["f"] for t in (0, 63, 65, 127)}
-        tr[64] = f0
-        put(f"track_lsb_band{band}_pct", pct(tr[0], tr[127]) / 127)
-        put(f"track_carry6_band{band}_pct", pct(tr[63], tr[64]))
-        put(f"track_step65_band{band}_pct", pct(tr[64], tr[65]))
-        put(f"track_span_up_band{band}_pct", 100 * (tr[0] - tr[64]) / tr[64])
-        put(f"track_span_down_band{band}_pct", 100 * (tr[64] - tr[127]) / tr[64])
+            put(f"fine_carry{k}_band{band}_lsb", step / weight)
+        track = {t: f(band, 0, t, figures=carry) for t in (0, TRACK_MID - 1, TRACK_MID + 1, 2 ** TRACK_BITS - 1)}
+        track[TRACK_MID] = f(band, 0, figures=carry)
+        put(f"track_lsb_band{band}_pct", step_pct(track[0], track[2 ** TRACK_BITS - 1]) / (2 ** TRACK_BITS - 1))
+        put(f"track_carry6_band{band}_pct", step_pct(track[TRACK_MID - 1], track[TRACK_MID]))
+        put(f"track_step65_band{band}_pct", step_pct(track[TRACK_MID], track[TRACK_MID + 1]))
+        put(f"track_span_up_band{band}_pct", 100 * (track[0] - track[TRACK_MID]) / track[TRACK_MID])
+        put(f"track_span_down_band{band}_pct", 100 * (track[TRACK_MID] - track[2 ** TRACK_BITS - 1]) / track[TRACK_MID])
 
-    # power and run time near 900 MHz, DCO alone
-    band, fine = pick_900(csv_path)
-    res = simulate({"p900": (band, fine, 64)}, args, workdir, f"power_{corner}")["p900"]
+    # power near 900 MHz, DCO alone
+    band, fine = min(((b, fi) for b in range(BANDS) for fi in fines), key=lambda code: abs(f(*code) - 900e6))
+    fine = nearest_fine(f(band, 0), lsb[band], 900e6)
+    power = run({tag_of(band, fine): (band, fine, TRACK_MID)}, "power")[tag_of(band, fine)]
     put("power_code_band", band)
     put("power_code_fine", fine)
-    put("power_f_mhz", res["f"] / 1e6)
-    put("power_mw", res["power"] * 1e3)
-    put("restart_offset_900_ps", res["restart"] * 1e12)
-    put("cpu_s_per_period", res["cpu"] / (res["tstop"] * res["f"]))
+    put("power_f_mhz", power["f"] / 1e6)
+    put("power_mw", power["power"] * 1e3)
 
 
-def pick_900(csv_path):
-    """Code closest to 900 MHz on the tuning curve just written."""
-    rows = list(csv.DictReader(open(csv_path)))
-    row = min(rows, key=lambda r: abs(float(r["f_mhz"]) - 900))
-    return int(row["band"]), int(row["fine"])
+def nearest_fine(fastest, lsb_pct, target):
+    """The fine code that brings a band from its fine-0 frequency closest to target, linearly."""
+    fine = round((1 - target / fastest) * 100 / lsb_pct)
+    return min(max(fine, 0), LAST_FINE)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except BenchError as error:
+        print(f"dco_core_tune: {error}", file=sys.stderr)
+        sys.exit(2)

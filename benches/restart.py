@@ -2,21 +2,21 @@
 """Restart error and back-to-back band-search comparisons, ring_enable to bbpd on transistors."""
 
 import argparse
+import csv
 import hashlib
-import os
 import resource
-import shutil
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import rawfile  # noqa: E402
-from coldstart import CORNERS, KIT_NGSPICE, corner_header  # noqa: E402,F401
-ROOT = Path(__file__).resolve().parent.parent
+import spicebench  # noqa: E402
+from dco_core_tune import band_select  # noqa: E402
+from spicebench import CORNERS, KIT_NGSPICE, BenchError, corner_header  # noqa: E402,F401
+
+ROOT = spicebench.ROOT
 BLOCKS = ["ring_enable", "dco_core", "divider", "bbpd"]
 
 # 50 % points of the reference pulse
@@ -27,11 +27,9 @@ FIRST_RISE = 5.75e-9
 LOGIC_DELAY = 0.3e-9
 
 RESTART_BUDGET = 80e-12
+# ngspice processes side by side
+PROCESSES = 2
 MAX_STEP = 20e-12
-
-
-class BenchError(RuntimeError):
-    """A simulation that failed or a figure that could not be measured."""
 
 
 def source_rise(index):
@@ -64,23 +62,10 @@ def copy_netlists(run_dir, blocks):
 
 
 def run_ngspice(run_dir, deck, raw):
-    """Run one deck in batch mode; returns the CPU seconds it took."""
-    shutil.copy(KIT_NGSPICE / ".spiceinit", run_dir / ".spiceinit")
+    """Run one deck in batch mode through the shared runner; returns the CPU seconds it took."""
     (run_dir / raw).unlink(missing_ok=True)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log_path = run_dir / (Path(deck).stem + ".log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=run_dir, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log_path.read_text(errors="replace")
-    failed = ("Simulation interrupted" in text or "Transient solution failed" in text
-              or "timestep too small" in text.lower())
-    if result.returncode != 0 or failed or not (run_dir / raw).is_file():
-        print(text[-2000:], file=sys.stderr)
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}), see {log_path}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    _, _, cpu_seconds = spicebench.run_ngspice(run_dir, Path(deck).name, outputs=[raw])
+    return cpu_seconds
 
 
 def level_source(node, points, vdd):
@@ -101,12 +86,12 @@ def code_points(values, times):
 
 def band_fine_sources(codes, times, vdd):
     """band_sel, fine and track levels for (band, fine) codes, tracking at mid-scale."""
-    band_select = code_points([1 << band for band, _ in codes], times)
+    select = code_points([band_select(band) for band, _ in codes], times)
     fine = code_points([fine for _, fine in codes], times)
     track = code_points([64] * len(codes), times)
     lines = []
     for bit in range(8):
-        lines += level_source(f"band_sel{bit}", band_select(bit), vdd)
+        lines += level_source(f"band_sel{bit}", select(bit), vdd)
     for bit in range(7):
         lines += level_source(f"fine{bit}", fine(bit), vdd)
         lines += level_source(f"track{bit}", track(bit), vdd)
@@ -257,34 +242,87 @@ def evaluate(vectors, vdd, ratio, starts):
     return results
 
 
-# (name, N, [(band, fine) per comparison], expected fast per comparison or None)
-TARGET_900 = (1, 112)
-TARGET_450 = (5, 112)
-FAST_900 = (1, 109)
-SLOW_900 = (1, 113)
-SLOWEST = (7, 127)
-CASES = [
-    ("restart_n18", 18, [TARGET_900], None),
-    ("restart_n9", 9, [TARGET_450], None),
-    ("fast_then_slow", 18, [FAST_900, SLOW_900], [1, 0]),
-    ("slow_then_fast", 18, [SLOW_900, FAST_900], [0, 1]),
-    ("fast_then_no_edge", 18, [FAST_900, SLOWEST], [1, 0]),
-]
+BANDS = 8
+LAST_FINE = 127
+SLOWEST = (BANDS - 1, LAST_FINE)
+TARGETS = {18: 900e6, 9: 450e6}
+# the trial that reads slow in the DR15 case sits this far under 900 MHz
+DR15_SHORTFALL = 0.01
 
-# the other bands that reach the targets, on request
-EXTRA_CASES = [
-    ("restart_n18_band3", 18, [(3, 0)], None),
-    ("restart_n9_band6", 9, [(6, 64)], None),
-    ("restart_n9_band7", 9, [(7, 16)], None),
-]
+
+def read_curve(path):
+    """{band: [(fine, Hz), ...]} at tracking code 64 from a dco_core_tune.py tuning-curve CSV."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing; run benches/dco_core_tune.py --corner CORNER first")
+    curve = {}
+    with open(path) as handle:
+        for row in csv.DictReader(handle):
+            if int(row["track"]) == 64:
+                curve.setdefault(int(row["band"]), []).append((int(row["fine"]), float(row["f_mhz"]) * 1e6))
+    for band in range(BANDS):
+        points = sorted(curve.get(band, []))
+        if len(points) < 2 or points[0][0] != 0 or points[-1][0] != LAST_FINE:
+            raise BenchError(f"{path}: band {band} needs fine codes 0 and {LAST_FINE}")
+        curve[band] = points
+    return curve
+
+
+def frequency(curve, band, fine):
+    """Frequency of a code, linear between the measured fine codes of its band."""
+    points = curve[band]
+    for (fine_a, f_a), (fine_b, f_b) in zip(points, points[1:]):
+        if fine_a <= fine <= fine_b:
+            return f_a + (f_b - f_a) * (fine - fine_a) / (fine_b - fine_a)
+    raise BenchError(f"fine code {fine} outside band {band}'s curve")
+
+
+def search(curve, target):
+    """The subtraction-only search: each bit MSB first, kept while the code is still fast."""
+    code = 0
+    for bit in reversed(range(10)):
+        trial = code | 1 << bit
+        if frequency(curve, trial >> 7, trial & LAST_FINE) >= target:
+            code = trial
+    return code >> 7, code & LAST_FINE
+
+
+def fine_for(curve, band, target):
+    """The slowest fine code of a band still at or above target."""
+    fines = [fine for fine in range(LAST_FINE + 1) if frequency(curve, band, fine) >= target]
+    if not fines:
+        raise BenchError(f"band {band} does not reach {target / 1e6:.0f} MHz")
+    return fines[-1]
+
+
+def corner_cases(curve):
+    """(name, N, [(band, fine) per comparison], expected fast per comparison or None)."""
+    cases = []
+    for ratio, target in TARGETS.items():
+        band, _ = search(curve, target)
+        cases += [(f"restart_n{ratio}_fine0", ratio, [(band, 0)], None),
+                  (f"restart_n{ratio}_fine{LAST_FINE}", ratio, [(band, LAST_FINE)], None)]
+    band, fine = search(curve, TARGETS[18])
+    fast, slow = (band, max(fine - 3, 0)), (band, min(fine + 1, LAST_FINE))
+    cases += [("fast_then_slow", 18, [fast, slow], [1, 0]),
+              ("slow_then_fast", 18, [slow, fast], [0, 1]),
+              ("fast_then_no_edge", 18, [fast, SLOWEST], [1, 0])]
+
+    # DR15: a band trial just slow of 900 MHz, then the trial two bands faster at fine code 0
+    shortfall = TARGETS[18] * (1 - DR15_SHORTFALL)
+    band = max(b for b in range(BANDS) if frequency(curve, b, 0) >= shortfall)
+    if band < 2:
+        raise BenchError(f"band {band} is the slowest to reach {shortfall / 1e6:.0f} MHz; no band trial two above")
+    cases.append(("band_trial_overspeed", 18, [(band, fine_for(curve, band, shortfall)), (band - 2, 0)], [0, 1]))
+    return cases
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run-dir", default=str(ROOT / "runs" / "restart"))
     parser.add_argument("--corner", choices=sorted(CORNERS), default="typical")
-    parser.add_argument("--cases", default=",".join(case[0] for case in CASES),
-                        help="comma-separated, from " + ",".join(case[0] for case in CASES + EXTRA_CASES))
+    parser.add_argument("--tuning", help="tuning-curve CSV (default runs/dco_core/tuning_curve_CORNER.csv)")
+    parser.add_argument("--cases", help="comma-separated case names (default all)")
     arguments = parser.parse_args()
 
     run_dir = Path(arguments.run_dir).resolve()
@@ -292,20 +330,28 @@ def main():
     header, vdd = corner_header(run_dir, arguments.corner)
     netlist, device_count = copy_netlists(run_dir, BLOCKS)
     print(f"device_count = {device_count}")
-    chosen = [case for case in CASES + EXTRA_CASES if case[0] in arguments.cases.split(",")]
+    tuning = arguments.tuning or ROOT / "runs" / "dco_core" / f"tuning_curve_{arguments.corner}.csv"
+    cases = corner_cases(read_curve(tuning))
+    chosen = [case for case in cases if arguments.cases is None or case[0] in arguments.cases.split(",")]
     if not chosen:
         raise BenchError(f"no case among {arguments.cases}")
 
     failures = []
-    cpu_total = 0.0
     restart_errors = []
     captured_r0 = wrong_readings = 0
     print("# case  comparison  band fine  dco_mhz  restart_error_ps  edge_lead_ps  div_edges  fast  expected"
           "  r0_captured  r1_captured")
+    decks = {name: write_deck(run_dir, name, header, netlist, vdd, ratio, codes, len(codes))
+             for name, ratio, codes, expected in chosen}
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        runs = {name: pool.submit(run_ngspice, run_dir, deck, f"{name}.raw") for name, (deck, _) in decks.items()}
+        for run in runs.values():
+            run.result()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_total = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     for name, ratio, codes, expected in chosen:
-        deck, starts = write_deck(run_dir, name, header, netlist, vdd, ratio, codes, len(codes))
-        cpu = run_ngspice(run_dir, deck, f"{name}.raw")
-        cpu_total += cpu
+        starts = decks[name][1]
         vectors = rawfile.read_raw(run_dir / f"{name}.raw")
         results = evaluate(vectors, vdd, ratio, starts)
 
@@ -344,7 +390,6 @@ def main():
             print(f"restart_error_ps_{name.removeprefix('restart_')} = {error:.4g}")
             if abs(error) > RESTART_BUDGET * 1e12:
                 failures.append(f"{name}: restart error {error:.1f} ps beyond the budget")
-        print(f"cpu_seconds_{name} = {cpu:.1f}")
 
     if restart_errors:
         print(f"restart_error_abs_max_ps = {max(abs(e) for e in restart_errors):.4g}")

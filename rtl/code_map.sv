@@ -1,7 +1,9 @@
 `timescale 1ns/1ps
 
-// DCO code registers. band_sel is decoded before the flops so that every
-// code line is a flop output and settles without a decode glitch.
+// DCO code registers. band_sel is a thermometer code, band b turning on the
+// ring's band paths b to 7, so band 0 uses every path. It is decoded before
+// the flops so that every code line is a flop output and settles without a
+// decode glitch.
 module code_map (
     input  logic       clk,
     input  logic       rst_n,
@@ -14,16 +16,19 @@ module code_map (
     output logic [6:0] track
 );
 
+    logic [2:0] band;
     logic [7:0] band_decoded;
 
+    assign band = word_next[9:7];
+
     always_comb begin
-        band_decoded = 8'd0;
-        band_decoded[word_next[9:7]] = 1'b1;
+        for (int path = 0; path < 8; path++)
+            band_decoded[path] = path >= band;
     end
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            band_sel <= 8'b0000_0001;
+            band_sel <= 8'b1111_1111;
             fine     <= 7'd0;
             track    <= 7'd64;
         end else begin
