@@ -17,7 +17,7 @@ from spicebench import BLOCKS, BenchError  # noqa: E402
 # benches/restart.py takes its corner table and header from here
 from spicebench import CORNERS, KIT_NGSPICE, corner_header  # noqa: E402,F401
 
-RESET_CYCLE = 1
+RESET_CYCLE = 0
 WRITE_CYCLES = {RATIO: 2, CTRL: 3}
 GO_CYCLE = 3
 MAX_STEP = 20e-12

@@ -140,10 +140,13 @@ def stimulus(vdd, writes, go_cycles, reset_cycle=1):
     """Reset, register writes and go, each changing halfway through a reference cycle.
 
     writes holds (cycle, address, value), one write to a cycle; the write enable is high for that
-    cycle. go is high for one cycle from each of go_cycles.
+    cycle. go is high for one cycle from each of go_cycles. The logic holds its registers in reset
+    for two rising edges after rst_n, so the first write comes two cycles after the reset cycle.
     """
     by_cycle = {}
     for cycle, address, value in writes:
+        if cycle < reset_cycle + 2:
+            raise BenchError(f"a write in cycle {cycle} is lost in the logic's reset")
         if cycle in by_cycle:
             raise BenchError(f"two register writes in cycle {cycle}")
         if not 0 <= address < 8 or not 0 <= value < 1 << 16:

@@ -27,11 +27,14 @@ STEPS_PER_CYCLE = 50
 TRACK_MID = 64
 
 # reference cycles of the stimulus, and where the logic puts the windows
-RESET_CYCLE = 1
-WRITE_CYCLES = {THRESHOLD: 1, RATIO: 2, WARM: 3, CTRL: 4}
+RESET_CYCLE = 0
+WRITE_CYCLES = {RATIO: 2, WARM: 3, CTRL: 4, THRESHOLD: 5}
 GO_CYCLE = 4
 HOLD_CYCLE = GO_CYCLE + 3
 FIRST_WINDOW = GO_CYCLE + 4
+LOCKED_WINDOWS = 3
+# A step two periods into the first window leaves that window 2.7 counts off at N = 9, under the
+# threshold, so the flag comes from the next window, near the slowest case.
 STEP_INTO_WINDOW = 2
 DCO_SEARCH_SETTLE = 2e-9
 DCO_SEARCH_PERIODS = 12
@@ -195,10 +198,10 @@ def warm_word(run_dir, header, netlist, vdd, table, max_step):
 # runs
 
 def stimulus(vdd, word, hold):
-    writes = [(WRITE_CYCLES[THRESHOLD], THRESHOLD, MONITOR_THRESHOLD),
-              (WRITE_CYCLES[RATIO], RATIO, MONITOR_RATIO),
+    writes = [(WRITE_CYCLES[RATIO], RATIO, MONITOR_RATIO),
               (WRITE_CYCLES[WARM], WARM, word),
-              (WRITE_CYCLES[CTRL], CTRL, OUT_EN | WARM_START)]
+              (WRITE_CYCLES[CTRL], CTRL, OUT_EN | WARM_START),
+              (WRITE_CYCLES[THRESHOLD], THRESHOLD, MONITOR_THRESHOLD)]
     # a warm restart clears hold, so hold is written once the logic tracks
     if hold:
         writes.append((HOLD_CYCLE, CTRL, OUT_EN | WARM_START | HOLD))
@@ -217,7 +220,7 @@ def run_case(case, run_dir, header, netlist, vdd, logic, word, max_step):
     """One run: 'locked' on the whole loop, or 'up', 'down' or 'stopped' on the monitor's blocks."""
     saved_logic = ["ref_clk", "run", "track_mode", "window", "count_clear"]
     if case == "locked":
-        stop = cycle_middle(FIRST_WINDOW + WINDOW_SPACING * 3 - 1) + 5e-9
+        stop = cycle_middle(FIRST_WINDOW + WINDOW_SPACING * LOCKED_WINDOWS - 1) + 5e-9
         deck = loopdeck.write_deck(
             run_dir, case, header, netlist, logic, stimulus(vdd, word, hold=False), stop, max_step,
             loopdeck.saves(logic=saved_logic + ["fast"], analog=["en", "dco_clk"]),
@@ -226,16 +229,16 @@ def run_case(case, run_dir, header, netlist, vdd, logic, word, max_step):
 
     saved = loopdeck.saves(logic=saved_logic, analog=["en", "dco_clk"])
     if case == "stopped":
-        stop_dco = source_edge(FIRST_WINDOW + WINDOW_SPACING) - 3e-9
-        stop = cycle_middle(FIRST_WINDOW + 2 * WINDOW_SPACING - 1) + 5e-9
+        stop_dco = source_edge(FIRST_WINDOW + STEP_INTO_WINDOW)
+        stop = cycle_middle(FIRST_WINDOW + WINDOW_SPACING - 1) + 5e-9
         deck = loopdeck.write_deck(
             run_dir, case, header, netlist, logic, stimulus(vdd, word, hold=True), stop, max_step, saved,
             f"Tulvane monitor, DCO stopped at {stop_dco * 1e9:.1f} ns", analog=small_analog(stop_dco))
         return loopdeck.run(run_dir, deck) + ({"stop": stop, "event": stop_dco},)
 
     scale = 1 + STEP if case == "up" else 1 / (1 + STEP)
-    step_time = source_edge(FIRST_WINDOW + WINDOW_SPACING + STEP_INTO_WINDOW)
-    last_read = FIRST_WINDOW + 3 * WINDOW_SPACING - 1
+    step_time = source_edge(FIRST_WINDOW + STEP_INTO_WINDOW)
+    last_read = FIRST_WINDOW + 2 * WINDOW_SPACING - 1
     stop = source_edge(last_read, step_time, scale) + REFERENCE_PERIOD / 2 / scale + 5e-9
     deck = loopdeck.write_deck(
         run_dir, case, header, netlist, logic, stimulus(vdd, word, hold=True), stop, max_step, saved,
@@ -268,7 +271,7 @@ def evaluate(case, vectors, vdd, info):
     figures = {}
 
     if case == "locked":
-        if len(reads) < 3:
+        if len(reads) < LOCKED_WINDOWS:
             raise BenchError(f"locked: only {len(reads)} monitor windows were read")
         figures["margin_counts"] = margin_counts([count for _, count in reads], MONITOR_RATIO, MONITOR_THRESHOLD)
         figures["count_error_max"] = MONITOR_THRESHOLD - figures["margin_counts"]

@@ -92,13 +92,13 @@ def level_at(lines, node, time):
 
 def test_stimulus_writes_and_go_land_in_their_cycles():
     lines = loopdeck.stimulus(VDD, [(2, loopdeck.RATIO, 9), (3, loopdeck.CTRL, 0b1101), (6, loopdeck.WARM, 0x2A5)],
-                              go_cycles=[3], reset_cycle=1)
+                              go_cycles=[3], reset_cycle=0)
 
     def sample(node, cycle):
         # a rising reference edge samples the level set half a cycle before it
         return level_at(lines, node, loopdeck.REFERENCE_DELAY + (cycle + 1) * loopdeck.REFERENCE_PERIOD)
 
-    assert sample("rst_n", 0) == 0 and sample("rst_n", 1) == 1
+    assert sample("rst_n", -1) == 0 and sample("rst_n", 0) == 1
     assert [sample("cfg_we", cycle) for cycle in range(8)] == [0, 0, 1, 1, 0, 0, 1, 0]
     assert [sample("go", cycle) for cycle in range(6)] == [0, 0, 0, 1, 0, 0]
 
@@ -110,10 +110,11 @@ def test_stimulus_writes_and_go_land_in_their_cycles():
     assert (word("cfg_addr", 3, 6), word("cfg_wdata", 16, 6)) == (loopdeck.WARM, 0x2A5)
 
 
-@pytest.mark.parametrize("writes", [[(2, 0, 1), (2, 1, 9)], [(2, 8, 1)], [(2, 0, 1 << 16)], [(2, 0, -1)]])
+@pytest.mark.parametrize("writes", [[(3, 0, 1), (3, 1, 9)], [(3, 8, 1)], [(3, 0, 1 << 16)], [(3, 0, -1)],
+                                    [(2, 1, 9)]])
 def test_stimulus_rejects_bad_writes(writes):
     with pytest.raises(BenchError):
-        loopdeck.stimulus(VDD, writes, go_cycles=[4])
+        loopdeck.stimulus(VDD, writes, go_cycles=[4], reset_cycle=1)
 
 
 # reference source with steps
