@@ -159,3 +159,39 @@ def print_figures(figures):
     """Figures as 'name = number' lines, the form signoff reads."""
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def mismatch_header(run_dir, corner, seed):
+    """The corner header with the kit's mismatch libraries and seed, as signoff writes for a sample.
+
+    Returns (path, vdd).
+    """
+    if corner not in CORNERS:
+        raise BenchError(f"unknown corner {corner}")
+    if int(seed) < 1:
+        raise BenchError(f"seed {seed} must be a positive integer")
+    process, passives, vdd, temperature = CORNERS[corner]
+    models = KIT_NGSPICE / "models"
+    lines = [f"* {corner} sample {seed}",
+             f".lib {models}/cornerMOSlv.lib mos_{process}_mismatch",
+             f".lib {models}/cornerRES.lib res_{passives}_mismatch",
+             f".lib {models}/cornerCAP.lib cap_{passives}_mismatch",
+             f".option seed={int(seed)}",
+             f".temp {temperature}",
+             f".param vdd={vdd}"]
+    path = Path(run_dir) / f"header_seed{int(seed)}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path, vdd
+
+
+def setup_sample(run_dir, corner, blocks, seed=None):
+    """As setup(), with the kit's mismatch at this seed outside signoff (none without a seed).
+
+    Under signoff the header is signoff's own, which carries the sample's seed.
+    """
+    if in_signoff() or seed is None:
+        return setup(run_dir, corner, blocks)
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    header, vdd = mismatch_header(run_dir, corner, seed)
+    return header, built_netlist(run_dir, blocks), vdd

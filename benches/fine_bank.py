@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+"""DCO fine bank under the kit's mismatch: frequency on both sides of each major carry in one band."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicebench  # noqa: E402
+from spicebench import BenchError  # noqa: E402
+from dco_core_tune import BANDS, FINE_BITS, TRACK_BITS, TRACK_MID, band_select  # noqa: E402
+
+BAND = 3
+T_EN = 1e-9
+# periods after the start that are not counted, then periods averaged
+SKIP = 1
+CYCLES = 6
+# one step limit for every code, about 50 steps a period near 900 MHz, so that both codes of a
+# carry see the same time grid and its error cancels in their difference
+MAX_STEP = 22e-12
+# the first code runs for a generous period, every later one for the last code's period with this margin
+PERIOD_GUESS = 2e-9
+PERIOD_MARGIN = 1.25
+
+DECK = """* fine bank carries
+.include {header}
+.include {netlist}
+.option method=trap
+
+vvdd vdd 0 {vdd}
+vload vdd_load 0 {vdd}
+vvss vss 0 0
+
+* en from a logic gate, 50 ps edges through 1 kohm
+ven en_drive 0 pulse(0 {vdd} {t_en} 50p 50p 1 2)
+ren en_drive en 1k
+
+* static code levels from flip-flops through 1 kohm
+{levels}
+
+xdut {ports} dco_core
+
+* next stages: divider, monitor counter, output buffer inputs, and the dco_clk route between blocks
+xload1 dco_clk load1 vdd_load 0 load_inverter
+xload2 dco_clk load2 vdd_load 0 load_inverter
+xload3 dco_clk load3 vdd_load 0 load_inverter
+cwire dco_clk 0 5f
+
+.subckt load_inverter a y vdd vss
+xmp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+cnext y vss 2f
+.ends
+"""
+
+
+def carry_codes(bits=FINE_BITS):
+    """(k, code below, code above) for each major carry: bits below k all set against bit k alone."""
+    return [(k, 2 ** k - 1, 2 ** k) for k in range(1, bits)]
+
+
+def step_pct(faster, slower):
+    """Frequency removed from faster to slower, in percent of faster."""
+    return 100 * (faster - slower) / faster
+
+
+def carry_steps(frequencies, bits=FINE_BITS):
+    """{k: step in percent} over each major carry; a higher fine code must be slower.
+
+    frequencies maps fine code to frequency; every carry's two codes must be there and positive.
+    """
+    steps = {}
+    for k, below, above in carry_codes(bits):
+        for code in (below, above):
+            if code not in frequencies:
+                raise BenchError(f"no frequency for fine code {code}")
+            if not frequencies[code] > 0:
+                raise BenchError(f"fine code {code}: frequency {frequencies[code]}")
+        steps[k] = step_pct(frequencies[below], frequencies[above])
+    return steps
+
+
+def monotonic_errors(steps):
+    """Carries whose step goes the wrong way or not at all."""
+    return sum(1 for step in steps.values() if not step > 0)
+
+
+def subckt_ports(netlist, name="dco_core"):
+    """Port names of a subcircuit in a SPICE netlist, continuation lines joined."""
+    lines = Path(netlist).read_text().splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            ports = words[2:]
+            for following in lines[index + 1:]:
+                if not following.startswith("+"):
+                    break
+                ports += following[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise BenchError(f"{netlist} has no subcircuit {name}")
+
+
+def code_levels(ports, band, fine, track=TRACK_MID):
+    """Logic level of every code port (band_sel*, fine*, track*) for this code."""
+    select = band_select(band)
+    levels = {}
+    for port in ports:
+        match = re.fullmatch(r"(band_sel|fine|track)(\d+)", port)
+        if not match:
+            continue
+        bit = int(match.group(2))
+        word = {"band_sel": select, "fine": fine, "track": track}[match.group(1)]
+        levels[port] = word >> bit & 1
+    widths = {prefix: sum(1 for port in levels if re.fullmatch(prefix + r"\d+", port))
+              for prefix in ("band_sel", "fine", "track")}
+    if widths["fine"] != FINE_BITS or widths["track"] != TRACK_BITS or widths["band_sel"] == 0:
+        raise BenchError(f"dco_core code ports {widths}, want {FINE_BITS} fine and {TRACK_BITS} track bits")
+    return levels
+
+
+def code_commands(fine, levels, vdd, middle):
+    """Commands for one code; the run length follows the period of the code before."""
+    lines = [f"alter v_{port} dc = {vdd * level:g}" for port, level in levels.items()]
+    lines += [f"tran 1p $&run_stop 0 {MAX_STEP!r}",
+              f"meas tran t_a when v(dco_clk)={middle:g} rise={SKIP + 1}",
+              f"meas tran t_b when v(dco_clk)={middle:g} rise={SKIP + 1 + CYCLES}",
+              f"echo fine{fine}_t_a = $&t_a", f"echo fine{fine}_t_b = $&t_b",
+              f"let run_stop = {T_EN!r} + {(SKIP + CYCLES + 2) * PERIOD_MARGIN / CYCLES!r} * (t_b - t_a)",
+              # a failed measure must never leave the last code's value behind
+              "destroy all", "unlet t_a t_b"]
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(spicebench.CORNERS), default="typical")
+    parser.add_argument("--seed", type=int, help="the kit's mismatch at this seed, outside signoff")
+    parser.add_argument("--band", type=int, default=BAND, choices=range(BANDS))
+    parser.add_argument("--run-dir", help="run folder (default runs/fine_bank)")
+    arguments = parser.parse_args()
+
+    run_dir = spicebench.run_folder("fine_bank", arguments.run_dir)
+    header, netlist, vdd = spicebench.setup_sample(run_dir, arguments.corner, ["dco_core"], arguments.seed)
+    ports = subckt_ports(netlist)
+    if ports[0] != "en" or ports[-3:] != ["dco_clk", "vdd", "vss"]:
+        raise BenchError(f"dco_core ports {ports[:1]} ... {ports[-3:]}, want en ... dco_clk vdd vss")
+    code_ports = list(code_levels(ports, arguments.band, 0))
+    sources = "\n".join(f"v_{port} {port}_drive 0 dc 0\nr_{port} {port}_drive {port} 1k" for port in code_ports)
+
+    codes = sorted({code for _, below, above in carry_codes() for code in (below, above)})
+    lines = [".control", "set num_threads=1", "option reltol=1e-4",
+             f"let run_stop = {T_EN + (SKIP + CYCLES + 2) * PERIOD_GUESS!r}"]
+    for fine in codes:
+        lines += code_commands(fine, code_levels(ports, arguments.band, fine), vdd, vdd / 2)
+    lines += [".endc", ".end", ""]
+    deck = DECK.format(header=header, netlist=netlist, vdd=f"{vdd:g}", t_en=f"{T_EN:g}", levels=sources,
+                       ports=" ".join(ports))
+    deck_name = f"fine_bank_band{arguments.band}.sp"
+    (run_dir / deck_name).write_text(deck + "\n".join(lines))
+    names = [f"fine{fine}_{edge}" for fine in codes for edge in ("t_a", "t_b")]
+    values, _, cpu = spicebench.run_ngspice(run_dir, deck_name, measures=names)
+
+    frequencies = {}
+    for fine in codes:
+        span = values[f"fine{fine}_t_b"] - values[f"fine{fine}_t_a"]
+        if not span > 0:
+            raise BenchError(f"fine code {fine}: {CYCLES} periods take {span} s")
+        frequencies[fine] = CYCLES / span
+    steps = carry_steps(frequencies)
+    figures = {"monotonic_errors": monotonic_errors(steps), "smallest_step_pct": min(steps.values()),
+               "band": arguments.band}
+    figures.update({f"carry{k}_step_pct": step for k, step in steps.items()})
+    figures["f_fine1_mhz"] = frequencies[1] / 1e6
+    figures["cpu_seconds"] = cpu
+    spicebench.print_figures(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"fine_bank: {error}", file=sys.stderr)
+        sys.exit(2)
