@@ -1,0 +1,223 @@
+"""The model's figures at one corner: DCO coverage, relock and lock time, tracking bandwidth, phase step."""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from .dco import DcoTable, TableError
+from .logic import GEARS
+from .loop import locked_loop, relock, cold_start, run_to_gear
+
+REFERENCE_PERIOD = 20e-9
+
+# relock stress set
+GO_PHASES = tuple((index + 0.5) / 16 for index in range(16))
+RESTART_ERRORS = (0.0, 80e-12, -80e-12)
+RESIDUALS = tuple((index + 0.5) / 8 for index in range(8))
+RELOCK_PERIODS = 60
+
+# jitter transfer: 0.2 to 12.5 MHz on a 50 kHz grid, averaged over the target's place in a fine step
+MODULATION = 2e-12
+WINDOW = 1000
+LEAD = 250
+HARMONICS = (4, 6, 8, 11, 14, 18, 22, 26, 30, 35, 40, 50, 60, 80, 100, 125, 160, 200, 250)
+DITHER_PLACES = tuple((index + 0.5) / 16 for index in range(16))
+
+# phase step
+STEP = 50e-12
+
+
+def search_residual(table, ratio, restart_error=0.0):
+    """Where the search ends: the word and its place inside the fine step below it (0 at the word, 1 at the next).
+
+    The search keeps a bit while N/f + restart_error is under one reference period, so it ends on the
+    slowest word that still reads fast, for a table that is monotonic around the target.
+    """
+    target = ratio / (REFERENCE_PERIOD - restart_error)
+    frequencies = table.word_frequencies()
+    word = 0
+    for bit in range(9, -1, -1):
+        trial = word | 1 << bit
+        if frequencies[trial] > target:
+            word = trial
+    if word == len(frequencies) - 1:
+        return word, math.nan
+    above, below = frequencies[word], frequencies[word + 1]
+    return word, (above - target) / (above - below)
+
+
+def residual_scale(table, ratio, restart_error, place):
+    """Frequency factor that puts the search's end `place` of a fine step above the target."""
+    target = ratio / (REFERENCE_PERIOD - restart_error)
+    word, _ = search_residual(table, ratio, restart_error)
+    frequencies = table.word_frequencies()
+    above, below = frequencies[word], frequencies[min(word + 1, len(frequencies) - 1)]
+    return target / (above - place * (above - below))
+
+
+def worst(cycles, periods):
+    """The largest lock time of a set of runs, a run that never locked counting as periods + 1."""
+    cycles = list(cycles)
+    if not cycles:
+        raise ValueError("no cases")
+    return max(periods + 1 if value is None else value for value in cycles)
+
+
+def relock_cycles(table, restart_error=0.0, ratio_from=9, ratio_to=18, phases=GO_PHASES,
+                  restart_errors=RESTART_ERRORS, residuals=RESIDUALS, periods=RELOCK_PERIODS):
+    """Worst relock from tracking at ratio_from to lock at ratio_to over the stress set.
+
+    The set crosses go strobes at every phase in `phases` (fractions of a reference period) with every
+    restart error in restart_errors and the corner's own, and with the table scaled so that the search
+    for ratio_to ends at each place in `residuals` of a fine step above the target. A case that has not
+    locked by the end of its run counts as periods + 1.
+    """
+    errors = sorted(set(restart_errors) | {restart_error})
+    cases = []
+    for error in errors:
+        for place in residuals:
+            scaled = table.scaled(residual_scale(table, ratio_to, error, place))
+            locked = locked_loop(scaled, ratio_from, error)
+            for phase in phases:
+                loop = relock(scaled, ratio_from, ratio_to, error, phase, periods=periods, locked=locked)
+                cases.append(loop.lock_cycles())
+    return worst(cases, periods)
+
+
+def lock_cycles(table, restart_error=0.0, ratio=18, phases=GO_PHASES, periods=RELOCK_PERIODS):
+    """Worst cold start from go to lock over the go phases. A case that never locks counts as periods + 1."""
+    cases = [cold_start(table, ratio, restart_error, phase, periods).lock_cycles() for phase in phases]
+    return worst(cases, periods)
+
+
+def transfer(system, harmonics=HARMONICS, amplitude=MODULATION, window=WINDOW, lead=LEAD,
+             reference_period=REFERENCE_PERIOD):
+    """Jitter transfer of a sinusoidal reference phase modulation.
+
+    system(delays) takes the reference edge delays of every period in seconds and returns the divided
+    edge's delay from its nominal time in each. A modulation frequency is a whole number of cycles per
+    window (harmonic / (window * T)), so the mean does not leak into it. The first `lead` periods are
+    run and dropped. Returns (frequencies in Hz, complex gains).
+    """
+    frequencies = np.array(harmonics, dtype=float) / (window * reference_period)
+    index = np.arange(lead + window)
+
+    gains = []
+    for frequency in frequencies:
+        delays = amplitude * np.sin(2 * np.pi * frequency * reference_period * index)
+        output = np.asarray(system(delays), dtype=float)
+        if output.shape != delays.shape or not np.all(np.isfinite(output)):
+            raise ValueError("the system returned no edge for some period")
+        basis = np.exp(-2j * np.pi * frequency * reference_period * index[lead:])
+        gains.append(np.sum(output[lead:] * basis) / np.sum(delays[lead:] * basis))
+    return frequencies, np.array(gains)
+
+
+def bandwidth_3db(frequencies, gains):
+    """Lowest frequency at which the transfer's magnitude falls through 1/sqrt(2), interpolated on log axes."""
+    magnitude = np.abs(gains)
+    below = np.flatnonzero(magnitude < 1 / math.sqrt(2))
+    if below.size == 0:
+        raise ValueError("the transfer stays above -3 dB over the sweep")
+    first = below[0]
+    if first == 0:
+        raise ValueError("the transfer is below -3 dB at the lowest frequency of the sweep")
+    x0, x1 = math.log(frequencies[first - 1]), math.log(frequencies[first])
+    y0, y1 = 20 * math.log10(magnitude[first - 1]), 20 * math.log10(magnitude[first])
+    level = -10 * math.log10(2)
+    return math.exp(x0 + (level - y0) * (x1 - x0) / (y1 - y0))
+
+
+def tracking_loop(table, ratio, restart_error=0.0, gear=GEARS - 1, settle=200):
+    """A loop locked at the ratio and settled in the given gear, with no random jitter."""
+    loop = locked_loop(table, ratio, restart_error)
+    run_to_gear(loop, gear)
+    loop.run(settle)
+    return loop
+
+
+def loop_system(settled):
+    """The closed loop as a system for transfer(): each call runs a copy of the settled loop."""
+    def system(delays):
+        loop = settled.copy()
+        start = loop.period
+        loop.run(len(delays), delays)
+        trace = loop.arrays(start)
+        return trace["phase"] + trace["reference_delay"]
+    return system
+
+
+def averaged_transfer(table, ratio, restart_error=0.0, places=DITHER_PLACES, **options):
+    """Jitter transfer in the final gear, averaged over the target's place inside a fine step.
+
+    With no random jitter the only dither the detector sees is the loop's own limit cycle, whose
+    pattern follows the fraction of the tracking code. We therefore scale the table so that the target
+    falls at each place in turn, and average the complex gains over those loops.
+    """
+    total = 0.0
+    for place in places:
+        scaled = table.scaled(residual_scale(table, ratio, restart_error, place))
+        frequencies, gains = transfer(loop_system(tracking_loop(scaled, ratio, restart_error)), **options)
+        total = total + gains
+    return frequencies, total / len(places)
+
+
+def tracking_bw_mhz(table, restart_error=0.0, ratios=(9, 18), **options):
+    """Highest -3 dB bandwidth of the averaged jitter transfer in the final gear over the ratios."""
+    return max(bandwidth_3db(*averaged_transfer(table, ratio, restart_error, **options))
+               for ratio in ratios) / 1e6
+
+
+def phase_step_response(table, ratio=18, restart_error=0.0, step=STEP, settle=20, periods=30):
+    """Divided edge's phase error after the reference is delayed by `step`.
+
+    The loop starts warm from the word its own search finds, as the transistor loop bench does, and
+    tracks settle periods past the lock flag before the step. Returns arrays over the periods after
+    the step: period (0 is the first reference edge that is late), phase (divided edge less the
+    delayed reference edge, s), track code and gear.
+    """
+    word, _ = search_residual(table, ratio, restart_error)
+    loop = locked_loop(table, ratio, restart_error, settle, word=word)
+    start = loop.period
+    loop.run(periods, [step] * periods)
+    trace = loop.arrays(start)
+    return {"period": trace["period"] - start, "phase": trace["phase"], "track": trace["track"],
+            "gear": trace["gear"], "step": step, "word": word}
+
+
+def corner_figures(table, restart_error=0.0):
+    """Every figure of the model at one corner, from its DCO table and measured restart error."""
+    figures = dict(table.figures())
+    figures["relock_cycles"] = relock_cycles(table, restart_error)
+    figures["lock_cycles"] = lock_cycles(table, restart_error)
+    figures["tracking_bw_mhz"] = tracking_bw_mhz(table, restart_error)
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="The loop model's figures at one corner.")
+    parser.add_argument("table", help="DCO table, JSON")
+    parser.add_argument("--restart-error-ps", type=float, default=0.0,
+                        help="restart error measured at this corner, ps")
+    parser.add_argument("--step-response", action="store_true",
+                        help="also print the phase after a reference delay step at N = 18")
+    arguments = parser.parse_args()
+    table = DcoTable.load(arguments.table)
+    restart_error = arguments.restart_error_ps * 1e-12
+    for name, value in corner_figures(table, restart_error).items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if arguments.step_response:
+        response = phase_step_response(table, 18, restart_error)
+        for period, phase, track, gear in zip(response["period"], response["phase"], response["track"],
+                                              response["gear"]):
+            print(f"# step {period:3d}  phase {phase * 1e12:8.2f} ps  track {track:3d}  gear {gear}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (TableError, RuntimeError, ValueError) as error:
+        print(f"model.figures: {error}", file=sys.stderr)
+        sys.exit(2)

@@ -1,0 +1,323 @@
+"""tulvane_ctrl as registers updated on the reference edges, bit for bit with the RTL."""
+
+# sequencer states
+IDLE, HOLD, SEARCH, TRACK, FAIL, WARM = range(6)
+
+ATTEMPTS = 3
+LOCK_TIMEOUT = 48
+
+# tracking filter, gains in LSB scaled by 2**FRAC, gear 0 first
+FRAC = 9
+GEARS = 8
+KP = (2048, 3072, 1024, 512, 256, 128, 64, 32)
+KI = (1536, 512, 128, 32, 16, 8, 4, 2)
+DWELL = (2, 1, 6, 12, 12, 12, 12, 4)
+AVERAGE = (True, False, False, False, False, False, False, False)
+PRESET = 66
+TOP = 127 << FRAC
+WORD_TOP = (1 << 7 + FRAC) - 1
+
+LOCK_GEAR = 2
+LOCK_RUN = 3
+
+COUNT_TOP = 2 ** 9 - 1
+
+
+def clamp(value):
+    return min(max(value, 0), TOP)
+
+
+class Controller:
+    """Register state of tulvane_ctrl after reset. falling() and rising() apply one clock edge."""
+
+    def __init__(self, ratio=18, threshold=3, auto_relock=False, out_enable=True, warm=False, warm_word=0):
+        # registers of ctrl_regs
+        self.ratio = ratio
+        self.threshold = threshold
+        self.auto_relock = auto_relock
+        self.out_enable = out_enable
+        self.warm = warm
+        self.warm_word = warm_word
+        self.hold = False
+
+        # ctrl_sequencer
+        self.go_toggle = 0
+        self.go_sync = [0, 0, 0]
+        self.state = IDLE
+        self.go_waiting = False
+        self.hold_long = False
+        self.phase = False
+        self.started = False
+        self.wait_count = 0
+        self.attempt = 0
+        self.run = False
+        self.track_mode = False
+        self.n = 18
+        self.cal_fail = False
+        self.warm_active = False
+
+        # sar_search
+        self.word = 0
+        self.trial = 0
+
+        # track_filter
+        self.integral = 64 << FRAC
+        self.run_start = 64 << FRAC
+        self.dither = 0
+        self.last_fast = False
+        self.run_length = 0
+        self.dwell_count = 0
+        self.gear = 0
+        self.primed = False
+
+        # freq_monitor
+        self.active = False
+        self.slot = 0
+        self.window = False
+        self.count_read = 0
+        self.mon_flag = False
+        self.clean_seen = False
+
+        # lock_detect
+        self.lock = False
+        self.lost = False
+        self.out_en = False
+
+        # code_map
+        self.code_word = 0
+        self.track = 64
+
+        # edge strobes of the last falling edge, for traces
+        self.start = False
+        self.sample = False
+        self.load = False
+        self.read = False
+
+    def go(self):
+        self.go_toggle ^= 1
+
+    @property
+    def tracking(self):
+        return self.state == TRACK
+
+    def falling(self, fast, count):
+        """One falling reference edge, with the detector's fast and the monitor counter's count."""
+        fast = bool(fast)
+
+        # search, combinational
+        last_trial = self.trial == 0
+        word_final = (self.word & ~1) | int(fast)
+
+        # sequencer, combinational
+        go_edge = self.go_sync[2] != self.go_sync[1]
+        searching = self.state in (HOLD, SEARCH, WARM)
+        request = go_edge or self.go_waiting
+        accept = request and not searching
+        tracking = self.state == TRACK
+        decide = tracking and self.started
+        sample = self.state == SEARCH and self.phase
+        search_done = sample and last_trial
+        out_of_range = word_final in (0, 0x3FF)
+        freeze = self.hold and tracking
+
+        # filter, combinational
+        load = not accept and ((self.state == SEARCH and search_done and not out_of_range)
+                               or (self.state == WARM and not self.hold_long))
+        active = tracking
+        step = decide and self.primed and not freeze
+        reversal = step and fast != self.last_fast and self.run_length != 0
+        shift = reversal and self.dwell_count >= DWELL[self.gear] and self.gear != GEARS - 1
+        gear_next = self.gear + 1 if shift else self.gear
+        kp_now, kp_next, ki_next = KP[self.gear], KP[gear_next], KI[gear_next]
+
+        integral_base = self.integral
+        if shift and AVERAGE[self.gear]:
+            mean = (self.run_start + self.integral) >> 1
+            integral_base = mean + kp_now if self.last_fast else mean - kp_now
+        integral_next = clamp(integral_base + ki_next if fast else integral_base - ki_next)
+        value = clamp(integral_next + kp_next if fast else integral_next - kp_next)
+
+        mask = (1 << FRAC) - 1
+        source = value if step else self.integral
+        dither_sum = self.dither + (source & mask)
+        code_int = (source >> FRAC) + (dither_sum >> FRAC)
+
+        if load:
+            track_next = PRESET
+        elif not active:
+            track_next = 64
+        elif freeze:
+            track_next = self.track
+        else:
+            track_next = min(code_int, 127)
+
+        gear_after = gear_next if step else self.gear
+        if not step:
+            run_after = self.run_length
+        elif reversal:
+            run_after = 1
+        else:
+            run_after = min(self.run_length + 1, 15)
+        saturated = active and not load and track_next in (0, 127)
+
+        # monitor compare, combinational
+        read = self.active and self.slot == 8
+        if read:
+            difference = abs(count - 8 * self.n)
+            flag_now = difference >= self.threshold
+        else:
+            flag_now = self.mon_flag
+        trouble = flag_now or saturated
+
+        # attempts
+        lost = tracking and self.lock and trouble
+        timed_out = tracking and not self.lock and self.wait_count == LOCK_TIMEOUT
+        warm_failed = tracking and self.warm_active and not self.lock and (trouble or self.wait_count == LOCK_TIMEOUT)
+        attempts_left = self.attempt < ATTEMPTS - 1
+        retry = self.auto_relock and (lost or ((timed_out or (search_done and out_of_range)) and attempts_left))
+        new_series = accept or warm_failed or lost
+
+        # sequencer next state
+        state_next = self.state
+        start = first_trial = preset = False
+        if accept:
+            state_next = WARM if self.warm else HOLD
+            start = True
+        elif self.state == HOLD:
+            if not self.hold_long:
+                state_next = SEARCH
+                first_trial = True
+        elif self.state == WARM:
+            if not self.hold_long:
+                state_next = TRACK
+                preset = True
+        elif self.state == SEARCH:
+            if search_done:
+                if not out_of_range:
+                    state_next = TRACK
+                elif retry:
+                    state_next = HOLD
+                    start = True
+                else:
+                    state_next = FAIL
+        elif self.state == TRACK:
+            if warm_failed or retry:
+                state_next = HOLD
+                start = True
+            elif timed_out:
+                state_next = FAIL
+        stay_tracking = state_next == TRACK
+        flag_next = flag_now and not start
+
+        # lock, combinational
+        captured = decide and not freeze and gear_after >= LOCK_GEAR and run_after <= LOCK_RUN
+        clean = self.clean_seen or (read and not flag_next)
+        keep = tracking and stay_tracking and not flag_next and not saturated and not self.lost
+        lock_next = keep and (self.lock or (captured and clean))
+        lock_drop = self.lock and not lock_next
+
+        # search, next word
+        word_next, trial_next = self.word, self.trial
+        if preset:
+            word_next, trial_next = self.warm_word, 0
+        elif first_trial:
+            word_next, trial_next = 0x200, 9
+        elif sample:
+            word_next = (word_next & ~(1 << self.trial)) | (int(fast) << self.trial)
+            if not last_trial:
+                word_next |= 1 << (self.trial - 1)
+                trial_next = self.trial - 1
+
+        # sequencer registers
+        if go_edge and searching:
+            self.go_waiting = True
+        elif not searching:
+            self.go_waiting = False
+        self.hold_long = tracking if start else False
+        if start:
+            self.n = self.ratio
+            self.cal_fail = False
+            self.attempt = 0 if new_series else self.attempt + 1
+            self.warm_active = accept and self.warm
+        elif self.lock:
+            self.warm_active = False
+        if state_next == FAIL and self.state != FAIL:
+            self.cal_fail = True
+        self.run = state_next == SEARCH
+        self.track_mode = state_next == TRACK
+        self.phase = state_next == SEARCH and not sample and self.state == SEARCH
+        self.started = state_next == TRACK and self.state == TRACK
+        if state_next != TRACK or self.lock:
+            self.wait_count = 0
+        elif self.wait_count != LOCK_TIMEOUT:
+            self.wait_count += 1
+        self.go_sync = [self.go_toggle, self.go_sync[0], self.go_sync[1]]
+        self.state = state_next
+
+        # search registers
+        self.word, self.trial = word_next, trial_next
+
+        # filter registers
+        if load:
+            self.integral = self.run_start = PRESET << FRAC
+            self.dither = 0
+            self.last_fast = False
+            self.run_length = self.dwell_count = self.gear = 0
+            self.primed = False
+        elif active and not freeze:
+            self.dither = dither_sum & mask
+            if decide:
+                self.primed = True
+            if step:
+                self.integral = integral_next
+                self.last_fast = fast
+                self.gear = gear_next
+                self.dwell_count = 1 if shift else min(self.dwell_count + 1, 15)
+                if reversal:
+                    self.run_start = integral_base & WORD_TOP
+                    self.run_length = 1
+                else:
+                    self.run_length = min(self.run_length + 1, 15)
+
+        # monitor registers
+        self.mon_flag = flag_next
+        if read:
+            self.count_read = count
+        if start:
+            self.clean_seen = False
+        elif read and not flag_next:
+            self.clean_seen = True
+
+        # lock registers
+        self.lock = lock_next
+        self.out_en = lock_next and self.out_enable
+        if start:
+            self.lost = False
+        elif lock_drop:
+            self.lost = True
+
+        # code registers
+        self.code_word = word_next
+        self.track = track_next
+
+        self.start, self.sample, self.load, self.read = start, sample, load, read
+        return self
+
+    def rising(self):
+        """One rising reference edge: hold's clear and the monitor's window sequence. Returns (opened, closed)."""
+        # A retry from tracking clears hold in the RTL on the edge before it too. Here that waits one
+        # more edge, which changes only the code of the last tracking period, while the ring stops.
+        searching = self.state in (HOLD, SEARCH, WARM)
+        accept = (self.go_sync[2] != self.go_sync[1] or self.go_waiting) and not searching
+        if accept or searching:
+            self.hold = False
+
+        was_open = self.window
+        if not self.track_mode:
+            self.active, self.slot, self.window = False, 0, False
+        elif not self.active:
+            self.active, self.slot, self.window = True, 0, True
+        else:
+            self.window = self.slot != 7
+            self.slot = 0 if self.slot == 8 else self.slot + 1
+        return self.window and not was_open, was_open and not self.window

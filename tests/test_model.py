@@ -1,0 +1,315 @@
+"""Known answers for the loop model: DCO table, plant, search, loop, jitter transfer."""
+
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import figures, logic  # noqa: E402
+from model.dco import DcoTable, TableError, from_bench_output  # noqa: E402
+from model.loop import cold_start, locked_loop, relock, warm_start  # noqa: E402
+from model.plant import Plant  # noqa: E402
+
+T = 20e-9
+
+
+def binary_bands(fastest_mhz=1400.0, band_ratio=0.86, weight=0.002, track_pct=0.05):
+    """Bands whose fine bits add exactly 1, 2, 4 ... 64 period weights of `weight` times the fine-0 period."""
+    bands = []
+    for band in range(8):
+        period = 1e-6 / (fastest_mhz * band_ratio ** band)
+        step = weight * period
+        carries = [100 * step / (period + 2 ** k * step) for k in range(7)]
+        bands.append({"fine0_mhz": 1e-6 / period, "fine127_mhz": 1e-6 / (period + 127 * step),
+                      "carry_pct": carries, "track_lsb_pct": track_pct})
+    return bands
+
+
+@pytest.fixture(scope="module")
+def table():
+    return DcoTable(binary_bands())
+
+
+# DCO table
+
+def test_frequency_of_a_word_by_hand(table):
+    period = 1e-6 / (1400.0 * 0.86 ** 3)
+    fine = 0b0100101
+    expected = 1 / ((period + fine * 0.002 * period) * (1 + 0.0005 * (70 - 64)))
+    assert table.frequency(3 << 7 | fine, 70) == pytest.approx(expected, rel=1e-9)
+    assert table.frequency(3 << 7 | fine, 64) == pytest.approx(expected * 1.003, rel=1e-9)
+    assert np.max(np.abs(table.superposition_error)) < 1e-9
+
+
+def test_range_and_no_wrong_steps(table):
+    assert table.fastest_mhz() == pytest.approx(1400.0)
+    assert table.slowest_mhz() == pytest.approx(1400.0 * 0.86 ** 7 / 1.254)
+    assert table.monotonic_errors() == 0
+
+
+def test_monotonic_errors_counted_by_step():
+    bands = binary_bands()
+    # band 2: bit 6 lighter than bits 0 to 5 together, one wrong step at 63 to 64
+    bands[2]["carry_pct"][6] = -0.05
+    assert DcoTable(bands).monotonic_errors() == 1
+    # band 5 faster at fine 0 than band 4: one more
+    bands[5]["fine0_mhz"] = bands[4]["fine0_mhz"] * 1.01
+    bands[5]["fine127_mhz"] = bands[5]["fine0_mhz"] / 1.254
+    assert DcoTable(bands).monotonic_errors() == 2
+
+
+def test_swapped_fine_bits_give_one_wrong_step_per_band():
+    bands = binary_bands(weight=0.002)
+    for band in bands:
+        period = 1e-6 / band["fine0_mhz"]
+        step = 0.002 * period
+        weights = [2 ** k * step for k in range(7)]
+        weights[5], weights[6] = weights[6], weights[5]
+        band["carry_pct"] = [100 * (1 - (period + sum(weights[:k])) / (period + weights[k])) for k in range(7)]
+    assert DcoTable(bands).monotonic_errors() == 8
+
+
+def test_gap_in_fine_steps():
+    # evenly weighted bits overlap from band to band: one fine step at most
+    assert DcoTable(binary_bands()).widest_gap_steps() == pytest.approx(1.0, abs=1e-6)
+    # bands 20 % apart with a 12.7 % fine span leave holes of known width
+    bands = binary_bands(band_ratio=0.8, weight=0.001)
+    gap = DcoTable(bands)
+    above = 1e-6 / bands[2]["fine127_mhz"]
+    below = 1e-6 / bands[3]["fine0_mhz"]
+    hole = (below - above) / (0.001 * 1e-6 / bands[2]["fine0_mhz"])
+    assert gap.widest_gap_steps() == pytest.approx(hole, rel=1e-6)
+    assert hole > 50
+    # a range end that no code reaches
+    assert DcoTable(binary_bands(fastest_mhz=880)).widest_gap_steps() == math.inf
+
+
+def test_table_round_trip(table, tmp_path):
+    path = tmp_path / "table.json"
+    table.save(path)
+    again = DcoTable.load(path)
+    assert np.array_equal(again.frequencies, table.frequencies)
+
+
+@pytest.mark.parametrize("damage", ["missing", "not json", "seven bands", "no carry", "nan", "negative",
+                                    "text", "short carries"])
+def test_garbled_or_missing_table_fails(tmp_path, damage):
+    bands = binary_bands()
+    path = tmp_path / "table.json"
+    if damage == "not json":
+        path.write_text('{"bands": [')
+    elif damage != "missing":
+        if damage == "seven bands":
+            bands = bands[:7]
+        elif damage == "no carry":
+            del bands[3]["carry_pct"]
+        elif damage == "nan":
+            bands[1]["fine0_mhz"] = float("nan")
+        elif damage == "negative":
+            bands[6]["fine127_mhz"] = -400.0
+        elif damage == "text":
+            bands[0]["track_lsb_pct"] = "0.05 %"
+        elif damage == "short carries":
+            bands[4]["carry_pct"] = bands[4]["carry_pct"][:6]
+        path.write_text(json.dumps({"bands": bands}, allow_nan=True))
+    with pytest.raises(TableError):
+        DcoTable.load(path)
+
+
+def test_table_from_bench_output():
+    lines = ["corner = typical"]
+    for band, entry in enumerate(binary_bands()):
+        lines.append(f"f_band{band}_fine0_mhz = {entry['fine0_mhz']}")
+        lines.append(f"f_band{band}_fine127_mhz = {entry['fine127_mhz']}")
+        lsb = 100 * (entry["fine0_mhz"] - entry["fine127_mhz"]) / entry["fine0_mhz"] / 127
+        lines.append(f"fine_bit0_band{band}_lsb = {entry['carry_pct'][0] / lsb}")
+        for k in range(1, 7):
+            lines.append(f"fine_carry{k}_band{band}_lsb = {entry['carry_pct'][k] / lsb}")
+        lines.append(f"track_span_up_band{band}_pct = 3.2")
+        lines.append(f"track_span_down_band{band}_pct = 3.15")
+    table = from_bench_output("\n".join(lines))
+    assert table.corner == "typical"
+    assert table.track_gain[0] == pytest.approx(6.35 / 127 / 100)
+    assert np.allclose(table.frequencies, DcoTable(binary_bands()).frequencies, rtol=1e-9)
+    with pytest.raises(TableError):
+        from_bench_output("\n".join(line for line in lines if "fine_carry3_band5" not in line))
+
+
+# plant
+
+def test_comparison_reads_fast_and_slow(table):
+    word = 4 << 7
+    f = table.frequency(word)
+    ratio = int(f * T)
+    plant = Plant(table, ratio)
+    phase = ratio / f - T
+    assert plant.comparison(word, 64) == (phase < 0)
+    # the restart error adds to the divided edge's time: late by more than the lead reads slow
+    lead = -phase if phase < 0 else None
+    if lead is not None:
+        assert not Plant(table, ratio, restart_error=lead + 5e-12).comparison(word, 64)
+        assert Plant(table, ratio, restart_error=lead - 5e-12).comparison(word, 64)
+
+
+def test_free_running_phase_recursion(table):
+    word, track = 3 << 7 | 40, 66
+    f = table.frequency(word, track)
+    plant = Plant(table, 18, restart_error=30e-12)
+    plant.restart(word, track)
+    phases = []
+    for _ in range(5):
+        plant.period(word, track)
+        phases.append(plant.phase)
+    expected = 30e-12 + np.arange(1, 6) * (18 / f - T)
+    assert np.allclose(phases, expected, atol=1e-15)
+    assert plant.period(word, track) == (plant.phase < 0)
+
+
+def test_count_at_known_frequencies(table):
+    for target in (450e6, 900e6):
+        word = int(np.argmin(np.abs(table.word_frequencies() - target)))
+        f = table.frequency(word)
+        plant = Plant(table, round(target * T))
+        plant.restart(word, 64)
+        assert abs(plant.count(word, 64) - f * 8 * T) <= 1
+
+
+def test_stopped_plant_never_fast_and_counts_nothing(table):
+    plant = Plant(table, 18)
+    plant.stopped = True
+    assert not any(plant.comparison(word, 64) for word in range(0, 1024, 37))
+    plant.restart(300, 64)
+    assert not any(plant.period(300, track) for track in range(0, 128, 5))
+    assert plant.count(300, 64) == 0
+
+
+# search and loop
+
+@pytest.mark.parametrize("ratio", [9, 12, 18])
+@pytest.mark.parametrize("restart_error", [0.0, 60e-12, -60e-12])
+def test_search_ends_within_one_fine_step_fast(table, ratio, restart_error):
+    loop = cold_start(table, ratio, restart_error, periods=30)
+    word = loop.logic.code_word
+    target = ratio / (T - restart_error)
+    assert table.frequency(word) > target >= table.frequency(word + 1)
+    assert figures.search_residual(table, ratio, restart_error)[0] == word
+
+
+def test_cold_start_locks_and_holds(table):
+    loop = cold_start(table, 18, 40e-12, periods=120)
+    cycles = loop.lock_cycles()
+    assert cycles is not None and 30 <= cycles <= 40
+    trace = loop.arrays()
+    tracking = trace["state"] == logic.TRACK
+    assert len(set(trace["word"][tracking])) == 1
+    locked = np.flatnonzero(trace["lock"])
+    assert np.all(np.abs(trace["phase"][locked[0]:]) < 60e-12)
+    assert not trace["mon_flag"].any()
+
+
+def test_relock_resets_and_counts_from_go(table):
+    loop = relock(table, 9, 18, 0.0, 0.25, periods=60)
+    trace = loop.arrays()
+    assert not trace["lock"][2] and trace["state"][2] == logic.HOLD
+    assert loop.logic.n == 18 and loop.lock_cycles() is not None
+    # a go late in the period is sampled one falling edge later
+    assert relock(table, 9, 18, 0.0, 0.75, periods=60).lock_cycles() == loop.lock_cycles() + 1
+
+
+def test_warm_start_locks_early_and_falls_back_when_stale(table):
+    word = cold_start(table, 18, periods=30).logic.code_word
+    assert warm_start(table, 18, word, periods=40).lock_cycles() <= 16
+    stale = warm_start(table, 18, word + 24, periods=90)
+    assert logic.SEARCH in stale.arrays()["state"]
+    assert stale.logic.code_word == word and stale.logic.lock
+
+
+def test_hold_freezes_code_and_the_monitor_flags_a_step(table):
+    loop = locked_loop(table, 9)
+    loop.logic.hold = True
+    loop.run(5)
+    frozen = loop.logic.track
+    loop.plant.scale = 1.05
+    loop.run(20)
+    trace = loop.arrays()
+    assert np.all(trace["track"][-20:] == frozen)
+    assert loop.logic.mon_flag and not loop.logic.lock
+
+
+def test_stopped_dco_ends_in_cal_fail(table):
+    loop = locked_loop(table, 18, auto_relock=True)
+    loop.plant.stopped = True
+    loop.run(200)
+    assert loop.logic.cal_fail and not loop.logic.lock
+
+
+def test_target_outside_the_range_ends_in_cal_fail():
+    slow = DcoTable(binary_bands(fastest_mhz=700))
+    loop = cold_start(slow, 18, periods=40)
+    assert loop.logic.cal_fail and loop.logic.state == logic.FAIL
+
+
+def test_filter_table_matches_rtl():
+    text = (ROOT / "rtl" / "track_filter.sv").read_text()
+
+    def vector(name, width):
+        body = re.search(rf"{name}\s*=\s*\{{([^}}]*)\}}", text).group(1)
+        values = [int(value) for value in re.findall(rf"{width}'d(\d+)", body)]
+        return tuple(reversed(values))
+
+    assert vector("KP", 16) == logic.KP
+    assert vector("KI", 16) == logic.KI
+    assert vector("DWELL", 4) == logic.DWELL
+    assert int(re.search(r"FRAC\s*=\s*(\d+)", text).group(1)) == logic.FRAC
+    assert int(re.search(r"PRESET\s*=\s*7'd(\d+)", text).group(1)) == logic.PRESET
+
+
+# figures
+
+def test_worst_picks_the_largest_in_both_orders():
+    assert figures.worst([31, 38], 60) == 38
+    assert figures.worst([38, 31], 60) == 38
+    assert figures.worst([None, 31], 60) == 61
+    assert figures.worst([31, None], 60) == 61
+    with pytest.raises(ValueError):
+        figures.worst([], 60)
+
+
+def linear_loop(gain):
+    def system(delays):
+        output = np.zeros_like(delays)
+        edge = 0.0
+        for index, delay in enumerate(delays):
+            output[index] = edge
+            edge += gain * (delay - edge)
+        return output
+    return system
+
+
+def test_bandwidth_of_a_linear_loop():
+    frequencies, gains = figures.transfer(linear_loop(0.31))
+    assert 2.5e6 <= figures.bandwidth_3db(frequencies, gains) <= 3.0e6
+    frequencies, gains = figures.transfer(linear_loop(0.155))
+    assert 1.25e6 <= figures.bandwidth_3db(frequencies, gains) <= 1.6e6
+    frequencies, gains = figures.transfer(lambda delays: delays)
+    assert np.allclose(np.abs(gains), 1.0)
+
+
+def test_bandwidth_outside_the_sweep_fails():
+    with pytest.raises(ValueError):
+        figures.bandwidth_3db(*figures.transfer(lambda delays: delays))
+    with pytest.raises(ValueError):
+        figures.bandwidth_3db(*figures.transfer(linear_loop(0.001)))
+
+
+def test_phase_step_response_follows_the_step(table):
+    response = figures.phase_step_response(table, 18, step=50e-12, periods=40)
+    assert response["phase"][0] == pytest.approx(-50e-12, abs=20e-12)
+    assert abs(np.mean(response["phase"][-10:])) < 20e-12
