@@ -3,6 +3,9 @@
 # sequencer states
 IDLE, HOLD, SEARCH, TRACK, FAIL, WARM = range(6)
 
+# register addresses
+CTRL, RATIO, THRESHOLD, STATUS, CODE, TRACK_CODE, COUNT, WARM_WORD = range(8)
+
 ATTEMPTS = 3
 LOCK_TIMEOUT = 48
 
@@ -39,6 +42,7 @@ class Controller:
         self.warm = warm
         self.warm_word = warm_word
         self.hold = False
+        self.err = False
 
         # ctrl_sequencer
         self.go_toggle = 0
@@ -95,6 +99,29 @@ class Controller:
 
     def go(self):
         self.go_toggle ^= 1
+
+    def write(self, address, data):
+        """A register write as ctrl_regs takes it on a rising edge."""
+        if address == CTRL:
+            self.out_enable = bool(data & 1)
+            self.auto_relock = bool(data & 2)
+            self.warm = bool(data & 4)
+            self.hold = bool(data & 8)
+        elif address == RATIO:
+            if data >> 5 == 0 and 9 <= data <= 18:
+                self.ratio = data
+            else:
+                self.err = True
+        elif address == THRESHOLD:
+            self.threshold = data & 0x1FF
+        elif address == STATUS:
+            if data & 8:
+                self.err = False
+        elif address == WARM_WORD:
+            if data >> 10 == 0:
+                self.warm_word = data
+            else:
+                self.err = True
 
     @property
     def tracking(self):

@@ -7,7 +7,7 @@ import numpy as np
 from .logic import Controller, TRACK
 from .plant import COUNT_TOP, Plant, dco_edges
 
-TRACE_FIELDS = ("period", "state", "word", "track", "gear", "fast", "phase", "lock", "mon_flag",
+TRACE_FIELDS = ("period", "state", "word", "track", "gear", "fast", "count", "phase", "lock", "mon_flag",
                 "count_read", "cal_fail", "out_en", "reference_delay")
 
 
@@ -114,6 +114,7 @@ class Loop:
         trace["track"].append(logic.track)
         trace["gear"].append(logic.gear)
         trace["fast"].append(self.fast)
+        trace["count"].append(self.count)
         trace["phase"].append(self.plant.phase)
         trace["lock"].append(logic.lock)
         trace["mon_flag"].append(logic.mon_flag)

@@ -1,0 +1,153 @@
+"""The model's logic against the RTL in Icarus: the same detector and count inputs give the same registers."""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import logic  # noqa: E402
+from model.dco import DcoTable  # noqa: E402
+from model.loop import Loop  # noqa: E402
+from model.plant import Plant  # noqa: E402
+
+TABLE = ROOT / "tests" / "cases" / "dco_table_typical.json"
+
+# Replays one stimulus row per reference period: the register write on its rising edge, a go strobe
+# inside it, and fast and count as the model gave them to the falling edge. Prints the registers after
+# every falling edge.
+BENCH = r"""
+`timescale 1ns/1ps
+module replay_tb;
+    logic ref_clk = 1'b0, rst_n = 1'b0, go = 1'b0, cfg_we = 1'b0, fast = 1'b0;
+    logic [2:0] cfg_addr = 3'd0;
+    logic [15:0] cfg_wdata = 16'd0;
+    logic [8:0] count = 9'd0;
+    logic [15:0] cfg_rdata;
+    logic run, track_mode, window, count_clear, out_en, lock, mon_flag;
+    logic [7:0] band_sel;
+    logic [6:0] fine, track;
+    logic [4:0] n;
+    tulvane_ctrl dut (.*);
+
+    always #10 ref_clk = ~ref_clk;
+
+    integer file, rows, k, row_fast, row_count, row_go, row_we, row_addr, row_data, code;
+    initial begin
+        file = $fopen("stimulus.txt", "r");
+        code = $fscanf(file, "%d\n", rows);
+        repeat (2) @(posedge ref_clk);
+        #1 rst_n = 1'b1;
+        repeat (4) @(posedge ref_clk);
+        #1;
+        for (k = 0; k < rows; k++) begin
+            code = $fscanf(file, "%d %d %d %d %d %d\n", row_fast, row_count, row_go, row_we, row_addr, row_data);
+            cfg_we = row_we[0];
+            cfg_addr = row_addr[2:0];
+            cfg_wdata = row_data[15:0];
+            @(posedge ref_clk);
+            #1;
+            cfg_we = 1'b0;
+            fast = row_fast[0];
+            count = row_count[8:0];
+            if (row_go > 0)
+                fork
+                    begin
+                        #(row_go / 100.0 - 1);
+                        go = 1'b1;
+                        #2 go = 1'b0;
+                    end
+                join_none
+            @(negedge ref_clk);
+            #1;
+            $display("ROW %0d %0d %0d %0d %0d %0d %0d %0d", k, dut.state, dut.word, track, dut.gear,
+                     lock, mon_flag, dut.cal_fail);
+        end
+        $finish;
+    end
+endmodule
+"""
+
+
+def scenario(table, jitter_ps=0.0):
+    """A model run through cold start, relock, warm starts, hold, a frequency step and a stopped DCO.
+
+    Returns the loop and one row per period: fast, count, go (ns after the rising edge, or 0) and the
+    register write of that period's rising edge.
+    """
+    loop = Loop(Plant(table, 18, -26e-12, jitter_ps=jitter_ps, seed=5))
+    writes = {3: (logic.CTRL, 0b0001), 4: (logic.RATIO, 18), 5: (logic.THRESHOLD, 3)}
+    gos = {8: 5.0}
+
+    def plan(period, address, data):
+        writes[period] = (address, data)
+
+    plan(80, logic.RATIO, 9)
+    gos[82] = 13.0
+    plan(140, logic.RATIO, 18)
+    plan(141, logic.CTRL, 0b0011)
+    gos[142] = 7.0
+    # warm start from tracking with the word found, then a stale one that falls back to a search
+    gos[230] = 3.0
+    # hold and a 5 % step without auto-relock: the flag stands until the timeout ends in cal_fail
+    plan(330, logic.CTRL, 0b1001)
+    plan(420, logic.CTRL, 0b0011)
+    gos[425] = 9.0
+    rows = []
+    for period in range(560):
+        if period == 200:
+            plan(period, logic.WARM_WORD, loop.logic.code_word)
+        if period == 205:
+            plan(period, logic.CTRL, 0b0111)
+        if period == 260:
+            plan(period, logic.WARM_WORD, loop.logic.code_word + 30)
+            gos[262] = 17.0
+        if period == 340:
+            loop.plant.scale = 1.05
+        if period == 421:
+            loop.plant.scale = 1.0
+        if period == 480:
+            loop.plant.stopped = True
+        address, data = writes.get(period, (0, 0))
+        if period in writes:
+            loop.logic.write(address, data)
+        if period in gos:
+            loop.go(at=gos[period] / 20.0)
+        loop.step()
+        rows.append((int(loop.trace["fast"][-1]), loop.trace["count"][-1], gos.get(period, 0.0),
+                     int(period in writes), address, data))
+    return loop, rows
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+@pytest.mark.parametrize("jitter_ps", [0.0, 3.0])
+def test_logic_matches_rtl(tmp_path, jitter_ps):
+    loop, rows = scenario(DcoTable.load(TABLE), jitter_ps)
+    trace = loop.arrays()
+    states = set(trace["state"].tolist())
+    assert {logic.SEARCH, logic.TRACK, logic.WARM, logic.HOLD, logic.FAIL} <= states
+    assert trace["lock"].any() and trace["mon_flag"].any() and trace["cal_fail"].any()
+
+    (tmp_path / "replay_tb.sv").write_text(BENCH)
+    with open(tmp_path / "stimulus.txt", "w") as handle:
+        handle.write(f"{len(rows)}\n")
+        for fast, count, go, write, address, data in rows:
+            handle.write(f"{fast} {count} {int(round(go * 100))} {write} {address} {data}\n")
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-s", "replay_tb", "-o", "replay.vvp", "replay_tb.sv", *sources],
+                   cwd=tmp_path, check=True)
+    result = subprocess.run(["vvp", "-n", "replay.vvp"], cwd=tmp_path, check=True, capture_output=True,
+                            text=True)
+    rtl = np.array([[int(value) for value in line.split()[1:]] for line in result.stdout.splitlines()
+                    if line.startswith("ROW ")])
+    assert rtl.shape == (len(rows), 8)
+
+    model = np.column_stack([trace["period"], trace["state"], trace["word"], trace["track"], trace["gear"],
+                             trace["lock"], trace["mon_flag"], trace["cal_fail"]]).astype(int)
+    differ = np.flatnonzero(np.any(model != rtl, axis=1))
+    assert differ.size == 0, f"first difference at period {differ[0]}: model {model[differ[0]]}, rtl {rtl[differ[0]]}"
