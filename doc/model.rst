@@ -1,0 +1,264 @@
+Loop model
+==========
+
+The loop model in ``model/`` is a sampled model of Tulvane with one reference period as one sample.
+Its logic is the RTL of ``tulvane_ctrl`` written again in Python, register by register, and its
+analog side is a DCO table built from block benches, an ideal divider, a bang-bang detector and the
+monitor counter. The model runs cold starts, relocks, warm starts and the jitter transfer at one
+corner in about ten seconds of CPU, which the transistor loop cannot. It uses numpy and nothing
+else.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Module
+     - Contents
+   * - ``model/dco.py``
+     - ``DcoTable``: the frequency of every search word and tracking code from per-band measurements,
+       JSON in and out, and the DCO figures
+   * - ``model/plant.py``
+     - ``Plant``: comparisons, free-running periods, the phase error and the monitor count
+   * - ``model/logic.py``
+     - ``Controller``: the sequencer, search, filter, lock and monitor registers on each edge
+   * - ``model/loop.py``
+     - ``Loop``: the controller and plant joined as ``ring_enable`` joins them, with traces
+   * - ``model/figures.py``
+     - The figures at one corner, the stress set, the jitter transfer and the phase step
+
+DCO table
+---------
+
+Each band *b* is given by its frequency at fine code 0 and at fine code 127, the frequency removed at
+the major carry of each fine bit (code 2\ :sup:`k` - 1 to 2\ :sup:`k`, in percent of the frequency
+before the step), and the frequency removed per tracking LSB around mid-scale. Every fine bit switches
+a fixed load, so we add bit weights in period. With ``P0[b]`` the period at fine code 0 and ``w[b, k]``
+the weight of bit *k*, the weight follows from the carry ``c[b, k]`` as::
+
+    P(b, 2**k - 1) = P0[b] + sum(w[b, 0:k])
+    w[b, k]        = P(b, 2**k - 1) / (1 - c[b, k] / 100) - P0[b]
+
+The weights of a band are then scaled by one common factor so that the sum of all seven meets the
+measured period at fine code 127 exactly. That factor less one is kept as ``superposition_error`` and
+is 4 to 10 % at typical. A common factor keeps the sign of every carry step. With ``g[b]`` the
+tracking gain per LSB as a fraction, the frequency of word {band, fine} and tracking code ``t`` is::
+
+    f = 1 / ((P0[b] + sum(fine_k * w[b, k])) * (1 + g[b] * (t - 64)))
+
+The DCO figures come from the table at tracking code 64. A monotonic error is a code step that does
+not slow the ring, counted along each band's 127 fine steps and from band to band at fine code 0. A
+gap is a stretch of 450 to 900 MHz between two neighbouring words in frequency, measured in period
+and counted in nominal fine steps of the faster word's band, that is its fine span in period over 127.
+Measured in period, a band of evenly weighted bits steps exactly one nominal step from code to code,
+although its steps in frequency grow towards fine code 0. A range end that no word reaches gives an
+infinite gap.
+
+``python3 -m model.dco --from-bench OUTPUT --output TABLE`` builds a table from what
+``benches/dco_core_tune.py --carry-bands 0,1,2,3,4,5,6,7`` prints. The tracking gain is the bank's
+span from code 0 to 127, referred to code 64, over 127.
+
+Plant
+-----
+
+The plant sees the codes that the logic's flip-flops hold. Times are in seconds, and the phase error
+``phase`` is the divided edge less the reference edge at the detector, so a fast DCO gives a negative
+phase. The restart error ``restart_error`` is the first divided edge of a run less the reference's
+replica edge less *N* steady DCO periods, as the restart bench measures it.
+
+A comparison restarts the ring on a reference edge and decides on the next one::
+
+    fast = N / f + restart_error - T < offset
+
+In tracking the plant counts the DCO's cycles ``cycles`` from the restart, which starts at
+``-f * restart_error``. The logic changes the code on falling reference edges, so ``period()`` runs
+from one falling edge to the next with one code and decides at the rising edge in its middle. At the
+*j*-th reference edge after the restart, delayed by ``reference_delay``::
+
+    cycles_at_reference = cycles + f * (T / 2 + reference_delay)
+    phase               = (j * N - cycles_at_reference) / f
+    fast                = phase < offset
+    cycles              = cycles + f * T
+
+With a constant code this is the familiar recursion ``phase[j + 1] = phase[j] + N / f - T``. The
+decision at edge *j* reaches the code at the falling edge half a period later, which is the
+half-period decision-to-code latency of the RTL. A random jitter ``jitter_ps`` (rms per reference
+period, seeded) delays ``cycles`` by a fresh normal sample each period, so it accumulates as a free
+ring's jitter does. A stopped plant (``stopped``) has zero frequency, never reads fast and counts
+nothing, and ``scale`` multiplies every frequency, as a supply or temperature step would.
+
+The monitor counter counts rising DCO edges, which lie at whole cycles, from the window's opening
+reference edge to its closing one. The first edge after a restart is cycle 1::
+
+    count = min(511, floor(max(cycles_close, 0)) - floor(max(cycles_open, 0)))
+
+Logic
+-----
+
+``Controller`` holds every register of ``tulvane_ctrl`` and updates them on ``falling(fast, count)``
+and ``rising()`` as the RTL does on its clock edges. The values that verification needs are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Value
+   * - go to the start of a search or warm restart
+     - the third falling edge after the go strobe
+   * - ring held stopped before the first run
+     - one period, from tracking too, where the sequencer waits one period more (``hold_long``)
+       because ``ring_enable`` stops the ring two edges after ``track_mode`` falls
+   * - comparison
+     - restart on a rising edge, decision on the next, sampled on the falling edge after it
+   * - filter fraction, preset, gears
+     - 9 bits, tracking code 66, 8 gears as in the table below
+   * - monitor window
+     - 8 periods from a rising edge, read one period later, every 9 periods, threshold 3
+   * - lock
+     - gear 2 or later, last reversal at most 3 decisions old, one clean window, code off both ends
+   * - lock timeout, attempts
+     - 48 periods without lock, 3 attempts with auto-relock
+
+The filter is a bang-bang proportional-integral filter on an integral ``integral`` with 9 fractional
+bits. On a decision ``fast`` (+1) or slow (-1) in gear *g*, after a possible shift to gear *g'*::
+
+    integral = clamp(integral + s * KI[g'])
+    value    = clamp(integral + s * KP[g'])
+    dither   = (dither + (value mod 2**9)) mod 2**9
+    track    = min(127, floor(value / 2**9) + carry of the dither sum)
+
+Between decisions the same first-order sigma-delta runs on the integral alone. A gear steps down at a
+reversal of the decisions once it has had its dwell. Leaving gear 0, the integral is first set to the
+mean of the run that just ended, less or plus gear 0's proportional step. The first decision after a
+load is ignored.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Gear
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6 and 7
+   * - Kp (LSB)
+     - 4
+     - 6
+     - 2
+     - 1
+     - 1/2
+     - 1/4
+     - 1/8, 1/16
+   * - Ki (LSB)
+     - 3
+     - 1
+     - 1/4
+     - 1/16
+     - 1/32
+     - 1/64
+     - 1/128, 1/256
+   * - Dwell (decisions)
+     - 2
+     - 1
+     - 6
+     - 12
+     - 12
+     - 12
+     - 12, final
+
+Warm start and hold follow the RTL. A warm start loads the stored word with the ring stopped and
+restarted as before a comparison and tracks from the preset. If its first window flags, its code
+saturates or it times out before lock, it falls back to a search. ``hold`` freezes the code, the
+integral, its fraction and the dither while tracking, and lock cannot rise during it.
+
+``tests/test_model_rtl.py`` replays the model's own detector decisions and counts into the RTL in
+Icarus and compares state, search word, tracking code, gear, lock, monitor flag and ``cal_fail``
+after every falling edge. Its run of 560 periods covers a cold start, relocks both ways, a warm start
+from tracking, a stale warm start, hold with a 5 % step and a stopped DCO, with and without 3 ps of
+jitter.
+
+Loop
+----
+
+``Loop.step()`` is one reference period. On the rising edge the detector decides (a free-running
+period, or the second edge of a comparison), ``ring_enable`` starts or stops the ring and the monitor
+window moves. On the falling edge the logic samples ``fast`` and the count and sets the codes.
+``ring_enable`` is modelled as the plan gives it: a run starts on a rising edge while ``run`` is high
+and stops on the falling edge after the next rising edge, tracking restarts the ring on the first
+rising edge with ``track_mode`` high, and the ring stops on the second rising edge after
+``track_mode`` falls.
+
+Lock time is counted as the transistor bench counts it. The *k*-th rising reference edge after go is
+cycle *k*, and the lock time is the first cycle from which lock stays high to the end of the run.
+
+Figures
+-------
+
+``corner_figures(table, restart_error)`` gives every figure of the model at one corner, from the
+corner's DCO table and its measured restart error.
+
+``relock_cycles`` is the worst relock from tracking at N = 9 to lock at N = 18 over a stress set of
+384 cases or more. It crosses go strobes at 16 phases over one reference period with restart errors
+of 0, +80 ps, -80 ps and the corner's own, and with the table scaled so that the search ends 1/16,
+3/16 and so on to 15/16 of a fine step above the target. Each case runs 60 periods after go, and a
+case that has not locked by then counts as 61. ``lock_cycles`` is the worst cold start at N = 18 over
+the same 16 go phases at the corner's restart error.
+
+``tracking_bw_mhz`` is the -3 dB point of the jitter transfer in the final gear. The reference edge
+is moved by a 2 ps sine at 19 frequencies from 0.2 to 12.5 MHz, each a whole number of cycles in a
+window of 1000 periods after 250 periods of lead-in, and the gain is the divided edge's response
+over the modulation at that frequency. There is no random jitter, which gives the bang-bang loop its
+highest gain. The loop's own limit cycle is then the only dither the detector sees, and its pattern
+follows the fraction of the tracking code, so one loop alone gives a ragged transfer. We therefore
+average the complex gain over 16 loops whose tables put the target at 1/32, 3/32 and so on to 31/32
+of a fine step, and take the worse of N = 9 and N = 18. A linear loop with a gain of 0.31 a period
+reads 2.99 MHz on the same measurement.
+
+``phase_step_response`` starts warm from the word that the model's search finds, tracks 20 periods
+past the lock flag and then delays the reference by 50 ps. It returns the divided edge's phase error
+for 30 periods after the step, for comparison with the transistor loop on the same step.
+
+Results at typical
+------------------
+
+All figures below are from the model, deterministic, with the DCO table
+``tests/cases/dco_table_typical.json``. That table was built from the schematic DCO bench at
+typical (tt, 1.20 V, 25 C) by ``python3 benches/dco_core_tune.py --carry-bands 0,1,2,3,4,5,6,7``
+and ``python3 -m model.dco --from-bench``. The restart error is the -26 ps that ``make restart``
+measured at N = 18. The run is
+``python3 -m model.figures tests/cases/dco_table_typical.json --restart-error-ps -26``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Value
+     - Limit
+   * - ``dco_slowest_mhz``
+     - 321.2
+     - at most 450
+   * - ``dco_fastest_mhz``
+     - 1538.5
+     - at least 900
+   * - ``dco_monotonic_errors``
+     - 1 (band 1 is faster than band 0 at fine code 0)
+     - 0
+   * - ``dco_widest_gap_steps``
+     - 48.0 (no word between 481 and 540 MHz)
+     - 1.0
+   * - ``relock_cycles``, worst of the stress set
+     - 38
+     - 40
+   * - ``lock_cycles``, cold start at N = 18
+     - 34
+     - 22 (stretch)
+   * - ``tracking_bw_mhz``, no random jitter
+     - 2.70
+     - 2.5
+
+The bandwidth misses its limit in the final gear as built. The same measurement with the final gear
+at Kp 1/32 and Ki 1/512 LSB gives 1.43 MHz at both ratios.
