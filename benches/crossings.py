@@ -27,8 +27,9 @@ BENCHES = {
     "ring_enable": ("ring_enable.py", [], ["failures"]),
     "restart": ("restart.py", [], ["restart_error_abs_max_ps", "wrong_readings", "failures"]),
 }
-# the divider runs at 1.1 times the DCO's measured code 0 when that is under 1.3 GHz
-NEEDS = {"divider": "dco_core_tune"}
+# the divider runs at 1.1 times the DCO's measured code 0 when that is under 1.3 GHz, and the
+# restart bench reads the tuning curve that the DCO bench writes
+NEEDS = {"divider": "dco_core_tune", "restart": "dco_core_tune"}
 
 
 def help_text(script):
@@ -50,7 +51,7 @@ def command(bench, corner, out, results):
     if folder is None:
         return None, f"{script} takes no run folder, so two corners would share one"
     arguments += [folder, str(out / corner / bench)]
-    if bench in NEEDS:
+    if bench == "divider" and bench in NEEDS:
         figures = results.get((NEEDS[bench], corner), {}).get("figures", {})
         if "fastest_mhz" in figures:
             arguments += ["--code0", f"{figures['fastest_mhz'] * 1e6:.6g}"]
