@@ -30,10 +30,12 @@ TRACK_MID = 64
 RESET_CYCLE = 0
 WRITE_CYCLES = {RATIO: 2, WARM: 3, CTRL: 4, THRESHOLD: 5}
 GO_CYCLE = 4
-HOLD_CYCLE = GO_CYCLE + 3
 FIRST_WINDOW = GO_CYCLE + 4
+# A flag before lock ends a warm start in a search, and hold keeps lock from rising, so hold is
+# written once the first window has raised lock.
+HOLD_CYCLE = FIRST_WINDOW + 9
 LOCKED_WINDOWS = 3
-# A step two periods into the first window leaves that window 2.7 counts off at N = 9, under the
+# A step two periods into the second window leaves that window 2.7 counts off at N = 9, under the
 # threshold, so the flag comes from the next window, near the slowest case.
 STEP_INTO_WINDOW = 2
 DCO_SEARCH_SETTLE = 2e-9
@@ -64,11 +66,14 @@ BUS_PORTS = ("band_sel0 band_sel1 band_sel2 band_sel3 band_sel4 band_sel5 band_s
 COUNT_PORTS = "count0 count1 count2 count3 count4 count5 count6 count7 count8"
 
 
-def small_analog(stop_time=None):
+def small_analog(vdd, end_time, stop_time=None):
     """ref_buffer, ring_enable, dco_core and monitor_counter under the name spice/tulvane.spice uses.
 
-    With stop_time, a switch forces the ring's enable low from then on, which stops the DCO.
+    With no detector, fast alternates every reference period, so the tracking code dithers around
+    the warm preset, the gears step down and lock rises. With stop_time, a switch forces the ring's
+    enable low from then on, which stops the DCO.
     """
+    toggles = [(source_edge(cycle) + 3e-9, cycle % 2) for cycle in range(1, int(end_time / REFERENCE_PERIOD) + 2)]
     lines = ["* the monitor's blocks of tulvane_analog; no divider, detector or output buffer",
              f".subckt tulvane_analog ref_in run track_mode\n+ {BUS_PORTS}\n"
              f"+ n0 n1 n2 n3 n4 window count_clear out_en\n+ ref_clk fast {COUNT_PORTS}\n+ clk_out vdd vss",
@@ -81,8 +86,10 @@ def small_analog(stop_time=None):
              "carm arm vss 5f",
              "cclear clear vss 15f",
              "cref_cmp ref_cmp vss 5f",
-             "* no detector and no output buffer: fast and clk_out rest low",
-             "rfast fast vss 10k",
+             "* fast alternates 3 ns after each rising reference edge",
+             loopdeck.pwl("fast", "fast_source", toggles, vdd).replace(" 0 pwl(", " vss pwl(", 1),
+             "rfast fast_source fast 1k",
+             "* no output buffer: clk_out rests low",
              "rclk_out clk_out vss 10k"]
     if stop_time is not None:
         lines += ["* stopped DCO: en pulled to ground",
@@ -228,24 +235,23 @@ def run_case(case, run_dir, header, netlist, vdd, logic, word, max_step):
         return loopdeck.run(run_dir, deck) + ({"stop": stop},)
 
     saved = loopdeck.saves(logic=saved_logic, analog=["en", "dco_clk"])
+    event = source_edge(FIRST_WINDOW + WINDOW_SPACING + STEP_INTO_WINDOW)
     if case == "stopped":
-        stop_dco = source_edge(FIRST_WINDOW + STEP_INTO_WINDOW)
-        stop = cycle_middle(FIRST_WINDOW + WINDOW_SPACING - 1) + 5e-9
+        stop = cycle_middle(FIRST_WINDOW + 2 * WINDOW_SPACING - 1) + 5e-9
         deck = loopdeck.write_deck(
             run_dir, case, header, netlist, logic, stimulus(vdd, word, hold=True), stop, max_step, saved,
-            f"Tulvane monitor, DCO stopped at {stop_dco * 1e9:.1f} ns", analog=small_analog(stop_dco))
-        return loopdeck.run(run_dir, deck) + ({"stop": stop, "event": stop_dco},)
+            f"Tulvane monitor, DCO stopped at {event * 1e9:.1f} ns", analog=small_analog(vdd, stop, event))
+        return loopdeck.run(run_dir, deck) + ({"stop": stop, "event": event},)
 
     scale = 1 + STEP if case == "up" else 1 / (1 + STEP)
-    step_time = source_edge(FIRST_WINDOW + STEP_INTO_WINDOW)
-    last_read = FIRST_WINDOW + 2 * WINDOW_SPACING - 1
-    stop = source_edge(last_read, step_time, scale) + REFERENCE_PERIOD / 2 / scale + 5e-9
+    last_read = FIRST_WINDOW + 3 * WINDOW_SPACING - 1
+    stop = source_edge(last_read, event, scale) + REFERENCE_PERIOD / 2 / scale + 5e-9
     deck = loopdeck.write_deck(
         run_dir, case, header, netlist, logic, stimulus(vdd, word, hold=True), stop, max_step, saved,
-        f"Tulvane monitor, reference {'up' if case == 'up' else 'down'} 5 % at {step_time * 1e9:.1f} ns",
-        reference_line=loopdeck.reference(REFERENCE_DELAY, step_time, step_scale=scale),
-        analog=small_analog())
-    return loopdeck.run(run_dir, deck) + ({"stop": stop, "event": step_time},)
+        f"Tulvane monitor, reference {'up' if case == 'up' else 'down'} 5 % at {event * 1e9:.1f} ns",
+        reference_line=loopdeck.reference(REFERENCE_DELAY, event, step_scale=scale),
+        analog=small_analog(vdd, stop))
+    return loopdeck.run(run_dir, deck) + ({"stop": stop, "event": event},)
 
 
 def node(vectors, name):
@@ -282,9 +288,12 @@ def evaluate(case, vectors, vdd, info):
         figures["locked_lock_held"] = int(lock[-1])
         return figures
 
-    # the code stays where the warm start put it
-    held = reference_falling[(reference_falling > tracking[0] + 2 * REFERENCE_PERIOD)
-                             & (reference_falling < time[-1] - 1e-9)] - 1e-9
+    lock_at_event = measure.sample_digital(time, node(vectors, "lock"), vdd, [info["event"]])[0]
+    if not lock_at_event:
+        raise BenchError(f"{case}: no lock when the reference stepped or the DCO stopped")
+
+    # hold keeps the code still from the step on
+    held = reference_falling[(reference_falling > info["event"]) & (reference_falling < time[-1] - 1e-9)] - 1e-9
     track = loopdeck.bus_at(vectors, "track", 7, vdd, held)
     figures[f"{case}_track_span"] = int(track.max() - track.min())
     if case == "stopped":

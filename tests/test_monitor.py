@@ -143,9 +143,23 @@ def test_subtraction_search_keeps_only_fast_trials():
 # the monitor's deck
 
 def test_small_analog_stops_the_dco_only_when_asked():
-    assert "sstop" not in monitor.small_analog()
-    text = monitor.small_analog(500e-9)
+    assert "sstop" not in monitor.small_analog(VDD, 800e-9)
+    text = monitor.small_analog(VDD, 800e-9, 500e-9)
     assert "sstop en vss" in text and "5.00000e-07" in text
     for block in monitor.SMALL_BLOCKS:
         assert f" {block}\n" in text
     assert "divider\n" not in text and "bbpd\n" not in text
+
+
+def test_fast_alternates_between_rising_edges():
+    line = next(line for line in monitor.small_analog(VDD, 200e-9).splitlines() if line.startswith("vfast"))
+    numbers = [float(x) for x in line[line.index("pwl(") + 4:-1].split()]
+    times, levels = np.array(numbers[0::2]), np.array(numbers[1::2])
+    assert np.all(np.diff(times) > 0)
+    # one level a period, changing 3 ns after the source starts to rise
+    for cycle in range(2, 9):
+        rise = monitor.source_edge(cycle)
+        before = np.interp(rise + 2.5e-9, times, levels)
+        after = np.interp(rise + 3.5e-9, times, levels)
+        assert before != after and {before, after} == {0, VDD}
+        assert np.interp(rise + 10e-9, times, levels) == after
