@@ -178,7 +178,10 @@ class DcoTable:
 
 
 def from_bench_output(text, source="", corner=""):
-    """Table from the figures that benches/dco_core_tune.py prints, carries in every band."""
+    """Table from the figures that benches/dco_core_tune.py prints with carries in every band.
+
+    Carries are taken in percent where the bench prints them so, else in fine LSB of the band.
+    """
     values = {}
     for line in text.splitlines():
         match = re.match(r"^(\w+) = (\S+)$", line.strip())
@@ -197,10 +200,14 @@ def from_bench_output(text, source="", corner=""):
         fastest = get(f"f_band{band}_fine0_mhz")
         slowest = get(f"f_band{band}_fine{LAST_FINE}_mhz")
         lsb_pct = 100 * (fastest - slowest) / fastest / LAST_FINE
-        carries = [get(f"fine_bit0_band{band}_lsb") * lsb_pct]
-        carries += [get(f"fine_carry{k}_band{band}_lsb") * lsb_pct for k in range(1, FINE_BITS)]
-        # secant over the whole bank, referred to mid-scale
-        track = (get(f"track_span_up_band{band}_pct") + get(f"track_span_down_band{band}_pct")) / (2 ** 7 - 1)
+        names = [f"fine_bit0_band{band}"] + [f"fine_carry{k}_band{band}" for k in range(1, FINE_BITS)]
+        carries = [get(f"{name}_pct") if f"{name}_pct" in values else get(f"{name}_lsb") * lsb_pct
+                   for name in names]
+        # the two steps either side of mid-scale where the bench gives them, else the bank's span
+        if f"track_step65_band{band}_pct" in values:
+            track = (get(f"track_carry6_band{band}_pct") + get(f"track_step65_band{band}_pct")) / 2
+        else:
+            track = (get(f"track_span_up_band{band}_pct") + get(f"track_span_down_band{band}_pct")) / (2 ** 7 - 1)
         bands.append({"fine0_mhz": fastest, "fine127_mhz": slowest, "carry_pct": carries, "track_lsb_pct": track})
     return DcoTable(bands, source, corner)
 
@@ -209,11 +216,12 @@ def main():
     parser = argparse.ArgumentParser(description="Build a DCO table from the DCO bench's output, or print its figures.")
     parser.add_argument("--from-bench", help="output of benches/dco_core_tune.py with --carry-bands 0,1,2,3,4,5,6,7")
     parser.add_argument("--source", default="", help="the run that made the bench output")
+    parser.add_argument("--corner", default="", help="the corner of the bench output")
     parser.add_argument("--output", help="JSON table to write")
     parser.add_argument("table", nargs="?", help="JSON table to read")
     arguments = parser.parse_args()
     if arguments.from_bench:
-        table = from_bench_output(Path(arguments.from_bench).read_text(), arguments.source)
+        table = from_bench_output(Path(arguments.from_bench).read_text(), arguments.source, arguments.corner)
     elif arguments.table:
         table = DcoTable.load(arguments.table)
     else:

@@ -332,14 +332,10 @@ class Controller:
 
     def rising(self):
         """One rising reference edge: hold's clear and the monitor's window sequence. Returns (opened, closed)."""
-        # A retry from tracking clears hold in the RTL on the edge before it too. Here that waits one
-        # more edge, which changes only the code of the last tracking period, while the ring stops.
-        searching = self.state in (HOLD, SEARCH, WARM)
-        accept = (self.go_sync[2] != self.go_sync[1] or self.go_waiting) and not searching
-        if accept or searching:
+        was_open = self.window
+        if self.state in (HOLD, SEARCH, WARM):
             self.hold = False
 
-        was_open = self.window
         if not self.track_mode:
             self.active, self.slot, self.window = False, 0, False
         elif not self.active:

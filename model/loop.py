@@ -4,7 +4,7 @@ import copy
 
 import numpy as np
 
-from .logic import Controller, TRACK
+from .logic import RATIO, TRACK, Controller
 from .plant import COUNT_TOP, Plant, dco_edges
 
 TRACE_FIELDS = ("period", "state", "word", "track", "gear", "fast", "count", "phase", "lock", "mon_flag",
@@ -43,7 +43,7 @@ class Loop:
     def go(self, ratio=None, at=0.25):
         """Write the ratio and strobe go at a fraction `at` of the next period after its rising edge."""
         if ratio is not None:
-            self.logic.ratio = ratio
+            self.logic.write(RATIO, ratio)
         if not 0 < at < 1:
             raise ValueError("go must fall inside the period, 0 < at < 1")
         self._go_at = at
@@ -150,8 +150,11 @@ class Loop:
         """
         if self.go_time is None:
             raise ValueError("no go in this run")
+        periods = self.trace["period"]
         first = int(self.go_time)
-        locks = np.asarray(self.trace["lock"][first - self.trace["period"][0]:], dtype=bool)
+        if not periods or periods[-1] < first:
+            raise ValueError("the run ends before the go")
+        locks = np.asarray(self.trace["lock"][first - periods[0]:], dtype=bool)
         if locks.size == 0 or not locks[-1]:
             return None
         low = np.flatnonzero(~locks)

@@ -35,7 +35,6 @@ class Plant:
         self.cycles_at_reference = 0.0
         self.edges = 0
         self.phase = math.nan
-        self.running = False
 
     def frequency(self, word, track):
         if self.stopped:
@@ -48,7 +47,6 @@ class Plant:
     def comparison(self, word, track):
         """One stop-and-restart comparison: True when the N-th DCO period ends before the reference edge."""
         f = self.frequency(word, track)
-        self.running = False
         if f <= 0:
             self.phase = math.inf
             return False
@@ -58,7 +56,6 @@ class Plant:
     def restart(self, word, track):
         """Start free running on a reference edge, then run to the next falling edge."""
         f = self.frequency(word, track)
-        self.running = True
         self.cycles = -f * self.restart_error
         self.cycles_at_reference = self.cycles
         self.edges = 0

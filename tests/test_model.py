@@ -123,20 +123,25 @@ def test_garbled_or_missing_table_fails(tmp_path, damage):
         DcoTable.load(path)
 
 
-def test_table_from_bench_output():
+@pytest.mark.parametrize("form", ["lsb", "pct"])
+def test_table_from_bench_output(form):
     lines = ["corner = typical"]
     for band, entry in enumerate(binary_bands()):
         lines.append(f"f_band{band}_fine0_mhz = {entry['fine0_mhz']}")
         lines.append(f"f_band{band}_fine127_mhz = {entry['fine127_mhz']}")
         lsb = 100 * (entry["fine0_mhz"] - entry["fine127_mhz"]) / entry["fine0_mhz"] / 127
-        lines.append(f"fine_bit0_band{band}_lsb = {entry['carry_pct'][0] / lsb}")
-        for k in range(1, 7):
-            lines.append(f"fine_carry{k}_band{band}_lsb = {entry['carry_pct'][k] / lsb}")
+        names = [f"fine_bit0_band{band}"] + [f"fine_carry{k}_band{band}" for k in range(1, 7)]
+        for name, carry in zip(names, entry["carry_pct"]):
+            lines.append(f"{name}_lsb = {carry / lsb}" if form == "lsb" else f"{name}_pct = {carry}")
         lines.append(f"track_span_up_band{band}_pct = 3.2")
         lines.append(f"track_span_down_band{band}_pct = 3.15")
-    table = from_bench_output("\n".join(lines))
+        if form == "pct":
+            lines.append(f"track_carry6_band{band}_pct = 0.06")
+            lines.append(f"track_step65_band{band}_pct = 0.04")
+    table = from_bench_output("\n".join(lines), corner="typical")
     assert table.corner == "typical"
-    assert table.track_gain[0] == pytest.approx(6.35 / 127 / 100)
+    gain = 6.35 / 127 if form == "lsb" else 0.05
+    assert table.track_gain[0] == pytest.approx(gain / 100)
     assert np.allclose(table.frequencies, DcoTable(binary_bands()).frequencies, rtol=1e-9)
     with pytest.raises(TableError):
         from_bench_output("\n".join(line for line in lines if "fine_carry3_band5" not in line))

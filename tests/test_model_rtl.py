@@ -96,7 +96,8 @@ def scenario(table, jitter_ps=0.0):
     gos[230] = 3.0
     # hold and a 5 % step without auto-relock: the flag stands until the timeout ends in cal_fail
     plan(330, logic.CTRL, 0b1001)
-    plan(420, logic.CTRL, 0b0011)
+    # hold stays written through the next search, which must clear it
+    plan(420, logic.CTRL, 0b1011)
     gos[425] = 9.0
     rows = []
     for period in range(560):
