@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""Bench model: characterise the blocks on transistors at one corner, then run the loop model on them."""
+
+import argparse
+import os
+import resource
+import shlex
+import sys
+from pathlib import Path
+
+import characterise as blocks
+import measure
+import rawfile
+import spicebench
+from spicebench import BenchError
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(1, str(ROOT))
+from model.dco import BANDS, DcoTable, TableError  # noqa: E402
+from model.figures import corner_figures, search_residual  # noqa: E402
+
+RATIOS = (9, 18)
+TOP_TRIAL_LIMIT = 1.3e9
+TOP_TRIAL_MARGIN = 1.1
+DETECTOR_SKEWS = (-20e-12, 20e-12, -20e-12)
+# period guesses before the first runs, against typical today; a run that ends too soon runs again
+GUESS_MARGINS = {"tt": 1.15, "ss": 1.6, "ff": 0.95}
+
+
+def word_of(band, fine):
+    return band << blocks.FINE_BITS | fine
+
+
+def table_from(frequencies, gains, source, corner):
+    """The model's DCO table from {(band, fine, track): frequency} and the gain of each band."""
+    bands = []
+    for band in range(BANDS):
+        by_fine = {fine: f for (b, fine, track), f in frequencies.items()
+                   if b == band and track == blocks.TRACK_MID}
+        bands.append(blocks.band_entry(by_fine, gains[band]))
+    return DcoTable(bands, source, corner)
+
+
+def restart_comparisons(table):
+    """(ratio, band, fine) of each restart comparison: the fastest code at N = 18, where the search
+    ends for 900 and for 450 MHz, and fine 0 of the band halfway between those two."""
+    high, low = max(RATIOS), min(RATIOS)
+    high_word, _ = search_residual(table, high)
+    low_word, _ = search_residual(table, low)
+    middle = (high_word + low_word) // 2 >> blocks.FINE_BITS
+    return [(high, 0, 0), (high, high_word >> blocks.FINE_BITS, high_word & blocks.FINE_LAST),
+            (low, middle, 0), (low, low_word >> blocks.FINE_BITS, low_word & blocks.FINE_LAST)]
+
+
+def characterise(run_dir, header, netlist, vdd, corner, process):
+    """Every block run at this corner; returns (table, figures, restart error in s)."""
+    netlist_text = Path(netlist).read_text()
+    dco_loads = blocks.dco_clock_loads(netlist_text)
+    figures = {}
+
+    # band edges, then every major carry and the superposition codes
+    edges = blocks.band_edges(run_dir, header, netlist, vdd, GUESS_MARGINS.get(process, 1.6))
+    frequencies = {}
+    for band, (fastest, slowest) in edges.items():
+        frequencies[(band, 0, blocks.TRACK_MID)] = fastest
+        frequencies[(band, blocks.FINE_LAST, blocks.TRACK_MID)] = slowest
+    random_codes = blocks.superposition_codes()
+    codes = [code for code in blocks.band_codes() if code not in frequencies] + random_codes
+    frequencies.update(blocks.dco_runs(run_dir, "dco_carries", header, netlist, vdd, codes,
+                                       blocks.edge_periods(edges, codes), dco_loads))
+    provisional = table_from(frequencies, [0.0] * BANDS, "", corner)
+
+    # tracking gain, restart error, divider and detector side by side
+    track_codes, track_bands = [], {}
+    for ratio in RATIOS:
+        word, _ = search_residual(provisional, ratio)
+        band, fine = word >> blocks.FINE_BITS, word & blocks.FINE_LAST
+        track_codes += blocks.tracking_codes(band, fine)
+        track_bands[ratio] = (band, fine)
+    track_periods = [1.15 / provisional.frequency(word_of(band, fine)) for band, fine, _ in track_codes]
+    track_decks = blocks.dco_decks("dco_track", header, netlist, vdd, track_codes, track_periods, dco_loads,
+                                   parts=1)
+
+    comparisons = restart_comparisons(provisional)
+    restart_loads = blocks.next_stage_loads(netlist_text, ["monitor_counter", "out_buffer"])
+    restart_text, starts = blocks.restart_deck("restart", header, netlist, vdd, comparisons, restart_loads)
+
+    top_trial = TOP_TRIAL_MARGIN * min(TOP_TRIAL_LIMIT, provisional.fastest_mhz() * 1e6)
+    divider_loads = "\n".join([blocks.next_stage_loads(netlist_text, ["monitor_counter", "out_buffer"]),
+                               blocks.next_stage_loads(netlist_text, ["bbpd"], port="div_clk")])
+    divider_text, windows = blocks.divider_deck("divider", header, netlist, vdd, RATIOS, top_trial,
+                                                divider_loads)
+    detector_text, r1_times = blocks.detector_deck("detector", header, netlist, vdd, DETECTOR_SKEWS)
+
+    blocks.run_decks(run_dir, [("restart", restart_text, ["restart.raw"])] + track_decks
+                     + [("divider", divider_text, ["divider.raw"]), ("detector", detector_text, ["detector.raw"])],
+                     workers=3)
+
+    tracked = blocks.dco_runs(run_dir, "dco_track", header, netlist, vdd, track_codes, track_periods, dco_loads,
+                              ran=True, parts=1)
+    gains = {}
+    for ratio, (band, fine) in track_bands.items():
+        faster, slower = blocks.tracking_codes(band, fine)
+        gain = blocks.track_lsb_percent(tracked[faster], tracked[slower])
+        gains[band] = gain
+        figures[f"track_lsb_pct_n{ratio}"] = gain
+        figures[f"track_lsb_mhz_n{ratio}"] = (tracked[faster] - tracked[slower]) / (2 * blocks.TRACK_SPAN) / 1e6
+        figures[f"track_band_n{ratio}"] = band
+        figures[f"track_fine_n{ratio}"] = fine
+
+    restart_vectors = rawfile.read_raw(blocks.deck_folder(run_dir, "restart") / "restart.raw")
+    errors = blocks.restart_errors(restart_vectors, vdd, comparisons, starts)
+    for (ratio, band, fine), error in zip(comparisons, errors):
+        figures[f"restart_error_n{ratio}_band{band}_fine{fine}_ps"] = error * 1e12
+    restart_error = blocks.worst(errors)
+
+    divider_vectors = rawfile.read_raw(blocks.deck_folder(run_dir, "divider") / "divider.raw")
+    clock = measure.rising_edges(divider_vectors["time"], divider_vectors["v(dco_clk)"], vdd)
+    divided = measure.rising_edges(divider_vectors["time"], divider_vectors["v(div_clk)"], vdd)
+    wrong_counts = 0
+    for ratio, (release, stop) in zip(RATIOS, windows):
+        counts = blocks.divider_counts(clock, divided, release, stop)
+        wrong_counts += int(counts != [ratio * (k + 1) for k in range(len(counts))] or len(counts) != 2)
+    figures["divider_top_trial_mhz"] = top_trial / 1e6
+    figures["divider_wrong_counts"] = wrong_counts
+
+    readings = blocks.detector_readings(rawfile.read_raw(blocks.deck_folder(run_dir, "detector") / "detector.raw"), vdd, r1_times)
+    for index, (skew, _) in enumerate(readings):
+        figures[f"detector_skew{index}_ps"] = skew * 1e12
+    figures["detector_wrong_decisions"] = blocks.wrong_decisions(readings)
+
+    with open(run_dir / "dco_codes.csv", "w") as listing:
+        listing.write("band,fine,track,f_mhz\n")
+        for (band, fine, track), frequency in sorted({**frequencies, **tracked}.items()):
+            listing.write(f"{band},{fine},{track},{frequency / 1e6:.5f}\n")
+
+    table = table_from(frequencies, blocks.band_gains(gains), "", corner)
+    measured = {word_of(band, fine): frequencies[(band, fine, track)] for band, fine, track in random_codes}
+    predicted = {word: table.frequency(word) for word in measured}
+    figures["superposition_error_pct"] = blocks.superposition_error_pct(measured, predicted)
+    return table, figures, restart_error
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(spicebench.CORNERS), default="typical")
+    parser.add_argument("--run-dir", help="run folder (default runs/model/CORNER)")
+    arguments = parser.parse_args()
+    corner = os.environ.get("SIGNOFF_CORNER", arguments.corner)
+    run_dir = spicebench.run_folder(f"model/{arguments.corner}", arguments.run_dir)
+    header, netlist, vdd = spicebench.setup(run_dir, arguments.corner, spicebench.BLOCKS)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    process = os.environ.get("SIGNOFF_PROCESS", spicebench.CORNERS[arguments.corner][0])
+    table, figures, restart_error = characterise(run_dir, header, netlist, vdd, corner, process)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    table.source = " ".join(shlex.quote(part) for part in ["python3", "benches/model_bench.py"] + sys.argv[1:])
+    table.save(run_dir / "dco_table.json")
+    spicebench.print_figures(figures)
+    spicebench.print_figures(corner_figures(table, restart_error))
+    spicebench.print_figures({"restart_error_ps": abs(restart_error) * 1e12, "cpu_seconds": cpu_seconds})
+    if figures["divider_wrong_counts"] or figures["detector_wrong_decisions"]:
+        print("model: the divider or the detector is wrong, so the loop model does not describe this corner",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, TableError, rawfile.RawFileError, ValueError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(2)
