@@ -17,10 +17,10 @@ FIRST_EDGE = 3e-9
 PULSE_WIDTH = 8e-9
 RAMP = 200e-12
 CLEAR_END = 800e-12
-READ_AFTER = 5e-9
+READ_AFTER = 3e-9
 HISTORY_SKEW = 1e-9
-BRACKET = 200e-12
-STEPS = 8
+BRACKET = 100e-12
+STEPS = 7
 TRIALS = STEPS + 2
 # the drivers' delay difference at the pins, which only the detector's input loads move
 PATH_SPREAD = 5e-12
@@ -90,7 +90,7 @@ def control_block(vdd):
     """
     middle = vdd / 2
     trial_edge = FIRST_EDGE + PERIOD
-    stop = trial_edge + READ_AFTER + 1e-9
+    stop = trial_edge + READ_AFTER + 0.5e-9
     lines = [".control", "set num_threads=1", "option reltol=1e-4",
              f"let lo = {-BRACKET!r}", f"let hi = {BRACKET!r}", "let skew = 0", "let k = 0",
              "let history = 0", "let pv_history = vector(7)", "let pv_trial = vector(7)"]

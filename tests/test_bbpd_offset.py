@@ -43,7 +43,7 @@ def log_lines(trials):
 
 # bisection
 
-@pytest.mark.parametrize("threshold", [-37e-12, -3e-12, 0.8e-12, 25e-12, 150e-12])
+@pytest.mark.parametrize("threshold", [-37e-12, -3e-12, 0.8e-12, 25e-12, 80e-12])
 def test_crossing_lands_on_threshold(threshold):
     crossing, width = bisection_crossing(bisect(detector(threshold)), BRACKET, VDD)
     assert width == pytest.approx(2 * BRACKET / 2 ** (TRIALS - 2), rel=1e-6)
