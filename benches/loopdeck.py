@@ -257,16 +257,15 @@ def write_deck(run_dir, name, header, netlist, logic, stimulus_lines, stop_time,
     return deck
 
 
-def run(run_dir, deck):
-    """Run a loop deck; returns (vectors, CPU seconds of the analysis as ngspice counts them).
-
-    ngspice's own count stays right when a bench runs several decks at once, where the children's
-    rusage would mix them.
-    """
+def run_raw(run_dir, deck):
+    """Run a loop deck; returns (path of its raw file, CPU seconds)."""
     raw = Path(deck).with_suffix(".raw")
     raw.unlink(missing_ok=True)
-    _, text, cpu_seconds = spicebench.run_ngspice(run_dir, Path(deck).name, outputs=[raw.name])
-    counted = re.findall(r"Total analysis time \(seconds\) = (\S+)", text)
-    if counted:
-        cpu_seconds = float(counted[-1])
+    _, _, cpu_seconds = spicebench.run_ngspice(run_dir, Path(deck).name, outputs=[raw.name])
+    return raw, cpu_seconds
+
+
+def run(run_dir, deck):
+    """Run a loop deck; returns (vectors, CPU seconds)."""
+    raw, cpu_seconds = run_raw(run_dir, deck)
     return spicebench.read_raw(raw), cpu_seconds

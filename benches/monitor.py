@@ -4,7 +4,7 @@
 import argparse
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -232,7 +232,7 @@ def run_case(case, run_dir, header, netlist, vdd, logic, word, max_step):
             run_dir, case, header, netlist, logic, stimulus(vdd, word, hold=False), stop, max_step,
             loopdeck.saves(logic=saved_logic + ["fast"], analog=["en", "dco_clk"]),
             f"Tulvane locked at N = {MONITOR_RATIO} from a warm start")
-        return loopdeck.run(run_dir, deck) + ({"stop": stop},)
+        return loopdeck.run_raw(run_dir, deck) + ({"stop": stop},)
 
     saved = loopdeck.saves(logic=saved_logic, analog=["en", "dco_clk"])
     event = source_edge(FIRST_WINDOW + WINDOW_SPACING + STEP_INTO_WINDOW)
@@ -241,7 +241,7 @@ def run_case(case, run_dir, header, netlist, vdd, logic, word, max_step):
         deck = loopdeck.write_deck(
             run_dir, case, header, netlist, logic, stimulus(vdd, word, hold=True), stop, max_step, saved,
             f"Tulvane monitor, DCO stopped at {event * 1e9:.1f} ns", analog=small_analog(vdd, stop, event))
-        return loopdeck.run(run_dir, deck) + ({"stop": stop, "event": event},)
+        return loopdeck.run_raw(run_dir, deck) + ({"stop": stop, "event": event},)
 
     scale = 1 + STEP if case == "up" else 1 / (1 + STEP)
     last_read = FIRST_WINDOW + 3 * WINDOW_SPACING - 1
@@ -251,7 +251,7 @@ def run_case(case, run_dir, header, netlist, vdd, logic, word, max_step):
         f"Tulvane monitor, reference {'up' if case == 'up' else 'down'} 5 % at {event * 1e9:.1f} ns",
         reference_line=loopdeck.reference(REFERENCE_DELAY, event, step_scale=scale),
         analog=small_analog(vdd, stop))
-    return loopdeck.run(run_dir, deck) + ({"stop": stop, "event": event},)
+    return loopdeck.run_raw(run_dir, deck) + ({"stop": stop, "event": event},)
 
 
 def node(vectors, name):
@@ -335,16 +335,19 @@ def main():
         raise BenchError(f"warm word {word} outside the search word's range")
     print(f"# warm word {word:010b} (band {word >> 7}, fine {word & 0x7F})")
 
-    # the whole loop first, as it takes longest
+    # the whole loop first, as it takes longest; each run in a process of its own, so that each
+    # counts only its own ngspice's CPU time
     order = sorted(cases, key=lambda case: case != "locked")
-    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-        results = dict(zip(order, pool.map(
-            lambda case: run_case(case, run_dir, header, netlist, vdd, logic, word, max_step), order)))
+    with ProcessPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        runs = {case: pool.submit(run_case, case, run_dir, header, netlist, vdd, logic, word, max_step)
+                for case in order}
+        results = {case: run.result() for case, run in runs.items()}
 
     figures = {"warm_word": word}
     for case in order:
-        vectors, cpu, info = results[case]
-        figures.update(evaluate(case, vectors, vdd, info))
+        raw, cpu, info = results[case]
+        figures.update(evaluate(case, spicebench.read_raw(raw), vdd, info))
+        figures[f"{case}_cpu_seconds"] = cpu
         figures[f"{case}_cpu_seconds_per_period"] = cpu / (info["stop"] / REFERENCE_PERIOD)
     detects = [figures[f"{case}_detect_cycles"] for case in ("up", "down") if case in cases]
     if detects:
