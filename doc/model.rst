@@ -40,18 +40,21 @@ the weight of bit *k*, the weight follows from the carry ``c[b, k]`` as::
 
 The weights of a band are then scaled by one common factor so that the sum of all seven meets the
 measured period at fine code 127 exactly. That factor less one is kept as ``superposition_error`` and
-is 4 to 10 % at typical. A common factor keeps the sign of every carry step. With ``g[b]`` the
+is 4 to 11 % at typical, the bits weighing more alone than together. A common factor keeps the sign of every carry step. With ``g[b]`` the
 tracking gain per LSB as a fraction, the frequency of word {band, fine} and tracking code ``t`` is::
 
     f = 1 / ((P0[b] + sum(fine_k * w[b, k])) * (1 + g[b] * (t - 64)))
 
 The DCO figures come from the table at tracking code 64. A monotonic error is a code step that does
 not slow the ring, counted along each band's 127 fine steps and from band to band at fine code 0. A
-gap is a stretch of 450 to 900 MHz between two neighbouring words in frequency, measured in period
-and counted in nominal fine steps of the faster word's band, that is its fine span in period over 127.
-Measured in period, a band of evenly weighted bits steps exactly one nominal step from code to code,
-although its steps in frequency grow towards fine code 0. A range end that no word reaches gives an
-infinite gap.
+gap is a stretch of 450 to 900 MHz between two neighbouring words in frequency. It is measured in
+period and counted in nominal fine steps, a band's fine span in period over 127. Measured in period,
+a band of evenly weighted bits steps exactly one nominal step from code to code, although its steps
+in frequency grow towards fine code 0. A gap inside the span of one or more bands counts in steps of
+the coarsest of them, and a hole that no band spans counts in steps of the band of the word just above
+it, the word on which the search ends. A range end that no word reaches gives an infinite gap. Where
+one band alone spans a stretch, this figure is that band's largest code step there, so a differential
+nonlinearity of a fraction of a percent shows in it.
 
 ``python3 -m model.dco --from-bench OUTPUT --output TABLE`` builds a table from what
 ``benches/dco_core_tune.py --carry-bands 0,1,2,3,4,5,6,7`` prints. The tracking gain is the bank's
@@ -225,9 +228,10 @@ Results at typical
 ------------------
 
 All figures below are from the model, deterministic, with the DCO table
-``tests/cases/dco_table_typical.json``. That table was built from the schematic DCO bench at
-typical (tt, 1.20 V, 25 C) by ``python3 benches/dco_core_tune.py --carry-bands 0,1,2,3,4,5,6,7``
-and ``python3 -m model.dco --from-bench``. The restart error is the -26 ps that ``make restart``
+``tests/cases/dco_table_typical.json``. That table was built from the schematic DCO core with
+thermometer band paths at typical (tt, 1.20 V, 25 C) by
+``python3 benches/dco_core_tune.py --corner typical --carry-bands 0,1,2,3,4,5,6,7`` and
+``python3 -m model.dco --from-bench``. The restart error is the -26 ps that ``make restart``
 measured at N = 18. The run is
 ``python3 -m model.figures tests/cases/dco_table_typical.json --restart-error-ps -26``.
 
@@ -239,26 +243,27 @@ measured at N = 18. The run is
      - Value
      - Limit
    * - ``dco_slowest_mhz``
-     - 321.2
+     - 277.6
      - at most 450
    * - ``dco_fastest_mhz``
-     - 1538.5
+     - 1647.4
      - at least 900
    * - ``dco_monotonic_errors``
-     - 1 (band 1 is faster than band 0 at fine code 0)
+     - 0
      - 0
    * - ``dco_widest_gap_steps``
-     - 48.0 (no word between 481 and 540 MHz)
+     - 1.0019 (band 3 alone from 745 to 757 MHz, bit 0 at 1.002 steps)
      - 1.0
    * - ``relock_cycles``, worst of the stress set
-     - 38
+     - 39
      - 40
    * - ``lock_cycles``, cold start at N = 18
      - 34
      - 22 (stretch)
    * - ``tracking_bw_mhz``, no random jitter
-     - 2.70
+     - 2.93 (N = 18), 2.77 at N = 9
      - 2.5
 
 The bandwidth misses its limit in the final gear as built. The same measurement with the final gear
-at Kp 1/32 and Ki 1/512 LSB gives 1.43 MHz at both ratios.
+at Kp 1/32 and Ki 1/512 LSB gives 1.50 MHz at N = 9 and 1.37 MHz at N = 18. The gap misses its limit
+by the differential nonlinearity of band 3 where bands 2 and 4 do not overlap.

@@ -13,7 +13,6 @@ BANDS = 8
 FINE_BITS = 7
 LAST_FINE = 2 ** FINE_BITS - 1
 TRACK_MID = 64
-WORDS = BANDS << FINE_BITS
 
 
 class TableError(ValueError):
@@ -152,21 +151,27 @@ class DcoTable:
         """Widest stretch of [low, high] that no search word reaches, in nominal fine steps.
 
         Every fine bit adds a fixed load, so a band's nominal fine step is its fine span in period over
-        127, and a gap is measured in period too. A band of evenly weighted bits then steps exactly one
+        127, and gaps are measured in period too. A band of evenly weighted bits then steps exactly one
         nominal fine step from code to code, although its steps in frequency grow towards fine code 0.
-        A gap counts in steps of the band of the word just above it, the word the search ends on for a
-        target inside the gap. A range end that no word reaches gives an infinite gap.
+        A gap inside the range of one or more bands counts in steps of the coarsest of them, since each
+        of them reaches it within its own step. A hole that no band spans counts in steps of the band
+        of the word just above it, the word that the search ends on for a target inside the hole. A
+        range end that no word reaches gives an infinite gap.
         """
         periods = self.periods.reshape(-1)
         bands = np.repeat(np.arange(BANDS), LAST_FINE + 1)
         order = np.argsort(periods)
         periods, bands = periods[order], bands[order]
-        steps = (self.periods[:, LAST_FINE] - self.periods[:, 0]) / LAST_FINE
+        first, last = self.periods[:, 0], self.periods[:, LAST_FINE]
+        steps = (last - first) / LAST_FINE
         if np.any(steps <= 0) or periods[0] > 1 / high or periods[-1] < 1 / low:
             return math.inf
         shorter, longer = periods[:-1], periods[1:]
         width = np.clip(np.minimum(longer, 1 / low) - np.maximum(shorter, 1 / high), 0, None)
-        return float(np.max(width / steps[bands[:-1]]))
+        spanning = (first[None, :] <= shorter[:, None]) & (longer[:, None] <= last[None, :])
+        unit = np.where(spanning.any(axis=1), np.max(np.where(spanning, steps[None, :], 0), axis=1),
+                        steps[bands[:-1]])
+        return float(np.max(width / unit))
 
     def figures(self):
         return {
