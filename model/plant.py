@@ -10,14 +10,15 @@ COUNT_TOP = 2 ** 9 - 1
 class Plant:
     """DCO, divider, detector and monitor counter seen from the logic.
 
-    Time runs in reference periods. A comparison restarts the ring on a reference edge R0 and decides
+    The plant steps one reference period at a time. A comparison restarts the ring on a reference edge R0 and decides
     on the next one. In free running, period() spans one falling reference edge to the next with one
     code, because the logic changes the code on falling edges, and the detector decides at the rising
     edge in its middle. That gives the half-period decision-to-code latency of the RTL.
 
     The phase error is the divided edge less the reference edge at the detector, in seconds, so a
     negative phase is a fast DCO. restart_error is the first divided edge after a restart less the
-    reference's replica edge less N steady DCO periods, as the restart bench measures it.
+    reference's replica edge less N steady DCO periods, as the restart bench measures it. The detector
+    reads fast when the phase is below offset, so a loop settles with its divided edge offset late.
     """
 
     def __init__(self, table, ratio, restart_error=0.0, reference_period=20e-9,
