@@ -91,6 +91,18 @@ def test_gap_in_fine_steps():
     assert DcoTable(binary_bands(fastest_mhz=880)).widest_gap_steps() == math.inf
 
 
+def test_gap_shows_a_heavy_bit_where_one_band_spans_alone():
+    bands = binary_bands()
+    for band in bands:
+        period = 1e-6 / band["fine0_mhz"]
+        step = 0.002 * period
+        weights = [1.3 * step] + [2 ** k * step for k in range(1, 7)]
+        band["carry_pct"] = [100 * (1 - (period + sum(weights[:k])) / (period + weights[k])) for k in range(7)]
+        band["fine127_mhz"] = 1e-6 / (period + sum(weights))
+    # bit 0 steps 1.3 weights against a nominal step of 127.3 / 127
+    assert DcoTable(bands).widest_gap_steps() == pytest.approx(1.3 * 127 / 127.3, rel=1e-9)
+
+
 def test_table_round_trip(table, tmp_path):
     path = tmp_path / "table.json"
     table.save(path)
