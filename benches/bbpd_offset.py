@@ -33,8 +33,8 @@ DECK = """* bbpd offset
 .include {netlist}
 .option method=trap
 
-* supply ramp and clear pulse from all nodes at zero: each trial starts without an operating point,
-* whose search takes source stepping through the latches and costs as much as the trial
+* Each trial starts from all nodes at zero with a supply ramp and a clear pulse, because the
+* operating point needs source stepping through the latches and costs as much as the trial.
 vvdd vdd 0 pwl(0 0 {ramp} {vdd})
 vvss vss 0 0
 
@@ -51,7 +51,7 @@ xdiv div_src div_clk vdd vss drive
 xarm arm_src arm vdd vss drive
 xclr clear_src clear vdd vss drive
 
-* tracking: armed, never cleared, reference at 50 MHz; divided clock as history pulse plus trial pulse
+* tracking, armed and never cleared, with the divided clock as a history pulse plus a trial pulse
 vref ref_src 0 pulse(0 {vdd} {ref_delay} {edge} {edge} {ref_width} {period})
 vhistory div_src div_mid pulse(0 {vdd} {history_delay} {edge} {edge} {pulse_width} 1)
 vtrial div_mid 0 pulse(0 {vdd} {trial_delay} {edge} {edge} {pulse_width} 1)
