@@ -35,9 +35,10 @@ FIRST_WINDOW = GO_CYCLE + 4
 # written once the first window has raised lock.
 HOLD_CYCLE = FIRST_WINDOW + 9
 LOCKED_WINDOWS = 3
-# A step two periods into the second window leaves that window 2.7 counts off at N = 9, under the
-# threshold, so the flag comes from the next window, near the slowest case.
-STEP_INTO_WINDOW = 2
+# A step four periods into the second window leaves that window about 1.8 counts off at N = 9, so
+# the threshold is not met until the next full window. A step earlier in the window can reach the
+# threshold there by the count's quantisation alone.
+STEP_INTO_WINDOW = 4
 DCO_SEARCH_SETTLE = 2e-9
 DCO_SEARCH_PERIODS = 12
 
