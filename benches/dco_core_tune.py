@@ -216,23 +216,43 @@ def monotonic_errors(curves, band_starts):
     return wrong + sum(1 for faster, slower in zip(band_starts, band_starts[1:]) if slower >= faster)
 
 
-def widest_gap_steps(edges, low, high):
-    """Widest stretch of [low, high] that no code reaches, in fine steps of the band above it.
+def code_frequencies(points):
+    """Every fine code's frequency from a band's measured (fine, Hz) points, the period linear between them.
 
-    edges[band] = (fastest, slowest, fine step), each band reaching its interval in fine steps, so
-    overlapping bands leave one fine step at most, a hole between bands its width, and a range
-    end that no band reaches an infinite gap.
+    The fine bank adds capacitance in equal units, so the period, not the frequency, is linear in the code.
     """
-    bands = sorted(edges, reverse=True)
-    if bands[0][0] < high or min(slowest for _, slowest, _ in bands) > low:
+    points = sorted(points)
+    if len(points) < 2 or points[0][0] != 0 or points[-1][0] != LAST_FINE:
+        raise BenchError(f"fine codes 0 and {LAST_FINE} are needed, got {[fine for fine, _ in points]}")
+    frequencies = []
+    for (fine_a, f_a), (fine_b, f_b) in zip(points, points[1:]):
+        for fine in range(fine_a, fine_b):
+            period = 1 / f_a + (1 / f_b - 1 / f_a) * (fine - fine_a) / (fine_b - fine_a)
+            frequencies.append(1 / period)
+    return frequencies + [points[-1][1]]
+
+
+def widest_gap_steps(curves, low, high):
+    """Widest interval of [low, high] that no code reaches, in nominal fine steps.
+
+    curves[band] holds the band's measured (fine, Hz) points. A band's nominal step is its span
+    over 127, and a gap between codes of two bands is measured in the coarser band's step. A range
+    end that no code reaches gives an infinite gap.
+    """
+    codes = []
+    for band, points in enumerate(curves):
+        frequencies = code_frequencies(points)
+        step = (frequencies[0] - frequencies[-1]) / LAST_FINE
+        if not step > 0:
+            raise BenchError(f"band {band} has no fine span")
+        codes += [(f, step) for f in frequencies]
+    codes.sort(reverse=True)
+    if codes[0][0] < high or codes[-1][0] > low:
         return float("inf")
-    worst = 1.0
-    reached, step = bands[0][1], bands[0][2]
-    for fastest, slowest, next_step in bands[1:]:
-        if fastest < reached and fastest < high and reached > low:
-            worst = max(worst, (reached - fastest) / step)
-        if slowest < reached:
-            reached, step = slowest, next_step
+    worst = 0.0
+    for (upper, upper_step), (lower, lower_step) in zip(codes, codes[1:]):
+        if lower < high and upper > low:
+            worst = max(worst, (upper - lower) / max(upper_step, lower_step))
     return worst
 
 
@@ -292,8 +312,8 @@ def main():
                                  for b in range(BANDS - 1)))
     curves = [[f(band, fine) for fine in fines] for band in range(BANDS)]
     put("curve_wrong_way_steps", monotonic_errors(curves, [f(band, 0) for band in range(BANDS)]))
-    edges = [(f(band, 0), f(band, LAST_FINE), f(band, 0) * lsb[band] / 100) for band in range(BANDS)]
-    put("widest_gap_450_900_fine_steps", widest_gap_steps(edges, 450e6, 900e6))
+    points = [[(fine, f(band, fine)) for fine in fines] for band in range(BANDS)]
+    put("widest_gap_450_900_fine_steps", widest_gap_steps(points, 450e6, 900e6))
     put("fb_swing_min_v", min(r["fb_swing"] for r in curve.values()))
     put("restart_offset_max_ps", max(abs(r["restart"]) for r in curve.values()) * 1e12)
     put("restart_offset_band0_ps", curve[tag_of(0, 0)]["restart"] * 1e12)
@@ -348,8 +368,7 @@ def main():
         put(f"track_span_down_band{band}_pct", 100 * (track[TRACK_MID] - track[2 ** TRACK_BITS - 1]) / track[TRACK_MID])
 
     # power near 900 MHz, DCO alone
-    band, fine = min(((b, fi) for b in range(BANDS) for fi in fines), key=lambda code: abs(f(*code) - 900e6))
-    fine = nearest_fine(f(band, 0), lsb[band], 900e6)
+    band, fine = nearest_code(points, 900e6)
     power = run({tag_of(band, fine): (band, fine, TRACK_MID)}, "power")[tag_of(band, fine)]
     put("power_code_band", band)
     put("power_code_fine", fine)
@@ -357,10 +376,11 @@ def main():
     put("power_mw", power["power"] * 1e3)
 
 
-def nearest_fine(fastest, lsb_pct, target):
-    """The fine code that brings a band from its fine-0 frequency closest to target, linearly."""
-    fine = round((1 - target / fastest) * 100 / lsb_pct)
-    return min(max(fine, 0), LAST_FINE)
+def nearest_code(curves, target):
+    """(band, fine) closest to target, in the slowest band that reaches it."""
+    band = max((b for b, points in enumerate(curves) if max(f for _, f in points) >= target), default=0)
+    frequencies = code_frequencies(curves[band])
+    return band, min(range(LAST_FINE + 1), key=lambda fine: abs(frequencies[fine] - target))
 
 
 if __name__ == "__main__":

@@ -298,12 +298,14 @@ def fine_for(curve, band, target):
 def corner_cases(curve):
     """(name, N, [(band, fine) per comparison], expected fast per comparison or None)."""
     cases = []
-    for ratio, target in TARGETS.items():
-        band, _ = search(curve, target)
-        cases += [(f"restart_n{ratio}_fine0", ratio, [(band, 0)], None),
-                  (f"restart_n{ratio}_fine{LAST_FINE}", ratio, [(band, LAST_FINE)], None)]
+    for end, ratio in (("high", 18), ("low", 9)):
+        band, _ = search(curve, TARGETS[ratio])
+        # At fine code 127 the ring runs a third slow, and at N = 18 its divided edge would pass the
+        # sample; the error does not depend on N, so that end is run at N = 9.
+        cases += [(f"restart_{end}_band_fine0", ratio, [(band, 0)], None),
+                  (f"restart_{end}_band_fine{LAST_FINE}", 9, [(band, LAST_FINE)], None)]
     band, fine = search(curve, TARGETS[18])
-    fast, slow = (band, max(fine - 3, 0)), (band, min(fine + 1, LAST_FINE))
+    fast, slow = (band, max(fine - 2, 0)), (band, min(fine + 3, LAST_FINE))
     cases += [("fast_then_slow", 18, [fast, slow], [1, 0]),
               ("slow_then_fast", 18, [slow, fast], [0, 1]),
               ("fast_then_no_edge", 18, [fast, SLOWEST], [1, 0])]
@@ -339,7 +341,7 @@ def main():
     failures = []
     restart_errors = []
     captured_r0 = wrong_readings = 0
-    print("# case  comparison  band fine  dco_mhz  restart_error_ps  edge_lead_ps  div_edges  fast  expected"
+    print("# case  N  comparison  band fine  dco_mhz  restart_error_ps  edge_lead_ps  div_edges  fast  expected"
           "  r0_captured  r1_captured")
     decks = {name: write_deck(run_dir, name, header, netlist, vdd, ratio, codes, len(codes))
              for name, ratio, codes, expected in chosen}
@@ -359,7 +361,7 @@ def main():
             want = "-" if expected is None else expected[index]
             error = result.get("restart_error_ps", float("nan"))
             lead = result.get("edge_lead_ps", float("nan"))
-            print(f"# {name}  {index}  {code[0]} {code[1]:3d}  {result['dco_mhz']:8.2f}  {error:8.1f}"
+            print(f"# {name}  {ratio}  {index}  {code[0]} {code[1]:3d}  {result['dco_mhz']:8.2f}  {error:8.1f}"
                   f"  {lead:8.1f}  {result['divided_edges_before_sample']:3d}  {result['fast']}  {want}"
                   f"  {result['r0_captured']}  {result['r1_captured']}")
             prefix = f"{name}_{index}"

@@ -140,3 +140,79 @@ clkb                                                    2           0.4
 ======================================================  ==========  =========
 
 The block carries 73 um, 15 fF in all.
+
+dco_core
+--------
+
+The ring takes three columns of 21 um side by side, one for each stage in ring order from the
+left. Each column holds its stage driver at the top (the NAND in the first one, 9 um high), then
+the eight band paths from that stage to the next in rows of 2.7 um at most, band 0's wide pair
+first (23 um in all), and at the bottom the load bank of the node those paths drive. Half of the
+fine bank (on ``a2``) sits under the first column, the other half (on ``a3``) under the second and
+the tracking bank (on ``fb``) under the third, each an array of unit cells 16 wide and 14 to 18 um
+high. The sizes are the kit's MOS cells: fingers at 0.51 um pitch at minimum length, end
+diffusions of 0.34 um, and 0.62 um more each way for a PMOS well. The block is about 68 um by
+50 um, with ``en`` and its ``rppd`` at the NAND and the ``dco_clk`` buffer at the right edge.
+
+``n1`` to ``n3`` run from their driver down the input side of their paths. ``a2``, ``a3`` and
+``fb`` run down the output side of their paths and through their bank, and then across to the
+next column's driver and up its gates. ``fb`` crosses two columns back to the NAND and reaches the
+buffer. The band select lines, their complements and the tracking code lines cross all three
+columns on their path row or bank, and the fine code lines cross the two fine half-banks. Each
+``fine_s`` node runs along its bit's unit cells in both half-banks, with its switch between them.
+The NAND's stack node ``s1`` is shared diffusion and gets none.
+
+========================================  ==========  =============
+net                                       route (um)  wire (fF)
+========================================  ==========  =============
+fb                                        119         23.8
+a2, a3                                    98 each     19.6 each
+band_sel0 to band_sel7, track0 to track6  65 each     13.0 each
+band_n0 to band_n7, fine_s6               62 each     12.4 each
+fine_s5, fine_s4                          56, 53      11.2, 10.6
+fine0 to fine6                            44 each     8.8 each
+fine_s3, fine_s2, fine_s1                 39, 32, 28  7.8, 6.4, 5.6
+n1, n2, n3                                27 each     5.4 each
+fine_s0                                   26          5.2
+track_s6, track_s5, track_s4              17, 15, 14  3.4, 3.0, 2.8
+en_d                                      9           1.8
+track_s3, dco_clk                         8 each      1.6 each
+en, track_s2                              5 each      1.0 each
+track_s0, track_s1, fb_n                  3 each      0.6 each
+========================================  ==========  =============
+
+The block carries 2,560 um, 511 fF in all, most of it on the static code lines. The ring's own
+nodes carry 397 um, 79 fF.
+
+ring_enable
+-----------
+
+The 111 devices sit in schematic order in two rows of 28 um on a shared rail, 0.5 um each. The
+top row holds the clock inverter, the go gate, both masters and their slaves, the ``en`` driver
+and the ``arm`` and ``clear`` gates. The bottom row holds the ``track_mode`` flip-flops and the
+replica of the restart path up to the ``ref_cmp`` buffer at its right end. The pins are on the
+left edge, so ``ref_cmp`` crosses the bottom row.
+
+=======================================================================  ==========  =========
+net                                                                      route (um)  wire (fF)
+=======================================================================  ==========  =========
+ck_b, ref_clk                                                            38 each     7.6 each
+tm, t                                                                    33 each     6.6 each
+track_mode, en, ref_cmp                                                  28 each     5.6 each
+clear                                                                    26          5.2
+arm                                                                      25          5.0
+t1m                                                                      20          4.0
+x                                                                        19          3.8
+mf                                                                       14          2.8
+mr, e_r                                                                  12 each     2.4 each
+go_b, t1                                                                 10 each     2.0 each
+x_copy                                                                   9           1.8
+rt_ck                                                                    8           1.6
+fb_copy, clk_copy                                                        6 each      1.2 each
+c_b, rt_qb                                                               5 each      1.0 each
+mr_q, mr_n, mf_q, en_copy, en_copy_d, rt_ck_b, rt_x, rt_y, rt_q, rt_q_b  4 each      0.8 each
+run                                                                      3           0.6
+mr_p, mf_n                                                               2 each      0.4 each
+=======================================================================  ==========  =========
+
+The block carries 460 um, 92 fF in all. Its other nodes are series nodes of shared diffusion.

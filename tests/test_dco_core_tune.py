@@ -59,24 +59,59 @@ def test_monotonic_errors_counts_fine_and_band_steps():
     assert tune.monotonic_errors(good, [8.5, 10]) == 1
 
 
-def test_widest_gap_overlap_is_one_step_and_hole_counts():
-    step = 2e6
-    overlapping = [(1000e6, 700e6, step), (800e6, 420e6, step)]
-    assert tune.widest_gap_steps(overlapping, 450e6, 900e6) == pytest.approx(1.0)
-    holed = [(1000e6, 700e6, step), (690e6, 420e6, step)]
-    assert tune.widest_gap_steps(holed, 450e6, 900e6) == pytest.approx(5.0)
-    assert tune.widest_gap_steps(list(reversed(holed)), 450e6, 900e6) == pytest.approx(5.0)
+def band(fastest, slowest):
+    """Measured points of a band whose period grows linearly with the fine code."""
+    return [(fine, 1 / (1 / fastest + (1 / slowest - 1 / fastest) * fine / tune.LAST_FINE)) for fine in (0, 64, 127)]
+
+
+def test_code_frequencies_period_linear():
+    frequencies = tune.code_frequencies(band(1000e6, 500e6))
+    assert len(frequencies) == 128
+    assert frequencies[0] == pytest.approx(1000e6) and frequencies[-1] == pytest.approx(500e6)
+    # the first step is the widest: four times the last for a span of two
+    first, last = frequencies[0] - frequencies[1], frequencies[-2] - frequencies[-1]
+    assert first / last == pytest.approx(4, rel=0.03)
+
+
+def test_code_frequencies_needs_both_ends():
+    with pytest.raises(BenchError):
+        tune.code_frequencies([(0, 1e9), (64, 0.9e9)])
+
+
+def test_widest_gap_single_band_is_its_first_step():
+    gap = tune.widest_gap_steps([band(1000e6, 400e6)], 450e6, 900e6)
+    # nominal step 600/127 MHz; the widest step inside 450 to 900 MHz is the one through 900
+    frequencies = tune.code_frequencies(band(1000e6, 400e6))
+    expected = max(a - b for a, b in zip(frequencies, frequencies[1:]) if b < 900e6 and a > 450e6) / (600e6 / 127)
+    assert gap == pytest.approx(expected)
+    assert 1.5 < gap < 2.5
+
+
+def test_widest_gap_hole_between_bands_in_either_order():
+    bands = [band(1000e6, 700e6), band(690e6, 400e6)]
+    assert tune.widest_gap_steps(bands, 450e6, 900e6) == pytest.approx(10e6 / (300e6 / 127), rel=0.01)
+    assert tune.widest_gap_steps(list(reversed(bands)), 450e6, 900e6) == pytest.approx(10e6 / (300e6 / 127), rel=0.01)
+
+
+def test_widest_gap_overlap_interleaves():
+    alone = tune.widest_gap_steps([band(1000e6, 400e6)], 450e6, 900e6)
+    # a second band whose codes fall half way between the first band's codes
+    half = (1 / 400e6 - 1 / 1000e6) / tune.LAST_FINE / 2
+    both = tune.widest_gap_steps([band(1000e6, 400e6), band(1 / (1 / 1000e6 + half), 1 / (1 / 400e6 + half))],
+                                 450e6, 900e6)
+    assert both == pytest.approx(alone / 2, rel=0.05)
 
 
 def test_widest_gap_range_end_missed_is_infinite():
-    assert tune.widest_gap_steps([(880e6, 420e6, 2e6)], 450e6, 900e6) == float("inf")
-    assert tune.widest_gap_steps([(1000e6, 460e6, 2e6)], 450e6, 900e6) == float("inf")
+    assert tune.widest_gap_steps([band(880e6, 420e6)], 450e6, 900e6) == float("inf")
+    assert tune.widest_gap_steps([band(1000e6, 460e6)], 450e6, 900e6) == float("inf")
 
 
-def test_nearest_fine_known_answer_and_clamp():
-    assert tune.nearest_fine(1000e6, 0.25, 900e6) == 40
-    assert tune.nearest_fine(1000e6, 0.25, 1100e6) == 0
-    assert tune.nearest_fine(1000e6, 0.25, 100e6) == tune.LAST_FINE
+def test_nearest_code_picks_the_slowest_band_that_reaches():
+    curves = [band(1200e6, 800e6), band(950e6, 600e6), band(850e6, 500e6)]
+    code = tune.nearest_code(curves, 900e6)
+    assert code[0] == 1
+    assert tune.code_frequencies(curves[1])[code[1]] == pytest.approx(900e6, rel=0.003)
 
 
 def test_search_ends_on_the_slowest_fast_code():
@@ -94,8 +129,8 @@ def test_corner_cases_band_trial_two_bands_up():
     first, second = cases["band_trial_overspeed"]
     assert restart.frequency(curve, *first) == pytest.approx(891e6, rel=0.003)
     assert second == (first[0] - 2, 0)
-    assert cases["restart_n18_fine0"] == [(2, 0)]
-    assert cases["restart_n9_fine127"][0][1] == restart.LAST_FINE
+    assert cases["restart_high_band_fine0"] == [(2, 0)]
+    assert cases["restart_low_band_fine127"][0] == (6, restart.LAST_FINE)
 
 
 def test_read_curve_missing_and_garbled_fail(tmp_path):
