@@ -159,10 +159,10 @@ def subtraction_search(frequency_of, target, bits=10):
 
 # DCO search for the warm word
 
-def dco_trial(run_dir, header, netlist, vdd, select, word, max_step):
+def dco_trial(run_dir, header, netlist, vdd, select, word, target, max_step):
     """DCO frequency at a search word, tracking code at mid-scale."""
     band, fine = word >> 7, word & 0x7F
-    stop = DCO_SEARCH_SETTLE + DCO_SEARCH_PERIODS / (MONITOR_RATIO / REFERENCE_PERIOD)
+    stop = DCO_SEARCH_SETTLE + DCO_SEARCH_PERIODS / target
     levels = {f"band_sel{bit}": (select[band] >> bit) & 1 for bit in range(8)}
     levels.update({f"fine{bit}": (fine >> bit) & 1 for bit in range(7)})
     levels.update({f"track{bit}": (TRACK_MID >> bit) & 1 for bit in range(7)})
@@ -191,16 +191,17 @@ def dco_trial(run_dir, header, netlist, vdd, select, word, max_step):
     return measure.frequency(edges)
 
 
-def warm_word(run_dir, header, netlist, vdd, table, max_step):
+def dco_search(run_dir, header, netlist, vdd, table, ratio, max_step):
+    """The search word for N times the reference on the DCO alone: (word, its frequency)."""
     select = {band: code for code, band in table.items()}
-    target = MONITOR_RATIO / REFERENCE_PERIOD
+    target = ratio / REFERENCE_PERIOD
     word, trials = subtraction_search(lambda trial: dco_trial(run_dir, header, netlist, vdd, select, trial,
-                                                              max_step), target)
+                                                              target, max_step), target)
     for trial, frequency in trials:
         print(f"# dco search  trial {trial:010b}  {frequency / 1e6:8.2f} MHz  {'kept' if frequency >= target else ''}")
     if word in (0, 0x3FF):
         raise BenchError(f"the DCO search ended at {word:010b}, outside the DCO's range")
-    return word
+    return word, dict(trials)[word]
 
 
 # runs
@@ -331,7 +332,7 @@ def main():
 
     word = arguments.word
     if word is None:
-        word = warm_word(run_dir, header, netlist, vdd, table, max_step)
+        word, _ = dco_search(run_dir, header, netlist, vdd, table, MONITOR_RATIO, max_step)
     if not 0 < word < 0x3FF:
         raise BenchError(f"warm word {word} outside the search word's range")
     print(f"# warm word {word:010b} (band {word >> 7}, fine {word & 0x7F})")

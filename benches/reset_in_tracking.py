@@ -8,16 +8,17 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loopdeck  # noqa: E402
 import measure  # noqa: E402
+import monitor  # noqa: E402
 import rawfile  # noqa: E402
 import spicebench  # noqa: E402
-from restart import (LOGIC_DELAY, MAX_STEP, band_fine_sources, level_source, reference_driver,  # noqa: E402
-                     source_fall, source_rise)
+from restart import (LOGIC_DELAY, MAX_STEP, REFERENCE_PERIOD, band_fine_sources, level_source,  # noqa: E402
+                     reference_driver, source_fall, source_rise)
 from spicebench import CORNERS, ROOT, BenchError  # noqa: E402
 
 BLOCKS = ["ring_enable", "dco_core", "out_buffer"]
-CODE = (1, 112)
-NOMINAL_PERIOD = 1 / 898.35e6
+RATIO = 18
 SHORTEST_ALLOWED = 555e-12
 PERIODS_PER_CASE = 3
 FIRST_CASE = 2
@@ -78,7 +79,7 @@ def device_count(netlist, blocks):
     return sum(counts.values())
 
 
-def write_deck(run_dir, header, netlist, vdd, phases):
+def write_deck(run_dir, header, netlist, vdd, phases, word, period):
     """One deck, one case every three reference periods.
 
     Case k enters tracking at the falling edge of period j (ring starts at the next rising
@@ -88,7 +89,7 @@ def write_deck(run_dir, header, netlist, vdd, phases):
     for k in range(phases):
         j = FIRST_CASE + PERIODS_PER_CASE * k
         enter = source_fall(j) + LOGIC_DELAY
-        leave = source_fall(j + 1) + LOGIC_DELAY + NOMINAL_PERIOD * k / phases
+        leave = source_fall(j + 1) + LOGIC_DELAY + period * k / phases
         track_points += [(enter, 1), (leave, 0)]
         gate_points += [(enter, 1), (leave, 0)]
         cases.append({"enter": enter, "start": source_rise(j + 1), "leave": leave,
@@ -122,7 +123,7 @@ def write_deck(run_dir, header, netlist, vdd, phases):
     lines += level_source("run", [(0, 0)], vdd)
     lines += level_source("track_mode", track_points, vdd)
     lines += level_source("out_en", gate_points, vdd)
-    lines += band_fine_sources([CODE], [0.0], vdd)
+    lines += band_fine_sources([(word >> 7, word & 0x7F)], [0.0], vdd)
     lines += ["",
               f".tran 5p {stop:.4e} 0 {MAX_STEP:.3e}",
               ".option method=trap klu",
@@ -202,7 +203,15 @@ def main():
     header, netlist, vdd = spicebench.setup(run_dir, arguments.corner, BLOCKS)
     print(f"device_count = {device_count(netlist, BLOCKS)}")
 
-    deck, cases = write_deck(run_dir, header, netlist, vdd, arguments.phases)
+    # The search ends on the slowest word still at or above 900 MHz. We take the next one, just below,
+    # so the DCO's own half period is at least the 555 ps that every pulse at the load must keep.
+    table = loopdeck.band_table(run_dir)
+    word, _ = monitor.dco_search(run_dir, header, netlist, vdd, table, RATIO, MAX_STEP)
+    word += 1
+    select = {band: code for code, band in table.items()}
+    frequency = monitor.dco_trial(run_dir, header, netlist, vdd, select, word, RATIO / REFERENCE_PERIOD, MAX_STEP)
+    print(f"# word {word:010b} (band {word >> 7}, fine {word & 0x7F}), {frequency / 1e6:.2f} MHz")
+    deck, cases = write_deck(run_dir, header, netlist, vdd, arguments.phases, word, 1 / frequency)
     (run_dir / "reset_in_tracking.raw").unlink(missing_ok=True)
     _, _, cpu = spicebench.run_ngspice(run_dir, deck.name, outputs=["reset_in_tracking.raw"])
     vectors = spicebench.read_raw(run_dir / "reset_in_tracking.raw")
