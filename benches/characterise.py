@@ -11,6 +11,7 @@ import divider
 import measure
 import rawfile
 import restart
+from dco_core_tune import band_select
 from spicebench import BenchError, run_ngspice
 
 BANDS = 8
@@ -32,6 +33,7 @@ ENABLE_TIME = 0.1e-9
 
 RESTART_MAX_STEP = 20e-12
 RETRIES = 3
+RESTART_NODES = ("ref_clk", "en", "ref_cmp", "dco_clk", "div_clk")
 
 # at most this many ngspice processes at once
 WORKERS = 2
@@ -250,7 +252,7 @@ def parse_subcircuits(text):
 
 def dco_deck(name, header, netlist, vdd, codes, periods, loads):
     """One deck that runs each code in turn from a stopped ring and writes NAME_k.raw."""
-    bits = {f"band_sel{bit}": lambda code, bit=bit: code[0] == bit for bit in range(BANDS)}
+    bits = {f"band_sel{bit}": lambda code, bit=bit: band_select(code[0]) >> bit & 1 for bit in range(BANDS)}
     bits.update({f"fine{bit}": lambda code, bit=bit: code[1] >> bit & 1 for bit in range(FINE_BITS)})
     bits.update({f"track{bit}": lambda code, bit=bit: code[2] >> bit & 1 for bit in range(TRACK_BITS)})
 
@@ -411,8 +413,8 @@ def tracking_gain(run_dir, header, netlist, vdd, band, fine, frequency, span=TRA
 def restart_deck(name, header, netlist, vdd, comparisons, loads, max_step=RESTART_MAX_STEP):
     """Back-to-back comparisons, (ratio, band, fine) each, with the search's timing.
 
-    The timing is that of benches/restart.py, so its evaluate() reads the comparisons. The ratio
-    changes with the code, while clear holds the divider.
+    The timing is that of benches/restart.py. The ratio changes with the code, while clear holds
+    the divider. The detector is left out, and loads includes its gates on div_clk and ref_cmp.
     """
     starts = [2 + 2 * k for k in range(len(comparisons))]
     code_times = [0.0] + [restart.source_fall(start + 1) + restart.LOGIC_DELAY for start in starts[:-1]]
@@ -421,9 +423,7 @@ def restart_deck(name, header, netlist, vdd, comparisons, loads, max_step=RESTAR
                   (last_sample + restart.LOGIC_DELAY, 0)]
     stop = last_sample + 3e-9
 
-    saves = ["ref_clk", "run", "en", "arm", "clear", "ref_cmp", "dco_clk", "div_clk", "fast",
-             "xbbpd.ref_q", "xbbpd.div_q", "xdco_core.fb"]
-    saves = [f"v({node})" for node in saves]
+    saves = " ".join(f"v({node})" for node in RESTART_NODES)
     lines = [f"* Tulvane restart error, {name}: {comparisons}",
              f".include {header}",
              f".include {netlist}",
@@ -437,9 +437,7 @@ def restart_deck(name, header, netlist, vdd, comparisons, loads, max_step=RESTAR
               "+ " + " ".join(f"fine{bit}" for bit in range(FINE_BITS)),
               "+ " + " ".join(f"track{bit}" for bit in range(TRACK_BITS)) + " dco_clk vdd 0 dco_core",
               "xdivider dco_clk n0 n1 n2 n3 n4 clear div_clk vdd 0 divider",
-              "xbbpd ref_cmp div_clk arm clear fast vdd 0 bbpd",
               "cpin_ref_clk ref_clk 0 5f",
-              "cpin_fast fast 0 2f",
               ""]
     lines += restart.level_source("run", run_points, vdd)
     lines += restart.level_source("track_mode", [(0, 0)], vdd)
@@ -453,10 +451,9 @@ def restart_deck(name, header, netlist, vdd, comparisons, loads, max_step=RESTAR
               ".control",
               "set num_threads=1",
               "set filetype=binary",
-              "save " + " ".join(saves),
+              f"save {saves}",
               "run",
-              f"write {name}.raw " + " ".join(saves),
-              "rusage cputime",
+              f"write {name}.raw {saves}",
               ".endc",
               ".end",
               ""]
@@ -464,16 +461,35 @@ def restart_deck(name, header, netlist, vdd, comparisons, loads, max_step=RESTAR
 
 
 def restart_errors(vectors, vdd, comparisons, starts):
-    """Restart error of each comparison in seconds, from benches/restart.py's evaluate()."""
+    """Restart error of each comparison in seconds: first divided edge, less the reference at the
+    detector pin, less N steady periods."""
+    time = vectors["time"]
+    missing = [node for node in RESTART_NODES if f"v({node})" not in vectors]
+    if missing:
+        raise BenchError(f"restart run has no {', '.join(missing)}")
+    rising = {node: measure.rising_edges(time, vectors[f"v({node})"], vdd) for node in RESTART_NODES}
+    enable_falling = measure.falling_edges(time, vectors["v(en)"], vdd)
     errors = []
     for (ratio, band, fine), start in zip(comparisons, starts):
+        what = f"comparison N = {ratio} at band {band} fine {fine}"
+        reference = measure.between(rising["ref_clk"], restart.source_rise(start),
+                                    restart.source_rise(start) + 3e-9)
+        if not len(reference):
+            raise BenchError(f"{what}: no reference edge")
+        enable = measure.between(rising["en"], reference[0], reference[0] + 2e-9)
+        if not len(enable):
+            raise BenchError(f"{what}: en did not rise on the reference edge")
+        stopped = enable_falling[enable_falling > enable[0]]
+        if not len(stopped):
+            raise BenchError(f"{what}: en never fell")
         try:
-            result = restart.evaluate(vectors, vdd, ratio, [start])[0]
-        except restart.BenchError as error:
-            raise BenchError(f"comparison N = {ratio} at band {band} fine {fine}: {error}") from None
-        if "restart_error_ps" not in result:
-            raise BenchError(f"comparison N = {ratio} at band {band} fine {fine}: no divided edge before the sample")
-        errors.append(result["restart_error_ps"] * 1e-12)
+            error = measure.restart_error(reference[0], enable[0], stopped[0], rising["ref_cmp"],
+                                          rising["div_clk"], rising["dco_clk"], ratio)
+        except ValueError as problem:
+            raise BenchError(f"{what}: {problem}") from None
+        if not np.isfinite(error):
+            raise BenchError(f"{what}: no divided edge while the ring ran")
+        errors.append(error)
     return errors
 
 

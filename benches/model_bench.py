@@ -42,14 +42,13 @@ def table_from(frequencies, gains, source, corner):
 
 
 def restart_comparisons(table):
-    """(ratio, band, fine) of each restart comparison: the fastest code at N = 18, where the search
-    ends for 900 and for 450 MHz, and fine 0 of the band halfway between those two."""
-    high, low = max(RATIOS), min(RATIOS)
-    high_word, _ = search_residual(table, high)
-    low_word, _ = search_residual(table, low)
-    middle = (high_word + low_word) // 2 >> blocks.FINE_BITS
-    return [(high, 0, 0), (high, high_word >> blocks.FINE_BITS, high_word & blocks.FINE_LAST),
-            (low, middle, 0), (low, low_word >> blocks.FINE_BITS, low_word & blocks.FINE_LAST)]
+    """(ratio, band, fine) of each restart comparison: the search's first trial (code 0) at N = 18,
+    and where the search ends for 900 and for 450 MHz."""
+    comparisons = [(max(RATIOS), 0, 0)]
+    for ratio in sorted(RATIOS, reverse=True):
+        word, _ = search_residual(table, ratio)
+        comparisons.append((ratio, word >> blocks.FINE_BITS, word & blocks.FINE_LAST))
+    return comparisons
 
 
 def characterise(run_dir, header, netlist, vdd, corner, process):
@@ -82,7 +81,9 @@ def characterise(run_dir, header, netlist, vdd, corner, process):
                                    parts=1)
 
     comparisons = restart_comparisons(provisional)
-    restart_loads = blocks.next_stage_loads(netlist_text, ["monitor_counter", "out_buffer"])
+    restart_loads = "\n".join([blocks.next_stage_loads(netlist_text, ["monitor_counter", "out_buffer"]),
+                               blocks.next_stage_loads(netlist_text, ["bbpd"], port="div_clk"),
+                               blocks.next_stage_loads(netlist_text, ["bbpd"], port="ref_cmp")])
     restart_text, starts = blocks.restart_deck("restart", header, netlist, vdd, comparisons, restart_loads)
 
     top_trial = TOP_TRIAL_MARGIN * min(TOP_TRIAL_LIMIT, provisional.fastest_mhz() * 1e6)
@@ -117,12 +118,15 @@ def characterise(run_dir, header, netlist, vdd, corner, process):
     divider_vectors = rawfile.read_raw(blocks.deck_folder(run_dir, "divider") / "divider.raw")
     clock = measure.rising_edges(divider_vectors["time"], divider_vectors["v(dco_clk)"], vdd)
     divided = measure.rising_edges(divider_vectors["time"], divider_vectors["v(div_clk)"], vdd)
-    wrong_counts = 0
+    # the search needs the first divided edge right; tracking never runs this fast
+    wrong_first, wrong_steady = 0, 0
     for ratio, (release, stop) in zip(RATIOS, windows):
         counts = blocks.divider_counts(clock, divided, release, stop)
-        wrong_counts += int(counts != [ratio * (k + 1) for k in range(len(counts))] or len(counts) != 2)
+        wrong_first += int(counts[:1] != [ratio])
+        wrong_steady += int(counts[1:2] != [2 * ratio])
     figures["divider_top_trial_mhz"] = top_trial / 1e6
-    figures["divider_wrong_counts"] = wrong_counts
+    figures["divider_wrong_counts"] = wrong_first
+    figures["divider_wrong_steady_counts"] = wrong_steady
 
     readings = blocks.detector_readings(rawfile.read_raw(blocks.deck_folder(run_dir, "detector") / "detector.raw"), vdd, r1_times)
     for index, (skew, _) in enumerate(readings):

@@ -271,3 +271,54 @@ def test_next_stage_loads_fails_on_a_missing_block_or_port():
         blocks.next_stage_loads(text, ["quiet"])
     with pytest.raises(BenchError):
         blocks.next_stage_loads(text, ["buffer"], port="div_clk")
+
+
+# restart error
+
+def square_wave(time, rises, width):
+    value = np.zeros_like(time)
+    for rise in rises:
+        value += np.clip((time - rise) / 40e-12 + 0.5, 0, 1) - np.clip((time - rise - width) / 40e-12 + 0.5, 0, 1)
+    return VDD * np.clip(value, 0, 1)
+
+
+def restart_vectors(ratio, period, offset, start=2):
+    """One comparison whose first divided edge lands offset after ref_cmp plus ratio periods."""
+    time = np.arange(0, 90e-9, 5e-12)
+    reference = blocks.restart.source_rise(start) + 60e-12
+    enable, compare = reference + 0.3e-9, reference + 0.7e-9
+    stop = reference + 30e-9
+    clock = enable + 0.2e-9 + period * np.arange(int((stop - enable - 0.2e-9) / period))
+    return {"time": time,
+            "v(ref_clk)": square_wave(time, [reference - 20e-9, reference, reference + 20e-9], 10e-9),
+            "v(en)": square_wave(time, [enable], stop - enable),
+            "v(ref_cmp)": square_wave(time, [compare, compare + 20e-9], 10e-9),
+            "v(dco_clk)": square_wave(time, clock, period / 2),
+            "v(div_clk)": square_wave(time, [compare + ratio * period + offset], 2e-9)}
+
+
+@pytest.mark.parametrize("offset", [10e-12, -25e-12])
+def test_restart_errors_known_answer_and_sign(offset):
+    vectors = restart_vectors(18, 1.1e-9, offset)
+    errors = blocks.restart_errors(vectors, VDD, [(18, 1, 40)], [2])
+    assert errors == pytest.approx([offset], abs=0.5e-12)
+
+
+def test_restart_errors_fail_without_a_divided_edge_or_a_node():
+    vectors = restart_vectors(18, 1.1e-9, 0.0)
+    quiet = dict(vectors, **{"v(div_clk)": np.zeros_like(vectors["time"])})
+    with pytest.raises(BenchError):
+        blocks.restart_errors(quiet, VDD, [(18, 1, 40)], [2])
+    partial = {name: value for name, value in vectors.items() if name != "v(ref_cmp)"}
+    with pytest.raises(BenchError):
+        blocks.restart_errors(partial, VDD, [(18, 1, 40)], [2])
+
+
+def test_dco_deck_drives_the_codes_as_the_logic_does():
+    text = blocks.dco_deck("probe", "header.spice", "cells.spice", VDD, [(2, 5, 72)], [1e-9], "")
+    levels = {line.split()[1]: float(line.split()[-1]) for line in text.splitlines() if line.startswith("alter")}
+    # thermometer band select: band 2 turns on paths 2 to 7
+    assert [levels[f"vband_sel{bit}"] for bit in range(8)] == [0, 0] + [VDD] * 6
+    assert [levels[f"vfine{bit}"] for bit in range(7)] == [VDD, 0, VDD, 0, 0, 0, 0]
+    assert [levels[f"vtrack{bit}"] for bit in range(7)] == [0, 0, 0, VDD, 0, 0, VDD]
+    assert "set num_threads=1" in text and "write probe_0.raw v(dco_clk)" in text
