@@ -19,8 +19,8 @@ BENCHES = {
     "ref_buffer": ("ref_buffer.py", [], ["worst_duty_error_pct", "worst_supply_current_ua", "worst_settle_ns"]),
     "divider": ("divider.py", ["--at-speed"], ["at_speed_mhz", "failures"]),
     "bbpd": ("bbpd.py", ["--quick"], ["search_failures", "offset_ps", "decision_ps_max"]),
-    "monitor_counter": ("monitor_counter.py", ["--frequencies", "1.5e9", "--no-stopped"],
-                        ["count_1500mhz_window1", "count_error_1500mhz_window1", "failures"]),
+    "monitor_counter": ("monitor_counter.py", ["--frequencies", "1.43e9", "--no-stopped"],
+                        ["count_1430mhz_window1", "count_error_1430mhz_window1", "failures"]),
     "out_buffer": ("out_buffer.py", ["--freq", "900e6"],
                    ["f900mhz_duty_far_pct", "f900mhz_delay_ps", "shortest_pulse_ps"]),
     "dco_core_tune": ("dco_core_tune.py", ["--quick"], ["fastest_mhz", "slowest_mhz", "band_step_min_pct"]),
@@ -55,6 +55,8 @@ def command(bench, corner, out, results):
         figures = results.get((NEEDS[bench], corner), {}).get("figures", {})
         if "fastest_mhz" in figures:
             arguments += ["--code0", f"{figures['fastest_mhz'] * 1e6:.6g}"]
+    if bench == "restart" and "--tuning" in text:
+        arguments += ["--tuning", str(out / corner / "dco_core_tune" / f"tuning_curve_{corner}.csv")]
     return arguments, None
 
 

@@ -44,6 +44,8 @@ Xload clk_out 0 tile_clock_load
 .control
 set num_threads=1
 set wr_singlescale
+* at the default reltol the 450 MHz run stopped on a time step too small once the wire loads were in
+option reltol=1e-4
 tran 2p {stop} 0 {step}
 meas tran supply_current AVG i(Vdd) FROM={t0} TO={t1}
 wrdata {wave} v(dco_clk) v(out_en) v(clk_out) v(xload.far)
