@@ -22,8 +22,8 @@ TRACK_MID = 1 << (TRACK_BITS - 1)
 TRACK_SPAN = 8
 STANDARD_CELLS = restart.STANDARD_CELLS
 
-# periods skipped after en rises, then periods averaged; the first rising edge comes about
-# 1.3 periods after en
+# periods skipped after en rises, then periods averaged; the first rising edge comes 1.1 to
+# 1.5 periods after en
 SKIP_PERIODS = 2
 MEASURED_PERIODS = 3
 FIRST_EDGE_PERIODS = 1.6
@@ -35,7 +35,7 @@ RESTART_MAX_STEP = 20e-12
 RETRIES = 3
 RESTART_NODES = ("ref_clk", "en", "ref_cmp", "dco_clk", "div_clk")
 
-# at most this many ngspice processes at once
+# ngspice processes side by side
 WORKERS = 2
 
 SUPERPOSITION_CODES = 8
@@ -287,7 +287,7 @@ def dco_deck(name, header, netlist, vdd, codes, periods, loads):
         lines += [f"tran {period / STEPS_PER_PERIOD:.4e} {stop:.4e} 0 {period / STEPS_PER_PERIOD:.4e}",
                   f"write {name}_{index}.raw v(dco_clk)",
                   "destroy all"]
-    lines += ["rusage cputime", ".endc", ".end", ""]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -555,7 +555,6 @@ def divider_deck(name, header, netlist, vdd, ratios, frequency, loads, runs=2):
               "save v(dco_clk) v(div_clk)",
               "run",
               f"write {name}.raw v(dco_clk) v(div_clk)",
-              "rusage cputime",
               ".endc",
               ".end",
               ""]
@@ -613,7 +612,6 @@ def detector_deck(name, header, netlist, vdd, skews):
               "save v(ref_cmp) v(div_clk) v(fast)",
               "run",
               f"write {name}.raw v(ref_cmp) v(div_clk) v(fast)",
-              "rusage cputime",
               ".endc",
               ".end",
               ""]
