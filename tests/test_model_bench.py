@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -322,3 +323,18 @@ def test_dco_deck_drives_the_codes_as_the_logic_does():
     assert [levels[f"vfine{bit}"] for bit in range(7)] == [VDD, 0, VDD, 0, 0, 0, 0]
     assert [levels[f"vtrack{bit}"] for bit in range(7)] == [0, 0, 0, VDD, 0, 0, VDD]
     assert "set num_threads=1" in text and "write probe_0.raw v(dco_clk)" in text
+
+
+def test_fine_bits_swapped_fault_applies_to_the_schematic(tmp_path):
+    (tmp_path / "cells").mkdir()
+    schematic = (ROOT / "cells" / "dco_core.sch").read_text()
+    (tmp_path / "cells" / "dco_core.sch").write_text(schematic)
+    patch = ROOT / "tests" / "faults" / "fine_bits_swapped.patch"
+    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
+    result = subprocess.run(["patch", "-p1", "--batch", "-i", str(patch)], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    patched = (tmp_path / "cells" / "dco_core.sch").read_text()
+    changed = [line for old, line in zip(schematic.splitlines(), patched.splitlines()) if old != line]
+    assert len(changed) == 4
+    assert sorted(line.split("lab=")[1] for line in changed) == ["fine4}", "fine4}", "fine5}", "fine5}"]
