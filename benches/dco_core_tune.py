@@ -264,6 +264,7 @@ def main():
     parser.add_argument("--workdir", "--run-dir", dest="run_dir", help="run folder (default runs/dco_core)")
     parser.add_argument("--csv", help="tuning-curve CSV (default runs/dco_core/tuning_curve_CORNER.csv)")
     parser.add_argument("--quick", action="store_true", help="band edges only")
+    parser.add_argument("--curve-only", action="store_true", help="the tuning curve, without carries and power")
     parser.add_argument("--carry-bands", default="0,7")
     parser.add_argument("--t-en", dest="t_en", type=float, default=1.0, help="en rising edge, ns")
     arguments = parser.parse_args()
@@ -338,7 +339,7 @@ def main():
             figures = curve[tag]
             writer.writerow([corner, band, fine, track, f"{figures['f'] / 1e6:.4f}",
                              f"{figures['restart'] * 1e12:.3f}", f"{figures['power'] * 1e3:.4f}"])
-    if arguments.quick:
+    if arguments.quick or arguments.curve_only:
         return
 
     # fine carries and tracking bank

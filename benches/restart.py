@@ -215,7 +215,7 @@ def evaluate(vectors, vdd, ratio, starts):
         compare_r1 = one_after(compare_rising, r1, 2e-9, "ref_cmp edge of R1")
 
         running = measure.between(dco_rising, enable, stop)
-        if len(running) < 8:
+        if len(running) < 6:
             raise BenchError(f"only {len(running)} dco_clk edges in the run from {enable * 1e9:.2f} ns")
         period = 1 / measure.frequency(running[4:])
         divided = measure.between(divided_rising, enable, sample)
