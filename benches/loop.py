@@ -26,6 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(1, str(ROOT))
 from model.dco import BANDS, DcoTable, TableError  # noqa: E402
 from model.figures import search_residual  # noqa: E402
+from model.logic import PRESET as TRACK_PRESET  # noqa: E402
 from model.loop import start_loop  # noqa: E402
 
 # the ratio that stresses each corner: 900 MHz where the ring is slowest, 450 MHz elsewhere
@@ -364,18 +365,18 @@ def evaluate(vectors, vdd, ratio, step, go_time):
         raise BenchError("no divided edge in the first period after the restart")
     figures["restart_cycle"] = restart_cycle
     figures["restart_error_ps"] = restart_error * 1e12
+    # the code holds its preset until the falling edge after the first decision
+    figures["dco_at_restart_mhz"] = measure.frequency(measure.between(dco, start + 2e-9,
+                                                                      start + REFERENCE_PERIOD)) / 1e6
 
     # phase error of every decision, entry 0 at the edge after the restart edge's replica
     decided = compare[(compare > start + REFERENCE_PERIOD / 2) & (compare < time[-1] - 3e-9)]
     edges, phase = phase_error_sequence(decided, divided, decided[0])
-    entry = step_index(edges, step)
-    figures["step_entry"] = entry
 
     # lock and tracking code at each decision; lock is set on the falling edge before, so entry i's
     # sample is the model's entry i - 1
     lock = measure.sample_digital(time, node(vectors, "lock"), vdd, edges + 5e-9)
     locked = lock_entry(lock)
-    held_before_step = locked is not None and locked <= entry
     if locked is not None:
         figures["lock_entry"] = locked - 1
     reference_after_go = reference_rising[(reference_rising > go_time) & (reference_rising < time[-1] - 6e-9)]
@@ -386,6 +387,14 @@ def evaluate(vectors, vdd, ratio, step, go_time):
     track = loopdeck.bus_at(vectors, "track", 7, vdd, np.minimum(edges + 8e-9, time[-1]))
     flags = measure.rising_edges(time, node(vectors, "mon_flag"), vdd)
     figures["monitor_flags"] = int(np.sum(flags > go_time))
+
+    # without lock the reference never steps, and only the figures above stand
+    if locked is None:
+        figures["locked"] = 0
+        return figures, phase, track, restart_error
+    entry = step_index(edges, step)
+    figures["step_entry"] = entry
+    held_before_step = locked <= entry
 
     # settling after the step, and the last ten periods
     settle = settle_periods(phase[entry:])
@@ -463,6 +472,8 @@ def bench(corner, ratio, run_dir, step=STEP, reuse=False):
     word = plan["word"]
     measured, phase, track, restart_error = evaluate(vectors, vdd, ratio, step, plan["go_time"])
     figures.update(measured)
+    if "step_entry" not in measured:
+        return finish(figures, plan, plan_path, before, started, reuse)
 
     # the model from the transistors' restart error, stepped as long after its own lock
     free, _ = model_warm_start(table, ratio, word, restart_error, entries=MODEL_TAIL)
@@ -476,6 +487,18 @@ def bench(corner, ratio, run_dir, step=STEP, reuse=False):
     transistor_after, model_after = align_step(phase, entry, response["phase"], model_entry)
     figures["model_error_pct"] = model_error_pct(transistor_after, model_after, step)
     figures["model_lock_entry"] = model_lock
+
+    # the same with the model's DCO scaled to the frequency the transistors' ring started at, which
+    # tells how much of the difference comes from the DCO table
+    scaled = table.scaled(measured["dco_at_restart_mhz"] * 1e6 / table.frequency(word, TRACK_PRESET))
+    scaled_free, _ = model_warm_start(scaled, ratio, word, restart_error, entries=MODEL_TAIL)
+    scaled_lock = lock_entry(scaled_free["lock"])
+    if scaled_lock is not None:
+        scaled_entry = scaled_lock + entry - measured["lock_entry"]
+        scaled_response, _ = model_warm_start(scaled, ratio, word, restart_error, step, scaled_entry,
+                                              scaled_entry + phase.size - entry)
+        figures["model_error_scaled_dco_pct"] = model_error_pct(
+            *align_step(phase, entry, scaled_response["phase"], scaled_entry), step)
     figures["model_step_entry"] = model_entry
     figures["model_restart_cycle"] = model_restart
     print("# transistors: entry  cycle  phase_ps  track    model: entry  phase_ps  gear  track")
@@ -490,12 +513,17 @@ def bench(corner, ratio, run_dir, step=STEP, reuse=False):
               f"  {track[index]:5d}           {model_text}{marker}")
 
 
+    return finish(figures, plan, plan_path, before, started, reuse)
+
+
+def finish(figures, plan, plan_path, before, started, reuse):
+    """CPU and wall time of the bench, kept in the plan for a later reuse."""
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     figures["cpu_seconds"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime) \
         + own.ru_utime + own.ru_stime
     if reuse:
-        figures["cpu_seconds"] = plan["cpu_seconds"]
+        figures["cpu_seconds"] = plan.get("cpu_seconds", float("nan"))
     else:
         plan["cpu_seconds"] = figures["cpu_seconds"]
         plan_path.write_text(json.dumps(plan, indent=1) + "\n")
@@ -557,7 +585,7 @@ def main():
     if figures["cpu_seconds"] > RUN_LIMIT_SECONDS:
         print(f"# this run took {figures['cpu_seconds'] / 60:.1f} CPU-minutes, over the 30 that call for the "
               "two-run form")
-    ordered = {name: figures[name] for name in FIRST}
+    ordered = {name: figures[name] for name in FIRST if name in figures}
     ordered.update({name: value for name, value in figures.items() if name not in ordered})
     spicebench.print_figures(ordered)
     if arguments.json:
