@@ -23,9 +23,11 @@ BENCHES = {
                         ["count_1430mhz_window1", "count_error_1430mhz_window1", "failures"]),
     "out_buffer": ("out_buffer.py", ["--freq", "900e6"],
                    ["f900mhz_duty_far_pct", "f900mhz_delay_ps", "shortest_pulse_ps"]),
-    "dco_core_tune": ("dco_core_tune.py", ["--quick"], ["fastest_mhz", "slowest_mhz", "band_step_min_pct"]),
+    "dco_core_tune": ("dco_core_tune.py", ["--quick"], ["f_fastest_mhz", "f_slowest_mhz", "fastest_mhz",
+                                                        "slowest_mhz"]),
     "ring_enable": ("ring_enable.py", [], ["failures"]),
-    "restart": ("restart.py", [], ["restart_error_abs_max_ps", "wrong_readings", "failures"]),
+    "restart": ("restart.py", ["--cases", "restart_high_band_fine0,restart_low_band_fine0,band_trial_overspeed"],
+                ["restart_error_abs_max_ps", "wrong_readings", "failures"]),
 }
 # the divider runs at 1.1 times the DCO's measured code 0 when that is under 1.3 GHz, and the
 # restart bench reads the tuning curve that the DCO bench writes
@@ -53,8 +55,9 @@ def command(bench, corner, out, results):
     arguments += [folder, str(out / corner / bench)]
     if bench == "divider" and bench in NEEDS:
         figures = results.get((NEEDS[bench], corner), {}).get("figures", {})
-        if "fastest_mhz" in figures:
-            arguments += ["--code0", f"{figures['fastest_mhz'] * 1e6:.6g}"]
+        code0 = figures.get("f_fastest_mhz", figures.get("fastest_mhz"))
+        if code0 is not None:
+            arguments += ["--code0", f"{code0 * 1e6:.6g}"]
     if bench == "restart" and "--tuning" in text:
         arguments += ["--tuning", str(out / corner / "dco_core_tune" / f"tuning_curve_{corner}.csv")]
     return arguments, None
@@ -69,6 +72,7 @@ def run_all(benches, corners, out, jobs):
         for key, (process, log, started) in list(running.items()):
             if process.poll() is None:
                 continue
+            log.write(f"# exit {process.returncode}\n")
             log.close()
             text = (out / key[1] / f"{key[0]}.txt").read_text(errors="replace")
             results[key].update(exit=process.returncode, seconds=time.time() - started,
