@@ -26,7 +26,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(1, str(ROOT))
 from model.dco import BANDS, DcoTable, TableError  # noqa: E402
 from model.figures import search_residual  # noqa: E402
-from model.logic import PRESET as TRACK_PRESET  # noqa: E402
 from model.loop import start_loop  # noqa: E402
 
 # the ratio that stresses each corner: 900 MHz where the ring is slowest, 450 MHz elsewhere
@@ -365,9 +364,6 @@ def evaluate(vectors, vdd, ratio, step, go_time):
         raise BenchError("no divided edge in the first period after the restart")
     figures["restart_cycle"] = restart_cycle
     figures["restart_error_ps"] = restart_error * 1e12
-    # the code holds its preset until the falling edge after the first decision
-    figures["dco_at_restart_mhz"] = measure.frequency(measure.between(dco, start + 2e-9,
-                                                                      start + REFERENCE_PERIOD)) / 1e6
 
     # phase error of every decision, entry 0 at the edge after the restart edge's replica
     decided = compare[(compare > start + REFERENCE_PERIOD / 2) & (compare < time[-1] - 3e-9)]
@@ -487,18 +483,6 @@ def bench(corner, ratio, run_dir, step=STEP, reuse=False):
     transistor_after, model_after = align_step(phase, entry, response["phase"], model_entry)
     figures["model_error_pct"] = model_error_pct(transistor_after, model_after, step)
     figures["model_lock_entry"] = model_lock
-
-    # the same with the model's DCO scaled to the frequency the transistors' ring started at, which
-    # tells how much of the difference comes from the DCO table
-    scaled = table.scaled(measured["dco_at_restart_mhz"] * 1e6 / table.frequency(word, TRACK_PRESET))
-    scaled_free, _ = model_warm_start(scaled, ratio, word, restart_error, entries=MODEL_TAIL)
-    scaled_lock = lock_entry(scaled_free["lock"])
-    if scaled_lock is not None:
-        scaled_entry = scaled_lock + entry - measured["lock_entry"]
-        scaled_response, _ = model_warm_start(scaled, ratio, word, restart_error, step, scaled_entry,
-                                              scaled_entry + phase.size - entry)
-        figures["model_error_scaled_dco_pct"] = model_error_pct(
-            *align_step(phase, entry, scaled_response["phase"], scaled_entry), step)
     figures["model_step_entry"] = model_entry
     figures["model_restart_cycle"] = model_restart
     print("# transistors: entry  cycle  phase_ps  track    model: entry  phase_ps  gear  track")
