@@ -264,6 +264,45 @@ measured at N = 18. The run is
      - 2.93 (N = 18), 2.77 at N = 9
      - 2.5
 
+The slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C) tables were built the same way with
+``--corner slow`` and ``--corner fast``. No restart error has been measured at those corners yet, so
+their runs give 0 ps as the corner's own and rely on the stress set's +-80 ps, for example
+``python3 -m model.figures tests/cases/dco_table_slow.json --restart-error-ps 0``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - Slow
+     - Typical
+     - Fast
+   * - DCO range, MHz
+     - 198.4 to 1175.8
+     - 277.6 to 1647.4
+     - 379.5 to 2266.5
+   * - ``dco_monotonic_errors``
+     - 0
+     - 0
+     - 0
+   * - ``dco_widest_gap_steps``
+     - 1.014
+     - 1.0019
+     - 1.010
+   * - ``relock_cycles``
+     - 39
+     - 39
+     - 37
+   * - ``lock_cycles``
+     - 34
+     - 34
+     - 34
+   * - ``tracking_bw_mhz``
+     - 2.72
+     - 2.93
+     - 2.71
+
 The bandwidth misses its limit in the final gear as built. The same measurement with the final gear
 at Kp 1/32 and Ki 1/512 LSB gives 1.50 MHz at N = 9 and 1.37 MHz at N = 18. The gap misses its limit
-by the differential nonlinearity of band 3 where bands 2 and 4 do not overlap.
+at every corner by the differential nonlinearity of a band where its neighbours do not overlap, at
+typical band 3 between 745 and 757 MHz.
