@@ -125,9 +125,9 @@ def scenario(table, jitter_ps=0.0):
     return loop, rows
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 @pytest.mark.parametrize("jitter_ps", [0.0, 3.0])
 def test_logic_matches_rtl(tmp_path, jitter_ps):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is needed and missing"
     loop, rows = scenario(DcoTable.load(TABLE), jitter_ps)
     trace = loop.arrays()
     states = set(trace["state"].tolist())
