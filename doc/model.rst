@@ -210,6 +210,11 @@ of 0, +80 ps, -80 ps and the corner's own, and with the table scaled so that the
 case that has not locked by then counts as 61. ``lock_cycles`` is the worst cold start at N = 18 over
 the same 16 go phases at the corner's restart error.
 
+``relock_injected_cycles`` is the margin case of the design review's DR5, which a deterministic
+search cannot produce. When tracking starts, the DCO is scaled so that the calibrated word runs at
+the search's target plus 1 fine step (with the corner's restart error and with -80 ps) or minus 2
+fine steps. It is the worst over both directions between N = 9 and N = 18 and the 16 go phases.
+
 ``tracking_bw_mhz`` is the -3 dB point of the jitter transfer in the final gear. The reference edge
 is moved by a 2 ps sine at 19 frequencies from 0.2 to 12.5 MHz, each a whole number of cycles in a
 window of 1000 periods after 250 periods of lead-in, and the gain is the divided edge's response
@@ -257,6 +262,9 @@ measured at N = 18. The run is
    * - ``relock_cycles``, worst of the stress set
      - 39
      - 40
+   * - ``relock_injected_cycles``, +1 and -2 fine steps
+     - 41 (N = 18 to 9, -2 fine steps)
+     - 40
    * - ``lock_cycles``, cold start at N = 18
      - 34
      - 22 (stretch)
@@ -293,6 +301,10 @@ their runs give 0 ps as the corner's own and rely on the stress set's +-80 ps, f
      - 39
      - 39
      - 37
+   * - ``relock_injected_cycles``
+     - 42
+     - 41
+     - 37
    * - ``lock_cycles``
      - 34
      - 34
@@ -302,7 +314,9 @@ their runs give 0 ps as the corner's own and rely on the stress set's +-80 ps, f
      - 2.93
      - 2.71
 
-The bandwidth misses its limit in the final gear as built. The same measurement with the final gear
+The injected relock misses 40 periods only with the search's result 2 fine steps slow, a case the
+preset of half a fine step slow does not serve. From 1 fine step fast it takes 38 at most. The
+bandwidth misses its limit in the final gear as built. The same measurement with the final gear
 at Kp 1/32 and Ki 1/512 LSB gives 1.50 MHz at N = 9 and 1.37 MHz at N = 18. The gap misses its limit
 at every corner by the differential nonlinearity of a band where its neighbours do not overlap, at
 typical band 3 between 745 and 757 MHz.

@@ -86,6 +86,41 @@ def relock_cycles(table, restart_error=0.0, ratio_from=9, ratio_to=18, phases=GO
     return worst(cases, periods)
 
 
+def injected_relock(table, ratio_from, ratio_to, steps, restart_error=0.0, go_at=0.25, periods=RELOCK_PERIODS,
+                    locked=None):
+    """Relock with the frequency error at the start of tracking set by hand.
+
+    When tracking starts, the DCO is scaled so that the calibrated word at tracking code 64 runs
+    `steps` nominal fine steps of its band above the target that a search with this restart error
+    aims at. Returns the loop.
+    """
+    loop = (locked or locked_loop(table, ratio_from, restart_error)).copy()
+    loop.go(ratio_to, go_at)
+    for _ in range(periods):
+        loop.step()
+        if loop.logic.load:
+            word = loop.logic.code_word
+            band = word >> 7
+            step = 1 - table.frequencies[band, 127] / table.frequencies[band, 0]
+            target = ratio_to / (REFERENCE_PERIOD - restart_error) * (1 + steps * step / 127)
+            loop.plant.scale = target / table.frequency(word)
+    return loop
+
+
+def injected_relock_cycles(table, restart_error=0.0, directions=((9, 18), (18, 9)), phases=GO_PHASES,
+                           periods=RELOCK_PERIODS):
+    """Worst relock with the leftover error injected: +1 fine step with the corner's and with -80 ps of
+    restart error, and -2 fine steps, both ways between the ratios, over the go phases."""
+    cases = []
+    for ratio_from, ratio_to in directions:
+        for steps, error in ((1, restart_error), (1, -80e-12), (-2, 0.0)):
+            locked = locked_loop(table, ratio_from, error)
+            for phase in phases:
+                loop = injected_relock(table, ratio_from, ratio_to, steps, error, phase, periods, locked)
+                cases.append(loop.lock_cycles())
+    return worst(cases, periods)
+
+
 def lock_cycles(table, restart_error=0.0, ratio=18, phases=GO_PHASES, periods=RELOCK_PERIODS):
     """Worst cold start from go to lock over the go phases. A case that never locks counts as periods + 1."""
     cases = [cold_start(table, ratio, restart_error, phase, periods).lock_cycles() for phase in phases]
@@ -191,6 +226,7 @@ def corner_figures(table, restart_error=0.0):
     """Every figure of the model at one corner, from its DCO table and measured restart error."""
     figures = dict(table.figures())
     figures["relock_cycles"] = relock_cycles(table, restart_error)
+    figures["relock_injected_cycles"] = injected_relock_cycles(table, restart_error)
     figures["lock_cycles"] = lock_cycles(table, restart_error)
     figures["tracking_bw_mhz"] = tracking_bw_mhz(table, restart_error)
     return figures

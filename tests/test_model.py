@@ -240,6 +240,18 @@ def test_relock_resets_and_counts_from_go(table):
     assert relock(table, 9, 18, 0.0, 0.75, periods=60).lock_cycles() == loop.lock_cycles() + 1
 
 
+def test_injected_error_sets_the_frequency_at_tracking_start(table):
+    loop = figures.injected_relock(table, 9, 18, 1, restart_error=40e-12, periods=60)
+    word = loop.logic.code_word
+    band = word >> 7
+    step = 1 - table.frequencies[band, 127] / table.frequencies[band, 0]
+    expected = 18 / (T - 40e-12) * (1 + step / 127)
+    assert loop.plant.frequency(word, 64) == pytest.approx(expected, rel=1e-12)
+    assert loop.lock_cycles() is not None
+    # a leftover error far beyond the gears never locks in the run
+    assert figures.injected_relock(table, 9, 18, -40, periods=60).lock_cycles() is None
+
+
 def test_warm_start_locks_early_and_falls_back_when_stale(table):
     word = cold_start(table, 18, periods=30).logic.code_word
     assert warm_start(table, 18, word, periods=40).lock_cycles() <= 16
