@@ -112,6 +112,20 @@ def printed_values(text):
     return values
 
 
+def install_spiceinit(run_dir):
+    """The kit's .spiceinit in run_dir, written once and atomically.
+
+    Runs that share a folder would otherwise see it half-copied and lose the PSP models.
+    """
+    target = Path(run_dir) / ".spiceinit"
+    source = KIT_NGSPICE / ".spiceinit"
+    if target.is_file() and target.read_bytes() == source.read_bytes():
+        return
+    temporary = target.with_name(f".spiceinit.{os.getpid()}")
+    shutil.copy(source, temporary)
+    os.replace(temporary, target)
+
+
 def run_ngspice(run_dir, deck_name, measures=(), outputs=(), timeout=None):
     """Run ngspice in batch mode in run_dir and return (printed values, log text, CPU seconds).
 
@@ -119,7 +133,7 @@ def run_ngspice(run_dir, deck_name, measures=(), outputs=(), timeout=None):
     missing, and an output file that was not written.
     """
     run_dir = Path(run_dir)
-    shutil.copy(KIT_NGSPICE / ".spiceinit", run_dir / ".spiceinit")
+    install_spiceinit(run_dir)
     environment = dict(os.environ, PDK="ihp-sg13g2")
     log_path = run_dir / (Path(deck_name).stem + ".log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
