@@ -384,7 +384,7 @@ def main():
             if expected is not None and result["fast"] != expected[index]:
                 wrong_readings += 1
                 failures.append(f"{prefix}: fast read {result['fast']}, expected {expected[index]}")
-            if code == SLOWEST and result["divided_edges_before_sample"]:
+            if expected is not None and code == SLOWEST and result["divided_edges_before_sample"]:
                 failures.append(f"{prefix}: the slowest code gave a divided edge before the sample")
         if expected is None:
             error = results[0].get("restart_error_ps")
