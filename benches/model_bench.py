@@ -128,7 +128,8 @@ def characterise(run_dir, header, netlist, vdd, corner, process):
     figures["divider_wrong_counts"] = wrong_first
     figures["divider_wrong_steady_counts"] = wrong_steady
 
-    readings = blocks.detector_readings(rawfile.read_raw(blocks.deck_folder(run_dir, "detector") / "detector.raw"), vdd, r1_times)
+    detector_vectors = rawfile.read_raw(blocks.deck_folder(run_dir, "detector") / "detector.raw")
+    readings = blocks.detector_readings(detector_vectors, vdd, r1_times)
     for index, (skew, _) in enumerate(readings):
         figures[f"detector_skew{index}_ps"] = skew * 1e12
     figures["detector_wrong_decisions"] = blocks.wrong_decisions(readings)
