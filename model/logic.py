@@ -12,9 +12,9 @@ LOCK_TIMEOUT = 48
 # tracking filter, gains in LSB scaled by 2**FRAC, gear 0 first
 FRAC = 9
 GEARS = 8
-KP = (2048, 3072, 1024, 512, 256, 128, 64, 32)
-KI = (1536, 512, 128, 32, 16, 8, 4, 2)
-DWELL = (2, 1, 6, 12, 12, 12, 12, 4)
+KP = (1536, 5120, 1280, 512, 256, 128, 64, 16)
+KI = (1536, 512, 128, 32, 16, 8, 4, 1)
+DWELL = (2, 1, 6, 12, 12, 12, 15, 4)
 AVERAGE = (True, False, False, False, False, False, False, False)
 PRESET = 66
 TOP = 127 << FRAC
@@ -80,6 +80,7 @@ class Controller:
         self.window = False
         self.count_read = 0
         self.mon_flag = False
+        self.restarted = False
         self.clean_seen = False
 
         # lock_detect
@@ -194,6 +195,7 @@ class Controller:
             flag_now = difference >= self.threshold
         else:
             flag_now = self.mon_flag
+        flag_next = flag_now and not self.restarted
         trouble = flag_now or saturated
 
         # attempts
@@ -234,7 +236,6 @@ class Controller:
             elif timed_out:
                 state_next = FAIL
         stay_tracking = state_next == TRACK
-        flag_next = flag_now and not start
 
         # lock, combinational
         captured = decide and not freeze and gear_after >= LOCK_GEAR and run_after <= LOCK_RUN
@@ -308,6 +309,7 @@ class Controller:
 
         # monitor registers
         self.mon_flag = flag_next
+        self.restarted = start
         if read:
             self.count_read = count
         if start:

@@ -31,6 +31,7 @@ module freq_monitor (
     logic       clear_rst_n;
     logic [8:0] expected;
     logic [8:0] difference;
+    logic       restarted;
 
     // window sequence, rising edge
     always_ff @(posedge clk or negedge rst_n) begin
@@ -77,18 +78,22 @@ module freq_monitor (
     assign expected   = {1'b0, ratio, 3'b000};
     assign difference = (count >= expected) ? count - expected : expected - count;
 
-    // The sequencer sees the flag before the restart term, because its
-    // retry decision drives restart and would otherwise close a loop.
+    // A restart clears the flag one period late, so that a flag on which the
+    // sequencer retries still shows on the pin and in STATUS for a period.
+    // The clear comes from a flop, so the retry decision does not feed back
+    // into the flag that drives it.
     assign flag_now  = read ? (difference >= threshold) : mon_flag;
-    assign flag_next = flag_now && !restart;
+    assign flag_next = flag_now && !restarted;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             count_read <= 9'd0;
             mon_flag   <= 1'b0;
+            restarted  <= 1'b0;
             clean_seen <= 1'b0;
         end else begin
-            mon_flag <= flag_next;
+            mon_flag  <= flag_next;
+            restarted <= restart;
             if (read)
                 count_read <= count;
             if (restart)

@@ -10,6 +10,8 @@
 // most of that error goes. From gear 3 on Kp/Ki is 16 decisions in every
 // gear, and a dwell of 12 lets the integral about halve the error, so the
 // error is below the next gear's proportional step when that gear takes over.
+// The final gear quarters the gains of gear 6, which keeps the tracking
+// bandwidth under 2 MHz, so gear 6 dwells the longest before it.
 // The first decision after a load is ignored, because its sign comes from
 // where the search stopped inside a fine step, not from the frequency error.
 // While freeze is high the code, the integral with its fraction, the dither
@@ -19,12 +21,12 @@ module track_filter #(
     parameter int GEARS  = 8,
     // gains in LSB scaled by 2**FRAC, final gear leftmost
     //   gear  0    1    2    3     4     5      6      7
-    //   Kp    4    6    2    1     1/2   1/4    1/8    1/16
-    //   Ki    3    1    1/4  1/16  1/32  1/64   1/128  1/256
-    parameter logic [GEARS*16-1:0] KP = {16'd32, 16'd64, 16'd128, 16'd256, 16'd512, 16'd1024, 16'd3072, 16'd2048},
-    parameter logic [GEARS*16-1:0] KI = {16'd2, 16'd4, 16'd8, 16'd16, 16'd32, 16'd128, 16'd512, 16'd1536},
+    //   Kp    3    10   5/2  1     1/2   1/4    1/8    1/32
+    //   Ki    3    1    1/4  1/16  1/32  1/64   1/128  1/512
+    parameter logic [GEARS*16-1:0] KP = {16'd16, 16'd64, 16'd128, 16'd256, 16'd512, 16'd1280, 16'd5120, 16'd1536},
+    parameter logic [GEARS*16-1:0] KI = {16'd1, 16'd4, 16'd8, 16'd16, 16'd32, 16'd128, 16'd512, 16'd1536},
     // decisions spent in a gear before a reversal may step it down
-    parameter logic [GEARS*4-1:0]  DWELL   = {4'd4, 4'd12, 4'd12, 4'd12, 4'd12, 4'd6, 4'd1, 4'd2},
+    parameter logic [GEARS*4-1:0]  DWELL   = {4'd4, 4'd15, 4'd12, 4'd12, 4'd12, 4'd6, 4'd1, 4'd2},
     parameter logic [GEARS-1:0]    AVERAGE = 8'b0000_0001,
     parameter logic [6:0] PRESET = 7'd66
 ) (

@@ -226,8 +226,11 @@ def test_cold_start_locks_and_holds(table):
     trace = loop.arrays()
     tracking = trace["state"] == logic.TRACK
     assert len(set(trace["word"][tracking])) == 1
-    locked = np.flatnonzero(trace["lock"])
-    assert np.all(np.abs(trace["phase"][locked[0]:]) < 60e-12)
+    # the lock edge may catch the last swing of the acquisition, so the static error is a 10-period mean
+    phase = trace["phase"][np.flatnonzero(trace["lock"])[0]:]
+    means = np.convolve(phase, np.ones(10) / 10, mode="valid")
+    assert np.all(np.abs(phase) < 100e-12) and np.all(np.abs(means) < 60e-12)
+    assert np.all(np.abs(phase[30:]) < 30e-12)
     assert not trace["mon_flag"].any()
 
 
@@ -270,6 +273,24 @@ def test_hold_freezes_code_and_the_monitor_flags_a_step(table):
     trace = loop.arrays()
     assert np.all(trace["track"][-20:] == frozen)
     assert loop.logic.mon_flag and not loop.logic.lock
+
+
+@pytest.mark.parametrize("auto_relock", [False, True])
+def test_flag_shows_for_a_period_when_lock_falls(table, auto_relock):
+    loop = locked_loop(table, 12, auto_relock=auto_relock)
+    loop.plant.scale = 1.05
+    start = loop.period
+    loop.run(40)
+    trace = loop.arrays(start)
+    rise = int(np.flatnonzero(trace["mon_flag"])[0])
+    assert trace["lock"][rise - 1] and not trace["lock"][rise]
+    if auto_relock:
+        # the retry starts on the flag's edge, and the search clears the flag one period later
+        assert trace["state"][rise - 1] == logic.TRACK and trace["state"][rise] == logic.HOLD
+        assert not trace["mon_flag"][rise + 1]
+    else:
+        assert trace["state"][rise] == logic.TRACK and trace["mon_flag"][rise + 1]
+    assert not np.any(trace["lock"] & trace["mon_flag"])
 
 
 def test_stopped_dco_ends_in_cal_fail(table):

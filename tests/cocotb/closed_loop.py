@@ -282,22 +282,34 @@ async def hold_then_flag(dut, auto_relock):
     count = await loop.read(ADDR_COUNT)
     case.check(reads >= 4 and abs(count - 8 * ratio) <= 1, f"monitor still counts in holdover ({reads} reads, {count})")
 
-    # a 5 % step that the frozen loop cannot follow
+    # a 5 % step that the frozen loop cannot follow, with STATUS on the read port
+    dut.cfg_addr.value = ADDR_STATUS
     loop.step_frequency(1.05)
     flagged = await loop.wait_for(lambda: bits(dut.mon_flag) == 1 or bits(dut.lock) == 0, 25)
     case.check(flagged is not None and flagged <= 20, f"step seen {flagged} periods after it (limit 20)")
+    status_flags = []
+    for _ in range(3):
+        await FallingEdge(dut.ref_clk)
+        await Timer(2, unit="ns")
+        status_flags.append((bits(dut.cfg_rdata) >> 1) & 1)
+    case.check(status_flags[0] == 1, f"STATUS shows the flag ({status_flags})")
+    case.check(loop.same_edge_drops == 1, f"lock fell on the flag's edge ({loop.same_edge_drops})")
     if auto_relock:
-        # the retry takes the flag on its edge, so mon_flag itself stays low
+        # the retry starts on the flag's edge, and the flag still shows for a period
         drops = [cycle for cycle, level in loop.lock_edges if level == 0]
+        rises = [cycle for cycle, level in loop.flag_edges if level == 1]
+        falls = [cycle for cycle, level in loop.flag_edges if level == 0]
         case.check(drops and drops[0] in loop.restart_edges,
                    f"lock fell on the edge that starts the search ({drops}, {loop.restart_edges})")
+        shown = falls[0] - rises[0] if rises and falls else None
+        case.check(shown is not None and shown >= 1, f"mon_flag high for {shown} periods at the retry")
+        case.check(status_flags[1:] == [0, 0], f"the search clears the flag ({status_flags})")
         relocked = await loop.wait_for(lambda: bits(dut.lock) == 1, 80)
         case.check(relocked is not None and relocked <= 45, f"relock {relocked} periods after the flag")
         case.check(loop.searches == 2, f"one search after the flag ({loop.searches - 1})")
         case.check(not (await loop.read(ADDR_CTRL)) & HOLD_BIT, "the search cleared hold")
         await check_locked_count(loop, case, ratio, "after relock", 30)
     else:
-        case.check(loop.same_edge_drops == 1, f"lock fell on the flag's edge ({loop.same_edge_drops})")
         failed = await loop.wait_for(lambda: bits(dut.cal_fail) == 1, 70)
         case.check(failed is not None, f"cal_fail {failed} periods after the flag")
         case.check(loop.searches == 1, "no search without auto_relock")
