@@ -117,6 +117,9 @@ and ``rising()`` as the RTL does on its clock edges. The values that verificatio
      - 9 bits, tracking code 66, 8 gears as in the table below
    * - monitor window
      - 8 periods from a rising edge, read one period later, every 9 periods, threshold 3
+   * - monitor flag at a start
+     - cleared on the falling edge after the start, so a flag that makes the sequencer retry shows
+       for one period
    * - lock
      - gear 2 or later, last reversal at most 3 decisions old, one clean window, code off both ends
    * - lock timeout, attempts
@@ -137,7 +140,7 @@ load is ignored.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 12 12 12 12 12 12
+   :widths: 16 10 10 10 10 10 10 10 10
 
    * - Gear
      - 0
@@ -146,15 +149,17 @@ load is ignored.
      - 3
      - 4
      - 5
-     - 6 and 7
-   * - Kp (LSB)
-     - 4
      - 6
-     - 2
+     - 7
+   * - Kp (LSB)
+     - 3
+     - 10
+     - 5/2
      - 1
      - 1/2
      - 1/4
-     - 1/8, 1/16
+     - 1/8
+     - 1/32
    * - Ki (LSB)
      - 3
      - 1
@@ -162,15 +167,28 @@ load is ignored.
      - 1/16
      - 1/32
      - 1/64
-     - 1/128, 1/256
+     - 1/128
+     - 1/512
    * - Dwell (decisions)
-     - 2
+     - 3
      - 1
      - 6
      - 12
      - 12
      - 12
-     - 12, final
+     - 15
+     - final
+
+Gear 0 takes out most of the frequency error that the restart error leaves, gear 1 captures the
+phase with a large proportional step, and gear 2 is the first gear in which lock may rise. Their
+gains and gear 0's dwell were chosen for the shortest worst relock over the stress set below
+that keeps the 10-period mean of the phase after lock as small as before. The final gear has a quarter of gear 6's gains, which puts the
+tracking bandwidth under 2 MHz, and gear 6 dwells 15 decisions so that the integral settles further
+before the smaller steps take over.
+
+The monitor flag is cleared one falling edge after a search or warm restart starts, not on the
+start itself. A flag on which auto-relock retries, or on which a warm start falls back, therefore
+shows on the pin and in ``STATUS`` for one period, and lock still falls on the flag's edge.
 
 Warm start and hold follow the RTL. A warm start loads the stored word with the ring stopped and
 restarted as before a comparison and tracks from the preset. If its first window flags, its code
@@ -260,16 +278,16 @@ measured at N = 18. The run is
      - 1.0019 (band 3 alone from 745 to 757 MHz, bit 0 at 1.002 steps)
      - 1.0
    * - ``relock_cycles``, worst of the stress set
-     - 39
+     - 38
      - 40
    * - ``relock_injected_cycles``, +1 and -2 fine steps
-     - 41 (N = 18 to 9, -2 fine steps)
+     - 38
      - 40
    * - ``lock_cycles``, cold start at N = 18
      - 34
      - 22 (stretch)
    * - ``tracking_bw_mhz``, no random jitter
-     - 2.93 (N = 18), 2.77 at N = 9
+     - 1.40 (N = 9), 1.36 at N = 18
      - 2.5
 
 The slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C) tables were built the same way with
@@ -298,25 +316,27 @@ their runs give 0 ps as the corner's own and rely on the stress set's +-80 ps, f
      - 1.0019
      - 1.010
    * - ``relock_cycles``
-     - 39
-     - 39
-     - 37
+     - 38
+     - 38
+     - 38
    * - ``relock_injected_cycles``
-     - 42
-     - 41
-     - 37
+     - 39
+     - 38
+     - 38
    * - ``lock_cycles``
+     - 35
      - 34
-     - 34
-     - 34
+     - 35
    * - ``tracking_bw_mhz``
-     - 2.72
-     - 2.93
-     - 2.71
+     - 1.37
+     - 1.40
+     - 1.62
 
-The injected relock misses 40 periods only with the search's result 2 fine steps slow, a case the
-preset of half a fine step slow does not serve. From 1 fine step fast it takes 38 at most. The
-bandwidth misses its limit in the final gear as built. The same measurement with the final gear
-at Kp 1/32 and Ki 1/512 LSB gives 1.50 MHz at N = 9 and 1.37 MHz at N = 18. The gap misses its limit
+Every relock figure leaves at least one period under 40, and the worst relock of the stress set
+leaves two. The first monitor window after the search is read 9 periods after tracking starts, and
+lock cannot rise before it, so a cold start needs at least 34 periods however fast the gears are
+and the stretch target is out of their reach. The lock edge can fall on the last swing of the acquisition,
+before the phase has settled, so the phase at the lock edge is larger than its mean over the
+periods that follow. The gap misses its limit
 at every corner by the differential nonlinearity of a band where its neighbours do not overlap, at
 typical band 3 between 745 and 757 MHz.

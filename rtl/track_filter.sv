@@ -26,7 +26,7 @@ module track_filter #(
     parameter logic [GEARS*16-1:0] KP = {16'd16, 16'd64, 16'd128, 16'd256, 16'd512, 16'd1280, 16'd5120, 16'd1536},
     parameter logic [GEARS*16-1:0] KI = {16'd1, 16'd4, 16'd8, 16'd16, 16'd32, 16'd128, 16'd512, 16'd1536},
     // decisions spent in a gear before a reversal may step it down
-    parameter logic [GEARS*4-1:0]  DWELL   = {4'd4, 4'd15, 4'd12, 4'd12, 4'd12, 4'd6, 4'd1, 4'd2},
+    parameter logic [GEARS*4-1:0]  DWELL   = {4'd4, 4'd15, 4'd12, 4'd12, 4'd12, 4'd6, 4'd1, 4'd3},
     parameter logic [GEARS-1:0]    AVERAGE = 8'b0000_0001,
     parameter logic [6:0] PRESET = 7'd66
 ) (
