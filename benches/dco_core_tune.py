@@ -171,13 +171,16 @@ def simulate(codes, run_dir, name, header, netlist, vdd, corner, t_en, processes
             lines += commands
             measures += [f"{tag}_{measure}" for measure in MEASURES]
         lines += [".endc", ".end", ""]
+        # a folder for each process, since both copy the kit's .spiceinit
+        process_dir = run_dir / f"{name}_{index}"
+        process_dir.mkdir(exist_ok=True)
         deck_name = f"{name}_{index}.sp"
         deck = DECK.format(name=name, header=header, netlist=netlist, t_en=t_en, levels=level_lines(),
                            bands=" ".join(bus("band_sel", BANDS)), fines=" ".join(bus("fine", FINE_BITS)),
                            tracks=" ".join(bus("track", TRACK_BITS)))
-        (run_dir / deck_name).write_text(deck + "\n".join(lines))
+        (process_dir / deck_name).write_text(deck + "\n".join(lines))
         try:
-            values, _, _ = spicebench.run_ngspice(run_dir, deck_name, measures=measures)
+            values, _, _ = spicebench.run_ngspice(process_dir, deck_name, measures=measures)
         except BenchError as error:
             errors.append(error)
             return

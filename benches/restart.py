@@ -344,18 +344,21 @@ def main():
     captured_r0 = wrong_readings = 0
     print("# case  N  comparison  band fine  dco_mhz  restart_error_ps  edge_lead_ps  div_edges  fast  expected"
           "  r0_captured  r1_captured")
-    decks = {name: write_deck(run_dir, name, header, netlist, vdd, ratio, codes, len(codes))
-             for name, ratio, codes, expected in chosen}
+    # a folder for each case, since runs side by side each copy the kit's .spiceinit
+    decks = {}
+    for name, ratio, codes, expected in chosen:
+        (run_dir / name).mkdir(exist_ok=True)
+        decks[name] = write_deck(run_dir / name, name, header, netlist, vdd, ratio, codes, len(codes))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-        runs = {name: pool.submit(run_ngspice, run_dir, deck, f"{name}.raw") for name, (deck, _) in decks.items()}
+        runs = {name: pool.submit(run_ngspice, deck.parent, deck, f"{name}.raw") for name, (deck, _) in decks.items()}
         for run in runs.values():
             run.result()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_total = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     for name, ratio, codes, expected in chosen:
         starts = decks[name][1]
-        vectors = rawfile.read_raw(run_dir / f"{name}.raw")
+        vectors = rawfile.read_raw(run_dir / name / f"{name}.raw")
         results = evaluate(vectors, vdd, ratio, starts)
 
         for index, (code, result) in enumerate(zip(codes, results)):
