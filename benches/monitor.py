@@ -3,6 +3,7 @@
 
 import argparse
 import resource
+import shutil
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -226,7 +227,13 @@ def source_edge(cycle, step_time=None, scale=1.0):
 
 
 def run_case(case, run_dir, header, netlist, vdd, logic, word, max_step):
-    """One run: 'locked' on the whole loop, or 'up', 'down' or 'stopped' on the monitor's blocks."""
+    """One run: 'locked' on the whole loop, or 'up', 'down' or 'stopped' on the monitor's blocks.
+
+    Each run has a folder of its own, since every ngspice start copies the kit's .spiceinit there.
+    """
+    run_dir = Path(run_dir) / case
+    run_dir.mkdir(parents=True, exist_ok=True)
+    logic = Path(shutil.copy(logic, run_dir))
     saved_logic = ["ref_clk", "run", "track_mode", "window", "count_clear"]
     if case == "locked":
         stop = cycle_middle(FIRST_WINDOW + WINDOW_SPACING * LOCKED_WINDOWS - 1) + 5e-9
