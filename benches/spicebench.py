@@ -5,6 +5,7 @@ import re
 import resource
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 import rawfile
@@ -121,7 +122,7 @@ def install_spiceinit(run_dir):
     source = KIT_NGSPICE / ".spiceinit"
     if target.is_file() and target.read_bytes() == source.read_bytes():
         return
-    temporary = target.with_name(f".spiceinit.{os.getpid()}")
+    temporary = target.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
     shutil.copy(source, temporary)
     os.replace(temporary, target)
 
