@@ -110,6 +110,8 @@ def main():
     parser.add_argument("--run-dir", default=None)
     parser.add_argument("--corner", choices=sorted(CORNERS), default="typical",
                         help="outside signoff only; signoff gives its own corner")
+    parser.add_argument("--fine-periods", type=int, default=0,
+                        help="last periods at about 200 steps a DCO cycle, for the period deviation")
     arguments = parser.parse_args()
 
     stand_ins = [block for block in arguments.stand_ins.split(",") if block]
@@ -131,13 +133,16 @@ def main():
     stop_time = go_time + arguments.cycles * REFERENCE_PERIOD
     writes = [(WRITE_CYCLES[RATIO], RATIO, arguments.ratio), (WRITE_CYCLES[CTRL], CTRL, OUT_EN)]
     stimulus = loopdeck.stimulus(vdd, writes, [GO_CYCLE], RESET_CYCLE)
-    # the fine steps start a period ahead of the measured window
-    fine_start = stop_time - (MEASURED_PERIODS + 1.5) * REFERENCE_PERIOD
+    # The loop bench judges the period deviation, so the cold start runs at 50 steps a cycle unless
+    # asked for a fine window, which costs five times as much a period.
+    extra_lines = []
+    if arguments.fine_periods:
+        extra_lines = loopdeck.fine_steps(stop_time - (arguments.fine_periods + 1.5) * REFERENCE_PERIOD)
     deck = loopdeck.write_deck(
         run_dir, "coldstart", header, netlist, logic, stimulus, stop_time, MAX_STEP, loopdeck.saves(),
         f"Tulvane cold start at N = {arguments.ratio}",
         includes=[Path(spicebench.ROOT / "spice" / "behavioural" / f"{block}.spice") for block in stand_ins],
-        extra_lines=loopdeck.fine_steps(fine_start))
+        extra_lines=extra_lines)
     vectors, seconds = loopdeck.run(run_dir, deck)
 
     figures = evaluate(vectors, vdd, arguments.ratio, go_time, band_table)
