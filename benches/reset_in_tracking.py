@@ -258,6 +258,8 @@ def main():
     for failure in failures:
         print(f"FAIL {failure}", file=sys.stderr)
     print(f"failures = {len(failures)}")
+    if failures:
+        sys.exit(1)
 
 
 if __name__ == "__main__":
