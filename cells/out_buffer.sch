@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=0.76u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l1 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 sig_type=std_logic lab=dco_clk}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {weak, low switching point} -20 -165 0 0 0.2 0.2 {}
+T {0.76 um, switches below mid-supply: centres the load at 50 % duty on the DCO's slow rise at typical} -20 -165 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l5 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l6 sig_type=std_logic lab=dco_clk}
