@@ -3,9 +3,11 @@
 .subckt dco_core en band_sel0 band_sel1 band_sel2 band_sel3 band_sel4 band_sel5 band_sel6 band_sel7
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 track0 track1 track2 track3 track4 track5 track6
 + dco_clk vdd vss
-+ params: f_fastest=1.34e9 band_ratio=0.835 fine_step=0.002 track_step=0.0005
-bband band vss v = u(v(band_sel1)-{vdd}/2)*1 + u(v(band_sel2)-{vdd}/2)*2 + u(v(band_sel3)-{vdd}/2)*3
-+ + u(v(band_sel4)-{vdd}/2)*4 + u(v(band_sel5)-{vdd}/2)*5 + u(v(band_sel6)-{vdd}/2)*6 + u(v(band_sel7)-{vdd}/2)*7
++ params: f_fastest=1.67e9 band_ratio=0.82 fine_step=0.0026 track_step=0.0008
+
+* thermometer band code: band b turns on paths b to 7, so the band is the count of paths 0 to 6 left off
+bband band vss v = 7 - u(v(band_sel0)-{vdd}/2) - u(v(band_sel1)-{vdd}/2) - u(v(band_sel2)-{vdd}/2)
++ - u(v(band_sel3)-{vdd}/2) - u(v(band_sel4)-{vdd}/2) - u(v(band_sel5)-{vdd}/2) - u(v(band_sel6)-{vdd}/2)
 bfine fine vss v = u(v(fine0)-{vdd}/2)*1 + u(v(fine1)-{vdd}/2)*2 + u(v(fine2)-{vdd}/2)*4 + u(v(fine3)-{vdd}/2)*8
 + + u(v(fine4)-{vdd}/2)*16 + u(v(fine5)-{vdd}/2)*32 + u(v(fine6)-{vdd}/2)*64
 btrack track vss v = u(v(track0)-{vdd}/2)*1 + u(v(track1)-{vdd}/2)*2 + u(v(track2)-{vdd}/2)*4 + u(v(track3)-{vdd}/2)*8
