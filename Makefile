@@ -41,19 +41,47 @@ setup:
 
 # main job: the cold start at typical, every block on transistors
 coldstart: all
-	$(PYTHON) benches/coldstart.py --ratio 18
+	$(PYTHON) benches/coldstart.py --ratio 18 --fine-periods 10
 
 # block and design-review benches at typical; longer than CI allows, results recorded in the README
-BENCHES := ref_buffer ring_enable dco_core_tune divider bbpd monitor_counter out_buffer restart reset_in_tracking
+BENCHES := ref_buffer ring_enable dco_core_tune divider bbpd monitor_counter out_buffer restart reset_in_tracking \
+  model_bench loop monitor bbpd_offset fine_bank
 .PHONY: benches $(BENCHES)
 benches: $(BENCHES)
 $(BENCHES): all
 	@mkdir -p runs
 	$(PYTHON) benches/$@.py | tee runs/$@.txt
 
-# plots for the README, from the last DCO bench and cold-start runs
+# the restart bench takes its codes from the DCO bench's tuning curve
+restart: dco_core_tune
+
+# the loop model alone, on the committed typical DCO table
+.PHONY: model
+model:
+	$(PYTHON) -m model.figures tests/cases/dco_table_typical.json --restart-error-ps -26 --step-response
+
+# DCO tuning curves at the slow and fast corners, for the plot
+.PHONY: tuning_corners
+tuning_corners: all
+	$(PYTHON) benches/dco_core_tune.py --corner slow --curve-only
+	$(PYTHON) benches/dco_core_tune.py --corner fast --curve-only
+
+# transistor loop at N = 9, 13 and 18 at every corner, one run at a time (several hours)
+.PHONY: loop_sweep
+loop_sweep: all
+	@mkdir -p runs/loop
+	$(PYTHON) benches/loop.py --sweep | tee runs/loop/sweep.txt
+
+# shortest bench of every block at the four corner crossings, two at a time
+.PHONY: crossings
+crossings: all
+	@mkdir -p runs
+	$(PYTHON) benches/crossings.py | tee runs/crossings.txt
+
+# plots for the README, from the last DCO bench runs at three corners and the cold start
 plots:
-	$(PYTHON) doc/plots/plot_tuning.py runs/dco_core/tuning_curve_tt_1.20V_25C.csv doc/plots/tuning_curve.png
+	$(PYTHON) doc/plots/plot_tuning.py runs/dco_core/tuning_curve_slow.csv runs/dco_core/tuning_curve_typical.csv \
+	  runs/dco_core/tuning_curve_fast.csv doc/plots/tuning_curve.png
 	$(PYTHON) doc/plots/plot_lock.py runs/coldstart/coldstart.raw doc/plots/lock_transient.png
 
 test: all

@@ -122,3 +122,61 @@ stands on the pending list in ``signoff/pending``.
        asynchronously by ``count_clear`` before the next window.
      - ``benches/monitor_counter.py`` reads 0 with the clock stopped high and low. A stopped-DCO
        case in the monitor bench: not built yet.
+
+Third round
+-----------
+
+The plan was revised once more after the first loop locked on transistors (warm start and hold,
+range targets from the measured corners, the bench table and a CPU budget), and the revised plan
+was reviewed by reading and hand calculation in the same way. It found DR12 to DR16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR12
+     - A relock from tracking loses two periods to the ring stop and one before the first trial,
+       so it takes 36 periods, not 34, and a few stress cases passed 40.
+     - serious
+     - The budget counts relock from tracking, and the relock row takes the worst case of a stated
+       stress set at every corner.
+     - ``model.relock_cycles`` in the ``model`` bench at three corners (16 go phases, restart
+       errors of 0, +-80 ps and the corner's own, 8 places of the target within a fine step). The
+       cocotb bench relocks 9 to 18 and 18 to 9 from tracking.
+   * - DR13
+     - Warm start had no check and no way out: a stale word left the DCO outside the tracking
+       range with neither lock nor ``cal_fail``, a written 0 ran the ring near 2 GHz, and ``hold``
+       froze the search that a flag started.
+     - serious
+     - A WARM register of its own that refuses bits above bit 9. A warm start whose first window
+       flags or whose tracking saturates falls back to a full search as the first attempt.
+       ``hold`` acts only while tracking and every search clears it.
+     - cocotb: a good word, words 6 % off either way, a word of 0, a refused write, hold then a
+       flag with and without ``auto_relock``.
+   * - DR14
+     - The code 0 target keeps 940 MHz only if the drawn core loses less than 9 % beyond the wire
+       estimate.
+     - serious
+     - Wire loads from a floor plan with the kit's footprints (``doc/wire_loads.rst``), and the
+       layout must keep 0.9 of the estimated schematic's speed.
+     - ``benches/dco_core_tune.py`` with wire loads at three corners. The drawn core's ratio of
+       extracted to estimated speed: not built yet (the DCO core's layout).
+   * - DR15
+     - A trial can run far above its target, up to 1.3 GHz, where a divider that drops counts
+       sends the search to code 0.
+     - serious
+     - The divider, ``ring_enable``, ``bbpd`` and ``monitor_counter`` must count and decide right
+       up to 1.1 times the lower of 1.3 GHz and code 0, and a faster trial must still read fast.
+     - ``benches/divider.py --at-speed`` at three corners and the crossings, and the band-trial case
+       of ``benches/restart.py`` at three corners.
+   * - DR16
+     - The CPU plan was under the measured cost, and CI may land on two cores.
+     - serious
+     - Every bench budgeted as seconds per period times periods; the loop bench characterises only
+       what its comparison needs; the monitor's steps run on a smaller deck.
+     - ``.ci/run`` prints each bench's CPU time, and the README records them and their total.
