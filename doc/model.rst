@@ -247,6 +247,12 @@ reads 2.99 MHz on the same measurement.
 past the lock flag and then delays the reference by 50 ps. It returns the divided edge's phase error
 for 30 periods after the step, for comparison with the transistor loop on the same step.
 
+``replayed_warm_start`` runs the warm start with the detector decisions of a recorded run, one a
+period from the first, in place of the model's own. Because the logic is the RTL register for
+register, its trace then gives the gear, tracking code and lock that the recorded logic had at each
+decision, while the model's DCO runs beside it on the same codes. That separates a difference in the
+logic from one in the DCO table when a transistor run and the model part ways.
+
 Results at typical
 ------------------
 

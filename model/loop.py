@@ -226,6 +226,49 @@ def locked_loop(table, ratio, restart_error=0.0, settle=20, limit=120, word=None
     return loop
 
 
+class ReplayedPlant(Plant):
+    """A plant whose free-running detector decisions come from a recorded sequence.
+
+    The DCO still runs on the codes the logic sets, so phase keeps the model's own phase error beside
+    the recorded decisions.
+    """
+
+    def __init__(self, table, ratio, decisions, restart_error=0.0, **options):
+        super().__init__(table, ratio, restart_error, **options)
+        self.decisions = []
+        for decision in decisions:
+            if decision not in (0, 1, False, True):
+                raise ValueError(f"a detector decision must be 0 or 1, not {decision!r}")
+            self.decisions.append(bool(decision))
+        self.used = 0
+
+    def period(self, word, track, reference_delay=0.0):
+        super().period(word, track, reference_delay)
+        if self.used == len(self.decisions):
+            raise ValueError(f"the loop asked for decision {self.used + 1} of {len(self.decisions)}")
+        self.used += 1
+        return self.decisions[self.used - 1]
+
+
+def replayed_warm_start(table, ratio, word, decisions, restart_error=0.0, go_at=0.25, idle=3):
+    """Warm start whose tracking follows recorded detector decisions, one a period from the first.
+
+    Returns the loop after the last decision. Its trace from the first finite phase on holds one entry
+    a decision, with the gear, tracking code and lock that the logic set on it.
+    """
+    plant = ReplayedPlant(table, ratio, decisions, restart_error)
+    loop = Loop(plant, Controller(ratio=ratio))
+    loop.run(idle)
+    loop.logic.warm = True
+    loop.logic.warm_word = word
+    loop.go(ratio, go_at)
+    for _ in range(idle + 10 + 2 * len(plant.decisions)):
+        if plant.used == len(plant.decisions):
+            return loop
+        loop.step()
+    raise ValueError("the warm start never reached tracking to take the decisions")
+
+
 def run_to_gear(loop, gear, limit=2000):
     """Run a tracking loop until the filter reaches a gear, at most limit periods."""
     for _ in range(limit):

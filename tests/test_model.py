@@ -14,7 +14,9 @@ sys.path.insert(0, str(ROOT))
 
 from model import figures, logic  # noqa: E402
 from model.dco import DcoTable, TableError, from_bench_output  # noqa: E402
-from model.loop import cold_start, locked_loop, relock, warm_start  # noqa: E402
+from model.logic import Controller  # noqa: E402
+from model.loop import (Loop, ReplayedPlant, cold_start, locked_loop, relock, replayed_warm_start,  # noqa: E402
+                        warm_start)
 from model.plant import Plant  # noqa: E402
 
 T = 20e-9
@@ -363,3 +365,67 @@ def test_phase_step_response_follows_the_step(table):
     response = figures.phase_step_response(table, 18, step=50e-12, periods=40)
     assert response["phase"][0] == pytest.approx(-50e-12, abs=20e-12)
     assert abs(np.mean(response["phase"][-10:])) < 20e-12
+
+
+# replay of recorded detector decisions
+class RecordingPlant(Plant):
+    def __init__(self, *arguments, **options):
+        super().__init__(*arguments, **options)
+        self.decisions = []
+
+    def period(self, word, track, reference_delay=0.0):
+        fast = super().period(word, track, reference_delay)
+        self.decisions.append(fast)
+        return fast
+
+
+def recorded_warm_start(table, ratio=9, restart_error=30e-12, periods=40):
+    word, _ = figures.search_residual(table, ratio, restart_error)
+    loop = Loop(RecordingPlant(table, ratio, restart_error), Controller(ratio=ratio))
+    loop.run(3)
+    loop.logic.warm, loop.logic.warm_word = True, word
+    loop.go(ratio, 0.25)
+    loop.run(periods)
+    return loop, word
+
+
+def tracking_trace(loop):
+    decided = np.flatnonzero(np.isfinite(np.asarray(loop.trace["phase"], dtype=float)))
+    return {name: np.asarray(loop.trace[name])[decided] for name in ("track", "gear", "lock")}
+
+
+def test_replayed_decisions_give_the_recorded_registers(table):
+    recorded, word = recorded_warm_start(table)
+    decisions = recorded.plant.decisions
+    assert 20 < len(decisions) and 0 < sum(decisions) < len(decisions)
+    replayed = replayed_warm_start(table, 9, word, decisions, 30e-12)
+    expected, got = tracking_trace(recorded), tracking_trace(replayed)
+    assert got["track"].size == len(decisions)
+    for name in ("track", "gear", "lock"):
+        assert np.array_equal(got[name], expected[name][:got[name].size]), name
+    assert got["gear"].max() >= 2 and got["lock"][-1]
+
+
+def test_one_flipped_decision_changes_the_codes(table):
+    recorded, word = recorded_warm_start(table)
+    decisions = list(recorded.plant.decisions)
+    decisions[5] = not decisions[5]
+    replayed = replayed_warm_start(table, 9, word, decisions, 30e-12)
+    expected, got = tracking_trace(recorded), tracking_trace(replayed)
+    assert not np.array_equal(got["track"], expected["track"][:got["track"].size])
+
+
+@pytest.mark.parametrize("decisions", [[1, 0, 2], [1, 0, None], ["1", 0]])
+def test_garbled_decisions_fail(table, decisions):
+    with pytest.raises(ValueError):
+        replayed_warm_start(table, 9, 200, decisions)
+
+
+def test_replay_fails_when_the_decisions_run_out(table):
+    recorded, word = recorded_warm_start(table)
+    plant = ReplayedPlant(table, 9, recorded.plant.decisions[:4], 30e-12)
+    loop = Loop(plant, Controller(ratio=9))
+    loop.logic.warm, loop.logic.warm_word = True, word
+    loop.go(9, 0.25)
+    with pytest.raises(ValueError):
+        loop.run(20)
