@@ -1,6 +1,7 @@
 """The closed loop: the logic, ring_enable's run and stop sequence, and the plant, one reference period a step."""
 
 import copy
+import math
 
 import numpy as np
 
@@ -230,33 +231,39 @@ class ReplayedPlant(Plant):
     """A plant whose free-running detector decisions come from a recorded sequence.
 
     The DCO still runs on the codes the logic sets, so phase keeps the model's own phase error beside
-    the recorded decisions.
+    the recorded decisions. With last_phase given, the phase error at the last recorded decision is
+    moved to it, and the plant then decides on its own.
     """
 
-    def __init__(self, table, ratio, decisions, restart_error=0.0, **options):
+    def __init__(self, table, ratio, decisions, restart_error=0.0, last_phase=None, **options):
         super().__init__(table, ratio, restart_error, **options)
         self.decisions = []
         for decision in decisions:
             if decision not in (0, 1, False, True):
                 raise ValueError(f"a detector decision must be 0 or 1, not {decision!r}")
             self.decisions.append(bool(decision))
+        if last_phase is not None and not (math.isfinite(last_phase) and self.decisions):
+            raise ValueError("the last phase must be finite and follow at least one decision")
+        self.last_phase = last_phase
         self.used = 0
 
     def period(self, word, track, reference_delay=0.0):
-        super().period(word, track, reference_delay)
+        fast = super().period(word, track, reference_delay)
         if self.used == len(self.decisions):
-            raise ValueError(f"the loop asked for decision {self.used + 1} of {len(self.decisions)}")
+            if self.last_phase is None:
+                raise ValueError(f"the loop asked for decision {self.used + 1} of {len(self.decisions)}")
+            return fast
         self.used += 1
+        if self.used == len(self.decisions) and self.last_phase is not None:
+            # later cycles count from here, so the whole DCO phase moves, not this reading alone
+            shift = self.frequency(word, track) * (self.last_phase - self.phase)
+            self.cycles -= shift
+            self.cycles_at_reference -= shift
+            self.phase = self.last_phase
         return self.decisions[self.used - 1]
 
 
-def replayed_warm_start(table, ratio, word, decisions, restart_error=0.0, go_at=0.25, idle=3):
-    """Warm start whose tracking follows recorded detector decisions, one a period from the first.
-
-    Returns the loop after the last decision. Its trace from the first finite phase on holds one entry
-    a decision, with the gear, tracking code and lock that the logic set on it.
-    """
-    plant = ReplayedPlant(table, ratio, decisions, restart_error)
+def _replayed_loop(plant, ratio, word, go_at, idle):
     loop = Loop(plant, Controller(ratio=ratio))
     loop.run(idle)
     loop.logic.warm = True
@@ -267,6 +274,30 @@ def replayed_warm_start(table, ratio, word, decisions, restart_error=0.0, go_at=
             return loop
         loop.step()
     raise ValueError("the warm start never reached tracking to take the decisions")
+
+
+def replayed_warm_start(table, ratio, word, decisions, restart_error=0.0, go_at=0.25, idle=3):
+    """Warm start whose tracking follows recorded detector decisions, one a period from the first.
+
+    Returns the loop after the last decision. Its trace from the first finite phase on holds one entry
+    a decision, with the gear, tracking code and lock that the logic set on it.
+    """
+    return _replayed_loop(ReplayedPlant(table, ratio, decisions, restart_error), ratio, word, go_at, idle)
+
+
+def replayed_step_response(table, ratio, word, decisions, last_phase, step, periods, restart_error=0.0,
+                           go_at=0.25, idle=3):
+    """The loop's answer to a reference step from the state of a recorded warm start.
+
+    The logic follows the recorded decisions up to the step, the DCO's phase error is set to the
+    recorded one at the last of them, and from the next period on the reference is late by step and
+    the model decides on its own. Returns the loop after `periods` stepped periods, whose last
+    `periods` trace entries are the response.
+    """
+    plant = ReplayedPlant(table, ratio, decisions, restart_error, last_phase)
+    loop = _replayed_loop(plant, ratio, word, go_at, idle)
+    loop.run(periods, [step] * periods)
+    return loop
 
 
 def run_to_gear(loop, gear, limit=2000):

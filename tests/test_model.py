@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT))
 from model import figures, logic  # noqa: E402
 from model.dco import DcoTable, TableError, from_bench_output  # noqa: E402
 from model.logic import Controller  # noqa: E402
-from model.loop import (Loop, ReplayedPlant, cold_start, locked_loop, relock, replayed_warm_start,  # noqa: E402
-                        warm_start)
+from model.loop import (Loop, ReplayedPlant, cold_start, locked_loop, relock, replayed_step_response,  # noqa: E402
+                        replayed_warm_start, warm_start)
 from model.plant import Plant  # noqa: E402
 
 T = 20e-9
@@ -429,3 +429,43 @@ def test_replay_fails_when_the_decisions_run_out(table):
     loop.go(9, 0.25)
     with pytest.raises(ValueError):
         loop.run(20)
+
+
+def stepped_warm_start(table, step, at=14, periods=20, ratio=9, restart_error=30e-12):
+    """A recorded warm start whose reference steps from decision `at` on."""
+    word, _ = figures.search_residual(table, ratio, restart_error)
+    loop = Loop(RecordingPlant(table, ratio, restart_error), Controller(ratio=ratio))
+    loop.run(3)
+    loop.logic.warm, loop.logic.warm_word = True, word
+    loop.go(ratio, 0.25)
+    while len(loop.plant.decisions) < at:
+        loop.step()
+    loop.run(periods, [step] * periods)
+    return loop, word
+
+
+@pytest.mark.parametrize("step", [100e-12, -60e-12])
+def test_replayed_step_gives_the_recorded_response(table, step):
+    recorded, word = stepped_warm_start(table, step)
+    decisions = recorded.plant.decisions[:14]
+    last_phase = recorded.trace["phase"][-21]
+    replayed = replayed_step_response(table, 9, word, decisions, last_phase, step, 20, 30e-12)
+    assert replayed.trace["phase"][-21] == pytest.approx(last_phase, abs=1e-18)
+    assert np.allclose(replayed.trace["phase"][-20:], recorded.trace["phase"][-20:], rtol=0, atol=1e-15)
+    assert replayed.trace["track"][-20:] == recorded.trace["track"][-20:]
+    other = replayed_step_response(table, 9, word, decisions, last_phase, -step, 20, 30e-12)
+    assert other.trace["phase"][-20] == pytest.approx(replayed.trace["phase"][-20] + 2 * step, abs=1e-15)
+
+
+def test_replayed_step_starts_from_the_given_phase(table):
+    recorded, word = stepped_warm_start(table, 100e-12)
+    decisions = recorded.plant.decisions[:14]
+    last_phase = recorded.trace["phase"][-21]
+    moved = replayed_step_response(table, 9, word, decisions, last_phase + 50e-12, 100e-12, 20, 30e-12)
+    assert moved.trace["phase"][-20] == pytest.approx(recorded.trace["phase"][-20] + 50e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("decisions, last_phase", [([1, 0, 1], math.nan), ([], 0.0), ([1, 0, 1], math.inf)])
+def test_replayed_step_without_a_finite_start_fails(table, decisions, last_phase):
+    with pytest.raises(ValueError):
+        replayed_step_response(table, 9, 200, decisions, last_phase, 100e-12, 5)
