@@ -26,7 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(1, str(ROOT))
 from model.dco import BANDS, DcoTable, TableError  # noqa: E402
 from model.figures import search_residual  # noqa: E402
-from model.loop import start_loop  # noqa: E402
+from model.loop import replayed_step_response, replayed_warm_start, start_loop  # noqa: E402
 
 # the ratio that stresses each corner: 900 MHz where the ring is slowest, 450 MHz elsewhere
 CORNER_RATIOS = {"typical": 9, "slow": 18, "fast": 9}
@@ -260,6 +260,33 @@ def model_warm_start(table, ratio, word, restart_error, step=0.0, step_entry=Non
     return {name: np.asarray(values) for name, values in record.items()}, restart
 
 
+def detector_decisions(time, fast, reference_falling, edges, vdd, setup=0.3e-9):
+    """The detector's fast at each decision, sampled just before the falling reference edge that takes it."""
+    edges = np.asarray(edges, dtype=float)
+    reference_falling = np.asarray(reference_falling, dtype=float)
+    following = np.searchsorted(reference_falling, edges)
+    if edges.size == 0 or following[-1] >= reference_falling.size:
+        raise ValueError("a decision has no falling reference edge after it")
+    taken = reference_falling[following]
+    if np.any(taken - edges > REFERENCE_PERIOD / 2 + 1e-9):
+        raise ValueError("a falling reference edge is missing after a decision")
+    return measure.sample_digital(time, fast, vdd, taken - setup), taken
+
+
+def check_replay(loop, track):
+    """The replayed logic's tracking code at each decision against the transistors' track bus."""
+    decided = np.flatnonzero(np.isfinite(np.asarray(loop.trace["phase"], dtype=float)))
+    replayed = np.asarray(loop.trace["track"])[decided]
+    track = np.asarray(track)
+    if replayed.size != track.size:
+        raise BenchError(f"the replay made {replayed.size} decisions, the transistors {track.size}")
+    differ = np.flatnonzero(replayed != track)
+    if differ.size:
+        raise BenchError(f"the replayed logic sets tracking code {replayed[differ[0]]} at decision {differ[0]}, "
+                         f"the transistors' logic {track[differ[0]]}")
+    return np.asarray(loop.trace["gear"])[decided]
+
+
 def lock_entry(locks):
     """The entry from which the lock flag stays high to the end; None when it is low at the end."""
     locks = np.asarray(locks, dtype=bool)
@@ -387,7 +414,7 @@ def evaluate(vectors, vdd, ratio, step, go_time):
     # without lock the reference never steps, and only the figures above stand
     if locked is None:
         figures["locked"] = 0
-        return figures, phase, track, restart_error
+        return figures, phase, track, restart_error, edges
     entry = step_index(edges, step)
     figures["step_entry"] = entry
     held_before_step = locked <= entry
@@ -411,7 +438,7 @@ def evaluate(vectors, vdd, ratio, step, go_time):
                          f"ten periods, not {FINE_STEPS_PER_CYCLE}")
     figures["track_code_min"] = int(track[-MEASURED_PERIODS:].min())
     figures["track_code_max"] = int(track[-MEASURED_PERIODS:].max())
-    return figures, phase, track, restart_error
+    return figures, phase, track, restart_error, edges
 
 
 # the bench
@@ -466,36 +493,60 @@ def bench(corner, ratio, run_dir, step=STEP, reuse=False):
         figures["deck_cpu_seconds"] = deck_seconds
         plan_path.write_text(json.dumps(plan, indent=1) + "\n")
     word = plan["word"]
-    measured, phase, track, restart_error = evaluate(vectors, vdd, ratio, step, plan["go_time"])
+    measured, phase, track, restart_error, edges = evaluate(vectors, vdd, ratio, step, plan["go_time"])
     figures.update(measured)
     if "step_entry" not in measured:
         return finish(figures, plan, plan_path, before, started, reuse)
 
-    # the model from the transistors' restart error, stepped as long after its own lock
+    # the model from the transistors' state at the step: their decisions replayed through the logic up
+    # to it and the DCO's phase error set to theirs at the last one. A bang-bang loop's path before the
+    # step turns on sub-LSB details, so a model that only starts as they did compares another path.
+    entry = measured["step_entry"]
+    time = vectors["time"]
+    falling = measure.falling_edges(time, node(vectors, "ref_clk"), vdd)
+    complete = int(np.sum(falling + 2e-9 < time[-1]))
+    taken_edges = edges[:int(np.searchsorted(edges, falling[complete - 1]))]
+    if taken_edges.size < entry:
+        raise BenchError("the run ends before the logic takes the decisions up to the step")
+    decisions, taken = detector_decisions(time, node(vectors, "fast"), falling, taken_edges, vdd)
+    codes = loopdeck.bus_at(vectors, "track", 7, vdd, taken + 2e-9)
+    gears = check_replay(replayed_warm_start(table, ratio, word, decisions, restart_error, GO_AT, GO_CYCLE), codes)
+    after = phase.size - entry
+    response = replayed_step_response(table, ratio, word, decisions[:entry], phase[entry - 1], step, after,
+                                      restart_error, GO_AT, GO_CYCLE)
+    stepped = {name: np.asarray(response.trace[name][-after:]) for name in ("phase", "gear", "track")}
+    figures["model_error_pct"] = model_error_pct(phase[entry:], stepped["phase"], step)
+    figures["transistor_step_gear"] = int(gears[entry - 1])
+
+    # the model from the transistors' restart error alone, stepped as long after its own lock
     free, _ = model_warm_start(table, ratio, word, restart_error, entries=MODEL_TAIL)
     model_lock = lock_entry(free["lock"])
     if model_lock is None or "lock_entry" not in measured:
         raise BenchError("the model or the transistors did not lock, so there is no step to compare")
-    entry = measured["step_entry"]
     model_entry = model_lock + entry - measured["lock_entry"]
-    response, model_restart = model_warm_start(table, ratio, word, restart_error, step, model_entry,
-                                               model_entry + phase.size - entry)
-    transistor_after, model_after = align_step(phase, entry, response["phase"], model_entry)
-    figures["model_error_pct"] = model_error_pct(transistor_after, model_after, step)
+    free_response, model_restart = model_warm_start(table, ratio, word, restart_error, step, model_entry,
+                                                    model_entry + phase.size - entry)
+    transistor_after, free_after = align_step(phase, entry, free_response["phase"], model_entry)
+    figures["model_error_free_pct"] = model_error_pct(transistor_after, free_after, step)
     figures["model_lock_entry"] = model_lock
     figures["model_step_entry"] = model_entry
     figures["model_restart_cycle"] = model_restart
-    print("# transistors: entry  cycle  phase_ps  track    model: entry  phase_ps  gear  track")
-    for index in range(phase.size):
-        other = index - entry + model_entry
-        model_text = ""
-        if 0 <= other < response["phase"].size:
-            model_text = (f"{other:5d}  {response['phase'][other] * 1e12:8.1f}  {response['gear'][other]:4d}"
-                          f"  {response['track'][other]:5d}")
-        marker = "  step" if index == entry else ""
-        print(f"#              {index:5d}  {measured['restart_cycle'] + 1 + index:5d}  {phase[index] * 1e12:8.1f}"
-              f"  {track[index]:5d}           {model_text}{marker}")
 
+    print("# transistors: entry  cycle  phase_ps  gear  track    model from their state: phase_ps  gear  track"
+          "    model alone: phase_ps  gear")
+    for index in range(phase.size):
+        text = f"#              {index:5d}  {measured['restart_cycle'] + 1 + index:5d}  {phase[index] * 1e12:8.1f}"
+        text += f"  {gears[index]:4d}  {codes[index]:5d}" if index < gears.size else f"  {'':4s}  {'':5s}"
+        if index >= entry:
+            at = index - entry
+            text += (f"                          {stepped['phase'][at] * 1e12:8.1f}  {stepped['gear'][at]:4d}"
+                     f"  {stepped['track'][at]:5d}")
+        else:
+            text += " " * 47
+        other = index - entry + model_entry
+        if 0 <= other < free_response["phase"].size:
+            text += f"    {free_response['phase'][other] * 1e12:8.1f}  {free_response['gear'][other]:4d}"
+        print(text + ("  step" if index == entry else ""))
 
     return finish(figures, plan, plan_path, before, started, reuse)
 

@@ -346,3 +346,49 @@ before the phase has settled, so the phase at the lock edge is larger than its m
 periods that follow. The gap misses its limit
 at every corner by the differential nonlinearity of a band where its neighbours do not overlap, at
 typical band 3 between 745 and 757 MHz.
+
+Agreement with the transistor loop
+----------------------------------
+
+The loop bench steps the reference by +100 ps a few periods after the transistor loop has locked
+from a warm start, and compares the phase error over the periods that follow with the model's. The
+model is put in the transistors' state at the step. ``replayed_step_response`` runs the logic on the
+transistors' detector decisions up to the step and sets the DCO's phase error to theirs at the last
+one. From the step on the model decides on its own. Before it compares, the bench checks that the
+replayed logic sets the tracking code that the transistors' track bus shows at every decision,
+and it prints the gear of each.
+
+We do not compare a model that merely starts as the transistors did. Before the step the loop is
+still in gear 2, and the path it takes there turns on details well below one tracking LSB. A DCO
+frequency 0.01 % higher or lower, or 20 ps more restart error, moves such a model's difference from
+the transistors between about 30 % and 270 % of the step. Most of that comes from the shift into
+gear 3. When the shift catches the integral more than one LSB (gear 3's proportional step) from the
+code that holds the frequency, the phase runs away for 30 periods or more, and the model then peaks
+up to 470 ps after a 100 ps step where the transistors peaked at 52 ps. The bench still prints this
+figure as ``model_error_free_pct``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (N = 9, schematic against model, deterministic)
+     - Typical
+     - Fast
+     - Limit
+   * - ``model_error_pct``, model from the transistors' state
+     - 31.0
+     - 54.1
+     - 20
+   * - ``model_error_free_pct``, model from the same warm start
+     - 272.5
+     - 27.7
+     -
+   * - Transistors' gear at the step
+     - 2
+     - 2
+     -
+
+The transistor runs are ``python3 benches/loop.py --corner typical`` and ``--corner fast``, each
+evaluated again with ``--reuse``. What still separates the two is the DCO's frequency. Inside the
+loop the ring runs slower than the DCO bench that scales the model's table, so the model's DCO
+runs fast by about a third of a tracking LSB at typical and a whole LSB at fast.
