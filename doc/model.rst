@@ -359,13 +359,12 @@ replayed logic sets the tracking code that the transistors' track bus shows at e
 and it prints the gear of each.
 
 We do not compare a model that merely starts as the transistors did. Before the step the loop is
-still in gear 2, and the path it takes there turns on details well below one tracking LSB. A DCO
-frequency 0.01 % higher or lower, or 20 ps more restart error, moves such a model's difference from
-the transistors between about 30 % and 270 % of the step. Most of that comes from the shift into
-gear 3. When the shift catches the integral more than one LSB (gear 3's proportional step) from the
-code that holds the frequency, the phase runs away for 30 periods or more, and the model then peaks
-up to 470 ps after a 100 ps step where the transistors peaked at 52 ps. The bench still prints this
-figure as ``model_error_free_pct``.
+still in gear 2, and the path it takes there turns on details well below one tracking LSB, so such a
+model follows a path of its own. The shift into gear 3 then decides the response. When it catches
+the integral more than one LSB (gear 3's proportional step) from the code that holds the frequency,
+the phase runs away for 30 periods or more. At typical the model from the same warm start peaks at
+355 ps after the step where the transistors peak at 52 ps. The bench still prints this comparison as
+``model_error_free_pct``.
 
 .. list-table::
    :header-rows: 1
@@ -390,5 +389,5 @@ figure as ``model_error_free_pct``.
 
 The transistor runs are ``python3 benches/loop.py --corner typical`` and ``--corner fast``, each
 evaluated again with ``--reuse``. What still separates the two is the DCO's frequency. Inside the
-loop the ring runs slower than the DCO bench that scales the model's table, so the model's DCO
-runs fast by about a third of a tracking LSB at typical and a whole LSB at fast.
+loop the ring runs slower than in the DCO bench that scales the model's table, more so at fast than
+at typical, and the model's DCO runs fast by that much.
