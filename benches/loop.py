@@ -142,6 +142,33 @@ def settle_periods(errors, band=SETTLE_BAND):
     return int(outside[-1]) + 1
 
 
+def measurement_windows(edges, fine_start, step_entry, periods=MEASURED_PERIODS):
+    """Edge indices of the phase window and of the fine window, each `periods` periods long.
+
+    The fine window is the run's last periods. The phase window is the last periods that end before
+    the fine steps start, all after the step, and the fine window's first edge follows its last.
+    Returns (phase window edge indices, fine window edge indices), periods + 1 of each.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("need at least two finite, rising edges")
+    if not np.isfinite(fine_start):
+        raise ValueError("the fine steps have no start")
+    fine_first = edges.size - 1 - periods
+    if fine_first < 0:
+        raise ValueError(f"only {edges.size - 1} periods in the run, need {periods} for the fine window")
+    if edges[fine_first] < fine_start:
+        raise ValueError(f"the fine window starts at {edges[fine_first] * 1e9:.2f} ns, before the fine steps "
+                         f"at {fine_start * 1e9:.2f} ns")
+    phase_last = int(np.searchsorted(edges, fine_start)) - 1
+    if phase_last != fine_first - 1:
+        raise ValueError(f"{fine_first - 1 - phase_last} periods lie between the phase window and the fine window")
+    phase_first = phase_last - periods
+    if phase_first < step_entry:
+        raise ValueError(f"fewer than {periods} periods between the step and the fine window")
+    return np.arange(phase_first, phase_last + 1), np.arange(fine_first, edges.size)
+
+
 def worst_abs(values):
     """The value of largest magnitude, sign kept."""
     values = [float(value) for value in values]
@@ -341,10 +368,23 @@ def source_rise(cycle):
     return REFERENCE_DELAY + cycle * REFERENCE_PERIOD
 
 
+def last_run_entry(step_entry, model_settle):
+    """The run's last entry: the step, its settling on the model with margins, then two windows of ten."""
+    settle = MODEL_TAIL // 2 if model_settle is None else model_settle
+    if not (0 <= step_entry and 0 <= settle <= MODEL_TAIL):
+        raise BenchError(f"a step at entry {step_entry} settled after {settle} periods cannot be planned")
+    return step_entry + settle + SETTLE_MARGIN + LOCK_MARGIN + 2 * MEASURED_PERIODS
+
+
+def fine_start_time(stop_time):
+    """Start of the fine steps, just before the first edge of the last ten periods."""
+    # the stop time lies 8 ns after the last source edge
+    return stop_time - MEASURED_PERIODS * REFERENCE_PERIOD - 10e-9
+
+
 def transistor_run(run_dir, header, netlist, vdd, logic, ratio, word, step, stop_time, frequency):
     max_step = 1 / frequency / STEPS_PER_CYCLE
-    # from just before the first edge of the last ten periods, which the stop time puts 8 ns before its end
-    fine_start = stop_time - MEASURED_PERIODS * REFERENCE_PERIOD - 10e-9
+    fine_start = fine_start_time(stop_time)
     # ngspice takes about 21 steps a cycle of the fine-step sines
     fine_frequency = frequency * FINE_STEPS_PER_CYCLE / 20
     deck = loopdeck.write_deck(
@@ -364,7 +404,7 @@ def node(vectors, name):
     raise BenchError(f"the raw file has no {name}")
 
 
-def evaluate(vectors, vdd, ratio, step, go_time):
+def evaluate(vectors, vdd, ratio, step, go_time, fine_start):
     """The transistor run's figures and its phase error sequence from the first decision."""
     time = vectors["time"]
     reference_rising = measure.rising_edges(time, node(vectors, "ref_clk"), vdd)
@@ -419,25 +459,35 @@ def evaluate(vectors, vdd, ratio, step, go_time):
     figures["step_entry"] = entry
     held_before_step = locked <= entry
 
-    # settling after the step, and the last ten periods
-    settle = settle_periods(phase[entry:])
-    window = edges[-MEASURED_PERIODS - 1:]
-    if entry > phase.size - MEASURED_PERIODS:
-        raise BenchError("fewer than ten periods after the step")
-    last = phase[-MEASURED_PERIODS:]
+    # phase window, then fine window
+    # The phase is judged on the ten periods before the fine steps. Those shift the ring's integrated
+    # frequency by a few hundredths of a percent, which the loop in its slowest gear follows only as a
+    # phase drift of several ps a period that the circuit at its normal step does not have.
+    phase_window, fine_window = measurement_windows(edges, fine_start, entry)
+    judged = phase[phase_window[1:]]
+    settle = settle_periods(phase[entry:phase_window[-1] + 1])
     figures["settle_periods"] = -1 if settle is None else settle
-    figures["locked"] = int(held_before_step and settle is not None and np.all(np.abs(last) <= SETTLE_BAND))
-    edges_in_window = measure.between(dco, window[0], window[-1])
-    figures["det_period_pp_ps"] = measure.period_deviation_pp(edges_in_window) * 1e12
-    figures["static_phase_error_ps"] = measure.static_phase_error(decided, divided, window[1], window[-1]) * 1e12
-    figures["dco_mhz"] = measure.frequency(edges_in_window) / 1e6
-    points = np.sum((time >= window[0]) & (time <= window[-1]))
-    figures["fine_steps_per_dco_cycle"] = points / (edges_in_window.size - 1)
+    figures["locked"] = int(held_before_step and np.all(np.abs(judged) <= SETTLE_BAND))
+    figures["static_phase_error_ps"] = measure.static_phase_error(
+        decided, divided, edges[phase_window[1]], edges[phase_window[-1]]) * 1e12
+    settled_edges = measure.between(dco, edges[phase_window[0]], edges[phase_window[-1]])
+    figures["dco_mhz"] = measure.frequency(settled_edges) / 1e6
+    figures["track_code_min"] = int(track[phase_window[1:]].min())
+    figures["track_code_max"] = int(track[phase_window[1:]].max())
+    figures["phase_window_start_ns"] = edges[phase_window[0]] * 1e9
+    figures["phase_window_end_ns"] = edges[phase_window[-1]] * 1e9
+    figures["phase_window_first_entry"] = int(phase_window[1])
+
+    fine_edges = measure.between(dco, edges[fine_window[0]], edges[fine_window[-1]])
+    figures["det_period_pp_ps"] = measure.period_deviation_pp(fine_edges) * 1e12
+    figures["fine_window_start_ns"] = edges[fine_window[0]] * 1e9
+    figures["fine_window_end_ns"] = edges[fine_window[-1]] * 1e9
+    figures["fine_window_first_entry"] = int(fine_window[1])
+    points = np.sum((time >= edges[fine_window[0]]) & (time <= edges[fine_window[-1]]))
+    figures["fine_steps_per_dco_cycle"] = points / (fine_edges.size - 1)
     if figures["fine_steps_per_dco_cycle"] < 0.9 * FINE_STEPS_PER_CYCLE:
         raise BenchError(f"only {figures['fine_steps_per_dco_cycle']:.0f} time steps a DCO cycle in the last "
                          f"ten periods, not {FINE_STEPS_PER_CYCLE}")
-    figures["track_code_min"] = int(track[-MEASURED_PERIODS:].min())
-    figures["track_code_max"] = int(track[-MEASURED_PERIODS:].max())
     return figures, phase, track, restart_error, edges
 
 
@@ -477,8 +527,7 @@ def bench(corner, ratio, run_dir, step=STEP, reuse=False):
               f"{figures['dco_at_preset_mhz']:.2f} MHz at tracking code 64")
 
         restart_cycle, model_lock, step_entry, model_settle = plan_run(table, ratio, word, 0.0, step)
-        last_entry = step_entry + (model_settle if model_settle is not None else MODEL_TAIL // 2) \
-            + SETTLE_MARGIN + LOCK_MARGIN + MEASURED_PERIODS
+        last_entry = last_run_entry(step_entry, model_settle)
         print(f"# model: restart at cycle {restart_cycle}, lock at entry {model_lock}, step at entry "
               f"{step_entry}, settled {model_settle} periods later")
         figures.update({"model_settle_periods": -1 if model_settle is None else model_settle,
@@ -488,12 +537,13 @@ def bench(corner, ratio, run_dir, step=STEP, reuse=False):
                 "go_time": loopdeck.cycle_middle(GO_CYCLE), "figures": figures}
         plan_path.write_text(json.dumps(plan, indent=1) + "\n")
 
-        vectors, deck_seconds, _ = transistor_run(run_dir, header, netlist, vdd, logic, ratio, word, step,
+        vectors, deck_seconds, plan["fine_start"] = transistor_run(run_dir, header, netlist, vdd, logic, ratio, word, step,
                                                   plan["stop_time"], table.frequency(word))
         figures["deck_cpu_seconds"] = deck_seconds
         plan_path.write_text(json.dumps(plan, indent=1) + "\n")
     word = plan["word"]
-    measured, phase, track, restart_error, edges = evaluate(vectors, vdd, ratio, step, plan["go_time"])
+    fine_start = plan.get("fine_start", fine_start_time(plan["stop_time"]))
+    measured, phase, track, restart_error, edges = evaluate(vectors, vdd, ratio, step, plan["go_time"], fine_start)
     figures.update(measured)
     if "step_entry" not in measured:
         return finish(figures, plan, plan_path, before, started, reuse)
@@ -546,7 +596,13 @@ def bench(corner, ratio, run_dir, step=STEP, reuse=False):
         other = index - entry + model_entry
         if 0 <= other < free_response["phase"].size:
             text += f"    {free_response['phase'][other] * 1e12:8.1f}  {free_response['gear'][other]:4d}"
-        print(text + ("  step" if index == entry else ""))
+        if index == entry:
+            text += "  step"
+        if measured["phase_window_first_entry"] <= index < measured["phase_window_first_entry"] + MEASURED_PERIODS:
+            text += "  phase window"
+        if index >= measured["fine_window_first_entry"]:
+            text += "  fine window"
+        print(text)
 
     return finish(figures, plan, plan_path, before, started, reuse)
 

@@ -80,6 +80,56 @@ def test_step_index_fails_on_a_missing_or_wrong_step():
         loop.step_index(reference(step_at=7, step=100e-12), 0.0)
 
 
+# measurement windows
+
+def test_windows_are_ten_periods_before_the_fine_steps_and_the_last_ten():
+    edges = reference(count=56)
+    phase, fine = loop.measurement_windows(edges, edges[45] - 2e-9, 10)
+    assert list(phase) == list(range(34, 45))
+    assert list(fine) == list(range(45, 56))
+    # the fine steps may start anywhere in the period before the fine window
+    phase, fine = loop.measurement_windows(edges, edges[44] + 1e-9, 10)
+    assert list(phase) == list(range(34, 45))
+    assert list(fine) == list(range(45, 56))
+
+
+def test_windows_need_the_step_before_the_phase_window():
+    edges = reference(count=56)
+    assert loop.measurement_windows(edges, edges[45] - 2e-9, 34)[0][0] == 34
+    with pytest.raises(ValueError, match="between the step"):
+        loop.measurement_windows(edges, edges[45] - 2e-9, 35)
+
+
+def test_windows_fail_when_the_fine_steps_start_elsewhere():
+    edges = reference(count=56)
+    with pytest.raises(ValueError, match="before the fine steps"):
+        loop.measurement_windows(edges, edges[45] + 2e-9, 10)
+    with pytest.raises(ValueError, match="lie between"):
+        loop.measurement_windows(edges, edges[44] - 2e-9, 10)
+
+
+@pytest.mark.parametrize("edges, fine_start", [
+    ([], 1e-6),
+    (reference(count=56)[::-1], 925e-9),
+    (np.append(reference(count=55), np.nan), 925e-9),
+    (reference(count=56), np.nan),
+    (reference(count=10), 100e-9),
+])
+def test_windows_reject_bad_input(edges, fine_start):
+    with pytest.raises(ValueError):
+        loop.measurement_windows(edges, fine_start, 0)
+
+
+def test_run_plan_holds_the_settling_and_both_windows():
+    assert loop.last_run_entry(10, 29) == 10 + 29 + loop.SETTLE_MARGIN + loop.LOCK_MARGIN + 20
+    assert loop.last_run_entry(10, None) == 10 + loop.MODEL_TAIL // 2 + loop.SETTLE_MARGIN + loop.LOCK_MARGIN + 20
+    with pytest.raises(BenchError):
+        loop.last_run_entry(10, loop.MODEL_TAIL + 1)
+    # the fine steps start 2 ns before the source edge that opens the last ten periods
+    stop = loop.source_rise(65) + 8e-9
+    assert loop.fine_start_time(stop) == pytest.approx(loop.source_rise(55) - 2e-9, abs=1e-15)
+
+
 def test_lock_entry_is_where_lock_stays_high():
     assert loop.lock_entry([0, 0, 1, 0, 1, 1, 1]) == 4
     assert loop.lock_entry([1, 1, 1]) == 0
