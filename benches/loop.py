@@ -537,8 +537,8 @@ def bench(corner, ratio, run_dir, step=STEP, reuse=False):
                 "go_time": loopdeck.cycle_middle(GO_CYCLE), "figures": figures}
         plan_path.write_text(json.dumps(plan, indent=1) + "\n")
 
-        vectors, deck_seconds, plan["fine_start"] = transistor_run(run_dir, header, netlist, vdd, logic, ratio, word, step,
-                                                  plan["stop_time"], table.frequency(word))
+        vectors, deck_seconds, plan["fine_start"] = transistor_run(
+            run_dir, header, netlist, vdd, logic, ratio, word, step, plan["stop_time"], table.frequency(word))
         figures["deck_cpu_seconds"] = deck_seconds
         plan_path.write_text(json.dumps(plan, indent=1) + "\n")
     word = plan["word"]
