@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Testbench of out_buffer: duty and delay at the far end of the tile-clock load, supply power,
-and the shortest pulse while out_en toggles at 20 phases of dco_clk."""
+"""Testbench of out_buffer driven by the DCO core: duty and delay at the far end of the tile-clock
+load, supply power, and the shortest pulse while out_en toggles at 20 phases of dco_clk."""
 
 import argparse
 import sys
@@ -9,7 +9,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loopdeck  # noqa: E402
+import monitor  # noqa: E402
 import spicebench  # noqa: E402
+from restart import band_fine_sources, level_source  # noqa: E402
+from reset_in_tracking import DCO_CLK_LOADS  # noqa: E402
 
 ROOT = spicebench.ROOT
 CPU_SECONDS = []
@@ -17,13 +21,14 @@ PHASES = 20
 BLOCK = 12          # dco_clk periods per out_en toggle
 FIRST_BLOCK = 50    # periods before the phase sweep
 STEADY = (20, 40)   # periods used for duty, delay and power
+STEPS_PER_PERIOD = 50
 
 DECK = """out_buffer testbench
 .include {header}
 .include {netlist}
 .include {load}
-
-* stand-in for a logic or DCO output stage
+{dco_clk_loads}
+* stand-in for a logic output stage
 .subckt driver a y vdd vss wn=1u wp=2.2u
 XMP1 mid a vdd vdd sg13_lv_pmos w={{wp}} l=0.13u ng=1 m=1
 XMN1 mid a vss vss sg13_lv_nmos w={{wn}} l=0.13u ng=1 m=1
@@ -33,14 +38,19 @@ XMN2 y mid vss vss sg13_lv_nmos w={{wn}} l=0.13u ng=1 m=1
 
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
-Vclk clk_src 0 PULSE(0 {vdd} {delay} 50p 50p {width} {period})
-Xclk clk_src dco_clk vdrv 0 driver wn=2u wp=4.4u
-Ven en_src 0 PWL({pwl})
-Xen en_src out_en vdrv 0 driver wn=0.5u wp=1.1u
+Vdco vdco 0 {vdd}
+{codes}
+Xdco en band_sel0 band_sel1 band_sel2 band_sel3 band_sel4 band_sel5 band_sel6 band_sel7
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 track0 track1 track2 track3 track4 track5 track6
++ dco_clk vdco 0 dco_core
+Xdco_clk_load dco_clk vdco 0 dco_clk_load
+Vout_en out_en_src 0 PWL({pwl})
+Xout_en out_en_src out_en vdrv 0 driver wn=0.5u wp=1.1u
 
 Xdut dco_clk out_en clk_out vdd 0 out_buffer
 Xload clk_out 0 tile_clock_load
 
+.option method=trap
 .control
 set num_threads=1
 set wr_singlescale
@@ -89,9 +99,22 @@ def pulses(t, v, vdd, start):
     return min(high), min(low), len(rise), int(max(counts) - min(counts))
 
 
+def dco_word(args, freq, workdir):
+    """The first search word below freq, as the loop's search leaves it, and its frequency alone."""
+    max_step = 1 / freq / STEPS_PER_PERIOD
+    table = loopdeck.band_table(workdir)
+    word, _ = monitor.dco_search(workdir, args.header, args.netlist, args.vdd, table,
+                                 freq * monitor.REFERENCE_PERIOD, max_step)
+    word += 1
+    select = {band: code for code, band in table.items()}
+    frequency = monitor.dco_trial(workdir, args.header, args.netlist, args.vdd, select, word, freq, max_step)
+    return word, frequency
+
+
 def run(args, freq, workdir):
     phases = args.phases
-    period = 1 / freq
+    word, dco_frequency = dco_word(args, freq, workdir)
+    period = 1 / dco_frequency
     tag = f"f{int(round(freq / 1e6))}mhz"
     times = [(0, 0.0), (3.3 * period, 0.0), (3.3 * period + 50e-12, args.vdd),
              (45.6 * period, args.vdd), (45.6 * period + 50e-12, 0.0)]
@@ -105,14 +128,15 @@ def run(args, freq, workdir):
         times += [(t_on, 0.0), (t_on + 50e-12, args.vdd), (t_off, args.vdd), (t_off + 50e-12, 0.0)]
     stop = (FIRST_BLOCK + BLOCK * phases + 4) * period
     pwl = " ".join(f"{t:.6e} {v:g}" for t, v in times)
+    codes = level_source("en", [(0, 0), (0.5e-9, 1)], args.vdd)
+    codes += band_fine_sources([(word >> 7, word & 0x7F)], [0.0], args.vdd)
     wave = workdir / f"{tag}.dat"
     deck = workdir / f"{tag}.sp"
     t0, t1 = STEADY[0] * period, STEADY[1] * period
     deck.write_text(DECK.format(header=args.header, netlist=args.netlist,
-                                load=ROOT / "spice/tile_clock_load.spice",
-                                vdd=args.vdd, delay=0.5 * period, width=period / 2 - 50e-12,
-                                period=period, pwl=pwl, stop=stop, step=period / 200,
-                                t0=t0, t1=t1, wave=wave))
+                                load=ROOT / "spice/tile_clock_load.spice", dco_clk_loads=DCO_CLK_LOADS,
+                                vdd=args.vdd, codes="\n".join(codes), pwl=pwl, stop=stop,
+                                step=period / STEPS_PER_PERIOD, t0=t0, t1=t1, wave=wave))
     meas, _, seconds = spicebench.run_ngspice(workdir, deck.name, measures=["supply_current"],
                                               outputs=[wave.name])
     CPU_SECONDS.append(seconds)
@@ -127,6 +151,8 @@ def run(args, freq, workdir):
     shortest_high, shortest_low, edges, runts = pulses(t, far, args.vdd, 45 * period)
     steady_high, steady_low, _, _ = pulses(t[t < t1], far[t < t1], args.vdd, t0)
     return tag, {
+        "dco_word": word,
+        "dco_mhz": 1e-6 / np.median(np.diff(clk_rise)),
         "duty_far_pct": 100 * duty(t, far, mid, t0, t1),
         "duty_near_pct": 100 * duty(t, near, mid, t0, t1),
         "duty_dco_clk_pct": 100 * duty(t, clk, mid, t0, t1),
@@ -150,10 +176,11 @@ def main():
     parser.add_argument("--phase-span", type=float, default=1.0)
     parser.add_argument("--off-offset", type=float, default=0.525,
                         help="phase of the closing edge after the opening edge")
-    parser.add_argument("--freq", type=float, nargs="+", default=[900e6, 450e6])
+    parser.add_argument("--freq", type=float, nargs="+", default=[900e6, 450e6],
+                        help="DCO targets; each run takes the first search word below its target")
     args = parser.parse_args()
     workdir = spicebench.run_folder(f"out_buffer/{args.corner}", args.workdir)
-    args.header, args.netlist, args.vdd = spicebench.setup(workdir, args.corner, ["out_buffer"])
+    args.header, args.netlist, args.vdd = spicebench.setup(workdir, args.corner, ["dco_core", "out_buffer"])
 
     shortest = None
     for freq in args.freq:
@@ -169,6 +196,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, spicebench.BenchError) as err:
+    except (RuntimeError, ValueError, spicebench.BenchError) as err:
         print(f"error: {err}", file=sys.stderr)
         sys.exit(1)
