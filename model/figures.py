@@ -79,7 +79,12 @@ def relock_cycles(table, restart_error=0.0, ratio_from=9, ratio_to=18, phases=GO
     for error in errors:
         for place in residuals:
             scaled = table.scaled(residual_scale(table, ratio_to, error, place))
-            locked = locked_loop(scaled, ratio_from, error)
+            try:
+                locked = locked_loop(scaled, ratio_from, error)
+            except RuntimeError:
+                # no lock at ratio_from to relock from, so no go of this case ever locks
+                cases += [None] * len(phases)
+                continue
             for phase in phases:
                 loop = relock(scaled, ratio_from, ratio_to, error, phase, periods=periods, locked=locked)
                 cases.append(loop.lock_cycles())
@@ -114,7 +119,11 @@ def injected_relock_cycles(table, restart_error=0.0, directions=((9, 18), (18, 9
     cases = []
     for ratio_from, ratio_to in directions:
         for steps, error in ((1, restart_error), (1, -80e-12), (-2, 0.0)):
-            locked = locked_loop(table, ratio_from, error)
+            try:
+                locked = locked_loop(table, ratio_from, error)
+            except RuntimeError:
+                cases += [None] * len(phases)
+                continue
             for phase in phases:
                 loop = injected_relock(table, ratio_from, ratio_to, steps, error, phase, periods, locked)
                 cases.append(loop.lock_cycles())
@@ -228,7 +237,12 @@ def corner_figures(table, restart_error=0.0):
     figures["relock_cycles"] = relock_cycles(table, restart_error)
     figures["relock_injected_cycles"] = injected_relock_cycles(table, restart_error)
     figures["lock_cycles"] = lock_cycles(table, restart_error)
-    figures["tracking_bw_mhz"] = tracking_bw_mhz(table, restart_error)
+    # A table on which the filter never reaches its final gear has no tracking bandwidth, and the
+    # figure is left out rather than given a value.
+    try:
+        figures["tracking_bw_mhz"] = tracking_bw_mhz(table, restart_error)
+    except RuntimeError as error:
+        print(f"# tracking_bw_mhz not measured: {error}")
     return figures
 
 

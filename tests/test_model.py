@@ -469,3 +469,13 @@ def test_replayed_step_starts_from_the_given_phase(table):
 def test_replayed_step_without_a_finite_start_fails(table, decisions, last_phase):
     with pytest.raises(ValueError):
         replayed_step_response(table, 9, 200, decisions, last_phase, 100e-12, 5)
+
+
+def test_a_table_that_never_locks_gives_failing_figures_not_an_error():
+    # every code runs far below 450 MHz, so the loop locks at no ratio
+    slow = DcoTable(binary_bands()).scaled(0.2)
+    found = figures.corner_figures(slow, 0.0)
+    assert found["relock_cycles"] == figures.RELOCK_PERIODS + 1
+    assert found["relock_injected_cycles"] == figures.RELOCK_PERIODS + 1
+    assert found["lock_cycles"] == figures.RELOCK_PERIODS + 1
+    assert "tracking_bw_mhz" not in found
