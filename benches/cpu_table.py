@@ -1,70 +1,53 @@
 #!/usr/bin/env python3
-"""CPU seconds of every bench run in a signoff report, and their total."""
+"""CPU seconds of every bench run under a signoff build folder, by bench, and their total."""
 
-import json
+import re
 import sys
 from collections import defaultdict
+from pathlib import Path
+
+CPU_LINE = re.compile(r"^cpu_seconds = ([0-9.eE+-]+)$", re.MULTILINE)
 
 
-def numbers(node, path):
-    if isinstance(node, bool):
-        return
-    if isinstance(node, (int, float)):
-        yield path, float(node)
-    elif isinstance(node, dict):
-        for key, value in node.items():
-            yield from numbers(value, path + (str(key),))
-    elif isinstance(node, list):
-        for index, value in enumerate(node):
-            yield from numbers(value, path + (str(index),))
+def run_cpu(log_text):
+    """The bench's own CPU seconds, printed as 'cpu_seconds = N' (the last such line)."""
+    values = CPU_LINE.findall(log_text)
+    if not values:
+        return None
+    return float(values[-1])
 
 
-def names_cpu(key):
-    return "cpu_seconds" in key and "per_" not in key
-
-
-def cpu_figures(node, path=()):
-    """(path, value) for every number under a key that names CPU seconds, anywhere in the report."""
-    if isinstance(node, dict):
-        for key, value in node.items():
-            here = path + (str(key),)
-            if names_cpu(str(key)):
-                yield from numbers(value, here)
-            else:
-                yield from cpu_figures(value, here)
-    elif isinstance(node, list):
-        for index, value in enumerate(node):
-            if isinstance(value, dict) and "name" in value and "value" in value:
-                name = str(value["name"])
-                if names_cpu(name) and isinstance(value["value"], (int, float)):
-                    yield path + (name,), float(value["value"])
-                    continue
-            yield from cpu_figures(value, path + (str(index),))
-
-
-def bench_of(path):
-    for part in path:
-        if "cpu_seconds" in part and "." in part:
-            return part.split(".")[0]
-    return path[0] if path else "?"
+def bench_runs(build_dir):
+    """(group, bench, run, CPU seconds or None) for every command.log, group 'spec' or 'fault NAME'."""
+    build_dir = Path(build_dir)
+    rows = []
+    for log in sorted(build_dir.glob("**/command.log")):
+        parts = log.relative_to(build_dir).parts
+        if "spec" not in parts:
+            continue
+        index = parts.index("spec")
+        if index + 2 >= len(parts):
+            continue
+        group = f"fault {parts[1]}" if parts[0] == "faults" else "spec"
+        rows.append((group, parts[index + 1], parts[index + 2], run_cpu(log.read_text(errors="replace"))))
+    return rows
 
 
 def main():
     if len(sys.argv) != 2:
-        sys.exit("usage: cpu_table.py REPORT_JSON")
-    with open(sys.argv[1]) as handle:
-        report = json.load(handle)
-    rows = sorted(set(cpu_figures(report)))
+        sys.exit("usage: cpu_table.py SIGNOFF_BUILD_DIR")
+    rows = bench_runs(sys.argv[1])
     if not rows:
-        sys.exit(f"{sys.argv[1]}: no CPU figure found")
+        sys.exit(f"{sys.argv[1]}: no bench run found")
     totals = defaultdict(float)
-    print("CPU seconds by bench run, from the signoff report:")
-    for path, value in rows:
-        print(f"  {'/'.join(path)}: {value:.0f}")
-        totals[bench_of(path)] += value
-    for bench, value in sorted(totals.items()):
-        print(f"  total {bench}: {value:.0f} s ({value / 60:.1f} min)")
-    print(f"  total of the benches' own figures: {sum(totals.values()) / 60:.1f} CPU-minutes")
+    print("CPU seconds of each bench run, as the bench printed them:")
+    for group, bench, run, seconds in rows:
+        shown = "not printed" if seconds is None else f"{seconds:.0f}"
+        print(f"  {group:32s} {bench:10s} {run:28s} {shown}")
+        totals[(group, bench)] += seconds or 0.0
+    for (group, bench), seconds in sorted(totals.items()):
+        print(f"  total {group} {bench}: {seconds / 60:.1f} CPU-minutes")
+    print(f"  total of all bench runs: {sum(totals.values()) / 60:.1f} CPU-minutes")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,6 @@
-import json
 import subprocess
 import sys
 from pathlib import Path
-
-import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import cpu_table  # noqa: E402
@@ -11,29 +8,31 @@ import cpu_table  # noqa: E402
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "cpu_table.py"
 
 
-def test_finds_nested_figures_and_skips_rates():
-    report = {"figures": {"coldstart.cpu_seconds": {"typ": 960.0},
-                          "coldstart.cpu_seconds_per_reference_period": {"typ": 21.8},
-                          "loop.cpu_seconds": {"typ": 1400.0, "slow": 1700.0}}}
-    rows = dict(cpu_table.cpu_figures(report))
-    assert rows[("figures", "coldstart.cpu_seconds", "typ")] == 960.0
-    assert rows[("figures", "loop.cpu_seconds", "slow")] == 1700.0
-    assert len(rows) == 3
+def write_log(folder, text):
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
 
 
-def test_totals_by_bench(tmp_path):
-    path = tmp_path / "report.json"
-    path.write_text(json.dumps({"figures": {"loop.cpu_seconds": {"a": 60.0, "b": 120.0},
-                                            "model.cpu_seconds": {"a": 30.0}}}))
-    text = subprocess.run([sys.executable, SCRIPT, path], capture_output=True, text=True, check=True).stdout
-    assert "total loop: 180 s (3.0 min)" in text
-    assert "total model: 30 s (0.5 min)" in text
-    assert "3.5 CPU-minutes" in text
+def test_takes_the_bench_total_not_its_parts():
+    text = "deck_cpu_seconds = 900\nlocked_cpu_seconds = 50\ncpu_seconds = 960.5\n"
+    assert cpu_table.run_cpu(text) == 960.5
+    assert cpu_table.run_cpu("cpu_seconds = 10\ncpu_seconds = 20\n") == 20
+    assert cpu_table.run_cpu("cpu_seconds: 10\n") is None
 
 
-@pytest.mark.parametrize("content", [None, "{not json", json.dumps({"figures": {}})])
-def test_missing_garbled_or_empty_report_fails(tmp_path, content):
-    path = tmp_path / "report.json"
-    if content is not None:
-        path.write_text(content)
-    assert subprocess.run([sys.executable, SCRIPT, path], capture_output=True).returncode != 0
+def test_groups_spec_and_fault_runs(tmp_path):
+    write_log(tmp_path / "spec" / "loop" / "typ", "cpu_seconds = 60\n")
+    write_log(tmp_path / "spec" / "loop" / "slow", "cpu_seconds = 120\n")
+    write_log(tmp_path / "faults" / "swap" / "run" / "spec" / "model" / "typ", "cpu_seconds = 30\n")
+    rows = cpu_table.bench_runs(tmp_path)
+    assert ("spec", "loop", "slow", 120.0) in rows
+    assert ("fault swap", "model", "typ", 30.0) in rows
+    text = subprocess.run([sys.executable, SCRIPT, tmp_path], capture_output=True, text=True, check=True).stdout
+    assert "total spec loop: 3.0 CPU-minutes" in text
+    assert "total fault swap model: 0.5 CPU-minutes" in text
+    assert "total of all bench runs: 3.5 CPU-minutes" in text
+
+
+def test_missing_folder_or_no_run_fails(tmp_path):
+    assert subprocess.run([sys.executable, SCRIPT, tmp_path / "absent"], capture_output=True).returncode != 0
+    assert subprocess.run([sys.executable, SCRIPT, tmp_path], capture_output=True).returncode != 0
