@@ -179,3 +179,153 @@ the supply while ``dco_clk`` rises more slowly than it falls. The input inverter
 shortest pulses of 555.5 ps. The block's own bench drives ``dco_clk`` from an ideal pulse with equal
 edges and now reads 53.9 % duty there, so the reset-in-tracking bench, which has the DCO in it, is
 the one that judges the duty.
+
+DCO top limited by band-path junctions
+--------------------------------------
+
+With the wire loads in place and the band paths driven as a thermometer code, the first sizing
+(the one-hot path widths summed, 51.6 um of NMOS a stage) gave 1036 MHz at code 0 at the slow
+corner, no more than one-hot had, because every path's drain and source junctions load both ring
+nodes whichever paths are on. Cutting the total to 35 um raised code 0 to 1176 MHz, and 70 um
+dropped it to 907 MHz, so the ring's top is set by path junction rather than path resistance. The
+paths are now 35 um at band 0 in all, and band 7 keeps 1.26 um of its own.
+
+Twice the minimum length in the ring
+------------------------------------
+
+With the ring's drivers at 0.26 um the core ran only 679 MHz at code 0 at the slow corner, and
+926 MHz at 0.18 um, both below the 1.03 GHz design target. Widening them in step adds as much gate
+load as it adds drive. The ring stays at the minimum length, and its flicker-noise cost waits for
+the noise estimate.
+
+Fine steps wider than nominal near fine code 0
+----------------------------------------------
+
+The fine bank adds capacitance in equal units, so the period, not the frequency, is linear in the
+fine code, and a band's first fine step is about 1.6 times its mean step (1.57 at band 0, 1.79 at
+band 7, typical). A frequency that only the upper half of one band reaches therefore sees gaps
+wider than one fine step. The overlap of the next faster band must reach that band's geometric
+middle, which bounds each band step at about one minus the square root of the band's
+slowest-to-fastest ratio. Band 0, whose fine span is the smallest, had reached that bound at the
+slow corner. Its step is now 14 % and the others 17 to 19 %, with a fine unit of 0.8 um by 0.45 um
+for a wider span. The widest gap is measured in the nominal step of the coarser band either side
+of it; measured in the step of the band above the gap, the same curves give 1.12 fine steps at
+typical and 1.15 at slow.
+
+Restart error across the final band
+-----------------------------------
+
+On the thermometer-band ring the restart error spread over about 100 ps across the final band,
+because the nodes behind the weak paths of the slow bands settle late. A MOS trim on the replica
+could not centre slow and fast together: at 20 um the slow corner was 47 ps early while the fast
+one was 97 ps late. The replica's copy of the ring's ``rppd`` is now 6.5 um long, and its delay
+follows the poly corner rather than the MOS corner, which centres the three corners at -41 to
++71 ps (``benches/restart.py --corner C``).
+
+Half-copied .spiceinit
+----------------------
+
+Two ngspice runs started side by side in one folder truncated the kit's ``.spiceinit`` as each
+copied it, and one of them stopped on "Unknown model type pspnqs103va". The bench module now
+writes it once and atomically, under a temporary name of its own process and thread, and benches
+that run in parallel give every ngspice process a folder of its own.
+
+Divider terminal count at the slow corner
+-----------------------------------------
+
+With the wire loads, N = 9 at 1.13 GHz at the slow corner missed its reload because the terminal
+count came too late. Widening the tap stack, the ``q0_b`` and ``q4_b`` inverters, the ``tc_b``
+pull-down and the reload devices fixed that, but then the tap glitched ``tc_b`` between states 7
+and 8 at N = 12. Stronger tap pull-downs and ``tc_b`` pull-ups end the glitch early, and every N
+from 9 to 18 now counts right at typical, slow, fast and the four crossings.
+
+Auto-relock stopped after one attempt
+-------------------------------------
+
+On a stopped DCO the sequencer went to ``cal_fail`` after the first search, because a result that
+cannot be tracked (word 0) went straight to the fail state without looking at the attempt count.
+Such a result now uses up one attempt, and the sequencer retries while attempts remain. A lost lock
+starts a new series of three.
+
+A trial code on a running ring
+------------------------------
+
+The first trial of a relock was applied on the go edge, but ``ring_enable`` keeps the ring running
+for two rising edges after ``track_mode`` falls (DR11), so every relock from tracking ran 1.5
+periods with a code outside the calibrated band. The invariant checks counted 262 such cycles in
+the cocotb bench. The first trial, and likewise the warm word, is now applied on the edge that
+leaves the hold state, with the ring stopped.
+
+Hold cleared while locked
+-------------------------
+
+The first ``hold`` was cleared by the sequencer's combinational start signal, which carries the
+monitor compare. In the half period after each read the compare glitched a flag, and ``hold`` was
+cleared although the loop stayed locked. The clear now comes from the state flip-flops only.
+
+Monitor flag hidden by a retry
+------------------------------
+
+With ``auto_relock`` set, a retry started on the same edge as the flag and cleared it, so
+``mon_flag`` never reached the pin or STATUS. The flag is now cleared one period later, from a
+flip-flop, so it shows for one reference period while lock falls on the flag's edge.
+
+Tracking bandwidth and relock margin
+------------------------------------
+
+The model measured 2.7 to 2.9 MHz of tracking bandwidth with the final gear at Kp 1/16 and Ki 1/256
+tracking LSB, over the specification's 2.5 MHz, and relock took 39 periods against 40. The final
+gear now has a quarter of gear 6's gains (Kp 1/32, Ki 1/512), which gives 1.4 to 1.7 MHz, and
+gear 0 (Kp 3, three decisions), gear 1 (Kp 10) and gear 2 (Kp 5/2) pull in the largest starting
+errors sooner, which brings relock to 38 to 39. A first choice of Kp 3, 7 and 2 locked in
+mid-swing, with a 113 ps peak after lock on the behavioural bench. The cost of the present table is
+a larger phase at the instant lock rises (154 to 226 ps over the model's stress set, against 114
+to 131 ps before), while the 10-period mean after lock stays under 65 ps. The slower final gear also
+settles a 100 ps reference step slowly on transistors, which the loop bench shows (see the pending
+list).
+
+Jitter transfer of a noiseless bang-bang loop
+---------------------------------------------
+
+With no random jitter the only dither in the model is the sigma-delta limit cycle, and one loop's
+jitter transfer was ragged, with -3 dB points from 0.5 to 5 MHz from case to case. The model now
+averages the complex gain over 16 loops with the target spread across a fine step.
+
+Hold right after a warm start
+-----------------------------
+
+Hold keeps lock from rising, and a warm start whose first window flags falls back to a search,
+which masks the flag. So a bench that sets ``hold`` right after a warm start never sees a frequency
+error on ``mon_flag``. The monitor bench lets the loop lock first and writes ``hold`` after that.
+
+Detector reset slip not caught
+------------------------------
+
+The first planted detector fault took the flip-flops' clear from the first stage of the reset
+delay chain. The detector's offset did not move (-2.4 ps without mismatch), because the reset path
+without the chain is already slower than the output flip-flop's load (0.58 ns against 0.33 ns), so
+the chain is margin rather than a necessity. The planted fault now swaps the chain's two taps, so
+the flip-flops clear before the output flip-flop loads, and every mismatch sample then fails.
+
+Output buffer centred on the DCO's edges
+----------------------------------------
+
+The thermometer-band DCO gives ``dco_clk`` at 49.9 % duty at 898 MHz, but it still rises in about
+110 ps and falls in about 50 ps. The input inverter, set to switch low for the old core, then
+stretched the high pulse to 51.4 % at the load, with a shortest low pulse of 540.4 ps. A 0.76 um
+input PMOS, up from 0.6 um, raises the switching point, and ``python3 benches/reset_in_tracking.py``
+(typical, schematic) now reads 50.0 % and shortest pulses of 555.2 ps, with no runt. The DCO's half
+period at that word is 556.8 ps, and the gate cuts up to 1.7 ps from a pulse near a clock edge, so
+centring alone cannot add margin. The block's bench now drives ``dco_clk`` from the DCO core and
+reads 50.0 % and 51.3 % at 898 and 450 MHz at typical (``python3 benches/out_buffer.py``). At slow
+and fast the load reads 48.4 % and 51.4 %, within 50 +- 5 % but short of 555 ps, since the DCO's own
+duty spans 48.6 to 51.0 %.
+
+Output gate slow to resolve at the slow corner
+----------------------------------------------
+
+``python3 benches/out_buffer.py --corner slow`` reads one runt and a 193 ps high pulse at the load
+when ``out_en`` falls about 44 ps after ``dco_clk`` falls. The gate's master latch catches it and
+settles only about 250 ps into the next high phase, because its 0.3 um keepers regenerate slowly at
+the slow corner. A sweep in 6.7 ps steps across the closing phases found no other case. A stronger
+regenerating master or a second retiming stage is the fix, and is open.
