@@ -38,19 +38,26 @@ def in_signoff():
     return "SIGNOFF_DIR" in os.environ
 
 
-def corner_header(run_dir, corner):
-    """The corner header that signoff writes, for runs outside it. Returns (path, vdd)."""
+def corner_header(run_dir, corner, seed=None):
+    """The corner header that signoff writes, for runs outside it. Returns (path, vdd).
+
+    With a seed it loads the kit's mismatch libraries and sets that seed, as signoff does for a sample.
+    """
     if corner not in CORNERS:
         raise BenchError(f"unknown corner {corner}")
+    if seed is not None and int(seed) < 1:
+        raise BenchError(f"seed {seed} must be a positive integer")
     process, passives, vdd, temperature = CORNERS[corner]
     models = KIT_NGSPICE / "models"
-    lines = [f"* {corner}",
-             f".lib {models}/cornerMOSlv.lib mos_{process}",
-             f".lib {models}/cornerRES.lib res_{passives}",
-             f".lib {models}/cornerCAP.lib cap_{passives}",
-             f".temp {temperature}",
-             f".param vdd={vdd}"]
-    path = Path(run_dir) / "header.spice"
+    variant = "" if seed is None else "_mismatch"
+    lines = [f"* {corner}" + ("" if seed is None else f" sample {int(seed)}"),
+             f".lib {models}/cornerMOSlv.lib mos_{process}{variant}",
+             f".lib {models}/cornerRES.lib res_{passives}{variant}",
+             f".lib {models}/cornerCAP.lib cap_{passives}{variant}"]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    lines += [f".temp {temperature}", f".param vdd={vdd}"]
+    path = Path(run_dir) / ("header.spice" if seed is None else f"header_seed{int(seed)}.spice")
     path.write_text("\n".join(lines) + "\n")
     return path, vdd
 
@@ -176,29 +183,6 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def mismatch_header(run_dir, corner, seed):
-    """The corner header with the kit's mismatch libraries and seed, as signoff writes for a sample.
-
-    Returns (path, vdd).
-    """
-    if corner not in CORNERS:
-        raise BenchError(f"unknown corner {corner}")
-    if int(seed) < 1:
-        raise BenchError(f"seed {seed} must be a positive integer")
-    process, passives, vdd, temperature = CORNERS[corner]
-    models = KIT_NGSPICE / "models"
-    lines = [f"* {corner} sample {seed}",
-             f".lib {models}/cornerMOSlv.lib mos_{process}_mismatch",
-             f".lib {models}/cornerRES.lib res_{passives}_mismatch",
-             f".lib {models}/cornerCAP.lib cap_{passives}_mismatch",
-             f".option seed={int(seed)}",
-             f".temp {temperature}",
-             f".param vdd={vdd}"]
-    path = Path(run_dir) / f"header_seed{int(seed)}.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path, vdd
-
-
 def setup_sample(run_dir, corner, blocks, seed=None):
     """As setup(), with the kit's mismatch at this seed outside signoff (none without a seed).
 
@@ -208,5 +192,5 @@ def setup_sample(run_dir, corner, blocks, seed=None):
         return setup(run_dir, corner, blocks)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    header, vdd = mismatch_header(run_dir, corner, seed)
+    header, vdd = corner_header(run_dir, corner, seed)
     return header, built_netlist(run_dir, blocks), vdd
