@@ -329,3 +329,37 @@ when ``out_en`` falls about 44 ps after ``dco_clk`` falls. The gate's master lat
 settles only about 250 ps into the next high phase, because its 0.3 um keepers regenerate slowly at
 the slow corner. A sweep in 6.7 ps steps across the closing phases found no other case. A stronger
 regenerating master or a second retiming stage is the fix, and is open.
+
+Phase judged inside the fine time steps
+---------------------------------------
+
+The loop bench judged the phase over the same last ten periods that it runs at 200 time steps a DCO
+cycle. The smaller steps make the ring run about 0.05 % faster in simulation (0.055 % at typical,
+0.027 % at fast), and the loop in its slowest gears follows this only as a phase drift of about -4
+to -6 ps a period, so at typical the bench read an unlocked loop and -25.7 ps. The bench now judges
+lock and the static phase error on the ten settled periods before the fine steps start, measures
+the period deviation on the ten fine periods after them, and plans the run so that both windows
+fit after the step has settled.
+
+Model and transistors on different bang-bang paths
+--------------------------------------------------
+
+Compared from the same warm start, the model's response to the 100 ps step differed from the
+transistors' by 272 % at typical. The logic was not at fault: fed the transistors' own decisions,
+the model's logic gives their tracking code at every period. A few picoseconds of difference in the
+first periods flipped one decision, the model then locked three periods later and shifted into
+gear 3 with its integral about 2 LSB off, and its phase ran out to +355 ps before the slow gear
+brought it back. The bench now starts the model from the transistors' state at the step, its logic
+replayed on their decisions, which reads 24 % at typical. What remains is the DCO table: the block
+bench runs 0.03 % (typical) to 0.08 % (fast) faster than the ring inside the loop, and with the
+table scaled to the in-loop ring the comparison reads 15 % and 12 %. The block bench's load on
+``dco_clk`` is the likely cause and is open.
+
+A warm word of 0 at the fast corner
+-----------------------------------
+
+A warm start from a word of 0 runs the ring at code 0, 2.27 GHz at the fast corner, above the
+1.45 GHz that the divider and detector must serve and above the 2 GHz that the monitor counter is
+drawn for. The fallback to a search relies on that window's count, which the cocotb bench takes
+from the model's plant, not from the transistor counter. The counter at code 0 at fast is not
+simulated yet.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before the circuits were built, each time by reading and hand
 calculation against the specification. The first review found DR1 to DR11 and the plan was fixed
 before any design work. The second review found R1 to R4 in the fixed plan, and the fixes went into
-the first circuits. Each row names the test or run that covers it. A row marked "not built yet"
+the first circuits. A third found DR12 to DR16 in the plan as revised after the first loop locked.
+Each row names the test or run that covers it. A row marked "not built yet"
 stands on the pending list in ``signoff/pending``.
 
 .. list-table::
@@ -24,47 +25,52 @@ stands on the pending list in ``signoff/pending``.
      - ``ring_enable`` arms the reference side from the falling edge inside the run to the sampling
        edge after R1, then clears the detector and the divider until the restart. ``fast`` sits
        in an output latch that ``clear`` never touches.
-     - Restart and detector bench ``benches/restart.py`` at typical: 2 fine steps fast then slow
-       and the reverse read 1 then 0 and 0 then 1, a trial with no divided edge reads 0, and the
-       restart edge is never captured. Slow corner and crossings: not built yet.
+     - Restart and detector bench ``benches/restart.py --corner C`` at typical, slow and fast: 2
+       fine steps fast then slow and the reverse read 1 then 0 and 0 then 1, a trial with no divided
+       edge reads 0, and the restart edge is never captured. Ties at +-20 ps in the model bench's
+       detector run. At the crossings ``make crossings`` runs the restart cases only.
    * - DR2
      - Nothing matched the restart path against the reference into ``bbpd``, so the search ended
        1 to 1.8 % fast.
      - serious
      - ``ref_cmp``, the reference through a replica of the restart path in ``ring_enable``.
-     - ``benches/restart.py`` prints the restart error at typical: -26 ps at N = 18 and +27 ps at
-       N = 9. The cold start under ``signoff run`` prints it for each of its ten comparisons. Other
-       corners: not built yet.
+     - ``benches/restart.py --corner C`` at N = 9 and 18 and both ends of the final band: -32 to
+       +67 ps typical, -36 to +18 ps slow, -39 to +71 ps fast, and within 62 ps at the crossings run.
+       The model bench prints it at every corner and the model's relock uses it.
    * - DR3
      - One tracking LSB moves the divided edge 10 ps a period, so the bang-bang loop's bandwidth
        was far above 2.5 MHz.
      - serious
      - Fractional bits, first-order sigma-delta dither of the tracking LSB, gears stepping down to
        a tracking gear of about 1/16 and 1/512 LSB.
-     - Model jitter-transfer sweep: not built yet.
+     - Model jitter-transfer sweep in the ``model`` bench at three corners, with no random jitter
+       (1.4 to 1.7 MHz), and the linear known-answer case in ``tests/test_model.py``. The sweep at the
+       corner's random jitter waits for the noise estimate.
    * - DR4
      - The lock test on sign changes never held with a one-period latency.
      - serious
      - Lock on acquisition finished, phase captured, a clean monitor window and a tracking code off
        both ends. Half-period decision latency.
-     - ``tests/logic/tulvane_ctrl_tb.sv`` and the transistor cold start. Model relock cases: not
-       built yet.
+     - ``tests/logic/tulvane_ctrl_tb.sv``, the cocotb relock stress at half and one period of
+       latency with 0, 1 and 3 ps of jitter, the model's relock at three corners, and the transistor
+       cold start. The model has the half-period latency only.
    * - DR5
      - No cycles were budgeted for pulling in the search's leftover error, so lock came at 46
        periods.
      - serious
      - Tracking preset half a fine step slow of mid-scale, the replica of DR2, acquisition gears
        inside the first monitor window, lock table recounted to 34 periods.
-     - ``tests/logic/tulvane_ctrl_tb.sv`` residual cases. Model relock at every corner: not built
-       yet.
+     - ``tests/logic/tulvane_ctrl_tb.sv`` residual cases, and the model bench's injected relock at
+       three corners (+1 fine step with the corner's and with -80 ps of restart error, -2 fine steps):
+       39, 41 and 39 periods at typical, slow and fast, so the -2 step case misses 40 at slow.
    * - DR6
      - A go strobe left lock high through a relock, a short go could be missed, a held go restarted
        the search every period, and a go during a search reset kept bits.
      - serious
      - Go toggles a flip-flop, then a synchroniser and an edge detector. A go during a search waits
        for its end. Lock is low whenever the sequencer is not tracking.
-     - ``tests/logic/tulvane_ctrl_tb.sv`` go cases. The cocotb bench with 1 and 2 ns pulses at 40
-       phases: not built yet.
+     - ``tests/logic/tulvane_ctrl_tb.sv`` go cases, and the cocotb bench: go pulses of 1 and 2 ns at
+       40 phases of an unrelated clock, a go held for 100 periods and a go at every search bit.
    * - DR7
      - Sweeping every code for 16 periods would cost 80 minutes a corner.
      - serious
@@ -75,7 +81,7 @@ stands on the pending list in ``signoff/pending``.
      - ``.noise`` on a running ring linearises an unstable point.
      - serious
      - Noise sources from one stage biased along the cycle, weighted by the impulse sensitivity.
-     - Not built yet.
+     - Not built yet (the noise estimate).
    * - DR9
      - The fine span was under 1.4 times the band step.
      - minor
@@ -85,15 +91,20 @@ stands on the pending list in ``signoff/pending``.
      - The monitor's read and next window shared a period with no slot to clear the counter.
      - minor
      - A clear slot before each window (see R4).
-     - Monitor bench with three locked windows: not built yet. ``benches/monitor_counter.py``
-       reads three windows in a row at 450, 900 and 1500 MHz.
+     - The ``monitor`` bench reads three locked windows at N = 9 at three corners (each 72 counts)
+       and a 5 % step up and down in 13.6 periods. ``benches/monitor_counter.py`` reads three windows
+       in a row at 450, 900 and 1500 MHz. Nine step points across a window: not run.
    * - DR11
      - A reset during tracking could stop the ring before the output gate closed, sending a runt
        to the tile.
      - minor
      - ``ring_enable`` drops ``en`` only on the second rising edge after ``track_mode`` falls.
-     - ``benches/reset_in_tracking.py`` on transistors at typical, reset at 20 phases: no runt,
-       shortest pulse at the load 555.5 ps. Corners: not built yet.
+     - ``benches/reset_in_tracking.py --corner C``, reset at 20 phases: at typical, with the
+       re-centred output buffer, no runt and a shortest pulse of 555.2 ps at the load. At slow and
+       fast, run before the re-centring, no runt and at most 5.3 ps cut by the gate, but the DCO's
+       own duty leaves the shortest pulse under 555 ps. ``benches/out_buffer.py --corner slow``
+       shows one runt when ``out_en`` falls 44 ps after ``dco_clk``. Both stay on the pending
+       list.
    * - R1
      - With ``en`` high for exactly one period, the deciding edge of a code less than one stage
        delay fast never passed the ring's NAND, so the search misjudged it.
@@ -106,7 +117,8 @@ stands on the pending list in ``signoff/pending``.
      - serious
      - Gears step down as decisions reverse, and lock waits until the decisions show the phase is
        captured.
-     - ``tests/logic/tulvane_ctrl_tb.sv`` checks the phase at lock. Model relock: not built yet.
+     - ``tests/logic/tulvane_ctrl_tb.sv`` and the model check the phase after lock (peak under
+       100 ps, every 10-period mean under 60 ps).
    * - R3
      - A fixed replica cannot match a restart delay that contains the ring's NAND, whose delay
        follows the code.
@@ -114,14 +126,14 @@ stands on the pending list in ``signoff/pending``.
      - ``dco_clk`` is taken from the NAND's feedback input, which first rises one full period
        after ``en``, and the NAND is left out of the replica.
      - ``benches/dco_core_tune.py`` prints the restart offset at band edges; ``benches/restart.py``
-       at N = 9 and 18. Corners: not built yet.
+       at N = 9 and 18 at three corners.
    * - R4
      - A stopped DCO left the last count in the counter, so the monitor reported it as correct.
      - serious
      - The count is read midway through the ninth period and the counter is then cleared
        asynchronously by ``count_clear`` before the next window.
-     - ``benches/monitor_counter.py`` reads 0 with the clock stopped high and low. A stopped-DCO
-       case in the monitor bench: not built yet.
+     - ``benches/monitor_counter.py`` reads 0 with the clock stopped high and low, and the
+       ``monitor`` bench's stopped DCO flags at three corners.
 
 Third round
 -----------
