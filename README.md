@@ -104,7 +104,10 @@ Both are generated. `doc/plots/plot_tuning.py` draws every band against the fine
 corners from the CSVs that `benches/dco_core_tune.py --corner C` writes (`make dco_core_tune
 tuning_corners`), and `doc/plots/plot_lock.py` draws the cold start (search word, tracking code,
 `fast`, lock flag and the DCO frequency of each reference period in which the ring ran throughout)
-from its raw file. `make plots` redraws both from the last runs.
+from its raw file. `make plots` redraws both from the last runs. The tuning curves are from the
+schematic as committed. The cold-start plot comes from an earlier run of the same bench, made
+before the last changes to the DCO's sizes and the tracking gears, and the CI run's cold start
+(33 cycles to lock) is the figure that counts.
 
 ## Simulation time
 
