@@ -35,6 +35,19 @@ CURVE_FINES = (0, 32, 64, 96, LAST_FINE)
 SPREAD_CODES = ((1, 100), (3, 40), (5, 60), (6, 100))
 MEASURES = ("t_en", "t_first", "t_a", "t_b", "t_fb", "t_fall", "t_fb_fall", "fb_low", "fb_high", "i_avg")
 
+NEXT_STAGES = """* next stages: divider, monitor counter, output buffer inputs, and the dco_clk route between blocks
+xload1 dco_clk load1 vdd_load 0 load_inverter
+xload2 dco_clk load2 vdd_load 0 load_inverter
+xload3 dco_clk load3 vdd_load 0 load_inverter
+cwire dco_clk 0 5f
+
+.subckt load_inverter a y vdd vss
+xmp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+cnext y vss 2f
+.ends
+"""
+
 DECK = """* dco_core tuning, {name}
 .include {header}
 .include {netlist}
@@ -51,18 +64,7 @@ ren en_drive en 1k
 
 xdut en {bands} {fines} {tracks} dco_clk vdd 0 dco_core
 
-* next stages: divider, monitor counter, output buffer inputs, and the dco_clk route between blocks
-xload1 dco_clk load1 vdd_load 0 load_inverter
-xload2 dco_clk load2 vdd_load 0 load_inverter
-xload3 dco_clk load3 vdd_load 0 load_inverter
-cwire dco_clk 0 5f
-
-.subckt load_inverter a y vdd vss
-xmp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xmn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-cnext y vss 2f
-.ends
-"""
+{next_stages}"""
 
 
 def band_select(band):
@@ -175,7 +177,7 @@ def simulate(codes, run_dir, name, header, netlist, vdd, corner, t_en, processes
         process_dir = run_dir / f"{name}_{index}"
         process_dir.mkdir(exist_ok=True)
         deck_name = f"{name}_{index}.sp"
-        deck = DECK.format(name=name, header=header, netlist=netlist, t_en=t_en, levels=level_lines(),
+        deck = DECK.format(next_stages=NEXT_STAGES, name=name, header=header, netlist=netlist, t_en=t_en, levels=level_lines(),
                            bands=" ".join(bus("band_sel", BANDS)), fines=" ".join(bus("fine", FINE_BITS)),
                            tracks=" ".join(bus("track", TRACK_BITS)))
         (process_dir / deck_name).write_text(deck + "\n".join(lines))

@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicebench  # noqa: E402
 from spicebench import BenchError  # noqa: E402
-from dco_core_tune import BANDS, FINE_BITS, TRACK_BITS, TRACK_MID, band_select  # noqa: E402
+from dco_core_tune import BANDS, FINE_BITS, NEXT_STAGES, TRACK_BITS, TRACK_MID, band_select  # noqa: E402
 
 BAND = 3
 T_EN = 1e-9
@@ -41,18 +41,7 @@ ren en_drive en 1k
 
 xdut {ports} dco_core
 
-* next stages: divider, monitor counter, output buffer inputs, and the dco_clk route between blocks
-xload1 dco_clk load1 vdd_load 0 load_inverter
-xload2 dco_clk load2 vdd_load 0 load_inverter
-xload3 dco_clk load3 vdd_load 0 load_inverter
-cwire dco_clk 0 5f
-
-.subckt load_inverter a y vdd vss
-xmp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xmn y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-cnext y vss 2f
-.ends
-"""
+{next_stages}"""
 
 
 def carry_codes(bits=FINE_BITS):
@@ -154,7 +143,7 @@ def main():
     for fine in codes:
         lines += code_commands(fine, code_levels(ports, arguments.band, fine), vdd, vdd / 2)
     lines += [".endc", ".end", ""]
-    deck = DECK.format(header=header, netlist=netlist, vdd=f"{vdd:g}", t_en=f"{T_EN:g}", levels=sources,
+    deck = DECK.format(next_stages=NEXT_STAGES, header=header, netlist=netlist, vdd=f"{vdd:g}", t_en=f"{T_EN:g}", levels=sources,
                        ports=" ".join(ports))
     deck_name = f"fine_bank_band{arguments.band}.sp"
     (run_dir / deck_name).write_text(deck + "\n".join(lines))
