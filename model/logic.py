@@ -22,6 +22,8 @@ WORD_TOP = (1 << 7 + FRAC) - 1
 
 LOCK_GEAR = 2
 LOCK_RUN = 3
+# a run this long below the lock gear steps the gear back up
+UP_RUN = 10
 
 COUNT_TOP = 2 ** 9 - 1
 
@@ -155,7 +157,9 @@ class Controller:
         step = decide and self.primed and not freeze
         reversal = step and fast != self.last_fast and self.run_length != 0
         shift = reversal and self.dwell_count >= DWELL[self.gear] and self.gear != GEARS - 1
-        gear_next = self.gear + 1 if shift else self.gear
+        run_up = (step and not reversal and self.gear > LOCK_GEAR and self.run_length + 1 >= UP_RUN
+                  and self.dwell_count + 1 >= UP_RUN)
+        gear_next = self.gear + 1 if shift else self.gear - 1 if run_up else self.gear
         kp_now, kp_next, ki_next = KP[self.gear], KP[gear_next], KI[gear_next]
 
         integral_base = self.integral
@@ -300,7 +304,7 @@ class Controller:
                 self.integral = integral_next
                 self.last_fast = fast
                 self.gear = gear_next
-                self.dwell_count = 1 if shift else min(self.dwell_count + 1, 15)
+                self.dwell_count = 1 if shift or run_up else min(self.dwell_count + 1, 15)
                 if reversal:
                     self.run_start = integral_base & WORD_TOP
                     self.run_length = 1

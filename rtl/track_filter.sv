@@ -12,6 +12,9 @@
 // error is below the next gear's proportional step when that gear takes over.
 // The final gear quarters the gains of gear 6, which keeps the tracking
 // bandwidth under 2 MHz, so gear 6 dwells the longest before it.
+// A run of UP_RUN equal decisions below the lock gear steps the gear back
+// up by one, because a slow gear slews a large phase step for hundreds of
+// periods. The run must also be UP_RUN decisions into the gear.
 // The first decision after a load is ignored, because its sign comes from
 // where the search stopped inside a fine step, not from the frequency error.
 // While freeze is high the code, the integral with its fraction, the dither
@@ -28,6 +31,8 @@ module track_filter #(
     // decisions spent in a gear before a reversal may step it down
     parameter logic [GEARS*4-1:0]  DWELL   = {4'd4, 4'd15, 4'd12, 4'd12, 4'd12, 4'd6, 4'd1, 4'd3},
     parameter logic [GEARS-1:0]    AVERAGE = 8'b0000_0001,
+    parameter int UP_RUN    = 10,
+    parameter int LOCK_GEAR = 2,
     parameter logic [6:0] PRESET = 7'd66
 ) (
     input  logic       clk,
@@ -61,7 +66,7 @@ module track_filter #(
 
     logic [15:0] kp_now, ki_next, kp_next;
     logic [3:0]  dwell_now;
-    logic        reversal, shift;
+    logic        reversal, shift, run_up;
     logic [2:0]  gear_next;
 
     logic [W+1:0] mean, integral_base, integral_sum, code_sum;
@@ -85,7 +90,10 @@ module track_filter #(
     assign step      = decide && primed && !freeze;
     assign reversal  = step && (fast != last_fast) && (run_length != 4'd0);
     assign shift     = reversal && (dwell_count >= dwell_now) && (gear != 3'(GEARS - 1));
-    assign gear_next = shift ? gear + 3'd1 : gear;
+    assign run_up    = step && !reversal && (gear > 3'(LOCK_GEAR))
+                       && ({1'b0, run_length} + 5'd1 >= 5'(UP_RUN))
+                       && ({1'b0, dwell_count} + 5'd1 >= 5'(UP_RUN));
+    assign gear_next = shift ? gear + 3'd1 : run_up ? gear - 3'd1 : gear;
     assign ki_next   = KI[gear_next*16 +: 16];
     assign kp_next   = KP[gear_next*16 +: 16];
 
@@ -172,7 +180,7 @@ module track_filter #(
                 integral  <= integral_next;
                 last_fast <= fast;
                 gear      <= gear_next;
-                if (shift)
+                if (shift || run_up)
                     dwell_count <= 4'd1;
                 else if (dwell_count != 4'hf)
                     dwell_count <= dwell_count + 4'd1;

@@ -75,7 +75,7 @@ endmodule
 
 
 def scenario(table, jitter_ps=0.0):
-    """A model run through cold start, relock, warm starts, hold, a frequency step and a stopped DCO.
+    """A model run through cold start, a phase step, relock, warm starts, hold, a frequency step and a stopped DCO.
 
     Returns the loop and one row per period: fast, count, go (ns after the rising edge, or 0) and the
     register write of that period's rising edge.
@@ -119,7 +119,8 @@ def scenario(table, jitter_ps=0.0):
             loop.logic.write(address, data)
         if period in gos:
             loop.go(at=gos[period] / 20.0)
-        loop.step()
+        # a 150 ps reference step while tracking at N = 9, long enough to step the gear back up
+        loop.step(150e-12 if 110 <= period < 140 else 0.0)
         rows.append((int(loop.trace["fast"][-1]), loop.trace["count"][-1], gos.get(period, 0.0),
                      int(period in writes), address, data))
     return loop, rows
@@ -133,6 +134,8 @@ def test_logic_matches_rtl(tmp_path, jitter_ps):
     states = set(trace["state"].tolist())
     assert {logic.SEARCH, logic.TRACK, logic.WARM, logic.HOLD, logic.FAIL} <= states
     assert trace["lock"].any() and trace["mon_flag"].any() and trace["cal_fail"].any()
+    tracking = (trace["state"][1:] == logic.TRACK) & (trace["state"][:-1] == logic.TRACK)
+    assert np.any(tracking & (np.diff(trace["gear"]) < 0)), "no gear stepped back up while tracking"
 
     (tmp_path / "replay_tb.sv").write_text(BENCH)
     with open(tmp_path / "stimulus.txt", "w") as handle:
