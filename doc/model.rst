@@ -135,8 +135,10 @@ bits. On a decision ``fast`` (+1) or slow (-1) in gear *g*, after a possible shi
 
 Between decisions the same first-order sigma-delta runs on the integral alone. A gear steps down at a
 reversal of the decisions once it has had its dwell. Leaving gear 0, the integral is first set to the
-mean of the run that just ended, less or plus gear 0's proportional step. The first decision after a
-load is ignored.
+mean of the run that just ended, less or plus gear 0's proportional step. Below gear 2 a run of ten
+equal decisions, ten decisions into the gear, steps the gear back up by one and starts its dwell
+again. The final gear needs fifteen, because its own limit cycle has runs of ten. The first
+decision after a load is ignored.
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +187,17 @@ gains and gear 0's dwell were chosen for the shortest worst relock over the stre
 that keeps the 10-period mean of the phase after lock as small as before. The final gear has a quarter of gear 6's gains, which puts the
 tracking bandwidth under 2 MHz, and gear 6 dwells 15 decisions so that the integral settles further
 before the smaller steps take over.
+
+A large reference step is what the step back up is for. Gear 3 moves the integral by 1/16 LSB a
+decision, so when a gear shift catches the integral two LSB off the code that holds the frequency,
+the phase runs away at 20 to 25 ps a period for 30 periods, and the final gear alone takes 143 to
+183 periods to settle a 100 ps step. Over a stress set of +-100 ps steps 1 to 12 periods after lock
+and 300 after it, at N = 9 and 18 and three restart errors, every case now settles within 30 ps in
+at most 41 periods (``tests/test_model.py`` on the committed corner tables, which holds it to 45).
+With ten in the final gear too, its own limit cycle stepped the gear up 25 times in 1000 periods at
+typical and N = 18 with no random jitter, and with 1 to 2 ps of random jitter the jitter transfer
+read 2.08 MHz. With fifteen it reads 1.43 to 1.56 MHz in the same cases (``Plant(jitter_ps=...)``,
+one seed each, typical N = 9 and 18 without jitter, fast N = 9 at 2 ps, slow N = 18 at 1 ps).
 
 The monitor flag is cleared one falling edge after a search or warm restart starts, not on the
 start itself. A flag on which auto-relock retries, or on which a warm start falls back, therefore
@@ -292,8 +305,8 @@ measured at N = 18. The run is
    * - ``lock_cycles``, cold start at N = 18
      - 34
      - 22 (stretch)
-   * - ``tracking_bw_mhz``, no random jitter
-     - 1.40 (N = 9), 1.36 at N = 18
+   * - ``tracking_bw_mhz``, no random jitter, the higher of N = 9 and 18
+     - 1.42
      - 2.5
 
 The slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C) tables were built the same way with
@@ -331,12 +344,12 @@ their runs give 0 ps as the corner's own and rely on the stress set's +-80 ps, f
      - 38
    * - ``lock_cycles``
      - 35
-     - 34
+     - 35
      - 35
    * - ``tracking_bw_mhz``
-     - 1.37
-     - 1.40
-     - 1.62
+     - 1.45
+     - 1.56
+     - 1.49
 
 Every relock figure leaves at least one period under 40, and the worst relock of the stress set
 leaves two. The first monitor window after the search is read 9 periods after tracking starts, and

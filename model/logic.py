@@ -22,8 +22,10 @@ WORD_TOP = (1 << 7 + FRAC) - 1
 
 LOCK_GEAR = 2
 LOCK_RUN = 3
-# a run this long below the lock gear steps the gear back up
+# a run this long below the lock gear steps the gear back up; the final gear's own limit cycle has
+# runs of ten
 UP_RUN = 10
+UP_RUN_FINAL = 15
 
 COUNT_TOP = 2 ** 9 - 1
 
@@ -157,8 +159,9 @@ class Controller:
         step = decide and self.primed and not freeze
         reversal = step and fast != self.last_fast and self.run_length != 0
         shift = reversal and self.dwell_count >= DWELL[self.gear] and self.gear != GEARS - 1
-        run_up = (step and not reversal and self.gear > LOCK_GEAR and self.run_length + 1 >= UP_RUN
-                  and self.dwell_count + 1 >= UP_RUN)
+        up_run = UP_RUN_FINAL if self.gear == GEARS - 1 else UP_RUN
+        run_up = (step and not reversal and self.gear > LOCK_GEAR and self.run_length + 1 >= up_run
+                  and self.dwell_count + 1 >= up_run)
         gear_next = self.gear + 1 if shift else self.gear - 1 if run_up else self.gear
         kp_now, kp_next, ki_next = KP[self.gear], KP[gear_next], KI[gear_next]
 

@@ -14,7 +14,8 @@
 // bandwidth under 2 MHz, so gear 6 dwells the longest before it.
 // A run of UP_RUN equal decisions below the lock gear steps the gear back
 // up by one, because a slow gear slews a large phase step for hundreds of
-// periods. The run must also be UP_RUN decisions into the gear.
+// periods. The run must also be UP_RUN decisions into the gear. The final
+// gear's own limit cycle has runs of ten, so there it takes UP_RUN_FINAL.
 // The first decision after a load is ignored, because its sign comes from
 // where the search stopped inside a fine step, not from the frequency error.
 // While freeze is high the code, the integral with its fraction, the dither
@@ -31,7 +32,8 @@ module track_filter #(
     // decisions spent in a gear before a reversal may step it down
     parameter logic [GEARS*4-1:0]  DWELL   = {4'd4, 4'd15, 4'd12, 4'd12, 4'd12, 4'd6, 4'd1, 4'd3},
     parameter logic [GEARS-1:0]    AVERAGE = 8'b0000_0001,
-    parameter int UP_RUN    = 10,
+    parameter int UP_RUN       = 10,
+    parameter int UP_RUN_FINAL = 15,
     parameter int LOCK_GEAR = 2,
     parameter logic [6:0] PRESET = 7'd66
 ) (
@@ -67,6 +69,7 @@ module track_filter #(
     logic [15:0] kp_now, ki_next, kp_next;
     logic [3:0]  dwell_now;
     logic        reversal, shift, run_up;
+    logic [4:0]  up_run;
     logic [2:0]  gear_next;
 
     logic [W+1:0] mean, integral_base, integral_sum, code_sum;
@@ -90,9 +93,10 @@ module track_filter #(
     assign step      = decide && primed && !freeze;
     assign reversal  = step && (fast != last_fast) && (run_length != 4'd0);
     assign shift     = reversal && (dwell_count >= dwell_now) && (gear != 3'(GEARS - 1));
+    assign up_run    = (gear == 3'(GEARS - 1)) ? 5'(UP_RUN_FINAL) : 5'(UP_RUN);
     assign run_up    = step && !reversal && (gear > 3'(LOCK_GEAR))
-                       && ({1'b0, run_length} + 5'd1 >= 5'(UP_RUN))
-                       && ({1'b0, dwell_count} + 5'd1 >= 5'(UP_RUN));
+                       && ({1'b0, run_length} + 5'd1 >= up_run)
+                       && ({1'b0, dwell_count} + 5'd1 >= up_run);
     assign gear_next = shift ? gear + 3'd1 : run_up ? gear - 3'd1 : gear;
     assign ki_next   = KI[gear_next*16 +: 16];
     assign kp_next   = KP[gear_next*16 +: 16];

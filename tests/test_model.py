@@ -323,6 +323,7 @@ def test_filter_table_matches_rtl():
     assert int(re.search(r"FRAC\s*=\s*(\d+)", text).group(1)) == logic.FRAC
     assert int(re.search(r"PRESET\s*=\s*7'd(\d+)", text).group(1)) == logic.PRESET
     assert int(re.search(r"UP_RUN\s*=\s*(\d+)", text).group(1)) == logic.UP_RUN
+    assert int(re.search(r"UP_RUN_FINAL\s*=\s*(\d+)", text).group(1)) == logic.UP_RUN_FINAL
     assert int(re.search(r"LOCK_GEAR\s*=\s*(\d+)", text).group(1)) == logic.LOCK_GEAR
 
 
@@ -372,14 +373,15 @@ def test_phase_step_response_follows_the_step(table):
 
 @pytest.mark.parametrize("corner", ["typical", "slow", "fast"])
 def test_large_step_settles_at_every_corner(corner):
-    # 100 ps either way, 1 to 12 periods after lock, at both ratio ends and three restart errors
+    # 100 ps either way, 1 to 12 periods after lock and in the final gear 300 after it, at both ratio
+    # ends and three restart errors
     table = DcoTable.load(ROOT / "tests" / "cases" / f"dco_table_{corner}.json")
     slowest = 0
     for ratio, restart_error, settle, step in itertools.product((9, 18), (-40e-12, 0.0, 70e-12),
-                                                                (1, 2, 3, 4, 5, 8, 12), (100e-12, -100e-12)):
-        response = figures.phase_step_response(table, ratio, restart_error, step, settle, periods=70)
+                                                                (1, 2, 3, 4, 5, 8, 12, 300), (100e-12, -100e-12)):
+        response = figures.phase_step_response(table, ratio, restart_error, step, settle, periods=80)
         outside = np.flatnonzero(np.abs(response["phase"]) > 30e-12)
-        assert outside.size and outside[-1] < 60
+        assert outside.size and outside[-1] < 70
         slowest = max(slowest, outside[-1] + 1)
     assert slowest <= 45
 

@@ -126,17 +126,26 @@ def scenario(table, jitter_ps=0.0):
     return loop, rows
 
 
-@pytest.mark.parametrize("jitter_ps", [0.0, 3.0])
-def test_logic_matches_rtl(tmp_path, jitter_ps):
-    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is needed and missing"
-    loop, rows = scenario(DcoTable.load(TABLE), jitter_ps)
-    trace = loop.arrays()
-    states = set(trace["state"].tolist())
-    assert {logic.SEARCH, logic.TRACK, logic.WARM, logic.HOLD, logic.FAIL} <= states
-    assert trace["lock"].any() and trace["mon_flag"].any() and trace["cal_fail"].any()
-    tracking = (trace["state"][1:] == logic.TRACK) & (trace["state"][:-1] == logic.TRACK)
-    assert np.any(tracking & (np.diff(trace["gear"]) < 0)), "no gear stepped back up while tracking"
+def final_gear_step(table):
+    """A cold start at N = 18, left to reach the final gear, then a 150 ps reference step."""
+    loop = Loop(Plant(table, 18, -26e-12))
+    writes = {3: (logic.CTRL, 0b0001), 4: (logic.RATIO, 18)}
+    rows = []
+    for period in range(420):
+        address, data = writes.get(period, (0, 0))
+        if period in writes:
+            loop.logic.write(address, data)
+        if period == 8:
+            loop.go(at=0.25)
+        loop.step(150e-12 if period >= 330 else 0.0)
+        rows.append((int(loop.trace["fast"][-1]), loop.trace["count"][-1], 5.0 if period == 8 else 0.0,
+                     int(period in writes), address, data))
+    return loop, rows
 
+
+def replay_in_rtl(tmp_path, loop, rows):
+    """The rows through the RTL; asserts that it gives the model's registers after every falling edge."""
+    trace = loop.arrays()
     (tmp_path / "replay_tb.sv").write_text(BENCH)
     with open(tmp_path / "stimulus.txt", "w") as handle:
         handle.write(f"{len(rows)}\n")
@@ -155,3 +164,25 @@ def test_logic_matches_rtl(tmp_path, jitter_ps):
                              trace["lock"], trace["mon_flag"], trace["cal_fail"]]).astype(int)
     differ = np.flatnonzero(np.any(model != rtl, axis=1))
     assert differ.size == 0, f"first difference at period {differ[0]}: model {model[differ[0]]}, rtl {rtl[differ[0]]}"
+
+
+@pytest.mark.parametrize("jitter_ps", [0.0, 3.0])
+def test_logic_matches_rtl(tmp_path, jitter_ps):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is needed and missing"
+    loop, rows = scenario(DcoTable.load(TABLE), jitter_ps)
+    trace = loop.arrays()
+    states = set(trace["state"].tolist())
+    assert {logic.SEARCH, logic.TRACK, logic.WARM, logic.HOLD, logic.FAIL} <= states
+    assert trace["lock"].any() and trace["mon_flag"].any() and trace["cal_fail"].any()
+    tracking = (trace["state"][1:] == logic.TRACK) & (trace["state"][:-1] == logic.TRACK)
+    assert np.any(tracking & (np.diff(trace["gear"]) < 0)), "no gear stepped back up while tracking"
+    replay_in_rtl(tmp_path, loop, rows)
+
+
+def test_final_gear_steps_up_as_in_rtl(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is needed and missing"
+    loop, rows = final_gear_step(DcoTable.load(TABLE))
+    gear = loop.arrays()["gear"]
+    assert np.all(gear[300:330] == logic.GEARS - 1), "the loop is not in its final gear before the step"
+    assert np.any(gear[330:] == logic.GEARS - 2), "the final gear never stepped up after the step"
+    replay_in_rtl(tmp_path, loop, rows)
