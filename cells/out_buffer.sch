@@ -28,30 +28,30 @@ C {devices/lab_pin.sym} 280 100 0 0 {name=l14 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {trimmed for 50 % duty at load} 280 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -70 0 1 {name=l17 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l18 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 620 -130 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {latch clock, small} 580 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 um: the master closes sooner after ck falls, which leaves it more of the low phase to settle} 580 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l21 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l22 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 100 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {latch clock, small} 580 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1 um, as the PMOS} 580 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -70 0 1 {name=l25 sig_type=std_logic lab=ckd}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=l26 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 920 -130 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 -100 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {delayed latch clock} 880 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {delayed latch clock, 2 um for the same reason} 880 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 70 0 1 {name=l29 sig_type=std_logic lab=ckd}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l30 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {delayed latch clock} 880 35 0 0 0.2 0.2 {}
+T {delayed latch clock, 1 um} 880 35 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=M9 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -170 0 1 {name=l33 sig_type=std_logic lab=mi_p}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l34 sig_type=std_logic lab=out_en}
@@ -76,99 +76,99 @@ C {devices/lab_pin.sym} 1180 200 0 0 {name=l46 sig_type=std_logic lab=out_en}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {small, light load} 1180 135 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=M13 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=M13 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -70 0 1 {name=l49 sig_type=std_logic lab=mstb}
 C {devices/lab_pin.sym} 1480 -100 0 0 {name=l50 sig_type=std_logic lab=mst}
 C {devices/lab_pin.sym} 1520 -130 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 -100 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {latch inverter, small} 1480 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.6 um: half of the master's regenerating loop, and now drives the slave too} 1480 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 70 0 1 {name=l53 sig_type=std_logic lab=mstb}
 C {devices/lab_pin.sym} 1480 100 0 0 {name=l54 sig_type=std_logic lab=mst}
 C {devices/lab_pin.sym} 1520 130 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 100 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {latch inverter, small} 1480 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1 um, as the PMOS} 1480 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -170 0 1 {name=l57 sig_type=std_logic lab=mf_p}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l58 sig_type=std_logic lab=mstb}
 C {devices/lab_pin.sym} 1820 -230 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 -200 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {weak keeper} 1780 -265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1 um keeper: a 0.3 um one left the master undecided into the next high phase at the slow corner} 1780 -265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -70 0 1 {name=l61 sig_type=std_logic lab=mst}
 C {devices/lab_pin.sym} 1780 -100 0 0 {name=l62 sig_type=std_logic lab=ckd}
 C {devices/lab_pin.sym} 1820 -130 0 1 {name=l63 sig_type=std_logic lab=mf_p}
 C {devices/lab_pin.sym} 1820 -100 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {weak keeper} 1780 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {regenerating keeper} 1780 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 70 0 1 {name=l65 sig_type=std_logic lab=mst}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l66 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 1820 130 0 1 {name=l67 sig_type=std_logic lab=mf_n}
 C {devices/lab_pin.sym} 1820 100 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {weak keeper} 1780 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {regenerating keeper} 1780 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 170 0 1 {name=l69 sig_type=std_logic lab=mf_n}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l70 sig_type=std_logic lab=mstb}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 200 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {weak keeper} 1780 135 0 0 0.2 0.2 {}
+T {regenerating keeper} 1780 135 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -200 0 0 {name=M19 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -170 0 1 {name=l73 sig_type=std_logic lab=si_p}
-C {devices/lab_pin.sym} 2080 -200 0 0 {name=l74 sig_type=std_logic lab=mst}
+C {devices/lab_pin.sym} 2080 -200 0 0 {name=l74 sig_type=std_logic lab=mstb}
 C {devices/lab_pin.sym} 2120 -230 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2120 -200 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {small, light load} 2080 -265 0 0 0.2 0.2 {}
+T {slave samples mstb, which keeps its load off the master's deciding node} 2080 -265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -100 0 0 {name=M20 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -70 0 1 {name=l77 sig_type=std_logic lab=gate_en}
+C {devices/lab_pin.sym} 2120 -70 0 1 {name=l77 sig_type=std_logic lab=gate_enb}
 C {devices/lab_pin.sym} 2080 -100 0 0 {name=l78 sig_type=std_logic lab=ckd}
 C {devices/lab_pin.sym} 2120 -130 0 1 {name=l79 sig_type=std_logic lab=si_p}
 C {devices/lab_pin.sym} 2120 -100 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {small, light load} 2080 -165 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 100 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2120 70 0 1 {name=l81 sig_type=std_logic lab=gate_en}
+C {devices/lab_pin.sym} 2120 70 0 1 {name=l81 sig_type=std_logic lab=gate_enb}
 C {devices/lab_pin.sym} 2080 100 0 0 {name=l82 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 2120 130 0 1 {name=l83 sig_type=std_logic lab=si_n}
 C {devices/lab_pin.sym} 2120 100 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {small, light load} 2080 35 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 170 0 1 {name=l85 sig_type=std_logic lab=si_n}
-C {devices/lab_pin.sym} 2080 200 0 0 {name=l86 sig_type=std_logic lab=mst}
+C {devices/lab_pin.sym} 2080 200 0 0 {name=l86 sig_type=std_logic lab=mstb}
 C {devices/lab_pin.sym} 2120 230 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 200 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {small, light load} 2080 135 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -100 0 0 {name=M23 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -70 0 1 {name=l89 sig_type=std_logic lab=gate_enb}
-C {devices/lab_pin.sym} 2380 -100 0 0 {name=l90 sig_type=std_logic lab=gate_en}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -100 0 0 {name=M23 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -70 0 1 {name=l89 sig_type=std_logic lab=gate_en}
+C {devices/lab_pin.sym} 2380 -100 0 0 {name=l90 sig_type=std_logic lab=gate_enb}
 C {devices/lab_pin.sym} 2420 -130 0 1 {name=l91 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2420 -100 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {latch inverter, small} 2380 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2420 70 0 1 {name=l93 sig_type=std_logic lab=gate_enb}
-C {devices/lab_pin.sym} 2380 100 0 0 {name=l94 sig_type=std_logic lab=gate_en}
+T {1.6 um: drives gate_en into the NAND, so the slave's clocked node stays light} 2380 -165 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 100 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2420 70 0 1 {name=l93 sig_type=std_logic lab=gate_en}
+C {devices/lab_pin.sym} 2380 100 0 0 {name=l94 sig_type=std_logic lab=gate_enb}
 C {devices/lab_pin.sym} 2420 130 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 100 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {latch inverter, small} 2380 35 0 0 0.2 0.2 {}
+T {1 um, as the PMOS} 2380 35 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -200 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -170 0 1 {name=l97 sig_type=std_logic lab=sf_p}
-C {devices/lab_pin.sym} 2680 -200 0 0 {name=l98 sig_type=std_logic lab=gate_enb}
+C {devices/lab_pin.sym} 2680 -200 0 0 {name=l98 sig_type=std_logic lab=gate_en}
 C {devices/lab_pin.sym} 2720 -230 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2720 -200 0 1 {name=l100 sig_type=std_logic lab=vdd}
 T {weak keeper} 2680 -265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -100 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2720 -70 0 1 {name=l101 sig_type=std_logic lab=gate_en}
+C {devices/lab_pin.sym} 2720 -70 0 1 {name=l101 sig_type=std_logic lab=gate_enb}
 C {devices/lab_pin.sym} 2680 -100 0 0 {name=l102 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 2720 -130 0 1 {name=l103 sig_type=std_logic lab=sf_p}
 C {devices/lab_pin.sym} 2720 -100 0 1 {name=l104 sig_type=std_logic lab=vdd}
 T {weak keeper} 2680 -165 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 100 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2720 70 0 1 {name=l105 sig_type=std_logic lab=gate_en}
+C {devices/lab_pin.sym} 2720 70 0 1 {name=l105 sig_type=std_logic lab=gate_enb}
 C {devices/lab_pin.sym} 2680 100 0 0 {name=l106 sig_type=std_logic lab=ckd}
 C {devices/lab_pin.sym} 2720 130 0 1 {name=l107 sig_type=std_logic lab=sf_n}
 C {devices/lab_pin.sym} 2720 100 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {weak keeper} 2680 35 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 200 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 170 0 1 {name=l109 sig_type=std_logic lab=sf_n}
-C {devices/lab_pin.sym} 2680 200 0 0 {name=l110 sig_type=std_logic lab=gate_enb}
+C {devices/lab_pin.sym} 2680 200 0 0 {name=l110 sig_type=std_logic lab=gate_en}
 C {devices/lab_pin.sym} 2720 230 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2720 200 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {weak keeper} 2680 135 0 0 0.2 0.2 {}
