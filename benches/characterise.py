@@ -250,8 +250,11 @@ def parse_subcircuits(text):
     return subcircuits
 
 
-def dco_deck(name, header, netlist, vdd, codes, periods, loads):
-    """One deck that runs each code in turn from a stopped ring and writes NAME_k.raw."""
+def dco_deck(name, header, netlist, vdd, codes, periods, loads, step=None):
+    """One deck that runs each code in turn from a stopped ring and writes NAME_k.raw.
+
+    The time step is a fiftieth of each code's period guess, or step where given.
+    """
     bits = {f"band_sel{bit}": lambda code, bit=bit: band_select(code[0]) >> bit & 1 for bit in range(BANDS)}
     bits.update({f"fine{bit}": lambda code, bit=bit: code[1] >> bit & 1 for bit in range(FINE_BITS)})
     bits.update({f"track{bit}": lambda code, bit=bit: code[2] >> bit & 1 for bit in range(TRACK_BITS)})
@@ -284,7 +287,8 @@ def dco_deck(name, header, netlist, vdd, codes, periods, loads):
     for index, (code, period) in enumerate(zip(codes, periods)):
         stop = ENABLE_TIME + (FIRST_EDGE_PERIODS + SKIP_PERIODS + MEASURED_PERIODS) * period
         lines += [f"alter v{pin} dc = {vdd if level(code) else 0}" for pin, level in bits.items()]
-        lines += [f"tran {period / STEPS_PER_PERIOD:.4e} {stop:.4e} 0 {period / STEPS_PER_PERIOD:.4e}",
+        largest = period / STEPS_PER_PERIOD if step is None else step
+        lines += [f"tran {largest:.4e} {stop:.4e} 0 {largest:.4e}",
                   f"write {name}_{index}.raw v(dco_clk)",
                   "destroy all"]
     lines += [".endc", ".end", ""]
@@ -326,7 +330,7 @@ def run_decks(run_dir, decks, workers=WORKERS):
         return {name: future.result()[1] for name, future in futures.items()}
 
 
-def dco_decks(name, header, netlist, vdd, codes, periods, loads, parts=WORKERS):
+def dco_decks(name, header, netlist, vdd, codes, periods, loads, parts=WORKERS, step=None):
     """The codes shared out over parts decks, as (name, text, outputs)."""
     decks = []
     for part in range(parts):
@@ -334,7 +338,7 @@ def dco_decks(name, header, netlist, vdd, codes, periods, loads, parts=WORKERS):
         if indices:
             deck_name = f"{name}_{part}"
             text = dco_deck(deck_name, header, netlist, vdd, [codes[i] for i in indices],
-                            [periods[i] for i in indices], loads)
+                            [periods[i] for i in indices], loads, step)
             decks.append((deck_name, text, [f"{deck_name}_{k}.raw" for k in range(len(indices))]))
     return decks
 
@@ -355,8 +359,9 @@ def read_dco(run_dir, name, vdd, codes, parts=WORKERS):
     return frequencies
 
 
-def dco_runs(run_dir, name, header, netlist, vdd, codes, periods, loads, ran=False, parts=WORKERS):
-    """{code: frequency} for each code, its period guess setting the run's length and step.
+def dco_runs(run_dir, name, header, netlist, vdd, codes, periods, loads, ran=False, parts=WORKERS, step=None):
+    """{code: frequency} for each code, its period guess setting the run's length and, unless step is
+    given, its time step.
 
     A code whose run ended too soon runs again, with the period its edges showed or else three
     times as long, up to RETRIES times. With ran set, the first decks have run already (beside
@@ -369,7 +374,7 @@ def dco_runs(run_dir, name, header, netlist, vdd, codes, periods, loads, ran=Fal
         try:
             if attempt or not ran:
                 run_decks(run_dir, dco_decks(deck_name, header, netlist, vdd, pending,
-                                             [guesses[code] for code in pending], loads, parts))
+                                             [guesses[code] for code in pending], loads, parts, step))
             done.update(read_dco(run_dir, deck_name, vdd, pending, parts))
             return done
         except ShortRun as short:

@@ -119,7 +119,7 @@ def main():
         if block not in BLOCKS:
             raise BenchError(f"unknown block {block}")
     if spicebench.in_signoff() and stand_ins:
-        raise BenchError("stand-ins are never part of a signed-off run")
+        raise BenchError("the cold start is signed off on transistors only")
     if arguments.cycles <= MEASURED_PERIODS + 2:
         raise BenchError(f"--cycles must exceed {MEASURED_PERIODS + 2}")
 

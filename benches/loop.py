@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
-"""Loop bench: a warm start and a reference phase step on transistors, compared with the loop model."""
+"""Loop bench: ten locked cycles on transistors, and a settling run with a reference phase step, compared with the model."""
 
 import argparse
 import json
+import math
 import os
+import re
 import resource
 import subprocess
 import sys
 import time as clock
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -35,17 +38,21 @@ SWEEP_RATIOS = (9, 13, 18)
 
 STEP = 100e-12
 STEPS_PER_CYCLE = 50
-FINE_STEPS_PER_CYCLE = 200
 MEASURED_PERIODS = 10
 
 # phase error band that counts as settled: half the static phase error limit
 SETTLE_BAND = 30e-12
-SETTLE_MARGIN = 2
-# the reference steps once lock has been high this many periods, and the run allows the transistors
-# this many periods more than the model to lock
-LOCK_HOLD = 2
+# the transistors may lock this many periods after the model
 LOCK_MARGIN = 4
 MODEL_TAIL = 40
+# The reference steps once lock has been high this many periods, and the step then has this many to
+# settle. The model's step set settles within 41 and, with the DCO shifted by parts of an LSB, 44.
+STEP_AFTER_LOCK = 12
+SETTLE_ALLOWANCE = 50
+# a decision counts against the detector only where the phase is clearly on one side
+SIGN_MARGIN = 10e-12
+# judged windows must have at least this many time steps a DCO cycle
+MINIMUM_STEPS_PER_CYCLE = 40
 
 # reference cycles of the stimulus; the logic leaves reset two reference edges after rst_n, so the
 # first write goes in cycle 3
@@ -54,9 +61,14 @@ WRITE_CYCLES = {RATIO: 3, WARM: 4, CTRL: 5}
 GO_CYCLE = 5
 GO_AT = 0.25
 
+# blocks of the two-run form's settling run that are behavioural
+STAND_INS = ("dco_core", "divider", "monitor_counter")
 
-# a corner's transistor run that would pass this takes the specification's two-run form
+# Where the whole transistor run of warm start, step and settling would take longer than this, the
+# bench takes the specification's two-run form. CPU seconds a reference period of the whole loop at
+# 50 steps a DCO cycle, from this bench's runs at the corner's ratio.
 RUN_LIMIT_SECONDS = 30 * 60
+SECONDS_PER_PERIOD = {"typical": 20.0, "slow": 23.0, "fast": 24.0}
 
 
 # measurements
@@ -102,31 +114,17 @@ def step_index(reference_edges, step, period=REFERENCE_PERIOD, tolerance=0.3):
     return int(odd[0]) + 1
 
 
-def align_step(transistor, transistor_step, model, model_step, minimum=5):
-    """Both responses from their first stepped period on, cut to the shorter one."""
-    transistor = np.asarray(transistor, dtype=float)
+def model_error_pct(circuit, model, step):
+    """RMS of model less circuit phase error, in percent of the step."""
+    circuit = np.asarray(circuit, dtype=float)
     model = np.asarray(model, dtype=float)
-    if not (0 <= transistor_step < transistor.size and 0 <= model_step < model.size):
-        raise ValueError("a step index lies outside its response")
-    after_transistor = transistor[transistor_step:]
-    after_model = model[model_step:]
-    length = min(after_transistor.size, after_model.size)
-    if length < minimum:
-        raise ValueError(f"only {length} periods after the step, need {minimum}")
-    return after_transistor[:length], after_model[:length]
-
-
-def model_error_pct(transistor, model, step):
-    """RMS of model less transistor phase error, in percent of the step."""
-    transistor = np.asarray(transistor, dtype=float)
-    model = np.asarray(model, dtype=float)
-    if transistor.shape != model.shape or transistor.ndim != 1 or transistor.size == 0:
+    if circuit.shape != model.shape or circuit.ndim != 1 or circuit.size == 0:
         raise ValueError("need two responses of equal, non-zero length")
-    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+    if not (np.all(np.isfinite(circuit)) and np.all(np.isfinite(model))):
         raise ValueError("a response holds NaN or infinity")
     if step == 0 or not np.isfinite(step):
         raise ValueError("the step must be finite and not zero")
-    return float(100 * np.sqrt(np.mean((model - transistor) ** 2)) / abs(step))
+    return float(100 * np.sqrt(np.mean((model - circuit) ** 2)) / abs(step))
 
 
 def settle_periods(errors, band=SETTLE_BAND):
@@ -142,31 +140,47 @@ def settle_periods(errors, band=SETTLE_BAND):
     return int(outside[-1]) + 1
 
 
-def measurement_windows(edges, fine_start, step_entry, periods=MEASURED_PERIODS):
-    """Edge indices of the phase window and of the fine window, each `periods` periods long.
+def last_window(entries, first_allowed, periods=MEASURED_PERIODS):
+    """Entry indices of the last `periods` entries, which must all come at or after first_allowed."""
+    if periods < 1 or entries < periods:
+        raise ValueError(f"only {entries} entries in the run, need {periods}")
+    window = np.arange(entries - periods, entries)
+    if window[0] < first_allowed:
+        raise ValueError(f"the last {periods} entries start at {window[0]}, before entry {first_allowed}")
+    return window
 
-    The fine window is the run's last periods. The phase window is the last periods that end before
-    the fine steps start, all after the step, and the fine window's first edge follows its last.
-    Returns (phase window edge indices, fine window edge indices), periods + 1 of each.
+
+def count_errors(dco_edges, divided_edges, ratio):
+    """Divided periods whose count of rising DCO edges differs from the ratio.
+
+    An edge exactly on a divided edge counts in the period it ends. Needs two divided edges at least.
     """
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
-        raise ValueError("need at least two finite, rising edges")
-    if not np.isfinite(fine_start):
-        raise ValueError("the fine steps have no start")
-    fine_first = edges.size - 1 - periods
-    if fine_first < 0:
-        raise ValueError(f"only {edges.size - 1} periods in the run, need {periods} for the fine window")
-    if edges[fine_first] < fine_start:
-        raise ValueError(f"the fine window starts at {edges[fine_first] * 1e9:.2f} ns, before the fine steps "
-                         f"at {fine_start * 1e9:.2f} ns")
-    phase_last = int(np.searchsorted(edges, fine_start)) - 1
-    if phase_last != fine_first - 1:
-        raise ValueError(f"{fine_first - 1 - phase_last} periods lie between the phase window and the fine window")
-    phase_first = phase_last - periods
-    if phase_first < step_entry:
-        raise ValueError(f"fewer than {periods} periods between the step and the fine window")
-    return np.arange(phase_first, phase_last + 1), np.arange(fine_first, edges.size)
+    dco_edges = np.asarray(dco_edges, dtype=float)
+    divided_edges = np.asarray(divided_edges, dtype=float)
+    for name, edges in (("DCO", dco_edges), ("divided", divided_edges)):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise ValueError(f"{name} edges must be finite and rising")
+    if divided_edges.size < 2:
+        raise ValueError("need two divided edges at least")
+    if ratio < 1:
+        raise ValueError("the ratio must be at least 1")
+    counts = np.diff(np.searchsorted(dco_edges, divided_edges, side="right"))
+    return int(np.sum(counts != ratio)), counts
+
+
+def sign_errors(phases, fast, margin=SIGN_MARGIN):
+    """Decisions that disagree with the sign of a phase error larger than margin.
+
+    A divided edge early against the reference (phase below zero) must read fast.
+    """
+    phases = np.asarray(phases, dtype=float)
+    fast = np.asarray(fast)
+    if phases.ndim != 1 or phases.shape != fast.shape or phases.size == 0:
+        raise ValueError("need one decision for each phase error")
+    if not np.all(np.isfinite(phases)) or not np.all(np.isin(fast, (0, 1))):
+        raise ValueError("phase errors must be finite and decisions 0 or 1")
+    clear = np.abs(phases) > margin
+    return int(np.sum(clear & ((phases < 0) != fast.astype(bool))))
 
 
 def worst_abs(values):
@@ -217,8 +231,49 @@ def local_table(band_edges, band, fine, here, track_lsb_pct, corner):
     return DcoTable(bands, "band edges, scaled at the preset word", corner)
 
 
+def first_edge_delay(raw_path, vdd, enable_time=blocks.ENABLE_TIME):
+    """Time from the enable source's edge to the ring's first rising dco_clk edge in a DCO run."""
+    vectors = rawfile.read_raw(raw_path)
+    edges = measure.rising_edges(vectors["time"], vectors["v(dco_clk)"], vdd)
+    edges = edges[edges > enable_time]
+    if edges.size == 0:
+        raise BenchError(f"{raw_path} has no dco_clk edge after the enable")
+    return float(edges[0] - enable_time)
+
+
+def next_stages(netlist_text, vdd, ratio):
+    """The divider counting at the ratio, the monitor counter with its window open and the output buffer
+    into the tile-clock load, all on dco_clk, with the detector's gates on the divided clock.
+
+    Gate copies with floating drains, as the model bench uses, leave out the Miller charge of the
+    switching stages, and the ring then runs 0.045 % fast at the fast corner. The stages' supply ramps
+    up in the first 0.5 ns, since their latches leave ngspice no operating point with it at full.
+    """
+    bits = [f"vn_load{bit} n_load{bit} 0 pwl(0 0 0.5n {vdd if ratio >> bit & 1 else 0})" for bit in range(5)]
+    detector = blocks.next_stage_loads(netlist_text, ["bbpd"], port="div_clk")
+    instance = "xdiv_clk_loads div_clk vdd 0 div_clk_loads"
+    if instance not in detector:
+        raise BenchError("the detector's load copy has no instance on div_clk")
+    lines = ["* the DCO's next stages as in the loop",
+             f".include {ROOT / 'spice' / 'tile_clock_load.spice'}",
+             f"vvdd_load vdd_load 0 pwl(0 0 0.5n {vdd})",
+             "xdivider_load dco_clk n_load0 n_load1 n_load2 n_load3 n_load4 clear_load div_load vdd_load 0 divider",
+             *bits,
+             "vclear_load clear_load 0 0",
+             detector.replace(instance, "xdiv_clk_loads div_load vdd_load 0 div_clk_loads"),
+             "xmonitor_load dco_clk window_load count_clear_load",
+             "+ count_load0 count_load1 count_load2 count_load3 count_load4 count_load5 count_load6 count_load7",
+             "+ count_load8 vdd_load 0 monitor_counter",
+             f"vwindow_load window_load 0 pwl(0 0 0.5n {vdd})",
+             "vcount_clear_load count_clear_load 0 0",
+             "xout_load dco_clk out_en_load clk_out_load vdd_load 0 out_buffer",
+             f"vout_en_load out_en_load 0 pwl(0 0 0.5n {vdd})",
+             "xtile_load clk_out_load 0 tile_clock_load"]
+    return "\n".join(lines)
+
+
 def characterise(run_dir, header, netlist, vdd, ratio, corner):
-    """Band edges, then the preset word and the DCO's frequency and gains around it.
+    """Band edges, then the preset word and the DCO's frequency, gains and start around it.
 
     Returns (table, word, figures).
     """
@@ -234,12 +289,18 @@ def characterise(run_dir, header, netlist, vdd, ratio, corner):
     if word in (0, (BANDS << blocks.FINE_BITS) - 1):
         raise BenchError(f"N = {ratio} lies outside the DCO's range at this corner")
 
-    # the gain near the word: the tracking bank either side, the word and its next fine code
-    track_lsb_pct, _, _ = blocks.tracking_gain(run_dir, header, netlist, vdd, band, fine, table.frequency(word))
+    # The gain near the word: the tracking bank either side, the word and its next fine code. The
+    # ring's simulated frequency moves with the time step (0.02 % between 50 and 200 steps a cycle),
+    # so these runs take the loop run's step.
+    step = 1 / table.frequency(word) / STEPS_PER_CYCLE
+    loads = next_stages(Path(netlist).read_text(), vdd, ratio)
+    track_codes = blocks.tracking_codes(band, fine)
+    tracked = blocks.dco_runs(run_dir, "dco_track", header, netlist, vdd, track_codes,
+                              [1.15 / table.frequency(word)] * 2, loads, step=step)
+    track_lsb_pct = blocks.track_lsb_percent(tracked[track_codes[0]], tracked[track_codes[1]])
     near = [(band, fine, mid), (band, min(fine + 1, blocks.FINE_LAST), mid)]
-    loads = blocks.dco_clock_loads(Path(netlist).read_text())
     measured = blocks.dco_runs(run_dir, "dco_near", header, netlist, vdd, near,
-                               [1.15 / table.frequency(word)] * len(near), loads)
+                               [1.15 / table.frequency(word)] * len(near), loads, step=step)
     here = measured[near[0]]
     table = local_table(band_edges, band, fine, here, track_lsb_pct, corner)
     word, place = search_residual(table, ratio)
@@ -252,8 +313,143 @@ def characterise(run_dir, header, netlist, vdd, ratio, corner):
                "preset_place": place,
                "dco_at_preset_mhz": table.frequency(word) / 1e6,
                "fine_lsb_pct": 100 * (here - measured[near[1]]) / here,
-               "track_lsb_pct": track_lsb_pct}
+               "track_lsb_pct": track_lsb_pct,
+               "first_edge_ps": first_edge_delay(blocks.deck_folder(run_dir, "dco_near_0") / "dco_near_0_0.raw",
+                                                 vdd) * 1e12}
     return table, word, figures
+
+
+# the settling run's behavioural blocks
+
+# the fitted DCO's clock rises at this fraction of its first cycle, and its output RC adds this delay
+FIRST_RISE = 1 - math.asin(0.05) / (2 * math.pi)
+CLOCK_RC_DELAY = 1e3 * 10e-15 * math.log(2)
+
+
+def start_delay_for(first_edge, frequency):
+    """The fitted DCO's start delay that puts its first rising edge first_edge after en."""
+    return first_edge - FIRST_RISE / frequency - CLOCK_RC_DELAY
+
+def fitted_dco(table, start_delay, name="dco_core_fitted"):
+    """A behavioural dco_core whose period at every code is this corner's table.
+
+    The ring's phase in cycles integrates on a capacitor while en is high and is cleared while it is
+    low. The first rising edge comes start_delay, FIRST_RISE of a period and CLOCK_RC_DELAY after en
+    rises (start_delay_for), where the ring's own first edge comes in the DCO runs.
+    """
+    if not 0 < start_delay < 5e-9:
+        raise BenchError(f"a start delay of {start_delay * 1e12:.0f} ps is no ring's")
+    ports = (" ".join(f"band_sel{bit}" for bit in range(BANDS)) + " "
+             + " ".join(f"fine{bit}" for bit in range(blocks.FINE_BITS)) + " "
+             + " ".join(f"track{bit}" for bit in range(blocks.FINE_BITS)))
+    high = "{vdd}/2"
+    band_terms = " - ".join(f"u(v(band_sel{bit})-{high})" for bit in range(BANDS - 1))
+    fine_bits = [f"u(v(fine{bit})-{high})" for bit in range(blocks.FINE_BITS)]
+    track_terms = " + ".join(f"u(v(track{bit})-{high})*{1 << bit}" for bit in range(blocks.FINE_BITS))
+
+    def band_period(band):
+        terms = [f"{table.fastest_period[band] * 1e9:.9f}"]
+        terms += [f"{table.weights[band][bit] * 1e9:.9f}*{fine_bits[bit]}" for bit in range(blocks.FINE_BITS)]
+        return "(" + " + ".join(terms) + f")*(1 + {table.track_gain[band]:.9f}*(v(track) - 64))"
+
+    period = band_period(BANDS - 1)
+    for band in range(BANDS - 2, -1, -1):
+        period = f"(v(band) < {band + 0.5} ? {band_period(band)} : {period})"
+    lines = [f"* behavioural dco_core fitted to the table '{table.source}' at {table.corner}",
+             f".subckt {name} en {ports} dco_clk vdd vss",
+             "* thermometer select: band b turns on paths b to 7",
+             f"bband band vss v = {BANDS - 1} - {band_terms}",
+             f"btrack track vss v = {track_terms}",
+             "* period in ns at this code",
+             f"bperiod period vss v = {period}",
+             f"ben_square en_square vss v = {{vdd}}*u(v(en)-{high})",
+             "ren_delay en_square en_late 1k",
+             f"cen_delay en_late vss {start_delay / 693.1:.5e}",
+             "* phase in cycles, cleared while en is low",
+             f"bphase vss phase i = u(v(en_late)-{high})/v(period) - (1-u(v(en_late)-{high}))*v(phase)*10",
+             "cphase phase vss 1n",
+             "bclk clk_raw vss v = {vdd}/2*(1+tanh(30*(sin(2*pi*v(phase))+0.05)))",
+             "rclk clk_raw dco_clk 1k",
+             "cclk dco_clk vss 10f",
+             f".ends {name}"]
+    return "\n".join(lines) + "\n"
+
+
+# the divider stand-in's output flip-flop and its clock-to-output delay
+RETIME_MODEL = ".model rising d_dff clk_delay=50p"
+RETIME_DELAY = 50e-12
+
+
+def stand_in_text(divider_delay=0.0):
+    """The behavioural divider, monitor counter and output buffer, renamed BLOCK_standin.
+
+    divider_delay is added to the divider's output flip-flop, so that its output edge comes when the
+    divider's own does.
+    """
+    if not -RETIME_DELAY < divider_delay < 1e-9:
+        raise BenchError(f"a divider delay of {divider_delay * 1e12:.0f} ps more than the stand-in's is no fit")
+    texts = []
+    for block in STAND_INS[1:]:
+        text = (ROOT / "spice" / "behavioural" / f"{block}.spice").read_text()
+        text, opened = re.subn(rf"^\.subckt {block}\b", f".subckt {block}_standin", text, flags=re.M)
+        text, closed = re.subn(rf"^\.ends {block}\b", f".ends {block}_standin", text, flags=re.M)
+        if opened != 1 or closed != 1:
+            raise BenchError(f"spice/behavioural/{block}.spice has no single subcircuit {block}")
+        if block == "divider":
+            if text.count(RETIME_MODEL) != 1:
+                raise BenchError("the divider stand-in has no single output flip-flop model to fit")
+            fitted = (RETIME_DELAY + divider_delay) * 1e12
+            text = text.replace(RETIME_MODEL, f".model rising d_dff clk_delay={fitted:.1f}p")
+        texts.append(text)
+    return "\n".join(texts)
+
+
+def divider_delays(run_dir, header, netlist, vdd, ratio, frequency):
+    """The divided edge's delay after the ratio-th clock edge of a restart: (divider, stand-in)."""
+    netlist_text = Path(netlist).read_text()
+    loads = "\n".join([blocks.next_stage_loads(netlist_text, ["monitor_counter", "out_buffer"]),
+                       blocks.next_stage_loads(netlist_text, ["bbpd"], port="div_clk")])
+    decks = []
+    for name in ("divider_delay", "divider_delay_standin"):
+        text, windows = blocks.divider_deck(name, header, netlist, vdd, [ratio], frequency, loads, runs=1)
+        if name.endswith("standin"):
+            path = Path(run_dir) / f"{name}.spice"
+            path.write_text(stand_in_text())
+            text = text.replace(f".include {netlist}\n", f".include {netlist}\n.include {path}\n", 1)
+            text = text.replace(" div_clk vdd 0 divider\n", " div_clk vdd 0 divider_standin\n", 1)
+            if "divider_standin" not in text or str(path) not in text:
+                raise BenchError("the divider deck did not take the stand-in")
+        decks.append((name, text, [f"{name}.raw"]))
+    blocks.run_decks(run_dir, decks)
+    release = windows[0][0]
+    delays = []
+    for name, _, _ in decks:
+        vectors = rawfile.read_raw(blocks.deck_folder(run_dir, name) / f"{name}.raw")
+        delays.append(first_divided_delay(vectors["time"], vectors["v(dco_clk)"], vectors["v(div_clk)"],
+                                          vdd, release, ratio))
+    return tuple(delays)
+
+
+def first_divided_delay(time, clock, divided, vdd, release, ratio):
+    """First divided rising edge after release, less the ratio-th rising clock edge after it."""
+    clock_edges = measure.rising_edges(time, clock, vdd)
+    divided_edges = measure.rising_edges(time, divided, vdd)
+    clock_edges = clock_edges[clock_edges > release]
+    divided_edges = divided_edges[divided_edges > release]
+    if clock_edges.size < ratio or divided_edges.size == 0:
+        raise BenchError(f"the divider run has {clock_edges.size} clock and {divided_edges.size} divided edges")
+    return float(divided_edges[0] - clock_edges[ratio - 1])
+
+
+def stand_in_analog():
+    """tulvane_analog with the stand-ins in place of the DCO, the divider, the monitor counter and the buffer."""
+    text = (ROOT / "spice" / "tulvane_analog.spice").read_text()
+    names = {"dco_core": "dco_core_fitted", **{block: f"{block}_standin" for block in STAND_INS[1:]}}
+    for block, stand_in in names.items():
+        text, count = re.subn(rf"(vdd vss) {block}$", rf"\1 {stand_in}", text, flags=re.M)
+        if count != 1:
+            raise BenchError(f"tulvane_analog has {count} instances of {block}, not one")
+    return text
 
 
 # the model on the same start and step
@@ -301,16 +497,16 @@ def detector_decisions(time, fast, reference_falling, edges, vdd, setup=0.3e-9):
 
 
 def check_replay(loop, track):
-    """The replayed logic's tracking code at each decision against the transistors' track bus."""
+    """The replayed logic's tracking code at each decision against the circuit's track bus."""
     decided = np.flatnonzero(np.isfinite(np.asarray(loop.trace["phase"], dtype=float)))
     replayed = np.asarray(loop.trace["track"])[decided]
     track = np.asarray(track)
     if replayed.size != track.size:
-        raise BenchError(f"the replay made {replayed.size} decisions, the transistors {track.size}")
+        raise BenchError(f"the replay made {replayed.size} decisions, the circuit {track.size}")
     differ = np.flatnonzero(replayed != track)
     if differ.size:
         raise BenchError(f"the replayed logic sets tracking code {replayed[differ[0]]} at decision {differ[0]}, "
-                         f"the transistors' logic {track[differ[0]]}")
+                         f"the circuit's logic {track[differ[0]]}")
     return np.asarray(loop.trace["gear"])[decided]
 
 
@@ -323,21 +519,30 @@ def lock_entry(locks):
     return 0 if low.size == 0 else int(low[-1]) + 1
 
 
-def plan_run(table, ratio, word, restart_error, step=STEP):
-    """Where the model locks and settles from the step that follows its lock, for the run's length.
-
-    Returns (restart cycle, lock entry, step entry, settle periods or None).
-    """
+def plan_runs(table, ratio, word, restart_error=0.0):
+    """Lengths of the runs from where the model locks: (restart cycle, model lock entry, last entry of
+    ten locked cycles, last entry of the run with the step)."""
     free, restart = model_warm_start(table, ratio, word, restart_error, entries=MODEL_TAIL)
     locked = lock_entry(free["lock"])
     if locked is None:
         raise BenchError(f"the model does not lock from the warm start at N = {ratio}")
-    entry = locked + LOCK_HOLD + 1
-    response, _ = model_warm_start(table, ratio, word, restart_error, step, entry, entry + MODEL_TAIL)
-    return restart, locked, entry, settle_periods(response["phase"][entry:])
+    ten = locked + LOCK_MARGIN + MEASURED_PERIODS
+    settling = locked + LOCK_MARGIN + STEP_AFTER_LOCK + SETTLE_ALLOWANCE + MEASURED_PERIODS
+    return restart, locked, ten, settling
 
 
-# the transistor run
+def two_run_form(corner, last_entry, seconds_per_period=None):
+    """Whether the whole transistor run to last_entry would pass RUN_LIMIT_SECONDS: (bool, estimate)."""
+    rates = SECONDS_PER_PERIOD if seconds_per_period is None else seconds_per_period
+    if corner not in rates:
+        raise BenchError(f"no CPU estimate for the corner {corner!r}")
+    if last_entry < 1:
+        raise BenchError("a run needs at least one entry")
+    estimate = (last_entry + 1) * rates[corner]
+    return estimate > RUN_LIMIT_SECONDS, estimate
+
+
+# the runs
 
 LOCKED_REFERENCE = """* reference source whose delay steps once lock has been high for `hold` reference periods
 .subckt reference_source_locked ref_in lock vss amp=0.8 edge=1.5n delay=0 step_delay=0 hold=2 vdd=1.2
@@ -368,33 +573,29 @@ def source_rise(cycle):
     return REFERENCE_DELAY + cycle * REFERENCE_PERIOD
 
 
-def last_run_entry(step_entry, model_settle):
-    """The run's last entry: the step, its settling on the model with margins, then two windows of ten."""
-    settle = MODEL_TAIL // 2 if model_settle is None else model_settle
-    if not (0 <= step_entry and 0 <= settle <= MODEL_TAIL):
-        raise BenchError(f"a step at entry {step_entry} settled after {settle} periods cannot be planned")
-    return step_entry + settle + SETTLE_MARGIN + LOCK_MARGIN + 2 * MEASURED_PERIODS
+def stop_time(restart_cycle, last_entry):
+    """8 ns past the source edge of the run's last entry."""
+    return source_rise(restart_cycle + 1 + last_entry) + 8e-9
 
 
-def fine_start_time(stop_time):
-    """Start of the fine steps, just before the first edge of the last ten periods."""
-    # the stop time lies 8 ns after the last source edge
-    return stop_time - MEASURED_PERIODS * REFERENCE_PERIOD - 10e-9
-
-
-def transistor_run(run_dir, header, netlist, vdd, logic, ratio, word, step, stop_time, frequency):
-    max_step = 1 / frequency / STEPS_PER_CYCLE
-    fine_start = fine_start_time(stop_time)
-    # ngspice takes about 21 steps a cycle of the fine-step sines
-    fine_frequency = frequency * FINE_STEPS_PER_CYCLE / 20
-    deck = loopdeck.write_deck(
-        run_dir, "loop", header, netlist, logic, stimulus(vdd, ratio, word), stop_time, max_step,
-        loopdeck.saves(), f"Tulvane warm start at N = {ratio}, reference {step * 1e12:+.0f} ps after lock",
+def write_run(run_dir, name, header, netlist, logic, vdd, ratio, word, step, stop, frequency, stand_ins=None,
+              divider_delay=0.0):
+    """The deck of one run, all transistors or with the stand-ins' text; a step of 0 holds the reference."""
+    includes, analog = [], None
+    title = f"Tulvane warm start at N = {ratio}, all transistors, reference {step * 1e12:+.0f} ps once locked"
+    if stand_ins:
+        path = Path(run_dir) / f"{name}_stand_ins.spice"
+        path.write_text(stand_ins + stand_in_text(divider_delay))
+        includes, analog = [path], stand_in_analog()
+        title = (f"Tulvane settling run at N = {ratio}, behavioural DCO, divider and monitor counter, "
+                 f"reference {step * 1e12:+.0f} ps once locked")
+    hold = STEP_AFTER_LOCK
+    return loopdeck.write_deck(
+        run_dir, name, header, netlist, logic, stimulus(vdd, ratio, word), stop, 1 / frequency / STEPS_PER_CYCLE,
+        loopdeck.saves(), title,
         reference_line=(f"xreference ref_in lock 0 reference_source_locked delay={REFERENCE_DELAY:.5e} "
-                        f"step_delay={step:.5e} hold={LOCK_HOLD} vdd={vdd}"),
-        extra_lines=[LOCKED_REFERENCE] + loopdeck.fine_steps(fine_start, fine_frequency))
-    vectors, cpu_seconds = loopdeck.run(run_dir, deck)
-    return vectors, cpu_seconds, fine_start
+                        f"step_delay={step:.5e} hold={hold} vdd={vdd}"),
+        includes=includes, extra_lines=[LOCKED_REFERENCE], analog=analog)
 
 
 def node(vectors, name):
@@ -404,8 +605,12 @@ def node(vectors, name):
     raise BenchError(f"the raw file has no {name}")
 
 
-def evaluate(vectors, vdd, ratio, step, go_time, fine_start):
-    """The transistor run's figures and its phase error sequence from the first decision."""
+def decisions_of(vectors, vdd, ratio, go_time):
+    """Restart, and the phase error and lock at each decision from the first after it.
+
+    Returns (figures, reference edges of the decisions, phase errors, the entry from which lock stays
+    high, restart error, and the compare, divided and DCO rising edges).
+    """
     time = vectors["time"]
     reference_rising = measure.rising_edges(time, node(vectors, "ref_clk"), vdd)
     compare = measure.rising_edges(time, node(vectors, "ref_cmp"), vdd)
@@ -414,7 +619,6 @@ def evaluate(vectors, vdd, ratio, step, go_time, fine_start):
     enable = measure.rising_edges(time, node(vectors, "en"), vdd)
     figures = {}
 
-    # restart of the warm start
     restarts = enable[enable > go_time]
     if restarts.size == 0:
         raise BenchError("the ring never restarted after go")
@@ -423,21 +627,19 @@ def evaluate(vectors, vdd, ratio, step, go_time, fine_start):
     if restart_edge.size == 0:
         raise BenchError("no reference edge before the restart")
     restart_edge = restart_edge[-1]
-    restart_cycle = int(round((restart_edge - REFERENCE_DELAY) / REFERENCE_PERIOD))
+    figures["restart_cycle"] = int(round((restart_edge - REFERENCE_DELAY) / REFERENCE_PERIOD))
     # the run to the first divided edge, which comes about a period after the restart
     restart_error = measure.restart_error(restart_edge, start, start + 1.5 * REFERENCE_PERIOD, compare, divided,
                                           dco, ratio)
     if not np.isfinite(restart_error):
         raise BenchError("no divided edge in the first period after the restart")
-    figures["restart_cycle"] = restart_cycle
     figures["restart_error_ps"] = restart_error * 1e12
 
-    # phase error of every decision, entry 0 at the edge after the restart edge's replica
+    # entry 0 is the decision at the edge after the restart edge's replica
     decided = compare[(compare > start + REFERENCE_PERIOD / 2) & (compare < time[-1] - 3e-9)]
     edges, phase = phase_error_sequence(decided, divided, decided[0])
 
-    # lock and tracking code at each decision; lock is set on the falling edge before, so entry i's
-    # sample is the model's entry i - 1
+    # lock is set on the falling edge before a decision, so entry i's sample is the model's entry i - 1
     lock = measure.sample_digital(time, node(vectors, "lock"), vdd, edges + 5e-9)
     locked = lock_entry(lock)
     if locked is not None:
@@ -447,48 +649,73 @@ def evaluate(vectors, vdd, ratio, step, go_time, fine_start):
         time, node(vectors, "lock"), vdd, reference_after_go + 5e-9), go_time)
     if cycles is not None:
         figures["lock_cycles"] = cycles
-    track = loopdeck.bus_at(vectors, "track", 7, vdd, np.minimum(edges + 8e-9, time[-1]))
     flags = measure.rising_edges(time, node(vectors, "mon_flag"), vdd)
     figures["monitor_flags"] = int(np.sum(flags > go_time))
+    return figures, edges, phase, locked, restart_error, decided, divided, dco
 
-    # without lock the reference never steps, and only the figures above stand
-    if locked is None:
-        figures["locked"] = 0
-        return figures, phase, track, restart_error, edges
-    entry = step_index(edges, step)
-    figures["step_entry"] = entry
-    held_before_step = locked <= entry
 
-    # phase window, then fine window
-    # The phase is judged on the ten periods before the fine steps. Those shift the ring's integrated
-    # frequency by a few hundredths of a percent, which the loop in its slowest gear follows only as a
-    # phase drift of several ps a period that the circuit at its normal step does not have.
-    phase_window, fine_window = measurement_windows(edges, fine_start, entry)
-    judged = phase[phase_window[1:]]
-    settle = settle_periods(phase[entry:phase_window[-1] + 1])
-    figures["settle_periods"] = -1 if settle is None else settle
-    figures["locked"] = int(held_before_step and np.all(np.abs(judged) <= SETTLE_BAND))
+def steps_per_cycle(time, dco_edges, start, stop):
+    """Time steps a DCO cycle between start and stop."""
+    cycles = measure.between(dco_edges, start, stop)
+    if cycles.size < 2:
+        raise ValueError("fewer than two DCO edges in the window")
+    points = np.sum((np.asarray(time) >= cycles[0]) & (np.asarray(time) <= cycles[-1]))
+    return float(points / (cycles.size - 1))
+
+
+def evaluate_window(vectors, vdd, ratio, run, first_allowed, track_lsb_pct):
+    """The last ten entries of a run: lock over them, their count, the corrections' sign, the phase and
+    the period deviation."""
+    figures = {}
+    time = vectors["time"]
+    window = last_window(run["edges"].size, first_allowed)
+    figures["window_first_entry"] = int(window[0])
+    figures["window_locked"] = int(run["lock_entry"] is not None and run["lock_entry"] <= window[0])
+    window_edges = run["edges"][window[0]:]
+    figures["steps_per_dco_cycle"] = steps_per_cycle(time, run["dco"], window_edges[0], window_edges[-1])
+    if figures["steps_per_dco_cycle"] < MINIMUM_STEPS_PER_CYCLE:
+        raise BenchError(f"only {figures['steps_per_dco_cycle']:.0f} time steps a DCO cycle in the last ten "
+                         f"periods, not {STEPS_PER_CYCLE}")
+
+    # count and sign
+    divided_window = measure.between(run["divided"], window_edges[0] - REFERENCE_PERIOD / 2, time[-1])
+    figures["count_errors"], counts = count_errors(run["dco"], divided_window, ratio)
+    figures["count_min"], figures["count_max"] = int(counts.min()), int(counts.max())
+    falling = measure.falling_edges(time, node(vectors, "ref_clk"), vdd)
+    taken_edges = window_edges[window_edges < falling[-1] - 1e-9]
+    fast, _ = detector_decisions(time, node(vectors, "fast"), falling, taken_edges, vdd)
+    figures["sign_errors"] = sign_errors(run["phase"][window[0]:window[0] + taken_edges.size], fast.astype(int))
+    # raising the tracking code must slow the ring, or every correction goes the wrong way
+    figures["correction_sign_errors"] = figures["sign_errors"] + int(track_lsb_pct <= 0)
+
+    dco_window = measure.between(run["dco"], window_edges[0], window_edges[-1])
+    figures["det_period_pp_ps"] = measure.period_deviation_pp(dco_window) * 1e12
     figures["static_phase_error_ps"] = measure.static_phase_error(
-        decided, divided, edges[phase_window[1]], edges[phase_window[-1]]) * 1e12
-    settled_edges = measure.between(dco, edges[phase_window[0]], edges[phase_window[-1]])
-    figures["dco_mhz"] = measure.frequency(settled_edges) / 1e6
-    figures["track_code_min"] = int(track[phase_window[1:]].min())
-    figures["track_code_max"] = int(track[phase_window[1:]].max())
-    figures["phase_window_start_ns"] = edges[phase_window[0]] * 1e9
-    figures["phase_window_end_ns"] = edges[phase_window[-1]] * 1e9
-    figures["phase_window_first_entry"] = int(phase_window[1])
+        run["decided"], run["divided"], window_edges[0], window_edges[-1]) * 1e12
+    figures["settled_band"] = int(np.all(np.abs(run["phase"][window]) <= SETTLE_BAND))
+    figures["dco_mhz"] = measure.frequency(dco_window) / 1e6
+    track = loopdeck.bus_at(vectors, "track", 7, vdd, np.minimum(window_edges + 8e-9, time[-1]))
+    figures["track_code_min"], figures["track_code_max"] = int(track.min()), int(track.max())
+    return figures
 
-    fine_edges = measure.between(dco, edges[fine_window[0]], edges[fine_window[-1]])
-    figures["det_period_pp_ps"] = measure.period_deviation_pp(fine_edges) * 1e12
-    figures["fine_window_start_ns"] = edges[fine_window[0]] * 1e9
-    figures["fine_window_end_ns"] = edges[fine_window[-1]] * 1e9
-    figures["fine_window_first_entry"] = int(fine_window[1])
-    points = np.sum((time >= edges[fine_window[0]]) & (time <= edges[fine_window[-1]]))
-    figures["fine_steps_per_dco_cycle"] = points / (fine_edges.size - 1)
-    if figures["fine_steps_per_dco_cycle"] < 0.9 * FINE_STEPS_PER_CYCLE:
-        raise BenchError(f"only {figures['fine_steps_per_dco_cycle']:.0f} time steps a DCO cycle in the last "
-                         f"ten periods, not {FINE_STEPS_PER_CYCLE}")
-    return figures, phase, track, restart_error, edges
+
+def read_run(vectors, vdd, ratio, go_time, restart_cycle):
+    """A run's decisions, checked to restart on the planned reference edge, as a dict."""
+    figures, edges, phase, locked, restart_error, decided, divided, dco = decisions_of(vectors, vdd, ratio, go_time)
+    if figures["restart_cycle"] != restart_cycle:
+        raise BenchError(f"the ring restarted in cycle {figures['restart_cycle']}, the plan's is {restart_cycle}")
+    return {"figures": figures, "edges": edges, "phase": phase, "lock_entry": locked, "restart_error": restart_error,
+            "decided": decided, "divided": divided, "dco": dco}
+
+
+def step_figures(run, step):
+    """The step's entry and settling; None for the entry when the run never locked, so never stepped."""
+    if run["lock_entry"] is None:
+        return {"settled": 0}, None
+    entry = step_index(run["edges"], step)
+    settle = settle_periods(run["phase"][entry:])
+    return {"step_entry": entry, "settle_periods": -1 if settle is None else settle,
+            "stepped_in_lock": int(run["lock_entry"] <= entry)}, entry
 
 
 # the bench
@@ -502,56 +729,17 @@ def corner_of(arguments):
     return arguments.corner
 
 
-def bench(corner, ratio, run_dir, step=STEP, reuse=False):
-    """Characterise, plan the step on the model, run the transistors and compare.
+def run_deck(run_dir, deck):
+    return loopdeck.run_raw(run_dir, deck)
 
-    With reuse, the table, plan and raw file of an earlier run in run_dir are read instead.
+
+def compare_with_model(vectors, vdd, table, ratio, word, step, phase, edges, restart_error, entry):
+    """The model from the run's state at the step: its decisions replayed through the logic up to it and
+    the DCO's phase error set to the run's at the last one. A bang-bang loop's path before
+    the step turns on sub-LSB details, so a model that only starts as the run did compares another path.
+
+    Returns (model error in percent, the model's phase, gear and track after the step, the run's gears).
     """
-    started = clock.time()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    plan_path = run_dir / "plan.json"
-    if reuse:
-        plan = json.loads(plan_path.read_text())
-        table = DcoTable.load(run_dir / "dco_table.json")
-        vdd = plan["vdd"]
-        vectors = rawfile.read_raw(run_dir / "loop.raw")
-        figures = plan["figures"]
-        step, ratio = plan["step"], plan["ratio"]
-    else:
-        header, netlist, vdd = spicebench.setup(run_dir, corner, BLOCKS)
-        logic = loopdeck.compile_logic(run_dir)
-
-        table, word, figures = characterise(run_dir, header, netlist, vdd, ratio, corner)
-        table.save(run_dir / "dco_table.json")
-        print(f"# preset word {word:010b} (band {word >> 7}, fine {word & 0x7F}), "
-              f"{figures['dco_at_preset_mhz']:.2f} MHz at tracking code 64")
-
-        restart_cycle, model_lock, step_entry, model_settle = plan_run(table, ratio, word, 0.0, step)
-        last_entry = last_run_entry(step_entry, model_settle)
-        print(f"# model: restart at cycle {restart_cycle}, lock at entry {model_lock}, step at entry "
-              f"{step_entry}, settled {model_settle} periods later")
-        figures.update({"model_settle_periods": -1 if model_settle is None else model_settle,
-                        "step_ps": step * 1e12, "ratio": ratio})
-        plan = {"vdd": vdd, "step": step, "ratio": ratio, "word": word,
-                "stop_time": source_rise(restart_cycle + 1 + last_entry) + 8e-9,
-                "go_time": loopdeck.cycle_middle(GO_CYCLE), "figures": figures}
-        plan_path.write_text(json.dumps(plan, indent=1) + "\n")
-
-        vectors, deck_seconds, plan["fine_start"] = transistor_run(
-            run_dir, header, netlist, vdd, logic, ratio, word, step, plan["stop_time"], table.frequency(word))
-        figures["deck_cpu_seconds"] = deck_seconds
-        plan_path.write_text(json.dumps(plan, indent=1) + "\n")
-    word = plan["word"]
-    fine_start = plan.get("fine_start", fine_start_time(plan["stop_time"]))
-    measured, phase, track, restart_error, edges = evaluate(vectors, vdd, ratio, step, plan["go_time"], fine_start)
-    figures.update(measured)
-    if "step_entry" not in measured:
-        return finish(figures, plan, plan_path, before, started, reuse)
-
-    # the model from the transistors' state at the step: their decisions replayed through the logic up
-    # to it and the DCO's phase error set to theirs at the last one. A bang-bang loop's path before the
-    # step turns on sub-LSB details, so a model that only starts as they did compares another path.
-    entry = measured["step_entry"]
     time = vectors["time"]
     falling = measure.falling_edges(time, node(vectors, "ref_clk"), vdd)
     complete = int(np.sum(falling + 2e-9 < time[-1]))
@@ -565,45 +753,128 @@ def bench(corner, ratio, run_dir, step=STEP, reuse=False):
     response = replayed_step_response(table, ratio, word, decisions[:entry], phase[entry - 1], step, after,
                                       restart_error, GO_AT, GO_CYCLE)
     stepped = {name: np.asarray(response.trace[name][-after:]) for name in ("phase", "gear", "track")}
-    figures["model_error_pct"] = model_error_pct(phase[entry:], stepped["phase"], step)
-    figures["transistor_step_gear"] = int(gears[entry - 1])
+    return model_error_pct(phase[entry:], stepped["phase"], step), stepped, gears, codes
 
-    # the model from the transistors' restart error alone, stepped as long after its own lock
-    free, _ = model_warm_start(table, ratio, word, restart_error, entries=MODEL_TAIL)
-    model_lock = lock_entry(free["lock"])
-    if model_lock is None or "lock_entry" not in measured:
-        raise BenchError("the model or the transistors did not lock, so there is no step to compare")
-    model_entry = model_lock + entry - measured["lock_entry"]
-    free_response, model_restart = model_warm_start(table, ratio, word, restart_error, step, model_entry,
-                                                    model_entry + phase.size - entry)
-    transistor_after, free_after = align_step(phase, entry, free_response["phase"], model_entry)
-    figures["model_error_free_pct"] = model_error_pct(transistor_after, free_after, step)
-    figures["model_lock_entry"] = model_lock
-    figures["model_step_entry"] = model_entry
-    figures["model_restart_cycle"] = model_restart
 
-    print("# transistors: entry  cycle  phase_ps  gear  track    model from their state: phase_ps  gear  track"
-          "    model alone: phase_ps  gear")
+def bench(corner, ratio, run_dir, step=STEP, reuse=False):
+    """Characterise, plan on the model, run the whole transistor loop, or both runs of the two-run form
+    side by side, and compare the run with the step with the model.
+
+    With reuse, the table, plan and raw files of an earlier run in run_dir are read instead.
+    """
+    started = clock.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    plan_path = run_dir / "plan.json"
+    if reuse:
+        plan = json.loads(plan_path.read_text())
+        table = DcoTable.load(run_dir / "dco_table.json")
+        vdd, step, ratio, word = plan["vdd"], plan["step"], plan["ratio"], plan["word"]
+        figures = plan["figures"]
+        raws = {name: run_dir / f"{name}.raw" for name in plan["runs"]}
+    else:
+        header, netlist, vdd = spicebench.setup(run_dir, corner, BLOCKS)
+        logic = loopdeck.compile_logic(run_dir)
+
+        table, word, figures = characterise(run_dir, header, netlist, vdd, ratio, corner)
+        table.save(run_dir / "dco_table.json")
+        frequency = table.frequency(word)
+        print(f"# preset word {word:010b} (band {word >> 7}, fine {word & 0x7F}), "
+              f"{frequency / 1e6:.2f} MHz at tracking code 64")
+
+        restart_cycle, model_lock, ten_last, step_last = plan_runs(table, ratio, word)
+        two_runs, estimate = two_run_form(corner, step_last)
+        figures.update({"step_ps": step * 1e12, "ratio": ratio, "two_run_form": int(two_runs),
+                        "whole_run_estimate_cpu_seconds": estimate, "restart_cycle": restart_cycle})
+        print(f"# model: restart at cycle {restart_cycle}, lock at entry {model_lock}; the whole transistor run to "
+              f"entry {step_last} would take about {estimate / 60:.0f} CPU-minutes, so the bench takes "
+              + ("the two-run form" if two_runs else "it whole"))
+        decks = {}
+        if two_runs:
+            start_delay = start_delay_for(figures["first_edge_ps"] * 1e-12, frequency)
+            divider, stand_in = divider_delays(run_dir, header, netlist, vdd, ratio, frequency)
+            figures.update({"start_delay_ps": start_delay * 1e12, "divider_delay_ps": divider * 1e12,
+                            "divider_standin_delay_ps": stand_in * 1e12})
+            decks["ten_cycles"] = write_run(run_dir, "ten_cycles", header, netlist, logic, vdd, ratio, word, 0.0,
+                                            stop_time(restart_cycle, ten_last), frequency)
+            decks["settling"] = write_run(run_dir, "settling", header, netlist, logic, vdd, ratio, word, step,
+                                          stop_time(restart_cycle, step_last), frequency,
+                                          fitted_dco(table, start_delay), divider - stand_in)
+        else:
+            decks["loop"] = write_run(run_dir, "loop", header, netlist, logic, vdd, ratio, word, step,
+                                      stop_time(restart_cycle, step_last), frequency)
+        with ProcessPoolExecutor(max_workers=len(decks)) as pool:
+            runs = {name: pool.submit(run_deck, run_dir, deck) for name, deck in decks.items()}
+            results = {name: run.result() for name, run in runs.items()}
+        raws = {name: result[0] for name, result in results.items()}
+        for name, result in results.items():
+            figures[f"{name}_cpu_seconds"] = result[1]
+        plan = {"vdd": vdd, "step": step, "ratio": ratio, "word": word, "runs": sorted(decks),
+                "go_time": loopdeck.cycle_middle(GO_CYCLE), "figures": figures}
+        plan_path.write_text(json.dumps(plan, indent=1) + "\n")
+    go_time, restart_cycle = plan["go_time"], figures["restart_cycle"]
+
+    # the run with the step: settling, and the model from its state
+    stepped_name = "settling" if "settling" in raws else "loop"
+    vectors = spicebench.read_raw(raws[stepped_name])
+    stepped = read_run(vectors, vdd, ratio, go_time, restart_cycle)
+    step_result, entry = step_figures(stepped, step)
+    step_result.update({name: value for name, value in stepped["figures"].items() if name != "restart_cycle"})
+    if entry is not None:
+        step_result.update(evaluate_window(vectors, vdd, ratio, stepped, entry + 1, figures["track_lsb_pct"]))
+
+    # ten locked cycles on transistors: the last ten of the whole run, or a run of their own
+    if stepped_name == "loop":
+        locked_run, locked_result = stepped, dict(step_result)
+    else:
+        locked_vectors = spicebench.read_raw(raws["ten_cycles"])
+        locked_run = read_run(locked_vectors, vdd, ratio, go_time, restart_cycle)
+        locked_result = dict(locked_run["figures"])
+        locked_result.update(evaluate_window(locked_vectors, vdd, ratio, locked_run, 0, figures["track_lsb_pct"]))
+
+    prefix = {"loop": "", "settling": "settling_"}[stepped_name]
+    if stepped_name == "settling":
+        # the behavioural divider's edge is not the one the detector sees in the circuit
+        for name in ("sign_errors", "correction_sign_errors"):
+            step_result.pop(name, None)
+    figures.update({f"{prefix}{name}": value for name, value in step_result.items()})
+    if stepped_name == "settling":
+        figures.update({f"ten_cycle_{name}": value for name, value in locked_result.items()})
+    # each figure of the specification from its run: the step's from the run with it, the rest from
+    # the transistors' ten locked cycles
+    settled = int(entry is not None and step_result["stepped_in_lock"] == 1 and step_result["window_locked"] == 1
+                  and step_result["settled_band"] == 1)
+    figures["locked"] = int(settled and locked_result.get("window_locked") == 1
+                            and locked_result.get("count_errors") == 0
+                            and locked_result.get("correction_sign_errors") == 0)
+    figures["det_period_pp_ps"] = locked_result.get("det_period_pp_ps", float("nan"))
+    if entry is not None:
+        figures["static_phase_error_ps"] = step_result["static_phase_error_ps"]
+    figures["monitor_flags"] = stepped["figures"]["monitor_flags"] + (
+        locked_run["figures"]["monitor_flags"] if locked_run is not stepped else 0)
+    if entry is None:
+        return finish(figures, plan, plan_path, before, started, reuse)
+
+    phase, edges = stepped["phase"], stepped["edges"]
+    figures["model_error_pct"], model, gears, codes = compare_with_model(
+        vectors, vdd, table, ratio, word, step, phase, edges, stepped["restart_error"], entry)
+    figures["step_gear"] = int(gears[entry - 1])
+
+    print(f"# {stepped_name} run: entry  cycle  phase_ps  gear  track    model from its state: phase_ps  gear  track")
     for index in range(phase.size):
-        text = f"#              {index:5d}  {measured['restart_cycle'] + 1 + index:5d}  {phase[index] * 1e12:8.1f}"
+        text = f"#  {index:5d}  {restart_cycle + 1 + index:5d}  {phase[index] * 1e12:8.1f}"
         text += f"  {gears[index]:4d}  {codes[index]:5d}" if index < gears.size else f"  {'':4s}  {'':5s}"
         if index >= entry:
             at = index - entry
-            text += (f"                          {stepped['phase'][at] * 1e12:8.1f}  {stepped['gear'][at]:4d}"
-                     f"  {stepped['track'][at]:5d}")
-        else:
-            text += " " * 47
-        other = index - entry + model_entry
-        if 0 <= other < free_response["phase"].size:
-            text += f"    {free_response['phase'][other] * 1e12:8.1f}  {free_response['gear'][other]:4d}"
+            text += (f"                         {model['phase'][at] * 1e12:8.1f}  {model['gear'][at]:4d}"
+                     f"  {model['track'][at]:5d}")
         if index == entry:
             text += "  step"
-        if measured["phase_window_first_entry"] <= index < measured["phase_window_first_entry"] + MEASURED_PERIODS:
-            text += "  phase window"
-        if index >= measured["fine_window_first_entry"]:
-            text += "  fine window"
+        if index >= step_result["window_first_entry"]:
+            text += "  window"
         print(text)
-
+    if locked_run is not stepped:
+        print("# ten locked cycles run: entry  phase_ps" + "".join(
+            f"\n#  {index:5d}  {value * 1e12:8.1f}" for index, value in enumerate(locked_run["phase"])))
     return finish(figures, plan, plan_path, before, started, reuse)
 
 
@@ -626,7 +897,7 @@ FIRST = ("locked", "det_period_pp_ps", "static_phase_error_ps", "monitor_flags",
 
 
 def sweep(run_root):
-    """Every corner at every sweep ratio, one run at a time; prints each run and the worst of all."""
+    """Every corner at every sweep ratio, one at a time; prints each run and the worst of all."""
     results, failures = [], []
     for corner in CORNER_RATIOS:
         for ratio in SWEEP_RATIOS:
@@ -673,9 +944,6 @@ def main():
     if arguments.reuse and spicebench.in_signoff():
         raise BenchError("a signed-off run simulates, it never reuses a run")
     figures = bench(corner, ratio, run_dir, arguments.step_ps * 1e-12, arguments.reuse)
-    if figures["cpu_seconds"] > RUN_LIMIT_SECONDS:
-        print(f"# this run took {figures['cpu_seconds'] / 60:.1f} CPU-minutes, over the 30 that call for the "
-              "two-run form")
     ordered = {name: figures[name] for name in FIRST if name in figures}
     ordered.update({name: value for name, value in figures.items() if name not in ordered})
     spicebench.print_figures(ordered)

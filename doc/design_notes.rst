@@ -324,11 +324,36 @@ duty spans 48.6 to 51.0 %.
 Output gate slow to resolve at the slow corner
 ----------------------------------------------
 
-``python3 benches/out_buffer.py --corner slow`` reads one runt and a 193 ps high pulse at the load
-when ``out_en`` falls about 44 ps after ``dco_clk`` falls. The gate's master latch catches it and
-settles only about 250 ps into the next high phase, because its 0.3 um keepers regenerate slowly at
-the slow corner. A sweep in 6.7 ps steps across the closing phases found no other case. A stronger
-regenerating master or a second retiming stage is the fix, and is open.
+``python3 benches/out_buffer.py --corner slow`` read one runt and a 193 ps high pulse at the load
+when ``out_en`` fell 45 ps after ``dco_clk`` fell. At the slow corner the latch clock lags
+``dco_clk`` by 250 to 300 ps, so the master closes late and has little of the low phase left. Its
+0.3 um keepers also drove the slave's input, and the slave's clocked inverter drove the NAND's
+4 um of gate. A master caught near its deciding point settled about 650 ps after closing, and the
+slave closed on a half-supply ``gate_en``.
+
+The master's keepers are now 1 um and its inverter 1.6/1.0 um. The slave samples ``mstb``, and its
+own 1.6/1.0 um inverter drives ``gate_en`` into the NAND, so neither deciding node carries the
+other's load. The latch-clock inverters are 2/1 um, so the master closes sooner after ``ck``
+falls. The input inverter and the load on ``dco_clk`` are unchanged, and so is the gate's
+latency. With an ideal ``dco_clk`` at 900 MHz and the ``out_en`` fall moved onto the master's
+deciding instant, the schematic at slow used to give a runt 0.1 ps from that instant and now
+gives one only within 0.001 ps of it. A retiming stage ahead of the gate would remove the case
+altogether at one period of latency, which the 28 ns between the gate closing and the ring
+stopping leaves room for.
+
+=========  ======================  ==============  =====  ======================
+corner     duty at 898 / 450 MHz   shortest pulse  runts  power at 898 / 450 MHz
+=========  ======================  ==============  =====  ======================
+typical    50.0 / 51.3 %           555.9 ps        0      1.65 / 0.83 mW
+slow       48.4 / 50.8 %           534.8 ps        0      1.54 / 0.80 mW
+fast       51.4 / 51.8 %           539.3 ps        0      1.70 / 0.85 mW
+=========  ======================  ==============  =====  ======================
+
+Each row is ``python3 benches/out_buffer.py --corner C`` on the schematic. The slow corner's
+shortest pulse is the first one after the gate opens, 3.7 ps short of the steady 538.5 ps, where
+the DCO's own duty is 48.6 %. ``python3 benches/reset_in_tracking.py`` (typical, schematic) reads
+a shortest pulse of 555.1 ps at the load, no runt, and a ring that stops 28.1 ns after the gate
+closes.
 
 Phase judged inside the fine time steps
 ---------------------------------------
@@ -361,5 +386,81 @@ A warm word of 0 at the fast corner
 A warm start from a word of 0 runs the ring at code 0, 2.27 GHz at the fast corner, above the
 1.45 GHz that the divider and detector must serve and above the 2 GHz that the monitor counter is
 drawn for. The fallback to a search relies on that window's count, which the cocotb bench takes
-from the model's plant, not from the transistor counter. The counter at code 0 at fast is not
-simulated yet.
+from the model's plant, not from the transistor counter.
+``python3 benches/monitor_counter.py --corner fast --frequencies 2.27e9,2.4e9 --no-stopped``
+(schematic) now shows the counter counting every gated edge there, 363 in each of three windows at
+2.27 GHz and 384, 384 and 383 at 2.4 GHz, with gated pulses no shorter than 196 ps, so the fallback's
+count holds at code 0.
+
+A large reference step in the slow gears
+----------------------------------------
+
+The loop bench's 100 ps reference step did not settle at the slow corner (274 ps after 33 periods,
+N = 18). The step came just after lock, in gear 2, and the reversal it caused stepped the gear down
+while the integral was about two LSB off the code that holds the frequency. Gear 3 moves the
+integral by 1/16 LSB a decision, so the phase ran away at 15 to 25 ps a period, and the final gear
+alone takes 143 to 183 periods to settle such a step. A run of ten equal decisions below gear 2 now
+steps the gear back up by one (fifteen in the final gear), and the model settles the same step set
+within 41 periods (``doc/model.rst``).
+
+The first version took ten in the final gear as well. Its own limit cycle has runs of ten, so at
+typical and N = 18 it stepped up 25 times in 1000 periods with no random jitter, and with 1 to 2 ps
+of random jitter the model's jitter transfer read 2.08 MHz against the plan's 2.0. With fifteen it
+reads 1.43 to 1.56 MHz in the same cases.
+
+The whole loop bench over 30 minutes a corner
+---------------------------------------------
+
+A run that settles the warm start, steps the reference once the phase has settled, allows 50
+periods for the step and then judges ten periods is about 84 periods long. At 18 to 24 CPU-seconds
+a period that is 26 to 34 CPU-minutes. The 200-step window of the earlier bench added about 30
+period-equivalents on top. The bench now estimates the whole run from the model's plan and the
+measured seconds a period, runs it whole where that stays within 30 minutes and takes the
+specification's two-run form where it does not. A whole run at fast (``python3 benches/loop.py
+--corner fast`` before the choice, schematic) took 2282 CPU-seconds for 94 periods, because the fast
+ring's sharp edges draw 118 time steps a DCO cycle, so fast joins slow (N = 18) in the two-run form
+and typical runs whole. The two runs go side by side: ten reference cycles on transistors from the
+transistors' lock on, and a settling run in which the DCO, divider and monitor counter are
+behavioural and fitted to their runs at the corner.
+
+We also tried a longer time step before the warm start, since the ring stands stopped for its first
+nine periods, with two sine sources forcing about 50 steps a DCO cycle from the restart. It cost more
+than it saved: the sines' steps fall between the circuit's own, so the runs took 93 steps a cycle
+instead of about 55, and the monitor bench at typical took 1620 CPU-seconds against 1279 with the
+plain step limit. A 25-step limit saved only 4 %, because truncation error sets most steps.
+
+Period deviation at 50 steps a cycle
+------------------------------------
+
+The period deviation was measured over ten periods at 200 steps a DCO cycle. On the DCO alone at
+typical (band 6, fine 24, 450 MHz), with the tracking LSB toggled every 20 ns, 50 steps a cycle read
+2.29 ps peak-to-peak and 200 steps 2.00 ps, and the two period sequences differ by at most 0.75 ps;
+at a constant code they read 0.004 and 0.023 ps. So the loop bench measures the deviation at 50 steps
+a cycle, which errs high by a fraction of a picosecond against the 40 ps limit, and the 200-step
+window's 0.02 % frequency shift, which the slow gears had to track in the middle of the run, is
+gone.
+
+The ring's frequency in simulation also moves with the time step (450.559 MHz at 50 steps a cycle,
+450.454 MHz at 200). The DCO runs that fit the model's table near the loop's code took 43 steps a
+cycle while the loop took 50, one cause of the 0.03 to 0.08 % by which the table ran faster than the
+ring in the loop. They now take the loop run's step.
+
+The model's table faster than the ring in the loop
+--------------------------------------------------
+
+That whole run at fast settled the step, but the model started from its state differed from it by
+39 % of the step, because the ring in the loop ran 0.069 % slower than the table said, about 0.8
+tracking LSB. The DCO runs had carried copies of the next stages' gates with floating drains. With
+the divider counting, the monitor counter's window open and the output buffer into its tile-clock
+load instead, the ring at fast ran 451.28 MHz against 451.48 MHz with the copies, 0.045 % slower.
+The loop bench's DCO runs near its code now carry those blocks. The model bench keeps the copies,
+since its range and step figures have far more margin than that.
+
+The settling run's divider too fast
+-----------------------------------
+
+The first settling run at slow restarted with -269 ps of restart error where the transistor loop
+read -27 ps. The behavioural divider's output came 90 ps after the N-th clock edge and the
+transistor divider's 236 ps after it at typical, and ``ring_enable``'s replica copies the latter.
+The bench now runs both dividers from the same clock at the loop's ratio and frequency and adds the
+difference to the behavioural divider's output flip-flop.

@@ -100,11 +100,11 @@ stands on the pending list in ``signoff/pending``.
      - minor
      - ``ring_enable`` drops ``en`` only on the second rising edge after ``track_mode`` falls.
      - ``benches/reset_in_tracking.py --corner C``, reset at 20 phases: at typical, with the
-       re-centred output buffer, no runt and a shortest pulse of 555.2 ps at the load. At slow and
-       fast, run before the re-centring, no runt and at most 5.3 ps cut by the gate, but the DCO's
-       own duty leaves the shortest pulse under 555 ps. ``benches/out_buffer.py --corner slow``
-       shows one runt when ``out_en`` falls 44 ps after ``dco_clk``. Both stay on the pending
-       list.
+       re-centred output buffer and the stronger gate latch, no runt and a shortest pulse of
+       555.1 ps at the load. At slow and fast, run before the re-centring, no runt and at most
+       5.3 ps cut by the gate, but the DCO's own duty leaves the shortest pulse under 555 ps, which
+       stays on the pending list. ``benches/out_buffer.py --corner slow`` no longer shows the runt
+       when ``out_en`` falls 44 ps after ``dco_clk``.
    * - R1
      - With ``en`` high for exactly one period, the deciding edge of a code less than one stage
        delay fast never passed the ring's NAND, so the search misjudged it.
@@ -192,3 +192,75 @@ was reviewed by reading and hand calculation in the same way. It found DR12 to D
      - Every bench budgeted as seconds per period times periods; the loop bench characterises only
        what its comparison needs; the monitor's steps run on a smaller deck.
      - ``.ci/run`` prints each bench's CPU time, and the README records them and their total.
+
+Fourth round
+------------
+
+The tracking filter's step back up and the loop bench's choice between the whole transistor run and
+the specification's two-run form changed the plan, and the change was reviewed by reading, hand
+calculation and model runs in the same way. It found DR17 to DR24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR17
+     - With a run of ten in the final gear too, the final gear's own limit cycle stepped the gear
+       up 25 times in 1000 periods at typical and N = 18, and with 1 to 2 ps of random jitter the
+       jitter transfer read 1.84 to 2.15 MHz, over the plan's 2.0.
+     - serious
+     - The final gear steps up after fifteen. The same cases read 1.43 to 1.56 MHz.
+     - ``model.tracking_bw_mhz`` at three corners without random jitter. With the corner's random
+       jitter: waits for the noise estimate (DR3).
+   * - DR18
+     - The model's step set stepped only 1 to 12 periods after lock, so it never tried a step in
+       the final gear, where the filter without the step back up takes 143 to 183 periods.
+     - minor
+     - Steps 300 periods after lock join the set.
+     - ``tests/test_model.py``, every case within 45 periods.
+   * - DR19
+     - The loop bench took the two-run form at every corner, where the specification allows it
+       only for a whole run over 30 minutes. The whole run fits at typical and fast.
+     - serious
+     - The bench estimates the whole run from the model's plan and the measured CPU-seconds a
+       period and takes the two-run form only past 30 minutes.
+     - ``tests/test_loop.py``; the loop bench prints the form it took at each corner.
+   * - DR20
+     - In the settling run the DCO is fitted from the same table that the model uses, so the
+       model's agreement there cannot show an error in the table.
+     - serious
+     - At typical and fast the model is compared with the whole transistor run. At slow the
+       settling run is the only run with the step, and the figure says so.
+     - ``loop`` bench at three corners; the README names the run of each figure.
+   * - DR21
+     - At slow the static phase error comes from a run whose DCO and divider are behavioural,
+       and the ten transistor cycles right after lock have not settled (their mean reaches 64 to
+       85 ps in the model).
+     - serious
+     - At typical and fast the figure comes from the whole transistor run. At slow it comes from
+       the settling run, which the specification's two-run form names, and the ten transistor
+       cycles' mean is printed beside it.
+     - ``loop`` bench at slow.
+   * - DR22
+     - The settling allowance of 40 periods was under the model's worst of 41 to 44 periods with
+       the DCO shifted by parts of an LSB.
+     - minor
+     - 50 periods.
+     - ``tests/test_loop.py`` run plan.
+   * - DR23
+     - The settling run also made the output buffer behavioural, which the two-run form does not
+       allow and which was fitted to nothing.
+     - minor
+     - The output buffer stays on transistors.
+     - ``tests/test_loop.py``
+   * - DR24
+     - A restart in another cycle than planned, or a judged window with too few time steps, went
+       unnoticed.
+     - minor
+     - The bench fails on either, at fewer than 40 steps a DCO cycle.
+     - ``benches/loop.py``

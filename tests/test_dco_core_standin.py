@@ -5,23 +5,27 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import spicebench  # noqa: E402
+import loop  # noqa: E402
 from dco_core_tune import band_select  # noqa: E402
+
+sys.path.insert(1, str(Path(__file__).resolve().parents[1]))
+from model.dco import DcoTable  # noqa: E402
 
 STAND_IN = spicebench.ROOT / "spice" / "behavioural" / "dco_core.spice"
 VDD = 1.2
 
 
-def stand_in_run(run_dir, select, fine=0, track=64):
+def stand_in_run(run_dir, select, fine=0, track=64, include=STAND_IN, subcircuit="dco_core"):
     """Times of the 1st, 3rd and 13th rising dco_clk edge of the behavioural dco_core, en rising at 0.55 ns."""
     levels = {f"band_sel{bit}": (select >> bit) & 1 for bit in range(8)}
     levels.update({f"fine{bit}": (fine >> bit) & 1 for bit in range(7)})
     levels.update({f"track{bit}": (track >> bit) & 1 for bit in range(7)})
-    lines = ["* dco_core stand-in", f".include {STAND_IN}", f".param vdd={VDD}",
+    lines = ["* dco_core stand-in", f".include {include}", f".param vdd={VDD}",
              "vvdd vdd 0 {vdd}", "ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
     lines += [f"v{node} {node} 0 {level * VDD}" for node, level in levels.items()]
     lines += ["xdco en band_sel0 band_sel1 band_sel2 band_sel3 band_sel4 band_sel5 band_sel6 band_sel7",
               "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 track0 track1 track2 track3 track4 track5 track6",
-              "+ dco_clk vdd 0 dco_core",
+              f"+ dco_clk vdd 0 {subcircuit}",
               ".meas tran start when v(dco_clk)=0.6 rise=1",
               ".meas tran first when v(dco_clk)=0.6 rise=3",
               ".meas tran last when v(dco_clk)=0.6 rise=13",
@@ -63,3 +67,28 @@ def test_first_rising_edge_comes_a_period_and_the_start_delay_after_en(tmp_path)
     frequency = stand_in_frequency(tmp_path, band_select(3))
     first = stand_in_edge(tmp_path, band_select(3))
     assert first - 0.55e-9 - 1 / frequency == pytest.approx(270e-12, abs=20e-12)
+
+
+# the settling run's DCO, fitted to a table
+
+def fitted_run(tmp_path, band, fine, track, start_delay=60e-12):
+    table = DcoTable.load(spicebench.ROOT / "tests" / "cases" / "dco_table_slow.json")
+    path = tmp_path / "fitted.spice"
+    path.write_text(loop.fitted_dco(table, start_delay))
+    values = stand_in_run(tmp_path, band_select(band), fine, track, path, "dco_core_fitted")
+    return table, values
+
+
+@pytest.mark.parametrize("band, fine, track", [(1, 14, 64), (4, 101, 70), (0, 0, 20)])
+def test_fitted_dco_runs_at_the_table_frequency(tmp_path, band, fine, track):
+    table, values = fitted_run(tmp_path, band, fine, track)
+    assert 10 / (values["last"] - values["first"]) == pytest.approx(table.frequency(band << 7 | fine, track),
+                                                                     rel=2e-4)
+
+
+def test_fitted_dco_starts_a_period_and_the_start_delay_after_en(tmp_path):
+    frequency = DcoTable.load(spicebench.ROOT / "tests" / "cases" / "dco_table_slow.json").frequency(1 << 7 | 14)
+    # en crosses half the supply at 0.55 ns
+    first_edge = 150e-12 + 1 / frequency
+    _, values = fitted_run(tmp_path, 1, 14, 64, loop.start_delay_for(first_edge, frequency))
+    assert values["start"] == pytest.approx(0.55e-9 + first_edge, abs=3e-12)

@@ -80,54 +80,136 @@ def test_step_index_fails_on_a_missing_or_wrong_step():
         loop.step_index(reference(step_at=7, step=100e-12), 0.0)
 
 
-# measurement windows
+# windows, counts and signs
 
-def test_windows_are_ten_periods_before_the_fine_steps_and_the_last_ten():
-    edges = reference(count=56)
-    phase, fine = loop.measurement_windows(edges, edges[45] - 2e-9, 10)
-    assert list(phase) == list(range(34, 45))
-    assert list(fine) == list(range(45, 56))
-    # the fine steps may start anywhere in the period before the fine window
-    phase, fine = loop.measurement_windows(edges, edges[44] + 1e-9, 10)
-    assert list(phase) == list(range(34, 45))
-    assert list(fine) == list(range(45, 56))
+def test_last_window_is_the_last_ten_entries():
+    assert list(loop.last_window(25, 0)) == list(range(15, 25))
+    assert list(loop.last_window(25, 15)) == list(range(15, 25))
+    with pytest.raises(ValueError, match="before entry"):
+        loop.last_window(25, 16)
+    with pytest.raises(ValueError, match="need 10"):
+        loop.last_window(9, 0)
 
 
-def test_windows_need_the_step_before_the_phase_window():
-    edges = reference(count=56)
-    assert loop.measurement_windows(edges, edges[45] - 2e-9, 34)[0][0] == 34
-    with pytest.raises(ValueError, match="between the step"):
-        loop.measurement_windows(edges, edges[45] - 2e-9, 35)
+def test_count_errors_counts_each_divided_period():
+    dco = 1e-9 * np.arange(1, 60)
+    # divided edges 9 DCO periods apart, just after a DCO edge, then one period of 8 and one of 10
+    divided = 1e-9 * np.array([3, 12, 21, 29, 39, 48]) + 50e-12
+    errors, counts = loop.count_errors(dco, divided, 9)
+    assert errors == 2
+    assert list(counts) == [9, 9, 8, 10, 9]
+    assert loop.count_errors(dco, divided[:3], 9)[0] == 0
+    # a ratio off by one fails every period
+    assert loop.count_errors(dco, divided[:3], 18)[0] == 2
 
 
-def test_windows_fail_when_the_fine_steps_start_elsewhere():
-    edges = reference(count=56)
-    with pytest.raises(ValueError, match="before the fine steps"):
-        loop.measurement_windows(edges, edges[45] + 2e-9, 10)
-    with pytest.raises(ValueError, match="lie between"):
-        loop.measurement_windows(edges, edges[44] - 2e-9, 10)
-
-
-@pytest.mark.parametrize("edges, fine_start", [
-    ([], 1e-6),
-    (reference(count=56)[::-1], 925e-9),
-    (np.append(reference(count=55), np.nan), 925e-9),
-    (reference(count=56), np.nan),
-    (reference(count=10), 100e-9),
+@pytest.mark.parametrize("dco, divided, ratio", [
+    (1e-9 * np.arange(1, 20), [3e-9], 9),
+    (1e-9 * np.arange(1, 20)[::-1], [3e-9, 12e-9], 9),
+    (np.append(1e-9 * np.arange(1, 20), np.nan), [3e-9, 12e-9], 9),
+    (1e-9 * np.arange(1, 20), [3e-9, 12e-9], 0),
 ])
-def test_windows_reject_bad_input(edges, fine_start):
+def test_count_errors_rejects_bad_input(dco, divided, ratio):
     with pytest.raises(ValueError):
-        loop.measurement_windows(edges, fine_start, 0)
+        loop.count_errors(dco, divided, ratio)
 
 
-def test_run_plan_holds_the_settling_and_both_windows():
-    assert loop.last_run_entry(10, 29) == 10 + 29 + loop.SETTLE_MARGIN + loop.LOCK_MARGIN + 20
-    assert loop.last_run_entry(10, None) == 10 + loop.MODEL_TAIL // 2 + loop.SETTLE_MARGIN + loop.LOCK_MARGIN + 20
+def test_sign_errors_need_fast_where_the_divided_edge_is_early():
+    phases = np.array([-40, -20, 30, 50, 5, -5]) * 1e-12
+    right = [1, 1, 0, 0, 0, 1]
+    assert loop.sign_errors(phases, right) == 0
+    # every decision flipped: the four clear ones count, the two inside the margin do not
+    assert loop.sign_errors(phases, [1 - bit for bit in right]) == 4
+    assert loop.sign_errors(-phases, right) == 4
+    assert loop.sign_errors(phases, [1 - bit for bit in right], margin=1e-12) == 6
+
+
+@pytest.mark.parametrize("phases, fast", [
+    ([1e-12, 2e-12], [1]),
+    ([], []),
+    ([np.nan], [1]),
+    ([1e-12], [2]),
+])
+def test_sign_errors_reject_bad_input(phases, fast):
+    with pytest.raises(ValueError):
+        loop.sign_errors(phases, fast)
+
+
+def test_run_plans_hold_the_lock_margin_and_the_settling():
+    table = DcoTable.load(TABLE)
+    word, _ = search_residual(table, 9)
+    restart, locked, ten, settling = loop.plan_runs(table, 9, word)
+    assert restart == loop.GO_CYCLE + 4
+    assert ten == locked + loop.LOCK_MARGIN + 10
+    assert settling == ten + loop.STEP_AFTER_LOCK + loop.SETTLE_ALLOWANCE
+    # the run stops 8 ns after the source edge of its last entry
+    assert loop.stop_time(9, 20) == pytest.approx(loop.source_rise(30) + 8e-9, abs=1e-15)
+
+
+def test_two_run_form_only_past_thirty_minutes():
+    rates = {"typical": 20.0}
+    assert loop.two_run_form("typical", 89, rates) == (False, 1800.0)
+    assert loop.two_run_form("typical", 90, rates) == (True, 1820.0)
     with pytest.raises(BenchError):
-        loop.last_run_entry(10, loop.MODEL_TAIL + 1)
-    # the fine steps start 2 ns before the source edge that opens the last ten periods
-    stop = loop.source_rise(65) + 8e-9
-    assert loop.fine_start_time(stop) == pytest.approx(loop.source_rise(55) - 2e-9, abs=1e-15)
+        loop.two_run_form("slow", 10, rates)
+    with pytest.raises(BenchError):
+        loop.two_run_form("typical", 0, rates)
+
+
+def test_steps_per_cycle_counts_points_between_edges():
+    time = np.linspace(0, 10e-9, 1001)
+    edges = np.arange(1, 10) * 1e-9
+    # 100 points a 1 ns cycle, counted from the first edge in the window to the last
+    assert loop.steps_per_cycle(time, edges, 2.5e-9, 8.5e-9) == pytest.approx(501 / 5, rel=1e-9)
+    assert loop.steps_per_cycle(time[::4], edges, 2.5e-9, 8.5e-9) == pytest.approx(126 / 5, rel=1e-9)
+    with pytest.raises(ValueError):
+        loop.steps_per_cycle(time, edges, 2.5e-9, 3.5e-9)
+
+
+def test_next_stages_count_at_the_ratio_with_the_real_blocks():
+    netlist = """.subckt bbpd ref_cmp div_clk arm clear fast vdd vss
+xm1 a div_clk vss vss sg13_lv_nmos w=1u l=0.13u
+.ends bbpd
+"""
+    text = loop.next_stages(netlist, 1.2, 9)
+    # N = 9 is 01001
+    assert "vn_load0 n_load0 0 pwl(0 0 0.5n 1.2)" in text and "vn_load3 n_load3 0 pwl(0 0 0.5n 1.2)" in text
+    assert "vn_load1 n_load1 0 pwl(0 0 0.5n 0)" in text and "vn_load4 n_load4 0 pwl(0 0 0.5n 0)" in text
+    for block in ("divider", "monitor_counter", "out_buffer"):
+        assert text.count(f"vdd_load 0 {block}\n") == 1
+    assert "xdiv_clk_loads div_load vdd_load 0 div_clk_loads" in text
+    assert "xtile_load clk_out_load 0 tile_clock_load" in text
+    with pytest.raises(BenchError):
+        loop.next_stages(netlist.replace("div_clk a", "a").replace(" div_clk ", " other "), 1.2, 9)
+
+
+# the settling run's stand-ins
+
+def test_fitted_dco_period_matches_the_table():
+    table = DcoTable.load(TABLE)
+    text = loop.fitted_dco(table, 60e-12)
+    assert text.count(".subckt dco_core_fitted") == 1 and ".ends dco_core_fitted" in text
+    assert f"{table.fastest_period[0] * 1e9:.9f}" in text
+    assert f"{table.weights[5][6] * 1e9:.9f}" in text
+    assert f"{table.track_gain[7]:.9f}" in text
+    with pytest.raises(BenchError):
+        loop.fitted_dco(table, -1e-12)
+
+
+def test_stand_in_analog_replaces_the_oscillator_and_dividers_only():
+    text = loop.stand_in_analog()
+    for block in ("dco_core_fitted", "divider_standin", "monitor_counter_standin"):
+        assert text.count(f"vdd vss {block}\n") == 1
+    for block in ("ref_buffer", "ring_enable", "bbpd", "out_buffer"):
+        assert text.count(f"vdd vss {block}\n") == 1
+    standins = loop.stand_in_text()
+    assert ".subckt divider_standin" in standins and ".subckt divider " not in standins
+    assert ".subckt out_buffer" not in standins
+    # the divider's fitted delay goes to its output flip-flop alone
+    fitted = loop.stand_in_text(120e-12)
+    assert fitted.count("clk_delay=170.0p") == 1
+    with pytest.raises(BenchError):
+        loop.stand_in_text(-60e-12)
 
 
 def test_lock_entry_is_where_lock_stays_high():
@@ -135,18 +217,6 @@ def test_lock_entry_is_where_lock_stays_high():
     assert loop.lock_entry([1, 1, 1]) == 0
     assert loop.lock_entry([0, 1, 1, 0]) is None
     assert loop.lock_entry([]) is None
-
-
-def test_align_step_starts_both_at_their_steps():
-    transistor = np.arange(20.0)
-    model = 100 + np.arange(15.0)
-    after_transistor, after_model = loop.align_step(transistor, 6, model, 3)
-    assert after_transistor == pytest.approx(np.arange(6.0, 18.0))
-    assert after_model == pytest.approx(100 + np.arange(3.0, 15.0))
-    with pytest.raises(ValueError):
-        loop.align_step(transistor, 17, model, 3)
-    with pytest.raises(ValueError):
-        loop.align_step(transistor, 20, model, 3)
 
 
 # model against transistors

@@ -1,4 +1,4 @@
-* Behavioural stand-in of bbpd for loop bring-up and the two-run form, never part of a signed-off run
+* Behavioural stand-in of bbpd, for loop bring-up only, never in a signed-off run
 .subckt bbpd ref_cmp div_clk arm clear fast vdd vss
 ainputs [ref_cmp div_clk arm clear vdd] [d_ref d_div d_arm d_clear d_one] to_digital
 

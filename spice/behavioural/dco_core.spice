@@ -1,4 +1,4 @@
-* Behavioural stand-in of dco_core, for loop bring-up and the two-run form, never in a signed-off run
+* Behavioural stand-in of dco_core, for loop bring-up only, never in a signed-off run
 * f = f_fastest * band_ratio^band * (1 - fine_step*fine) * (1 - track_step*(track-64))
 .subckt dco_core en band_sel0 band_sel1 band_sel2 band_sel3 band_sel4 band_sel5 band_sel6 band_sel7
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 track0 track1 track2 track3 track4 track5 track6

@@ -1,4 +1,4 @@
-* Behavioural stand-in of divider for loop bring-up and the two-run form, never part of a signed-off run
+* Behavioural stand-in of divider, for loop bring-up and the loop bench's settling run (the specification's two-run form)
 .subckt divider dco_clk n0 n1 n2 n3 n4 clear div_clk vdd vss
 ainputs [dco_clk n0 n1 n2 n3 n4 clear] [d_clk d_n0 d_n1 d_n2 d_n3 d_n4 d_clear] to_digital
 

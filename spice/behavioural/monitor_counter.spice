@@ -1,4 +1,4 @@
-* Behavioural stand-in of monitor_counter for loop bring-up and the two-run form, never part of a signed-off run
+* Behavioural stand-in of monitor_counter, for loop bring-up and the loop bench's settling run (the specification's two-run form)
 .subckt monitor_counter dco_clk window count_clear
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 vdd vss
 ainputs [dco_clk window count_clear vdd] [d_clk d_window d_clear d_one] to_digital

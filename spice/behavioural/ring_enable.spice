@@ -1,4 +1,4 @@
-* Behavioural stand-in of ring_enable for loop bring-up and the two-run form, never part of a signed-off run
+* Behavioural stand-in of ring_enable, for loop bring-up only, never in a signed-off run
 .subckt ring_enable ref_clk run track_mode en arm clear ref_cmp vdd vss
 ainputs [ref_clk run track_mode] [d_ref d_run d_track] to_digital
 
