@@ -183,6 +183,34 @@ def sign_errors(phases, fast, margin=SIGN_MARGIN):
     return int(np.sum(clear & ((phases < 0) != fast.astype(bool))))
 
 
+def detector_threshold(phases, fast):
+    """The phase at which a run's detector turns from fast to slow, from its decisions.
+
+    The threshold is the midpoint of the gap that leaves the fewest decisions on the wrong side (fast
+    above it or slow below it), the middle such gap where several tie. Needs both readings.
+    """
+    phases = np.asarray(phases, dtype=float)
+    fast = np.asarray(fast)
+    if phases.ndim != 1 or phases.shape != fast.shape or not np.all(np.isfinite(phases)):
+        raise ValueError("need one finite phase for each decision")
+    if not np.all(np.isin(fast, (0, 1))) or fast.all() or not fast.any():
+        raise ValueError("need both fast and slow decisions, as 0 or 1")
+    order = np.argsort(phases)
+    phases, fast = phases[order], fast[order].astype(bool)
+    # errors with the threshold in gap k, between phases k - 1 and k: slow below it, fast above it
+    slow_below = np.concatenate(([0], np.cumsum(~fast)))
+    fast_above = np.concatenate((np.cumsum(fast[::-1])[::-1], [0]))
+    errors = slow_below + fast_above
+    best = np.flatnonzero(errors == errors.min())
+    # the two outermost gaps are open, so a best gap there takes the outermost phase
+    gap = int(best[best.size // 2])
+    if gap == 0:
+        return float(phases[0])
+    if gap == phases.size:
+        return float(phases[-1])
+    return float((phases[gap - 1] + phases[gap]) / 2)
+
+
 def worst_abs(values):
     """The value of largest magnitude, sign kept."""
     values = [float(value) for value in values]
@@ -738,7 +766,8 @@ def compare_with_model(vectors, vdd, table, ratio, word, step, phase, edges, res
     the DCO's phase error set to the run's at the last one. A bang-bang loop's path before
     the step turns on sub-LSB details, so a model that only starts as the run did compares another path.
 
-    Returns (model error in percent, the model's phase, gear and track after the step, the run's gears).
+    Returns (model error in percent, the model's phase, gear and track after the step, the run's gears
+    and tracking codes, the detector's threshold).
     """
     time = vectors["time"]
     falling = measure.falling_edges(time, node(vectors, "ref_clk"), vdd)
@@ -749,11 +778,13 @@ def compare_with_model(vectors, vdd, table, ratio, word, step, phase, edges, res
     decisions, taken = detector_decisions(time, node(vectors, "fast"), falling, taken_edges, vdd)
     codes = loopdeck.bus_at(vectors, "track", 7, vdd, taken + 2e-9)
     gears = check_replay(replayed_warm_start(table, ratio, word, decisions, restart_error, GO_AT, GO_CYCLE), codes)
+    # the model's detector turns where the run's own did before the step
+    offset = detector_threshold(phase[:entry], decisions[:entry].astype(int))
     after = phase.size - entry
     response = replayed_step_response(table, ratio, word, decisions[:entry], phase[entry - 1], step, after,
-                                      restart_error, GO_AT, GO_CYCLE)
+                                      restart_error, GO_AT, GO_CYCLE, offset)
     stepped = {name: np.asarray(response.trace[name][-after:]) for name in ("phase", "gear", "track")}
-    return model_error_pct(phase[entry:], stepped["phase"], step), stepped, gears, codes
+    return model_error_pct(phase[entry:], stepped["phase"], step), stepped, gears, codes, offset
 
 
 def bench(corner, ratio, run_dir, step=STEP, reuse=False):
@@ -855,8 +886,9 @@ def bench(corner, ratio, run_dir, step=STEP, reuse=False):
         return finish(figures, plan, plan_path, before, started, reuse)
 
     phase, edges = stepped["phase"], stepped["edges"]
-    figures["model_error_pct"], model, gears, codes = compare_with_model(
+    figures["model_error_pct"], model, gears, codes, offset = compare_with_model(
         vectors, vdd, table, ratio, word, step, phase, edges, stepped["restart_error"], entry)
+    figures["detector_threshold_ps"] = offset * 1e12
     figures["step_gear"] = int(gears[entry - 1])
 
     print(f"# {stepped_name} run: entry  cycle  phase_ps  gear  track    model from its state: phase_ps  gear  track")

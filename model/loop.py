@@ -286,15 +286,15 @@ def replayed_warm_start(table, ratio, word, decisions, restart_error=0.0, go_at=
 
 
 def replayed_step_response(table, ratio, word, decisions, last_phase, step, periods, restart_error=0.0,
-                           go_at=0.25, idle=3):
+                           go_at=0.25, idle=3, offset=0.0):
     """The loop's answer to a reference step from the state of a recorded warm start.
 
     The logic follows the recorded decisions up to the step, the DCO's phase error is set to the
     recorded one at the last of them, and from the next period on the reference is late by step and
-    the model decides on its own. Returns the loop after `periods` stepped periods, whose last
-    `periods` trace entries are the response.
+    the model decides on its own, with the detector's threshold at offset. Returns the loop after
+    `periods` stepped periods, whose last `periods` trace entries are the response.
     """
-    plant = ReplayedPlant(table, ratio, decisions, restart_error, last_phase)
+    plant = ReplayedPlant(table, ratio, decisions, restart_error, last_phase, offset=offset)
     loop = _replayed_loop(plant, ratio, word, go_at, idle)
     loop.run(periods, [step] * periods)
     return loop

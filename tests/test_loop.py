@@ -307,3 +307,27 @@ def test_model_step_moves_the_phase_by_minus_the_step_at_its_entry():
 def test_node_missing_from_the_raw_file_fails():
     with pytest.raises(BenchError):
         loop.node({"time": np.zeros(3)}, "ref_cmp")
+
+
+def test_detector_threshold_known_answers():
+    phases = np.array([-30, -10, 5, 12, 14, 20, 40]) * 1e-12
+    assert loop.detector_threshold(phases, [1, 1, 1, 1, 0, 0, 0]) == pytest.approx(13e-12)
+    # the same decisions in another order give the same threshold
+    order = [3, 6, 0, 5, 1, 4, 2]
+    assert loop.detector_threshold(phases[order], np.array([1, 1, 1, 1, 0, 0, 0])[order]) == pytest.approx(13e-12)
+    # one decision on the wrong side moves nothing
+    assert loop.detector_threshold(phases, [1, 1, 1, 0, 1, 0, 0]) == pytest.approx(13e-12, abs=8e-12)
+    # a detector with the sign swapped sits at an end
+    assert loop.detector_threshold(phases, [0, 0, 0, 0, 1, 1, 1]) in (phases[0], phases[-1])
+
+
+@pytest.mark.parametrize("phases, fast", [
+    ([1e-12, 2e-12], [1, 1]),
+    ([1e-12, 2e-12], [0, 0]),
+    ([1e-12], [1, 0]),
+    ([np.nan, 1e-12], [1, 0]),
+    ([1e-12, 2e-12], [1, 2]),
+])
+def test_detector_threshold_rejects_bad_input(phases, fast):
+    with pytest.raises(ValueError):
+        loop.detector_threshold(phases, fast)
