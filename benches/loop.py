@@ -65,10 +65,11 @@ GO_AT = 0.25
 STAND_INS = ("dco_core", "divider", "monitor_counter")
 
 # Where the whole transistor run of warm start, step and settling would take longer than this, the
-# bench takes the specification's two-run form. CPU seconds a reference period of the whole loop at
-# 50 steps a DCO cycle, from this bench's runs at the corner's ratio.
+# bench takes the specification's two-run form. CPU seconds a reference period of the whole loop,
+# from this bench's whole runs at the corner's ratio (typical 2169 s and fast 2281 s for 94 periods)
+# and the ten locked cycles at slow (707 s for 31).
 RUN_LIMIT_SECONDS = 30 * 60
-SECONDS_PER_PERIOD = {"typical": 20.0, "slow": 23.0, "fast": 24.0}
+SECONDS_PER_PERIOD = {"typical": 23.0, "slow": 23.0, "fast": 24.0}
 
 
 # measurements

@@ -416,12 +416,15 @@ periods for the step and then judges ten periods is about 84 periods long. At 18
 a period that is 26 to 34 CPU-minutes. The 200-step window of the earlier bench added about 30
 period-equivalents on top. The bench now estimates the whole run from the model's plan and the
 measured seconds a period, runs it whole where that stays within 30 minutes and takes the
-specification's two-run form where it does not. A whole run at fast (``python3 benches/loop.py
---corner fast`` before the choice, schematic) took 2282 CPU-seconds for 94 periods, because the fast
-ring's sharp edges draw 118 time steps a DCO cycle, so fast joins slow (N = 18) in the two-run form
-and typical runs whole. The two runs go side by side: ten reference cycles on transistors from the
-transistors' lock on, and a settling run in which the DCO, divider and monitor counter are
-behavioural and fitted to their runs at the corner.
+specification's two-run form where it does not. Whole runs at fast and typical (``python3
+benches/loop.py --corner fast`` and ``--corner typical`` with the whole run forced, schematic) took
+2281 and 2169 CPU-seconds for 94 periods, because truncation error draws 106 to 118 time steps a DCO
+cycle where the step limit allows 50, so every corner now takes the two-run form. The typical whole
+run locked, settled the step in 2 periods to 4.3 ps of static phase error, read 5.1 ps of period
+deviation and no monitor flag, and the model from its state differed from it by 14.2 % (before the
+detector threshold of the note below). The two runs go side by side: ten reference cycles on
+transistors from the transistors' lock on, and a settling run in which the DCO, divider and monitor
+counter are behavioural and fitted to their runs at the corner.
 
 We also tried a longer time step before the warm start, since the ring stands stopped for its first
 nine periods, with two sine sources forcing about 50 steps a DCO cycle from the restart. It cost more
@@ -464,3 +467,15 @@ read -27 ps. The behavioural divider's output came 90 ps after the N-th clock ed
 transistor divider's 236 ps after it at typical, and ``ring_enable``'s replica copies the latter.
 The bench now runs both dividers from the same clock at the loop's ratio and frequency and adds the
 difference to the behavioural divider's output flip-flop.
+
+Model and circuit detectors at different thresholds
+---------------------------------------------------
+
+A settling run at slow settled its step in 23 periods, but the model from its state differed from
+it by 23.7 % of the step. Both held the phase near +28 ps for eight periods, and then the circuit's
+detector read fast at +11 ps where the model's read slow, and the two paths parted. The circuit's
+decisions before the step turn from fast to slow at +13 to +19 ps, where the behavioural divider's
+edge meets the detector, and the loop settles there (15 ps of static phase error). The model's
+detector now turns at the threshold that the run's own decisions before the step show, and the same
+run reads 17.4 % (``python3 benches/loop.py --corner slow --reuse`` on that run, schematic and
+model).

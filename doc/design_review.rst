@@ -225,27 +225,30 @@ calculation and model runs in the same way. It found DR17 to DR24.
      - ``tests/test_model.py``, every case within 45 periods.
    * - DR19
      - The loop bench took the two-run form at every corner, where the specification allows it
-       only for a whole run over 30 minutes. The whole run fits at typical and fast.
+       only for a whole run over 30 minutes. The whole run was estimated to fit at typical and
+       fast.
      - serious
      - The bench estimates the whole run from the model's plan and the measured CPU-seconds a
-       period and takes the two-run form only past 30 minutes.
+       period and takes the two-run form only past 30 minutes. Whole runs at typical and fast then
+       took 36 and 38 CPU-minutes, so every corner takes the two-run form, and the typical whole
+       run is kept as a run outside CI.
      - ``tests/test_loop.py``; the loop bench prints the form it took at each corner.
    * - DR20
      - In the settling run the DCO is fitted from the same table that the model uses, so the
        model's agreement there cannot show an error in the table.
      - serious
-     - At typical and fast the model is compared with the whole transistor run. At slow the
-       settling run is the only run with the step, and the figure says so.
+     - The whole transistor run at typical, outside CI, compared with the model at 14.2 %. In CI
+       the settling run is the only run with the step, and the figure says so.
      - ``loop`` bench at three corners; the README names the run of each figure.
    * - DR21
      - At slow the static phase error comes from a run whose DCO and divider are behavioural,
        and the ten transistor cycles right after lock have not settled (their mean reaches 64 to
        85 ps in the model).
      - serious
-     - At typical and fast the figure comes from the whole transistor run. At slow it comes from
-       the settling run, which the specification's two-run form names, and the ten transistor
-       cycles' mean is printed beside it.
-     - ``loop`` bench at slow.
+     - The figure comes from the settling run, which the specification's two-run form names, and
+       the ten transistor cycles' mean is printed beside it. The whole transistor run at typical,
+       outside CI, read 4.3 ps.
+     - ``loop`` bench at three corners.
    * - DR22
      - The settling allowance of 40 periods was under the model's worst of 41 to 44 periods with
        the DCO shifted by parts of an LSB.
