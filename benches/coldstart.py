@@ -105,7 +105,7 @@ def evaluate(vectors, vdd, ratio, go_time, band_table):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ratio", type=int, default=18)
-    parser.add_argument("--cycles", type=int, default=44, help="reference cycles after go")
+    parser.add_argument("--cycles", type=int, default=48, help="reference cycles after go")
     parser.add_argument("--stand-ins", default="", help="blocks to simulate behaviourally, comma-separated")
     parser.add_argument("--run-dir", default=None)
     parser.add_argument("--corner", choices=sorted(CORNERS), default="typical",

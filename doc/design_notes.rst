@@ -479,3 +479,11 @@ edge meets the detector, and the loop settles there (15 ps of static phase error
 detector now turns at the threshold that the run's own decisions before the step show, and the same
 run reads 17.4 % (``python3 benches/loop.py --corner slow --reuse`` on that run, schematic and
 model).
+
+Cold start held for nine periods
+--------------------------------
+
+A clean-clone sign-off run of the cold start read ``locked = 0``: lock rose at 35 cycles, two later
+than before the tracking filter's step back up and the stronger output gate, and the run stopped 44
+cycles after go, so lock was held for nine periods where the bench asks for ten. The model's cold
+start locks at 34 to 36 cycles at the three corners, so the bench now runs 48 cycles after go.
