@@ -417,7 +417,8 @@ a period that is 26 to 34 CPU-minutes. The 200-step window of the earlier bench 
 period-equivalents on top. The bench now estimates the whole run from the model's plan and the
 measured seconds a period, runs it whole where that stays within 30 minutes and takes the
 specification's two-run form where it does not. Whole runs at fast and typical (``python3
-benches/loop.py --corner fast`` and ``--corner typical`` with the whole run forced, schematic) took
+benches/loop.py --corner fast`` and ``--corner typical`` while the estimate still chose them,
+schematic) took
 2281 and 2169 CPU-seconds for 94 periods, because truncation error draws 106 to 118 time steps a DCO
 cycle where the step limit allows 50, so every corner now takes the two-run form. The typical whole
 run locked, settled the step in 2 periods to 4.3 ps of static phase error, read 5.1 ps of period

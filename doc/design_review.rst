@@ -4,7 +4,9 @@ Design review
 The plan was reviewed twice before the circuits were built, each time by reading and hand
 calculation against the specification. The first review found DR1 to DR11 and the plan was fixed
 before any design work. The second review found R1 to R4 in the fixed plan, and the fixes went into
-the first circuits. A third found DR12 to DR16 in the plan as revised after the first loop locked.
+the first circuits. A third found DR12 to DR16 in the plan as revised after the first loop locked,
+and a fourth found DR17 to DR24 in the tracking filter's step back up and the loop bench's two-run
+form.
 Each row names the test or run that covers it. A row marked "not built yet"
 stands on the pending list in ``signoff/pending``.
 
