@@ -130,7 +130,7 @@ tuning_corners`), and `doc/plots/plot_lock.py` draws the cold start (search word
 from its raw file. `make plots` redraws both from the last runs. The tuning curves are from the
 schematic as committed. The cold-start plot comes from an earlier run of the same bench, made
 before the last changes to the DCO's sizes and the tracking gears, and the CI run's cold start
-(33 cycles to lock) is the figure that counts.
+(35 cycles to lock) is the figure that counts.
 
 ## Simulation time
 
