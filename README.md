@@ -159,9 +159,18 @@ simulations at once, and 428 to 463 here. On this machine `make check` took 51 m
 time.
 
 Benches outside CI: `make restart` about 8 CPU-minutes a corner, `make reset_in_tracking` about
-5, `make crossings` 61, and `make loop_sweep` an estimated 4.5 CPU-hours. The loop sweep has not
-been run with the present bench. Its three cases at the corners' own ratios are the CI run's loop
-bench; the six others (N = 13 and 18 at typical and fast, N = 9 and 13 at slow) are not run yet.
+5, `make crossings` 61, and `make loop_sweep` an estimated 5.5 CPU-hours. The loop sweep has not
+been run whole with the present bench. Its three cases at the corners' own ratios are the CI run's
+loop bench, and three more ran as its own commands (`python3 benches/loop.py --corner C --ratio N`,
+schematic and model, three at a time), every one in the two-run form:
+
+| case | locked and settled | period deviation, ten locked cycles | static phase error, settling run | model against the settling run | CPU seconds |
+|---|---|---|---|---|---|
+| typical, N = 18 | yes | 4.7 ps | +4.2 ps | 10.2 % | 2,113 |
+| slow, N = 9 | yes | 8.6 ps | +15.6 ps | 8.8 % | 1,364 |
+| fast, N = 18 | yes | 25.0 ps | +4.5 ps | 7.9 % | 2,426 |
+
+None flagged the monitor. N = 13 at the three corners is not run yet.
 
 ## Running it
 
