@@ -431,13 +431,15 @@ We also tried a longer time step before the warm start, since the ring stands st
 nine periods, with two sine sources forcing about 50 steps a DCO cycle from the restart. It cost more
 than it saved: the sines' steps fall between the circuit's own, so the runs took 93 steps a cycle
 instead of about 55, and the monitor bench at typical took 1620 CPU-seconds against 1279 with the
-plain step limit. A 25-step limit saved only 4 %, because truncation error sets most steps.
+plain step limit. A 25-step limit saved only 4 %, because truncation error sets most steps. Both
+were trial versions of ``benches/monitor.py --corner typical --word 791`` (schematic), not kept.
 
 Period deviation at 50 steps a cycle
 ------------------------------------
 
 The period deviation was measured over ten periods at 200 steps a DCO cycle. On the DCO alone at
-typical (band 6, fine 24, 450 MHz), with the tracking LSB toggled every 20 ns, 50 steps a cycle read
+typical (band 6, fine 24, 450 MHz), with the tracking LSB toggled every 20 ns, in runs of the DCO
+deck of ``benches/characterise.py`` driven by a script that was not kept (schematic), 50 steps a cycle read
 2.29 ps peak-to-peak and 200 steps 2.00 ps, and the two period sequences differ by at most 0.75 ps;
 at a constant code they read 0.004 and 0.023 ps. So the loop bench measures the deviation at 50 steps
 a cycle, which errs high by a fraction of a picosecond against the 40 ps limit, and the 200-step
@@ -445,7 +447,7 @@ window's 0.02 % frequency shift, which the slow gears had to track in the middle
 gone.
 
 The ring's frequency in simulation also moves with the time step (450.559 MHz at 50 steps a cycle,
-450.454 MHz at 200). The DCO runs that fit the model's table near the loop's code took 43 steps a
+450.454 MHz at 200, in the same kind of run at a constant code). The DCO runs that fit the model's table near the loop's code took 43 steps a
 cycle while the loop took 50, one cause of the 0.03 to 0.08 % by which the table ran faster than the
 ring in the loop. They now take the loop run's step.
 
@@ -456,7 +458,8 @@ That whole run at fast settled the step, but the model started from its state di
 39 % of the step, because the ring in the loop ran 0.069 % slower than the table said, about 0.8
 tracking LSB. The DCO runs had carried copies of the next stages' gates with floating drains. With
 the divider counting, the monitor counter's window open and the output buffer into its tile-clock
-load instead, the ring at fast ran 451.28 MHz against 451.48 MHz with the copies, 0.045 % slower.
+load instead, the ring at fast ran 451.28 MHz against 451.48 MHz with the copies, 0.045 % slower
+(band 7, fine 54, the same DCO deck with either load, driven by a script that was not kept).
 The loop bench's DCO runs near its code now carry those blocks. The model bench keeps the copies,
 since its range and step figures have far more margin than that.
 
