@@ -758,10 +758,6 @@ def corner_of(arguments):
     return arguments.corner
 
 
-def run_deck(run_dir, deck):
-    return loopdeck.run_raw(run_dir, deck)
-
-
 def compare_with_model(vectors, vdd, table, ratio, word, step, phase, edges, restart_error, entry):
     """The model from the run's state at the step: its decisions replayed through the logic up to it and
     the DCO's phase error set to the run's at the last one. A bang-bang loop's path before
@@ -835,7 +831,7 @@ def bench(corner, ratio, run_dir, step=STEP, reuse=False):
             decks["loop"] = write_run(run_dir, "loop", header, netlist, logic, vdd, ratio, word, step,
                                       stop_time(restart_cycle, step_last), frequency)
         with ProcessPoolExecutor(max_workers=len(decks)) as pool:
-            runs = {name: pool.submit(run_deck, run_dir, deck) for name, deck in decks.items()}
+            runs = {name: pool.submit(loopdeck.run_raw, run_dir, deck) for name, deck in decks.items()}
             results = {name: run.result() for name, run in runs.items()}
         raws = {name: result[0] for name, result in results.items()}
         for name, result in results.items():
