@@ -402,17 +402,6 @@ def band_edges(run_dir, header, netlist, vdd, slowdown=1.6, track=TRACK_MID):
     return {band: (frequencies[(band, 0, track)], frequencies[(band, FINE_LAST, track)]) for band in range(BANDS)}
 
 
-def tracking_gain(run_dir, header, netlist, vdd, band, fine, frequency, span=TRACK_SPAN):
-    """Period added per tracking LSB around mid-scale at (band, fine), in percent, and the
-    frequencies span LSB either side. frequency is the code's expected frequency, for the run length."""
-    codes = tracking_codes(band, fine, span)
-    loads = dco_clock_loads(Path(netlist).read_text())
-    measured = dco_runs(run_dir, f"dco_track_b{band}_f{fine}", header, netlist, vdd, codes,
-                        [1.15 / frequency] * 2, loads, parts=1)
-    faster, slower = measured[codes[0]], measured[codes[1]]
-    return track_lsb_percent(faster, slower, span), faster, slower
-
-
 # restart error
 
 def restart_deck(name, header, netlist, vdd, comparisons, loads, max_step=RESTART_MAX_STEP):
