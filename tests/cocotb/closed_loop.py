@@ -8,6 +8,7 @@ from harness import (ADDR_CODE, ADDR_COUNT, ADDR_CTRL, ADDR_RATIO, ADDR_STATUS, 
                      AUTO_RELOCK, FAIL, HOLD_BIT, IDLE, OUT_EN, PERIOD_PS, SEARCH, WARM, WARM_BIT, Loop, bits, now_ps)
 
 RELOCK_LIMIT = 40
+FLAG_LIMIT = 20
 ERR = 1 << 3
 CAL_FAIL = 1 << 2
 
@@ -499,4 +500,55 @@ async def flag_while_locked(dut):
     case.check(flagged is not None and flagged <= 20, f"5 % step flagged after {flagged} periods (limit 20)")
     case.check(loop.same_edge_drops == 1, f"lock fell on the flag's edge ({loop.same_edge_drops})")
     case.check(len([edge for edge in loop.lock_edges if edge[1] == 0]) == 1, "lock fell once")
+    case.finish()
+
+
+@cocotb.test()
+@cocotb.parametrize(ratio=[9, 18])
+async def locked_windows(dut, ratio):
+    loop, case = await open_loop(dut, f"locked_windows_{ratio}", ratio)
+    await lock_at(loop, case, ratio, f"cold start N = {ratio}")
+    await loop.periods(10)
+    reads = await loop.window_counts(3)
+    counts = [count for _, count in reads]
+    spacings = [later[0] - earlier[0] for earlier, later in zip(reads, reads[1:])]
+    error = max((abs(count - 8 * ratio) for count in counts), default=None)
+    dut._log.info("figure locked_windows_%d_count_error_max = %s", ratio, error)
+    case.check(len(reads) == 3 and spacings == [9, 9], f"three windows read in a row ({spacings})")
+    case.check(error is not None and error <= 1, f"N = {ratio}: counts {counts}, expected {8 * ratio} +- 1")
+    case.check(not loop.flag_edges and [level for _, level in loop.lock_edges] == [1],
+               f"no flag and lock held (lock edges {loop.lock_edges}, flag edges {loop.flag_edges})")
+    case.finish()
+
+
+# With hold the code stands still, so the step is not pulled back by the loop. Step points 0 to 8 are
+# the falling edges of one window spacing, the first in the window's first period and the last in
+# the period that reads it.
+@cocotb.test()
+@cocotb.parametrize(ratio=[9, 18], direction=["up", "down"], point=list(range(9)))
+async def reference_step_in_window(dut, ratio, direction, point):
+    name = f"reference_step_{direction}_{ratio}_at_{point}"
+    loop, case = await open_loop(dut, name, ratio)
+    await lock_at(loop, case, ratio, f"cold start N = {ratio}")
+    await loop.periods(20)
+    await loop.write(ADDR_CTRL, OUT_EN | HOLD_BIT)
+    dut.cfg_addr.value = ADDR_COUNT
+
+    opened = await loop.window_opens()
+    await loop.periods(point)
+    case.check(opened is not None and bits(dut.lock) == 1 and not loop.flag_edges,
+               f"locked and unflagged before the step (window opened after {opened} periods)")
+    held = bits(dut.track)
+    loop.step_reference(1.05 if direction == "up" else 1 / 1.05)
+    flagged = await loop.wait_for(lambda: bits(dut.mon_flag) == 1, FLAG_LIMIT + 5)
+    dut._log.info("figure %s_periods = %s", name, flagged)
+    case.check(flagged is not None and flagged <= FLAG_LIMIT,
+               f"reference {direction} 5 % at point {point} flagged after {flagged} periods (limit {FLAG_LIMIT})")
+    case.check(loop.same_edge_drops == 1, f"lock fell on the flag's edge ({loop.same_edge_drops})")
+    case.check(bits(dut.track) == held, f"code held through the step ({held} to {bits(dut.track)})")
+
+    await FallingEdge(dut.ref_clk)
+    await Timer(2, unit="ns")
+    error = bits(dut.cfg_rdata) - 8 * ratio
+    case.check(error < 0 if direction == "up" else error > 0, f"flagged count {error:+d} from 8N")
     case.finish()

@@ -80,6 +80,11 @@ class Loop:
     def step_frequency(self, scale):
         self.plant.scale = scale
 
+    def step_reference(self, factor):
+        # The reference clock of the bench stays at 20 ns, so the DCO takes the inverse step.
+        # The monitor count and the detector see the same ratio either way.
+        self.plant.scale = 1 / factor
+
     def fault(self, text):
         if len(self.faults) < 20:
             self.faults.append(f"cycle {self.cycle}: {text}")
@@ -309,6 +314,35 @@ class Loop:
     async def periods(self, count):
         for _ in range(count):
             await FallingEdge(self.dut.ref_clk)
+
+    async def window_opens(self, periods=12):
+        """Falling edges until the first one inside a newly opened monitor window; the periods taken, or None."""
+        was_open = [bool(bits(self.dut.window))]
+
+        def opened():
+            is_open = bool(bits(self.dut.window))
+            rose = is_open and not was_open[0]
+            was_open[0] = is_open
+            return rose
+
+        return await self.wait_for(opened, periods)
+
+    async def window_counts(self, windows):
+        """COUNT after each of the next monitor reads, as (cycle, count) pairs, with the port left on COUNT."""
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.cfg_addr.value = ADDR_COUNT
+        counts = []
+        reading = False
+        for _ in range(9 * windows + 10):
+            await FallingEdge(dut.ref_clk)
+            await Timer(2, unit="ns")
+            if reading:
+                counts.append((self.cycle, bits(dut.cfg_rdata)))
+                if len(counts) == windows:
+                    break
+            reading = bool(bits(dut.read))
+        return counts
 
     async def hold_lock(self, periods):
         """Periods of the next 'periods' in which lock or out_en was low or the monitor flagged."""
