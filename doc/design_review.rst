@@ -95,7 +95,12 @@ stands on the pending list in ``signoff/pending``.
      - A clear slot before each window (see R4).
      - The ``monitor`` bench reads three locked windows at N = 9 at three corners (each 72 counts)
        and a 5 % step up and down in 13.6 periods. ``benches/monitor_counter.py`` reads three windows
-       in a row at 450, 900 and 1500 MHz. Nine step points across a window: not run.
+       in a row at 450, 900 and 1500 MHz. The logic bench (``python3 benches/logic.py``, the RTL
+       around the model's plant on the typical table) reads three windows in a row at N = 9 and 18,
+       each within one count of 8N, and steps the reference 5 % up and down under hold at each of
+       the nine falling edges of one window spacing, at N = 9 and 18. All 36 steps flagged within
+       16 periods, lock fell on the flag's edge and the code stayed still. The bench's counter is
+       ideal, so a counter left uncleared between windows is the transistor ``monitor`` bench's.
    * - DR11
      - A reset during tracking could stop the ring before the output gate closed, sending a runt
        to the tile.
