@@ -108,9 +108,9 @@ stands on the pending list in ``signoff/pending``.
      - ``ring_enable`` drops ``en`` only on the second rising edge after ``track_mode`` falls.
      - ``benches/reset_in_tracking.py --corner C``, reset at 20 phases: at typical, with the
        re-centred output buffer and the stronger gate latch, no runt and a shortest pulse of
-       555.1 ps at the load. At slow and fast, run before the re-centring, no runt and at most
-       5.3 ps cut by the gate, but the DCO's own duty leaves the shortest pulse under 555 ps, which
-       stays on the pending list. ``benches/out_buffer.py --corner slow`` no longer shows the runt
+       555.1 ps at the load. At slow and fast no runt and at most 2.8 ps cut by the gate, but the
+       DCO's own duty (48.6 and 50.8 %) leaves the shortest pulse at 537.5 and 537.6 ps, under
+       555 ps, which stays on the pending list. ``benches/out_buffer.py --corner slow`` no longer shows the runt
        when ``out_en`` falls 44 ps after ``dco_clk``.
    * - R1
      - With ``en`` high for exactly one period, the deciding edge of a code less than one stage
@@ -266,7 +266,9 @@ calculation and model runs in the same way. It found DR17 to DR24.
      - The settling run also made the output buffer behavioural, which the two-run form does not
        allow and which was fitted to nothing.
      - minor
-     - The output buffer stays on transistors.
+     - The output buffer is not made behavioural. It is outside the loop, so the settling run keeps
+       only its input gates on ``dco_clk``, the load that the divider's fitted delay was measured
+       with, and the ten locked cycles keep it whole on transistors.
      - ``tests/test_loop.py``
    * - DR24
      - A restart in another cycle than planned, or a judged window with too few time steps, went
