@@ -491,3 +491,69 @@ A clean-clone sign-off run of the cold start read ``locked = 0``: lock rose at 3
 than before the tracking filter's step back up and the stronger output gate, and the run stopped 44
 cycles after go, so lock was held for nine periods where the bench asks for ten. The model's cold
 start locks at 34 to 36 cycles at the three corners, so the bench now runs 48 cycles after go.
+
+Injected relock over the limit at slow
+--------------------------------------
+
+The model bench's injected relock of the design review's DR5 read 41 periods at slow and 39 at
+typical and fast (``python3 benches/model_bench.py --corner C``, model on the schematic's block
+runs, deterministic), against the specification's relock limit of 40. The worst case is the relock
+from N = 18 to N = 9 with the DCO two fine steps slow. At slow a fine step is 4.2 tracking LSB at
+N = 9, against 3.6 to 3.8 at typical and fast, so the code has to move from the preset of 66 to
+about 55.6. After the ignored first decision, gear 0 makes nine equal decisions while the phase
+swings out to +415 ps and back. The mean of that run less gear 0's proportional step leaves gear
+1's integral about 5 LSB fast, and gear 1 makes four decisions before the reversal that enters gear
+2. Lock rises on that decision, because the first monitor window had already read clean.
+
+Three changes were tried on the model at all three corners, on the bench's tables with the corner's
+restart error. The worst ten-period mean is over the phase after lock in the relock stress set, and
+the cold-start peak is the largest phase after lock in the model tests' cold start, whose bound is
+100 ps. Cycle figures are typical, slow and fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Filter
+     - Relock, stress set
+     - Injected relock
+     - Cold start
+     - 100 ps step set, slowest
+     - Worst ten-period mean after lock
+     - Cold-start peak
+   * - As built
+     - 38, 39, 38
+     - 39, 41, 39
+     - 34, 36, 35
+     - 42, 33, 32
+     - 62, 49, 60 ps
+     - 70 ps
+   * - Gear 0 leaves at the run's mean, without its proportional step
+     - 37, 38, 37
+     - 39, 40, 39
+     - 34, 36, 34
+     - five cases never within 30 ps
+     - 164, 163, 214 ps
+     - 124 ps
+   * - Gear 1 proportional step of 14 LSB instead of 10
+     - 37, 38, 37
+     - 38, 40, 39
+     - 34, 35, 34
+     - 42, 34, 48
+     - 178, 132, 232 ps
+     - 129 ps
+   * - First decision after a load counted
+     - 37, 39, 37
+     - 36, 38, 36
+     - 34, 35, 34
+     - 34, 33, 38
+     - 66, 72, 74 ps
+     - 111 ps
+
+With the first change some steps of the step set arrive while the phase is still 70 ps off and never
+settle. With the second, fast settles the step set in 48 periods, over the model tests' 45. A grid
+over presets 64 to 66, gear 1 steps of 10, 12 and 14 LSB and gear 0 integral steps of 3 and 4 LSB
+found no point that keeps the relock margin and the cold start. The third change meets every loop
+figure but puts the cold-start peak over 100 ps. Every change that shortens the two-step case lets
+the lock edge come on a wider phase swing, so none was kept and the row stays on the pending list
+at 41. The tracking bandwidth with no random jitter stayed between 1.39 and 1.53 MHz in every
+change. The changed models ran from scripts that were not kept.
