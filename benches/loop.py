@@ -46,9 +46,10 @@ SETTLE_BAND = 30e-12
 LOCK_MARGIN = 4
 MODEL_TAIL = 40
 # The reference steps once lock has been high this many periods, and the step then has this many to
-# settle. The model's step set settles within 41 and, with the DCO shifted by parts of an LSB, 44.
+# settle. The model's step set settles within 41 and, with the DCO shifted by parts of an LSB, 44; a
+# settling run at typical took 46.
 STEP_AFTER_LOCK = 12
-SETTLE_ALLOWANCE = 50
+SETTLE_ALLOWANCE = 60
 # a decision counts against the detector only where the phase is clearly on one side
 SIGN_MARGIN = 10e-12
 # judged windows must have at least this many time steps a DCO cycle

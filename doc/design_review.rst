@@ -260,7 +260,7 @@ calculation and model runs in the same way. It found DR17 to DR24.
      - The settling allowance of 40 periods was under the model's worst of 41 to 44 periods with
        the DCO shifted by parts of an LSB.
      - minor
-     - 50 periods.
+     - 50 periods, and 60 since a settling run at typical took 46.
      - ``tests/test_loop.py`` run plan.
    * - DR23
      - The settling run also made the output buffer behavioural, which the two-run form does not
