@@ -405,11 +405,12 @@ def main():
     for failure in failures:
         print(f"FAIL {failure}", file=sys.stderr)
     print(f"failures = {len(failures)}")
+    return len(failures)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(1 if main() else 0)
     except (BenchError, rawfile.RawFileError, KeyError, ValueError) as error:
         print(f"restart: {error}", file=sys.stderr)
         sys.exit(2)
