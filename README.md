@@ -40,14 +40,15 @@ passives).
 aee954d, with every bench at every corner.
 
 The loop bench takes the specification's two-run form at every corner, because its whole
-transistor run (warm start, lock, a 100 ps reference step twelve periods after lock, 50 periods for
-the step to settle and ten judged periods) took 36 to 38 CPU-minutes where it was tried, over the
-30 that the form allows. Its two runs go side by side. The first is ten reference cycles on
+transistor run (warm start, lock, a 100 ps reference step twelve periods after lock, 60 periods for
+the step to settle and ten judged periods) would take over the 30 CPU-minutes that the form allows
+(36 to 38 where it was tried with 50 periods to settle). Its two runs go side by side. The first is ten reference cycles on
 transistors from the transistors' lock on after a warm start, which give the period deviation,
 the divided count and the detector's sign against the measured phase. The second is a settling run
 with a behavioural DCO, divider and monitor counter fitted to their runs at the corner (the DCO's
-table, tracking gain and first edge, the divider's delay) and every other block on transistors,
-which gives the step's settling, the static phase error and the model's agreement. Each figure
+table, tracking gain and first edge, the divider's delay) and every other block of the loop on
+transistors, which gives the step's settling, the static phase error and the model's agreement. The
+output buffer is outside the loop, so the settling run keeps only its input gates on `dco_clk`. Each figure
 below names its run.
 
 | row | limit | typical | slow | fast | source | run |
@@ -98,7 +99,7 @@ and a `sar_search` that keeps a bit when the divided clock is slow (46 failed te
 |---|---|---|---|
 | DCO band steps, fine LSB, smallest fine span over band step | 14.0 to 18.6 %, 0.26 to 0.30 %, 2.00 (typical); 1.92 at slow, 2.12 at fast | span at least 1.4 | `python3 benches/dco_core_tune.py --corner C` |
 | DCO power at 898 MHz | 1.62 mW | | `make dco_core_tune` |
-| restart error, N = 9 and 18, both ends of the final band | -32 to +67 ps typical, -36 to +18 slow, -39 to +71 fast | 80 ps | `python3 benches/restart.py --corner C` |
+| restart error, N = 9 and 18, both ends of the final band | -43 to +57 ps typical, -56 to -2 slow, -44 to +67 fast | 80 ps | `python3 benches/restart.py --corner C` |
 | band-trial overspeed (DR15): a trial two bands above a band just slow for 900 MHz | reads fast at every corner (1348, 1120 and 1561 MHz) | reads fast | `python3 benches/restart.py --corner C` |
 | comparisons 2 fine steps fast then slow and the reverse, no divided edge | 6 of 6 at every corner, R0 never captured | all | `python3 benches/restart.py --corner C` |
 | divider counts right at N = 9 to 18 at speed | 10 of 10 at 1.43 GHz (typical, fast), 1.13 GHz (slow), 1.23 to 1.43 GHz at the crossings | all | `python3 benches/divider.py --corner C --at-speed` |
@@ -107,7 +108,7 @@ and a `sar_search` that keeps a bit when the divided clock is slow (46 failed te
 | monitor counts at 450, 900 and 1500 MHz, DCO stopped | 72, 144, 240 and 0 | exact | `make monitor_counter` |
 | reference buffer duty, 0.4 to 1.2 V p-p, 1 and 2 ns edges | 50.3 to 51.2 %, 6.5 to 8.4 uA | 50 +- 5 %, 400 uA | `make ref_buffer` |
 | output buffer driven by the DCO at 898 and 450 MHz | duty 50.0 and 51.3 % (typical), 48.4 and 50.8 % (slow), 51.4 and 51.8 % (fast); shortest pulse 555.9, 534.8 and 539.3 ps, no runt at any corner; 1.65 and 0.83 mW at typical | 50 +- 5 % | `python3 benches/out_buffer.py --corner C` |
-| shortest pulse at the load, reset at 20 phases in tracking (DR11) | 555.1 ps at typical, no runt; misses at slow and fast (see the pending list) | 555 ps | `make reset_in_tracking` |
+| shortest pulse at the load, reset at 20 phases in tracking (DR11) | no runt at any corner, the last pulse cut by at most 2.8 ps; 555.1 ps at typical, 537.5 ps at slow and 537.6 ps at fast, where the DCO's own duty is 48.6 and 50.8 % (see the pending list) | 555 ps | `python3 benches/reset_in_tracking.py --corner C` |
 | monitor counter at code 0 at the fast corner | counts every gated edge, 363 a window at 2.27 GHz, 384 at 2.4 GHz | exact | `python3 benches/monitor_counter.py --corner fast --frequencies 2.27e9,2.4e9 --no-stopped` |
 | every block's shortest bench at the four crossings | all pass (the DCO and restart benches at fast with worst-case passives in a rerun, after a fix to the bench module) | all | `make crossings` |
 | warm start to lock, model plant | 13.4 cycles from a stopped ring, 14.4 from tracking | | `python3 benches/logic.py` |
@@ -159,18 +160,24 @@ simulations at once, and 428 to 463 here. On this machine `make check` took 51 m
 time.
 
 Benches outside CI: `make restart` about 8 CPU-minutes a corner, `make reset_in_tracking` about
-5, `make crossings` 61, and `make loop_sweep` an estimated 5.5 CPU-hours. The loop sweep has not
+6, `make crossings` 61, and `make loop_sweep` an estimated 4 CPU-hours. The loop sweep has not
 been run whole with the present bench. Its three cases at the corners' own ratios are the CI run's
-loop bench, and three more ran as its own commands (`python3 benches/loop.py --corner C --ratio N`,
-schematic and model, three at a time), every one in the two-run form:
+loop bench, and the other six ran as the bench's own commands (`python3 benches/loop.py --corner C
+--ratio N`, schematic and model, two or three at a time), every one in the two-run form. The first
+three ran at commit aee954d, with the output buffer whole in the settling run, and the N = 13 cases
+at 046a6ca, with its input gates only, both with 50 periods for the step to settle and before the
+replica in `ring_enable` carried the divider's wire loads.
 
-| case | locked and settled | period deviation, ten locked cycles | static phase error, settling run | model against the settling run | CPU seconds |
-|---|---|---|---|---|---|
-| typical, N = 18 | yes | 4.7 ps | +4.2 ps | 10.2 % | 2,113 |
-| slow, N = 9 | yes | 8.6 ps | +15.6 ps | 8.8 % | 1,364 |
-| fast, N = 18 | yes | 25.0 ps | +4.5 ps | 7.9 % | 2,426 |
+| case | commit | locked and settled | period deviation, ten locked cycles | static phase error, settling run | settled after the step | model against the settling run | CPU seconds |
+|---|---|---|---|---|---|---|---|
+| typical, N = 18 | aee954d | yes | 4.7 ps | +4.2 ps | 13 periods | 10.2 % | 2,113 |
+| slow, N = 9 | aee954d | yes | 8.6 ps | +15.6 ps | 30 periods | 8.8 % | 1,364 |
+| fast, N = 18 | aee954d | yes | 25.0 ps | +4.5 ps | 3 periods | 7.9 % | 2,426 |
+| typical, N = 13 | 046a6ca | yes | 5.5 ps | +10.7 ps | 34 periods | 9.0 % | 1,338 |
+| slow, N = 13 | 046a6ca | yes | 6.6 ps | +13.3 ps | 18 periods | 7.1 % | 1,179 |
+| fast, N = 13 | 046a6ca | yes | 6.6 ps | +3.9 ps | 27 periods | 18.8 % | 1,995 |
 
-None flagged the monitor. N = 13 at the three corners is not run yet.
+None flagged the monitor.
 
 ## Running it
 
