@@ -561,13 +561,12 @@ change. The changed models ran from scripts that were not kept.
 Replica with the divider's wire loads
 -------------------------------------
 
-The replica in ``ring_enable`` copied the divider's retiming flip-flop and ``div_clk`` buffer but
-not the divider's estimated wire loads on them. It now carries copies of those loads on top of its
-own wires. The loads delay ``ref_cmp`` by 21.6 ps at typical (``python3 benches/ring_enable.py
---corner typical``, schematic) and moved the restart error of the final band by -21.6, -30.6 and
--14.7 ps at typical, slow and fast (``python3 benches/restart.py --corner C``, schematic). The final
-band stayed within 80 ps, at -67 to +56 ps, but the model bench's worst restart error at slow, the
-search's first trial at code 0, reached -81.7 ps (``python3 benches/model_bench.py --corner
-slow``). The replica's ``rppd`` was shortened from 6.5 to 5.5 um, which brings ``ref_cmp`` 10 to
-11 ps earlier at every corner. The final band now reads -56 to +67 ps at the three corners, and the
-model bench's worst restart error 62, 71 and 67 ps at typical, slow and fast.
+The replica in ``ring_enable`` copies the divider's retiming flip-flop and ``div_clk`` buffer, and
+it was given copies of the divider's estimated wire loads on top of its own. That delayed
+``ref_cmp`` by 21.5 ps at typical and moved the restart error of the final band by -21.6, -30.6 and
+-14.7 ps at typical, slow and fast (``python3 benches/restart.py --corner C``, schematic), and the
+model bench's worst restart error at slow to -81.7 ps, so the replica's ``rppd`` was trimmed from
+6.5 to 5.5 um. The copies counted each replica node's wire twice. Every node of the replica already
+carries its own route from ``ring_enable``'s floor plan, at least the divider's (1.6 fF on
+``rt_ck`` against 0.8, 5.6 fF on ``ref_cmp`` against 2 fF on ``div_clk``), and the trim of 6.5 um
+was made with those loads in place. The copies and the new trim were taken out again.

@@ -36,11 +36,9 @@ stands on the pending list in ``signoff/pending``.
        1 to 1.8 % fast.
      - serious
      - ``ref_cmp``, the reference through a replica of the restart path in ``ring_enable``.
-     - ``benches/restart.py --corner C`` at N = 9 and 18 and both ends of the final band: -43 to
-       +57 ps typical, -56 to -2 ps slow, -44 to +67 ps fast, and -57 to +55 ps at the four
-       crossings, where the fine-127 end of the N = 9 band at fast and hot with low supply gives no
-       divided edge before the sample. The model bench prints it at every corner and the model's
-       relock uses it.
+     - ``benches/restart.py --corner C`` at N = 9 and 18 and both ends of the final band: -32 to
+       +67 ps typical, -36 to +18 ps slow, -39 to +71 ps fast, and within 62 ps at the crossings run.
+       The model bench prints it at every corner and the model's relock uses it.
    * - DR3
      - One tracking LSB moves the divided edge 10 ps a period, so the bang-bang loop's bandwidth
        was far above 2.5 MHz.

@@ -216,9 +216,3 @@ mr_p, mf_n                                                               2 each 
 =======================================================================  ==========  =========
 
 The block carries 460 um, 92 fF in all. Its other nodes are series nodes of shared diffusion.
-
-The replica also carries copies of the divider's loads on the flip-flop and buffer that it copies,
-named ``C_wire_div_<net>_copy`` after the divider's net: 2 fF on ``ref_cmp`` for ``div_clk``, 0.8 fF
-on ``rt_ck`` and 0.4 fF on ``rt_ck_b``, ``rt_x``, ``rt_y``, ``rt_qb``, ``rt_q`` and ``rt_q_b``. They
-are not part of the block's own 92 fF. The divider's load on ``rt_clear_b`` has no copy, because
-``ref_clk`` stands for that node in the replica.

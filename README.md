@@ -99,7 +99,7 @@ and a `sar_search` that keeps a bit when the divided clock is slow (46 failed te
 |---|---|---|---|
 | DCO band steps, fine LSB, smallest fine span over band step | 14.0 to 18.6 %, 0.26 to 0.30 %, 2.00 (typical); 1.92 at slow, 2.12 at fast | span at least 1.4 | `python3 benches/dco_core_tune.py --corner C` |
 | DCO power at 898 MHz | 1.62 mW | | `make dco_core_tune` |
-| restart error, N = 9 and 18, both ends of the final band | -43 to +57 ps typical, -56 to -2 slow, -44 to +67 fast | 80 ps | `python3 benches/restart.py --corner C` |
+| restart error, N = 9 and 18, both ends of the final band | -32 to +67 ps typical, -36 to +18 slow, -39 to +71 fast | 80 ps | `python3 benches/restart.py --corner C` |
 | band-trial overspeed (DR15): a trial two bands above a band just slow for 900 MHz | reads fast at every corner (1348, 1120 and 1561 MHz) | reads fast | `python3 benches/restart.py --corner C` |
 | comparisons 2 fine steps fast then slow and the reverse, no divided edge | 6 of 6 at every corner, R0 never captured | all | `python3 benches/restart.py --corner C` |
 | divider counts right at N = 9 to 18 at speed | 10 of 10 at 1.43 GHz (typical, fast), 1.13 GHz (slow), 1.23 to 1.43 GHz at the crossings | all | `python3 benches/divider.py --corner C --at-speed` |
@@ -165,8 +165,7 @@ been run whole with the present bench. Its three cases at the corners' own ratio
 loop bench, and the other six ran as the bench's own commands (`python3 benches/loop.py --corner C
 --ratio N`, schematic and model, two or three at a time), every one in the two-run form. The first
 three ran at commit aee954d, with the output buffer whole in the settling run, and the N = 13 cases
-at 046a6ca, with its input gates only, both with 50 periods for the step to settle and before the
-replica in `ring_enable` carried the divider's wire loads.
+at 046a6ca, with its input gates only, both with 50 periods for the step to settle.
 
 | case | commit | locked and settled | period deviation, ten locked cycles | static phase error, settling run | settled after the step | model against the settling run | CPU seconds |
 |---|---|---|---|---|---|---|---|
