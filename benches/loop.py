@@ -64,9 +64,6 @@ GO_AT = 0.25
 
 # blocks of the two-run form's settling run that are behavioural
 STAND_INS = ("dco_core", "divider", "monitor_counter")
-# The output buffer is outside the loop, so the settling run keeps only its input gates on dco_clk.
-# Its switching chain into the tile load cost a third of that run's time and moved nothing it judges.
-OUTPUT_GATES = "out_buffer_gates"
 
 # Where the whole transistor run of warm start, step and settling would take longer than this, the
 # bench takes the specification's two-run form. CPU seconds a reference period of the whole loop,
@@ -363,7 +360,6 @@ def start_delay_for(first_edge, frequency):
     """The fitted DCO's start delay that puts its first rising edge first_edge after en."""
     return first_edge - FIRST_RISE / frequency - CLOCK_RC_DELAY
 
-
 def fitted_dco(table, start_delay, name="dco_core_fitted"):
     """A behavioural dco_core whose period at every code is this corner's table.
 
@@ -475,29 +471,14 @@ def first_divided_delay(time, clock, divided, vdd, release, ratio):
     return float(divided_edges[0] - clock_edges[ratio - 1])
 
 
-def output_gates(netlist_text):
-    """The output buffer's gates on dco_clk, as the subcircuit OUTPUT_GATES (dco_clk vdd vss)."""
-    text = blocks.next_stage_loads(netlist_text, ["out_buffer"])
-    instance = "xdco_clk_loads dco_clk vdd 0 dco_clk_loads"
-    if not text.endswith(instance):
-        raise BenchError("the output buffer's load copy has no instance on dco_clk")
-    text = text[:-len(instance)].replace("dco_clk_loads", OUTPUT_GATES)
-    return "* the output buffer's input gates\n" + text
-
-
 def stand_in_analog():
-    """tulvane_analog with the stand-ins in place of the DCO, the divider and the monitor counter, and the
-    output buffer's gates in place of the buffer, clk_out held low through 10 kohm."""
+    """tulvane_analog with the stand-ins in place of the DCO, the divider, the monitor counter and the buffer."""
     text = (ROOT / "spice" / "tulvane_analog.spice").read_text()
     names = {"dco_core": "dco_core_fitted", **{block: f"{block}_standin" for block in STAND_INS[1:]}}
     for block, stand_in in names.items():
         text, count = re.subn(rf"(vdd vss) {block}$", rf"\1 {stand_in}", text, flags=re.M)
         if count != 1:
             raise BenchError(f"tulvane_analog has {count} instances of {block}, not one")
-    text, count = re.subn(r"^xout_buffer dco_clk out_en clk_out vdd vss out_buffer$",
-                          f"xout_buffer dco_clk vdd vss {OUTPUT_GATES}\nrclk_out clk_out vss 10k", text, flags=re.M)
-    if count != 1:
-        raise BenchError(f"tulvane_analog has {count} output buffers on dco_clk, out_en and clk_out, not one")
     return text
 
 
@@ -637,7 +618,7 @@ def write_run(run_dir, name, header, netlist, logic, vdd, ratio, word, step, sto
         path.write_text(stand_ins + stand_in_text(divider_delay))
         includes, analog = [path], stand_in_analog()
         title = (f"Tulvane settling run at N = {ratio}, behavioural DCO, divider and monitor counter, "
-                 f"the output buffer's gates, reference {step * 1e12:+.0f} ps once locked")
+                 f"reference {step * 1e12:+.0f} ps once locked")
     hold = STEP_AFTER_LOCK
     return loopdeck.write_deck(
         run_dir, name, header, netlist, logic, stimulus(vdd, ratio, word), stop, 1 / frequency / STEPS_PER_CYCLE,
@@ -846,8 +827,7 @@ def bench(corner, ratio, run_dir, step=STEP, reuse=False):
                                             stop_time(restart_cycle, ten_last), frequency)
             decks["settling"] = write_run(run_dir, "settling", header, netlist, logic, vdd, ratio, word, step,
                                           stop_time(restart_cycle, step_last), frequency,
-                                          fitted_dco(table, start_delay) + output_gates(Path(netlist).read_text()),
-                                          divider - stand_in)
+                                          fitted_dco(table, start_delay), divider - stand_in)
         else:
             decks["loop"] = write_run(run_dir, "loop", header, netlist, logic, vdd, ratio, word, step,
                                       stop_time(restart_cycle, step_last), frequency)

@@ -185,21 +185,6 @@ xm1 a div_clk vss vss sg13_lv_nmos w=1u l=0.13u
 
 # the settling run's stand-ins
 
-def test_output_gates_copy_the_buffer_gates_on_dco_clk_only():
-    netlist = """.subckt out_buffer dco_clk out_en clk_out vdd vss
-xm1 a dco_clk vdd vdd sg13_lv_pmos w=2u l=0.13u
-xm2 a dco_clk vss vss sg13_lv_nmos w=1u l=0.13u
-xm3 clk_out a vss vss sg13_lv_nmos w=9u l=0.13u
-.ends out_buffer
-"""
-    text = loop.output_gates(netlist)
-    assert text.count(".subckt out_buffer_gates dco_clk vdd vss") == 1 and text.rstrip().endswith(".ends out_buffer_gates")
-    assert "xm1_out_buffer out_buffer_xm1_d dco_clk vdd vdd sg13_lv_pmos w=2u" in text
-    assert "xm2_out_buffer" in text and "xm3" not in text and "xdco_clk_loads" not in text
-    with pytest.raises(BenchError):
-        loop.output_gates(netlist.replace(" dco_clk ", " other ").replace("out_buffer dco_clk", "out_buffer other"))
-
-
 def test_fitted_dco_period_matches_the_table():
     table = DcoTable.load(TABLE)
     text = loop.fitted_dco(table, 60e-12)
@@ -211,14 +196,12 @@ def test_fitted_dco_period_matches_the_table():
         loop.fitted_dco(table, -1e-12)
 
 
-def test_stand_in_analog_replaces_the_oscillator_and_dividers_and_keeps_the_output_gates():
+def test_stand_in_analog_replaces_the_oscillator_and_dividers_only():
     text = loop.stand_in_analog()
     for block in ("dco_core_fitted", "divider_standin", "monitor_counter_standin"):
         assert text.count(f"vdd vss {block}\n") == 1
-    for block in ("ref_buffer", "ring_enable", "bbpd"):
+    for block in ("ref_buffer", "ring_enable", "bbpd", "out_buffer"):
         assert text.count(f"vdd vss {block}\n") == 1
-    assert text.count("xout_buffer dco_clk vdd vss out_buffer_gates\n") == 1
-    assert "vss out_buffer\n" not in text and "rclk_out clk_out vss 10k" in text
     standins = loop.stand_in_text()
     assert ".subckt divider_standin" in standins and ".subckt divider " not in standins
     assert ".subckt out_buffer" not in standins
