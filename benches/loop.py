@@ -50,6 +50,9 @@ MODEL_TAIL = 40
 # settling run at typical took 46.
 STEP_AFTER_LOCK = 12
 SETTLE_ALLOWANCE = 60
+# The model is compared over a fixed span from the step, so that the run's length does not move the
+# figure: 50 periods to settle, the ten judged periods and the lock margin, as before the allowance grew.
+COMPARED_PERIODS = 64
 # a decision counts against the detector only where the phase is clearly on one side
 SIGN_MARGIN = 10e-12
 # judged windows must have at least this many time steps a DCO cycle
@@ -114,6 +117,14 @@ def step_index(reference_edges, step, period=REFERENCE_PERIOD, tolerance=0.3):
         raise ValueError(f"the reference period at the step grew by {stretch[odd[0]] * 1e12:.1f} ps, "
                          f"not by the step of {step * 1e12:.1f} ps")
     return int(odd[0]) + 1
+
+
+def compared_error_pct(circuit, model, step, periods=COMPARED_PERIODS):
+    """model_error_pct over the first `periods` periods from the step; fails on a shorter response."""
+    if min(len(circuit), len(model)) < periods:
+        raise ValueError(f"the responses hold {min(len(circuit), len(model))} periods after the step, "
+                         f"fewer than the {periods} compared")
+    return model_error_pct(np.asarray(circuit)[:periods], np.asarray(model)[:periods], step)
 
 
 def model_error_pct(circuit, model, step):
@@ -782,7 +793,7 @@ def compare_with_model(vectors, vdd, table, ratio, word, step, phase, edges, res
     response = replayed_step_response(table, ratio, word, decisions[:entry], phase[entry - 1], step, after,
                                       restart_error, GO_AT, GO_CYCLE, offset)
     stepped = {name: np.asarray(response.trace[name][-after:]) for name in ("phase", "gear", "track")}
-    return model_error_pct(phase[entry:], stepped["phase"], step), stepped, gears, codes, offset
+    return compared_error_pct(phase[entry:], stepped["phase"], step), stepped, gears, codes, offset
 
 
 def bench(corner, ratio, run_dir, step=STEP, reuse=False):

@@ -5,8 +5,8 @@ The plan was reviewed twice before the circuits were built, each time by reading
 calculation against the specification. The first review found DR1 to DR11 and the plan was fixed
 before any design work. The second review found R1 to R4 in the fixed plan, and the fixes went into
 the first circuits. A third found DR12 to DR16 in the plan as revised after the first loop locked,
-and a fourth found DR17 to DR24 in the tracking filter's step back up and the loop bench's two-run
-form.
+a fourth found DR17 to DR24 in the tracking filter's step back up and the loop bench's two-run
+form, and a fifth found DR25 to DR29 in the changes that closed the corners.
 Each row names the test or run that covers it. A row marked "not built yet"
 stands on the pending list in ``signoff/pending``.
 
@@ -98,9 +98,10 @@ stands on the pending list in ``signoff/pending``.
        in a row at 450, 900 and 1500 MHz. The logic bench (``python3 benches/logic.py``, the RTL
        around the model's plant on the typical table) reads three windows in a row at N = 9 and 18,
        each within one count of 8N, and steps the reference 5 % up and down under hold at each of
-       the nine falling edges of one window spacing, at N = 9 and 18. All 36 steps flagged within
-       16 periods, lock fell on the flag's edge and the code stayed still. The bench's counter is
+       the eighteen falling edges of two window spacings, at N = 9 and 18. All 72 steps flagged
+       within 16 periods, lock fell on the flag's edge and the code stayed still. The bench's counter is
        ideal, so a counter left uncleared between windows is the transistor ``monitor`` bench's.
+       DR27 doubled the step points.
    * - DR11
      - A reset during tracking could stop the ring before the output gate closed, sending a runt
        to the tile.
@@ -266,9 +267,7 @@ calculation and model runs in the same way. It found DR17 to DR24.
      - The settling run also made the output buffer behavioural, which the two-run form does not
        allow and which was fitted to nothing.
      - minor
-     - The output buffer is not made behavioural. It is outside the loop, so the settling run keeps
-       only its input gates on ``dco_clk``, the load that the divider's fitted delay was measured
-       with, and the ten locked cycles keep it whole on transistors.
+     - The output buffer stays on transistors.
      - ``tests/test_loop.py``
    * - DR24
      - A restart in another cycle than planned, or a judged window with too few time steps, went
@@ -276,3 +275,58 @@ calculation and model runs in the same way. It found DR17 to DR24.
      - minor
      - The bench fails on either, at fewer than 40 steps a DCO cycle.
      - ``benches/loop.py``
+
+Fifth round
+-----------
+
+The changes that closed the corners (the settling run's load, its longer allowance, the replica's
+loads and the monitor's step points) were reviewed in the same way, against the runs they came from.
+It found DR25 to DR29.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR25
+     - The settling run with only the output buffer's input gates on ``dco_clk`` started 0.9 ps
+       later than with the whole buffer, and at typical the same case then settled in 46 periods
+       where it had taken 30, with 17.8 % of model error where it had read 11.9 %. The gates changed
+       what the run judges, and the two-run form makes only the oscillator and dividers
+       behavioural.
+     - serious
+     - The settling run keeps the whole output buffer, as DR23 has it. Its CPU cost stays on the
+       pending list.
+     - ``tests/test_loop.py``, ``loop`` bench at three corners.
+   * - DR26
+     - The model error was the RMS from the step to the end of the run, so the longer run of 60
+       periods to settle would have lowered it through the locked tail: the typical trace read 17.8 %
+       over its 64 periods and 20.8 % over the first 40.
+     - serious
+     - The model is compared over a fixed 64 periods from the step, the span of the runs before the
+       allowance grew, whatever the run's length.
+     - ``tests/test_loop.py``
+   * - DR27
+     - All nine step points sat after one window opening, so a monitor that compares only every
+       other read passed with one parity of the windows and took up to 25 periods with the other.
+     - minor
+     - Eighteen step points over two window spacings.
+     - ``python3 benches/logic.py``
+   * - DR28
+     - The copies of the divider's wire loads in the replica counted each replica node's wire twice,
+       since every node already carries its own route, at least the divider's.
+     - minor
+     - The copies and their trim were taken out.
+     - ``benches/restart.py --corner C``
+   * - DR29
+     - The settling run's restart error differs from the ten transistor cycles' by 13 to 28 ps (37.1
+       against 9.4 ps at typical, N = 9), so the stand-ins' first divided edge is off the
+       transistors' by up to a third of the restart budget.
+     - minor
+     - Not fixed yet. Both figures are printed side by side (``settling_restart_error_ps`` and
+       ``ten_cycle_restart_error_ps``), and the row stands on the pending list.
+     - ``loop`` bench

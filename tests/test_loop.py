@@ -230,6 +230,22 @@ def test_model_error_is_rms_over_the_step():
     assert loop.model_error_pct(transistor, transistor, 100e-12) == 0
 
 
+def test_compared_error_takes_a_fixed_span_from_the_step():
+    transistor = np.zeros(loop.COMPARED_PERIODS)
+    model = transistor + 20e-12
+    figure = loop.compared_error_pct(transistor, model, 100e-12)
+    assert figure == pytest.approx(20)
+    # a longer run, agreeing or not after the span, reads the same
+    for tail in (0.0, 90e-12):
+        longer = loop.compared_error_pct(np.append(transistor, np.zeros(10)), np.append(model, np.full(10, tail)),
+                                         100e-12)
+        assert longer == pytest.approx(figure)
+    with pytest.raises(ValueError):
+        loop.compared_error_pct(transistor[:-1], model[:-1], 100e-12)
+    with pytest.raises(ValueError):
+        loop.compared_error_pct(transistor, model[:-1], 100e-12)
+
+
 @pytest.mark.parametrize("transistor, model, step", [
     ([1e-12, 2e-12], [1e-12], 100e-12),
     ([], [], 100e-12),

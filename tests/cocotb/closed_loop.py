@@ -523,9 +523,10 @@ async def locked_windows(dut, ratio):
 
 # With hold the code stands still, so the step is not pulled back by the loop. Step points 0 to 8 are
 # the falling edges of one window spacing, the first in the window's first period and the last in
-# the period that reads it.
+# the period that reads it, and points 9 to 17 the same edges of the next, so that a monitor that
+# compares only every other read cannot pass on one parity.
 @cocotb.test()
-@cocotb.parametrize(ratio=[9, 18], direction=["up", "down"], point=list(range(9)))
+@cocotb.parametrize(ratio=[9, 18], direction=["up", "down"], point=list(range(18)))
 async def reference_step_in_window(dut, ratio, direction, point):
     name = f"reference_step_{direction}_{ratio}_at_{point}"
     loop, case = await open_loop(dut, name, ratio)

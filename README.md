@@ -46,9 +46,8 @@ the step to settle and ten judged periods) would take over the 30 CPU-minutes th
 transistors from the transistors' lock on after a warm start, which give the period deviation,
 the divided count and the detector's sign against the measured phase. The second is a settling run
 with a behavioural DCO, divider and monitor counter fitted to their runs at the corner (the DCO's
-table, tracking gain and first edge, the divider's delay) and every other block of the loop on
-transistors, which gives the step's settling, the static phase error and the model's agreement. The
-output buffer is outside the loop, so the settling run keeps only its input gates on `dco_clk`. Each figure
+table, tracking gain and first edge, the divider's delay) and every other block on transistors,
+which gives the step's settling, the static phase error and the model's agreement. Each figure
 below names its run.
 
 | row | limit | typical | slow | fast | source | run |
@@ -164,8 +163,9 @@ Benches outside CI: `make restart` about 8 CPU-minutes a corner, `make reset_in_
 been run whole with the present bench. Its three cases at the corners' own ratios are the CI run's
 loop bench, and the other six ran as the bench's own commands (`python3 benches/loop.py --corner C
 --ratio N`, schematic and model, two or three at a time), every one in the two-run form. The first
-three ran at commit aee954d, with the output buffer whole in the settling run, and the N = 13 cases
-at 046a6ca, with its input gates only, both with 50 periods for the step to settle.
+three ran at commit aee954d and the N = 13 cases at 046a6ca, both with 50 periods for the step to
+settle. At 046a6ca the settling run kept only the output buffer's input gates, which the bench no
+longer does.
 
 | case | commit | locked and settled | period deviation, ten locked cycles | static phase error, settling run | settled after the step | model against the settling run | CPU seconds |
 |---|---|---|---|---|---|---|---|
