@@ -37,7 +37,8 @@ passives).
 ### Specification rows
 
 "CI run" is `signoff run signoff/tulvane.toml` inside `.ci/run` on a clean clone of commit
-aee954d, with every bench at every corner.
+84e599a, with every bench at every corner, on two cores of this machine as on a two-core CI
+machine.
 
 The loop bench takes the specification's two-run form at every corner, because its whole
 transistor run (warm start, lock, a 100 ps reference step twelve periods after lock, 60 periods for
@@ -65,14 +66,14 @@ below names its run.
 | loop power at 900 MHz | 20 mW | analog share 3.57 mW; logic share not built | | | transistors | CI run, bench `coldstart` |
 | loop holds lock with the right count and the detector's sign, and settles a 100 ps step (N = 9, 18, 9) | lock held, phase within 30 ps | yes, settled in 30 periods | yes, in 23 | yes, in 6 | ten locked cycles on transistors; settling run | CI run, bench `loop` |
 | period deviation in lock, p-p, ten cycles from the lock edge | at most 40 ps | 20.1 | 6.2 | 9.3 | transistors, ten locked cycles | CI run, bench `loop` |
-| static phase error, mean of the last ten periods | at most 60 ps | +11.3 | +14.7 | +1.5 | settling run | CI run, bench `loop` |
+| static phase error, mean of the last ten periods | at most 60 ps | +9.7 | +12.9 | +1.8 | settling run | CI run, bench `loop` |
 | mean phase over the ten locked cycles, from the lock edge | | +43.5 | +17.8 | -14.7 | transistors, ten locked cycles | CI run, bench `loop` |
 | monitor flags in either run | 0 | 0 | 0 | 0 | both runs | CI run, bench `loop` |
-| model against the settling run after the step | at most 20 % | 11.9 | 17.4 | 13.5 | model and settling run | CI run, bench `loop` |
+| model against the settling run, 64 periods from the step | at most 20 % | 11.9 | 17.4 | 13.6 | model and settling run | CI run, bench `loop` |
 | detector offset, 20 mismatch samples, worst | at most 60 ps | 8.87 | | | transistors | CI run, bench `bbpd` |
 | monitor detects a 5 % step, worse of up and down | at most 20 cycles | 13.59 | 13.60 | 13.58 | transistors | CI run, bench `monitor` |
 | monitor threshold less the worst count error at 450 MHz | at least 1 count | 3 | 3 | 3 | transistors | CI run, bench `monitor` |
-| logic bench failures, reset unknowns, invariant violations | 0, 0, 0 | 0, 0, 0 (47 cocotb cases, 126 checks) | | | RTL and model | CI run, bench `logic` |
+| logic bench failures, reset unknowns, invariant violations | 0, 0, 0 | 0, 0, 0 (121 cocotb cases, 126 checks) | | | RTL and model | CI run, bench `logic` |
 | setup and hold slack, route violations | 0 | not built | | | | |
 
 The ten locked cycles start at the lock edge, while the filter is still in gear 2 or 3, so their
@@ -90,7 +91,7 @@ The monitor bench also stops the DCO at every corner, and it flags each time (4.
 Three planted faults are caught in the CI run: a swapped pair of fine bits in `dco_core` (16
 wrong-way steps at every corner), the two taps of the detector's reset delay swapped, so its
 flip-flops clear before the output flip-flop loads (no sample brackets an offset within 100 ps),
-and a `sar_search` that keeps a bit when the divided clock is slow (46 failed tests).
+and a `sar_search` that keeps a bit when the divided clock is slow (120 failed tests).
 
 ### Blocks and the design review
 
@@ -136,27 +137,27 @@ before the last changes to the DCO's sizes and the tracking gears, and the CI ru
 
 ngspice evaluates every PSP device at every time point, about 25 to 45 us per device, so every
 bench is budgeted as its CPU seconds a reference period times its periods. The CPU seconds below
-are from the CI run, which ran the benches side by side on eight cores, as each bench printed
-them and `.ci/run` collects them (`benches/cpu_table.py`).
+are from the CI run, which ran `.ci/run` on two cores of this machine (`taskset -c 0,1`), as each
+bench printed them and `.ci/run` collects them (`benches/cpu_table.py`). Signoff ran two benches at
+a time there, and each of those ran its own simulations side by side.
 
 | bench | corners or samples | CPU seconds | per reference period |
 |---|---|---|---|
-| `coldstart`, 51 periods at 50 steps a DCO cycle | typical | 1,779 | 34 |
-| `model`, block runs and the loop model | typical, slow, fast | 437, 428, 463 | |
-| `loop`, ten locked cycles and the settling run side by side | typical, slow, fast | 2,221, 2,604, 2,400 | |
-| `monitor`, a locked 450 MHz run and three small-deck runs | typical, slow, fast | 1,962, 1,740, 2,148 | |
-| `bbpd`, detector offset | 20 samples | 1,094 | |
-| `fine_bank` | 10 samples | 419 | |
-| `logic` | once | about 5 | |
-| faults: the model bench again at three corners, `bbpd` again at 20 samples, the logic bench | | 1,176, 732, about 1 | |
-| total of `.ci/run`, user CPU of all its processes | | 19,760 (329 minutes) | |
+| `coldstart`, 51 periods at 50 steps a DCO cycle | typical | 1,399 | 27 |
+| `model`, block runs and the loop model | typical, slow, fast | 401, 373, 408 | |
+| `loop`, ten locked cycles and the settling run side by side | typical, slow, fast | 1,933, 2,085, 1,788 | |
+| `monitor`, a locked 450 MHz run and three small-deck runs | typical, slow, fast | 1,372, 1,207, 1,451 | |
+| `bbpd`, detector offset | 20 samples | 690 | |
+| `fine_bank` | 10 samples | 372 | |
+| `logic` | once | under 10 | |
+| faults: the model bench again at three corners, `bbpd` again at 20 samples, the logic bench | | 1,217, 768, under 10 | |
+| total of the bench runs | | 15,460 (258 minutes) | |
 
-That total is over the 200 CPU-minutes that keep a two-core machine inside CI's 120 minutes, and
-stands on the pending list with its reasons. The benches ran side by side on eight cores, up to
-about 13 simulations at once, and every CPU figure above is taken under that load, which inflates
-it: the model bench read 269 to 288 CPU-seconds a corner in the previous CI run, with fewer
-simulations at once, and 428 to 463 here. On this machine `make check` took 51 minutes of wall
-time.
+`make check` took 131 minutes of wall time there and 259 CPU-minutes in all. That is over the 200
+CPU-minutes and the 120 minutes of wall time that a two-core CI machine allows, and it stands on
+the pending list with what was tried. The loop bench (30 to 35 CPU-minutes a corner) and the
+monitor bench (20 to 24) take nearly two thirds of it. The CI run of aee954d on eight cores, with up
+to 13 simulations at once, read 329 CPU-minutes and took 51 minutes of wall time.
 
 Benches outside CI: `make restart` about 8 CPU-minutes a corner, `make reset_in_tracking` about
 6, `make crossings` 61, and `make loop_sweep` an estimated 4 CPU-hours. The loop sweep has not
