@@ -570,3 +570,27 @@ model bench's worst restart error at slow to -81.7 ps, so the replica's ``rppd``
 carries its own route from ``ring_enable``'s floor plan, at least the divider's (1.6 fF on
 ``rt_ck`` against 0.8, 5.6 fF on ``ref_cmp`` against 2 fF on ``div_clk``), and the trim of 6.5 um
 was made with those loads in place. The copies and the new trim were taken out again.
+
+CI over its budget on two cores
+-------------------------------
+
+The clean-clone sign-off run of 84e599a on two cores of this machine (``taskset -c 0,1``, as on a
+two-core CI machine) passed, but ``make check`` took 131 minutes of wall time and 259 CPU-minutes,
+over the 120 minutes and 200 CPU-minutes a two-core machine allows. The bench runs add up to 258
+CPU-minutes: the loop bench 97 over three corners, the monitor bench 67, the cold start 23, the
+model bench 20, the detector's and the fine bank's samples 18, and the faults 33. The eight-core
+run of aee954d read 329 CPU-minutes because up to 13 simulations ran at once, and the settling run
+alone took 690 CPU-seconds at typical when run by itself against 1155 in that run.
+
+Attempts so far, each with its figure: a cold start that goes sooner and stops ten periods after
+lock, 50 steps a DCO cycle outside the jitter window, the two-run form without its 200-step window
+(all kept), a longer step before the restart (it cost 27 % more on the monitor bench), a 25-step
+limit in the monitor bench (4 %, not kept), and the output buffer's input gates alone in the
+settling run, which cut that run from 690 to 414 CPU-seconds at typical (``python3 benches/loop.py
+--corner typical``, schematic). The last was withdrawn at the fifth review (DR25): the gates moved
+the run's start by 0.9 ps, and that bang-bang path then took 46 periods to settle where the run
+with the whole buffer took 30, and the two-run form keeps every block but the oscillator and
+dividers on transistors. The loop and monitor benches at three corners are the specification's
+runs, so what is left is fewer periods in them: the ten locked cycles start at the model's lock
+plus four periods, the monitor's three small-deck runs each spend about 20 periods reaching a held
+lock before their step, and the detector fault runs all 20 mismatch samples.
