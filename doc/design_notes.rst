@@ -579,8 +579,9 @@ two-core CI machine) passed, but ``make check`` took 131 minutes of wall time an
 over the 120 minutes and 200 CPU-minutes a two-core machine allows. The bench runs add up to 258
 CPU-minutes: the loop bench 97 over three corners, the monitor bench 67, the cold start 23, the
 model bench 20, the detector's and the fine bank's samples 18, and the faults 33. The eight-core
-run of aee954d read 329 CPU-minutes because up to 13 simulations ran at once, and the settling run
-alone took 690 CPU-seconds at typical when run by itself against 1155 in that run.
+run of aee954d read 329 CPU-minutes because up to 13 simulations ran at once: its settling deck at
+typical, rerun with a few other simulations on the machine, took 690 CPU-seconds against 1155 in
+that run.
 
 Attempts so far, each with its figure: a cold start that goes sooner and stops ten periods after
 lock, 50 steps a DCO cycle outside the jitter window, the two-run form without its 200-step window
