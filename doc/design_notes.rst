@@ -589,7 +589,7 @@ lock, 50 steps a DCO cycle outside the jitter window, the two-run form without i
 limit in the monitor bench (4 %, not kept), and the output buffer's input gates alone in the
 settling run, which cut that run from 690 to 414 CPU-seconds at typical (``python3 benches/loop.py
 --corner typical``, schematic). The last was withdrawn at the fifth review (DR25): the gates moved
-the run's start by 0.9 ps, and that bang-bang path then took 46 periods to settle where the run
+the run's restart error by 0.9 ps, and that bang-bang path then took 46 periods to settle where the run
 with the whole buffer took 30, and the two-run form keeps every block but the oscillator and
 dividers on transistors. The loop and monitor benches at three corners are the specification's
 runs, so what is left is fewer periods in them: the ten locked cycles start at the model's lock

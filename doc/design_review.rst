@@ -293,8 +293,9 @@ It found DR25 to DR29.
      - Fix
      - Test or run
    * - DR25
-     - The settling run with only the output buffer's input gates on ``dco_clk`` started 0.9 ps
-       later than with the whole buffer, and at typical the same case then settled in 46 periods
+     - The settling run with only the output buffer's input gates on ``dco_clk`` restarted with
+       0.9 ps more restart error than with the whole buffer, and at typical the same case then
+       settled in 46 periods
        where it had taken 30, with 17.8 % of model error where it had read 11.9 %. The gates changed
        what the run judges, and the two-run form makes only the oscillator and dividers
        behavioural.
