@@ -83,7 +83,7 @@ class Loop:
     def step_reference(self, factor):
         # The reference clock of the bench stays at 20 ns, so the DCO takes the inverse step.
         # The monitor count and the detector see the same ratio either way.
-        self.plant.scale = 1 / factor
+        self.step_frequency(1 / factor)
 
     def fault(self, text):
         if len(self.faults) < 20:
