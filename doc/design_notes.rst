@@ -595,3 +595,23 @@ dividers on transistors. The loop and monitor benches at three corners are the s
 runs, so what is left is fewer periods in them: the ten locked cycles start at the model's lock
 plus four periods, the monitor's three small-deck runs each spend about 20 periods reaching a held
 lock before their step, and the detector fault runs all 20 mismatch samples.
+
+Model agreement moved with the run's length
+-------------------------------------------
+
+When the settling allowance grew from 50 to 60 periods, the fifth review found that the loop
+bench's model error, the RMS over every period from the step to the end of the run, would fall
+through the longer locked tail. On the typical settling run with the output buffer's gates
+(``python3 benches/loop.py --corner typical`` at 046a6ca, schematic and model) it read 17.8 % over
+its 64 periods and 20.8 % over the first 40. The bench now compares the first 64 periods from the
+step, the span of the runs before the change, whatever the run's length, and a test holds the
+figure still when periods are added after that span.
+
+Monitor step points on one window parity
+----------------------------------------
+
+The first version of the logic bench's step cases put all nine step points after one window
+opening. A monitor that compared only every other read passed them with the windows' parity after
+reset and missed the 20-period limit (21 to 25 periods) with the other (``python3 benches/logic.py
+--cases reference_step_in_window`` on a patched copy of ``rtl/freq_monitor.sv``, not kept). The
+step points now cover two window spacings, eighteen in all.
