@@ -156,8 +156,11 @@ a time there, and each of those ran its own simulations side by side.
 `make check` took 131 minutes of wall time there and 259 CPU-minutes in all. That is over the 200
 CPU-minutes and the 120 minutes of wall time that a two-core CI machine allows, and it stands on
 the pending list with what was tried. The loop bench (30 to 35 CPU-minutes a corner) and the
-monitor bench (20 to 24) take nearly two thirds of it. The CI run of aee954d on eight cores, with up
-to 13 simulations at once, read 329 CPU-minutes and took 51 minutes of wall time.
+monitor bench (20 to 24) take nearly two thirds of it. The last run of `.ci/run`, on a clean clone of fccf085
+on all eight cores (up to 13 simulations at once), passed with the same figures in 54 minutes of
+wall time and read 336 CPU-minutes, because contention on the shared cores slows every simulation:
+coldstart 1,807, model 508, 490 and 511, loop 2,169, 2,672 and 2,380, monitor 1,941, 1,680 and
+2,141, and the faults 2,496 CPU-seconds.
 
 Benches outside CI: `make restart` about 8 CPU-minutes a corner, `make reset_in_tracking` about
 6, `make crossings` 61, and `make loop_sweep` an estimated 4 CPU-hours. The loop sweep has not
