@@ -91,7 +91,7 @@ def control_block(vdd):
     middle = vdd / 2
     trial_edge = FIRST_EDGE + PERIOD
     stop = trial_edge + READ_AFTER + 0.5e-9
-    lines = [".control", "set num_threads=1", "option reltol=1e-4",
+    lines = [".control", "set num_threads=1", f"option reltol={spicebench.RELTOL}",
              f"let lo = {-BRACKET!r}", f"let hi = {BRACKET!r}", "let skew = 0", "let k = 0",
              "let history = 0", "let pv_history = vector(7)", "let pv_trial = vector(7)"]
     for index, (history_skew, _) in enumerate(HISTORIES):

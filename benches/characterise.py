@@ -12,6 +12,7 @@ import measure
 import rawfile
 import restart
 from dco_core_tune import band_select
+import spicebench
 from spicebench import BenchError, run_ngspice
 
 BANDS = 8
@@ -27,8 +28,7 @@ STANDARD_CELLS = restart.STANDARD_CELLS
 SKIP_PERIODS = 2
 MEASURED_PERIODS = 3
 FIRST_EDGE_PERIODS = 1.6
-STEPS_PER_PERIOD = 50
-OPTIONS = "reltol=1e-4"
+STEPS_PER_PERIOD = spicebench.STEPS_PER_CYCLE
 ENABLE_TIME = 0.1e-9
 
 RESTART_MAX_STEP = 20e-12
@@ -278,10 +278,9 @@ def dco_deck(name, header, netlist, vdd, codes, periods, loads, step=None):
               "xdco_core en " + " ".join(f"band_sel{bit}" for bit in range(BANDS)),
               "+ " + " ".join(f"fine{bit}" for bit in range(FINE_BITS)),
               "+ " + " ".join(f"track{bit}" for bit in range(TRACK_BITS)) + " dco_clk vdd 0 dco_core",
-              ".option method=trap",
+              spicebench.OPTION_LINE,
               ".control",
               "set num_threads=1",
-              f"option {OPTIONS}",
               "set filetype=binary",
               "save v(dco_clk)"]
     for index, (code, period) in enumerate(zip(codes, periods)):
@@ -441,7 +440,7 @@ def restart_deck(name, header, netlist, vdd, comparisons, loads, max_step=RESTAR
     lines += restart.band_fine_sources([(band, fine) for _, band, fine in comparisons], code_times, vdd)
     lines += ["",
               f".tran 5p {stop:.4e} 0 {max_step:.3e}",
-              ".option method=trap",
+              spicebench.OPTION_LINE,
               ".control",
               "set num_threads=1",
               "set filetype=binary",
@@ -541,10 +540,9 @@ def divider_deck(name, header, netlist, vdd, ratios, frequency, loads, runs=2):
         lines += restart.level_source(f"n{bit}", restart.code_points(list(ratios), ratio_times)(bit), vdd)
     lines += ["",
               f".tran 5p {end:.4e} 0 {min(period / STEPS_PER_PERIOD, 20e-12):.3e}",
-              ".option method=trap",
+              spicebench.OPTION_LINE,
               ".control",
               "set num_threads=1",
-              "option reltol=1e-4",
               "set filetype=binary",
               "save v(dco_clk) v(div_clk)",
               "run",
@@ -598,10 +596,9 @@ def detector_deck(name, header, netlist, vdd, skews):
               "cpin_fast fast 0 2f",
               "",
               f".tran 5p {stop:.4e} 0 50p",
-              ".option method=trap",
+              spicebench.OPTION_LINE,
               ".control",
               "set num_threads=1",
-              "option reltol=1e-4",
               "set filetype=binary",
               "save v(ref_cmp) v(div_clk) v(fast)",
               "run",

@@ -167,7 +167,7 @@ def simulate(codes, run_dir, name, header, netlist, vdd, corner, t_en, processes
     results, errors, stops = {}, [], {}
 
     def run(index, group):
-        lines, measures = [".control", "set num_threads=1", "option reltol=1e-4"], []
+        lines, measures = [".control", "set num_threads=1", f"option reltol={spicebench.RELTOL}"], []
         for tag in group:
             commands, stops[tag] = code_commands(tag, codes[tag], vdd, corner, t_en)
             lines += commands

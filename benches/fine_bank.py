@@ -138,7 +138,7 @@ def main():
     sources = "\n".join(f"v_{port} {port}_drive 0 dc 0\nr_{port} {port}_drive {port} 1k" for port in code_ports)
 
     codes = sorted({code for _, below, above in carry_codes() for code in (below, above)})
-    lines = [".control", "set num_threads=1", "option reltol=1e-4",
+    lines = [".control", "set num_threads=1", f"option reltol={spicebench.RELTOL}",
              f"let run_stop = {T_EN + (SKIP + CYCLES + 2) * PERIOD_GUESS!r}"]
     for fine in codes:
         lines += code_commands(fine, code_levels(ports, arguments.band, fine), vdd, vdd / 2)

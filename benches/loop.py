@@ -37,7 +37,7 @@ PROCESS_CORNERS = {"tt": "typical", "ss": "slow", "ff": "fast"}
 SWEEP_RATIOS = (9, 13, 18)
 
 STEP = 100e-12
-STEPS_PER_CYCLE = 50
+STEPS_PER_CYCLE = spicebench.STEPS_PER_CYCLE
 MEASURED_PERIODS = 10
 
 # phase error band that counts as settled: half the static phase error limit

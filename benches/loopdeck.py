@@ -241,7 +241,7 @@ def write_deck(run_dir, name, header, netlist, logic, stimulus_lines, stop_time,
     lines += [""] + list(extra_lines)
     lines += ["",
               f".tran {max_step:.4g} {stop_time:.5e} 0 {max_step:.4g}",
-              ".option method=trap"]
+              spicebench.OPTION_LINE]
     lines += [".control",
               "set num_threads=1",
               "set filetype=binary",

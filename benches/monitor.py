@@ -24,7 +24,7 @@ MONITOR_THRESHOLD = 3
 WINDOW_PERIODS = 8
 WINDOW_SPACING = 9
 STEP = 0.05
-STEPS_PER_CYCLE = 50
+STEPS_PER_CYCLE = spicebench.STEPS_PER_CYCLE
 TRACK_MID = 64
 
 # reference cycles of the stimulus, and where the logic puts the windows
@@ -179,7 +179,7 @@ def dco_trial(run_dir, header, netlist, vdd, select, word, target, max_step):
               "xrest dco_clk vdd 0 dco_clk_rest",
               "xmonitor dco_clk vdd 0 dco_clk_monitor",
               f".tran {max_step:.4g} {stop:.5e} 0 {max_step:.4g}",
-              ".option method=trap",
+              spicebench.OPTION_LINE,
               spicebench.control("run", ["set filetype=binary", f"write {name}.raw v(dco_clk)"], options=None)]
     deck = Path(run_dir) / f"{name}.sp"
     deck.write_text("\n".join(lines))

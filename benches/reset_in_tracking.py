@@ -126,7 +126,7 @@ def write_deck(run_dir, header, netlist, vdd, phases, word, period):
     lines += band_fine_sources([(word >> 7, word & 0x7F)], [0.0], vdd)
     lines += ["",
               f".tran 5p {stop:.4e} 0 {MAX_STEP:.3e}",
-              ".option method=trap klu",
+              spicebench.OPTION_LINE + " klu",
               ".control",
               "set num_threads=1",
               "set filetype=binary",

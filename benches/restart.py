@@ -166,7 +166,7 @@ def write_deck(run_dir, name, header, netlist, vdd, ratio, codes, comparisons):
     lines += band_fine_sources(codes, code_times, vdd)
     lines += ["",
               f".tran 5p {stop:.4e} 0 {MAX_STEP:.3e}",
-              ".option method=trap klu",
+              spicebench.OPTION_LINE + " klu",
               ".control",
               "set num_threads=1",
               "set filetype=binary",

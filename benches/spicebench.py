@@ -26,6 +26,12 @@ CORNERS = {
     "fast_wcs_passives": ("ff", "wcs", 1.26, -40),
 }
 
+# One simulator setting for every block and loop run, so the model is fed the oscillator the loop runs
+METHOD = "trap"
+RELTOL = "1e-4"
+STEPS_PER_CYCLE = 50
+OPTION_LINE = f".option method={METHOD} reltol={RELTOL}"
+
 read_raw = rawfile.read_raw
 read_plots = rawfile.read_plots
 
@@ -96,7 +102,7 @@ def run_folder(default_name, given=None):
     return folder
 
 
-def control(analysis, commands=(), options="reltol=1e-4"):
+def control(analysis, commands=(), options=f"reltol={RELTOL}"):
     """A .control block for a batch run on one thread."""
     lines = [".control", "set num_threads=1"]
     if options:
