@@ -331,3 +331,75 @@ It found DR25 to DR29.
      - Not fixed yet. Both figures are printed side by side (``settling_restart_error_ps`` and
        ``ten_cycle_restart_error_ps``), and the row stands on the pending list.
      - ``loop`` bench
+
+Sixth round
+-----------
+
+After the loop had been closed at three corners on the schematic, the built design was read side by
+side by three reviewers, each hunting one kind of fault: the circuits, the benches and their
+figures, and the logic with the model. They read the schematics, benches, RTL and model and ran
+short one-thread checks of their own. It found DR30 to DR46. DR30 to DR32 belong to the drawn DCO
+core, DR33 to DR37 and DR46 to the logic's repairs, and DR38 to DR45 to the corners and the CI
+budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR30
+     - The extracted core will miss the top of the range at slow. Without its wire capacitors the
+       schematic runs code 0 at 1192 MHz at slow, and the estimated loads take only 5.8 % of that,
+       while 60 fF more on each ring node gives 887 MHz.
+     - serious
+     - Draw the ring and one band path first and measure them extracted. The extracted core must
+       give at least 990 MHz at code 0 at slow and at most 410 MHz at the last code at fast.
+     - The drawn core's DCO bench at three corners. Not built yet (the DCO core's layout).
+   * - DR31
+     - No net between blocks carries a wire load, and the replica loads its copy of ``dco_clk``
+       with 2.7 um of gate where the real fan-out is 8.5 um, which would take the restart error
+       at fast past 80 ps.
+     - serious
+     - Top-level wire loads on ``dco_clk``, ``en``, ``ref_cmp``, ``div_clk``, ``arm``, ``clear``
+       and ``ref_clk``, and the replica loaded as the real fan-out.
+     - Restart bench at three corners with the top-level loads. Not built yet (the DCO core's
+       layout readies the core and its loads).
+   * - DR32
+     - 24 of the DCO's 125 devices have finger widths off the kit's 5 nm grid, which the PCells
+       snap, so LVS would disagree with the schematic.
+     - serious
+     - Finger counts on the grid, each path from one repeated unit device.
+     - LVS of the drawn core. Not built yet (the DCO core's layout).
+   * - DR33
+     - The falling-edge decision path from ``fast`` through the filter's adders and the sequencer
+       takes 14.9 ns on the slow library against 10 ns.
+     - serious
+     - Both outcomes of each decision computed a period early, ``fast`` only selecting.
+     - ``make sta`` at slow and fast with a 5 % derate. Not built yet (the logic's repairs).
+   * - DR34
+     - A reset during tracking applies code 0 to a running ring for one to two periods, and every
+       check is off during reset.
+     - serious
+     - Band, fine and track held until ``en`` has fallen; checks kept on through reset.
+     - cocotb reset mid-tracking with the invariants on. Not built yet (the logic's repairs).
+   * - DR35
+     - Auto-relock latches the ratio on every start, so a written ratio without a go is taken by a
+       relock.
+     - serious
+     - The ratio is latched only when a go is accepted.
+     - cocotb case. Not built yet (the logic's repairs).
+   * - DR36
+     - The kept-bit counter misses a search restarted by a go, and the harness drives its plant
+       from the search word, not from ``band_sel`` and ``fine``.
+     - serious
+     - Count every search-to-hold change without ``search_done``; drive the plant from the codes.
+     - A test patch that puts the DR6 bug back. Not built yet (the logic's repairs).
+   * - DR37
+     - A bounced go is lost, and the go path is unconstrained in timing.
+     - minor
+     - ``go`` as its own asynchronous clock; the shortest accepted go in the datasheet.
+     - cocotb bounce case and the go path's timing. Not built yet (the logic's repairs).
