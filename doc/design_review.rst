@@ -403,3 +403,12 @@ budget.
      - minor
      - ``go`` as its own asynchronous clock; the shortest accepted go in the datasheet.
      - cocotb bounce case and the go path's timing. Not built yet (the logic's repairs).
+   * - DR46
+     - Loss of lock is seen only by the monitor and a saturated code. Locked at N = 18 at typical
+       in the model, a -1.2 % step of the DCO's frequency swings the phase to +7.7 ns and back over
+       some 250 periods with lock high and no monitor flag.
+     - serious
+     - Loss-of-lock detection that sees an uncaptured phase, fast recapture, and the output gate's
+       behaviour meanwhile decided.
+     - Model and cocotb frequency steps of -4.8 to +4.8 % at N = 9 and 18. Not built yet (the
+       logic's repairs).
