@@ -7,15 +7,21 @@ import sys
 import numpy as np
 
 from .dco import DcoTable, TableError
-from .logic import GEARS
-from .loop import locked_loop, relock, cold_start, run_to_gear
+from .logic import GEARS, Controller
+from .loop import Loop, locked_loop, relock, cold_start, run_to_gear
+from .plant import Plant
 
 REFERENCE_PERIOD = 20e-9
 
 # relock stress set
-GO_PHASES = tuple((index + 0.5) / 16 for index in range(16))
+# The logic samples go on reference edges, so every go phase folds into one of the two cases just
+# before and just after a falling edge.
+GO_PHASES = (0.49, 0.51)
 RESTART_ERRORS = (0.0, 80e-12, -80e-12)
 RESIDUALS = tuple((index + 0.5) / 8 for index in range(8))
+OFFSETS = (-20e-12, 0.0, 20e-12)
+# reference jitter (rms, seed)
+JITTERS = ((0.0, 0),) + tuple((rms, seed) for rms in (1e-12, 3e-12) for seed in (1, 2, 3))
 RELOCK_PERIODS = 60
 
 # jitter transfer: 0.2 to 12.5 MHz on a 50 kHz grid, averaged over the target's place in a fine step
@@ -65,30 +71,122 @@ def worst(cycles, periods):
     return max(periods + 1 if value is None else value for value in cycles)
 
 
-def relock_cycles(table, restart_error=0.0, ratio_from=9, ratio_to=18, phases=GO_PHASES,
-                  restart_errors=RESTART_ERRORS, residuals=RESIDUALS, periods=RELOCK_PERIODS):
-    """Worst relock from tracking at ratio_from to lock at ratio_to over the stress set.
+class JitteredPlant(Plant):
+    """A plant whose every reference edge comes late by a fresh normal sample (white reference jitter, seeded).
+
+    Unlike the plant's own jitter_ps, which delays the DCO and accumulates, each sample moves one
+    reference edge only. A comparison sees both of its edges, the one that releases the ring and the
+    one it is compared with, and a restart sees the edge that releases the ring.
+    """
+
+    def __init__(self, table, ratio, restart_error=0.0, reference_jitter=0.0, seed=1, **options):
+        super().__init__(table, ratio, restart_error, **options)
+        self.reference_jitter = reference_jitter
+        self.reference_random = np.random.default_rng(seed)
+
+    def edge_delay(self):
+        if not self.reference_jitter:
+            return 0.0
+        return self.reference_jitter * self.reference_random.standard_normal()
+
+    def comparison(self, word, track):
+        released, compared = self.edge_delay(), self.edge_delay()
+        f = self.frequency(word, track)
+        if f <= 0:
+            self.phase = math.inf
+            return False
+        self.phase = (self.ratio / f + self.restart_error + released - compared + self._noise()
+                      - self.reference_period)
+        return self.phase < self.offset
+
+    def restart(self, word, track):
+        shift = self.frequency(word, track) * self.edge_delay()
+        super().restart(word, track)
+        self.cycles -= shift
+        self.cycles_at_reference -= shift
+
+    def period(self, word, track, reference_delay=0.0):
+        return super().period(word, track, reference_delay + self.edge_delay())
+
+
+def stressed_locked_loop(table, ratio, restart_error=0.0, offset=0.0, jitter=0.0, seed=1, settle=20, limit=120,
+                         idle=3):
+    """A loop on a JitteredPlant with a detector offset, locked from a stopped ring and tracking settle periods more."""
+    plant = JitteredPlant(table, ratio, restart_error, jitter, seed, offset=offset)
+    loop = Loop(plant, Controller(ratio=ratio))
+    loop.run(idle)
+    loop.go(ratio, 0.25)
+    if loop.run_until_lock(limit) is None:
+        raise RuntimeError(f"no lock at N = {ratio} within {limit} periods")
+    loop.run(settle)
+    return loop
+
+
+def relock_cases(table, restart_error=0.0, ratio_from=9, ratio_to=18, phases=GO_PHASES,
+                 restart_errors=RESTART_ERRORS, residuals=RESIDUALS, offsets=OFFSETS, jitters=JITTERS,
+                 periods=RELOCK_PERIODS):
+    """Relock from tracking at ratio_from to lock at ratio_to over the stress set, one (cycles, case) a run.
 
     The set crosses go strobes at every phase in `phases` (fractions of a reference period) with every
-    restart error in restart_errors and the corner's own, and with the table scaled so that the search
-    for ratio_to ends at each place in `residuals` of a fine step above the target. A case that has not
-    locked by the end of its run counts as periods + 1.
+    restart error in restart_errors and the corner's own, every detector offset in `offsets` and every
+    reference jitter (rms, seed) in `jitters`, and with the table scaled so that the search for ratio_to
+    ends at each place in `residuals` of a fine step above the target that the search aims at. An offset
+    moves that target as a restart error of the other sign does. cycles is None for a run that has not
+    locked by its end.
     """
     errors = sorted(set(restart_errors) | {restart_error})
-    cases = []
     for error in errors:
-        for place in residuals:
-            scaled = table.scaled(residual_scale(table, ratio_to, error, place))
-            try:
-                locked = locked_loop(scaled, ratio_from, error)
-            except RuntimeError:
-                # no lock at ratio_from to relock from, so no go of this case ever locks
-                cases += [None] * len(phases)
-                continue
-            for phase in phases:
-                loop = relock(scaled, ratio_from, ratio_to, error, phase, periods=periods, locked=locked)
-                cases.append(loop.lock_cycles())
-    return worst(cases, periods)
+        for offset in offsets:
+            for place in residuals:
+                scaled = table.scaled(residual_scale(table, ratio_to, error - offset, place))
+                for jitter, seed in jitters:
+                    case = {"restart_error": error, "offset": offset, "residual": place, "jitter": jitter,
+                            "seed": seed}
+                    try:
+                        locked = stressed_locked_loop(scaled, ratio_from, error, offset, jitter, seed)
+                    except RuntimeError:
+                        # no lock at ratio_from to relock from, so no go of this case ever locks
+                        for phase in phases:
+                            yield None, dict(case, phase=phase)
+                        continue
+                    for phase in phases:
+                        loop = relock(scaled, ratio_from, ratio_to, error, phase, periods=periods, locked=locked)
+                        yield loop.lock_cycles(), dict(case, phase=phase)
+
+
+def worst_case(cases, periods):
+    """The largest lock time of (cycles, case) pairs and the first case that gives it; None counts as periods + 1."""
+    found = None
+    for cycles, case in cases:
+        value = periods + 1 if cycles is None else cycles
+        if found is None or value > found[0]:
+            found = (value, case)
+    if found is None:
+        raise ValueError("no cases")
+    return found
+
+
+def describe_case(case):
+    """One line of a stress case's parameters in ps and periods."""
+    return (f"go at {case['phase']:g} of a period, restart error {case['restart_error'] * 1e12:+.0f} ps, "
+            f"detector offset {case['offset'] * 1e12:+.0f} ps, residual {case['residual']:g} fine step, "
+            f"reference jitter {case['jitter'] * 1e12:g} ps rms (seed {case['seed']})")
+
+
+def relock_worst(table, restart_error=0.0, periods=RELOCK_PERIODS, **stress):
+    """Worst relock over the stress set and its case, as worst_case() gives them."""
+    return worst_case(relock_cases(table, restart_error, periods=periods, **stress), periods)
+
+
+def relock_cycles(table, restart_error=0.0, ratio_from=9, ratio_to=18, phases=GO_PHASES,
+                  restart_errors=RESTART_ERRORS, residuals=RESIDUALS, periods=RELOCK_PERIODS,
+                  offsets=OFFSETS, jitters=JITTERS):
+    """Worst relock from tracking at ratio_from to lock at ratio_to over the stress set of relock_cases().
+
+    A case that has not locked by the end of its run counts as periods + 1.
+    """
+    return relock_worst(table, restart_error, periods, ratio_from=ratio_from, ratio_to=ratio_to, phases=phases,
+                        restart_errors=restart_errors, residuals=residuals, offsets=offsets, jitters=jitters)[0]
 
 
 def injected_relock(table, ratio_from, ratio_to, steps, restart_error=0.0, go_at=0.25, periods=RELOCK_PERIODS,
@@ -234,7 +332,8 @@ def phase_step_response(table, ratio=18, restart_error=0.0, step=STEP, settle=20
 def corner_figures(table, restart_error=0.0):
     """Every figure of the model at one corner, from its DCO table and measured restart error."""
     figures = dict(table.figures())
-    figures["relock_cycles"] = relock_cycles(table, restart_error)
+    figures["relock_cycles"], case = relock_worst(table, restart_error)
+    print(f"# relock_cycles worst case: {describe_case(case)}")
     figures["relock_injected_cycles"] = injected_relock_cycles(table, restart_error)
     figures["lock_cycles"] = lock_cycles(table, restart_error)
     # A table on which the filter never reaches its final gear has no tracking bandwidth, and the

@@ -490,10 +490,90 @@ def test_replayed_step_without_a_finite_start_fails(table, decisions, last_phase
         replayed_step_response(table, 9, 200, decisions, last_phase, 100e-12, 5)
 
 
-def test_a_table_that_never_locks_gives_failing_figures_not_an_error():
+# relock stress set
+
+def test_reference_jitter_moves_each_edge_and_does_not_accumulate(table):
+    word, track, rms, seed = 3 << 7 | 40, 64, 3e-12, 4
+    f = table.frequency(word, track)
+    ratio = 18
+    # a table scaled so that N DCO periods are exactly one reference period
+    exact = table.scaled(ratio / (T * f))
+    plant = figures.JitteredPlant(exact, ratio, 30e-12, rms, seed)
+    samples = rms * np.random.default_rng(seed).standard_normal(41)
+    plant.restart(word, track)
+    phases = []
+    for _ in range(40):
+        plant.period(word, track)
+        phases.append(plant.phase)
+    # the ring starts late by the first edge's sample, and each later edge moves only its own decision
+    assert np.allclose(phases, 30e-12 + samples[0] - samples[1:], atol=1e-16)
+    assert np.std(phases) < 2 * rms
+
+
+def test_comparison_sees_both_reference_edges(table):
+    word, rms, seed = 4 << 7, 2e-12, 7
+    f = table.frequency(word)
+    released, compared = rms * np.random.default_rng(seed).standard_normal(2)
+    plant = figures.JitteredPlant(table, 18, -10e-12, rms, seed)
+    fast = plant.comparison(word, 64)
+    assert plant.phase == pytest.approx(18 / f - 10e-12 + released - compared - T, abs=1e-18)
+    assert fast == (plant.phase < 0)
+
+
+def test_jittered_plant_without_jitter_is_the_plant(table):
+    word, track = 2 << 7 | 11, 70
+    plain, jittered = Plant(table, 12, 20e-12, offset=5e-12), figures.JitteredPlant(table, 12, 20e-12, 0.0, 3,
+                                                                                     offset=5e-12)
+    assert plain.comparison(word, track) == jittered.comparison(word, track)
+    assert plain.phase == jittered.phase
+    plain.restart(word, track)
+    jittered.restart(word, track)
+    for _ in range(5):
+        assert plain.period(word, track, 1e-12) == jittered.period(word, track, 1e-12)
+        assert plain.phase == jittered.phase
+
+
+@pytest.mark.parametrize("offset", [-60e-12, 60e-12])
+def test_offset_moves_the_search_target_as_a_restart_error_of_the_other_sign(table, offset):
+    # 60 ps is more than one fine step of this table, so the word must move, and a late threshold
+    # keeps more bits
+    loop = figures.stressed_locked_loop(table, 18, 30e-12, offset, settle=0)
+    word = loop.logic.code_word
+    assert word == figures.search_residual(table, 18, 30e-12 - offset)[0]
+    plain = figures.search_residual(table, 18, 30e-12)[0]
+    assert word > plain if offset > 0 else word < plain
+
+
+def test_worst_case_picks_the_largest_and_its_case_in_both_orders():
+    first, second = {"name": "first"}, {"name": "second"}
+    assert figures.worst_case([(31, first), (38, second)], 60) == (38, second)
+    assert figures.worst_case([(38, second), (31, first)], 60) == (38, second)
+    assert figures.worst_case([(38, first), (None, second)], 60) == (61, second)
+    assert figures.worst_case([(None, first), (38, second)], 60) == (61, first)
+    with pytest.raises(ValueError):
+        figures.worst_case([], 60)
+
+
+def test_relock_cases_cross_every_parameter(table):
+    stress = {"phases": (0.49, 0.51), "restart_errors": (0.0,), "residuals": (0.5,), "offsets": (-20e-12, 20e-12),
+              "jitters": ((0.0, 0), (3e-12, 2))}
+    cases = list(figures.relock_cases(table, 40e-12, **stress))
+    assert len(cases) == 2 * 2 * 2 * 2
+    keys = {(case["restart_error"], case["offset"], case["jitter"], case["seed"], case["phase"]) for _, case in cases}
+    assert len(keys) == len(cases)
+    assert all(cycles is not None and 30 <= cycles <= 45 for cycles, _ in cases)
+    worst, case = figures.relock_worst(table, 40e-12, **stress)
+    assert worst == max(cycles for cycles, _ in cases)
+    assert figures.relock_cycles(table, 40e-12, **stress) == worst
+    text = figures.describe_case(case)
+    assert f"offset {case['offset'] * 1e12:+.0f} ps" in text and f"go at {case['phase']:g}" in text
+
+
+def test_a_table_that_never_locks_gives_failing_figures_not_an_error(capsys):
     # every code runs far below 450 MHz, so the loop locks at no ratio
     slow = DcoTable(binary_bands()).scaled(0.2)
     found = figures.corner_figures(slow, 0.0)
+    assert "# relock_cycles worst case: go at" in capsys.readouterr().out
     assert found["relock_cycles"] == figures.RELOCK_PERIODS + 1
     assert found["relock_injected_cycles"] == figures.RELOCK_PERIODS + 1
     assert found["lock_cycles"] == figures.RELOCK_PERIODS + 1
