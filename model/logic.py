@@ -50,7 +50,8 @@ class Controller:
 
         # ctrl_sequencer
         self.go_toggle = 0
-        self.go_sync = [0, 0, 0]
+        self.go_capture = 0
+        self.go_sync = [0, 0]
         self.state = IDLE
         self.go_waiting = False
         self.hold_long = False
@@ -141,7 +142,7 @@ class Controller:
         word_final = (self.word & ~1) | int(fast)
 
         # sequencer, combinational
-        go_edge = self.go_sync[2] != self.go_sync[1]
+        go_edge = self.go_sync[1] != self.go_sync[0]
         searching = self.state in (HOLD, SEARCH, WARM)
         request = go_edge or self.go_waiting
         accept = request and not searching
@@ -286,7 +287,7 @@ class Controller:
             self.wait_count = 0
         elif self.wait_count != LOCK_TIMEOUT:
             self.wait_count += 1
-        self.go_sync = [self.go_toggle, self.go_sync[0], self.go_sync[1]]
+        self.go_sync = [self.go_capture, self.go_sync[0]]
         self.state = state_next
 
         # search registers
@@ -340,8 +341,12 @@ class Controller:
         return self
 
     def rising(self):
-        """One rising reference edge: hold's clear and the monitor's window sequence. Returns (opened, closed)."""
+        """One rising reference edge: hold's clear, the go synchroniser's first flop and the monitor's window sequence.
+
+        Returns (opened, closed).
+        """
         was_open = self.window
+        self.go_capture = self.go_toggle
         if self.state in (HOLD, SEARCH, WARM):
             self.hold = False
 

@@ -3,7 +3,10 @@
 // Start-up sequencer, clocked on the falling reference edge so that run and
 // track_mode never change near the rising edges that ring_enable acts on.
 // A go toggles a flop, crosses a two-flop synchroniser and is taken as one
-// request, which waits while a search or warm restart runs. A search holds
+// request, which waits while a search or warm restart runs. The
+// synchroniser's first flop is on the rising edge and its last on the
+// falling edge, so a go is taken on the second falling edge after the first
+// rising edge that sees it. A search holds
 // the ring stopped, steps the successive approximation every second period
 // and hands over to tracking. A warm start holds the ring stopped the same
 // way and then tracks from the stored word. Failed attempts are retried up
@@ -52,7 +55,8 @@ module ctrl_sequencer #(
     localparam logic [2:0] WARM   = 3'd5;
 
     logic       go_toggle;
-    logic [2:0] go_sync;
+    logic       go_capture;
+    logic [1:0] go_sync;
     logic       go_edge;
     logic       request;
     logic       accept;
@@ -76,14 +80,23 @@ module ctrl_sequencer #(
             go_toggle <= ~go_toggle;
     end
 
-    always_ff @(negedge clk or negedge rst_n) begin
+    // Half a period is ample for the first flop to settle at 50 MHz, and it
+    // saves a period for a go that comes after a falling edge.
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            go_sync <= 3'b000;
+            go_capture <= 1'b0;
         else
-            go_sync <= {go_sync[1:0], go_toggle};
+            go_capture <= go_toggle;
     end
 
-    assign go_edge   = go_sync[2] ^ go_sync[1];
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            go_sync <= 2'b00;
+        else
+            go_sync <= {go_sync[0], go_capture};
+    end
+
+    assign go_edge   = go_sync[1] ^ go_sync[0];
     assign searching = (state == HOLD) || (state == SEARCH) || (state == WARM);
     assign request   = go_edge || go_waiting;
     assign accept    = request && !searching;

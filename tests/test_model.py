@@ -242,8 +242,16 @@ def test_relock_resets_and_counts_from_go(table):
     trace = loop.arrays()
     assert not trace["lock"][2] and trace["state"][2] == logic.HOLD
     assert loop.logic.n == 18 and loop.lock_cycles() is not None
-    # a go late in the period is sampled one falling edge later
-    assert relock(table, 9, 18, 0.0, 0.75, periods=60).lock_cycles() == loop.lock_cycles() + 1
+    # the synchroniser's first flop takes go on the next rising edge, so a go late in the period is
+    # taken on the same falling edge
+    assert relock(table, 9, 18, 0.0, 0.75, periods=60).lock_cycles() == loop.lock_cycles()
+
+
+@pytest.mark.parametrize("at", [0.01, 0.49, 0.51, 0.99])
+def test_go_is_taken_on_the_third_falling_edge_of_its_period(table, at):
+    loop = relock(table, 9, 18, 0.0, at, periods=6)
+    states = loop.arrays()["state"].tolist()
+    assert states[:2] == [logic.TRACK, logic.TRACK] and states[2] == logic.HOLD
 
 
 def test_injected_error_sets_the_frequency_at_tracking_start(table):
