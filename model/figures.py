@@ -79,10 +79,10 @@ class JitteredPlant(Plant):
     one it is compared with, and a restart sees the edge that releases the ring.
     """
 
-    def __init__(self, table, ratio, restart_error=0.0, reference_jitter=0.0, seed=1, **options):
+    def __init__(self, table, ratio, restart_error=0.0, reference_jitter=0.0, reference_seed=1, **options):
         super().__init__(table, ratio, restart_error, **options)
         self.reference_jitter = reference_jitter
-        self.reference_random = np.random.default_rng(seed)
+        self.reference_random = np.random.default_rng(reference_seed)
 
     def edge_delay(self):
         if not self.reference_jitter:

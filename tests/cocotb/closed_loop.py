@@ -38,9 +38,10 @@ class Case:
 
 
 async def open_loop(dut, name, ratio=18, table=None, ctrl=OUT_EN, restart_error=0.0, jitter_ps=0.0,
-                    latency="half"):
+                    latency="half", offset=0.0, reference_jitter_ps=0.0, seed=1):
     table = table or plants.typical_table()
-    loop = Loop(plants.factory(table, restart_error, jitter_ps)(ratio), dut, latency)
+    plant = plants.factory(table, restart_error, jitter_ps, seed, offset, reference_jitter_ps)(ratio)
+    loop = Loop(plant, dut, latency)
     await loop.begin()
     await loop.write(ADDR_CTRL, ctrl)
     await loop.write(ADDR_RATIO, ratio)
@@ -112,6 +113,52 @@ async def relock_stress(dut, latency, jitter_ps, restart_ps):
     dut._log.info("figure %s_periods = %s", name, periods)
     await check_locked_count(loop, case, 18, "N = 18", 100)
     case.finish()
+
+
+# Relock over the corners of the model's stress set: go just before and just after a falling
+# reference edge, the detector's offset at -20, 0 and +20 ps, the restart error at +-80 ps, and the
+# search ending near either end of a fine step, first without jitter and then with 3 ps rms of
+# reference jitter in three seeds. The falling edge is 10 ns after the rising one.
+GO_BEFORE_FALL_PS, GO_AFTER_FALL_PS = 9800, 10200
+
+
+async def relock_case(dut, name, go_ps, offset_ps, restart_ps, place, reference_jitter_ps=0.0, seed=1):
+    offset, restart_error = offset_ps * 1e-12, restart_ps * 1e-12
+    table = plants.with_residual(plants.typical_table(), 18, restart_error, offset, place)
+    loop, case = await open_loop(dut, name, 9, table=table, restart_error=restart_error, offset=offset,
+                                 reference_jitter_ps=reference_jitter_ps, seed=seed)
+    await lock_at(loop, case, 9, "N = 9")
+    await loop.periods(20)
+    await loop.write(ADDR_RATIO, 18)
+    searches = loop.searches
+    t_go = await loop.go(delay_ps=go_ps)
+    periods = await loop.wait_lock(t_go, RELOCK_LIMIT)
+    dut._log.info("figure %s_periods = %s", name, periods)
+    if periods is not None:
+        # the model counts the rising edges after go up to the first that finds lock high
+        dut._log.info("figure %s_cycles = %d", name, round(periods + 0.5 + go_ps / PERIOD_PS))
+    case.check(periods is not None and periods <= RELOCK_LIMIT,
+               f"relock 9 to 18: {periods} periods from go (limit {RELOCK_LIMIT})")
+    case.check(loop.searches == searches + 1, f"one search ({loop.searches - searches})")
+    await check_locked_count(loop, case, 18, "N = 18", 60)
+    case.finish()
+
+
+@cocotb.test()
+@cocotb.parametrize(go=["before_fall", "after_fall"], offset_ps=[-20, 0, 20], restart_ps=[80, -80])
+async def relock_stress_set(dut, go, offset_ps, restart_ps):
+    place = 0.0625 if restart_ps > 0 else 0.9375
+    go_ps = GO_BEFORE_FALL_PS if go == "before_fall" else GO_AFTER_FALL_PS
+    await relock_case(dut, f"relock_set_{go}_{offset_ps}ps_offset_{restart_ps}ps", go_ps, offset_ps, restart_ps,
+                      place)
+
+
+@cocotb.test()
+@cocotb.parametrize((("offset_ps", "restart_ps", "place"), [(-20, 80, 0.0625), (20, -80, 0.9375)]),
+                    seed=[1, 2, 3])
+async def relock_stress_set_jittered(dut, offset_ps, restart_ps, place, seed):
+    name = f"relock_set_jitter_3ps_seed{seed}_{offset_ps}ps_offset_{restart_ps}ps"
+    await relock_case(dut, name, GO_AFTER_FALL_PS, offset_ps, restart_ps, place, 3.0, seed)
 
 
 # A restart error of 150 ps leaves about 3 fine steps (0.75 %) to the tracking filter. That is

@@ -8,7 +8,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model.dco import DcoTable  # noqa: E402
-from model.plant import Plant, dco_edges  # noqa: E402,F401
+from model.figures import JitteredPlant, residual_scale  # noqa: E402
+from model.plant import dco_edges  # noqa: E402,F401
 
 TABLE = ROOT / "tests" / "cases" / "logic_dco_typical.json"
 
@@ -21,8 +22,15 @@ def scaled(table, factor):
     return table.scaled(factor)
 
 
-def factory(table, restart_error=0.0, jitter_ps=0.0, seed=1):
-    return lambda ratio: Plant(table, ratio, restart_error, jitter_ps=jitter_ps, seed=seed)
+def factory(table, restart_error=0.0, jitter_ps=0.0, seed=1, offset=0.0, reference_jitter_ps=0.0):
+    """Plants with the DCO's own jitter_ps, a detector offset and white reference jitter, all seeded."""
+    return lambda ratio: JitteredPlant(table, ratio, restart_error, reference_jitter_ps * 1e-12, seed,
+                                       offset=offset, jitter_ps=jitter_ps, seed=seed)
+
+
+def with_residual(table, ratio, restart_error, offset, place):
+    """The table scaled so that the search for ratio ends `place` of a fine step above the target it aims at."""
+    return table.scaled(residual_scale(table, ratio, restart_error - offset, place))
 
 
 def word_for(table, frequency_hz):
