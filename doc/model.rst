@@ -107,7 +107,8 @@ and ``rising()`` as the RTL does on its clock edges. The values that verificatio
    * - Item
      - Value
    * - go to the start of a search or warm restart
-     - the third falling edge after the go strobe
+     - the second falling edge after the first rising edge that follows the go strobe, since the
+       synchroniser's first flop is on the rising edge and its last on the falling edge
    * - ring held stopped before the first run
      - one period, from tracking too, where the sequencer waits one period more (``hold_long``)
        because ``ring_enable`` stops the ring two edges after ``track_mode`` falls
@@ -235,16 +236,23 @@ Figures
 corner's DCO table and its measured restart error.
 
 ``relock_cycles`` is the worst relock from tracking at N = 9 to lock at N = 18 over a stress set of
-384 cases or more. It crosses go strobes at 16 phases over one reference period with restart errors
-of 0, +80 ps, -80 ps and the corner's own, and with the table scaled so that the search ends 1/16,
-3/16 and so on to 15/16 of a fine step above the target. Each case runs 60 periods after go, and a
-case that has not locked by then counts as 61. ``lock_cycles`` is the worst cold start at N = 18 over
-the same 16 go phases at the corner's restart error.
+1,344 cases, or 1,008 where the corner's restart error is one of the set's. The logic takes go on
+reference edges, so every go phase folds into one of two cases, and the set has go strobes just
+before and just after a falling edge (0.49 and 0.51 of a period after the rising edge). It crosses
+them with restart errors of 0, +80 ps, -80 ps and the corner's own, detector offsets of -20, 0 and
++20 ps, no reference jitter and random reference jitter of 1 and 3 ps rms in seeds 1, 2 and 3, and a
+table scaled so that the search ends 1/16, 3/16 and so on to 15/16 of a fine step above the target
+it aims at. An offset moves that target as a restart error of the other sign does. The reference
+jitter delays each reference edge by its own normal sample (``JitteredPlant``), so unlike the
+plant's ``jitter_ps`` it does not accumulate, and a comparison sees both of its edges. Each case
+runs 60 periods after go, and a case that has not locked by then counts as 61. The worst case's
+parameters are printed as a comment line. ``lock_cycles`` is the worst cold start at N = 18 over the
+same two go phases at the corner's restart error.
 
 ``relock_injected_cycles`` is the margin case of the design review's DR5, which a deterministic
 search cannot produce. When tracking starts, the DCO is scaled so that the calibrated word runs at
 the search's target plus 1 fine step (with the corner's restart error and with -80 ps) or minus 2
-fine steps. It is the worst over both directions between N = 9 and N = 18 and the 16 go phases.
+fine steps. It is the worst over both directions between N = 9 and N = 18 and the two go phases.
 
 ``tracking_bw_mhz`` is the -3 dB point of the jitter transfer in the final gear. The reference edge
 is moved by a 2 ps sine at 19 frequencies from 0.2 to 12.5 MHz, each a whole number of cycles in a
