@@ -615,3 +615,18 @@ opening. A monitor that compared only every other read passed them with the wind
 reset and missed the 20-period limit (21 to 25 periods) with the other (``python3 benches/logic.py
 --cases reference_step_in_window`` on a patched copy of ``rtl/freq_monitor.sv``, not kept). The
 step points now cover two window spacings, eighteen in all.
+
+Relock under the harder stress set
+----------------------------------
+
+The relock stress set was cut to two go phases, just before and just after a falling edge, and its
+cases spent on detector offsets of -20, 0 and +20 ps and seeded reference jitter of 1 and 3 ps rms.
+On the committed slow table (restart error -36 ps) the model's worst relock then rose from 38 to 40
+cycles (``python3 -m model.figures tests/cases/dco_table_slow.json --restart-error-ps -36``, model).
+The worst cases were gos just after a falling edge with the offset adding to an 80 ps restart
+error. The go synchroniser's first flip-flop was on the falling edge, so a go just after that edge
+waited a whole period more. The first flip-flop now clocks on the rising edge and the last stays on
+the falling edge, so a go anywhere in a period is taken on the same falling edge, and the worst
+relock reads 37, 38 and 37 at typical, slow and fast on the committed tables. Locking at the first
+captured gear 2 decision without waiting for the first monitor read was tried in the model and not
+kept: the worst cases are limited by the gears reaching capture, so it left them unchanged.
