@@ -29,8 +29,8 @@ BENCHES = {
     "restart": ("restart.py", ["--cases", "restart_high_band_fine0,restart_low_band_fine0,band_trial_overspeed"],
                 ["restart_error_abs_max_ps", "wrong_readings", "failures"]),
 }
-# the divider runs at 1.1 times the DCO's measured code 0 when that is under 1.3 GHz, and the
-# restart bench reads the tuning curve that the DCO bench writes
+# the divider takes code 0 from the tuning curve that the DCO bench writes at the same corner, and
+# runs at 1.1 times it when it is under 1.3 GHz; the restart bench takes its codes from that curve
 NEEDS = {"divider": "dco_core_tune", "restart": "dco_core_tune"}
 
 
@@ -40,7 +40,7 @@ def help_text(script):
     return result.stdout + result.stderr
 
 
-def command(bench, corner, out, results):
+def command(bench, corner, out):
     script, extra, _ = BENCHES[bench]
     path = spicebench.ROOT / "benches" / script
     if not path.is_file():
@@ -53,13 +53,8 @@ def command(bench, corner, out, results):
     if folder is None:
         return None, f"{script} takes no run folder, so two corners would share one"
     arguments += [folder, str(out / corner / bench)]
-    if bench == "divider" and bench in NEEDS:
-        figures = results.get((NEEDS[bench], corner), {}).get("figures", {})
-        code0 = figures.get("f_fastest_mhz", figures.get("fastest_mhz"))
-        if code0 is not None:
-            arguments += ["--code0", f"{code0 * 1e6:.6g}"]
-    if bench == "restart" and "--tuning" in text:
-        arguments += ["--tuning", str(out / corner / "dco_core_tune" / f"tuning_curve_{corner}.csv")]
+    if bench in NEEDS and "--tuning" in text:
+        arguments += ["--tuning", str(out / corner / NEEDS[bench] / f"tuning_curve_{corner}.csv")]
     return arguments, None
 
 
@@ -85,7 +80,7 @@ def run_all(benches, corners, out, jobs):
                 break
             key = ready[0]
             pending.remove(key)
-            arguments, problem = command(key[0], key[1], out, results)
+            arguments, problem = command(key[0], key[1], out)
             if problem:
                 results[key] = {"exit": None, "problem": problem, "figures": {}, "seconds": 0.0}
                 continue

@@ -1,28 +1,42 @@
 #!/usr/bin/env python3
 """Divider testbench: first edge after a restart, steady ratio and power, and every ratio at speed."""
 import argparse
+import csv
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicebench  # noqa: E402
+from restart import read_curve  # noqa: E402
+from spicebench import ROOT, BenchError  # noqa: E402
 
 RATIOS = (9, 12, 16, 18)
 FREQUENCIES = (450e6, 900e6, 1.5e9)
 # both ends of N at both ends of the clock range, power at the nominal top
 REDUCED = ((9, 450e6), (18, 450e6), (9, 1.5e9), (18, 1.5e9), (18, 900e6))
 ALL_RATIOS = tuple(range(9, 19))
-# DCO code 0 by corner; the others take the 1.3 GHz cap, the harder case
-CODE0 = {"typical": 1.478e9, "slow": 1.03e9}
 TRIAL_CAP = 1.3e9
 CLEAR_TIME = 10e-9
 EDGE = 50e-12
 STEADY_EDGES = 2
 
 
-def at_speed(corner, code0=None):
-    """1.1 times the lower of the fastest search trial and the DCO's code 0."""
-    return 1.1 * min(TRIAL_CAP, code0 or CODE0.get(corner, TRIAL_CAP))
+def at_speed(code0):
+    """1.1 times the lower of the fastest search trial and the DCO's code 0, as measured."""
+    if code0 is None or not code0 > 0:
+        raise BenchError(f"no measured code 0 ({code0}) for the at-speed run")
+    return 1.1 * min(TRIAL_CAP, code0)
+
+
+def code0_from_curve(path, corner):
+    """DCO code 0 in Hz from a dco_core_tune.py tuning-curve CSV of this corner."""
+    path = Path(path)
+    curve = read_curve(path)
+    with open(path) as handle:
+        corners = {row["corner"] for row in csv.DictReader(handle)}
+    if corners != {corner}:
+        raise BenchError(f"{path} holds corners {sorted(corners)}, not {corner}")
+    return curve[0][0][1]
 
 
 def schedule(ratio, period):
@@ -131,21 +145,6 @@ def deck(corner, ratio, frequency, header, netlist, vdd):
     return "\n".join(lines), info
 
 
-def simulate(text, name, folder):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
-                         capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    values = {}
-    for line in run.stdout.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    return run.returncode, values
-
-
 def measures():
     names = ["dco_first", "div_first", "div_first_fall", "dco_restart", "div_restart",
              "div_last", "div_clear_max", "div_reset_max", "supply_current"]
@@ -201,10 +200,19 @@ def main():
     parser.add_argument("--at-speed", action="store_true",
                         help="every ratio from 9 to 18 at 1.1 times the lower of 1.3 GHz and code 0")
     parser.add_argument("--code0", type=float, help="DCO code 0 at this corner in Hz, for --at-speed")
+    parser.add_argument("--tuning", help="the DCO run's tuning-curve CSV that gives code 0 for --at-speed "
+                        "(default runs/dco_core/tuning_curve_CORNER.csv)")
     args = parser.parse_args()
 
     if args.at_speed:
-        frequency = at_speed(args.corner, args.code0)
+        try:
+            code0 = args.code0 or code0_from_curve(
+                args.tuning or ROOT / "runs" / "dco_core" / f"tuning_curve_{args.corner}.csv", args.corner)
+            frequency = at_speed(code0)
+        except BenchError as error:
+            print(f"divider: {error}", file=sys.stderr)
+            return 2
+        print(f"code0_mhz = {code0 / 1e6:.1f}")
         print(f"at_speed_mhz = {frequency / 1e6:.1f}")
         cases = [(ratio, frequency) for ratio in args.ratios or ALL_RATIOS]
     elif args.full or args.ratios or args.frequencies:

@@ -6,6 +6,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import crossings  # noqa: E402
 import divider  # noqa: E402
+from spicebench import BenchError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 PERIOD = 1 / 1.43e9
 
@@ -64,11 +67,40 @@ def test_divider_missing_measure_fails():
 
 
 def test_at_speed_takes_the_lower_of_cap_and_code0():
-    assert divider.at_speed("typical") == pytest.approx(1.43e9)
-    assert divider.at_speed("slow") == pytest.approx(1.133e9)
-    assert divider.at_speed("fast_hot_low") == pytest.approx(1.43e9)
-    assert divider.at_speed("fast", code0=1.2e9) == pytest.approx(1.32e9)
-    assert divider.at_speed("slow", code0=1.6e9) == pytest.approx(1.43e9)
+    assert divider.at_speed(1.5706e9) == pytest.approx(1.43e9)
+    assert divider.at_speed(1.12e9) == pytest.approx(1.232e9)
+    assert divider.at_speed(1.2e9) == pytest.approx(1.32e9)
+    assert divider.at_speed(2.1632e9) == pytest.approx(1.43e9)
+
+
+@pytest.mark.parametrize("code0", [None, 0.0, float("nan")])
+def test_at_speed_without_a_measured_code0_fails(code0):
+    with pytest.raises(BenchError, match="code 0"):
+        divider.at_speed(code0)
+
+
+def test_code0_from_the_dco_run():
+    assert divider.code0_from_curve(CASES / "tuning_curve_slow_code0.csv", "slow") == pytest.approx(1.12e9)
+    assert divider.at_speed(divider.code0_from_curve(CASES / "tuning_curve_ladder.csv", "ladder")) == \
+        pytest.approx(1.43e9)
+
+
+def test_code0_from_another_corner_fails():
+    with pytest.raises(BenchError, match="not typical"):
+        divider.code0_from_curve(CASES / "tuning_curve_slow_code0.csv", "typical")
+
+
+def test_code0_without_a_dco_run_fails(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        divider.code0_from_curve(tmp_path / "tuning_curve_slow.csv", "slow")
+
+
+def test_crossings_give_the_divider_its_corners_tuning_curve(tmp_path):
+    arguments, problem = crossings.command("divider", "slow_cold", tmp_path)
+    assert problem is None and "--at-speed" in arguments
+    tuning = arguments[arguments.index("--tuning") + 1]
+    assert tuning == str(tmp_path / "slow_cold" / "dco_core_tune" / "tuning_curve_slow_cold.csv")
+    assert "--code0" not in arguments
 
 
 def result(exit_code, figures=None, problem=None):
