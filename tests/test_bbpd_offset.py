@@ -140,7 +140,7 @@ def test_offset_is_the_worse_history_in_either_order(after_fast, after_slow):
 
 
 def test_typical_sample_takes_half_the_old_trials():
-    # the full bisection took 9 trials a history
+    # a bisection of the whole bracket takes 9 trials a history
     figures = offset_figures(both_histories(6.2e-12, 5.1e-12), VDD)
     assert figures["trials"] <= 9
 
