@@ -194,7 +194,8 @@ def evaluate(vectors, vdd, cases):
         figures["dco_mhz"] = 1e-6 / period
         figures["steady_high_ps"] = period / 2 * 1e12
         figures["period_ps"] = period * 1e12
-        figures["load_pulse_min_pct"] = 100 * min(figures["load_high_min_ps"], figures["load_low_min_ps"]) / (period * 1e12)
+        shortest = min(figures["load_high_min_ps"], figures["load_low_min_ps"])
+        figures["load_pulse_min_pct"] = 100 * shortest / figures["period_ps"]
         figures["phase"] = ((case["leave"] - case["start"]) % period) / period
         figures["ring_stop_after_gate_ns"] = (stops[0] - figures["clk_out_last_edge"]) * 1e9
         figures["last_dco_edge_after_gate_ns"] = (running[-1] - figures["clk_out_last_edge"]) * 1e9
@@ -210,7 +211,8 @@ def judge(index, figures):
         failures.append(f"case {index}: a {shortest:.1f} ps pulse at the load, under {100 * SHORTEST_SHARE:g} % "
                         f"of the {figures['period_ps']:.1f} ps period")
     if figures["load_last_cut_ps"] > LAST_PULSE_CUT_MAX * 1e12:
-        failures.append(f"case {index}: the reset cut the last pulse at the load by {figures['load_last_cut_ps']:.1f} ps")
+        failures.append(f"case {index}: the reset cut the last pulse at the load "
+                        f"by {figures['load_last_cut_ps']:.1f} ps")
     runts = figures["load_runts"] + figures["clk_out_runts"]
     if runts:
         failures.append(f"case {index}: {runts} runts")
