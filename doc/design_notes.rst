@@ -630,3 +630,20 @@ the falling edge, so a go anywhere in a period is taken on the same falling edge
 relock reads 37, 38 and 37 at typical, slow and fast on the committed tables. Locking at the first
 captured gear 2 decision without waiting for the first monitor read was tried in the model and not
 kept: the worst cases are limited by the gears reaching capture, so it left them unchanged.
+
+Divider at speed on a fixed code 0
+----------------------------------
+
+The divider's at-speed run took code 0 from a fixed table that still held the 1.03 GHz target at
+slow, so it ran at 1.13 GHz instead of 1.1 times the measured code 0 of 1.12 GHz. The bench now
+reads code 0 from the DCO bench's tuning curve at the same corner and fails without one. At slow it
+runs at 1232 MHz and counts N = 9 to 18 right (``python3 benches/divider.py --corner slow
+--at-speed``, schematic).
+
+A control vector named after a node
+-----------------------------------
+
+A vector called ``fast`` in the detector offset bench's ngspice control loop took the place of the
+detector output's vector after every transient, so each trial would have read its own last
+decision. The behavioural-detector test caught it before any transistor run. Control vectors now use
+names that no node has (``fast_read``).
