@@ -38,6 +38,26 @@ RESTART_NODES = ("ref_clk", "en", "ref_cmp", "dco_clk", "div_clk")
 # ngspice processes side by side
 WORKERS = 2
 
+# CPU seconds of every deck that run_decks ran, by name
+DECK_CPU_SECONDS = {}
+
+# Stepped runs: a code's periods count from its second rising edge 0.6 ns after it is set (times the
+# process's slowdown where that is above 1). A code change kicks the ring's phase while the 1 kohm
+# and the bank's inverters swing the varactors, which takes up to 0.50 ns at typical for bit 6, and
+# the kicked edge reaches dco_clk up to a period later. In a run at typical with the first edge
+# counted, 0.6 ns after the change, periods that began less than one period after the change were
+# short by up to 9.7 fine steps (band 6, 32 to 63), while those that began a period or more after it
+# stayed within 0.25 steps of runs from a stopped ring. The ring's start takes four periods to come
+# within 0.02 %, so the first code skips four.
+STEPPED_SETTLE_TIME = 0.6e-9
+STEPPED_START_SKIP = 4
+STEPPED_PERIODS = 2
+
+# typical's band edges in MHz, and each process's period against typical, for period guesses
+TYPICAL_EDGES_MHZ = ((1570.3, 1047.8), (1349.4, 869.6), (1121.6, 714.1), (924.8, 584.8),
+                     (759.2, 478.0), (621.0, 390.1), (505.6, 316.9), (413.7, 259.0))
+PROCESS_SLOWDOWN = {"tt": 1.04, "ss": 1.46, "ff": 0.77}
+
 SUPERPOSITION_CODES = 8
 SUPERPOSITION_SEED = 20261220
 
@@ -326,7 +346,9 @@ def run_decks(run_dir, decks, workers=WORKERS):
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         futures = {name: pool.submit(run_ngspice, deck_folder(run_dir, name), f"{name}.sp", outputs=outputs)
                    for name, _, outputs in decks}
-        return {name: future.result()[1] for name, future in futures.items()}
+        results = {name: future.result() for name, future in futures.items()}
+    DECK_CPU_SECONDS.update({name: result[2] for name, result in results.items()})
+    return {name: result[1] for name, result in results.items()}
 
 
 def dco_decks(name, header, netlist, vdd, codes, periods, loads, parts=WORKERS, step=None):
@@ -399,6 +421,173 @@ def band_edges(run_dir, header, netlist, vdd, slowdown=1.6, track=TRACK_MID):
     loads = dco_clock_loads(Path(netlist).read_text())
     frequencies = dco_runs(run_dir, "dco_edges", header, netlist, vdd, codes, guesses, loads)
     return {band: (frequencies[(band, 0, track)], frequencies[(band, FINE_LAST, track)]) for band in range(BANDS)}
+
+
+# stepped DCO runs: one running transient per band, the fine code stepped at fixed times
+
+def typical_period(band, fine, slowdown=1.0):
+    """A period guess from typical's band edges, linear in period over the fine code, times slowdown."""
+    fastest, slowest = (1e-6 / mhz for mhz in TYPICAL_EDGES_MHZ[band])
+    return slowdown * (fastest + (slowest - fastest) * fine / FINE_LAST)
+
+
+def stepped_times(periods, settle_time=STEPPED_SETTLE_TIME, measured=STEPPED_PERIODS, start=ENABLE_TIME):
+    """Time at which each code is set, and the run's stop, from a period guess for each code.
+
+    The first code holds from time 0 through the ring's start; every later code holds for its settling
+    time, the two periods that its first counted edge may wait, and measured periods.
+    """
+    if not len(periods):
+        raise ValueError("no codes to step")
+    if not all(np.isfinite(period) and period > 0 for period in periods):
+        raise ValueError("period guesses must be positive and finite")
+    if settle_time < 0 or measured < 1:
+        raise ValueError("need a settling time >= 0 and at least one measured period")
+    times = [0.0]
+    end = start + (FIRST_EDGE_PERIODS + STEPPED_START_SKIP + measured) * periods[0]
+    for period in periods[1:]:
+        times.append(end)
+        end += settle_time + (2 + measured) * period
+    return times, end
+
+
+def stepped_deck(name, header, netlist, vdd, codes, times, stop, loads, step):
+    """One deck that starts the ring once and sets codes[k] from times[k], at one time step."""
+    if len(codes) != len(times):
+        raise ValueError("one set time per code")
+    words = {"band_sel": ([band_select(band) for band, _, _ in codes], BANDS),
+             "fine": ([fine for _, fine, _ in codes], FINE_BITS),
+             "track": ([track for _, _, track in codes], TRACK_BITS)}
+    lines = [f"* Tulvane DCO codes stepped in one run, {name}",
+             f".include {header}",
+             f".include {netlist}",
+             f".include {STANDARD_CELLS}",
+             loads,
+             "",
+             f"vvdd vdd 0 {vdd}",
+             "",
+             "* en from an inverter like ring_enable's, 100 ps edges at its input",
+             f"ven en_source 0 pulse({vdd} 0 {ENABLE_TIME - 50e-12:.4e} 100p 100p 1 2)",
+             "xen_driver en en_source vdd 0 sg13g2_inv_2",
+             "",
+             "* code levels from the logic's flip-flops"]
+    for bus, (values, width) in words.items():
+        points = restart.code_points(values, times)
+        for bit in range(width):
+            lines += restart.level_source(f"{bus}{bit}", points(bit), vdd)
+    lines += ["",
+              "xdco_core en " + " ".join(f"band_sel{bit}" for bit in range(BANDS)),
+              "+ " + " ".join(f"fine{bit}" for bit in range(FINE_BITS)),
+              "+ " + " ".join(f"track{bit}" for bit in range(TRACK_BITS)) + " dco_clk vdd 0 dco_core",
+              "",
+              f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+              spicebench.OPTION_LINE,
+              ".control",
+              "set num_threads=1",
+              "set filetype=binary",
+              "save v(dco_clk)",
+              "run",
+              f"write {name}.raw v(dco_clk)",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def stepped_frequencies(edges, codes, times, stop, settle_time=STEPPED_SETTLE_TIME, measured=STEPPED_PERIODS,
+                        start=ENABLE_TIME):
+    """{code: mean frequency} of a stepped run, and {code: period seen or None} of codes too short.
+
+    The first code drops the ring's first STEPPED_START_SKIP rising edges after start; every later code
+    counts from its second rising edge settle_time after it is set. Each averages every whole period
+    up to its last rising edge before the next code is set, and needs at least measured of them.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be finite and increasing")
+    if len(codes) != len(times) or len(set(codes)) != len(codes):
+        raise ValueError("one set time per code, each code once")
+    if any(later <= earlier for earlier, later in zip(times, list(times[1:]) + [stop])):
+        raise ValueError("set times must increase and end before the stop")
+    ends = list(times[1:]) + [stop]
+    frequencies, short = {}, {}
+    for index, (code, begin, end) in enumerate(zip(codes, times, ends)):
+        if index == 0:
+            used = edges[(edges > start) & (edges < end)][STEPPED_START_SKIP:]
+        else:
+            used = edges[(edges >= begin + settle_time) & (edges < end)][1:]
+        if used.size >= measured + 1:
+            frequencies[code] = measure.frequency(used)
+        else:
+            seen = edges[(edges > begin) & (edges < end)]
+            short[code] = float(np.median(np.diff(seen))) if seen.size > 1 else None
+    return frequencies, short
+
+
+def stepped_runs(run_dir, name, header, netlist, vdd, runs, loads, settle_time=STEPPED_SETTLE_TIME, workers=WORKERS):
+    """{code: frequency} from stepped runs, runs being {part: (codes, period guesses)}.
+
+    Each part is one running transient, whose time step is its middle period guess over
+    STEPS_PER_PERIOD. A part with a code too short runs again with the periods its edges showed,
+    or three times its guess, up to RETRIES times.
+    """
+    pending = {part: (list(codes), list(periods)) for part, (codes, periods) in runs.items()}
+    done, cpu_seconds = {}, 0.0
+    for attempt in range(RETRIES + 1):
+        decks, plans = [], {}
+        for part, (codes, periods) in pending.items():
+            deck_name = f"{name}_{part}" if attempt == 0 else f"{name}_{part}_retry{attempt}"
+            times, stop = stepped_times(periods, settle_time)
+            step = (min(periods) + max(periods)) / 2 / STEPS_PER_PERIOD
+            decks.append((deck_name, stepped_deck(deck_name, header, netlist, vdd, codes, times, stop, loads, step),
+                          [f"{deck_name}.raw"]))
+            plans[part] = (deck_name, codes, periods, times, stop)
+        run_decks(run_dir, decks, workers)
+        retry = {}
+        for part, (deck_name, codes, periods, times, stop) in plans.items():
+            vectors = rawfile.read_raw(deck_folder(run_dir, deck_name) / f"{deck_name}.raw")
+            edges = measure.rising_edges(vectors["time"], vectors["v(dco_clk)"], vdd)
+            frequencies, short = stepped_frequencies(edges, codes, times, stop, settle_time)
+            if short:
+                retry[part] = (codes, [1.1 * short[code] if short.get(code) else 3 * period if code in short
+                                       else period for code, period in zip(codes, periods)])
+            else:
+                done.update(frequencies)
+        if not retry:
+            return done
+        pending = retry
+    raise BenchError(f"{name}: too few dco_clk edges in parts {sorted(pending)} after {RETRIES} longer runs")
+
+
+def check_codes(seed=SUPERPOSITION_SEED, per_band=1):
+    """Fixed-seed random codes, per_band in every band, none of them a band edge or a carry code."""
+    generator = random.Random(seed)
+    excluded = set(carry_fines()) | {FINE_LAST}
+    codes = []
+    for band in range(BANDS):
+        fines = []
+        while len(fines) < per_band:
+            fine = generator.randrange(FINE_LAST + 1)
+            if fine not in excluded and fine not in fines:
+                fines.append(fine)
+        codes += [(band, fine, TRACK_MID) for fine in fines]
+    return codes
+
+
+def table_runs(run_dir, header, netlist, vdd, slowdown, loads, extra=(), workers=WORKERS):
+    """{code: frequency} of every band's edges and major carries and of the extra codes, at tracking
+    mid-scale, from one stepped run per band."""
+    runs = {}
+    for band in range(BANDS):
+        fines = carry_fines() + [FINE_LAST] + sorted(fine for b, fine, _ in extra if b == band)
+        codes = [(band, fine, TRACK_MID) for fine in fines]
+        runs[band] = (codes, [typical_period(band, fine, slowdown) for fine in fines])
+    return stepped_runs(run_dir, "dco_band", header, netlist, vdd, runs, loads, code_settle_time(slowdown), workers)
+
+
+def code_settle_time(slowdown):
+    """Time a code change takes to settle, longer at a slower process."""
+    return STEPPED_SETTLE_TIME * max(1.0, slowdown)
 
 
 # restart error

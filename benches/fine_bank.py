@@ -7,23 +7,22 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import characterise  # noqa: E402
+import measure  # noqa: E402
+import rawfile  # noqa: E402
+import restart  # noqa: E402
 import spicebench  # noqa: E402
 from spicebench import BenchError  # noqa: E402
-from dco_core_tune import BANDS, FINE_BITS, NEXT_STAGES, TRACK_BITS, TRACK_MID, band_select  # noqa: E402
+from dco_core_tune import BANDS, FINE_BITS, NEXT_STAGES, TRACK_BITS, TRACK_MID, band_select, process_of  # noqa: E402
 
 BAND = 3
-T_EN = 1e-9
-# periods after the start that are not counted, then periods averaged
-SKIP = 1
-CYCLES = 6
+T_EN = 0.2e-9
 # one step limit for every code, about 50 steps a period near 900 MHz, so that both codes of a
 # carry see the same time grid and its error cancels in their difference
 MAX_STEP = 22e-12
-# the first code runs for a generous period, every later one for the last code's period with this margin
-PERIOD_GUESS = 2e-9
-PERIOD_MARGIN = 1.25
+RETRIES = 2
 
-DECK = """* fine bank carries
+DECK = """* fine bank carries, the fine code stepped in one run
 .include {header}
 .include {netlist}
 .option method=trap
@@ -36,12 +35,22 @@ vvss vss 0 0
 ven en_drive 0 pulse(0 {vdd} {t_en} 50p 50p 1 2)
 ren en_drive en 1k
 
-* static code levels from flip-flops through 1 kohm
+* code levels from the logic's flip-flops
 {levels}
 
 xdut {ports} dco_core
 
-{next_stages}"""
+{next_stages}
+.control
+set num_threads=1
+set filetype=binary
+option reltol={reltol}
+save v(dco_clk)
+tran 1p {stop:.4e} 0 {step!r}
+write {raw} v(dco_clk)
+.endc
+.end
+"""
 
 
 def carry_codes(bits=FINE_BITS):
@@ -108,17 +117,15 @@ def code_levels(ports, band, fine, track=TRACK_MID):
     return levels
 
 
-def code_commands(fine, levels, vdd, middle):
-    """Commands for one code; the run length follows the period of the code before."""
-    lines = [f"alter v_{port} dc = {vdd * level:g}" for port, level in levels.items()]
-    lines += [f"tran 1p $&run_stop 0 {MAX_STEP!r}",
-              f"meas tran t_a when v(dco_clk)={middle:g} rise={SKIP + 1}",
-              f"meas tran t_b when v(dco_clk)={middle:g} rise={SKIP + 1 + CYCLES}",
-              f"echo fine{fine}_t_a = $&t_a", f"echo fine{fine}_t_b = $&t_b",
-              f"let run_stop = {T_EN!r} + {(SKIP + CYCLES + 2) * PERIOD_MARGIN / CYCLES!r} * (t_b - t_a)",
-              # a failed measure must never leave the last code's value behind
-              "destroy all", "unlet t_a t_b"]
-    return lines
+def stepped_deck(header, netlist, vdd, ports, band, codes, times, stop, raw):
+    """One run that starts the ring once and sets fine code codes[k] from times[k]."""
+    levels = [code_levels(ports, band, fine) for fine in codes]
+    sources = []
+    for port in levels[0]:
+        sources += restart.level_source(port, [(time, level[port]) for time, level in zip(times, levels)], vdd)
+    return DECK.format(header=header, netlist=netlist, vdd=f"{vdd:g}", t_en=f"{T_EN:g}", levels="\n".join(sources),
+                       ports=" ".join(ports), next_stages=NEXT_STAGES, reltol=spicebench.RELTOL, stop=stop,
+                       step=MAX_STEP, raw=raw)
 
 
 def main():
@@ -134,28 +141,29 @@ def main():
     ports = subckt_ports(netlist)
     if ports[0] != "en" or ports[-3:] != ["dco_clk", "vdd", "vss"]:
         raise BenchError(f"dco_core ports {ports[:1]} ... {ports[-3:]}, want en ... dco_clk vdd vss")
-    code_ports = list(code_levels(ports, arguments.band, 0))
-    sources = "\n".join(f"v_{port} {port}_drive 0 dc 0\nr_{port} {port}_drive {port} 1k" for port in code_ports)
 
     codes = sorted({code for _, below, above in carry_codes() for code in (below, above)})
-    lines = [".control", "set num_threads=1", f"option reltol={spicebench.RELTOL}",
-             f"let run_stop = {T_EN + (SKIP + CYCLES + 2) * PERIOD_GUESS!r}"]
-    for fine in codes:
-        lines += code_commands(fine, code_levels(ports, arguments.band, fine), vdd, vdd / 2)
-    lines += [".endc", ".end", ""]
-    deck = DECK.format(next_stages=NEXT_STAGES, header=header, netlist=netlist, vdd=f"{vdd:g}", t_en=f"{T_EN:g}", levels=sources,
-                       ports=" ".join(ports))
-    deck_name = f"fine_bank_band{arguments.band}.sp"
-    (run_dir / deck_name).write_text(deck + "\n".join(lines))
-    names = [f"fine{fine}_{edge}" for fine in codes for edge in ("t_a", "t_b")]
-    values, _, cpu = spicebench.run_ngspice(run_dir, deck_name, measures=names)
+    slowdown = characterise.PROCESS_SLOWDOWN.get(process_of(arguments.corner), 1.6)
+    periods = [characterise.typical_period(arguments.band, fine, slowdown) for fine in codes]
+    cpu = 0.0
+    for attempt in range(RETRIES + 1):
+        name = f"fine_bank_band{arguments.band}" + (f"_retry{attempt}" if attempt else "")
+        times, stop = characterise.stepped_times(periods, characterise.code_settle_time(slowdown), start=T_EN)
+        deck = stepped_deck(header, netlist, vdd, ports, arguments.band, codes, times, stop, f"{name}.raw")
+        (run_dir / f"{name}.sp").write_text(deck)
+        _, _, seconds = spicebench.run_ngspice(run_dir, f"{name}.sp", outputs=[f"{name}.raw"])
+        cpu += seconds
+        vectors = rawfile.read_raw(run_dir / f"{name}.raw")
+        edges = measure.rising_edges(vectors["time"], vectors["v(dco_clk)"], vdd)
+        frequencies, short = characterise.stepped_frequencies(edges, codes, times, stop,
+                                                              characterise.code_settle_time(slowdown), start=T_EN)
+        if not short:
+            break
+        periods = [1.1 * short[code] if short.get(code) else 3 * period if code in short else period
+                   for code, period in zip(codes, periods)]
+    else:
+        raise BenchError(f"too few dco_clk edges at fine codes {sorted(short)} after {RETRIES} longer runs")
 
-    frequencies = {}
-    for fine in codes:
-        span = values[f"fine{fine}_t_b"] - values[f"fine{fine}_t_a"]
-        if not span > 0:
-            raise BenchError(f"fine code {fine}: {CYCLES} periods take {span} s")
-        frequencies[fine] = CYCLES / span
     steps = carry_steps(frequencies)
     figures = {"monotonic_errors": monotonic_errors(steps), "smallest_step_pct": min(steps.values()),
                "band": arguments.band}
@@ -168,6 +176,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, rawfile.RawFileError, ValueError) as error:
         print(f"fine_bank: {error}", file=sys.stderr)
         sys.exit(2)

@@ -23,8 +23,8 @@ RATIOS = (9, 18)
 TOP_TRIAL_LIMIT = 1.3e9
 TOP_TRIAL_MARGIN = 1.1
 DETECTOR_SKEWS = (-20e-12, 20e-12, -20e-12)
-# period guesses before the first runs, against typical today; a run that ends too soon runs again
-GUESS_MARGINS = {"tt": 1.15, "ss": 1.6, "ff": 0.95}
+# the table must place every checked code within this many fine steps of its run
+SUPERPOSITION_LIMIT_STEPS = 0.5
 
 
 def word_of(band, fine):
@@ -32,13 +32,42 @@ def word_of(band, fine):
 
 
 def table_from(frequencies, gains, source, corner):
-    """The model's DCO table from {(band, fine, track): frequency} and the gain of each band."""
+    """The model's DCO table from {(band, fine, track): frequency} and the gain of each band, with every
+    band's measured carry codes."""
     bands = []
     for band in range(BANDS):
         by_fine = {fine: f for (b, fine, track), f in frequencies.items()
                    if b == band and track == blocks.TRACK_MID}
-        bands.append(blocks.band_entry(by_fine, gains[band]))
+        entry = blocks.band_entry(by_fine, gains[band])
+        entry["measured_mhz"] = {fine: by_fine[fine] / 1e6 for fine in blocks.carry_fines() + [blocks.FINE_LAST]}
+        bands.append(entry)
     return DcoTable(bands, source, corner)
+
+
+def superposition_steps(table, measured):
+    """{word: table less run, in fine steps} of each checked code, from {(band, fine, track): frequency}."""
+    if not measured:
+        raise ValueError("no codes to check")
+    errors = {}
+    for (band, fine, track), frequency in measured.items():
+        if track != blocks.TRACK_MID:
+            raise ValueError(f"checked code {(band, fine, track)} is off tracking mid-scale")
+        if not (frequency > 0 and frequency < float("inf")):
+            raise ValueError(f"bad frequency {frequency} at code {(band, fine, track)}")
+        errors[word_of(band, fine)] = table.fine_steps(word_of(band, fine), 1 / frequency)
+    return errors
+
+
+def failures(figures):
+    """Why the block runs do not describe this corner, one sentence each; none when they do."""
+    problems = []
+    if figures["divider_wrong_counts"] or figures["detector_wrong_decisions"]:
+        problems.append("the divider or the detector is wrong, so the loop model does not describe this corner")
+    error = figures["superposition_error_steps"]
+    if not abs(error) <= SUPERPOSITION_LIMIT_STEPS:
+        problems.append(f"the DCO table misses a checked code by {error:+.2f} fine steps, more than "
+                        f"{SUPERPOSITION_LIMIT_STEPS}, so it does not describe the DCO at this corner")
+    return problems
 
 
 def restart_comparisons(table):
@@ -57,16 +86,13 @@ def characterise(run_dir, header, netlist, vdd, corner, process):
     dco_loads = blocks.dco_clock_loads(netlist_text)
     figures = {}
 
-    # band edges, then every major carry and the superposition codes
-    edges = blocks.band_edges(run_dir, header, netlist, vdd, GUESS_MARGINS.get(process, 1.6))
-    frequencies = {}
-    for band, (fastest, slowest) in edges.items():
-        frequencies[(band, 0, blocks.TRACK_MID)] = fastest
-        frequencies[(band, blocks.FINE_LAST, blocks.TRACK_MID)] = slowest
-    random_codes = blocks.superposition_codes()
-    codes = [code for code in blocks.band_codes() if code not in frequencies] + random_codes
-    frequencies.update(blocks.dco_runs(run_dir, "dco_carries", header, netlist, vdd, codes,
-                                       blocks.edge_periods(edges, codes), dco_loads))
+    # every band's edges, major carries and checked codes, one stepped run a band
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    checked = blocks.check_codes()
+    frequencies = blocks.table_runs(run_dir, header, netlist, vdd, blocks.PROCESS_SLOWDOWN.get(process, 1.6),
+                                    dco_loads, extra=checked)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_seconds_dco_table"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     provisional = table_from(frequencies, [0.0] * BANDS, "", corner)
 
     # tracking gain, restart error, divider and detector side by side
@@ -139,10 +165,19 @@ def characterise(run_dir, header, netlist, vdd, corner, process):
         for (band, fine, track), frequency in sorted({**frequencies, **tracked}.items()):
             listing.write(f"{band},{fine},{track},{frequency / 1e6:.5f}\n")
 
+    for deck in ("restart", "divider", "detector"):
+        figures[f"cpu_seconds_{deck}"] = blocks.DECK_CPU_SECONDS[deck]
+    figures["cpu_seconds_dco_track"] = sum(seconds for name, seconds in blocks.DECK_CPU_SECONDS.items()
+                                           if name.startswith("dco_track"))
+
     table = table_from(frequencies, blocks.band_gains(gains), "", corner)
-    measured = {word_of(band, fine): frequencies[(band, fine, track)] for band, fine, track in random_codes}
+    measured = {word_of(band, fine): frequencies[(band, fine, track)] for band, fine, track in checked}
     predicted = {word: table.frequency(word) for word in measured}
     figures["superposition_error_pct"] = blocks.superposition_error_pct(measured, predicted)
+    errors = superposition_steps(table, {code: frequencies[code] for code in checked})
+    for word, error in errors.items():
+        figures[f"superposition_band{word >> blocks.FINE_BITS}_fine{word & blocks.FINE_LAST}_steps"] = error
+    figures["superposition_error_steps"] = blocks.worst(errors.values())
     return table, figures, restart_error
 
 
@@ -167,11 +202,10 @@ def main():
     spicebench.print_figures(figures)
     spicebench.print_figures(corner_figures(table, restart_error))
     spicebench.print_figures({"restart_error_ps": abs(restart_error) * 1e12, "cpu_seconds": cpu_seconds})
-    if figures["divider_wrong_counts"] or figures["detector_wrong_decisions"]:
-        print("model: the divider or the detector is wrong, so the loop model does not describe this corner",
-              file=sys.stderr)
-        return 1
-    return 0
+    problems = failures(figures)
+    for problem in problems:
+        print(f"model: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":

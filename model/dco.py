@@ -8,11 +8,15 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
 
 BANDS = 8
 FINE_BITS = 7
 LAST_FINE = 2 ** FINE_BITS - 1
 TRACK_MID = 64
+# codes measured in each band: 0, then 2^k - 1 and 2^k for each bit k, and the last code
+CARRY_FINES = sorted({0, LAST_FINE} | {(1 << k) - 1 for k in range(FINE_BITS)} | {1 << k for k in range(FINE_BITS)})
 
 
 class TableError(ValueError):
@@ -46,6 +50,11 @@ class DcoTable:
     each fine bit's major carry (code 2**k - 1 to 2**k, in percent of the frequency before the step),
     and the frequency removed per tracking LSB around mid-scale (percent). A set fine bit adds its own
     period weight, so the period of a code is the sum of its bits' weights (superposition).
+
+    A band may also give measured_mhz, its frequency at every code of CARRY_FINES. Where every band
+    does, each set fine bit adds its own capacitance instead, and the period follows the band's
+    measured curve of period against capacitance (see _curve). The period weights are kept for
+    behavioural oscillators either way.
     """
 
     def __init__(self, bands, source="", corner=""):
@@ -67,6 +76,8 @@ class DcoTable:
             if not isinstance(carries, (list, tuple)) or len(carries) != FINE_BITS:
                 raise TableError(f"band {index} needs {FINE_BITS} carry_pct values")
             entry["carry_pct"] = [_finite(value, f"band {index} carry_pct[{k}]") for k, value in enumerate(carries)]
+            if "measured_mhz" in band:
+                entry["measured_mhz"] = _measured(band["measured_mhz"], index)
             self.bands.append(entry)
         self.source = source
         self.corner = corner
@@ -98,7 +109,16 @@ class DcoTable:
             self.weights[index] = weights * span / total
             self.track_gain[index] = band["track_lsb_pct"] / 100
         bits = (np.arange(LAST_FINE + 1)[:, None] >> np.arange(FINE_BITS)) & 1
-        self.periods = self.fastest_period[:, None] + self.weights @ bits.T
+        self.measured = all("measured_mhz" in band for band in self.bands)
+        if self.measured:
+            self.capacitances = np.empty((BANDS, FINE_BITS))
+            self.periods = np.empty((BANDS, LAST_FINE + 1))
+            for index, band in enumerate(self.bands):
+                capacitances, curve = _curve(band["measured_mhz"], index)
+                self.capacitances[index] = capacitances
+                self.periods[index] = curve(bits @ capacitances)
+        else:
+            self.periods = self.fastest_period[:, None] + self.weights @ bits.T
         self.frequencies = 1 / self.periods
 
     # JSON
@@ -116,13 +136,18 @@ class DcoTable:
         return cls(data["bands"], data.get("source", ""), data.get("corner", ""))
 
     def save(self, path):
-        data = {"source": self.source, "corner": self.corner, "bands": self.bands}
+        bands = [dict(band, measured_mhz={str(fine): mhz for fine, mhz in band["measured_mhz"].items()})
+                 if "measured_mhz" in band else band for band in self.bands]
+        data = {"source": self.source, "corner": self.corner, "bands": bands}
         Path(path).write_text(json.dumps(data, indent=2) + "\n")
 
     def scaled(self, factor):
         """The same table with every frequency multiplied by factor."""
         bands = [dict(band, fine0_mhz=band["fine0_mhz"] * factor, fine127_mhz=band["fine127_mhz"] * factor)
                  for band in self.bands]
+        for band in bands:
+            if "measured_mhz" in band:
+                band["measured_mhz"] = {fine: mhz * factor for fine, mhz in band["measured_mhz"].items()}
         return DcoTable(bands, self.source, self.corner)
 
     # frequency of a code
@@ -173,13 +198,114 @@ class DcoTable:
                         steps[bands[:-1]])
         return float(np.max(width / unit))
 
+    def measured_gap_steps(self, low=450e6, high=900e6):
+        """Bound on the widest stretch of [low, high] that no search word reaches, in nominal fine
+        steps, from measured codes alone.
+
+        Within a band a code step is the step of the carry it makes, so no gap inside a band's span is
+        wider than its largest measured major carry. Between consecutive band ends every gap lies inside
+        the span of each band that covers that stretch, so it is bounded by the smallest of their
+        largest carries, counted in steps of the coarsest of them as widest_gap_steps counts. A stretch
+        that no band covers is a gap between two measured band ends, counted in steps of the band of its
+        faster end. A range end that no measured code reaches gives an infinite gap.
+        """
+        if not self.measured:
+            raise TableError("the table has no measured carries, so no gap can be bounded from them")
+        first = np.array([1e-6 / band["measured_mhz"][0] for band in self.bands])
+        last = np.array([1e-6 / band["measured_mhz"][LAST_FINE] for band in self.bands])
+        steps = (last - first) / LAST_FINE
+        largest = np.array([max(carry_steps(band["measured_mhz"])) for band in self.bands])
+        if np.any(steps <= 0) or first.min() > 1 / high or last.max() < 1 / low:
+            return math.inf
+        bounds = np.unique(np.concatenate((first, last, [1 / high, 1 / low])))
+        widest = 0.0
+        for shorter, longer in zip(bounds[:-1], bounds[1:]):
+            width = min(longer, 1 / low) - max(shorter, 1 / high)
+            if width <= 0:
+                continue
+            spanning = (first <= shorter) & (longer <= last)
+            if spanning.any():
+                gap = min(width, float(largest[spanning].min())) / float(steps[spanning].max())
+            else:
+                faster = int(np.argmin(np.where(last <= shorter, shorter - last, np.inf)))
+                gap = width / steps[faster]
+            widest = max(widest, gap)
+        return widest
+
     def figures(self):
-        return {
+        """The DCO's figures; the widest gap is bounded from measured codes where the table has them."""
+        figures = {
             "dco_slowest_mhz": self.slowest_mhz(),
             "dco_fastest_mhz": self.fastest_mhz(),
             "dco_monotonic_errors": self.monotonic_errors(),
-            "dco_widest_gap_steps": self.widest_gap_steps(),
         }
+        if self.measured:
+            figures["dco_widest_gap_steps"] = self.measured_gap_steps()
+            figures["dco_predicted_gap_steps"] = self.widest_gap_steps()
+        else:
+            figures["dco_widest_gap_steps"] = self.widest_gap_steps()
+        return figures
+
+    def fine_steps(self, word, period):
+        """How far the table's period at word lies from period, in nominal fine steps of its band."""
+        band = word >> FINE_BITS
+        step = (self.periods[band, LAST_FINE] - self.periods[band, 0]) / LAST_FINE
+        return float((self.periods[band, word & LAST_FINE] - period) / step)
+
+
+def _measured(measured, index):
+    """{fine: MHz} of a band's measured codes, keys as integers; every code of CARRY_FINES must be there."""
+    if not isinstance(measured, dict):
+        raise TableError(f"band {index} measured_mhz is not a mapping")
+    values = {}
+    for fine, mhz in measured.items():
+        try:
+            code = int(fine)
+        except (TypeError, ValueError):
+            raise TableError(f"band {index} measured_mhz has a code {fine!r}") from None
+        if not 0 <= code <= LAST_FINE:
+            raise TableError(f"band {index} measured_mhz has code {code} outside 0 to {LAST_FINE}")
+        values[code] = _positive(mhz, f"band {index} measured_mhz[{code}]")
+    missing = [fine for fine in CARRY_FINES if fine not in values]
+    if missing:
+        raise TableError(f"band {index} measured_mhz has no codes {missing}")
+    return values
+
+
+def carry_steps(measured):
+    """Period added at each major carry, 2^k - 1 to 2^k, in seconds, from {fine: MHz}."""
+    return [1e-6 / measured[1 << k] - 1e-6 / measured[(1 << k) - 1] for k in range(FINE_BITS)]
+
+
+def _curve(measured, index):
+    """Capacitance of each fine bit, in units of bit 0's, and the period in seconds against capacitance.
+
+    The bank's varactors are binary copies, so the band's codes 2^k - 1 put the ring at capacitances
+    0 to 127 units, and the curve through them is the period against capacitance. The ring's period
+    grows less than linearly with it, so superposing periods overstates codes of many bits. Bit k's
+    capacitance is where the curve reaches the period of code 2^k; the curve's point for code
+    2^(k+1) - 1 sits at the sum of the capacitances up to bit k, so each bit is solved for in turn.
+    """
+    capacitance = [1.0]
+    knots = [0.0, 1.0]
+    periods = [1e-6 / measured[0], 1e-6 / measured[1]]
+    for k in range(1, FINE_BITS):
+        below = sum(capacitance)
+        target = 1e-6 / measured[1 << k]
+        ones = 1e-6 / measured[(1 << (k + 1)) - 1]
+
+        def miss(units):
+            return float(PchipInterpolator(knots + [below + units], periods + [ones])(units)) - target
+
+        low, high = 1e-3, 8.0 * (1 << k)
+        if miss(low) * miss(high) > 0:
+            raise TableError(f"band {index}: the period at fine code {1 << k} lies outside the band's "
+                             f"measured curve, so bit {k} has no capacitance")
+        units = brentq(miss, low, high, xtol=1e-9)
+        capacitance.append(units)
+        knots.append(below + units)
+        periods.append(ones)
+    return np.array(capacitance), PchipInterpolator(knots, periods)
 
 
 def from_bench_output(text, source="", corner=""):
