@@ -17,9 +17,6 @@ from dco_core_tune import BANDS, FINE_BITS, NEXT_STAGES, TRACK_BITS, TRACK_MID, 
 
 BAND = 3
 T_EN = 0.2e-9
-# one step limit for every code, about 50 steps a period near 900 MHz, so that both codes of a
-# carry see the same time grid and its error cancels in their difference
-MAX_STEP = 22e-12
 RETRIES = 2
 
 DECK = """* fine bank carries, the fine code stepped in one run
@@ -117,15 +114,15 @@ def code_levels(ports, band, fine, track=TRACK_MID):
     return levels
 
 
-def stepped_deck(header, netlist, vdd, ports, band, codes, times, stop, raw):
-    """One run that starts the ring once and sets fine code codes[k] from times[k]."""
+def stepped_deck(header, netlist, vdd, ports, band, codes, times, stop, step, raw):
+    """One run that starts the ring once and sets fine code codes[k] from times[k], at one time step."""
     levels = [code_levels(ports, band, fine) for fine in codes]
     sources = []
     for port in levels[0]:
         sources += restart.level_source(port, [(time, level[port]) for time, level in zip(times, levels)], vdd)
     return DECK.format(header=header, netlist=netlist, vdd=f"{vdd:g}", t_en=f"{T_EN:g}", levels="\n".join(sources),
                        ports=" ".join(ports), next_stages=NEXT_STAGES, reltol=spicebench.RELTOL, stop=stop,
-                       step=MAX_STEP, raw=raw)
+                       step=step, raw=raw)
 
 
 def main():
@@ -149,7 +146,10 @@ def main():
     for attempt in range(RETRIES + 1):
         name = f"fine_bank_band{arguments.band}" + (f"_retry{attempt}" if attempt else "")
         times, stop = characterise.stepped_times(periods, characterise.code_settle_time(slowdown), start=T_EN)
-        deck = stepped_deck(header, netlist, vdd, ports, arguments.band, codes, times, stop, f"{name}.raw")
+        # one step for every code, as the model bench's band runs take it, so that both codes of a
+        # carry see the same time grid
+        step = (min(periods) + max(periods)) / 2 / characterise.STEPS_PER_PERIOD
+        deck = stepped_deck(header, netlist, vdd, ports, arguments.band, codes, times, stop, step, f"{name}.raw")
         (run_dir / f"{name}.sp").write_text(deck)
         _, _, seconds = spicebench.run_ngspice(run_dir, f"{name}.sp", outputs=[f"{name}.raw"])
         cpu += seconds

@@ -202,8 +202,10 @@ class DcoTable:
         """Bound on the widest stretch of [low, high] that no search word reaches, in nominal fine
         steps, from measured codes alone.
 
-        Within a band a code step is the step of the carry it makes, so no gap inside a band's span is
-        wider than its largest measured major carry. Between consecutive band ends every gap lies inside
+        Within a band a code step is the step of the carry it makes, and the period's slope against the
+        bank's capacitance falls as the capacitance grows, so a bit's major carry, at the lowest code
+        that makes it, is the widest of its carries. No gap inside a band's span is then wider than the
+        band's largest measured major carry. Between consecutive band ends every gap lies inside
         the span of each band that covers that stretch, so it is bounded by the smallest of their
         largest carries, counted in steps of the coarsest of them as widest_gap_steps counts. A stretch
         that no band covers is a gap between two measured band ends, counted in steps of the band of its

@@ -119,3 +119,18 @@ def test_short_fine_bus_fails(tmp_path):
     path.write_text(NETLIST.replace(" fine6", ""))
     with pytest.raises(BenchError, match="fine"):
         code_levels(subckt_ports(path), 3, 5)
+
+
+def test_stepped_deck_steps_the_fine_code(tmp_path):
+    path = tmp_path / "dco_core.spice"
+    path.write_text(NETLIST)
+    ports = subckt_ports(path)
+    text = fine_bank.stepped_deck("header.spice", path, 1.2, ports, 3, [31, 32], [0.0, 8e-9], 14e-9, 25e-12, "run.raw")
+    sources = {line.split()[0]: line for line in text.splitlines() if "pwl(" in line}
+    assert sources["vfine0"].endswith("pwl(0 1.2 8.0000000e-09 1.2 8.1000000e-09 0)")
+    assert sources["vfine5"].endswith("pwl(0 0 8.0000000e-09 0 8.1000000e-09 1.2)")
+    assert sources["vfine6"].endswith("pwl(0 0)")
+    assert sources["vtrack6"].endswith("pwl(0 1.2)")
+    assert "rdrive_fine5 fine5_drive fine5 1k" in text
+    assert "tran 1p 1.4000e-08 0 2.5e-11" in text and "write run.raw v(dco_clk)" in text
+    assert "set num_threads=1" in text
