@@ -38,9 +38,6 @@ RESTART_NODES = ("ref_clk", "en", "ref_cmp", "dco_clk", "div_clk")
 # ngspice processes side by side
 WORKERS = 2
 
-# CPU seconds of every deck that run_decks ran, by name
-DECK_CPU_SECONDS = {}
-
 # Stepped runs: a code's periods count from its second rising edge 0.6 ns after it is set (times the
 # process's slowdown where that is above 1). A code change kicks the ring's phase while the 1 kohm
 # and the bank's inverters swing the varactors, which takes up to 0.50 ns at typical for bit 6, and
@@ -346,9 +343,7 @@ def run_decks(run_dir, decks, workers=WORKERS):
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         futures = {name: pool.submit(run_ngspice, deck_folder(run_dir, name), f"{name}.sp", outputs=outputs)
                    for name, _, outputs in decks}
-        results = {name: future.result() for name, future in futures.items()}
-    DECK_CPU_SECONDS.update({name: result[2] for name, result in results.items()})
-    return {name: result[1] for name, result in results.items()}
+        return {name: future.result()[1] for name, future in futures.items()}
 
 
 def dco_decks(name, header, netlist, vdd, codes, periods, loads, parts=WORKERS, step=None):

@@ -86,7 +86,8 @@ def characterise(run_dir, header, netlist, vdd, corner, process):
     dco_loads = blocks.dco_clock_loads(netlist_text)
     figures = {}
 
-    # every band's edges, major carries and checked codes, one stepped run a band
+    # every band's edges, major carries and checked codes, one stepped run a band; nothing else runs
+    # meanwhile, so the children's CPU time over it is the table's
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     checked = blocks.check_codes()
     frequencies = blocks.table_runs(run_dir, header, netlist, vdd, blocks.PROCESS_SLOWDOWN.get(process, 1.6),
@@ -164,11 +165,6 @@ def characterise(run_dir, header, netlist, vdd, corner, process):
         listing.write("band,fine,track,f_mhz\n")
         for (band, fine, track), frequency in sorted({**frequencies, **tracked}.items()):
             listing.write(f"{band},{fine},{track},{frequency / 1e6:.5f}\n")
-
-    for deck in ("restart", "divider", "detector"):
-        figures[f"cpu_seconds_{deck}"] = blocks.DECK_CPU_SECONDS[deck]
-    figures["cpu_seconds_dco_track"] = sum(seconds for name, seconds in blocks.DECK_CPU_SECONDS.items()
-                                           if name.startswith("dco_track"))
 
     table = table_from(frequencies, blocks.band_gains(gains), "", corner)
     measured = {word_of(band, fine): frequencies[(band, fine, track)] for band, fine, track in checked}
