@@ -647,3 +647,26 @@ A vector called ``fast`` in the detector offset bench's ngspice control loop too
 detector output's vector after every transient, so each trial would have read its own last
 decision. The behavioural-detector test caught it before any transistor run. Control vectors now use
 names that no node has (``fast_read``).
+
+A DCO table of superposed periods
+---------------------------------
+
+The model bench built its DCO table by adding each fine bit's period weight, and its check at eight
+random codes read errors of 3 to 4 fine steps, which were only printed. The ring's period grows less
+than linearly with the fine bank's capacitance, so the summed weights overshot a band's measured
+span by 4 to 12 steps at typical. The table now adds capacitance, with near-binary bits solved from
+the codes 2^k, and reads the period from each band's measured curve through the codes 2^k - 1. The
+checked codes land within 0.07, 0.10 and 0.07 fine steps at typical, slow and fast
+(``python3 benches/model_bench.py --corner C``, schematic), and the bench fails past half a step.
+The widest gap, now bounded from measured carries and band ends alone, reads 0.94, 0.95 and 0.93
+steps where the predictions had read 0.85 to 0.87.
+
+Stepping the fine code in a running ring
+----------------------------------------
+
+The DCO table now comes from one running transient a band with the fine code stepped. A code change
+swings the varactor nodes through 1 kohm and the bank's inverters (up to 0.5 ns for bit 6) and kicks
+the ring's phase by up to 37 ps, and the kicked edge reaches ``dco_clk`` up to a period later.
+Counting from the first edge after 0.6 ns read some codes up to 9.7 fine steps fast. The bench now
+counts from the second rising edge at least 0.6 ns after the change (scaled up for the slow
+process), and every checked code then agrees with the stopped-ring runs within 0.25 step.
