@@ -119,8 +119,9 @@ def scenario(table, jitter_ps=0.0):
             loop.logic.write(address, data)
         if period in gos:
             loop.go(at=gos[period] / 20.0)
-        # a 150 ps reference step while tracking at N = 9, long enough to step the gear back up
-        loop.step(150e-12 if 110 <= period < 140 else 0.0)
+        # 150 ps reference steps in gear 3 or 4 at N = 18, long enough to step the gear back up, and
+        # through the acquisition at N = 9
+        loop.step(150e-12 if 60 <= period < 80 or 110 <= period < 140 else 0.0)
         rows.append((int(loop.trace["fast"][-1]), loop.trace["count"][-1], gos.get(period, 0.0),
                      int(period in writes), address, data))
     return loop, rows
