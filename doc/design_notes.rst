@@ -670,3 +670,37 @@ the ring's phase by up to 37 ps, and the kicked edge reaches ``dco_clk`` up to a
 Counting from the first edge after 0.6 ns read some codes up to 9.7 fine steps fast. The bench now
 counts from the second rising edge at least 0.6 ns after the change (scaled up for the slow
 process), and every checked code then agrees with the stopped-ring runs within 0.25 step.
+
+Relock on the accurate DCO tables
+---------------------------------
+
+With the model bench's tables, which add the fine bits' capacitances and read each band's measured
+curve, the worst relock over the stress set read 39, 41 and 37 cycles at typical, slow and fast
+(``python3 -m model.figures tests/cases/dco_table_slow.json --restart-error-ps -51.54``, model). The
+old tables, which misplaced codes by 3 to 4 fine steps, had read 38, 39 and 38. The slow worst
+case, a go at 0.49 of a period with +80 ps of restart error and -20 ps of detector offset, starts
+tracking about 15 tracking LSB fast. Gear 0 then runs ten decisions before the phase returns, gear 1
+four more, and lock rises at cycle 41. Neither shortening the plan names helps this case: the ring
+is already held for only the one period the first comparison needs, and the first monitor read is
+clean seven periods before the phase is captured. Three changes to the acquisition gears were
+tried, each in the model and the RTL with the logic bench rerun (typical, slow and fast):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Relock
+     - Logic bench
+   * - gear 0 Ki from 3 to 4 LSB
+     - 38, 40, 38
+     - 3 cases fail, phase peak after lock 123 ps against 100 ps
+   * - and gear 0 Kp from 3 to 4 LSB
+     - 38, 40, 38
+     - 5 cases fail, peaks 101 to 107 ps
+   * - gear 0 Ki 4 LSB and gear 1 Kp from 10 to 14 LSB
+     - 37, 38, 37
+     - 13 cases fail, phase at lock up to 110 ps, peaks up to 168 ps
+
+None was kept. A faster acquisition brings the lock edge onto a larger swing of gear 1's
+proportional step, so getting under 40 needs a change to the lock rule or to the ring's restart,
+not gains alone. The row stands on the pending list at 41.
