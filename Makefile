@@ -58,7 +58,7 @@ restart: dco_core_tune
 # the loop model alone, on the committed typical DCO table
 .PHONY: model
 model:
-	$(PYTHON) -m model.figures tests/cases/dco_table_typical.json --restart-error-ps -26 --step-response
+	$(PYTHON) -m model.figures tests/cases/dco_table_typical.json --restart-error-ps -51.27 --step-response
 
 # DCO tuning curves at the slow and fast corners, for the plot
 .PHONY: tuning_corners
