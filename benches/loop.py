@@ -1,16 +1,13 @@
 #!/usr/bin/env python3
-"""Loop bench: ten locked cycles on transistors, and a settling run with a reference phase step, compared with the model."""
+"""Loop bench: a warm start, a reference phase step at lock and ten settled periods on transistors, against the model."""
 
 import argparse
 import json
-import math
 import os
-import re
 import resource
 import subprocess
 import sys
 import time as clock
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -29,7 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(1, str(ROOT))
 from model.dco import BANDS, DcoTable, TableError  # noqa: E402
 from model.figures import search_residual  # noqa: E402
-from model.loop import replayed_step_response, replayed_warm_start, start_loop  # noqa: E402
+from model.loop import start_loop  # noqa: E402
 
 # the ratio that stresses each corner: 900 MHz where the ring is slowest, 450 MHz elsewhere
 CORNER_RATIOS = {"typical": 9, "slow": 18, "fast": 9}
@@ -42,38 +39,45 @@ MEASURED_PERIODS = 10
 
 # phase error band that counts as settled: half the static phase error limit
 SETTLE_BAND = 30e-12
+# The run must settle within the model's settling plus a margin, or the bench fails. A bang-bang
+# loop's path after the step turns on sub-LSB details of its start, so the model's settling is the
+# median over starts around the measured one: the restart error moved by up to 20 ps and the DCO by
+# 0.05 %, about one tracking LSB. The allowance also covers the model's own run from the measured start.
+SETTLE_MARGIN = 12
+ENSEMBLE_RESTART_ERRORS = (-20e-12, -10e-12, 0.0, 10e-12, 20e-12)
+ENSEMBLE_SCALES = (0.9995, 1.0, 1.0005)
 # the transistors may lock this many periods after the model
-LOCK_MARGIN = 4
-MODEL_TAIL = 40
-# The reference steps once lock has been high this many periods, and the step then has this many to
-# settle. The model's step set settles within 41 and, with the DCO shifted by parts of an LSB, 44; a
-# settling run at typical took 46.
-STEP_AFTER_LOCK = 12
-SETTLE_ALLOWANCE = 60
-# The model is compared over a fixed span from the step, so that the run's length does not move the
-# figure: 50 periods to settle, the ten judged periods and the lock margin, as before the allowance grew.
-COMPARED_PERIODS = 64
+LOCK_MARGIN = 3
+# model periods after its step, more than any allowance needs
+MODEL_PERIODS = 120
 # a decision counts against the detector only where the phase is clearly on one side
 SIGN_MARGIN = 10e-12
 # judged windows must have at least this many time steps a DCO cycle
 MINIMUM_STEPS_PER_CYCLE = 40
 
-# reference cycles of the stimulus; the logic leaves reset two reference edges after rst_n, so the
-# first write goes in cycle 3
-RESET_CYCLE = 1
-WRITE_CYCLES = {RATIO: 3, WARM: 4, CTRL: 5}
-GO_CYCLE = 5
+# Reference cycles of the stimulus. The logic leaves reset two reference edges after rst_n, so the
+# first write goes in cycle 2, and go comes with the last write.
+RESET_CYCLE = 0
+WRITE_CYCLES = {RATIO: 2, WARM: 3, CTRL: 4}
+GO_CYCLE = 4
 GO_AT = 0.25
+# The reference source steps once lock has been high this many periods. Lock rises just after a
+# falling edge, so the step stretches the period that ends on the next rising edge.
+STEP_HOLD = 0.15
 
-# blocks of the two-run form's settling run that are behavioural
-STAND_INS = ("dco_core", "divider", "monitor_counter")
+# words the table may be scaled at before the search stays where it was measured
+WORD_ATTEMPTS = 4
+# first DCO period guesses against typical; a guess too short costs a rerun
+GUESS_MARGINS = {"typical": 1.15, "slow": 1.6, "fast": 0.95}
+# detector run: overdriven decisions both ways for the decision time, then a sweep up and down
+DETECTOR_OVERDRIVE = 30e-12
+DETECTOR_SWEEP = 12e-12
+DETECTOR_SWEEP_STEP = 1e-12
+# the logic samples fast this long before the falling reference edge, the model at the edge
+SAMPLE_SETUP = 0.3e-9
 
-# Where the whole transistor run of warm start, step and settling would take longer than this, the
-# bench takes the specification's two-run form. CPU seconds a reference period of the whole loop,
-# from this bench's whole runs at the corner's ratio (typical 2169 s and fast 2281 s for 94 periods)
-# and the ten locked cycles at slow (707 s for 31).
+WORKERS = 2
 RUN_LIMIT_SECONDS = 30 * 60
-SECONDS_PER_PERIOD = {"typical": 23.0, "slow": 23.0, "fast": 24.0}
 
 
 # measurements
@@ -119,27 +123,6 @@ def step_index(reference_edges, step, period=REFERENCE_PERIOD, tolerance=0.3):
     return int(odd[0]) + 1
 
 
-def compared_error_pct(circuit, model, step, periods=COMPARED_PERIODS):
-    """model_error_pct over the first `periods` periods from the step; fails on a shorter response."""
-    if min(len(circuit), len(model)) < periods:
-        raise ValueError(f"the responses hold {min(len(circuit), len(model))} periods after the step, "
-                         f"fewer than the {periods} compared")
-    return model_error_pct(np.asarray(circuit)[:periods], np.asarray(model)[:periods], step)
-
-
-def model_error_pct(circuit, model, step):
-    """RMS of model less circuit phase error, in percent of the step."""
-    circuit = np.asarray(circuit, dtype=float)
-    model = np.asarray(model, dtype=float)
-    if circuit.shape != model.shape or circuit.ndim != 1 or circuit.size == 0:
-        raise ValueError("need two responses of equal, non-zero length")
-    if not (np.all(np.isfinite(circuit)) and np.all(np.isfinite(model))):
-        raise ValueError("a response holds NaN or infinity")
-    if step == 0 or not np.isfinite(step):
-        raise ValueError("the step must be finite and not zero")
-    return float(100 * np.sqrt(np.mean((model - circuit) ** 2)) / abs(step))
-
-
 def settle_periods(errors, band=SETTLE_BAND):
     """Periods until the phase error stays inside +-band to the end; None when the last one is outside."""
     errors = np.asarray(errors, dtype=float)
@@ -151,6 +134,41 @@ def settle_periods(errors, band=SETTLE_BAND):
     if outside[-1] == errors.size - 1:
         return None
     return int(outside[-1]) + 1
+
+
+def model_error(circuit, model, step, band=SETTLE_BAND, extra=MEASURED_PERIODS):
+    """The model's phase error after the step against the circuit's, both from the step's entry on.
+
+    The transient runs from the step until the later of the two has settled into +-band, plus extra
+    periods, and is compared by the RMS of model less circuit. The tail after it is compared by the
+    difference of its means. The two add in quadrature, in percent of the step. The model may be
+    longer than the circuit and is cut to it. Returns a dict of the figure and its parts.
+    """
+    circuit = np.asarray(circuit, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if circuit.ndim != 1 or model.ndim != 1 or circuit.size == 0 or model.size < circuit.size:
+        raise ValueError("need a non-empty circuit response and a model response at least as long")
+    model = model[:circuit.size]
+    if not (np.all(np.isfinite(circuit)) and np.all(np.isfinite(model))):
+        raise ValueError("a response holds NaN or infinity")
+    if step == 0 or not np.isfinite(step):
+        raise ValueError("the step must be finite and not zero")
+    settled = {"circuit": settle_periods(circuit, band), "model": settle_periods(model, band)}
+    unsettled = [name for name, periods in settled.items() if periods is None]
+    if unsettled:
+        raise ValueError(f"the {' and the '.join(unsettled)} never settled, so there is no transient to compare")
+    span = max(settled.values()) + extra
+    if span > circuit.size:
+        raise ValueError(f"the transient takes {span} periods, the responses only {circuit.size}")
+    difference = model - circuit
+    transient = float(np.sqrt(np.mean(difference[:span] ** 2)))
+    tail = float(np.mean(model[span:]) - np.mean(circuit[span:])) if span < circuit.size else 0.0
+    scale = 100 / abs(step)
+    return {"model_error_pct": scale * float(np.hypot(transient, tail)),
+            "model_transient_rms_pct": scale * transient,
+            "model_tail_mean_pct": scale * tail,
+            "model_compared_periods": span,
+            "model_tail_periods": circuit.size - span}
 
 
 def last_window(entries, first_allowed, periods=MEASURED_PERIODS):
@@ -196,32 +214,41 @@ def sign_errors(phases, fast, margin=SIGN_MARGIN):
     return int(np.sum(clear & ((phases < 0) != fast.astype(bool))))
 
 
-def detector_threshold(phases, fast):
-    """The phase at which a run's detector turns from fast to slow, from its decisions.
+def code_answers(fast, before, after):
+    """How the tracking code answers each decision: (wrong-way moves, fast answered, slow answered).
 
-    The threshold is the midpoint of the gap that leaves the fewest decisions on the wrong side (fast
-    above it or slow below it), the middle such gap where several tie. Needs both readings.
+    A fast decision must raise the code, which slows the ring, and a slow one lower it. The dither
+    may move the code one LSB against a small filter step, so only a move of two or more LSB the
+    wrong way counts as wrong. A sign is answered when at least one of its decisions moved the code
+    its own way.
     """
-    phases = np.asarray(phases, dtype=float)
     fast = np.asarray(fast)
-    if phases.ndim != 1 or phases.shape != fast.shape or not np.all(np.isfinite(phases)):
-        raise ValueError("need one finite phase for each decision")
-    if not np.all(np.isin(fast, (0, 1))) or fast.all() or not fast.any():
-        raise ValueError("need both fast and slow decisions, as 0 or 1")
-    order = np.argsort(phases)
-    phases, fast = phases[order], fast[order].astype(bool)
-    # errors with the threshold in gap k, between phases k - 1 and k: slow below it, fast above it
-    slow_below = np.concatenate(([0], np.cumsum(~fast)))
-    fast_above = np.concatenate((np.cumsum(fast[::-1])[::-1], [0]))
-    errors = slow_below + fast_above
-    best = np.flatnonzero(errors == errors.min())
-    # the two outermost gaps are open, so a best gap there takes the outermost phase
-    gap = int(best[best.size // 2])
-    if gap == 0:
-        return float(phases[0])
-    if gap == phases.size:
-        return float(phases[-1])
-    return float((phases[gap - 1] + phases[gap]) / 2)
+    before = np.asarray(before, dtype=int)
+    after = np.asarray(after, dtype=int)
+    if fast.ndim != 1 or fast.size == 0 or fast.shape != before.shape or fast.shape != after.shape:
+        raise ValueError("need one code before and after each decision")
+    if not np.all(np.isin(fast, (0, 1))):
+        raise ValueError("decisions must be 0 or 1")
+    toward = np.where(fast.astype(bool), 1, -1) * (after - before)
+    wrong = int(np.sum(toward <= -2))
+    return wrong, bool(np.any(fast.astype(bool) & (toward > 0))), bool(np.any(~fast.astype(bool) & (toward > 0)))
+
+
+def detector_crossing(skews, fast):
+    """Skew where the detector turns from fast (divided edge first) to slow, placed by the count of
+    fast readings, as the detector bench places it. None when the readings hold one sign only."""
+    skews = np.asarray(skews, dtype=float)
+    fast = np.asarray(fast)
+    if skews.ndim != 1 or skews.shape != fast.shape or skews.size < 2 or not np.all(np.isfinite(skews)):
+        raise ValueError("need one finite skew for each reading")
+    if not np.all(np.isin(fast, (0, 1))):
+        raise ValueError("readings must be 0 or 1")
+    order = np.argsort(skews)
+    skews, fast = skews[order], fast[order].astype(int)
+    ones = int(fast.sum())
+    if ones in (0, fast.size):
+        return None
+    return float((skews[ones - 1] + skews[ones]) / 2)
 
 
 def worst_abs(values):
@@ -247,7 +274,7 @@ def worst_figures(results):
             "model_error_pct": max(result["model_error_pct"] for result in results)}
 
 
-# characterisation at the corner
+# block runs at the corner
 
 def nominal_band(fastest, slowest, track_lsb_pct):
     """A band of the model's table from its edges alone, the fine bits binary-weighted in period."""
@@ -259,27 +286,31 @@ def nominal_band(fastest, slowest, track_lsb_pct):
     return blocks.band_entry(frequencies, track_lsb_pct)
 
 
-def local_table(band_edges, band, fine, here, track_lsb_pct, corner):
-    """The table from the band edges, scaled in the preset word's band to the frequency measured there."""
+def near_bands(band):
+    """The band and its neighbours inside the DCO's range."""
+    return [index for index in (band - 1, band, band + 1) if 0 <= index < BANDS]
+
+
+def corner_table(band_edges, carries, track_lsb_pct, corner):
+    """The model's table: measured carries in the bands that have them, the band edges elsewhere."""
     bands = []
-    for index in range(BANDS):
-        entry = nominal_band(*band_edges[index], track_lsb_pct)
-        bands.append(entry)
-    table = DcoTable(bands, "band edges", corner)
-    factor = here / table.frequency(band << blocks.FINE_BITS | fine)
-    bands[band] = dict(bands[band], fine0_mhz=bands[band]["fine0_mhz"] * factor,
-                       fine127_mhz=bands[band]["fine127_mhz"] * factor)
-    return DcoTable(bands, "band edges, scaled at the preset word", corner)
+    for band in range(BANDS):
+        measured = {fine: frequency for (index, fine, _), frequency in carries.items() if index == band}
+        if measured:
+            measured[0], measured[blocks.FINE_LAST] = band_edges[band]
+            bands.append(blocks.band_entry(measured, track_lsb_pct))
+        else:
+            bands.append(nominal_band(*band_edges[band], track_lsb_pct))
+    return DcoTable(bands, "band edges and carries near the target", corner)
 
 
-def first_edge_delay(raw_path, vdd, enable_time=blocks.ENABLE_TIME):
-    """Time from the enable source's edge to the ring's first rising dco_clk edge in a DCO run."""
-    vectors = rawfile.read_raw(raw_path)
-    edges = measure.rising_edges(vectors["time"], vectors["v(dco_clk)"], vdd)
-    edges = edges[edges > enable_time]
-    if edges.size == 0:
-        raise BenchError(f"{raw_path} has no dco_clk edge after the enable")
-    return float(edges[0] - enable_time)
+def anchored_table(table, word, measured):
+    """The table with the word's band scaled so that the word runs at its measured frequency."""
+    band = word >> blocks.FINE_BITS
+    factor = measured / table.frequency(word)
+    bands = [dict(entry) for entry in table.bands]
+    bands[band].update(fine0_mhz=bands[band]["fine0_mhz"] * factor, fine127_mhz=bands[band]["fine127_mhz"] * factor)
+    return DcoTable(bands, table.source + ", scaled at the preset word", table.corner)
 
 
 def next_stages(netlist_text, vdd, ratio):
@@ -313,8 +344,9 @@ def next_stages(netlist_text, vdd, ratio):
     return "\n".join(lines)
 
 
-def characterise(run_dir, header, netlist, vdd, ratio, corner):
-    """Band edges, then the preset word and the DCO's frequency, gains and start around it.
+def characterise(run_dir, header, netlist, vdd, ratio, corner, workers=WORKERS):
+    """The DCO near the target, from this corner's block runs: band edges, the carries of the target band
+    and its neighbours, the preset word measured with the loop's loads and the tracking gain there.
 
     Returns (table, word, figures).
     """
@@ -322,186 +354,193 @@ def characterise(run_dir, header, netlist, vdd, ratio, corner):
     if any(band_select(band) != logic_select[band] for band in range(BANDS)):
         raise BenchError("the DCO runs would drive band_sel otherwise than the logic does")
     mid = blocks.TRACK_MID
+    netlist_text = Path(netlist).read_text()
 
-    band_edges = blocks.band_edges(run_dir, header, netlist, vdd)
-    table = DcoTable([nominal_band(*band_edges[band], 0.05) for band in range(BANDS)], "band edges", corner)
+    # band edges, then the carries of the target band and its neighbours
+    edges = blocks.band_edges(run_dir, header, netlist, vdd, GUESS_MARGINS[corner])
+    table = DcoTable([nominal_band(*edges[band], 0.05) for band in range(BANDS)], "band edges", corner)
     word, _ = search_residual(table, ratio)
-    band, fine = word >> blocks.FINE_BITS, word & blocks.FINE_LAST
     if word in (0, (BANDS << blocks.FINE_BITS) - 1):
         raise BenchError(f"N = {ratio} lies outside the DCO's range at this corner")
+    codes = [(band, fine, mid) for band in near_bands(word >> blocks.FINE_BITS)
+             for fine in blocks.carry_fines() if fine != 0]
+    carries = blocks.dco_runs(run_dir, "dco_carries", header, netlist, vdd, codes, blocks.edge_periods(edges, codes),
+                              blocks.dco_clock_loads(netlist_text), parts=workers)
+    table = corner_table(edges, carries, 0.05, corner)
+    word, _ = search_residual(table, ratio)
+    band, fine = word >> blocks.FINE_BITS, word & blocks.FINE_LAST
 
-    # The gain near the word: the tracking bank either side, the word and its next fine code. The
-    # ring's simulated frequency moves with the time step (0.02 % between 50 and 200 steps a cycle),
-    # so these runs take the loop run's step.
+    # The word and its next fine code, then the tracking bank either side of the word, with the loop's
+    # next stages as loads and the loop run's time step, since the ring's simulated frequency moves
+    # with the step. The table is scaled at the word until the search ends where it was measured.
     step = 1 / table.frequency(word) / STEPS_PER_CYCLE
-    loads = next_stages(Path(netlist).read_text(), vdd, ratio)
-    track_codes = blocks.tracking_codes(band, fine)
-    tracked = blocks.dco_runs(run_dir, "dco_track", header, netlist, vdd, track_codes,
-                              [1.15 / table.frequency(word)] * 2, loads, step=step)
-    track_lsb_pct = blocks.track_lsb_percent(tracked[track_codes[0]], tracked[track_codes[1]])
-    near = [(band, fine, mid), (band, min(fine + 1, blocks.FINE_LAST), mid)]
-    measured = blocks.dco_runs(run_dir, "dco_near", header, netlist, vdd, near,
-                               [1.15 / table.frequency(word)] * len(near), loads, step=step)
-    here = measured[near[0]]
-    table = local_table(band_edges, band, fine, here, track_lsb_pct, corner)
-    word, place = search_residual(table, ratio)
+    loads = next_stages(netlist_text, vdd, ratio)
+    carried = table
+    measured, tried = {}, []
+    while word not in tried:
+        if len(tried) == WORD_ATTEMPTS:
+            raise BenchError(f"the table scaled at words {tried} never keeps the search where it was measured")
+        tried.append(word)
+        band, fine = word >> blocks.FINE_BITS, word & blocks.FINE_LAST
+        near = [(band, fine, mid), (band, min(fine + 1, blocks.FINE_LAST), mid)]
+        measured.update(blocks.dco_runs(run_dir, f"dco_word{len(tried)}", header, netlist, vdd, near,
+                                        [1.15 / table.frequency(word)] * len(near), loads, parts=workers, step=step))
+        table = anchored_table(carried, word, measured[near[0]])
+        word, place = search_residual(table, ratio)
+    if word != tried[-1]:
+        raise BenchError(f"the table scaled at word {tried[-1]} moves the search back to word {word}")
+    tracking = blocks.tracking_codes(band, fine)
+    measured.update(blocks.dco_runs(run_dir, "dco_track", header, netlist, vdd, tracking,
+                                    [1.15 / table.frequency(word)] * len(tracking), loads, parts=workers, step=step))
+    track_lsb_pct = blocks.track_lsb_percent(measured[tracking[0]], measured[tracking[1]])
+    if track_lsb_pct <= 0:
+        raise BenchError(f"raising the tracking code speeds the ring ({track_lsb_pct:.4f} % an LSB), "
+                         "so every correction would go the wrong way")
+    carried = corner_table(edges, carries, track_lsb_pct, corner)
+    table = anchored_table(carried, word, measured[near[0]])
+    if search_residual(table, ratio)[0] != word:
+        raise BenchError("the tracking gain moves the search off the measured word")
 
-    figures = {"dco_fastest_mhz": band_edges[0][0] / 1e6,
-               "dco_slowest_mhz": band_edges[BANDS - 1][1] / 1e6,
+    figures = {"dco_fastest_mhz": edges[0][0] / 1e6,
+               "dco_slowest_mhz": edges[BANDS - 1][1] / 1e6,
                "preset_word": word,
-               "preset_band": word >> blocks.FINE_BITS,
-               "preset_fine": word & blocks.FINE_LAST,
+               "preset_band": band,
+               "preset_fine": fine,
                "preset_place": place,
-               "dco_at_preset_mhz": table.frequency(word) / 1e6,
-               "fine_lsb_pct": 100 * (here - measured[near[1]]) / here,
-               "track_lsb_pct": track_lsb_pct,
-               "first_edge_ps": first_edge_delay(blocks.deck_folder(run_dir, "dco_near_0") / "dco_near_0_0.raw",
-                                                 vdd) * 1e12}
+               "dco_at_preset_mhz": measured[near[0]] / 1e6,
+               "table_error_at_preset_pct": 100 * (carried.frequency(word) / measured[near[0]] - 1),
+               "fine_lsb_pct": 100 * (measured[near[0]] - measured[near[1]]) / measured[near[0]],
+               "track_lsb_pct": track_lsb_pct}
     return table, word, figures
 
 
-# the settling run's behavioural blocks
-
-# the fitted DCO's clock rises at this fraction of its first cycle, and its output RC adds this delay
-FIRST_RISE = 1 - math.asin(0.05) / (2 * math.pi)
-CLOCK_RC_DELAY = 1e3 * 10e-15 * math.log(2)
-
-
-def start_delay_for(first_edge, frequency):
-    """The fitted DCO's start delay that puts its first rising edge first_edge after en."""
-    return first_edge - FIRST_RISE / frequency - CLOCK_RC_DELAY
-
-def fitted_dco(table, start_delay, name="dco_core_fitted"):
-    """A behavioural dco_core whose period at every code is this corner's table.
-
-    The ring's phase in cycles integrates on a capacitor while en is high and is cleared while it is
-    low. The first rising edge comes start_delay, FIRST_RISE of a period and CLOCK_RC_DELAY after en
-    rises (start_delay_for), where the ring's own first edge comes in the DCO runs.
-    """
-    if not 0 < start_delay < 5e-9:
-        raise BenchError(f"a start delay of {start_delay * 1e12:.0f} ps is no ring's")
-    ports = (" ".join(f"band_sel{bit}" for bit in range(BANDS)) + " "
-             + " ".join(f"fine{bit}" for bit in range(blocks.FINE_BITS)) + " "
-             + " ".join(f"track{bit}" for bit in range(blocks.FINE_BITS)))
-    high = "{vdd}/2"
-    band_terms = " - ".join(f"u(v(band_sel{bit})-{high})" for bit in range(BANDS - 1))
-    fine_bits = [f"u(v(fine{bit})-{high})" for bit in range(blocks.FINE_BITS)]
-    track_terms = " + ".join(f"u(v(track{bit})-{high})*{1 << bit}" for bit in range(blocks.FINE_BITS))
-
-    def band_period(band):
-        terms = [f"{table.fastest_period[band] * 1e9:.9f}"]
-        terms += [f"{table.weights[band][bit] * 1e9:.9f}*{fine_bits[bit]}" for bit in range(blocks.FINE_BITS)]
-        return "(" + " + ".join(terms) + f")*(1 + {table.track_gain[band]:.9f}*(v(track) - 64))"
-
-    period = band_period(BANDS - 1)
-    for band in range(BANDS - 2, -1, -1):
-        period = f"(v(band) < {band + 0.5} ? {band_period(band)} : {period})"
-    lines = [f"* behavioural dco_core fitted to the table '{table.source}' at {table.corner}",
-             f".subckt {name} en {ports} dco_clk vdd vss",
-             "* thermometer select: band b turns on paths b to 7",
-             f"bband band vss v = {BANDS - 1} - {band_terms}",
-             f"btrack track vss v = {track_terms}",
-             "* period in ns at this code",
-             f"bperiod period vss v = {period}",
-             f"ben_square en_square vss v = {{vdd}}*u(v(en)-{high})",
-             "ren_delay en_square en_late 1k",
-             f"cen_delay en_late vss {start_delay / 693.1:.5e}",
-             "* phase in cycles, cleared while en is low",
-             f"bphase vss phase i = u(v(en_late)-{high})/v(period) - (1-u(v(en_late)-{high}))*v(phase)*10",
-             "cphase phase vss 1n",
-             "bclk clk_raw vss v = {vdd}/2*(1+tanh(30*(sin(2*pi*v(phase))+0.05)))",
-             "rclk clk_raw dco_clk 1k",
-             "cclk dco_clk vss 10f",
-             f".ends {name}"]
-    return "\n".join(lines) + "\n"
-
-
-# the divider stand-in's output flip-flop and its clock-to-output delay
-RETIME_MODEL = ".model rising d_dff clk_delay=50p"
-RETIME_DELAY = 50e-12
-
-
-def stand_in_text(divider_delay=0.0):
-    """The behavioural divider, monitor counter and output buffer, renamed BLOCK_standin.
-
-    divider_delay is added to the divider's output flip-flop, so that its output edge comes when the
-    divider's own does.
-    """
-    if not -RETIME_DELAY < divider_delay < 1e-9:
-        raise BenchError(f"a divider delay of {divider_delay * 1e12:.0f} ps more than the stand-in's is no fit")
-    texts = []
-    for block in STAND_INS[1:]:
-        text = (ROOT / "spice" / "behavioural" / f"{block}.spice").read_text()
-        text, opened = re.subn(rf"^\.subckt {block}\b", f".subckt {block}_standin", text, flags=re.M)
-        text, closed = re.subn(rf"^\.ends {block}\b", f".ends {block}_standin", text, flags=re.M)
-        if opened != 1 or closed != 1:
-            raise BenchError(f"spice/behavioural/{block}.spice has no single subcircuit {block}")
-        if block == "divider":
-            if text.count(RETIME_MODEL) != 1:
-                raise BenchError("the divider stand-in has no single output flip-flop model to fit")
-            fitted = (RETIME_DELAY + divider_delay) * 1e12
-            text = text.replace(RETIME_MODEL, f".model rising d_dff clk_delay={fitted:.1f}p")
-        texts.append(text)
-    return "\n".join(texts)
-
-
-def divider_delays(run_dir, header, netlist, vdd, ratio, frequency):
-    """The divided edge's delay after the ratio-th clock edge of a restart: (divider, stand-in)."""
+def restart_run(run_dir, header, netlist, vdd, ratio, word):
+    """The restart error at the preset word from a restart run with the detector's gates as loads."""
     netlist_text = Path(netlist).read_text()
     loads = "\n".join([blocks.next_stage_loads(netlist_text, ["monitor_counter", "out_buffer"]),
-                       blocks.next_stage_loads(netlist_text, ["bbpd"], port="div_clk")])
-    decks = []
-    for name in ("divider_delay", "divider_delay_standin"):
-        text, windows = blocks.divider_deck(name, header, netlist, vdd, [ratio], frequency, loads, runs=1)
-        if name.endswith("standin"):
-            path = Path(run_dir) / f"{name}.spice"
-            path.write_text(stand_in_text())
-            text = text.replace(f".include {netlist}\n", f".include {netlist}\n.include {path}\n", 1)
-            text = text.replace(" div_clk vdd 0 divider\n", " div_clk vdd 0 divider_standin\n", 1)
-            if "divider_standin" not in text or str(path) not in text:
-                raise BenchError("the divider deck did not take the stand-in")
-        decks.append((name, text, [f"{name}.raw"]))
-    blocks.run_decks(run_dir, decks)
-    release = windows[0][0]
-    delays = []
-    for name, _, _ in decks:
-        vectors = rawfile.read_raw(blocks.deck_folder(run_dir, name) / f"{name}.raw")
-        delays.append(first_divided_delay(vectors["time"], vectors["v(dco_clk)"], vectors["v(div_clk)"],
-                                          vdd, release, ratio))
-    return tuple(delays)
+                       blocks.next_stage_loads(netlist_text, ["bbpd"], port="div_clk"),
+                       blocks.next_stage_loads(netlist_text, ["bbpd"], port="ref_cmp")])
+    comparisons = [(ratio, word >> blocks.FINE_BITS, word & blocks.FINE_LAST)]
+    text, starts = blocks.restart_deck("restart", header, netlist, vdd, comparisons, loads)
+    blocks.run_decks(run_dir, [("restart", text, ["restart.raw"])], workers=1)
+    vectors = rawfile.read_raw(blocks.deck_folder(run_dir, "restart") / "restart.raw")
+    return blocks.restart_errors(vectors, vdd, comparisons, starts)[0]
 
 
-def first_divided_delay(time, clock, divided, vdd, release, ratio):
-    """First divided rising edge after release, less the ratio-th rising clock edge after it."""
-    clock_edges = measure.rising_edges(time, clock, vdd)
-    divided_edges = measure.rising_edges(time, divided, vdd)
-    clock_edges = clock_edges[clock_edges > release]
-    divided_edges = divided_edges[divided_edges > release]
-    if clock_edges.size < ratio or divided_edges.size == 0:
-        raise BenchError(f"the divider run has {clock_edges.size} clock and {divided_edges.size} divided edges")
-    return float(divided_edges[0] - clock_edges[ratio - 1])
+def detector_skews(overdrive=DETECTOR_OVERDRIVE, sweep=DETECTOR_SWEEP, step=DETECTOR_SWEEP_STEP):
+    """Divided less reference skew of each period: overdriven both ways twice, then a sweep up and back down."""
+    count = int(round(2 * sweep / step))
+    upward = [-sweep + index * step for index in range(count + 1)]
+    return [overdrive, -overdrive, overdrive, -overdrive] + upward + upward[::-1]
 
 
-def stand_in_analog():
-    """tulvane_analog with the stand-ins in place of the DCO, the divider, the monitor counter and the buffer."""
-    text = (ROOT / "spice" / "tulvane_analog.spice").read_text()
-    names = {"dco_core": "dco_core_fitted", **{block: f"{block}_standin" for block in STAND_INS[1:]}}
-    for block, stand_in in names.items():
-        text, count = re.subn(rf"(vdd vss) {block}$", rf"\1 {stand_in}", text, flags=re.M)
-        if count != 1:
-            raise BenchError(f"tulvane_analog has {count} instances of {block}, not one")
-    return text
+def detector_deck(name, header, netlist, vdd, skews):
+    """The detector in tracking, armed and never cleared, one reference period a skew.
+
+    Both clocks come through a pair of kit inverters. Returns the deck and the source's reference
+    rising edge of each period.
+    """
+    start = 5e-9
+    rises = [start + index * REFERENCE_PERIOD for index in range(len(skews))]
+    stop = rises[-1] + REFERENCE_PERIOD
+    lines = [f"* Tulvane detector in tracking, {name}",
+             f".include {header}",
+             f".include {netlist}",
+             f".include {blocks.STANDARD_CELLS}",
+             f"vvdd vdd 0 {vdd}",
+             "",
+             "* clocks through a pair of kit inverters, 50 ps edges at the first"]
+    for pin, node_name, shifts in (("ref", "ref_cmp", [0.0] * len(skews)), ("div", "div_clk", skews)):
+        points = ["0 0"]
+        for rise, shift in zip(rises, shifts):
+            edge = rise + shift
+            points += [f"{edge - 25e-12:.7e} 0", f"{edge + 25e-12:.7e} {vdd:g}",
+                       f"{edge + REFERENCE_PERIOD / 2 - 25e-12:.7e} {vdd:g}",
+                       f"{edge + REFERENCE_PERIOD / 2 + 25e-12:.7e} 0"]
+        lines += [f"v{pin} {pin}_source 0 pwl({' '.join(points)})",
+                  f"x{pin}_1 {pin}_middle {pin}_source vdd 0 sg13g2_inv_1",
+                  f"x{pin}_2 {node_name} {pin}_middle vdd 0 sg13g2_inv_2"]
+    lines += [f"varm arm 0 {vdd}",
+              "vclear clear 0 0",
+              "xbbpd ref_cmp div_clk arm clear fast vdd 0 bbpd",
+              "cpin_fast fast 0 2f",
+              "",
+              f".tran 5p {stop:.4e} 0 50p",
+              spicebench.OPTION_LINE,
+              ".control",
+              "set num_threads=1",
+              "set filetype=binary",
+              "save v(ref_cmp) v(div_clk) v(fast)",
+              "run",
+              f"write {name}.raw v(ref_cmp) v(div_clk) v(fast)",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines), rises
 
 
-# the model on the same start and step
+def detector_figures(vectors, vdd, rises, overdriven=4):
+    """Offset, sweep hysteresis and decision time of a detector_deck run.
 
-def model_warm_start(table, ratio, word, restart_error, step=0.0, step_entry=None, entries=60):
+    The skew is read at the detector's pins and the decision just before the falling edge where the
+    logic samples it. The decision time runs from the later pin edge to fast crossing mid-rail, in the
+    overdriven periods, where fast turns every period.
+    """
+    time = vectors["time"]
+    reference = measure.rising_edges(time, vectors["v(ref_cmp)"], vdd)
+    divided = measure.rising_edges(time, vectors["v(div_clk)"], vdd)
+    rising = measure.rising_edges(time, vectors["v(fast)"], vdd)
+    falling = measure.falling_edges(time, vectors["v(fast)"], vdd)
+    skews, readings, decisions = [], [], []
+    for index, rise in enumerate(rises):
+        near_reference = measure.between(reference, rise - 1e-9, rise + 1e-9)
+        near_divided = measure.between(divided, rise - 1e-9, rise + 1e-9)
+        if len(near_reference) != 1 or len(near_divided) != 1:
+            raise BenchError(f"no single reference and divided edge at {rise * 1e9:.1f} ns")
+        later = max(near_reference[0], near_divided[0])
+        sample = rise + REFERENCE_PERIOD / 2 - SAMPLE_SETUP
+        fast = bool(measure.sample_digital(time, vectors["v(fast)"], vdd, [sample])[0])
+        skews.append(float(near_divided[0] - near_reference[0]))
+        readings.append(int(fast))
+        if 0 < index < overdriven:
+            turns = measure.between(rising if fast else falling, later, sample)
+            if len(turns) != 1:
+                raise BenchError(f"fast did not turn once in overdriven period {index}")
+            decisions.append(float(turns[0] - later))
+    wrong = sum(int(fast != (skew < 0)) for skew, fast in zip(skews[:overdriven], readings[:overdriven]))
+    half = (len(rises) - overdriven) // 2
+    sweeps = [slice(overdriven, overdriven + half), slice(overdriven + half, len(rises))]
+    crossings = [detector_crossing(np.asarray(skews)[part], np.asarray(readings)[part]) for part in sweeps]
+    if any(crossing is None for crossing in crossings):
+        raise BenchError(f"the detector did not turn within +-{DETECTOR_SWEEP * 1e12:g} ps")
+    return {"detector_offset_ps": 1e12 * sum(crossings) / 2,
+            "detector_hysteresis_ps": 1e12 * abs(crossings[0] - crossings[1]),
+            "detector_decision_ps": 1e12 * max(decisions),
+            "detector_wrong_decisions": wrong}
+
+
+def detector_run(run_dir, header, netlist, vdd):
+    text, rises = detector_deck("detector", header, netlist, vdd, detector_skews())
+    blocks.run_decks(run_dir, [("detector", text, ["detector.raw"])], workers=1)
+    vectors = rawfile.read_raw(blocks.deck_folder(run_dir, "detector") / "detector.raw")
+    figures = detector_figures(vectors, vdd, rises)
+    if figures["detector_wrong_decisions"]:
+        raise BenchError("the detector decides against an overdriven skew")
+    if figures["detector_decision_ps"] * 1e-12 > REFERENCE_PERIOD / 2 - SAMPLE_SETUP:
+        raise BenchError(f"the detector takes {figures['detector_decision_ps']:.0f} ps to decide, past the "
+                         "falling edge where the logic samples it")
+    return figures
+
+
+# the model from the same start and step
+
+def model_warm_start(table, ratio, word, restart_error, offset=0.0, step=0.0, step_entry=None, entries=60):
     """The model's warm start, one entry a reference period from the first decision after the restart.
 
     The reference is late by `step` from entry step_entry on. Returns a dict of arrays (cycle, phase,
     gear, track, lock, mon_flag) and the cycle of the restart edge, counted as the deck counts them.
     """
-    loop = start_loop(table, ratio, restart_error, idle=GO_CYCLE)
+    loop = start_loop(table, ratio, restart_error, idle=GO_CYCLE, offset=offset)
     loop.logic.warm = True
     loop.logic.warm_word = word
     loop.go(ratio, GO_AT)
@@ -524,33 +563,6 @@ def model_warm_start(table, ratio, word, restart_error, step=0.0, step_entry=Non
     return {name: np.asarray(values) for name, values in record.items()}, restart
 
 
-def detector_decisions(time, fast, reference_falling, edges, vdd, setup=0.3e-9):
-    """The detector's fast at each decision, sampled just before the falling reference edge that takes it."""
-    edges = np.asarray(edges, dtype=float)
-    reference_falling = np.asarray(reference_falling, dtype=float)
-    following = np.searchsorted(reference_falling, edges)
-    if edges.size == 0 or following[-1] >= reference_falling.size:
-        raise ValueError("a decision has no falling reference edge after it")
-    taken = reference_falling[following]
-    if np.any(taken - edges > REFERENCE_PERIOD / 2 + 1e-9):
-        raise ValueError("a falling reference edge is missing after a decision")
-    return measure.sample_digital(time, fast, vdd, taken - setup), taken
-
-
-def check_replay(loop, track):
-    """The replayed logic's tracking code at each decision against the circuit's track bus."""
-    decided = np.flatnonzero(np.isfinite(np.asarray(loop.trace["phase"], dtype=float)))
-    replayed = np.asarray(loop.trace["track"])[decided]
-    track = np.asarray(track)
-    if replayed.size != track.size:
-        raise BenchError(f"the replay made {replayed.size} decisions, the circuit {track.size}")
-    differ = np.flatnonzero(replayed != track)
-    if differ.size:
-        raise BenchError(f"the replayed logic sets tracking code {replayed[differ[0]]} at decision {differ[0]}, "
-                         f"the circuit's logic {track[differ[0]]}")
-    return np.asarray(loop.trace["gear"])[decided]
-
-
 def lock_entry(locks):
     """The entry from which the lock flag stays high to the end; None when it is low at the end."""
     locks = np.asarray(locks, dtype=bool)
@@ -560,30 +572,68 @@ def lock_entry(locks):
     return 0 if low.size == 0 else int(low[-1]) + 1
 
 
-def plan_runs(table, ratio, word, restart_error=0.0):
-    """Lengths of the runs from where the model locks: (restart cycle, model lock entry, last entry of
-    ten locked cycles, last entry of the run with the step)."""
-    free, restart = model_warm_start(table, ratio, word, restart_error, entries=MODEL_TAIL)
-    locked = lock_entry(free["lock"])
-    if locked is None:
+def model_step(table, ratio, word, restart_error, offset, step, periods=MODEL_PERIODS):
+    """The model's warm start with the step on the reference edge after its lock rises.
+
+    The entry of the step is counted as the transistor run counts it: the logic sets lock on the
+    falling edge after decision j, and the reference edge after that is decision j + 1's. Returns
+    (restart cycle, step entry, the phase errors from the step's entry on, their settling, the
+    model's own record).
+    """
+    free, restart = model_warm_start(table, ratio, word, restart_error, offset, entries=60)
+    locked = np.flatnonzero(free["lock"])
+    if locked.size == 0:
         raise BenchError(f"the model does not lock from the warm start at N = {ratio}")
-    ten = locked + LOCK_MARGIN + MEASURED_PERIODS
-    settling = locked + LOCK_MARGIN + STEP_AFTER_LOCK + SETTLE_ALLOWANCE + MEASURED_PERIODS
-    return restart, locked, ten, settling
+    entry = int(locked[0]) + 1
+    record, stepped_restart = model_warm_start(table, ratio, word, restart_error, offset, step, entry,
+                                               entries=entry + periods)
+    if stepped_restart != restart or not np.array_equal(record["phase"][:entry], free["phase"][:entry]):
+        raise BenchError("the model's stepped run departs from its free run before the step")
+    response = record["phase"][entry:]
+    settled = settle_periods(response)
+    if settled is None:
+        raise BenchError(f"the model does not settle within {periods} periods of the step")
+    return restart, entry, response, settled, record
 
 
-def two_run_form(corner, last_entry, seconds_per_period=None):
-    """Whether the whole transistor run to last_entry would pass RUN_LIMIT_SECONDS: (bool, estimate)."""
-    rates = SECONDS_PER_PERIOD if seconds_per_period is None else seconds_per_period
-    if corner not in rates:
-        raise BenchError(f"no CPU estimate for the corner {corner!r}")
-    if last_entry < 1:
-        raise BenchError("a run needs at least one entry")
-    estimate = (last_entry + 1) * rates[corner]
-    return estimate > RUN_LIMIT_SECONDS, estimate
+def predicted_settling(table, ratio, word, restart_error, offset, step):
+    """The model's settling after the step: the median over the starts around the measured one."""
+    settled = []
+    for moved in ENSEMBLE_RESTART_ERRORS:
+        for scale in ENSEMBLE_SCALES:
+            settled.append(model_step(table.scaled(scale), ratio, word, restart_error + moved, offset, step)[3])
+    return int(np.ceil(np.median(settled))), settled
 
 
-# the runs
+def settle_allowance(predicted, model_settled, margin=SETTLE_MARGIN):
+    """Periods the run has to settle: the prediction and the margin, and never less than the model's own run."""
+    if predicted < 0 or model_settled < 0 or margin < 0:
+        raise ValueError("settling periods and the margin are counts")
+    return max(predicted + margin, model_settled)
+
+
+# the run
+
+def stimulus(vdd, ratio, word):
+    writes = [(WRITE_CYCLES[RATIO], RATIO, ratio),
+              (WRITE_CYCLES[WARM], WARM, word),
+              (WRITE_CYCLES[CTRL], CTRL, OUT_EN | WARM_START)]
+    return loopdeck.stimulus(vdd, writes, [GO_CYCLE], RESET_CYCLE)
+
+
+def source_rise(cycle):
+    return REFERENCE_DELAY + cycle * REFERENCE_PERIOD
+
+
+def stop_time(restart_cycle, last):
+    """Past the falling edge that takes the run's last decision, with time for the logic to answer it."""
+    return source_rise(restart_cycle + 1 + last) + REFERENCE_PERIOD / 2 + 3e-9
+
+
+def last_entry(model_step_entry, allowance):
+    """The run's last entry: the model's step, the lock margin, the allowance and the judged periods."""
+    return model_step_entry + LOCK_MARGIN + allowance + MEASURED_PERIODS
+
 
 LOCKED_REFERENCE = """* reference source whose delay steps once lock has been high for `hold` reference periods
 .subckt reference_source_locked ref_in lock vss amp=0.8 edge=1.5n delay=0 step_delay=0 hold=2 vdd=1.2
@@ -603,40 +653,15 @@ Cpad ref_in vss 2p
 """
 
 
-def stimulus(vdd, ratio, word):
-    writes = [(WRITE_CYCLES[RATIO], RATIO, ratio),
-              (WRITE_CYCLES[WARM], WARM, word),
-              (WRITE_CYCLES[CTRL], CTRL, OUT_EN | WARM_START)]
-    return loopdeck.stimulus(vdd, writes, [GO_CYCLE], RESET_CYCLE)
-
-
-def source_rise(cycle):
-    return REFERENCE_DELAY + cycle * REFERENCE_PERIOD
-
-
-def stop_time(restart_cycle, last_entry):
-    """8 ns past the source edge of the run's last entry."""
-    return source_rise(restart_cycle + 1 + last_entry) + 8e-9
-
-
-def write_run(run_dir, name, header, netlist, logic, vdd, ratio, word, step, stop, frequency, stand_ins=None,
-              divider_delay=0.0):
-    """The deck of one run, all transistors or with the stand-ins' text; a step of 0 holds the reference."""
-    includes, analog = [], None
-    title = f"Tulvane warm start at N = {ratio}, all transistors, reference {step * 1e12:+.0f} ps once locked"
-    if stand_ins:
-        path = Path(run_dir) / f"{name}_stand_ins.spice"
-        path.write_text(stand_ins + stand_in_text(divider_delay))
-        includes, analog = [path], stand_in_analog()
-        title = (f"Tulvane settling run at N = {ratio}, behavioural DCO, divider and monitor counter, "
-                 f"reference {step * 1e12:+.0f} ps once locked")
-    hold = STEP_AFTER_LOCK
+def write_run(run_dir, name, header, netlist, logic, vdd, ratio, word, step, stop, frequency):
+    """The deck of the whole run on transistors, the reference stepped once lock rises."""
+    title = f"Tulvane warm start at N = {ratio}, all transistors, reference {step * 1e12:+.0f} ps at lock"
     return loopdeck.write_deck(
         run_dir, name, header, netlist, logic, stimulus(vdd, ratio, word), stop, 1 / frequency / STEPS_PER_CYCLE,
         loopdeck.saves(), title,
         reference_line=(f"xreference ref_in lock 0 reference_source_locked delay={REFERENCE_DELAY:.5e} "
-                        f"step_delay={step:.5e} hold={hold} vdd={vdd}"),
-        includes=includes, extra_lines=[LOCKED_REFERENCE], analog=analog)
+                        f"step_delay={step:.5e} hold={STEP_HOLD} vdd={vdd}"),
+        extra_lines=[LOCKED_REFERENCE])
 
 
 def node(vectors, name):
@@ -644,8 +669,6 @@ def node(vectors, name):
         if key in vectors:
             return vectors[key]
     raise BenchError(f"the raw file has no {name}")
-
-
 def decisions_of(vectors, vdd, ratio, go_time):
     """Restart, and the phase error and lock at each decision from the first after it.
 
@@ -704,59 +727,132 @@ def steps_per_cycle(time, dco_edges, start, stop):
     return float(points / (cycles.size - 1))
 
 
-def evaluate_window(vectors, vdd, ratio, run, first_allowed, track_lsb_pct):
-    """The last ten entries of a run: lock over them, their count, the corrections' sign, the phase and
-    the period deviation."""
+
+
+def detector_decisions(time, fast, reference_falling, edges, vdd, setup=SAMPLE_SETUP):
+    """The detector's fast at each decision, sampled just before the falling reference edge that takes it.
+
+    Returns (decisions, times of those falling edges).
+    """
+    edges = np.asarray(edges, dtype=float)
+    reference_falling = np.asarray(reference_falling, dtype=float)
+    following = np.searchsorted(reference_falling, edges)
+    if edges.size == 0 or following[-1] >= reference_falling.size:
+        raise ValueError("a decision has no falling reference edge after it")
+    taken = reference_falling[following]
+    if np.any(taken - edges > REFERENCE_PERIOD / 2 + 1e-9):
+        raise ValueError("a falling reference edge is missing after a decision")
+    return measure.sample_digital(time, fast, vdd, taken - setup), taken
+
+
+def evaluate_window(vectors, vdd, ratio, run, first_allowed):
+    """The last ten entries of a run: lock over them, their count, the decisions' sign against the phase
+    and the tracking code's answer to each, the phase and the period deviation."""
     figures = {}
     time = vectors["time"]
-    window = last_window(run["edges"].size, first_allowed)
+    try:
+        window = last_window(run["edges"].size, first_allowed)
+    except ValueError as error:
+        raise BenchError(f"the run ends too early for ten judged periods after the allowance: {error}") from None
     figures["window_first_entry"] = int(window[0])
-    figures["window_locked"] = int(run["lock_entry"] is not None and run["lock_entry"] <= window[0])
     window_edges = run["edges"][window[0]:]
     figures["steps_per_dco_cycle"] = steps_per_cycle(time, run["dco"], window_edges[0], window_edges[-1])
     if figures["steps_per_dco_cycle"] < MINIMUM_STEPS_PER_CYCLE:
-        raise BenchError(f"only {figures['steps_per_dco_cycle']:.0f} time steps a DCO cycle in the last ten "
+        raise BenchError(f"only {figures['steps_per_dco_cycle']:.0f} time steps a DCO cycle in the judged "
                          f"periods, not {STEPS_PER_CYCLE}")
 
-    # count and sign
+    # count
     divided_window = measure.between(run["divided"], window_edges[0] - REFERENCE_PERIOD / 2, time[-1])
     figures["count_errors"], counts = count_errors(run["dco"], divided_window, ratio)
     figures["count_min"], figures["count_max"] = int(counts.min()), int(counts.max())
+
+    # each decision against the phase, and the tracking code's answer
     falling = measure.falling_edges(time, node(vectors, "ref_clk"), vdd)
-    taken_edges = window_edges[window_edges < falling[-1] - 1e-9]
-    fast, _ = detector_decisions(time, node(vectors, "fast"), falling, taken_edges, vdd)
-    figures["sign_errors"] = sign_errors(run["phase"][window[0]:window[0] + taken_edges.size], fast.astype(int))
-    # raising the tracking code must slow the ring, or every correction goes the wrong way
-    figures["correction_sign_errors"] = figures["sign_errors"] + int(track_lsb_pct <= 0)
+    try:
+        fast, taken = detector_decisions(time, node(vectors, "fast"), falling, window_edges, vdd)
+    except ValueError as error:
+        raise BenchError(f"the judged decisions: {error}") from None
+    fast = fast.astype(int)
+    figures["sign_errors"] = sign_errors(run["phase"][window], fast)
+    figures["fast_decisions"] = int(fast.sum())
+    figures["slow_decisions"] = int(fast.size - fast.sum())
+    before = loopdeck.bus_at(vectors, "track", 7, vdd, taken - SAMPLE_SETUP)
+    after = loopdeck.bus_at(vectors, "track", 7, vdd, taken + 2e-9)
+    wrong, fast_answered, slow_answered = code_answers(fast, before, after)
+    figures["code_wrong_way"] = wrong
+    figures["code_answers_fast"] = int(fast_answered)
+    figures["code_answers_slow"] = int(slow_answered)
+    figures["track_code_min"] = int(min(before.min(), after.min()))
+    figures["track_code_max"] = int(max(before.max(), after.max()))
 
     dco_window = measure.between(run["dco"], window_edges[0], window_edges[-1])
     figures["det_period_pp_ps"] = measure.period_deviation_pp(dco_window) * 1e12
     figures["static_phase_error_ps"] = measure.static_phase_error(
         run["decided"], run["divided"], window_edges[0], window_edges[-1]) * 1e12
-    figures["settled_band"] = int(np.all(np.abs(run["phase"][window]) <= SETTLE_BAND))
+    figures["window_phase_pp_ps"] = float(np.ptp(run["phase"][window])) * 1e12
     figures["dco_mhz"] = measure.frequency(dco_window) / 1e6
-    track = loopdeck.bus_at(vectors, "track", 7, vdd, np.minimum(window_edges + 8e-9, time[-1]))
-    figures["track_code_min"], figures["track_code_max"] = int(track.min()), int(track.max())
-    return figures
+    return figures, fast, before, after
 
 
-def read_run(vectors, vdd, ratio, go_time, restart_cycle):
-    """A run's decisions, checked to restart on the planned reference edge, as a dict."""
+def read_run(vectors, vdd, ratio, go_time):
+    """A run's decisions from the restart on, as a dict."""
     figures, edges, phase, locked, restart_error, decided, divided, dco = decisions_of(vectors, vdd, ratio, go_time)
-    if figures["restart_cycle"] != restart_cycle:
-        raise BenchError(f"the ring restarted in cycle {figures['restart_cycle']}, the plan's is {restart_cycle}")
-    return {"figures": figures, "edges": edges, "phase": phase, "lock_entry": locked, "restart_error": restart_error,
-            "decided": decided, "divided": divided, "dco": dco}
+    lock = measure.sample_digital(vectors["time"], node(vectors, "lock"), vdd, edges + 5e-9)
+    return {"figures": figures, "edges": edges, "phase": phase, "lock_entry": locked, "lock": lock,
+            "restart_error": restart_error, "decided": decided, "divided": divided, "dco": dco}
 
 
-def step_figures(run, step):
-    """The step's entry and settling; None for the entry when the run never locked, so never stepped."""
-    if run["lock_entry"] is None:
-        return {"settled": 0}, None
-    entry = step_index(run["edges"], step)
-    settle = settle_periods(run["phase"][entry:])
-    return {"step_entry": entry, "settle_periods": -1 if settle is None else settle,
-            "stepped_in_lock": int(run["lock_entry"] <= entry)}, entry
+def judge(vectors, vdd, ratio, plan, model_response):
+    """Every figure of the run with the step, and the model against it. Returns (figures, printed rows)."""
+    run = read_run(vectors, vdd, ratio, plan["go_time"])
+    figures = dict(run["figures"])
+    if figures["restart_cycle"] != plan["restart_cycle"]:
+        raise BenchError(f"the ring restarted in cycle {figures['restart_cycle']}, the model's in "
+                         f"{plan['restart_cycle']}")
+    figures.pop("restart_cycle")
+    figures["loop_restart_error_ps"] = figures.pop("restart_error_ps")
+    figures["monitor_flags"] = run["figures"]["monitor_flags"]
+    lock = np.asarray(run["lock"], dtype=bool)
+    if not lock.any():
+        figures.update(locked=0)
+        return figures, run, None
+    first_lock = int(np.flatnonzero(lock)[0])
+    try:
+        entry = step_index(run["edges"], plan["step"])
+    except ValueError as error:
+        raise BenchError(f"the step: {error}") from None
+    if entry != first_lock:
+        raise BenchError(f"the step came at entry {entry}, and lock rose before entry {first_lock}")
+    allowance = plan["settle_allowance"]
+    response = run["phase"][entry:]
+    settled = settle_periods(response)
+    figures.update({"step_entry": entry, "model_step_entry": plan["model_step_entry"],
+                    "settle_periods": -1 if settled is None else settled,
+                    "model_settle_periods": plan["model_settle_periods"], "settle_allowance": allowance,
+                    "settled": int(settled is not None and settled <= allowance),
+                    "lock_held": int(run["lock_entry"] is not None and run["lock_entry"] <= entry)})
+    window, fast, before, after = evaluate_window(vectors, vdd, ratio, run, entry + allowance)
+    figures.update(window)
+    if figures["settled"]:
+        figures.update(model_error(response, model_response, plan["step"]))
+    figures["locked"] = int(figures["settled"] == 1 and figures["lock_held"] == 1 and figures["count_errors"] == 0
+                            and figures["sign_errors"] == 0 and figures["fast_decisions"] > 0
+                            and figures["slow_decisions"] > 0 and figures["code_wrong_way"] == 0
+                            and figures["code_answers_fast"] == 1 and figures["code_answers_slow"] == 1)
+    return figures, run, entry
+
+
+def print_rows(run, entry, model_response, restart_cycle, window_first):
+    print("# entry  cycle  phase_ps  lock    model_phase_ps")
+    for index in range(run["phase"].size):
+        text = f"# {index:5d}  {restart_cycle + 1 + index:5d}  {run['phase'][index] * 1e12:8.1f}  {int(run['lock'][index]):4d}"
+        if entry is not None and index >= entry and index - entry < len(model_response):
+            text += f"    {model_response[index - entry] * 1e12:8.1f}"
+        if index == entry:
+            text += "  step"
+        if window_first is not None and index >= window_first:
+            text += "  judged"
+        print(text)
 
 
 # the bench
@@ -770,167 +866,79 @@ def corner_of(arguments):
     return arguments.corner
 
 
-def compare_with_model(vectors, vdd, table, ratio, word, step, phase, edges, restart_error, entry):
-    """The model from the run's state at the step: its decisions replayed through the logic up to it and
-    the DCO's phase error set to the run's at the last one. A bang-bang loop's path before
-    the step turns on sub-LSB details, so a model that only starts as the run did compares another path.
-
-    Returns (model error in percent, the model's phase, gear and track after the step, the run's gears
-    and tracking codes, the detector's threshold).
-    """
-    time = vectors["time"]
-    falling = measure.falling_edges(time, node(vectors, "ref_clk"), vdd)
-    complete = int(np.sum(falling + 2e-9 < time[-1]))
-    taken_edges = edges[:int(np.searchsorted(edges, falling[complete - 1]))]
-    if taken_edges.size < entry:
-        raise BenchError("the run ends before the logic takes the decisions up to the step")
-    decisions, taken = detector_decisions(time, node(vectors, "fast"), falling, taken_edges, vdd)
-    codes = loopdeck.bus_at(vectors, "track", 7, vdd, taken + 2e-9)
-    gears = check_replay(replayed_warm_start(table, ratio, word, decisions, restart_error, GO_AT, GO_CYCLE), codes)
-    # the model's detector turns where the run's own did before the step
-    offset = detector_threshold(phase[:entry], decisions[:entry].astype(int))
-    after = phase.size - entry
-    response = replayed_step_response(table, ratio, word, decisions[:entry], phase[entry - 1], step, after,
-                                      restart_error, GO_AT, GO_CYCLE, offset)
-    stepped = {name: np.asarray(response.trace[name][-after:]) for name in ("phase", "gear", "track")}
-    return compared_error_pct(phase[entry:], stepped["phase"], step), stepped, gears, codes, offset
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
-def bench(corner, ratio, run_dir, step=STEP, reuse=False):
-    """Characterise, plan on the model, run the whole transistor loop, or both runs of the two-run form
-    side by side, and compare the run with the step with the model.
+def own_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
 
-    With reuse, the table, plan and raw files of an earlier run in run_dir are read instead.
-    """
+
+def simulate(corner, ratio, run_dir, step, workers):
+    """The block runs, the model's plan from them, then the whole run on transistors. Returns the plan."""
+    before = children_cpu()
+    header, netlist, vdd = spicebench.setup(run_dir, corner, BLOCKS)
+    logic = loopdeck.compile_logic(run_dir)
+
+    table, word, figures = characterise(run_dir, header, netlist, vdd, ratio, corner, workers)
+    table.save(run_dir / "dco_table.json")
+    restart_error = restart_run(run_dir, header, netlist, vdd, ratio, word)
+    figures["restart_error_ps"] = restart_error * 1e12
+    figures.update(detector_run(run_dir, header, netlist, vdd))
+    offset = figures["detector_offset_ps"] * 1e-12
+
+    restart_cycle, model_entry, _, model_settled, _ = model_step(table, ratio, word, restart_error, offset, step)
+    predicted, ensemble = predicted_settling(table, ratio, word, restart_error, offset, step)
+    allowance = settle_allowance(predicted, model_settled)
+    figures.update({"predicted_settle_periods": predicted, "ensemble_settle_min": min(ensemble),
+                    "ensemble_settle_max": max(ensemble)})
+    last = last_entry(model_entry, allowance)
+    figures["block_cpu_seconds"] = children_cpu() - before
+    frequency = table.frequency(word)
+    print(f"# preset word {word:010b} (band {word >> 7}, fine {word & 0x7F}), {frequency / 1e6:.2f} MHz; "
+          f"restart error {restart_error * 1e12:+.1f} ps, detector offset {offset * 1e12:+.2f} ps")
+    print(f"# model: restart at cycle {restart_cycle}, step at entry {model_entry}, settled in {model_settled} "
+          f"periods, {predicted} the median of its starts; allowance {allowance}, run to entry {last} (cycle {restart_cycle + 1 + last})")
+
+    deck = write_run(run_dir, "loop", header, netlist, logic, vdd, ratio, word, step,
+                     stop_time(restart_cycle, last), frequency)
+    _, figures["loop_run_cpu_seconds"] = loopdeck.run_raw(run_dir, deck)
+    figures["whole_run_over_limit"] = int(figures["loop_run_cpu_seconds"] > RUN_LIMIT_SECONDS)
+    return {"vdd": vdd, "step": step, "ratio": ratio, "word": word, "corner": corner,
+            "restart_error": restart_error, "offset": offset, "restart_cycle": restart_cycle,
+            "model_step_entry": model_entry, "model_settle_periods": model_settled, "settle_allowance": allowance,
+            "last_entry": last, "go_time": loopdeck.cycle_middle(GO_CYCLE), "reltol": spicebench.RELTOL,
+            "figures": figures, "simulated_cpu_seconds": children_cpu() - before}
+
+
+def bench(corner, ratio, run_dir, step=STEP, reuse=False, workers=WORKERS):
+    """The bench at one corner and ratio; with reuse, the plan and raw file of an earlier run are judged again."""
     started = clock.time()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     plan_path = run_dir / "plan.json"
     if reuse:
         plan = json.loads(plan_path.read_text())
-        table = DcoTable.load(run_dir / "dco_table.json")
-        vdd, step, ratio, word = plan["vdd"], plan["step"], plan["ratio"], plan["word"]
-        figures = plan["figures"]
-        raws = {name: run_dir / f"{name}.raw" for name in plan["runs"]}
     else:
-        header, netlist, vdd = spicebench.setup(run_dir, corner, BLOCKS)
-        logic = loopdeck.compile_logic(run_dir)
-
-        table, word, figures = characterise(run_dir, header, netlist, vdd, ratio, corner)
-        table.save(run_dir / "dco_table.json")
-        frequency = table.frequency(word)
-        print(f"# preset word {word:010b} (band {word >> 7}, fine {word & 0x7F}), "
-              f"{frequency / 1e6:.2f} MHz at tracking code 64")
-
-        restart_cycle, model_lock, ten_last, step_last = plan_runs(table, ratio, word)
-        two_runs, estimate = two_run_form(corner, step_last)
-        figures.update({"step_ps": step * 1e12, "ratio": ratio, "two_run_form": int(two_runs),
-                        "whole_run_estimate_cpu_seconds": estimate, "restart_cycle": restart_cycle})
-        print(f"# model: restart at cycle {restart_cycle}, lock at entry {model_lock}; the whole transistor run to "
-              f"entry {step_last} would take about {estimate / 60:.0f} CPU-minutes, so the bench takes "
-              + ("the two-run form" if two_runs else "it whole"))
-        decks = {}
-        if two_runs:
-            start_delay = start_delay_for(figures["first_edge_ps"] * 1e-12, frequency)
-            divider, stand_in = divider_delays(run_dir, header, netlist, vdd, ratio, frequency)
-            figures.update({"start_delay_ps": start_delay * 1e12, "divider_delay_ps": divider * 1e12,
-                            "divider_standin_delay_ps": stand_in * 1e12})
-            decks["ten_cycles"] = write_run(run_dir, "ten_cycles", header, netlist, logic, vdd, ratio, word, 0.0,
-                                            stop_time(restart_cycle, ten_last), frequency)
-            decks["settling"] = write_run(run_dir, "settling", header, netlist, logic, vdd, ratio, word, step,
-                                          stop_time(restart_cycle, step_last), frequency,
-                                          fitted_dco(table, start_delay), divider - stand_in)
-        else:
-            decks["loop"] = write_run(run_dir, "loop", header, netlist, logic, vdd, ratio, word, step,
-                                      stop_time(restart_cycle, step_last), frequency)
-        with ProcessPoolExecutor(max_workers=len(decks)) as pool:
-            runs = {name: pool.submit(loopdeck.run_raw, run_dir, deck) for name, deck in decks.items()}
-            results = {name: run.result() for name, run in runs.items()}
-        raws = {name: result[0] for name, result in results.items()}
-        for name, result in results.items():
-            figures[f"{name}_cpu_seconds"] = result[1]
-        plan = {"vdd": vdd, "step": step, "ratio": ratio, "word": word, "runs": sorted(decks),
-                "go_time": loopdeck.cycle_middle(GO_CYCLE), "figures": figures}
+        plan = simulate(corner, ratio, run_dir, step, workers)
         plan_path.write_text(json.dumps(plan, indent=1) + "\n")
-    go_time, restart_cycle = plan["go_time"], figures["restart_cycle"]
+    table = DcoTable.load(run_dir / "dco_table.json")
 
-    # the run with the step: settling, and the model from its state
-    stepped_name = "settling" if "settling" in raws else "loop"
-    vectors = spicebench.read_raw(raws[stepped_name])
-    stepped = read_run(vectors, vdd, ratio, go_time, restart_cycle)
-    step_result, entry = step_figures(stepped, step)
-    step_result.update({name: value for name, value in stepped["figures"].items() if name != "restart_cycle"})
-    if entry is not None:
-        step_result.update(evaluate_window(vectors, vdd, ratio, stepped, entry + 1, figures["track_lsb_pct"]))
+    # the model from the block runs alone, planned before the run
+    restart_cycle, model_entry, model_response, model_settled, _ = model_step(
+        table, plan["ratio"], plan["word"], plan["restart_error"], plan["offset"], plan["step"])
+    if (restart_cycle, model_entry, model_settled) != (plan["restart_cycle"], plan["model_step_entry"],
+                                                       plan["model_settle_periods"]):
+        raise BenchError("the model no longer gives the plan it gave before the run")
 
-    # ten locked cycles on transistors: the last ten of the whole run, or a run of their own
-    if stepped_name == "loop":
-        locked_run, locked_result = stepped, dict(step_result)
-    else:
-        locked_vectors = spicebench.read_raw(raws["ten_cycles"])
-        locked_run = read_run(locked_vectors, vdd, ratio, go_time, restart_cycle)
-        locked_result = dict(locked_run["figures"])
-        locked_result.update(evaluate_window(locked_vectors, vdd, ratio, locked_run, 0, figures["track_lsb_pct"]))
-
-    prefix = {"loop": "", "settling": "settling_"}[stepped_name]
-    if stepped_name == "settling":
-        # the behavioural divider's edge is not the one the detector sees in the circuit
-        for name in ("sign_errors", "correction_sign_errors"):
-            step_result.pop(name, None)
-    figures.update({f"{prefix}{name}": value for name, value in step_result.items()})
-    if stepped_name == "settling":
-        figures.update({f"ten_cycle_{name}": value for name, value in locked_result.items()})
-    # each figure of the specification from its run: the step's from the run with it, the rest from
-    # the transistors' ten locked cycles
-    settled = int(entry is not None and step_result["stepped_in_lock"] == 1 and step_result["window_locked"] == 1
-                  and step_result["settled_band"] == 1)
-    figures["locked"] = int(settled and locked_result.get("window_locked") == 1
-                            and locked_result.get("count_errors") == 0
-                            and locked_result.get("correction_sign_errors") == 0)
-    figures["det_period_pp_ps"] = locked_result.get("det_period_pp_ps", float("nan"))
-    if entry is not None:
-        figures["static_phase_error_ps"] = step_result["static_phase_error_ps"]
-    figures["monitor_flags"] = stepped["figures"]["monitor_flags"] + (
-        locked_run["figures"]["monitor_flags"] if locked_run is not stepped else 0)
-    if entry is None:
-        return finish(figures, plan, plan_path, before, started, reuse)
-
-    phase, edges = stepped["phase"], stepped["edges"]
-    figures["model_error_pct"], model, gears, codes, offset = compare_with_model(
-        vectors, vdd, table, ratio, word, step, phase, edges, stepped["restart_error"], entry)
-    figures["detector_threshold_ps"] = offset * 1e12
-    figures["step_gear"] = int(gears[entry - 1])
-
-    print(f"# {stepped_name} run: entry  cycle  phase_ps  gear  track    model from its state: phase_ps  gear  track")
-    for index in range(phase.size):
-        text = f"#  {index:5d}  {restart_cycle + 1 + index:5d}  {phase[index] * 1e12:8.1f}"
-        text += f"  {gears[index]:4d}  {codes[index]:5d}" if index < gears.size else f"  {'':4s}  {'':5s}"
-        if index >= entry:
-            at = index - entry
-            text += (f"                         {model['phase'][at] * 1e12:8.1f}  {model['gear'][at]:4d}"
-                     f"  {model['track'][at]:5d}")
-        if index == entry:
-            text += "  step"
-        if index >= step_result["window_first_entry"]:
-            text += "  window"
-        print(text)
-    if locked_run is not stepped:
-        print("# ten locked cycles run: entry  phase_ps" + "".join(
-            f"\n#  {index:5d}  {value * 1e12:8.1f}" for index, value in enumerate(locked_run["phase"])))
-    return finish(figures, plan, plan_path, before, started, reuse)
-
-
-def finish(figures, plan, plan_path, before, started, reuse):
-    """CPU and wall time of the bench, kept in the plan for a later reuse."""
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    figures["cpu_seconds"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime) \
-        + own.ru_utime + own.ru_stime
-    if reuse:
-        figures["cpu_seconds"] = plan.get("cpu_seconds", float("nan"))
-    else:
-        plan["cpu_seconds"] = figures["cpu_seconds"]
-        plan_path.write_text(json.dumps(plan, indent=1) + "\n")
-    figures["wall_seconds"] = clock.time() - started
+    vectors = spicebench.read_raw(run_dir / "loop.raw")
+    judged, run, entry = judge(vectors, plan["vdd"], plan["ratio"], plan, model_response)
+    print_rows(run, entry, model_response, restart_cycle, judged.get("window_first_entry"))
+    figures = dict(plan["figures"])
+    figures.update(judged)
+    figures.update({"step_ps": plan["step"] * 1e12, "ratio": plan["ratio"],
+                    "cpu_seconds": plan["simulated_cpu_seconds"] + own_cpu(),
+                    "wall_seconds": clock.time() - started})
     return figures
 
 
@@ -971,30 +979,46 @@ def main():
     parser.add_argument("--json", default=None, help="also write the figures to this file")
     parser.add_argument("--sweep", action="store_true", help="N = 9, 13 and 18 at every corner, one at a time")
     parser.add_argument("--reuse", action="store_true",
-                        help="evaluate the last run in the run folder again, without simulating")
+                        help="judge the last run in the run folder again, without simulating")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice processes for the DCO runs")
+    parser.add_argument("--reltol", default=None,
+                        help="outside signoff only: every run at this reltol instead of the bench module's, "
+                             "to measure the simulator setting")
     arguments = parser.parse_args()
 
+    if arguments.reltol is not None:
+        if spicebench.in_signoff():
+            raise BenchError("a signed-off run takes the bench module's simulator setting")
+        spicebench.RELTOL = arguments.reltol
+        spicebench.OPTION_LINE = f".option method={spicebench.METHOD} reltol={arguments.reltol}"
     if arguments.sweep:
         sweep(spicebench.run_folder("loop/sweep", arguments.run_dir))
-        return
+        return 0
     corner = corner_of(arguments)
     ratio = arguments.ratio or CORNER_RATIOS[corner]
     if not 9 <= ratio <= 18:
         raise BenchError(f"N = {ratio} is outside 9 to 18")
+    if arguments.step_ps == 0 or not np.isfinite(arguments.step_ps):
+        raise BenchError("the step must be finite and not zero")
     run_dir = spicebench.run_folder(f"loop/{corner}_n{ratio}", arguments.run_dir)
     if arguments.reuse and spicebench.in_signoff():
         raise BenchError("a signed-off run simulates, it never reuses a run")
-    figures = bench(corner, ratio, run_dir, arguments.step_ps * 1e-12, arguments.reuse)
+    figures = bench(corner, ratio, run_dir, arguments.step_ps * 1e-12, arguments.reuse, arguments.workers)
     ordered = {name: figures[name] for name in FIRST if name in figures}
     ordered.update({name: value for name, value in figures.items() if name not in ordered})
     spicebench.print_figures(ordered)
     if arguments.json:
         Path(arguments.json).write_text(json.dumps(ordered, indent=1) + "\n")
+    if ordered.get("locked") != 1:
+        print("loop: the run did not hold lock, settle inside its allowance and answer every decision",
+              file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (BenchError, TableError, rawfile.RawFileError, KeyError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(2)

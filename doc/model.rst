@@ -363,28 +363,29 @@ typical band 3 between 745 and 757 MHz.
 Agreement with the transistor loop
 ----------------------------------
 
-The loop bench steps the reference by +100 ps twelve periods after the loop has locked from a warm
-start, and compares the phase error over the periods that follow with the model's. The whole
-transistor run would take over 30 CPU-minutes at every corner, so the bench takes the
-specification's two-run form, and the step is taken in the settling run, whose DCO, divider and
-monitor counter are behavioural. Its DCO is fitted to the same table as the model, so the comparison
-shows the detector, the restart path and the logic, not the table. A whole transistor run at
-typical, outside CI, differed from the model by 14.2 %.
+The loop bench runs the whole loop on transistors at each corner: a warm start from the model's
+preset word, a reference step of +100 ps on the reference edge after lock rises, and ten judged
+periods once the step has settled. The model runs from the same warm start with the same step on
+the edge after its own lock rises, and the two responses are set side by side from the step.
 
-The model is put in the circuit's state at the step. ``replayed_step_response`` runs the logic on
-the circuit's detector decisions up to the step and sets the DCO's phase error to the circuit's at
-the last one. From the step on the model decides on its own. Before it compares, the bench checks
-that the replayed logic sets the tracking code that the circuit's track bus shows at every decision,
-and it prints the gear of each.
+The model is fed only by block runs that the bench makes at the same corner before the loop run.
+The DCO table holds the band edges of every band and the major carries of the target band and its
+neighbours, and is scaled in the target band to the preset word's frequency, measured with the
+loop's divider, monitor counter and output buffer as loads at the loop's time step. The tracking
+gain comes from the tracking bank either side of mid-scale at the preset word, the restart error
+from a restart run at the preset word, and the detector's offset from its own run in tracking, a
+sweep of the input skew up and back down in 1 ps steps. The detector's decision time from the same
+run must end before the falling edge where the logic samples it, as the model assumes. Nothing is
+taken from the loop run, so its decisions, phase and detector threshold never enter the model.
 
-Two things of the circuit enter the model beyond its table. The DCO runs that scale the table near
-the loop's code carry the real divider, monitor counter and output buffer at the loop's time step,
-since gate copies with floating drains left the ring 0.045 % fast at the fast corner. The model's
-detector turns at the threshold that the circuit's own decisions before the step show
-(``detector_threshold``), because the detector in the loop decides fast up to +13 ps at slow in the
-settling run, where the ideal detector of the model turns at 0. Without that threshold one slow run
-read 23.7 % against 17.4 % with it.
+The model's error is one percentage of the step. The transient runs from the step until the later
+of the two responses has stayed within 30 ps, plus ten periods, and is compared by the RMS of the
+model's phase error less the circuit's. The tail after it is compared by the difference of the
+two means, because a bang-bang loop's limit cycle has a path of its own in each. The RMS and the
+mean difference add in quadrature. ``tests/test_loop.py`` holds a known answer of the norm.
 
-We do not compare a model that merely starts as the circuit did. Before the step the loop is still
-in its first gears, and the path it takes there turns on details well below one tracking LSB, so
-such a model follows a path of its own.
+The bench settles the run within an allowance that the model predicts before the run. A bang-bang
+loop's path after the step turns on details well below one tracking LSB, so the prediction is the
+median of the model's settling over fifteen starts around the measured one, the restart error moved
+by up to 20 ps and the DCO by 0.05 %. The allowance adds 12 periods to it, and it never falls below
+the settling of the model's run from the measured start.

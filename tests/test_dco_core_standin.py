@@ -5,11 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import spicebench  # noqa: E402
-import loop  # noqa: E402
 from dco_core_tune import band_select  # noqa: E402
-
-sys.path.insert(1, str(Path(__file__).resolve().parents[1]))
-from model.dco import DcoTable  # noqa: E402
 
 STAND_IN = spicebench.ROOT / "spice" / "behavioural" / "dco_core.spice"
 VDD = 1.2
@@ -67,28 +63,3 @@ def test_first_rising_edge_comes_a_period_and_the_start_delay_after_en(tmp_path)
     frequency = stand_in_frequency(tmp_path, band_select(3))
     first = stand_in_edge(tmp_path, band_select(3))
     assert first - 0.55e-9 - 1 / frequency == pytest.approx(270e-12, abs=20e-12)
-
-
-# the settling run's DCO, fitted to a table
-
-def fitted_run(tmp_path, band, fine, track, start_delay=60e-12):
-    table = DcoTable.load(spicebench.ROOT / "tests" / "cases" / "dco_table_slow.json")
-    path = tmp_path / "fitted.spice"
-    path.write_text(loop.fitted_dco(table, start_delay))
-    values = stand_in_run(tmp_path, band_select(band), fine, track, path, "dco_core_fitted")
-    return table, values
-
-
-@pytest.mark.parametrize("band, fine, track", [(1, 14, 64), (4, 101, 70), (0, 0, 20)])
-def test_fitted_dco_runs_at_the_table_frequency(tmp_path, band, fine, track):
-    table, values = fitted_run(tmp_path, band, fine, track)
-    assert 10 / (values["last"] - values["first"]) == pytest.approx(table.frequency(band << 7 | fine, track),
-                                                                     rel=2e-4)
-
-
-def test_fitted_dco_starts_a_period_and_the_start_delay_after_en(tmp_path):
-    frequency = DcoTable.load(spicebench.ROOT / "tests" / "cases" / "dco_table_slow.json").frequency(1 << 7 | 14)
-    # en crosses half the supply at 0.55 ns
-    first_edge = 150e-12 + 1 / frequency
-    _, values = fitted_run(tmp_path, 1, 14, 64, loop.start_delay_for(first_edge, frequency))
-    assert values["start"] == pytest.approx(0.55e-9 + first_edge, abs=3e-12)

@@ -135,25 +135,19 @@ def test_sign_errors_reject_bad_input(phases, fast):
         loop.sign_errors(phases, fast)
 
 
-def test_run_plans_hold_the_lock_margin_and_the_settling():
-    table = DcoTable.load(TABLE)
-    word, _ = search_residual(table, 9)
-    restart, locked, ten, settling = loop.plan_runs(table, 9, word)
-    assert restart == loop.GO_CYCLE + 4
-    assert ten == locked + loop.LOCK_MARGIN + 10
-    assert settling == ten + loop.STEP_AFTER_LOCK + loop.SETTLE_ALLOWANCE
-    # the run stops 8 ns after the source edge of its last entry
-    assert loop.stop_time(9, 20) == pytest.approx(loop.source_rise(30) + 8e-9, abs=1e-15)
+def test_run_holds_the_lock_margin_the_allowance_and_the_judged_periods():
+    assert loop.last_entry(9, 22) == 9 + loop.LOCK_MARGIN + 22 + 10
+    # the run stops after the falling edge that takes its last decision
+    assert loop.stop_time(8, 20) == pytest.approx(loop.source_rise(29) + 13e-9, abs=1e-15)
 
 
-def test_two_run_form_only_past_thirty_minutes():
-    rates = {"typical": 20.0}
-    assert loop.two_run_form("typical", 89, rates) == (False, 1800.0)
-    assert loop.two_run_form("typical", 90, rates) == (True, 1820.0)
-    with pytest.raises(BenchError):
-        loop.two_run_form("slow", 10, rates)
-    with pytest.raises(BenchError):
-        loop.two_run_form("typical", 0, rates)
+def test_allowance_is_the_prediction_and_the_margin():
+    assert loop.settle_allowance(10, 4) == 10 + loop.SETTLE_MARGIN
+    assert loop.settle_allowance(10, 4, margin=5) == 15
+    # never shorter than the model's own run, which the comparison needs
+    assert loop.settle_allowance(3, 30, margin=5) == 30
+    with pytest.raises(ValueError):
+        loop.settle_allowance(-1, 4)
 
 
 def test_steps_per_cycle_counts_points_between_edges():
@@ -183,35 +177,6 @@ xm1 a div_clk vss vss sg13_lv_nmos w=1u l=0.13u
         loop.next_stages(netlist.replace("div_clk a", "a").replace(" div_clk ", " other "), 1.2, 9)
 
 
-# the settling run's stand-ins
-
-def test_fitted_dco_period_matches_the_table():
-    table = DcoTable.load(TABLE)
-    text = loop.fitted_dco(table, 60e-12)
-    assert text.count(".subckt dco_core_fitted") == 1 and ".ends dco_core_fitted" in text
-    assert f"{table.fastest_period[0] * 1e9:.9f}" in text
-    assert f"{table.weights[5][6] * 1e9:.9f}" in text
-    assert f"{table.track_gain[7]:.9f}" in text
-    with pytest.raises(BenchError):
-        loop.fitted_dco(table, -1e-12)
-
-
-def test_stand_in_analog_replaces_the_oscillator_and_dividers_only():
-    text = loop.stand_in_analog()
-    for block in ("dco_core_fitted", "divider_standin", "monitor_counter_standin"):
-        assert text.count(f"vdd vss {block}\n") == 1
-    for block in ("ref_buffer", "ring_enable", "bbpd", "out_buffer"):
-        assert text.count(f"vdd vss {block}\n") == 1
-    standins = loop.stand_in_text()
-    assert ".subckt divider_standin" in standins and ".subckt divider " not in standins
-    assert ".subckt out_buffer" not in standins
-    # the divider's fitted delay goes to its output flip-flop alone
-    fitted = loop.stand_in_text(120e-12)
-    assert fitted.count("clk_delay=170.0p") == 1
-    with pytest.raises(BenchError):
-        loop.stand_in_text(-60e-12)
-
-
 def test_lock_entry_is_where_lock_stays_high():
     assert loop.lock_entry([0, 0, 1, 0, 1, 1, 1]) == 4
     assert loop.lock_entry([1, 1, 1]) == 0
@@ -221,40 +186,77 @@ def test_lock_entry_is_where_lock_stays_high():
 
 # model against transistors
 
-def test_model_error_is_rms_over_the_step():
-    transistor = np.array([-100, -60, -20, 5, -3]) * 1e-12
-    assert loop.model_error_pct(transistor, transistor + 20e-12, 100e-12) == pytest.approx(20)
-    assert loop.model_error_pct(transistor, transistor - 20e-12, -100e-12) == pytest.approx(20)
-    alternating = transistor + np.array([30, -30, 30, -30, 30]) * 1e-12
-    assert loop.model_error_pct(transistor, alternating, 50e-12) == pytest.approx(60)
-    assert loop.model_error_pct(transistor, transistor, 100e-12) == 0
+def norm_case():
+    """Circuit settles after two periods, the model after one; the model's tail sits 5 ps late."""
+    circuit = np.zeros(30)
+    circuit[:2] = [-100e-12, -50e-12]
+    model = np.zeros(30)
+    model[:2] = [-100e-12, -20e-12]
+    model[12:] += 5e-12
+    return circuit, model
 
 
-def test_compared_error_takes_a_fixed_span_from_the_step():
-    transistor = np.zeros(loop.COMPARED_PERIODS)
-    model = transistor + 20e-12
-    figure = loop.compared_error_pct(transistor, model, 100e-12)
-    assert figure == pytest.approx(20)
-    # a longer run, agreeing or not after the span, reads the same
-    for tail in (0.0, 90e-12):
-        longer = loop.compared_error_pct(np.append(transistor, np.zeros(10)), np.append(model, np.full(10, tail)),
-                                         100e-12)
-        assert longer == pytest.approx(figure)
-    with pytest.raises(ValueError):
-        loop.compared_error_pct(transistor[:-1], model[:-1], 100e-12)
-    with pytest.raises(ValueError):
-        loop.compared_error_pct(transistor, model[:-1], 100e-12)
+def test_model_error_known_answer():
+    circuit, model = norm_case()
+    figures = loop.model_error(circuit, model, 100e-12)
+    # transient: the later settling (2) and ten periods; one 30 ps difference in 12 periods
+    assert figures["model_compared_periods"] == 12
+    assert figures["model_tail_periods"] == 18
+    assert figures["model_transient_rms_pct"] == pytest.approx(30 / np.sqrt(12), rel=1e-9)
+    assert figures["model_tail_mean_pct"] == pytest.approx(5, rel=1e-9)
+    # the two in quadrature: sqrt(75 + 25)
+    assert figures["model_error_pct"] == pytest.approx(10, rel=1e-9)
+    # half the step doubles every part; a negative step reads the same
+    assert loop.model_error(circuit, model, 50e-12)["model_error_pct"] == pytest.approx(20, rel=1e-9)
+    assert loop.model_error(circuit, model, -100e-12)["model_error_pct"] == pytest.approx(10, rel=1e-9)
 
 
-@pytest.mark.parametrize("transistor, model, step", [
-    ([1e-12, 2e-12], [1e-12], 100e-12),
+def test_model_error_takes_the_later_settling_in_both_orders():
+    circuit, model = norm_case()
+    swapped = loop.model_error(model, circuit, 100e-12)
+    assert swapped["model_compared_periods"] == 12
+    assert swapped["model_tail_mean_pct"] == pytest.approx(-5, rel=1e-9)
+    assert swapped["model_error_pct"] == pytest.approx(10, rel=1e-9)
+    # a model that settles later stretches the transient
+    late = model.copy()
+    late[5] = -40e-12
+    figures = loop.model_error(circuit, late, 100e-12)
+    assert figures["model_compared_periods"] == 16
+    assert figures["model_transient_rms_pct"] == pytest.approx(100 * np.sqrt((30e-12 ** 2 + 40e-12 ** 2 + 4 * 5e-12 ** 2)
+                                                                             / 16) / 100e-12, rel=1e-9)
+
+
+def test_model_error_tail_is_compared_by_its_mean_alone():
+    circuit, model = norm_case()
+    # a limit cycle in the tail that averages out leaves the figure alone
+    wobble = model.copy()
+    wobble[12:] += np.tile([20e-12, -20e-12], 9)
+    assert loop.model_error(circuit, wobble, 100e-12)["model_error_pct"] == pytest.approx(10, rel=1e-9)
+    # a model longer than the circuit is cut to it
+    longer = np.append(model, np.full(20, 80e-12))
+    assert loop.model_error(circuit, longer, 100e-12)["model_error_pct"] == pytest.approx(10, rel=1e-9)
+
+
+def test_model_error_without_a_tail_is_the_transient_alone():
+    circuit, model = norm_case()
+    figures = loop.model_error(circuit[:12], model[:12], 100e-12)
+    assert figures["model_tail_periods"] == 0
+    assert figures["model_error_pct"] == pytest.approx(30 / np.sqrt(12), rel=1e-9)
+
+
+@pytest.mark.parametrize("circuit, model, step", [
+    (np.zeros(20), np.zeros(19), 100e-12),
     ([], [], 100e-12),
-    ([1e-12, np.nan], [1e-12, 2e-12], 100e-12),
-    ([1e-12, 2e-12], [1e-12, 2e-12], 0.0),
+    (np.append(np.zeros(19), np.nan), np.zeros(20), 100e-12),
+    (np.zeros(20), np.zeros(20), 0.0),
+    # the circuit never settles
+    (np.full(20, 50e-12), np.zeros(20), 100e-12),
+    # the transient runs past the responses
+    (np.append([-100e-12] * 12, np.zeros(8)), np.zeros(20), 100e-12),
 ])
-def test_model_error_rejects_bad_input(transistor, model, step):
+def test_model_error_rejects_bad_input(circuit, model, step):
     with pytest.raises(ValueError):
-        loop.model_error_pct(transistor, model, step)
+        loop.model_error(circuit, model, step)
 
 
 def test_settle_counts_periods_until_the_band_holds():
@@ -311,7 +313,7 @@ def test_model_step_moves_the_phase_by_minus_the_step_at_its_entry():
     table = DcoTable.load(TABLE)
     word, _ = search_residual(table, 9)
     free, restart = loop.model_warm_start(table, 9, word, 20e-12, entries=25)
-    stepped, restart_stepped = loop.model_warm_start(table, 9, word, 20e-12, 100e-12, 15, 25)
+    stepped, restart_stepped = loop.model_warm_start(table, 9, word, 20e-12, 0.0, 100e-12, 15, 25)
     # the warm start restarts the ring four cycles after go's
     assert restart == restart_stepped == loop.GO_CYCLE + 4
     assert stepped["phase"][:15] == pytest.approx(free["phase"][:15], abs=1e-15)
@@ -320,30 +322,118 @@ def test_model_step_moves_the_phase_by_minus_the_step_at_its_entry():
     assert free["phase"][0] == pytest.approx(9 / table.frequency(word, 66) - PERIOD + 20e-12, abs=1e-15)
 
 
+def test_model_steps_on_the_edge_after_its_lock():
+    table = DcoTable.load(TABLE)
+    word, _ = search_residual(table, 9)
+    restart, entry, response, settled, record = loop.model_step(table, 9, word, 20e-12, 0.0, 100e-12)
+    assert not record["lock"][:entry - 1].any() and record["lock"][entry - 1]
+    free, _ = loop.model_warm_start(table, 9, word, 20e-12, entries=entry + 1)
+    assert response[0] - free["phase"][entry] == pytest.approx(-100e-12, abs=1e-15)
+    assert settled == loop.settle_periods(response)
+    # the detector's offset moves where the loop settles
+    late = loop.model_step(table, 9, word, 20e-12, 20e-12, 100e-12)[2]
+    assert np.mean(late[-40:]) - np.mean(response[-40:]) == pytest.approx(20e-12, abs=8e-12)
+
+
 def test_node_missing_from_the_raw_file_fails():
     with pytest.raises(BenchError):
         loop.node({"time": np.zeros(3)}, "ref_cmp")
 
 
-def test_detector_threshold_known_answers():
-    phases = np.array([-30, -10, 5, 12, 14, 20, 40]) * 1e-12
-    assert loop.detector_threshold(phases, [1, 1, 1, 1, 0, 0, 0]) == pytest.approx(13e-12)
-    # the same decisions in another order give the same threshold
-    order = [3, 6, 0, 5, 1, 4, 2]
-    assert loop.detector_threshold(phases[order], np.array([1, 1, 1, 1, 0, 0, 0])[order]) == pytest.approx(13e-12)
-    # one decision on the wrong side moves nothing
-    assert loop.detector_threshold(phases, [1, 1, 1, 0, 1, 0, 0]) == pytest.approx(13e-12, abs=8e-12)
-    # a detector with the sign swapped sits at an end
-    assert loop.detector_threshold(phases, [0, 0, 0, 0, 1, 1, 1]) in (phases[0], phases[-1])
+def test_code_answers_each_decision():
+    fast = [1, 1, 0, 1, 0, 0]
+    before = [64, 65, 66, 64, 66, 65]
+    after = [65, 66, 64, 66, 65, 65]
+    assert loop.code_answers(fast, before, after) == (0, True, True)
+    # the dither's one LSB against a decision is no wrong way; two are
+    assert loop.code_answers([1, 0], [64, 64], [63, 65]) == (0, False, False)
+    assert loop.code_answers([1, 0], [64, 64], [62, 66]) == (2, False, False)
+    # a tracking code that never falls leaves the slow decisions unanswered
+    assert loop.code_answers([1, 0, 1, 0], [64, 65, 65, 66], [65, 65, 66, 66]) == (0, True, False)
+    assert loop.code_answers([0, 1, 0, 1], [65, 65, 66, 66], [64, 65, 65, 66]) == (0, False, True)
 
 
-@pytest.mark.parametrize("phases, fast", [
-    ([1e-12, 2e-12], [1, 1]),
-    ([1e-12, 2e-12], [0, 0]),
-    ([1e-12], [1, 0]),
+@pytest.mark.parametrize("fast, before, after", [
+    ([], [], []),
+    ([1, 0], [64], [65, 64]),
+    ([1, 2], [64, 64], [65, 64]),
+])
+def test_code_answers_reject_bad_input(fast, before, after):
+    with pytest.raises(ValueError):
+        loop.code_answers(fast, before, after)
+
+
+def test_detector_crossing_known_answers():
+    skews = np.array([-3, -2, -1, 0, 1, 2, 3]) * 1e-12
+    assert loop.detector_crossing(skews, [1, 1, 1, 1, 0, 0, 0]) == pytest.approx(0.5e-12)
+    # the sweep's order does not matter
+    assert loop.detector_crossing(skews[::-1], [0, 0, 0, 1, 1, 1, 1]) == pytest.approx(0.5e-12)
+    # a reading flipped near the tie is placed by the count of fast readings
+    assert loop.detector_crossing(skews, [1, 1, 0, 1, 0, 0, 0]) == pytest.approx(-0.5e-12)
+    assert loop.detector_crossing(skews, [0] * 7) is None
+    assert loop.detector_crossing(skews, [1] * 7) is None
+
+
+@pytest.mark.parametrize("skews, fast", [
+    ([1e-12], [1]),
+    ([1e-12, 2e-12], [1]),
     ([np.nan, 1e-12], [1, 0]),
     ([1e-12, 2e-12], [1, 2]),
 ])
-def test_detector_threshold_rejects_bad_input(phases, fast):
+def test_detector_crossing_rejects_bad_input(skews, fast):
     with pytest.raises(ValueError):
-        loop.detector_threshold(phases, fast)
+        loop.detector_crossing(skews, fast)
+
+
+def test_detector_skews_overdrive_then_sweep_both_ways():
+    skews = loop.detector_skews(30e-12, 2e-12, 1e-12)
+    assert skews[:4] == [30e-12, -30e-12, 30e-12, -30e-12]
+    assert skews[4:9] == pytest.approx([-2e-12, -1e-12, 0, 1e-12, 2e-12])
+    assert skews[9:] == pytest.approx([2e-12, 1e-12, 0, -1e-12, -2e-12])
+
+
+def detector_vectors(skews, offset=0.5e-12, decision=100e-12, rise=20e-12, vdd=1.2):
+    """Clocks with the given divided less reference skews, and fast turning `decision` after the later edge."""
+    rises = 5e-9 + PERIOD * np.arange(len(skews))
+    time = np.arange(0, rises[-1] + PERIOD, 1e-12)
+
+    def square(edges):
+        wave = np.zeros_like(time)
+        for edge in edges:
+            wave += np.clip((time - edge) / rise + 0.5, 0, 1) - np.clip((time - edge - PERIOD / 2) / rise + 0.5, 0, 1)
+        return wave * vdd
+
+    fast = np.zeros_like(time)
+    level = 0.0
+    for edge, skew in zip(rises, skews):
+        later = edge + max(skew, 0.0)
+        new = vdd if skew < offset else 0.0
+        ramp = np.clip((time - later - decision) / rise + 0.5, 0, 1)
+        region = time >= later + decision - rise
+        fast[region] = level + (new - level) * ramp[region]
+        level = new
+    return {"time": time, "v(ref_cmp)": square(rises), "v(div_clk)": square(rises + np.asarray(skews)),
+            "v(fast)": fast}, list(rises)
+
+
+def test_detector_figures_known_answer():
+    skews = loop.detector_skews(30e-12, 2e-12, 1e-12)
+    vectors, rises = detector_vectors(skews)
+    figures = loop.detector_figures(vectors, 1.2, rises)
+    assert figures["detector_offset_ps"] == pytest.approx(0.5, abs=0.05)
+    assert figures["detector_hysteresis_ps"] == pytest.approx(0, abs=0.05)
+    assert figures["detector_decision_ps"] == pytest.approx(100, abs=2)
+    assert figures["detector_wrong_decisions"] == 0
+    # an offset on the other side of zero reads with its sign
+    vectors, rises = detector_vectors(skews, offset=-1.5e-12)
+    assert loop.detector_figures(vectors, 1.2, rises)["detector_offset_ps"] == pytest.approx(-1.5, abs=0.05)
+
+
+def test_detector_figures_fail_without_a_turn_in_the_sweep():
+    skews = loop.detector_skews(30e-12, 2e-12, 1e-12)
+    vectors, rises = detector_vectors(skews, offset=10e-12)
+    with pytest.raises(BenchError):
+        loop.detector_figures(vectors, 1.2, rises)
+    vectors, rises = detector_vectors(skews)
+    with pytest.raises(BenchError):
+        loop.detector_figures(vectors, 1.2, rises[:-1] + [rises[-1] + 5e-9])

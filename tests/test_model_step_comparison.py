@@ -7,16 +7,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
-from spicebench import BenchError  # noqa: E402
-
-sys.path.insert(1, str(ROOT))
-from model.dco import DcoTable  # noqa: E402
-from model.figures import search_residual  # noqa: E402
-from model.loop import replayed_warm_start  # noqa: E402
 
 PERIOD = 20e-9
 VDD = 1.2
-TABLE = ROOT / "tests" / "cases" / "logic_dco_typical.json"
 
 
 def detector_wave(levels, first=25e-9, change=4e-9):
@@ -53,36 +46,3 @@ def test_decisions_without_their_falling_edges_fail(missing):
     falling = np.delete(decisions + 9.5e-9, missing)
     with pytest.raises(ValueError):
         loop.detector_decisions(time, fast, falling, decisions, VDD)
-
-
-# replay against the track bus
-
-@pytest.fixture(scope="module")
-def recorded():
-    table = DcoTable.load(TABLE)
-    word, _ = search_residual(table, 9, 20e-12)
-    model = loop.model_warm_start(table, 9, word, 20e-12, entries=30)[0]
-    replay = replayed_warm_start(table, 9, word, [phase < 0 for phase in model["phase"]], 20e-12, loop.GO_AT,
-                                 loop.GO_CYCLE)
-    return replay, model
-
-
-def test_replay_that_meets_the_track_bus_gives_the_gears(recorded):
-    replay, model = recorded
-    gears = loop.check_replay(replay, model["track"])
-    assert np.array_equal(gears, model["gear"])
-    assert gears[-1] >= 2
-
-
-@pytest.mark.parametrize("damage", ["code", "short", "long"])
-def test_replay_that_departs_from_the_track_bus_fails(recorded, damage):
-    replay, model = recorded
-    track = np.array(model["track"])
-    if damage == "code":
-        track[12] += 1
-    elif damage == "short":
-        track = track[:-1]
-    else:
-        track = np.append(track, track[-1])
-    with pytest.raises(BenchError):
-        loop.check_replay(replay, track)
