@@ -41,13 +41,13 @@ MEASURED_PERIODS = 10
 SETTLE_BAND = 30e-12
 # The run must settle within the model's settling plus a margin, or the bench fails. A bang-bang
 # loop's path after the step turns on sub-LSB details of its start, so the model's settling is the
-# median over starts around the measured one: the restart error moved by up to 20 ps and the DCO by
-# 0.05 %, about one tracking LSB. The allowance also covers the model's own run from the measured start.
-SETTLE_MARGIN = 12
+# later of its run from the measured start and the median over starts around it: the restart error
+# moved by up to 20 ps and the DCO by 0.05 %, about one tracking LSB.
+SETTLE_MARGIN = 6
 ENSEMBLE_RESTART_ERRORS = (-20e-12, -10e-12, 0.0, 10e-12, 20e-12)
 ENSEMBLE_SCALES = (0.9995, 1.0, 1.0005)
 # the transistors may lock this many periods after the model
-LOCK_MARGIN = 3
+LOCK_MARGIN = 1
 # model periods after its step, more than any allowance needs
 MODEL_PERIODS = 120
 # a decision counts against the detector only where the phase is clearly on one side
@@ -73,8 +73,10 @@ GUESS_MARGINS = {"typical": 1.15, "slow": 1.6, "fast": 0.95}
 DETECTOR_OVERDRIVE = 30e-12
 DETECTOR_SWEEP = 12e-12
 DETECTOR_SWEEP_STEP = 1e-12
-# the logic samples fast this long before the falling reference edge, the model at the edge
+# the logic samples fast this long before the falling reference edge, the model at the edge, and
+# the tracking code has changed this long after it
 SAMPLE_SETUP = 0.3e-9
+CODE_DELAY = 1e-9
 
 WORKERS = 2
 RUN_LIMIT_SECONDS = 30 * 60
@@ -357,7 +359,11 @@ def characterise(run_dir, header, netlist, vdd, ratio, corner, workers=WORKERS):
     netlist_text = Path(netlist).read_text()
 
     # band edges, then the carries of the target band and its neighbours
-    edges = blocks.band_edges(run_dir, header, netlist, vdd, GUESS_MARGINS[corner])
+    ends = [(band, fine, mid) for band in range(BANDS) for fine in (0, blocks.FINE_LAST)]
+    guesses = [blocks.guessed_period(band, fine, GUESS_MARGINS[corner]) for band, fine, _ in ends]
+    ran = blocks.dco_runs(run_dir, "dco_edges", header, netlist, vdd, ends, guesses,
+                          blocks.dco_clock_loads(netlist_text), parts=workers)
+    edges = {band: (ran[(band, 0, mid)], ran[(band, blocks.FINE_LAST, mid)]) for band in range(BANDS)}
     table = DcoTable([nominal_band(*edges[band], 0.05) for band in range(BANDS)], "band edges", corner)
     word, _ = search_residual(table, ratio)
     if word in (0, (BANDS << blocks.FINE_BITS) - 1):
@@ -606,10 +612,10 @@ def predicted_settling(table, ratio, word, restart_error, offset, step):
 
 
 def settle_allowance(predicted, model_settled, margin=SETTLE_MARGIN):
-    """Periods the run has to settle: the prediction and the margin, and never less than the model's own run."""
+    """Periods the run has to settle: the later of the ensemble's median and the model's own run, and the margin."""
     if predicted < 0 or model_settled < 0 or margin < 0:
         raise ValueError("settling periods and the margin are counts")
-    return max(predicted + margin, model_settled)
+    return max(predicted, model_settled) + margin
 
 
 # the run
@@ -627,7 +633,7 @@ def source_rise(cycle):
 
 def stop_time(restart_cycle, last):
     """Past the falling edge that takes the run's last decision, with time for the logic to answer it."""
-    return source_rise(restart_cycle + 1 + last) + REFERENCE_PERIOD / 2 + 3e-9
+    return source_rise(restart_cycle + 1 + last) + REFERENCE_PERIOD / 2 + 4e-9
 
 
 def last_entry(model_step_entry, allowance):
@@ -777,7 +783,7 @@ def evaluate_window(vectors, vdd, ratio, run, first_allowed):
     figures["fast_decisions"] = int(fast.sum())
     figures["slow_decisions"] = int(fast.size - fast.sum())
     before = loopdeck.bus_at(vectors, "track", 7, vdd, taken - SAMPLE_SETUP)
-    after = loopdeck.bus_at(vectors, "track", 7, vdd, taken + 2e-9)
+    after = loopdeck.bus_at(vectors, "track", 7, vdd, taken + CODE_DELAY)
     wrong, fast_answered, slow_answered = code_answers(fast, before, after)
     figures["code_wrong_way"] = wrong
     figures["code_answers_fast"] = int(fast_answered)
@@ -798,7 +804,8 @@ def read_run(vectors, vdd, ratio, go_time):
     """A run's decisions from the restart on, as a dict."""
     figures, edges, phase, locked, restart_error, decided, divided, dco = decisions_of(vectors, vdd, ratio, go_time)
     lock = measure.sample_digital(vectors["time"], node(vectors, "lock"), vdd, edges + 5e-9)
-    return {"figures": figures, "edges": edges, "phase": phase, "lock_entry": locked, "lock": lock,
+    track = loopdeck.bus_at(vectors, "track", 7, vdd, np.minimum(edges + 12e-9, vectors["time"][-1]))
+    return {"figures": figures, "edges": edges, "phase": phase, "lock_entry": locked, "lock": lock, "track": track,
             "restart_error": restart_error, "decided": decided, "divided": divided, "dco": dco}
 
 
@@ -843,9 +850,10 @@ def judge(vectors, vdd, ratio, plan, model_response):
 
 
 def print_rows(run, entry, model_response, restart_cycle, window_first):
-    print("# entry  cycle  phase_ps  lock    model_phase_ps")
+    print("# entry  cycle  phase_ps  lock  track    model_phase_ps")
     for index in range(run["phase"].size):
-        text = f"# {index:5d}  {restart_cycle + 1 + index:5d}  {run['phase'][index] * 1e12:8.1f}  {int(run['lock'][index]):4d}"
+        text = (f"# {index:5d}  {restart_cycle + 1 + index:5d}  {run['phase'][index] * 1e12:8.1f}"
+                f"  {int(run['lock'][index]):4d}  {int(run['track'][index]):5d}")
         if entry is not None and index >= entry and index - entry < len(model_response):
             text += f"    {model_response[index - entry] * 1e12:8.1f}"
         if index == entry:

@@ -138,14 +138,15 @@ def test_sign_errors_reject_bad_input(phases, fast):
 def test_run_holds_the_lock_margin_the_allowance_and_the_judged_periods():
     assert loop.last_entry(9, 22) == 9 + loop.LOCK_MARGIN + 22 + 10
     # the run stops after the falling edge that takes its last decision
-    assert loop.stop_time(8, 20) == pytest.approx(loop.source_rise(29) + 13e-9, abs=1e-15)
+    assert loop.stop_time(8, 20) == pytest.approx(loop.source_rise(29) + 14e-9, abs=1e-15)
 
 
 def test_allowance_is_the_prediction_and_the_margin():
     assert loop.settle_allowance(10, 4) == 10 + loop.SETTLE_MARGIN
     assert loop.settle_allowance(10, 4, margin=5) == 15
-    # never shorter than the model's own run, which the comparison needs
-    assert loop.settle_allowance(3, 30, margin=5) == 30
+    # the model's own run from the measured start counts when it settles later
+    assert loop.settle_allowance(3, 30, margin=5) == 35
+    assert loop.settle_allowance(30, 3, margin=5) == 35
     with pytest.raises(ValueError):
         loop.settle_allowance(-1, 4)
 
