@@ -386,6 +386,6 @@ mean difference add in quadrature. ``tests/test_loop.py`` holds a known answer o
 
 The bench settles the run within an allowance that the model predicts before the run. A bang-bang
 loop's path after the step turns on details well below one tracking LSB, so the prediction is the
-median of the model's settling over fifteen starts around the measured one, the restart error moved
-by up to 20 ps and the DCO by 0.05 %. The allowance adds 12 periods to it, and it never falls below
-the settling of the model's run from the measured start.
+later of the model's settling from the measured start and the median of its settling over fifteen
+starts around it, the restart error moved by up to 20 ps and the DCO by 0.05 %. The allowance adds
+6 periods to the prediction, and the bench fails when the run has not settled inside it.
