@@ -28,7 +28,7 @@ CORNERS = {
 
 # One simulator setting for every block and loop run, so the model is fed the oscillator the loop runs
 METHOD = "trap"
-RELTOL = "1e-3"
+RELTOL = "1e-4"
 STEPS_PER_CYCLE = 50
 OPTION_LINE = f".option method={METHOD} reltol={RELTOL}"
 
