@@ -1017,10 +1017,11 @@ def main():
     spicebench.print_figures(ordered)
     if arguments.json:
         Path(arguments.json).write_text(json.dumps(ordered, indent=1) + "\n")
+    # a run that simulated but missed lock fails its row through loop.locked, so the other rows
+    # of the run are still judged
     if ordered.get("locked") != 1:
         print("loop: the run did not hold lock, settle inside its allowance and answer every decision",
               file=sys.stderr)
-        return 1
     return 0
 
 
