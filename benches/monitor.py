@@ -2,8 +2,11 @@
 """Frequency monitor: count error of a locked 450 MHz loop, 5 % reference steps and a stopped DCO."""
 
 import argparse
+import os
+import re
 import resource
 import shutil
+import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -15,7 +18,7 @@ import loopdeck  # noqa: E402
 import measure  # noqa: E402
 import rawfile  # noqa: E402
 import spicebench  # noqa: E402
-from loopdeck import (CTRL, HOLD, OUT_EN, RATIO, REFERENCE_DELAY, REFERENCE_PERIOD, THRESHOLD, WARM,  # noqa: E402
+from loopdeck import (CTRL, OUT_EN, RATIO, REFERENCE_DELAY, REFERENCE_PERIOD, THRESHOLD, WARM,  # noqa: E402
                       WARM_START, cycle_middle)
 from spicebench import BLOCKS, BenchError  # noqa: E402
 
@@ -27,21 +30,27 @@ STEP = 0.05
 STEPS_PER_CYCLE = spicebench.STEPS_PER_CYCLE
 TRACK_MID = 64
 
-# reference cycles of the stimulus, and where the logic puts the windows
+# reference cycles of the whole-loop stimulus, and where the logic puts the windows
 RESET_CYCLE = 0
 WRITE_CYCLES = {RATIO: 2, WARM: 3, CTRL: 4, THRESHOLD: 5}
 GO_CYCLE = 4
 FIRST_WINDOW = GO_CYCLE + 4
-# A flag before lock ends a warm start in a search, and hold keeps lock from rising, so hold is
-# written once the first window has raised lock.
-HOLD_CYCLE = FIRST_WINDOW + 9
 LOCKED_WINDOWS = 3
-# A step four periods into the second window leaves that window about 1.8 counts off at N = 9, so
-# the threshold is not met until the next full window. A step earlier in the window can reach the
-# threshold there by the count's quantisation alone.
-STEP_INTO_WINDOW = 4
+
+# The small decks start in hold: the ring starts on the first reference edge (cycle 0) and the first
+# window it runs through opens at cycle 1. Each step point and the stop lie in that window.
+HOLD_WINDOW = 1
+# Step points, in periods into the window. A step up to about 3.4 periods in can flag that window or,
+# by the count's quantisation, only the next one; a later step flags only the next one, 17.5 periods
+# less the point after the window opened. Every window is alike, since the slot counter restarts every
+# nine periods and the counter clears at every read, so one spacing covers both parities.
+# Each point has a run of its own. A run started in hold spends one period before its window, while
+# stepping back after a flag would spend a clean window before the next point could start.
+STEP_POINTS = (1.0, 1.5, 3.0, 6.0)
+DIRECTIONS = {"up": 1 + STEP, "down": 1 / (1 + STEP)}
+STOP_INTO_WINDOW = 4
 DCO_SEARCH_SETTLE = 2e-9
-DCO_SEARCH_PERIODS = 12
+DCO_SEARCH_PERIODS = 5
 
 SMALL_BLOCKS = ["ref_buffer", "ring_enable", "dco_core", "monitor_counter"]
 
@@ -71,9 +80,9 @@ COUNT_PORTS = "count0 count1 count2 count3 count4 count5 count6 count7 count8"
 def small_analog(vdd, end_time, stop_time=None):
     """ref_buffer, ring_enable, dco_core and monitor_counter under the name spice/tulvane.spice uses.
 
-    With no detector, fast alternates every reference period, so the tracking code dithers around
-    the warm preset, the gears step down and lock rises. With stop_time, a switch forces the ring's
-    enable low from then on, which stops the DCO.
+    The logic starts in hold, so fast, which alternates every reference period in place of the
+    detector, moves nothing. With stop_time, a switch forces the ring's enable low from then on,
+    which stops the DCO.
     """
     toggles = [(source_edge(cycle) + 3e-9, cycle % 2) for cycle in range(1, int(end_time / REFERENCE_PERIOD) + 2)]
     lines = ["* the monitor's blocks of tulvane_analog; no divider, detector or output buffer",
@@ -160,14 +169,17 @@ def subtraction_search(frequency_of, target, bits=10):
 
 # DCO search for the warm word
 
-def dco_trial(run_dir, header, netlist, vdd, select, word, target, max_step):
-    """DCO frequency at a search word, tracking code at mid-scale."""
+def dco_trial(run_dir, header, netlist, vdd, select, word, target, max_step, track=TRACK_MID):
+    """DCO frequency at a search word and tracking code, mid-scale unless given.
+
+    The ring's period is steady from its second cycle, so a few periods decide the trial.
+    """
     band, fine = word >> 7, word & 0x7F
     stop = DCO_SEARCH_SETTLE + DCO_SEARCH_PERIODS / target
     levels = {f"band_sel{bit}": (select[band] >> bit) & 1 for bit in range(8)}
     levels.update({f"fine{bit}": (fine >> bit) & 1 for bit in range(7)})
-    levels.update({f"track{bit}": (TRACK_MID >> bit) & 1 for bit in range(7)})
-    name = f"dco_{word:04d}"
+    levels.update({f"track{bit}": (track >> bit) & 1 for bit in range(7)})
+    name = f"dco_{word:04d}" + ("" if track == TRACK_MID else f"_track{track}")
     lines = [f"* DCO at search word {word}",
              f".include {header}",
              f".include {netlist}",
@@ -187,7 +199,7 @@ def dco_trial(run_dir, header, netlist, vdd, select, word, target, max_step):
     vectors = spicebench.read_raw(Path(run_dir) / f"{name}.raw")
     edges = measure.rising_edges(vectors["time"], vectors["v(dco_clk)"], vdd)
     edges = edges[edges > DCO_SEARCH_SETTLE]
-    if len(edges) < 4:
+    if len(edges) < 3:
         raise BenchError(f"DCO at word {word}: only {len(edges)} edges")
     return measure.frequency(edges)
 
@@ -207,15 +219,20 @@ def dco_search(run_dir, header, netlist, vdd, table, ratio, max_step):
 
 # runs
 
-def stimulus(vdd, word, hold):
+def stimulus(vdd, word):
     writes = [(WRITE_CYCLES[RATIO], RATIO, MONITOR_RATIO),
               (WRITE_CYCLES[WARM], WARM, word),
               (WRITE_CYCLES[CTRL], CTRL, OUT_EN | WARM_START),
               (WRITE_CYCLES[THRESHOLD], THRESHOLD, MONITOR_THRESHOLD)]
-    # a warm restart clears hold, so hold is written once the logic tracks
-    if hold:
-        writes.append((HOLD_CYCLE, CTRL, OUT_EN | WARM_START | HOLD))
     return loopdeck.stimulus(vdd, writes, [GO_CYCLE], RESET_CYCLE)
+
+
+def quiet_stimulus(vdd):
+    """Pins of a logic that starts in hold: out of reset, no write and no go."""
+    lines = [f"vrst_n rst_n 0 {vdd:g}", "vgo go 0 0", "vcfg_we cfg_we 0 0"]
+    lines += [f"vcfg_addr{bit} cfg_addr{bit} 0 0" for bit in range(3)]
+    lines += [f"vcfg_wdata{bit} cfg_wdata{bit} 0 0" for bit in range(16)]
+    return lines
 
 
 def source_edge(cycle, step_time=None, scale=1.0):
@@ -226,8 +243,100 @@ def source_edge(cycle, step_time=None, scale=1.0):
     return step_time + (time - step_time) / scale
 
 
+def point_name(direction, into_window):
+    return f"{direction}_{into_window:g}".replace(".", "p")
+
+
+def step_cases():
+    """Every step run: name to (direction, periods into the window)."""
+    return {point_name(direction, into): (direction, into) for direction in DIRECTIONS for into in STEP_POINTS}
+
+
+def compile_hold_start(run_dir, word, frequency, frequency_80):
+    """The logic for the small decks: the cosim wrapper started in hold at this word.
+
+    frequency and frequency_80 are the DCO's at the word with the tracking code at 64 and 80.
+    """
+    output = Path(run_dir) / "tulvane_ctrl_hold.vvp"
+    top = "tulvane_ctrl_cosim"
+    command = ["iverilog", "-g2012", "-o", str(output), "-s", top, f"-P{top}.HOLD_START_WORD={word}",
+               f"-P{top}.HOLD_START_RATIO={MONITOR_RATIO}", f"-P{top}.HOLD_START_THRESHOLD={MONITOR_THRESHOLD}",
+               f"-P{top}.HOLD_START_FREQUENCY={frequency:.6e}", f"-P{top}.HOLD_START_FREQUENCY_80={frequency_80:.6e}"]
+    result = subprocess.run(command + [str(source) for source in loopdeck.LOGIC_SOURCES],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not output.is_file():
+        raise BenchError(f"iverilog failed on the logic started in hold:\n{result.stderr}")
+    return output
+
+
+HOLD_START_LINE = re.compile(r"hold start: word (\d+), track (\d+), gear (\d+), lock ([01]), hold ([01])")
+
+
+def hold_start_state(log_text, word):
+    """(track code, gear) from the wrapper's line; the start must end locked and in hold at the word."""
+    if "hold start: no lock" in log_text:
+        raise BenchError("the logic started in hold never locked")
+    found = HOLD_START_LINE.findall(log_text)
+    if len(found) != 1:
+        raise BenchError(f"expected one hold-start line in the log, found {len(found)}")
+    started_word, track, gear, lock, hold = (int(value) for value in found[0])
+    if started_word != word or not lock or not hold:
+        raise BenchError(f"hold start ended at word {started_word}, lock {lock}, hold {hold}, not at word {word} "
+                         "locked and in hold")
+    return track, gear
+
+
+STOPPED_ON_FLAG = re.compile(r"condition met: stop\s+when", re.IGNORECASE)
+# the lines ngspice writes when a stop condition pauses the run
+PAUSE_LINES = re.compile(r"condition met: stop\s+when|pause requested|simulation interrupted", re.IGNORECASE)
+LOG_PROBLEMS = (r"^\s*Error\b", r"Simulation interrupted", r"doAnalyses:.*aborted", r"Unable to open",
+                r"mismatched XSPICE/co-simulator", r"timestep too small")
+
+
+def log_problems(text, exit_code=0):
+    """What is wrong in a run's log; the pause of a stop on the flag is none."""
+    stopped = STOPPED_ON_FLAG.search(text) is not None
+    lines = [line for line in text.splitlines() if not (stopped and PAUSE_LINES.search(line))]
+    problems = [f"exit {exit_code}"] if exit_code else []
+    for pattern in LOG_PROBLEMS:
+        hit = next((line for line in lines if re.search(pattern, line, re.IGNORECASE)), None)
+        if hit is not None:
+            problems.append(f"log says '{hit.strip()}'")
+    return problems
+
+
+def run_until_flag(run_dir, deck):
+    """Run a deck that stops once mon_flag has risen: (raw file, CPU seconds, log text)."""
+    run_dir, deck = Path(run_dir), Path(deck)
+    raw = deck.with_suffix(".raw")
+    raw.unlink(missing_ok=True)
+    spicebench.install_spiceinit(run_dir)
+    log_path = deck.with_suffix(".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, PDK="ihp-sg13g2"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log_path.read_text(errors="replace")
+    problems = log_problems(text, result.returncode)
+    if not raw.is_file():
+        problems.append(f"{raw.name} was not written")
+    if problems:
+        raise BenchError(f"{log_path}: " + "; ".join(problems[:8]))
+    return raw, cpu, text
+
+
+def stop_on_flag(deck, vdd):
+    """Let the deck's run end once mon_flag has risen, since nothing after the flag is judged."""
+    text = Path(deck).read_text()
+    if "\nrun\n" not in text:
+        raise BenchError(f"{deck} has no run command")
+    Path(deck).write_text(text.replace("\nrun\n", f"\nstop when v(mon_flag) > {0.8 * vdd:.3f}\nrun\n", 1))
+
+
 def run_case(case, run_dir, header, netlist, vdd, logic, word, max_step):
-    """One run: 'locked' on the whole loop, or 'up', 'down' or 'stopped' on the monitor's blocks.
+    """One run: 'locked' on the whole loop, or a step point or 'stopped' on the monitor's blocks.
 
     Each run has a folder of its own, since every ngspice start copies the kit's .spiceinit there.
     """
@@ -238,29 +347,33 @@ def run_case(case, run_dir, header, netlist, vdd, logic, word, max_step):
     if case == "locked":
         stop = cycle_middle(FIRST_WINDOW + WINDOW_SPACING * LOCKED_WINDOWS - 1) + 5e-9
         deck = loopdeck.write_deck(
-            run_dir, case, header, netlist, logic, stimulus(vdd, word, hold=False), stop, max_step,
+            run_dir, case, header, netlist, logic, stimulus(vdd, word), stop, max_step,
             loopdeck.saves(logic=saved_logic + ["fast"], analog=["en", "dco_clk"]),
             f"Tulvane locked at N = {MONITOR_RATIO} from a warm start")
         return loopdeck.run_raw(run_dir, deck) + ({"stop": stop},)
 
     saved = loopdeck.saves(logic=saved_logic, analog=["en", "dco_clk"])
-    event = source_edge(FIRST_WINDOW + WINDOW_SPACING + STEP_INTO_WINDOW)
+    # the read of the window after the one stepped, and the flag's delay after it
+    last_read = HOLD_WINDOW + 2 * WINDOW_SPACING - 0.5
     if case == "stopped":
-        stop = cycle_middle(FIRST_WINDOW + 2 * WINDOW_SPACING - 1) + 5e-9
+        event = source_edge(HOLD_WINDOW + STOP_INTO_WINDOW)
+        stop = source_edge(last_read - WINDOW_SPACING) + 5e-9
         deck = loopdeck.write_deck(
-            run_dir, case, header, netlist, logic, stimulus(vdd, word, hold=True), stop, max_step, saved,
-            f"Tulvane monitor, DCO stopped at {event * 1e9:.1f} ns", analog=small_analog(vdd, stop, event))
-        return loopdeck.run_raw(run_dir, deck) + ({"stop": stop, "event": event},)
-
-    scale = 1 + STEP if case == "up" else 1 / (1 + STEP)
-    last_read = FIRST_WINDOW + 3 * WINDOW_SPACING - 1
-    stop = source_edge(last_read, event, scale) + REFERENCE_PERIOD / 2 / scale + 5e-9
-    deck = loopdeck.write_deck(
-        run_dir, case, header, netlist, logic, stimulus(vdd, word, hold=True), stop, max_step, saved,
-        f"Tulvane monitor, reference {'up' if case == 'up' else 'down'} 5 % at {event * 1e9:.1f} ns",
-        reference_line=loopdeck.reference(REFERENCE_DELAY, event, step_scale=scale),
-        analog=small_analog(vdd, stop))
-    return loopdeck.run_raw(run_dir, deck) + ({"stop": stop, "event": event},)
+            run_dir, case, header, netlist, logic, quiet_stimulus(vdd), stop, max_step, saved,
+            f"Tulvane monitor in hold, DCO stopped at {event * 1e9:.1f} ns", analog=small_analog(vdd, stop, event))
+    else:
+        direction, into = step_cases()[case]
+        scale = DIRECTIONS[direction]
+        event = source_edge(HOLD_WINDOW + into)
+        stop = source_edge(last_read, event, scale) + 5e-9
+        deck = loopdeck.write_deck(
+            run_dir, case, header, netlist, logic, quiet_stimulus(vdd), stop, max_step, saved,
+            f"Tulvane monitor in hold, reference {direction} 5 % at {event * 1e9:.1f} ns, {into:g} periods "
+            "into a window", reference_line=loopdeck.reference(REFERENCE_DELAY, event, step_scale=scale),
+            analog=small_analog(vdd, stop))
+    stop_on_flag(deck, vdd)
+    raw, cpu, text = run_until_flag(run_dir, deck)
+    return raw, cpu, {"stop": stop, "event": event, "hold_start": hold_start_state(text, word)}
 
 
 def node(vectors, name):
@@ -270,12 +383,19 @@ def node(vectors, name):
     raise KeyError(name)
 
 
+def window_opens(time, window, vdd):
+    return measure.rising_edges(time, window, vdd)
+
+
 def evaluate(case, vectors, vdd, info):
     time = vectors["time"]
     reference_rising = measure.rising_edges(time, node(vectors, "ref_clk"), vdd)
     reference_falling = measure.falling_edges(time, node(vectors, "ref_clk"), vdd)
     count_bits = [vectors[f"v(xtulvane.count{bit})"] for bit in range(9)]
     reads = window_counts(time, node(vectors, "window"), count_bits, reference_falling, vdd)
+    if case != "locked":
+        # the window before the ring started was read as 8N by the logic
+        reads = [(close, count) for close, count in reads if close > source_edge(HOLD_WINDOW)]
     flags = measure.rising_edges(time, node(vectors, "mon_flag"), vdd)
     tracking = measure.rising_edges(time, node(vectors, "track_mode"), vdd)
     if not len(tracking):
@@ -297,22 +417,51 @@ def evaluate(case, vectors, vdd, info):
         figures["locked_lock_held"] = int(lock[-1])
         return figures
 
+    # the window the event lies in opened on the source's rise of cycle HOLD_WINDOW
+    opens = window_opens(time, node(vectors, "window"), vdd)
+    planned = source_edge(HOLD_WINDOW)
+    if not len(opens) or not np.any(np.abs(opens - planned - 1.5e-9) < 1.5e-9):
+        raise BenchError(f"{case}: no window opened within 3 ns after the source's edge at {planned * 1e9:.1f} ns")
+    enabled = measure.rising_edges(time, node(vectors, "en"), vdd)
+    if not len(enabled) or enabled[0] > planned - REFERENCE_PERIOD / 2:
+        raise BenchError(f"{case}: the ring did not start before the window of the event")
+
     lock_at_event = measure.sample_digital(time, node(vectors, "lock"), vdd, [info["event"]])[0]
     if not lock_at_event:
         raise BenchError(f"{case}: no lock when the reference stepped or the DCO stopped")
 
-    # hold keeps the code still from the step on
-    held = reference_falling[(reference_falling > info["event"]) & (reference_falling < time[-1] - 1e-9)] - 1e-9
+    # hold keeps the code still from the start
+    held = reference_falling[reference_falling < time[-1] - 1e-9] - 1e-9
     track = loopdeck.bus_at(vectors, "track", 7, vdd, held)
     figures[f"{case}_track_span"] = int(track.max() - track.min())
+    cycles = detect_cycles(info["event"], flags, reference_rising)
     if case == "stopped":
-        figures["stopped_flagged"] = int(len(flags) > 0 and flags[0] > info["event"]
-                                         and measure.sample_digital(time, node(vectors, "mon_flag"), vdd,
-                                                                    [time[-1]])[0])
-        figures["stopped_detect_cycles"] = detect_cycles(info["event"], flags, reference_rising)
+        figures["stopped_flagged"] = int(len(flags) > 0 and flags[0] > info["event"])
+        figures["stopped_detect_cycles"] = cycles
         return figures
-    figures[f"{case}_detect_cycles"] = detect_cycles(info["event"], flags, reference_rising)
+    figures[f"{case}_detect_cycles"] = cycles
+    figures[f"{case}_flag_window"] = int(np.sum((opens > planned) & (opens < flags[0]))) - 1
     return figures
+
+
+def worst_point(detects):
+    """The slowest detection: (cycles, direction, periods into the window) from {(direction, into): cycles}."""
+    if not detects:
+        raise BenchError("no step point was judged")
+    (direction, into), cycles = max(detects.items(), key=lambda item: (item[1], item[0][0], item[0][1]))
+    return cycles, direction, into
+
+
+def expand_cases(text):
+    cases = []
+    for case in (case for case in text.split(",") if case):
+        if case == "points":
+            cases += list(step_cases())
+        elif case in ("locked", "stopped") or case in step_cases():
+            cases.append(case)
+        else:
+            raise BenchError(f"unknown case {case}")
+    return list(dict.fromkeys(cases))
 
 
 def main():
@@ -322,18 +471,15 @@ def main():
     parser.add_argument("--run-dir", default=None)
     parser.add_argument("--word", type=lambda text: int(text, 0), default=None,
                         help="warm word {band, fine}; without it a search of the DCO alone finds it")
-    parser.add_argument("--cases", default="locked,up,down,stopped")
+    parser.add_argument("--cases", default="locked,points,stopped",
+                        help="locked, stopped, points (every step point) or step points such as up_1p5")
     parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args()
-    cases = [case for case in arguments.cases.split(",") if case]
-    for case in cases:
-        if case not in ("locked", "up", "down", "stopped"):
-            raise BenchError(f"unknown case {case}")
+    cases = expand_cases(arguments.cases)
 
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     run_dir = spicebench.run_folder("monitor", arguments.run_dir)
     header, netlist, vdd = spicebench.setup(run_dir, arguments.corner, BLOCKS)
-    logic = loopdeck.compile_logic(run_dir)
     table = loopdeck.band_table(run_dir)
     max_step = REFERENCE_PERIOD / MONITOR_RATIO / STEPS_PER_CYCLE
 
@@ -343,24 +489,48 @@ def main():
     if not 0 < word < 0x3FF:
         raise BenchError(f"warm word {word} outside the search word's range")
     print(f"# warm word {word:010b} (band {word >> 7}, fine {word & 0x7F})")
+    searched = resource.getrusage(resource.RUSAGE_CHILDREN)
+    logic = {case: loopdeck.compile_logic(run_dir) if case == "locked" else None for case in cases}
+    if any(case != "locked" for case in cases):
+        select = {band: code for code, band in table.items()}
+        target = MONITOR_RATIO / REFERENCE_PERIOD
+        frequencies = [dco_trial(run_dir, header, netlist, vdd, select, word, target, max_step, track)
+                       for track in (TRACK_MID, TRACK_MID + 16)]
+        print(f"# DCO at the word: {frequencies[0] / 1e6:.2f} MHz at track 64, {frequencies[1] / 1e6:.2f} MHz at 80")
+        held = compile_hold_start(run_dir, word, *frequencies)
+        logic.update({case: held for case in cases if case != "locked"})
 
     # the whole loop first, as it takes longest; each run in a process of its own, so that each
     # counts only its own ngspice's CPU time
     order = sorted(cases, key=lambda case: case != "locked")
     with ProcessPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-        runs = {case: pool.submit(run_case, case, run_dir, header, netlist, vdd, logic, word, max_step)
+        runs = {case: pool.submit(run_case, case, run_dir, header, netlist, vdd, logic[case], word, max_step)
                 for case in order}
         results = {case: run.result() for case, run in runs.items()}
 
-    figures = {"warm_word": word}
+    figures = {"warm_word": word,
+               "search_cpu_seconds": (searched.ru_utime - start.ru_utime) + (searched.ru_stime - start.ru_stime)}
+    detects = {}
     for case in order:
         raw, cpu, info = results[case]
-        figures.update(evaluate(case, spicebench.read_raw(raw), vdd, info))
+        vectors = spicebench.read_raw(raw)
+        figures.update(evaluate(case, vectors, vdd, info))
         figures[f"{case}_cpu_seconds"] = cpu
-        figures[f"{case}_cpu_seconds_per_period"] = cpu / (info["stop"] / REFERENCE_PERIOD)
-    detects = [figures[f"{case}_detect_cycles"] for case in ("up", "down") if case in cases]
+        figures[f"{case}_cpu_seconds_per_period"] = cpu / (vectors["time"][-1] / REFERENCE_PERIOD)
+        if "hold_start" in info:
+            figures[f"{case}_held_track"], figures[f"{case}_held_gear"] = info["hold_start"]
+        if case in step_cases():
+            detects[step_cases()[case]] = figures[f"{case}_detect_cycles"]
+
+    for (direction, into), cycles in sorted(detects.items(), key=lambda item: (item[0][1], item[0][0])):
+        window = figures[f"{point_name(direction, into)}_flag_window"]
+        print(f"# step {direction:4s} {into:4.1f} periods into the window: flag at the read of window "
+              f"{window}, {cycles:5.2f} cycles after the step")
     if detects:
-        figures["detect_cycles"] = max(detects)
+        cycles, direction, into = worst_point(detects)
+        figures["detect_cycles"] = cycles
+        figures["detect_worst_into_window"] = into
+        figures["detect_worst_step_percent"] = round((DIRECTIONS[direction] - 1) * 100, 3)
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_seconds"] = (end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime)
     spicebench.print_figures({name: figures[name] for name in sorted(figures, key=lambda name: (

@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -163,3 +165,124 @@ def test_fast_alternates_between_rising_edges():
         after = np.interp(rise + 3.5e-9, times, levels)
         assert before != after and {before, after} == {0, VDD}
         assert np.interp(rise + 10e-9, times, levels) == after
+
+
+def test_step_after_the_edge_runs_at_the_new_rate():
+    step = monitor.source_edge(2.5)
+    assert monitor.source_edge(2, step, 1.05) == pytest.approx(monitor.source_edge(2))
+    assert monitor.source_edge(4, step, 1.05) - step == pytest.approx(1.5 * PERIOD / 1.05)
+    assert monitor.source_edge(4, step, 1 / 1.05) - step == pytest.approx(1.5 * PERIOD * 1.05)
+
+
+# step points
+
+def test_step_points_cover_one_and_a_half_periods_both_ways():
+    cases = monitor.step_cases()
+    assert len(cases) == len(set(cases)) == 2 * len(monitor.STEP_POINTS)
+    for direction in ("up", "down"):
+        assert cases[monitor.point_name(direction, 1.0)] == (direction, 1.0)
+        assert cases[monitor.point_name(direction, 1.5)] == (direction, 1.5)
+    assert monitor.point_name("down", 1.5) == "down_1p5"
+    assert max(monitor.STEP_POINTS) - min(monitor.STEP_POINTS) >= 4.5
+    assert all(0 <= into < monitor.WINDOW_SPACING for into in monitor.STEP_POINTS)
+
+
+def test_directions_step_the_reference_five_percent():
+    assert monitor.DIRECTIONS["up"] == pytest.approx(1.05)
+    assert monitor.DIRECTIONS["down"] == pytest.approx(1 / 1.05)
+
+
+def test_expand_cases():
+    assert monitor.expand_cases("locked,points,stopped") == ["locked", *monitor.step_cases(), "stopped"]
+    assert monitor.expand_cases("up_1p5,up_1p5") == ["up_1p5"]
+    with pytest.raises(BenchError):
+        monitor.expand_cases("up_1p25")
+
+
+def test_worst_point_in_either_order():
+    first = {("up", 1.5): 16.4, ("down", 1.0): 7.3}
+    second = {("down", 1.0): 7.3, ("up", 1.5): 16.4}
+    assert monitor.worst_point(first) == monitor.worst_point(second) == (16.4, "up", 1.5)
+    assert monitor.worst_point({("up", 1.5): 7.0, ("down", 3.0): 14.6}) == (14.6, "down", 3.0)
+    with pytest.raises(BenchError):
+        monitor.worst_point({})
+
+
+# the start in hold and the run that stops on the flag
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def hold_line(word=792, track=67, gear=2, lock=1, hold=1):
+    return (f" Reference value :  2.9e-10hold start: word {word}, track {track}, gear {gear}, lock {lock}, "
+            f"hold {hold} at 0.405 ns\n")
+
+
+def test_hold_start_state_known_answer():
+    assert monitor.hold_start_state(hold_line(), 792) == (67, 2)
+    assert monitor.hold_start_state(hold_line(track=61, gear=3), 792) == (61, 3)
+
+
+@pytest.mark.parametrize("text", [hold_line(lock=0), hold_line(hold=0), hold_line(word=791), "",
+                                  hold_line() + hold_line(), "hold start: no lock after 64 periods\n" + hold_line(),
+                                  hold_line().replace("gear 2", "gear two")])
+def test_hold_start_not_locked_in_hold_fails(text):
+    with pytest.raises(BenchError):
+        monitor.hold_start_state(text, 792)
+
+
+def test_log_of_a_stop_on_the_flag_is_clean():
+    text = (CASES / "monitor_stop_on_flag.log").read_text()
+    assert monitor.log_problems(text) == []
+    assert monitor.log_problems(text, exit_code=1) == ["exit 1"]
+
+
+def test_interruption_without_the_stop_condition_fails():
+    text = (CASES / "monitor_stop_on_flag.log").read_text()
+    interrupted = "\n".join(line for line in text.splitlines() if "condition met" not in line)
+    assert any("interrupted" in problem for problem in monitor.log_problems(interrupted))
+    assert any("Error" in problem for problem in monitor.log_problems(text + "\nError: no such vector\n"))
+
+
+def test_stop_on_flag_goes_before_the_run(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(".control\nset num_threads=1\nrun\nwrite deck.raw\n.endc\n")
+    monitor.stop_on_flag(deck, 1.2)
+    lines = deck.read_text().splitlines()
+    assert lines[lines.index("run") - 1] == "stop when v(mon_flag) > 0.960"
+    deck.write_text(".control\ntran 1n 10n\n.endc\n")
+    with pytest.raises(BenchError):
+        monitor.stop_on_flag(deck, 1.2)
+
+
+def hold_start_bench(tmp_path, *parameters):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is needed and missing"
+    program = tmp_path / "hold.vvp"
+    top = "monitor_hold_start_tb"
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(program)]
+    command += [f"-P{top}.{parameter}" for parameter in parameters]
+    command += [str(source) for source in monitor.loopdeck.LOGIC_SOURCES] + [str(CASES / "monitor_hold_start_tb.sv")]
+    subprocess.run(command, check=True, capture_output=True)
+    return subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True, text=True).stdout
+
+
+def test_wrapper_starts_locked_in_hold_where_the_loop_locks(tmp_path):
+    output = hold_start_bench(tmp_path, "WORD=792")
+    track, gear = monitor.hold_start_state(output, 792)
+    # 450.86 MHz at 64 and 0.35 MHz less a code: 450 MHz lies at 66.5
+    assert 65 <= track <= 68 and gear >= 2
+    assert "handover track_mode 1 lock 1 window 1 band_sel 11000000 fine 24" in output
+    reads = [line for line in output.splitlines() if line.startswith("read 1")]
+    assert reads == ["read 1 flag 0 lock 1 first_read 0"]
+    assert f"after 20 periods flag 0 lock 1 track {track}" in output
+
+
+def test_wrapper_with_the_detector_reversed_never_locks(tmp_path):
+    output = hold_start_bench(tmp_path, "WORD=792", "FREQUENCY_80=456.47e6")
+    with pytest.raises(BenchError, match="never locked"):
+        monitor.hold_start_state(output, 792)
+
+
+def test_wrapper_without_a_word_passes_the_pins_through(tmp_path):
+    output = hold_start_bench(tmp_path)
+    assert "hold start" not in output and "no handover" in output
