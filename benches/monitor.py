@@ -452,6 +452,27 @@ def worst_point(detects):
     return cycles, direction, into
 
 
+def detection_bound(points):
+    """Upper bound of the detection over the spacing, from one direction's points {into: (cycles, window)}.
+
+    window is 0 when the stepped window flagged and 1 when the next one did. The count of the stepped
+    window moves one way with the point, so between the last point flagged in its own window and the
+    first flagged in the next, the detection is below the latter's plus the points' distance.
+    """
+    if not points:
+        raise BenchError("no step point to bound the detection")
+    if any(window not in (0, 1) for _, window in points.values()):
+        raise BenchError("a step point flagged neither in its window nor in the next")
+    bound = max(cycles for cycles, _ in points.values())
+    previous = None
+    for into in sorted(points):
+        cycles, window = points[into]
+        if window == 1 and (previous is None or points[previous][1] == 0):
+            bound = max(bound, cycles + into - (previous or 0.0))
+        previous = into
+    return bound
+
+
 def expand_cases(text):
     cases = []
     for case in (case for case in text.split(",") if case):
@@ -527,6 +548,10 @@ def main():
         print(f"# step {direction:4s} {into:4.1f} periods into the window: flag at the read of window "
               f"{window}, {cycles:5.2f} cycles after the step")
     if detects:
+        figures["detect_cycles_bound"] = max(detection_bound({
+            into: (cycles, figures[f"{point_name(direction, into)}_flag_window"])
+            for (step, into), cycles in detects.items() if step == direction}) for direction in DIRECTIONS
+            if any(step == direction for step, _ in detects))
         cycles, direction, into = worst_point(detects)
         figures["detect_cycles"] = cycles
         figures["detect_worst_into_window"] = into

@@ -286,3 +286,17 @@ def test_wrapper_with_the_detector_reversed_never_locks(tmp_path):
 def test_wrapper_without_a_word_passes_the_pins_through(tmp_path):
     output = hold_start_bench(tmp_path)
     assert "hold start" not in output and "no handover" in output
+
+
+def test_detection_bound_between_the_last_own_window_flag_and_the_first_next():
+    points = {1.0: (7.6, 0), 1.5: (7.1, 0), 3.0: (14.5, 1), 6.0: (11.6, 1)}
+    assert monitor.detection_bound(points) == pytest.approx(16.0)
+    assert monitor.detection_bound({1.0: (7.6, 0), 3.0: (5.6, 0), 6.0: (11.6, 1)}) == pytest.approx(14.6)
+    # every point flagged in the next window: the bound runs back to the window's opening
+    assert monitor.detection_bound({1.0: (16.6, 1), 6.0: (11.6, 1)}) == pytest.approx(17.6)
+    # every point flagged in its own window: the measured worst
+    assert monitor.detection_bound({1.0: (7.6, 0), 3.0: (5.6, 0)}) == pytest.approx(7.6)
+    with pytest.raises(BenchError):
+        monitor.detection_bound({})
+    with pytest.raises(BenchError):
+        monitor.detection_bound({1.0: (25.6, 2)})
