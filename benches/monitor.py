@@ -113,13 +113,15 @@ def small_analog(vdd, end_time, stop_time=None):
 
 # measurements
 
-def window_counts(time, window, count_bits, reference_falling, vdd):
+def window_counts(time, window, count_bits, reference_falling, vdd, after=None):
     """The count read after each window: (window close time, count) for every window that closed.
 
     The logic reads the count on the first falling reference edge after the window closes, so we
-    sample it 0.5 ns before that edge.
+    sample it 0.5 ns before that edge. With after, windows that close before it are left out.
     """
     closes = measure.falling_edges(time, window, vdd)
+    if after is not None:
+        closes = closes[closes > after]
     reads = []
     for close in closes:
         after = reference_falling[reference_falling > close + 1e-9]
@@ -392,10 +394,9 @@ def evaluate(case, vectors, vdd, info):
     reference_rising = measure.rising_edges(time, node(vectors, "ref_clk"), vdd)
     reference_falling = measure.falling_edges(time, node(vectors, "ref_clk"), vdd)
     count_bits = [vectors[f"v(xtulvane.count{bit})"] for bit in range(9)]
-    reads = window_counts(time, node(vectors, "window"), count_bits, reference_falling, vdd)
-    if case != "locked":
-        # the window before the ring started was read as 8N by the logic
-        reads = [(close, count) for close, count in reads if close > source_edge(HOLD_WINDOW)]
+    # the window before the ring started was read as 8N by the logic
+    reads = window_counts(time, node(vectors, "window"), count_bits, reference_falling, vdd,
+                          after=None if case == "locked" else source_edge(HOLD_WINDOW))
     flags = measure.rising_edges(time, node(vectors, "mon_flag"), vdd)
     tracking = measure.rising_edges(time, node(vectors, "track_mode"), vdd)
     if not len(tracking):

@@ -300,3 +300,9 @@ def test_detection_bound_between_the_last_own_window_flag_and_the_first_next():
         monitor.detection_bound({})
     with pytest.raises(BenchError):
         monitor.detection_bound({1.0: (25.6, 2)})
+
+
+def test_window_counts_leave_out_windows_before_the_start():
+    time, window, bits, falling, closes = window_case([13, 72, 75])
+    reads = monitor.window_counts(time, window, bits, falling, VDD, after=closes[0] + 1e-9)
+    assert [count for _, count in reads] == [72, 75]
