@@ -704,3 +704,63 @@ tried, each in the model and the RTL with the logic bench rerun (typical, slow a
 None was kept. A faster acquisition brings the lock edge onto a larger swing of gear 1's
 proportional step, so getting under 40 needs a change to the lock rule or to the ring's restart,
 not gains alone. The row stands on the pending list at 41.
+
+One simulator setting costs the loop runs
+-----------------------------------------
+
+Block runs ran at ``reltol`` 1e-4 and the whole-loop decks at ngspice's default 1e-3, so the model
+was fed an oscillator 0.11 % slower at the last code than the loop's. To choose one setting, the DCO
+bench ran both ways at typical (``python3 benches/dco_core_tune.py --corner typical``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - reltol 1e-4
+     - reltol 1e-3
+   * - DCO at code 0
+     - 1570.64 MHz
+     - 1570.54 MHz
+   * - DCO at the last code
+     - 258.894 MHz
+     - 258.606 MHz
+   * - widest gap
+     - 0.9155 fine steps
+     - 0.9043 fine steps
+   * - CPU
+     - 679 s
+     - 422 s
+
+The gap moved by 0.011 steps, more than a tenth of its 0.084-step margin, so every bench keeps 1e-4.
+A whole-loop period then costs about 51 CPU-seconds where it cost 31 at 1e-3 (typical, N = 9, on a
+loaded machine), and the loop, cold start and monitor benches grow with it. Even at one setting the
+loop deck's own error control holds it near 106 steps a DCO cycle where the DCO bench sits at its
+cap of 50, which left the loop's ring 0.12 % faster than the table at 1e-3.
+
+The loop bench's whole run against the model
+--------------------------------------------
+
+The loop bench now runs the whole loop on transistors and compares it with a model fed only by its
+own block runs. The first whole runs were made at 1e-3 while the setting was chosen
+(``python3 benches/loop.py --corner C --reltol 1e-3``, schematic and model). At typical the run
+locked and settled, but the model differed from it by 30.1 % of the step: the two follow each other
+for about 12 periods after the step, then their limit cycles part, and settling into 30 ps takes 25
+to 28 periods, so most of the compared span is unrelated limit cycle. Scaling the model's DCO by up
+to 0.18 % left it at 32 to 47 %. At slow, lock rose while the tracking code sat about 5 LSB above
+balance with the phase near -125 ps, and after the step the phase swung to +213 ps and came back at
+under 20 ps a period in the final gears, where the model settled in 2 periods. Both rows stand on
+the pending list. The slow case is a lock flag raised on an uncaptured phase, the fault that the
+loss-of-lock repair is to mend.
+
+The monitor's hold start
+------------------------
+
+The monitor bench's small decks start in hold: the logic's own warm start runs in the d_cosim
+wrapper on a 20 ps clock before the first reference edge, through reset, the register writes, go
+and hold. With a detector input that alternated every period the start held the tracking code at
+73, about 0.5 % fast, which put a fully stepped-up window on the threshold. The start now uses a
+phase model of the DCO from two DCO runs at the word and holds 67 at typical. The first runs at slow
+then failed because the bench sampled the count of the window before the ring started, while the
+counter was still switching. Windows that close before the first judged window are now left out.
+ngspice reports a stop on the flag as "simulation interrupted", which the shared runner treats as a
+failure, so the monitor bench accepts that line only together with the stop condition's own line.
