@@ -403,6 +403,67 @@ budget.
      - minor
      - ``go`` as its own asynchronous clock; the shortest accepted go in the datasheet.
      - cocotb bounce case and the go path's timing. Not built yet (the logic's repairs).
+   * - DR38
+     - The relock stress set spent 16 go phases that fold into two cases, with no detector offset
+       and no jitter, while the row's margin was one to two periods.
+     - serious
+     - Two go phases, just before and just after a falling edge, detector offsets of -20, 0 and
+       +20 ps, and seeded reference jitter of 1 and 3 ps rms. The go synchroniser's first flip-flop
+       moved to the rising edge, so a go after a falling edge is taken a period sooner.
+     - ``model.relock_cycles`` in the ``model`` bench at three corners, and 18 cocotb relock cases
+       at the set's corners. On the model bench's tables the worst reads 39, 41 and 37 at typical,
+       slow and fast, so the row stands on the pending list with three recorded attempts (design
+       notes).
+   * - DR39
+     - The loop bench took the two-run form where the whole run fits, and its model was fitted to
+       the run, so the model was never compared with transistors.
+     - serious
+     - One whole transistor run a corner, stepped on the reference edge after lock rises, ten judged
+       periods after a settling allowance from the model, and a model fed only by the bench's own
+       block runs. Both decision signs and the tracking code's answer to each are checked.
+     - ``loop`` bench at three corners. The model's agreement and the slow corner's settling stand
+       on the pending list.
+   * - DR40
+     - The model error was an RMS over 64 periods, most of them limit cycle after the step had
+       settled.
+     - minor
+     - RMS over the transient until the later of the two has settled plus ten periods, and the tail
+       after that compared by its mean, the two added in quadrature.
+     - Known-answer tests in ``tests/test_loop.py``; the norm is stated in the model document.
+   * - DR41
+     - The monitor's 5 % step came 4 periods into a window, the easy case.
+     - minor
+     - Steps at 1, 1.5, 3 and 6 periods into a window, up and down, the worst printed with a bound
+       over the whole spacing.
+     - ``monitor`` bench at three corners.
+   * - DR42
+     - The widest DCO gap was read at superposition predictions while the superposition error was
+       3 to 4 fine steps and only printed.
+     - minor
+     - The table adds the fine bits' capacitances and reads each band's measured curve. The gap is
+       bounded from measured carries and band ends alone, and the bench fails where a checked code
+       errs by more than half a fine step.
+     - ``model`` bench at three corners: checked codes within 0.07 to 0.10 step, gap 0.93 to 0.95
+       steps.
+   * - DR43
+     - The divider's at-speed run at slow used the 1.03 GHz target instead of the measured code 0.
+     - minor
+     - Code 0 from the DCO bench's tuning curve at every corner.
+     - ``python3 benches/divider.py --corner C --at-speed``: 1430, 1232 and 1430 MHz at typical,
+       slow and fast, N = 9 to 18 all counted right.
+   * - DR44
+     - Block runs used ``reltol`` 1e-4 and the loop decks 1e-3.
+     - minor
+     - One setting in the bench module, 1e-4, since at 1e-3 the DCO's widest gap moved by more than
+       a tenth of its margin.
+     - The DCO bench at both settings, recorded in the design notes.
+   * - DR45
+     - CI cost 259 CPU-minutes on two cores, over what a two-core machine finishes in 120 minutes.
+     - serious
+     - The whole-run loop bench, the DCO table from one stepped transient a band, the detector's
+       bracket stopped once decided, the monitor's small decks started in hold.
+     - Not met: the single simulator setting of DR44 made every loop deck dearer than these cuts
+       saved. The README's CPU table and the pending list give the figures.
    * - DR46
      - Loss of lock is seen only by the monitor and a saturated code. Locked at N = 18 at typical
        in the model, a -1.2 % step of the DCO's frequency swings the phase to +7.7 ns and back over
