@@ -31,19 +31,23 @@ DCO table
 
 Each band *b* is given by its frequency at fine code 0 and at fine code 127, the frequency removed at
 the major carry of each fine bit (code 2\ :sup:`k` - 1 to 2\ :sup:`k`, in percent of the frequency
-before the step), and the frequency removed per tracking LSB around mid-scale. Every fine bit switches
-a fixed load, so we add bit weights in period. With ``P0[b]`` the period at fine code 0 and ``w[b, k]``
-the weight of bit *k*, the weight follows from the carry ``c[b, k]`` as::
+before the step), the frequency removed per tracking LSB around mid-scale, and the measured
+frequency at every code of the carries (0, 2\ :sup:`k` - 1 and 2\ :sup:`k`). The model bench
+measures all of them in one running transient a band, with the fine code stepped.
 
-    P(b, 2**k - 1) = P0[b] + sum(w[b, 0:k])
-    w[b, k]        = P(b, 2**k - 1) / (1 - c[b, k] / 100) - P0[b]
+Every fine bit switches a fixed load, so we add capacitance, not period. The ring's period grows
+less than linearly with the fine bank's capacitance, and a table that added period weights misplaced
+codes by 3 to 4 fine steps. With ``C[b, k]`` the capacitance of bit *k* in units of bit 0's, each
+band's measured codes 2\ :sup:`k` - 1 and 2\ :sup:`k` give the capacitances (near binary, bit 6 at 63
+to 66 units), and the measured codes 2\ :sup:`k` - 1 give the curve of period against capacitance,
+``P[b](C)``, interpolated monotonically (PCHIP). With ``g[b]`` the tracking gain per LSB as a
+fraction, the frequency of word {band, fine} and tracking code ``t`` is::
 
-The weights of a band are then scaled by one common factor so that the sum of all seven meets the
-measured period at fine code 127 exactly. That factor less one is kept as ``superposition_error`` and
-is 4 to 11 % at typical, the bits weighing more alone than together. A common factor keeps the sign of every carry step. With ``g[b]`` the
-tracking gain per LSB as a fraction, the frequency of word {band, fine} and tracking code ``t`` is::
+    f = 1 / (P[b](sum(fine_k * C[b, k])) * (1 + g[b] * (t - 64)))
 
-    f = 1 / ((P0[b] + sum(fine_k * w[b, k])) * (1 + g[b] * (t - 64)))
+The model bench checks the table at one random code a band, simulated in the same transient, and
+fails if any is off by more than half a fine step. The older period weights are still built from the
+carries, for tables without measured codes.
 
 The DCO figures come from the table at tracking code 64. A monotonic error is a code step that does
 not slow the ring, counted along each band's 127 fine steps and from band to band at fine code 0. A
@@ -55,6 +59,13 @@ the coarsest of them, and a hole that no band spans counts in steps of the band 
 it, the word on which the search ends. A range end that no word reaches gives an infinite gap. Where
 one band alone spans a stretch, this figure is that band's largest code step there, so a differential
 nonlinearity of a fraction of a percent shows in it.
+
+The figure that the model bench prints, ``dco_widest_gap_steps``, is a bound from measured codes
+alone. Within a band the period's slope against the bank's capacitance falls as the capacitance
+grows, so a bit's major carry, at the lowest code that makes it, is the widest of its carries, and no
+gap inside a band's span is wider than the band's largest measured major carry. A stretch that no
+band covers is the distance between two measured band ends. The table's own prediction is printed
+beside it as ``dco_predicted_gap_steps``.
 
 ``python3 -m model.dco --from-bench OUTPUT --output TABLE`` builds a table from what
 ``benches/dco_core_tune.py --carry-bands 0,1,2,3,4,5,6,7`` prints. The tracking gain is the bank's
@@ -274,53 +285,15 @@ register, its trace then gives the gear, tracking code and lock that the recorde
 decision, while the model's DCO runs beside it on the same codes. That separates a difference in the
 logic from one in the DCO table when a transistor run and the model part ways.
 
-Results at typical
-------------------
+Results at three corners
+------------------------
 
-All figures below are from the model, deterministic, with the DCO table
-``tests/cases/dco_table_typical.json``. That table was built from the schematic DCO core with
-thermometer band paths at typical (tt, 1.20 V, 25 C) by
-``python3 benches/dco_core_tune.py --corner typical --carry-bands 0,1,2,3,4,5,6,7`` and
-``python3 -m model.dco --from-bench``. The restart error is the -26 ps that ``make restart``
-measured at N = 18. The run is
-``python3 -m model.figures tests/cases/dco_table_typical.json --restart-error-ps -26``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20
-
-   * - Figure
-     - Value
-     - Limit
-   * - ``dco_slowest_mhz``
-     - 277.6
-     - at most 450
-   * - ``dco_fastest_mhz``
-     - 1647.4
-     - at least 900
-   * - ``dco_monotonic_errors``
-     - 0
-     - 0
-   * - ``dco_widest_gap_steps``
-     - 1.0019 (band 3 alone from 745 to 757 MHz, bit 0 at 1.002 steps)
-     - 1.0
-   * - ``relock_cycles``, worst of the stress set
-     - 38
-     - 40
-   * - ``relock_injected_cycles``, +1 and -2 fine steps
-     - 38
-     - 40
-   * - ``lock_cycles``, cold start at N = 18
-     - 34
-     - 22 (stretch)
-   * - ``tracking_bw_mhz``, no random jitter, the higher of N = 9 and 18
-     - 1.42
-     - 2.5
-
-The slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C) tables were built the same way with
-``--corner slow`` and ``--corner fast``. No restart error has been measured at those corners yet, so
-their runs give 0 ps as the corner's own and rely on the stress set's +-80 ps, for example
-``python3 -m model.figures tests/cases/dco_table_slow.json --restart-error-ps 0``.
+All figures below are from the model, deterministic except for the seeded jitter cases of the
+relock set, with the DCO tables ``tests/cases/dco_table_typical.json``, ``dco_table_slow.json`` and
+``dco_table_fast.json``. Each table was generated by ``python3 benches/model_bench.py --corner C``
+from the schematic at that corner (its ``source`` field names the command), and each run gives the
+restart error that the same bench measured, for example
+``python3 -m model.figures tests/cases/dco_table_slow.json --restart-error-ps -51.54``.
 
 .. list-table::
    :header-rows: 1
@@ -330,43 +303,47 @@ their runs give 0 ps as the corner's own and rely on the stress set's +-80 ps, f
      - Slow
      - Typical
      - Fast
+   * - restart error, ps
+     - -51.54
+     - -51.27
+     - -59.58
    * - DCO range, MHz
-     - 198.4 to 1175.8
-     - 277.6 to 1647.4
-     - 379.5 to 2266.5
+     - 185.2 to 1119.5
+     - 258.9 to 1570.0
+     - 353.5 to 2162.6
    * - ``dco_monotonic_errors``
      - 0
      - 0
      - 0
-   * - ``dco_widest_gap_steps``
-     - 1.014
-     - 1.0019
-     - 1.010
-   * - ``relock_cycles``
-     - 38
-     - 38
-     - 38
-   * - ``relock_injected_cycles``
+   * - ``dco_widest_gap_steps``, bound from measured codes
+     - 0.947
+     - 0.936
+     - 0.926
+   * - ``relock_cycles``, limit 40
+     - 41
      - 39
+     - 37
+   * - ``relock_injected_cycles``
+     - 40
      - 38
-     - 38
-   * - ``lock_cycles``
-     - 35
-     - 35
-     - 35
-   * - ``tracking_bw_mhz``
-     - 1.45
-     - 1.56
-     - 1.49
+     - 39
+   * - ``lock_cycles``, cold start at N = 18
+     - 34
+     - 34
+     - 33
+   * - ``tracking_bw_mhz``, no random jitter
+     - 1.36
+     - 1.37
+     - 1.55
 
-Every relock figure leaves at least one period under 40, and the worst relock of the stress set
-leaves two. The first monitor window after the search is read 9 periods after tracking starts, and
-lock cannot rise before it, so a cold start needs at least 34 periods however fast the gears are
-and the stretch target is out of their reach. The lock edge can fall on the last swing of the acquisition,
-before the phase has settled, so the phase at the lock edge is larger than its mean over the
-periods that follow. The gap misses its limit
-at every corner by the differential nonlinearity of a band where its neighbours do not overlap, at
-typical band 3 between 745 and 757 MHz.
+The relock misses its limit at slow by one period. Its worst case (go at 0.49 of a period, +80 ps of
+restart error, -20 ps of detector offset, a search residual of 0.81 fine step) starts tracking about
+15 tracking LSB fast, and the acquisition gears take 14 decisions to capture it. Faster acquisition
+gears reach 40 but bring the lock edge onto a larger phase swing (see the design notes). The first
+monitor window after the search is read 9 periods after tracking starts, and lock cannot rise before
+it, so a cold start needs at least 33 periods however fast the gears are and the stretch target of 22
+is out of their reach. The lock edge can fall on the last swing of the acquisition, before the phase
+has settled, so the phase at the lock edge is larger than its mean over the periods that follow.
 
 Agreement with the transistor loop
 ----------------------------------
