@@ -775,22 +775,26 @@ def detector_deck(name, header, netlist, vdd, skews):
         lines += [f"v{pin} {pin}_source 0 pwl({' '.join(points)})",
                   f"x{pin}_1 {pin}_middle {pin}_source vdd 0 sg13g2_inv_1",
                   f"x{pin}_2 {node} {pin}_middle vdd 0 sg13g2_inv_2"]
-    lines += ["",
-              "xbbpd ref_cmp div_clk arm clear fast vdd 0 bbpd",
-              "cpin_fast fast 0 2f",
-              "",
-              f".tran 5p {stop:.4e} 0 50p",
-              spicebench.OPTION_LINE,
-              ".control",
-              "set num_threads=1",
-              "set filetype=binary",
-              "save v(ref_cmp) v(div_clk) v(fast)",
-              "run",
-              f"write {name}.raw v(ref_cmp) v(div_clk) v(fast)",
-              ".endc",
-              ".end",
-              ""]
+    lines += [""] + detector_run_lines(name, stop)
     return "\n".join(lines), r1_times
+
+
+def detector_run_lines(name, stop):
+    """The detector with its output pin load, the transient to stop and the raw file name.raw."""
+    return ["xbbpd ref_cmp div_clk arm clear fast vdd 0 bbpd",
+            "cpin_fast fast 0 2f",
+            "",
+            f".tran 5p {stop:.4e} 0 50p",
+            spicebench.OPTION_LINE,
+            ".control",
+            "set num_threads=1",
+            "set filetype=binary",
+            "save v(ref_cmp) v(div_clk) v(fast)",
+            "run",
+            f"write {name}.raw v(ref_cmp) v(div_clk) v(fast)",
+            ".endc",
+            ".end",
+            ""]
 
 
 def detector_readings(vectors, vdd, r1_times):

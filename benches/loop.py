@@ -467,21 +467,7 @@ def detector_deck(name, header, netlist, vdd, skews):
                   f"x{pin}_1 {pin}_middle {pin}_source vdd 0 sg13g2_inv_1",
                   f"x{pin}_2 {node_name} {pin}_middle vdd 0 sg13g2_inv_2"]
     lines += [f"varm arm 0 {vdd}",
-              "vclear clear 0 0",
-              "xbbpd ref_cmp div_clk arm clear fast vdd 0 bbpd",
-              "cpin_fast fast 0 2f",
-              "",
-              f".tran 5p {stop:.4e} 0 50p",
-              spicebench.OPTION_LINE,
-              ".control",
-              "set num_threads=1",
-              "set filetype=binary",
-              "save v(ref_cmp) v(div_clk) v(fast)",
-              "run",
-              f"write {name}.raw v(ref_cmp) v(div_clk) v(fast)",
-              ".endc",
-              ".end",
-              ""]
+              "vclear clear 0 0"] + blocks.detector_run_lines(name, stop)
     return "\n".join(lines), rises
 
 
