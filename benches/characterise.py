@@ -267,6 +267,22 @@ def parse_subcircuits(text):
     return subcircuits
 
 
+def dco_deck_head(title, header, netlist, vdd, loads):
+    """Title, corner, netlists, loads, supply and the ring's enable, as every DCO deck starts."""
+    return [f"* Tulvane {title}",
+            f".include {header}",
+            f".include {netlist}",
+            f".include {STANDARD_CELLS}",
+            loads,
+            "",
+            f"vvdd vdd 0 {vdd}",
+            "",
+            "* en from an inverter like ring_enable's, 100 ps edges at its input",
+            f"ven en_source 0 pulse({vdd} 0 {ENABLE_TIME - 50e-12:.4e} 100p 100p 1 2)",
+            "xen_driver en en_source vdd 0 sg13g2_inv_2",
+            ""]
+
+
 def dco_deck(name, header, netlist, vdd, codes, periods, loads, step=None):
     """One deck that runs each code in turn from a stopped ring and writes NAME_k.raw.
 
@@ -276,19 +292,8 @@ def dco_deck(name, header, netlist, vdd, codes, periods, loads, step=None):
     bits.update({f"fine{bit}": lambda code, bit=bit: code[1] >> bit & 1 for bit in range(FINE_BITS)})
     bits.update({f"track{bit}": lambda code, bit=bit: code[2] >> bit & 1 for bit in range(TRACK_BITS)})
 
-    lines = [f"* Tulvane DCO codes, {name}",
-             f".include {header}",
-             f".include {netlist}",
-             f".include {STANDARD_CELLS}",
-             loads,
-             "",
-             f"vvdd vdd 0 {vdd}",
-             "",
-             "* en from an inverter like ring_enable's, 100 ps edges at its input",
-             f"ven en_source 0 pulse({vdd} 0 {ENABLE_TIME - 50e-12:.4e} 100p 100p 1 2)",
-             "xen_driver en en_source vdd 0 sg13g2_inv_2",
-             "",
-             "* code levels from the logic's flip-flops through 1 kohm"]
+    lines = dco_deck_head(f"DCO codes, {name}", header, netlist, vdd, loads) + [
+        "* code levels from the logic's flip-flops through 1 kohm"]
     for pin in bits:
         lines += [f"v{pin} {pin}_drive 0 dc 0", f"r{pin} {pin}_drive {pin} 1k"]
     lines += ["",
@@ -453,19 +458,8 @@ def stepped_deck(name, header, netlist, vdd, codes, times, stop, loads, step):
     words = {"band_sel": ([band_select(band) for band, _, _ in codes], BANDS),
              "fine": ([fine for _, fine, _ in codes], FINE_BITS),
              "track": ([track for _, _, track in codes], TRACK_BITS)}
-    lines = [f"* Tulvane DCO codes stepped in one run, {name}",
-             f".include {header}",
-             f".include {netlist}",
-             f".include {STANDARD_CELLS}",
-             loads,
-             "",
-             f"vvdd vdd 0 {vdd}",
-             "",
-             "* en from an inverter like ring_enable's, 100 ps edges at its input",
-             f"ven en_source 0 pulse({vdd} 0 {ENABLE_TIME - 50e-12:.4e} 100p 100p 1 2)",
-             "xen_driver en en_source vdd 0 sg13g2_inv_2",
-             "",
-             "* code levels from the logic's flip-flops"]
+    lines = dco_deck_head(f"DCO codes stepped in one run, {name}", header, netlist, vdd, loads) + [
+        "* code levels from the logic's flip-flops"]
     for bus, (values, width) in words.items():
         points = restart.code_points(values, times)
         for bit in range(width):
