@@ -102,16 +102,17 @@ and a `sar_search` that keeps a bit when the divided clock is slow (120 failed t
 | restart error, N = 9 and 18, both ends of the final band | -32 to +67 ps typical, -36 to +18 slow, -39 to +71 fast | 80 ps | `python3 benches/restart.py --corner C` |
 | band-trial overspeed (DR15): a trial two bands above a band just slow for 900 MHz | reads fast at every corner (1348, 1120 and 1561 MHz) | reads fast | `python3 benches/restart.py --corner C` |
 | comparisons 2 fine steps fast then slow and the reverse, no divided edge | 6 of 6 at every corner, R0 never captured | all | `python3 benches/restart.py --corner C` |
-| divider counts right at N = 9 to 18 at speed | 10 of 10 at 1.43 GHz (typical, fast), 1.13 GHz (slow), 1.23 to 1.43 GHz at the crossings | all | `python3 benches/divider.py --corner C --at-speed` |
+| divider counts right at N = 9 to 18 at speed, 1.1 times the lower of 1.3 GHz and the measured code 0 | 10 of 10 at 1430 MHz (typical, fast) and 1232 MHz (slow), 1.23 to 1.43 GHz at the crossings | all | `python3 benches/divider.py --corner C --at-speed`, code 0 from `python3 benches/dco_core_tune.py --corner C --quick` |
 | divider clock to output, power at 900 MHz, N = 18 | 231 ps, 0.21 mW | | `make divider` |
 | bbpd offset and slowest decision, no mismatch | -2.4 ps, 0.81 ns | | `make bbpd` |
 | monitor counts at 450, 900 and 1500 MHz, DCO stopped | 72, 144, 240 and 0 | exact | `make monitor_counter` |
 | reference buffer duty, 0.4 to 1.2 V p-p, 1 and 2 ns edges | 50.3 to 51.2 %, 6.5 to 8.4 uA | 50 +- 5 %, 400 uA | `make ref_buffer` |
 | output buffer driven by the DCO at 898 and 450 MHz | duty 50.0 and 51.3 % (typical), 48.4 and 50.8 % (slow), 51.4 and 51.8 % (fast); shortest pulse 555.9, 534.8 and 539.3 ps, no runt at any corner; 1.65 and 0.83 mW at typical | 50 +- 5 % | `python3 benches/out_buffer.py --corner C` |
-| shortest pulse at the load, reset at 20 phases in tracking (DR11) | no runt at any corner, the last pulse cut by at most 2.8 ps; 555.1 ps at typical, 537.5 ps at slow and 537.6 ps at fast, where the DCO's own duty is 48.6 and 50.8 % (see the pending list) | 555 ps | `python3 benches/reset_in_tracking.py --corner C` |
+| reset at 20 phases in tracking (DR11): the reset's cut of the last pulse, the shortest pulse at the load | at most 0.51, 0.53 and 0.34 ps; 49.9, 48.1 and 48.6 % of the period (typical, slow, fast), no runt; the DCO's own duty 50.0, 48.6 and 50.9 % | 10 ps, 45 % | `python3 benches/reset_in_tracking.py --corner C` |
 | monitor counter at code 0 at the fast corner | counts every gated edge, 363 a window at 2.27 GHz, 384 at 2.4 GHz | exact | `python3 benches/monitor_counter.py --corner fast --frequencies 2.27e9,2.4e9 --no-stopped` |
 | every block's shortest bench at the four crossings | all pass (the DCO and restart benches at fast with worst-case passives in a rerun, after a fix to the bench module) | all | `make crossings` |
 | warm start to lock, model plant | 13.4 cycles from a stopped ring, 14.4 from tracking | | `python3 benches/logic.py` |
+| simulator setting (DR44): DCO at the last code and widest gap at reltol 1e-4 and 1e-3, typical | 258.894 and 258.606 MHz, 0.9155 and 0.9043 fine steps; 679 and 422 CPU-seconds | gap moves at most a tenth of its margin | `python3 benches/dco_core_tune.py --corner typical` at both settings |
 | logic on sg13g2_stdcell | 1,454 cells, no latch, no loop | | `make synth` |
 
 The crossings are slow and cold (ss, 1.14 V, -40 C), fast and hot at low supply (ff, 1.14 V,
