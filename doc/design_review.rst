@@ -63,8 +63,9 @@ stands on the pending list in ``signoff/pending``.
      - Tracking preset half a fine step slow of mid-scale, the replica of DR2, acquisition gears
        inside the first monitor window, lock table recounted to 34 periods.
      - ``tests/logic/tulvane_ctrl_tb.sv`` residual cases, and the model bench's injected relock at
-       three corners (+1 fine step with the corner's and with -80 ps of restart error, -2 fine steps):
-       39, 41 and 39 periods at typical, slow and fast, so the -2 step case misses 40 at slow.
+       three corners (+1 fine step with the corner's and with -80 ps of restart error, -2 fine steps,
+       go just before and after a falling edge): 38, 40 and 39 periods at typical, slow and fast
+       on the model bench's tables.
    * - DR6
      - A go strobe left lock high through a relock, a short go could be missed, a held go restarted
        the search every period, and a go during a search reset kept bits.
