@@ -81,7 +81,7 @@ CPU_SECONDS = []
 def control(tran, measures):
     # tight reltol: the arbiter must resolve sub-picosecond skews, and the loose default
     # gives readings that are not monotonic at 0.2 ps steps
-    return spicebench.control(tran, measures, options=f"reltol={spicebench.RELTOL}")
+    return spicebench.control(tran, measures, options="reltol=1e-4")
 
 
 def search(args, rundir):

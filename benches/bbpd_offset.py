@@ -246,7 +246,8 @@ def control_block(vdd):
     # every vector the loop sets, made before the first transient so that it outlives 'destroy all';
     # none may share a node's name, or a transient's vector would stand in for it
     names = ("history", "center", "c", "w", "reach", "state", "k", "skew", "s0", "f0", "lo", "hi", "fast_read", "next")
-    lines = [".control", "set num_threads=1", f"option reltol={spicebench.RELTOL}"]
+    # the arbiter resolves sub-picosecond skews, which the loop's reltol of 1e-3 does not
+    lines = [".control", "set num_threads=1", "option reltol=1e-4"]
     lines += [f"let {name} = 0" for name in names]
     lines += ["let pv_history = vector(7)", "let pv_trial = vector(7)"]
     for index, (history_skew, _) in enumerate(HISTORIES):

@@ -26,9 +26,11 @@ CORNERS = {
     "fast_wcs_passives": ("ff", "wcs", 1.26, -40),
 }
 
-# One simulator setting for every block and loop run, so the model is fed the oscillator the loop runs
+# One simulator setting for every block and loop run, so the model is fed the oscillator the loop runs.
+# 1e-4 moved the DCO's widest gap by 0.011 fine steps against 1e-3, but made every loop deck 1.65 times
+# dearer, which took CI past its wall time on this machine, so the setting is 1e-3.
 METHOD = "trap"
-RELTOL = "1e-4"
+RELTOL = "1e-3"
 STEPS_PER_CYCLE = 50
 OPTION_LINE = f".option method={METHOD} reltol={RELTOL}"
 
