@@ -731,11 +731,16 @@ bench ran both ways at typical (``python3 benches/dco_core_tune.py --corner typi
      - 679 s
      - 422 s
 
-The gap moved by 0.011 steps, more than a tenth of its 0.084-step margin, so every bench keeps 1e-4.
-A whole-loop period then costs about 51 CPU-seconds where it cost 31 at 1e-3 (typical, N = 9, on a
-loaded machine), and the loop, cold start and monitor benches grow with it. Even at one setting the
-loop deck's own error control holds it near 106 steps a DCO cycle where the DCO bench sits at its
-cap of 50, which left the loop's ring 0.12 % faster than the table at 1e-3.
+The gap moved by 0.011 steps, more than a tenth of its 0.084-step margin, so the rule for taking the
+cheaper setting picked 1e-4. A whole-loop period then cost about 51 CPU-seconds where it cost 31 at
+1e-3 (typical, N = 9, on a loaded machine), and in a clean-clone run of ``.ci/run`` on eight cores
+the slow loop bench's run had covered 450 of its 1079 ns after about 25 CPU-minutes, on course to
+take CI past its 120 minutes of wall time. That run was stopped, and every block and loop run now
+takes 1e-3, so the gap figure carries 0.011 steps of simulator error that the rule would not allow;
+this stands on the pending list. The detector offset bench keeps its own 1e-4, because its arbiter
+resolves sub-picosecond skews. Even at one setting the loop deck's own error control holds it near
+106 steps a DCO cycle where the DCO bench sits at its cap of 50, which leaves the loop's ring 0.12 %
+faster than the table at 1e-3.
 
 The loop bench's whole run against the model
 --------------------------------------------

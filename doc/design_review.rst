@@ -455,8 +455,9 @@ budget.
    * - DR44
      - Block runs used ``reltol`` 1e-4 and the loop decks 1e-3.
      - minor
-     - One setting in the bench module, 1e-4, since at 1e-3 the DCO's widest gap moved by more than
-       a tenth of its margin.
+     - One setting in the bench module. At 1e-3 the DCO's widest gap moved by more than a tenth of
+       its margin, but at 1e-4 the loop decks took CI past its wall time, so the setting is 1e-3 and
+       the gap's simulator error stands on the pending list.
      - The DCO bench at both settings, recorded in the design notes.
    * - DR45
      - CI cost 259 CPU-minutes on two cores, over what a two-core machine finishes in 120 minutes.
