@@ -412,9 +412,10 @@ budget.
        +20 ps, and seeded reference jitter of 1 and 3 ps rms. The go synchroniser's first flip-flop
        moved to the rising edge, so a go after a falling edge is taken a period sooner.
      - ``model.relock_cycles`` in the ``model`` bench at three corners, and 18 cocotb relock cases
-       at the set's corners. On the model bench's tables the worst reads 39, 41 and 37 at typical,
-       slow and fast, so the row stands on the pending list with three recorded attempts (design
-       notes).
+       at the set's corners. In the CI run the worst reads 38, 40 and 38 at typical, slow and fast,
+       met at slow with no margin. On tables from the same bench at ``reltol`` 1e-4 it read 39, 41
+       and 37, and three recorded changes to the acquisition gears did not gain a period without
+       breaking the logic bench's phase bounds (design notes).
    * - DR39
      - The loop bench took the two-run form where the whole run fits, and its model was fitted to
        the run, so the model was never compared with transistors.
