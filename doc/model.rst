@@ -336,7 +336,7 @@ from the schematic at that corner (its ``source`` field names the command) while
      - 1.37
      - 1.55
 
-The relock misses its limit at slow by one period. Its worst case (go at 0.49 of a period, +80 ps of
+On these tables the relock misses its limit at slow by one period, while the model bench's own tables at the present setting, ``reltol`` 1e-3, read 38, 40 and 38 in the CI run. The slow worst case (go at 0.49 of a period, +80 ps of
 restart error, -20 ps of detector offset, a search residual of 0.81 fine step) starts tracking about
 15 tracking LSB fast, and the acquisition gears take 14 decisions to capture it. Faster acquisition
 gears reach 40 but bring the lock edge onto a larger phase swing (see the design notes). The first
