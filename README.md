@@ -32,66 +32,72 @@ or from the loop model fed by those netlists' block runs at the same corner, as 
 says. No layout is drawn yet. Every jitter figure is deterministic: the transient runs are
 noiseless, and the random-jitter estimate is not built yet. The corners are typical (tt, 1.20 V,
 25 C), slow (ss, 1.14 V, 125 C, worst-case passives) and fast (ff, 1.26 V, -40 C, best-case
-passives).
+passives). Every block and loop run takes one simulator setting, trapezoidal integration at
+`reltol` 1e-3 with at least 50 time steps a DCO cycle (`benches/spicebench.py`, DR44).
 
 ### Specification rows
 
 "CI run" is `signoff run signoff/tulvane.toml` inside `.ci/run` on a clean clone of commit
-84e599a, with every bench at every corner, on two cores of this machine as on a two-core CI
-machine.
+1295675, with every bench at every corner, on all eight cores of this machine as CI runs it. Its
+only failure was a pending row for the relock, which that run met, and the row has been removed
+since. The commits after it change only documents and `signoff/pending`.
 
-The loop bench takes the specification's two-run form at every corner, because its whole
-transistor run (warm start, lock, a 100 ps reference step twelve periods after lock, 60 periods for
-the step to settle and ten judged periods) would take over the 30 CPU-minutes that the form allows
-(36 to 38 where it was tried with 50 periods to settle). Its two runs go side by side. The first is ten reference cycles on
-transistors from the transistors' lock on after a warm start, which give the period deviation,
-the divided count and the detector's sign against the measured phase. The second is a settling run
-with a behavioural DCO, divider and monitor counter fitted to their runs at the corner (the DCO's
-table, tracking gain and first edge, the divider's delay) and every other block on transistors,
-which gives the step's settling, the static phase error and the model's agreement. Each figure
-below names its run.
+The loop bench runs the whole loop on transistors at each corner, at N = 18 at slow and N = 9 at
+typical and fast: a warm start from the preset word that the model's search finds, a reference step
+of +100 ps on the reference edge after lock rises, a settling allowance that the model predicts
+before the run (the later of its own settling and the median over fifteen starts around it, plus 6
+periods), and ten judged periods after it. The model runs from the same start and step and is fed
+only by the bench's own block runs at the corner (DCO band edges and the target band's carries,
+tracking gain, restart error, detector offset and decision time), never by the loop run. Its error
+is the RMS difference over the step's transient, until the later of the two has settled plus ten
+periods, added in quadrature to the difference of their means over the tail (`doc/model.rst`).
+The loop runs took 28, 26 and 38 CPU-minutes at typical, slow and fast on the shared cores of the
+CI run. The fast run passes the 30 minutes beyond which the specification allows its two-run form,
+because the model there settled late and set a 44-period allowance, and the bench keeps the whole
+run at every corner, the stronger of the two forms.
 
 | row | limit | typical | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| DCO at search code 0 | at least 900 MHz | 1570.3 | 1119.8 | 2163.2 | transistors | CI run, bench `model` |
-| DCO at the last search code | at most 450 MHz | 259.0 | 185.2 | 353.6 | transistors | CI run, bench `model` |
+| DCO at search code 0 | at least 900 MHz | 1568.6 | 1118.7 | 2160.9 | transistors | CI run, bench `model` |
+| DCO at the last search code | at most 450 MHz | 258.4 | 184.8 | 352.9 | transistors | CI run, bench `model` |
 | wrong-way code steps | 0 | 0 | 0 | 0 | transistors | CI run, bench `model` |
-| widest gap over 450 to 900 MHz | at most 1 fine step | 0.86 | 0.87 | 0.85 | transistors | CI run, bench `model` |
-| fine bank wrong-way steps, 10 mismatch samples | 0 | 0 (smallest step 0.229 %) | | | transistors | CI run, bench `fine_bank` |
-| relock 9 to 18, worst of the stress set | at most 40 cycles | 38 | 39 | 38 | model | CI run, bench `model` |
-| cold start to lock, N = 18 (stretch) | 22 cycles | 34 | 36 | 35 | model | CI run, bench `model` |
-| tracking bandwidth, 2 ps modulation, no random jitter | at most 2.5 MHz | 1.59 | 1.37 | 1.63 | model | CI run, bench `model` |
+| widest gap over 450 to 900 MHz, bound from measured codes | at most 1 fine step | 0.992 | 0.937 | 0.987 | transistors | CI run, bench `model` |
+| DCO table at its check codes, worst error | at most 0.5 fine step | 0.16 | 0.11 | 0.14 | transistors and model | CI run, bench `model` |
+| fine bank wrong-way steps, 10 mismatch samples | 0 | 0 (smallest step 0.226 %) | | | transistors | CI run, bench `fine_bank` |
+| relock 9 to 18, worst of the stress set | at most 40 cycles | 38 | 40 | 38 | model | CI run, bench `model` |
+| cold start to lock, N = 18 (stretch) | 22 cycles | 33 | 33 | 33 | model | CI run, bench `model` |
+| tracking bandwidth, 2 ps modulation, no random jitter | at most 2.5 MHz | 1.45 | 1.50 | 1.59 | model | CI run, bench `model` |
 | random jitter, 100 kHz to 25 MHz | 15 ps rms | not built | | | | |
 | cold start locks and holds, N = 18 | lock held | yes, at 35 cycles | | | transistors | CI run, bench `coldstart` |
 | loop power at 900 MHz | 20 mW | analog share 3.57 mW; logic share not built | | | transistors | CI run, bench `coldstart` |
-| loop holds lock with the right count and the detector's sign, and settles a 100 ps step (N = 9, 18, 9) | lock held, phase within 30 ps | yes, settled in 30 periods | yes, in 23 | yes, in 6 | ten locked cycles on transistors; settling run | CI run, bench `loop` |
-| period deviation in lock, p-p, ten cycles from the lock edge | at most 40 ps | 20.1 | 6.2 | 9.3 | transistors, ten locked cycles | CI run, bench `loop` |
-| static phase error, mean of the last ten periods | at most 60 ps | +9.7 | +12.9 | +1.8 | settling run | CI run, bench `loop` |
-| mean phase over the ten locked cycles, from the lock edge | | +43.5 | +17.8 | -14.7 | transistors, ten locked cycles | CI run, bench `loop` |
-| monitor flags in either run | 0 | 0 | 0 | 0 | both runs | CI run, bench `loop` |
-| model against the settling run, 64 periods from the step | at most 20 % | 11.9 | 17.4 | 13.6 | model and settling run | CI run, bench `loop` |
+| whole loop locks, settles a 100 ps step inside its allowance and answers both decision signs | lock held | yes, settled in 28 of 31 periods | no, settled in 25, allowance 19 | yes, in 12 of 44 | transistors | CI run, bench `loop` |
+| period deviation in lock, p-p, ten judged periods | at most 40 ps | 7.1 | 5.1 | 4.3 | transistors | CI run, bench `loop` |
+| static phase error, mean of the ten judged periods | at most 60 ps | +11.1 | +14.9 | -0.5 | transistors | CI run, bench `loop` |
+| monitor flags in the loop run | 0 | 0 | 0 | 0 | transistors | CI run, bench `loop` |
+| model against the transistor run after the step | at most 20 % | 35.1 | no figure, the run did not settle | 119.5 | model and transistors | CI run, bench `loop` |
 | detector offset, 20 mismatch samples, worst | at most 60 ps | 8.87 | | | transistors | CI run, bench `bbpd` |
-| monitor detects a 5 % step, worse of up and down | at most 20 cycles | 13.59 | 13.60 | 13.58 | transistors | CI run, bench `monitor` |
+| monitor detects a 5 % step, worst of up and down over four step points | at most 20 cycles | 14.59 (bound 16.09) | 14.61 (16.11) | 14.58 (16.08) | transistors | CI run, bench `monitor` |
 | monitor threshold less the worst count error at 450 MHz | at least 1 count | 3 | 3 | 3 | transistors | CI run, bench `monitor` |
-| logic bench failures, reset unknowns, invariant violations | 0, 0, 0 | 0, 0, 0 (121 cocotb cases, 126 checks) | | | RTL and model | CI run, bench `logic` |
+| logic bench failures, reset unknowns, invariant violations | 0, 0, 0 | 0, 0, 0 (139 cocotb cases, 126 checks) | | | RTL and model | CI run, bench `logic` |
 | setup and hold slack, route violations | 0 | not built | | | | |
 
-The ten locked cycles start at the lock edge, while the filter is still in gear 2 or 3, so their
-period deviation (20.1 ps at typical) holds the larger proportional steps of those gears, and their
-mean phase still carries the end of the acquisition. In the settling run the model's detector turns
-where the run's own detector did before the step (-0.3, +19.1 and -8.6 ps), and the model is
-fitted to the same DCO table as the run, so the agreement shows the detector, the restart path and
-the logic, not the table. One whole transistor run at typical outside CI (`python3 benches/loop.py
---corner typical` while the bench's estimate of 20 CPU-seconds a period still chose the whole run,
-and before the detector threshold) locked,
-settled the step in 2 periods to +4.3 ps, read 5.1 ps of period deviation and no monitor flag, and
-differed from the model by 14.2 %.
+Two loop rows are not met and stand on the pending list. At slow the transistor loop raised lock
+with its phase near -125 ps and the tracking code about 5 LSB above balance, so the step swung the
+phase to +211 ps and the final gears took 25 periods to bring it inside 30 ps, where the model
+from the same start settled in 2. The model's agreement misses at typical (35.1 %) and fast
+(119.5 %), and at fast the model itself shows the same fault: its lock rose with the phase near
+-196 ps, and it took 38 periods to settle where the circuit took 12. Both are a lock flag raised
+on an uncaptured phase, which the loss-of-lock repair (DR46) is to mend. The relock row is met at
+slow with no margin (40 cycles), and on tables from the same bench at `reltol` 1e-4 it read 41
+(`doc/design_notes.rst`).
 
-The monitor bench also stops the DCO at every corner, and it flags each time (4.6 cycles at slow).
-Three planted faults are caught in the CI run: a swapped pair of fine bits in `dco_core` (16
-wrong-way steps at every corner), the two taps of the detector's reset delay swapped, so its
-flip-flops clear before the output flip-flop loads (no sample brackets an offset within 100 ps),
-and a `sar_search` that keeps a bit when the divided clock is slow (120 failed tests).
+The monitor steps the reference 5 % up and down at 1, 1.5, 3 and 6 periods into a window, with the
+logic started in hold at the calibrated word, and prints the worst and a bound over the whole window
+spacing. It also stops the DCO at every corner and flags each time (4.6 cycles). Three planted
+faults are caught in the CI run: a swapped pair of fine bits in `dco_core` (16 wrong-way steps at
+every corner), the two taps of the detector's reset delay swapped, so its flip-flops clear before
+the output flip-flop loads (no sample brackets an offset within 100 ps), and a `sar_search` that
+keeps a bit when the divided clock is slow (138 failed tests).
 
 ### Blocks and the design review
 
@@ -111,9 +117,9 @@ and a `sar_search` that keeps a bit when the divided clock is slow (120 failed t
 | reset at 20 phases in tracking (DR11): the reset's cut of the last pulse, the shortest pulse at the load | at most 0.51, 0.53 and 0.34 ps; 49.9, 48.1 and 48.6 % of the period (typical, slow, fast), no runt; the DCO's own duty 50.0, 48.6 and 50.9 % | 10 ps, 45 % | `python3 benches/reset_in_tracking.py --corner C` |
 | monitor counter at code 0 at the fast corner | counts every gated edge, 363 a window at 2.27 GHz, 384 at 2.4 GHz | exact | `python3 benches/monitor_counter.py --corner fast --frequencies 2.27e9,2.4e9 --no-stopped` |
 | every block's shortest bench at the four crossings | all pass (the DCO and restart benches at fast with worst-case passives in a rerun, after a fix to the bench module) | all | `make crossings` |
-| warm start to lock, model plant | 13.4 cycles from a stopped ring, 14.4 from tracking | | `python3 benches/logic.py` |
+| warm start to lock, model plant | 12.35 periods from a stopped ring, 13.35 from tracking | | `python3 benches/logic.py` (the CI run's logic bench) |
 | simulator setting (DR44): DCO at the last code and widest gap at reltol 1e-4 and 1e-3, typical | 258.894 and 258.606 MHz, 0.9155 and 0.9043 fine steps; 679 and 422 CPU-seconds | gap moves at most a tenth of its margin | `python3 benches/dco_core_tune.py --corner typical` at both settings |
-| logic on sg13g2_stdcell | 1,454 cells, no latch, no loop | | `make synth` |
+| logic on sg13g2_stdcell | 1,501 cells, no latch, no loop | | `make synth` |
 
 The crossings are slow and cold (ss, 1.14 V, -40 C), fast and hot at low supply (ff, 1.14 V,
 125 C), and passives against transistors (ss with best-case passives, ff with worst-case passives).
@@ -138,39 +144,36 @@ before the last changes to the DCO's sizes and the tracking gears, and the CI ru
 
 ngspice evaluates every PSP device at every time point, about 25 to 45 us per device, so every
 bench is budgeted as its CPU seconds a reference period times its periods. The CPU seconds below
-are from the CI run, which ran `.ci/run` on two cores of this machine (`taskset -c 0,1`), as each
-bench printed them and `.ci/run` collects them (`benches/cpu_table.py`). Signoff ran two benches at
-a time there, and each of those ran its own simulations side by side.
+are from the CI run, as each bench printed them and `benches/cpu_table.py` collects them. That run
+was on all eight cores of this machine, with up to ten simulations at once, so contention inflates
+every figure. No two-core run (`taskset -c 0,1`) was made of the present benches.
 
-| bench | corners or samples | CPU seconds | per reference period |
+| bench | corners or samples | CPU seconds | per reference period of its longest run |
 |---|---|---|---|
-| `coldstart`, 51 periods at 50 steps a DCO cycle | typical | 1,399 | 27 |
-| `model`, block runs and the loop model | typical, slow, fast | 401, 373, 408 | |
-| `loop`, ten locked cycles and the settling run side by side | typical, slow, fast | 1,933, 2,085, 1,788 | |
-| `monitor`, a locked 450 MHz run and three small-deck runs | typical, slow, fast | 1,372, 1,207, 1,451 | |
-| `bbpd`, detector offset | 20 samples | 690 | |
-| `fine_bank` | 10 samples | 372 | |
+| `coldstart`, 48 periods | typical | 1,762 | 37 |
+| `model`, block runs and the loop model | typical, slow, fast | 260, 259, 266 | |
+| `loop`, block runs and one whole transistor run | typical, slow, fast | 1,973, 1,818, 2,555 | 29, 32, 31 |
+| `monitor`, a locked 450 MHz run, eight step runs and a stopped DCO | typical, slow, fast | 2,259, 2,001, 2,534 | |
+| `bbpd`, detector offset | 20 samples | 402 | |
+| `fine_bank` | 10 samples | 102 | |
 | `logic` | once | under 10 | |
-| faults: the model bench again at three corners, `bbpd` again at 20 samples, the logic bench | | 1,217, 768, under 10 | |
-| total of the bench runs | | 15,460 (258 minutes) | |
+| faults: the model bench again at three corners, `bbpd` again at 20 samples, the logic bench | | 804, 342, under 10 | |
+| total of the bench runs | | 17,340 (289 minutes) | |
 
-`make check` took 131 minutes of wall time there and 259 CPU-minutes in all. That is over the 200
-CPU-minutes and the 120 minutes of wall time that a two-core CI machine allows, and it stands on
-the pending list with what was tried. The loop bench (30 to 35 CPU-minutes a corner) and the
-monitor bench (20 to 24) take nearly two thirds of it. The last run of `.ci/run`, on a clean clone of fccf085
-on all eight cores (up to 13 simulations at once), passed with the same figures in 54 minutes of
-wall time and read 336 CPU-minutes, because contention on the shared cores slows every simulation:
-coldstart 1,807, model 508, 490 and 511, loop 2,169, 2,672 and 2,380, monitor 1,941, 1,680 and
-2,141, and the faults 2,496 CPU-seconds.
+`.ci/run` took 55 minutes of wall time. The total is over the 150 CPU-minutes that a two-core CI
+machine allows and stands on the pending list. The cuts made (the DCO table in one stepped
+transient a band, the detector's bracket stopped once decided, the monitor's small decks started in
+hold) saved about 40 % of the model and fine-bank benches and half of the detector offset's, but
+the whole-run loop bench, the monitor's eight step runs and the single simulator setting cost more
+than that. The loop and monitor benches are three quarters of the total.
 
 Benches outside CI: `make restart` about 8 CPU-minutes a corner, `make reset_in_tracking` about
-6, `make crossings` 61, and `make loop_sweep` an estimated 4 CPU-hours. The loop sweep has not
-been run whole with the present bench. Its three cases at the corners' own ratios are the CI run's
-loop bench, and the other six ran as the bench's own commands (`python3 benches/loop.py --corner C
---ratio N`, schematic and model, two or three at a time), every one in the two-run form. The first
-three ran at commit aee954d and the N = 13 cases at 046a6ca, both with 50 periods for the step to
-settle. At 046a6ca the settling run kept only the output buffer's input gates, which the bench no
-longer does.
+10 to 15 (with its DCO code search), `make crossings` 61, and `make loop_sweep` an estimated 4
+CPU-hours. The loop sweep has not been run with the present bench. The six cases below ran with the
+bench's former two-run form (ten locked transistor cycles beside a settling run with a behavioural
+DCO, divider and monitor counter), whose model was fitted to the run, so they are a record of that
+form and not of the present bench. The first three ran at commit aee954d and the N = 13 cases at
+046a6ca.
 
 | case | commit | locked and settled | period deviation, ten locked cycles | static phase error, settling run | settled after the step | model against the settling run | CPU seconds |
 |---|---|---|---|---|---|---|---|
