@@ -657,9 +657,10 @@ than linearly with the fine bank's capacitance, so the summed weights overshot a
 span by 4 to 12 steps at typical. The table now adds capacitance, with near-binary bits solved from
 the codes 2^k, and reads the period from each band's measured curve through the codes 2^k - 1. The
 checked codes land within 0.07, 0.10 and 0.07 fine steps at typical, slow and fast
-(``python3 benches/model_bench.py --corner C``, schematic), and the bench fails past half a step.
-The widest gap, now bounded from measured carries and band ends alone, reads 0.94, 0.95 and 0.93
-steps where the predictions had read 0.85 to 0.87.
+(``python3 benches/model_bench.py --corner C`` at ``reltol`` 1e-4, schematic), and the bench fails
+past half a step. The widest gap, now bounded from measured carries and band ends alone, reads 0.94,
+0.95 and 0.93 steps where the predictions had read 0.85 to 0.87. At 1e-3, the setting CI now runs,
+the same bench reads 0.16, 0.11 and 0.14 steps and a gap of 0.99, 0.94 and 0.99.
 
 Stepping the fine code in a running ring
 ----------------------------------------

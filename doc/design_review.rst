@@ -437,7 +437,8 @@ budget.
      - minor
      - Steps at 1, 1.5, 3 and 6 periods into a window, up and down, the worst printed with a bound
        over the whole spacing.
-     - ``monitor`` bench at three corners.
+     - ``monitor`` bench at three corners in the CI run: 14.6 cycles at worst, bounded by 16.1 over
+       the spacing.
    * - DR42
      - The widest DCO gap was read at superposition predictions while the superposition error was
        3 to 4 fine steps and only printed.
@@ -445,8 +446,8 @@ budget.
      - The table adds the fine bits' capacitances and reads each band's measured curve. The gap is
        bounded from measured carries and band ends alone, and the bench fails where a checked code
        errs by more than half a fine step.
-     - ``model`` bench at three corners: checked codes within 0.07 to 0.10 step, gap 0.93 to 0.95
-       steps.
+     - ``model`` bench at three corners in the CI run: checked codes within 0.11 to 0.16 step, gap
+       bound 0.94 to 0.99 steps.
    * - DR43
      - The divider's at-speed run at slow used the 1.03 GHz target instead of the measured code 0.
      - minor
