@@ -91,6 +91,10 @@ on an uncaptured phase, which the loss-of-lock repair (DR46) is to mend. The rel
 slow with no margin (40 cycles), and on tables from the same bench at `reltol` 1e-4 it read 41
 (`doc/design_notes.rst`).
 
+The widest DCO gap is met with almost no margin at typical and fast (0.992 and 0.987 fine steps).
+The same bench read 0.936 and 0.926 at `reltol` 1e-4, so that margin is within the simulator
+setting's own error, which the pending list records (DR44).
+
 The monitor steps the reference 5 % up and down at 1, 1.5, 3 and 6 periods into a window, with the
 logic started in hold at the calibrated word, and prints the worst and a bound over the whole window
 spacing. It also stops the DCO at every corner and flags each time (4.6 cycles). Three planted
