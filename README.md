@@ -40,7 +40,10 @@ passives). Every block and loop run takes one simulator setting, trapezoidal int
 "CI run" is `signoff run signoff/tulvane.toml` inside `.ci/run` on a clean clone of commit
 1295675, with every bench at every corner, on all eight cores of this machine as CI runs it. Its
 only failure was a pending row for the relock, which that run met, and the row has been removed
-since. The commits after it change only documents and `signoff/pending`.
+since. A second clean-clone run of `.ci/run`, of fb766c1 (the same benches, the row removed), gave
+exactly the same figures, ended in SIGNOFF OPEN with 3 of 3 faults caught, and took 49 minutes of
+wall time and 270 CPU-minutes of bench runs. The commits after it change only documents and the
+reason of the pending list's CPU row.
 
 The loop bench runs the whole loop on transistors at each corner, at N = 18 at slow and N = 9 at
 typical and fast: a warm start from the preset word that the model's search finds, a reference step
