@@ -26,7 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(1, str(ROOT))
 from model.dco import BANDS, DcoTable, TableError  # noqa: E402
 from model.figures import search_residual  # noqa: E402
-from model.loop import start_loop  # noqa: E402
+from model.loop import replayed_step_response, replayed_warm_start, start_loop  # noqa: E402
 
 # the ratio that stresses each corner: 900 MHz where the ring is slowest, 450 MHz elsewhere
 CORNER_RATIOS = {"typical": 9, "slow": 18, "fast": 9}
@@ -646,14 +646,47 @@ Cpad ref_in vss 2p
 
 
 def write_run(run_dir, name, header, netlist, logic, vdd, ratio, word, step, stop, frequency):
-    """The deck of the whole run on transistors, the reference stepped once lock rises."""
+    """The deck of the whole run on transistors, the reference stepped once lock rises, for a paused run."""
     title = f"Tulvane warm start at N = {ratio}, all transistors, reference {step * 1e12:+.0f} ps at lock"
     return loopdeck.write_deck(
         run_dir, name, header, netlist, logic, stimulus(vdd, ratio, word), stop, 1 / frequency / STEPS_PER_CYCLE,
         loopdeck.saves(), title,
         reference_line=(f"xreference ref_in lock 0 reference_source_locked delay={REFERENCE_DELAY:.5e} "
                         f"step_delay={step:.5e} hold={STEP_HOLD} vdd={vdd}"),
-        extra_lines=[LOCKED_REFERENCE])
+        extra_lines=[LOCKED_REFERENCE], paused=True)
+
+
+def run_finished(vectors, vdd, ratio, go_time, step, allowance, model_settled):
+    """Whether a run paused here may end: the step taken, the phase settled inside the allowance, and
+    the judged periods run after the later of its settling and the model's."""
+    try:
+        run = read_run(vectors, vdd, ratio, go_time)
+        entry = step_index(run["edges"], step)
+    except (BenchError, ValueError):
+        return False
+    return judged_after_settling(run["phase"][entry:], allowance, model_settled)
+
+
+def judged_after_settling(response, allowance, model_settled, periods=MEASURED_PERIODS):
+    """Whether the phase errors from the step on settled inside the allowance and hold `periods` more
+    entries than the later of their settling and the model's."""
+    settled = settle_periods(response)
+    return settled is not None and settled <= allowance and len(response) >= max(settled, model_settled) + periods
+
+
+def run_paused(run_dir, deck, restart_cycle, first, last, finished):
+    """The whole run, paused after each decision from entry `first` to `last` - 1 until finished(vectors).
+
+    Returns (CPU seconds, the last entry the run reached).
+    """
+    pauses = {stop_time(restart_cycle, entry): entry for entry in range(first, last)}
+
+    def check(raw):
+        return finished(spicebench.read_raw(raw))
+
+    _, cpu, ended_at = spicebench.run_ngspice_paused(
+        run_dir, Path(deck).name, pauses, loopdeck.write_command("loop", loopdeck.saves()), "loop.raw", check)
+    return cpu, last if ended_at is None else pauses[ended_at]
 
 
 def node(vectors, name):
@@ -745,7 +778,7 @@ def evaluate_window(vectors, vdd, ratio, run, first_allowed):
     try:
         window = last_window(run["edges"].size, first_allowed)
     except ValueError as error:
-        raise BenchError(f"the run ends too early for ten judged periods after the allowance: {error}") from None
+        raise BenchError(f"the run ends too early for ten judged periods after settling: {error}") from None
     figures["window_first_entry"] = int(window[0])
     window_edges = run["edges"][window[0]:]
     figures["steps_per_dco_cycle"] = steps_per_cycle(time, run["dco"], window_edges[0], window_edges[-1])
@@ -786,6 +819,49 @@ def evaluate_window(vectors, vdd, ratio, run, first_allowed):
     return figures, fast, before, after
 
 
+def replay_mismatch(loop, track):
+    """The first decision at which the replayed logic's tracking code differs from the transistors'
+    track bus, or None; a replay that made another count of decisions differs at the shorter's end."""
+    decided = np.flatnonzero(np.isfinite(np.asarray(loop.trace["phase"], dtype=float)))
+    replayed = np.asarray(loop.trace["track"])[decided]
+    track = np.asarray(track)
+    common = min(replayed.size, track.size)
+    differ = np.flatnonzero(replayed[:common] != track[:common])
+    if differ.size:
+        return int(differ[0])
+    return None if replayed.size == track.size else common
+
+
+def model_from_state(vectors, vdd, plan, table, run, entry):
+    """The model's answer to the step from the transistors' state at it: its logic replayed on their
+    decisions up to the step and its DCO phase set to theirs at the last one. A figure beside the
+    row's, which takes the model from the same warm start. Returns its figures."""
+    time = vectors["time"]
+    falling = measure.falling_edges(time, node(vectors, "ref_clk"), vdd)
+    decisions, taken = detector_decisions(time, node(vectors, "fast"), falling, run["edges"][:entry], vdd)
+    codes = loopdeck.bus_at(vectors, "track", 7, vdd, taken + CODE_DELAY)
+    replay = replayed_warm_start(table, plan["ratio"], plan["word"], decisions.astype(int), plan["restart_error"],
+                                 GO_AT, GO_CYCLE)
+    mismatch = replay_mismatch(replay, codes)
+    if mismatch is not None:
+        return {"model_state_replay_mismatch": mismatch}
+    after = run["phase"].size - entry
+    stepped = replayed_step_response(table, plan["ratio"], plan["word"], decisions.astype(int),
+                                     run["phase"][entry - 1], plan["step"], after, plan["restart_error"], GO_AT,
+                                     GO_CYCLE, plan["offset"])
+    response = np.asarray(stepped.trace["phase"][-after:], dtype=float)
+    figures = {"model_state_replay_mismatch": -1, "model_from_state_settle_periods": -1}
+    settled = settle_periods(response)
+    if settled is not None:
+        figures["model_from_state_settle_periods"] = settled
+    try:
+        compared = model_error(run["phase"][entry:], response, plan["step"])
+    except ValueError:
+        return figures
+    figures["model_from_state_error_pct"] = compared["model_error_pct"]
+    return figures
+
+
 def read_run(vectors, vdd, ratio, go_time):
     """A run's decisions from the restart on, as a dict."""
     figures, edges, phase, locked, restart_error, decided, divided, dco = decisions_of(vectors, vdd, ratio, go_time)
@@ -795,7 +871,7 @@ def read_run(vectors, vdd, ratio, go_time):
             "restart_error": restart_error, "decided": decided, "divided": divided, "dco": dco}
 
 
-def judge(vectors, vdd, ratio, plan, model_response):
+def judge(vectors, vdd, ratio, plan, model_response, table=None):
     """Every figure of the run with the step, and the model against it. Returns (figures, printed rows)."""
     run = read_run(vectors, vdd, ratio, plan["go_time"])
     figures = dict(run["figures"])
@@ -824,10 +900,13 @@ def judge(vectors, vdd, ratio, plan, model_response):
                     "model_settle_periods": plan["model_settle_periods"], "settle_allowance": allowance,
                     "settled": int(settled is not None and settled <= allowance),
                     "lock_held": int(run["lock_entry"] is not None and run["lock_entry"] <= entry)})
-    window, fast, before, after = evaluate_window(vectors, vdd, ratio, run, entry + allowance)
+    judged_from = settled if settled is not None and settled <= allowance else allowance
+    window, fast, before, after = evaluate_window(vectors, vdd, ratio, run, entry + judged_from)
     figures.update(window)
     if figures["settled"]:
         figures.update(model_error(response, model_response, plan["step"]))
+    if table is not None:
+        figures.update(model_from_state(vectors, vdd, plan, table, run, entry))
     figures["locked"] = int(figures["settled"] == 1 and figures["lock_held"] == 1 and figures["count_errors"] == 0
                             and figures["sign_errors"] == 0 and figures["fast_decisions"] > 0
                             and figures["slow_decisions"] > 0 and figures["code_wrong_way"] == 0
@@ -896,9 +975,15 @@ def simulate(corner, ratio, run_dir, step, workers):
     print(f"# model: restart at cycle {restart_cycle}, step at entry {model_entry}, settled in {model_settled} "
           f"periods, {predicted} the median of its starts; allowance {allowance}, run to entry {last} (cycle {restart_cycle + 1 + last})")
 
+    # The run ends once the phase has settled and the judged periods are in, or at the last entry,
+    # where an unsettled run is judged.
     deck = write_run(run_dir, "loop", header, netlist, logic, vdd, ratio, word, step,
                      stop_time(restart_cycle, last), frequency)
-    _, figures["loop_run_cpu_seconds"] = loopdeck.run_raw(run_dir, deck)
+    go_time = loopdeck.cycle_middle(GO_CYCLE)
+    figures["loop_run_cpu_seconds"], figures["run_last_entry"] = run_paused(
+        run_dir, deck, restart_cycle, model_entry + MEASURED_PERIODS, last,
+        lambda vectors: run_finished(vectors, vdd, ratio, go_time, step, allowance, model_settled))
+    figures["planned_last_entry"] = last
     figures["whole_run_over_limit"] = int(figures["loop_run_cpu_seconds"] > RUN_LIMIT_SECONDS)
     return {"vdd": vdd, "step": step, "ratio": ratio, "word": word, "corner": corner,
             "restart_error": restart_error, "offset": offset, "restart_cycle": restart_cycle,
@@ -926,7 +1011,7 @@ def bench(corner, ratio, run_dir, step=STEP, reuse=False, workers=WORKERS):
         raise BenchError("the model no longer gives the plan it gave before the run")
 
     vectors = spicebench.read_raw(run_dir / "loop.raw")
-    judged, run, entry = judge(vectors, plan["vdd"], plan["ratio"], plan, model_response)
+    judged, run, entry = judge(vectors, plan["vdd"], plan["ratio"], plan, model_response, table)
     print_rows(run, entry, model_response, restart_cycle, judged.get("window_first_entry"))
     figures = dict(plan["figures"])
     figures.update(judged)

@@ -206,12 +206,17 @@ def saves(top=SAVED_TOP, logic=SAVED_LOGIC, analog=SAVED_ANALOG, buses=SAVED_BUS
     return names + ["i(vvdd)"]
 
 
+def write_command(name, saved):
+    return f"write {name}.raw " + " ".join(saved)
+
+
 def write_deck(run_dir, name, header, netlist, logic, stimulus_lines, stop_time, max_step,
-               saved, title, reference_line=None, includes=(), extra_lines=(), analog=None):
+               saved, title, reference_line=None, includes=(), extra_lines=(), analog=None, paused=False):
     """The deck run_dir/name.sp, writing name.raw.
 
     analog, when given, is SPICE text that replaces spice/tulvane_analog.spice (a bench's smaller
-    set of blocks under the same subcircuit name).
+    set of blocks under the same subcircuit name). A paused deck has no run or write in its .control
+    block, for spicebench.run_ngspice_paused, which gives them.
     """
     run_dir = Path(run_dir)
     ports = ("ref_in rst_n go cfg_we cfg_addr2 cfg_addr1 cfg_addr0 "
@@ -245,11 +250,10 @@ def write_deck(run_dir, name, header, netlist, logic, stimulus_lines, stop_time,
     lines += [".control",
               "set num_threads=1",
               "set filetype=binary",
-              "save " + " ".join(saved),
-              "run",
-              f"write {name}.raw " + " ".join(saved),
-              "rusage time",
-              ".endc",
+              "save " + " ".join(saved)]
+    if not paused:
+        lines += ["run", write_command(name, saved), "rusage time"]
+    lines += [".endc",
               ".end",
               ""]
     deck = run_dir / f"{name}.sp"

@@ -2,7 +2,6 @@
 """Frequency monitor: count error of a locked 450 MHz loop, 5 % reference steps and a stopped DCO."""
 
 import argparse
-import os
 import re
 import resource
 import shutil
@@ -14,12 +13,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import characterise as blocks  # noqa: E402
 import loopdeck  # noqa: E402
 import measure  # noqa: E402
 import rawfile  # noqa: E402
 import spicebench  # noqa: E402
-from loopdeck import (CTRL, OUT_EN, RATIO, REFERENCE_DELAY, REFERENCE_PERIOD, THRESHOLD, WARM,  # noqa: E402
-                      WARM_START, cycle_middle)
+from loopdeck import REFERENCE_DELAY, REFERENCE_PERIOD  # noqa: E402
 from spicebench import BLOCKS, BenchError  # noqa: E402
 
 MONITOR_RATIO = 9
@@ -30,46 +29,43 @@ STEP = 0.05
 STEPS_PER_CYCLE = spicebench.STEPS_PER_CYCLE
 TRACK_MID = 64
 
-# reference cycles of the whole-loop stimulus, and where the logic puts the windows
-RESET_CYCLE = 0
-WRITE_CYCLES = {RATIO: 2, WARM: 3, CTRL: 4, THRESHOLD: 5}
-GO_CYCLE = 4
-FIRST_WINDOW = GO_CYCLE + 4
 LOCKED_WINDOWS = 3
 
-# The small decks start in hold: the ring starts on the first reference edge (cycle 0) and the first
-# window it runs through opens at cycle 1. Each step point and the stop lie in that window.
+# Every deck starts with the logic locked, in hold for the small decks and tracking in its final gear
+# for the locked run: the ring starts on the first reference edge (cycle 0) and the first window it
+# runs through opens at cycle 1. Each step point and the stop lie in that window.
 HOLD_WINDOW = 1
 # Step points, in periods into the window. A step up to about 3.4 periods in can flag that window or,
 # by the count's quantisation, only the next one; a later step flags only the next one, 17.5 periods
 # less the point after the window opened. Every window is alike, since the slot counter restarts every
 # nine periods and the counter clears at every read, so one spacing covers both parities.
+# The judged figure is the bound over the whole spacing from the points either side of the change
+# of window (detection_bound), so the points need only bracket it: 1.5 flags its own window and 5.5
+# the next. Points at 3 and 6 bounded it no tighter (16.1 against 16.0 cycles at typical) and cost a
+# run of 18 periods each.
 # Each point has a run of its own. A run started in hold spends one period before its window, while
 # stepping back after a flag would spend a clean window before the next point could start.
-STEP_POINTS = (1.0, 1.5, 3.0, 6.0)
+STEP_POINTS = (1.0, 1.5, 5.5)
 DIRECTIONS = {"up": 1 + STEP, "down": 1 / (1 + STEP)}
 STOP_INTO_WINDOW = 4
+FINAL_GEAR = 7
 DCO_SEARCH_SETTLE = 2e-9
 DCO_SEARCH_PERIODS = 5
 
 SMALL_BLOCKS = ["ref_buffer", "ring_enable", "dco_core", "monitor_counter"]
 
-DCO_CLK_LOADS = """* dco_clk gates of the blocks left out
-.subckt dco_clk_rest dco_clk vdd vss
-* divider clock and retiming inverters
-xmp_divider divider_b dco_clk vdd vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 m=1
-xmn_divider divider_b dco_clk vss vss sg13_lv_nmos w=1.15u l=0.13u ng=1 m=1
-* output buffer input inverter
-xmp_out out_b dco_clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-xmn_out out_b dco_clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-.ends dco_clk_rest
+# the blocks whose dco_clk gates stand in for them where a deck leaves them out
+SMALL_LEFT_OUT = ["divider", "out_buffer"]
+SEARCH_LEFT_OUT = ["divider", "out_buffer", "monitor_counter"]
 
-* monitor_counter synchroniser and count clock gates, lumped
-.subckt dco_clk_monitor dco_clk vdd vss
-xmp_monitor monitor_b dco_clk vdd vdd sg13_lv_pmos w=2.7u l=0.13u ng=1 m=1
-xmn_monitor monitor_b dco_clk vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 m=1
-.ends dco_clk_monitor
-"""
+
+def dco_clk_loads(netlist, blocks_left_out, name, ground="vss"):
+    """The dco_clk gates of the named blocks, copied from the netlist: (subcircuit text, its instance line)."""
+    text = blocks.next_stage_loads(Path(netlist).read_text(), blocks_left_out).replace("dco_clk_loads", name)
+    lines = text.splitlines()
+    instance = lines[-1].split()
+    return "\n".join(lines[:-1]) + "\n", " ".join(instance[:3] + [ground] + instance[4:])
+
 
 BUS_PORTS = ("band_sel0 band_sel1 band_sel2 band_sel3 band_sel4 band_sel5 band_sel6 band_sel7\n"
              "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6\n"
@@ -77,9 +73,10 @@ BUS_PORTS = ("band_sel0 band_sel1 band_sel2 band_sel3 band_sel4 band_sel5 band_s
 COUNT_PORTS = "count0 count1 count2 count3 count4 count5 count6 count7 count8"
 
 
-def small_analog(vdd, end_time, stop_time=None):
+def small_analog(vdd, end_time, loads, stop_time=None):
     """ref_buffer, ring_enable, dco_core and monitor_counter under the name spice/tulvane.spice uses.
 
+    loads is dco_clk_loads() of the blocks left out.
     The logic starts in hold, so fast, which alternates every reference period in place of the
     detector, moves nothing. With stop_time, a switch forces the ring's enable low from then on,
     which stops the DCO.
@@ -92,7 +89,7 @@ def small_analog(vdd, end_time, stop_time=None):
              "xring_enable ref_clk run track_mode en arm clear ref_cmp vdd vss ring_enable",
              f"xdco_core en {BUS_PORTS.replace(chr(10) + '+', '')} dco_clk vdd vss dco_core",
              f"xmonitor_counter dco_clk window count_clear {COUNT_PORTS} vdd vss monitor_counter",
-             "xdco_clk_rest dco_clk vdd vss dco_clk_rest",
+             loads[1],
              "* detector and divider inputs",
              "carm arm vss 5f",
              "cclear clear vss 15f",
@@ -108,7 +105,7 @@ def small_analog(vdd, end_time, stop_time=None):
                   "sstop en vss stop vss dco_stop",
                   ".model dco_stop sw(vt=0.5 vh=0 ron=10 roff=1e12)"]
     lines.append(".ends tulvane_analog")
-    return DCO_CLK_LOADS + "\n".join(lines) + "\n"
+    return loads[0] + "\n".join(lines) + "\n"
 
 
 # measurements
@@ -185,13 +182,12 @@ def dco_trial(run_dir, header, netlist, vdd, select, word, target, max_step, tra
     lines = [f"* DCO at search word {word}",
              f".include {header}",
              f".include {netlist}",
-             DCO_CLK_LOADS,
+             dco_clk_loads(netlist, SEARCH_LEFT_OUT, "dco_clk_rest", ground="0")[0],
              "vvdd vdd 0 {vdd}",
              f"ven en 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
     lines += [f"v{node} {node} 0 {level * vdd}" for node, level in levels.items()]
     lines += [f"xdco_core en {BUS_PORTS.replace(chr(10) + '+', '')} dco_clk vdd 0 dco_core",
-              "xrest dco_clk vdd 0 dco_clk_rest",
-              "xmonitor dco_clk vdd 0 dco_clk_monitor",
+              dco_clk_loads(netlist, SEARCH_LEFT_OUT, "dco_clk_rest", ground="0")[1],
               f".tran {max_step:.4g} {stop:.5e} 0 {max_step:.4g}",
               spicebench.OPTION_LINE,
               spicebench.control("run", ["set filetype=binary", f"write {name}.raw v(dco_clk)"], options=None)]
@@ -221,14 +217,6 @@ def dco_search(run_dir, header, netlist, vdd, table, ratio, max_step):
 
 # runs
 
-def stimulus(vdd, word):
-    writes = [(WRITE_CYCLES[RATIO], RATIO, MONITOR_RATIO),
-              (WRITE_CYCLES[WARM], WARM, word),
-              (WRITE_CYCLES[CTRL], CTRL, OUT_EN | WARM_START),
-              (WRITE_CYCLES[THRESHOLD], THRESHOLD, MONITOR_THRESHOLD)]
-    return loopdeck.stimulus(vdd, writes, [GO_CYCLE], RESET_CYCLE)
-
-
 def quiet_stimulus(vdd):
     """Pins of a logic that starts in hold: out of reset, no write and no go."""
     lines = [f"vrst_n rst_n 0 {vdd:g}", "vgo go 0 0", "vcfg_we cfg_we 0 0"]
@@ -254,14 +242,16 @@ def step_cases():
     return {point_name(direction, into): (direction, into) for direction in DIRECTIONS for into in STEP_POINTS}
 
 
-def compile_hold_start(run_dir, word, frequency, frequency_80):
-    """The logic for the small decks: the cosim wrapper started in hold at this word.
+def compile_hold_start(run_dir, word, frequency, frequency_80, tracking=False):
+    """The logic for the monitor's decks: the cosim wrapper started locked at this word, in hold or
+    tracking in its final gear.
 
     frequency and frequency_80 are the DCO's at the word with the tracking code at 64 and 80.
     """
-    output = Path(run_dir) / "tulvane_ctrl_hold.vvp"
+    output = Path(run_dir) / ("tulvane_ctrl_tracking.vvp" if tracking else "tulvane_ctrl_hold.vvp")
     top = "tulvane_ctrl_cosim"
     command = ["iverilog", "-g2012", "-o", str(output), "-s", top, f"-P{top}.HOLD_START_WORD={word}",
+               f"-P{top}.HOLD_START_TRACKING={int(tracking)}",
                f"-P{top}.HOLD_START_RATIO={MONITOR_RATIO}", f"-P{top}.HOLD_START_THRESHOLD={MONITOR_THRESHOLD}",
                f"-P{top}.HOLD_START_FREQUENCY={frequency:.6e}", f"-P{top}.HOLD_START_FREQUENCY_80={frequency_80:.6e}"]
     result = subprocess.run(command + [str(source) for source in loopdeck.LOGIC_SOURCES],
@@ -274,59 +264,20 @@ def compile_hold_start(run_dir, word, frequency, frequency_80):
 HOLD_START_LINE = re.compile(r"hold start: word (\d+), track (\d+), gear (\d+), lock ([01]), hold ([01])")
 
 
-def hold_start_state(log_text, word):
-    """(track code, gear) from the wrapper's line; the start must end locked and in hold at the word."""
+def hold_start_state(log_text, word, tracking=False):
+    """(track code, gear) from the wrapper's line; the start must end locked at the word, in hold or,
+    when tracking, out of hold in the final gear."""
     if "hold start: no lock" in log_text:
         raise BenchError("the logic started in hold never locked")
     found = HOLD_START_LINE.findall(log_text)
     if len(found) != 1:
         raise BenchError(f"expected one hold-start line in the log, found {len(found)}")
     started_word, track, gear, lock, hold = (int(value) for value in found[0])
-    if started_word != word or not lock or not hold:
-        raise BenchError(f"hold start ended at word {started_word}, lock {lock}, hold {hold}, not at word {word} "
-                         "locked and in hold")
+    if started_word != word or not lock or hold == tracking or (tracking and gear != FINAL_GEAR):
+        wanted = f"tracking in gear {FINAL_GEAR}" if tracking else "in hold"
+        raise BenchError(f"hold start ended at word {started_word}, lock {lock}, hold {hold}, gear {gear}, not at "
+                         f"word {word} locked and {wanted}")
     return track, gear
-
-
-STOPPED_ON_FLAG = re.compile(r"condition met: stop\s+when", re.IGNORECASE)
-# the lines ngspice writes when a stop condition pauses the run
-PAUSE_LINES = re.compile(r"condition met: stop\s+when|pause requested|simulation interrupted", re.IGNORECASE)
-LOG_PROBLEMS = (r"^\s*Error\b", r"Simulation interrupted", r"doAnalyses:.*aborted", r"Unable to open",
-                r"mismatched XSPICE/co-simulator", r"timestep too small")
-
-
-def log_problems(text, exit_code=0):
-    """What is wrong in a run's log; the pause of a stop on the flag is none."""
-    stopped = STOPPED_ON_FLAG.search(text) is not None
-    lines = [line for line in text.splitlines() if not (stopped and PAUSE_LINES.search(line))]
-    problems = [f"exit {exit_code}"] if exit_code else []
-    for pattern in LOG_PROBLEMS:
-        hit = next((line for line in lines if re.search(pattern, line, re.IGNORECASE)), None)
-        if hit is not None:
-            problems.append(f"log says '{hit.strip()}'")
-    return problems
-
-
-def run_until_flag(run_dir, deck):
-    """Run a deck that stops once mon_flag has risen: (raw file, CPU seconds, log text)."""
-    run_dir, deck = Path(run_dir), Path(deck)
-    raw = deck.with_suffix(".raw")
-    raw.unlink(missing_ok=True)
-    spicebench.install_spiceinit(run_dir)
-    log_path = deck.with_suffix(".log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, PDK="ihp-sg13g2"))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = log_path.read_text(errors="replace")
-    problems = log_problems(text, result.returncode)
-    if not raw.is_file():
-        problems.append(f"{raw.name} was not written")
-    if problems:
-        raise BenchError(f"{log_path}: " + "; ".join(problems[:8]))
-    return raw, cpu, text
 
 
 def stop_on_flag(deck, vdd):
@@ -347,14 +298,17 @@ def run_case(case, run_dir, header, netlist, vdd, logic, word, max_step):
     logic = Path(shutil.copy(logic, run_dir))
     saved_logic = ["ref_clk", "run", "track_mode", "window", "count_clear"]
     if case == "locked":
-        stop = cycle_middle(FIRST_WINDOW + WINDOW_SPACING * LOCKED_WINDOWS - 1) + 5e-9
+        stop = source_edge(HOLD_WINDOW + LOCKED_WINDOWS * WINDOW_SPACING - 0.5) + 5e-9
         deck = loopdeck.write_deck(
-            run_dir, case, header, netlist, logic, stimulus(vdd, word), stop, max_step,
+            run_dir, case, header, netlist, logic, quiet_stimulus(vdd), stop, max_step,
             loopdeck.saves(logic=saved_logic + ["fast"], analog=["en", "dco_clk"]),
-            f"Tulvane locked at N = {MONITOR_RATIO} from a warm start")
-        return loopdeck.run_raw(run_dir, deck) + ({"stop": stop},)
+            f"Tulvane at N = {MONITOR_RATIO} started locked in the final gear")
+        raw, cpu = loopdeck.run_raw(run_dir, deck)
+        text = deck.with_suffix(".log").read_text(errors="replace")
+        return raw, cpu, {"stop": stop, "hold_start": hold_start_state(text, word, tracking=True)}
 
     saved = loopdeck.saves(logic=saved_logic, analog=["en", "dco_clk"])
+    small_loads = dco_clk_loads(netlist, SMALL_LEFT_OUT, "dco_clk_rest")
     # the read of the window after the one stepped, and the flag's delay after it
     last_read = HOLD_WINDOW + 2 * WINDOW_SPACING - 0.5
     if case == "stopped":
@@ -362,7 +316,7 @@ def run_case(case, run_dir, header, netlist, vdd, logic, word, max_step):
         stop = source_edge(last_read - WINDOW_SPACING) + 5e-9
         deck = loopdeck.write_deck(
             run_dir, case, header, netlist, logic, quiet_stimulus(vdd), stop, max_step, saved,
-            f"Tulvane monitor in hold, DCO stopped at {event * 1e9:.1f} ns", analog=small_analog(vdd, stop, event))
+            f"Tulvane monitor in hold, DCO stopped at {event * 1e9:.1f} ns", analog=small_analog(vdd, stop, small_loads, event))
     else:
         direction, into = step_cases()[case]
         scale = DIRECTIONS[direction]
@@ -372,9 +326,11 @@ def run_case(case, run_dir, header, netlist, vdd, logic, word, max_step):
             run_dir, case, header, netlist, logic, quiet_stimulus(vdd), stop, max_step, saved,
             f"Tulvane monitor in hold, reference {direction} 5 % at {event * 1e9:.1f} ns, {into:g} periods "
             "into a window", reference_line=loopdeck.reference(REFERENCE_DELAY, event, step_scale=scale),
-            analog=small_analog(vdd, stop))
+            analog=small_analog(vdd, stop, small_loads))
     stop_on_flag(deck, vdd)
-    raw, cpu, text = run_until_flag(run_dir, deck)
+    raw = deck.with_suffix(".raw")
+    raw.unlink(missing_ok=True)
+    _, text, cpu = spicebench.run_ngspice(run_dir, deck.name, outputs=[raw.name])
     return raw, cpu, {"stop": stop, "event": event, "hold_start": hold_start_state(text, word)}
 
 
@@ -394,9 +350,9 @@ def evaluate(case, vectors, vdd, info):
     reference_rising = measure.rising_edges(time, node(vectors, "ref_clk"), vdd)
     reference_falling = measure.falling_edges(time, node(vectors, "ref_clk"), vdd)
     count_bits = [vectors[f"v(xtulvane.count{bit})"] for bit in range(9)]
-    # the window before the ring started was read as 8N by the logic
+    # the window before the ring started was read as 8N by the logic, so it is left out
     reads = window_counts(time, node(vectors, "window"), count_bits, reference_falling, vdd,
-                          after=None if case == "locked" else source_edge(HOLD_WINDOW))
+                          after=source_edge(HOLD_WINDOW))
     flags = measure.rising_edges(time, node(vectors, "mon_flag"), vdd)
     tracking = measure.rising_edges(time, node(vectors, "track_mode"), vdd)
     if not len(tracking):
@@ -512,15 +468,14 @@ def main():
         raise BenchError(f"warm word {word} outside the search word's range")
     print(f"# warm word {word:010b} (band {word >> 7}, fine {word & 0x7F})")
     searched = resource.getrusage(resource.RUSAGE_CHILDREN)
-    logic = {case: loopdeck.compile_logic(run_dir) if case == "locked" else None for case in cases}
-    if any(case != "locked" for case in cases):
-        select = {band: code for code, band in table.items()}
-        target = MONITOR_RATIO / REFERENCE_PERIOD
-        frequencies = [dco_trial(run_dir, header, netlist, vdd, select, word, target, max_step, track)
-                       for track in (TRACK_MID, TRACK_MID + 16)]
-        print(f"# DCO at the word: {frequencies[0] / 1e6:.2f} MHz at track 64, {frequencies[1] / 1e6:.2f} MHz at 80")
-        held = compile_hold_start(run_dir, word, *frequencies)
-        logic.update({case: held for case in cases if case != "locked"})
+    select = {band: code for code, band in table.items()}
+    target = MONITOR_RATIO / REFERENCE_PERIOD
+    frequencies = [dco_trial(run_dir, header, netlist, vdd, select, word, target, max_step, track)
+                   for track in (TRACK_MID, TRACK_MID + 16)]
+    print(f"# DCO at the word: {frequencies[0] / 1e6:.2f} MHz at track 64, {frequencies[1] / 1e6:.2f} MHz at 80")
+    held = compile_hold_start(run_dir, word, *frequencies)
+    tracking = compile_hold_start(run_dir, word, *frequencies, tracking=True) if "locked" in cases else None
+    logic = {case: tracking if case == "locked" else held for case in cases}
 
     # the whole loop first, as it takes longest; each run in a process of its own, so that each
     # counts only its own ngspice's CPU time
@@ -549,12 +504,12 @@ def main():
         print(f"# step {direction:4s} {into:4.1f} periods into the window: flag at the read of window "
               f"{window}, {cycles:5.2f} cycles after the step")
     if detects:
-        figures["detect_cycles_bound"] = max(detection_bound({
+        figures["detect_cycles"] = max(detection_bound({
             into: (cycles, figures[f"{point_name(direction, into)}_flag_window"])
             for (step, into), cycles in detects.items() if step == direction}) for direction in DIRECTIONS
             if any(step == direction for step, _ in detects))
         cycles, direction, into = worst_point(detects)
-        figures["detect_cycles"] = cycles
+        figures["detect_measured_worst_cycles"] = cycles
         figures["detect_worst_into_window"] = into
         figures["detect_worst_step_percent"] = round((DIRECTIONS[direction] - 1) * 100, 3)
     end = resource.getrusage(resource.RUSAGE_CHILDREN)

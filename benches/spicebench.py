@@ -6,6 +6,7 @@ import resource
 import shutil
 import subprocess
 import threading
+from time import monotonic as clock
 from pathlib import Path
 
 import rawfile
@@ -142,36 +143,52 @@ def install_spiceinit(run_dir):
     os.replace(temporary, target)
 
 
+# a stop condition that was met pauses the run with these lines, which are then no fault
+STOPPED_ON_CONDITION = re.compile(r"condition met: stop\s+when", re.IGNORECASE)
+PAUSE_LINES = re.compile(r"condition met: stop\s+when|pause requested|simulation interrupted", re.IGNORECASE)
+LOG_PROBLEMS = (r"^\s*Error\b", r"Simulation interrupted", r"doAnalyses:.*aborted", r"Unable to open",
+                r"mismatched XSPICE/co-simulator", r"timestep too small")
+
+
+def log_problems(text, exit_code=0):
+    """What is wrong in a run's log; the pause of a stop condition that was met is none."""
+    stopped = STOPPED_ON_CONDITION.search(text) is not None
+    lines = [line for line in text.splitlines() if not (stopped and PAUSE_LINES.search(line))]
+    problems = [f"exit {exit_code}"] if exit_code else []
+    for pattern in LOG_PROBLEMS:
+        hit = next((line for line in lines if re.search(pattern, line, re.IGNORECASE)), None)
+        if hit is not None:
+            problems.append(f"log says '{hit.strip()}'")
+    return problems
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_ngspice(run_dir, deck_name, measures=(), outputs=(), timeout=None):
     """Run ngspice in batch mode in run_dir and return (printed values, log text, CPU seconds).
 
-    Fails on a non-zero exit, an error or interruption in the log, a measure that failed or is
-    missing, and an output file that was not written.
+    Fails on a non-zero exit, an error or interruption in the log (other than the pause of a stop
+    condition the deck set), a measure that failed or is missing, and an output file that was not
+    written.
     """
     run_dir = Path(run_dir)
     install_spiceinit(run_dir)
     environment = dict(os.environ, PDK="ihp-sg13g2")
     log_path = run_dir / (Path(deck_name).stem + ".log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = children_cpu()
     try:
         with open(log_path, "w") as log:
             result = subprocess.run(["ngspice", "-b", str(deck_name)], cwd=run_dir, stdout=log,
                                     stderr=subprocess.STDOUT, env=environment, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{run_dir / deck_name}: ngspice passed its time-out of {timeout} s") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu_seconds = children_cpu() - before
     text = log_path.read_text(errors="replace")
 
-    problems = []
-    if result.returncode != 0:
-        problems.append(f"exit {result.returncode}")
-    for pattern in (r"^\s*Error\b", r"Simulation interrupted", r"doAnalyses:.*aborted",
-                    r"Unable to open", r"mismatched XSPICE/co-simulator", r"timestep too small"):
-        for line in text.splitlines():
-            if re.search(pattern, line, re.IGNORECASE):
-                problems.append(f"log says '{line.strip()}'")
-                break
+    problems = log_problems(text, result.returncode)
     values = printed_values(text)
     failed = set(re.findall(r"^\s*(\w+)\s*(?:=\s*)?failed", text, re.MULTILINE | re.IGNORECASE))
     for name in measures:
@@ -183,6 +200,86 @@ def run_ngspice(run_dir, deck_name, measures=(), outputs=(), timeout=None):
     if problems:
         raise BenchError(f"{log_path}: " + "; ".join(problems[:8]))
     return values, text, cpu_seconds
+
+
+def run_ngspice_paused(run_dir, deck_name, pauses, write_command, raw_name, finished, timeout=None):
+    """Run a deck in ngspice's pipe mode, pausing at each time of `pauses` to ask whether it may end.
+
+    The deck's .control block sets up the run but has no run command. At each pause ngspice writes
+    the raw file with write_command, and finished(path of the raw file) decides: True ends the run
+    there, False lets it go on. After the last pause the run goes to the end of its .tran. Returns
+    (log text, CPU seconds, the time of the pause it ended at or None).
+    """
+    run_dir = Path(run_dir)
+    install_spiceinit(run_dir)
+    log_path = run_dir / (Path(deck_name).stem + ".log")
+    raw = run_dir / raw_name
+    raw.unlink(missing_ok=True)
+    pauses = sorted(float(time) for time in pauses)
+    deadline = None if timeout is None else clock() + timeout
+    before = children_cpu()
+    ended_at = None
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-p", str(deck_name)], cwd=run_dir, stdin=subprocess.PIPE,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
+                                   env=dict(os.environ, PDK="ihp-sg13g2"))
+        lines = []
+
+        def send(*commands):
+            process.stdin.write("".join(f"{command}\n" for command in commands))
+            process.stdin.flush()
+
+        def wait_for(marker):
+            while True:
+                if deadline is not None and clock() > deadline:
+                    process.kill()
+                    raise BenchError(f"{run_dir / deck_name}: ngspice passed its time-out of {timeout} s")
+                line = process.stdout.readline()
+                if not line:
+                    raise BenchError(f"{log_path}: ngspice ended before {marker}")
+                log.write(line)
+                lines.append(line)
+                if line.strip() == marker:
+                    return
+
+        def check(marker):
+            wait_for(marker)
+            problems = log_problems("".join(lines))
+            if problems:
+                process.kill()
+                raise BenchError(f"{log_path}: " + "; ".join(problems[:8]))
+
+        try:
+            for index, time in enumerate(pauses):
+                send(f"stop when time > {time:.6e}", "run" if index == 0 else "resume",
+                     write_command, f"echo pause{index}")
+                check(f"pause{index}")
+                if not raw.is_file():
+                    raise BenchError(f"{log_path}: {raw_name} was not written at the pause at {time:.4e} s")
+                if finished(raw):
+                    ended_at = time
+                    break
+                send("delete all")
+            if ended_at is None:
+                send("run" if not pauses else "resume", write_command, "echo finished")
+                check("finished")
+            send("rusage time", "quit")
+            process.stdin.close()
+            for line in process.stdout:
+                log.write(line)
+                lines.append(line)
+            exit_code = process.wait(timeout=60)
+        finally:
+            if process.poll() is None:
+                process.kill()
+    cpu_seconds = children_cpu() - before
+    text = "".join(lines)
+    problems = log_problems(text, exit_code)
+    if not raw.is_file():
+        problems.append(f"{raw_name} was not written")
+    if problems:
+        raise BenchError(f"{log_path}: " + "; ".join(problems[:8]))
+    return text, cpu_seconds, ended_at
 
 
 def print_figures(figures):

@@ -7,7 +7,9 @@ module tulvane_ctrl_cosim #(
   parameter int HOLD_START_THRESHOLD = 3,
   // DCO at the word with the tracking code at 64 and at 80, for the detector of the start
   parameter real HOLD_START_FREQUENCY = 450e6,
-  parameter real HOLD_START_FREQUENCY_80 = 450e6
+  parameter real HOLD_START_FREQUENCY_80 = 450e6,
+  // 1: the same start left tracking in its final gear, not in hold
+  parameter bit HOLD_START_TRACKING = 1'b0
 ) (
   input ref_clk, input rst_n, input go, input cfg_we, input [2:0] cfg_addr, input [15:0] cfg_wdata,
   input fast, input [8:0] count,
@@ -19,6 +21,8 @@ module tulvane_ctrl_cosim #(
   localparam logic [2:0] CTRL = 3'd0, RATIO = 3'd1, THRESHOLD = 3'd2, WARM = 3'd7;
   localparam logic [15:0] OUT_EN = 16'h1, WARM_START = 16'h4, HOLD = 16'h8;
   localparam int LOCK_LIMIT = 64;
+  localparam int GEAR_LIMIT = 256;
+  localparam int FINAL_GEAR = 7;
   localparam real REFERENCE_PERIOD = 20e-9;
 
   real phase_error = 0.0;
@@ -70,7 +74,8 @@ module tulvane_ctrl_cosim #(
   assign lock = starting ? 1'b0 : core_lock;
   assign mon_flag = starting ? 1'b0 : core_mon_flag;
 
-  // Start in hold, for the monitor's small decks, which have no detector or divider. Before the deck's
+  // Start in hold, for the monitor's small decks, which have no detector or divider, or tracking in the
+  // final gear for the monitor's locked run. Before the deck's
   // first reference edge the logic goes through its own warm start on a 20 ps clock: reset, RATIO,
   // WARM, CTRL with warm and go, THRESHOLD, and CTRL with hold once lock has risen. Its detector input
   // comes from a noiseless phase model of the DCO, linear in the tracking code between the two
@@ -117,9 +122,15 @@ module tulvane_ctrl_cosim #(
       start_cycle();
     if (!logic_core.lock)
       $display("hold start: no lock after %0d periods", LOCK_LIMIT);
-    start_write(CTRL, OUT_EN | WARM_START | HOLD);
-    for (cycles = 0; cycles < 9 && !(logic_core.freeze && logic_core.monitor.slot == 4'd7); cycles++)
-      start_cycle();
+    if (HOLD_START_TRACKING) begin
+      for (cycles = 0; cycles < GEAR_LIMIT && !(logic_core.filter.gear == FINAL_GEAR
+                                                 && logic_core.monitor.slot == 4'd7); cycles++)
+        start_cycle();
+    end else begin
+      start_write(CTRL, OUT_EN | WARM_START | HOLD);
+      for (cycles = 0; cycles < 9 && !(logic_core.freeze && logic_core.monitor.slot == 4'd7); cycles++)
+        start_cycle();
+    end
     $display("hold start: word %0d, track %0d, gear %0d, lock %0b, hold %0b at %.3f ns", logic_core.word,
              logic_core.track, logic_core.filter.gear, logic_core.lock, logic_core.freeze, $realtime);
     // the deck's supply ramps for 2 ns

@@ -438,3 +438,19 @@ def test_detector_figures_fail_without_a_turn_in_the_sweep():
     vectors, rises = detector_vectors(skews)
     with pytest.raises(BenchError):
         loop.detector_figures(vectors, 1.2, rises[:-1] + [rises[-1] + 5e-9])
+
+
+def test_run_may_end_ten_periods_after_the_later_settling():
+    response = [150e-12, 80e-12, 40e-12] + [10e-12, -10e-12] * 6
+    assert loop.settle_periods(response) == 3
+    assert loop.judged_after_settling(response[:13], 10, 2)
+    assert not loop.judged_after_settling(response[:12], 10, 2)
+    assert not loop.judged_after_settling(response, 10, 6)
+    assert loop.judged_after_settling(response + [0.0], 10, 6)
+
+
+def test_run_may_not_end_unsettled_or_past_its_allowance():
+    response = [150e-12, 80e-12, 40e-12] + [10e-12, -10e-12] * 6
+    assert not loop.judged_after_settling(response, 2, 0)
+    assert not loop.judged_after_settling(response + [45e-12], 30, 0)
+    assert not loop.judged_after_settling(response + [-45e-12], 30, 0)

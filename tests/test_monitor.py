@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import monitor  # noqa: E402
+import spicebench  # noqa: E402
 from spicebench import BenchError  # noqa: E402
 
 VDD = 1.2
@@ -144,9 +145,41 @@ def test_subtraction_search_keeps_only_fast_trials():
 
 # the monitor's deck
 
+NETLIST = """.subckt divider dco_clk n0 n1 n2 n3 n4 clear div_clk vdd vss
+xm1 a dco_clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xm2 b dco_clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xm3 c a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends divider
+.subckt out_buffer dco_clk out_en clk_out vdd vss
+xm1 clkb dco_clk vdd vdd sg13_lv_pmos w=0.76u l=0.13u ng=1 m=1
+c_wire dco_clk vss 0.6f m=1
+.ends out_buffer
+"""
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    return path
+
+
+def test_dco_clk_loads_copy_the_gates_of_the_blocks_left_out(netlist):
+    text, instance = monitor.dco_clk_loads(netlist, ["divider", "out_buffer"], "dco_clk_rest")
+    assert ".subckt dco_clk_rest dco_clk vdd vss" in text and ".ends dco_clk_rest" in text
+    assert instance == "xdco_clk_rest dco_clk vdd vss dco_clk_rest"
+    assert text.count("sg13_lv_") == 3 and "0.6f" in text and " c a " not in text
+    assert monitor.dco_clk_loads(netlist, ["out_buffer"], "x", ground="0")[1] == "xx dco_clk vdd 0 x"
+    with pytest.raises(BenchError):
+        monitor.dco_clk_loads(netlist, ["bbpd"], "dco_clk_rest")
+
+
+LOADS = (".subckt dco_clk_rest dco_clk vdd vss\n.ends dco_clk_rest\n", "xdco_clk_rest dco_clk vdd vss dco_clk_rest")
+
+
 def test_small_analog_stops_the_dco_only_when_asked():
-    assert "sstop" not in monitor.small_analog(VDD, 800e-9)
-    text = monitor.small_analog(VDD, 800e-9, 500e-9)
+    assert "sstop" not in monitor.small_analog(VDD, 800e-9, LOADS)
+    text = monitor.small_analog(VDD, 800e-9, LOADS, 500e-9)
     assert "sstop en vss" in text and "5.00000e-07" in text
     for block in monitor.SMALL_BLOCKS:
         assert f" {block}\n" in text
@@ -154,7 +187,7 @@ def test_small_analog_stops_the_dco_only_when_asked():
 
 
 def test_fast_alternates_between_rising_edges():
-    line = next(line for line in monitor.small_analog(VDD, 200e-9).splitlines() if line.startswith("vfast"))
+    line = next(line for line in monitor.small_analog(VDD, 200e-9, LOADS).splitlines() if line.startswith("vfast"))
     numbers = [float(x) for x in line[line.index("pwl(") + 4:-1].split()]
     times, levels = np.array(numbers[0::2]), np.array(numbers[1::2])
     assert np.all(np.diff(times) > 0)
@@ -233,15 +266,15 @@ def test_hold_start_not_locked_in_hold_fails(text):
 
 def test_log_of_a_stop_on_the_flag_is_clean():
     text = (CASES / "monitor_stop_on_flag.log").read_text()
-    assert monitor.log_problems(text) == []
-    assert monitor.log_problems(text, exit_code=1) == ["exit 1"]
+    assert spicebench.log_problems(text) == []
+    assert spicebench.log_problems(text, exit_code=1) == ["exit 1"]
 
 
 def test_interruption_without_the_stop_condition_fails():
     text = (CASES / "monitor_stop_on_flag.log").read_text()
     interrupted = "\n".join(line for line in text.splitlines() if "condition met" not in line)
-    assert any("interrupted" in problem for problem in monitor.log_problems(interrupted))
-    assert any("Error" in problem for problem in monitor.log_problems(text + "\nError: no such vector\n"))
+    assert any("interrupted" in problem for problem in spicebench.log_problems(interrupted))
+    assert any("Error" in problem for problem in spicebench.log_problems(text + "\nError: no such vector\n"))
 
 
 def test_stop_on_flag_goes_before_the_run(tmp_path):
@@ -275,6 +308,19 @@ def test_wrapper_starts_locked_in_hold_where_the_loop_locks(tmp_path):
     reads = [line for line in output.splitlines() if line.startswith("read 1")]
     assert reads == ["read 1 flag 0 lock 1 first_read 0"]
     assert f"after 20 periods flag 0 lock 1 track {track}" in output
+
+
+def test_wrapper_starts_tracking_in_the_final_gear_for_the_locked_run(tmp_path):
+    output = hold_start_bench(tmp_path, "WORD=792", "TRACKING=1")
+    track, gear = monitor.hold_start_state(output, 792, tracking=True)
+    assert 65 <= track <= 68 and gear == monitor.FINAL_GEAR
+    assert "handover track_mode 1 lock 1 window 1 band_sel 11000000 fine 24" in output
+    with pytest.raises(BenchError, match="in hold"):
+        monitor.hold_start_state(output, 792)
+    with pytest.raises(BenchError, match="tracking in gear"):
+        monitor.hold_start_state(hold_line(), 792, tracking=True)
+    with pytest.raises(BenchError, match="tracking in gear"):
+        monitor.hold_start_state(hold_line(hold=0, gear=6), 792, tracking=True)
 
 
 def test_wrapper_with_the_detector_reversed_never_locks(tmp_path):

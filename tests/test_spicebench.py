@@ -91,3 +91,48 @@ def test_run_ngspice_missing_output_fails(tmp_path):
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(BenchError):
         spicebench.corner_header(tmp_path, "nominal")
+
+
+# paused runs
+
+def rc_deck(run_dir, extra=""):
+    deck = Path(run_dir) / "rc.sp"
+    deck.write_text("\n".join(["* rc", "vin in 0 pulse(0 1 0 1p 1p 0.5u 1u)", "r1 in out 1k", "c1 out 0 100p",
+                               extra, ".tran 1n 5u 0 1n",
+                               ".control", "set num_threads=1", "set filetype=binary", ".endc", ".end", ""]))
+    return deck.name
+
+
+def test_paused_run_ends_at_the_first_pause_that_finishes(tmp_path):
+    seen = []
+
+    def finished(raw):
+        end = float(spicebench.read_raw(raw)["time"][-1])
+        seen.append(end)
+        return end > 2.5e-6
+
+    text, cpu, ended = spicebench.run_ngspice_paused(tmp_path, rc_deck(tmp_path), [1e-6, 2e-6, 3e-6, 4e-6],
+                                                     "write rc.raw v(out)", "rc.raw", finished)
+    assert ended == 3e-6
+    assert len(seen) == 3 and abs(seen[0] - 1e-6) < 5e-9 and abs(seen[2] - 3e-6) < 5e-9
+    assert abs(spicebench.read_raw(tmp_path / "rc.raw")["time"][-1] - 3e-6) < 5e-9
+    assert cpu > 0
+
+
+def test_paused_run_that_never_finishes_goes_to_the_end(tmp_path):
+    _, _, ended = spicebench.run_ngspice_paused(tmp_path, rc_deck(tmp_path), [2e-6, 1e-6], "write rc.raw v(out)",
+                                                "rc.raw", lambda raw: False)
+    assert ended is None
+    assert abs(spicebench.read_raw(tmp_path / "rc.raw")["time"][-1] - 5e-6) < 5e-9
+
+
+def test_paused_run_of_a_broken_deck_fails(tmp_path):
+    deck = rc_deck(tmp_path, "xbad out 0 no_such_model")
+    with pytest.raises(BenchError):
+        spicebench.run_ngspice_paused(tmp_path, deck, [1e-6], "write rc.raw v(out)", "rc.raw", lambda raw: True)
+
+
+def test_paused_run_without_its_raw_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="not written"):
+        spicebench.run_ngspice_paused(tmp_path, rc_deck(tmp_path), [1e-6], "echo no write", "rc.raw",
+                                      lambda raw: True)

@@ -4,7 +4,8 @@
 module monitor_hold_start_tb #(
   parameter int WORD = -1,
   parameter real FREQUENCY = 450.86e6,
-  parameter real FREQUENCY_80 = 445.25e6
+  parameter real FREQUENCY_80 = 445.25e6,
+  parameter bit TRACKING = 1'b0
 );
   logic ref_clk = 1'b0, rst_n = 1'b1, go = 1'b0, we = 1'b0, fast = 1'b0;
   logic [2:0] addr = 3'd0;
@@ -17,7 +18,7 @@ module monitor_hold_start_tb #(
   wire [4:0] n;
 
   tulvane_ctrl_cosim #(.HOLD_START_WORD(WORD), .HOLD_START_FREQUENCY(FREQUENCY),
-                       .HOLD_START_FREQUENCY_80(FREQUENCY_80)) dut(ref_clk, rst_n, go, we, addr, wdata, fast, count, rdata, run, track_mode, band_sel,
+                       .HOLD_START_FREQUENCY_80(FREQUENCY_80), .HOLD_START_TRACKING(TRACKING)) dut(ref_clk, rst_n, go, we, addr, wdata, fast, count, rdata, run, track_mode, band_sel,
                          fine, track, n, window, count_clear, out_en, lock, flag);
 
   initial begin
