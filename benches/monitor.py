@@ -108,6 +108,21 @@ def small_analog(vdd, end_time, loads, stop_time=None):
     return loads[0] + "\n".join(lines) + "\n"
 
 
+def locked_analog(loads):
+    """spice/tulvane_analog.spice with the output buffer's dco_clk gates in place of the buffer.
+
+    The locked run judges counts and flags alone, which the buffer touches only through its input,
+    and the buffer with the tile clock load took a quarter of the run's CPU time. With and without
+    it, the typical run read the same counts and tracking codes.
+    """
+    text = (spicebench.ROOT / "spice" / "tulvane_analog.spice").read_text()
+    buffer = "xout_buffer dco_clk out_en clk_out vdd vss out_buffer"
+    if buffer not in text:
+        raise BenchError("spice/tulvane_analog.spice no longer places the output buffer as this bench expects")
+    replaced = "* output buffer's input gates; clk_out rests low\n" + loads[1] + "\nrclk_out clk_out vss 10k"
+    return loads[0] + text.replace(buffer, replaced)
+
+
 # measurements
 
 def window_counts(time, window, count_bits, reference_falling, vdd, after=None):
@@ -302,7 +317,8 @@ def run_case(case, run_dir, header, netlist, vdd, logic, word, max_step):
         deck = loopdeck.write_deck(
             run_dir, case, header, netlist, logic, quiet_stimulus(vdd), stop, max_step,
             loopdeck.saves(logic=saved_logic + ["fast"], analog=["en", "dco_clk"]),
-            f"Tulvane at N = {MONITOR_RATIO} started locked in the final gear")
+            f"Tulvane at N = {MONITOR_RATIO} started locked in the final gear, output buffer's input gates alone",
+            analog=locked_analog(dco_clk_loads(netlist, ["out_buffer"], "dco_clk_out")))
         raw, cpu = loopdeck.run_raw(run_dir, deck)
         text = deck.with_suffix(".log").read_text(errors="replace")
         return raw, cpu, {"stop": stop, "hold_start": hold_start_state(text, word, tracking=True)}

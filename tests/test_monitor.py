@@ -174,6 +174,14 @@ def test_dco_clk_loads_copy_the_gates_of_the_blocks_left_out(netlist):
         monitor.dco_clk_loads(netlist, ["bbpd"], "dco_clk_rest")
 
 
+def test_locked_analog_has_the_buffer_gates_in_place_of_the_buffer(netlist):
+    text = monitor.locked_analog(monitor.dco_clk_loads(netlist, ["out_buffer"], "dco_clk_out"))
+    assert "out_buffer\n" not in text and "xdco_clk_out dco_clk vdd vss dco_clk_out" in text
+    for block in ("ref_buffer", "ring_enable", "dco_core", "divider", "bbpd", "monitor_counter"):
+        assert f" {block}\n" in text
+    assert "rclk_out clk_out vss" in text
+
+
 LOADS = (".subckt dco_clk_rest dco_clk vdd vss\n.ends dco_clk_rest\n", "xdco_clk_rest dco_clk vdd vss dco_clk_rest")
 
 
