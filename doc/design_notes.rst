@@ -771,3 +771,89 @@ then failed because the bench sampled the count of the window before the ring st
 counter was still switching. Windows that close before the first judged window are now left out.
 ngspice reports a stop on the flag as "simulation interrupted", which the shared runner treats as a
 failure, so the monitor bench accepts that line only together with the stop condition's own line.
+
+CI on two cores, measured
+-------------------------
+
+The first two-core run of the present benches (clean clone of 252fe60, ``taskset -c 0,1``, with
+other simulations on the machine's remaining cores) passed with SIGNOFF OPEN, but its bench runs
+took 177.1 CPU-minutes and the whole ``.ci/run`` 181, in 92 minutes of wall time. The loop bench
+took 66.8 CPU-minutes over three corners, the monitor bench 66.4, the cold start 17.6, the model
+bench 8.8, the detector offset 4.0, the fine bank 1.2 and the faults 12.2. On eight shared cores the
+same benches had read 289 CPU-minutes, so the eight-core figures in earlier notes overstate the cost
+by about 1.6 times.
+
+Three cuts were kept, each measured at typical on this machine with other runs beside it
+(``python3 benches/loop.py --corner C`` and ``python3 benches/monitor.py --corner C``, schematic):
+
+* The loop bench's whole run pauses after each decision once the judged periods could be in, and
+  ends when the phase has settled inside its allowance and ten periods have followed the later of
+  its own settling and the model's. Before, it ran to the allowance's end. The typical run ended at
+  entry 45 of 50 (1,242 to 1,094 CPU-seconds) and the fast one at 55 of 64 (1,703 to 1,303). The
+  slow run does not settle and goes to its end. Each pause adds a time point, which moved the phase
+  by up to 2 ps. At slow that turned one decision, taken at +2 ps instead of +0.6 ps, and the paused
+  run then held a limit cycle near -40 ps where the unpaused one had settled after 25 periods. Both
+  miss the allowance of 19.
+* The monitor bench steps at 1, 1.5 and 5.5 periods into a window, not at 1, 1.5, 3 and 6. The
+  judged figure is now the bound over the whole spacing, which the points either side of the change
+  of window give, and it is 16.09 cycles where the bound from four points was 16.09 and the worst
+  point 14.59. Two runs of 18 periods each are saved in each direction.
+* The monitor's locked run starts tracking in the final gear, as the small decks start in hold, and
+  carries the output buffer's input gates in place of the buffer and its tile clock load. Run side
+  by side on two free cores, the locked deck took 483 CPU-seconds with the buffer and 358 without,
+  and read the same three counts (72) and the same tracking code at every decision.
+
+Two more were tried and not kept. ngspice's KLU solver made a monitor deck slower (47.1 against
+41.7 seconds). The buffer's gates alone first seemed to save only 3 %, because that run shared the
+machine with nine others; the side-by-side run above settled it.
+
+The clean-clone two-core run of 333b17d, with the rest of the machine nearly idle, then took 142.4
+CPU-minutes in all and 72 minutes of wall time for ``make check``. Its bench runs took 138.7: the
+loop bench 54.6, the monitor bench 44.5, the cold start 15.9, the model bench 7.3, the detector
+offset 3.9, the fine bank 1.2 and the faults 11.3.
+
+The model against the transistors from the same state
+-----------------------------------------------------
+
+The model from the same warm start misses its 20 % at typical and fast, and its settling at slow
+is not reached by the circuit. To tell a faulty model from a path that turns on details below one
+tracking LSB, the loop bench also prints the model's answer from the transistors' own state at the
+step (``model_from_state_error_pct``): the model's logic replays the circuit's detector decisions
+up to the step, the replay must set the tracking code that the circuit's track bus shows at every
+decision, and the DCO's phase error is set to the circuit's at the last one. This figure gates
+nothing, because the state is taken from the loop run. The three comparisons so far, on the same
+norm (schematic and model, deterministic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - Typical
+     - Slow
+     - Fast
+   * - from the same warm start, CI run of fb766c1
+     - 35.1 %
+     - no figure, the circuit settled in 25 periods against 19
+     - 119.5 %
+   * - from the transistors' state, with the table of the time (bedd5a7, N = 9 at both)
+     - 31.0 %
+     -
+     - 54.1 %
+   * - from the transistors' state, present tables (this round's runs of ``python3 benches/loop.py``)
+     - 45.5 %
+     - model settles in 16 periods, circuit not inside its run
+     - 71.6 %
+
+So even from the same state the model's path leaves the circuit's. Laid side by side from the warm
+start at slow, the two part within two periods of the restart: the circuit's phase moved by -28 ps
+in the first period where the model's moved by -17 ps. At the middle of the judged periods' tracking
+codes the circuit's ring runs at 450 and 900 MHz, where the table puts it 0.14 % (typical), 0.03 %
+(slow) and 0.20 % (fast) lower, about 1.8, 0.5 and 2.3 tracking LSB. The DCO runs that feed the
+model sit at their cap of 50 time steps a cycle, while the loop deck's error control holds its ring
+near 106 (design note on the simulator setting), which leaves the loop's ring fast of the table by
+about that much. One cap serves both, but the loop's own error control takes the loop below it.
+Capping both at a step that the loop never undercuts would make the loop decks dearer, and taking
+the DCO runs' step from the loop run would feed the model from that run, so neither is built. The
+row stands on the pending list with these figures. The lock flag raised on an uncaptured phase
+(DR46) decides the state at the step, so the comparison is to be made again once the loss-of-lock
+repair is in.

@@ -421,8 +421,9 @@ budget.
        the run, so the model was never compared with transistors.
      - serious
      - One whole transistor run a corner, stepped on the reference edge after lock rises, ten judged
-       periods after a settling allowance from the model, and a model fed only by the bench's own
-       block runs. Both decision signs and the tracking code's answer to each are checked.
+       periods once the phase has settled inside an allowance from the model (the run ends there),
+       and a model fed only by the bench's own block runs. Both decision signs and the tracking
+       code's answer to each are checked.
      - ``loop`` bench at three corners. The model's agreement and the slow corner's settling stand
        on the pending list.
    * - DR40
@@ -435,10 +436,10 @@ budget.
    * - DR41
      - The monitor's 5 % step came 4 periods into a window, the easy case.
      - minor
-     - Steps at 1, 1.5, 3 and 6 periods into a window, up and down, the worst printed with a bound
-       over the whole spacing.
-     - ``monitor`` bench at three corners in the CI run: 14.6 cycles at worst, bounded by 16.1 over
-       the spacing.
+     - Steps at 1, 1.5 and 5.5 periods into a window, up and down. The judged figure is the bound
+       over the whole spacing from the points either side of the change of window.
+     - ``monitor`` bench at three corners in the CI run: bound 16.08 to 16.11 cycles, worst step
+       point 12.1.
    * - DR42
      - The widest DCO gap was read at superposition predictions while the superposition error was
        3 to 4 fine steps and only printed.
@@ -464,10 +465,12 @@ budget.
    * - DR45
      - CI cost 259 CPU-minutes on two cores, over what a two-core machine finishes in 120 minutes.
      - serious
-     - The whole-run loop bench, the DCO table from one stepped transient a band, the detector's
-       bracket stopped once decided, the monitor's small decks started in hold.
-     - Not met: the single simulator setting of DR44 made every loop deck dearer than these cuts
-       saved. The README's CPU table and the pending list give the figures.
+     - The whole-run loop bench ended once settled, the DCO table from one stepped transient a
+       band, the detector's bracket stopped once decided, the monitor's decks started locked, its
+       step points cut to three a direction with their bound judged, and its locked run without
+       the output buffer.
+     - Two-core ``.ci/run`` on a clean clone of 333b17d: 142.4 CPU-minutes in all, 138.7 of them
+       bench runs, and 72 minutes of wall time. The README's CPU table gives each bench.
    * - DR46
      - Loss of lock is seen only by the monitor and a saturated code. Locked at N = 18 at typical
        in the model, a -1.2 % step of the DCO's frequency swings the phase to +7.7 ns and back over

@@ -374,3 +374,20 @@ loop's path after the step turns on details well below one tracking LSB, so the 
 later of the model's settling from the measured start and the median of its settling over fifteen
 starts around it, the restart error moved by up to 20 ps and the DCO by 0.05 %. The allowance adds
 6 periods to the prediction, and the bench fails when the run has not settled inside it.
+
+The run pauses after each decision once its judged periods could be in, and ends as soon as the
+phase has settled inside the allowance and ten periods have followed the later of its own settling
+and the model's, which is where the error's transient ends. A run that has not settled goes on to
+the allowance's end plus ten periods, and those ten are the judged ones. Each pause adds a time
+point, and from the first pause on the circuit's phase moved by up to 2 ps against an unpaused run
+of the same deck. At typical the path stayed the same. At slow a decision taken with the phase at
++2 ps instead of +0.6 ps went the other way, and the paused run then held a limit cycle near
+-40 ps where the unpaused one had settled after 25 periods. Both miss the allowance of 19.
+
+Beside the row's figure the bench prints the model's error from the transistors' own state at the
+step, ``model_from_state_error_pct``. The model's logic replays the circuit's detector decisions up
+to the step and must set the tracking code that the circuit's track bus shows at each of them, and
+the DCO's phase error is then set to the circuit's. From the step on the model decides on its own.
+Because its start is taken from the loop run, this figure gates nothing. It tells a model whose
+loop dynamics are wrong from one that merely took another path during the acquisition. The design
+notes record both figures at every corner.

@@ -38,26 +38,23 @@ passives). Every block and loop run takes one simulator setting, trapezoidal int
 ### Specification rows
 
 "CI run" is `signoff run signoff/tulvane.toml` inside `.ci/run` on a clean clone of commit
-1295675, with every bench at every corner, on all eight cores of this machine as CI runs it. Its
-only failure was a pending row for the relock, which that run met, and the row has been removed
-since. A second clean-clone run of `.ci/run`, of fb766c1 (the same benches, the row removed), gave
-exactly the same figures, ended in SIGNOFF OPEN with 3 of 3 faults caught, and took 49 minutes of
-wall time and 270 CPU-minutes of bench runs. The commits after it change only documents and the
-reason of the pending list's CPU row.
+333b17d, with every bench at every corner, run on two cores of this machine (`taskset -c 2,3`) as
+on a two-core CI machine. It ended in SIGNOFF OPEN with 3 of 3 faults caught, and its CPU time is in
+the simulation-time section below.
 
 The loop bench runs the whole loop on transistors at each corner, at N = 18 at slow and N = 9 at
 typical and fast: a warm start from the preset word that the model's search finds, a reference step
 of +100 ps on the reference edge after lock rises, a settling allowance that the model predicts
 before the run (the later of its own settling and the median over fifteen starts around it, plus 6
-periods), and ten judged periods after it. The model runs from the same start and step and is fed
+periods), and ten judged periods once the phase has settled, where the run ends. The model runs
+from the same start and step and is fed
 only by the bench's own block runs at the corner (DCO band edges and the target band's carries,
 tracking gain, restart error, detector offset and decision time), never by the loop run. Its error
 is the RMS difference over the step's transient, until the later of the two has settled plus ten
 periods, added in quadrature to the difference of their means over the tail (`doc/model.rst`).
-The loop runs took 28, 26 and 38 CPU-minutes at typical, slow and fast on the shared cores of the
-CI run. The fast run passes the 30 minutes beyond which the specification allows its two-run form,
-because the model there settled late and set a 44-period allowance, and the bench keeps the whole
-run at every corner, the stronger of the two forms.
+The whole transistor runs took 14.7, 13.8 and 18.9 CPU-minutes at typical, slow and fast in the
+CI run, under the 30 minutes beyond which the specification allows its two-run form, so every
+corner has its whole run.
 
 | row | limit | typical | slow | fast | source | run |
 |---|---|---|---|---|---|---|
@@ -73,34 +70,39 @@ run at every corner, the stronger of the two forms.
 | random jitter, 100 kHz to 25 MHz | 15 ps rms | not built | | | | |
 | cold start locks and holds, N = 18 | lock held | yes, at 35 cycles | | | transistors | CI run, bench `coldstart` |
 | loop power at 900 MHz | 20 mW | analog share 3.57 mW; logic share not built | | | transistors | CI run, bench `coldstart` |
-| whole loop locks, settles a 100 ps step inside its allowance and answers both decision signs | lock held | yes, settled in 28 of 31 periods | no, settled in 25, allowance 19 | yes, in 12 of 44 | transistors | CI run, bench `loop` |
-| period deviation in lock, p-p, ten judged periods | at most 40 ps | 7.1 | 5.1 | 4.3 | transistors | CI run, bench `loop` |
-| static phase error, mean of the ten judged periods | at most 60 ps | +11.1 | +14.9 | -0.5 | transistors | CI run, bench `loop` |
+| whole loop locks, settles a 100 ps step inside its allowance and answers both decision signs | lock held | yes, settled in 28 of 31 periods | no, not settled inside its run, allowance 19 | yes, in 12 of 44 | transistors | CI run, bench `loop` |
+| period deviation in lock, p-p, ten judged periods | at most 40 ps | 7.7 | 6.2 | 5.3 | transistors | CI run, bench `loop` |
+| static phase error, mean of the ten judged periods | at most 60 ps | +4.1 | -2.6 | -1.2 | transistors | CI run, bench `loop` |
 | monitor flags in the loop run | 0 | 0 | 0 | 0 | transistors | CI run, bench `loop` |
-| model against the transistor run after the step | at most 20 % | 35.1 | no figure, the run did not settle | 119.5 | model and transistors | CI run, bench `loop` |
+| model against the transistor run after the step | at most 20 % | 30.1 | no figure, the run did not settle | 119.1 | model and transistors | CI run, bench `loop` |
 | detector offset, 20 mismatch samples, worst | at most 60 ps | 8.87 | | | transistors | CI run, bench `bbpd` |
-| monitor detects a 5 % step, worst of up and down over four step points | at most 20 cycles | 14.59 (bound 16.09) | 14.61 (16.11) | 14.58 (16.08) | transistors | CI run, bench `monitor` |
+| monitor detects a 5 % step, bound over the window spacing from steps up and down at 1, 1.5 and 5.5 periods into a window | at most 20 cycles | 16.09 (worst step point 12.09) | 16.11 (12.11) | 16.08 (12.08) | transistors | CI run, bench `monitor` |
 | monitor threshold less the worst count error at 450 MHz | at least 1 count | 3 | 3 | 3 | transistors | CI run, bench `monitor` |
 | logic bench failures, reset unknowns, invariant violations | 0, 0, 0 | 0, 0, 0 (139 cocotb cases, 126 checks) | | | RTL and model | CI run, bench `logic` |
 | setup and hold slack, route violations | 0 | not built | | | | |
 
 Two loop rows are not met and stand on the pending list. At slow the transistor loop raised lock
 with its phase near -125 ps and the tracking code about 5 LSB above balance, so the step swung the
-phase to +211 ps and the final gears took 25 periods to bring it inside 30 ps, where the model
-from the same start settled in 2. The model's agreement misses at typical (35.1 %) and fast
-(119.5 %), and at fast the model itself shows the same fault: its lock rose with the phase near
--196 ps, and it took 38 periods to settle where the circuit took 12. Both are a lock flag raised
-on an uncaptured phase, which the loss-of-lock repair (DR46) is to mend. The relock row is met at
-slow with no margin (40 cycles), and on tables from the same bench at `reltol` 1e-4 it read 41
-(`doc/design_notes.rst`).
+phase to +212 ps, and the final gears brought it back only to a limit cycle near -40 ps, outside the
+30 ps band, where the model from the same start settled in 2 periods. The model's agreement misses
+at typical (30.1 %) and fast (119.1 %), and at fast the model itself raised lock with its phase near
+-196 ps and took 38 periods to settle where the circuit took 12. Both are a lock flag raised on an
+uncaptured phase, which the loss-of-lock repair (DR46) is to mend. Started from the transistors'
+own state at the step, the model still misses (45.5 % at typical in a run of the same deck that
+went on to its allowance, 71.6 % at fast), because the table puts the ring 0.03 to 0.2 % slower
+than it runs in the loop (`doc/design_notes.rst`). The relock row is met at slow with no margin
+(40 cycles), and on tables from the same bench at `reltol` 1e-4 it read 41.
 
 The widest DCO gap is met with almost no margin at typical and fast (0.992 and 0.987 fine steps).
 The same bench read 0.936 and 0.926 at `reltol` 1e-4, so that margin is within the simulator
 setting's own error, which the pending list records (DR44).
 
-The monitor steps the reference 5 % up and down at 1, 1.5, 3 and 6 periods into a window, with the
-logic started in hold at the calibrated word, and prints the worst and a bound over the whole window
-spacing. It also stops the DCO at every corner and flags each time (4.6 cycles). Three planted
+The monitor steps the reference 5 % up and down at 1, 1.5 and 5.5 periods into a window, with the
+logic started in hold at the calibrated word. A step up to about 3.4 periods in flags its own window
+and a later one the next, so the judged figure is the bound over the whole window spacing from the
+points either side of that change. The locked 450 MHz run starts with the logic tracking in its
+final gear and has the output buffer's input gates in place of the buffer. It also stops the DCO at
+every corner and flags each time (4.6 cycles). Three planted
 faults are caught in the CI run: a swapped pair of fine bits in `dco_core` (16 wrong-way steps at
 every corner), the two taps of the detector's reset delay swapped, so its flip-flops clear before
 the output flip-flop loads (no sample brackets an offset within 100 ps), and a `sar_search` that
@@ -151,28 +153,28 @@ before the last changes to the DCO's sizes and the tracking gears, and the CI ru
 
 ngspice evaluates every PSP device at every time point, about 25 to 45 us per device, so every
 bench is budgeted as its CPU seconds a reference period times its periods. The CPU seconds below
-are from the CI run, as each bench printed them and `benches/cpu_table.py` collects them. That run
-was on all eight cores of this machine, with up to ten simulations at once, so contention inflates
-every figure. No two-core run (`taskset -c 0,1`) was made of the present benches.
+are from the CI run, on two cores of this machine (`taskset -c 2,3`) with the rest of the machine
+nearly idle, as each bench printed them and `benches/cpu_table.py` collects them.
 
 | bench | corners or samples | CPU seconds | per reference period of its longest run |
 |---|---|---|---|
-| `coldstart`, 48 periods | typical | 1,762 | 37 |
-| `model`, block runs and the loop model | typical, slow, fast | 260, 259, 266 | |
-| `loop`, block runs and one whole transistor run | typical, slow, fast | 1,973, 1,818, 2,555 | 29, 32, 31 |
-| `monitor`, a locked 450 MHz run, eight step runs and a stopped DCO | typical, slow, fast | 2,259, 2,001, 2,534 | |
-| `bbpd`, detector offset | 20 samples | 402 | |
-| `fine_bank` | 10 samples | 102 | |
+| `coldstart`, 48 periods after go | typical | 952 | 18.3 |
+| `model`, block runs and the loop model | typical, slow, fast | 144, 145, 148 | |
+| `loop`, block runs and one whole transistor run, ended once settled | typical, slow, fast | 1,025, 967, 1,284 | 16.1, 16.9, 17.5 |
+| `monitor`, a locked 450 MHz run, six step runs and a stopped DCO | typical, slow, fast | 889, 812, 971 | |
+| `bbpd`, detector offset | 20 samples | 234 | |
+| `fine_bank` | 10 samples | 72 | |
 | `logic` | once | under 10 | |
-| faults: the model bench again at three corners, `bbpd` again at 20 samples, the logic bench | | 804, 342, under 10 | |
-| total of the bench runs | | 17,340 (289 minutes) | |
+| faults: the model bench again at three corners, `bbpd` again at 20 samples, the logic bench | | 470, 210, under 10 | |
+| total of the bench runs | | 8,322 (138.7 minutes) | |
 
-`.ci/run` took 55 minutes of wall time. The total is over the 150 CPU-minutes that a two-core CI
-machine allows and stands on the pending list. The cuts made (the DCO table in one stepped
-transient a band, the detector's bracket stopped once decided, the monitor's small decks started in
-hold) saved about 40 % of the model and fine-bank benches and half of the detector offset's, but
-the whole-run loop bench, the monitor's eight step runs and the single simulator setting cost more
-than that. The loop and monitor benches are three quarters of the total.
+The whole of `.ci/run` took 142.4 CPU-minutes (the shell's children, user and system time, with
+the builds, pytest and cocotb), inside its budget of 150, and `make check` took 72 minutes of wall
+time. The first two-core run of these benches, of 252fe60 with other simulations on the rest of the
+machine, had taken 177.1 CPU-minutes of bench runs and 92 minutes. The cuts between the two are
+in the design notes: the loop run ends once settled, the monitor steps at three points a direction
+and judges their bound, and its locked run starts tracking without the output buffer. On eight
+shared cores the same benches read about 1.6 times their two-core CPU time.
 
 Benches outside CI: `make restart` about 8 CPU-minutes a corner, `make reset_in_tracking` about
 10 to 15 (with its DCO code search), `make crossings` 61, and `make loop_sweep` an estimated 4
