@@ -391,19 +391,33 @@ budget.
      - Auto-relock latches the ratio on every start, so a written ratio without a go is taken by a
        relock.
      - serious
-     - The ratio is latched only when a go is accepted.
-     - cocotb case. Not built yet (the logic's repairs).
+     - The ratio is latched only when a go is accepted, in the RTL and in the model's logic.
+     - cocotb ``ratio_waits_for_go``: locked at 9 with auto-relock, RATIO 18 written without a
+       go and the DCO stepped 5 %, the relock stays at N = 9 with a count of 72, and the next go
+       locks at 18. ``tests/test_model_rtl.py`` replays the same sequence from the model in the
+       RTL and finds no difference.
    * - DR36
      - The kept-bit counter misses a search restarted by a go, and the harness drives its plant
        from the search word, not from ``band_sel`` and ``fine``.
      - serious
-     - Count every search-to-hold change without ``search_done``; drive the plant from the codes.
-     - A test patch that puts the DR6 bug back. Not built yet (the logic's repairs).
+     - Count every change from search to hold or warm start without ``search_done``, in the
+       cocotb harness and the SystemVerilog bench. The harness's DCO runs on ``band_sel`` and
+       ``fine``, read back through the band select of the DCO benches, and a ``band_sel`` other
+       than that select of the word's band fails the case.
+     - ``tests/faults/logic_go_accepted_in_search.patch`` puts the DR6 bug back, and
+       ``tests/test_logic.py`` applies it to a copy and expects the count above 0. In
+       ``go_during_search`` it counts 9, where the count before this change read 0 and every
+       other check of the case passes.
    * - DR37
      - A bounced go is lost, and the go path is unconstrained in timing.
      - minor
-     - ``go`` as its own asynchronous clock; the shortest accepted go in the datasheet.
-     - cocotb bounce case and the go path's timing. Not built yet (the logic's repairs).
+     - The shortest go and the spacing of its rising edges are given in the README's interface
+       section, and a go that can bounce must be debounced at its source. ``go`` as its own
+       asynchronous clock in timing.
+     - cocotb ``go_bounce``: two rising edges 2 ns apart at 40 phases are lost at 36 and taken
+       as two gos at 4, the loop locked at the ratio of the last accepted go each time.
+       ``go_spacing``: two 1 ns gos 40 ns apart give two searches at all 40 phases. The go
+       path's timing is not built yet (the static-timing script).
    * - DR38
      - The relock stress set spent 16 go phases that fold into two cases, with no detector offset
        and no jitter, while the row's margin was one to two periods.

@@ -270,8 +270,9 @@ class Controller:
         elif not searching:
             self.go_waiting = False
         self.hold_long = tracking if start else False
-        if start:
+        if accept:
             self.n = self.ratio
+        if start:
             self.cal_fail = False
             self.attempt = 0 if new_series else self.attempt + 1
             self.warm_active = accept and self.warm

@@ -72,7 +72,9 @@ module ctrl_sequencer #(
     logic       lost, timed_out, warm_failed, attempts_left, retry;
     logic       new_series;
 
-    // go request
+    // Two rising go edges with no rising reference edge between them cancel
+    // in the toggle and the go is lost, so rising edges of go must be two
+    // reference periods apart.
     always_ff @(posedge go or negedge rst_n) begin
         if (!rst_n)
             go_toggle <= 1'b0;
@@ -198,8 +200,12 @@ module ctrl_sequencer #(
             else
                 hold_long <= 1'b0;
 
+            // A written ratio waits for the next go, so a retry or a warm
+            // fallback relocks at the ratio the supply was set for.
+            if (accept)
+                n <= ratio;
+
             if (start) begin
-                n           <= ratio;
                 cal_fail    <= 1'b0;
                 attempt     <= new_series ? 2'd0 : attempt + 2'd1;
                 warm_active <= accept && warm;

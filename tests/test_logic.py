@@ -14,6 +14,7 @@ import logic  # noqa: E402
 # each invariant check against a logic that breaks it, on a few cases
 BROKEN = [("logic_lock_ignores_flag.patch", "lock_with_flag_violations", "flag_while_locked"),
           ("logic_kept_bit_cleared.patch", "kept_bit_cleared_violations", "cold_start/ratio=9$"),
+          ("logic_go_accepted_in_search.patch", "kept_bit_cleared_violations", "go_during_search"),
           ("logic_trial_before_stop.patch", "code_outside_band_violations", "relock/first=9")]
 
 RESULTS = """<testsuites><testsuite name="all">

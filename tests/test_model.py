@@ -304,6 +304,20 @@ def test_flag_shows_for_a_period_when_lock_falls(table, auto_relock):
     assert not np.any(trace["lock"] & trace["mon_flag"])
 
 
+def test_written_ratio_waits_for_go(table):
+    loop = locked_loop(table, 9, auto_relock=True)
+    loop.logic.write(logic.RATIO, 18)
+    loop.plant.scale = 1.05
+    start = loop.period
+    loop.run(80)
+    states = loop.arrays(start)["state"]
+    assert logic.SEARCH in states and loop.logic.lock
+    assert loop.logic.n == 9 and loop.logic.ratio == 18
+    loop.go(at=0.25)
+    loop.run(60)
+    assert loop.logic.n == 18 and loop.logic.lock
+
+
 def test_stopped_dco_ends_in_cal_fail(table):
     loop = locked_loop(table, 18, auto_relock=True)
     loop.plant.stopped = True

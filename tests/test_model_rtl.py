@@ -144,6 +144,27 @@ def final_gear_step(table):
     return loop, rows
 
 
+def ratio_without_go(table):
+    """Locked at N = 9 with auto-relock, RATIO 18 written without a go, a 5 % step, and a go later on."""
+    loop = Loop(Plant(table, 9, -26e-12))
+    writes = {3: (logic.CTRL, 0b0011), 4: (logic.RATIO, 9), 100: (logic.RATIO, 18)}
+    gos = {8: 5.0, 260: 5.0}
+    rows, ratios = [], []
+    for period in range(360):
+        if period == 110:
+            loop.plant.scale = 1.05
+        address, data = writes.get(period, (0, 0))
+        if period in writes:
+            loop.logic.write(address, data)
+        if period in gos:
+            loop.go(at=gos[period] / 20.0)
+        loop.step()
+        ratios.append(loop.logic.n)
+        rows.append((int(loop.trace["fast"][-1]), loop.trace["count"][-1], gos.get(period, 0.0),
+                     int(period in writes), address, data))
+    return loop, rows, ratios
+
+
 def replay_in_rtl(tmp_path, loop, rows):
     """The rows through the RTL; asserts that it gives the model's registers after every falling edge."""
     trace = loop.arrays()
@@ -186,4 +207,15 @@ def test_final_gear_steps_up_as_in_rtl(tmp_path):
     gear = loop.arrays()["gear"]
     assert np.all(gear[300:330] == logic.GEARS - 1), "the loop is not in its final gear before the step"
     assert np.any(gear[330:] == logic.GEARS - 2), "the final gear never stepped up after the step"
+    replay_in_rtl(tmp_path, loop, rows)
+
+
+def test_written_ratio_waits_for_go_as_in_rtl(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is needed and missing"
+    loop, rows, ratios = ratio_without_go(DcoTable.load(TABLE))
+    state = loop.arrays()["state"]
+    retries = np.flatnonzero((state[1:] == logic.HOLD) & (state[:-1] == logic.TRACK)) + 1
+    assert retries.size and 110 < retries[0] < 260, "no retry after the step"
+    assert set(ratios[100:260]) == {9} and ratios[-1] == 18
+    assert loop.logic.lock
     replay_in_rtl(tmp_path, loop, rows)

@@ -367,6 +367,32 @@ async def hold_then_flag(dut, auto_relock):
     case.finish()
 
 
+# A ratio written without a go waits for the next go, so a relock after a monitor flag stays at
+# the ratio the supply was set for.
+@cocotb.test()
+async def ratio_waits_for_go(dut):
+    loop, case = await open_loop(dut, "ratio_waits_for_go", 9, ctrl=OUT_EN | AUTO_RELOCK)
+    await lock_at(loop, case, 9, "N = 9")
+    await loop.periods(20)
+    await loop.write(ADDR_RATIO, 18)
+    case.check(await loop.read(ADDR_RATIO) == 18 and bits(dut.n) == 9, f"RATIO reads 18, n stays {bits(dut.n)}")
+
+    loop.step_frequency(1.05)
+    flagged = await loop.wait_for(lambda: bits(dut.mon_flag) == 1, FLAG_LIMIT + 5)
+    case.check(flagged is not None and flagged <= FLAG_LIMIT, f"5 % step flagged after {flagged} periods")
+    relocked = await loop.wait_for(lambda: bits(dut.lock) == 1, 80)
+    case.check(relocked is not None and relocked <= 45, f"relock {relocked} periods after the flag")
+    case.check(loop.searches == 2, f"one search after the flag ({loop.searches - 1})")
+    case.check(bits(dut.n) == 9, f"relock at N = {bits(dut.n)}")
+    await check_locked_count(loop, case, 9, "relock after the flag", 30)
+
+    # the next go takes the written ratio
+    await lock_at(loop, case, 18, "go after the relock")
+    case.check(bits(dut.n) == 18, f"go takes N = {bits(dut.n)}")
+    await check_locked_count(loop, case, 18, "after the go", 30)
+    case.finish()
+
+
 @cocotb.test()
 async def go_during_search(dut):
     ratio = 16
@@ -438,6 +464,73 @@ async def go_held(dut):
     await loop.periods(10)
     case.check(loop.searches == searches + 1 and bits(dut.lock) == 1,
                f"go held 100 periods: {loop.searches - searches} searches, lock {bits(dut.lock)}")
+    case.finish()
+
+
+# Rising go edges at least two reference periods apart each count, the second waiting for the first
+# search to end. A bounce with two rising edges 2 ns apart is outside that rule. It is taken as no go
+# or as two, and the loop must stay locked at the ratio of the last accepted go either way.
+GO_SPACING_PS = 2 * PERIOD_PS
+BOUNCE_PS = 1000
+
+
+async def settled(loop, periods=120):
+    """Falling edges until the loop is locked with no go waiting; the periods taken, or None."""
+    dut = loop.dut
+    return await loop.wait_for(lambda: bits(dut.lock) == 1 and bits(dut.sequencer.go_waiting) == 0, periods)
+
+
+@cocotb.test()
+async def go_spacing(dut):
+    ratio = 11
+    loop, case = await open_loop(dut, "go_spacing", ratio)
+    await lock_at(loop, case, ratio, "first lock")
+    for phase in PHASES_PS:
+        searches = loop.searches
+        await RisingEdge(dut.ref_clk)
+        await Timer(phase or 1, unit="ps")
+        for _ in range(2):
+            dut.go.value = 1
+            await Timer(BOUNCE_PS, unit="ps")
+            dut.go.value = 0
+            await Timer(GO_SPACING_PS - BOUNCE_PS, unit="ps")
+        await loop.periods(4)
+        taken = await settled(loop)
+        case.check(taken is not None and loop.searches == searches + 2,
+                   f"two gos 40 ns apart at {phase} ps: {loop.searches - searches} searches, settled after {taken}")
+    await check_locked_count(loop, case, ratio, "after the spaced gos", 30)
+    case.finish()
+
+
+@cocotb.test()
+async def go_bounce(dut):
+    loop, case = await open_loop(dut, "go_bounce", 11)
+    await lock_at(loop, case, 11, "first lock")
+    lost = 0
+    for phase in PHASES_PS:
+        ratio = bits(dut.n)
+        written = 12 if ratio == 11 else 11
+        await loop.write(ADDR_RATIO, written)
+        searches = loop.searches
+        drops = [edge for edge in loop.lock_edges if edge[1] == 0]
+        await RisingEdge(dut.ref_clk)
+        await Timer(phase or 1, unit="ps")
+        for level in (1, 0, 1, 0):
+            dut.go.value = level
+            await Timer(BOUNCE_PS, unit="ps")
+        await loop.periods(4)
+        taken = await settled(loop)
+        gos = loop.searches - searches
+        lost += gos == 0
+        expected = written if gos else ratio
+        case.check(taken is not None and gos in (0, 2) and bits(dut.n) == expected,
+                   f"bounce at {phase} ps: {gos} searches, n {bits(dut.n)} (expect {expected}), settled after {taken}")
+        if gos == 0:
+            case.check([edge for edge in loop.lock_edges if edge[1] == 0] == drops,
+                       f"bounce at {phase} ps: lock held through a lost go")
+    dut._log.info("figure go_bounce_lost_phases = %d", lost)
+    case.check(0 < lost < len(PHASES_PS), f"the bounce is lost at {lost} of {len(PHASES_PS)} phases")
+    await check_locked_count(loop, case, bits(dut.n), "after the bounces", 30)
     case.finish()
 
 

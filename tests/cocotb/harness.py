@@ -9,7 +9,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from plants import dco_edges
+from plants import band_of_select, band_select, dco_edges
 
 TREF_NS = 20
 PERIOD_PS = TREF_NS * 1000
@@ -30,11 +30,13 @@ class Loop:
     ring_enable is emulated edge for edge: a run starts on the rising edge R0
     that sees run, the comparison decides on the next rising edge R1, and
     tracking holds the ring running until the second rising edge after
-    track_mode falls. bbpd's decision reaches fast 1 ns after the deciding
-    edge. The monitor counter is cleared while count_clear is high and shows
-    its count 1 ns after the rising edge that closes the window. The RTL's
-    decision-to-code latency is half a period; latency "one" makes the DCO
-    take each tracking code on the rising edge after the logic sets it.
+    track_mode falls. The DCO runs on band_sel and fine, read back to a word
+    through the DCO's own band select. bbpd's decision reaches fast 1 ns after
+    the deciding edge. The monitor counter is cleared while count_clear is
+    high and shows its count 1 ns after the rising edge that closes the
+    window. The RTL's decision-to-code latency is half a period; latency "one"
+    makes the DCO take each tracking code on the rising edge after the logic
+    sets it.
     """
 
     def __init__(self, plant, dut, latency="half"):
@@ -44,6 +46,7 @@ class Loop:
         self.plant = plant
         self.latency = latency
         self.previous_code = None
+        self.dco_word = 0
 
         # ring_enable state
         self.start = False
@@ -59,8 +62,9 @@ class Loop:
         self.faults = []
         self.kept = 0
         self.calibrated = None
-        self.band_patterns = {}
         self.last_state = IDLE
+        self.last_trial = 0
+        self.search_ending = False
         self.last_lock = 0
         self.last_flag = 0
         self.searches = 0
@@ -88,6 +92,16 @@ class Loop:
     def fault(self, text):
         if len(self.faults) < 20:
             self.faults.append(f"cycle {self.cycle}: {text}")
+
+    def dco_code(self):
+        """(word, track) as the DCO takes them from band_sel, fine and track."""
+        band_sel = bits(self.dut.band_sel)
+        try:
+            self.dco_word = band_of_select(band_sel) << 7 | bits(self.dut.fine)
+        except ValueError:
+            # the ring keeps its last code, and the case fails on the fault
+            self.fault(f"band_sel {band_sel:08b} selects no band of the DCO")
+        return self.dco_word, bits(self.dut.track)
 
     # processes
     async def begin(self):
@@ -121,7 +135,7 @@ class Loop:
             run = bits(dut.run)
             track_mode = bits(dut.track_mode)
             plant.ratio = max(1, bits(dut.n))
-            code = (bits(dut.word), bits(dut.track))
+            code = self.dco_code()
 
             # detector: a free-running period ends at this edge, or a comparison decides
             decision = None
@@ -180,6 +194,7 @@ class Loop:
                 self.kept = 0
                 self.calibrated = None
                 self.last_state = IDLE
+                self.search_ending = False
                 self.last_lock = 0
                 self.last_flag = 0
                 continue
@@ -205,7 +220,10 @@ class Loop:
             self.violations["lock_with_flag"] += 1
             self.fault("lock high while mon_flag is high")
 
-        # no kept search bit is cleared during a search
+        # no kept search bit is cleared during a search, and no search restarts before its last sample
+        if self.last_state == SEARCH and state in (HOLD, WARM) and not self.search_ending:
+            self.violations["kept_bit_cleared"] += 1
+            self.fault(f"search restarted at trial {self.last_trial}, kept bits {self.kept:010b} cleared")
         if state in (IDLE, HOLD, WARM):
             self.kept = 0
         else:
@@ -215,13 +233,11 @@ class Loop:
             if state == SEARCH:
                 self.kept |= word & ~((2 << trial) - 1) & 0x3FF
 
-        # codes follow the word, and the band decode is one pattern per band
-        band = word >> 7
+        # codes follow the word
         if fine != word & 0x7F:
             self.fault(f"fine {fine} does not follow word {word:010b}")
-        known = self.band_patterns.setdefault(band, band_sel)
-        if known != band_sel or list(self.band_patterns.values()).count(band_sel) != 1:
-            self.fault(f"band_sel {band_sel:08b} for band {band} is not a one-to-one decode")
+        if band_sel != band_select(word >> 7):
+            self.fault(f"band_sel {band_sel:08b} does not select band {word >> 7} of word {word:010b}")
 
         # no code outside the calibrated band while the ring runs from tracking
         if track_mode and self.last_state != TRACK and state == TRACK:
@@ -255,6 +271,8 @@ class Loop:
         if bits(dut.out_en) and not lock:
             self.fault("out_en high without lock")
         self.last_state = state
+        self.last_trial = trial
+        self.search_ending = bool(bits(dut.sequencer.search_done))
         self.last_lock = lock
         self.last_flag = flag
 

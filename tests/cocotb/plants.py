@@ -6,7 +6,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
+if str(ROOT / "benches") not in sys.path:
+    sys.path.append(str(ROOT / "benches"))
 
+from dco_core_tune import band_of_select, band_select  # noqa: E402,F401
 from model.dco import DcoTable  # noqa: E402
 from model.figures import JitteredPlant, residual_scale  # noqa: E402
 from model.plant import dco_edges  # noqa: E402,F401

@@ -215,9 +215,15 @@ module tulvane_ctrl_tb;
     always @(negedge ref_clk) if (dut.first_trial) searches++;
 
     logic track_seen = 1'b0;
+    logic search_unfinished = 1'b0;
 
+    // A search that goes back to hold or warm without its last sample has
+    // dropped its kept bits along with the word, which the bit test below
+    // cannot see because hold clears kept.
     always @(negedge ref_clk) begin
         #1;
+        if (search_unfinished && (dut.state == 3'd1 || dut.state == 3'd5)) kept_cleared++;
+        search_unfinished = dut.state == 3'd2 && !dut.sequencer.search_done;
         if (dut.state == 3'd1) begin
             kept = 10'd0;
         end else if (dut.state == 3'd2) begin

@@ -246,3 +246,26 @@ Every block carries estimated wire loads on every net, from the rule in `doc/wir
 | `bbpd` | 150 | edge-capture flip-flops, NAND-latch arbiter, output flip-flop that `clear` never touches |
 | `monitor_counter` | 118 | retimed window, 9-bit TSPC ripple counter with asynchronous clear |
 | `out_buffer` | 38 | latch-based glitch-free gate and taper into the tile-clock load |
+
+## Interface
+
+`tulvane_ctrl` runs on the reference clock. A register write is taken on the rising edge that sees
+`cfg_we` high, and `cfg_rdata` shows the register at `cfg_addr` one rising edge later.
+
+`go` starts a search, or a warm start with `warm` set, on its rising edge at any phase to the
+reference. A go that arrives during a search or a warm start waits for its end, and further gos
+in that time merge with it. The pin must be high and low for at least 1 ns each with edges of at
+most 0.5 ns, and its rising edges must be at least 40 ns (two reference periods) apart. Rising
+edges closer than that, as in a bounce, can cancel or count as two gos, so a source that can bounce
+must be debounced before the pin.
+
+| address | register | access | contents |
+|---|---|---|---|
+| 0 | CTRL | read, write | bit 0 `out_enable`, bit 1 `auto_relock`, bit 2 `warm`, bit 3 `hold`. Every search and warm start clears `hold`. |
+| 1 | RATIO | read, write | N from 9 to 18, reset 18. A written ratio waits for the next go, and until then the loop, its retries and its warm fallbacks keep the ratio of the last accepted go. A value outside 9 to 18 is refused and sets `err`. |
+| 2 | THRESHOLD | read, write | monitor threshold in counts, 9 bits, reset 3 |
+| 3 | STATUS | read, and a 1 written to bit 3 clears `err` | bit 0 `lock`, 1 `mon_flag`, 2 `cal_fail`, 3 `err`, 7:5 sequencer state, 10:8 tracking gear, 12:11 attempt, 13 go waiting, 14 warm start active |
+| 4 | CODE | read | search word {band[2:0], fine[6:0]} |
+| 5 | TRACK | read | tracking code |
+| 6 | COUNT | read | the monitor's last count |
+| 7 | WARM | read, write | stored search word for a warm start, reset 0. A value wider than 10 bits is refused and sets `err`. |
