@@ -57,16 +57,16 @@ def compile_logic(run_dir, name="tulvane_ctrl.vvp"):
 
 BAND_PROBE = """`timescale 1ns/1ps
 module band_probe;
-  logic clk = 1'b1, rst_n = 1'b0;
+  logic clk = 1'b1;
   logic [9:0] word_next = 10'd0;
   logic [6:0] track_next = 7'd64;
   logic [7:0] band_sel;
   logic [6:0] fine, track;
-  code_map dut(.clk(clk), .rst_n(rst_n), .word_next(word_next), .track_next(track_next),
+  code_map dut(.clk(clk), .hold(1'b0), .word_next(word_next), .track_next(track_next),
                .band_sel(band_sel), .fine(fine), .track(track));
   integer band;
   initial begin
-    #1 rst_n = 1'b1;
+    #1;
     for (band = 0; band < 8; band = band + 1) begin
       word_next = {band[2:0], 7'd0};
       #1 clk = 1'b0;

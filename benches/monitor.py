@@ -257,7 +257,8 @@ def step_cases():
     return {point_name(direction, into): (direction, into) for direction in DIRECTIONS for into in STEP_POINTS}
 
 
-def compile_hold_start(run_dir, word, frequency, frequency_80, tracking=False):
+def compile_hold_start(run_dir, word, frequency, frequency_80, tracking=False, ratio=MONITOR_RATIO,
+                       threshold=MONITOR_THRESHOLD):
     """The logic for the monitor's decks: the cosim wrapper started locked at this word, in hold or
     tracking in its final gear.
 
@@ -267,7 +268,7 @@ def compile_hold_start(run_dir, word, frequency, frequency_80, tracking=False):
     top = "tulvane_ctrl_cosim"
     command = ["iverilog", "-g2012", "-o", str(output), "-s", top, f"-P{top}.HOLD_START_WORD={word}",
                f"-P{top}.HOLD_START_TRACKING={int(tracking)}",
-               f"-P{top}.HOLD_START_RATIO={MONITOR_RATIO}", f"-P{top}.HOLD_START_THRESHOLD={MONITOR_THRESHOLD}",
+               f"-P{top}.HOLD_START_RATIO={ratio}", f"-P{top}.HOLD_START_THRESHOLD={threshold}",
                f"-P{top}.HOLD_START_FREQUENCY={frequency:.6e}", f"-P{top}.HOLD_START_FREQUENCY_80={frequency_80:.6e}"]
     result = subprocess.run(command + [str(source) for source in loopdeck.LOGIC_SOURCES],
                             capture_output=True, text=True)

@@ -13,7 +13,18 @@ import loopdeck  # noqa: E402
 import monitor  # noqa: E402
 import spicebench  # noqa: E402
 from restart import band_fine_sources, level_source  # noqa: E402
-from reset_in_tracking import DCO_CLK_LOADS  # noqa: E402
+
+
+DCO_CLK_LOADS = """* gate loads of the blocks left out, as copies of their dco_clk input gates
+.subckt dco_clk_load dco_clk vdd vss
+* divider clock and retiming inverters
+xmp_divider divider_b dco_clk vdd vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 m=1
+xmn_divider divider_b dco_clk vss vss sg13_lv_nmos w=1.15u l=0.13u ng=1 m=1
+* monitor_counter synchroniser and count clock gates, lumped
+xmp_monitor monitor_b dco_clk vdd vdd sg13_lv_pmos w=2.7u l=0.13u ng=1 m=1
+xmn_monitor monitor_b dco_clk vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 m=1
+.ends dco_clk_load
+"""
 
 ROOT = spicebench.ROOT
 CPU_SECONDS = []

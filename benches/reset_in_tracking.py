@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""A reset during tracking: track_mode and out_en fall together at 20 phases of the DCO period."""
+"""A reset during tracking, with the logic as RTL in d_cosim: the output gate at 20 phases of the DCO period
+and the codes at the DCO until the ring has stopped."""
 
 import argparse
+import shutil
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,14 +16,29 @@ import measure  # noqa: E402
 import monitor  # noqa: E402
 import rawfile  # noqa: E402
 import spicebench  # noqa: E402
-from restart import (LOGIC_DELAY, MAX_STEP, REFERENCE_PERIOD, band_fine_sources, level_source,  # noqa: E402
-                     reference_driver, source_fall, source_rise)
-from spicebench import CORNERS, ROOT, BenchError  # noqa: E402
+from loopdeck import REFERENCE_DELAY, REFERENCE_PERIOD  # noqa: E402
+from monitor import BUS_PORTS, COUNT_PORTS, TRACK_MID, dco_search, dco_trial  # noqa: E402
+from restart import MAX_STEP  # noqa: E402
+from spicebench import BLOCKS as NETLIST_BLOCKS, CORNERS, BenchError  # noqa: E402
 
-BLOCKS = ["ring_enable", "dco_core", "out_buffer"]
+BLOCKS = ["ref_buffer", "ring_enable", "dco_core", "out_buffer"]
 RATIO = 18
-PERIODS_PER_CASE = 3
-FIRST_CASE = 2
+THRESHOLD = 3
+
+# The reference source's edges take 1.5 ns, so its 50 % points come 0.75 ns after each edge starts.
+SOURCE_MIDDLE = 0.75e-9
+
+# Each case is a run of its own: the logic starts locked in tracking in its final gear, the ring starts on
+# the first rising edge (cycle 0), and rst_n falls once and stays low. A phase case resets after the
+# falling edge of cycle 0, k / phases of a DCO period late. An edge case resets this much from ref_clk's
+# rising edge in cycle 1, as the first phase case measured it. track_mode reaches ring_enable about
+# 0.2 ns after rst_n falls, so a reset just before the edge reaches the logic before it and ring_enable
+# after it, and the ring runs a period longer.
+EDGE_OFFSETS = (-0.4e-9, -0.15e-9, -0.05e-9, 0.1e-9)
+# The codes return on the falling edge after the third rising edge past the reset, at most 3.5 periods
+# and ref_clk's delay after it. The window judged ends 3 ns after that.
+CODES_BACK = 3.5 * REFERENCE_PERIOD
+SETTLE = 3e-9
 
 # The fault is a runt from the reset, so the reset may shorten the last pulse at the load by this
 # much against the case's steady high pulse, and no pulse may be shorter than the output's duty limit
@@ -28,6 +46,13 @@ FIRST_CASE = 2
 LAST_PULSE_CUT_MAX = 10e-12
 SHORTEST_SHARE = 0.45
 STEADY_PULSES_MIN = 3
+
+# The codes must not move while the ring runs, so a DCO period between the reset and the ring's stop
+# may differ from the steady one only by the simulator's noise.
+HELD_PERIOD_CHANGE_MAX = 0.005
+RESET_CODES = (0xFF, 0, 64)
+# A tracking step the logic set on the falling edge before the reset still reaches the pins this long after it.
+TRACK_GUARD = 1e-9
 
 
 def pulse_widths(rising, falling):
@@ -56,18 +81,6 @@ def pulse_widths(rising, falling):
     return widths[starts == 1], widths[starts == 0]
 
 
-DCO_CLK_LOADS = """* gate loads of the blocks left out, as copies of their dco_clk input gates
-.subckt dco_clk_load dco_clk vdd vss
-* divider clock and retiming inverters
-xmp_divider divider_b dco_clk vdd vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 m=1
-xmn_divider divider_b dco_clk vss vss sg13_lv_nmos w=1.15u l=0.13u ng=1 m=1
-* monitor_counter synchroniser and count clock gates, lumped
-xmp_monitor monitor_b dco_clk vdd vdd sg13_lv_pmos w=2.7u l=0.13u ng=1 m=1
-xmn_monitor monitor_b dco_clk vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 m=1
-.ends dco_clk_load
-"""
-
-
 def device_count(netlist, blocks):
     """Device lines inside the named subcircuits of a netlist."""
     counts, block = {}, None
@@ -85,69 +98,104 @@ def device_count(netlist, blocks):
     return sum(counts.values())
 
 
-def write_deck(run_dir, header, netlist, vdd, phases, word, period):
-    """One deck, one case every three reference periods.
+def source_rise(cycle):
+    """50 % point of the reference source's rise in cycle `cycle`."""
+    return REFERENCE_DELAY + cycle * REFERENCE_PERIOD + SOURCE_MIDDLE
 
-    Case k enters tracking at the falling edge of period j (ring starts at the next rising
-    edge), and track_mode and out_en fall one period later plus k / phases of a DCO period.
+
+def cases(resets):
+    """Name to case times: the gate opening, the ring's start, the reset and the end of the window judged."""
+    return {name: {"enter": REFERENCE_DELAY - 2e-9, "start": REFERENCE_DELAY, "leave": reset,
+                   "end": reset + CODES_BACK + SETTLE} for name, reset in resets.items()}
+
+
+def phase_cases(phases, period):
+    return cases({f"phase{k:02d}": source_rise(0.5) + period * k / phases for k in range(phases)})
+
+
+def edge_cases(edge):
+    """Cases about ref_clk's rising edge at `edge`, named by their offset in ps."""
+    return cases({f"edge{round(offset * 1e12):+04d}ps": edge + offset for offset in EDGE_OFFSETS})
+
+
+def rising_edge(vectors, vdd, after):
+    """ref_clk's first rising edge after `after`."""
+    edges = measure.rising_edges(vectors["time"], vectors["v(ref_clk)"], vdd)
+    edges = edges[edges > after]
+    if not len(edges):
+        raise BenchError(f"no rising ref_clk edge after {after * 1e9:.1f} ns")
+    return edges[0]
+
+
+def analog(vdd, stop, loads):
+    """ref_buffer, ring_enable, dco_core and out_buffer under the name spice/tulvane.spice uses.
+
+    loads is monitor.dco_clk_loads() of the divider and monitor counter.
+    No detector or divider: fast alternates every reference period in place of the detector, and the
+    count pins read 8N, so the logic stays locked in its final gear until the reset.
     """
-    track_points, gate_points, cases = [(0, 0)], [(0, 0)], []
-    for k in range(phases):
-        j = FIRST_CASE + PERIODS_PER_CASE * k
-        enter = source_fall(j) + LOGIC_DELAY
-        leave = source_fall(j + 1) + LOGIC_DELAY + period * k / phases
-        track_points += [(enter, 1), (leave, 0)]
-        gate_points += [(enter, 1), (leave, 0)]
-        cases.append({"enter": enter, "start": source_rise(j + 1), "leave": leave,
-                      "end": source_fall(j + PERIODS_PER_CASE) + LOGIC_DELAY - 0.2e-9})
-    stop = source_rise(FIRST_CASE + PERIODS_PER_CASE * phases + 1)
+    toggles = [(monitor.source_edge(cycle) + 3e-9, cycle % 2) for cycle in range(1, int(stop / REFERENCE_PERIOD) + 2)]
+    count = 8 * RATIO
+    lines = ["* the reset bench's blocks of tulvane_analog; no divider, detector or monitor counter",
+             f".subckt tulvane_analog ref_in run track_mode\n+ {BUS_PORTS}\n"
+             f"+ n0 n1 n2 n3 n4 window count_clear out_en\n+ ref_clk fast {COUNT_PORTS}\n+ clk_out vdd vss",
+             "xref_buffer ref_in ref_clk vdd vss ref_buffer",
+             "xring_enable ref_clk run track_mode en arm clear ref_cmp vdd vss ring_enable",
+             f"xdco_core en {BUS_PORTS.replace(chr(10) + '+', '')} dco_clk vdd vss dco_core",
+             "xout_buffer dco_clk out_en clk_out vdd vss out_buffer",
+             loads[1],
+             "* detector and divider inputs",
+             "carm arm vss 5f",
+             "cclear clear vss 15f",
+             "cref_cmp ref_cmp vss 5f",
+             "* fast alternates 3 ns after each rising reference edge",
+             loopdeck.pwl("fast", "fast_source", toggles, vdd).replace(" 0 pwl(", " vss pwl(", 1),
+             "rfast fast_source fast 1k",
+             f"* every read counts {count}"]
+    lines += [f"vcount{bit} count{bit} vss {vdd * ((count >> bit) & 1):g}" for bit in range(9)]
+    lines.append(".ends tulvane_analog")
+    return loads[0] + "\n".join(lines) + "\n"
 
-    saves = ["ref_clk", "track_mode", "out_en", "en", "dco_clk", "clk_out", "xload.far"]
-    saves = [f"v({node})" for node in saves] + ["i(vvdd)"]
-    lines = [f"* Tulvane reset in tracking, {phases} phases",
-             f".include {header}",
-             f".include {netlist}",
-             f".include {ROOT / 'spice' / 'tile_clock_load.spice'}",
-             DCO_CLK_LOADS,
-             "vvdd vdd 0 {vdd}"]
-    lines += reference_driver()
-    lines += ["",
-              "xring_enable ref_clk run track_mode en arm clear ref_cmp vdd 0 ring_enable",
-              "xdco_core en band_sel0 band_sel1 band_sel2 band_sel3 band_sel4 band_sel5 band_sel6 band_sel7",
-              "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 track0 track1 track2 track3 track4 track5 track6",
-              "+ dco_clk vdd 0 dco_core",
-              "xout_buffer dco_clk out_en clk_out vdd 0 out_buffer",
-              "xload clk_out 0 tile_clock_load",
-              "",
-              "* logic input pin, bbpd and divider inputs, and the blocks not simulated here",
-              "cpin_ref_clk ref_clk 0 5f",
-              "carm arm 0 5f",
-              "cclear clear 0 15f",
-              "cref_cmp ref_cmp 0 5f",
-              "xdco_clk_load dco_clk vdd 0 dco_clk_load",
-              ""]
-    lines += level_source("run", [(0, 0)], vdd)
-    lines += level_source("track_mode", track_points, vdd)
-    lines += level_source("out_en", gate_points, vdd)
-    lines += band_fine_sources([(word >> 7, word & 0x7F)], [0.0], vdd)
-    lines += ["",
-              f".tran 5p {stop:.4e} 0 {MAX_STEP:.3e}",
-              spicebench.OPTION_LINE + " klu",
-              ".control",
-              "set num_threads=1",
-              "set filetype=binary",
-              "save " + " ".join(saves),
-              "run",
-              "write reset_in_tracking.raw " + " ".join(saves),
-              "rusage time",
-              ".endc",
-              ".end"]
-    deck = run_dir / "reset_in_tracking.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck, cases
+
+def stimulus(vdd, reset):
+    """Pins of a logic that starts locked: no write and no go, and rst_n falling at `reset` for good."""
+    lines = [line for line in monitor.quiet_stimulus(vdd) if not line.startswith("vrst_n ")]
+    return [f"vrst_n rst_n 0 pwl(0 {vdd:g} {reset - 50e-12:.5e} {vdd:g} {reset + 50e-12:.5e} 0)"] + lines
+
+
+SAVED = loopdeck.saves(top=["rst_n", "clk_out"], logic=["ref_clk", "track_mode", "out_en"], analog=["en", "dco_clk"],
+                       buses={"band_sel": 8, "fine": 7, "track": 7}) + ["v(xload.far)"]
+
+
+def run_case(name, case, run_dir, header, netlist, vdd, logic, word):
+    """One run in a folder of its own, since every ngspice start copies the kit's .spiceinit there."""
+    run_dir = Path(run_dir) / name
+    run_dir.mkdir(parents=True, exist_ok=True)
+    logic = Path(shutil.copy(logic, run_dir))
+    stop = case["end"] + 0.1e-9
+    deck = loopdeck.write_deck(
+        run_dir, name, header, netlist, logic, stimulus(vdd, case["leave"]), stop, MAX_STEP, SAVED,
+        f"Tulvane locked at N = {RATIO}, reset at {case['leave'] * 1e9:.3f} ns",
+        analog=analog(vdd, stop, monitor.dco_clk_loads(netlist, ["divider", "monitor_counter"], "dco_clk_rest")))
+    raw = deck.with_suffix(".raw")
+    raw.unlink(missing_ok=True)
+    _, text, cpu = spicebench.run_ngspice(run_dir, deck.name, outputs=[raw.name])
+    track, _ = monitor.hold_start_state(text, word, tracking=True)
+    return raw, cpu, track
+
+
+def waves(vectors):
+    """The vectors under the names evaluate() and code_figures() read."""
+    renamed = {"time": vectors["time"], "v(clk_out)": vectors["v(clk_out)"], "v(xload.far)": vectors["v(xload.far)"],
+               "v(en)": vectors["v(xtulvane.xanalog.en)"], "v(dco_clk)": vectors["v(xtulvane.xanalog.dco_clk)"],
+               "v(ref_clk)": vectors["v(xtulvane.ref_clk)"]}
+    for prefix, bits in (("band_sel", 8), ("fine", 7), ("track", 7)):
+        renamed.update({f"v({prefix}{bit})": vectors[f"v(xtulvane.{prefix}{bit})"] for bit in range(bits)})
+    return renamed
 
 
 def evaluate(vectors, vdd, cases):
+    """The output gate's figures of each case: pulses at the load and at clk_out, the ring's stop."""
     time = vectors["time"]
     near, far = vectors["v(clk_out)"], vectors["v(xload.far)"]
     enable_falling = measure.falling_edges(time, vectors["v(en)"], vdd)
@@ -203,8 +251,54 @@ def evaluate(vectors, vdd, cases):
     return results
 
 
+def code_figures(vectors, vdd, case):
+    """The codes at the DCO's pins around the reset, and the DCO's period while they are held.
+
+    code_steps_running counts band_sel and fine crossings while en is high, track_steps_after_reset the
+    tracking code's crossings from TRACK_GUARD after the reset to en's fall, and code_hold_margin_ns is how
+    long after en fell any code first moved (negative when it moved first, NaN when it never did).
+    """
+    time = vectors["time"]
+    enable = vectors["v(en)"]
+    starts = measure.between(measure.rising_edges(time, enable, vdd), case["enter"], case["leave"])
+    stops = measure.between(measure.falling_edges(time, enable, vdd), case["leave"], case["end"])
+    if len(starts) != 1 or len(stops) != 1:
+        raise BenchError(f"{len(starts)} rising en edges before the reset and {len(stops)} falling after it, "
+                         "expected one of each")
+    start, stop = starts[0], stops[0]
+
+    def moves(prefix, bits, t0, t1):
+        return sorted(crossing for bit in range(bits) for direction in ("rise", "fall")
+                      for crossing in measure.between(measure.crossings(time, vectors[f"v({prefix}{bit})"], vdd / 2,
+                                                                        direction), t0, t1))
+
+    settled = case["leave"] + TRACK_GUARD
+    band_fine = moves("band_sel", 8, start, stop) + moves("fine", 7, start, stop)
+    track = moves("track", 7, settled, stop)
+    after = sorted(moves("band_sel", 8, case["leave"], case["end"]) + moves("fine", 7, case["leave"], case["end"])
+                   + moves("track", 7, settled, case["end"]))
+
+    at_end = [measure.bus_value([measure.sample_digital(time, vectors[f"v({prefix}{bit})"], vdd, case["end"])
+                                 for bit in range(bits)])[0] for prefix, bits in (("band_sel", 8), ("fine", 7),
+                                                                                  ("track", 7))]
+
+    dco = measure.rising_edges(time, vectors["v(dco_clk)"], vdd)
+    steady = 1 / measure.frequency(measure.between(dco, start + 3e-9, case["leave"]))
+    held = measure.between(dco, case["leave"], stop)
+    if len(held) < 2:
+        raise BenchError(f"only {len(held)} dco_clk edges between the reset and en's fall")
+    change = np.abs(measure.periods(held) - steady).max() / steady
+
+    return {"code_steps_running": len(band_fine), "track_steps_after_reset": len(track),
+            "code_hold_margin_ns": (after[0] - stop) * 1e9 if after else float("nan"),
+            "codes_at_end": tuple(int(code) for code in at_end),
+            "held_period_change_pct": 100 * change,
+            "en_after_reset_ns": (stop - case["leave"]) * 1e9}
+
+
 def judge(index, figures):
-    """Failures of one case: a runt, a last pulse cut by the reset, a pulse under the duty limit."""
+    """Failures of one case: a runt, a last pulse cut by the reset, a pulse under the duty limit, a code
+    that moved while the ring ran, and codes that never went back to their reset values."""
     failures = []
     shortest = min(figures["load_high_min_ps"], figures["load_low_min_ps"])
     if shortest < SHORTEST_SHARE * figures["period_ps"]:
@@ -220,7 +314,46 @@ def judge(index, figures):
         failures.append(f"case {index}: the ring stopped before the gate closed")
     if not figures["load_ends_low"] or not figures["clk_out_ends_low"]:
         failures.append(f"case {index}: the load is not parked low after the gate closed")
+    if "code_steps_running" not in figures:
+        return failures
+    if figures["code_steps_running"] or figures["track_steps_after_reset"]:
+        failures.append(f"case {index}: {figures['code_steps_running']} band or fine steps while the ring ran, "
+                        f"{figures['track_steps_after_reset']} tracking steps after the reset")
+    if not figures["code_hold_margin_ns"] > 0:
+        failures.append(f"case {index}: the codes moved {figures['code_hold_margin_ns']:.2f} ns after en fell")
+    if figures["codes_at_end"] != RESET_CODES:
+        failures.append(f"case {index}: codes {figures['codes_at_end']} after the ring stopped, not {RESET_CODES}")
+    if figures["held_period_change_pct"] > 100 * HELD_PERIOD_CHANGE_MAX:
+        failures.append(f"case {index}: a DCO period {figures['held_period_change_pct']:.2f} % off the steady one "
+                        "between the reset and the ring's stop")
     return failures
+
+
+def summary(results):
+    """The bench's figures over every case: the worst of each, and totals."""
+    def worst(name, pick=min):
+        return pick(figures[name] for figures in results)
+
+    return {"load_high_min_ps": worst("load_high_min_ps"),
+            "load_low_min_ps": worst("load_low_min_ps"),
+            "load_pulse_min_ps": min(worst("load_high_min_ps"), worst("load_low_min_ps")),
+            "load_pulse_min_pct": worst("load_pulse_min_pct"),
+            "load_last_cut_max_ps": worst("load_last_cut_ps", max),
+            "clk_out_last_cut_max_ps": worst("clk_out_last_cut_ps", max),
+            "clk_out_pulse_min_ps": min(worst("clk_out_high_min_ps"), worst("clk_out_low_min_ps")),
+            "load_truncation_max_ps": worst("load_truncation_ps", max),
+            "clk_out_truncation_max_ps": worst("clk_out_truncation_ps", max),
+            "load_duty_pct": np.mean([figures["load_duty_pct"] for figures in results]),
+            "dco_clk_duty_pct": np.mean([figures["dco_clk_duty_pct"] for figures in results]),
+            "half_period_ps": worst("steady_high_ps"),
+            "runts": sum(figures["load_runts"] + figures["clk_out_runts"] for figures in results),
+            "ring_stop_after_gate_min_ns": worst("ring_stop_after_gate_ns"),
+            "dco_mhz": np.mean([figures["dco_mhz"] for figures in results]),
+            "code_steps_running": sum(figures["code_steps_running"] for figures in results),
+            "track_steps_after_reset": sum(figures["track_steps_after_reset"] for figures in results),
+            "code_hold_margin_min_ns": worst("code_hold_margin_ns"),
+            "held_period_change_max_pct": worst("held_period_change_pct", max),
+            "en_after_reset_max_ns": worst("en_after_reset_ns", max)}
 
 
 def main():
@@ -229,61 +362,79 @@ def main():
     parser.add_argument("--phases", type=int, default=20)
     parser.add_argument("--corner", choices=sorted(CORNERS), default="typical",
                         help="outside signoff only; signoff gives its own corner")
+    parser.add_argument("--word", type=lambda text: int(text, 0), default=None,
+                        help="search word {band, fine}; without it a search of the DCO alone finds it")
+    parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args()
 
     run_dir = spicebench.run_folder("reset_in_tracking", arguments.run_dir)
-    header, netlist, vdd = spicebench.setup(run_dir, arguments.corner, BLOCKS)
+    header, netlist, vdd = spicebench.setup(run_dir, arguments.corner, NETLIST_BLOCKS)
     print(f"device_count = {device_count(netlist, BLOCKS)}")
+    before = spicebench.children_cpu()
 
-    # The search ends on the slowest word still at or above 900 MHz. The next one, just below, runs the
-    # ring at the top of the tracking range at N = 18.
+    # The logic starts locked in tracking at the word a search finds, with the DCO's frequency at the
+    # tracking code's mid-scale and 16 above it for the wrapper's phase model.
     table = loopdeck.band_table(run_dir)
-    word, _ = monitor.dco_search(run_dir, header, netlist, vdd, table, RATIO, MAX_STEP)
-    word += 1
+    word = arguments.word
+    if word is None:
+        word, _ = dco_search(run_dir, header, netlist, vdd, table, RATIO, MAX_STEP)
+    if not 0 < word < 0x3FF:
+        raise BenchError(f"word {word} outside the search word's range")
     select = {band: code for code, band in table.items()}
-    frequency = monitor.dco_trial(run_dir, header, netlist, vdd, select, word, RATIO / REFERENCE_PERIOD, MAX_STEP)
-    print(f"# word {word:010b} (band {word >> 7}, fine {word & 0x7F}), {frequency / 1e6:.2f} MHz")
-    deck, cases = write_deck(run_dir, header, netlist, vdd, arguments.phases, word, 1 / frequency)
-    (run_dir / "reset_in_tracking.raw").unlink(missing_ok=True)
-    _, _, cpu = spicebench.run_ngspice(run_dir, deck.name, outputs=["reset_in_tracking.raw"])
-    vectors = spicebench.read_raw(run_dir / "reset_in_tracking.raw")
-    results = evaluate(vectors, vdd, cases)
+    target = RATIO / REFERENCE_PERIOD
+    frequencies = [dco_trial(run_dir, header, netlist, vdd, select, word, target, MAX_STEP, track)
+                   for track in (TRACK_MID, TRACK_MID + 16)]
+    print(f"# word {word:010b} (band {word >> 7}, fine {word & 0x7F}): {frequencies[0] / 1e6:.2f} MHz at track 64, "
+          f"{frequencies[1] / 1e6:.2f} MHz at 80")
+    logic = monitor.compile_hold_start(run_dir, word, *frequencies, tracking=True, ratio=RATIO, threshold=THRESHOLD)
 
-    failures = []
-    print("# case  phase  dco_mhz  load_high_min_ps  load_low_min_ps  load_pulse_min_pct  load_last_cut_ps"
-          "  clk_out_high_min_ps  clk_out_low_min_ps  runts  ring_stop_after_gate_ns")
-    for index, figures in enumerate(results):
+    # the phase cases, then the edge cases about the rising edge that the first of them shows
+    if arguments.phases < 1:
+        raise BenchError("at least one phase case is needed to place the edge cases")
+    every = phase_cases(arguments.phases, 1 / target)
+    with ProcessPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        runs = {name: pool.submit(run_case, name, case, run_dir, header, netlist, vdd, logic, word)
+                for name, case in every.items()}
+        finished = {name: run.result() for name, run in runs.items()}
+        vectors = waves(spicebench.read_raw(finished["phase00"][0]))
+        edge = rising_edge(vectors, vdd, REFERENCE_DELAY + REFERENCE_PERIOD / 2)
+        print(f"# ref_clk rises at {edge * 1e9:.3f} ns in cycle 1")
+        edges = edge_cases(edge)
+        runs = {name: pool.submit(run_case, name, case, run_dir, header, netlist, vdd, logic, word)
+                for name, case in edges.items()}
+        finished.update({name: run.result() for name, run in runs.items()})
+        every.update(edges)
+    names = list(every)
+
+    results, failures, deck_cpu = [], [], 0.0
+    print("# case          reset_ns  phase  dco_mhz  load_pulse_min_pct  load_last_cut_ps  runts  "
+          "ring_stop_after_gate_ns  en_after_reset_ns  code_steps  track_steps  code_hold_margin_ns  "
+          "held_period_change_pct  held_track")
+    for index, name in enumerate(names):
+        raw, cpu, held_track = finished[name]
+        deck_cpu += cpu
+        vectors = waves(spicebench.read_raw(raw))
+        figures = evaluate(vectors, vdd, [every[name]])[0]
+        figures.update(code_figures(vectors, vdd, every[name]))
         runts = figures["load_runts"] + figures["clk_out_runts"]
-        print(f"# {index:4d}  {figures['phase']:5.2f}  {figures['dco_mhz']:7.2f}  {figures['load_high_min_ps']:7.1f}"
-              f"  {figures['load_low_min_ps']:7.1f}  {figures['load_pulse_min_pct']:6.2f}"
-              f"  {figures['load_last_cut_ps']:6.2f}"
-              f"  {figures['clk_out_high_min_ps']:7.1f}  {figures['clk_out_low_min_ps']:7.1f}  {runts}"
-              f"  {figures['ring_stop_after_gate_ns']:6.2f}")
-        for name in ("phase", "load_high_min_ps", "load_low_min_ps", "load_pulse_min_pct", "load_last_cut_ps",
-                     "clk_out_last_cut_ps", "load_truncation_ps", "clk_out_high_min_ps", "clk_out_low_min_ps",
-                     "ring_stop_after_gate_ns", "last_dco_edge_after_gate_ns"):
-            print(f"case{index}_{name} = {figures[name]:.4g}")
-        failures += judge(index, figures)
+        print(f"# {name:12s}  {every[name]['leave'] * 1e9:8.3f}  {figures['phase']:5.2f}  {figures['dco_mhz']:7.2f}"
+              f"  {figures['load_pulse_min_pct']:6.2f}  {figures['load_last_cut_ps']:6.2f}  {runts}"
+              f"  {figures['ring_stop_after_gate_ns']:6.2f}  {figures['en_after_reset_ns']:6.2f}"
+              f"  {figures['code_steps_running']}  {figures['track_steps_after_reset']}"
+              f"  {figures['code_hold_margin_ns']:6.2f}  {figures['held_period_change_pct']:6.3f}  {held_track}")
+        for figure in ("phase", "load_high_min_ps", "load_low_min_ps", "load_pulse_min_pct", "load_last_cut_ps",
+                       "clk_out_last_cut_ps", "load_truncation_ps", "clk_out_high_min_ps", "clk_out_low_min_ps",
+                       "ring_stop_after_gate_ns", "last_dco_edge_after_gate_ns", "en_after_reset_ns",
+                       "code_hold_margin_ns", "held_period_change_pct"):
+            print(f"{name}_{figure} = {figures[figure]:.4g}")
+        results.append(figures)
+        failures += judge(f"{index} ({name})", figures)
 
-    def worst(name, pick=min):
-        return pick(figures[name] for figures in results)
-
-    print(f"load_high_min_ps = {worst('load_high_min_ps'):.4g}")
-    print(f"load_low_min_ps = {worst('load_low_min_ps'):.4g}")
-    print(f"load_pulse_min_ps = {min(worst('load_high_min_ps'), worst('load_low_min_ps')):.4g}")
-    print(f"load_pulse_min_pct = {worst('load_pulse_min_pct'):.4g}")
-    print(f"load_last_cut_max_ps = {worst('load_last_cut_ps', max):.4g}")
-    print(f"clk_out_last_cut_max_ps = {worst('clk_out_last_cut_ps', max):.4g}")
-    print(f"clk_out_pulse_min_ps = {min(worst('clk_out_high_min_ps'), worst('clk_out_low_min_ps')):.4g}")
-    print(f"load_truncation_max_ps = {worst('load_truncation_ps', max):.4g}")
-    print(f"clk_out_truncation_max_ps = {worst('clk_out_truncation_ps', max):.4g}")
-    print(f"load_duty_pct = {np.mean([f['load_duty_pct'] for f in results]):.4g}")
-    print(f"dco_clk_duty_pct = {np.mean([f['dco_clk_duty_pct'] for f in results]):.4g}")
-    print(f"half_period_ps = {worst('steady_high_ps'):.4g}")
-    print(f"runts = {sum(f['load_runts'] + f['clk_out_runts'] for f in results)}")
-    print(f"ring_stop_after_gate_min_ns = {worst('ring_stop_after_gate_ns'):.4g}")
-    print(f"dco_mhz = {np.mean([f['dco_mhz'] for f in results]):.6g}")
-    print(f"cpu_seconds = {cpu:.1f}")
+    for figure, value in summary(results).items():
+        print(f"{figure} = {value:.6g}" if figure == "dco_mhz" else f"{figure} = {value:.4g}")
+    print(f"cases = {len(results)}")
+    print(f"deck_cpu_seconds = {deck_cpu:.1f}")
+    print(f"cpu_seconds = {spicebench.children_cpu() - before:.1f}")
     for failure in failures:
         print(f"FAIL {failure}", file=sys.stderr)
     print(f"failures = {len(failures)}")

@@ -771,3 +771,46 @@ then failed because the bench sampled the count of the window before the ring st
 counter was still switching. Windows that close before the first judged window are now left out.
 ngspice reports a stop on the flag as "simulation interrupted", which the shared runner treats as a
 failure, so the monitor bench accepts that line only together with the stop condition's own line.
+
+Codes cleared under a running ring by a reset
+---------------------------------------------
+
+A reset cleared ``code_map`` at once, so the ring got band 0 and fine code 0 while ``ring_enable``
+kept ``en`` high up to the second rising edge after ``track_mode`` fell (DR34). The logic benches
+stopped checking during reset and the reset-in-tracking bench drove one fixed word, so nothing saw
+the ring run one to two periods at code 0. With the former ``code_map`` on a copy, the reset bench
+with the logic in d_cosim reads the DCO's period 42.7 % short after the reset, about 1.57 GHz at
+typical.
+
+``code_map`` now has no reset of its own and loads only while ``codes_hold`` is low. The hold is
+high while the sequencer is idle, a state that only a reset enters, and any of the last three
+rising edges found ``run`` or ``track_mode`` high. While the rest of the logic is in reset the
+search word is 0 and the tracking code 64, so the codes take those values on the falling edge after
+the third idle edge, 10 ns or more after the ring has stopped. Two edges would be enough if the
+logic and ``ring_enable`` always saw a reset on the same edge, but ``track_mode`` reaches
+``ring_enable`` about 0.2 ns after ``rst_n`` falls. In the reset bench a reset 0.4 ns before a
+rising edge was seen by the logic on that edge and by ``ring_enable`` only on the next one, and the
+ring ran 40.8 ns after the reset instead of about 31.
+
+The record of ring activity samples ``rst_n`` along with ``run`` and ``track_mode``, so a power-up
+reset fills it with zeros in three rising edges. The codes are unknown until the falling edge after
+those, so the reset test checks them late in its reset, and a power-up reset must span three rising
+reference edges for the codes to be known when it ends. The loop decks release ``rst_n`` after one
+rising edge, and there the code lines rest at 0 V for the first 56.6 ns with the ring stopped,
+where they used to sit at their reset levels from the start. Every other logic output switches at
+the same picosecond as before, in a start-up deck with ``ref_buffer`` alone and the loop decks'
+stimulus, run with both versions of the logic.
+
+The behavioural bench's jitter cases on one seed
+------------------------------------------------
+
+``tests/logic/tulvane_ctrl_tb.sv`` draws the DCO's period jitter from one seed, one draw a DCO
+period, so a change in how long the ring runs in one case moves every later draw. With the codes
+held through a reset and the bench's DCO following the held codes, seed 7 failed one phase bound:
+a peak of 113 ps after the relock from 18 to 9 with 2 ps of jitter (band from the search word,
+fine as applied), or a 10-period mean of 60.3 ps in the residual case at N = 9 (band and fine as
+applied). Over seeds 1 to 16 the bench fails a bound at five seeds before the change (peaks of 103
+to 114 ps) and at four to six after it, so the 2 ps cases pass or fail by their draw. The bench's
+DCO now takes band and fine from the search word, which differs from the applied codes only while a
+reset holds them, and it gives the same pass or fail as before the change at all 16 seeds. The
+margin of the phase bounds under 2 ps of jitter is open.

@@ -110,10 +110,11 @@ stands on the pending list in ``signoff/pending``.
      - ``ring_enable`` drops ``en`` only on the second rising edge after ``track_mode`` falls.
      - ``benches/reset_in_tracking.py --corner C``, reset at 20 phases during tracking. The fault is a
        runt from the reset, so each case must lose at most 10 ps of its last pulse to the reset and
-       show no pulse at the load under 45 % of the period, the output's duty limit. At typical, slow
-       and fast the reset cut the last pulse by at most 0.51, 0.53 and 0.34 ps, and the shortest
-       pulse was 49.9, 48.1 and 48.6 % of the period (schematic). The DCO's own duty (50.0, 48.6 and
-       50.9 %) is printed beside it.
+       show no pulse at the load under 45 % of the period, the output's duty limit. The bench now
+       resets the logic in d_cosim (DR34), and at typical the reset cut the last pulse by at most
+       0.45 ps and the shortest pulse was 49.4 % of the period, with the DCO's own duty at 49.6 %
+       (schematic). Slow and fast read 0.53 and 0.34 ps and 48.1 and 48.6 % in the bench's former
+       form, with one fixed word and ``track_mode`` and ``out_en`` from sources, and were not rerun.
    * - R1
      - With ``en`` high for exactly one period, the deciding edge of a code less than one stage
        delay fast never passed the ring's NAND, so the search misjudged it.
@@ -385,8 +386,21 @@ budget.
      - A reset during tracking applies code 0 to a running ring for one to two periods, and every
        check is off during reset.
      - serious
-     - Band, fine and track held until ``en`` has fallen; checks kept on through reset.
-     - cocotb reset mid-tracking with the invariants on. Not built yet (the logic's repairs).
+     - Band, fine and track held until ``en`` has fallen: ``code_map`` has no reset of its own and
+       loads only once three rising edges after a reset have found the ring idle. Checks kept on
+       through reset.
+     - The cocotb case ``reset_pulse_in_tracking`` resets a locked loop 300 ps before and 100 ps
+       after each reference edge, for 1 ns and for three periods, with ``ring_enable`` seeing
+       ``track_mode`` 500 ps late, and the band checks of the cocotb harness and
+       ``tests/logic/tulvane_ctrl_tb.sv`` now run through every reset. ``python3 benches/logic.py``
+       reads no failure and no violation, and the planted faults ``logic_codes_not_held`` (codes
+       cleared on the reset's first falling edge) and ``logic_codes_held_two_edges`` are counted.
+       The model replays two resets in tracking bit for bit with the RTL. ``python3
+       benches/reset_in_tracking.py --corner typical`` drives the codes from the RTL in d_cosim
+       through 24 resets: no code step while the ring ran, the codes moved 9.6 ns or more after
+       ``en`` fell, and the DCO period stayed within 0.06 % (schematic). The former ``code_map`` on
+       a copy read 5 code steps in each of 6 resets, codes moving 31 to 41 ns before ``en`` fell
+       and the period 42.7 % short. Slow and fast not run.
    * - DR35
      - Auto-relock latches the ratio on every start, so a written ratio without a go is taken by a
        relock.

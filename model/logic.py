@@ -35,7 +35,8 @@ def clamp(value):
 
 
 class Controller:
-    """Register state of tulvane_ctrl after reset. falling() and rising() apply one clock edge."""
+    """Register state of tulvane_ctrl after reset. falling() and rising() apply one clock edge, and
+    reset() and release() move rst_n between edges."""
 
     def __init__(self, ratio=18, threshold=3, auto_relock=False, out_enable=True, warm=False, warm_word=0):
         # registers of ctrl_regs
@@ -93,9 +94,14 @@ class Controller:
         self.lost = False
         self.out_en = False
 
-        # code_map
+        # code_map, and the ring's activity at the last three rising edges
         self.code_word = 0
         self.track = 64
+        self.ring_busy = [False, False, False]
+
+        # rst_n and its synchroniser
+        self.rst_n = True
+        self.reset_sync = [True, True]
 
         # edge strobes of the last falling edge, for traces
         self.start = False
@@ -103,11 +109,30 @@ class Controller:
         self.load = False
         self.read = False
 
+    def reset(self):
+        """rst_n falls: every register to its reset value but the codes and the ring's activity."""
+        kept = self.code_word, self.track, self.ring_busy
+        self.__init__(ratio=18, threshold=3, auto_relock=False, out_enable=False)
+        self.code_word, self.track, self.ring_busy = kept
+        self.rst_n = False
+        self.reset_sync = [False, False]
+
+    def release(self):
+        """rst_n rises; the registers leave reset on the second rising edge after."""
+        self.rst_n = True
+
+    @property
+    def in_reset(self):
+        return not self.reset_sync[1]
+
     def go(self):
-        self.go_toggle ^= 1
+        if not self.in_reset:
+            self.go_toggle ^= 1
 
     def write(self, address, data):
         """A register write as ctrl_regs takes it on a rising edge."""
+        if self.in_reset:
+            return
         if address == CTRL:
             self.out_enable = bool(data & 1)
             self.auto_relock = bool(data & 2)
@@ -136,6 +161,15 @@ class Controller:
     def falling(self, fast, count):
         """One falling reference edge, with the detector's fast and the monitor counter's count."""
         fast = bool(fast)
+
+        # After a reset the codes stay until three rising edges have found the ring idle. In reset the
+        # rest of the registers stand still and the codes load the search's and filter's reset values.
+        codes_held = self.state == IDLE and any(self.ring_busy)
+        if self.in_reset:
+            if not codes_held:
+                self.code_word, self.track = self.word, 64
+            self.start = self.sample = self.load = self.read = False
+            return self
 
         # search, combinational
         last_trial = self.trial == 0
@@ -334,17 +368,25 @@ class Controller:
             self.lost = True
 
         # code registers
-        self.code_word = word_next
-        self.track = track_next
+        if not codes_held:
+            self.code_word = word_next
+            self.track = track_next
 
         self.start, self.sample, self.load, self.read = start, sample, load, read
         return self
 
     def rising(self):
-        """One rising reference edge: hold's clear, the go synchroniser's first flop and the monitor's window sequence.
+        """One rising reference edge: the ring's activity and the reset synchroniser, then hold's clear, the go
+        synchroniser's first flop and the monitor's window sequence.
 
         Returns (opened, closed).
         """
+        self.ring_busy = [self.rst_n and (self.run or self.track_mode)] + self.ring_busy[:2]
+        released = self.reset_sync[1]
+        self.reset_sync = [True, self.reset_sync[0]] if self.rst_n else [False, False]
+        if not released:
+            return False, False
+
         was_open = self.window
         self.go_capture = self.go_toggle
         if self.state in (HOLD, SEARCH, WARM):

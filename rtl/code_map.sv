@@ -4,9 +4,14 @@
 // ring's band paths b to 7, so band 0 uses every path. It is decoded before
 // the flops so that every code line is a flop output and settles without a
 // decode glitch.
+//
+// The registers have no reset of their own. While the rest of the logic is in
+// reset, word_next and track_next carry the reset codes (band 0, fine 0,
+// track 64), and they load once hold has dropped, that is once the ring has
+// stopped. At power-up the codes are unknown until then.
 module code_map (
     input  logic       clk,
-    input  logic       rst_n,
+    input  logic       hold,
 
     input  logic [9:0] word_next,
     input  logic [6:0] track_next,
@@ -26,12 +31,8 @@ module code_map (
             band_decoded[path] = path >= band;
     end
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            band_sel <= 8'b1111_1111;
-            fine     <= 7'd0;
-            track    <= 7'd64;
-        end else begin
+    always_ff @(negedge clk) begin
+        if (!hold) begin
             band_sel <= band_decoded;
             fine     <= word_next[6:0];
             track    <= track_next;

@@ -28,8 +28,12 @@ module tulvane_ctrl (
     output logic        mon_flag
 );
 
+    localparam logic [2:0] IDLE = 3'd0;
+
     logic [1:0] reset_sync;
     logic       rst_sync_n;
+    logic [2:0] ring_busy;
+    logic       codes_hold;
 
     logic        out_enable, auto_relock, warm, hold, hold_clear, freeze;
     logic [4:0]  ratio;
@@ -115,8 +119,22 @@ module tulvane_ctrl (
         .lock, .lock_next, .lock_drop, .out_en
     );
 
+    // Ring activity at the last three rising edges, with no reset of its own.
+    // rst_n is sampled too, so that a power-up reset clears the record in
+    // three edges whatever run and track_mode start at. A first flop caught by
+    // rst_n's edge is safe either way, since the third edge covers a late 0.
+    always_ff @(posedge ref_clk)
+        ring_busy <= {ring_busy[1:0], rst_n && (run || track_mode)};
+
+    // A reset drops run and track_mode at once, but ring_enable runs the ring
+    // on until the second rising edge after it sees them fall, one edge later
+    // if the fall reaches it just after an edge. So the codes stay as they are
+    // until three rising edges have found the ring idle. Only a reset enters
+    // IDLE, so the hold never acts outside one.
+    assign codes_hold = (state == IDLE) && (ring_busy != 3'b000);
+
     code_map codes (
-        .clk(ref_clk), .rst_n(rst_sync_n),
+        .clk(ref_clk), .hold(codes_hold),
         .word_next, .track_next,
         .band_sel, .fine, .track
     );

@@ -14,7 +14,11 @@ import logic  # noqa: E402
 # each invariant check against a logic that breaks it, on a few cases
 BROKEN = [("logic_lock_ignores_flag.patch", "lock_with_flag_violations", "flag_while_locked"),
           ("logic_kept_bit_cleared.patch", "kept_bit_cleared_violations", "cold_start/ratio=9$"),
-          ("logic_trial_before_stop.patch", "code_outside_band_violations", "relock/first=9")]
+          ("logic_trial_before_stop.patch", "code_outside_band_violations", "relock/first=9"),
+          ("logic_codes_not_held.patch", "code_outside_band_violations",
+           "reset_pulse_in_tracking/place_ps=100/width_ps=1000$"),
+          ("logic_codes_held_two_edges.patch", "code_outside_band_violations",
+           "reset_pulse_in_tracking/place_ps=19700/width_ps=1000$")]
 
 RESULTS = """<testsuites><testsuite name="all">
 <testcase classname="closed_loop" name="cold_start/ratio=9" time="1"/>

@@ -18,9 +18,10 @@ from model.plant import Plant  # noqa: E402
 
 TABLE = ROOT / "tests" / "cases" / "dco_table_typical.json"
 
-# Replays one stimulus row per reference period: the register write on its rising edge, a go strobe
-# inside it, and fast and count as the model gave them to the falling edge. Prints the registers after
-# every falling edge.
+# Replays one stimulus row per reference period: rst_n and the register write from just after the
+# falling edge before it, a go strobe inside it, and fast and count as the model gave them to the
+# falling edge. Prints the registers after every falling edge, with the word that band_sel and fine
+# apply (band_sel is a thermometer code).
 BENCH = r"""
 `timescale 1ns/1ps
 module replay_tb;
@@ -37,7 +38,7 @@ module replay_tb;
 
     always #10 ref_clk = ~ref_clk;
 
-    integer file, rows, k, row_fast, row_count, row_go, row_we, row_addr, row_data, code;
+    integer file, rows, k, row_fast, row_count, row_go, row_we, row_addr, row_data, row_reset, code;
     initial begin
         file = $fopen("stimulus.txt", "r");
         code = $fscanf(file, "%d\n", rows);
@@ -46,7 +47,9 @@ module replay_tb;
         repeat (4) @(posedge ref_clk);
         #1;
         for (k = 0; k < rows; k++) begin
-            code = $fscanf(file, "%d %d %d %d %d %d\n", row_fast, row_count, row_go, row_we, row_addr, row_data);
+            code = $fscanf(file, "%d %d %d %d %d %d %d\n", row_fast, row_count, row_go, row_we, row_addr, row_data,
+                           row_reset);
+            rst_n = !row_reset[0];
             cfg_we = row_we[0];
             cfg_addr = row_addr[2:0];
             cfg_wdata = row_data[15:0];
@@ -65,8 +68,8 @@ module replay_tb;
                 join_none
             @(negedge ref_clk);
             #1;
-            $display("ROW %0d %0d %0d %0d %0d %0d %0d %0d", k, dut.state, dut.word, track, dut.gear,
-                     lock, mon_flag, dut.cal_fail);
+            $display("ROW %0d %0d %0d %0d %0d %0d %0d %0d", k, dut.state, (8 - $countones(band_sel)) * 128 + fine,
+                     track, dut.gear, lock, mon_flag, dut.cal_fail);
         end
         $finish;
     end
@@ -123,7 +126,7 @@ def scenario(table, jitter_ps=0.0):
         # through the acquisition at N = 9
         loop.step(150e-12 if 60 <= period < 80 or 110 <= period < 140 else 0.0)
         rows.append((int(loop.trace["fast"][-1]), loop.trace["count"][-1], gos.get(period, 0.0),
-                     int(period in writes), address, data))
+                     int(period in writes), address, data, 0))
     return loop, rows
 
 
@@ -140,7 +143,38 @@ def final_gear_step(table):
             loop.go(at=0.25)
         loop.step(150e-12 if period >= 330 else 0.0)
         rows.append((int(loop.trace["fast"][-1]), loop.trace["count"][-1], 5.0 if period == 8 else 0.0,
-                     int(period in writes), address, data))
+                     int(period in writes), address, data, 0))
+    return loop, rows
+
+
+# resets while tracking, one period and three long, each from just after a falling edge
+RESETS = {100: 1, 200: 3}
+
+
+def resets_in_tracking(table):
+    """A cold start at N = 18, then the resets of RESETS, each followed by the writes and a go."""
+    loop = Loop(Plant(table, 18, -26e-12))
+    writes = {3: (logic.CTRL, 0b0001), 4: (logic.RATIO, 18)}
+    gos = {8: 5.0}
+    for start, length in RESETS.items():
+        writes[start + length + 3] = (logic.CTRL, 0b0001)
+        writes[start + length + 4] = (logic.RATIO, 18)
+        gos[start + length + 8] = 5.0
+    rows = []
+    for period in range(300):
+        in_reset = any(start <= period < start + length for start, length in RESETS.items())
+        if in_reset and loop.logic.rst_n:
+            loop.logic.reset()
+        elif not in_reset and not loop.logic.rst_n:
+            loop.logic.release()
+        address, data = writes.get(period, (0, 0))
+        if period in writes:
+            loop.logic.write(address, data)
+        if period in gos:
+            loop.go(at=gos[period] / 20.0)
+        loop.step()
+        rows.append((int(loop.trace["fast"][-1]), loop.trace["count"][-1], gos.get(period, 0.0),
+                     int(period in writes), address, data, int(in_reset)))
     return loop, rows
 
 
@@ -150,8 +184,8 @@ def replay_in_rtl(tmp_path, loop, rows):
     (tmp_path / "replay_tb.sv").write_text(BENCH)
     with open(tmp_path / "stimulus.txt", "w") as handle:
         handle.write(f"{len(rows)}\n")
-        for fast, count, go, write, address, data in rows:
-            handle.write(f"{fast} {count} {int(round(go * 100))} {write} {address} {data}\n")
+        for fast, count, go, write, address, data, reset in rows:
+            handle.write(f"{fast} {count} {int(round(go * 100))} {write} {address} {data} {reset}\n")
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     subprocess.run(["iverilog", "-g2012", "-s", "replay_tb", "-o", "replay.vvp", "replay_tb.sv", *sources],
                    cwd=tmp_path, check=True)
@@ -186,4 +220,21 @@ def test_final_gear_steps_up_as_in_rtl(tmp_path):
     gear = loop.arrays()["gear"]
     assert np.all(gear[300:330] == logic.GEARS - 1), "the loop is not in its final gear before the step"
     assert np.any(gear[330:] == logic.GEARS - 2), "the final gear never stepped up after the step"
+    replay_in_rtl(tmp_path, loop, rows)
+
+
+def test_codes_held_through_a_reset_as_in_rtl(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is needed and missing"
+    loop, rows = resets_in_tracking(DcoTable.load(TABLE))
+    trace = loop.arrays()
+    for start in RESETS:
+        # the ring runs until the second rising edge of the reset, and the codes change a period later
+        before = (trace["word"][start - 1], trace["track"][start - 1])
+        assert trace["state"][start - 1] == logic.TRACK and trace["lock"][start - 1]
+        assert trace["state"][start] == logic.IDLE
+        held = [(trace["word"][row], trace["track"][row]) for row in (start, start + 1)]
+        assert held == [before, before], f"codes {held} after the reset at {start}, {before} before"
+        assert (trace["word"][start + 2], trace["track"][start + 2]) == (0, 64)
+        assert before != (0, 64)
+    assert trace["lock"][-1], "no lock after the last reset"
     replay_in_rtl(tmp_path, loop, rows)

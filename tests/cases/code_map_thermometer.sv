@@ -3,7 +3,7 @@
 // Test input: code_map with band b driven as b zeros from the MSB of band_sel, the rest ones.
 module code_map (
     input  logic       clk,
-    input  logic       rst_n,
+    input  logic       hold,
     input  logic [9:0] word_next,
     input  logic [6:0] track_next,
     output logic [7:0] band_sel,
@@ -11,12 +11,8 @@ module code_map (
     output logic [6:0] track
 );
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            band_sel <= 8'hff;
-            fine     <= 7'd0;
-            track    <= 7'd64;
-        end else begin
+    always_ff @(negedge clk) begin
+        if (!hold) begin
             band_sel <= 8'hff >> word_next[9:7];
             fine     <= word_next[6:0];
             track    <= track_next;

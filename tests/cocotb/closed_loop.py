@@ -600,3 +600,64 @@ async def reference_step_in_window(dut, ratio, direction, point):
     error = bits(dut.cfg_rdata) - 8 * ratio
     case.check(error < 0 if direction == "up" else error > 0, f"flagged count {error:+d} from 8N")
     case.finish()
+
+
+# A reset while locked in tracking, 300 ps before and 100 ps after each reference edge, as a 1 ns
+# pulse and three periods long. ring_enable sees track_mode 500 ps late here, so a reset just before
+# a rising edge leaves the ring running one period longer than the logic can tell.
+ENABLE_DELAY_PS = 500
+RESET_PLACES_PS = [PERIOD_PS - 300, 100, PERIOD_PS // 2 - 300, PERIOD_PS // 2 + 100]
+RESET_CODES = (0xFF, 0, 64)
+
+
+def codes(dut):
+    return bits(dut.band_sel), bits(dut.fine), bits(dut.track)
+
+
+async def codes_while_running(loop, before):
+    """Falling edges on which the ring still ran after the reset, and those with other codes than before."""
+    running = changed = 0
+    while True:
+        await FallingEdge(loop.dut.ref_clk)
+        await Timer(1, unit="ns")
+        if not (loop.free or bits(loop.dut.track_mode)):
+            return running, changed
+        running += 1
+        changed += codes(loop.dut) != before
+
+
+@cocotb.test()
+@cocotb.parametrize(place_ps=RESET_PLACES_PS, width_ps=[1000, 3 * PERIOD_PS])
+async def reset_pulse_in_tracking(dut, place_ps, width_ps):
+    ratio = 18
+    name = f"reset_pulse_in_tracking_{place_ps}ps_{width_ps}ps"
+    plant = plants.factory(plants.typical_table())(ratio)
+    loop = Loop(plant, dut, enable_delay_ps=ENABLE_DELAY_PS)
+    case = Case(loop, name)
+    await loop.begin()
+    await loop.write(ADDR_CTRL, OUT_EN)
+    await loop.write(ADDR_RATIO, ratio)
+    await lock_at(loop, case, ratio, "first lock")
+    await loop.periods(10)
+
+    await RisingEdge(dut.ref_clk)
+    await Timer(place_ps, unit="ps")
+    before = codes(dut)
+    dut.rst_n.value = 0
+    watcher = cocotb.start_soon(codes_while_running(loop, before))
+    await Timer(width_ps, unit="ps")
+    dut.rst_n.value = 1
+    running, changed = await watcher
+    dut._log.info("figure %s_running_periods = %d", name, running)
+    case.check(running >= 1, f"the ring ran on for {running} falling edges after the reset")
+    case.check(changed == 0, f"codes {before} held while the ring ran ({changed} edges with others)")
+    cleared = await loop.wait_for(lambda: codes(dut) == RESET_CODES, 6)
+    case.check(cleared is not None, f"codes at their reset values {cleared} periods after the ring stopped")
+
+    # the registers take writes two rising edges after the reset ends
+    await loop.periods(3)
+    await loop.write(ADDR_CTRL, OUT_EN)
+    await loop.write(ADDR_RATIO, ratio)
+    await lock_at(loop, case, ratio, "go after the reset")
+    await check_locked_count(loop, case, ratio, "after the reset", 30)
+    case.finish()

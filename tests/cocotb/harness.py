@@ -6,7 +6,7 @@ from collections import Counter
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
 from plants import dco_edges
@@ -35,15 +35,19 @@ class Loop:
     its count 1 ns after the rising edge that closes the window. The RTL's
     decision-to-code latency is half a period; latency "one" makes the DCO
     take each tracking code on the rising edge after the logic sets it.
+    With enable_delay_ps, ring_enable sees run and track_mode that much after
+    the logic sets them, as it does through the wires and its input gates.
     """
 
-    def __init__(self, plant, dut, latency="half"):
+    def __init__(self, plant, dut, latency="half", enable_delay_ps=0):
         if latency not in ("half", "one"):
             raise ValueError(f"latency is half or one period, not {latency!r}")
         self.dut = dut
         self.plant = plant
         self.latency = latency
         self.previous_code = None
+        self.enable_delay_ps = enable_delay_ps
+        self.enable_inputs = None
 
         # ring_enable state
         self.start = False
@@ -102,6 +106,8 @@ class Loop:
         Clock(dut.ref_clk, TREF_NS, unit="ns").start(start_high=False)
         cocotb.start_soon(self.analog())
         cocotb.start_soon(self.watch())
+        if self.enable_delay_ps:
+            cocotb.start_soon(self.follow_enable_inputs())
         await self.reset()
 
     async def reset(self, periods=3):
@@ -118,10 +124,10 @@ class Loop:
         plant = self.plant
         while True:
             await RisingEdge(dut.ref_clk)
-            run = bits(dut.run)
-            track_mode = bits(dut.track_mode)
+            run, track_mode = self.enable_inputs or (bits(dut.run), bits(dut.track_mode))
             plant.ratio = max(1, bits(dut.n))
-            code = (bits(dut.word), bits(dut.track))
+            # the codes are unknown early in the power-up reset, with the ring stopped
+            code = (bits(dut.word), bits(dut.track)) if dut.track.value.is_resolvable else None
 
             # detector: a free-running period ends at this edge, or a comparison decides
             decision = None
@@ -168,6 +174,18 @@ class Loop:
                 self.window_start = at_edge
             self.window = window
 
+    async def follow_enable_inputs(self):
+        dut = self.dut
+        while True:
+            await First(ValueChange(dut.run), ValueChange(dut.track_mode))
+            # both are unknown until the power-up reset reaches them
+            if dut.run.value.is_resolvable and dut.track_mode.value.is_resolvable:
+                cocotb.start_soon(self.arrive((bits(dut.run), bits(dut.track_mode))))
+
+    async def arrive(self, levels):
+        await Timer(self.enable_delay_ps, unit="ps")
+        self.enable_inputs = levels
+
     async def watch(self):
         dut = self.dut
         while True:
@@ -178,10 +196,10 @@ class Loop:
                 dut.count.value = 0
             if not bits(dut.rst_n):
                 self.kept = 0
-                self.calibrated = None
                 self.last_state = IDLE
                 self.last_lock = 0
                 self.last_flag = 0
+                self.check_codes()
                 continue
             self.check()
 
@@ -215,13 +233,14 @@ class Loop:
             if state == SEARCH:
                 self.kept |= word & ~((2 << trial) - 1) & 0x3FF
 
-        # codes follow the word, and the band decode is one pattern per band
-        band = word >> 7
-        if fine != word & 0x7F:
-            self.fault(f"fine {fine} does not follow word {word:010b}")
-        known = self.band_patterns.setdefault(band, band_sel)
-        if known != band_sel or list(self.band_patterns.values()).count(band_sel) != 1:
-            self.fault(f"band_sel {band_sel:08b} for band {band} is not a one-to-one decode")
+        # codes follow the word, and the band decode is one pattern per band, unless a reset holds them
+        if not bits(dut.codes_hold):
+            band = word >> 7
+            if fine != word & 0x7F:
+                self.fault(f"fine {fine} does not follow word {word:010b}")
+            known = self.band_patterns.setdefault(band, band_sel)
+            if known != band_sel or list(self.band_patterns.values()).count(band_sel) != 1:
+                self.fault(f"band_sel {band_sel:08b} for band {band} is not a one-to-one decode")
 
         # no code outside the calibrated band while the ring runs from tracking
         if track_mode and self.last_state != TRACK and state == TRACK:
@@ -231,13 +250,7 @@ class Loop:
                 if word != bits(dut.warm_word):
                     self.violations["code_outside_band"] += 1
                     self.fault(f"warm start tracks word {word:010b}, WARM holds {bits(dut.warm_word):010b}")
-        if self.calibrated is not None and (track_mode or self.free):
-            if (band_sel, fine) != self.calibrated:
-                self.violations["code_outside_band"] += 1
-                self.fault(f"band_sel {band_sel:08b} fine {fine} applied to a running ring "
-                           f"calibrated at {self.calibrated[0]:08b} {self.calibrated[1]}")
-        elif not track_mode and not self.free:
-            self.calibrated = None
+        self.check_codes()
 
         # bookkeeping of searches, lock and flag edges
         if self.last_state == TRACK and state in (HOLD, WARM):
@@ -257,6 +270,22 @@ class Loop:
         self.last_state = state
         self.last_lock = lock
         self.last_flag = flag
+
+    def check_codes(self):
+        """No code outside the calibrated band while the ring runs from tracking, through a reset too."""
+        dut = self.dut
+        if not bits(dut.track_mode) and not self.free:
+            self.calibrated = None
+        if self.calibrated is None:
+            return
+        band_sel, fine = dut.band_sel.value, dut.fine.value
+        if not (band_sel.is_resolvable and fine.is_resolvable):
+            self.violations["code_outside_band"] += 1
+            self.fault(f"unknown band_sel {band_sel} fine {fine} applied to a running ring")
+        elif (int(band_sel), int(fine)) != self.calibrated:
+            self.violations["code_outside_band"] += 1
+            self.fault(f"band_sel {int(band_sel):08b} fine {int(fine)} applied to a running ring "
+                       f"calibrated at {self.calibrated[0]:08b} {self.calibrated[1]}")
 
     # register port and go
     async def write(self, addr, data):

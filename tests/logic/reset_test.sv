@@ -20,6 +20,7 @@ module reset_test;
 
     integer failed = 0;
     logic [11:0] unknown_outputs = '0;
+    logic [21:0] held_codes;
 
     tulvane_ctrl dut (.*);
 
@@ -52,9 +53,11 @@ module reset_test;
     endtask
 
     initial begin
-        // asserted reset with the clock running, then inputs still unknown
-        #35 check_known("during reset");
-        #40 rst_n = 1'b1;
+        // Asserted reset with the clock running, then inputs still unknown. The
+        // codes have no reset of their own and are known from the falling edge
+        // after the third rising edge, so the check comes after that edge.
+        #65 check_known("during reset");
+        #10 rst_n = 1'b1;
         repeat (5) begin
             @(posedge ref_clk) #1 check_known("after reset, rising edge");
             @(negedge ref_clk) #1 check_known("after reset, falling edge");
@@ -79,11 +82,19 @@ module reset_test;
             failed++;
             $display("FAIL warm start did not reach tracking with hold (state %0d, freeze %b)", dut.state, dut.freeze);
         end
+        held_codes = {band_sel, fine, track};
         #7 rst_n = 1'b0;
         fast = 1'bx;
         count = 9'bx;
         #1 check_known("reset in a warm start with hold");
-        repeat (2) @(negedge ref_clk) #1 check_known("reset in a warm start with hold");
+        @(negedge ref_clk) #1 check_known("reset in a warm start with hold");
+        // ring_enable runs the ring up to the second rising edge after the reset
+        if ({band_sel, fine, track} !== held_codes) begin
+            failed++;
+            $display("FAIL codes changed while the ring still runs: %h to %h", held_codes,
+                     {band_sel, fine, track});
+        end
+        @(negedge ref_clk) #1 check_known("reset in a warm start with hold");
         rst_n = 1'b1;
         cfg_addr = 3'd0;
         repeat (5) begin
@@ -94,6 +105,10 @@ module reset_test;
             failed++;
             $display("FAIL registers and state not cleared by reset: CTRL %h lock %b track_mode %b",
                      cfg_rdata, lock, track_mode);
+        end
+        if (band_sel !== 8'hff || fine !== 7'd0 || track !== 7'd64) begin
+            failed++;
+            $display("FAIL codes not at their reset values: band_sel %b fine %0d track %0d", band_sel, fine, track);
         end
         $display("reset_unknowns = %0d", $countones(unknown_outputs));
         if (failed == 0)

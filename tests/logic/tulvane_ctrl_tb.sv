@@ -110,11 +110,13 @@ module tulvane_ctrl_tb;
         return jitter_ps * 1.0e-3 / $sqrt(real'(n)) * real'($dist_normal(seed, 0, 1000)) / 1000.0;
     endfunction
 
-    // The band comes from the search word, which code_map registers on the same
-    // edge as band_sel, so the bench holds for any band_sel decode.
+    // Band and fine come from the search word, which code_map registers on the
+    // same edge as band_sel and fine, so the bench holds for any band_sel
+    // decode. They differ only while a reset holds the codes, when no decision
+    // is taken; the invariant check reads band_sel and fine themselves.
     function automatic real dco_freq();
         real f;
-        f = f0 * scale * (0.84 ** dut.word[9:7]) * (0.998 ** fine) * (0.9995 ** (real'(track) - 64.0));
+        f = f0 * scale * (0.84 ** dut.word[9:7]) * (0.998 ** dut.word[6:0]) * (0.9995 ** (real'(track) - 64.0));
         return f;
     endfunction
 
@@ -225,10 +227,9 @@ module tulvane_ctrl_tb;
             for (int i = 9; i >= 0; i--)
                 if (i > dut.trial && dut.word[i]) kept[i] = 1'b1;
         end
-        if (!rst_n) begin
-            track_seen = 1'b0;
-        end else if (track_seen && (track_mode || stop_count > 0)) begin
-            if (band_sel != band_frozen || fine != fine_frozen) band_changed++;
+        // kept on through a reset, while ring_enable still runs the ring
+        if (track_seen && (track_mode || stop_count > 0)) begin
+            if (band_sel !== band_frozen || fine !== fine_frozen) band_changed++;
         end else begin
             band_frozen = band_sel;
             fine_frozen = fine;
@@ -548,9 +549,33 @@ module tulvane_ctrl_tb;
         @(negedge ref_clk);
         check(cfg_rdata[4:0] === 5'd10, $sformatf("ratio kept at %0d", cfg_rdata[4:0]));
 
+        // a 1 ns reset 0.3 ns before a rising edge, from lock
+        write_reg(3'd0, 16'h0001);
+        start_search(5'd12);
+        expect_lock("before a reset pulse");
+        repeat (10) @(negedge ref_clk);
+        begin : reset_pulse
+            logic [6:0] held_track;
+            integer     moved;
+            @(posedge ref_clk);
+            #(TREF - 0.3);
+            held_track = track;
+            rst_n = 1'b0;
+            #1 rst_n = 1'b1;
+            moved = 0;
+            while (en === 1'b1) begin
+                @(negedge ref_clk);
+                #1 if (en === 1'b1 && track !== held_track) moved++;
+            end
+            repeat (2) @(negedge ref_clk);
+            #1 check(moved == 0 && band_sel === 8'hff && fine === 7'd0 && track === 7'd64,
+                     $sformatf("reset pulse: track held while the ring ran (%0d moves), then codes %b %0d %0d",
+                               moved, band_sel, fine, track));
+        end
+
         check(lock_with_flag == 0, "invariant: lock never rose with mon_flag high");
         check(kept_cleared == 0, "invariant: no kept search bit cleared");
-        check(band_changed == 0, "invariant: band and fine frozen while tracking");
+        check(band_changed == 0, "invariant: band and fine held while tracking and until the ring stops");
 
         $display("invariant_violations = %0d", lock_with_flag + kept_cleared + band_changed);
         $display("%0d passed, %0d failed", passed, failed);

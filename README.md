@@ -121,12 +121,13 @@ keeps a bit when the divided clock is slow (138 failed tests).
 | monitor counts at 450, 900 and 1500 MHz, DCO stopped | 72, 144, 240 and 0 | exact | `make monitor_counter` |
 | reference buffer duty, 0.4 to 1.2 V p-p, 1 and 2 ns edges | 50.3 to 51.2 %, 6.5 to 8.4 uA | 50 +- 5 %, 400 uA | `make ref_buffer` |
 | output buffer driven by the DCO at 898 and 450 MHz | duty 50.0 and 51.3 % (typical), 48.4 and 50.8 % (slow), 51.4 and 51.8 % (fast); shortest pulse 555.9, 534.8 and 539.3 ps, no runt at any corner; 1.65 and 0.83 mW at typical | 50 +- 5 % | `python3 benches/out_buffer.py --corner C` |
-| reset at 20 phases in tracking (DR11): the reset's cut of the last pulse, the shortest pulse at the load | at most 0.51, 0.53 and 0.34 ps; 49.9, 48.1 and 48.6 % of the period (typical, slow, fast), no runt; the DCO's own duty 50.0, 48.6 and 50.9 % | 10 ps, 45 % | `python3 benches/reset_in_tracking.py --corner C` |
+| reset at 20 phases in tracking (DR11): the reset's cut of the last pulse, the shortest pulse at the load | at most 0.45 ps and 49.4 % of the period at typical with the logic in d_cosim, no runt, the DCO's own duty 49.6 %; 0.53 and 0.34 ps, 48.1 and 48.6 % at slow and fast in the bench's former fixed-word form, not rerun | 10 ps, 45 % | `python3 benches/reset_in_tracking.py --corner C` |
+| reset in tracking with the codes from the logic (DR34): code steps while the ring ran, the codes' first move after `en` fell, the DCO period after the reset | 0 steps, 9.6 ns or later, within 0.06 % over 24 resets (typical); the former `code_map` read 5 steps a reset, moves 31 to 41 ns before `en` fell and the period 42.7 % short | 0, after `en` falls, 0.5 % | `python3 benches/reset_in_tracking.py --corner C` |
 | monitor counter at code 0 at the fast corner | counts every gated edge, 363 a window at 2.27 GHz, 384 at 2.4 GHz | exact | `python3 benches/monitor_counter.py --corner fast --frequencies 2.27e9,2.4e9 --no-stopped` |
 | every block's shortest bench at the four crossings | all pass (the DCO and restart benches at fast with worst-case passives in a rerun, after a fix to the bench module) | all | `make crossings` |
 | warm start to lock, model plant | 12.35 periods from a stopped ring, 13.35 from tracking | | `python3 benches/logic.py` (the CI run's logic bench) |
 | simulator setting (DR44): DCO at the last code and widest gap at reltol 1e-4 and 1e-3, typical | 258.894 and 258.606 MHz, 0.9155 and 0.9043 fine steps; 679 and 422 CPU-seconds | gap moves at most a tenth of its margin | `python3 benches/dco_core_tune.py --corner typical` at both settings |
-| logic on sg13g2_stdcell | 1,501 cells, no latch, no loop | | `make synth` |
+| logic on sg13g2_stdcell | 1,524 cells, no latch, no loop | | `make synth` |
 
 The crossings are slow and cold (ss, 1.14 V, -40 C), fast and hot at low supply (ff, 1.14 V,
 125 C), and passives against transistors (ss with best-case passives, ff with worst-case passives).
@@ -174,8 +175,8 @@ hold) saved about 40 % of the model and fine-bank benches and half of the detect
 the whole-run loop bench, the monitor's eight step runs and the single simulator setting cost more
 than that. The loop and monitor benches are three quarters of the total.
 
-Benches outside CI: `make restart` about 8 CPU-minutes a corner, `make reset_in_tracking` about
-10 to 15 (with its DCO code search), `make crossings` 61, and `make loop_sweep` an estimated 4
+Benches outside CI: `make restart` about 8 CPU-minutes a corner, `make reset_in_tracking` 10 at
+typical (24 runs of 24 CPU-seconds and its DCO code search), `make crossings` 61, and `make loop_sweep` an estimated 4
 CPU-hours. The loop sweep has not been run with the present bench. The six cases below ran with the
 bench's former two-run form (ten locked transistor cycles beside a settling run with a behavioural
 DCO, divider and monitor counter), whose model was fitted to the run, so they are a record of that
