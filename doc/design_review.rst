@@ -110,10 +110,11 @@ stands on the pending list in ``signoff/pending``.
      - ``ring_enable`` drops ``en`` only on the second rising edge after ``track_mode`` falls.
      - ``benches/reset_in_tracking.py --corner C``, reset at 20 phases during tracking. The fault is a
        runt from the reset, so each case must lose at most 10 ps of its last pulse to the reset and
-       show no pulse at the load under 45 % of the period, the output's duty limit. At typical, slow
-       and fast the reset cut the last pulse by at most 0.51, 0.53 and 0.34 ps, and the shortest
-       pulse was 49.9, 48.1 and 48.6 % of the period (schematic). The DCO's own duty (50.0, 48.6 and
-       50.9 %) is printed beside it.
+       show no pulse at the load under 45 % of the period, the output's duty limit. The bench now
+       resets the logic in d_cosim (DR34), and at typical the reset cut the last pulse by at most
+       0.45 ps and the shortest pulse was 49.4 % of the period, with the DCO's own duty at 49.6 %
+       (schematic). Slow and fast read 0.53 and 0.34 ps and 48.1 and 48.6 % in the bench's former
+       form, with one fixed word and ``track_mode`` and ``out_en`` from sources, and were not rerun.
    * - R1
      - With ``en`` high for exactly one period, the deciding edge of a code less than one stage
        delay fast never passed the ring's NAND, so the search misjudged it.
@@ -385,25 +386,52 @@ budget.
      - A reset during tracking applies code 0 to a running ring for one to two periods, and every
        check is off during reset.
      - serious
-     - Band, fine and track held until ``en`` has fallen; checks kept on through reset.
-     - cocotb reset mid-tracking with the invariants on. Not built yet (the logic's repairs).
+     - Band, fine and track held until ``en`` has fallen: ``code_map`` has no reset of its own and
+       loads only once three rising edges after a reset have found the ring idle. Checks kept on
+       through reset.
+     - The cocotb case ``reset_pulse_in_tracking`` resets a locked loop 300 ps before and 100 ps
+       after each reference edge, for 1 ns and for three periods, with ``ring_enable`` seeing
+       ``track_mode`` 500 ps late, and the band checks of the cocotb harness and
+       ``tests/logic/tulvane_ctrl_tb.sv`` now run through every reset. ``python3 benches/logic.py``
+       reads no failure and no violation, and the planted faults ``logic_codes_not_held`` (codes
+       cleared on the reset's first falling edge) and ``logic_codes_held_two_edges`` are counted.
+       The model replays two resets in tracking bit for bit with the RTL. ``python3
+       benches/reset_in_tracking.py --corner typical`` drives the codes from the RTL in d_cosim
+       through 24 resets: no code step while the ring ran, the codes moved 9.6 ns or more after
+       ``en`` fell, and the DCO period stayed within 0.06 % (schematic). The former ``code_map`` on
+       a copy read 5 code steps in each of 6 resets, codes moving 31 to 41 ns before ``en`` fell
+       and the period 42.7 % short. Slow and fast not run.
    * - DR35
      - Auto-relock latches the ratio on every start, so a written ratio without a go is taken by a
        relock.
      - serious
-     - The ratio is latched only when a go is accepted.
-     - cocotb case. Not built yet (the logic's repairs).
+     - The ratio is latched only when a go is accepted, in the RTL and in the model's logic.
+     - cocotb ``ratio_waits_for_go``: locked at 9 with auto-relock, RATIO 18 written without a
+       go and the DCO stepped 5 %, the relock stays at N = 9 with a count of 72, and the next go
+       locks at 18. ``tests/test_model_rtl.py`` replays the same sequence from the model in the
+       RTL and finds no difference.
    * - DR36
      - The kept-bit counter misses a search restarted by a go, and the harness drives its plant
        from the search word, not from ``band_sel`` and ``fine``.
      - serious
-     - Count every search-to-hold change without ``search_done``; drive the plant from the codes.
-     - A test patch that puts the DR6 bug back. Not built yet (the logic's repairs).
+     - Count every change from search to hold or warm start without ``search_done``, in the
+       cocotb harness and the SystemVerilog bench. The harness's DCO runs on ``band_sel`` and
+       ``fine``, read back through the band select of the DCO benches, and a ``band_sel`` other
+       than that select of the word's band fails the case.
+     - ``tests/faults/logic_go_accepted_in_search.patch`` puts the DR6 bug back, and
+       ``tests/test_logic.py`` applies it to a copy and expects the count above 0. In
+       ``go_during_search`` it counts 9, where the count before this change read 0 and every
+       other check of the case passes.
    * - DR37
      - A bounced go is lost, and the go path is unconstrained in timing.
      - minor
-     - ``go`` as its own asynchronous clock; the shortest accepted go in the datasheet.
-     - cocotb bounce case and the go path's timing. Not built yet (the logic's repairs).
+     - The shortest go and the spacing of its rising edges are given in the README's interface
+       section, and a go that can bounce must be debounced at its source. ``go`` as its own
+       asynchronous clock in timing.
+     - cocotb ``go_bounce``: two rising edges 2 ns apart at 40 phases are lost at 36 and taken
+       as two gos at 4, the loop locked at the ratio of the last accepted go each time.
+       ``go_spacing``: two 1 ns gos 40 ns apart give two searches at all 40 phases. The go
+       path's timing is not built yet (the static-timing script).
    * - DR38
      - The relock stress set spent 16 go phases that fold into two cases, with no detector offset
        and no jitter, while the row's margin was one to two periods.

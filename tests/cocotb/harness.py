@@ -6,10 +6,10 @@ from collections import Counter
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
-from plants import dco_edges
+from plants import band_of_select, band_select, dco_edges
 
 TREF_NS = 20
 PERIOD_PS = TREF_NS * 1000
@@ -30,20 +30,27 @@ class Loop:
     ring_enable is emulated edge for edge: a run starts on the rising edge R0
     that sees run, the comparison decides on the next rising edge R1, and
     tracking holds the ring running until the second rising edge after
-    track_mode falls. bbpd's decision reaches fast 1 ns after the deciding
-    edge. The monitor counter is cleared while count_clear is high and shows
-    its count 1 ns after the rising edge that closes the window. The RTL's
-    decision-to-code latency is half a period; latency "one" makes the DCO
-    take each tracking code on the rising edge after the logic sets it.
+    track_mode falls. The DCO runs on band_sel and fine, read back to a word
+    through the DCO's own band select. bbpd's decision reaches fast 1 ns after
+    the deciding edge. The monitor counter is cleared while count_clear is
+    high and shows its count 1 ns after the rising edge that closes the
+    window. The RTL's decision-to-code latency is half a period; latency "one"
+    makes the DCO take each tracking code on the rising edge after the logic
+    sets it. With enable_delay_ps, ring_enable sees run and track_mode that
+    much after the logic sets them, as it does through the wires and its input
+    gates.
     """
 
-    def __init__(self, plant, dut, latency="half"):
+    def __init__(self, plant, dut, latency="half", enable_delay_ps=0):
         if latency not in ("half", "one"):
             raise ValueError(f"latency is half or one period, not {latency!r}")
         self.dut = dut
         self.plant = plant
         self.latency = latency
         self.previous_code = None
+        self.dco_word = 0
+        self.enable_delay_ps = enable_delay_ps
+        self.enable_inputs = None
 
         # ring_enable state
         self.start = False
@@ -59,8 +66,9 @@ class Loop:
         self.faults = []
         self.kept = 0
         self.calibrated = None
-        self.band_patterns = {}
         self.last_state = IDLE
+        self.last_trial = 0
+        self.search_ending = False
         self.last_lock = 0
         self.last_flag = 0
         self.searches = 0
@@ -89,6 +97,16 @@ class Loop:
         if len(self.faults) < 20:
             self.faults.append(f"cycle {self.cycle}: {text}")
 
+    def dco_code(self):
+        """(word, track) as the DCO takes them from band_sel, fine and track."""
+        band_sel = bits(self.dut.band_sel)
+        try:
+            self.dco_word = band_of_select(band_sel) << 7 | bits(self.dut.fine)
+        except ValueError:
+            # the ring keeps its last code, and the case fails on the fault
+            self.fault(f"band_sel {band_sel:08b} selects no band of the DCO")
+        return self.dco_word, bits(self.dut.track)
+
     # processes
     async def begin(self):
         dut = self.dut
@@ -102,6 +120,8 @@ class Loop:
         Clock(dut.ref_clk, TREF_NS, unit="ns").start(start_high=False)
         cocotb.start_soon(self.analog())
         cocotb.start_soon(self.watch())
+        if self.enable_delay_ps:
+            cocotb.start_soon(self.follow_enable_inputs())
         await self.reset()
 
     async def reset(self, periods=3):
@@ -118,10 +138,10 @@ class Loop:
         plant = self.plant
         while True:
             await RisingEdge(dut.ref_clk)
-            run = bits(dut.run)
-            track_mode = bits(dut.track_mode)
+            run, track_mode = self.enable_inputs or (bits(dut.run), bits(dut.track_mode))
             plant.ratio = max(1, bits(dut.n))
-            code = (bits(dut.word), bits(dut.track))
+            # the codes are unknown early in the power-up reset, with the ring stopped
+            code = self.dco_code() if dut.track.value.is_resolvable and dut.band_sel.value.is_resolvable else None
 
             # detector: a free-running period ends at this edge, or a comparison decides
             decision = None
@@ -168,6 +188,18 @@ class Loop:
                 self.window_start = at_edge
             self.window = window
 
+    async def follow_enable_inputs(self):
+        dut = self.dut
+        while True:
+            await First(ValueChange(dut.run), ValueChange(dut.track_mode))
+            # both are unknown until the power-up reset reaches them
+            if dut.run.value.is_resolvable and dut.track_mode.value.is_resolvable:
+                cocotb.start_soon(self.arrive((bits(dut.run), bits(dut.track_mode))))
+
+    async def arrive(self, levels):
+        await Timer(self.enable_delay_ps, unit="ps")
+        self.enable_inputs = levels
+
     async def watch(self):
         dut = self.dut
         while True:
@@ -178,10 +210,11 @@ class Loop:
                 dut.count.value = 0
             if not bits(dut.rst_n):
                 self.kept = 0
-                self.calibrated = None
                 self.last_state = IDLE
+                self.search_ending = False
                 self.last_lock = 0
                 self.last_flag = 0
+                self.check_codes()
                 continue
             self.check()
 
@@ -205,7 +238,10 @@ class Loop:
             self.violations["lock_with_flag"] += 1
             self.fault("lock high while mon_flag is high")
 
-        # no kept search bit is cleared during a search
+        # no kept search bit is cleared during a search, and no search restarts before its last sample
+        if self.last_state == SEARCH and state in (HOLD, WARM) and not self.search_ending:
+            self.violations["kept_bit_cleared"] += 1
+            self.fault(f"search restarted at trial {self.last_trial}, kept bits {self.kept:010b} cleared")
         if state in (IDLE, HOLD, WARM):
             self.kept = 0
         else:
@@ -215,13 +251,12 @@ class Loop:
             if state == SEARCH:
                 self.kept |= word & ~((2 << trial) - 1) & 0x3FF
 
-        # codes follow the word, and the band decode is one pattern per band
-        band = word >> 7
-        if fine != word & 0x7F:
-            self.fault(f"fine {fine} does not follow word {word:010b}")
-        known = self.band_patterns.setdefault(band, band_sel)
-        if known != band_sel or list(self.band_patterns.values()).count(band_sel) != 1:
-            self.fault(f"band_sel {band_sel:08b} for band {band} is not a one-to-one decode")
+        # codes follow the word, unless a reset holds them
+        if not bits(dut.codes_hold):
+            if fine != word & 0x7F:
+                self.fault(f"fine {fine} does not follow word {word:010b}")
+            if band_sel != band_select(word >> 7):
+                self.fault(f"band_sel {band_sel:08b} does not select band {word >> 7} of word {word:010b}")
 
         # no code outside the calibrated band while the ring runs from tracking
         if track_mode and self.last_state != TRACK and state == TRACK:
@@ -231,13 +266,7 @@ class Loop:
                 if word != bits(dut.warm_word):
                     self.violations["code_outside_band"] += 1
                     self.fault(f"warm start tracks word {word:010b}, WARM holds {bits(dut.warm_word):010b}")
-        if self.calibrated is not None and (track_mode or self.free):
-            if (band_sel, fine) != self.calibrated:
-                self.violations["code_outside_band"] += 1
-                self.fault(f"band_sel {band_sel:08b} fine {fine} applied to a running ring "
-                           f"calibrated at {self.calibrated[0]:08b} {self.calibrated[1]}")
-        elif not track_mode and not self.free:
-            self.calibrated = None
+        self.check_codes()
 
         # bookkeeping of searches, lock and flag edges
         if self.last_state == TRACK and state in (HOLD, WARM):
@@ -255,8 +284,26 @@ class Loop:
         if bits(dut.out_en) and not lock:
             self.fault("out_en high without lock")
         self.last_state = state
+        self.last_trial = trial
+        self.search_ending = bool(bits(dut.sequencer.search_done))
         self.last_lock = lock
         self.last_flag = flag
+
+    def check_codes(self):
+        """No code outside the calibrated band while the ring runs from tracking, through a reset too."""
+        dut = self.dut
+        if not bits(dut.track_mode) and not self.free:
+            self.calibrated = None
+        if self.calibrated is None:
+            return
+        band_sel, fine = dut.band_sel.value, dut.fine.value
+        if not (band_sel.is_resolvable and fine.is_resolvable):
+            self.violations["code_outside_band"] += 1
+            self.fault(f"unknown band_sel {band_sel} fine {fine} applied to a running ring")
+        elif (int(band_sel), int(fine)) != self.calibrated:
+            self.violations["code_outside_band"] += 1
+            self.fault(f"band_sel {int(band_sel):08b} fine {int(fine)} applied to a running ring "
+                       f"calibrated at {self.calibrated[0]:08b} {self.calibrated[1]}")
 
     # register port and go
     async def write(self, addr, data):
