@@ -255,6 +255,10 @@ Every block carries estimated wire loads on every net, from the rule in `doc/wir
 `tulvane_ctrl` runs on the reference clock. A register write is taken on the rising edge that sees
 `cfg_we` high, and `cfg_rdata` shows the register at `cfg_addr` one rising edge later.
 
+`rst_n` clears the logic at once, except band, fine and track, which a reset in tracking holds
+until the ring has stopped. They take their reset values on the falling edge after the third rising
+reference edge of the reset, so a power-up reset must span three rising reference edges.
+
 `go` starts a search, or a warm start with `warm` set, on its rising edge at any phase to the
 reference. A go that arrives during a search or a warm start waits for its end, and further gos
 in that time merge with it. The pin must be high and low for at least 1 ns each with edges of at
