@@ -40,7 +40,13 @@ passives). Every block and loop run takes one simulator setting, trapezoidal int
 "CI run" is `signoff run signoff/tulvane.toml` inside `.ci/run` on a clean clone of commit
 333b17d, with every bench at every corner, run on two cores of this machine (`taskset -c 2,3`) as
 on a two-core CI machine. It ended in SIGNOFF OPEN with 3 of 3 faults caught, and its CPU time is in
-the simulation-time section below.
+the simulation-time section below. The logic's repairs landed after it (the codes held through a reset, the
+ratio taken only by a go, and the logic bench's stricter checks), and a clean-clone run of
+`.ci/run` of ea8bd7a on all eight cores then also ended in SIGNOFF OPEN with 3 of 3 faults, in 29
+minutes. Its transistor figures differ from the table's by a few picoseconds from the start, where
+the code lines now rest at 0 V for the first 57 ns with the ring stopped: the cold start locked at
+33 cycles, the loop's judged periods read 7.5, 6.2 and 5.3 ps p-p and +4.5, -2.5 and +0.6 ps, and
+the model's error 30.2 % and 120.9 %, with the same rows met and missed.
 
 The loop bench runs the whole loop on transistors at each corner, at N = 18 at slow and N = 9 at
 typical and fast: a warm start from the preset word that the model's search finds, a reference step
@@ -78,7 +84,7 @@ corner has its whole run.
 | detector offset, 20 mismatch samples, worst | at most 60 ps | 8.87 | | | transistors | CI run, bench `bbpd` |
 | monitor detects a 5 % step, bound over the window spacing from steps up and down at 1, 1.5 and 5.5 periods into a window | at most 20 cycles | 16.09 (worst step point 12.09) | 16.11 (12.11) | 16.08 (12.08) | transistors | CI run, bench `monitor` |
 | monitor threshold less the worst count error at 450 MHz | at least 1 count | 3 | 3 | 3 | transistors | CI run, bench `monitor` |
-| logic bench failures, reset unknowns, invariant violations | 0, 0, 0 | 0, 0, 0 (139 cocotb cases, 126 checks) | | | RTL and model | CI run, bench `logic` |
+| logic bench failures, reset unknowns, invariant violations | 0, 0, 0 | 0, 0, 0 (139 cocotb cases, 126 checks; 150 and 129 in the run of ea8bd7a) | | | RTL and model | CI run, bench `logic` |
 | setup and hold slack, route violations | 0 | not built | | | | |
 
 Two loop rows are not met and stand on the pending list. At slow the transistor loop raised lock
