@@ -15,17 +15,6 @@ import spicebench  # noqa: E402
 from restart import band_fine_sources, level_source  # noqa: E402
 
 
-DCO_CLK_LOADS = """* gate loads of the blocks left out, as copies of their dco_clk input gates
-.subckt dco_clk_load dco_clk vdd vss
-* divider clock and retiming inverters
-xmp_divider divider_b dco_clk vdd vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 m=1
-xmn_divider divider_b dco_clk vss vss sg13_lv_nmos w=1.15u l=0.13u ng=1 m=1
-* monitor_counter synchroniser and count clock gates, lumped
-xmp_monitor monitor_b dco_clk vdd vdd sg13_lv_pmos w=2.7u l=0.13u ng=1 m=1
-xmn_monitor monitor_b dco_clk vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 m=1
-.ends dco_clk_load
-"""
-
 ROOT = spicebench.ROOT
 CPU_SECONDS = []
 PHASES = 20
@@ -144,8 +133,9 @@ def run(args, freq, workdir):
     wave = workdir / f"{tag}.dat"
     deck = workdir / f"{tag}.sp"
     t0, t1 = STEADY[0] * period, STEADY[1] * period
+    loads, _ = monitor.dco_clk_loads(args.netlist, ["divider", "monitor_counter"], "dco_clk_load")
     deck.write_text(DECK.format(header=args.header, netlist=args.netlist,
-                                load=ROOT / "spice/tile_clock_load.spice", dco_clk_loads=DCO_CLK_LOADS,
+                                load=ROOT / "spice/tile_clock_load.spice", dco_clk_loads=loads,
                                 vdd=args.vdd, codes="\n".join(codes), pwl=pwl, stop=stop,
                                 step=period / STEPS_PER_PERIOD, t0=t0, t1=t1, wave=wave))
     meas, _, seconds = spicebench.run_ngspice(workdir, deck.name, measures=["supply_current"],
@@ -191,7 +181,7 @@ def main():
                         help="DCO targets; each run takes the first search word below its target")
     args = parser.parse_args()
     workdir = spicebench.run_folder(f"out_buffer/{args.corner}", args.workdir)
-    args.header, args.netlist, args.vdd = spicebench.setup(workdir, args.corner, ["dco_core", "out_buffer"])
+    args.header, args.netlist, args.vdd = spicebench.setup(workdir, args.corner, spicebench.BLOCKS)
 
     shortest = None
     for freq in args.freq:

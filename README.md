@@ -128,7 +128,7 @@ keeps a bit when the divided clock is slow (138 failed tests).
 | bbpd offset and slowest decision, no mismatch | -2.4 ps, 0.81 ns | | `make bbpd` |
 | monitor counts at 450, 900 and 1500 MHz, DCO stopped | 72, 144, 240 and 0 | exact | `make monitor_counter` |
 | reference buffer duty, 0.4 to 1.2 V p-p, 1 and 2 ns edges | 50.3 to 51.2 %, 6.5 to 8.4 uA | 50 +- 5 %, 400 uA | `make ref_buffer` |
-| output buffer driven by the DCO at 898 and 450 MHz | duty 50.0 and 51.3 % (typical), 48.4 and 50.8 % (slow), 51.4 and 51.8 % (fast); shortest pulse 555.9, 534.8 and 539.3 ps, no runt at any corner; 1.65 and 0.83 mW at typical | 50 +- 5 % | `python3 benches/out_buffer.py --corner C` |
+| output buffer driven by the DCO at 898 and 450 MHz | duty 50.5 and 51.5 % (typical, with the other blocks' dco_clk gates copied from their netlists), 48.4 and 50.8 % (slow), 51.4 and 51.8 % (fast, both with the former hand-copied gates); shortest pulse 550.7, 534.8 and 539.3 ps, no runt at any corner; 1.65 and 0.83 mW at typical | 50 +- 5 % | `python3 benches/out_buffer.py --corner C` |
 | reset at 20 phases in tracking (DR11): the reset's cut of the last pulse, the shortest pulse at the load | at most 0.45 ps and 49.4 % of the period at typical with the logic in d_cosim, no runt, the DCO's own duty 49.6 %; 0.53 and 0.34 ps, 48.1 and 48.6 % at slow and fast in the bench's former fixed-word form, not rerun | 10 ps, 45 % | `python3 benches/reset_in_tracking.py --corner C` |
 | reset in tracking with the codes from the logic (DR34): code steps while the ring ran, the codes' first move after `en` fell, the DCO period after the reset | 0 steps, 9.6 ns or later, within 0.06 % over 24 resets (typical); the former `code_map` read 5 steps a reset, moves 31 to 41 ns before `en` fell and the period 42.7 % short | 0, after `en` falls, 0.5 % | `python3 benches/reset_in_tracking.py --corner C` |
 | monitor counter at code 0 at the fast corner | counts every gated edge, 363 a window at 2.27 GHz, 384 at 2.4 GHz | exact | `python3 benches/monitor_counter.py --corner fast --frequencies 2.27e9,2.4e9 --no-stopped` |
