@@ -900,3 +900,15 @@ to 114 ps) and at four to six after it, so the 2 ps cases pass or fail by their 
 DCO now takes band and fine from the search word, which differs from the applied codes only while a
 reset holds them, and it gives the same pass or fail as before the change at all 16 seeds. The
 margin of the phase bounds under 2 ps of jitter is open.
+
+A DCO search that needs the whole netlist
+-----------------------------------------
+
+The monitor bench's DCO search now copies the dco_clk gates of the divider, the monitor counter
+and the output buffer from the netlist, where it had a hand-written lumped copy with the output
+buffer's input inverter at its former 0.6 um. The output buffer bench calls the same search with a
+netlist of two blocks, so it stopped on the missing divider. That bench now builds every block into
+its netlist and copies the divider's and monitor counter's gates the same way
+(``python3 benches/out_buffer.py --corner typical``, schematic: duty 50.5 and 51.5 % at 898 and
+450 MHz where the hand-copied gates gave 50.0 and 51.3 %, no runt). The restart bench still has its
+own hand-copied gates.
