@@ -37,11 +37,11 @@ passives). Every block and loop run takes one simulator setting, trapezoidal int
 
 ### Specification rows
 
-"CI run" is `signoff run signoff/tulvane.toml` inside `.ci/run` on a clean clone of commit
-333b17d, with every bench at every corner, run on two cores of this machine (`taskset -c 2,3`) as
-on a two-core CI machine. It ended in SIGNOFF OPEN with 3 of 3 faults caught, and its CPU time is in
-the simulation-time section below. The logic's repairs landed after it (the codes held through a reset, the
-ratio taken only by a go, and the logic bench's stricter checks), and a clean-clone run of
+"CI run" is `signoff run signoff/tulvane.toml` inside `.ci/run` on a clean clone of commit 333b17d,
+with every bench at every corner, run on two cores of this machine (`taskset -c 2,3`) as on a
+two-core CI machine. It ended in SIGNOFF OPEN with 3 of 3 faults caught, and its CPU time is in the
+simulation-time section below. The logic's repairs landed after it (the codes held through a reset,
+the ratio taken only by a go, and the logic bench's stricter checks), and a clean-clone run of
 `.ci/run` of ea8bd7a on all eight cores then also ended in SIGNOFF OPEN with 3 of 3 faults, in 29
 minutes. Its transistor figures differ from the table's by a few picoseconds from the start, where
 the code lines now rest at 0 V for the first 57 ns with the ring stopped: the cold start locked at
@@ -52,15 +52,14 @@ The loop bench runs the whole loop on transistors at each corner, at N = 18 at s
 typical and fast: a warm start from the preset word that the model's search finds, a reference step
 of +100 ps on the reference edge after lock rises, a settling allowance that the model predicts
 before the run (the later of its own settling and the median over fifteen starts around it, plus 6
-periods), and ten judged periods once the phase has settled, where the run ends. The model runs
-from the same start and step and is fed
-only by the bench's own block runs at the corner (DCO band edges and the target band's carries,
-tracking gain, restart error, detector offset and decision time), never by the loop run. Its error
-is the RMS difference over the step's transient, until the later of the two has settled plus ten
-periods, added in quadrature to the difference of their means over the tail (`doc/model.rst`).
-The whole transistor runs took 14.7, 13.8 and 18.9 CPU-minutes at typical, slow and fast in the
-CI run, under the 30 minutes beyond which the specification allows its two-run form, so every
-corner has its whole run.
+periods), and ten judged periods once the phase has settled, where the run ends. The model runs from
+the same start and step and is fed only by the bench's own block runs at the corner (DCO band edges
+and the target band's carries, tracking gain, restart error, detector offset and decision time),
+never by the loop run. Its error is the RMS difference over the step's transient, until the later of
+the two has settled plus ten periods, added in quadrature to the difference of their means over the
+tail (`doc/model.rst`). The whole transistor runs took 14.7, 13.8 and 18.9 CPU-minutes at typical,
+slow and fast in the CI run, under the 30 minutes beyond which the specification allows its two-run
+form, so every corner has its whole run.
 
 | row | limit | typical | slow | fast | source | run |
 |---|---|---|---|---|---|---|
