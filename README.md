@@ -43,10 +43,11 @@ two-core CI machine. It ended in SIGNOFF OPEN with 3 of 3 faults caught, and its
 simulation-time section below. The logic's repairs landed after it (the codes held through a reset,
 the ratio taken only by a go, and the logic bench's stricter checks), and a clean-clone run of
 `.ci/run` of ea8bd7a on all eight cores then also ended in SIGNOFF OPEN with 3 of 3 faults, in 29
-minutes. Its transistor figures differ from the table's by a few picoseconds from the start, where
-the code lines now rest at 0 V for the first 57 ns with the ring stopped: the cold start locked at
-33 cycles, the loop's judged periods read 7.5, 6.2 and 5.3 ps p-p and +4.5, -2.5 and +0.6 ps, and
-the model's error 30.2 % and 120.9 %, with the same rows met and missed.
+minutes. The only change it makes at the start of the transistor decks is that the code lines rest
+at 0 V for the first 57 ns with the ring stopped, and its figures differ from the table's by a few
+picoseconds of path: the cold start locked at 33 cycles, the loop's judged periods read 7.5, 6.2 and
+5.3 ps p-p and +4.5, -2.5 and +0.6 ps, and the model's error 30.2 % and 120.9 %, with the same rows
+met and missed.
 
 The loop bench runs the whole loop on transistors at each corner, at N = 18 at slow and N = 9 at
 typical and fast: a warm start from the preset word that the model's search finds, a reference step
