@@ -41,10 +41,11 @@ passives). Every block and loop run takes one simulator setting, trapezoidal int
 with every bench at every corner, run on two cores of this machine (`taskset -c 2,3`) as on a
 two-core CI machine. It ended in SIGNOFF OPEN with 3 of 3 faults caught, and its CPU time is in the
 simulation-time section below. The logic's repairs landed after it (the codes held through a reset,
-the ratio taken only by a go, and the logic bench's stricter checks), and a clean-clone run of
-`.ci/run` of ea8bd7a on all eight cores then also ended in SIGNOFF OPEN with 3 of 3 faults, in 29
-minutes. The only change it makes at the start of the transistor decks is that the code lines rest
-at 0 V for the first 57 ns with the ring stopped, and its figures differ from the table's by a few
+the ratio taken only by a go, and the logic bench's stricter checks), and clean-clone runs of
+`.ci/run` of ea8bd7a and of 4460d55 (the output buffer bench mended) on all eight cores then also
+ended in SIGNOFF OPEN with 3 of 3 faults, in 29 and 32 minutes, with the same figures. The only
+change the repairs make at the start of the transistor decks is that the code lines rest at 0 V for
+the first 57 ns with the ring stopped, and those runs' figures differ from the table's by a few
 picoseconds of path: the cold start locked at 33 cycles, the loop's judged periods read 7.5, 6.2 and
 5.3 ps p-p and +4.5, -2.5 and +0.6 ps, and the model's error 30.2 % and 120.9 %, with the same rows
 met and missed.
