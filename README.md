@@ -182,7 +182,9 @@ time. The first two-core run of these benches, of 252fe60 with other simulations
 machine, had taken 177.1 CPU-minutes of bench runs and 92 minutes. The cuts between the two are
 in the design notes: the loop run ends once settled, the monitor steps at three points a direction
 and judges their bound, and its locked run starts tracking without the output buffer. On eight
-shared cores the same benches read about 1.6 times their two-core CPU time.
+shared cores the same benches read about 1.6 times their two-core CPU time. The eight-core runs of ea8bd7a and
+4460d55, after the logic's repairs, read 141.9 and 152.7 CPU-minutes of bench runs; no two-core
+run was made of them.
 
 Benches outside CI: `make restart` about 8 CPU-minutes a corner, `make reset_in_tracking` 10 at
 typical (24 runs of 24 CPU-seconds and its DCO code search), `make crossings` 61, and `make loop_sweep` an estimated 4
