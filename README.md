@@ -176,15 +176,15 @@ nearly idle, as each bench printed them and `benches/cpu_table.py` collects them
 | faults: the model bench again at three corners, `bbpd` again at 20 samples, the logic bench | | 470, 210, under 10 | |
 | total of the bench runs | | 8,322 (138.7 minutes) | |
 
-The whole of `.ci/run` took 142.4 CPU-minutes (the shell's children, user and system time, with
-the builds, pytest and cocotb), inside its budget of 150, and `make check` took 72 minutes of wall
-time. The first two-core run of these benches, of 252fe60 with other simulations on the rest of the
-machine, had taken 177.1 CPU-minutes of bench runs and 92 minutes. The cuts between the two are
-in the design notes: the loop run ends once settled, the monitor steps at three points a direction
-and judges their bound, and its locked run starts tracking without the output buffer. On eight
-shared cores the same benches read about 1.6 times their two-core CPU time. The eight-core runs of ea8bd7a and
-4460d55, after the logic's repairs, read 141.9 and 152.7 CPU-minutes of bench runs; no two-core
-run was made of them.
+The whole of `.ci/run` took 142.4 CPU-minutes (the shell's children, user and system time, with the
+builds, pytest and cocotb), inside its budget of 150, and `make check` took 72 minutes of wall time.
+The first two-core run of these benches, of 252fe60 with other simulations on the rest of the
+machine, had taken 177.1 CPU-minutes of bench runs and 92 minutes. The cuts between the two are in
+the design notes: the loop run ends once settled, the monitor steps at three points a direction and
+judges their bound, and its locked run starts tracking without the output buffer. The eight-core
+runs of ea8bd7a and 4460d55, after the logic's repairs, read 141.9 and 152.7 CPU-minutes of bench
+runs with up to ten simulations at once, and the eight-core run of fb766c1, with other work on the
+machine, read 270. No two-core run was made after the logic's repairs.
 
 Benches outside CI: `make restart` about 8 CPU-minutes a corner, `make reset_in_tracking` 10 at
 typical (24 runs of 24 CPU-seconds and its DCO code search), `make crossings` 61, and `make loop_sweep` an estimated 4
