@@ -779,9 +779,9 @@ The first two-core run of the present benches (clean clone of 252fe60, ``taskset
 other simulations on the machine's remaining cores) passed with SIGNOFF OPEN, but its bench runs
 took 177.1 CPU-minutes and the whole ``.ci/run`` 181, in 92 minutes of wall time. The loop bench
 took 66.8 CPU-minutes over three corners, the monitor bench 66.4, the cold start 17.6, the model
-bench 8.8, the detector offset 4.0, the fine bank 1.2 and the faults 12.2. On eight shared cores the
-same benches had read 289 CPU-minutes, so the eight-core figures in earlier notes overstate the cost
-by about 1.6 times.
+bench 8.8, the detector offset 4.0, the fine bank 1.2 and the faults 12.2. The eight-core CI run of
+1295675, with other work on the machine, had read 289 CPU-minutes for the same benches, so the
+eight-core figures in earlier notes overstate the cost by about 1.6 times.
 
 Three cuts were kept, each measured at typical on this machine with other runs beside it
 (``python3 benches/loop.py --corner C`` and ``python3 benches/monitor.py --corner C``, schematic):
