@@ -939,11 +939,6 @@ def corner_of(arguments):
     return arguments.corner
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def own_cpu():
     usage = resource.getrusage(resource.RUSAGE_SELF)
     return usage.ru_utime + usage.ru_stime
@@ -951,7 +946,7 @@ def own_cpu():
 
 def simulate(corner, ratio, run_dir, step, workers):
     """The block runs, the model's plan from them, then the whole run on transistors. Returns the plan."""
-    before = children_cpu()
+    before = spicebench.children_cpu()
     header, netlist, vdd = spicebench.setup(run_dir, corner, BLOCKS)
     logic = loopdeck.compile_logic(run_dir)
 
@@ -968,7 +963,7 @@ def simulate(corner, ratio, run_dir, step, workers):
     figures.update({"predicted_settle_periods": predicted, "ensemble_settle_min": min(ensemble),
                     "ensemble_settle_max": max(ensemble)})
     last = last_entry(model_entry, allowance)
-    figures["block_cpu_seconds"] = children_cpu() - before
+    figures["block_cpu_seconds"] = spicebench.children_cpu() - before
     frequency = table.frequency(word)
     print(f"# preset word {word:010b} (band {word >> 7}, fine {word & 0x7F}), {frequency / 1e6:.2f} MHz; "
           f"restart error {restart_error * 1e12:+.1f} ps, detector offset {offset * 1e12:+.2f} ps")
@@ -989,7 +984,7 @@ def simulate(corner, ratio, run_dir, step, workers):
             "restart_error": restart_error, "offset": offset, "restart_cycle": restart_cycle,
             "model_step_entry": model_entry, "model_settle_periods": model_settled, "settle_allowance": allowance,
             "last_entry": last, "go_time": loopdeck.cycle_middle(GO_CYCLE), "reltol": spicebench.RELTOL,
-            "figures": figures, "simulated_cpu_seconds": children_cpu() - before}
+            "figures": figures, "simulated_cpu_seconds": spicebench.children_cpu() - before}
 
 
 def bench(corner, ratio, run_dir, step=STEP, reuse=False, workers=WORKERS):

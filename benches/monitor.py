@@ -73,6 +73,28 @@ BUS_PORTS = ("band_sel0 band_sel1 band_sel2 band_sel3 band_sel4 band_sel5 band_s
 COUNT_PORTS = "count0 count1 count2 count3 count4 count5 count6 count7 count8"
 
 
+def small_analog_head(title):
+    """The first lines of a smaller tulvane_analog: its ports, ref_buffer, ring_enable and dco_core."""
+    return [f"* {title}",
+            f".subckt tulvane_analog ref_in run track_mode\n+ {BUS_PORTS}\n"
+            f"+ n0 n1 n2 n3 n4 window count_clear out_en\n+ ref_clk fast {COUNT_PORTS}\n+ clk_out vdd vss",
+            "xref_buffer ref_in ref_clk vdd vss ref_buffer",
+            "xring_enable ref_clk run track_mode en arm clear ref_cmp vdd vss ring_enable",
+            f"xdco_core en {BUS_PORTS.replace(chr(10) + '+', '')} dco_clk vdd vss dco_core"]
+
+
+def detector_stand_in(vdd, end_time):
+    """The detector's and divider's input loads, and fast alternating every reference period up to end_time."""
+    toggles = [(source_edge(cycle) + 3e-9, cycle % 2) for cycle in range(1, int(end_time / REFERENCE_PERIOD) + 2)]
+    return ["* detector and divider inputs",
+            "carm arm vss 5f",
+            "cclear clear vss 15f",
+            "cref_cmp ref_cmp vss 5f",
+            "* fast alternates 3 ns after each rising reference edge",
+            loopdeck.pwl("fast", "fast_source", toggles, vdd).replace(" 0 pwl(", " vss pwl(", 1),
+            "rfast fast_source fast 1k"]
+
+
 def small_analog(vdd, end_time, loads, stop_time=None):
     """ref_buffer, ring_enable, dco_core and monitor_counter under the name spice/tulvane.spice uses.
 
@@ -81,24 +103,11 @@ def small_analog(vdd, end_time, loads, stop_time=None):
     detector, moves nothing. With stop_time, a switch forces the ring's enable low from then on,
     which stops the DCO.
     """
-    toggles = [(source_edge(cycle) + 3e-9, cycle % 2) for cycle in range(1, int(end_time / REFERENCE_PERIOD) + 2)]
-    lines = ["* the monitor's blocks of tulvane_analog; no divider, detector or output buffer",
-             f".subckt tulvane_analog ref_in run track_mode\n+ {BUS_PORTS}\n"
-             f"+ n0 n1 n2 n3 n4 window count_clear out_en\n+ ref_clk fast {COUNT_PORTS}\n+ clk_out vdd vss",
-             "xref_buffer ref_in ref_clk vdd vss ref_buffer",
-             "xring_enable ref_clk run track_mode en arm clear ref_cmp vdd vss ring_enable",
-             f"xdco_core en {BUS_PORTS.replace(chr(10) + '+', '')} dco_clk vdd vss dco_core",
-             f"xmonitor_counter dco_clk window count_clear {COUNT_PORTS} vdd vss monitor_counter",
-             loads[1],
-             "* detector and divider inputs",
-             "carm arm vss 5f",
-             "cclear clear vss 15f",
-             "cref_cmp ref_cmp vss 5f",
-             "* fast alternates 3 ns after each rising reference edge",
-             loopdeck.pwl("fast", "fast_source", toggles, vdd).replace(" 0 pwl(", " vss pwl(", 1),
-             "rfast fast_source fast 1k",
-             "* no output buffer: clk_out rests low",
-             "rclk_out clk_out vss 10k"]
+    lines = small_analog_head("the monitor's blocks of tulvane_analog; no divider, detector or output buffer")
+    lines += [f"xmonitor_counter dco_clk window count_clear {COUNT_PORTS} vdd vss monitor_counter", loads[1]]
+    lines += detector_stand_in(vdd, end_time)
+    lines += ["* no output buffer: clk_out rests low",
+              "rclk_out clk_out vss 10k"]
     if stop_time is not None:
         lines += ["* stopped DCO: en pulled to ground",
                   f"vstop stop vss pwl(0 0 {stop_time:.5e} 0 {stop_time + 100e-12:.5e} 1)",

@@ -17,7 +17,7 @@ import monitor  # noqa: E402
 import rawfile  # noqa: E402
 import spicebench  # noqa: E402
 from loopdeck import REFERENCE_DELAY, REFERENCE_PERIOD  # noqa: E402
-from monitor import BUS_PORTS, COUNT_PORTS, TRACK_MID, dco_search, dco_trial  # noqa: E402
+from monitor import TRACK_MID, dco_search, dco_trial  # noqa: E402
 from restart import MAX_STEP  # noqa: E402
 from spicebench import BLOCKS as NETLIST_BLOCKS, CORNERS, BenchError  # noqa: E402
 
@@ -134,24 +134,12 @@ def analog(vdd, stop, loads):
     No detector or divider: fast alternates every reference period in place of the detector, and the
     count pins read 8N, so the logic stays locked in its final gear until the reset.
     """
-    toggles = [(monitor.source_edge(cycle) + 3e-9, cycle % 2) for cycle in range(1, int(stop / REFERENCE_PERIOD) + 2)]
     count = 8 * RATIO
-    lines = ["* the reset bench's blocks of tulvane_analog; no divider, detector or monitor counter",
-             f".subckt tulvane_analog ref_in run track_mode\n+ {BUS_PORTS}\n"
-             f"+ n0 n1 n2 n3 n4 window count_clear out_en\n+ ref_clk fast {COUNT_PORTS}\n+ clk_out vdd vss",
-             "xref_buffer ref_in ref_clk vdd vss ref_buffer",
-             "xring_enable ref_clk run track_mode en arm clear ref_cmp vdd vss ring_enable",
-             f"xdco_core en {BUS_PORTS.replace(chr(10) + '+', '')} dco_clk vdd vss dco_core",
-             "xout_buffer dco_clk out_en clk_out vdd vss out_buffer",
-             loads[1],
-             "* detector and divider inputs",
-             "carm arm vss 5f",
-             "cclear clear vss 15f",
-             "cref_cmp ref_cmp vss 5f",
-             "* fast alternates 3 ns after each rising reference edge",
-             loopdeck.pwl("fast", "fast_source", toggles, vdd).replace(" 0 pwl(", " vss pwl(", 1),
-             "rfast fast_source fast 1k",
-             f"* every read counts {count}"]
+    lines = monitor.small_analog_head("the reset bench's blocks of tulvane_analog; no divider, detector or monitor "
+                                      "counter")
+    lines += ["xout_buffer dco_clk out_en clk_out vdd vss out_buffer", loads[1]]
+    lines += monitor.detector_stand_in(vdd, stop)
+    lines += [f"* every read counts {count}"]
     lines += [f"vcount{bit} count{bit} vss {vdd * ((count >> bit) & 1):g}" for bit in range(9)]
     lines.append(".ends tulvane_analog")
     return loads[0] + "\n".join(lines) + "\n"
