@@ -16,7 +16,7 @@ TESTS = {"reset_test": ROOT / "tests" / "logic" / "reset_test.sv",
          "tulvane_ctrl_tb": ROOT / "tests" / "logic" / "tulvane_ctrl_tb.sv"}
 COCOTB_DIR = ROOT / "tests" / "cocotb"
 COCOTB_MODULE = "closed_loop"
-INVARIANTS = ("lock_with_flag", "kept_bit_cleared", "code_outside_band")
+INVARIANTS = ("lock_with_flag", "kept_bit_cleared", "code_outside_band", "lock_on_lost_phase", "slow_recapture")
 SUMMARY = re.compile(r"^(?:[\w ]+: )?(\d+) passed, (\d+) failed", re.MULTILINE)
 
 

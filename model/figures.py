@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from . import frequency_steps
 from .dco import DcoTable, TableError
 from .logic import GEARS, Controller
 from .loop import Loop, locked_loop, relock, cold_start, run_to_gear
@@ -99,9 +100,9 @@ class JitteredPlant(Plant):
                       - self.reference_period)
         return self.phase < self.offset
 
-    def restart(self, word, track):
+    def restart(self, word, track, reference_delay=0.0):
         shift = self.frequency(word, track) * self.edge_delay()
-        super().restart(word, track)
+        super().restart(word, track, reference_delay)
         self.cycles -= shift
         self.cycles_at_reference -= shift
 
@@ -362,6 +363,11 @@ def main():
         for period, phase, track, gear in zip(response["period"], response["phase"], response["track"],
                                               response["gear"]):
             print(f"# step {period:3d}  phase {phase * 1e12:8.2f} ps  track {track:3d}  gear {gear}")
+    cases = frequency_steps.step_table(table, restart_error)
+    for line in frequency_steps.table_lines(cases):
+        print(line)
+    print(f"frequency_step_violations = "
+          f"{sum(case['loss_violations'] + case['recapture_violations'] for case in cases)}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 """tulvane_ctrl as registers updated on the reference edges, bit for bit with the RTL."""
 
 # sequencer states
-IDLE, HOLD, SEARCH, TRACK, FAIL, WARM = range(6)
+IDLE, HOLD, SEARCH, TRACK, FAIL, WARM, RESTART = range(7)
 
 # register addresses
 CTRL, RATIO, THRESHOLD, STATUS, CODE, TRACK_CODE, COUNT, WARM_WORD = range(8)
@@ -22,10 +22,16 @@ WORD_TOP = (1 << 7 + FRAC) - 1
 
 LOCK_GEAR = 2
 LOCK_RUN = 3
-# a run this long below the lock gear steps the gear back up; the final gear's own limit cycle has
-# runs of ten
+# a run this long below the lock gear steps the gear back up, from gears slower than UP_GEAR straight
+# to UP_GEAR; the final gear's own limit cycle has runs of up to about fourteen
 UP_RUN = 10
-UP_RUN_FINAL = 15
+UP_RUN_FINAL = 14
+UP_GEAR = 3
+# a run this long while locked is a lost phase, and in UP_GEAR it must also be LOST_DWELL decisions
+# into the gear
+LOST_RUN = 20
+LOST_DWELL = 8
+RUN_TOP = 31
 
 COUNT_TOP = 2 ** 9 - 1
 
@@ -92,7 +98,9 @@ class Controller:
         # lock_detect
         self.lock = False
         self.lost = False
+        self.regain = False
         self.out_en = False
+        self.phase_lost = False
 
         # code_map, and the ring's activity at the last three rising edges
         self.code_word = 0
@@ -148,6 +156,8 @@ class Controller:
         elif address == STATUS:
             if data & 8:
                 self.err = False
+            if data & 0x8000:
+                self.phase_lost = False
         elif address == WARM_WORD:
             if data >> 10 == 0:
                 self.warm_word = data
@@ -178,26 +188,33 @@ class Controller:
         # sequencer, combinational
         go_edge = self.go_sync[1] != self.go_sync[0]
         searching = self.state in (HOLD, SEARCH, WARM)
+        busy = searching or self.state == RESTART
         request = go_edge or self.go_waiting
-        accept = request and not searching
+        accept = request and not busy
         tracking = self.state == TRACK
+        restarting = self.state == RESTART
         decide = tracking and self.started
         sample = self.state == SEARCH and self.phase
         search_done = sample and last_trial
         out_of_range = word_final in (0, 0x3FF)
-        freeze = self.hold and tracking
+        freeze = self.hold and tracking or restarting
 
         # filter, combinational
         load = not accept and ((self.state == SEARCH and search_done and not out_of_range)
                                or (self.state == WARM and not self.hold_long))
-        active = tracking
+        active = tracking or restarting
         step = decide and self.primed and not freeze
         reversal = step and fast != self.last_fast and self.run_length != 0
         shift = reversal and self.dwell_count >= DWELL[self.gear] and self.gear != GEARS - 1
         up_run = UP_RUN_FINAL if self.gear == GEARS - 1 else UP_RUN
-        run_up = (step and not reversal and self.gear > LOCK_GEAR and self.run_length + 1 >= up_run
+        run_on = step and not reversal
+        run_up = (run_on and self.gear > LOCK_GEAR and self.run_length + 1 >= up_run
                   and self.dwell_count + 1 >= up_run)
-        gear_next = self.gear + 1 if shift else self.gear - 1 if run_up else self.gear
+        slip = (run_on and self.lock and self.run_length + 1 >= LOST_RUN
+                and (self.gear != UP_GEAR or self.dwell_count + 1 >= LOST_DWELL))
+        advance = step and not slip
+        gear_up = UP_GEAR if self.gear > UP_GEAR else self.gear - 1
+        gear_next = self.gear + 1 if shift else gear_up if run_up else self.gear
         kp_now, kp_next, ki_next = KP[self.gear], KP[gear_next], KI[gear_next]
 
         integral_base = self.integral
@@ -208,7 +225,7 @@ class Controller:
         value = clamp(integral_next + kp_next if fast else integral_next - kp_next)
 
         mask = (1 << FRAC) - 1
-        source = value if step else self.integral
+        source = value if advance else self.integral
         dither_sum = self.dither + (source & mask)
         code_int = (source >> FRAC) + (dither_sum >> FRAC)
 
@@ -221,13 +238,15 @@ class Controller:
         else:
             track_next = min(code_int, 127)
 
-        gear_after = gear_next if step else self.gear
+        gear_after = 0 if slip else gear_next if step else self.gear
         if not step:
             run_after = self.run_length
+        elif slip:
+            run_after = 0
         elif reversal:
             run_after = 1
         else:
-            run_after = min(self.run_length + 1, 15)
+            run_after = min(self.run_length + 1, RUN_TOP)
         saturated = active and not load and track_next in (0, 127)
 
         # monitor compare, combinational
@@ -277,14 +296,19 @@ class Controller:
                 start = True
             elif timed_out:
                 state_next = FAIL
-        stay_tracking = state_next == TRACK
+            elif slip and not trouble:
+                state_next = RESTART
+        elif self.state == RESTART:
+            if not self.hold_long:
+                state_next = TRACK
+        stay_tracking = state_next in (TRACK, RESTART)
 
         # lock, combinational
         captured = decide and not freeze and gear_after >= LOCK_GEAR and run_after <= LOCK_RUN
         clean = self.clean_seen or (read and not flag_next)
         keep = tracking and stay_tracking and not flag_next and not saturated and not self.lost
-        lock_next = keep and (self.lock or (captured and clean))
-        lock_drop = self.lock and not lock_next
+        lock_next = keep and not slip and (self.lock or (captured and clean))
+        phase_slip = self.lock and slip and keep
 
         # search, next word
         word_next, trial_next = self.word, self.trial
@@ -299,11 +323,11 @@ class Controller:
                 trial_next = self.trial - 1
 
         # sequencer registers
-        if go_edge and searching:
+        if go_edge and busy:
             self.go_waiting = True
-        elif not searching:
+        elif not busy:
             self.go_waiting = False
-        self.hold_long = tracking if start else False
+        self.hold_long = tracking and (start or state_next == RESTART)
         if accept:
             self.n = self.ratio
         if start:
@@ -339,7 +363,10 @@ class Controller:
             self.dither = dither_sum & mask
             if decide:
                 self.primed = True
-            if step:
+            if slip:
+                self.run_start = self.integral
+                self.run_length = self.dwell_count = self.gear = 0
+            elif step:
                 self.integral = integral_next
                 self.last_fast = fast
                 self.gear = gear_next
@@ -348,7 +375,7 @@ class Controller:
                     self.run_start = integral_base & WORD_TOP
                     self.run_length = 1
                 else:
-                    self.run_length = min(self.run_length + 1, 15)
+                    self.run_length = min(self.run_length + 1, RUN_TOP)
 
         # monitor registers
         self.mon_flag = flag_next
@@ -361,12 +388,19 @@ class Controller:
             self.clean_seen = True
 
         # lock registers
-        self.lock = lock_next
-        self.out_en = lock_next and self.out_enable
+        self.out_en = self.out_enable and (lock_next or (self.regain and keep and not slip))
         if start:
-            self.lost = False
-        elif lock_drop:
-            self.lost = True
+            self.lost = self.regain = False
+        else:
+            if self.lock and not keep:
+                self.lost = True
+            if phase_slip:
+                self.regain = True
+            elif lock_next or (tracking and not keep):
+                self.regain = False
+        if phase_slip:
+            self.phase_lost = True
+        self.lock = lock_next
 
         # code registers
         if not codes_held:

@@ -65,7 +65,7 @@ class Loop:
         restarted = False
         if logic.track_mode:
             if not self.en:
-                plant.restart(word, track)
+                plant.restart(word, track, reference_delay)
                 restarted = True
             self.en = True
             self.stop_count = 2

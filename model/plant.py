@@ -54,10 +54,10 @@ class Plant:
         self.phase = self.ratio / f + self.restart_error + self._noise() - self.reference_period
         return self.phase < self.offset
 
-    def restart(self, word, track):
-        """Start free running on a reference edge, then run to the next falling edge."""
+    def restart(self, word, track, reference_delay=0.0):
+        """Start free running on a reference edge late by reference_delay, then run to the next falling edge."""
         f = self.frequency(word, track)
-        self.cycles = -f * self.restart_error
+        self.cycles = -f * (self.restart_error + reference_delay)
         self.cycles_at_reference = self.cycles
         self.edges = 0
         self.cycles += f * self.reference_period / 2

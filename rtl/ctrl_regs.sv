@@ -4,8 +4,9 @@
 // reads are registered, so cfg_rdata is valid one rising edge after cfg_addr.
 // A RATIO write outside 9 to 18 or a WARM write wider than the 10-bit search
 // word is dropped and sets the sticky err bit, which a write of 1 to STATUS
-// bit 3 clears. A search or warm restart clears hold, so tracking never
-// begins frozen.
+// bit 3 clears. A slip in lock sets the sticky phase_lost bit, STATUS bit 15,
+// which a write of 1 to that bit clears. A search or warm restart clears
+// hold, so tracking never begins frozen.
 module ctrl_regs #(
     parameter logic [4:0] RATIO_RESET     = 5'd18,
     parameter logic [8:0] THRESHOLD_RESET = 9'd3,
@@ -28,6 +29,7 @@ module ctrl_regs #(
     output logic [9:0]  warm_word,
 
     input  logic        hold_clear,
+    input  logic        phase_slip,
     input  logic [15:0] status,
     input  logic [9:0]  word,
     input  logic [6:0]  track,
@@ -44,6 +46,7 @@ module ctrl_regs #(
     localparam logic [2:0] ADDR_WARM      = 3'd7;
 
     logic err;
+    logic phase_lost;
     logic ratio_ok;
     logic warm_ok;
 
@@ -62,6 +65,7 @@ module ctrl_regs #(
             threshold   <= THRESHOLD_RESET;
             warm_word   <= WARM_RESET;
             err         <= 1'b0;
+            phase_lost  <= 1'b0;
         end else begin
             if (cfg_we) begin
                 case (cfg_addr)
@@ -78,7 +82,12 @@ module ctrl_regs #(
                             err <= 1'b1;
                     end
                     ADDR_THRESHOLD: threshold <= cfg_wdata[8:0];
-                    ADDR_STATUS:    if (cfg_wdata[3]) err <= 1'b0;
+                    ADDR_STATUS: begin
+                        if (cfg_wdata[3])
+                            err <= 1'b0;
+                        if (cfg_wdata[15])
+                            phase_lost <= 1'b0;
+                    end
                     ADDR_WARM: begin
                         if (warm_ok)
                             warm_word <= cfg_wdata[9:0];
@@ -89,9 +98,12 @@ module ctrl_regs #(
                 endcase
             end
 
-            // a search or restart always wins over a hold write
+            // a search or restart always wins over a hold write, and a slip
+            // over a clear
             if (hold_clear)
                 hold <= 1'b0;
+            if (phase_slip)
+                phase_lost <= 1'b1;
         end
     end
 
@@ -104,7 +116,7 @@ module ctrl_regs #(
                 ADDR_CTRL:      cfg_rdata <= {12'd0, hold, warm, auto_relock, out_enable};
                 ADDR_RATIO:     cfg_rdata <= {11'd0, ratio};
                 ADDR_THRESHOLD: cfg_rdata <= {7'd0, threshold};
-                ADDR_STATUS:    cfg_rdata <= {status[15:4], err, status[2:0]};
+                ADDR_STATUS:    cfg_rdata <= {phase_lost, status[14:4], err, status[2:0]};
                 ADDR_CODE:      cfg_rdata <= {6'd0, word};
                 ADDR_TRACK:     cfg_rdata <= {9'd0, track};
                 ADDR_COUNT:     cfg_rdata <= {7'd0, count};

@@ -11,7 +11,9 @@
 // and hands over to tracking. A warm start holds the ring stopped the same
 // way and then tracks from the stored word. Failed attempts are retried up
 // to ATTEMPTS in all, and a warm start that fails before lock falls back to a
-// search, which counts as the first attempt.
+// search, which counts as the first attempt. A slip in lock stops the ring
+// and restarts it on a reference edge with the codes kept, which zeroes the
+// phase, and tracking goes on.
 module ctrl_sequencer #(
     parameter int         ATTEMPTS     = 3,
     parameter logic [6:0] LOCK_TIMEOUT = 7'd48
@@ -25,6 +27,7 @@ module ctrl_sequencer #(
     input  logic       warm,
     input  logic       lock,
     input  logic       trouble,
+    input  logic       slip,
     input  logic       last_trial,
     input  logic [9:0] word_final,
 
@@ -37,6 +40,7 @@ module ctrl_sequencer #(
     output logic       load,
     output logic       preset,
     output logic       tracking,
+    output logic       restarting,
     output logic       stay_tracking,
     output logic       decide,
     output logic       hold_clear,
@@ -53,6 +57,7 @@ module ctrl_sequencer #(
     localparam logic [2:0] TRACK  = 3'd3;
     localparam logic [2:0] FAIL   = 3'd4;
     localparam logic [2:0] WARM   = 3'd5;
+    localparam logic [2:0] RESTART = 3'd6;
 
     logic       go_toggle;
     logic       go_capture;
@@ -61,6 +66,7 @@ module ctrl_sequencer #(
     logic       request;
     logic       accept;
     logic       searching;
+    logic       busy;
 
     logic [2:0] state_next;
     logic       hold_long;
@@ -100,11 +106,13 @@ module ctrl_sequencer #(
 
     assign go_edge   = go_sync[1] ^ go_sync[0];
     assign searching = (state == HOLD) || (state == SEARCH) || (state == WARM);
+    assign busy      = searching || (state == RESTART);
     assign request   = go_edge || go_waiting;
-    assign accept    = request && !searching;
+    assign accept    = request && !busy;
 
     // attempt bookkeeping
     assign tracking      = (state == TRACK);
+    assign restarting    = (state == RESTART);
     assign decide        = tracking && started;
     assign sample        = (state == SEARCH) && phase;
     assign search_done   = sample && last_trial;
@@ -159,7 +167,12 @@ module ctrl_sequencer #(
                         start      = 1'b1;
                     end else if (timed_out) begin
                         state_next = FAIL;
+                    end else if (slip && !trouble) begin
+                        state_next = RESTART;
                     end
+                RESTART:
+                    if (!hold_long)
+                        state_next = TRACK;
                 default: ;
             endcase
         end
@@ -168,7 +181,7 @@ module ctrl_sequencer #(
     // hold_clear goes to the rising-edge registers, so it comes from the state
     // flops alone. start would carry the monitor compare, which reads a cleared
     // counter for the half period after each read.
-    assign stay_tracking = (state_next == TRACK);
+    assign stay_tracking = (state_next == TRACK) || (state_next == RESTART);
     assign hold_clear    = searching;
 
     always_ff @(negedge clk or negedge rst_n) begin
@@ -188,17 +201,14 @@ module ctrl_sequencer #(
         end else begin
             state <= state_next;
 
-            if (go_edge && searching)
+            if (go_edge && busy)
                 go_waiting <= 1'b1;
-            else if (!searching)
+            else if (!busy)
                 go_waiting <= 1'b0;
 
             // ring_enable holds en for two rising edges after tracking ends,
             // so a restart from tracking waits one more period
-            if (start)
-                hold_long <= tracking;
-            else
-                hold_long <= 1'b0;
+            hold_long <= tracking && (start || (state_next == RESTART));
 
             // A written ratio waits for the next go, so a retry or a warm
             // fallback relocks at the ratio the supply was set for.

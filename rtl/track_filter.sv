@@ -13,9 +13,15 @@
 // The final gear quarters the gains of gear 6, which keeps the tracking
 // bandwidth under 2 MHz, so gear 6 dwells the longest before it.
 // A run of UP_RUN equal decisions below the lock gear steps the gear back
-// up by one, because a slow gear slews a large phase step for hundreds of
-// periods. The run must also be UP_RUN decisions into the gear. The final
-// gear's own limit cycle has runs of ten, so there it takes UP_RUN_FINAL.
+// up, because a slow gear slews a large phase step for hundreds of periods.
+// Gear 3 steps up to the lock gear, and every slower gear straight to gear
+// 3. The run must also be UP_RUN decisions into the gear. The final gear's
+// own limit cycle has runs of ten and more, so there it takes UP_RUN_FINAL.
+// A run of LOST_RUN while locked is a lost phase (slip). In gear 3 the run
+// must also be LOST_DWELL decisions into the gear, which lets gear 3 bring
+// back a 100 ps step that a final-gear run handed it. A slip takes no step,
+// and the filter starts again from its integral as after a load, while the
+// sequencer restarts the ring.
 // The first decision after a load is ignored, because its sign comes from
 // where the search stopped inside a fine step, not from the frequency error.
 // While freeze is high the code, the integral with its fraction, the dither
@@ -33,7 +39,10 @@ module track_filter #(
     parameter logic [GEARS*4-1:0]  DWELL   = {4'd4, 4'd15, 4'd12, 4'd12, 4'd12, 4'd6, 4'd1, 4'd3},
     parameter logic [GEARS-1:0]    AVERAGE = 8'b0000_0001,
     parameter int UP_RUN       = 10,
-    parameter int UP_RUN_FINAL = 15,
+    parameter int UP_RUN_FINAL = 14,
+    parameter int UP_GEAR      = 3,
+    parameter int LOST_RUN     = 20,
+    parameter int LOST_DWELL   = 8,
     parameter int LOCK_GEAR = 2,
     parameter logic [6:0] PRESET = 7'd66
 ) (
@@ -45,13 +54,15 @@ module track_filter #(
     input  logic       decide,
     input  logic       fast,
     input  logic       freeze,
+    input  logic       locked,
     input  logic [6:0] code_now,
 
     output logic [6:0] track_next,
     output logic [2:0] gear,
-    output logic [3:0] run_length,
+    output logic [4:0] run_length,
     output logic [2:0] gear_after,
-    output logic [3:0] run_after,
+    output logic [4:0] run_after,
+    output logic       slip,
     output logic       saturated
 );
 
@@ -68,9 +79,9 @@ module track_filter #(
 
     logic [15:0] kp_now, ki_next, kp_next;
     logic [3:0]  dwell_now;
-    logic        reversal, shift, run_up;
-    logic [4:0]  up_run;
-    logic [2:0]  gear_next;
+    logic        reversal, shift, run_on, run_up, advance;
+    logic [5:0]  up_run;
+    logic [2:0]  gear_up, gear_next;
 
     logic [W+1:0] mean, integral_base, integral_sum, code_sum;
     logic [W-1:0] integral_next;
@@ -91,13 +102,20 @@ module track_filter #(
     assign kp_now    = KP[gear*16 +: 16];
     assign dwell_now = DWELL[gear*4 +: 4];
     assign step      = decide && primed && !freeze;
-    assign reversal  = step && (fast != last_fast) && (run_length != 4'd0);
+    assign reversal  = step && (fast != last_fast) && (run_length != 5'd0);
     assign shift     = reversal && (dwell_count >= dwell_now) && (gear != 3'(GEARS - 1));
-    assign up_run    = (gear == 3'(GEARS - 1)) ? 5'(UP_RUN_FINAL) : 5'(UP_RUN);
-    assign run_up    = step && !reversal && (gear > 3'(LOCK_GEAR))
-                       && ({1'b0, run_length} + 5'd1 >= up_run)
-                       && ({1'b0, dwell_count} + 5'd1 >= up_run);
-    assign gear_next = shift ? gear + 3'd1 : run_up ? gear - 3'd1 : gear;
+    assign up_run    = (gear == 3'(GEARS - 1)) ? 6'(UP_RUN_FINAL) : 6'(UP_RUN);
+    assign run_on    = step && !reversal;
+    assign run_up    = run_on && (gear > 3'(LOCK_GEAR))
+                       && ({1'b0, run_length} + 6'd1 >= up_run)
+                       && ({2'b00, dwell_count} + 6'd1 >= up_run);
+    assign gear_up   = (gear > 3'(UP_GEAR)) ? 3'(UP_GEAR) : gear - 3'd1;
+    assign gear_next = shift ? gear + 3'd1 : run_up ? gear_up : gear;
+
+    // lost phase
+    assign slip    = run_on && locked && ({1'b0, run_length} + 6'd1 >= 6'(LOST_RUN))
+                     && ((gear != 3'(UP_GEAR)) || ({2'b00, dwell_count} + 6'd1 >= 6'(LOST_DWELL)));
+    assign advance = step && !slip;
     assign ki_next   = KI[gear_next*16 +: 16];
     assign kp_next   = KP[gear_next*16 +: 16];
 
@@ -126,8 +144,8 @@ module track_filter #(
     end
 
     // sigma-delta on the fraction
-    assign dither_sum = {1'b0, dither} + {1'b0, (step ? value[FRAC-1:0] : integral[FRAC-1:0])};
-    assign code_int   = {1'b0, (step ? value[W-1:FRAC] : integral[W-1:FRAC])} + {7'd0, dither_sum[FRAC]};
+    assign dither_sum = {1'b0, dither} + {1'b0, (advance ? value[FRAC-1:0] : integral[FRAC-1:0])};
+    assign code_int   = {1'b0, (advance ? value[W-1:FRAC] : integral[W-1:FRAC])} + {7'd0, dither_sum[FRAC]};
 
     always_comb begin
         if (load)
@@ -143,14 +161,16 @@ module track_filter #(
     end
 
     // decision state as it will be after this edge
-    assign gear_after = step ? gear_next : gear;
+    assign gear_after = slip ? 3'd0 : step ? gear_next : gear;
     always_comb begin
         if (!step)
             run_after = run_length;
+        else if (slip)
+            run_after = 5'd0;
         else if (reversal)
-            run_after = 4'd1;
-        else if (run_length != 4'hf)
-            run_after = run_length + 4'd1;
+            run_after = 5'd1;
+        else if (run_length != 5'h1f)
+            run_after = run_length + 5'd1;
         else
             run_after = run_length;
     end
@@ -163,7 +183,7 @@ module track_filter #(
             run_start   <= {7'd64, {FRAC{1'b0}}};
             dither      <= '0;
             last_fast   <= 1'b0;
-            run_length  <= 4'd0;
+            run_length  <= 5'd0;
             dwell_count <= 4'd0;
             gear        <= 3'd0;
             primed      <= 1'b0;
@@ -172,7 +192,7 @@ module track_filter #(
             run_start   <= {PRESET, {FRAC{1'b0}}};
             dither      <= '0;
             last_fast   <= 1'b0;
-            run_length  <= 4'd0;
+            run_length  <= 5'd0;
             dwell_count <= 4'd0;
             gear        <= 3'd0;
             primed      <= 1'b0;
@@ -180,7 +200,12 @@ module track_filter #(
             dither <= dither_sum[FRAC-1:0];
             if (decide)
                 primed <= 1'b1;
-            if (step) begin
+            if (slip) begin
+                run_start   <= integral;
+                run_length  <= 5'd0;
+                dwell_count <= 4'd0;
+                gear        <= 3'd0;
+            end else if (step) begin
                 integral  <= integral_next;
                 last_fast <= fast;
                 gear      <= gear_next;
@@ -190,9 +215,9 @@ module track_filter #(
                     dwell_count <= dwell_count + 4'd1;
                 if (reversal) begin
                     run_start  <= integral_base[W-1:0];
-                    run_length <= 4'd1;
-                end else if (run_length != 4'hf) begin
-                    run_length <= run_length + 4'd1;
+                    run_length <= 5'd1;
+                end else if (run_length != 5'h1f) begin
+                    run_length <= run_length + 5'd1;
                 end
             end
         end

@@ -41,7 +41,7 @@ module tulvane_ctrl (
     logic [9:0]  warm_word;
     logic [15:0] status;
 
-    logic        start, first_trial, sample, load, preset, tracking, stay_tracking, decide;
+    logic        start, first_trial, sample, load, preset, tracking, restarting, stay_tracking, decide;
     logic        cal_fail, go_waiting, warm_active;
     logic [2:0]  state;
     logic [1:0]  attempt;
@@ -52,12 +52,12 @@ module tulvane_ctrl (
 
     logic [6:0]  track_next;
     logic [2:0]  gear, gear_after;
-    logic [3:0]  run_length, run_after;
-    logic        saturated;
+    logic [4:0]  run_length, run_after;
+    logic        slip, saturated;
 
     logic [8:0]  count_read;
     logic        read, flag_now, flag_next, clean_seen;
-    logic        lock_next, lock_drop;
+    logic        lock_next, lock_drop, phase_slip;
 
     // reset, released on a rising edge
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -73,19 +73,19 @@ module tulvane_ctrl (
         .clk(ref_clk), .rst_n(rst_sync_n),
         .cfg_we, .cfg_addr, .cfg_wdata, .cfg_rdata,
         .out_enable, .auto_relock, .warm, .hold, .ratio, .threshold, .warm_word,
-        .hold_clear, .status, .word, .track, .count(count_read)
+        .hold_clear, .phase_slip, .status, .word, .track, .count(count_read)
     );
 
-    // bit 3 is err and bit 4 is kept for the self-test
+    // bit 3 is err, bit 15 phase_lost, and bit 4 is kept for the self-test
     assign status = {1'b0, warm_active, go_waiting, attempt, gear, state, 1'b0, 1'b0, cal_fail, mon_flag, lock};
 
     ctrl_sequencer sequencer (
         .clk(ref_clk), .rst_n(rst_sync_n), .go,
         .ratio, .auto_relock, .warm, .lock,
-        .trouble(flag_now || saturated),
+        .trouble(flag_now || saturated), .slip,
         .last_trial, .word_final,
         .run, .track_mode, .n,
-        .start, .first_trial, .sample, .load, .preset, .tracking, .stay_tracking, .decide,
+        .start, .first_trial, .sample, .load, .preset, .tracking, .restarting, .stay_tracking, .decide,
         .hold_clear, .cal_fail, .state, .attempt, .go_waiting, .warm_active
     );
 
@@ -95,13 +95,14 @@ module tulvane_ctrl (
         .word, .word_next, .word_final, .trial, .last_trial
     );
 
-    // hold acts only while tracking
-    assign freeze = hold && tracking;
+    // hold acts only while tracking, and the filter stands still while the
+    // ring restarts after a slip
+    assign freeze = (hold && tracking) || restarting;
 
     track_filter filter (
         .clk(ref_clk), .rst_n(rst_sync_n),
-        .load, .active(tracking), .decide, .fast, .freeze, .code_now(track),
-        .track_next, .gear, .run_length, .gear_after, .run_after, .saturated
+        .load, .active(tracking || restarting), .decide, .fast, .freeze, .locked(lock), .code_now(track),
+        .track_next, .gear, .run_length, .gear_after, .run_after, .slip, .saturated
     );
 
     freq_monitor monitor (
@@ -114,9 +115,9 @@ module tulvane_ctrl (
     lock_detect lock_flag (
         .clk(ref_clk), .rst_n(rst_sync_n),
         .restart(start), .tracking, .stay_tracking, .decide,
-        .gear_after, .run_after, .saturated, .flag_next, .clean_seen, .read, .hold(freeze),
+        .gear_after, .run_after, .slip, .saturated, .flag_next, .clean_seen, .read, .hold(freeze),
         .out_enable,
-        .lock, .lock_next, .lock_drop, .out_en
+        .lock, .lock_next, .lock_drop, .phase_slip, .out_en
     );
 
     // Ring activity at the last three rising edges, with no reset of its own.

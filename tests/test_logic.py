@@ -19,7 +19,9 @@ BROKEN = [("logic_lock_ignores_flag.patch", "lock_with_flag_violations", "flag_w
           ("logic_codes_not_held.patch", "code_outside_band_violations",
            "reset_pulse_in_tracking/place_ps=100/width_ps=1000$"),
           ("logic_codes_held_two_edges.patch", "code_outside_band_violations",
-           "reset_pulse_in_tracking/place_ps=19700/width_ps=1000$")]
+           "reset_pulse_in_tracking/place_ps=19700/width_ps=1000$"),
+          ("logic_run_count_four_bits.patch", "lock_on_lost_phase_violations", "frequency_step/ratio=18/percent=-1.2$"),
+          ("logic_slip_keeps_gear.patch", "slow_recapture_violations", "frequency_step/ratio=18/percent=1.2$")]
 
 RESULTS = """<testsuites><testsuite name="all">
 <testcase classname="closed_loop" name="cold_start/ratio=9" time="1"/>
@@ -28,9 +30,10 @@ RESULTS = """<testsuites><testsuite name="all">
 </testsuite></testsuites>"""
 
 
-def record(test, lock_with_flag=0, kept_bit_cleared=0, code_outside_band=0):
+def record(test, lock_with_flag=0, kept_bit_cleared=0, code_outside_band=0, lock_on_lost_phase=0, slow_recapture=0):
     return json.dumps({"test": test, "cycles": 10, "lock_with_flag": lock_with_flag,
-                       "kept_bit_cleared": kept_bit_cleared, "code_outside_band": code_outside_band})
+                       "kept_bit_cleared": kept_bit_cleared, "code_outside_band": code_outside_band,
+                       "lock_on_lost_phase": lock_on_lost_phase, "slow_recapture": slow_recapture})
 
 
 def test_figure_known_answer():
@@ -72,9 +75,11 @@ def test_cocotb_results_empty_skipped_or_garbled_fails():
 
 
 def test_invariant_counts_sum_each_invariant():
-    text = "\n".join([record("a", lock_with_flag=2), record("b", code_outside_band=1, kept_bit_cleared=5)])
+    text = "\n".join([record("a", lock_with_flag=2, slow_recapture=3),
+                      record("b", code_outside_band=1, kept_bit_cleared=5, lock_on_lost_phase=4)])
     totals = logic.invariant_counts(text, ["a", "b"])
-    assert totals == {"lock_with_flag": 2, "kept_bit_cleared": 5, "code_outside_band": 1}
+    assert totals == {"lock_with_flag": 2, "kept_bit_cleared": 5, "code_outside_band": 1, "lock_on_lost_phase": 4,
+                      "slow_recapture": 3}
 
 
 def test_invariant_counts_missing_entry_or_case_fails():

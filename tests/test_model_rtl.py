@@ -68,8 +68,8 @@ module replay_tb;
                 join_none
             @(negedge ref_clk);
             #1;
-            $display("ROW %0d %0d %0d %0d %0d %0d %0d %0d", k, dut.state, (8 - $countones(band_sel)) * 128 + fine,
-                     track, dut.gear, lock, mon_flag, dut.cal_fail);
+            $display("ROW %0d %0d %0d %0d %0d %0d %0d %0d %0d", k, dut.state, (8 - $countones(band_sel)) * 128 + fine,
+                     track, dut.gear, lock, mon_flag, dut.cal_fail, out_en);
         end
         $finish;
     end
@@ -199,6 +199,26 @@ def ratio_without_go(table):
     return loop, rows, ratios
 
 
+def frequency_steps(table):
+    """Locked at N = 18 in the final gear, the DCO 1.2 % slow and later back, then a 5 % step with auto-relock."""
+    loop = Loop(Plant(table, 18, -26e-12))
+    writes = {3: (logic.CTRL, 0b0011), 4: (logic.RATIO, 18), 400: (logic.STATUS, 0x8000)}
+    rows = []
+    for period in range(620):
+        scale = {250: 0.988, 330: 1.0, 480: 1.05}.get(period)
+        if scale is not None:
+            loop.plant.scale = scale
+        address, data = writes.get(period, (0, 0))
+        if period in writes:
+            loop.logic.write(address, data)
+        if period == 8:
+            loop.go(at=0.25)
+        loop.step()
+        rows.append((int(loop.trace["fast"][-1]), loop.trace["count"][-1], 5.0 if period == 8 else 0.0,
+                     int(period in writes), address, data, 0))
+    return loop, rows
+
+
 def replay_in_rtl(tmp_path, loop, rows):
     """The rows through the RTL; asserts that it gives the model's registers after every falling edge."""
     trace = loop.arrays()
@@ -214,10 +234,10 @@ def replay_in_rtl(tmp_path, loop, rows):
                             text=True)
     rtl = np.array([[int(value) for value in line.split()[1:]] for line in result.stdout.splitlines()
                     if line.startswith("ROW ")])
-    assert rtl.shape == (len(rows), 8)
+    assert rtl.shape == (len(rows), 9)
 
     model = np.column_stack([trace["period"], trace["state"], trace["word"], trace["track"], trace["gear"],
-                             trace["lock"], trace["mon_flag"], trace["cal_fail"]]).astype(int)
+                             trace["lock"], trace["mon_flag"], trace["cal_fail"], trace["out_en"]]).astype(int)
     differ = np.flatnonzero(np.any(model != rtl, axis=1))
     assert differ.size == 0, f"first difference at period {differ[0]}: model {model[differ[0]]}, rtl {rtl[differ[0]]}"
 
@@ -268,4 +288,22 @@ def test_codes_held_through_a_reset_as_in_rtl(tmp_path):
         assert (trace["word"][start + 2], trace["track"][start + 2]) == (0, 64)
         assert before != (0, 64)
     assert trace["lock"][-1], "no lock after the last reset"
+    replay_in_rtl(tmp_path, loop, rows)
+
+
+def test_slip_restarts_the_ring_as_in_rtl(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is needed and missing"
+    loop, rows = frequency_steps(DcoTable.load(TABLE))
+    trace = loop.arrays()
+    state, lock, out_en = trace["state"], trace["lock"], trace["out_en"]
+    assert np.all(trace["gear"][230:250] == logic.GEARS - 1), "the loop is not in its final gear before the step"
+    restarts = np.flatnonzero((state[1:] == logic.RESTART) & (state[:-1] == logic.TRACK)) + 1
+    assert restarts.size >= 2 and 250 < restarts[0] < 280 and 330 < restarts[1] < 360, restarts
+    # each restart drops lock and closes the gate while the ring stops, and the gate opens again before lock
+    for restart in restarts[:2]:
+        assert lock[restart - 1] and not lock[restart] and not out_en[restart]
+        assert out_en[restart + 3] and not lock[restart + 3]
+        assert lock[restart + 60]
+    assert not np.any(state[250:480] == logic.SEARCH), "a 1.2 % step needs no search"
+    assert np.any(state[480:] == logic.SEARCH) and lock[-1], "the 5 % step relocks by a search"
     replay_in_rtl(tmp_path, loop, rows)

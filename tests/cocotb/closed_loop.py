@@ -4,8 +4,10 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 import plants
+from model.frequency_steps import overshoot, settled_after
 from harness import (ADDR_CODE, ADDR_COUNT, ADDR_CTRL, ADDR_RATIO, ADDR_STATUS, ADDR_THRESHOLD, ADDR_WARM,
-                     AUTO_RELOCK, FAIL, HOLD_BIT, IDLE, OUT_EN, PERIOD_PS, SEARCH, WARM, WARM_BIT, Loop, bits, now_ps)
+                     AUTO_RELOCK, FAIL, HOLD_BIT, IDLE, OUT_EN, PERIOD_PS, RESTART, SEARCH,
+                     TRACK, WARM, WARM_BIT, Loop, bits, now_ps)
 
 RELOCK_LIMIT = 40
 FLAG_LIMIT = 20
@@ -753,4 +755,57 @@ async def reset_pulse_in_tracking(dut, place_ps, width_ps):
     await loop.write(ADDR_RATIO, ratio)
     await lock_at(loop, case, ratio, "go after the reset")
     await check_locked_count(loop, case, ratio, "after the reset", 30)
+    case.finish()
+
+
+# Steps of the DCO's frequency while locked in the final gear, as a supply droop gives. Lock must fall
+# within 16 periods of the phase passing one DCO period, and a 1.2 % step must be recaptured within 60
+# periods by the loop itself; the harness counts both checks on every period after the step.
+STEPS_PCT = [-4.8, -2.4, -1.2, -0.6, 0.6, 1.2, 2.4, 4.8]
+PHASE_LOST = 1 << 15
+
+
+@cocotb.test()
+@cocotb.parametrize(ratio=[9, 18], percent=STEPS_PCT)
+async def frequency_step(dut, ratio, percent):
+    name = f"frequency_step_{ratio}_{percent:+g}pct"
+    loop, case = await open_loop(dut, name, ratio, ctrl=OUT_EN | AUTO_RELOCK)
+    await lock_at(loop, case, ratio, f"cold start N = {ratio}")
+    final = await loop.wait_for(lambda: bits(dut.gear) == 7, 300)
+    case.check(final is not None, f"final gear {final} periods after lock")
+    await loop.periods(100)
+    case.check(bits(dut.lock) == 1 and bits(dut.gear) == 7, "locked in the final gear before the step")
+
+    searches = loop.searches
+    recaptured = abs(percent) == 1.2
+    await loop.frequency_step(1 + percent / 100, recaptured)
+    await loop.periods(200)
+    await Timer(2, unit="ns")
+
+    phase = [entry[0] for entry in loop.step_record]
+    peak = max(phase, key=abs)
+    table, scale = loop.plant.table, loop.plant.scale
+    errors = [table.frequency(word, track) * scale * loop.plant.reference_period / ratio - 1
+              for _, _, state, word, track in loop.step_record if state == TRACK]
+    over = overshoot(errors, percent)
+    gain = table.track_gain[loop.step_record[0][3] >> 7]
+    settled = settled_after(phase)
+    restarts = sum(1 for before, after in zip(loop.step_record, loop.step_record[1:])
+                   if before[2] == TRACK and after[2] == RESTART)
+    dut._log.info("figure %s_peak_ps = %.0f", name, peak * 1e12)
+    dut._log.info("figure %s_overshoot_pct = %.2f", name, over * 100)
+    dut._log.info("figure %s_overshoot_lsb = %.1f", name, over / gain)
+    dut._log.info("figure %s_back_within_60ps_periods = %s", name, settled)
+    dut._log.info("figure %s_restarts = %d", name, restarts)
+    dut._log.info("figure %s_searches = %d", name, loop.searches - searches)
+    case.check(len(loop.step_record) >= 200, f"{len(loop.step_record)} periods judged after the step")
+
+    status = await loop.read(ADDR_STATUS)
+    if recaptured:
+        case.check(loop.searches == searches and not loop.flag_edges and restarts >= 1,
+                   f"recaptured by {restarts} restarts, with {loop.searches - searches} searches and "
+                   f"flag edges {loop.flag_edges}")
+        case.check(bool(status & PHASE_LOST), f"STATUS shows the lost phase ({status:#06x})")
+        await loop.write(ADDR_STATUS, PHASE_LOST)
+        case.check(not (await loop.read(ADDR_STATUS)) & PHASE_LOST, "a write of 1 clears phase_lost")
     case.finish()

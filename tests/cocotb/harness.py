@@ -14,10 +14,16 @@ from plants import band_of_select, band_select, dco_edges
 TREF_NS = 20
 PERIOD_PS = TREF_NS * 1000
 
-IDLE, HOLD, SEARCH, TRACK, FAIL, WARM = range(6)
+IDLE, HOLD, SEARCH, TRACK, FAIL, WARM, RESTART = range(7)
 ADDR_CTRL, ADDR_RATIO, ADDR_THRESHOLD, ADDR_STATUS, ADDR_CODE, ADDR_TRACK, ADDR_COUNT, ADDR_WARM = range(8)
 OUT_EN, AUTO_RELOCK, WARM_BIT, HOLD_BIT = 1, 2, 4, 8
-INVARIANTS = ("lock_with_flag", "kept_bit_cleared", "code_outside_band")
+INVARIANTS = ("lock_with_flag", "kept_bit_cleared", "code_outside_band", "lock_on_lost_phase", "slow_recapture")
+
+# phase checks after a frequency step: lock falls within LOSS_LIMIT periods of the phase passing one
+# DCO period, and a recaptured step has the phase within CAPTURE_BAND and lock high from RECAPTURE_LIMIT on
+LOSS_LIMIT = 16
+RECAPTURE_LIMIT = 60
+CAPTURE_BAND = 60e-12
 
 
 def bits(handle):
@@ -79,7 +85,14 @@ class Loop:
         self.restart_edges = []
         self.restart_tracks = []
         self.same_edge_drops = 0
+        self.regaining = False
         self.cycle = 0
+
+        # phase checks and record from a frequency step on
+        self.phase_bound = None
+        self.outside = 0
+        self.recapture_from = None
+        self.step_record = []
 
     # plant access
     def set_stopped(self, stopped):
@@ -87,6 +100,20 @@ class Loop:
 
     def step_frequency(self, scale):
         self.plant.scale = scale
+
+    async def frequency_step(self, scale, recapture):
+        """Step the DCO's frequency just after the next watch, and from then on check the phase each period.
+
+        Lock must fall within LOSS_LIMIT periods of the phase passing one DCO period, and with recapture the
+        phase must be within CAPTURE_BAND and lock high from RECAPTURE_LIMIT periods after the step on.
+        """
+        await FallingEdge(self.dut.ref_clk)
+        await Timer(2, unit="ns")
+        self.step_frequency(self.plant.scale * scale)
+        self.phase_bound = self.plant.reference_period / self.plant.ratio
+        self.outside = 0
+        self.recapture_from = self.cycle + 1 + RECAPTURE_LIMIT if recapture else None
+        self.step_record = []
 
     def step_reference(self, factor):
         # The reference clock of the bench stays at 20 ns, so the DCO takes the inverse step.
@@ -281,13 +308,36 @@ class Loop:
             self.flag_edges.append((self.cycle, flag))
             if flag and self.last_lock and not lock:
                 self.same_edge_drops += 1
-        if bits(dut.out_en) and not lock:
+        # the gate stays open through a recapture after a slip, but not while the ring restarts
+        if self.last_state == TRACK and state == RESTART and self.last_lock:
+            self.regaining = True
+        if lock or flag or state not in (TRACK, RESTART):
+            self.regaining = False
+        if bits(dut.out_en) and not lock and not self.regaining:
             self.fault("out_en high without lock")
+        if bits(dut.out_en) and state == RESTART:
+            self.fault("out_en high while the ring restarts")
+        self.check_phase(lock, state)
         self.last_state = state
         self.last_trial = trial
         self.search_ending = bool(bits(dut.sequencer.search_done))
         self.last_lock = lock
         self.last_flag = flag
+
+    def check_phase(self, lock, state):
+        """The phase checks of a frequency step, and its record of (phase, lock, state, word, track)."""
+        if self.phase_bound is None:
+            return
+        phase = self.plant.phase
+        self.step_record.append((phase, lock, state, self.dco_word, bits(self.dut.track)))
+        self.outside = self.outside + 1 if not abs(phase) <= self.phase_bound else 0
+        if lock and self.outside > LOSS_LIMIT:
+            self.violations["lock_on_lost_phase"] += 1
+            self.fault(f"lock high with the phase at {phase * 1e12:.0f} ps for {self.outside} periods")
+        if self.recapture_from is not None and self.cycle >= self.recapture_from:
+            if not (abs(phase) <= CAPTURE_BAND and lock):
+                self.violations["slow_recapture"] += 1
+                self.fault(f"not recaptured: phase {phase * 1e12:.0f} ps, lock {lock}")
 
     def check_codes(self):
         """No code outside the calibrated band while the ring runs from tracking, through a reset too."""
