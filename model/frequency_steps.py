@@ -71,6 +71,14 @@ def settled_after(phase, band=CAPTURE_BAND):
     return int(outside[-1]) + 1
 
 
+def peak(phase):
+    """The phase of largest magnitude, with its sign."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.size == 0 or np.any(np.isnan(phase)):
+        raise ValueError("no phase to take a peak of")
+    return float(phase[np.argmax(np.abs(phase))])
+
+
 def overshoot(frequency_error, percent):
     """The largest frequency error past zero against the step's own sign, as a fraction; 0 when none.
 
@@ -108,12 +116,11 @@ def step_case(locked, percent, periods=PERIODS):
     gain = table.track_gain[locked.logic.code_word >> 7]
     over = overshoot(error, percent)
 
-    # the ring stops for a period in each restart, and the phase holds its last value there
     falls = np.flatnonzero(~lock)
     case = {
         "ratio": ratio,
         "percent": percent,
-        "peak_ps": float(phase[np.argmax(np.abs(phase))]) * 1e12,
+        "peak_ps": peak(phase) * 1e12,
         "overshoot_pct": over * 100,
         "overshoot_lsb": over / gain,
         "settled": settled_after(phase),

@@ -347,6 +347,10 @@ def test_filter_table_matches_rtl():
     assert int(re.search(r"UP_RUN\s*=\s*(\d+)", text).group(1)) == logic.UP_RUN
     assert int(re.search(r"UP_RUN_FINAL\s*=\s*(\d+)", text).group(1)) == logic.UP_RUN_FINAL
     assert int(re.search(r"LOCK_GEAR\s*=\s*(\d+)", text).group(1)) == logic.LOCK_GEAR
+    assert int(re.search(r"UP_GEAR\s*=\s*(\d+)", text).group(1)) == logic.UP_GEAR
+    assert int(re.search(r"LOST_RUN\s*=\s*(\d+)", text).group(1)) == logic.LOST_RUN
+    assert int(re.search(r"LOST_DWELL\s*=\s*(\d+)", text).group(1)) == logic.LOST_DWELL
+    assert int(re.search(r"run_length != 5'h(\w+)", text).group(1), 16) == logic.RUN_TOP
 
 
 # figures

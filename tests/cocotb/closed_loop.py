@@ -4,7 +4,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 import plants
-from model.frequency_steps import overshoot, settled_after
+from model.frequency_steps import overshoot, peak, settled_after
 from harness import (ADDR_CODE, ADDR_COUNT, ADDR_CTRL, ADDR_RATIO, ADDR_STATUS, ADDR_THRESHOLD, ADDR_WARM,
                      AUTO_RELOCK, FAIL, HOLD_BIT, IDLE, OUT_EN, PERIOD_PS, RESTART, SEARCH,
                      TRACK, WARM, WARM_BIT, Loop, bits, now_ps)
@@ -783,7 +783,6 @@ async def frequency_step(dut, ratio, percent):
     await Timer(2, unit="ns")
 
     phase = [entry[0] for entry in loop.step_record]
-    peak = max(phase, key=abs)
     table, scale = loop.plant.table, loop.plant.scale
     errors = [table.frequency(word, track) * scale * loop.plant.reference_period / ratio - 1
               for _, _, state, word, track in loop.step_record if state == TRACK]
@@ -792,7 +791,7 @@ async def frequency_step(dut, ratio, percent):
     settled = settled_after(phase)
     restarts = sum(1 for before, after in zip(loop.step_record, loop.step_record[1:])
                    if before[2] == TRACK and after[2] == RESTART)
-    dut._log.info("figure %s_peak_ps = %.0f", name, peak * 1e12)
+    dut._log.info("figure %s_peak_ps = %.0f", name, peak(phase) * 1e12)
     dut._log.info("figure %s_overshoot_pct = %.2f", name, over * 100)
     dut._log.info("figure %s_overshoot_lsb = %.1f", name, over / gain)
     dut._log.info("figure %s_back_within_60ps_periods = %s", name, settled)
