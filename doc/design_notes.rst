@@ -912,3 +912,86 @@ its netlist and copies the divider's and monitor counter's gates the same way
 (``python3 benches/out_buffer.py --corner typical``, schematic: duty 50.5 and 51.5 % at 898 and
 450 MHz where the hand-copied gates gave 50.0 and 51.3 %, no runt). The restart bench still has its
 own hand-copied gates.
+
+Lock held on a lost phase
+-------------------------
+
+Lock fell only on a monitor flag or a saturated code (DR46). Locked in the final gear at N = 18, a
+-1.2 % step of the DCO's frequency ran the phase out to 16 ns with lock high and no flag, because a
+run of equal decisions stepped the gear up one at a time and no further than gear 2, whose integral
+takes 64 periods to move the 16 LSB of the step. A run of 20 equal decisions in lock now counts as a
+slip. The slip drops lock without the sticky loss, and the sequencer stops the ring and restarts it
+on a reference edge with the codes kept (state 6, two falling edges), as before every comparison of
+the search. That zeroes the phase but for the restart error, and the filter takes up the frequency
+error from gear 0 as after a search. Lock rises again by the usual rule. STATUS bit 15 records the
+slip until software writes a 1 to it. A flag or a saturated code keeps its meaning, and a slip on
+the same edge as either leaves the retry or the timeout to them.
+
+The output gate closes on the slip's edge and opens again on the first falling edge after the
+restart, three periods in all. It must be closed while the ring stops, since stopping a running ring
+can cut a pulse short, and closing it on the slip's edge gives the gate the same 1.5 periods before
+the ring stops as at the end of tracking for a go. After the restart the ring runs on the kept codes,
+within the step of the target, and the monitor reads no flag, so the tile runs on while the loop
+recaptures. Closing the gate until lock rose again would take the tile's clock for 15 to 20 more
+periods for a droop that the tile's logic rides through anyway. The cost is a frequency overshoot of
+about the size of the step during the recapture (1.2 to 1.4 % after a 1.2 % step), which stays
+within the monitor's threshold. Lock, the status bit, stays low until the phase is captured.
+
+Runs of the final gear's own limit cycle
+----------------------------------------
+
+The slip was first a run of 12 to 15 equal decisions, just above the final gear's limit cycle. In
+the model the final gear's runs are not ten: with the sigma-delta's slow patterns they reached 14,
+the step up to gear 6 at 15 let them go on to 20, and over 1.3 million locked periods at three
+corners (jitter 0, 1 and 3 ps, detector offsets of -20, 0 and +20 ps) the longest run was 20. A
+rule at 12 would have slipped in 93 of the 288 locked runs of 1,500 periods at typical, and one
+above 20 came too late, since a 1.2 %
+step at N = 18 or a 2.4 % step at N = 9 passes one DCO period after 4.6 periods and lock must fall
+within 16 more. A run now steps the gear straight to gear 3 from any slower gear, the final gear's
+after 14 decisions, and gear 3 ends every run of the limit cycle by 15 decisions (432,000 locked
+periods at each corner). The slip is at 20. The model's 100 ps reference steps settle within 27,
+33 and 32 periods at typical, slow and fast, against 30, 33 and 32 with one gear at a time. The final
+gear's rare step-ups
+now reach gear 3, which raises the tracking bandwidth without random jitter from 1.36 to 1.56 MHz to
+1.39 to 1.56 MHz, and with 1 to 2 ps of jitter in the model from 1.32 to 1.57 MHz to 1.45 to
+1.84 MHz (``doc/model.rst``).
+
+Recapture by the gears alone
+----------------------------
+
+The first recapture stepped the gear to 0 or 1 and let the phase come back without a restart. By the
+slip the phase was 2 to 4 ns out, and pulling it back needs the frequency well past the target. In
+the model's step table at typical, with the slip at 11 to 15 decisions, gear 1 brought a 1.2 % step
+back within 60 ps after 41 to 234 periods and gear 0 after 41 periods to more than 240, with
+overshoots of 1.2 to 3.4 %. At N = 18 the return from gear 0 moved the phase by about three DCO
+periods in a window and the monitor flagged. The restart on a reference edge removes the phase to
+pull back, and a 1.2 % step is recaptured in 36 to 39 periods at typical.
+
+The monitor count as a phase detector
+-------------------------------------
+
+A count one off 8N in two windows in a row, with the same sign, looked like proof that the phase had
+moved more than a DCO period. It is not, because the ninth period, in which the count is read, is
+not counted, and a phase that sits on a count boundary can cross it back there unseen. That rule
+fired 337 times in 22,400 locked periods. A count two off in one window is proof, but it never came
+for a 1.2 % step at N = 18, whose drift is 1.7 DCO periods a window before the gears step up. Neither
+was kept.
+
+A 100 ps step handed from the final gear
+----------------------------------------
+
+With the slip at 20 a 100 ps reference step in the final gear slipped when the final gear's own run
+was already under way at the step, so gear 3 had only five or six decisions before the run reached
+20. At slow the phase was still 17 ps out at the slip, and the restart's re-acquisition from gear 0
+took up to 47 periods to settle within 30 ps, against the 45 that ``tests/test_model.py`` allows. In
+gear 3 a run must now also be 8 decisions into the gear before it slips. A frequency step still
+slips by about its 20th decision, since the final gear hands over after 14.
+
+The model's restart before a reference step
+-------------------------------------------
+
+``Plant.restart`` started the ring on the nominal reference edge. With a reference delay in force,
+as in the phase step responses, a restart left the phase off by the delay, and the model's 100 ps
+steps that slipped settled up to 80 periods late. The restart now takes the period's reference
+delay, as ``JitteredPlant`` did already for its own edge jitter. No figure before the slip had a
+restart under a reference delay.

@@ -504,7 +504,16 @@ budget.
        in the model, a -1.2 % step of the DCO's frequency swings the phase to +7.7 ns and back over
        some 250 periods with lock high and no monitor flag.
      - serious
-     - Loss-of-lock detection that sees an uncaptured phase, fast recapture, and the output gate's
-       behaviour meanwhile decided.
-     - Model and cocotb frequency steps of -4.8 to +4.8 % at N = 9 and 18. Not built yet (the
-       logic's repairs).
+     - A run of 20 equal decisions in lock is a slip (in gear 3 also 8 decisions into the gear),
+       and a run above gear 3 steps the gear straight to gear 3, which ends the final gear's own
+       runs by 15. A slip drops lock without the sticky loss, stops the ring and restarts it on a
+       reference edge with the codes kept, and the filter goes on from gear 0. ``out_en`` is low for
+       the three periods of the restart and high through the rest of the recapture unless the
+       monitor flags or the code saturates. STATUS bit 15 records the slip.
+     - ``frequency_step`` in ``tests/cocotb/closed_loop.py`` (16 cases, the harness counts
+       ``lock_on_lost_phase`` and ``slow_recapture`` violations on every period, both 0, with planted
+       bugs for each in ``tests/test_logic.py``), the step table of ``python3 -m model.figures``
+       (``frequency_step_violations`` 0 at three corners) and ``tests/test_model_frequency_steps.py``.
+       A 1.2 % step is recaptured in 36 to 39 periods at typical in the model and 41 to 46 in
+       cocotb. ``tests/test_model_rtl.py`` replays a slip and its restart into the RTL. The relock
+       stress set is unchanged case for case at three corners.

@@ -134,6 +134,12 @@ and ``rising()`` as the RTL does on its clock edges. The values that verificatio
        for one period
    * - lock
      - gear 2 or later, last reversal at most 3 decisions old, one clean window, code off both ends
+   * - lost phase (slip)
+     - a run of 20 equal decisions while locked, in gear 3 also 8 decisions into the gear
+   * - after a slip
+     - lock falls without the sticky loss, the sequencer holds ``RESTART`` for two falling edges,
+       the ring stops for one period and restarts on a reference edge with the codes kept, and the
+       filter goes on from gear 0 with its integral; ``out_en`` is low for those three periods
    * - lock timeout, attempts
      - 48 periods without lock, 3 attempts with auto-relock
 
@@ -148,9 +154,9 @@ bits. On a decision ``fast`` (+1) or slow (-1) in gear *g*, after a possible shi
 Between decisions the same first-order sigma-delta runs on the integral alone. A gear steps down at a
 reversal of the decisions once it has had its dwell. Leaving gear 0, the integral is first set to the
 mean of the run that just ended, less or plus gear 0's proportional step. Below gear 2 a run of ten
-equal decisions, ten decisions into the gear, steps the gear back up by one and starts its dwell
-again. The final gear needs fifteen, because its own limit cycle has runs of ten. The first
-decision after a load is ignored.
+equal decisions, ten decisions into the gear, steps the gear back up, from gear 3 to gear 2 and from
+every slower gear straight to gear 3, where its dwell starts again. The final gear needs fourteen.
+The first decision after a load is ignored, and so is a decision that slips, which takes no step.
 
 .. list-table::
    :header-rows: 1
@@ -205,11 +211,24 @@ decision, so when a gear shift catches the integral two LSB off the code that ho
 the phase runs away at 20 to 25 ps a period for 30 periods, and the final gear alone takes 143 to
 183 periods to settle a 100 ps step. Over a stress set of +-100 ps steps 1 to 12 periods after lock
 and 300 after it, at N = 9 and 18 and three restart errors, every case now settles within 30 ps in
-at most 41 periods (``tests/test_model.py`` on the committed corner tables, which holds it to 45).
-With ten in the final gear too, its own limit cycle stepped the gear up 25 times in 1000 periods at
+at most 27, 33 and 32 periods at typical, slow and fast (``tests/test_model.py`` on the committed
+corner tables, which holds it to 45), against 30, 33 and 32 when the gear stepped up one at a time.
+With ten in the final gear, its own limit cycle stepped the gear up 25 times in 1000 periods at
 typical and N = 18 with no random jitter, and with 1 to 2 ps of random jitter the jitter transfer
-read 2.08 MHz. With fifteen it reads 1.43 to 1.56 MHz in the same cases (``Plant(jitter_ps=...)``,
-one seed each, typical N = 9 and 18 without jitter, fast N = 9 at 2 ps, slow N = 18 at 1 ps).
+read 2.08 MHz. With fourteen and the step straight to gear 3 it reads 1.46, 1.45, 1.84 and 1.79 MHz
+in the same cases, against 1.37, 1.32, 1.57 and 1.42 MHz with fifteen and one gear at a time on the
+same tables (``Plant(jitter_ps=...)``, one seed each, typical N = 9 and 18 without jitter, fast N =
+9 at 2 ps, slow N = 18 at 1 ps).
+
+The same run length is how the logic sees a phase it no longer holds. The final gear and the step
+back up to gear 3 end every run of the loop's own limit cycle by 15 decisions (at most 15 over
+432,000 locked periods at each corner with jitter and detector offsets), while a step of the DCO's
+frequency keeps the decisions equal until the gears have taken it up. A run of 20 while locked is
+therefore a slip. In gear 3 the run must also be 8 decisions into the gear, which gives gear 3 time
+to bring back a 100 ps step that the final gear handed it. A slip drops lock, and the sequencer stops
+the ring and restarts it on a reference edge with its codes kept, which zeroes the phase but for the
+restart error. The filter then takes up the frequency error from gear 0 as after a search, and lock
+rises again by the usual rule.
 
 The monitor flag is cleared one falling edge after a search or warm restart starts, not on the
 start itself. A flag on which auto-relock retries, or on which a warm start falls back, therefore
@@ -221,10 +240,11 @@ saturates or it times out before lock, it falls back to a search. ``hold`` freez
 integral, its fraction and the dither while tracking, and lock cannot rise during it.
 
 ``tests/test_model_rtl.py`` replays the model's own detector decisions and counts into the RTL in
-Icarus and compares state, search word, tracking code, gear, lock, monitor flag and ``cal_fail``
-after every falling edge. Its run of 560 periods covers a cold start, relocks both ways, a warm start
-from tracking, a stale warm start, hold with a 5 % step and a stopped DCO, with and without 3 ps of
-jitter.
+Icarus and compares state, search word, tracking code, gear, lock, monitor flag, ``cal_fail`` and
+``out_en`` after every falling edge. Its run of 560 periods covers a cold start, relocks both ways, a
+warm start from tracking, a stale warm start, hold with a 5 % step and a stopped DCO, with and without
+3 ps of jitter. A second run steps the DCO 1.2 % slow and back in the final gear, each step ending in
+a slip and a restart, and then 5 % fast with auto-relock.
 
 Loop
 ----
@@ -279,6 +299,21 @@ reads 2.99 MHz on the same measurement.
 past the lock flag and then delays the reference by 50 ps. It returns the divided edge's phase error
 for 30 periods after the step, for comparison with the transistor loop on the same step.
 
+``frequency_steps.step_table`` (printed by ``python3 -m model.figures``, so by ``make model``) steps
+the DCO's frequency by -4.8, -2.4, -1.2, -0.6, +0.6, +1.2, +2.4 and +4.8 % (``Plant.scale``), as a
+supply droop does, in a loop with auto-relock that has tracked 100 periods in the final gear at N = 9
+and at N = 18, and runs 200 periods. For each step it gives the peak phase excursion, the largest
+frequency overshoot of the tracking code past the new balance against the step's sign (in % and in
+tracking LSB, which includes the sigma-delta's one LSB), the periods until the phase stays within
+60 ps, and the slips and searches. Two checks are counted on every period, and
+``frequency_step_violations`` is their sum:
+
+* lock is high although the phase has been more than one DCO period (20 ns / N) from zero on that
+  period and the 16 before it;
+* after a 1.2 % step, either sign, the phase is outside 60 ps or lock is low on a period from the
+  60th on; a search or a monitor flag in such a case counts too, because the step is within the
+  monitor's threshold and the loop must recapture it alone.
+
 ``replayed_warm_start`` runs the warm start with the detector decisions of a recorded run, one a
 period from the first, in place of the model's own. Because the logic is the RTL register for
 register, its trace then gives the gear, tracking code and lock that the recorded logic had at each
@@ -332,9 +367,13 @@ from the schematic at that corner (its ``source`` field names the command) while
      - 34
      - 33
    * - ``tracking_bw_mhz``, no random jitter
-     - 1.36
-     - 1.37
-     - 1.55
+     - 1.39
+     - 1.46
+     - 1.56
+   * - ``frequency_step_violations``
+     - 0
+     - 0
+     - 0
 
 On these tables the relock misses its limit at slow by one period, while the model bench's own tables at the present setting, ``reltol`` 1e-3, read 38, 40 and 38 in the CI run. The slow worst case (go at 0.49 of a period, +80 ps of
 restart error, -20 ps of detector offset, a search residual of 0.81 fine step) starts tracking about
@@ -344,6 +383,166 @@ monitor window after the search is read 9 periods after tracking starts, and loc
 it, so a cold start needs at least 33 periods however fast the gears are and the stretch target of 22
 is out of their reach. The lock edge can fall on the last swing of the acquisition, before the phase
 has settled, so the phase at the lock edge is larger than its mean over the periods that follow.
+
+The slip and the step back up to gear 3 leave every relock case of the stress set as it was, case for
+case, at all three corners, and raise the tracking bandwidth from 1.36, 1.37 and 1.55 MHz, since the
+final gear's rare step-ups now reach gear 3. At typical the step table reads:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 12 12 12 14 10 10
+
+   * - N
+     - Step, %
+     - Peak, ps
+     - Overshoot, %
+     - Overshoot, LSB
+     - Within 60 ps after
+     - Slips
+     - Searches
+   * - 9
+     - -4.8
+     - 15575
+     - 0.55
+     - 6.9
+     - 48
+     - 0
+     - 1
+   * - 9
+     - -2.4
+     - 10898
+     - 2.53
+     - 31.6
+     - 53
+     - 1
+     - 0
+   * - 9
+     - -1.2
+     - 5298
+     - 1.24
+     - 15.4
+     - 37
+     - 1
+     - 0
+   * - 9
+     - -0.6
+     - 2549
+     - 0.61
+     - 7.6
+     - 34
+     - 1
+     - 0
+   * - 9
+     - +0.6
+     - -1100
+     - 0.91
+     - 11.3
+     - 19
+     - 1
+     - 0
+   * - 9
+     - +1.2
+     - -2339
+     - 1.40
+     - 17.5
+     - 36
+     - 1
+     - 0
+   * - 9
+     - +2.4
+     - -4772
+     - 2.44
+     - 30.5
+     - 48
+     - 1
+     - 0
+   * - 9
+     - +4.8
+     - -9472
+     - 0.71
+     - 8.8
+     - 89
+     - 1
+     - 1
+   * - 18
+     - -4.8
+     - 11643
+     - 0.57
+     - 7.5
+     - 45
+     - 0
+     - 1
+   * - 18
+     - -2.4
+     - 5955
+     - 0.56
+     - 7.5
+     - 45
+     - 0
+     - 1
+   * - 18
+     - -1.2
+     - 5322
+     - 1.41
+     - 18.6
+     - 37
+     - 1
+     - 0
+   * - 18
+     - -0.6
+     - 2573
+     - 0.62
+     - 8.1
+     - 43
+     - 1
+     - 0
+   * - 18
+     - +0.6
+     - -1808
+     - 0.76
+     - 10.0
+     - 27
+     - 1
+     - 0
+   * - 18
+     - +1.2
+     - -3755
+     - 1.28
+     - 16.9
+     - 39
+     - 1
+     - 0
+   * - 18
+     - +2.4
+     - -5323
+     - 0.68
+     - 9.0
+     - 48
+     - 0
+     - 1
+   * - 18
+     - +4.8
+     - -10479
+     - 0.71
+     - 9.4
+     - 47
+     - 0
+     - 1
+
+A 1.2 % step is recaptured by one slip in 36 to 39 periods, and a 0.6 % step in 19 to 43. A 2.4 %
+step at N = 18 and a 4.8 % step at either ratio exceed the monitor's threshold, so the monitor flags,
+lock falls on the flag and auto-relock searches. At N = 9 a 2.4 % step is within the threshold and is
+recaptured by a slip in 48 to 53 periods, and a +4.8 % step saturates the code after its slip and
+ends in a search. Peaks of several nanoseconds are the phase run out before the slip, which the
+restart then zeroes. The overshoot is about the size of the step, because after the restart gear 0
+ramps its integral across the whole error before the phase turns.
+
+Beyond the table, each step was run from the final gear with the target at eight places in a fine
+step at each corner, where a 1.2 % step was recaptured within 53 periods. Each step was also started
+at 44 times from 0 to 129 periods after lock, so in every gear from 2 on, with the target at four
+places (2,816 runs a corner). Lock was never high more than 16 periods after the phase passed one DCO
+period. At slow a 2.4 % step at N = 9 slipped twice in six of 16 runs, the second time on a long run
+in gear 2 after lock had risen again, and was recaptured within 90 periods.
 
 Agreement with the transistor loop
 ----------------------------------

@@ -275,12 +275,27 @@ most 0.5 ns, and its rising edges must be at least 40 ns (two reference periods)
 edges closer than that, as in a bounce, can cancel or count as two gos, so a source that can bounce
 must be debounced before the pin.
 
+`lock` rises once the tracking filter has captured the phase after a search or warm start and a
+monitor window has read clean, and `out_en` follows it while CTRL `out_enable` is set. A monitor
+flag, a tracking code at either end of its range or a go drops both, and lock then stays low until
+the next search, which `auto_relock` starts. A phase that the loop no longer holds, seen as a run of
+20 equal detector decisions in lock (a slip), drops lock as well, but the loop recaptures it within
+tracking. The ring is stopped and restarted on a reference edge with its codes kept, which zeroes
+the phase, and the filter takes up the frequency error again from its first gear. `out_en` falls on
+the slip's edge and rises three periods later, once the ring runs again, and stays high through the
+rest of the recapture while the monitor reads no flag and the code is not saturated. A droop within
+the monitor's threshold therefore costs the tile three periods of clock, one of them with the ring
+stopped, and not the 15 to 20 periods until lock. Meanwhile the frequency overshoots the target by
+about the size of the step (1.2 to 1.4 % after a 1.2 % step in the model), within the monitor's
+threshold. Lock rises again by its usual rule, for a 1.2 % step 26 to 41 periods after the step in
+the model at three corners, and STATUS bit 15 records that a slip happened.
+
 | address | register | access | contents |
 |---|---|---|---|
 | 0 | CTRL | read, write | bit 0 `out_enable`, bit 1 `auto_relock`, bit 2 `warm`, bit 3 `hold`. Every search and warm start clears `hold`. |
 | 1 | RATIO | read, write | N from 9 to 18, reset 18. A written ratio waits for the next go, and until then the loop, its retries and its warm fallbacks keep the ratio of the last accepted go. A value outside 9 to 18 is refused and sets `err`. |
 | 2 | THRESHOLD | read, write | monitor threshold in counts, 9 bits, reset 3 |
-| 3 | STATUS | read, and a 1 written to bit 3 clears `err` | bit 0 `lock`, 1 `mon_flag`, 2 `cal_fail`, 3 `err`, 7:5 sequencer state, 10:8 tracking gear, 12:11 attempt, 13 go waiting, 14 warm start active |
+| 3 | STATUS | read, and a 1 written to bit 3 clears `err`, to bit 15 `phase_lost` | bit 0 `lock`, 1 `mon_flag`, 2 `cal_fail`, 3 `err`, 7:5 sequencer state (6 while the ring restarts after a slip), 10:8 tracking gear, 12:11 attempt, 13 go waiting, 14 warm start active, 15 `phase_lost`, set by a slip in lock and kept until cleared |
 | 4 | CODE | read | search word {band[2:0], fine[6:0]} |
 | 5 | TRACK | read | tracking code |
 | 6 | COUNT | read | the monitor's last count |
