@@ -23,7 +23,7 @@ WORD_TOP = (1 << 7 + FRAC) - 1
 LOCK_GEAR = 2
 LOCK_RUN = 3
 # a run this long below the lock gear steps the gear back up, from gears slower than UP_GEAR straight
-# to UP_GEAR; the final gear's own limit cycle has runs of up to about fourteen
+# to UP_GEAR; the final gear's own limit cycle has runs of ten and more
 UP_RUN = 10
 UP_RUN_FINAL = 14
 UP_GEAR = 3

@@ -111,13 +111,13 @@ module track_filter #(
                        && ({2'b00, dwell_count} + 6'd1 >= up_run);
     assign gear_up   = (gear > 3'(UP_GEAR)) ? 3'(UP_GEAR) : gear - 3'd1;
     assign gear_next = shift ? gear + 3'd1 : run_up ? gear_up : gear;
+    assign ki_next   = KI[gear_next*16 +: 16];
+    assign kp_next   = KP[gear_next*16 +: 16];
 
     // lost phase
     assign slip    = run_on && locked && ({1'b0, run_length} + 6'd1 >= 6'(LOST_RUN))
                      && ((gear != 3'(UP_GEAR)) || ({2'b00, dwell_count} + 6'd1 >= 6'(LOST_DWELL)));
     assign advance = step && !slip;
-    assign ki_next   = KI[gear_next*16 +: 16];
-    assign kp_next   = KP[gear_next*16 +: 16];
 
     // integral, averaged over the last run where asked
     assign mean = ({2'b00, run_start} + {2'b00, integral}) >> 1;
