@@ -136,7 +136,8 @@ keeps a bit when the divided clock is slow (138 failed tests).
 | every block's shortest bench at the four crossings | all pass (the DCO and restart benches at fast with worst-case passives in a rerun, after a fix to the bench module) | all | `make crossings` |
 | warm start to lock, model plant | 12.35 periods from a stopped ring, 13.35 from tracking | | `python3 benches/logic.py` (the CI run's logic bench) |
 | simulator setting (DR44): DCO at the last code and widest gap at reltol 1e-4 and 1e-3, typical | 258.894 and 258.606 MHz, 0.9155 and 0.9043 fine steps; 679 and 422 CPU-seconds | gap moves at most a tenth of its margin | `python3 benches/dco_core_tune.py --corner typical` at both settings |
-| logic on sg13g2_stdcell | 1,543 cells, no latch, no loop | | `make synth` |
+| DCO frequency steps of -4.8 to +4.8 % while locked at N = 9 and 18 (DR46): lock on a lost phase and recapture of a 1.2 % step, checked every period | 0 and 0 violations; 1.2 % steps back within 60 ps after 36 to 39 periods in the model (typical table) and 41 to 46 in cocotb | lock falls within 16 periods of the phase passing one DCO period, 1.2 % recaptured within 60 | `make model`, `python3 benches/logic.py --cases frequency_step` |
+| logic on sg13g2_stdcell | 1,587 cells (1,543 before the slip and restart), no latch, no loop | | `make synth` |
 
 The crossings are slow and cold (ss, 1.14 V, -40 C), fast and hot at low supply (ff, 1.14 V,
 125 C), and passives against transistors (ss with best-case passives, ff with worst-case passives).
