@@ -4,7 +4,6 @@
 import argparse
 import csv
 import os
-import resource
 import sys
 import threading
 from pathlib import Path
@@ -189,16 +188,16 @@ def simulate(codes, run_dir, name, header, netlist, vdd, corner, t_en, processes
         for tag in group:
             results[tag] = {measure: values[f"{tag}_{measure}".lower()] for measure in MEASURES}
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = spicebench.children_cpu()
     threads = [threading.Thread(target=run, args=(index, group)) for index, group in enumerate(groups)]
     for thread in threads:
         thread.start()
     for thread in threads:
         thread.join()
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    after = spicebench.children_cpu()
     if errors:
         raise errors[0]
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu = after - before
     figures = {tag: code_figures(results[tag], vdd) for tag in tags}
     return figures, cpu, sum(stops[tag] * figures[tag]["f"] for tag in tags)
 

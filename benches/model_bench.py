@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import resource
 import shlex
 import sys
 from pathlib import Path
@@ -88,12 +87,12 @@ def characterise(run_dir, header, netlist, vdd, corner, process):
 
     # every band's edges, major carries and checked codes, one stepped run a band; nothing else runs
     # meanwhile, so the children's CPU time over it is the table's
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = spicebench.children_cpu()
     checked = blocks.check_codes()
     frequencies = blocks.table_runs(run_dir, header, netlist, vdd, blocks.PROCESS_SLOWDOWN.get(process, 1.6),
                                     dco_loads, extra=checked)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_seconds_dco_table"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    after = spicebench.children_cpu()
+    figures["cpu_seconds_dco_table"] = after - before
     provisional = table_from(frequencies, [0.0] * BANDS, "", corner)
 
     # tracking gain, restart error, divider and detector side by side
@@ -187,11 +186,11 @@ def main():
     header, netlist, vdd = spicebench.setup(run_dir, arguments.corner, spicebench.BLOCKS)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = spicebench.children_cpu()
     process = os.environ.get("SIGNOFF_PROCESS", spicebench.CORNERS[arguments.corner][0])
     table, figures, restart_error = characterise(run_dir, header, netlist, vdd, corner, process)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    after = spicebench.children_cpu()
+    cpu_seconds = after - before
 
     table.source = " ".join(shlex.quote(part) for part in ["python3", "benches/model_bench.py"] + sys.argv[1:])
     table.save(run_dir / "dco_table.json")

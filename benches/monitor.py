@@ -3,7 +3,6 @@
 
 import argparse
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -481,7 +480,7 @@ def main():
     arguments = parser.parse_args()
     cases = expand_cases(arguments.cases)
 
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = spicebench.children_cpu()
     run_dir = spicebench.run_folder("monitor", arguments.run_dir)
     header, netlist, vdd = spicebench.setup(run_dir, arguments.corner, BLOCKS)
     table = loopdeck.band_table(run_dir)
@@ -493,7 +492,7 @@ def main():
     if not 0 < word < 0x3FF:
         raise BenchError(f"warm word {word} outside the search word's range")
     print(f"# warm word {word:010b} (band {word >> 7}, fine {word & 0x7F})")
-    searched = resource.getrusage(resource.RUSAGE_CHILDREN)
+    searched = spicebench.children_cpu()
     select = {band: code for code, band in table.items()}
     target = MONITOR_RATIO / REFERENCE_PERIOD
     frequencies = [dco_trial(run_dir, header, netlist, vdd, select, word, target, max_step, track)
@@ -512,7 +511,7 @@ def main():
         results = {case: run.result() for case, run in runs.items()}
 
     figures = {"warm_word": word,
-               "search_cpu_seconds": (searched.ru_utime - start.ru_utime) + (searched.ru_stime - start.ru_stime)}
+               "search_cpu_seconds": searched - start}
     detects = {}
     for case in order:
         raw, cpu, info = results[case]
@@ -538,8 +537,8 @@ def main():
         figures["detect_measured_worst_cycles"] = cycles
         figures["detect_worst_into_window"] = into
         figures["detect_worst_step_percent"] = round((DIRECTIONS[direction] - 1) * 100, 3)
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_seconds"] = (end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime)
+    end = spicebench.children_cpu()
+    figures["cpu_seconds"] = end - start
     spicebench.print_figures({name: figures[name] for name in sorted(figures, key=lambda name: (
         name not in ("margin_counts", "detect_cycles", "stopped_flagged", "cpu_seconds"), name))})
 

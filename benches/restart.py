@@ -4,7 +4,6 @@
 import argparse
 import csv
 import hashlib
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -114,16 +113,19 @@ def reference_driver():
             "xreference_2 ref_clk ref_middle vdd 0 sg13g2_inv_4"]
 
 
-DCO_CLK_LOADS = """* gate loads of the blocks left out, as copies of their dco_clk input gates
-.subckt dco_clk_load dco_clk vdd vss
-* out_buffer input inverter
-xmp_out out_b dco_clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xmn_out out_b dco_clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-* monitor_counter synchroniser and count clock gates, lumped
-xmp_monitor monitor_b dco_clk vdd vdd sg13_lv_pmos w=2.7u l=0.13u ng=1 m=1
-xmn_monitor monitor_b dco_clk vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 m=1
-.ends dco_clk_load
-"""
+LEFT_OUT = ["monitor_counter", "out_buffer"]
+
+
+def dco_clk_loads():
+    """The dco_clk gates of the blocks left out, copied from their built netlists."""
+    import characterise  # imports this module
+    texts = []
+    for block in LEFT_OUT:
+        source = ROOT / "build" / "netlist" / f"{block}.spice"
+        if not source.is_file():
+            raise BenchError(f"{source} is missing; run make build/netlist/{block}.spice")
+        texts.append(source.read_text())
+    return characterise.next_stage_loads("\n".join(texts), LEFT_OUT)
 
 
 def write_deck(run_dir, name, header, netlist, vdd, ratio, codes, comparisons):
@@ -141,7 +143,7 @@ def write_deck(run_dir, name, header, netlist, vdd, ratio, codes, comparisons):
     lines = [f"* Tulvane restart, {name}: N = {ratio}, codes {codes}",
              f".include {header}",
              f".include {netlist}",
-             DCO_CLK_LOADS,
+             dco_clk_loads(),
              "* The operating point of these latches sometimes fails to converge, so the supply",
              "* ramps up from zero instead. Power-up states are random anyway.",
              f"vvdd vdd 0 pwl(0 0 1n {vdd})"]
@@ -157,7 +159,6 @@ def write_deck(run_dir, name, header, netlist, vdd, ratio, codes, comparisons):
               "* logic input pins and the blocks not simulated here",
               "cpin_ref_clk ref_clk 0 5f",
               "cpin_fast fast 0 2f",
-              "xdco_clk_load dco_clk vdd 0 dco_clk_load",
               ""]
     lines += level_source("run", run_points, vdd)
     lines += level_source("track_mode", [(0, 0)], vdd)
@@ -349,13 +350,13 @@ def main():
     for name, ratio, codes, expected in chosen:
         (run_dir / name).mkdir(exist_ok=True)
         decks[name] = write_deck(run_dir / name, name, header, netlist, vdd, ratio, codes, len(codes))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = spicebench.children_cpu()
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         runs = {name: pool.submit(run_ngspice, deck.parent, deck, f"{name}.raw") for name, (deck, _) in decks.items()}
         for run in runs.values():
             run.result()
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_total = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    after = spicebench.children_cpu()
+    cpu_total = after - before
     for name, ratio, codes, expected in chosen:
         starts = decks[name][1]
         vectors = rawfile.read_raw(run_dir / name / f"{name}.raw")

@@ -912,3 +912,10 @@ its netlist and copies the divider's and monitor counter's gates the same way
 (``python3 benches/out_buffer.py --corner typical``, schematic: duty 50.5 and 51.5 % at 898 and
 450 MHz where the hand-copied gates gave 50.0 and 51.3 %, no runt). The restart bench still has its
 own hand-copied gates.
+
+The restart bench now copies the same gates from the monitor counter's and the output buffer's
+built netlists. Its hand-copied output buffer inverter was 1/0.5 um where the schematic has
+0.76/1 um, and the monitor counter's gates were one lumped inverter. With the copied gates the
+restart error at typical reads -33.7 to +65.5 ps over N = 9 and 18 at both ends of the final band
+(``python3 benches/restart.py --corner typical``, schematic, 347 CPU-seconds), where the
+hand-copied gates gave -32 to +67 ps. Slow and fast were not rerun.

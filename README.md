@@ -121,7 +121,7 @@ keeps a bit when the divided clock is slow (138 failed tests).
 |---|---|---|---|
 | DCO band steps, fine LSB, smallest fine span over band step | 14.0 to 18.6 %, 0.26 to 0.30 %, 2.00 (typical); 1.92 at slow, 2.12 at fast | span at least 1.4 | `python3 benches/dco_core_tune.py --corner C` |
 | DCO power at 898 MHz | 1.62 mW | | `make dco_core_tune` |
-| restart error, N = 9 and 18, both ends of the final band | -32 to +67 ps typical, -36 to +18 slow, -39 to +71 fast | 80 ps | `python3 benches/restart.py --corner C` |
+| restart error, N = 9 and 18, both ends of the final band | -34 to +66 ps typical, -36 to +18 slow, -39 to +71 fast (slow and fast from the runs before the dco_clk loads were copied from the netlists) | 80 ps | `python3 benches/restart.py --corner C` |
 | band-trial overspeed (DR15): a trial two bands above a band just slow for 900 MHz | reads fast at every corner (1348, 1120 and 1561 MHz) | reads fast | `python3 benches/restart.py --corner C` |
 | comparisons 2 fine steps fast then slow and the reverse, no divided edge | 6 of 6 at every corner, R0 never captured | all | `python3 benches/restart.py --corner C` |
 | divider counts right at N = 9 to 18 at speed, 1.1 times the lower of 1.3 GHz and the measured code 0 | 10 of 10 at 1430 MHz (typical, fast) and 1232 MHz (slow), 1.23 to 1.43 GHz at the crossings | all | `python3 benches/divider.py --corner C --at-speed`, code 0 from `python3 benches/dco_core_tune.py --corner C --quick` |
@@ -186,7 +186,7 @@ runs of ea8bd7a and 4460d55, after the logic's repairs, read 141.9 and 152.7 CPU
 runs with up to ten simulations at once, and the eight-core run of fb766c1, with other work on the
 machine, read 270. No two-core run was made after the logic's repairs.
 
-Benches outside CI: `make restart` about 8 CPU-minutes a corner, `make reset_in_tracking` 10 at
+Benches outside CI: `make restart` about 6 CPU-minutes a corner, `make reset_in_tracking` 10 at
 typical (24 runs of 24 CPU-seconds and its DCO code search), `make crossings` 61, and `make loop_sweep` an estimated 4
 CPU-hours. The loop sweep has not been run with the present bench. The six cases below ran with the
 bench's former two-run form (ten locked transistor cycles beside a settling run with a behavioural
