@@ -10,7 +10,7 @@ SHELL := /bin/bash
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic synth plots setup coldstart test check signoff pending clean
+.PHONY: all netlists logic synth sta plots setup coldstart test check signoff pending clean
 
 all: netlists logic synth
 
@@ -32,9 +32,20 @@ build/logic/tulvane_ctrl.vvp: $(RTL) benches/tulvane_ctrl_cosim.sv
 # synthesis onto sg13g2_stdcell: no loops, no latches
 synth: build/logic/synth_stat.txt
 
-build/logic/synth_stat.txt: $(RTL) flow/synth_check.tcl
+build/logic/synth_stat.txt build/logic/tulvane_ctrl_synth.v &: $(RTL) flow/synth_check.tcl
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c flow/synth_check.tcl
+
+# static timing of the synthesised netlist, no wires, at the slow and fast Liberty corners
+STA_CORNERS := slow_1p08V_125C fast_1p32V_m40C
+
+sta: $(STA_CORNERS:%=build/sta/%.rpt)
+	$(PYTHON) flow/sta_check.py build/sta $(STA_CORNERS) | tee build/sta/summary.txt
+
+build/sta/%.rpt: build/logic/tulvane_ctrl_synth.v flow/tulvane_ctrl.sdc flow/sta.tcl
+	@mkdir -p $(@D)
+	CORNER=$* NETLIST=$< REPORT=$@ sta -no_init -no_splash -exit flow/sta.tcl >build/sta/$*.log 2>&1 \
+	  || { cat build/sta/$*.log; rm -f $@; exit 1; }
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt

@@ -13,6 +13,10 @@ check -assert
 
 # no latches before or after mapping
 select -assert-none t:\$dlatch t:\$_DLATCH*
+
+# flip-flops named after their outputs, for the timing constraints
+yosys rename -wire -suffix _reg t:\$_*DFF*
+
 dfflibmap -liberty $liberty
 abc -liberty $liberty
 opt_clean
