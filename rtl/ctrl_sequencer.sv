@@ -25,6 +25,7 @@ module ctrl_sequencer #(
     input  logic       warm,
     input  logic       lock,
     input  logic       trouble,
+    input  logic       fast,
     input  logic       last_trial,
     input  logic [9:0] word_final,
 
@@ -68,9 +69,10 @@ module ctrl_sequencer #(
     logic       started;
     logic [6:0] wait_count;
 
-    logic       search_done, out_of_range;
-    logic       lost, timed_out, warm_failed, attempts_left, retry;
-    logic       new_series;
+    logic        search_done, attempts_left;
+    logic [18:0] after [4];
+    logic [3:0]  strobe [4];
+    logic [18:0] after_chosen;
 
     // Two rising go edges with no rising reference edge between them cancel
     // in the toggle and the go is lost, so rising edges of go must be two
@@ -108,11 +110,122 @@ module ctrl_sequencer #(
     assign decide        = tracking && started;
     assign sample        = (state == SEARCH) && phase;
     assign search_done   = sample && last_trial;
+    assign attempts_left = (attempt < 2'(ATTEMPTS - 1));
+
+    // fast and trouble settle late before the falling edge, so the registers
+    // after it are worked out for each of their four values and they only
+    // select
+    for (genvar option = 0; option < 4; option++) begin : choice
+        sequencer_decision #(.LOCK_TIMEOUT(LOCK_TIMEOUT)) decision (
+            .fast(1'(option % 2)), .trouble(1'(option / 2)),
+            .state, .accept, .warm, .hold_long, .sample, .search_done, .word_high(word_final[9:1]),
+            .tracking, .lock, .warm_active, .wait_count, .auto_relock, .attempts_left, .attempt, .cal_fail,
+            .after(after[option]), .start(strobe[option][3]), .first_trial(strobe[option][2]),
+            .load(strobe[option][1]), .preset(strobe[option][0])
+        );
+    end
+
+    assign after_chosen = trouble ? (fast ? after[3] : after[2]) : (fast ? after[1] : after[0]);
+    assign start        = trouble ? (fast ? strobe[3][3] : strobe[2][3]) : (fast ? strobe[1][3] : strobe[0][3]);
+    assign state_next   = after_chosen[18:16];
+
+    // The strobes into the search and the filter never depend on trouble. Taking
+    // them from the options without it keeps saturated, which the filter gates
+    // with load, off a loop through trouble.
+    assign {first_trial, load, preset} = fast ? strobe[1][2:0] : strobe[0][2:0];
+
+    assign stay_tracking = (state_next == TRACK);
+
+    // hold_clear goes to the rising-edge registers, so it comes from the state
+    // flops alone. start would carry the monitor compare, which reads a cleared
+    // counter for the half period after each read.
+    assign hold_clear = searching;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= IDLE;
+            go_waiting  <= 1'b0;
+            hold_long   <= 1'b0;
+            phase       <= 1'b0;
+            started     <= 1'b0;
+            wait_count  <= 7'd0;
+            attempt     <= 2'd0;
+            warm_active <= 1'b0;
+            run         <= 1'b0;
+            track_mode  <= 1'b0;
+            n           <= 5'd18;
+            cal_fail    <= 1'b0;
+        end else begin
+            {state, hold_long, attempt, warm_active, cal_fail, run, track_mode, phase, started, wait_count}
+                <= after_chosen;
+
+            if (go_edge && searching)
+                go_waiting <= 1'b1;
+            else if (!searching)
+                go_waiting <= 1'b0;
+
+            // A written ratio waits for the next go, so a retry or a warm
+            // fallback relocks at the ratio the supply was set for.
+            if (accept)
+                n <= ratio;
+        end
+    end
+
+endmodule
+
+// Next state of the sequencer for one detector outcome and one monitor verdict.
+module sequencer_decision #(
+    parameter logic [6:0] LOCK_TIMEOUT = 7'd48
+) (
+    input  logic       fast,
+    input  logic       trouble,
+
+    input  logic [2:0] state,
+    input  logic       accept,
+    input  logic       warm,
+    input  logic       hold_long,
+    input  logic       sample,
+    input  logic       search_done,
+    input  logic [8:0] word_high,
+    input  logic       tracking,
+    input  logic       lock,
+    input  logic       warm_active,
+    input  logic [6:0] wait_count,
+    input  logic       auto_relock,
+    input  logic       attempts_left,
+    input  logic [1:0] attempt,
+    input  logic       cal_fail,
+
+    // state, hold_long, attempt, warm_active, cal_fail, run, track_mode,
+    // phase, started and wait_count after the edge
+    output logic [18:0] after,
+    output logic        start,
+    output logic        first_trial,
+    output logic        load,
+    output logic        preset
+);
+
+    localparam logic [2:0] HOLD   = 3'd1;
+    localparam logic [2:0] SEARCH = 3'd2;
+    localparam logic [2:0] TRACK  = 3'd3;
+    localparam logic [2:0] FAIL   = 3'd4;
+    localparam logic [2:0] WARM   = 3'd5;
+
+    logic [9:0] word_final;
+    logic       out_of_range;
+    logic       lost, timed_out, warm_failed, retry;
+    logic       new_series;
+
+    logic [2:0] state_next;
+    logic       hold_long_next, warm_active_next, cal_fail_next;
+    logic [1:0] attempt_next;
+    logic [6:0] wait_count_next;
+
+    assign word_final    = {word_high, fast};
     assign out_of_range  = (word_final == 10'd0) || (word_final == 10'h3ff);
     assign lost          = tracking && lock && trouble;
     assign timed_out     = tracking && !lock && (wait_count == LOCK_TIMEOUT);
     assign warm_failed   = tracking && warm_active && !lock && (trouble || wait_count == LOCK_TIMEOUT);
-    assign attempts_left = (attempt < 2'(ATTEMPTS - 1));
 
     // A lost lock starts a new series of attempts, since the one before it
     // succeeded. A timeout or an untrackable result uses up one attempt.
@@ -165,67 +278,41 @@ module ctrl_sequencer #(
         end
     end
 
-    // hold_clear goes to the rising-edge registers, so it comes from the state
-    // flops alone. start would carry the monitor compare, which reads a cleared
-    // counter for the half period after each read.
-    assign stay_tracking = (state_next == TRACK);
-    assign hold_clear    = searching;
+    always_comb begin
+        // ring_enable holds en for two rising edges after tracking ends,
+        // so a restart from tracking waits one more period
+        if (start)
+            hold_long_next = tracking;
+        else
+            hold_long_next = 1'b0;
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            state       <= IDLE;
-            go_waiting  <= 1'b0;
-            hold_long   <= 1'b0;
-            phase       <= 1'b0;
-            started     <= 1'b0;
-            wait_count  <= 7'd0;
-            attempt     <= 2'd0;
-            warm_active <= 1'b0;
-            run         <= 1'b0;
-            track_mode  <= 1'b0;
-            n           <= 5'd18;
-            cal_fail    <= 1'b0;
-        end else begin
-            state <= state_next;
-
-            if (go_edge && searching)
-                go_waiting <= 1'b1;
-            else if (!searching)
-                go_waiting <= 1'b0;
-
-            // ring_enable holds en for two rising edges after tracking ends,
-            // so a restart from tracking waits one more period
-            if (start)
-                hold_long <= tracking;
-            else
-                hold_long <= 1'b0;
-
-            // A written ratio waits for the next go, so a retry or a warm
-            // fallback relocks at the ratio the supply was set for.
-            if (accept)
-                n <= ratio;
-
-            if (start) begin
-                cal_fail    <= 1'b0;
-                attempt     <= new_series ? 2'd0 : attempt + 2'd1;
-                warm_active <= accept && warm;
-            end else if (lock) begin
-                warm_active <= 1'b0;
-            end
-
-            if (state_next == FAIL && state != FAIL)
-                cal_fail <= 1'b1;
-
-            run        <= (state_next == SEARCH);
-            track_mode <= (state_next == TRACK);
-            phase      <= (state_next == SEARCH) && !sample && (state == SEARCH);
-            started    <= (state_next == TRACK) && (state == TRACK);
-
-            if (state_next != TRACK || lock)
-                wait_count <= 7'd0;
-            else if (wait_count != LOCK_TIMEOUT)
-                wait_count <= wait_count + 7'd1;
+        attempt_next     = attempt;
+        warm_active_next = warm_active;
+        cal_fail_next    = cal_fail;
+        if (start) begin
+            cal_fail_next    = 1'b0;
+            attempt_next     = new_series ? 2'd0 : attempt + 2'd1;
+            warm_active_next = accept && warm;
+        end else if (lock) begin
+            warm_active_next = 1'b0;
         end
+
+        if (state_next == FAIL && state != FAIL)
+            cal_fail_next = 1'b1;
+
+        if (state_next != TRACK || lock)
+            wait_count_next = 7'd0;
+        else if (wait_count != LOCK_TIMEOUT)
+            wait_count_next = wait_count + 7'd1;
+        else
+            wait_count_next = wait_count;
     end
+
+    assign after = {state_next, hold_long_next, attempt_next, warm_active_next, cal_fail_next,
+                    state_next == SEARCH,
+                    state_next == TRACK,
+                    (state_next == SEARCH) && !sample && (state == SEARCH),
+                    (state_next == TRACK) && (state == TRACK),
+                    wait_count_next};
 
 endmodule

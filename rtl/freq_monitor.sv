@@ -30,7 +30,9 @@ module freq_monitor (
     logic       release_clear;
     logic       clear_rst_n;
     logic [8:0] expected;
-    logic [8:0] difference;
+    logic [9:0] upper;
+    logic [9:0] lower;
+    logic       outside;
     logic       restarted;
 
     // window sequence, rising edge
@@ -74,15 +76,22 @@ module freq_monitor (
     end
 
     // read and compare, falling edge
-    assign read       = active && (slot == 4'd8);
-    assign expected   = {1'b0, ratio, 3'b000};
-    assign difference = (count >= expected) ? count - expected : expected - count;
+    // The count settles late in the half period before the read, so it meets
+    // two bounds worked out from the registers instead of a subtraction. A
+    // count is off by at least the threshold when it reaches 8N + threshold
+    // or falls to 8N - threshold, and the lower bound is below zero (bit 9
+    // set) when the threshold exceeds 8N.
+    assign read     = active && (slot == 4'd8);
+    assign expected = {1'b0, ratio, 3'b000};
+    assign upper    = {1'b0, expected} + {1'b0, threshold};
+    assign lower    = {1'b0, expected} - {1'b0, threshold};
+    assign outside  = ({1'b0, count} >= upper) || (!lower[9] && (count <= lower[8:0]));
 
     // A restart clears the flag one period late, so that a flag on which the
     // sequencer retries still shows on the pin and in STATUS for a period.
     // The clear comes from a flop, so the retry decision does not feed back
     // into the flag that drives it.
-    assign flag_now  = read ? (difference >= threshold) : mon_flag;
+    assign flag_now  = read ? outside : mon_flag;
     assign flag_next = flag_now && !restarted;
 
     always_ff @(negedge clk or negedge rst_n) begin

@@ -82,7 +82,7 @@ module tulvane_ctrl (
     ctrl_sequencer sequencer (
         .clk(ref_clk), .rst_n(rst_sync_n), .go,
         .ratio, .auto_relock, .warm, .lock,
-        .trouble(flag_now || saturated),
+        .trouble(flag_now || saturated), .fast,
         .last_trial, .word_final,
         .run, .track_mode, .n,
         .start, .first_trial, .sample, .load, .preset, .tracking, .stay_tracking, .decide,
