@@ -228,7 +228,7 @@ class Controller:
             run_after = 1
         else:
             run_after = min(self.run_length + 1, 15)
-        saturated = active and not load and track_next in (0, 127)
+        saturated = active and not load and self.track in (0, 127)
 
         # monitor compare, combinational
         read = self.active and self.slot == 8

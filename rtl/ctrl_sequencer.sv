@@ -38,7 +38,8 @@ module ctrl_sequencer #(
     output logic       load,
     output logic       preset,
     output logic       tracking,
-    output logic       stay_tracking,
+    output logic       stay_tracking_fast,
+    output logic       stay_tracking_slow,
     output logic       decide,
     output logic       hold_clear,
     output logic       cal_fail,
@@ -73,6 +74,7 @@ module ctrl_sequencer #(
     logic [18:0] after [4];
     logic [3:0]  strobe [4];
     logic [18:0] after_chosen;
+    logic [2:0]  state_fast, state_slow;
 
     // Two rising go edges with no rising reference edge between them cancel
     // in the toggle and the go is lost, so rising edges of go must be two
@@ -134,7 +136,11 @@ module ctrl_sequencer #(
     // with load, off a loop through trouble.
     assign {first_trial, load, preset} = fast ? strobe[1][2:0] : strobe[0][2:0];
 
-    assign stay_tracking = (state_next == TRACK);
+    // the lock rule takes the next state for each detector outcome
+    assign state_fast         = trouble ? after[3][18:16] : after[1][18:16];
+    assign state_slow         = trouble ? after[2][18:16] : after[0][18:16];
+    assign stay_tracking_fast = (state_fast == TRACK);
+    assign stay_tracking_slow = (state_slow == TRACK);
 
     // hold_clear goes to the rising-edge registers, so it comes from the state
     // flops alone. start would carry the monitor compare, which reads a cleared

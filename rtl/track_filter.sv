@@ -20,6 +20,10 @@
 // where the search stopped inside a fine step, not from the frequency error.
 // While freeze is high the code, the integral with its fraction, the dither
 // and the gear state all stand still.
+// fast settles late in the half period before the falling edge, so the next
+// state is worked out for both of its values from the registers and fast
+// only selects. Saturation is read from the registered code for the same
+// reason.
 module track_filter #(
     parameter int FRAC   = 9,
     parameter int GEARS  = 8,
@@ -50,19 +54,119 @@ module track_filter #(
     output logic [6:0] track_next,
     output logic [2:0] gear,
     output logic [3:0] run_length,
-    output logic [2:0] gear_after,
-    output logic [3:0] run_after,
+    output logic [2:0] gear_after_fast,
+    output logic [2:0] gear_after_slow,
+    output logic [3:0] run_after_fast,
+    output logic [3:0] run_after_slow,
     output logic       saturated
 );
 
     localparam int W = 7 + FRAC;
-    localparam logic [W+1:0] TOP = {2'b00, 7'd127, {FRAC{1'b0}}};
+    localparam int STATE = 2*W + FRAC + 1 + 4 + 4 + 3 + 1;
 
-    logic [W-1:0]   integral;
-    logic [W-1:0]   run_start;
+    logic [W-1:0]    integral;
+    logic [W-1:0]    run_start;
     logic [FRAC-1:0] dither;
     logic            last_fast;
     logic [3:0]      dwell_count;
+    logic            primed;
+
+    logic [STATE-1:0] state_now, state_fast, state_slow;
+    logic [6:0]       code_fast, code_slow;
+
+    assign state_now = {integral, run_start, dither, last_fast, run_length, dwell_count, gear, primed};
+
+    filter_decision #(
+        .FRAC(FRAC), .GEARS(GEARS), .KP(KP), .KI(KI), .DWELL(DWELL), .AVERAGE(AVERAGE),
+        .UP_RUN(UP_RUN), .UP_RUN_FINAL(UP_RUN_FINAL), .LOCK_GEAR(LOCK_GEAR)
+    ) if_fast (
+        .fast(1'b1), .decide, .state_now, .state_next(state_fast), .code(code_fast),
+        .gear_after(gear_after_fast), .run_after(run_after_fast)
+    );
+
+    filter_decision #(
+        .FRAC(FRAC), .GEARS(GEARS), .KP(KP), .KI(KI), .DWELL(DWELL), .AVERAGE(AVERAGE),
+        .UP_RUN(UP_RUN), .UP_RUN_FINAL(UP_RUN_FINAL), .LOCK_GEAR(LOCK_GEAR)
+    ) if_slow (
+        .fast(1'b0), .decide, .state_now, .state_next(state_slow), .code(code_slow),
+        .gear_after(gear_after_slow), .run_after(run_after_slow)
+    );
+
+    always_comb begin
+        if (load)
+            track_next = PRESET;
+        else if (!active)
+            track_next = 7'd64;
+        else if (freeze)
+            track_next = code_now;
+        else
+            track_next = fast ? code_fast : code_slow;
+    end
+
+    assign saturated = active && !load && ((code_now == 7'd0) || (code_now == 7'd127));
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            integral    <= {7'd64, {FRAC{1'b0}}};
+            run_start   <= {7'd64, {FRAC{1'b0}}};
+            dither      <= '0;
+            last_fast   <= 1'b0;
+            run_length  <= 4'd0;
+            dwell_count <= 4'd0;
+            gear        <= 3'd0;
+            primed      <= 1'b0;
+        end else if (load) begin
+            integral    <= {PRESET, {FRAC{1'b0}}};
+            run_start   <= {PRESET, {FRAC{1'b0}}};
+            dither      <= '0;
+            last_fast   <= 1'b0;
+            run_length  <= 4'd0;
+            dwell_count <= 4'd0;
+            gear        <= 3'd0;
+            primed      <= 1'b0;
+        end else if (active && !freeze) begin
+            {integral, run_start, dither, last_fast, run_length, dwell_count, gear, primed}
+                <= fast ? state_fast : state_slow;
+        end
+    end
+
+endmodule
+
+// One falling edge of the filter for a given detector outcome: the registers
+// after the edge, the code it gives and the decision state that lock_detect
+// reads.
+module filter_decision #(
+    parameter int FRAC  = 9,
+    parameter int GEARS = 8,
+    parameter logic [GEARS*16-1:0] KP      = '0,
+    parameter logic [GEARS*16-1:0] KI      = '0,
+    parameter logic [GEARS*4-1:0]  DWELL   = '0,
+    parameter logic [GEARS-1:0]    AVERAGE = '0,
+    parameter int UP_RUN       = 0,
+    parameter int UP_RUN_FINAL = 0,
+    parameter int LOCK_GEAR    = 0,
+    localparam int W     = 7 + FRAC,
+    localparam int STATE = 2*W + FRAC + 1 + 4 + 4 + 3 + 1
+) (
+    input  logic             fast,
+    input  logic             decide,
+    input  logic [STATE-1:0] state_now,
+
+    output logic [STATE-1:0] state_next,
+    output logic [6:0]       code,
+    output logic [2:0]       gear_after,
+    output logic [3:0]       run_after
+);
+
+    localparam logic [W+1:0] TOP = {2'b00, 7'd127, {FRAC{1'b0}}};
+
+    logic [W-1:0]    integral;
+    logic [W-1:0]    run_start;
+    logic [FRAC-1:0] dither;
+    logic            last_fast;
+    logic [3:0]      run_length;
+    logic [3:0]      dwell_count;
+    logic [2:0]      gear;
     logic            primed;
     logic            step;
 
@@ -77,6 +181,8 @@ module track_filter #(
     logic [W-1:0] value;
     logic [FRAC:0] dither_sum;
     logic [7:0]   code_int;
+    logic [3:0]   dwell_after;
+    logic [W-1:0] integral_after, run_start_after;
 
     function automatic logic [W-1:0] clamp(input logic [W+1:0] x);
         if (x[W+1])
@@ -87,10 +193,12 @@ module track_filter #(
             clamp = x[W-1:0];
     endfunction
 
+    assign {integral, run_start, dither, last_fast, run_length, dwell_count, gear, primed} = state_now;
+
     // gear step on reversal
     assign kp_now    = KP[gear*16 +: 16];
     assign dwell_now = DWELL[gear*4 +: 4];
-    assign step      = decide && primed && !freeze;
+    assign step      = decide && primed;
     assign reversal  = step && (fast != last_fast) && (run_length != 4'd0);
     assign shift     = reversal && (dwell_count >= dwell_now) && (gear != 3'(GEARS - 1));
     assign up_run    = (gear == 3'(GEARS - 1)) ? 5'(UP_RUN_FINAL) : 5'(UP_RUN);
@@ -128,19 +236,7 @@ module track_filter #(
     // sigma-delta on the fraction
     assign dither_sum = {1'b0, dither} + {1'b0, (step ? value[FRAC-1:0] : integral[FRAC-1:0])};
     assign code_int   = {1'b0, (step ? value[W-1:FRAC] : integral[W-1:FRAC])} + {7'd0, dither_sum[FRAC]};
-
-    always_comb begin
-        if (load)
-            track_next = PRESET;
-        else if (!active)
-            track_next = 7'd64;
-        else if (freeze)
-            track_next = code_now;
-        else if (code_int > 8'd127)
-            track_next = 7'd127;
-        else
-            track_next = code_int[6:0];
-    end
+    assign code       = (code_int > 8'd127) ? 7'd127 : code_int[6:0];
 
     // decision state as it will be after this edge
     assign gear_after = step ? gear_next : gear;
@@ -155,47 +251,21 @@ module track_filter #(
             run_after = run_length;
     end
 
-    assign saturated = active && !load && ((track_next == 7'd0) || (track_next == 7'd127));
-
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            integral    <= {7'd64, {FRAC{1'b0}}};
-            run_start   <= {7'd64, {FRAC{1'b0}}};
-            dither      <= '0;
-            last_fast   <= 1'b0;
-            run_length  <= 4'd0;
-            dwell_count <= 4'd0;
-            gear        <= 3'd0;
-            primed      <= 1'b0;
-        end else if (load) begin
-            integral    <= {PRESET, {FRAC{1'b0}}};
-            run_start   <= {PRESET, {FRAC{1'b0}}};
-            dither      <= '0;
-            last_fast   <= 1'b0;
-            run_length  <= 4'd0;
-            dwell_count <= 4'd0;
-            gear        <= 3'd0;
-            primed      <= 1'b0;
-        end else if (active && !freeze) begin
-            dither <= dither_sum[FRAC-1:0];
-            if (decide)
-                primed <= 1'b1;
-            if (step) begin
-                integral  <= integral_next;
-                last_fast <= fast;
-                gear      <= gear_next;
-                if (shift || run_up)
-                    dwell_count <= 4'd1;
-                else if (dwell_count != 4'hf)
-                    dwell_count <= dwell_count + 4'd1;
-                if (reversal) begin
-                    run_start  <= integral_base[W-1:0];
-                    run_length <= 4'd1;
-                end else if (run_length != 4'hf) begin
-                    run_length <= run_length + 4'd1;
-                end
-            end
-        end
+    always_comb begin
+        if (!step)
+            dwell_after = dwell_count;
+        else if (shift || run_up)
+            dwell_after = 4'd1;
+        else if (dwell_count != 4'hf)
+            dwell_after = dwell_count + 4'd1;
+        else
+            dwell_after = dwell_count;
     end
+
+    assign integral_after  = step ? integral_next : integral;
+    assign run_start_after = (step && reversal) ? integral_base[W-1:0] : run_start;
+
+    assign state_next = {integral_after, run_start_after, dither_sum[FRAC-1:0], step ? fast : last_fast,
+                         run_after, dwell_after, gear_after, primed || decide};
 
 endmodule

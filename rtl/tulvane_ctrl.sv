@@ -41,7 +41,8 @@ module tulvane_ctrl (
     logic [9:0]  warm_word;
     logic [15:0] status;
 
-    logic        start, first_trial, sample, load, preset, tracking, stay_tracking, decide;
+    logic        start, first_trial, sample, load, preset, tracking, decide;
+    logic        stay_tracking_fast, stay_tracking_slow;
     logic        cal_fail, go_waiting, warm_active;
     logic [2:0]  state;
     logic [1:0]  attempt;
@@ -51,8 +52,8 @@ module tulvane_ctrl (
     logic        last_trial;
 
     logic [6:0]  track_next;
-    logic [2:0]  gear, gear_after;
-    logic [3:0]  run_length, run_after;
+    logic [2:0]  gear, gear_after_fast, gear_after_slow;
+    logic [3:0]  run_length, run_after_fast, run_after_slow;
     logic        saturated;
 
     logic [8:0]  count_read;
@@ -85,7 +86,7 @@ module tulvane_ctrl (
         .trouble(flag_now || saturated), .fast,
         .last_trial, .word_final,
         .run, .track_mode, .n,
-        .start, .first_trial, .sample, .load, .preset, .tracking, .stay_tracking, .decide,
+        .start, .first_trial, .sample, .load, .preset, .tracking, .stay_tracking_fast, .stay_tracking_slow, .decide,
         .hold_clear, .cal_fail, .state, .attempt, .go_waiting, .warm_active
     );
 
@@ -101,7 +102,8 @@ module tulvane_ctrl (
     track_filter filter (
         .clk(ref_clk), .rst_n(rst_sync_n),
         .load, .active(tracking), .decide, .fast, .freeze, .code_now(track),
-        .track_next, .gear, .run_length, .gear_after, .run_after, .saturated
+        .track_next, .gear, .run_length, .gear_after_fast, .gear_after_slow, .run_after_fast, .run_after_slow,
+        .saturated
     );
 
     freq_monitor monitor (
@@ -113,8 +115,9 @@ module tulvane_ctrl (
 
     lock_detect lock_flag (
         .clk(ref_clk), .rst_n(rst_sync_n),
-        .restart(start), .tracking, .stay_tracking, .decide,
-        .gear_after, .run_after, .saturated, .flag_next, .clean_seen, .read, .hold(freeze),
+        .restart(start), .tracking, .fast, .stay_tracking_fast, .stay_tracking_slow, .decide,
+        .gear_after_fast, .gear_after_slow, .run_after_fast, .run_after_slow,
+        .saturated, .flag_next, .clean_seen, .read, .hold(freeze),
         .out_enable,
         .lock, .lock_next, .lock_drop, .out_en
     );

@@ -1,0 +1,48 @@
+"""A saturated tracking code in the model's logic against the RTL in Icarus."""
+
+import shutil
+
+import numpy as np
+import pytest
+
+from test_model_rtl import TABLE, replay_in_rtl
+
+from model import logic
+from model.dco import DcoTable
+from model.loop import Loop
+from model.plant import Plant
+
+
+def saturating_step(table, ctrl):
+    """Locked at N = 18 with the monitor blind (threshold 200), then a 10 % step that the code cannot follow."""
+    loop = Loop(Plant(table, 18, -26e-12))
+    writes = {3: (logic.CTRL, ctrl), 4: (logic.RATIO, 18), 5: (logic.THRESHOLD, 200)}
+    rows = []
+    for period in range(600):
+        if period == 120:
+            loop.plant.scale = 1.10
+        address, data = writes.get(period, (0, 0))
+        if period in writes:
+            loop.logic.write(address, data)
+        if period == 8:
+            loop.go(at=0.25)
+        loop.step()
+        rows.append((int(loop.trace["fast"][-1]), loop.trace["count"][-1], 5.0 if period == 8 else 0.0,
+                     int(period in writes), address, data, 0))
+    return loop, rows
+
+
+@pytest.mark.parametrize("ctrl", [0b0001, 0b0011])
+def test_saturated_code_drops_lock_as_in_rtl(tmp_path, ctrl):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is needed and missing"
+    loop, rows = saturating_step(DcoTable.load(TABLE), ctrl)
+    trace = loop.arrays()
+    ends = np.flatnonzero((trace["state"][:-1] == logic.TRACK) & np.isin(trace["track"][:-1], (0, 127))
+                          & (trace["lock"][:-1] == 1))
+    assert ends.size, "the code never reached an end while locked"
+
+    # the code registered at an end drops lock on the next falling edge
+    first = ends[0]
+    assert trace["lock"][first + 1] == 0
+    assert not trace["mon_flag"][: first + 2].any()
+    replay_in_rtl(tmp_path, loop, rows)
