@@ -104,7 +104,7 @@ signoff: all
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: test pending signoff
+check: sta test pending signoff
 
 clean:
 	rm -rf build runs spec

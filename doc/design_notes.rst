@@ -912,3 +912,32 @@ its netlist and copies the divider's and monitor counter's gates the same way
 (``python3 benches/out_buffer.py --corner typical``, schematic: duty 50.5 and 51.5 % at 898 and
 450 MHz where the hand-copied gates gave 50.0 and 51.3 %, no runt). The restart bench still has its
 own hand-copied gates.
+
+Half-period paths on the slow library
+-------------------------------------
+
+The first ``make sta`` on the synthesised netlist (no wires, 5 % derate) read -9.118 ns of setup
+slack at the slow corner (d1ce439). The falling edge took ``fast`` through the filter's four chained
+adders, the tracking code's clip, ``saturated``, the sequencer's ``lost``, ``warm_failed`` and
+``retry`` into ``state_next`` and ``wait_count``, about 17 ns of gates behind ``fast``'s 3 ns
+arrival against a 10 ns half period. ``hold`` from the rising-edge register file took the same road
+through ``freeze`` and read -6.836 ns.
+
+Every falling-edge decision is now worked out from registered state for both values of ``fast``,
+and ``fast`` only selects. The filter's body and the lock rule are submodules, each instantiated
+twice with ``fast`` tied, so their expressions read as before. ``freeze`` and ``load`` only pick
+between the result, the held registers and the preset. Saturation is read from the registered
+code, which moves lock's fall and the retry on a saturated code one edge later (the model does the
+same). That left the count as the late input. Its subtraction and compare, then the sequencer's
+next state behind ``trouble``, read -1.35 ns in a working version, so the count now meets 8N plus and minus the
+threshold, worked out from the registers, and the sequencer computes all its falling-edge registers
+for the four values of ``fast`` and ``trouble``. The slow corner reads +0.620 ns and the fast
++1.611 ns (785676a), still from the count.
+
+The strobes into the search and the filter (``first_trial``, ``load``, ``preset``) never depend on
+``trouble``. Selecting them by it formed a loop through ``load`` and ``saturated`` that only
+optimisation removed, so they are taken from the options without it. The register file
+stays on the rising edge, because the model's replay bench drives a write from just after a falling
+edge to just after the next rising one, and a falling-edge register would miss it. Its outputs reach the
+falling-edge logic through final selects or a few gates, and the worst of them, ``hold``, keeps
+7.0 ns at slow.

@@ -380,8 +380,14 @@ budget.
      - The falling-edge decision path from ``fast`` through the filter's adders and the sequencer
        takes 14.9 ns on the slow library against 10 ns.
      - serious
-     - Both outcomes of each decision computed a period early, ``fast`` only selecting.
-     - ``make sta`` at slow and fast with a 5 % derate. Not built yet (the logic's repairs).
+     - Both outcomes of each decision computed a period early, ``fast`` only selecting. The
+       sequencer's registers are worked out for both values of ``fast`` and of the monitor's
+       verdict, the count meets bounds precomputed from the ratio and threshold, and saturation
+       is read from the registered code. The register file stays on the rising edge, and its
+       outputs reach the falling-edge logic only through final selects or short paths.
+     - ``make sta`` on the synthesised netlist with no wires, 5 % derate, run of 785676a: setup
+       slack +0.620 ns at slow and +1.611 ns at fast, hold +0.212 and +0.043 ns. The present
+       RTL before the change (d1ce439) read -9.118 ns at slow.
    * - DR34
      - A reset during tracking applies code 0 to a running ring for one to two periods, and every
        check is off during reset.
@@ -430,8 +436,9 @@ budget.
        asynchronous clock in timing.
      - cocotb ``go_bounce``: two rising edges 2 ns apart at 40 phases are lost at 36 and taken
        as two gos at 4, the loop locked at the ratio of the last accepted go each time.
-       ``go_spacing``: two 1 ns gos 40 ns apart give two searches at all 40 phases. The go
-       path's timing is not built yet (the static-timing script).
+       ``go_spacing``: two 1 ns gos 40 ns apart give two searches at all 40 phases. ``make sta``
+       (run of 785676a): a 2 ns maximum delay from the toggle to ``go_capture`` with 1.28 ns of
+       slack at slow, and the toggle's minimum pulse width 0.831 ns at slow with 0.5 ns edges.
    * - DR38
      - The relock stress set spent 16 go phases that fold into two cases, with no detector offset
        and no jitter, while the row's margin was one to two periods.

@@ -218,13 +218,16 @@ shows on the pin and in ``STATUS`` for one period, and lock still falls on the f
 Warm start and hold follow the RTL. A warm start loads the stored word with the ring stopped and
 restarted as before a comparison and tracks from the preset. If its first window flags, its code
 saturates or it times out before lock, it falls back to a search. ``hold`` freezes the code, the
-integral, its fraction and the dither while tracking, and lock cannot rise during it.
+integral, its fraction and the dither while tracking, and lock cannot rise during it. Saturation is
+read from the registered code, as in the RTL, so lock falls and a retry or fallback starts on the
+falling edge after the code reaches 0 or 127.
 
 ``tests/test_model_rtl.py`` replays the model's own detector decisions and counts into the RTL in
 Icarus and compares state, search word, tracking code, gear, lock, monitor flag and ``cal_fail``
 after every falling edge. Its run of 560 periods covers a cold start, relocks both ways, a warm start
 from tracking, a stale warm start, hold with a 5 % step and a stopped DCO, with and without 3 ps of
-jitter.
+jitter. ``tests/test_saturation_rtl.py`` replays a 10 % step with the monitor blind, which drives
+the locked code to 127, with and without ``auto_relock``.
 
 Loop
 ----

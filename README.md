@@ -136,11 +136,40 @@ keeps a bit when the divided clock is slow (138 failed tests).
 | every block's shortest bench at the four crossings | all pass (the DCO and restart benches at fast with worst-case passives in a rerun, after a fix to the bench module) | all | `make crossings` |
 | warm start to lock, model plant | 12.35 periods from a stopped ring, 13.35 from tracking | | `python3 benches/logic.py` (the CI run's logic bench) |
 | simulator setting (DR44): DCO at the last code and widest gap at reltol 1e-4 and 1e-3, typical | 258.894 and 258.606 MHz, 0.9155 and 0.9043 fine steps; 679 and 422 CPU-seconds | gap moves at most a tenth of its margin | `python3 benches/dco_core_tune.py --corner typical` at both settings |
-| logic on sg13g2_stdcell | 1,543 cells, no latch, no loop | | `make synth` |
+| logic on sg13g2_stdcell | 1,889 cells, no latch, no loop | | `make synth` |
 
 The crossings are slow and cold (ss, 1.14 V, -40 C), fast and hot at low supply (ff, 1.14 V,
 125 C), and passives against transistors (ss with best-case passives, ff with worst-case passives).
 At slow and cold the detector's offset grows to -15.3 ps, still within its bench's 20 ps.
+
+### Static timing of the logic
+
+`make sta` reads the synthesised netlist of `tulvane_ctrl` into OpenSTA at the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with the constraints of
+`flow/tulvane_ctrl.sdc` and a 5 % derate early and late. The netlist has no wires and no clock tree
+yet, so the clocks are ideal with 0.1 ns of uncertainty. `fast` arrives 3.0 ns after the rising
+reference edge (the detector bench's slowest decision is 0.81 ns after the later of its edges at
+typical, and the rest allows for `ref_cmp` behind `ref_clk` and for the slow corner), `count`
+6.5 ns after it (the counter bench checks that the count is final 6 ns after `window` falls), and
+the register bus 8 ns after it. `go` is a clock of its own, asynchronous to the reference, with a
+maximum delay of 2 ns from the toggle to the synchroniser's first flip-flop. Each corner's report
+goes to `build/sta/`, and the target fails on a missing report, an unread figure or a negative
+slack.
+
+| corner | worst setup slack | its path | worst hold slack | its path |
+|---|---|---|---|---|
+| slow | +0.620 ns | `count[1]` to `lock_flag.out_en` | +0.212 ns | `reset_sync[0]` to `reset_sync[1]` |
+| fast | +1.611 ns | `sequencer.n[4]` to the `n[4]` output | +0.043 ns | `reset_sync[0]` to `reset_sync[1]` |
+
+The toggle flip-flop needs 0.831 ns high and low at slow with the pin's 0.5 ns edges (0.827 ns at
+fast), so that is the shortest go the logic accepts, inside the 1 ns that the interface section
+asks for. The toggle reaches `go_capture` with 1.28 ns to spare at slow. The paths from `fast` keep
+3.29 ns at slow, because every falling-edge decision is worked out for both values of `fast` from
+registered state and `fast` only selects. Before that change (d1ce439) the slow corner read
+-9.118 ns from `fast` through the filter's adders and the sequencer to `sequencer.wait_count[4]`.
+The figures are from `make sta` at commit 785676a, on the synthesised netlist with no wires. The run
+took 2.2 CPU-seconds from an empty build folder, synthesis included, and 0.7 for the two OpenSTA
+runs and the check alone.
 
 ## Plots
 
@@ -212,7 +241,7 @@ the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45, xschem, Icarus Verilog and Yosys)
 
 ```
 make setup coldstart     # the main job: cold start at N = 18 on transistors, typical corner
-make setup check         # the tests: builds from source, pytest, prints signoff/pending, signoff run
+make setup check         # the tests: builds from source, static timing, pytest, prints signoff/pending, signoff run
 ```
 
 `.ci/run` checks that the tools are there, installs the Python packages (numpy, scipy, matplotlib,
@@ -240,7 +269,7 @@ cell and fault that is not met or not built yet with its reason. CI prints that 
 | `model/` | the sampled z-domain loop model in Python (`doc/model.rst`) |
 | `benches/` | the sign-off benches, block benches, the shared bench module and the measurement code |
 | `tests/` | pytest for the measurement code and the model, the logic's reset test, SystemVerilog and cocotb benches, `cases/` and the planted faults in `faults/` |
-| `flow/` | the logic's synthesis check |
+| `flow/` | the logic's synthesis check, timing constraints and static-timing script |
 | `signoff/` | the configuration, the locked limits copy and `pending` |
 | `doc/` | design review, design notes, the model, the wire-load rule and plots |
 
