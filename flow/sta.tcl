@@ -1,5 +1,4 @@
-# Static timing of tulvane_ctrl at one Liberty corner (sta -exit flow/sta.tcl)
-# with CORNER, NETLIST and REPORT in the environment
+# Static timing of tulvane_ctrl at one Liberty corner, taking CORNER, NETLIST and REPORT
 
 set corner $::env(CORNER)
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_${corner}.lib

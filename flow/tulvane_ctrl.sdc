@@ -10,19 +10,21 @@ set_clock_uncertainty 0.1 [get_clocks ref_clk]
 # go clocks the toggle
 # The waveform is the shortest go the pin accepts, 1 ns high and 1 ns low
 # with 0.5 ns edges, so the pulse-width check reads the toggle against it.
-# The 40 ns spacing of rising go edges is the synchroniser's rule and no
+# The 40 ns spacing of rising go edges is the synchroniser's rule and not a
 # timing check. The clock is propagated so that the check sees the edge.
 create_clock -name go -period 2 -waveform {0 1} [get_ports go]
 set_input_transition 0.5 [get_ports go]
 set_propagated_clock [get_clocks go]
 
 # The clocks are asynchronous. Paths stay allowed only so that the toggle's
-# maximum delay to the synchroniser's first stage binds, which keeps a go's
-# latency to the first rising edge at least 2 ns after it. Every other path
+# maximum delay to the synchroniser's first stage binds, which makes every go
+# land on the first rising edge at least 2 ns after it. Every other path
 # between the two is cut, the reset's release onto the toggle included,
 # since a go at the release counts either way.
 set_clock_groups -asynchronous -allow_paths -group ref_clk -group go
 set_max_delay 2 -from [get_pins sequencer.go_toggle_reg/CLK] -to [get_pins sequencer.go_capture_reg/D]
+# The hold cut names the pin, because in OpenSTA 3.1 a hold cut from the go
+# clock also drops the toggle's pulse-width check.
 set_false_path -hold -to [get_pins sequencer.go_capture_reg/D]
 set_false_path -from [get_clocks ref_clk] -to [get_clocks go]
 
