@@ -913,6 +913,13 @@ its netlist and copies the divider's and monitor counter's gates the same way
 450 MHz where the hand-copied gates gave 50.0 and 51.3 %, no runt). The restart bench still has its
 own hand-copied gates.
 
+The restart bench now copies the same gates from the monitor counter's and the output buffer's
+built netlists. Its hand-copied output buffer inverter was 1/0.5 um where the schematic has
+0.76/1 um, and the monitor counter's gates were one lumped inverter. With the copied gates the
+restart error at typical reads -33.7 to +65.5 ps over N = 9 and 18 at both ends of the final band
+(``python3 benches/restart.py --corner typical``, schematic, 347 CPU-seconds), where the
+hand-copied gates gave -32 to +67 ps. Slow and fast were not rerun.
+
 Lock held on a lost phase
 -------------------------
 
@@ -995,3 +1002,55 @@ as in the phase step responses, a restart left the phase off by the delay, and t
 steps that slipped settled up to 80 periods late. The restart now takes the period's reference
 delay, as ``JitteredPlant`` did already for its own edge jitter. No figure before the slip had a
 restart under a reference delay.
+
+Half-period paths on the slow library
+-------------------------------------
+
+The first ``make sta`` on the synthesised netlist (no wires, 5 % derate) read -9.118 ns of setup
+slack at the slow corner (d1ce439). The falling edge took ``fast`` through the filter's four chained
+adders, the tracking code's clip, ``saturated``, the sequencer's ``lost``, ``warm_failed`` and
+``retry`` into ``state_next`` and ``wait_count``, about 17 ns of gates behind ``fast``'s 3 ns
+arrival against a 10 ns half period. ``hold`` from the rising-edge register file took the same road
+through ``freeze`` and read -6.836 ns.
+
+Every falling-edge decision is now worked out from registered state for both values of ``fast``,
+and ``fast`` only selects. The filter's body and the lock rule are submodules, each instantiated
+twice with ``fast`` tied, so their expressions read as before. ``freeze`` and ``load`` only pick
+between the result, the held registers and the preset. Saturation is read from the registered
+code, which moves lock's fall and the retry on a saturated code one edge later (the model does the
+same). That left the count as the late input. Its subtraction and compare, then the sequencer's
+next state behind ``trouble``, read -1.35 ns in a working version, so the count now meets 8N plus and minus the
+threshold, worked out from the registers, and the sequencer computes all its falling-edge registers
+for the four values of ``fast`` and ``trouble``. The slow corner read +0.620 ns and the fast
++1.611 ns (785676a), still from the count.
+
+The strobes into the search and the filter (``first_trial``, ``load``, ``preset``) never depend on
+``trouble``. Selecting them by it formed a loop through ``load`` and ``saturated`` that only
+optimisation removed, so they are taken from the options without it. The register file
+stays on the rising edge, because the model's replay bench drives a write from just after a falling
+edge to just after the next rising one, and a falling-edge register would miss it. Its outputs reach the
+falling-edge logic through final selects or a few gates, and the worst of them, ``hold``, keeps
+7.0 ns at slow.
+
+The slip in the half-period form
+--------------------------------
+
+The loss-of-lock repair (DR46) was written against the RTL before this restructure and now takes
+the same form. The filter gives the slip for both values of ``fast`` from its registers, gated only
+by ``freeze``, and each of the sequencer's four options takes the slip of its own ``fast`` to choose
+between TRACK and RESTART. Each instance of the lock rule also works out ``lost``, ``regain``,
+``phase_slip`` and the gate for its outcome, and ``fast`` selects the five lock registers at once.
+The clear of ``lost`` and ``regain`` on a start stays behind the select, as the clear of ``lost``
+did, because ``start`` is itself selected by ``fast`` and ``trouble``. The model and the RTL agree
+as before, and the model's figures at the three committed tables are those of the repair alone.
+
+The slow corner now reads +0.218 ns and the fast +1.622 ns. The worst path is still the count's,
+now to ``lock_flag.regain``, which the monitor flag clears, so it sits behind the compare as lock
+and the gate do. Synthesis maps the whole falling-edge logic afresh, and the count's paths to
+``lock_flag.out_en`` and ``sequencer.attempt``, which read +0.620 and +0.625 ns before, read +0.289
+and +0.291 ns. The paths from ``fast`` keep 2.70 ns at slow and those from ``hold`` 6.1 ns. We tried
+two other forms on the way. The lock rule worked out for both values of the monitor flag as well,
+so that the count only selects there, read +0.126 ns. That form with ``lost`` and ``regain``
+cleared on the edge after a start, which no output can see, took ``start`` off those paths but read
+-0.417 ns, with the flag running through 1.7 ns of gates to ``out_en``. Synthesis does not keep the selects as the RTL
+writes them, so neither form bought margin, and the lock rule keeps the filter's form.

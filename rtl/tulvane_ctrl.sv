@@ -41,7 +41,8 @@ module tulvane_ctrl (
     logic [9:0]  warm_word;
     logic [15:0] status;
 
-    logic        start, first_trial, sample, load, preset, tracking, restarting, stay_tracking, decide;
+    logic        start, first_trial, sample, load, preset, tracking, restarting, decide;
+    logic        stay_tracking_fast, stay_tracking_slow;
     logic        cal_fail, go_waiting, warm_active;
     logic [2:0]  state;
     logic [1:0]  attempt;
@@ -51,9 +52,9 @@ module tulvane_ctrl (
     logic        last_trial;
 
     logic [6:0]  track_next;
-    logic [2:0]  gear, gear_after;
-    logic [4:0]  run_length, run_after;
-    logic        slip, saturated;
+    logic [2:0]  gear, gear_after_fast, gear_after_slow;
+    logic [4:0]  run_length, run_after_fast, run_after_slow;
+    logic        slip_fast, slip_slow, saturated;
 
     logic [8:0]  count_read;
     logic        read, flag_now, flag_next, clean_seen;
@@ -82,10 +83,11 @@ module tulvane_ctrl (
     ctrl_sequencer sequencer (
         .clk(ref_clk), .rst_n(rst_sync_n), .go,
         .ratio, .auto_relock, .warm, .lock,
-        .trouble(flag_now || saturated), .slip,
+        .trouble(flag_now || saturated), .fast, .slip_fast, .slip_slow,
         .last_trial, .word_final,
         .run, .track_mode, .n,
-        .start, .first_trial, .sample, .load, .preset, .tracking, .restarting, .stay_tracking, .decide,
+        .start, .first_trial, .sample, .load, .preset, .tracking, .restarting,
+        .stay_tracking_fast, .stay_tracking_slow, .decide,
         .hold_clear, .cal_fail, .state, .attempt, .go_waiting, .warm_active
     );
 
@@ -102,7 +104,8 @@ module tulvane_ctrl (
     track_filter filter (
         .clk(ref_clk), .rst_n(rst_sync_n),
         .load, .active(tracking || restarting), .decide, .fast, .freeze, .locked(lock), .code_now(track),
-        .track_next, .gear, .run_length, .gear_after, .run_after, .slip, .saturated
+        .track_next, .gear, .run_length, .gear_after_fast, .gear_after_slow, .run_after_fast, .run_after_slow,
+        .slip_fast, .slip_slow, .saturated
     );
 
     freq_monitor monitor (
@@ -114,8 +117,9 @@ module tulvane_ctrl (
 
     lock_detect lock_flag (
         .clk(ref_clk), .rst_n(rst_sync_n),
-        .restart(start), .tracking, .stay_tracking, .decide,
-        .gear_after, .run_after, .slip, .saturated, .flag_next, .clean_seen, .read, .hold(freeze),
+        .restart(start), .tracking, .fast, .stay_tracking_fast, .stay_tracking_slow, .decide,
+        .gear_after_fast, .gear_after_slow, .run_after_fast, .run_after_slow, .slip_fast, .slip_slow,
+        .saturated, .flag_next, .clean_seen, .read, .hold(freeze),
         .out_enable,
         .lock, .lock_next, .lock_drop, .phase_slip, .out_en
     );

@@ -121,7 +121,7 @@ keeps a bit when the divided clock is slow (138 failed tests).
 |---|---|---|---|
 | DCO band steps, fine LSB, smallest fine span over band step | 14.0 to 18.6 %, 0.26 to 0.30 %, 2.00 (typical); 1.92 at slow, 2.12 at fast | span at least 1.4 | `python3 benches/dco_core_tune.py --corner C` |
 | DCO power at 898 MHz | 1.62 mW | | `make dco_core_tune` |
-| restart error, N = 9 and 18, both ends of the final band | -32 to +67 ps typical, -36 to +18 slow, -39 to +71 fast | 80 ps | `python3 benches/restart.py --corner C` |
+| restart error, N = 9 and 18, both ends of the final band | -34 to +66 ps typical, -36 to +18 slow, -39 to +71 fast (slow and fast from the runs before the dco_clk loads were copied from the netlists) | 80 ps | `python3 benches/restart.py --corner C` |
 | band-trial overspeed (DR15): a trial two bands above a band just slow for 900 MHz | reads fast at every corner (1348, 1120 and 1561 MHz) | reads fast | `python3 benches/restart.py --corner C` |
 | comparisons 2 fine steps fast then slow and the reverse, no divided edge | 6 of 6 at every corner, R0 never captured | all | `python3 benches/restart.py --corner C` |
 | divider counts right at N = 9 to 18 at speed, 1.1 times the lower of 1.3 GHz and the measured code 0 | 10 of 10 at 1430 MHz (typical, fast) and 1232 MHz (slow), 1.23 to 1.43 GHz at the crossings | all | `python3 benches/divider.py --corner C --at-speed`, code 0 from `python3 benches/dco_core_tune.py --corner C --quick` |
@@ -137,11 +137,43 @@ keeps a bit when the divided clock is slow (138 failed tests).
 | warm start to lock, model plant | 12.35 periods from a stopped ring, 13.35 from tracking | | `python3 benches/logic.py` (the CI run's logic bench) |
 | simulator setting (DR44): DCO at the last code and widest gap at reltol 1e-4 and 1e-3, typical | 258.894 and 258.606 MHz, 0.9155 and 0.9043 fine steps; 679 and 422 CPU-seconds | gap moves at most a tenth of its margin | `python3 benches/dco_core_tune.py --corner typical` at both settings |
 | DCO frequency steps of -4.8 to +4.8 % while locked at N = 9 and 18 (DR46): lock on a lost phase and recapture of a 1.2 % step, checked every period | 0 and 0 violations; 1.2 % steps back within 60 ps after 36 to 39 periods in the model (typical table) and 41 to 46 in cocotb | lock falls within 16 periods of the phase passing one DCO period, 1.2 % recaptured within 60 | `make model`, `python3 benches/logic.py --cases frequency_step` |
-| logic on sg13g2_stdcell | 1,587 cells (1,543 before the slip and restart), no latch, no loop | | `make synth` |
+| logic on sg13g2_stdcell | 1,983 cells (1,889 before the slip and restart), no latch, no loop | | `make synth` |
 
 The crossings are slow and cold (ss, 1.14 V, -40 C), fast and hot at low supply (ff, 1.14 V,
 125 C), and passives against transistors (ss with best-case passives, ff with worst-case passives).
 At slow and cold the detector's offset grows to -15.3 ps, still within its bench's 20 ps.
+
+### Static timing of the logic
+
+`make sta` reads the synthesised netlist of `tulvane_ctrl` into OpenSTA at the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with the constraints of
+`flow/tulvane_ctrl.sdc` and a 5 % derate early and late. The netlist has no wires and no clock tree
+yet, so the clocks are ideal with 0.1 ns of uncertainty. `fast` arrives 3.0 ns after the rising
+reference edge (the detector bench's slowest decision is 0.81 ns after the later of its edges at
+typical, and the rest allows for `ref_cmp` behind `ref_clk` and for the slow corner), `count`
+6.5 ns after it (the counter bench checks that the count is final 6 ns after `window` falls), and
+the register bus 8 ns after it. `go` is a clock of its own, asynchronous to the reference, with a
+maximum delay of 2 ns from the toggle to the synchroniser's first flip-flop. Each corner's report
+goes to `build/sta/`, and the target fails on a missing report, an unread figure or a negative
+slack.
+
+| corner | worst setup slack | its path | worst hold slack | its path |
+|---|---|---|---|---|
+| slow | +0.218 ns | `count[1]` to `lock_flag.regain` | +0.212 ns | `reset_sync[0]` to `reset_sync[1]` |
+| fast | +1.622 ns | `sequencer.go_toggle` to `sequencer.go_capture` | +0.043 ns | `reset_sync[0]` to `reset_sync[1]` |
+
+The toggle flip-flop needs 0.831 ns high and low at slow with the pin's 0.5 ns edges (0.827 ns at
+fast), so that is the shortest go the logic accepts, inside the 1 ns that the interface section
+asks for. The toggle reaches `go_capture` with 1.28 ns to spare at slow. The paths from `fast` keep
+2.70 ns at slow, because every falling-edge decision, the slip and the restart after it included,
+is worked out for both values of `fast` from registered state and `fast` only selects. Before that
+change (d1ce439) the slow corner read -9.118 ns from `fast` through the filter's adders and the
+sequencer to `sequencer.wait_count[4]`. The count is now the late input. Without the slip and
+restart (785676a) its worst path kept +0.620 ns to `lock_flag.out_en` at slow. The slip adds
+`lock_flag.regain`, which the monitor flag clears, and the count's paths now keep +0.218 ns (the
+design notes give the forms tried). The figures are from `make sta` on the synthesised netlist with no wires. The run took
+2.8 CPU-seconds from an empty build folder, synthesis included, and 0.8 for the two OpenSTA
+runs and the check alone.
 
 ## Plots
 
@@ -187,7 +219,7 @@ runs of ea8bd7a and 4460d55, after the logic's repairs, read 141.9 and 152.7 CPU
 runs with up to ten simulations at once, and the eight-core run of fb766c1, with other work on the
 machine, read 270. No two-core run was made after the logic's repairs.
 
-Benches outside CI: `make restart` about 8 CPU-minutes a corner, `make reset_in_tracking` 10 at
+Benches outside CI: `make restart` about 6 CPU-minutes a corner, `make reset_in_tracking` 10 at
 typical (24 runs of 24 CPU-seconds and its DCO code search), `make crossings` 61, and `make loop_sweep` an estimated 4
 CPU-hours. The loop sweep has not been run with the present bench. The six cases below ran with the
 bench's former two-run form (ten locked transistor cycles beside a settling run with a behavioural
@@ -213,7 +245,7 @@ the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45, xschem, Icarus Verilog and Yosys)
 
 ```
 make setup coldstart     # the main job: cold start at N = 18 on transistors, typical corner
-make setup check         # the tests: builds from source, pytest, prints signoff/pending, signoff run
+make setup check         # the tests: builds from source, static timing, pytest, prints signoff/pending, signoff run
 ```
 
 `.ci/run` checks that the tools are there, installs the Python packages (numpy, scipy, matplotlib,
@@ -241,7 +273,7 @@ cell and fault that is not met or not built yet with its reason. CI prints that 
 | `model/` | the sampled z-domain loop model in Python (`doc/model.rst`) |
 | `benches/` | the sign-off benches, block benches, the shared bench module and the measurement code |
 | `tests/` | pytest for the measurement code and the model, the logic's reset test, SystemVerilog and cocotb benches, `cases/` and the planted faults in `faults/` |
-| `flow/` | the logic's synthesis check |
+| `flow/` | the logic's synthesis check, timing constraints and static-timing script |
 | `signoff/` | the configuration, the locked limits copy and `pending` |
 | `doc/` | design review, design notes, the model, the wire-load rule and plots |
 
