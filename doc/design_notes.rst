@@ -1044,13 +1044,14 @@ The clear of ``lost`` and ``regain`` on a start stays behind the select, as the 
 did, because ``start`` is itself selected by ``fast`` and ``trouble``. The model and the RTL agree
 as before, and the model's figures at the three committed tables are those of the repair alone.
 
-The slow corner now reads +0.218 ns and the fast +1.622 ns. The worst path is still the count's,
-now to ``lock_flag.regain``, which the monitor flag clears, so it sits behind the compare as lock
-and the gate do. Synthesis maps the whole falling-edge logic afresh, and the count's paths to
-``lock_flag.out_en`` and ``sequencer.attempt``, which read +0.620 and +0.625 ns before, read +0.289
-and +0.291 ns. The paths from ``fast`` keep 2.70 ns at slow and those from ``hold`` 6.1 ns. We tried
-two other forms on the way. The lock rule worked out for both values of the monitor flag as well,
-so that the count only selects there, read +0.126 ns. That form with ``lost`` and ``regain``
+The slow corner now reads +0.218 ns and the fast +1.622 ns (c35ab68). The worst path is still the
+count's, now to ``lock_flag.regain``, which the monitor flag clears, so it sits behind the compare
+as lock and the gate do. Synthesis maps the whole falling-edge logic afresh, and the count's paths
+to ``lock_flag.out_en`` and ``sequencer.attempt``, which read +0.620 and +0.625 ns before, read
++0.289 and +0.291 ns. The paths from ``fast`` keep 2.70 ns at slow and those from ``hold`` 6.1 ns.
+We tried two other forms on the way. The lock rule worked out for both values of the monitor flag as
+well, so that the count only selects there, read +0.126 ns. That form with ``lost`` and ``regain``
 cleared on the edge after a start, which no output can see, took ``start`` off those paths but read
--0.417 ns, with the flag running through 1.7 ns of gates to ``out_en``. Synthesis does not keep the selects as the RTL
-writes them, so neither form bought margin, and the lock rule keeps the filter's form.
+-0.417 ns, with the flag running through 1.7 ns of gates to ``out_en``. Synthesis does not keep the
+selects as the RTL writes them, so neither form bought margin, and the lock rule keeps the filter's
+form.

@@ -386,7 +386,7 @@ budget.
        is read from the registered code. The register file stays on the rising edge, and its
        outputs reach the falling-edge logic only through final selects or short paths. The slip
        and restart of DR46 take the same form.
-     - ``make sta`` on the synthesised netlist with no wires, 5 % derate, run of the merge with DR46: setup
+     - ``make sta`` on the synthesised netlist with no wires, 5 % derate, run of c35ab68: setup
        slack +0.218 ns at slow and +1.622 ns at fast, hold +0.212 and +0.043 ns. Before the
        slip and restart (785676a) the slow corner read +0.620 ns, and the present RTL before the
        change (d1ce439) read -9.118 ns at slow.
@@ -439,7 +439,7 @@ budget.
      - cocotb ``go_bounce``: two rising edges 2 ns apart at 40 phases are lost at 36 and taken
        as two gos at 4, the loop locked at the ratio of the last accepted go each time.
        ``go_spacing``: two 1 ns gos 40 ns apart give two searches at all 40 phases. ``make sta``
-       (run of the merge with DR46): a 2 ns maximum delay from the toggle to ``go_capture`` with 1.28 ns of
+       (run of c35ab68): a 2 ns maximum delay from the toggle to ``go_capture`` with 1.28 ns of
        slack at slow, and the toggle's minimum pulse width 0.831 ns at slow with 0.5 ns edges.
    * - DR38
      - The relock stress set spent 16 go phases that fold into two cases, with no detector offset

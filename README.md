@@ -171,9 +171,9 @@ change (d1ce439) the slow corner read -9.118 ns from `fast` through the filter's
 sequencer to `sequencer.wait_count[4]`. The count is now the late input. Without the slip and
 restart (785676a) its worst path kept +0.620 ns to `lock_flag.out_en` at slow. The slip adds
 `lock_flag.regain`, which the monitor flag clears, and the count's paths now keep +0.218 ns (the
-design notes give the forms tried). The figures are from `make sta` on the synthesised netlist with no wires. The run took
-2.8 CPU-seconds from an empty build folder, synthesis included, and 0.8 for the two OpenSTA
-runs and the check alone.
+design notes give the forms tried). The figures are from `make sta` at commit c35ab68, on the
+synthesised netlist with no wires. The run took 2.8 CPU-seconds from an empty build folder,
+synthesis included, and 0.8 for the two OpenSTA runs and the check alone.
 
 ## Plots
 
