@@ -93,8 +93,9 @@ with its phase near -125 ps and the tracking code about 5 LSB above balance, so 
 phase to +212 ps, and the final gears brought it back only to a limit cycle near -40 ps, outside the
 30 ps band, where the model from the same start settled in 2 periods. The model's agreement misses
 at typical (30.1 %) and fast (119.1 %), and at fast the model itself raised lock with its phase near
--196 ps and took 38 periods to settle where the circuit took 12. Both are a lock flag raised on an
-uncaptured phase, which the loss-of-lock repair (DR46) is to mend. Started from the transistors'
+-196 ps and took 38 periods to settle where the circuit took 12. Both are a lock flag raised while the
+phase still swings. The loss-of-lock repair (DR46) acts only on a run of 20 equal decisions in
+lock, so it does not change when lock rises. Started from the transistors'
 own state at the step, the model still misses (45.5 % at typical in a run of the same deck that
 went on to its allowance, 71.6 % at fast), because the table puts the ring 0.03 to 0.2 % slower
 than it runs in the loop (`doc/design_notes.rst`). The relock row is met at slow with no margin
