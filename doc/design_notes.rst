@@ -899,7 +899,10 @@ applied). Over seeds 1 to 16 the bench fails a bound at five seeds before the ch
 to 114 ps) and at four to six after it, so the 2 ps cases pass or fail by their draw. The bench's
 DCO now takes band and fine from the search word, which differs from the applied codes only while a
 reset holds them, and it gives the same pass or fail as before the change at all 16 seeds. The
-margin of the phase bounds under 2 ps of jitter is open.
+margin of the phase bounds under 2 ps of jitter is open. With the loss-of-lock repair and the
+half-period restructure (7b5cdeb) the same sweep fails at seeds 2, 5, 10, 14 and 16, each on the
+100 ps peak after a lock with 2 ps of jitter (103 to 114 ps, 10-period means 14 to 19 ps), and no
+lock-held check failed.
 
 A DCO search that needs the whole netlist
 -----------------------------------------
@@ -1055,3 +1058,27 @@ cleared on the edge after a start, which no output can see, took ``start`` off t
 -0.417 ns, with the flag running through 1.7 ns of gates to ``out_en``. Synthesis does not keep the
 selects as the RTL writes them, so neither form bought margin, and the lock rule keeps the filter's
 form.
+
+A slip after a reference step at slow
+-------------------------------------
+
+In the two-core CI run of 7b5cdeb the transistor loop at slow slipped, and the loop bench stopped
+on it (``no divided edge near the reference edge at 887.77 ns``), so the slow corner gave no loop
+figures. Lock rose at 347.8 ns with the phase at -225 ps, as in the runs before the repair, and
+the 100 ps step then took the phase out to +212.5 ps at 647.8 ns. The final gears brought it back
+by about 20 ps a period, with every decision slow from 447.8 ns on. The 21st equal decision
+(847.8 ns, phase +21 ps) was a slip: lock fell, the ring stopped at 867.6 ns and restarted at
+887.1 ns with its codes kept, and the four decisions left in the run read -26, +8, +18 and -26 ps.
+So the rule fired on a phase that never left 213 ps, well inside one DCO period (1.1 ns), because a
+lock raised with the tracking code about 5 LSB above balance leaves the final gears a slow slew
+of twenty periods. The model of the same corner never slips on this step (no false lock drop in
+432,000 locked periods a corner), since its lock comes with the code near balance.
+
+Two things are to be mended. The loop bench must run through a slip: count the ring's restarts
+after the first, take a reference edge with the ring stopped as no decision, and judge ten periods
+after the recapture. And a slip on a small excursion closes the tile's clock for three periods,
+which a designer would not accept for a 100 ps step, so the rule needs more than a run length, or
+lock must not rise on an unbalanced code (the open slow lock row). The other figures of the same
+run equal those before the repair: relock 40, 38 and 38 cycles at slow, typical and fast in the
+model, and at typical and fast the loop locked with 7.5 and 5.3 ps of period deviation, +4.5 and
++0.6 ps of static phase error and a model error of 30.2 and 120.9 %.

@@ -85,7 +85,7 @@ form, so every corner has its whole run.
 | detector offset, 20 mismatch samples, worst | at most 60 ps | 8.87 | | | transistors | CI run, bench `bbpd` |
 | monitor detects a 5 % step, bound over the window spacing from steps up and down at 1, 1.5 and 5.5 periods into a window | at most 20 cycles | 16.09 (worst step point 12.09) | 16.11 (12.11) | 16.08 (12.08) | transistors | CI run, bench `monitor` |
 | monitor threshold less the worst count error at 450 MHz | at least 1 count | 3 | 3 | 3 | transistors | CI run, bench `monitor` |
-| logic bench failures, reset unknowns, invariant violations | 0, 0, 0 | 0, 0, 0 (139 cocotb cases, 126 checks; 150 and 129 in the run of ea8bd7a) | | | RTL and model | CI run, bench `logic` |
+| logic bench failures, reset unknowns, invariant violations | 0, 0, 0 | 0, 0, 0 (166 cocotb cases, 129 checks, and 0 lock-on-lost-phase and slow-recapture violations, in the CI run of 7b5cdeb) | | | RTL and model | CI run, bench `logic` |
 | setup and hold slack, route violations | 0 | not built | | | | |
 
 Two loop rows are not met and stand on the pending list. At slow the transistor loop raised lock
@@ -94,8 +94,12 @@ phase to +212 ps, and the final gears brought it back only to a limit cycle near
 30 ps band, where the model from the same start settled in 2 periods. The model's agreement misses
 at typical (30.1 %) and fast (119.1 %), and at fast the model itself raised lock with its phase near
 -196 ps and took 38 periods to settle where the circuit took 12. Both are a lock flag raised while the
-phase still swings. The loss-of-lock repair (DR46) acts only on a run of 20 equal decisions in
-lock, so it does not change when lock rises. Started from the transistors'
+phase still swings. The loss-of-lock repair (DR46) acts on a run of 20 equal decisions in lock and
+does not change when lock rises. In the two-core CI run of 7b5cdeb, the first with the repair, the
+slow run's slew back from +212 ps was such a run, so the loop slipped and restarted its ring, and
+the loop bench stopped on the restart. The loop columns above are from the run before the repair.
+At typical and fast the run of 7b5cdeb read 7.5 and 5.3 ps of period deviation and +4.5 and
++0.6 ps of static phase error. Started from the transistors'
 own state at the step, the model still misses (45.5 % at typical in a run of the same deck that
 went on to its allowance, 71.6 % at fast), because the table puts the ring 0.03 to 0.2 % slower
 than it runs in the loop (`doc/design_notes.rst`). The relock row is met at slow with no margin
