@@ -224,7 +224,7 @@ runs of ea8bd7a and 4460d55, after the logic's repairs, read 141.9 and 152.7 CPU
 runs with up to ten simulations at once, and the eight-core run of fb766c1, with other work on the
 machine, read 270. No two-core run was made after the logic's repairs.
 
-Benches outside CI: `make restart` about 6 CPU-minutes a corner, `make reset_in_tracking` 10 at
+Benches outside CI: `make coldstart` (the main job) 1,494 CPU-seconds at 7b5cdeb, 28.9 a reference period, `make restart` about 6 CPU-minutes a corner, `make reset_in_tracking` 10 at
 typical (24 runs of 24 CPU-seconds and its DCO code search), `make crossings` 61, and `make loop_sweep` an estimated 4
 CPU-hours. The loop sweep has not been run with the present bench. The six cases below ran with the
 bench's former two-run form (ten locked transistor cycles beside a settling run with a behavioural
