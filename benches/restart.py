@@ -119,13 +119,7 @@ LEFT_OUT = ["monitor_counter", "out_buffer"]
 def dco_clk_loads():
     """The dco_clk gates of the blocks left out, copied from their built netlists."""
     import characterise  # imports this module
-    texts = []
-    for block in LEFT_OUT:
-        source = ROOT / "build" / "netlist" / f"{block}.spice"
-        if not source.is_file():
-            raise BenchError(f"{source} is missing; run make build/netlist/{block}.spice")
-        texts.append(source.read_text())
-    return characterise.next_stage_loads("\n".join(texts), LEFT_OUT)
+    return characterise.next_stage_loads(spicebench.built_netlist_text(LEFT_OUT), LEFT_OUT)
 
 
 def write_deck(run_dir, name, header, netlist, vdd, ratio, codes, comparisons):

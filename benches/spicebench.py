@@ -71,16 +71,21 @@ def corner_header(run_dir, corner, seed=None):
     return path, vdd
 
 
-def built_netlist(run_dir, blocks):
-    """One file with the xschem netlists of the named blocks, from build/netlist."""
+def built_netlist_text(blocks):
+    """The xschem netlists of the named blocks, from build/netlist, as one text."""
     parts = []
     for block in blocks:
         netlist = ROOT / "build" / "netlist" / f"{block}.spice"
         if not netlist.is_file():
             raise BenchError(f"{netlist} is missing; run make netlists")
         parts.append(netlist.read_text())
+    return "\n".join(parts)
+
+
+def built_netlist(run_dir, blocks):
+    """One file with the xschem netlists of the named blocks, from build/netlist."""
     path = Path(run_dir) / "cells.spice"
-    path.write_text("\n".join(parts))
+    path.write_text(built_netlist_text(blocks))
     return path
 
 
