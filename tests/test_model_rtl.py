@@ -77,6 +77,18 @@ endmodule
 """
 
 
+def drive(loop, period, writes, gos, reference_delay=0.0, in_reset=False):
+    """One period of a scenario: its register write and go, the step, and the row that the RTL replays."""
+    address, data = writes.get(period, (0, 0))
+    if period in writes:
+        loop.logic.write(address, data)
+    if period in gos:
+        loop.go(at=gos[period] / 20.0)
+    loop.step(reference_delay)
+    return (int(loop.trace["fast"][-1]), loop.trace["count"][-1], gos.get(period, 0.0),
+            int(period in writes), address, data, int(in_reset))
+
+
 def scenario(table, jitter_ps=0.0):
     """A model run through cold start, a phase step, relock, warm starts, hold, a frequency step and a stopped DCO.
 
@@ -117,16 +129,9 @@ def scenario(table, jitter_ps=0.0):
             loop.plant.scale = 1.0
         if period == 480:
             loop.plant.stopped = True
-        address, data = writes.get(period, (0, 0))
-        if period in writes:
-            loop.logic.write(address, data)
-        if period in gos:
-            loop.go(at=gos[period] / 20.0)
         # 150 ps reference steps in gear 3 or 4 at N = 18, long enough to step the gear back up, and
         # through the acquisition at N = 9
-        loop.step(150e-12 if 60 <= period < 80 or 110 <= period < 140 else 0.0)
-        rows.append((int(loop.trace["fast"][-1]), loop.trace["count"][-1], gos.get(period, 0.0),
-                     int(period in writes), address, data, 0))
+        rows.append(drive(loop, period, writes, gos, 150e-12 if 60 <= period < 80 or 110 <= period < 140 else 0.0))
     return loop, rows
 
 
@@ -134,16 +139,7 @@ def final_gear_step(table):
     """A cold start at N = 18, left to reach the final gear, then a 150 ps reference step."""
     loop = Loop(Plant(table, 18, -26e-12))
     writes = {3: (logic.CTRL, 0b0001), 4: (logic.RATIO, 18)}
-    rows = []
-    for period in range(420):
-        address, data = writes.get(period, (0, 0))
-        if period in writes:
-            loop.logic.write(address, data)
-        if period == 8:
-            loop.go(at=0.25)
-        loop.step(150e-12 if period >= 330 else 0.0)
-        rows.append((int(loop.trace["fast"][-1]), loop.trace["count"][-1], 5.0 if period == 8 else 0.0,
-                     int(period in writes), address, data, 0))
+    rows = [drive(loop, period, writes, {8: 5.0}, 150e-12 if period >= 330 else 0.0) for period in range(420)]
     return loop, rows
 
 
@@ -167,14 +163,7 @@ def resets_in_tracking(table):
             loop.logic.reset()
         elif not in_reset and not loop.logic.rst_n:
             loop.logic.release()
-        address, data = writes.get(period, (0, 0))
-        if period in writes:
-            loop.logic.write(address, data)
-        if period in gos:
-            loop.go(at=gos[period] / 20.0)
-        loop.step()
-        rows.append((int(loop.trace["fast"][-1]), loop.trace["count"][-1], gos.get(period, 0.0),
-                     int(period in writes), address, data, int(in_reset)))
+        rows.append(drive(loop, period, writes, gos, in_reset=in_reset))
     return loop, rows
 
 
@@ -187,15 +176,8 @@ def ratio_without_go(table):
     for period in range(360):
         if period == 110:
             loop.plant.scale = 1.05
-        address, data = writes.get(period, (0, 0))
-        if period in writes:
-            loop.logic.write(address, data)
-        if period in gos:
-            loop.go(at=gos[period] / 20.0)
-        loop.step()
+        rows.append(drive(loop, period, writes, gos))
         ratios.append(loop.logic.n)
-        rows.append((int(loop.trace["fast"][-1]), loop.trace["count"][-1], gos.get(period, 0.0),
-                     int(period in writes), address, data, 0))
     return loop, rows, ratios
 
 
@@ -208,14 +190,7 @@ def frequency_steps(table):
         scale = {250: 0.988, 330: 1.0, 480: 1.05}.get(period)
         if scale is not None:
             loop.plant.scale = scale
-        address, data = writes.get(period, (0, 0))
-        if period in writes:
-            loop.logic.write(address, data)
-        if period == 8:
-            loop.go(at=0.25)
-        loop.step()
-        rows.append((int(loop.trace["fast"][-1]), loop.trace["count"][-1], 5.0 if period == 8 else 0.0,
-                     int(period in writes), address, data, 0))
+        rows.append(drive(loop, period, writes, {8: 5.0}))
     return loop, rows
 
 

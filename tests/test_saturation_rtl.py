@@ -5,7 +5,7 @@ import shutil
 import numpy as np
 import pytest
 
-from test_model_rtl import TABLE, replay_in_rtl
+from test_model_rtl import TABLE, drive, replay_in_rtl
 
 from model import logic
 from model.dco import DcoTable
@@ -29,14 +29,7 @@ def saturating_drift(table, ctrl):
     for period in range(PERIODS):
         if period >= DRIFT_START:
             loop.plant.scale = 1 + (period - DRIFT_START) * DRIFT
-        address, data = writes.get(period, (0, 0))
-        if period in writes:
-            loop.logic.write(address, data)
-        if period == 8:
-            loop.go(at=0.25)
-        loop.step()
-        rows.append((int(loop.trace["fast"][-1]), loop.trace["count"][-1], 5.0 if period == 8 else 0.0,
-                     int(period in writes), address, data, 0))
+        rows.append(drive(loop, period, writes, {8: 5.0}))
     return loop, rows
 
 
