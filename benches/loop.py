@@ -36,6 +36,8 @@ SWEEP_RATIOS = (9, 13, 18)
 STEP = 100e-12
 STEPS_PER_CYCLE = spicebench.STEPS_PER_CYCLE
 MEASURED_PERIODS = 10
+# run past the planned end, for the judged periods after a late slip
+SLIP_PERIODS = 14
 
 # phase error band that counts as settled: half the static phase error limit
 SETTLE_BAND = 30e-12
@@ -84,11 +86,12 @@ RUN_LIMIT_SECONDS = 30 * 60
 
 # measurements
 
-def phase_error_sequence(reference_edges, divided_edges, first, last=None):
+def phase_error_sequence(reference_edges, divided_edges, first, last=None, stopped=()):
     """Divided edge less reference edge at each reference edge from `first` (s) to `last`.
 
     Returns (reference edge times, phase errors). A reference edge with no divided edge within half
-    a period is an error, since the loop then did not run through it.
+    a period is an error, since the loop then did not run through it, unless it lies in one of the
+    (begin, end) spans of `stopped`, where the logic had stopped the ring; its phase error is NaN.
     """
     reference_edges = np.asarray(reference_edges, dtype=float)
     if reference_edges.ndim != 1 or reference_edges.size < 2:
@@ -98,10 +101,18 @@ def phase_error_sequence(reference_edges, divided_edges, first, last=None):
     window = (reference_edges >= first) & (reference_edges <= end)
     if not np.any(window):
         raise ValueError("no reference edge in the window")
-    if np.any(np.isnan(errors[window])):
-        missing = reference_edges[window][np.isnan(errors[window])][0]
-        raise ValueError(f"no divided edge near the reference edge at {missing * 1e9:.2f} ns")
+    missing = reference_edges[window][np.isnan(errors[window])]
+    excused = np.zeros(missing.size, dtype=bool)
+    for begin, end in stopped:
+        excused |= (missing >= begin) & (missing <= end)
+    if np.any(~excused):
+        raise ValueError(f"no divided edge near the reference edge at {missing[~excused][0] * 1e9:.2f} ns")
     return reference_edges[window], errors[window]
+
+
+def without_slips(errors, outside=REFERENCE_PERIOD):
+    """Phase errors with each entry of a stopped ring (NaN) put outside every band, for settling."""
+    return np.where(np.isnan(np.asarray(errors, dtype=float)), outside, errors)
 
 
 def step_index(reference_edges, step, period=REFERENCE_PERIOD, tolerance=0.3):
@@ -656,15 +667,19 @@ def write_run(run_dir, name, header, netlist, logic, vdd, ratio, word, step, sto
         extra_lines=[LOCKED_REFERENCE], paused=True)
 
 
-def run_finished(vectors, vdd, ratio, go_time, step, allowance, model_settled):
+def run_finished(vectors, vdd, ratio, go_time, step, allowance, model_settled, planned_last):
     """Whether a run paused here may end: the step taken, the phase settled inside the allowance, and
-    the judged periods run after the later of its settling and the model's."""
+    the judged periods run after the later of its settling and the model's, or the planned last entry
+    reached with no slip in the judged periods."""
     try:
         run = read_run(vectors, vdd, ratio, go_time)
         entry = step_index(run["edges"], step)
     except (BenchError, ValueError):
         return False
-    return judged_after_settling(run["phase"][entry:], allowance, model_settled)
+    if judged_after_settling(without_slips(run["phase"][entry:]), allowance, model_settled):
+        return True
+    # past the planned end, an unsettled run ends once its last judged periods ran without a slip
+    return run["phase"].size > planned_last and not np.any(np.isnan(run["phase"][-MEASURED_PERIODS:]))
 
 
 def judged_after_settling(response, allowance, model_settled, periods=MEASURED_PERIODS):
@@ -724,9 +739,19 @@ def decisions_of(vectors, vdd, ratio, go_time):
         raise BenchError("no divided edge in the first period after the restart")
     figures["restart_error_ps"] = restart_error * 1e12
 
+    # A slip stops the ring and restarts it on a reference edge; the decisions until its first
+    # divided edge have no phase.
+    stops = measure.falling_edges(time, node(vectors, "en"), vdd)
+    stops = stops[stops > start]
+    stopped = []
+    for stop in stops:
+        later = restarts[restarts > stop]
+        stopped.append((stop, later[0] + 1.5 * REFERENCE_PERIOD if later.size else time[-1]))
+    figures["slips"] = int(stops.size)
+
     # entry 0 is the decision at the edge after the restart edge's replica
     decided = compare[(compare > start + REFERENCE_PERIOD / 2) & (compare < time[-1] - 3e-9)]
-    edges, phase = phase_error_sequence(decided, divided, decided[0])
+    edges, phase = phase_error_sequence(decided, divided, decided[0], stopped=stopped)
 
     # lock is set on the falling edge before a decision, so entry i's sample is the model's entry i - 1
     lock = measure.sample_digital(time, node(vectors, "lock"), vdd, edges + 5e-9)
@@ -779,6 +804,8 @@ def evaluate_window(vectors, vdd, ratio, run, first_allowed):
         window = last_window(run["edges"].size, first_allowed)
     except ValueError as error:
         raise BenchError(f"the run ends too early for ten judged periods after settling: {error}") from None
+    if np.any(np.isnan(run["phase"][window])):
+        raise BenchError("the ring was stopped by a slip in the judged periods")
     figures["window_first_entry"] = int(window[0])
     window_edges = run["edges"][window[0]:]
     figures["steps_per_dco_cycle"] = steps_per_cycle(time, run["dco"], window_edges[0], window_edges[-1])
@@ -894,7 +921,7 @@ def judge(vectors, vdd, ratio, plan, model_response, table=None):
         raise BenchError(f"the step came at entry {entry}, and lock rose before entry {first_lock}")
     allowance = plan["settle_allowance"]
     response = run["phase"][entry:]
-    settled = settle_periods(response)
+    settled = settle_periods(without_slips(response))
     figures.update({"step_entry": entry, "model_step_entry": plan["model_step_entry"],
                     "settle_periods": -1 if settled is None else settled,
                     "model_settle_periods": plan["model_settle_periods"], "settle_allowance": allowance,
@@ -903,7 +930,7 @@ def judge(vectors, vdd, ratio, plan, model_response, table=None):
     judged_from = settled if settled is not None and settled <= allowance else allowance
     window, fast, before, after = evaluate_window(vectors, vdd, ratio, run, entry + judged_from)
     figures.update(window)
-    if figures["settled"]:
+    if figures["settled"] and not np.any(np.isnan(response)):
         figures.update(model_error(response, model_response, plan["step"]))
     if table is not None:
         figures.update(model_from_state(vectors, vdd, plan, table, run, entry))
@@ -972,12 +999,14 @@ def simulate(corner, ratio, run_dir, step, workers):
 
     # The run ends once the phase has settled and the judged periods are in, or at the last entry,
     # where an unsettled run is judged.
+    # A slip late in the run leaves too few periods after its restart to judge, so the deck runs
+    # SLIP_PERIODS past the planned end, which only a slip uses.
     deck = write_run(run_dir, "loop", header, netlist, logic, vdd, ratio, word, step,
-                     stop_time(restart_cycle, last), frequency)
+                     stop_time(restart_cycle, last + SLIP_PERIODS), frequency)
     go_time = loopdeck.cycle_middle(GO_CYCLE)
     figures["loop_run_cpu_seconds"], figures["run_last_entry"] = run_paused(
-        run_dir, deck, restart_cycle, model_entry + MEASURED_PERIODS, last,
-        lambda vectors: run_finished(vectors, vdd, ratio, go_time, step, allowance, model_settled))
+        run_dir, deck, restart_cycle, model_entry + MEASURED_PERIODS, last + SLIP_PERIODS,
+        lambda vectors: run_finished(vectors, vdd, ratio, go_time, step, allowance, model_settled, last))
     figures["planned_last_entry"] = last
     figures["whole_run_over_limit"] = int(figures["loop_run_cpu_seconds"] > RUN_LIMIT_SECONDS)
     return {"vdd": vdd, "step": step, "ratio": ratio, "word": word, "corner": corner,

@@ -56,6 +56,25 @@ def test_phase_error_fails_without_a_divided_edge():
 
 # step alignment
 
+def test_phase_error_is_nan_only_where_a_slip_stopped_the_ring():
+    edges = reference()
+    divided = np.delete(edges + 10e-12, [5, 6])
+    _, phase = loop.phase_error_sequence(edges, divided, edges[0], stopped=[(edges[5] - 1e-9, edges[6] + 1e-9)])
+    assert np.flatnonzero(np.isnan(phase)).tolist() == [5, 6]
+    assert phase[4] == pytest.approx(10e-12, abs=1e-15)
+    with pytest.raises(ValueError, match="no divided edge near the reference edge at"):
+        loop.phase_error_sequence(edges, divided, edges[0], stopped=[(edges[5] - 1e-9, edges[5] + 1e-9)])
+    with pytest.raises(ValueError, match="no divided edge"):
+        loop.phase_error_sequence(edges, divided, edges[0], stopped=[(edges[7], edges[9])])
+
+
+def test_a_stopped_ring_is_unsettled():
+    response = [150e-12, 10e-12, float("nan"), float("nan"), 20e-12, -10e-12, 5e-12]
+    assert loop.settle_periods(loop.without_slips(response)) == 4
+    assert loop.settle_periods(loop.without_slips(response[:4])) is None
+    assert loop.without_slips(response)[1] == pytest.approx(10e-12)
+
+
 def test_step_index_finds_the_stretched_period():
     edges = reference(step_at=7, step=100e-12)
     assert loop.step_index(edges, 100e-12) == 7
