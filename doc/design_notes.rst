@@ -1074,11 +1074,19 @@ lock raised with the tracking code about 5 LSB above balance leaves the final ge
 of twenty periods. The model of the same corner never slips on this step (no false lock drop in
 432,000 locked periods a corner), since its lock comes with the code near balance.
 
-Two things are to be mended. The loop bench must run through a slip: count the ring's restarts
-after the first, take a reference edge with the ring stopped as no decision, and judge ten periods
-after the recapture. And a slip on a small excursion closes the tile's clock for three periods,
-which a designer would not accept for a 100 ps step, so the rule needs more than a run length, or
-lock must not rise on an unbalanced code (the open slow lock row). The other figures of the same
+The loop bench now runs through a slip. It prints the slips, takes a reference edge while the
+logic has the ring stopped as an entry with no phase, which counts as unsettled, refuses a slip
+inside the judged periods, and may run up to 14 periods past its planned end, which only a slip
+uses. The same slow run, repeated alone with the changed bench (``python3 benches/loop.py --corner
+slow``, schematic, 1,336 CPU-seconds with a CI run on the other cores), slipped at the same entry,
+regained lock six periods after the restart and ended six periods past its plan. Its judged periods
+are the ten after the restart: 22.6 ps of period deviation, +6.5 ps of static phase error, no
+monitor flag and no count error, but lock was low for the first six of them and the phase swung
+over 128 ps while the filter went through its first gears, so ``loop.locked`` reads 0 as before.
+
+A slip on a small excursion still closes the tile's clock for three periods, which a designer would
+not accept for a 100 ps step. The rule needs more than a run length, or lock must not rise on an
+unbalanced code (the open slow lock row). The other figures of the same
 run equal those before the repair: relock 40, 38 and 38 cycles at slow, typical and fast in the
 model, and at typical and fast the loop locked with 7.5 and 5.3 ps of period deviation, +4.5 and
 +0.6 ps of static phase error and a model error of 30.2 and 120.9 %.
