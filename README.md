@@ -224,7 +224,7 @@ runs of ea8bd7a and 4460d55, after the logic's repairs, read 141.9 and 152.7 CPU
 runs with up to ten simulations at once, and the eight-core run of fb766c1, with other work on the
 machine, read 270. The two-core run of 7b5cdeb, with the loss-of-lock repair and two other
 simulations on the machine, read 148.5 CPU-minutes of bench runs although its slow loop run stopped
-early on a slip, every bench 15 to 25 % dearer than in the run above, so it is no measure of the
+early on a slip, each bench 7 to 29 % dearer than in the run above, so it is no measure of the
 budget, and a two-core run on an idle machine is still to be made.
 
 Benches outside CI: `make coldstart` (the main job) 1,494 CPU-seconds at 7b5cdeb, 28.9 a reference period, `make restart` about 6 CPU-minutes a corner, `make reset_in_tracking` 10 at
