@@ -97,7 +97,10 @@ at typical (30.1 %) and fast (119.1 %), and at fast the model itself raised lock
 phase still swings. The loss-of-lock repair (DR46) acts on a run of 20 equal decisions in lock and
 does not change when lock rises. In the two-core CI run of 7b5cdeb, the first with the repair, the
 slow run's slew back from +212 ps was such a run, so the loop slipped and restarted its ring, and
-the loop bench stopped on the restart. The loop columns above are from the run before the repair.
+the loop bench stopped on the restart. The bench now runs through a slip, and in the CI run of
+cef20cf the slow run regained lock six periods after the restart, its judged periods read 22.6 ps of
+period deviation, +6.5 ps of static phase error and no monitor flag, and `loop.locked` read 0. The
+loop columns above are from the run before the repair.
 At typical and fast the run of 7b5cdeb read 7.5 and 5.3 ps of period deviation and +4.5 and
 +0.6 ps of static phase error. Started from the transistors'
 own state at the step, the model still misses (45.5 % at typical in a run of the same deck that
