@@ -228,7 +228,8 @@ runs with up to ten simulations at once, and the eight-core run of fb766c1, with
 machine, read 270. The two-core run of 7b5cdeb, with the loss-of-lock repair and two other
 simulations on the machine, read 148.5 CPU-minutes of bench runs although its slow loop run stopped
 early on a slip, each bench 7 to 29 % dearer than in the run above, so it is no measure of the
-budget, and a two-core run on an idle machine is still to be made.
+budget. The eight-core run of cef20cf, with one more loop run on the machine for part of it, read
+171.4. A two-core run on an idle machine is still to be made.
 
 Benches outside CI: `make coldstart` (the main job) 1,494 CPU-seconds at 7b5cdeb, 28.9 a reference period, `make restart` about 6 CPU-minutes a corner, `make reset_in_tracking` 10 at
 typical (24 runs of 24 CPU-seconds and its DCO code search), `make crossings` 61, and `make loop_sweep` an estimated 4
