@@ -27,10 +27,12 @@ LOCK_RUN = 3
 UP_RUN = 10
 UP_RUN_FINAL = 14
 UP_GEAR = 3
-# a run this long while locked is a lost phase, and in UP_GEAR it must also be LOST_DWELL decisions
-# into the gear
+# a run this long while locked is a lost phase: LOST_DWELL decisions into the lock gear it releases lock
+# and steps up to gear 1, elsewhere it is a slip, and in UP_GEAR it must also be LOST_DWELL decisions
+# into the gear; while regaining, a run RECAPTURE_RUN longer in gear 1 is a slip
 LOST_RUN = 20
 LOST_DWELL = 8
+RECAPTURE_RUN = 8
 RUN_TOP = 31
 
 COUNT_TOP = 2 ** 9 - 1
@@ -210,11 +212,15 @@ class Controller:
         run_on = step and not reversal
         run_up = (run_on and self.gear > LOCK_GEAR and self.run_length + 1 >= up_run
                   and self.dwell_count + 1 >= up_run)
-        slip = (run_on and self.lock and self.run_length + 1 >= LOST_RUN
-                and (self.gear != UP_GEAR or self.dwell_count + 1 >= LOST_DWELL))
+        lost_run = run_on and self.lock and self.run_length + 1 >= LOST_RUN
+        settled = self.dwell_count + 1 >= LOST_DWELL
+        lock_release = lost_run and self.gear == LOCK_GEAR and settled
+        recapture_lost = (run_on and self.regain and self.gear == 1
+                          and self.run_length + 1 >= LOST_RUN + RECAPTURE_RUN)
+        slip = (lost_run and not lock_release and (self.gear != UP_GEAR or settled)) or recapture_lost
         advance = step and not slip
         gear_up = UP_GEAR if self.gear > UP_GEAR else self.gear - 1
-        gear_next = self.gear + 1 if shift else gear_up if run_up else self.gear
+        gear_next = self.gear + 1 if shift else gear_up if run_up else 1 if lock_release else self.gear
         kp_now, kp_next, ki_next = KP[self.gear], KP[gear_next], KI[gear_next]
 
         integral_base = self.integral
@@ -307,8 +313,8 @@ class Controller:
         captured = decide and not freeze and gear_after >= LOCK_GEAR and run_after <= LOCK_RUN
         clean = self.clean_seen or (read and not flag_next)
         keep = tracking and stay_tracking and not flag_next and not saturated and not self.lost
-        lock_next = keep and not slip and (self.lock or (captured and clean))
-        phase_slip = self.lock and slip and keep
+        lock_next = keep and not slip and not lock_release and (self.lock or (captured and clean))
+        phase_slip = self.lock and (slip or lock_release) and keep
 
         # search, next word
         word_next, trial_next = self.word, self.trial
@@ -370,7 +376,7 @@ class Controller:
                 self.integral = integral_next
                 self.last_fast = fast
                 self.gear = gear_next
-                self.dwell_count = 1 if shift or run_up else min(self.dwell_count + 1, 15)
+                self.dwell_count = 1 if shift or run_up or lock_release else min(self.dwell_count + 1, 15)
                 if reversal:
                     self.run_start = integral_base & WORD_TOP
                     self.run_length = 1
@@ -388,7 +394,7 @@ class Controller:
             self.clean_seen = True
 
         # lock registers
-        self.out_en = self.out_enable and (lock_next or (self.regain and keep and not slip))
+        self.out_en = self.out_enable and (lock_next or ((self.regain or phase_slip) and keep and not slip))
         if start:
             self.lost = self.regain = False
         else:

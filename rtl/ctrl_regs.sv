@@ -4,9 +4,9 @@
 // reads are registered, so cfg_rdata is valid one rising edge after cfg_addr.
 // A RATIO write outside 9 to 18 or a WARM write wider than the 10-bit search
 // word is dropped and sets the sticky err bit, which a write of 1 to STATUS
-// bit 3 clears. A slip in lock sets the sticky phase_lost bit, STATUS bit 15,
-// which a write of 1 to that bit clears. A search or warm restart clears
-// hold, so tracking never begins frozen.
+// bit 3 clears. A lock release or a slip sets the sticky phase_lost bit,
+// STATUS bit 15, which a write of 1 to that bit clears. A search or warm
+// restart clears hold, so tracking never begins frozen.
 module ctrl_regs #(
     parameter logic [4:0] RATIO_RESET     = 5'd18,
     parameter logic [8:0] THRESHOLD_RESET = 9'd3,

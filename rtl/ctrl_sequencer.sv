@@ -11,8 +11,8 @@
 // and hands over to tracking. A warm start holds the ring stopped the same
 // way and then tracks from the stored word. Failed attempts are retried up
 // to ATTEMPTS in all, and a warm start that fails before lock falls back to a
-// search, which counts as the first attempt. A slip in lock stops the ring
-// and restarts it on a reference edge with the codes kept, which zeroes the
+// search, which counts as the first attempt. A slip stops the ring and
+// restarts it on a reference edge with the codes kept, which zeroes the
 // phase, and tracking goes on.
 module ctrl_sequencer #(
     parameter int         ATTEMPTS     = 3,

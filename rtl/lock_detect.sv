@@ -5,9 +5,11 @@
 // is captured), a monitor window has read clean and the registered code is
 // off both ends. It falls on the same edge as the monitor flag or the end of
 // tracking, or on the edge after the code reaches either end, and then stays
-// low until the next search. A slip (the filter's lost phase) drops lock
-// too, but the loop may lock again within tracking, and the gate stays open
-// through that recapture except while the ring restarts. While hold freezes
+// low until the next search. A lock release or a slip (the filter's lost
+// phase) drops lock too, but the loop may lock again within tracking, and the
+// gate stays open through that recapture except while the ring restarts.
+// regain marks the recapture, in which the filter slips on a long run in
+// gear 1. Both set phase_slip, which the registers keep. While hold freezes
 // the filter, lock can fall but never rise. The rule is evaluated for both
 // detector outcomes and fast only selects, as in the filter.
 module lock_detect #(
@@ -29,6 +31,8 @@ module lock_detect #(
     input  logic [4:0] run_after_slow,
     input  logic       slip_fast,
     input  logic       slip_slow,
+    input  logic       lock_release_fast,
+    input  logic       lock_release_slow,
     input  logic       saturated,
     input  logic       flag_next,
     input  logic       clean_seen,
@@ -40,23 +44,23 @@ module lock_detect #(
     output logic       lock_next,
     output logic       lock_drop,
     output logic       phase_slip,
+    output logic       regain,
     output logic       out_en
 );
 
     logic       lost;
-    logic       regain;
     logic [4:0] after_fast, after_slow;
     logic       drop_fast, drop_slow;
 
     lock_decision #(.LOCK_GEAR(LOCK_GEAR), .LOCK_RUN(LOCK_RUN)) if_fast (
         .tracking, .stay_tracking(stay_tracking_fast), .decide, .gear_after(gear_after_fast),
-        .run_after(run_after_fast), .slip(slip_fast), .saturated, .flag_next, .clean_seen, .read, .hold,
+        .run_after(run_after_fast), .slip(slip_fast), .lock_release(lock_release_fast), .saturated, .flag_next, .clean_seen, .read, .hold,
         .out_enable, .lock, .lost, .regain, .after(after_fast), .lock_drop(drop_fast)
     );
 
     lock_decision #(.LOCK_GEAR(LOCK_GEAR), .LOCK_RUN(LOCK_RUN)) if_slow (
         .tracking, .stay_tracking(stay_tracking_slow), .decide, .gear_after(gear_after_slow),
-        .run_after(run_after_slow), .slip(slip_slow), .saturated, .flag_next, .clean_seen, .read, .hold,
+        .run_after(run_after_slow), .slip(slip_slow), .lock_release(lock_release_slow), .saturated, .flag_next, .clean_seen, .read, .hold,
         .out_enable, .lock, .lost, .regain, .after(after_slow), .lock_drop(drop_slow)
     );
 
@@ -95,6 +99,7 @@ module lock_decision #(
     input  logic [2:0] gear_after,
     input  logic [4:0] run_after,
     input  logic       slip,
+    input  logic       lock_release,
     input  logic       saturated,
     input  logic       flag_next,
     input  logic       clean_seen,
@@ -122,9 +127,9 @@ module lock_decision #(
     assign clean    = clean_seen || (read && !flag_next);
     assign keep     = tracking && stay_tracking && !flag_next && !saturated && !lost;
 
-    assign lock_next = keep && !slip && (lock || (captured && clean));
+    assign lock_next = keep && !slip && !lock_release && (lock || (captured && clean));
     assign lock_drop = lock && !lock_next;
-    assign slipped   = lock && slip && keep;
+    assign slipped   = lock && (slip || lock_release) && keep;
 
     assign lost_next = lost || (lock && !keep);
 
@@ -138,6 +143,6 @@ module lock_decision #(
     end
 
     assign after = {lock_next, lost_next, regain_next, slipped,
-                    out_enable && (lock_next || (regain && keep && !slip))};
+                    out_enable && (lock_next || ((regain || slipped) && keep && !slip))};
 
 endmodule

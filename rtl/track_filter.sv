@@ -17,11 +17,16 @@
 // Gear 3 steps up to the lock gear, and every slower gear straight to gear
 // 3. The run must also be UP_RUN decisions into the gear. The final gear's
 // own limit cycle has runs of ten and more, so there it takes UP_RUN_FINAL.
-// A run of LOST_RUN while locked is a lost phase (slip). In gear 3 the run
-// must also be LOST_DWELL decisions into the gear, which lets gear 3 bring
-// back a 100 ps step that a final-gear run handed it. A slip takes no step,
-// and the filter starts again from its integral as after a load, while the
-// sequencer restarts the ring.
+// A run of LOST_RUN while locked is a lost phase. In the lock gear, once the
+// run is also LOST_DWELL decisions into the gear, it releases lock and steps
+// the gear up to gear 1, whose proportional step recaptures the phase with the
+// ring running on: a run that long in gear 2 needs only about 5 LSB of
+// integral error, which a small phase step can leave. While regaining, a run
+// RECAPTURE_RUN longer in gear 1 is a slip. Elsewhere the run is a slip at
+// once, and in gear 3 it must also be LOST_DWELL decisions into the gear,
+// which lets gear 3 bring back a 100 ps step that a final-gear run handed it.
+// A slip takes no step, and the filter starts again from its integral as after
+// a load, while the sequencer restarts the ring.
 // The first decision after a load is ignored, because its sign comes from
 // where the search stopped inside a fine step, not from the frequency error.
 // While freeze is high the code, the integral with its fraction, the dither
@@ -47,6 +52,7 @@ module track_filter #(
     parameter int UP_GEAR      = 3,
     parameter int LOST_RUN     = 20,
     parameter int LOST_DWELL   = 8,
+    parameter int RECAPTURE_RUN = 8,
     parameter int LOCK_GEAR = 2,
     parameter logic [6:0] PRESET = 7'd66
 ) (
@@ -59,6 +65,7 @@ module track_filter #(
     input  logic       fast,
     input  logic       freeze,
     input  logic       locked,
+    input  logic       regain,
     input  logic [6:0] code_now,
 
     output logic [6:0] track_next,
@@ -70,6 +77,8 @@ module track_filter #(
     output logic [4:0] run_after_slow,
     output logic       slip_fast,
     output logic       slip_slow,
+    output logic       lock_release_fast,
+    output logic       lock_release_slow,
     output logic       saturated
 );
 
@@ -86,25 +95,28 @@ module track_filter #(
     logic [STATE-1:0] state_now, state_fast, state_slow;
     logic [6:0]       code_fast, code_slow;
     logic             slip_decided_fast, slip_decided_slow;
+    logic             release_decided_fast, release_decided_slow;
 
     assign state_now = {integral, run_start, dither, last_fast, run_length, dwell_count, gear, primed};
 
     filter_decision #(
         .FRAC(FRAC), .GEARS(GEARS), .KP(KP), .KI(KI), .DWELL(DWELL), .AVERAGE(AVERAGE),
         .UP_RUN(UP_RUN), .UP_RUN_FINAL(UP_RUN_FINAL), .UP_GEAR(UP_GEAR), .LOST_RUN(LOST_RUN),
-        .LOST_DWELL(LOST_DWELL), .LOCK_GEAR(LOCK_GEAR)
+        .LOST_DWELL(LOST_DWELL), .RECAPTURE_RUN(RECAPTURE_RUN), .LOCK_GEAR(LOCK_GEAR)
     ) if_fast (
-        .fast(1'b1), .decide, .locked, .state_now, .state_next(state_fast), .code(code_fast),
-        .gear_after(gear_after_fast), .run_after(run_after_fast), .slip(slip_decided_fast)
+        .fast(1'b1), .decide, .locked, .regain, .state_now, .state_next(state_fast), .code(code_fast),
+        .gear_after(gear_after_fast), .run_after(run_after_fast), .slip(slip_decided_fast),
+        .lock_release(release_decided_fast)
     );
 
     filter_decision #(
         .FRAC(FRAC), .GEARS(GEARS), .KP(KP), .KI(KI), .DWELL(DWELL), .AVERAGE(AVERAGE),
         .UP_RUN(UP_RUN), .UP_RUN_FINAL(UP_RUN_FINAL), .UP_GEAR(UP_GEAR), .LOST_RUN(LOST_RUN),
-        .LOST_DWELL(LOST_DWELL), .LOCK_GEAR(LOCK_GEAR)
+        .LOST_DWELL(LOST_DWELL), .RECAPTURE_RUN(RECAPTURE_RUN), .LOCK_GEAR(LOCK_GEAR)
     ) if_slow (
-        .fast(1'b0), .decide, .locked, .state_now, .state_next(state_slow), .code(code_slow),
-        .gear_after(gear_after_slow), .run_after(run_after_slow), .slip(slip_decided_slow)
+        .fast(1'b0), .decide, .locked, .regain, .state_now, .state_next(state_slow), .code(code_slow),
+        .gear_after(gear_after_slow), .run_after(run_after_slow), .slip(slip_decided_slow),
+        .lock_release(release_decided_slow)
     );
 
     always_comb begin
@@ -120,9 +132,11 @@ module track_filter #(
 
     assign saturated = active && !load && ((code_now == 7'd0) || (code_now == 7'd127));
 
-    // a frozen filter takes no decision, so it cannot slip
-    assign slip_fast = slip_decided_fast && !freeze;
-    assign slip_slow = slip_decided_slow && !freeze;
+    // a frozen filter takes no decision, so it cannot slip or release
+    assign slip_fast         = slip_decided_fast && !freeze;
+    assign slip_slow         = slip_decided_slow && !freeze;
+    assign lock_release_fast = release_decided_fast && !freeze;
+    assign lock_release_slow = release_decided_slow && !freeze;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -152,8 +166,8 @@ module track_filter #(
 endmodule
 
 // One falling edge of the filter for a given detector outcome: the registers
-// after the edge, the code it gives, and the decision state and slip that
-// lock_detect and the sequencer read.
+// after the edge, the code it gives, and the decision state, slip and lock
+// release that lock_detect and the sequencer read.
 module filter_decision #(
     parameter int FRAC  = 9,
     parameter int GEARS = 8,
@@ -166,6 +180,7 @@ module filter_decision #(
     parameter int UP_GEAR      = 0,
     parameter int LOST_RUN     = 0,
     parameter int LOST_DWELL   = 0,
+    parameter int RECAPTURE_RUN = 0,
     parameter int LOCK_GEAR    = 0,
     localparam int W     = 7 + FRAC,
     localparam int STATE = 2*W + FRAC + 1 + 5 + 4 + 3 + 1
@@ -173,13 +188,15 @@ module filter_decision #(
     input  logic             fast,
     input  logic             decide,
     input  logic             locked,
+    input  logic             regain,
     input  logic [STATE-1:0] state_now,
 
     output logic [STATE-1:0] state_next,
     output logic [6:0]       code,
     output logic [2:0]       gear_after,
     output logic [4:0]       run_after,
-    output logic             slip
+    output logic             slip,
+    output logic             lock_release
 );
 
     localparam logic [W+1:0] TOP = {2'b00, 7'd127, {FRAC{1'b0}}};
@@ -197,6 +214,7 @@ module filter_decision #(
     logic [15:0] kp_now, ki_next, kp_next;
     logic [3:0]  dwell_now;
     logic        reversal, shift, run_on, run_up, advance;
+    logic        lost_run, settled, recapture_lost;
     logic [5:0]  up_run;
     logic [2:0]  gear_up, gear_next;
 
@@ -231,13 +249,17 @@ module filter_decision #(
                        && ({1'b0, run_length} + 6'd1 >= up_run)
                        && ({2'b00, dwell_count} + 6'd1 >= up_run);
     assign gear_up   = (gear > 3'(UP_GEAR)) ? 3'(UP_GEAR) : gear - 3'd1;
-    assign gear_next = shift ? gear + 3'd1 : run_up ? gear_up : gear;
+    assign gear_next = shift ? gear + 3'd1 : run_up ? gear_up : lock_release ? 3'd1 : gear;
     assign ki_next   = KI[gear_next*16 +: 16];
     assign kp_next   = KP[gear_next*16 +: 16];
 
-    // lost phase
-    assign slip    = run_on && locked && ({1'b0, run_length} + 6'd1 >= 6'(LOST_RUN))
-                     && ((gear != 3'(UP_GEAR)) || ({2'b00, dwell_count} + 6'd1 >= 6'(LOST_DWELL)));
+    // lost phase: released in the settled lock gear, a slip elsewhere
+    assign lost_run       = run_on && locked && ({1'b0, run_length} + 6'd1 >= 6'(LOST_RUN));
+    assign settled        = {2'b00, dwell_count} + 6'd1 >= 6'(LOST_DWELL);
+    assign lock_release   = lost_run && (gear == 3'(LOCK_GEAR)) && settled;
+    assign recapture_lost = run_on && regain && (gear == 3'd1)
+                            && ({1'b0, run_length} + 6'd1 >= 6'(LOST_RUN + RECAPTURE_RUN));
+    assign slip    = (lost_run && !lock_release && ((gear != 3'(UP_GEAR)) || settled)) || recapture_lost;
     assign advance = step && !slip;
 
     // integral, averaged over the last run where asked
@@ -289,7 +311,7 @@ module filter_decision #(
             dwell_after = dwell_count;
         else if (slip)
             dwell_after = 4'd0;
-        else if (shift || run_up)
+        else if (shift || run_up || lock_release)
             dwell_after = 4'd1;
         else if (dwell_count != 4'hf)
             dwell_after = dwell_count + 4'd1;

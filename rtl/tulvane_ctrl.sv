@@ -54,11 +54,11 @@ module tulvane_ctrl (
     logic [6:0]  track_next;
     logic [2:0]  gear, gear_after_fast, gear_after_slow;
     logic [4:0]  run_length, run_after_fast, run_after_slow;
-    logic        slip_fast, slip_slow, saturated;
+    logic        slip_fast, slip_slow, lock_release_fast, lock_release_slow, saturated;
 
     logic [8:0]  count_read;
     logic        read, flag_now, flag_next, clean_seen;
-    logic        lock_next, lock_drop, phase_slip;
+    logic        lock_next, lock_drop, phase_slip, regain;
 
     // reset, released on a rising edge
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -103,9 +103,9 @@ module tulvane_ctrl (
 
     track_filter filter (
         .clk(ref_clk), .rst_n(rst_sync_n),
-        .load, .active(tracking || restarting), .decide, .fast, .freeze, .locked(lock), .code_now(track),
+        .load, .active(tracking || restarting), .decide, .fast, .freeze, .locked(lock), .regain, .code_now(track),
         .track_next, .gear, .run_length, .gear_after_fast, .gear_after_slow, .run_after_fast, .run_after_slow,
-        .slip_fast, .slip_slow, .saturated
+        .slip_fast, .slip_slow, .lock_release_fast, .lock_release_slow, .saturated
     );
 
     freq_monitor monitor (
@@ -119,9 +119,9 @@ module tulvane_ctrl (
         .clk(ref_clk), .rst_n(rst_sync_n),
         .restart(start), .tracking, .fast, .stay_tracking_fast, .stay_tracking_slow, .decide,
         .gear_after_fast, .gear_after_slow, .run_after_fast, .run_after_slow, .slip_fast, .slip_slow,
-        .saturated, .flag_next, .clean_seen, .read, .hold(freeze),
+        .lock_release_fast, .lock_release_slow, .saturated, .flag_next, .clean_seen, .read, .hold(freeze),
         .out_enable,
-        .lock, .lock_next, .lock_drop, .phase_slip, .out_en
+        .lock, .lock_next, .lock_drop, .phase_slip, .regain, .out_en
     );
 
     // Ring activity at the last three rising edges, with no reset of its own.

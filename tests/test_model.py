@@ -350,6 +350,7 @@ def test_filter_table_matches_rtl():
     assert int(re.search(r"UP_GEAR\s*=\s*(\d+)", text).group(1)) == logic.UP_GEAR
     assert int(re.search(r"LOST_RUN\s*=\s*(\d+)", text).group(1)) == logic.LOST_RUN
     assert int(re.search(r"LOST_DWELL\s*=\s*(\d+)", text).group(1)) == logic.LOST_DWELL
+    assert int(re.search(r"RECAPTURE_RUN\s*=\s*(\d+)", text).group(1)) == logic.RECAPTURE_RUN
     assert int(re.search(r"run_length != 5'h(\w+)", text).group(1), 16) == logic.RUN_TOP
 
 

@@ -194,6 +194,23 @@ def frequency_steps(table):
     return loop, rows
 
 
+def steps_after_lock(table, scale=1.0, delay=0.0, after=0, step_scale=1.0, periods=200):
+    """A cold start at N = 18 with the DCO at scale, then from `after` periods past lock the reference late by
+    delay and the DCO at step_scale of the table."""
+    loop = Loop(Plant(table, 18, -26e-12))
+    loop.plant.scale = scale
+    writes = {3: (logic.CTRL, 0b0001), 4: (logic.RATIO, 18)}
+    rows, lock_at = [], None
+    for period in range(periods):
+        stepped = lock_at is not None and period >= lock_at + after
+        if stepped and period == lock_at + after:
+            loop.plant.scale = step_scale
+        rows.append(drive(loop, period, writes, {8: 5.0}, delay if stepped else 0.0))
+        if lock_at is None and loop.logic.lock:
+            lock_at = period
+    return loop, rows
+
+
 def replay_in_rtl(tmp_path, loop, rows):
     """The rows through the RTL; asserts that it gives the model's registers after every falling edge."""
     trace = loop.arrays()
@@ -281,4 +298,40 @@ def test_slip_restarts_the_ring_as_in_rtl(tmp_path):
         assert lock[restart + 60]
     assert not np.any(state[250:480] == logic.SEARCH), "a 1.2 % step needs no search"
     assert np.any(state[480:] == logic.SEARCH) and lock[-1], "the 5 % step relocks by a search"
+    replay_in_rtl(tmp_path, loop, rows)
+
+
+def lock_events(trace):
+    """Periods where lock fell in tracking (a release) and where the ring restarted."""
+    state, lock = trace["state"], trace["lock"]
+    releases = np.flatnonzero(lock[:-1] & ~lock[1:] & (state[1:] == logic.TRACK)) + 1
+    restarts = np.flatnonzero((state[1:] == logic.RESTART) & (state[:-1] == logic.TRACK)) + 1
+    return releases, restarts
+
+
+def test_release_keeps_the_ring_running_as_in_rtl(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is needed and missing"
+    # the table 0.1 % off and a 100 ps reference step four periods into lock: the lock gear's integral
+    # ends a few LSB off and its run of LOST_RUN releases lock
+    loop, rows = steps_after_lock(DcoTable.load(TABLE), scale=1.001, delay=100e-12, after=4, step_scale=1.001)
+    trace = loop.arrays()
+    releases, restarts = lock_events(trace)
+    assert releases.size == 1 and restarts.size == 0, (releases, restarts)
+    release = releases[0]
+    assert trace["gear"][release] == 1 and trace["out_en"][release - 1:release + 30].all()
+    assert trace["lock"][release + 1:].any() and trace["lock"][-1]
+    assert loop.logic.phase_lost
+    replay_in_rtl(tmp_path, loop, rows)
+
+
+def test_frequency_step_in_the_lock_gear_releases_then_slips_as_in_rtl(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is needed and missing"
+    loop, rows = steps_after_lock(DcoTable.load(TABLE), after=2, step_scale=0.988)
+    trace = loop.arrays()
+    releases, restarts = lock_events(trace)
+    assert releases.size == 1 and restarts.size == 1, (releases, restarts)
+    assert trace["gear"][releases[0] - 1] == logic.LOCK_GEAR
+    assert restarts[0] == releases[0] + logic.RECAPTURE_RUN
+    assert trace["out_en"][releases[0]:restarts[0]].all() and not trace["out_en"][restarts[0]]
+    assert trace["lock"][-1]
     replay_in_rtl(tmp_path, loop, rows)

@@ -308,8 +308,10 @@ class Loop:
             self.flag_edges.append((self.cycle, flag))
             if flag and self.last_lock and not lock:
                 self.same_edge_drops += 1
-        # the gate stays open through a recapture after a slip, but not while the ring restarts
-        if self.last_state == TRACK and state == RESTART and self.last_lock:
+        # the gate stays open through a recapture after a lock release or a slip, but not while the
+        # ring restarts; a release drops lock in tracking with the filter in gear 1
+        released = state == TRACK and self.last_lock and not lock and bits(dut.gear) == 1
+        if (self.last_state == TRACK and state == RESTART and self.last_lock) or released:
             self.regaining = True
         if lock or flag or state not in (TRACK, RESTART):
             self.regaining = False
