@@ -1084,9 +1084,48 @@ are the ten after the restart: 22.6 ps of period deviation, +6.5 ps of static ph
 monitor flag and no count error, but lock was low for the first six of them and the phase swung
 over 128 ps while the filter went through its first gears, so ``loop.locked`` reads 0 as before.
 
-A slip on a small excursion still closes the tile's clock for three periods, which a designer would
-not accept for a 100 ps step. The rule needs more than a run length, or lock must not rise on an
-unbalanced code (the open slow lock row). The other figures of the same
+A slip on a small excursion closed the tile's clock for three periods, which a designer would not
+accept for a 100 ps step (the next note mends it). The other figures of the same
 run equal those before the repair: relock 40, 38 and 38 cycles at slow, typical and fast in the
 model, and at typical and fast the loop locked with 7.5 and 5.3 ps of period deviation, +4.5 and
 +0.6 ps of static phase error and a model error of 30.2 and 120.9 %.
+
+A lock release before the slip
+------------------------------
+
+The slip of the CI run of cef20cf at slow was replayed through the model's logic with the
+transistor run's own decisions. Lock rose on entering gear 2, the 100 ps step then drove gear 2's
+integral the wrong way, gear 3 took over about 3.5 LSB off, its run of ten stepped it back up to
+gear 2, and the run reached 20 in gear 2 with the phase at +40 ps on its way back. The model started
+from the transistors' state with the table 0.1 % slow gives the same slip, and 0.1 % fast slips too.
+In gear 2 a run of 20 needs only about 5 LSB of integral error (a run of about 8(e - 2.5) decisions
+for an error of e LSB), so the decisions alone cannot tell such a run from a 1.2 % frequency step.
+
+Cause: the lost-phase rule acted on a run length alone, and in the lock gear that length is reached
+by an error a small phase step can leave. Fix: in gear 2, once the run is 8 decisions into the gear,
+a run of 20 releases lock instead of slipping. Lock falls without the sticky loss and STATUS bit 15
+is set, the gear steps up to 1 and the ring runs on with ``out_en`` high. Gear 1's proportional
+step of 10 LSB pulls the phase back and lock rises at its reversal. A frequency step keeps gear 1's
+run going, and 8 decisions later (28 in all) it is a slip with the restart as before. A run of 20 in
+gear 2 fewer than 8 decisions into it, where a slower gear stepped up into it, slips at once. The
+RTL, the model and the cocotb harness's gate check change together (549b891).
+
+In the model (commit 549b891, the three committed tables) a 100 ps reference step 0 to 7 periods
+after lock rose, with the table 0.3 % slow to 0.3 % fast, at N = 9 and 18 and four go phases
+(4,800 cold starts), released lock in 128 runs and regained it in every one with the gate open,
+where the rule before slipped in the same 128 and closed the gate for three periods. The step table
+in the final gear, relock and bandwidth are unchanged at three corners, and no lock fell in 432,000
+locked periods a corner with jitter and detector offsets. The cost is 8 periods on a frequency step
+that arrives while gear 2 is settled: the 1.2 % steps started 0 to 129 periods after lock were back
+within 60 ps by 62 periods at worst, three runs of 2,112 past 60, two of them past it before. In
+cocotb the 2.4 % steps at N = 9 take 107 and 106 periods to come back within 60 ps, against 101 and
+99 before. Synthesis gives 1,989 cells and ``make sta`` +0.157 ns of setup slack at slow, on the
+count's path to ``lock_flag.out_en``.
+
+The slow transistor loop of cef20cf repeated alone with the release (``python3 benches/loop.py
+--corner slow``, schematic, 897 CPU-seconds, with model runs on other cores part of the time) released lock at entry 33,
+one period after the run reached 20, as the replay foretold: the code moved from 66 to 58, the phase
+from +40 to -106 ps, and lock rose again the next period with no slip and no restart. The run still
+settled only after 30 periods against its allowance of 19, so ``loop.locked`` reads 0 and the slow
+lock row stays open. Its judged periods read 18.8 ps of period deviation, -12.8 ps of static phase
+error and no monitor flag.

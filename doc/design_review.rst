@@ -386,10 +386,10 @@ budget.
        is read from the registered code. The register file stays on the rising edge, and its
        outputs reach the falling-edge logic only through final selects or short paths. The slip
        and restart of DR46 take the same form.
-     - ``make sta`` on the synthesised netlist with no wires, 5 % derate, run of c35ab68: setup
-       slack +0.218 ns at slow and +1.622 ns at fast, hold +0.212 and +0.043 ns. Before the
-       slip and restart (785676a) the slow corner read +0.620 ns, and the present RTL before the
-       change (d1ce439) read -9.118 ns at slow.
+     - ``make sta`` on the synthesised netlist with no wires, 5 % derate, run of 549b891: setup
+       slack +0.157 ns at slow and +1.622 ns at fast, hold +0.212 and +0.043 ns. Before the
+       slip and restart (785676a) the slow corner read +0.620 ns, before the lock release
+       (c35ab68) +0.218 ns, and the RTL before the change (d1ce439) read -9.118 ns at slow.
    * - DR34
      - A reset during tracking applies code 0 to a running ring for one to two periods, and every
        check is off during reset.
@@ -513,16 +513,21 @@ budget.
        in the model, a -1.2 % step of the DCO's frequency swings the phase to +7.7 ns and back over
        some 250 periods with lock high and no monitor flag.
      - serious
-     - A run of 20 equal decisions in lock is a slip (in gear 3 also 8 decisions into the gear),
-       and a run above gear 3 steps the gear straight to gear 3, which ends the final gear's own
-       runs by 15. A slip drops lock without the sticky loss, stops the ring and restarts it on a
-       reference edge with the codes kept, and the filter goes on from gear 0. ``out_en`` is low for
-       the three periods of the restart and high through the rest of the recapture unless the
-       monitor flags or the code saturates. STATUS bit 15 records the slip.
+     - A run of 20 equal decisions in lock is a lost phase, and a run above gear 3 steps the gear
+       straight to gear 3, which ends the final gear's own runs by 15. In gear 2, 8 or more
+       decisions into it, the run releases lock: the gear steps up to 1 with the ring running and
+       ``out_en`` high, and lock rises again at gear 1's reversal. A run of 28 in gear 1 while
+       regaining, or of 20 in any other gear (in gear 3 also 8 decisions into it), is a slip, which
+       drops lock without the sticky loss, stops the ring and restarts it on a reference edge with
+       the codes kept, and the filter goes on from gear 0. ``out_en`` is low for the three periods
+       of the restart and high through the rest of the recapture unless the monitor flags or the
+       code saturates. STATUS bit 15 records a release or a slip.
      - ``frequency_step`` in ``tests/cocotb/closed_loop.py`` (16 cases, the harness counts
        ``lock_on_lost_phase`` and ``slow_recapture`` violations on every period, both 0, with planted
        bugs for each in ``tests/test_logic.py``), the step table of ``python3 -m model.figures``
        (``frequency_step_violations`` 0 at three corners) and ``tests/test_model_frequency_steps.py``.
        A 1.2 % step is recaptured in 36 to 39 periods at typical in the model and 41 to 46 in
-       cocotb. ``tests/test_model_rtl.py`` replays a slip and its restart into the RTL. The relock
-       stress set is unchanged case for case at three corners.
+       cocotb. ``tests/test_model_rtl.py`` replays a slip and its restart into the RTL, a release
+       regained with the ring running after a 100 ps step four periods into lock, and a -1.2 %
+       step in the lock gear that releases and slips 8 decisions later; both fail on the rule
+       before the release. The relock stress set is unchanged case for case at three corners.

@@ -134,8 +134,14 @@ and ``rising()`` as the RTL does on its clock edges. The values that verificatio
        for one period
    * - lock
      - gear 2 or later, last reversal at most 3 decisions old, one clean window, code off both ends
-   * - lost phase (slip)
-     - a run of 20 equal decisions while locked, in gear 3 also 8 decisions into the gear
+   * - lost phase, in the lock gear (lock release)
+     - a run of 20 equal decisions while locked in gear 2, 8 or more decisions into the gear
+   * - after a lock release
+     - lock falls without the sticky loss, the gear steps up to 1 and the ring runs on; ``out_en``
+       stays high, and lock rises again at gear 1's reversal by the usual rule
+   * - lost phase elsewhere (slip)
+     - a run of 20 equal decisions while locked in gear 2 fewer than 8 decisions into it, or in a
+       slower gear (in gear 3 also 8 decisions into the gear); after a release, a run of 28 in gear 1
    * - after a slip
      - lock falls without the sticky loss, the sequencer holds ``RESTART`` for two falling edges,
        the ring stops for one period and restarts on a reference edge with the codes kept, and the
@@ -224,11 +230,18 @@ The same run length is how the logic sees a phase it no longer holds. The final 
 back up to gear 3 end every run of the loop's own limit cycle by 15 decisions (at most 15 over
 432,000 locked periods at each corner with jitter and detector offsets), while a step of the DCO's
 frequency keeps the decisions equal until the gears have taken it up. A run of 20 while locked is
-therefore a slip. In gear 3 the run must also be 8 decisions into the gear, which gives gear 3 time
-to bring back a 100 ps step that the final gear handed it. A slip drops lock, and the sequencer stops
-the ring and restarts it on a reference edge with its codes kept, which zeroes the phase but for the
-restart error. The filter then takes up the frequency error from gear 0 as after a search, and lock
-rises again by the usual rule.
+therefore a lost phase. In gear 3 the run must also be 8 decisions into the gear, which gives gear
+3 time to bring back a 100 ps step that the final gear handed it. A run of 20 in gear 2 needs only
+about 5 LSB of integral error, which a small phase step at the lock edge can leave as well as a
+frequency step, so there, once the run is 8 decisions into the gear, it releases lock: lock falls,
+the gear steps up to gear 1 and the ring runs on with the gate open. Gear 1's proportional step of
+10 LSB brings the phase back within a few decisions when the error was small, and lock rises again
+at its reversal. A frequency step keeps gear 1's run going, and 8 decisions later (28 in all) the
+run is a slip. A run of 20 in gear 2 fewer than 8 decisions into the gear, where a slower gear
+stepped up into it, is a slip at once. A slip drops lock, and the sequencer stops the ring and
+restarts it on a reference edge with its codes kept, which zeroes the phase but for the restart
+error. The filter then takes up the frequency error from gear 0 as after a search, and lock rises
+again by the usual rule.
 
 The monitor flag is cleared one falling edge after a search or warm restart starts, not on the
 start itself. A flag on which auto-relock retries, or on which a warm start falls back, therefore
@@ -246,7 +259,10 @@ Icarus and compares state, search word, tracking code, gear, lock, monitor flag,
 ``out_en`` after every falling edge. Its run of 560 periods covers a cold start, relocks both ways, a
 warm start from tracking, a stale warm start, hold with a 5 % step and a stopped DCO, with and without
 3 ps of jitter. A second run steps the DCO 1.2 % slow and back in the final gear, each step ending in
-a slip and a restart, and then 5 % fast with auto-relock. ``tests/test_saturation_rtl.py`` replays a
+a slip and a restart, and then 5 % fast with auto-relock. Two more start cold at N = 18: one with
+the table 0.1 % off and a 100 ps reference step four periods into lock, which releases lock once and
+regains it with the ring running, and one with a -1.2 % step two periods into lock, which releases
+lock in gear 2 and slips 8 decisions later. ``tests/test_saturation_rtl.py`` replays a
 10 % step with the monitor blind, which drives the locked code to 127, with and without
 ``auto_relock``.
 
@@ -545,8 +561,19 @@ Beyond the table, each step was run from the final gear with the target at eight
 step at each corner, where a 1.2 % step was recaptured within 53 periods. Each step was also started
 at 44 times from 0 to 129 periods after lock, so in every gear from 2 on, with the target at four
 places (2,816 runs a corner). Lock was never high more than 16 periods after the phase passed one DCO
-period. At slow a 2.4 % step at N = 9 slipped twice in six of 16 runs, the second time on a long run
-in gear 2 after lock had risen again, and was recaptured within 90 periods.
+period. With the lock release, a step that comes in gear 2 late enough releases lock first and slips 8
+decisions later, so the restart comes 8 periods later than a slip would have: the 1.2 % steps were
+back within 60 ps by 62 periods at typical, 51 at slow and 61 at fast, three runs of 2,112 past 60
+(two before the release, both also among the three). Before the release, 138 runs at slow slipped
+twice, most of them 2.4 % steps at N = 9 whose second slip was a long run in gear 2 after lock had
+risen again; with it 3 do, all 2.4 % steps at N = 18, back within 93 periods.
+
+A small phase step near the lock edge is what the release is for. A 100 ps reference step applied
+0 to 7 periods after lock rose, on a cold start with the table 0.3 % slow to 0.3 % fast in 25 steps,
+at N = 9 and 18, four go phases and the three committed tables (4,800 runs), released lock in 128 runs
+and regained it in every one with the gate open; before the release the same 128 runs slipped and
+closed the gate for three periods. Locked loops with 0, 1 and 2 ps of random jitter and detector
+offsets of -20, 0 and +20 ps (432,000 periods a corner) dropped lock in none, before and after.
 
 Agreement with the transistor loop
 ----------------------------------

@@ -99,8 +99,12 @@ does not change when lock rises. In the two-core CI run of 7b5cdeb, the first wi
 slow run's slew back from +212 ps was such a run, so the loop slipped and restarted its ring, and
 the loop bench stopped on the restart. The bench now runs through a slip, and in the CI run of
 cef20cf the slow run regained lock six periods after the restart, its judged periods read 22.6 ps of
-period deviation, +6.5 ps of static phase error and no monitor flag, and `loop.locked` read 0. The
-loop columns above are from the run before the repair.
+period deviation, +6.5 ps of static phase error and no monitor flag, and `loop.locked` read 0. A run
+of 20 in the settled lock gear now releases lock and recaptures with the ring running (549b891), and
+the same slow run repeated alone released lock at that entry, regained it the next period with no
+restart, settled after 30 periods against 19 and read 18.8 ps of period deviation and -12.8 ps of
+static phase error, so the slow row stays open. The loop columns above are from the run before the
+repair.
 At typical and fast the run of 7b5cdeb read 7.5 and 5.3 ps of period deviation and +4.5 and
 +0.6 ps of static phase error. Started from the transistors'
 own state at the step, the model still misses (45.5 % at typical in a run of the same deck that
@@ -145,7 +149,7 @@ keeps a bit when the divided clock is slow (138 failed tests).
 | warm start to lock, model plant | 12.35 periods from a stopped ring, 13.35 from tracking | | `python3 benches/logic.py` (the CI run's logic bench) |
 | simulator setting (DR44): DCO at the last code and widest gap at reltol 1e-4 and 1e-3, typical | 258.894 and 258.606 MHz, 0.9155 and 0.9043 fine steps; 679 and 422 CPU-seconds | gap moves at most a tenth of its margin | `python3 benches/dco_core_tune.py --corner typical` at both settings |
 | DCO frequency steps of -4.8 to +4.8 % while locked at N = 9 and 18 (DR46): lock on a lost phase and recapture of a 1.2 % step, checked every period | 0 and 0 violations; 1.2 % steps back within 60 ps after 36 to 39 periods in the model (typical table) and 41 to 46 in cocotb | lock falls within 16 periods of the phase passing one DCO period, 1.2 % recaptured within 60 | `make model`, `python3 benches/logic.py --cases frequency_step` |
-| logic on sg13g2_stdcell | 1,983 cells (1,889 before the slip and restart), no latch, no loop | | `make synth` |
+| logic on sg13g2_stdcell | 1,989 cells (1,983 before the lock release, 1,889 before the slip and restart), no latch, no loop | | `make synth` |
 
 The crossings are slow and cold (ss, 1.14 V, -40 C), fast and hot at low supply (ff, 1.14 V,
 125 C), and passives against transistors (ss with best-case passives, ff with worst-case passives).
@@ -167,7 +171,7 @@ slack.
 
 | corner | worst setup slack | its path | worst hold slack | its path |
 |---|---|---|---|---|
-| slow | +0.218 ns | `count[1]` to `lock_flag.regain` | +0.212 ns | `reset_sync[0]` to `reset_sync[1]` |
+| slow | +0.157 ns | `count[1]` to `lock_flag.out_en` | +0.212 ns | `reset_sync[0]` to `reset_sync[1]` |
 | fast | +1.622 ns | `sequencer.go_toggle` to `sequencer.go_capture` | +0.043 ns | `reset_sync[0]` to `reset_sync[1]` |
 
 The toggle flip-flop needs 0.831 ns high and low at slow with the pin's 0.5 ns edges (0.827 ns at
@@ -177,10 +181,11 @@ asks for. The toggle reaches `go_capture` with 1.28 ns to spare at slow. The pat
 is worked out for both values of `fast` from registered state and `fast` only selects. Before that
 change (d1ce439) the slow corner read -9.118 ns from `fast` through the filter's adders and the
 sequencer to `sequencer.wait_count[4]`. The count is now the late input. Without the slip and
-restart (785676a) its worst path kept +0.620 ns to `lock_flag.out_en` at slow. The slip adds
-`lock_flag.regain`, which the monitor flag clears, and the count's paths now keep +0.218 ns (the
-design notes give the forms tried). The figures are from `make sta` at commit c35ab68, on the
-synthesised netlist with no wires. The run took 2.8 CPU-seconds from an empty build folder,
+restart (785676a) its worst path kept +0.620 ns to `lock_flag.out_en` at slow. The slip added
+`lock_flag.regain`, which the monitor flag clears, and the count's paths kept +0.218 ns (c35ab68;
+the design notes give the forms tried). The lock release adds its own term to the gate, and the
+count's worst path, back to `lock_flag.out_en`, keeps +0.157 ns. The figures are from `make sta` at
+commit 549b891, on the synthesised netlist with no wires. The run took 2.8 CPU-seconds from an empty build folder,
 synthesis included, and 0.8 for the two OpenSTA runs and the check alone.
 
 ## Plots
@@ -324,23 +329,27 @@ must be debounced before the pin.
 monitor window has read clean, and `out_en` follows it while CTRL `out_enable` is set. A monitor
 flag, a tracking code at either end of its range or a go drops both, and lock then stays low until
 the next search, which `auto_relock` starts. A phase that the loop no longer holds, seen as a run of
-20 equal detector decisions in lock (a slip), drops lock as well, but the loop recaptures it within
-tracking. The ring is stopped and restarted on a reference edge with its codes kept, which zeroes
-the phase, and the filter takes up the frequency error again from its first gear. `out_en` falls on
-the slip's edge and rises three periods later, once the ring runs again, and stays high through the
-rest of the recapture while the monitor reads no flag and the code is not saturated. A droop within
+20 equal detector decisions in lock, drops lock as well, but the loop recaptures it within
+tracking. In the lock gear such a run first releases lock: the filter steps up to its second gear
+and pulls the phase back with the ring running and `out_en` high, and lock rises again when the
+decisions reverse. A small phase step near the lock edge ends there. If the run goes on for 8 more
+decisions, or comes in any other gear, it is a slip. The ring is stopped and restarted on a
+reference edge with its codes kept, which zeroes the phase, and the filter takes up the frequency
+error again from its first gear. `out_en` falls on the slip's edge and rises three periods later,
+once the ring runs again, and stays high through the rest of the recapture while the monitor reads
+no flag and the code is not saturated. A droop within
 the monitor's threshold therefore costs the tile three periods of clock, one of them with the ring
 stopped, and not the 15 to 20 periods until lock. Meanwhile the frequency overshoots the target by
 about the size of the step (1.2 to 1.4 % after a 1.2 % step in the model), within the monitor's
 threshold. Lock rises again by its usual rule, for a 1.2 % step 26 to 41 periods after the step in
-the model at three corners, and STATUS bit 15 records that a slip happened.
+the model at three corners, and STATUS bit 15 records that a release or a slip happened.
 
 | address | register | access | contents |
 |---|---|---|---|
 | 0 | CTRL | read, write | bit 0 `out_enable`, bit 1 `auto_relock`, bit 2 `warm`, bit 3 `hold`. Every search and warm start clears `hold`. |
 | 1 | RATIO | read, write | N from 9 to 18, reset 18. A written ratio waits for the next go, and until then the loop, its retries and its warm fallbacks keep the ratio of the last accepted go. A value outside 9 to 18 is refused and sets `err`. |
 | 2 | THRESHOLD | read, write | monitor threshold in counts, 9 bits, reset 3 |
-| 3 | STATUS | read, and a 1 written to bit 3 clears `err`, to bit 15 `phase_lost` | bit 0 `lock`, 1 `mon_flag`, 2 `cal_fail`, 3 `err`, 7:5 sequencer state (6 while the ring restarts after a slip), 10:8 tracking gear, 12:11 attempt, 13 go waiting, 14 warm start active, 15 `phase_lost`, set by a slip in lock and kept until cleared |
+| 3 | STATUS | read, and a 1 written to bit 3 clears `err`, to bit 15 `phase_lost` | bit 0 `lock`, 1 `mon_flag`, 2 `cal_fail`, 3 `err`, 7:5 sequencer state (6 while the ring restarts after a slip), 10:8 tracking gear, 12:11 attempt, 13 go waiting, 14 warm start active, 15 `phase_lost`, set by a lock release or a slip and kept until cleared |
 | 4 | CODE | read | search word {band[2:0], fine[6:0]} |
 | 5 | TRACK | read | tracking code |
 | 6 | COUNT | read | the monitor's last count |
