@@ -37,18 +37,14 @@ passives). Every block and loop run takes one simulator setting, trapezoidal int
 
 ### Specification rows
 
-"CI run" is `signoff run signoff/tulvane.toml` inside `.ci/run` on a clean clone of commit 333b17d,
-with every bench at every corner, run on two cores of this machine (`taskset -c 2,3`) as on a
-two-core CI machine. It ended in SIGNOFF OPEN with 3 of 3 faults caught, and its CPU time is in the
-simulation-time section below. The logic's repairs landed after it (the codes held through a reset,
-the ratio taken only by a go, and the logic bench's stricter checks), and clean-clone runs of
-`.ci/run` of ea8bd7a and of 4460d55 (the output buffer bench mended) on all eight cores then also
-ended in SIGNOFF OPEN with 3 of 3 faults, in 29 and 32 minutes, with the same figures. The only
-change the repairs make at the start of the transistor decks is that the code lines rest at 0 V for
-the first 57 ns with the ring stopped, and those runs' figures differ from the table's by a few
-picoseconds of path: the cold start locked at 33 cycles, the loop's judged periods read 7.5, 6.2 and
-5.3 ps p-p and +4.5, -2.5 and +0.6 ps, and the model's error 30.2 % and 120.9 %, with the same rows
-met and missed.
+"CI run" is `signoff run signoff/tulvane.toml` inside `.ci/run` on a clean clone of commit eab44b7,
+with every bench at every corner, run on two cores of this machine (`taskset -c 0,1`) as on a
+two-core CI machine, with the rest of the machine idle. It ended in SIGNOFF OPEN with 3 of 3 faults
+caught, and its CPU time is in the simulation-time section below. It is the first with all of the
+logic's repairs (the codes held through a reset, the ratio taken only by a go, the stricter checks,
+the half-period paths, and the loss of lock with its lock release). The rows it shares with the run
+of 333b17d before the repairs read the same but for the loop's judged periods, a few picoseconds of
+path, and the slow loop run, which now releases lock once after the step.
 
 The loop bench runs the whole loop on transistors at each corner, at N = 18 at slow and N = 9 at
 typical and fast: a warm start from the preset word that the model's search finds, a reference step
@@ -59,7 +55,7 @@ the same start and step and is fed only by the bench's own block runs at the cor
 and the target band's carries, tracking gain, restart error, detector offset and decision time),
 never by the loop run. Its error is the RMS difference over the step's transient, until the later of
 the two has settled plus ten periods, added in quadrature to the difference of their means over the
-tail (`doc/model.rst`). The whole transistor runs took 14.7, 13.8 and 18.9 CPU-minutes at typical,
+tail (`doc/model.rst`). The whole transistor runs took 13.2, 13.9 and 19.6 CPU-minutes at typical,
 slow and fast in the CI run, under the 30 minutes beyond which the specification allows its two-run
 form, so every corner has its whole run.
 
@@ -73,41 +69,32 @@ form, so every corner has its whole run.
 | fine bank wrong-way steps, 10 mismatch samples | 0 | 0 (smallest step 0.226 %) | | | transistors | CI run, bench `fine_bank` |
 | relock 9 to 18, worst of the stress set | at most 40 cycles | 38 | 40 | 38 | model | CI run, bench `model` |
 | cold start to lock, N = 18 (stretch) | 22 cycles | 33 | 33 | 33 | model | CI run, bench `model` |
-| tracking bandwidth, 2 ps modulation, no random jitter | at most 2.5 MHz | 1.45 | 1.50 | 1.59 | model | CI run, bench `model` |
+| tracking bandwidth, 2 ps modulation, no random jitter | at most 2.5 MHz | 1.44 | 1.49 | 1.54 | model | CI run, bench `model` |
 | random jitter, 100 kHz to 25 MHz | 15 ps rms | not built | | | | |
-| cold start locks and holds, N = 18 | lock held | yes, at 35 cycles | | | transistors | CI run, bench `coldstart` |
+| cold start locks and holds, N = 18 | lock held | yes, at 33 cycles | | | transistors | CI run, bench `coldstart` |
 | loop power at 900 MHz | 20 mW | analog share 3.57 mW; logic share not built | | | transistors | CI run, bench `coldstart` |
-| whole loop locks, settles a 100 ps step inside its allowance and answers both decision signs | lock held | yes, settled in 28 of 31 periods | no, not settled inside its run, allowance 19 | yes, in 12 of 44 | transistors | CI run, bench `loop` |
-| period deviation in lock, p-p, ten judged periods | at most 40 ps | 7.7 | 6.2 | 5.3 | transistors | CI run, bench `loop` |
-| static phase error, mean of the ten judged periods | at most 60 ps | +4.1 | -2.6 | -1.2 | transistors | CI run, bench `loop` |
+| whole loop locks, settles a 100 ps step inside its allowance and answers both decision signs | lock held | yes, settled in 28 of 31 periods | no, settled in 30 against an allowance of 19, lock released once | yes, in 12 of 44 | transistors | CI run, bench `loop` |
+| period deviation in lock, p-p, ten judged periods | at most 40 ps | 7.5 | 18.8 | 5.3 | transistors | CI run, bench `loop` |
+| static phase error, mean of the ten judged periods | at most 60 ps | +4.5 | -12.8 | +0.6 | transistors | CI run, bench `loop` |
 | monitor flags in the loop run | 0 | 0 | 0 | 0 | transistors | CI run, bench `loop` |
-| model against the transistor run after the step | at most 20 % | 30.1 | no figure, the run did not settle | 119.1 | model and transistors | CI run, bench `loop` |
+| model against the transistor run after the step | at most 20 % | 30.2 | no figure, the run did not settle | 120.9 | model and transistors | CI run, bench `loop` |
 | detector offset, 20 mismatch samples, worst | at most 60 ps | 8.87 | | | transistors | CI run, bench `bbpd` |
 | monitor detects a 5 % step, bound over the window spacing from steps up and down at 1, 1.5 and 5.5 periods into a window | at most 20 cycles | 16.09 (worst step point 12.09) | 16.11 (12.11) | 16.08 (12.08) | transistors | CI run, bench `monitor` |
 | monitor threshold less the worst count error at 450 MHz | at least 1 count | 3 | 3 | 3 | transistors | CI run, bench `monitor` |
-| logic bench failures, reset unknowns, invariant violations | 0, 0, 0 | 0, 0, 0 (166 cocotb cases, 129 checks, and 0 lock-on-lost-phase and slow-recapture violations, in the CI run of 7b5cdeb) | | | RTL and model | CI run, bench `logic` |
+| logic bench failures, reset unknowns, invariant violations | 0, 0, 0 | 0, 0, 0 (166 cocotb cases, 129 checks, and 0 lock-on-lost-phase and slow-recapture violations) | | | RTL and model | CI run, bench `logic` |
 | setup and hold slack, route violations | 0 | not built | | | | |
 
-Two loop rows are not met and stand on the pending list. At slow the transistor loop raised lock
-with its phase near -125 ps and the tracking code about 5 LSB above balance, so the step swung the
-phase to +212 ps, and the final gears brought it back only to a limit cycle near -40 ps, outside the
-30 ps band, where the model from the same start settled in 2 periods. The model's agreement misses
-at typical (30.1 %) and fast (119.1 %), and at fast the model itself raised lock with its phase near
--196 ps and took 38 periods to settle where the circuit took 12. Both are a lock flag raised while the
-phase still swings. The loss-of-lock repair (DR46) acts on a run of 20 equal decisions in lock and
-does not change when lock rises. In the two-core CI run of 7b5cdeb, the first with the repair, the
-slow run's slew back from +212 ps was such a run, so the loop slipped and restarted its ring, and
-the loop bench stopped on the restart. The bench now runs through a slip, and in the CI run of
-cef20cf the slow run regained lock six periods after the restart, its judged periods read 22.6 ps of
-period deviation, +6.5 ps of static phase error and no monitor flag, and `loop.locked` read 0. A run
-of 20 in the settled lock gear now releases lock and recaptures with the ring running (549b891), and
-the same slow run repeated alone released lock at that entry, regained it the next period with no
-restart, settled after 30 periods against 19 and read 18.8 ps of period deviation and -12.8 ps of
-static phase error, so the slow row stays open. The loop columns above are from the run before the
-repair.
-At typical and fast the run of 7b5cdeb read 7.5 and 5.3 ps of period deviation and +4.5 and
-+0.6 ps of static phase error. Started from the transistors'
-own state at the step, the model still misses (45.5 % at typical in a run of the same deck that
+Two loop rows are not met and stand on the pending list. At slow the transistor loop raises lock
+with its phase near -225 ps and the tracking code about 5 LSB above balance, so the 100 ps step
+swings the phase to +212 ps and the gears bring it back slowly, where the model from the same start
+settles in 2 periods. On the way back the run reaches 20 equal decisions in the lock gear, which
+releases lock (DR46): the filter steps up to gear 1, the code moves from 66 to 58, lock rises again
+the next period with the ring running, and the run settles after 30 periods against its allowance of
+19, so `loop.locked` reads 0. Before the release the same run slipped and restarted its ring (CI run
+of cef20cf). The model's agreement misses at typical (30.2 %) and fast (120.9 %), and at fast the
+model itself raises lock with its phase near -196 ps and takes 38 periods to settle where the
+circuit takes 12. Both are a lock flag raised while the phase still swings. Started from the
+transistors' own state at the step, the model still misses (45.5 % at typical in a run of the same deck that
 went on to its allowance, 71.6 % at fast), because the table puts the ring 0.03 to 0.2 % slower
 than it runs in the loop (`doc/design_notes.rst`). The relock row is met at slow with no margin
 (40 cycles), and on tables from the same bench at `reltol` 1e-4 it read 41.
@@ -207,24 +194,25 @@ before the last changes to the DCO's sizes and the tracking gears, and the CI ru
 
 ngspice evaluates every PSP device at every time point, about 25 to 45 us per device, so every
 bench is budgeted as its CPU seconds a reference period times its periods. The CPU seconds below
-are from the CI run, on two cores of this machine (`taskset -c 2,3`) with the rest of the machine
-nearly idle, as each bench printed them and `benches/cpu_table.py` collects them.
+are from the CI run of eab44b7, on two cores of this machine (`taskset -c 0,1`) with the rest of the
+machine idle, as each bench printed them and `benches/cpu_table.py` collects them.
 
 | bench | corners or samples | CPU seconds | per reference period of its longest run |
 |---|---|---|---|
-| `coldstart`, 48 periods after go | typical | 952 | 18.3 |
-| `model`, block runs and the loop model | typical, slow, fast | 144, 145, 148 | |
-| `loop`, block runs and one whole transistor run, ended once settled | typical, slow, fast | 1,025, 967, 1,284 | 16.1, 16.9, 17.5 |
-| `monitor`, a locked 450 MHz run, six step runs and a stopped DCO | typical, slow, fast | 889, 812, 971 | |
-| `bbpd`, detector offset | 20 samples | 234 | |
-| `fine_bank` | 10 samples | 72 | |
+| `coldstart`, 48 periods after go | typical | 862 | 16.6 |
+| `model`, block runs and the loop model | typical, slow, fast | 131, 131, 135 | |
+| `loop`, block runs and one whole transistor run, ended once settled | typical, slow, fast | 940, 971, 1,311 | 14.7, 17.4, 18.4 |
+| `monitor`, a locked 450 MHz run, six step runs and a stopped DCO | typical, slow, fast | 985, 957, 1,124 | |
+| `bbpd`, detector offset | 20 samples | 223 | |
+| `fine_bank` | 10 samples | 60 | |
 | `logic` | once | under 10 | |
-| faults: the model bench again at three corners, `bbpd` again at 20 samples, the logic bench | | 470, 210, under 10 | |
-| total of the bench runs | | 8,322 (138.7 minutes) | |
+| faults: the model bench again at three corners, `bbpd` again at 20 samples, the logic bench | | 517, 231, under 10 | |
+| total of the bench runs | | 8,580 (143.0 minutes) | |
 
-The whole of `.ci/run` took 142.4 CPU-minutes (the shell's children, user and system time, with the
-builds, pytest and cocotb), inside its budget of 150, and `make check` took 72 minutes of wall time.
-The first two-core run of these benches, of 252fe60 with other simulations on the rest of the
+The whole of `.ci/run` of eab44b7 took 147.7 CPU-minutes (the shell's children, user and system
+time, with the builds, pytest and cocotb), inside its budget of 150, and `make check` took 75.5
+minutes of wall time. The run of 333b17d, before the logic's repairs, had taken 142.4 CPU-minutes,
+138.7 of them bench runs, and 72 minutes. The first two-core run of these benches, of 252fe60 with other simulations on the rest of the
 machine, had taken 177.1 CPU-minutes of bench runs and 92 minutes. The cuts between the two are in
 the design notes: the loop run ends once settled, the monitor steps at three points a direction and
 judges their bound, and its locked run starts tracking without the output buffer. The eight-core
@@ -234,7 +222,7 @@ machine, read 270. The two-core run of 7b5cdeb, with the loss-of-lock repair and
 simulations on the machine, read 148.5 CPU-minutes of bench runs although its slow loop run stopped
 early on a slip, each bench 7 to 29 % dearer than in the run above, so it is no measure of the
 budget. The eight-core run of cef20cf, with one more loop run on the machine for part of it, read
-171.4. A two-core run on an idle machine is still to be made.
+171.4. The budget leaves 2.3 CPU-minutes today, so the next bench or deck change must pay for itself.
 
 Benches outside CI: `make coldstart` (the main job) 1,494 CPU-seconds at 7b5cdeb, 28.9 a reference period, `make restart` about 6 CPU-minutes a corner, `make reset_in_tracking` 10 at
 typical (24 runs of 24 CPU-seconds and its DCO code search), `make crossings` 61, and `make loop_sweep` an estimated 4
