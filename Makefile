@@ -10,7 +10,7 @@ SHELL := /bin/bash
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic synth sta plots setup coldstart test check signoff pending clean
+.PHONY: all netlists logic synth sta layout plots setup coldstart test check signoff pending clean
 
 all: netlists logic synth
 
@@ -46,6 +46,14 @@ build/sta/%.rpt: build/logic/tulvane_ctrl_synth.v flow/tulvane_ctrl.sdc flow/sta
 	@mkdir -p $(@D)
 	CORNER=$* NETLIST=$< REPORT=$@ sta -no_init -no_splash -exit flow/sta.tcl >build/sta/$*.log 2>&1 \
 	  || { cat build/sta/$*.log; rm -f $@; exit 1; }
+
+# the DCO core's layout, from KLayout's Python module and the kit's PCells
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/dco_core.gds
+
+build/layout/dco_core.gds: layout/dco_core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/dco_core.py $@
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
