@@ -1129,3 +1129,21 @@ from +40 to -106 ps, and lock rose again the next period with no slip and no res
 settled only after 30 periods against its allowance of 19, so ``loop.locked`` reads 0 and the slow
 lock row stays open. Its judged periods read 18.8 ps of period deviation, -12.8 ps of static phase
 error and no monitor flag.
+
+Shields between the DCO buses
+-----------------------------
+
+In the first extraction of the partly drawn core the buses ``a2``, ``a3`` and ``fb`` ran 1.0 um
+apart, and the middle one, ``a3``, carried 17.3 fF of coupling to its two neighbours against 8.6 fF
+on each outer bus, so the three stage inputs were not equal. Vss shields between the buses made
+them equal but at 0.3 um spacing raised every bus to about 72 fF and took code 0 at slow from
+1269 to 1210 MHz. The buses now run 0.8 um apart with a vss shield outside each outer bus at the
+same spacing, so every bus has two neighbours at 0.8 um (45 to 49 fF, commit e1086dc).
+
+R1 shorter than the kit allows
+------------------------------
+
+``R1`` is a 0.45 um ``rppd`` in the schematic, but the kit's shortest poly resistor body is 0.5 um
+(rule Rppd.e). The PCell draws 0.5 um whatever it is given and warns, about 199 ohm against 190. The
+layout's size table asks for 0.5 um, so the layout says what it draws, and LVS does not compare
+resistor bodies. The schematic should follow it.

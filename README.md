@@ -29,7 +29,8 @@ ref_in ─► ref_buffer ─► ref_clk ─┬─► tulvane_ctrl (logic, 50 MHz
 
 Every figure below is from the schematic netlists with estimated wire loads (`doc/wire_loads.rst`),
 or from the loop model fed by those netlists' block runs at the same corner, as the source column
-says. No layout is drawn yet. Every jitter figure is deterministic: the transient runs are
+says. The DCO core is only partly drawn (`doc/dco_layout.rst`), and no figure in this section comes
+from its layout. Every jitter figure is deterministic: the transient runs are
 noiseless, and the random-jitter estimate is not built yet. The corners are typical (tt, 1.20 V,
 25 C), slow (ss, 1.14 V, 125 C, worst-case passives) and fast (ff, 1.26 V, -40 C, best-case
 passives). Every block and loop run takes one simulator setting, trapezoidal integration at
@@ -291,8 +292,9 @@ cell and fault that is not met or not built yet with its reason. CI prints that 
 | `benches/` | the sign-off benches, block benches, the shared bench module and the measurement code |
 | `tests/` | pytest for the measurement code and the model, the logic's reset test, SystemVerilog and cocotb benches, `cases/` and the planted faults in `faults/` |
 | `flow/` | the logic's synthesis check, timing constraints and static-timing script |
+| `layout/` | the KLayout script of the DCO core, `make layout` |
 | `signoff/` | the configuration, the locked limits copy and `pending` |
-| `doc/` | design review, design notes, the model, the wire-load rule and plots |
+| `doc/` | design review, design notes, the model, the wire-load rule, the DCO core's layout and plots |
 
 ## Blocks
 
