@@ -10,7 +10,7 @@ SHELL := /bin/bash
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists logic synth sta layout plots setup coldstart test check signoff pending clean
+.PHONY: all netlists logic synth sta layout layout-plot plots setup coldstart test check signoff pending clean
 
 all: netlists logic synth
 
@@ -50,10 +50,18 @@ build/sta/%.rpt: build/logic/tulvane_ctrl_synth.v flow/tulvane_ctrl.sdc flow/sta
 # the DCO core's layout, from KLayout's Python module and the kit's PCells
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-layout: build/layout/dco_core.gds
+layout: build/layout/dco_core.gds build/netlist/dco_core_lvs.spice
 
 build/layout/dco_core.gds: layout/dco_core.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/dco_core.py $@
+
+# LVS refuses ideal elements, so it compares the drawn core with the schematic less its wire estimates
+build/netlist/dco_core_lvs.spice: build/netlist/dco_core.spice
+	sed '/^C_wire_/d' $< >$@
+
+layout-plot: layout/dco_core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/dco_core.py \
+	  build/layout/dco_core.gds --png doc/plots/dco_core_layout.png
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
