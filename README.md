@@ -29,8 +29,8 @@ ref_in ─► ref_buffer ─► ref_clk ─┬─► tulvane_ctrl (logic, 50 MHz
 
 Every figure below is from the schematic netlists with estimated wire loads (`doc/wire_loads.rst`),
 or from the loop model fed by those netlists' block runs at the same corner, as the source column
-says. The DCO core is only partly drawn (`doc/dco_layout.rst`), and no figure in this section comes
-from its layout. Every jitter figure is deterministic: the transient runs are
+says. The DCO core's layout and its extracted figures are in `doc/dco_layout.rst`, and no figure in
+this section comes from it. Every jitter figure is deterministic: the transient runs are
 noiseless, and the random-jitter estimate is not built yet. The corners are typical (tt, 1.20 V,
 25 C), slow (ss, 1.14 V, 125 C, worst-case passives) and fast (ff, 1.26 V, -40 C, best-case
 passives). Every block and loop run takes one simulator setting, trapezoidal integration at
