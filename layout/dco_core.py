@@ -29,13 +29,13 @@ R1 = {"w": 1.0, "l": 0.5}
 
 # band paths: one transmission-gate unit per finger, N and P widths, and units per band and stage
 BAND_UNIT = {"nmos": 0.21, "pmos": 0.42}
-BAND_UNITS = [68, 21, 11, 6, 4, 3, 2, 5]
+BAND_UNITS = [67, 19, 12, 7, 4, 3, 2, 6]
 BAND_INVERTER = {"nmos": 0.15, "pmos": 0.3}
 
 # fine and tracking banks: bit k has 2**k units, each a MOS varactor on every loaded node and one
 # inverter finger of each kind driving the varactors' source and drain
 BITS = 7
-FINE = {"varactor": (0.8, 0.45), "nmos": 1.65, "pmos": 1.65}
+FINE = {"varactor": (0.8, 0.56), "nmos": 1.65, "pmos": 1.65}
 TRACK = {"varactor": (0.51, 0.28), "nmos": 0.825, "pmos": 0.825}
 
 # dco_clk buffer, two inverters: gate width of each kind
