@@ -5,14 +5,14 @@ DCO core layout
 PCells. ``make layout`` writes ``build/layout/dco_core.gds`` and the netlist that LVS compares it
 with, and ``make layout-plot`` redraws the picture below. Every device is placed at coordinates
 chosen by hand and every wire is drawn as explicit segments and vias. The device sizes sit in one
-table at the top of the script and follow ``cells/dco_core.sch`` as commit 1d78038 left it: ring
-fingers of 1.65 um, band paths built of one 0.21 um NMOS and one 0.42 um PMOS unit repeated 68, 21,
-11, 6, 4, 3, 2 and 5 times, fine units of 0.8 by 0.45 um and tracking units of 0.51 by 0.28 um. A
+table at the top of the script and follow ``cells/dco_core.sch`` as commit b1d9af8 left it: ring
+fingers of 1.65 um, band paths built of one 0.21 um NMOS and one 0.42 um PMOS unit repeated 67, 19,
+12, 7, 4, 3, 2 and 6 times, fine units of 0.8 by 0.56 um and tracking units of 0.51 by 0.28 um. A
 changed count or width moves only the rows that hold it.
 
 .. image:: plots/dco_core_layout.png
 
-The core measures 176.1 by 30.25 um (5,327 um2). From the left it holds a strip with ``R1`` and the
+The core measures 190.1 by 30.25 um (5,749 um2). From the left it holds a strip with ``R1`` and the
 eight band inverters, the three ring stages as equal columns 16.16 um apart with the NAND first,
 and the fine and tracking banks. A channel across the middle carries the stage inputs ``a2``,
 ``a3`` and ``fb`` on Metal4 from the columns to the banks.
@@ -50,8 +50,8 @@ output (``band_n``). The script packs the units by a small search into as few ro
 ====  ===========================================================================================
 side  rows, bottom up (band: units)
 ====  ===========================================================================================
-N     0: 12 and 2: 11, 0: 17 and 3: 6, 0: 18 and 7: 5, 0: 21 and 6: 2, 1: 21, 4: 4 and 5: 3
-P     0: 21 and 7: 5, 0: 23 and 5: 3, 0: 24 and 6: 2, 1: 21 and 4: 4, 2: 11 and 3: 6
+N     0: 21 and 6: 2, 0: 23, 0: 23, 1: 19 and 4: 4, 2: 12 and 3: 7, 7: 6 and 5: 3
+P     0: 20 and 7: 6, 0: 23 and 5: 3, 0: 24 and 6: 2, 1: 19 and 3: 7, 2: 12 and 4: 4
 ====  ===========================================================================================
 
 The rows get shorter going up, because a gate wire that leaves a row to the right passes over the
@@ -74,9 +74,9 @@ Supply
 
 The rails are 1.6 um wide on Metal1, Metal2 and Metal3 with two rows of cuts, which carries 8 mA at
 the average current densities in the kit's technology LEF (``sg13g2_tech.lef``: 1 mA/um on Metal1,
-2 mA/um on Metal2 and Metal3). At code 0 at the fast corner the extracted core draws 4.59 mA on
-average and 5.81 mA at its peak (a run of ``benches/dco_core_tune.py``'s deck with a peak measure,
-commit bb5a671). From the LEF's sheet resistances we estimate about 4 mV of drop along each rail
+2 mA/um on Metal2 and Metal3). At code 0 at the fast corner the extracted core draws 4.58 mA on
+average and 5.77 mA at its peak (a run of ``benches/dco_core_tune.py``'s deck with a peak measure,
+commit 33bc012). From the LEF's sheet resistances we estimate about 4 mV of drop along each rail
 from its pin to the far column. The fine bank's vdd
 line, the tracking bank's vss line and the buffer's two lines are tied to the rails by Metal3 straps
 at both ends of the banks, and the band inverters' lines by straps at the left edge.
@@ -100,8 +100,8 @@ Checks
 
 LVS refuses ideal elements, so ``make layout`` writes ``build/netlist/dco_core_lvs.spice``, the
 schematic's netlist with its ``C_wire_`` lines removed, and ``signoff/dco_core.toml`` names it.
-``signoff run signoff/dco_core.toml --only drc,lvs`` passes both on commit bb5a671 with the
-schematic of commit 1d78038 and ``R1`` at 0.5 um: no DRC violation in the kit's deck, and 126
+``signoff run signoff/dco_core.toml --only drc,lvs`` passes both on commit 33bc012 with the
+schematic of commit b1d9af8 and ``R1`` at 0.5 um: no DRC violation in the kit's deck, and 126
 devices and 26 ports match. ``R1`` is drawn 0.5 um long, the kit's shortest body (Rppd.e), and LVS
 compares resistor sizes, so the schematic's 0.45 um is the one difference left in that commit.
 
@@ -109,41 +109,41 @@ Extracted core
 --------------
 
 ``signoff extract signoff/dco_core.toml dco_core`` writes ``build/extracted/dco_core.spice`` with
-capacitance only (1,764 devices, 445 capacitors). Each ring node's extracted capacitance, summed
+capacitance only (1,764 devices, 443 capacitors). Each ring node's extracted capacitance, summed
 over every capacitor on the node, against the schematic's wire-load estimate:
 
 =====  =========  ====================  =====================  ===============
 node   extracted  of it, across its     of it, to the other    schematic
        (fF)       band path (fF)        ring nodes (fF)        estimate (fF)
 =====  =========  ====================  =====================  ===============
-n1     43.3       18.8                  2.8                    5.4
-n2     39.0       18.8                  2.6                    5.4
-n3     38.5       18.8                  2.5                    5.4
-a2     115.3      18.8                  28.9                   19.6
-a3     110.4      18.8                  38.7                   19.6
-fb     92.9       18.8                  14.8                   23.8
+n1     43.2       18.8                  2.8                    5.4
+n2     39.0       18.8                  2.5                    5.4
+n3     38.4       18.8                  2.5                    5.4
+a2     122.9      18.8                  31.2                   19.6
+a3     117.8      18.8                  41.9                   19.6
+fb     94.4       18.8                  15.6                   23.8
 =====  =========  ====================  =====================  ===============
 
-The buses into the banks carry most of it: 29 to 36 fF to vss each, and 25.3 fF between ``a2`` and
-``a3``, whose buses are neighbours and whose varactor rows lie side by side along the fine bank. ``fb`` is lighter because the tracking
-bank is smaller than the fine bank.
+The buses into the banks carry most of it: 32 to 37 fF to vss each, and 27.7 fF between ``a2`` and
+``a3``, whose buses are neighbours and whose varactor rows lie side by side along the fine bank.
+``fb`` is lighter because the tracking bank is smaller than the fine bank.
 
 The tuning bench ran on the extracted netlist, band edges only, one ngspice thread per run
 (``python3 benches/dco_core_tune.py --corner C --quick --netlist build/extracted/dco_core.spice``,
-commit bb5a671). The schematic column is the same deck on the netlist of commit 1d78038 with its
+commit 33bc012). The schematic column is the same deck on the netlist of commit b1d9af8 with its
 estimated wire loads.
 
 =======  ==================  ==========  =========  =======  ===========
 corner   code                extracted   schematic  target   CPU (s)
                              (MHz)       (MHz)               extracted
 =======  ==================  ==========  =========  =======  ===========
-slow     0                   1149.8      1405.9     >= 990   1087
-fast     band 7, fine 127    306.7       335.8      <= 410   1298
+slow     0                   1110.9      1370.5     >= 990   1073
+fast     band 7, fine 127    315.1       345.2      <= 410   1134
 =======  ==================  ==========  =========  =======  ===========
 
-The same runs read code 0 at fast as 2348.2 MHz and the last code at slow as 148.3 MHz. From the
-band edges alone they put the widest gap between 450 and 900 MHz at 1.22 fine steps at slow and
-1.09 at fast.
+The same runs read code 0 at fast as 2273.0 MHz and the last code at slow as 153.0 MHz. From the
+band edges alone they put the widest gap between 450 and 900 MHz at 1.12 fine steps at slow and
+0.94 at fast.
 
 Still open
 ----------

@@ -1146,17 +1146,17 @@ R1 shorter than the kit allows
 ``R1`` is a 0.45 um ``rppd`` in the schematic, but the kit's shortest poly resistor body is 0.5 um
 (rule Rppd.e). The PCell draws 0.5 um whatever it is given and warns, about 199 ohm against 190. The
 layout's size table asks for 0.5 um, so the layout says what it draws. LVS does compare resistor
-sizes: with the schematic of commit 1d78038 the whole core matched except ``XR1 is rppd W=1 L=0.45
-in the schematic and W=1 L=0.5 in the layout``, so the schematic must follow the layout.
+sizes: with the schematics of commits 1d78038 and b1d9af8 the whole core matched except ``XR1 is
+rppd W=1 L=0.45 in the schematic and W=1 L=0.5 in the layout``, so the schematic must follow the
+layout.
 
 A band gate wire under a longer row's strips
 --------------------------------------------
 
-The first LVS of the whole core found ``a2``, ``a3`` and ``fb`` joined into one net, the three
-``n`` nodes into another, and band 4's PMOS gates on the first. A band that sits at a row's right
-end takes its gates along a Metal1 wire from the end of the row to the column's right margin. Where
-the row above was longer, that row's strips came down to their strap and their via pads crossed the
+The first LVS of the whole core found ``a2``, ``a3`` and ``fb`` joined into one net, the three ``n``
+nodes into another, and band 4's PMOS gates on the first. A band that sits at a row's right end
+takes its gates along a Metal1 wire from the end of the row to the column's right margin. Where the
+row above was longer, that row's strips came down to their strap and their via pads crossed the
 wire. The wire's gate line runs through all three columns, so it joined the stages' nodes to each
-other and to the band's gates. The script now orders the rows on
-each side by length, longest at the bottom, so no row reaches over a shorter row's gate wire
-(commit bb5a671).
+other and to the band's gates. The script now orders the rows on each side by length, longest at the
+bottom, so no row reaches over a shorter row's gate wire (commit bb5a671).

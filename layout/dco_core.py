@@ -333,11 +333,8 @@ class Device:
         if len(self.strips) != fingers + 1 or len(self.gates) != fingers:
             raise RuntimeError(f"{kind} with {fingers} fingers drew {len(self.strips)} strips, {len(self.gates)} gates")
         self.canvas = canvas
-        self.x = x
-        self.bottom = y
         self.top = max(top for _, _, top in self.strips)
         self.right = self.strips[-1][0] + 0.15
-        self.middle = snap(y + finger / 2)
 
     def gate_bar(self, above, reach=()):
         """Poly bar joining the gates on one side, contacted at every gate under a Metal1 strap.
