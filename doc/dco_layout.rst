@@ -5,8 +5,10 @@ DCO core layout
 PCells. ``make layout`` writes ``build/layout/dco_core.gds`` and the netlist that LVS compares it
 with, and ``make layout-plot`` redraws the picture below. Every device is placed at coordinates
 chosen by hand and every wire is drawn as explicit segments and vias. The device sizes sit in one
-table at the top of the script and follow ``cells/dco_core.sch`` as commit b1d9af8 left it: ring
-fingers of 1.65 um, band paths built of one 0.21 um NMOS and one 0.42 um PMOS unit repeated 67, 19,
+table at the top of the script and are those of the resized core on the kit's 5 nm grid, a
+schematic change (commit b1d9af8) that is not merged yet, because with it the relock reads 41 cycles
+at slow and the divider miscounts at 1430 MHz at slow. ``cells/dco_core.sch`` on this branch still
+has the older sizes, so LVS fails against it. The drawn sizes are ring fingers of 1.65 um, band paths built of one 0.21 um NMOS and one 0.42 um PMOS unit repeated 67, 19,
 12, 7, 4, 3, 2 and 6 times, fine units of 0.8 by 0.56 um and tracking units of 0.51 by 0.28 um. A
 changed count or width moves only the rows that hold it.
 

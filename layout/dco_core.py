@@ -13,7 +13,7 @@ sys.path += [str(KIT_KLAYOUT / "python"), str(KIT_KLAYOUT / "python" / "pycell4k
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
-# Device sizes, following cells/dco_core.sch: kind, width of one finger (um), fingers, length (um)
+# Device sizes of the resized core on the 5 nm grid: kind, width of one finger (um), fingers, length (um)
 RING = {
     "M1": ("pmos", 1.65, 2, 0.13),    # NAND, en_d
     "M2": ("pmos", 1.65, 22, 0.13),   # NAND, fb
