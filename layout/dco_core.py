@@ -677,11 +677,7 @@ def draw_fine_bank(canvas, x0):
         a3_stubs = stub_xs(x_s, units, pitch)
 
         # inverter: sources to the supplies, drains strapped, gates on one bar between the rows
-        for index in range(0, units + 1, 2):
-            fn.extend(index, VSS_RAIL[1] - 0.1)
-            fp.extend(index, FINE_VDD[0] + 0.1)
-        fn.strap_strips(fn_mid, range(1, units + 1, 2), [x_s])
-        fp.strap_strips(fp_mid, range(1, units + 1, 2), [x_s])
+        strap_inverter(fn, fp, units, VSS_RAIL[1] - 0.1, FINE_VDD[0] + 0.1, fn_mid, fp_mid, x_s)
         bar = fn.gate_bar(above=True, reach=[x_in])
         canvas.stack(x_in, bar, 4)
         canvas.box("Metal4", x_in - 0.15, 0.0, x_in + 0.15, bar + 0.19)
@@ -704,6 +700,15 @@ def draw_fine_bank(canvas, x0):
     return end - BIT_GAP, starts
 
 
+def strap_inverter(nmos, pmos, units, vss_y, vdd_y, n_mid, p_mid, x_s):
+    """A bank bit's inverter: even strips to the supplies, odd strips strapped to the switched node."""
+    for index in range(0, units + 1, 2):
+        nmos.extend(index, vss_y)
+        pmos.extend(index, vdd_y)
+    nmos.strap_strips(n_mid, range(1, units + 1, 2), [x_s])
+    pmos.strap_strips(p_mid, range(1, units + 1, 2), [x_s])
+
+
 def draw_track_bank(canvas, x0):
     """Tracking bank, above the channel: varactors on fb next to it, inverters under the vdd rail
     with their own vss line. Returns the bank's right end."""
@@ -723,11 +728,7 @@ def draw_track_bank(canvas, x0):
         tp = Device(canvas, "pmos", TRACK["pmos"], units, 0.13, x, TP_Y)
         stubs = stub_xs(x_s, units, pitch)
 
-        for index in range(0, units + 1, 2):
-            tn.extend(index, TRACK_VSS[1] - 0.1)
-            tp.extend(index, VDD_RAIL[0] + 0.1)
-        tn.strap_strips(tn_mid, range(1, units + 1, 2), [x_s])
-        tp.strap_strips(tp_mid, range(1, units + 1, 2), [x_s])
+        strap_inverter(tn, tp, units, TRACK_VSS[1] - 0.1, VDD_RAIL[0] + 0.1, tn_mid, tp_mid, x_s)
         bar = tn.gate_bar(above=True, reach=[x_in])
         canvas.stack(x_in, bar, 4)
         canvas.box("Metal4", x_in - 0.15, bar - 0.19, x_in + 0.15, NWELL_TOP)
