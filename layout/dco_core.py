@@ -519,18 +519,13 @@ def draw_column(canvas, stage, x0):
 
     # band paths
     n_straps, p_straps = {}, {}
-    for index, row in enumerate(N_ROWS):
-        lines = {side: snap(n_row_y(index) + N_LINE[side]) for side in N_LINE}
-        down, up = band_row(canvas, "nmos", row, xd, n_row_y(index), n_strap_y(index), n_strap_y(index + 1),
-                            stacks, lines)
-        n_straps.setdefault(index, []).extend(down)
-        n_straps.setdefault(index + 1, []).extend(up)
-    for index, row in enumerate(P_ROWS):
-        lines = {side: snap(p_row_y(index) + P_LINE[side]) for side in P_LINE}
-        down, up = band_row(canvas, "pmos", row, xd, p_row_y(index), p_strap_y(index), p_strap_y(index + 1),
-                            stacks, lines)
-        p_straps.setdefault(index, []).extend(down)
-        p_straps.setdefault(index + 1, []).extend(up)
+    for kind, rows, row_y, strap_y, offsets, straps in (("nmos", N_ROWS, n_row_y, n_strap_y, N_LINE, n_straps),
+                                                        ("pmos", P_ROWS, p_row_y, p_strap_y, P_LINE, p_straps)):
+        for index, row in enumerate(rows):
+            lines = {side: snap(row_y(index) + offsets[side]) for side in offsets}
+            down, up = band_row(canvas, kind, row, xd, row_y(index), strap_y(index), strap_y(index + 1), stacks, lines)
+            straps.setdefault(index, []).extend(down)
+            straps.setdefault(index + 1, []).extend(up)
 
     # straps alternate between the stage's n and a nodes, n next to each driver
     out_taps = []
