@@ -114,8 +114,9 @@ plots:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	signoff run signoff/tulvane.toml
+# every configuration in signoff/, the drawn DCO core first; a failure of either fails the target
+signoff: all layout
+	signoff run signoff/dco_core.toml; status=$$?; signoff run signoff/tulvane.toml || status=1; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
