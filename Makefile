@@ -52,16 +52,18 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout: build/layout/dco_core.gds build/netlist/dco_core_lvs.spice
 
-build/layout/dco_core.gds: layout/dco_core.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/dco_core.py $@
+# every device size comes from the schematic's netlist
+build/layout/dco_core.gds: layout/dco_core.py build/netlist/dco_core.spice
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/dco_core.py $@ \
+	  --netlist build/netlist/dco_core.spice
 
 # LVS refuses ideal elements, so it compares the drawn core with the schematic less its wire estimates
 build/netlist/dco_core_lvs.spice: build/netlist/dco_core.spice
 	sed '/^C_wire_/d' $< >$@
 
-layout-plot: layout/dco_core.py
+layout-plot: layout/dco_core.py build/netlist/dco_core.spice
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/dco_core.py \
-	  build/layout/dco_core.gds --png doc/plots/dco_core_layout.png
+	  build/layout/dco_core.gds --netlist build/netlist/dco_core.spice --png doc/plots/dco_core_layout.png
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt

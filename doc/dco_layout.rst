@@ -4,18 +4,22 @@ DCO core layout
 ``layout/dco_core.py`` draws the whole of ``dco_core`` with KLayout's Python module and the kit's
 PCells. ``make layout`` writes ``build/layout/dco_core.gds`` and the netlist that LVS compares it
 with, and ``make layout-plot`` redraws the picture below. Every device is placed at coordinates
-chosen by hand and every wire is drawn as explicit segments and vias. The device sizes sit in one
-table at the top of the script and are those of the resized core on the kit's 5 nm grid, a
-schematic change (commit b1d9af8) that is not merged yet, because with it the relock reads 41 cycles
-at slow and the divider miscounts at 1430 MHz at slow. ``cells/dco_core.sch`` on this branch still
-has the older sizes, so LVS fails against it. The drawn sizes are ring fingers of 1.65 um, band paths built of one 0.21 um NMOS and one 0.42 um PMOS unit repeated 67, 19,
-12, 7, 4, 3, 2 and 6 times, fine units of 0.8 by 0.56 um and tracking units of 0.51 by 0.28 um. A
-changed count or width moves only the rows that hold it.
+chosen by hand and every wire is drawn as explicit segments and vias.
+
+The script holds no device sizes. It reads every w, l and ng, and ``R1``'s w and l, from the
+schematic's netlist ``build/netlist/dco_core.spice`` (``make netlists``), where it finds each device
+by its terminals. Band 3's NMOS of the first stage, for instance, is the ``sg13_lv_nmos`` with gate
+``band_sel3`` between ``n1`` and ``a2``. It stops with an error naming the device when one is
+missing or appears twice, when a finger width (w/ng) or a length is off the kit's 5 nm grid, when a
+finger under 0.3 um is no multiple of 10 nm (the PCell would draw it without contacts), and when
+the netlist holds an element it does not draw. The GDS depends on the netlist in the Makefile, so
+a schematic change redraws the core. The heights, the column width and the row places follow the
+sizes, while the arrangement of the bands in rows is fixed in the script.
 
 .. image:: plots/dco_core_layout.png
 
-The core measures 190.1 by 30.25 um (5,749 um2). From the left it holds a strip with ``R1`` and the
-eight band inverters, the three ring stages as equal columns 16.16 um apart with the NAND first,
+The core measures 166.7 by 28.53 um (4,756 um2). From the left it holds a strip with ``R1`` and the
+eight band inverters, the three ring stages as equal columns 13.03 um apart with the NAND first,
 and the fine and tracking banks. A channel across the middle carries the stage inputs ``a2``,
 ``a3`` and ``fb`` on Metal4 from the columns to the banks.
 
@@ -24,40 +28,48 @@ Ring stages
 
 In each column, from the bottom:
 
-==============  ============  ===================================================================
-part            y (um)        contents
-==============  ============  ===================================================================
-vss rail        0 to 1.6      Metal1 to Metal3 over a substrate tie along the whole core
-NMOS driver     1.8 to 6.05   the inverter's NMOS, or the NAND's series pair (``M4`` under ``M3``)
-N band rows     7.25 to 14.45 six rows 1.2 um apart
-channel         14.25 to      buses ``a2``, ``a3`` and ``fb`` 1.1 um apart between two vss
-                18.55         shields, so every bus has two neighbours 0.8 um away
-P band rows     18.75 to 26.0 five rows 1.45 um apart
-PMOS driver     26.5 to 28.15 the inverter's PMOS, or the NAND's ``M1`` and ``M2`` side by side
-vdd rail        28.4 to 30.0  Metal1 to Metal3 over a well tie
-==============  ============  ===================================================================
+==============  ==============  =================================================================
+part            y (um)          contents
+==============  ==============  =================================================================
+vss rail        0 to 1.6        Metal1 to Metal3 over a substrate tie along the whole core
+NMOS driver     1.8 to 6.525    the inverter's NMOS, or the NAND's series pair (``M4`` under
+                                ``M3``)
+N band rows     7.425 to 12.91  two rows, 1.9 and 1.225 um high
+channel         13.21 to 17.51  buses ``a2``, ``a3`` and ``fb`` 1.1 um apart between two vss
+                                shields, so every bus has two neighbours 0.8 um away
+P band rows     17.36 to 23.54  two rows, 1.98 and 1.84 um high
+PMOS driver     24.49 to 26.43  the inverter's PMOS, or the NAND's ``M1`` and ``M2`` side by side
+vdd rail        26.68 to 28.28  Metal1 to Metal3 over a well tie
+==============  ==============  =================================================================
 
 A stage's output node (``n1``, ``n2``, ``n3``) joins its driver's drains to one side of its band
 paths on a Metal3 spine, so it stays inside its column. The other side of the band paths is the
-next stage's input, which drops into the channel and runs as a bus to the right end of the core.
-The straps between band rows alternate between the two nodes, with ``n`` next to each driver.
+next stage's input, which drops into the channel and runs as a bus to the banks. The Metal2 straps
+between band rows alternate between the two nodes, with ``n`` next to each driver, so each side has
+two ``n`` straps and one between them on the next stage's input. Where two rows meet on a strap and
+their strips fall closer than two cuts allow, the strips share one cut under a Metal1 bar.
 
-A band row is one PCell device of unit fingers holding at most two bands. The first band's gates
-are joined by a poly bar that ends in a contact left of the row, the second band's by one that
-ends right of it. Each bar's Metal1 runs into the column's margin, where a stack lifts it to a
-Metal4 gate line kept for that row and end. The lines cross all three columns into the left strip:
-the N rows' lines end on their band inverter's input (``band_sel``), the P rows' lines on its
-output (``band_n``). The script packs the units by a small search into as few rows as it finds:
+Every band path is the schematic's own device, one PCell with its fingers, so a row holds devices
+of different finger widths, 0.25 um apart and aligned at the bottom. A row is as high as its
+tallest device. The rows, bottom up, with each band's x from the column's left edge:
 
-====  ===========================================================================================
-side  rows, bottom up (band: units)
-====  ===========================================================================================
-N     0: 21 and 6: 2, 0: 23, 0: 23, 1: 19 and 4: 4, 2: 12 and 3: 7, 7: 6 and 5: 3
-P     0: 20 and 7: 6, 0: 23 and 5: 3, 0: 24 and 6: 2, 1: 19 and 3: 7, 2: 12 and 4: 4
-====  ===========================================================================================
+====  ======  ==================================================================================
+side  row     bands (band at x, um)
+====  ======  ==================================================================================
+N     0       0 at 0, 1 at 6.67, 3 at 8.75, 7 at 9.81
+N     1       2 at 0, 4 at 1.99, 5 at 3.05, 6 at 4.11
+P     0       0 at 0 (23 fingers, 12.03 um, the column's width)
+P     1       1 at 0, 2 at 3.61, 3 at 5.69, 7 at 7.26, 4 at 8.83, 5 at 9.89, 6 at 10.95
+====  ======  ==================================================================================
 
-The rows get shorter going up, because a gate wire that leaves a row to the right passes over the
-bar side of that row, where only a longer row above would reach down with its strips.
+A device's gates are joined by a poly bar over their upper ends with one contact, above an even
+strip, whose Metal1 ends at the diffusion. A stack and a short Metal3 jog lift it to the band's
+Metal4 gate line. Each band has one N line and one P line, placed as near its bars as a 0.48 um
+pitch allows, and the lines cross all three columns into the left strip. The N line passes its band
+inverter's input (``band_sel``) and runs on to the left edge as the port, and the P line ends on
+the inverter's output (``band_n``). The script takes the first even strip that keeps the jog clear
+of the column's Metal3 spines and moves a device right where none does, which is why bands 4 of N
+row 1 and 7 of P row 1 sit a little apart.
 
 Banks and buffer
 ----------------
@@ -66,22 +78,26 @@ The fine bank stands under the channel. From the vss rail up, it has the inverte
 PMOS in a well of their own with its vdd line, then the varactors on ``a2`` and those on ``a3``
 next to the channel. Every bit holds one x range, and a Metal3 line in it joins the inverter drains
 and the varactors' sources and drains (``fine_s0`` to ``fine_s6``). The varactors' gate bars are
-tied to their bus by Metal3 stubs, one for every 32 units and at least one a bit. The tracking bank
-is the mirror image over the channel: varactors on ``fb`` next to it, the inverters' NMOS over their
-own vss line, and their PMOS under the vdd rail. The ``dco_clk`` buffer stands right of the tracking
-bank and takes ``fb`` from its bus by a 1.6 um stub.
+tied to their bus by Metal3 stubs, one for every 32 fingers and at least one a bit. The tracking
+bank is the mirror image over the channel: varactors on ``fb`` next to it, the inverters' NMOS over
+their own vss line, and their PMOS under the vdd rail. The ``dco_clk`` buffer stands right of the
+tracking bank and takes ``fb`` from its bus by a 1.6 um stub. Each bus runs only from its first tap
+to its last, ``a2`` from the first stage's output spine to the second stub of fine bit 6 (119.7
+um), ``a3`` from the second stage's (105.8 um), and ``fb`` from the NAND's ``fb`` spine to the
+buffer (121.5 um). The shields run the whole channel, tied to vss at both ends.
 
 Supply
 ------
 
 The rails are 1.6 um wide on Metal1, Metal2 and Metal3 with two rows of cuts, which carries 8 mA at
 the average current densities in the kit's technology LEF (``sg13g2_tech.lef``: 1 mA/um on Metal1,
-2 mA/um on Metal2 and Metal3). At code 0 at the fast corner the extracted core draws 4.58 mA on
-average and 5.77 mA at its peak (a run of ``benches/dco_core_tune.py``'s deck with a peak measure,
-commit 33bc012). From the LEF's sheet resistances we estimate about 4 mV of drop along each rail
-from its pin to the far column. The fine bank's vdd
-line, the tracking bank's vss line and the buffer's two lines are tied to the rails by Metal3 straps
-at both ends of the banks, and the band inverters' lines by straps at the left edge.
+2 mA/um on Metal2 and Metal3). At code 0 at the fast corner the extracted core of the earlier,
+resized drawing drew 4.58 mA on average and 5.77 mA at its peak (a run of
+``benches/dco_core_tune.py``'s deck with a peak measure, commit 33bc012). This drawing's extracted
+core has not been simulated yet. From the LEF's sheet resistances we estimate about 4 mV of drop
+along each rail from its pin to the far column. The fine bank's vdd line, the tracking bank's vss
+line and the buffer's two lines are tied to the rails by Metal3 straps at both ends of the banks,
+and the band inverters' lines by straps at the left edge.
 
 Ports
 -----
@@ -90,7 +106,7 @@ Ports
 port              layer    place
 ================  =======  ======================================================
 en                Metal2   left edge, into ``R1``
-band_sel0 to 7    Metal4   left edge, on one N row line of each band
+band_sel0 to 7    Metal4   left edge, on each band's N gate line
 fine0 to 6        Metal4   bottom edge, over each fine bit
 track0 to 6       Metal4   top edge, over each tracking bit
 dco_clk           Metal4   right edge
@@ -102,54 +118,43 @@ Checks
 
 LVS refuses ideal elements, so ``make layout`` writes ``build/netlist/dco_core_lvs.spice``, the
 schematic's netlist with its ``C_wire_`` lines removed, and ``signoff/dco_core.toml`` names it.
-``signoff run signoff/dco_core.toml --only drc,lvs`` passes both on commit 33bc012 with the
-schematic of commit b1d9af8 and ``R1`` at 0.5 um: no DRC violation in the kit's deck, and 126
-devices and 26 ports match. ``R1`` is drawn 0.5 um long, the kit's shortest body (Rppd.e), and LVS
-compares resistor sizes, so the schematic's 0.45 um is the one difference left in that commit.
+``signoff run signoff/dco_core.toml --only drc,lvs`` passes both with the schematic of commit
+66781a4. The kit's deck finds no DRC violation, and 126 devices and 26 ports match, ``R1`` at 1.07
+by 0.5 um included.
 
 Extracted core
 --------------
 
 ``signoff extract signoff/dco_core.toml dco_core`` writes ``build/extracted/dco_core.spice`` with
-capacitance only (1,764 devices, 443 capacitors). Each ring node's extracted capacitance, summed
+capacitance only (1,189 devices, 444 capacitors). Each ring node's extracted capacitance, summed
 over every capacitor on the node, against the schematic's wire-load estimate:
 
 =====  =========  ====================  =====================  ===============
 node   extracted  of it, across its     of it, to the other    schematic
        (fF)       band path (fF)        ring nodes (fF)        estimate (fF)
 =====  =========  ====================  =====================  ===============
-n1     43.2       18.8                  2.8                    5.4
-n2     39.0       18.8                  2.5                    5.4
-n3     38.4       18.8                  2.5                    5.4
-a2     122.9      18.8                  31.2                   19.6
-a3     117.8      18.8                  41.9                   19.6
-fb     94.4       18.8                  15.6                   23.8
+n1     32.7       13.1                  1.8                    5.4
+n2     29.6       13.2                  2.3                    5.4
+n3     29.4       13.2                  2.1                    5.4
+a2     95.7       13.1                  23.3                   19.6
+a3     89.7       13.2                  29.8                   19.6
+fb     73.3       13.2                  10.5                   23.8
 =====  =========  ====================  =====================  ===============
 
-The buses into the banks carry most of it: 32 to 37 fF to vss each, and 27.7 fF between ``a2`` and
+The buses into the banks carry most of it, 27 to 32 fF to vss each and 20.2 fF between ``a2`` and
 ``a3``, whose buses are neighbours and whose varactor rows lie side by side along the fine bank.
-``fb`` is lighter because the tracking bank is smaller than the fine bank.
+``a3`` and ``fb`` share 7.6 fF. ``fb`` is lighter because the tracking bank is smaller than the
+fine bank. ``n1`` carries 4.7 fF to ``s1`` inside the NAND's series pair, which the other stages
+do not have. The earlier, resized drawing (commit 33bc012) read 43.2, 39.0 and 38.4 fF on the
+``n`` nodes and 122.9, 117.8 and 94.4 fF on ``a2``, ``a3`` and ``fb``, with its buses running to
+the core's right end.
 
-The tuning bench ran on the extracted netlist, band edges only, one ngspice thread per run
-(``python3 benches/dco_core_tune.py --corner C --quick --netlist build/extracted/dco_core.spice``,
-commit 33bc012). The schematic column is the same deck on the netlist of commit b1d9af8 with its
-estimated wire loads.
-
-=======  ==================  ==========  =========  =======  ===========
-corner   code                extracted   schematic  target   CPU (s)
-                             (MHz)       (MHz)               extracted
-=======  ==================  ==========  =========  =======  ===========
-slow     0                   1110.9      1370.5     >= 990   1073
-fast     band 7, fine 127    315.1       345.2      <= 410   1134
-=======  ==================  ==========  =========  =======  ===========
-
-The same runs read code 0 at fast as 2273.0 MHz and the last code at slow as 153.0 MHz. From the
-band edges alone they put the widest gap between 450 and 900 MHz at 1.12 fine steps at slow and
-0.94 at fast.
+The tuning bench has not run on this extraction yet. On the resized drawing it read 1110.9 MHz at
+code 0 at slow and 315.1 MHz at the last code at fast (commit 33bc012).
 
 Still open
 ----------
 
-- ``R1`` at 0.5 um in the schematic
+- the tuning bench on this drawing's extracted core
 - the ``dco`` bench row of ``signoff/dco_core.limits.toml`` on the extracted core, at three corners
 - the planted layout fault

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Layout of dco_core on IHP SG13G2, drawn with the kit's PCells: python3 layout/dco_core.py OUT.gds [--png PNG]"""
+"""Layout of dco_core on IHP SG13G2, drawn with the kit's PCells to the device sizes of the schematic's netlist."""
 
 import argparse
-import itertools
+import math
 import os
+import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 KIT_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 sys.path += [str(KIT_KLAYOUT / "python"), str(KIT_KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python")]
@@ -13,35 +15,14 @@ sys.path += [str(KIT_KLAYOUT / "python"), str(KIT_KLAYOUT / "python" / "pycell4k
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
-# Device sizes of the resized core on the 5 nm grid: kind, width of one finger (um), fingers, length (um)
-RING = {
-    "M1": ("pmos", 1.65, 2, 0.13),    # NAND, en_d
-    "M2": ("pmos", 1.65, 22, 0.13),   # NAND, fb
-    "M3": ("nmos", 1.65, 22, 0.13),   # NAND, fb, n1 to s1
-    "M4": ("nmos", 1.65, 22, 0.13),   # NAND, en_d, s1 to vss
-    "M5": ("pmos", 1.65, 22, 0.13),   # stage 2
-    "M6": ("nmos", 1.65, 11, 0.13),
-    "M7": ("pmos", 1.65, 22, 0.13),   # stage 3
-    "M8": ("nmos", 1.65, 11, 0.13),
-}
-# rppd: the kit's shortest body is 0.5 um (Rppd.e)
-R1 = {"w": 1.0, "l": 0.5}
-
-# band paths: one transmission-gate unit per finger, N and P widths, and units per band and stage
-BAND_UNIT = {"nmos": 0.21, "pmos": 0.42}
-BAND_UNITS = [67, 19, 12, 7, 4, 3, 2, 6]
-BAND_INVERTER = {"nmos": 0.15, "pmos": 0.3}
-
-# fine and tracking banks: bit k has 2**k units, each a MOS varactor on every loaded node and one
-# inverter finger of each kind driving the varactors' source and drain
+NETLIST = Path("build/netlist/dco_core.spice")
+BANDS = 8
 BITS = 7
-FINE = {"varactor": (0.8, 0.56), "nmos": 1.65, "pmos": 1.65}
-TRACK = {"varactor": (0.51, 0.28), "nmos": 0.825, "pmos": 0.825}
 
-# dco_clk buffer, two inverters: gate width of each kind
-BUFFER = {"fb_n": {"nmos": 1.2, "pmos": 0.6}, "dco_clk": {"nmos": 2.0, "pmos": 1.2}}
+# each stage's output, input and next stage's input
+STAGES = [("n1", "fb", "a2"), ("n2", "a2", "a3"), ("n3", "a3", "fb")]
 
-PORTS = (["en"] + [f"band_sel{band}" for band in range(8)] + [f"fine{bit}" for bit in range(BITS)]
+PORTS = (["en"] + [f"band_sel{band}" for band in range(BANDS)] + [f"fine{bit}" for bit in range(BITS)]
          + [f"track{bit}" for bit in range(BITS)] + ["dco_clk", "vdd", "vss"])
 
 LAYERS = {
@@ -58,20 +39,32 @@ TEXT_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal
 # buffer above it.
 RAIL = 1.6                  # vdd and vss rails, Metal1 to Metal3
 STRIP_PITCH = 0.51          # source/drain pitch of a 0.13 um gate with contacted fingers
-COLUMN_MARGIN = 1.5         # band gate stacks at each column's left edge
-STACK_OFFSET = 0.9          # a margin's gate stack from the rows
+COLUMN_MARGIN = 0.5         # first column from the strip, and half the gap between columns
 INVERTER_X0 = 1.2           # first band inverter
 INVERTER_PITCH = 1.1
 STRIP_WIDTH = 11.0          # left strip
 BANK_GAP = 2.0              # ring to banks, with the supply straps
 BIT_GAP = 0.8
 
-N_ROW_PITCH = 1.2
-P_ROW_PITCH = 1.45
 BUS_WIDTH = 0.3
 LINE_WIDTH = 0.24           # band gate lines
+LINE_PITCH = 0.48
 SPINE_WIDTH = 0.3
+JOG_WIDTH = 0.2             # a band gate's Metal3 from its contact to its line
 STRAP = 0.26
+MIN_AREA = 0.144            # Metal2 to Metal4
+
+# bands of each row, bottom up
+N_ROWS = [(0, 1, 3, 7), (2, 4, 5, 6)]
+P_ROWS = [(0,), (1, 2, 3, 7, 4, 5, 6)]
+BAND_GAP = 0.25             # diffusion to diffusion within a row
+ROW_LIFT = 0.35             # a strap to the diffusion of the row above it
+BAR_CLEARANCE = 0.83        # a device's top to the strap above, past its gate contact's Metal2 pad
+JOG_CLEARANCE = 0.46        # a spine's centre to a gate jog's
+
+SLOT1 = RAIL + 0.2          # NMOS driver, pSD.j clear of the tap's implant
+VSS_RAIL = (0.0, RAIL)
+PTAP = (0.2, RAIL - 0.2)
 
 
 def nm(value):
@@ -83,164 +76,339 @@ def snap(value):
     return round(value * 200) / 200
 
 
+def on_grid(value, step=0.005):
+    return abs(value / step - round(value / step)) < 1e-6
+
+
 def strip_x(index):
     """Centre of the index-th source/drain strip of a wide-finger device at the column's origin."""
-    return 0.15 + STRIP_PITCH * index
+    return snap(0.15 + STRIP_PITCH * index)
 
 
-# spine positions in each column, on the driver strip grid
-SPINE_GATE = strip_x(3)     # a_k into the inverters, en_d in the NAND column
-SPINE_FB = strip_x(22)      # fb into the NAND
-SPINE_N = strip_x(8)
-SPINE_OUT = strip_x(16)
-S1_JUMPERS = (strip_x(12), strip_x(min(27, RING["M3"][2] - 3)))
-NAND_P_OFFSET = (RING["M1"][2] + 2) * STRIP_PITCH
+def wire_extent(y0, y1, width):
+    """Ends of a vertical wire from y0 to y1 with room for a cut at each end, never under the minimum area."""
+    low, high = min(y0, y1) - 0.15, max(y0, y1) + 0.15
+    short = max(0.0, MIN_AREA / width + 0.01 - (high - low)) / 2
+    return math.floor((low - short) * 200 + 1e-6) / 200, math.ceil((high + short) * 200 - 1e-6) / 200
 
 
-def row_pitch(kind):
-    """Finger pitch of a band path row: under 0.3 um the contact pad sets it."""
-    return 0.57 if BAND_UNIT[kind] < 0.3 else STRIP_PITCH
+def fail(message):
+    raise SystemExit(f"layout/dco_core.py: {message}")
 
 
-def device_span():
-    """Widest row of a column, from its first strip's left edge."""
-    nand_p = NAND_P_OFFSET + RING["M2"][2] * STRIP_PITCH + 0.3
-    drivers = max(fingers * STRIP_PITCH + 0.3 for _, _, fingers, _ in RING.values())
-    return max(nand_p, drivers)
+# schematic netlist
+
+class Mos(NamedTuple):
+    name: str
+    kind: str
+    w: float
+    l: float
+    ng: int
+
+    @property
+    def finger(self):
+        return round(self.w / self.ng, 6)
+
+    @property
+    def pitch(self):
+        """Source/drain pitch, wider under 0.3 um where the contact pad sets it."""
+        return round(self.l + (0.38 if self.finger >= 0.3 else 0.44), 6)
+
+    @property
+    def width(self):
+        return round(self.ng * self.pitch + 0.3, 6)
 
 
-def row_capacity(kind):
-    return int((device_span() - 0.3) / row_pitch(kind) + 1e-9)
+UNITS = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
 
 
-def pack_band_rows(units, capacity):
-    """Band path units in rows of one device, at most two bands a row.
+def microns(text):
+    """A SPICE length such as 16.515u or 1.07e-6 in um."""
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([a-z]?)", text.lower())
+    if not match or match.group(2) not in UNITS:
+        fail(f"cannot read the length {text}")
+    return round(float(match.group(1)) * UNITS[match.group(2)], 6)
 
-    The first band of a row takes its gates from the row's left end, the second from its right
-    end. A band too large for one row fills rows of its own and shares them with small bands.
-    Returns the rows as lists of (band, units), as few rows as the search finds.
-    """
-    bands = [band for band, count in enumerate(units) if count > 0]
-    large = [band for band in bands if units[band] > capacity]
-    small = sorted((band for band in bands if units[band] <= capacity), key=lambda band: -units[band])
-    least = {band: -(-units[band] // capacity) for band in large}
-    for total in range(sum(least.values()), sum(least.values()) + len(bands) + 1):
-        for spread in itertools.product(range(3), repeat=len(large)):
-            rows_of = {band: least[band] + add for band, add in zip(large, spread)}
-            free_rows = total - sum(rows_of.values())
-            if free_rows < 0:
+
+class Netlist:
+    """The elements of the schematic's dco_core, found by their terminals. Each must be drawn once."""
+
+    def __init__(self, path):
+        if not path.exists():
+            fail(f"{path} is missing (make netlists writes it)")
+        self.path = path
+        lines = []
+        for raw in path.read_text().splitlines():
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            else:
+                lines.append(raw)
+        self.elements = {}
+        inside = False
+        for line in lines:
+            fields = line.split()
+            if not fields or fields[0].startswith("*"):
                 continue
-            shared = [band for band in large for _ in range(rows_of[band])]
-            rows = _place_small(units, capacity, small, shared, free_rows)
-            if rows is not None:
-                return rows
-    raise ValueError("band paths do not pack")
+            keyword = fields[0].lower()
+            if keyword == ".subckt":
+                inside = fields[1] == "dco_core"
+            elif keyword == ".ends":
+                inside = False
+            elif inside and not fields[0].startswith("C_wire_"):
+                nodes = [field for field in fields[1:] if "=" not in field]
+                params = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+                self.elements[fields[0]] = (nodes[-1], nodes[:-1], params)
+        if not self.elements:
+            fail(f"{path} holds no dco_core subcircuit")
+        self.drawn = set()
+
+    def take(self, model, wanted, description):
+        names = [name for name, (element_model, terminals, _) in self.elements.items()
+                 if element_model == model and wanted(terminals)]
+        if not names:
+            fail(f"{self.path} has no {description}")
+        if len(names) > 1:
+            fail(f"{self.path} has {len(names)} of {description} ({', '.join(names)})")
+        name = names[0]
+        params = self.elements[name][2]
+        if params.get("m", "1") != "1":
+            fail(f"{name}, {description}, has m={params['m']}, but the layout draws one device")
+        self.drawn.add(name)
+        return name, params
+
+    def mos(self, kind, gate, ends):
+        """The MOS of this kind whose gate is gate and whose drain and source are the two ends."""
+        model = f"sg13_lv_{kind}"
+        description = f"{model} with gate {gate} between {ends[0]} and {ends[1]}"
+        name, params = self.take(model, lambda t: t[1] == gate and sorted((t[0], t[2])) == sorted(ends), description)
+        mos = Mos(name, kind, microns(params["w"]), microns(params["l"]), int(params.get("ng", "1")))
+        if not on_grid(mos.finger):
+            fail(f"{name}, {description}, has fingers of {mos.w}/{mos.ng} = {mos.finger} um, off the kit's 5 nm grid")
+        if not on_grid(mos.l):
+            fail(f"{name}, {description}, is {mos.l} um long, off the kit's 5 nm grid")
+        # The PCell draws no contacts on such a finger.
+        if mos.finger < 0.3 and not on_grid(mos.finger, 0.01):
+            fail(f"{name}, {description}, has fingers of {mos.finger} um, under 0.3 um and no multiple of 10 nm")
+        return mos
+
+    def resistor(self, model, ends):
+        description = f"{model} between {ends[0]} and {ends[1]}"
+        name, params = self.take(model, lambda t: sorted(t[:2]) == sorted(ends), description)
+        w, l = microns(params["w"]), microns(params["l"])
+        if params.get("b", "0") != "0":
+            fail(f"{name}, {description}, has b={params['b']}, but the layout draws it straight")
+        if not (on_grid(w) and on_grid(l)):
+            fail(f"{name}, {description}, is {w} by {l} um, off the kit's 5 nm grid")
+        return w, l
+
+    def check_drawn(self):
+        missing = sorted(set(self.elements) - self.drawn)
+        if missing:
+            fail(f"{self.path} holds elements that the layout does not draw ({', '.join(missing)})")
 
 
-def _place_small(units, capacity, small, shared, free_rows):
-    """Small bands into the free right ends of shared rows and into free rows, by search."""
-    partners = [None] * len(shared)
-    rows = [[] for _ in range(free_rows)]
-
-    def large_fits():
-        for band in set(shared):
-            room = sum(capacity - (units[p] if p is not None else 0)
-                       for b, p in zip(shared, partners) if b == band)
-            if room < units[band]:
-                return False
-        return True
-
-    def search(index):
-        if index == len(small):
-            return large_fits()
-        band = small[index]
-        for slot in range(len(shared)):
-            if partners[slot] is None and units[band] < capacity:
-                partners[slot] = band
-                if large_fits() and search(index + 1):
-                    return True
-                partners[slot] = None
-        for row in rows:
-            if len(row) < 2 and sum(units[b] for b in row) + units[band] <= capacity:
-                row.append(band)
-                if search(index + 1):
-                    return True
-                row.pop()
-                if not row:
-                    break
-        return False
-
-    if not search(0):
-        return None
-    result = []
-    for band in sorted(set(shared)):
-        slots = [slot for slot, owner in enumerate(shared) if owner == band]
-        shares = {slot: capacity - (units[partners[slot]] if partners[slot] is not None else 0) for slot in slots}
-        excess = sum(shares.values()) - units[band]
-        while excess > 0:
-            widest = max(slots, key=lambda slot: shares[slot])
-            shares[widest] -= 1
-            excess -= 1
-        for slot in slots:
-            partner = partners[slot]
-            result.append([(band, shares[slot])] + ([(partner, units[partner])] if partner is not None else []))
-    result += [[(band, units[band]) for band in row] for row in rows if row]
-    return result
+class Sizes(NamedTuple):
+    ring: list          # NMOS bottom up and PMOS left to right, by stage
+    bands: list         # band paths by stage, kind and band
+    inverters: list     # band inverters by band and kind
+    r1: tuple           # w and l
+    fine: list          # varactors on a2 and a3 and the switches, by bit
+    track: list         # varactor on fb and the switches, by bit
+    buffer: dict        # devices by inverter output and kind
 
 
-# Rows get shorter upwards: a row's gate wire to the right margin passes over the bar side,
-# where only a longer row's strips could reach down to meet it. Index 0 is the bottom row.
-N_ROWS = sorted(pack_band_rows(BAND_UNITS, row_capacity("nmos")), key=lambda row: -sum(n for _, n in row))
-P_ROWS = sorted(pack_band_rows(BAND_UNITS, row_capacity("pmos")), key=lambda row: -sum(n for _, n in row))
-SPAN = device_span()
-COLUMN_PITCH = snap(SPAN + 2.6)
+def read_sizes(path):
+    netlist = Netlist(path)
+    mos = netlist.mos
+    ring = [{"nmos": [mos("nmos", "en_d", ("s1", "vss")), mos("nmos", "fb", ("n1", "s1"))],
+             "pmos": [mos("pmos", "en_d", ("n1", "vdd")), mos("pmos", "fb", ("n1", "vdd"))]}]
+    for node, node_in, _ in STAGES[1:]:
+        ring.append({"nmos": [mos("nmos", node_in, (node, "vss"))], "pmos": [mos("pmos", node_in, (node, "vdd"))]})
+    bands = [{"nmos": [mos("nmos", f"band_sel{band}", (node, node_out)) for band in range(BANDS)],
+              "pmos": [mos("pmos", f"band_n{band}", (node, node_out)) for band in range(BANDS)]}
+             for node, _, node_out in STAGES]
+    inverters = [{"nmos": mos("nmos", f"band_sel{band}", (f"band_n{band}", "vss")),
+                  "pmos": mos("pmos", f"band_sel{band}", (f"band_n{band}", "vdd"))} for band in range(BANDS)]
+    r1 = netlist.resistor("rppd", ("en", "en_d"))
+    fine = [{"a2": mos("nmos", "a2", (f"fine_s{bit}",) * 2), "a3": mos("nmos", "a3", (f"fine_s{bit}",) * 2),
+             "nmos": mos("nmos", f"fine{bit}", (f"fine_s{bit}", "vss")),
+             "pmos": mos("pmos", f"fine{bit}", (f"fine_s{bit}", "vdd"))} for bit in range(BITS)]
+    track = [{"fb": mos("nmos", "fb", (f"track_s{bit}",) * 2),
+              "nmos": mos("nmos", f"track{bit}", (f"track_s{bit}", "vss")),
+              "pmos": mos("pmos", f"track{bit}", (f"track_s{bit}", "vdd"))} for bit in range(BITS)]
+    buffer = {net: {kind: mos(kind, gate, (net, supply)) for kind, supply in (("nmos", "vss"), ("pmos", "vdd"))}
+              for net, gate in (("fb_n", "fb"), ("dco_clk", "fb_n"))}
+    netlist.check_drawn()
+    singles = [device for pair in inverters + list(buffer.values()) for device in pair.values()]
+    for device in singles:
+        if device.ng != 1:
+            fail(f"{device.name} has {device.ng} fingers, but the band inverters and the buffer are drawn with one")
+    return Sizes(ring, bands, inverters, r1, fine, track, buffer)
 
-# heights, bottom to top
-VSS_RAIL = (0.0, RAIL)
-PTAP = (0.2, RAIL - 0.2)
-SLOT1 = RAIL + 0.2          # NMOS driver, pSD.j clear of the tap's implant
-SLOT2 = SLOT1 + 2.6         # the NAND's series NMOS
-N_STRAP0 = SLOT2 + 2.55     # the strap under the first N row, clear of the slot-2 gate pad
-N_ROW0 = N_STRAP0 + 0.3
-N_TOP = N_ROW0 + N_ROW_PITCH * len(N_ROWS)
-NWELL_BOTTOM = N_TOP + 0.35
-BUS_Y = {"a2": N_TOP + 0.85, "a3": N_TOP + 1.95, "fb": N_TOP + 3.05}
-SHIELD_Y = (N_TOP - 0.2, N_TOP + 4.1)
-P_ROW0 = N_TOP + 4.3        # the first P row's lower line clear of the upper shield
-P_DRIVER = P_ROW0 + P_ROW_PITCH * len(P_ROWS) + 0.5
-VDD_RAIL = (P_DRIVER + 1.9, P_DRIVER + 1.9 + RAIL)
-NTAP = (VDD_RAIL[0] + 0.2, VDD_RAIL[1] - 0.2)
-PSD_TOP = VDD_RAIL[0] + 0.07
-NWELL_TOP = VDD_RAIL[1] + 0.25
 
-# gate lines of the band rows, Metal4, below (N) and above (P) each row's gate bar
-N_LINE = {"left": 0.55, "right": 0.02}
-P_LINE = {"left": 1.2, "right": 0.24}
+# floor plan
 
-# band inverters, in a row across the channel's height in the left strip
-INV_N = N_TOP - 0.4
-INV_P = INV_N + 1.2
-INV_GATE = INV_N + 0.65
+def clear_strip(mos, x, spines):
+    """First even strip of a device at x that a gate jog can rise from without meeting a spine."""
+    for index in range(0, mos.ng + 1, 2):
+        centre = x + 0.15 + index * mos.pitch
+        if all(abs(centre - spine) >= JOG_CLEARANCE - 1e-6 for spine in spines):
+            return index
+    return None
 
-# fine bank rows, below the channel
-FN_Y = SLOT1
-FP_Y = FN_Y + FINE["nmos"] + 0.635  # its gates meet the NMOS gates' bar, nwell between
-FINE_WELL = FN_Y + FINE["nmos"] + 0.315
-FINE_VDD = (FP_Y + FINE["pmos"] + 0.365, FP_Y + FINE["pmos"] + 0.965)
-FINE_WELL_TOP = FINE_VDD[1] + 0.15
-A2_Y = FINE_WELL_TOP + 0.35
-A3_Y = A2_Y + FINE["varactor"][0] + 0.9
 
-# tracking bank rows, above the channel
-TP_Y = VDD_RAIL[0] - 0.25 - TRACK["pmos"]
-TN_Y = TP_Y - 0.635 - TRACK["nmos"]
-TRACK_WELL = TN_Y + TRACK["nmos"] + 0.315
-TRACK_VSS = (TN_Y - 0.9, TN_Y - 0.3)
-FB_Y = SHIELD_Y[1] + 0.585
+class BandSide:
+    """The band paths of one kind in a column, with their rows, straps, places, gate contacts and lines.
 
-# dco_clk buffer, right of the tracking bank
-BUFFER_VSS = (SHIELD_Y[1] + 0.5, SHIELD_Y[1] + 1.1)
-BUFFER_N_TOP = BUFFER_VSS[1] + 0.4 + max(widths["nmos"] for widths in BUFFER.values())
+    Every stage's device of a band sits at the same place, so the columns match. A band's gate
+    is contacted over one even strip, whose Metal1 ends at the diffusion, and a Metal3 jog lifts
+    it to the band's Metal4 line.
+    """
+
+    def __init__(self, kind, rows, devices, first_strap, spines, line_floor):
+        if sorted(band for bands in rows for band in bands) != list(range(BANDS)):
+            fail(f"the {kind} band rows {rows} do not hold every band once")
+        self.kind, self.rows = kind, rows
+        self.straps, self.row_ys, self.places = [first_strap], [], {}
+        self.contacts = [{} for _ in devices]
+        self.span = 0.0
+        for bands in rows:
+            y = snap(self.straps[-1] + ROW_LIFT)
+            x = 0.0
+            for band in bands:
+                while True:
+                    picks = [clear_strip(stage[band], x, spines) for stage in devices]
+                    if None not in picks:
+                        break
+                    x = snap(x + 0.005)
+                self.places[band] = x
+                for contacts, index in zip(self.contacts, picks):
+                    contacts[band] = index
+                x = snap(x + max(stage[band].width for stage in devices))
+                self.span = max(self.span, x)
+                x = snap(x + BAND_GAP)
+            height = max(stage[band].finger for stage in devices for band in bands)
+            self.row_ys.append(y)
+            self.straps.append(snap(y + height + BAR_CLEARANCE))
+        self.bars = [{band: snap(self.row_ys[row] + stage[band].finger + 0.3)
+                      for row, bands in enumerate(rows) for band in bands} for stage in devices]
+        highest = {band: max(bars[band] for bars in self.bars) for band in range(BANDS)}
+        self.lines = self.spread(highest, line_floor, self.straps[-1] - 0.3)
+        for stage, contacts in enumerate(self.contacts):
+            self.check_jogs(devices[stage], contacts, self.bars[stage])
+
+    def spread(self, bars, low, high):
+        """One line a band, as near its bar as LINE_PITCH allows, between low and high."""
+        order = sorted(bars, key=bars.get)
+        lines, previous = {}, None
+        for band in order:
+            lines[band] = previous = bars[band] if previous is None else max(bars[band], previous + LINE_PITCH)
+        ceiling = high
+        for band in reversed(order):
+            lines[band] = ceiling = snap(min(lines[band], ceiling))
+            ceiling -= LINE_PITCH
+        if lines[order[0]] < low:
+            fail(f"the {self.kind} band gate lines need {len(order) * LINE_PITCH:.2f} um and have {high - low:.2f}")
+        return lines
+
+    def contact_x(self, mos, band, contact):
+        return self.places[band] + 0.15 + contact * mos.pitch
+
+    def check_jogs(self, devices, contacts, bars):
+        jogs = [(band, self.contact_x(devices[band], band, contacts[band]),
+                 wire_extent(bars[band], self.lines[band], JOG_WIDTH)) for band in range(BANDS)]
+        for index, (band, x, (low, high)) in enumerate(jogs):
+            for other, other_x, (other_low, other_high) in jogs[index + 1:]:
+                if abs(x - other_x) < JOG_WIDTH + 0.21 and low < other_high + 0.21 and other_low < high + 0.21:
+                    fail(f"the {self.kind} gate jogs of bands {band} and {other} meet")
+
+    def row_of(self, band):
+        return next(row for row, bands in enumerate(self.rows) if band in bands)
+
+    def to_n(self, strap):
+        """Straps alternate between the stage's n and a nodes, n next to the driver."""
+        if self.kind == "nmos":
+            return strap % 2 == 0
+        return (len(self.rows) - strap) % 2 == 0
+
+
+class Plan:
+    """Every height of the core and the places inside a column, from the device sizes."""
+
+    def __init__(self, sizes):
+        ring = sizes.ring
+        n_drivers = [stage["nmos"][0] for stage in ring]
+        series = ring[0]["nmos"][1]
+        p_drivers = [device for stage in ring for device in stage["pmos"]]
+        nand_p = ring[0]["pmos"]
+        self.spines = {"gate": strip_x(3), "n": strip_x(9), "out": strip_x(15), "fb": strip_x(23)}
+        self.s1_jumpers = (strip_x(12), strip_x(min(27, series.ng - 3)))
+        self.nand_p_offset = snap((nand_p[0].ng + 2) * nand_p[0].pitch)
+
+        # ring heights, bottom to top
+        self.slot2 = snap(SLOT1 + max(device.finger for device in n_drivers) + 0.95)
+        self.n_drain_y = snap(SLOT1 + min(device.finger for device in n_drivers) / 2)
+        self.n_gate_y = snap(SLOT1 + min(device.finger for device in n_drivers) + 0.335)
+        middle = snap(self.slot2 + series.finger / 2)
+        self.s1_high, self.n1_y = middle - 0.375, middle + 0.375
+        n_strap0 = snap(self.slot2 + series.finger + 0.9)
+        spines = list(self.spines.values())
+        self.n = BandSide("nmos", N_ROWS, [stage["nmos"] for stage in sizes.bands], n_strap0, spines,
+                          n_strap0 + ROW_LIFT + 0.25)
+        self.n_top = snap(self.n.straps[-1] + 0.5)
+        top = self.n_top
+        self.nwell_bottom = top + 0.35
+        self.bus_y = {"a2": top + 0.85, "a3": top + 1.95, "fb": top + 3.05}
+        self.shield_y = (top - 0.2, top + 4.1)
+        self.p = BandSide("pmos", P_ROWS, [stage["pmos"] for stage in sizes.bands], snap(top + 3.95), spines,
+                          top + 4.55)
+        self.p_row0 = self.p.row_ys[0]
+        self.p_driver = snap(self.p.straps[-1] + 0.95)
+        self.p_drain_y = snap(self.p_driver + min(device.finger for device in p_drivers) / 2)
+        self.p_gate_y = snap(self.p_driver - 0.335)
+        vdd = snap(self.p_driver + max(device.finger for device in p_drivers) + 0.25)
+        self.vdd_rail = (vdd, vdd + RAIL)
+        self.ntap = (vdd + 0.2, vdd + RAIL - 0.2)
+        self.psd_top = vdd + 0.07
+        self.nwell_top = vdd + RAIL + 0.25
+
+        drivers = [device.width for stage in ring for device in stage["nmos"] + stage["pmos"][:1]]
+        self.span = snap(max(drivers + [self.nand_p_offset + nand_p[1].width, self.n.span, self.p.span,
+                                        self.spines["fb"] + 0.15]))
+        self.column_pitch = snap(self.span + 2 * COLUMN_MARGIN)
+
+        # band inverters, in a row across the channel's height in the left strip
+        self.inv_n = top - 0.4
+        self.inv_gate = snap(self.inv_n + max(pair["nmos"].finger for pair in sizes.inverters) + 0.5)
+        self.inv_p = snap(self.inv_gate + 0.55)
+        self.inv_vdd = snap(self.inv_p + max(pair["pmos"].finger for pair in sizes.inverters) + 0.25)
+
+        # fine bank below the channel
+        fine_n = max(bit["nmos"].finger for bit in sizes.fine)
+        fine_p = max(bit["pmos"].finger for bit in sizes.fine)
+        self.fine_p_y = snap(SLOT1 + fine_n + 0.635)  # its gates meet the NMOS gates' bar, nwell between
+        self.fine_well = snap(SLOT1 + fine_n + 0.315)
+        fine_vdd = snap(self.fine_p_y + fine_p + 0.365)
+        self.fine_vdd = (fine_vdd, fine_vdd + 0.6)
+        self.fine_well_top = fine_vdd + 0.75
+        self.a2_y = snap(self.fine_well_top + 0.35)
+        self.a3_y = snap(self.a2_y + max(bit["a2"].finger for bit in sizes.fine) + 0.9)
+        if self.a3_y + max(bit["a3"].finger for bit in sizes.fine) + 0.6 > self.shield_y[0]:
+            fail("the fine bank's varactors reach into the channel")
+
+        # tracking bank above the channel
+        self.track_p_y = snap(vdd - 0.25 - max(bit["pmos"].finger for bit in sizes.track))
+        self.track_n_top = snap(self.track_p_y - 0.635)
+        self.track_well = snap(self.track_n_top + 0.315)
+        track_vss = snap(self.track_n_top - max(bit["nmos"].finger for bit in sizes.track) - 0.9)
+        self.track_vss = (track_vss, track_vss + 0.6)
+        self.fb_y = snap(self.shield_y[1] + 0.585)
+        if self.fb_y + max(bit["fb"].finger for bit in sizes.track) + 0.6 > track_vss:
+            fail("the tracking bank's varactors reach its vss line")
+
+        # dco_clk buffer, right of the tracking bank
+        self.buffer_vss = (self.shield_y[1] + 0.5, self.shield_y[1] + 1.1)
+        self.buffer_n_top = snap(self.buffer_vss[1] + 0.4 + max(pair["nmos"].finger for pair in sizes.buffer.values()))
 
 
 class Canvas:
@@ -302,10 +470,21 @@ class Canvas:
             self.centred(f"Via{level}", x, y, 0.19, 0.19)
 
     def spine(self, x, y0, y1, layer="Metal3", width=SPINE_WIDTH):
-        """A vertical wire from y0 to y1 with room for a cut at each end, never under the minimum area."""
-        low, high = min(y0, y1) - 0.15, max(y0, y1) + 0.15
-        short = max(0.0, 0.5 - (high - low)) / 2
-        self.box(layer, x - width / 2, low - short, x + width / 2, high + short)
+        low, high = wire_extent(y0, y1, width)
+        self.box(layer, x - width / 2, low, x + width / 2, high)
+
+    def strap_cuts(self, y, xs):
+        """A Via1 on every strip at a strap. Strips of two rows that meet closer than two cuts
+        allow share one cut under a Metal1 bar."""
+        groups = []
+        for x in sorted(xs):
+            if groups and x - groups[-1][-1] < 0.41:
+                groups[-1].append(x)
+            else:
+                groups.append([x])
+        for group in groups:
+            self.centred("Via1", group[0], y, 0.19, 0.19)
+            self.box("Metal1", group[0] - 0.105, y - 0.145, group[-1] + 0.105, y + 0.145)
 
     def strap(self, y, xs):
         self.box("Metal2", min(xs) - 0.145, y - STRAP / 2, max(xs) + 0.145, y + STRAP / 2)
@@ -317,8 +496,8 @@ class Canvas:
 class Device:
     """A placed MOS PCell: its strips (source/drain Metal1) and gates, from the PCell's own shapes."""
 
-    def __init__(self, canvas, kind, finger, fingers, length, x, y):
-        cell = canvas.pcell(kind, w=f"{finger * fingers:.3f}u", l=f"{length:.2f}u", ng=fingers)
+    def __init__(self, canvas, mos, x, y):
+        cell = canvas.pcell(mos.kind, w=f"{mos.w:.3f}u", l=f"{mos.l:.3f}u", ng=mos.ng)
         canvas.place(cell, x, y)
         strips, gates = set(), set()
         for shape in cell.begin_shapes_rec(canvas.index["Metal1"]):
@@ -330,11 +509,13 @@ class Device:
         scale = canvas.layout.dbu
         self.strips = [(x + (l + r) / 2 * scale, y + b * scale, y + t * scale) for l, b, r, t in sorted(strips)]
         self.gates = [(x + l * scale, x + r * scale, y + b * scale, y + t * scale) for l, b, r, t in sorted(gates)]
-        if len(self.strips) != fingers + 1 or len(self.gates) != fingers:
-            raise RuntimeError(f"{kind} with {fingers} fingers drew {len(self.strips)} strips, {len(self.gates)} gates")
+        if len(self.strips) != mos.ng + 1 or len(self.gates) != mos.ng:
+            raise RuntimeError(f"{mos.name} with {mos.ng} fingers drew {len(self.strips)} strips, {len(self.gates)} gates")
         self.canvas = canvas
         self.top = max(top for _, _, top in self.strips)
         self.right = self.strips[-1][0] + 0.15
+        if abs(self.right - x - mos.width) > 0.0005:
+            raise RuntimeError(f"{mos.name} drew {self.right - x:.3f} um of diffusion, the plan {mos.width:.3f}")
 
     def gate_bar(self, above, reach=()):
         """Poly bar joining the gates on one side, contacted at every gate under a Metal1 strap.
@@ -372,392 +553,341 @@ class Device:
         return xs
 
 
-# band path rows
+# ring columns
 
-def band_row(canvas, kind, row, x, y, down_y, up_y, stacks, line_ys):
-    """One row of band path units: even strips to the strap at down_y, odd strips to up_y.
+def draw_band_path(canvas, mos, x, y, contact, line_y, down_y, up_y):
+    """One band path device: even strips run to the strap at down_y, odd strips to up_y.
 
-    The row's first band takes its gates from a bar over its fingers that ends in a contact left
-    of the row, the second band from a bar ending right of the row. Each bar's Metal1 runs to
-    its margin's stack, which lifts it to that side's gate line. Returns the strip x positions
-    on each strap.
+    A poly bar over the gates' upper ends is contacted once, above the even strip numbered
+    contact, and a Metal3 jog lifts it to the band's gate line at line_y. Returns the strip x
+    positions on each strap.
     """
-    fingers = sum(count for _, count in row)
-    device = Device(canvas, kind, BAND_UNIT[kind], fingers, 0.13, x, y)
-    bar_bottom = device.top + 0.15
-    bar_y = bar_bottom + 0.15
-    split = row[0][1]
-    for side, gates in (("left", device.gates[:split]), ("right", device.gates[split:])):
-        if not gates:
-            continue
-        if side == "left":
-            contact_x = x - 0.35
-            canvas.box("GatPoly", contact_x - 0.15, bar_bottom, gates[-1][1], bar_bottom + 0.30)
-            canvas.box("Metal1", stacks[side] - 0.145, bar_y - 0.105, contact_x + 0.13, bar_y + 0.105)
-        else:
-            contact_x = device.right + 0.35
-            canvas.box("GatPoly", gates[0][0], bar_bottom, contact_x + 0.15, bar_bottom + 0.30)
-            canvas.box("Metal1", contact_x - 0.13, bar_y - 0.105, stacks[side] + 0.145, bar_y + 0.105)
-        canvas.centred("Cont", contact_x, bar_y, 0.16, 0.16)
-        stack_x = stacks[side]
-        canvas.centred("Via1", stack_x, bar_y, 0.19, 0.19)
-        canvas.pad("Metal2", stack_x, bar_y)
-        canvas.via2(stack_x, bar_y)
-        canvas.spine(stack_x, bar_y, line_ys[side])
-        canvas.via3(stack_x, line_ys[side])
+    device = Device(canvas, mos, x, y)
     down, up = [], []
-    for index, (strip_centre, _, _) in enumerate(device.strips):
-        target = down_y if index % 2 == 0 else up_y
-        device.extend(index, target)
-        canvas.via1(strip_centre, target)
-        (down if index % 2 == 0 else up).append(strip_centre)
+    for index, (centre, _, _) in enumerate(device.strips):
+        device.extend(index, down_y if index % 2 == 0 else up_y)
+        (down if index % 2 == 0 else up).append(centre)
+
+    # The contact's Metal1 reaches its minimum area by growing sideways, so it stays clear of the strip below.
+    contact_x = device.strips[contact][0]
+    bar_y = snap(device.top + 0.3)
+    canvas.box("GatPoly", min(device.gates[0][0] - 0.085, contact_x - 0.15), device.top + 0.15,
+               max(device.gates[-1][1] + 0.085, contact_x + 0.15), device.top + 0.45)
+    canvas.centred("Cont", contact_x, bar_y, 0.16, 0.16)
+    canvas.centred("Metal1", contact_x, bar_y, 0.43, 0.21)
+    canvas.centred("Via1", contact_x, bar_y, 0.19, 0.19)
+    canvas.pad("Metal2", contact_x, bar_y)
+    canvas.via2(contact_x, bar_y)
+    canvas.spine(contact_x, bar_y, line_y, width=JOG_WIDTH)
+    canvas.via3(contact_x, line_y)
     return down, up
 
 
-def n_row_y(row):
-    return N_ROW0 + N_ROW_PITCH * row
+def draw_column(canvas, plan, sizes, stage):
+    """One ring stage with its drivers, band paths and spines.
 
-
-def p_row_y(row):
-    return P_ROW0 + P_ROW_PITCH * row
-
-
-def n_strap_y(index):
-    """Strap under N row index (index 0 is the one above the driver)."""
-    return N_STRAP0 if index == 0 else n_row_y(index - 1) + 0.70
-
-
-def p_strap_y(index):
-    return p_row_y(index - 1) + 1.0
-
-
-def band_lines():
-    """Every band row's gate lines: (kind, band, y, side), bottom row first."""
-    lines = []
-    for index, row in enumerate(N_ROWS):
-        for (band, _), side in zip(row, ("left", "right")):
-            lines.append(("nmos", band, snap(n_row_y(index) + N_LINE[side]), side))
-    for index, row in enumerate(P_ROWS):
-        for (band, _), side in zip(row, ("left", "right")):
-            lines.append(("pmos", band, snap(p_row_y(index) + P_LINE[side]), side))
-    return lines
-
-
-def stack_xs(xd):
-    return {"left": xd - STACK_OFFSET, "right": xd + SPAN + STACK_OFFSET}
-
-
-def draw_column(canvas, stage, x0):
-    """One ring stage: driver, band paths and spines. Returns where en_d lands."""
-    xd = x0 + COLUMN_MARGIN
-    stacks = stack_xs(xd)
-    node_in = {0: "fb", 1: "a2", 2: "a3"}[stage]
-    node_n = f"n{stage + 1}"
-    node_out = {0: "a2", 1: "a3", 2: "fb"}[stage]
+    Returns its bus taps, the x of each band gate jog and, in the NAND's column, where en_d lands.
+    """
+    xd = STRIP_WIDTH + COLUMN_MARGIN + stage * plan.column_pitch
+    spine = {name: xd + x for name, x in plan.spines.items()}
+    node_n, node_in, node_out = STAGES[stage]
+    ring = sizes.ring[stage]
     nand = stage == 0
 
     # NMOS driver
-    n_drain_y = SLOT1 + RING["M4"][1] / 2
+    n_drain_y = plan.n_drain_y
     if nand:
-        m4 = Device(canvas, "nmos", *RING["M4"][1:], xd, SLOT1)
-        m3 = Device(canvas, "nmos", *RING["M3"][1:], xd, SLOT2)
+        m4 = Device(canvas, ring["nmos"][0], xd, SLOT1)
+        m3 = Device(canvas, ring["nmos"][1], xd, plan.slot2)
         for index in range(0, len(m4.strips), 2):
             m4.extend(index, VSS_RAIL[1] - 0.1)
-        s1_low, s1_high, n1_y = n_drain_y, SLOT2 + 0.45, SLOT2 + 1.2
+        s1_low, s1_high, n1_y = n_drain_y, plan.s1_high, plan.n1_y
+        jumpers = [xd + x for x in plan.s1_jumpers]
         for index, (x, _, _) in enumerate(m4.strips):
             if index % 2:
                 canvas.via1(x, s1_low)
         for index, (x, _, _) in enumerate(m3.strips):
             canvas.via1(x, s1_high if index % 2 == 0 else n1_y)
-        canvas.strap(s1_low, [s[0] for s in m4.strips[1::2]] + [xd + x for x in S1_JUMPERS])
-        canvas.strap(s1_high, [s[0] for s in m3.strips[0::2]] + [xd + x for x in S1_JUMPERS])
-        canvas.strap(n1_y, [s[0] for s in m3.strips[1::2]] + [xd + SPINE_N])
-        for x in S1_JUMPERS:
-            canvas.via2(xd + x, s1_low)
-            canvas.via2(xd + x, s1_high)
-            canvas.spine(xd + x, s1_low, s1_high)
-        canvas.label("Metal3", "s1", xd + S1_JUMPERS[0], (s1_low + s1_high) / 2)
-        en_low = m4.gate_bar(above=True, reach=[xd + SPINE_GATE])
-        fb_low = m3.gate_bar(above=True, reach=[xd + SPINE_FB])
+        canvas.strap(s1_low, [s[0] for s in m4.strips[1::2]] + jumpers)
+        canvas.strap(s1_high, [s[0] for s in m3.strips[0::2]] + jumpers)
+        canvas.strap(n1_y, [s[0] for s in m3.strips[1::2]] + [spine["n"]])
+        for x in jumpers:
+            canvas.via2(x, s1_low)
+            canvas.via2(x, s1_high)
+            canvas.spine(x, s1_low, s1_high)
+        canvas.label("Metal3", "s1", jumpers[0], (s1_low + s1_high) / 2)
+        en_low = m4.gate_bar(above=True, reach=[spine["gate"]])
+        fb_low = m3.gate_bar(above=True, reach=[spine["fb"]])
         gate_taps = {"en_d": [en_low], "fb": [fb_low]}
         n_taps = [n1_y]
     else:
-        name = "M6" if stage == 1 else "M8"
-        driver = Device(canvas, "nmos", *RING[name][1:], xd, SLOT1)
+        driver = Device(canvas, ring["nmos"][0], xd, SLOT1)
         for index, (x, _, _) in enumerate(driver.strips):
             if index % 2 == 0:
                 driver.extend(index, VSS_RAIL[1] - 0.1)
             else:
                 canvas.via1(x, n_drain_y)
-        canvas.strap(n_drain_y, [s[0] for s in driver.strips[1::2]] + [xd + SPINE_N])
-        gate_taps = {node_in: [driver.gate_bar(above=True, reach=[xd + SPINE_GATE])]}
+        canvas.strap(n_drain_y, [s[0] for s in driver.strips[1::2]] + [spine["n"]])
+        gate_taps = {node_in: [driver.gate_bar(above=True, reach=[spine["gate"]])]}
         n_taps = [n_drain_y]
 
     # PMOS driver
-    p_drain_y = P_DRIVER + RING["M2"][1] / 2
+    p_drain_y = plan.p_drain_y
     if nand:
-        m1 = Device(canvas, "pmos", *RING["M1"][1:], xd, P_DRIVER)
-        m2 = Device(canvas, "pmos", *RING["M2"][1:], xd + NAND_P_OFFSET, P_DRIVER)
+        m1 = Device(canvas, ring["pmos"][0], xd, plan.p_driver)
+        m2 = Device(canvas, ring["pmos"][1], xd + plan.nand_p_offset, plan.p_driver)
         p_devices = [m1, m2]
-        gate_taps["en_d"].append(m1.gate_bar(above=False, reach=[xd + SPINE_GATE]))
-        gate_taps["fb"].append(m2.gate_bar(above=False, reach=[xd + SPINE_FB]))
+        gate_taps["en_d"].append(m1.gate_bar(above=False, reach=[spine["gate"]]))
+        gate_taps["fb"].append(m2.gate_bar(above=False, reach=[spine["fb"]]))
     else:
-        name = "M5" if stage == 1 else "M7"
-        driver = Device(canvas, "pmos", *RING[name][1:], xd, P_DRIVER)
+        driver = Device(canvas, ring["pmos"][0], xd, plan.p_driver)
         p_devices = [driver]
-        gate_taps[node_in].append(driver.gate_bar(above=False, reach=[xd + SPINE_GATE]))
+        gate_taps[node_in].append(driver.gate_bar(above=False, reach=[spine["gate"]]))
     drains = []
     for device in p_devices:
         for index, (x, _, _) in enumerate(device.strips):
             if index % 2 == 0:
-                device.extend(index, VDD_RAIL[0] + 0.1)
+                device.extend(index, plan.vdd_rail[0] + 0.1)
             else:
                 canvas.via1(x, p_drain_y)
                 drains.append(x)
-    canvas.strap(p_drain_y, drains + [xd + SPINE_N])
+    canvas.strap(p_drain_y, drains + [spine["n"]])
     n_taps.append(p_drain_y)
 
-    # band paths
-    n_straps, p_straps = {}, {}
-    for kind, rows, row_y, strap_y, offsets, straps in (("nmos", N_ROWS, n_row_y, n_strap_y, N_LINE, n_straps),
-                                                        ("pmos", P_ROWS, p_row_y, p_strap_y, P_LINE, p_straps)):
-        for index, row in enumerate(rows):
-            lines = {side: snap(row_y(index) + offsets[side]) for side in offsets}
-            down, up = band_row(canvas, kind, row, xd, row_y(index), strap_y(index), strap_y(index + 1), stacks, lines)
-            straps.setdefault(index, []).extend(down)
-            straps.setdefault(index + 1, []).extend(up)
-
-    # straps alternate between the stage's n and a nodes, n next to each driver
-    out_taps = []
-    for index, xs in n_straps.items():
-        y = n_strap_y(index)
-        spine = SPINE_N if index % 2 == 0 else SPINE_OUT
-        canvas.strap(y, xs + [xd + spine])
-        canvas.via2(xd + spine, y)
-        (n_taps if index % 2 == 0 else out_taps).append(y)
-    for index, xs in p_straps.items():
-        y = p_strap_y(index)
-        to_n = (len(P_ROWS) - index) % 2 == 0
-        spine = SPINE_N if to_n else SPINE_OUT
-        canvas.strap(y, xs + [xd + spine])
-        canvas.via2(xd + spine, y)
-        (n_taps if to_n else out_taps).append(y)
+    # band paths, their straps and gate jogs
+    out_taps, jogs = [], {}
+    for side in (plan.n, plan.p):
+        straps = {}
+        devices = sizes.bands[stage][side.kind]
+        for band in range(BANDS):
+            row = side.row_of(band)
+            contact = side.contacts[stage][band]
+            down, up = draw_band_path(canvas, devices[band], xd + side.places[band], side.row_ys[row], contact,
+                                      side.lines[band], side.straps[row], side.straps[row + 1])
+            straps.setdefault(row, []).extend(down)
+            straps.setdefault(row + 1, []).extend(up)
+            jogs[side.kind, band] = xd + side.contact_x(devices[band], band, contact)
+        for index, xs in straps.items():
+            y = side.straps[index]
+            x = spine["n"] if side.to_n(index) else spine["out"]
+            canvas.strap_cuts(y, xs)
+            canvas.strap(y, xs + [x])
+            canvas.via2(x, y)
+            (n_taps if side.to_n(index) else out_taps).append(y)
 
     # spines, of the same heights in every column
-    gate_span = (SLOT1 + RING["M4"][1] + 0.335, P_DRIVER - 0.335)
-    canvas.spine(xd + SPINE_N, n_drain_y, p_drain_y)
-    canvas.spine(xd + SPINE_GATE, *gate_span)
+    gate_span = (plan.n_gate_y, plan.p_gate_y)
+    canvas.spine(spine["n"], n_drain_y, p_drain_y)
+    canvas.spine(spine["gate"], *gate_span)
     if nand:
-        canvas.spine(xd + SPINE_FB, *gate_span)
+        canvas.spine(spine["fb"], *gate_span)
     for net, ys in gate_taps.items():
-        x = xd + (SPINE_FB if (nand and net == "fb") else SPINE_GATE)
+        x = spine["fb"] if (nand and net == "fb") else spine["gate"]
         for y in ys:
             canvas.via1(x, y, m1_vertical=False)
             canvas.pad("Metal2", x, y)
             canvas.via2(x, y)
-    canvas.spine(xd + SPINE_OUT, min(out_taps + [BUS_Y[node_out]]), max(out_taps + [BUS_Y[node_out]]))
+    bus_out = plan.bus_y[node_out]
+    canvas.spine(spine["out"], min(out_taps + [bus_out]), max(out_taps + [bus_out]))
     for y in n_taps:
-        canvas.via2(xd + SPINE_N, y)
-    canvas.label("Metal3", node_n, xd + SPINE_N, (N_TOP + P_ROW0) / 2)
+        canvas.via2(spine["n"], y)
+    canvas.label("Metal3", node_n, spine["n"], (plan.n_top + plan.p_row0) / 2)
 
-    in_x = xd + (SPINE_FB if nand else SPINE_GATE)
-    canvas.via3(in_x, BUS_Y[node_in])
-    canvas.via3(xd + SPINE_OUT, BUS_Y[node_out])
-    return {"en_d": xd + SPINE_GATE, "en_d_y": gate_taps.get("en_d", [None])[0]}
+    in_x = spine["fb"] if nand else spine["gate"]
+    canvas.via3(in_x, plan.bus_y[node_in])
+    canvas.via3(spine["out"], bus_out)
+    taps = {node_in: in_x, node_out: spine["out"]}
+    en_d = (spine["gate"], gate_taps["en_d"][0]) if nand else None
+    return taps, jogs, en_d
 
 
 # left strip
 
-def draw_band_inverters(canvas, lines, line_end):
+def draw_band_inverters(canvas, plan, sizes, line_end):
     """The eight band inverters side by side, band_sel in from below, band_n out above.
 
-    Each band's N row lines end at its inverter's input spine and its P row lines at its output
-    spine; one N line of each band runs on to the left edge for the port.
+    Each band's N line runs from the left edge, where it is the port, past its inverter's input
+    spine; its P line starts at the inverter's output spine.
     """
-    for band in range(8):
+    for band, pair in enumerate(sizes.inverters):
         x = INVERTER_X0 + INVERTER_PITCH * band
-        n = Device(canvas, "nmos", BAND_INVERTER["nmos"], 1, 0.13, x, INV_N)
-        p = Device(canvas, "pmos", BAND_INVERTER["pmos"], 1, 0.13, x + 0.03, INV_P)
+        n = Device(canvas, pair["nmos"], x, plan.inv_n)
+        p = Device(canvas, pair["pmos"], snap(x + (pair["nmos"].pitch - pair["pmos"].pitch) / 2), plan.inv_p)
         gate_x = (n.gates[0][0] + n.gates[0][1]) / 2
         if abs(gate_x - (p.gates[0][0] + p.gates[0][1]) / 2) > 1e-6:
             raise RuntimeError("band inverter gates out of line")
         canvas.box("GatPoly", n.gates[0][0], n.gates[0][3], n.gates[0][1], p.gates[0][2])
-        canvas.box("GatPoly", x + 0.03, INV_GATE - 0.15, n.gates[0][1], INV_GATE + 0.15)
-        canvas.centred("Cont", x + 0.18, INV_GATE, 0.16, 0.16)
-        canvas.centred("Metal1", x + 0.18, INV_GATE, 0.3, 0.3)
-        n.extend(0, INV_N - 0.4)
-        p.extend(0, INV_P + 0.7)
-        drain = (x + 0.60, x + 0.81)
+        canvas.box("GatPoly", x + 0.03, plan.inv_gate - 0.15, n.gates[0][1], plan.inv_gate + 0.15)
+        canvas.centred("Cont", x + 0.18, plan.inv_gate, 0.16, 0.16)
+        canvas.centred("Metal1", x + 0.18, plan.inv_gate, 0.3, 0.3)
+        n.extend(0, plan.inv_n - 0.4)
+        p.extend(0, plan.inv_vdd + 0.15)
+        drain_xs = (n.strips[1][0], p.strips[1][0])
+        drain = (min(drain_xs) - 0.09, max(drain_xs) + 0.09)
         canvas.box("Metal1", drain[0], n.strips[1][1], drain[1], p.strips[1][2])
-        canvas.label("Metal1", f"band_n{band}", sum(drain) / 2, (INV_N + INV_P) / 2 + 0.15)
+        canvas.label("Metal1", f"band_n{band}", sum(drain) / 2, (plan.inv_n + plan.inv_p) / 2 + 0.15)
 
-        # input down to the band's N lines, output up to its P lines
-        in_x, out_x, out_y = x + 0.18, sum(drain) / 2, INV_P + 0.1
-        canvas.stack(in_x, INV_GATE, 3)
+        # input down to the band's N line, output up to its P line
+        in_x, out_x, out_y = x + 0.18, sum(drain) / 2, plan.inv_p + 0.1
+        n_y, p_y = plan.n.lines[band], plan.p.lines[band]
+        canvas.stack(in_x, plan.inv_gate, 3)
         canvas.stack(out_x, out_y, 3, m1_vertical=True)
-        n_ys = [y for kind, b, y, _ in lines if kind == "nmos" and b == band]
-        p_ys = [y for kind, b, y, _ in lines if kind == "pmos" and b == band]
-        canvas.spine(in_x, min(n_ys), INV_GATE)
-        canvas.spine(out_x, out_y, max(p_ys))
-        for y in n_ys:
-            canvas.via3(in_x, y)
-            canvas.line("Metal4", 0.0 if y == n_ys[0] else in_x - 0.15, line_end[y], y, LINE_WIDTH)
-        for y in p_ys:
-            canvas.via3(out_x, y)
-            canvas.line("Metal4", out_x - 0.15, line_end[y], y, LINE_WIDTH)
-        canvas.label("Metal4", f"band_sel{band}", 0.2, n_ys[0])
+        canvas.spine(in_x, n_y, plan.inv_gate)
+        canvas.spine(out_x, out_y, p_y)
+        canvas.via3(in_x, n_y)
+        canvas.line("Metal4", 0.0, line_end["nmos", band], n_y, LINE_WIDTH)
+        canvas.via3(out_x, p_y)
+        canvas.line("Metal4", out_x - 0.15, line_end["pmos", band], p_y, LINE_WIDTH)
+        canvas.label("Metal4", f"band_sel{band}", 0.2, n_y)
 
     # local supply lines, tied to the rails by Metal3 straps at the left edge
-    right = INVERTER_X0 + INVERTER_PITCH * 8
-    canvas.box("Metal1", 0.3, INV_N - 0.55, right, INV_N - 0.25)
-    canvas.box("Metal1", 0.3, INV_P + 0.55, right, INV_P + 0.85)
-    canvas.box("Metal3", 0.35, VSS_RAIL[0], 0.65, INV_N - 0.25)
-    canvas.box("Metal3", 0.35, INV_P + 0.55, 0.65, VDD_RAIL[1])
-    canvas.stack(0.5, INV_N - 0.4, 3)
-    canvas.stack(0.5, INV_P + 0.7, 3)
+    right = INVERTER_X0 + INVERTER_PITCH * BANDS
+    vss_y, vdd_y = plan.inv_n - 0.4, plan.inv_vdd + 0.15
+    canvas.box("Metal1", 0.3, vss_y - 0.15, right, vss_y + 0.15)
+    canvas.box("Metal1", 0.3, vdd_y - 0.15, right, vdd_y + 0.15)
+    canvas.box("Metal3", 0.35, VSS_RAIL[0], 0.65, vss_y + 0.15)
+    canvas.box("Metal3", 0.35, vdd_y - 0.15, 0.65, plan.vdd_rail[1])
+    canvas.stack(0.5, vss_y, 3)
+    canvas.stack(0.5, vdd_y, 3)
 
 
-def draw_r1(canvas, en_d_x, en_d_y):
+def draw_r1(canvas, r1, en_d_x, en_d_y):
+    w, l = r1
     r1_x = 0.8
-    r1_y = en_d_y - 0.78
-    canvas.place(canvas.pcell("rppd", w=f"{R1['w']}u", l=f"{R1['l']}u"), r1_x, r1_y)
-    top_terminal = r1_y + 0.78
+    r1_y = en_d_y - l - 0.28
+    centre = snap(r1_x + w / 2)
+    canvas.place(canvas.pcell("rppd", w=f"{w:.3f}u", l=f"{l:.3f}u"), r1_x, r1_y)
+    top_terminal = r1_y + l + 0.28
     bottom_terminal = r1_y - 0.28
-    canvas.via1(r1_x + 0.5, top_terminal, m1_vertical=False)
-    canvas.box("Metal2", r1_x + 0.355, top_terminal - 0.13, en_d_x + 0.19, top_terminal + 0.13)
+    canvas.via1(centre, top_terminal, m1_vertical=False)
+    canvas.box("Metal2", centre - 0.145, top_terminal - 0.13, en_d_x + 0.19, top_terminal + 0.13)
     canvas.label("Metal2", "en_d", r1_x + 1.5, top_terminal)
-    canvas.via1(r1_x + 0.5, bottom_terminal, m1_vertical=False)
-    canvas.box("Metal2", 0.0, bottom_terminal - 0.13, r1_x + 0.645, bottom_terminal + 0.13)
+    canvas.via1(centre, bottom_terminal, m1_vertical=False)
+    canvas.box("Metal2", 0.0, bottom_terminal - 0.13, centre + 0.145, bottom_terminal + 0.13)
     canvas.label("Metal2", "en", 0.2, bottom_terminal)
 
 
 # banks
 
-def bit_ranges(x0, widths):
-    """Start of each bit's range, left to right, and the end of the last."""
+def bit_ranges(x0, bits):
+    """Start of each bit's range, as wide as its widest device, left to right, and the end of the last."""
     starts = []
-    for width in widths:
+    for bit in bits:
         starts.append(x0)
-        x0 = snap(x0 + width + BIT_GAP)
+        x0 = snap(x0 + max(device.width for device in bit.values()) + BIT_GAP)
     return starts, x0
 
 
-def stub_xs(base, units, pitch):
-    """Where a bit's varactor bar is tied to its bus: one stub for every 32 units, at least one."""
-    count = max(1, units // 32)
-    step = snap(units / count * pitch)
+def stub_xs(base, varactor):
+    """Where a bit's varactor bar is tied to its bus, one stub for every 32 fingers and at least one."""
+    count = max(1, varactor.ng // 32)
+    step = snap(varactor.ng / count * varactor.pitch)
     return [snap(base + step * index) for index in range(count)]
 
 
-def draw_fine_bank(canvas, x0):
+def draw_bank_switch(canvas, bit, x, n_top, p_y, vss_y, vdd_y, x_s, x_in):
+    """A bank bit's inverter, NMOS under PMOS with its gates meeting the NMOS gates' bar.
+
+    Even strips go to the supplies, odd strips to a strap each onto the switched node. Returns the
+    NMOS gate bar's y and both straps' y.
+    """
+    nmos = Device(canvas, bit["nmos"], x, n_top - bit["nmos"].finger)
+    pmos = Device(canvas, bit["pmos"], x, p_y)
+    n_mid = snap(n_top - bit["nmos"].finger / 2)
+    p_mid = snap(p_y + bit["pmos"].finger / 2)
+    for index in range(0, len(nmos.strips), 2):
+        nmos.extend(index, vss_y)
+    for index in range(0, len(pmos.strips), 2):
+        pmos.extend(index, vdd_y)
+    nmos.strap_strips(n_mid, range(1, len(nmos.strips), 2), [x_s])
+    pmos.strap_strips(p_mid, range(1, len(pmos.strips), 2), [x_s])
+    return nmos.gate_bar(above=True, reach=[x_in]), n_mid, p_mid
+
+
+def draw_fine_bank(canvas, plan, sizes, x0):
     """Fine bank, below the channel: inverters on the vss rail and their own vdd line, then the
-    varactors on a2 and a3 next to the channel. Returns the bank's right end."""
-    varactor, length = FINE["varactor"]
-    pitch = snap(length + 0.38)
-    widths = [2 ** bit * pitch + 0.3 for bit in range(BITS)]
-    starts, end = bit_ranges(x0, widths)
-    fn_mid = snap(FN_Y + FINE["nmos"] / 2)
-    fp_mid = snap(FP_Y + FINE["pmos"] / 2)
-    a2_mid = snap(A2_Y + varactor / 2)
-    a3_mid = snap(A3_Y + varactor / 2)
-    for bit, x in enumerate(starts):
-        units = 2 ** bit
+    varactors on a2 and a3 next to the channel. Returns the bank's right end and its bus taps."""
+    starts, end = bit_ranges(x0, sizes.fine)
+    taps = {"a2": [], "a3": []}
+    for bit, (devices, x) in enumerate(zip(sizes.fine, starts)):
         net_s, net_in = f"fine_s{bit}", f"fine{bit}"
         x_s, x_in = x + 0.3, x + 0.9
-        fn = Device(canvas, "nmos", FINE["nmos"], units, 0.13, x, FN_Y)
-        fp = Device(canvas, "pmos", FINE["pmos"], units, 0.13, x, FP_Y)
-        a2 = Device(canvas, "nmos", varactor, units, length, x, A2_Y)
-        a3 = Device(canvas, "nmos", varactor, units, length, x, A3_Y)
-        a2_stubs = stub_xs(x_in, units, pitch)
-        a3_stubs = stub_xs(x_s, units, pitch)
-
-        # inverter: sources to the supplies, drains strapped, gates on one bar between the rows
-        strap_inverter(fn, fp, units, VSS_RAIL[1] - 0.1, FINE_VDD[0] + 0.1, fn_mid, fp_mid, x_s)
-        bar = fn.gate_bar(above=True, reach=[x_in])
+        bar, n_mid, p_mid = draw_bank_switch(canvas, devices, x, plan.fine_p_y - 0.635, plan.fine_p_y,
+                                             VSS_RAIL[1] - 0.1, plan.fine_vdd[0] + 0.1, x_s, x_in)
         canvas.stack(x_in, bar, 4)
         canvas.box("Metal4", x_in - 0.15, 0.0, x_in + 0.15, bar + 0.19)
         canvas.label("Metal4", net_in, x_in, 0.2)
 
         # varactors: every strip on the switched node, the bars on the buses
-        a2.strap_strips(a2_mid, range(units + 1), [x_s])
-        a3.strap_strips(a3_mid, range(units + 1), [x_s])
-        bars = {"a2": a2.gate_bar(above=True, reach=a2_stubs),
-                "a3": a3.gate_bar(above=True, reach=a3_stubs)}
-        for net, xs in (("a2", a2_stubs), ("a3", a3_stubs)):
-            for stub in xs:
-                canvas.stack(stub, bars[net], 3)
-                canvas.spine(stub, bars[net], BUS_Y[net])
-                canvas.via3(stub, BUS_Y[net])
-        canvas.spine(x_s, fn_mid, a3_mid)
-        for y in (fn_mid, fp_mid, a2_mid, a3_mid):
+        mids = [n_mid, p_mid]
+        for net, y, base in (("a2", plan.a2_y, x_in), ("a3", plan.a3_y, x_s)):
+            varactor = Device(canvas, devices[net], x, y)
+            mid = snap(y + devices[net].finger / 2)
+            mids.append(mid)
+            varactor.strap_strips(mid, range(devices[net].ng + 1), [x_s])
+            stubs = stub_xs(base, devices[net])
+            bar_y = varactor.gate_bar(above=True, reach=stubs)
+            for stub in stubs:
+                canvas.stack(stub, bar_y, 3)
+                canvas.spine(stub, bar_y, plan.bus_y[net])
+                canvas.via3(stub, plan.bus_y[net])
+            taps[net] += stubs
+        canvas.spine(x_s, min(mids), max(mids))
+        for y in mids:
             canvas.via2(x_s, y)
-        canvas.label("Metal3", net_s, x_s, (fp_mid + a2_mid) / 2)
-    return end - BIT_GAP, starts
+        canvas.label("Metal3", net_s, x_s, (mids[1] + mids[2]) / 2)
+    return end - BIT_GAP, taps
 
 
-def strap_inverter(nmos, pmos, units, vss_y, vdd_y, n_mid, p_mid, x_s):
-    """A bank bit's inverter: even strips to the supplies, odd strips strapped to the switched node."""
-    for index in range(0, units + 1, 2):
-        nmos.extend(index, vss_y)
-        pmos.extend(index, vdd_y)
-    nmos.strap_strips(n_mid, range(1, units + 1, 2), [x_s])
-    pmos.strap_strips(p_mid, range(1, units + 1, 2), [x_s])
-
-
-def draw_track_bank(canvas, x0):
+def draw_track_bank(canvas, plan, sizes, x0):
     """Tracking bank, above the channel: varactors on fb next to it, inverters under the vdd rail
-    with their own vss line. Returns the bank's right end."""
-    varactor, length = TRACK["varactor"]
-    pitch = snap(length + 0.38)
-    widths = [2 ** bit * pitch + 0.3 for bit in range(BITS)]
-    starts, end = bit_ranges(x0, widths)
-    fb_mid = snap(FB_Y + varactor / 2)
-    tn_mid = snap(TN_Y + TRACK["nmos"] / 2)
-    tp_mid = snap(TP_Y + TRACK["pmos"] / 2)
-    for bit, x in enumerate(starts):
-        units = 2 ** bit
+    with their own vss line. Returns the bank's right end and its bus taps."""
+    starts, end = bit_ranges(x0, sizes.track)
+    taps = {"fb": []}
+    for bit, (devices, x) in enumerate(zip(sizes.track, starts)):
         net_s, net_in = f"track_s{bit}", f"track{bit}"
         x_s, x_in = x + 0.3, x + 0.9
-        fb = Device(canvas, "nmos", varactor, units, length, x, FB_Y)
-        tn = Device(canvas, "nmos", TRACK["nmos"], units, 0.13, x, TN_Y)
-        tp = Device(canvas, "pmos", TRACK["pmos"], units, 0.13, x, TP_Y)
-        stubs = stub_xs(x_s, units, pitch)
+        varactor = devices["fb"]
+        fb = Device(canvas, varactor, x, plan.fb_y)
+        fb_mid = snap(plan.fb_y + varactor.finger / 2)
+        stubs = stub_xs(x_s, varactor)
 
-        strap_inverter(tn, tp, units, TRACK_VSS[1] - 0.1, VDD_RAIL[0] + 0.1, tn_mid, tp_mid, x_s)
-        bar = tn.gate_bar(above=True, reach=[x_in])
+        bar, tn_mid, tp_mid = draw_bank_switch(canvas, devices, x, plan.track_n_top, plan.track_p_y,
+                                               plan.track_vss[1] - 0.1, plan.vdd_rail[0] + 0.1, x_s, x_in)
         canvas.stack(x_in, bar, 4)
-        canvas.box("Metal4", x_in - 0.15, bar - 0.19, x_in + 0.15, NWELL_TOP)
-        canvas.label("Metal4", net_in, x_in, NWELL_TOP - 0.2)
+        canvas.box("Metal4", x_in - 0.15, bar - 0.19, x_in + 0.15, plan.nwell_top)
+        canvas.label("Metal4", net_in, x_in, plan.nwell_top - 0.2)
 
-        fb.strap_strips(fb_mid, range(units + 1), [x_s])
+        fb.strap_strips(fb_mid, range(varactor.ng + 1), [x_s])
         fb_bar = fb.gate_bar(above=False, reach=stubs)
         for stub in stubs:
             canvas.stack(stub, fb_bar, 3)
-            canvas.spine(stub, fb_bar, BUS_Y["fb"])
-            canvas.via3(stub, BUS_Y["fb"])
+            canvas.spine(stub, fb_bar, plan.bus_y["fb"])
+            canvas.via3(stub, plan.bus_y["fb"])
+        taps["fb"] += stubs
         canvas.spine(x_s, fb_mid, tp_mid)
         for y in (fb_mid, tn_mid, tp_mid):
             canvas.via2(x_s, y)
         canvas.label("Metal3", net_s, x_s, (fb_mid + tn_mid) / 2)
-    return end - BIT_GAP, starts
+    return end - BIT_GAP, taps
 
 
-def draw_buffer(canvas, x0, out_x):
+def draw_buffer(canvas, plan, sizes, x0, out_x):
     """fb to fb_n to dco_clk, two inverters over their own vss and vdd lines; dco_clk leaves on
-    Metal4 at out_x. Returns the buffer's right end."""
-    t = snap(BUFFER_N_TOP)
+    Metal4 at out_x. Returns the buffer's right end, its vdd line and its fb tap."""
+    t = plan.buffer_n_top
     p_bottom = t + 0.635
     xs = {"fb_n": x0, "dco_clk": x0 + 1.6}
     drains = {}
     bars = {}
     tops = []
     for net, x in xs.items():
-        n_width, p_width = BUFFER[net]["nmos"], BUFFER[net]["pmos"]
-        n = Device(canvas, "nmos", n_width, 1, 0.13, x, t - n_width)
-        p = Device(canvas, "pmos", p_width, 1, 0.13, x, p_bottom)
-        n.extend(0, BUFFER_VSS[1] - 0.1)
-        tops.append(p_bottom + p_width)
-        n_mid, p_mid = snap(t - n_width / 2), snap(p_bottom + p_width / 2)
+        n_mos, p_mos = sizes.buffer[net]["nmos"], sizes.buffer[net]["pmos"]
+        n = Device(canvas, n_mos, x, t - n_mos.finger)
+        p = Device(canvas, p_mos, x, p_bottom)
+        n.extend(0, plan.buffer_vss[1] - 0.1)
+        tops.append(p_bottom + p_mos.finger)
+        n_mid, p_mid = snap(t - n_mos.finger / 2), snap(p_bottom + p_mos.finger / 2)
         drain_x = n.strips[1][0]
         canvas.via1(drain_x, n_mid)
         canvas.via1(drain_x, p_mid)
@@ -774,8 +904,8 @@ def draw_buffer(canvas, x0, out_x):
     # fb from its bus, fb_n across to the second gate, dco_clk out
     stub_x = xs["fb_n"] - 0.5
     canvas.stack(stub_x, bars["fb_n"], 3)
-    canvas.spine(stub_x, bars["fb_n"], BUS_Y["fb"])
-    canvas.via3(stub_x, BUS_Y["fb"])
+    canvas.spine(stub_x, bars["fb_n"], plan.bus_y["fb"])
+    canvas.via3(stub_x, plan.bus_y["fb"])
     gate2_x = xs["dco_clk"] - 0.25
     canvas.via1(gate2_x, bars["dco_clk"], m1_vertical=False)
     canvas.box("Metal2", drains["fb_n"][0] - 0.13, bars["dco_clk"] - 0.13, gate2_x + 0.19, bars["dco_clk"] + 0.13)
@@ -787,65 +917,69 @@ def draw_buffer(canvas, x0, out_x):
     canvas.line("Metal4", drain_x - 0.15, out_x, out_y, 0.3)
     canvas.label("Metal4", "dco_clk", out_x - 0.2, out_y)
     right = xs["dco_clk"] + 1.2
-    return right, vdd_line
+    return right, vdd_line, stub_x
 
 
-def draw(canvas):
+def draw(canvas, plan, sizes):
     x_ring = STRIP_WIDTH
-    ring_right = x_ring + 3 * COLUMN_PITCH
-    columns = [draw_column(canvas, stage, x_ring + stage * COLUMN_PITCH) for stage in range(3)]
+    ring_right = x_ring + 3 * plan.column_pitch
+    columns = [draw_column(canvas, plan, sizes, stage) for stage in range(3)]
+    taps = {net: [column[0][net] for column in columns if net in column[0]] for net in plan.bus_y}
 
-    # band gate lines run from the strip to the last column's stack on their side
-    lines = band_lines()
-    last_stacks = stack_xs(x_ring + 2 * COLUMN_PITCH + COLUMN_MARGIN)
-    line_end = {y: last_stacks[side] + 0.15 for _, _, y, side in lines}
-    draw_band_inverters(canvas, lines, line_end)
-    draw_r1(canvas, columns[0]["en_d"], columns[0]["en_d_y"])
+    # band gate lines run from the strip to the last column's jog
+    line_end = {key: max(column[1][key] for column in columns) + 0.15 for key in columns[0][1]}
+    draw_band_inverters(canvas, plan, sizes, line_end)
+    draw_r1(canvas, sizes.r1, *columns[0][2])
 
     # banks, with the straps that tie their supply lines to the rails at both ends
     straps_left = {"vdd": ring_right + 0.6, "vss": ring_right + 1.2}
     bank_x = ring_right + BANK_GAP + 0.3
-    fine_right, _ = draw_fine_bank(canvas, bank_x)
-    track_right, _ = draw_track_bank(canvas, bank_x)
+    fine_right, fine_taps = draw_fine_bank(canvas, plan, sizes, bank_x)
+    track_right, track_taps = draw_track_bank(canvas, plan, sizes, bank_x)
     buffer_x = track_right + 2.0
     core_right = snap(max(fine_right, buffer_x + 3.0) + 2.0)
     straps_right = {"vdd": core_right - 1.2, "vss": core_right - 0.5}
-    buffer_right, buffer_vdd = draw_buffer(canvas, buffer_x, core_right)
+    buffer_right, buffer_vdd, buffer_tap = draw_buffer(canvas, plan, sizes, buffer_x, core_right)
+    for net, xs in list(fine_taps.items()) + list(track_taps.items()) + [("fb", [buffer_tap])]:
+        taps[net] += xs
 
-    # buses, from the first column to the end of the banks
-    for net, y in BUS_Y.items():
-        canvas.line("Metal4", x_ring + COLUMN_MARGIN, core_right - 0.3, y, BUS_WIDTH)
-        canvas.label("Metal4", net, core_right - 1.5, y)
+    # each bus runs from its first tap to its last
+    for net, y in plan.bus_y.items():
+        canvas.line("Metal4", min(taps[net]) - 0.15, max(taps[net]) + 0.15, y, BUS_WIDTH)
+        canvas.label("Metal4", net, max(taps[net]) - 0.5, y)
 
     # The outer buses get a vss shield at the spacing of the middle one's neighbours, so all three
     # see the same wire. Shields between the buses would cost each of them 30 fF more.
     ties = (x_ring - 0.5, straps_right["vss"])
-    for y in SHIELD_Y:
+    for y in plan.shield_y:
         canvas.line("Metal4", ties[0] - 0.15, ties[1] + 0.15, y, 0.2)
         for x in ties:
             canvas.via3(x, y)
-    canvas.box("Metal3", ties[0] - 0.15, VSS_RAIL[0], ties[0] + 0.15, SHIELD_Y[-1] + 0.15)
+    canvas.box("Metal3", ties[0] - 0.15, VSS_RAIL[0], ties[0] + 0.15, plan.shield_y[-1] + 0.15)
 
     # supply lines inside the banks and their straps
-    fine_vdd_y = sum(FINE_VDD) / 2
-    track_vss_y = sum(TRACK_VSS) / 2
-    buffer_vss_y = sum(BUFFER_VSS) / 2
-    canvas.box("Metal1", straps_left["vdd"] - 0.3, FINE_VDD[0], straps_right["vdd"] + 0.3, FINE_VDD[1])
-    canvas.box("Metal1", straps_left["vss"] - 0.3, TRACK_VSS[0], track_right + 1.1, TRACK_VSS[1])
-    canvas.box("Metal1", track_right + 0.6, BUFFER_VSS[0], straps_right["vss"] + 0.3, BUFFER_VSS[1])
+    fine_vdd, track_vss, buffer_vss = plan.fine_vdd, plan.track_vss, plan.buffer_vss
+    fine_vdd_y = sum(fine_vdd) / 2
+    track_vss_y = sum(track_vss) / 2
+    buffer_vss_y = sum(buffer_vss) / 2
+    vss_rail, vdd_rail = VSS_RAIL, plan.vdd_rail
+    canvas.box("Metal1", straps_left["vdd"] - 0.3, fine_vdd[0], straps_right["vdd"] + 0.3, fine_vdd[1])
+    canvas.box("Metal1", straps_left["vss"] - 0.3, track_vss[0], track_right + 1.1, track_vss[1])
+    canvas.box("Metal1", track_right + 0.6, buffer_vss[0], straps_right["vss"] + 0.3, buffer_vss[1])
     canvas.box("Metal1", buffer_x - 0.5, buffer_vdd[0], straps_right["vdd"] + 0.3, buffer_vdd[1])
-    canvas.box("Metal1", track_right + 0.6, BUFFER_VSS[1], track_right + 1.1, TRACK_VSS[0])
-    for x, y0, y1, taps in ((straps_left["vdd"], fine_vdd_y, VDD_RAIL[1], [fine_vdd_y]),
-                            (straps_left["vss"], VSS_RAIL[0], track_vss_y, [track_vss_y]),
-                            (straps_right["vdd"], fine_vdd_y, VDD_RAIL[1], [fine_vdd_y, sum(buffer_vdd) / 2]),
-                            (straps_right["vss"], VSS_RAIL[0], SHIELD_Y[-1], [buffer_vss_y])):
-        canvas.box("Metal3", x - 0.15, max(VSS_RAIL[0], min(y0, *taps) - 0.2), x + 0.15, min(VDD_RAIL[1], max(y1, *taps) + 0.2))
-        for y in taps:
+    canvas.box("Metal1", track_right + 0.6, buffer_vss[1], track_right + 1.1, track_vss[0])
+    for x, y0, y1, taps_y in ((straps_left["vdd"], fine_vdd_y, vdd_rail[1], [fine_vdd_y]),
+                              (straps_left["vss"], vss_rail[0], track_vss_y, [track_vss_y]),
+                              (straps_right["vdd"], fine_vdd_y, vdd_rail[1], [fine_vdd_y, sum(buffer_vdd) / 2]),
+                              (straps_right["vss"], vss_rail[0], plan.shield_y[-1], [buffer_vss_y])):
+        canvas.box("Metal3", x - 0.15, max(vss_rail[0], min(y0, *taps_y) - 0.2), x + 0.15,
+                   min(vdd_rail[1], max(y1, *taps_y) + 0.2))
+        for y in taps_y:
             canvas.stack(x, y, 3)
-    canvas.box("Metal3", straps_right["vss"] - 0.15, SHIELD_Y[-1], straps_right["vss"] + 0.15, buffer_vss_y)
+    canvas.box("Metal3", straps_right["vss"] - 0.15, plan.shield_y[-1], straps_right["vss"] + 0.15, buffer_vss_y)
 
     # rails, Metal1 to Metal3 with two rows of cuts, and the substrate and well ties under them
-    for net, (y0, y1) in (("vss", VSS_RAIL), ("vdd", VDD_RAIL)):
+    for net, (y0, y1) in (("vss", vss_rail), ("vdd", vdd_rail)):
         for metal in ("Metal1", "Metal2", "Metal3"):
             canvas.box(metal, 0.0, y0, core_right, y1)
         for row_y in ((y0 + y1) / 2 - 0.35, (y0 + y1) / 2 + 0.35):
@@ -858,17 +992,17 @@ def draw(canvas):
     canvas.box("Activ", 0.3, PTAP[0], core_right - 0.3, PTAP[1])
     canvas.box("pSD", 0.27, PTAP[0] - 0.03, core_right - 0.27, PTAP[1] + 0.03)
     tie_left, tie_right = INVERTER_X0 - 0.1, core_right - 0.6
-    canvas.box("Activ", tie_left, NTAP[0], tie_right, NTAP[1])
+    canvas.box("Activ", tie_left, plan.ntap[0], tie_right, plan.ntap[1])
     x = 0.5
     while x < core_right - 0.5:
         canvas.centred("Cont", x, sum(PTAP) / 2, 0.16, 0.16)
         if tie_left + 0.2 < x < tie_right - 0.2:
-            canvas.centred("Cont", x, sum(NTAP) / 2, 0.16, 0.16)
+            canvas.centred("Cont", x, sum(plan.ntap) / 2, 0.16, 0.16)
         x += 0.5
 
     # taps under the banks' own lines
-    for (y0, y1), x0, x1, kind in ((FINE_VDD, bank_x, fine_right, "n"), (TRACK_VSS, bank_x, track_right, "p"),
-                                   (BUFFER_VSS, buffer_x - 0.8, buffer_right, "p"),
+    for (y0, y1), x0, x1, kind in ((fine_vdd, bank_x, fine_right, "n"), (track_vss, bank_x, track_right, "p"),
+                                   (buffer_vss, buffer_x - 0.8, buffer_right, "p"),
                                    (buffer_vdd, buffer_x - 0.4, buffer_right, "n")):
         canvas.box("Activ", x0, y0 + 0.1, x1, y1 - 0.1)
         if kind == "p":
@@ -879,13 +1013,14 @@ def draw(canvas):
             x += 0.5
 
     # wells and implant
-    canvas.box("NWell", INVERTER_X0 - 0.5, NWELL_BOTTOM, ring_right, NWELL_TOP)
-    canvas.box("NWell", ring_right - 1.0, TRACK_WELL, core_right, NWELL_TOP)
-    canvas.box("NWell", bank_x - 0.6, FINE_WELL, fine_right + 0.6, FINE_VDD[1] + 0.15)
-    canvas.box("NWell", buffer_x - 1.1, snap(BUFFER_N_TOP) + 0.315, buffer_right + 0.6, buffer_vdd[1] + 0.25)
-    canvas.box("pSD", x_ring + 0.6, P_ROW0 - 0.4, ring_right - 0.2, PSD_TOP)
-    canvas.box("pSD", bank_x - 0.2, TP_Y - 0.3, track_right + 0.2, PSD_TOP)
-    canvas.box("pSD", bank_x - 0.2, FP_Y - 0.3, fine_right + 0.2, FP_Y + FINE["pmos"] + 0.3)
+    fine_p_top = plan.fine_p_y + max(bit["pmos"].finger for bit in sizes.fine)
+    canvas.box("NWell", INVERTER_X0 - 0.5, plan.nwell_bottom, ring_right, plan.nwell_top)
+    canvas.box("NWell", ring_right - 1.0, plan.track_well, core_right, plan.nwell_top)
+    canvas.box("NWell", bank_x - 0.6, plan.fine_well, fine_right + 0.6, plan.fine_vdd[1] + 0.15)
+    canvas.box("NWell", buffer_x - 1.1, plan.buffer_n_top + 0.315, buffer_right + 0.6, buffer_vdd[1] + 0.25)
+    canvas.box("pSD", x_ring + 0.2, plan.p_row0 - 0.4, ring_right - 0.2, plan.psd_top)
+    canvas.box("pSD", bank_x - 0.2, plan.track_p_y - 0.3, track_right + 0.2, plan.psd_top)
+    canvas.box("pSD", bank_x - 0.2, plan.fine_p_y - 0.3, fine_right + 0.2, fine_p_top + 0.3)
     return core_right
 
 
@@ -907,16 +1042,21 @@ def render(gds, png):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", type=Path)
+    parser.add_argument("--netlist", type=Path, default=NETLIST, help="the schematic's netlist, for every device size")
     parser.add_argument("--png", type=Path, help="also write a picture of the layout")
     arguments = parser.parse_args()
+    sizes = read_sizes(arguments.netlist)
+    plan = Plan(sizes)
     canvas = Canvas("dco_core")
-    draw(canvas)
+    draw(canvas, plan, sizes)
     canvas.layout.flatten(canvas.top.cell_index(), -1, True)
     arguments.gds.parent.mkdir(parents=True, exist_ok=True)
     canvas.layout.write(str(arguments.gds))
     box = canvas.top.dbbox()
     print(f"dco_core: {box.width():.2f} x {box.height():.2f} um, written to {arguments.gds}")
-    print(f"band rows: N {N_ROWS}, P {P_ROWS}")
+    for side in (plan.n, plan.p):
+        rows = "; ".join(" ".join(f"{band}@{side.places[band]:.2f}" for band in bands) for bands in side.rows)
+        print(f"{side.kind} band rows, bottom up (band@x): {rows}")
     if arguments.png:
         render(arguments.gds, arguments.png)
 
