@@ -67,6 +67,10 @@ VSS_RAIL = (0.0, RAIL)
 PTAP = (0.2, RAIL - 0.2)
 
 
+# widest shortfall of a drawn MOS against the schematic, half of LVS's tolerance
+GRID_SHORTFALL = 0.005
+
+
 def nm(value):
     return int(round(value * 1000))
 
@@ -104,6 +108,7 @@ class Mos(NamedTuple):
     w: float
     l: float
     ng: int
+    schematic_w: float
 
     @property
     def finger(self):
@@ -161,6 +166,7 @@ class Netlist:
         if not self.elements:
             fail(f"{path} holds no dco_core subcircuit")
         self.drawn = set()
+        self.snapped = []
 
     def take(self, model, wanted, description):
         names = [name for name, (element_model, terminals, _) in self.elements.items()
@@ -181,9 +187,14 @@ class Netlist:
         model = f"sg13_lv_{kind}"
         description = f"{model} with gate {gate} between {ends[0]} and {ends[1]}"
         name, params = self.take(model, lambda t: t[1] == gate and sorted((t[0], t[2])) == sorted(ends), description)
-        mos = Mos(name, kind, microns(params["w"]), microns(params["l"]), int(params.get("ng", "1")))
-        if not on_grid(mos.finger):
-            fail(f"{name}, {description}, has fingers of {mos.w}/{mos.ng} = {mos.finger} um, off the kit's 5 nm grid")
+        w, ng = microns(params["w"]), int(params.get("ng", "1"))
+        # The PCell floors a finger off the 5 nm grid. We draw that finger, and LVS takes it within its 1 %.
+        finger = math.floor(w / ng * 200 + 1e-6) / 200
+        if (w - finger * ng) / w > GRID_SHORTFALL:
+            fail(f"{name}, {description}, has fingers of {w}/{ng} um, over {GRID_SHORTFALL:.1%} above the 5 nm grid")
+        mos = Mos(name, kind, round(finger * ng, 6), microns(params["l"]), ng, w)
+        if mos.w != w:
+            self.snapped.append(mos)
         if not on_grid(mos.l):
             fail(f"{name}, {description}, is {mos.l} um long, off the kit's 5 nm grid")
         # The PCell draws no contacts on such a finger.
@@ -215,6 +226,7 @@ class Sizes(NamedTuple):
     fine: list          # varactors on a2 and a3 and the switches, by bit
     track: list         # varactor on fb and the switches, by bit
     buffer: dict        # devices by inverter output and kind
+    snapped: list       # devices drawn narrower than the schematic, on the grid
 
 
 def read_sizes(path):
@@ -243,7 +255,7 @@ def read_sizes(path):
     for device in singles:
         if device.ng != 1:
             fail(f"{device.name} has {device.ng} fingers, but the band inverters and the buffer are drawn with one")
-    return Sizes(ring, bands, inverters, r1, fine, track, buffer)
+    return Sizes(ring, bands, inverters, r1, fine, track, buffer, netlist.snapped)
 
 
 # floor plan
@@ -1057,6 +1069,9 @@ def main():
     for side in (plan.n, plan.p):
         rows = "; ".join(" ".join(f"{band}@{side.places[band]:.2f}" for band in bands) for bands in side.rows)
         print(f"{side.kind} band rows, bottom up (band@x): {rows}")
+    for mos in sizes.snapped:
+        print(f"{mos.name} drawn {mos.w:g} um over {mos.ng}, schematic {mos.schematic_w:g} um "
+              f"({100 * (mos.w / mos.schematic_w - 1):+.2f} %)")
     if arguments.png:
         render(arguments.gds, arguments.png)
 
