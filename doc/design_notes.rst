@@ -1143,12 +1143,11 @@ same spacing, so every bus has two neighbours at 0.8 um (45 to 49 fF, commit e10
 R1 shorter than the kit allows
 ------------------------------
 
-``R1`` is a 0.45 um ``rppd`` in the schematic, but the kit's shortest poly resistor body is 0.5 um
-(rule Rppd.e). The PCell draws 0.5 um whatever it is given and warns, about 199 ohm against 190. The
-layout's size table asks for 0.5 um, so the layout says what it draws. LVS does compare resistor
-sizes: with the schematics of commits 1d78038 and b1d9af8 the whole core matched except ``XR1 is
-rppd W=1 L=0.45 in the schematic and W=1 L=0.5 in the layout``, so the schematic must follow the
-layout.
+``R1`` was a 1 um by 0.45 um ``rppd`` in the schematic, but the kit's shortest poly resistor body
+is 0.5 um (rule Rppd.e), and LVS compares resistor sizes, so the drawn core could not match. It is
+now 1.07 um by 0.5 um, which keeps its resistance within 0.5 % of the former size at the three
+passive corners and at -40, 25 and 125 C (185.8 against 185.8 ohm at typical, 25 C, a DC
+operating point of both sizes on the kit's models).
 
 A band gate wire under a longer row's strips
 --------------------------------------------
@@ -1160,3 +1159,35 @@ row above was longer, that row's strips came down to their strap and their via p
 wire. The wire's gate line runs through all three columns, so it joined the stages' nodes to each
 other and to the band's gates. The script now orders the rows on each side by length, longest at the
 bottom, so no row reaches over a shorter row's gate wire (commit bb5a671).
+
+Two size tables for the DCO core
+--------------------------------
+
+The drawn core held its own table of device sizes, written for a resized core whose schematic was
+never merged, while ``cells/dco_core.sch`` kept the sizes that every bench signed off. LVS of the
+drawing failed against the schematic, and nothing showed it, because CI ran only
+``signoff/tulvane.toml``. The extracted drawing and the schematic were two different circuits,
+with about the same code 0 at slow (1110.9 MHz extracted, commit 33bc012, against 1118.7 MHz) from
+a stronger ring and weaker band paths. The layout script now holds no sizes.
+It reads every device's width, length and fingers from the schematic's netlist, finding each
+device by its terminals, and CI runs ``signoff/dco_core.toml`` beside ``signoff/tulvane.toml``, so a
+drawing that no longer matches fails LVS on the next landing.
+
+The schematic's widths off the 5 nm grid
+----------------------------------------
+
+24 devices of the schematic have a finger width off the kit's 5 nm grid (9 fingers of 16.5 um in
+all, 17 of 33 um, 12 of 22.79 um, 23 of 45.58 um, 3 of 4.9 um and the tracking varactors' 0.511 um).
+Moving them to the grid in the schematic, at most 0.2 % each, made the model bench (``signoff sim
+signoff/tulvane.toml model``, one corner at a time, commit 66781a4) read relock 41 cycles at slow
+against its limit of 40. Three other grid choices missed too: the tracking varactors at 0.515 um
+read a widest gap of 1.041 fine steps at fast, the ring at 1.65 um fingers with the same totals read
+relock 41 at slow, and both together a gap of 1.062 at typical. The relock at slow and the gap at
+typical and fast have no margin against a change of 0.1 % in the core. The relock's worst case is
+a gear-1 reversal that comes one period later when gear 0 ends with the phase 70 ps nearer zero
+(-47 against -120 ps) and so overshoots further, and the gap moves with the measured steps at a few
+carries. So the
+schematic keeps the widths that were signed off, and the layout draws each of the 24 fingers as the
+PCell floors it to the grid, 0.06 to 0.22 % narrower, which LVS accepts within its 1 % (126 devices
+and 26 ports match). With ``R1`` alone changed the model bench reads the figures of the CI run
+before the change: gaps of 0.992, 0.936 and 0.987 fine steps and relock 38, 40 and 38 cycles.

@@ -374,8 +374,10 @@ budget.
      - 24 of the DCO's 125 devices have finger widths off the kit's 5 nm grid, which the PCells
        snap, so LVS would disagree with the schematic.
      - serious
-     - Finger counts on the grid, each path from one repeated unit device.
-     - LVS of the drawn core. Not built yet (the DCO core's layout).
+     - The layout draws each of the 24 fingers as the PCell floors it, 0.06 to 0.22 % narrower than
+       the schematic, inside LVS's 1 %. The same widths on the grid in the schematic moved relock at
+       slow from 40 to 41 cycles (design notes).
+     - ``signoff run signoff/dco_core.toml`` in CI: LVS, 126 devices and 26 ports match.
    * - DR33
      - The falling-edge decision path from ``fast`` through the filter's adders and the sequencer
        takes 14.9 ns on the slow library against 10 ns.
@@ -531,3 +533,24 @@ budget.
        regained with the ring running after a 100 ps step four periods into lock, and a -1.2 %
        step in the lock gear that releases and slips 8 decisions later; both fail on the rule
        before the release. The relock stress set is unchanged case for case at three corners.
+
+Found later
+-----------
+
+Faults found in the built design after the sixth round, each with its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR47
+     - The drawn core's own size table drifted from the schematic, and CI never ran the core's
+       configuration.
+     - serious
+     - The layout reads every size from the schematic's netlist, and CI runs both configurations.
+     - LVS of ``signoff/dco_core.toml`` in CI.
