@@ -10,15 +10,16 @@ The script holds no device sizes. It reads every w, l and ng, and ``R1``'s w and
 schematic's netlist ``build/netlist/dco_core.spice`` (``make netlists``), where it finds each device
 by its terminals. Band 3's NMOS of the first stage, for instance, is the ``sg13_lv_nmos`` with gate
 ``band_sel3`` between ``n1`` and ``a2``. It stops with an error naming the device when one is
-missing or appears twice, when a finger width (w/ng) or a length is off the kit's 5 nm grid, when a
-finger under 0.3 um is no multiple of 10 nm (the PCell would draw it without contacts), and when
-the netlist holds an element it does not draw. The GDS depends on the netlist in the Makefile, so
+missing or appears twice, when a length is off the kit's 5 nm grid, when a finger under 0.3 um is
+no multiple of 10 nm (the PCell would draw it without contacts), and when the netlist holds an
+element it does not draw. A finger width (w/ng) off the grid is drawn as the PCell floors it, and
+the script stops if that takes more than 0.5 % off the device, half of LVS's tolerance. The GDS depends on the netlist in the Makefile, so
 a schematic change redraws the core. The heights, the column width and the row places follow the
 sizes, while the arrangement of the bands in rows is fixed in the script.
 
 .. image:: plots/dco_core_layout.png
 
-The core measures 166.7 by 28.53 um (4,756 um2). From the left it holds a strip with ``R1`` and the
+The core measures 166.7 by 28.52 um (4,754 um2). From the left it holds a strip with ``R1`` and the
 eight band inverters, the three ring stages as equal columns 13.03 um apart with the NAND first,
 and the fine and tracking banks. A channel across the middle carries the stage inputs ``a2``,
 ``a3`` and ``fb`` on Metal4 from the columns to the banks.
@@ -32,14 +33,14 @@ In each column, from the bottom:
 part            y (um)          contents
 ==============  ==============  =================================================================
 vss rail        0 to 1.6        Metal1 to Metal3 over a substrate tie along the whole core
-NMOS driver     1.8 to 6.525    the inverter's NMOS, or the NAND's series pair (``M4`` under
+NMOS driver     1.8 to 6.52     the inverter's NMOS, or the NAND's series pair (``M4`` under
                                 ``M3``)
-N band rows     7.425 to 12.91  two rows, 1.9 and 1.225 um high
-channel         13.21 to 17.51  buses ``a2``, ``a3`` and ``fb`` 1.1 um apart between two vss
+N band rows     7.42 to 12.9    two rows, 1.895 and 1.225 um high
+channel         13.2 to 17.5    buses ``a2``, ``a3`` and ``fb`` 1.1 um apart between two vss
                                 shields, so every bus has two neighbours 0.8 um away
-P band rows     17.36 to 23.54  two rows, 1.98 and 1.84 um high
-PMOS driver     24.49 to 26.43  the inverter's PMOS, or the NAND's ``M1`` and ``M2`` side by side
-vdd rail        26.68 to 28.28  Metal1 to Metal3 over a well tie
+P band rows     17.35 to 23.53  two rows, 1.98 and 1.84 um high
+PMOS driver     24.48 to 26.42  the inverter's PMOS, or the NAND's ``M1`` and ``M2`` side by side
+vdd rail        26.67 to 28.27  Metal1 to Metal3 over a well tie
 ==============  ==============  =================================================================
 
 A stage's output node (``n1``, ``n2``, ``n3``) joins its driver's drains to one side of its band
@@ -93,8 +94,8 @@ The rails are 1.6 um wide on Metal1, Metal2 and Metal3 with two rows of cuts, wh
 the average current densities in the kit's technology LEF (``sg13g2_tech.lef``: 1 mA/um on Metal1,
 2 mA/um on Metal2 and Metal3). At code 0 at the fast corner the extracted core of the earlier,
 resized drawing drew 4.58 mA on average and 5.77 mA at its peak (a run of
-``benches/dco_core_tune.py``'s deck with a peak measure, commit 33bc012). This drawing's extracted
-core has not been simulated yet. From the LEF's sheet resistances we estimate about 4 mV of drop
+``benches/dco_core_tune.py``'s deck with a peak measure, commit 33bc012). The supply current of
+this drawing's extracted core has not been measured. From the LEF's sheet resistances we estimate about 4 mV of drop
 along each rail from its pin to the far column. The fine bank's vdd line, the tracking bank's vss
 line and the buffer's two lines are tied to the rails by Metal3 straps at both ends of the banks,
 and the band inverters' lines by straps at the left edge.
@@ -117,28 +118,43 @@ Checks
 ------
 
 LVS refuses ideal elements, so ``make layout`` writes ``build/netlist/dco_core_lvs.spice``, the
-schematic's netlist with its ``C_wire_`` lines removed, and ``signoff/dco_core.toml`` names it.
-``signoff run signoff/dco_core.toml --only drc,lvs`` passes both with the schematic of commit
-66781a4. The kit's deck finds no DRC violation, and 126 devices and 26 ports match, ``R1`` at 1.07
-by 0.5 um included.
+schematic's netlist with its ``C_wire_`` lines removed, and ``signoff/dco_core.toml`` names it. CI
+runs ``signoff run signoff/dco_core.toml`` whole. On commit d369503 the kit's deck finds no DRC
+violation, and 126 devices and 26 ports match, ``R1`` at 1.07 by 0.5 um included. The 24 devices
+whose finger width is off the grid are drawn narrower than the schematic by the PCell's floor:
+
+==========================================  ===========  ==========  =========
+devices                                     schematic    drawn       change
+==========================================  ===========  ==========  =========
+``M1``, ``M2``, ``M4``, ``M6``, ``M8``      16.5 um/9    16.47 um    -0.18 %
+``M3``, ``M5``, ``M7``                      33 um/17     32.98 um    -0.06 %
+band 0 NMOS, each stage                     22.79 um/12  22.74 um    -0.22 %
+band 0 PMOS, each stage                     45.58 um/23  45.54 um    -0.09 %
+band 2 PMOS, each stage                     4.9 um/3     4.89 um     -0.20 %
+tracking varactors                          0.511 um a   0.51 um a   -0.20 %
+                                            finger       finger
+==========================================  ===========  ==========  =========
+
+The configuration's one row, the ``dco`` bench on the extracted core, is not built yet and stands
+on the pending list, so the run ends in SIGNOFF OPEN.
 
 Extracted core
 --------------
 
 ``signoff extract signoff/dco_core.toml dco_core`` writes ``build/extracted/dco_core.spice`` with
-capacitance only (1,189 devices, 444 capacitors). Each ring node's extracted capacitance, summed
-over every capacitor on the node, against the schematic's wire-load estimate:
+capacitance only (1,189 devices, 444 capacitors, commit d369503). Each ring node's extracted
+capacitance, summed over every capacitor on the node, against the schematic's wire-load estimate:
 
 =====  =========  ====================  =====================  ===============
 node   extracted  of it, across its     of it, to the other    schematic
        (fF)       band path (fF)        ring nodes (fF)        estimate (fF)
 =====  =========  ====================  =====================  ===============
 n1     32.7       13.1                  1.8                    5.4
-n2     29.6       13.2                  2.3                    5.4
+n2     29.6       13.1                  2.3                    5.4
 n3     29.4       13.2                  2.1                    5.4
 a2     95.7       13.1                  23.3                   19.6
-a3     89.7       13.2                  29.8                   19.6
-fb     73.3       13.2                  10.5                   23.8
+a3     89.7       13.1                  29.8                   19.6
+fb     73.2       13.2                  10.5                   23.8
 =====  =========  ====================  =====================  ===============
 
 The buses into the banks carry most of it, 27 to 32 fF to vss each and 20.2 fF between ``a2`` and
@@ -149,12 +165,29 @@ do not have. The earlier, resized drawing (commit 33bc012) read 43.2, 39.0 and 3
 ``n`` nodes and 122.9, 117.8 and 94.4 fF on ``a2``, ``a3`` and ``fb``, with its buses running to
 the core's right end.
 
-The tuning bench has not run on this extraction yet. On the resized drawing it read 1110.9 MHz at
-code 0 at slow and 315.1 MHz at the last code at fast (commit 33bc012).
+The tuning bench ran on the extracted netlist, band edges only, one ngspice thread per run
+(``python3 benches/dco_core_tune.py --corner C --quick --netlist build/extracted/dco_core.spice``,
+commit d369503). The schematic column is the model bench on the schematic with its estimated wire
+loads (``signoff sim signoff/tulvane.toml model --corner C``, the schematic of commit 6d067b1).
+
+=======  ==================  ==========  =========  =======  ===========
+corner   code                extracted   schematic  target   CPU (s)
+                             (MHz)       (MHz)               extracted
+=======  ==================  ==========  =========  =======  ===========
+slow     0                   990.9       1118.7     >= 990   672
+fast     band 7, fine 127    331.0       352.9      <= 410   679
+=======  ==================  ==========  =========  =======  ===========
+
+The same runs read code 0 at fast as 1982.6 MHz and the last code at slow as 168.4 MHz, so the
+extracted core still spans 450 to 900 MHz at both corners, with code 0 at slow 10 % above 900 MHz.
+From the band edges alone they put the widest gap between 450 and 900 MHz at 1.14 fine steps at
+slow and 0.97 at fast, where the specification allows one, so the extracted core would miss the gap
+row at slow. The band steps read 17.8 to 18.7 % at slow and 17.0 to 18.5 % at fast, against a fine
+LSB of 0.22 to 0.24 % and 0.25 to 0.27 %.
 
 Still open
 ----------
 
-- the tuning bench on this drawing's extracted core
 - the ``dco`` bench row of ``signoff/dco_core.limits.toml`` on the extracted core, at three corners
+- the extracted core in the loop, in place of the schematic
 - the planted layout fault
