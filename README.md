@@ -75,7 +75,7 @@ form, so every corner has its whole run.
 | cold start locks and holds, N = 18 | lock held | yes, at 33 cycles | | | transistors | CI run, bench `coldstart` |
 | loop power at 900 MHz | 20 mW | analog share 3.57 mW; logic share not built | | | transistors | CI run, bench `coldstart` |
 | whole loop locks, settles a 100 ps step inside its allowance and answers both decision signs | lock held | yes, settled in 28 of 31 periods | no, settled in 30 against an allowance of 19, lock released once | yes, in 12 of 44 | transistors | CI run, bench `loop` |
-| period deviation in lock, p-p, ten judged periods | at most 40 ps | 7.5 | 18.8 | 5.3 | transistors | CI run, bench `loop` |
+| period deviation, p-p, ten periods after the step has settled | at most 40 ps | 7.5 | 18.8 | 5.3 | transistors | CI run, bench `loop` |
 | static phase error, mean of the ten judged periods | at most 60 ps | +4.5 | -12.8 | +0.6 | transistors | CI run, bench `loop` |
 | monitor flags in the loop run | 0 | 0 | 0 | 0 | transistors | CI run, bench `loop` |
 | model against the transistor run after the step | at most 20 % | 30.2 | no figure, the run did not settle | 120.9 | model and transistors | CI run, bench `loop` |
@@ -318,7 +318,10 @@ edges closer than that, as in a bounce, can cancel or count as two gos, so a sou
 must be debounced before the pin.
 
 `lock` rises once the tracking filter has captured the phase after a search or warm start and a
-monitor window has read clean, and `out_en` follows it while CTRL `out_enable` is set. A monitor
+monitor window has read clean, and `out_en` follows it while CTRL `out_enable` is set. The first
+periods after `lock` rises are not covered by the settled period-deviation figure of the results
+table, because the first tracking steps there can cross a major carry of the tracking bank and move
+a period by more. A monitor
 flag, a tracking code at either end of its range or a go drops both, and lock then stays low until
 the next search, which `auto_relock` starts. A phase that the loop no longer holds, seen as a run of
 20 equal detector decisions in lock, drops lock as well, but the loop recaptures it within
