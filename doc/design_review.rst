@@ -555,9 +555,8 @@ Faults found in the built design after the sixth round, each with its test.
      - The layout reads every size from the schematic's netlist, and CI runs both configurations.
      - LVS of ``signoff/dco_core.toml`` in CI.
    * - DR48
-     - The period-deviation row read as covering the whole lock, but its ten periods follow the
-       settled step, and the first tracking steps after lock can cross the tracking bank's major
-       carry.
+     - The period-deviation row read as the whole lock, but its ten periods follow the settled
+       step.
      - minor
-     - The row and the interface section say which periods the figure covers.
+     - The row and the interface section say which periods it covers.
      - The loop bench's judged periods.
