@@ -75,7 +75,7 @@ Rtrack track_src track_mode 1k
 Xdut ref_clk run track_mode en arm clear ref_cmp vdd 0 ring_enable
 
 * next-stage loads: ring NAND behind its rppd, bbpd inputs, divider reset
-Xen_r en en_nand 0 rppd w=1.07e-6 l=0.5e-6 m=1 b=0
+Xen_r en en_nand 0 rppd w=1.1e-6 l=0.5e-6 m=1 b=0
 Cen en_nand 0 30f
 Carm arm 0 5f
 Cclear clear 0 15f
