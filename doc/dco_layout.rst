@@ -119,8 +119,8 @@ Checks
 
 LVS refuses ideal elements, so ``make layout`` writes ``build/netlist/dco_core_lvs.spice``, the
 schematic's netlist with its ``C_wire_`` lines removed, and ``signoff/dco_core.toml`` names it. CI
-runs ``signoff run signoff/dco_core.toml`` whole. On commit d369503 the kit's deck finds no DRC
-violation, and 126 devices and 26 ports match, ``R1`` at 1.07 by 0.5 um included. The 24 devices
+runs ``signoff run signoff/dco_core.toml`` whole. On commit c4d0785 the kit's deck finds no DRC
+violation, and 126 devices and 26 ports match, ``R1`` at 1.1 by 0.5 um included. The 24 devices
 whose finger width is off the grid are drawn narrower than the schematic by the PCell's floor:
 
 ==========================================  ===========  ==========  =========
@@ -167,8 +167,9 @@ the core's right end.
 
 The tuning bench ran on the extracted netlist, band edges only, one ngspice thread per run
 (``python3 benches/dco_core_tune.py --corner C --quick --netlist build/extracted/dco_core.spice``,
-commit d369503). The schematic column is the model bench on the schematic with its estimated wire
-loads (``signoff sim signoff/tulvane.toml model --corner C``, the schematic of commit 6d067b1).
+commit d369503, where ``R1`` was 1.07 um wide, which the running ring does not see). The
+schematic column is the model bench on the schematic with its estimated wire loads (``signoff sim
+signoff/tulvane.toml model --corner C``, the schematic of commit 6d067b1).
 
 =======  ==================  ==========  =========  =======  ===========
 corner   code                extracted   schematic  target   CPU (s)

@@ -1144,10 +1144,23 @@ R1 shorter than the kit allows
 ------------------------------
 
 ``R1`` was a 1 um by 0.45 um ``rppd`` in the schematic, but the kit's shortest poly resistor body
-is 0.5 um (rule Rppd.e), and LVS compares resistor sizes, so the drawn core could not match. It is
-now 1.07 um by 0.5 um, which keeps its resistance within 0.5 % of the former size at the three
-passive corners and at -40, 25 and 125 C (185.8 against 185.8 ohm at typical, 25 C, a DC
-operating point of both sizes on the kit's models).
+is 0.5 um (rule Rppd.e), and LVS compares resistor sizes, so the drawn core could not match. At
+0.5 um long and 1.07 um wide it keeps its resistance within 0.5 % of the former size at the three
+passive corners and at -40, 25 and 125 C (185.8 ohm at typical, 25 C, a DC operating point of
+both sizes on the kit's models). Yet with that size the two-core CI run of 5c9201d read model
+agreement 151.7 % at fast, against 120.9 % before, and no figure at typical, whose transistor run
+settled in 28 periods as before but against a model allowance of 22 periods instead of 31, so the
+loop row lost typical. The loop bench alone (``signoff sim signoff/tulvane.toml loop --corner C``)
+with ``R1`` 1.0 um wide (199 ohm) held no lock at fast and did not settle at typical. At 1.1 um
+wide (181 ohm) it settled in 28 of 31 periods at typical with 24.2 % model agreement, in 12 of 28
+at fast with 96.5 %, and at slow did not settle within its run, as before. ``R1`` is now 1.1 um
+by 0.5 um.
+
+The three sizes differ by 10 % in resistance, yet move the model's allowance at fast from 28 to
+56 periods and its agreement there from 52 to 152 %. The loop rows there
+judge where one noiseless transistor run and one model run happen to raise lock with the phase
+still swinging, as the pending rows of the lock and agreement rows say, and their figures should
+be read with that spread in mind.
 
 A band gate wire under a longer row's strips
 --------------------------------------------
@@ -1189,5 +1202,6 @@ a gear-1 reversal that comes one period later when gear 0 ends with the phase 70
 carries. So the
 schematic keeps the widths that were signed off, and the layout draws each of the 24 fingers as the
 PCell floors it to the grid, 0.06 to 0.22 % narrower, which LVS accepts within its 1 % (126 devices
-and 26 ports match). With ``R1`` alone changed the model bench reads the figures of the CI run
-before the change: gaps of 0.992, 0.936 and 0.987 fine steps and relock 38, 40 and 38 cycles.
+and 26 ports match). With ``R1`` alone changed, at 1.07 um wide, the model bench read the figures
+of the CI run before the change: gaps of 0.992, 0.936 and 0.987 fine steps and relock 38, 40 and 38
+cycles.

@@ -408,9 +408,9 @@ budget.
        The model replays two resets in tracking bit for bit with the RTL. ``python3
        benches/reset_in_tracking.py --corner typical`` drives the codes from the RTL in d_cosim
        through 24 resets: no code step while the ring ran, the codes moved 9.6 ns or more after
-       ``en`` fell, and the DCO period stayed within 0.06 % (schematic). The former ``code_map`` on
-       a copy read 5 code steps in each of 6 resets, codes moving 31 to 41 ns before ``en`` fell
-       and the period 42.7 % short. Slow and fast not run.
+       ``en`` fell, and the DCO period stayed within 0.13 % (schematic, commit c4d0785). The
+       former ``code_map`` on a copy read 5 code steps in each of 6 resets, codes moving 31 to 41
+       ns before ``en`` fell and the period 42.7 % short. Slow and fast not run.
    * - DR35
      - Auto-relock latches the ratio on every start, so a written ratio without a go is taken by a
        relock.

@@ -121,17 +121,17 @@ keeps a bit when the divided clock is slow (138 failed tests).
 |---|---|---|---|
 | DCO band steps, fine LSB, smallest fine span over band step | 14.0 to 18.6 %, 0.26 to 0.30 %, 2.00 (typical); 1.92 at slow, 2.12 at fast | span at least 1.4 | `python3 benches/dco_core_tune.py --corner C` |
 | DCO power at 898 MHz | 1.62 mW | | `make dco_core_tune` |
-| restart error, N = 9 and 18, both ends of the final band | -33.6 to +65.6 ps typical, -38.2 to +16.6 slow, -40.6 to +69.8 fast (commit d369503) | 80 ps | `python3 benches/restart.py --corner C` |
-| band-trial overspeed (DR15): a trial two bands above a band just slow for 900 MHz | reads fast at every corner (1348, 1120 and 1561 MHz, commit d369503) | reads fast | `python3 benches/restart.py --corner C` |
-| comparisons 2 fine steps fast then slow and the reverse, no divided edge | 6 of 6 at every corner, R0 never captured (commit d369503) | all | `python3 benches/restart.py --corner C` |
+| restart error, N = 9 and 18, both ends of the final band | -33.8 to +65.4 ps typical, -38.4 to +16.4 slow, -40.7 to +69.6 fast (commit c4d0785) | 80 ps | `python3 benches/restart.py --corner C` |
+| band-trial overspeed (DR15): a trial two bands above a band just slow for 900 MHz | reads fast at every corner (1348, 1120 and 1561 MHz, commit c4d0785) | reads fast | `python3 benches/restart.py --corner C` |
+| comparisons 2 fine steps fast then slow and the reverse, no divided edge | 6 of 6 at every corner, R0 never captured (commit c4d0785) | all | `python3 benches/restart.py --corner C` |
 | divider counts right at N = 9 to 18 at speed, 1.1 times the lower of 1.3 GHz and the measured code 0 | 10 of 10 at 1430 MHz (typical, fast) and 1232 MHz (slow), 1.23 to 1.43 GHz at the crossings | all | `python3 benches/divider.py --corner C --at-speed`, code 0 from `python3 benches/dco_core_tune.py --corner C --quick` |
 | divider clock to output, power at 900 MHz, N = 18 | 231 ps, 0.21 mW | | `make divider` |
 | bbpd offset and slowest decision, no mismatch | -2.4 ps, 0.81 ns | | `make bbpd` |
 | monitor counts at 450, 900 and 1500 MHz, DCO stopped | 72, 144, 240 and 0 | exact | `make monitor_counter` |
 | reference buffer duty, 0.4 to 1.2 V p-p, 1 and 2 ns edges | 50.3 to 51.2 %, 6.5 to 8.4 uA | 50 +- 5 %, 400 uA | `make ref_buffer` |
 | output buffer driven by the DCO at 898 and 450 MHz | duty 50.5 and 51.5 % (typical, with the other blocks' dco_clk gates copied from their netlists), 48.4 and 50.8 % (slow), 51.4 and 51.8 % (fast, both with the former hand-copied gates); shortest pulse 550.7, 534.8 and 539.3 ps, no runt at any corner; 1.65 and 0.83 mW at typical | 50 +- 5 % | `python3 benches/out_buffer.py --corner C` |
-| reset at 20 phases in tracking (DR11): the reset's cut of the last pulse, the shortest pulse at the load | at most 0.43 ps and 49.4 % of the period at typical with the logic in d_cosim, no runt, the DCO's own duty 49.6 % (commit d369503); 0.53 and 0.34 ps, 48.1 and 48.6 % at slow and fast in the bench's former fixed-word form, not rerun | 10 ps, 45 % | `python3 benches/reset_in_tracking.py --corner C` |
-| reset in tracking with the codes from the logic (DR34): code steps while the ring ran, the codes' first move after `en` fell, the DCO period after the reset | 0 steps, 9.6 ns or later, within 0.06 % over 24 resets (typical, commit d369503); the former `code_map` read 5 steps a reset, moves 31 to 41 ns before `en` fell and the period 42.7 % short | 0, after `en` falls, 0.5 % | `python3 benches/reset_in_tracking.py --corner C` |
+| reset at 20 phases in tracking (DR11): the reset's cut of the last pulse, the shortest pulse at the load | at most 0.70 ps and 49.4 % of the period at typical with the logic in d_cosim, no runt, the DCO's own duty 49.6 % (commit c4d0785); 0.53 and 0.34 ps, 48.1 and 48.6 % at slow and fast in the bench's former fixed-word form, not rerun | 10 ps, 45 % | `python3 benches/reset_in_tracking.py --corner C` |
+| reset in tracking with the codes from the logic (DR34): code steps while the ring ran, the codes' first move after `en` fell, the DCO period after the reset | 0 steps, 9.6 ns or later, within 0.13 % over 24 resets (typical, commit c4d0785); the former `code_map` read 5 steps a reset, moves 31 to 41 ns before `en` fell and the period 42.7 % short | 0, after `en` falls, 0.5 % | `python3 benches/reset_in_tracking.py --corner C` |
 | monitor counter at code 0 at the fast corner | counts every gated edge, 363 a window at 2.27 GHz, 384 at 2.4 GHz | exact | `python3 benches/monitor_counter.py --corner fast --frequencies 2.27e9,2.4e9 --no-stopped` |
 | every block's shortest bench at the four crossings | all pass (commit d369503) | all | `make crossings` |
 | warm start to lock, model plant | 12.35 periods from a stopped ring, 13.35 from tracking | | `python3 benches/logic.py` (the CI run's logic bench) |
