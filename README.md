@@ -133,7 +133,7 @@ keeps a bit when the divided clock is slow (138 failed tests).
 | reset at 20 phases in tracking (DR11): the reset's cut of the last pulse, the shortest pulse at the load | at most 0.70 ps and 49.4 % of the period at typical with the logic in d_cosim, no runt, the DCO's own duty 49.6 % (commit c4d0785); 0.53 and 0.34 ps, 48.1 and 48.6 % at slow and fast in the bench's former fixed-word form, not rerun | 10 ps, 45 % | `python3 benches/reset_in_tracking.py --corner C` |
 | reset in tracking with the codes from the logic (DR34): code steps while the ring ran, the codes' first move after `en` fell, the DCO period after the reset | 0 steps, 9.6 ns or later, within 0.13 % over 24 resets (typical, commit c4d0785); the former `code_map` read 5 steps a reset, moves 31 to 41 ns before `en` fell and the period 42.7 % short | 0, after `en` falls, 0.5 % | `python3 benches/reset_in_tracking.py --corner C` |
 | monitor counter at code 0 at the fast corner | counts every gated edge, 363 a window at 2.27 GHz, 384 at 2.4 GHz | exact | `python3 benches/monitor_counter.py --corner fast --frequencies 2.27e9,2.4e9 --no-stopped` |
-| every block's shortest bench at the four crossings | all pass (commit d369503) | all | `make crossings` |
+| every block's shortest bench at the four crossings | all pass (commit c4d0785) | all | `make crossings` |
 | warm start to lock, model plant | 12.35 periods from a stopped ring, 13.35 from tracking | | `python3 benches/logic.py` (the CI run's logic bench) |
 | simulator setting (DR44): DCO at the last code and widest gap at reltol 1e-4 and 1e-3, typical | 258.894 and 258.606 MHz, 0.9155 and 0.9043 fine steps; 679 and 422 CPU-seconds | gap moves at most a tenth of its margin | `python3 benches/dco_core_tune.py --corner typical` at both settings |
 | DCO frequency steps of -4.8 to +4.8 % while locked at N = 9 and 18 (DR46): lock on a lost phase and recapture of a 1.2 % step, checked every period | 0 and 0 violations; 1.2 % steps back within 60 ps after 36 to 39 periods in the model (typical table) and 41 to 46 in cocotb | lock falls within 16 periods of the phase passing one DCO period, 1.2 % recaptured within 60 | `make model`, `python3 benches/logic.py --cases frequency_step` |
@@ -226,7 +226,7 @@ budget. The eight-core run of cef20cf, with one more loop run on the machine for
 171.4. The budget leaves 2.3 CPU-minutes today, so the next bench or deck change must pay for itself.
 
 Benches outside CI: `make coldstart` (the main job) 1,494 CPU-seconds at 7b5cdeb, 28.9 a reference period, `make restart` about 6 CPU-minutes a corner, `make reset_in_tracking` 10 at
-typical (24 runs of 24 CPU-seconds and its DCO code search), `make crossings` 52 at d369503, and `make loop_sweep` an estimated 4
+typical (24 runs of 24 CPU-seconds and its DCO code search), `make crossings` 51 at c4d0785, and `make loop_sweep` an estimated 4
 CPU-hours. The loop sweep has not been run with the present bench. The six cases below ran with the
 bench's former two-run form (ten locked transistor cycles beside a settling run with a behavioural
 DCO, divider and monitor counter), whose model was fitted to the run, so they are a record of that
