@@ -38,14 +38,15 @@ passives). Every block and loop run takes one simulator setting, trapezoidal int
 
 ### Specification rows
 
-"CI run" is `signoff run signoff/tulvane.toml` inside `.ci/run` on a clean clone of commit eab44b7,
+"CI run" is `signoff run signoff/tulvane.toml` inside `.ci/run` on a clean clone of commit 6c55e11,
 with every bench at every corner, run on two cores of this machine (`taskset -c 0,1`) as on a
 two-core CI machine, with the rest of the machine idle. It ended in SIGNOFF OPEN with 3 of 3 faults
-caught, and its CPU time is in the simulation-time section below. It is the first with all of the
-logic's repairs (the codes held through a reset, the ratio taken only by a go, the stricter checks,
-the half-period paths, and the loss of lock with its lock release). The rows it shares with the run
-of 333b17d before the repairs read the same but for the loop's judged periods, a few picoseconds of
-path, and the slow loop run, which now releases lock once after the step.
+caught, and its CPU time is in the simulation-time section below. The same run signed
+`signoff/dco_core.toml`, the drawn core, to SIGNOFF OPEN: no DRC violation, 126 devices and 26 ports
+matched by LVS, and its one row, the DCO bench on the extracted core, not built yet. The schematic
+differs from that of the run of eab44b7 only in `R1`, now 1.1 by 0.5 um. The DCO, model, detector
+and monitor rows read as they did then, within the last digit or two, while the loop rows moved as
+the design notes describe.
 
 The loop bench runs the whole loop on transistors at each corner, at N = 18 at slow and N = 9 at
 typical and fast: a warm start from the preset word that the model's search finds, a reference step
@@ -56,29 +57,29 @@ the same start and step and is fed only by the bench's own block runs at the cor
 and the target band's carries, tracking gain, restart error, detector offset and decision time),
 never by the loop run. Its error is the RMS difference over the step's transient, until the later of
 the two has settled plus ten periods, added in quadrature to the difference of their means over the
-tail (`doc/model.rst`). The whole transistor runs took 13.2, 13.9 and 19.6 CPU-minutes at typical,
+tail (`doc/model.rst`). The whole transistor runs took 12.8, 11.9 and 9.4 CPU-minutes at typical,
 slow and fast in the CI run, under the 30 minutes beyond which the specification allows its two-run
 form, so every corner has its whole run.
 
 | row | limit | typical | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| DCO at search code 0 | at least 900 MHz | 1568.6 | 1118.7 | 2160.9 | transistors | CI run, bench `model` |
+| DCO at search code 0 | at least 900 MHz | 1568.6 | 1118.7 | 2160.8 | transistors | CI run, bench `model` |
 | DCO at the last search code | at most 450 MHz | 258.4 | 184.8 | 352.9 | transistors | CI run, bench `model` |
 | wrong-way code steps | 0 | 0 | 0 | 0 | transistors | CI run, bench `model` |
-| widest gap over 450 to 900 MHz, bound from measured codes | at most 1 fine step | 0.992 | 0.937 | 0.987 | transistors | CI run, bench `model` |
-| DCO table at its check codes, worst error | at most 0.5 fine step | 0.16 | 0.11 | 0.14 | transistors and model | CI run, bench `model` |
-| fine bank wrong-way steps, 10 mismatch samples | 0 | 0 (smallest step 0.226 %) | | | transistors | CI run, bench `fine_bank` |
+| widest gap over 450 to 900 MHz, bound from measured codes | at most 1 fine step | 0.991 | 0.939 | 0.988 | transistors | CI run, bench `model` |
+| DCO table at its check codes, worst error | at most 0.5 fine step | 0.16 | 0.13 | 0.14 | transistors and model | CI run, bench `model` |
+| fine bank wrong-way steps, 10 mismatch samples | 0 | 0 (smallest step 0.229 %) | | | transistors | CI run, bench `fine_bank` |
 | relock 9 to 18, worst of the stress set | at most 40 cycles | 38 | 40 | 38 | model | CI run, bench `model` |
 | cold start to lock, N = 18 (stretch) | 22 cycles | 33 | 33 | 33 | model | CI run, bench `model` |
-| tracking bandwidth, 2 ps modulation, no random jitter | at most 2.5 MHz | 1.44 | 1.49 | 1.54 | model | CI run, bench `model` |
+| tracking bandwidth, 2 ps modulation, no random jitter | at most 2.5 MHz | 1.62 | 1.47 | 1.58 | model | CI run, bench `model` |
 | random jitter, 100 kHz to 25 MHz | 15 ps rms | not built | | | | |
 | cold start locks and holds, N = 18 | lock held | yes, at 33 cycles | | | transistors | CI run, bench `coldstart` |
 | loop power at 900 MHz | 20 mW | analog share 3.57 mW; logic share not built | | | transistors | CI run, bench `coldstart` |
-| whole loop locks, settles a 100 ps step inside its allowance and answers both decision signs | lock held | yes, settled in 28 of 31 periods | no, settled in 30 against an allowance of 19, lock released once | yes, in 12 of 44 | transistors | CI run, bench `loop` |
-| period deviation, p-p, ten periods after the step has settled | at most 40 ps | 7.5 | 18.8 | 5.3 | transistors | CI run, bench `loop` |
-| static phase error, mean of the ten judged periods | at most 60 ps | +4.5 | -12.8 | +0.6 | transistors | CI run, bench `loop` |
+| whole loop locks, settles a 100 ps step inside its allowance and answers both decision signs | lock held | yes, settled in 28 of 31 periods | no, not settled in the 28 periods that its allowance of 17 runs to, lock released once | yes, in 12 of 28 | transistors | CI run, bench `loop` |
+| period deviation, p-p, ten periods after the step has settled | at most 40 ps | 7.1 | 17.1 | 5.4 | transistors | CI run, bench `loop` |
+| static phase error, mean of the ten judged periods | at most 60 ps | +3.7 | +7.9 | -3.9 | transistors | CI run, bench `loop` |
 | monitor flags in the loop run | 0 | 0 | 0 | 0 | transistors | CI run, bench `loop` |
-| model against the transistor run after the step | at most 20 % | 30.2 | no figure, the run did not settle | 120.9 | model and transistors | CI run, bench `loop` |
+| model against the transistor run after the step | at most 20 % | 24.2 | no figure, the run did not settle | 96.5 | model and transistors | CI run, bench `loop` |
 | detector offset, 20 mismatch samples, worst | at most 60 ps | 8.87 | | | transistors | CI run, bench `bbpd` |
 | monitor detects a 5 % step, bound over the window spacing from steps up and down at 1, 1.5 and 5.5 periods into a window | at most 20 cycles | 16.09 (worst step point 12.09) | 16.11 (12.11) | 16.08 (12.08) | transistors | CI run, bench `monitor` |
 | monitor threshold less the worst count error at 450 MHz | at least 1 count | 3 | 3 | 3 | transistors | CI run, bench `monitor` |
@@ -86,21 +87,22 @@ form, so every corner has its whole run.
 | setup and hold slack, route violations | 0 | not built | | | | |
 
 Two loop rows are not met and stand on the pending list. At slow the transistor loop raises lock
-with its phase near -225 ps and the tracking code about 5 LSB above balance, so the 100 ps step
-swings the phase to +212 ps and the gears bring it back slowly, where the model from the same start
-settles in 2 periods. On the way back the run reaches 20 equal decisions in the lock gear, which
-releases lock (DR46): the filter steps up to gear 1, the code moves from 66 to 58, lock rises again
-the next period with the ring running, and the run settles after 30 periods against its allowance of
-19, so `loop.locked` reads 0. Before the release the same run slipped and restarted its ring (CI run
-of cef20cf). The model's agreement misses at typical (30.2 %) and fast (120.9 %), and at fast the
-model itself raises lock with its phase near -196 ps and takes 38 periods to settle where the
-circuit takes 12. Both are a lock flag raised while the phase still swings. Started from the
-transistors' own state at the step, the model still misses (45.5 % at typical in a run of the same deck that
-went on to its allowance, 71.6 % at fast), because the table puts the ring 0.03 to 0.2 % slower
-than it runs in the loop (`doc/design_notes.rst`). The relock row is met at slow with no margin
-(40 cycles), and on tables from the same bench at `reltol` 1e-4 it read 41.
+with its phase near -226 ps and the tracking code above balance, so the 100 ps step swings the
+phase to +209 ps and the gears bring it back slowly, where the model from the same start settles
+in 2 periods. On the way back the run reaches 20 equal decisions in the lock gear, which releases
+lock (DR46): the filter steps up to gear 1, the code moves from 67 to 58, and lock rises again the
+next period with the ring running. The run ends 28 periods after the step, as its allowance of 17
+sets, before it has settled, so `loop.locked` reads 0. The model's agreement misses at typical
+(24.2 %) and fast (96.5 %). Both are a lock flag raised while the phase still swings, and the
+figures are far more sensitive than the circuit: with `R1` 1.07 um wide instead of 1.1 um, 3 %
+more resistance, the same CI read 151.7 % at fast and no figure at typical, whose run settled in
+28 periods against a model allowance of 22 (`doc/design_notes.rst`). Started from the transistors'
+own state at the step, the model still missed in earlier runs (45.5 % at typical, 71.6 % at fast),
+because the table puts the ring 0.03 to 0.2 % slower than it runs in the loop. The relock row is
+met at slow with no margin (40 cycles). On tables from the same bench at `reltol` 1e-4 it read 41,
+and it read 41 as well with the schematic's widths moved onto the 5 nm grid.
 
-The widest DCO gap is met with almost no margin at typical and fast (0.992 and 0.987 fine steps).
+The widest DCO gap is met with almost no margin at typical and fast (0.991 and 0.988 fine steps).
 The same bench read 0.936 and 0.926 at `reltol` 1e-4, so that margin is within the simulator
 setting's own error, which the pending list records (DR44).
 
@@ -189,41 +191,41 @@ tuning_corners`), and `doc/plots/plot_lock.py` draws the cold start (search word
 from its raw file. `make plots` redraws both from the last runs. The tuning curves are from the
 schematic as committed. The cold-start plot comes from an earlier run of the same bench, made
 before the last changes to the DCO's sizes and the tracking gears, and the CI run's cold start
-(35 cycles to lock) is the figure that counts.
+(33 cycles to lock) is the figure that counts.
 
 ## Simulation time
 
 ngspice evaluates every PSP device at every time point, about 25 to 45 us per device, so every
 bench is budgeted as its CPU seconds a reference period times its periods. The CPU seconds below
-are from the CI run of eab44b7, on two cores of this machine (`taskset -c 0,1`) with the rest of the
+are from the CI run of 6c55e11, on two cores of this machine (`taskset -c 0,1`) with the rest of the
 machine idle, as each bench printed them and `benches/cpu_table.py` collects them.
 
 | bench | corners or samples | CPU seconds | per reference period of its longest run |
 |---|---|---|---|
-| `coldstart`, 48 periods after go | typical | 862 | 16.6 |
-| `model`, block runs and the loop model | typical, slow, fast | 131, 131, 135 | |
-| `loop`, block runs and one whole transistor run, ended once settled | typical, slow, fast | 940, 971, 1,311 | 14.7, 17.4, 18.4 |
-| `monitor`, a locked 450 MHz run, six step runs and a stopped DCO | typical, slow, fast | 985, 957, 1,124 | |
-| `bbpd`, detector offset | 20 samples | 223 | |
+| `coldstart`, 48 periods after go | typical | 826 | 16.0 |
+| `model`, block runs and the loop model | typical, slow, fast | 132, 132, 135 | |
+| `loop`, block runs and one whole transistor run, ended once settled | typical, slow, fast | 909, 840, 697 | 13.0, 15.5, 9.5 (the whole run's CPU over the reference periods it ran) |
+| `monitor`, a locked 450 MHz run, six step runs and a stopped DCO | typical, slow, fast | 801, 695, 887 | |
+| `bbpd`, detector offset | 20 samples | 211 | |
 | `fine_bank` | 10 samples | 60 | |
 | `logic` | once | under 10 | |
-| faults: the model bench again at three corners, `bbpd` again at 20 samples, the logic bench | | 517, 231, under 10 | |
-| total of the bench runs | | 8,580 (143.0 minutes) | |
+| faults: the model bench again at three corners, `bbpd` again at 20 samples, the logic bench | | 463, 206, under 10 | |
+| `signoff/dco_core.toml`: DRC, LVS and extraction of the drawn core, with `make layout` | | about 21 (outside this run, commit 5c49021) | |
+| total of the bench runs | | 6,994 (116.6 minutes) | |
 
-The whole of `.ci/run` of eab44b7 took 147.7 CPU-minutes (the shell's children, user and system
-time, with the builds, pytest and cocotb), inside its budget of 150, and `make check` took 75.5
-minutes of wall time. The run of 333b17d, before the logic's repairs, had taken 142.4 CPU-minutes,
-138.7 of them bench runs, and 72 minutes. The first two-core run of these benches, of 252fe60 with other simulations on the rest of the
-machine, had taken 177.1 CPU-minutes of bench runs and 92 minutes. The cuts between the two are in
-the design notes: the loop run ends once settled, the monitor steps at three points a direction and
-judges their bound, and its locked run starts tracking without the output buffer. The eight-core
-runs of ea8bd7a and 4460d55, after the logic's repairs, read 141.9 and 152.7 CPU-minutes of bench
-runs with up to ten simulations at once, and the eight-core run of fb766c1, with other work on the
-machine, read 270. The two-core run of 7b5cdeb, with the loss-of-lock repair and two other
-simulations on the machine, read 148.5 CPU-minutes of bench runs although its slow loop run stopped
-early on a slip, each bench 7 to 29 % dearer than in the run above, so it is no measure of the
-budget. The eight-core run of cef20cf, with one more loop run on the machine for part of it, read
-171.4. The budget leaves 2.3 CPU-minutes today, so the next bench or deck change must pay for itself.
+The whole of `.ci/run` of 6c55e11 took 121.3 CPU-minutes (the shell's children, user and system
+time, with the builds, pytest, cocotb and both configurations), inside its budget of 150, and
+`make check` took 62 minutes of wall time. The run of eab44b7 had taken 147.7 CPU-minutes, 143.0 of
+them bench runs, and 75.5 minutes. Most of the difference is the loop and monitor benches: the loop
+runs now end sooner, because their allowances at slow and fast are shorter, and the monitor's runs
+read 22 % less CPU with unchanged decks, so any one timing should be read as rough.
+A two-core run of 5c9201d earlier the same day, with `R1` 1.07 um wide, read 132.5 CPU-minutes
+and 68 minutes of wall time. The first two-core run of these benches, of 252fe60 with other
+simulations on the rest of the machine, had taken 177.1 CPU-minutes of bench runs and 92 minutes.
+The cuts since then are in the design notes: the loop run ends once settled, the monitor steps at
+three points a direction and judges their bound, and its locked run starts tracking without the
+output buffer. The budget leaves 28.7 CPU-minutes today, but the same benches read 143.0 minutes
+in the run of eab44b7, so a bench change should still be costed against that run.
 
 Benches outside CI: `make coldstart` (the main job) 1,494 CPU-seconds at 7b5cdeb, 28.9 a reference period, `make restart` about 6 CPU-minutes a corner, `make reset_in_tracking` 10 at
 typical (24 runs of 24 CPU-seconds and its DCO code search), `make crossings` 51 at c4d0785, and `make loop_sweep` an estimated 4
