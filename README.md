@@ -44,8 +44,9 @@ two-core CI machine, with the rest of the machine idle. It ended in SIGNOFF OPEN
 caught, and its CPU time is in the simulation-time section below. The same run signed
 `signoff/dco_core.toml`, the drawn core, to SIGNOFF OPEN: no DRC violation, 126 devices and 26 ports
 matched by LVS, and its one row, the DCO bench on the extracted core, not built yet. The schematic
-differs from that of the run of eab44b7 only in `R1`, now 1.1 by 0.5 um. The DCO, model, detector
-and monitor rows read as they did then, within the last digit or two, while the loop rows moved as
+differs from that of the run of eab44b7 only in `R1`, now 1.1 by 0.5 um. The DCO, detector and
+monitor rows and the model's relock and lock times read as they did then, within the last digit or
+two. The tracking bandwidth reads 1.62 MHz at typical against 1.44 then, and the loop rows moved as
 the design notes describe.
 
 The loop bench runs the whole loop on transistors at each corner, at N = 18 at slow and N = 9 at
@@ -95,8 +96,8 @@ next period with the ring running. The run ends 28 periods after the step, as it
 sets, before it has settled, so `loop.locked` reads 0. The model's agreement misses at typical
 (24.2 %) and fast (96.5 %). Both are a lock flag raised while the phase still swings, and the
 figures are far more sensitive than the circuit: with `R1` 1.07 um wide instead of 1.1 um, 3 %
-more resistance, the same CI read 151.7 % at fast and no figure at typical, whose run settled in
-28 periods against a model allowance of 22 (`doc/design_notes.rst`). Started from the transistors'
+more resistance, the two-core CI run of 5c9201d read 151.7 % at fast and no figure at typical,
+whose run settled in 28 periods against a model allowance of 22 (`doc/design_notes.rst`). Started from the transistors'
 own state at the step, the model still missed in earlier runs (45.5 % at typical, 71.6 % at fast),
 because the table puts the ring 0.03 to 0.2 % slower than it runs in the loop. The relock row is
 met at slow with no margin (40 cycles). On tables from the same bench at `reltol` 1e-4 it read 41,
