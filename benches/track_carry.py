@@ -22,7 +22,7 @@ BELOW, ABOVE = 63, 64
 EDGE = 60e-12
 
 # rising edge of dco_clk that the first step follows, periods between the two steps, periods after
-FIRST_EDGE = 8
+FIRST_EDGE = 4
 STEP_APART = 3
 AFTER = 3
 # the judged window starts this many periods before the first step
