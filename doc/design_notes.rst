@@ -1205,3 +1205,25 @@ PCell floors it to the grid, 0.06 to 0.22 % narrower, which LVS accepts within i
 and 26 ports match). With ``R1`` alone changed, at 1.07 um wide, the model bench read the figures
 of the CI run before the change: gaps of 0.992, 0.936 and 0.987 fine steps and relock 38, 40 and 38
 cycles.
+
+The tracking carry behind the top level's drive
+-----------------------------------------------
+
+A locked loop often sits on the tracking bank's major carry, because the filter starts at code 64
+after every search. The bank's switch inverters were binary-weighted down to their inputs, so the
+top level's 1 kohm drive met 105.6 um of gate on ``track6`` and 1.65 um on ``track0``, and bit 6
+crossed mid-rail about 100 ps after bit 0. For that time the bank held code 0 or 127, and the ring
+period in flight took the kick. How much depended only on where in the DCO cycle the code lines
+switched, which nothing in the design sets. The ``track_carry`` bench steps the code 63 to 64 and
+back at 24 times over one DCO period. On the schematic of b5d127d it read 57.1, 40.2 and 54.1 ps
+p-p at typical, slow and fast, and on that commit's extracted core 45.5, 31.6 and 57.2 ps, against
+the specification's 40 ps. With the drive resistance set to 1 ohm in a trial copy the schematic
+read 4.1 ps at fast, so the skew came from the input loads alone.
+
+Every tracking line now drives one input inverter of the same size. Dummy gates bring its load up
+to bit 6's predriver, and a binary-weighted predriver drives the unchanged switch at a fan-out of
+2.75, so the seven switch edges arrive together. In trial copies of the netlist, dummies drawn as
+inverters with a floating output read 7.9 to 11.4 ps over the three corners, and no dummies at all
+32.3 ps at fast (16 step times), so the dummies are MOS capacitors on the rails. The bench now reads
+4.2, 4.1 and 4.9 ps at typical, slow and fast on the schematic (bench of b1c978b on the schematic
+of f5080b3, deterministic).

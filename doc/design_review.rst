@@ -560,3 +560,9 @@ Faults found in the built design after the sixth round, each with its test.
      - minor
      - The row and the interface section say which periods it covers.
      - The loop bench's judged periods.
+   * - DR49
+     - At the tracking bank's 63/64 carry the weighted switch inputs delayed bit 6 by 100 ps behind
+       the top level's drive, moving a locked period up to 57 ps.
+     - serious
+     - Matched input inverters with dummy gates ahead of weighted predrivers.
+     - The ``track_carry`` row at three corners.

@@ -160,6 +160,9 @@ next column's driver and up its gates. ``fb`` crosses two columns back to the NA
 buffer. The band select lines, their complements and the tracking code lines cross all three
 columns on their path row or bank, and the fine code lines cross the two fine half-banks. Each
 ``fine_s`` node runs along its bit's unit cells in both half-banks, with its switch between them.
+Each tracking line's input inverter, dummy gates and predriver sit beside its switch. Every
+``track_i`` spans as many gates as bit 6's predriver, so each gets bit 6's 17 um, and each
+``track_p`` runs along its switch as its ``track_s`` does.
 The NAND's stack node ``s1`` is shared diffusion and gets none.
 
 ========================================  ==========  =============
@@ -174,14 +177,17 @@ fine0 to fine6                            44 each     8.8 each
 fine_s3, fine_s2, fine_s1                 39, 32, 28  7.8, 6.4, 5.6
 n1, n2, n3                                27 each     5.4 each
 fine_s0                                   26          5.2
+track_i0 to track_i6                      17 each     3.4 each
 track_s6, track_s5, track_s4              17, 15, 14  3.4, 3.0, 2.8
+track_p6, track_p5, track_p4              17, 15, 14  3.4, 3.0, 2.8
 en_d                                      9           1.8
-track_s3, dco_clk                         8 each      1.6 each
-en, track_s2                              5 each      1.0 each
+track_s3, track_p3, dco_clk               8 each      1.6 each
+en, track_s2, track_p2                    5 each      1.0 each
 track_s0, track_s1, fb_n                  3 each      0.6 each
+track_p0, track_p1                        3 each      0.6 each
 ========================================  ==========  =============
 
-The block carries 2,560 um, 511 fF in all, most of it on the static code lines. The ring's own
+The block carries 2,744 um, 548 fF in all, most of it on the static code lines. The ring's own
 nodes carry 397 um, 79 fF.
 
 ring_enable

@@ -298,7 +298,7 @@ Every block carries estimated wire loads on every net, from the rule in `doc/wir
 |---|---|---|
 | `ref_buffer` | 8 MOS, MIM, `rhigh` | AC-coupled self-biased inverter and squaring chain |
 | `ring_enable` | 110 MOS, `rppd` | starts the ring on a reference edge, arms and clears the detector, `ref_cmp` replica of the restart path |
-| `dco_core` | 125 MOS, `rppd` | three-stage ring, NAND first, thermometer-coded transmission-gate band paths, MOS-capacitor fine and tracking banks |
+| `dco_core` | 164 MOS, `rppd` | three-stage ring, NAND first, thermometer-coded transmission-gate band paths, MOS-capacitor fine and tracking banks, the tracking lines through matched drivers |
 | `divider` | 158 | TSPC counter, N from 9 to 18, retimed to `dco_clk` |
 | `bbpd` | 150 | edge-capture flip-flops, NAND-latch arbiter, output flip-flop that `clear` never touches |
 | `monitor_counter` | 118 | retimed window, 9-bit TSPC ripple counter with asynchronous clear |
@@ -321,10 +321,10 @@ edges closer than that, as in a bounce, can cancel or count as two gos, so a sou
 must be debounced before the pin.
 
 `lock` rises once the tracking filter has captured the phase after a search or warm start and a
-monitor window has read clean, and `out_en` follows it while CTRL `out_enable` is set. The first
-periods after `lock` rises are not covered by the settled period-deviation figure of the results
-table, because the first tracking steps there can cross a major carry of the tracking bank and move
-a period by more. A monitor
+monitor window has read clean, and `out_en` follows it while CTRL `out_enable` is set. The loop
+bench's period-deviation figure covers ten periods after a settled step. A locked loop often sits
+on the tracking bank's 63/64 carry, and the carry row of the results table covers a step across it
+at any time in the DCO cycle. A monitor
 flag, a tracking code at either end of its range or a go drops both, and lock then stays low until
 the next search, which `auto_relock` starts. A phase that the loop no longer holds, seen as a run of
 20 equal detector decisions in lock, drops lock as well, but the loop recaptures it within
