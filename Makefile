@@ -74,7 +74,7 @@ coldstart: all
 
 # block and design-review benches at typical; longer than CI allows, results recorded in the README
 BENCHES := ref_buffer ring_enable dco_core_tune divider bbpd monitor_counter out_buffer restart reset_in_tracking \
-  model_bench loop monitor bbpd_offset fine_bank
+  model_bench loop monitor bbpd_offset fine_bank track_carry
 .PHONY: benches $(BENCHES)
 benches: $(BENCHES)
 $(BENCHES): all
@@ -94,6 +94,16 @@ model:
 tuning_corners: all
 	$(PYTHON) benches/dco_core_tune.py --corner slow --curve-only
 	$(PYTHON) benches/dco_core_tune.py --corner fast --curve-only
+
+# the carry bench on the extracted core at three corners, one at a time (about an hour of CPU)
+.PHONY: track_carry_extracted
+track_carry_extracted: all layout
+	@mkdir -p runs
+	signoff extract signoff/dco_core.toml dco_core
+	for corner in typical slow fast; do \
+	  $(PYTHON) benches/track_carry.py --corner $$corner --netlist build/extracted/dco_core.spice \
+	    --run-dir runs/track_carry_extracted_$$corner | tee runs/track_carry_extracted_$$corner.txt || exit 1; \
+	done
 
 # transistor loop at N = 9, 13 and 18 at every corner, one run at a time (several hours)
 .PHONY: loop_sweep
