@@ -45,6 +45,8 @@ INVERTER_PITCH = 1.1
 STRIP_WIDTH = 11.0          # left strip
 BANK_GAP = 2.0              # ring to banks, with the supply straps
 BIT_GAP = 0.8
+DRIVER_GAP = 0.8            # between a tracking bit's switch and its drivers, room for an output spine
+PAIR_GAP = 0.25             # predriver to dummy, on one gate line
 
 BUS_WIDTH = 0.3
 LINE_WIDTH = 0.24           # band gate lines
@@ -53,6 +55,8 @@ SPINE_WIDTH = 0.3
 JOG_WIDTH = 0.2             # a band gate's Metal3 from its contact to its line
 STRAP = 0.26
 MIN_AREA = 0.144            # Metal2 to Metal4
+MIN_STRIP = 0.6             # a drain strip's Metal1, for its minimum area
+GATE_END = 0.18             # a PCell gate past its diffusion
 
 # bands of each row, bottom up
 N_ROWS = [(0, 1, 3, 7), (2, 4, 5, 6)]
@@ -123,6 +127,11 @@ class Mos(NamedTuple):
     def width(self):
         return round(self.ng * self.pitch + 0.3, 6)
 
+    @property
+    def height(self):
+        """Diffusion height, a contact's at least, where the PCell widens a narrow finger."""
+        return max(self.finger, 0.3)
+
 
 UNITS = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
 
@@ -168,9 +177,11 @@ class Netlist:
         self.drawn = set()
         self.snapped = []
 
-    def take(self, model, wanted, description):
+    def take(self, model, wanted, description, optional=False):
         names = [name for name, (element_model, terminals, _) in self.elements.items()
                  if element_model == model and wanted(terminals)]
+        if not names and optional:
+            return None, None
         if not names:
             fail(f"{self.path} has no {description}")
         if len(names) > 1:
@@ -182,11 +193,14 @@ class Netlist:
         self.drawn.add(name)
         return name, params
 
-    def mos(self, kind, gate, ends):
+    def mos(self, kind, gate, ends, optional=False):
         """The MOS of this kind whose gate is gate and whose drain and source are the two ends."""
         model = f"sg13_lv_{kind}"
         description = f"{model} with gate {gate} between {ends[0]} and {ends[1]}"
-        name, params = self.take(model, lambda t: t[1] == gate and sorted((t[0], t[2])) == sorted(ends), description)
+        name, params = self.take(model, lambda t: t[1] == gate and sorted((t[0], t[2])) == sorted(ends), description,
+                                 optional)
+        if name is None:
+            return None
         w, ng = microns(params["w"]), int(params.get("ng", "1"))
         # The PCell floors a finger off the 5 nm grid. We draw that finger, and LVS takes it within its 1 %.
         finger = math.floor(w / ng * 200 + 1e-6) / 200
@@ -225,6 +239,7 @@ class Sizes(NamedTuple):
     r1: tuple           # w and l
     fine: list          # varactors on a2 and a3 and the switches, by bit
     track: list         # varactor on fb and the switches, by bit
+    drivers: list       # input inverter, predriver and dummy gates of each tracking bit
     buffer: dict        # devices by inverter output and kind
     snapped: list       # devices drawn narrower than the schematic, on the grid
 
@@ -246,8 +261,18 @@ def read_sizes(path):
              "nmos": mos("nmos", f"fine{bit}", (f"fine_s{bit}", "vss")),
              "pmos": mos("pmos", f"fine{bit}", (f"fine_s{bit}", "vdd"))} for bit in range(BITS)]
     track = [{"fb": mos("nmos", "fb", (f"track_s{bit}",) * 2),
-              "nmos": mos("nmos", f"track{bit}", (f"track_s{bit}", "vss")),
-              "pmos": mos("pmos", f"track{bit}", (f"track_s{bit}", "vdd"))} for bit in range(BITS)]
+              "nmos": mos("nmos", f"track_p{bit}", (f"track_s{bit}", "vss")),
+              "pmos": mos("pmos", f"track_p{bit}", (f"track_s{bit}", "vdd"))} for bit in range(BITS)]
+    drivers = []
+    for bit in range(BITS):
+        pairs = {}
+        for stage, gate, out in (("input", f"track{bit}", f"track_i{bit}"),
+                                 ("predriver", f"track_i{bit}", f"track_p{bit}")):
+            pairs[stage] = {"nmos": mos("nmos", gate, (out, "vss")), "pmos": mos("pmos", gate, (out, "vdd"))}
+        dummy = {"nmos": mos("nmos", f"track_i{bit}", ("vss", "vss"), optional=True),
+                 "pmos": mos("pmos", f"track_i{bit}", ("vdd", "vdd"), optional=True)}
+        pairs["dummy"] = dummy if all(dummy.values()) else None
+        drivers.append(pairs)
     buffer = {net: {kind: mos(kind, gate, (net, supply)) for kind, supply in (("nmos", "vss"), ("pmos", "vdd"))}
               for net, gate in (("fb_n", "fb"), ("dco_clk", "fb_n"))}
     netlist.check_drawn()
@@ -255,7 +280,7 @@ def read_sizes(path):
     for device in singles:
         if device.ng != 1:
             fail(f"{device.name} has {device.ng} fingers, but the band inverters and the buffer are drawn with one")
-    return Sizes(ring, bands, inverters, r1, fine, track, buffer, netlist.snapped)
+    return Sizes(ring, bands, inverters, r1, fine, track, drivers, buffer, netlist.snapped)
 
 
 # floor plan
@@ -408,15 +433,23 @@ class Plan:
         if self.a3_y + max(bit["a3"].finger for bit in sizes.fine) + 0.6 > self.shield_y[0]:
             fail("the fine bank's varactors reach into the channel")
 
-        # tracking bank above the channel
-        self.track_p_y = snap(vdd - 0.25 - max(bit["pmos"].finger for bit in sizes.track))
+        # tracking bank above the channel, each bit's drivers in one row with its switch
+        pairs = sizes.track + [pair for bit in sizes.drivers for pair in bit.values() if pair]
+        self.track_p_y = snap(vdd - 0.25 - max(pair["pmos"].finger for pair in pairs))
         self.track_n_top = snap(self.track_p_y - 0.635)
         self.track_well = snap(self.track_n_top + 0.315)
-        track_vss = snap(self.track_n_top - max(bit["nmos"].finger for bit in sizes.track) - 0.9)
+        track_vss = snap(self.track_n_top - max(pair["nmos"].height for pair in pairs) - 0.9)
         self.track_vss = (track_vss, track_vss + 0.6)
         self.fb_y = snap(self.shield_y[1] + 0.585)
         if self.fb_y + max(bit["fb"].finger for bit in sizes.track) + 0.6 > track_vss:
             fail("the tracking bank's varactors reach its vss line")
+
+        # Every bit's predriver and dummy share a slot as wide as the widest bit's, and their gate line
+        # spans it, so each track_i carries the same wire as well as the same gates.
+        self.driver_slot = max(pair_width(bit["predriver"])
+                               + (PAIR_GAP + pair_width(bit["dummy"]) if bit["dummy"] else 0) for bit in sizes.drivers)
+        self.track_widths = [max(bit["fb"].width, pair_width(bit) + 2 * DRIVER_GAP + self.driver_slot
+                                 + pair_width(drivers["input"])) for bit, drivers in zip(sizes.track, sizes.drivers)]
 
         # dco_clk buffer, right of the tracking bank
         self.buffer_vss = (self.shield_y[1] + 0.5, self.shield_y[1] + 1.1)
@@ -529,19 +562,21 @@ class Device:
         if abs(self.right - x - mos.width) > 0.0005:
             raise RuntimeError(f"{mos.name} drew {self.right - x:.3f} um of diffusion, the plan {mos.width:.3f}")
 
-    def gate_bar(self, above, reach=()):
+    def gate_bar(self, above, reach=(), end=None):
         """Poly bar joining the gates on one side, contacted at every gate under a Metal1 strap.
 
-        The strap also runs to every x in reach. Returns the bar's centre line y.
+        The strap also runs to every x in reach. A bar above at end reaches down to gates that stop
+        short of it. Returns the bar's centre line y.
         """
         canvas = self.canvas
         if above:
-            end = max(g[3] for g in self.gates)
-            y0, y1 = end - 0.03, end + 0.34
+            end = max(g[3] for g in self.gates) if end is None else end
+            y0, y1 = min(g[3] for g in self.gates) - 0.03, end + 0.34
+            centre = end + 0.155
         else:
             end = min(g[2] for g in self.gates)
             y0, y1 = end - 0.34, end + 0.03
-        centre = (y0 + y1) / 2
+            centre = end - 0.155
         canvas.box("GatPoly", self.gates[0][0] - 0.085, y0, self.gates[-1][1] + 0.085, y1)
         xs = [(g[0] + g[1]) / 2 for g in self.gates]
         for x in xs:
@@ -781,13 +816,17 @@ def draw_r1(canvas, r1, en_d_x, en_d_y):
 
 # banks
 
-def bit_ranges(x0, bits):
-    """Start of each bit's range, as wide as its widest device, left to right, and the end of the last."""
+def bit_ranges(x0, widths):
+    """Start of each bit's range, left to right, and the end of the last."""
     starts = []
-    for bit in bits:
+    for width in widths:
         starts.append(x0)
-        x0 = snap(x0 + max(device.width for device in bit.values()) + BIT_GAP)
+        x0 = snap(x0 + width + BIT_GAP)
     return starts, x0
+
+
+def pair_width(pair):
+    return max(pair["nmos"].width, pair["pmos"].width)
 
 
 def stub_xs(base, varactor):
@@ -798,28 +837,37 @@ def stub_xs(base, varactor):
 
 
 def draw_bank_switch(canvas, bit, x, n_top, p_y, vss_y, vdd_y, x_s, x_in):
-    """A bank bit's inverter, NMOS under PMOS with its gates meeting the NMOS gates' bar.
+    """A bank's inverter, NMOS under PMOS with its gates meeting the NMOS gates' bar.
 
-    Even strips go to the supplies, odd strips to a strap each onto the switched node. Returns the
-    NMOS gate bar's y and both straps' y.
+    Even strips go to the supplies, odd strips to a strap each onto x_s, or to the supplies too
+    where x_s is None. Returns the NMOS gate bar's y and both straps' y.
     """
-    nmos = Device(canvas, bit["nmos"], x, n_top - bit["nmos"].finger)
-    pmos = Device(canvas, bit["pmos"], x, p_y)
-    n_mid = snap(n_top - bit["nmos"].finger / 2)
-    p_mid = snap(p_y + bit["pmos"].finger / 2)
-    for index in range(0, len(nmos.strips), 2):
+    n_mos, p_mos = bit["nmos"], bit["pmos"]
+    nmos = Device(canvas, n_mos, x, n_top - n_mos.height)
+    pmos = Device(canvas, p_mos, snap(x + (n_mos.pitch - p_mos.pitch) / 2), p_y)
+    if [round(g[0] + g[1], 4) for g in nmos.gates] != [round(g[0] + g[1], 4) for g in pmos.gates]:
+        raise RuntimeError(f"{n_mos.name} and {p_mos.name} gates out of line")
+    n_mid = snap(n_top - n_mos.height / 2)
+    p_mid = snap(p_y + p_mos.finger / 2)
+    step = 2 if x_s else 1
+    for index in range(0, len(nmos.strips), step):
         nmos.extend(index, vss_y)
-    for index in range(0, len(pmos.strips), 2):
+    for index in range(0, len(pmos.strips), step):
         pmos.extend(index, vdd_y)
-    nmos.strap_strips(n_mid, range(1, len(nmos.strips), 2), [x_s])
-    pmos.strap_strips(p_mid, range(1, len(pmos.strips), 2), [x_s])
-    return nmos.gate_bar(above=True, reach=[x_in]), n_mid, p_mid
+    if x_s:
+        for index in range(1, len(nmos.strips), 2):
+            nmos.extend(index, n_top - MIN_STRIP)
+        for index in range(1, len(pmos.strips), 2):
+            pmos.extend(index, p_y + MIN_STRIP)
+        nmos.strap_strips(n_mid, range(1, len(nmos.strips), 2), [x_s])
+        pmos.strap_strips(p_mid, range(1, len(pmos.strips), 2), [x_s])
+    return nmos.gate_bar(above=True, reach=[x_in], end=snap(n_top + GATE_END)), n_mid, p_mid
 
 
 def draw_fine_bank(canvas, plan, sizes, x0):
     """Fine bank, below the channel: inverters on the vss rail and their own vdd line, then the
     varactors on a2 and a3 next to the channel. Returns the bank's right end and its bus taps."""
-    starts, end = bit_ranges(x0, sizes.fine)
+    starts, end = bit_ranges(x0, [max(device.width for device in bit.values()) for bit in sizes.fine])
     taps = {"a2": [], "a3": []}
     for bit, (devices, x) in enumerate(zip(sizes.fine, starts)):
         net_s, net_in = f"fine_s{bit}", f"fine{bit}"
@@ -852,20 +900,34 @@ def draw_fine_bank(canvas, plan, sizes, x0):
 
 
 def draw_track_bank(canvas, plan, sizes, x0):
-    """Tracking bank, above the channel: varactors on fb next to it, inverters under the vdd rail
-    with their own vss line. Returns the bank's right end and its bus taps."""
-    starts, end = bit_ranges(x0, sizes.track)
+    """Tracking bank, above the channel: varactors on fb next to it, then a row of inverters under the
+    vdd rail over their own vss line. Returns the bank's right end and its bus taps."""
+    starts, end = bit_ranges(x0, plan.track_widths)
     taps = {"fb": []}
-    for bit, (devices, x) in enumerate(zip(sizes.track, starts)):
+    row = (plan.track_n_top, plan.track_p_y, plan.track_vss[1] - 0.1, plan.vdd_rail[0] + 0.1)
+    for bit, (devices, drivers, x) in enumerate(zip(sizes.track, sizes.drivers, starts)):
         net_s, net_in = f"track_s{bit}", f"track{bit}"
-        x_s, x_in = x + 0.3, x + 0.9
+        x_s = x + 0.3
         varactor = devices["fb"]
         fb = Device(canvas, varactor, x, plan.fb_y)
         fb_mid = snap(plan.fb_y + varactor.finger / 2)
         stubs = stub_xs(x_s, varactor)
 
-        bar, tn_mid, tp_mid = draw_bank_switch(canvas, devices, x, plan.track_n_top, plan.track_p_y,
-                                               plan.track_vss[1] - 0.1, plan.vdd_rail[0] + 0.1, x_s, x_in)
+        # switch, predriver, dummy gates and input inverter, each driver's output on the gate line to its left
+        x_p = snap(x + pair_width(devices) + DRIVER_GAP)
+        x_i = snap(x_p + plan.driver_slot + DRIVER_GAP)
+        x_in = snap(x_i + pair_width(drivers["input"]) / 2)
+        out_p, out_i = x_p - 0.3, x_i - 0.3
+        bar, tn_mid, tp_mid = draw_bank_switch(canvas, devices, x, *row, x_s, out_p)
+        outputs = [(f"track_p{bit}", out_p, draw_bank_switch(canvas, drivers["predriver"], x_p, *row, out_p, out_i)),
+                   (f"track_i{bit}", out_i, draw_bank_switch(canvas, drivers["input"], x_i, *row, out_i, x_in))]
+        if drivers["dummy"]:
+            x_d = snap(x_p + plan.driver_slot - pair_width(drivers["dummy"]))
+            draw_bank_switch(canvas, drivers["dummy"], x_d, *row, None, out_i)
+        for net, x_out, (_, n_mid, p_mid) in outputs:
+            canvas.spine(x_out, n_mid, p_mid, "Metal2", STRAP)
+            canvas.via1(x_out, bar, m1_vertical=False)
+            canvas.label("Metal2", net, x_out, p_mid)
         canvas.stack(x_in, bar, 4)
         canvas.box("Metal4", x_in - 0.15, bar - 0.19, x_in + 0.15, plan.nwell_top)
         canvas.label("Metal4", net_in, x_in, plan.nwell_top - 0.2)
