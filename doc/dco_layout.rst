@@ -12,17 +12,18 @@ by its terminals. Band 3's NMOS of the first stage, for instance, is the ``sg13_
 ``band_sel3`` between ``n1`` and ``a2``. It stops with an error naming the device when one is
 missing or appears twice, when a length is off the kit's 5 nm grid, when a finger under 0.3 um is
 no multiple of 10 nm (the PCell would draw it without contacts), and when the netlist holds an
-element it does not draw. A finger width (w/ng) off the grid is drawn as the PCell floors it, and
-the script stops if that takes more than 0.5 % off the device, half of LVS's tolerance. The GDS depends on the netlist in the Makefile, so
-a schematic change redraws the core. The heights, the column width and the row places follow the
-sizes, while the arrangement of the bands in rows is fixed in the script.
+element it does not draw. Only a tracking bit's dummy gates may be absent, as bit 6's are. A
+finger width (w/ng) off the grid is drawn as the PCell floors it, and the script stops if that
+takes more than 0.5 % off the device, half of LVS's tolerance. The GDS depends on the netlist in
+the Makefile, so a schematic change redraws the core. The heights, the column width and the row
+places follow the sizes, while the arrangement of the bands in rows is fixed in the script.
 
 .. image:: plots/dco_core_layout.png
 
-The core measures 166.7 by 28.52 um (4,754 um2). From the left it holds a strip with ``R1`` and the
-eight band inverters, the three ring stages as equal columns 13.03 um apart with the NAND first,
-and the fine and tracking banks. A channel across the middle carries the stage inputs ``a2``,
-``a3`` and ``fb`` on Metal4 from the columns to the banks.
+The core measures 214.57 by 28.52 um (6,120 um2). From the left it holds a strip with ``R1`` and
+the eight band inverters, the three ring stages as equal columns 13.03 um apart with the NAND
+first, and the fine and tracking banks. A channel across the middle carries the stage inputs
+``a2``, ``a3`` and ``fb`` on Metal4 from the columns to the banks.
 
 Ring stages
 -----------
@@ -79,13 +80,39 @@ The fine bank stands under the channel. From the vss rail up, it has the inverte
 PMOS in a well of their own with its vdd line, then the varactors on ``a2`` and those on ``a3``
 next to the channel. Every bit holds one x range, and a Metal3 line in it joins the inverter drains
 and the varactors' sources and drains (``fine_s0`` to ``fine_s6``). The varactors' gate bars are
-tied to their bus by Metal3 stubs, one for every 32 fingers and at least one a bit. The tracking
-bank is the mirror image over the channel: varactors on ``fb`` next to it, the inverters' NMOS over
-their own vss line, and their PMOS under the vdd rail. The ``dco_clk`` buffer stands right of the
-tracking bank and takes ``fb`` from its bus by a 1.6 um stub. Each bus runs only from its first tap
-to its last, ``a2`` from the first stage's output spine to the second stub of fine bit 6 (119.7
-um), ``a3`` from the second stage's (105.8 um), and ``fb`` from the NAND's ``fb`` spine to the
-buffer (121.5 um). The shields run the whole channel, tied to vss at both ends.
+tied to their bus by Metal3 stubs, one for every 32 fingers and at least one a bit.
+
+The tracking bank stands over the channel, with the varactors on ``fb`` next to it and one row of
+inverters above them, the NMOS over their own vss line and the PMOS under the vdd rail. Each bit's
+row holds, from the left, its switch over its varactor, the predriver, the dummy gates and the
+input inverter, on which ``track<k>`` lands from the top edge. Every device's gates are joined by a
+poly bar at one height across the row, so a Metal1 line there carries ``track_i<k>`` across the
+predriver and dummy gates and ``track_p<k>`` along the switch's. Each driver's drains meet on a
+Metal2 line in the gap to its left, with a cut down onto the gate line there. The predriver and
+dummy gates of every bit sit in a slot as wide as bit 5's pair (9.01 um), and the ``track_i``
+line spans the slot, so every ``track_i`` has the same wire. The slot makes the bank 17.8 um wider
+than pairs placed side by side would. In the extracted layout of commit e7e9a14 the wiring
+capacitance of the ``track_i`` lines still differs by up to 1.35 fF, following the number of gate
+fingers on each line, which the schematic sets:
+
+===  ======================  ================  ================
+bit  predriver and dummy     ``track_i``       ``track_p``
+     fingers, each kind      (fF)              (fF)
+===  ======================  ================  ================
+0    10                      4.59              0.90
+1    7                       4.19              1.14
+2    7                       4.17              1.76
+3    10                      4.57              2.88
+4    12                      4.88              5.46
+5    16                      5.48              10.63
+6    16                      5.52              20.97
+===  ======================  ================  ================
+
+The ``dco_clk`` buffer stands right of the tracking bank and takes ``fb`` from its bus by a 1.6 um
+stub. Each bus runs only from its first tap to its last, ``a2`` from the first stage's output
+spine to the second stub of fine bit 6 (119.7 um), ``a3`` from the second stage's (106.1 um), and
+``fb`` from the NAND's ``fb`` spine to the buffer (186.0 um). The shields run the whole channel,
+tied to vss at both ends.
 
 Supply
 ------
@@ -109,7 +136,7 @@ port              layer    place
 en                Metal2   left edge, into ``R1``
 band_sel0 to 7    Metal4   left edge, on each band's N gate line
 fine0 to 6        Metal4   bottom edge, over each fine bit
-track0 to 6       Metal4   top edge, over each tracking bit
+track0 to 6       Metal4   top edge, over each tracking bit's input inverter
 dco_clk           Metal4   right edge
 vdd, vss          Metal2   left end of each rail
 ================  =======  ======================================================
@@ -119,9 +146,10 @@ Checks
 
 LVS refuses ideal elements, so ``make layout`` writes ``build/netlist/dco_core_lvs.spice``, the
 schematic's netlist with its ``C_wire_`` lines removed, and ``signoff/dco_core.toml`` names it. CI
-runs ``signoff run signoff/dco_core.toml`` whole. On commit c4d0785 the kit's deck finds no DRC
-violation, and 126 devices and 26 ports match, ``R1`` at 1.1 by 0.5 um included. The 24 devices
-whose finger width is off the grid are drawn narrower than the schematic by the PCell's floor:
+runs ``signoff run signoff/dco_core.toml`` whole. On the drawing of commit e7e9a14 the kit's deck
+finds no DRC violation, and 166 devices and 26 ports match, ``R1`` at 1.1 by 0.5 um included. The
+24 devices whose finger width is off the grid are drawn narrower than the schematic by the PCell's
+floor:
 
 ==========================================  ===========  ==========  =========
 devices                                     schematic    drawn       change
@@ -142,8 +170,9 @@ Extracted core
 --------------
 
 ``signoff extract signoff/dco_core.toml dco_core`` writes ``build/extracted/dco_core.spice`` with
-capacitance only (1,189 devices, 444 capacitors, commit d369503). Each ring node's extracted
-capacitance, summed over every capacitor on the node, against the schematic's wire-load estimate:
+capacitance only. The figures in this section come from the extracted layout of commit e7e9a14
+(1,373 devices, 507 capacitors). Each ring node's extracted capacitance, summed over every
+capacitor on the node, against the schematic's wire-load estimate:
 
 =====  =========  ====================  =====================  ===============
 node   extracted  of it, across its     of it, to the other    schematic
@@ -152,43 +181,59 @@ node   extracted  of it, across its     of it, to the other    schematic
 n1     32.7       13.1                  1.8                    5.4
 n2     29.6       13.1                  2.3                    5.4
 n3     29.4       13.2                  2.1                    5.4
-a2     95.7       13.1                  23.3                   19.6
-a3     89.7       13.1                  29.8                   19.6
-fb     73.2       13.2                  10.5                   23.8
+a2     95.7       13.1                  23.2                   19.6
+a3     89.6       13.1                  29.6                   19.6
+fb     79.9       13.2                  10.2                   23.8
 =====  =========  ====================  =====================  ===============
 
-The buses into the banks carry most of it, 27 to 32 fF to vss each and 20.2 fF between ``a2`` and
+The buses into the banks carry most of it, 27 to 39 fF to vss each and 20.2 fF between ``a2`` and
 ``a3``, whose buses are neighbours and whose varactor rows lie side by side along the fine bank.
-``a3`` and ``fb`` share 7.6 fF. ``fb`` is lighter because the tracking bank is smaller than the
-fine bank. ``n1`` carries 4.7 fF to ``s1`` inside the NAND's series pair, which the other stages
-do not have. The earlier, resized drawing (commit 33bc012) read 43.2, 39.0 and 38.4 fF on the
-``n`` nodes and 122.9, 117.8 and 94.4 fF on ``a2``, ``a3`` and ``fb``, with its buses running to
-the core's right end.
+``a3`` and ``fb`` share 7.3 fF. ``fb`` has the longest bus and the most to vss, but no
+neighbouring varactor row. ``n1`` carries 4.7 fF to ``s1`` inside the NAND's series pair, which
+the other stages do not have. The earlier, resized drawing (commit 33bc012) read 43.2, 39.0 and
+38.4 fF on the ``n`` nodes and 122.9, 117.8 and 94.4 fF on ``a2``, ``a3`` and ``fb``, with its
+buses running to the core's right end.
 
 The tuning bench ran on the extracted netlist, band edges only, one ngspice thread per run
-(``python3 benches/dco_core_tune.py --corner C --quick --netlist build/extracted/dco_core.spice``,
-commit d369503, where ``R1`` was 1.07 um wide, which the running ring does not see). The
-schematic column is the model bench on the schematic with its estimated wire loads (``signoff sim
-signoff/tulvane.toml model --corner C``, the schematic of commit 6d067b1).
+(``python3 benches/dco_core_tune.py --corner C --quick --netlist build/extracted/dco_core.spice``).
+The schematic column is the model bench on the schematic with its estimated wire loads
+(``signoff sim signoff/tulvane.toml model --corner C``, the schematic of commit 6d067b1).
 
 =======  ==================  ==========  =========  =======  ===========
 corner   code                extracted   schematic  target   CPU (s)
                              (MHz)       (MHz)               extracted
 =======  ==================  ==========  =========  =======  ===========
-slow     0                   990.9       1118.7     >= 990   672
-fast     band 7, fine 127    331.0       352.9      <= 410   679
+slow     0                   987.1       1118.7     >= 990   1109
+fast     band 7, fine 127    329.4       352.9      <= 410   1141
 =======  ==================  ==========  =========  =======  ===========
 
-The same runs read code 0 at fast as 1982.6 MHz and the last code at slow as 168.4 MHz, so the
-extracted core still spans 450 to 900 MHz at both corners, with code 0 at slow 10 % above 900 MHz.
-From the band edges alone they put the widest gap between 450 and 900 MHz at 1.14 fine steps at
-slow and 0.97 at fast, where the specification allows one, so the extracted core would miss the gap
-row at slow. The band steps read 17.8 to 18.7 % at slow and 17.0 to 18.5 % at fast, against a fine
-LSB of 0.22 to 0.24 % and 0.25 to 0.27 %.
+Code 0 at slow misses the 990 MHz that the design review asks for in DR30 by 2.9 MHz. The same
+runs read code 0 at fast as 1975.0 MHz and the last code at slow as 167.6 MHz, so the extracted
+core still spans 450 to 900 MHz at both corners, with code 0 at slow 9.7 % above 900 MHz. From the
+band edges alone they put the widest gap between 450 and 900 MHz at 1.15 fine steps at slow and
+0.98 at fast, where the specification allows one, so the extracted core would miss the gap row at
+slow. The band steps read 17.8 to 18.7 % at slow and 17.1 to 18.5 % at fast, against a fine LSB of
+0.22 to 0.24 % and 0.25 to 0.27 %.
+
+The carry bench steps the tracking code from 63 to 64 and back three periods later, at 24 phases
+over one DCO period, at the code nearest 900 MHz (``python3 benches/track_carry.py --corner C
+--netlist build/extracted/dco_core.spice``). The widest spread is the largest peak-to-peak of any
+run's periods, from two periods before the first step to three after the second, and its phase is
+that run's step after the last rising edge of ``dco_clk``:
+
+=======  ================  =====  ==============  ============  ==========  =======
+corner   code              MHz    spread, no      widest        its phase   CPU (s)
+                                  step (ps)       spread (ps)   (ps)
+=======  ================  =====  ==============  ============  ==========  =======
+typical  band 2, fine 17   897.1  0.40            4.49          882.5       1061
+slow     band 0, fine 32   896.7  0.71            5.35          1068.7      1025
+fast     band 4, fine 5    898.5  0.91            6.65          927.5       1087
+=======  ================  =====  ==============  ============  ==========  =======
 
 Still open
 ----------
 
 - the ``dco`` bench row of ``signoff/dco_core.limits.toml`` on the extracted core, at three corners
 - the extracted core in the loop, in place of the schematic
+- code 0 at slow on the extracted core, 2.9 MHz short of 990 MHz
 - the planted layout fault
