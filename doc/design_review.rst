@@ -371,13 +371,13 @@ budget.
      - Restart bench at three corners with the top-level loads. Not built yet (the DCO core's
        layout readies the core and its loads).
    * - DR32
-     - 24 of the DCO's 125 devices have finger widths off the kit's 5 nm grid, which the PCells
+     - 24 of the DCO core's devices have finger widths off the kit's 5 nm grid, which the PCells
        snap, so LVS would disagree with the schematic.
      - serious
      - The layout draws each of the 24 fingers as the PCell floors it, 0.06 to 0.22 % narrower than
        the schematic, inside LVS's 1 %. The same widths on the grid in the schematic moved relock at
        slow from 40 to 41 cycles (design notes).
-     - ``signoff run signoff/dco_core.toml`` in CI: LVS, 126 devices and 26 ports match.
+     - ``signoff run signoff/dco_core.toml`` in CI: LVS, 166 devices and 26 ports match.
    * - DR33
      - The falling-edge decision path from ``fast`` through the filter's adders and the sequencer
        takes 14.9 ns on the slow library against 10 ns.
