@@ -35,8 +35,8 @@ TEXT_LAYERS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal
 
 # Floor plan (um). From the left: a strip with R1 and the band inverters, the three ring stages
 # as equal columns, then the fine and tracking banks. A channel across the middle carries a2, a3
-# and fb from the columns to the banks: the fine bank below it, the tracking bank and the dco_clk
-# buffer above it.
+# and fb from the columns to the banks: the fine bank below it, the tracking bank, the dco_clk
+# buffer and the tracking drivers above it.
 RAIL = 1.6                  # vdd and vss rails, Metal1 to Metal3
 STRIP_PITCH = 0.51          # source/drain pitch of a 0.13 um gate with contacted fingers
 COLUMN_MARGIN = 0.5         # first column from the strip, and half the gap between columns
@@ -45,7 +45,7 @@ INVERTER_PITCH = 1.1
 STRIP_WIDTH = 11.0          # left strip
 BANK_GAP = 2.0              # ring to banks, with the supply straps
 BIT_GAP = 0.8
-DRIVER_GAP = 0.8            # between a tracking bit's switch and its drivers, room for an output spine
+DRIVER_GAP = 0.8            # left of each tracking driver, room for an output spine
 PAIR_GAP = 0.25             # predriver to dummy, on one gate line
 
 BUS_WIDTH = 0.3
@@ -433,7 +433,7 @@ class Plan:
         if self.a3_y + max(bit["a3"].finger for bit in sizes.fine) + 0.6 > self.shield_y[0]:
             fail("the fine bank's varactors reach into the channel")
 
-        # tracking bank above the channel, each bit's drivers in one row with its switch
+        # tracking bank above the channel, its drivers in the same row past the dco_clk buffer
         pairs = sizes.track + [pair for bit in sizes.drivers for pair in bit.values() if pair]
         self.track_p_y = snap(vdd - 0.25 - max(pair["pmos"].finger for pair in pairs))
         self.track_n_top = snap(self.track_p_y - 0.635)
@@ -448,8 +448,14 @@ class Plan:
         # spans it, so each track_i carries the same wire as well as the same gates.
         self.driver_slot = max(pair_width(bit["predriver"])
                                + (PAIR_GAP + pair_width(bit["dummy"]) if bit["dummy"] else 0) for bit in sizes.drivers)
-        self.track_widths = [max(bit["fb"].width, pair_width(bit) + 2 * DRIVER_GAP + self.driver_slot
-                                 + pair_width(drivers["input"])) for bit, drivers in zip(sizes.track, sizes.drivers)]
+        self.driver_width = snap(2 * DRIVER_GAP + self.driver_slot + max(pair_width(bit["input"]) for bit in sizes.drivers))
+        self.track_widths = [max(bit["fb"].width, pair_width(bit)) for bit in sizes.track]
+
+        # track_p lines on Metal4 between the varactors and the switches' gate bars
+        first = snap(self.fb_y + max(bit["fb"].finger for bit in sizes.track) + 0.4)
+        self.track_p_lines = [snap(first + LINE_PITCH * bit) for bit in range(BITS)]
+        if self.track_p_lines[-1] + 0.6 > self.track_n_top:
+            fail("the track_p lines reach the tracking bank's gate bars")
 
         # dco_clk buffer, right of the tracking bank
         self.buffer_vss = (self.shield_y[1] + 0.5, self.shield_y[1] + 1.1)
@@ -900,37 +906,31 @@ def draw_fine_bank(canvas, plan, sizes, x0):
 
 
 def draw_track_bank(canvas, plan, sizes, x0):
-    """Tracking bank, above the channel: varactors on fb next to it, then a row of inverters under the
-    vdd rail over their own vss line. Returns the bank's right end and its bus taps."""
-    starts, end = bit_ranges(x0, plan.track_widths)
+    """Tracking bank, above the channel: varactors on fb next to it, then a row of switches under the
+    vdd rail over their own vss line. Bit 6 comes first, so the lightest track_p lines are the shortest.
+    Returns the bank's right end, its bus taps and where each switch's track_p line starts."""
+    order = list(reversed(range(BITS)))
+    starts, end = bit_ranges(x0, [plan.track_widths[bit] for bit in order])
     taps = {"fb": []}
+    line_starts = {}
     row = (plan.track_n_top, plan.track_p_y, plan.track_vss[1] - 0.1, plan.vdd_rail[0] + 0.1)
-    for bit, (devices, drivers, x) in enumerate(zip(sizes.track, sizes.drivers, starts)):
-        net_s, net_in = f"track_s{bit}", f"track{bit}"
+    for bit, x in zip(order, starts):
+        devices = sizes.track[bit]
+        net_s = f"track_s{bit}"
         x_s = x + 0.3
         varactor = devices["fb"]
         fb = Device(canvas, varactor, x, plan.fb_y)
         fb_mid = snap(plan.fb_y + varactor.finger / 2)
         stubs = stub_xs(x_s, varactor)
 
-        # switch, predriver, dummy gates and input inverter, each driver's output on the gate line to its left
-        x_p = snap(x + pair_width(devices) + DRIVER_GAP)
-        x_i = snap(x_p + plan.driver_slot + DRIVER_GAP)
-        x_in = snap(x_i + pair_width(drivers["input"]) / 2)
-        out_p, out_i = x_p - 0.3, x_i - 0.3
-        bar, tn_mid, tp_mid = draw_bank_switch(canvas, devices, x, *row, x_s, out_p)
-        outputs = [(f"track_p{bit}", out_p, draw_bank_switch(canvas, drivers["predriver"], x_p, *row, out_p, out_i)),
-                   (f"track_i{bit}", out_i, draw_bank_switch(canvas, drivers["input"], x_i, *row, out_i, x_in))]
-        if drivers["dummy"]:
-            x_d = snap(x_p + plan.driver_slot - pair_width(drivers["dummy"]))
-            draw_bank_switch(canvas, drivers["dummy"], x_d, *row, None, out_i)
-        for net, x_out, (_, n_mid, p_mid) in outputs:
-            canvas.spine(x_out, n_mid, p_mid, "Metal2", STRAP)
-            canvas.via1(x_out, bar, m1_vertical=False)
-            canvas.label("Metal2", net, x_out, p_mid)
-        canvas.stack(x_in, bar, 4)
-        canvas.box("Metal4", x_in - 0.15, bar - 0.19, x_in + 0.15, plan.nwell_top)
-        canvas.label("Metal4", net_in, x_in, plan.nwell_top - 0.2)
+        # switch, its gates down to the bit's track_p line
+        x_p = snap(x + pair_width(devices) + 0.5)
+        bar, tn_mid, tp_mid = draw_bank_switch(canvas, devices, x, *row, x_s, x_p)
+        line_y = plan.track_p_lines[bit]
+        canvas.stack(x_p, bar, 3)
+        canvas.spine(x_p, line_y, bar)
+        canvas.via3(x_p, line_y)
+        line_starts[bit] = x_p
 
         fb.strap_strips(fb_mid, range(varactor.ng + 1), [x_s])
         fb_bar = fb.gate_bar(above=False, reach=stubs)
@@ -943,7 +943,41 @@ def draw_track_bank(canvas, plan, sizes, x0):
         for y in (fb_mid, tn_mid, tp_mid):
             canvas.via2(x_s, y)
         canvas.label("Metal3", net_s, x_s, (fb_mid + tn_mid) / 2)
-    return end - BIT_GAP, taps
+    return end - BIT_GAP, taps, line_starts
+
+
+def draw_track_drivers(canvas, plan, sizes, x0, line_starts):
+    """Each tracking bit's predriver, dummy gates and input inverter, bit 0 first, in the switches' row.
+    track<k> lands on the input from the top edge, and track_p<k> runs on its line to the switch.
+    Returns the block's right end."""
+    row = (plan.track_n_top, plan.track_p_y, plan.track_vss[1] - 0.1, plan.vdd_rail[0] + 0.1)
+    for bit, drivers in enumerate(sizes.drivers):
+        x_p = snap(x0 + bit * plan.driver_width + DRIVER_GAP)
+        x_i = snap(x_p + plan.driver_slot + DRIVER_GAP)
+        x_in = snap(x_i + pair_width(drivers["input"]) / 2)
+        out_p, out_i = x_p - 0.3, x_i - 0.3
+        _, pn_mid, pp_mid = draw_bank_switch(canvas, drivers["predriver"], x_p, *row, out_p, out_i)
+        bar, in_mid, ip_mid = draw_bank_switch(canvas, drivers["input"], x_i, *row, out_i, x_in)
+        if drivers["dummy"]:
+            x_d = snap(x_p + plan.driver_slot - pair_width(drivers["dummy"]))
+            draw_bank_switch(canvas, drivers["dummy"], x_d, *row, None, out_i)
+        for net, x_out, n_mid, p_mid in ((f"track_p{bit}", out_p, pn_mid, pp_mid),
+                                         (f"track_i{bit}", out_i, in_mid, ip_mid)):
+            canvas.spine(x_out, n_mid, p_mid, "Metal2", STRAP)
+            canvas.label("Metal2", net, x_out, p_mid)
+        canvas.via1(out_i, bar, m1_vertical=False)
+
+        # track_p down to its line
+        line_y = plan.track_p_lines[bit]
+        canvas.via2(out_p, pn_mid)
+        canvas.spine(out_p, line_y, pn_mid)
+        canvas.via3(out_p, line_y)
+        canvas.line("Metal4", line_starts[bit] - 0.15, out_p + 0.15, line_y, LINE_WIDTH)
+
+        canvas.stack(x_in, bar, 4)
+        canvas.box("Metal4", x_in - 0.15, bar - 0.19, x_in + 0.15, plan.nwell_top)
+        canvas.label("Metal4", f"track{bit}", x_in, plan.nwell_top - 0.2)
+    return snap(x0 + BITS * plan.driver_width)
 
 
 def draw_buffer(canvas, plan, sizes, x0, out_x):
@@ -985,11 +1019,13 @@ def draw_buffer(canvas, plan, sizes, x0, out_x):
     canvas.box("Metal2", drains["fb_n"][0] - 0.13, bars["dco_clk"] - 0.13, gate2_x + 0.19, bars["dco_clk"] + 0.13)
     drain_x, n_mid, p_mid, _ = drains["dco_clk"]
     out_y = snap((n_mid + p_mid) / 2)
+    # dco_clk drops into the channel on fb's track past its end, clear of the track_p lines
+    bus_y = plan.bus_y["fb"]
     canvas.via2(drain_x, out_y)
-    canvas.pad("Metal3", drain_x, out_y)
-    canvas.via3(drain_x, out_y)
-    canvas.line("Metal4", drain_x - 0.15, out_x, out_y, 0.3)
-    canvas.label("Metal4", "dco_clk", out_x - 0.2, out_y)
+    canvas.spine(drain_x, bus_y, out_y)
+    canvas.via3(drain_x, bus_y)
+    canvas.line("Metal4", drain_x - 0.15, out_x, bus_y, BUS_WIDTH)
+    canvas.label("Metal4", "dco_clk", out_x - 0.2, bus_y)
     right = xs["dco_clk"] + 1.2
     return right, vdd_line, stub_x
 
@@ -1009,9 +1045,12 @@ def draw(canvas, plan, sizes):
     straps_left = {"vdd": ring_right + 0.6, "vss": ring_right + 1.2}
     bank_x = ring_right + BANK_GAP + 0.3
     fine_right, fine_taps = draw_fine_bank(canvas, plan, sizes, bank_x)
-    track_right, track_taps = draw_track_bank(canvas, plan, sizes, bank_x)
+    track_right, track_taps, line_starts = draw_track_bank(canvas, plan, sizes, bank_x)
     buffer_x = track_right + 2.0
-    core_right = snap(max(fine_right, buffer_x + 3.0) + 2.0)
+    buffer_strap = buffer_x + 3.4
+    drivers_x = snap(buffer_strap + 0.8)
+    drivers_right = draw_track_drivers(canvas, plan, sizes, drivers_x, line_starts)
+    core_right = snap(max(fine_right, drivers_right) + 2.0)
     straps_right = {"vdd": core_right - 1.2, "vss": core_right - 0.5}
     buffer_right, buffer_vdd, buffer_tap = draw_buffer(canvas, plan, sizes, buffer_x, core_right)
     for net, xs in list(fine_taps.items()) + list(track_taps.items()) + [("fb", [buffer_tap])]:
@@ -1039,18 +1078,19 @@ def draw(canvas, plan, sizes):
     vss_rail, vdd_rail = VSS_RAIL, plan.vdd_rail
     canvas.box("Metal1", straps_left["vdd"] - 0.3, fine_vdd[0], straps_right["vdd"] + 0.3, fine_vdd[1])
     canvas.box("Metal1", straps_left["vss"] - 0.3, track_vss[0], track_right + 1.1, track_vss[1])
+    canvas.box("Metal1", drivers_x - 0.5, track_vss[0], straps_right["vss"] + 0.3, track_vss[1])
     canvas.box("Metal1", track_right + 0.6, buffer_vss[0], straps_right["vss"] + 0.3, buffer_vss[1])
-    canvas.box("Metal1", buffer_x - 0.5, buffer_vdd[0], straps_right["vdd"] + 0.3, buffer_vdd[1])
+    canvas.box("Metal1", buffer_x - 0.5, buffer_vdd[0], buffer_strap + 0.3, buffer_vdd[1])
     canvas.box("Metal1", track_right + 0.6, buffer_vss[1], track_right + 1.1, track_vss[0])
     for x, y0, y1, taps_y in ((straps_left["vdd"], fine_vdd_y, vdd_rail[1], [fine_vdd_y]),
                               (straps_left["vss"], vss_rail[0], track_vss_y, [track_vss_y]),
-                              (straps_right["vdd"], fine_vdd_y, vdd_rail[1], [fine_vdd_y, sum(buffer_vdd) / 2]),
-                              (straps_right["vss"], vss_rail[0], plan.shield_y[-1], [buffer_vss_y])):
+                              (straps_right["vdd"], fine_vdd_y, vdd_rail[1], [fine_vdd_y]),
+                              (straps_right["vss"], vss_rail[0], track_vss_y, [buffer_vss_y, track_vss_y]),
+                              (buffer_strap, sum(buffer_vdd) / 2, vdd_rail[1], [sum(buffer_vdd) / 2])):
         canvas.box("Metal3", x - 0.15, max(vss_rail[0], min(y0, *taps_y) - 0.2), x + 0.15,
                    min(vdd_rail[1], max(y1, *taps_y) + 0.2))
         for y in taps_y:
             canvas.stack(x, y, 3)
-    canvas.box("Metal3", straps_right["vss"] - 0.15, plan.shield_y[-1], straps_right["vss"] + 0.15, buffer_vss_y)
 
     # rails, Metal1 to Metal3 with two rows of cuts, and the substrate and well ties under them
     for net, (y0, y1) in (("vss", vss_rail), ("vdd", vdd_rail)):
@@ -1076,6 +1116,7 @@ def draw(canvas, plan, sizes):
 
     # taps under the banks' own lines
     for (y0, y1), x0, x1, kind in ((fine_vdd, bank_x, fine_right, "n"), (track_vss, bank_x, track_right, "p"),
+                                   (track_vss, drivers_x, drivers_right, "p"),
                                    (buffer_vss, buffer_x - 0.8, buffer_right, "p"),
                                    (buffer_vdd, buffer_x - 0.4, buffer_right, "n")):
         canvas.box("Activ", x0, y0 + 0.1, x1, y1 - 0.1)
@@ -1094,6 +1135,7 @@ def draw(canvas, plan, sizes):
     canvas.box("NWell", buffer_x - 1.1, plan.buffer_n_top + 0.315, buffer_right + 0.6, buffer_vdd[1] + 0.25)
     canvas.box("pSD", x_ring + 0.2, plan.p_row0 - 0.4, ring_right - 0.2, plan.psd_top)
     canvas.box("pSD", bank_x - 0.2, plan.track_p_y - 0.3, track_right + 0.2, plan.psd_top)
+    canvas.box("pSD", drivers_x - 0.2, plan.track_p_y - 0.3, drivers_right + 0.2, plan.psd_top)
     canvas.box("pSD", bank_x - 0.2, plan.fine_p_y - 0.3, fine_right + 0.2, fine_p_top + 0.3)
     return core_right
 
