@@ -20,9 +20,9 @@ places follow the sizes, while the arrangement of the bands in rows is fixed in 
 
 .. image:: plots/dco_core_layout.png
 
-The core measures 214.57 by 28.52 um (6,120 um2). From the left it holds a strip with ``R1`` and
+The core measures 234.82 by 28.52 um (6,697 um2). From the left it holds a strip with ``R1`` and
 the eight band inverters, the three ring stages as equal columns 13.03 um apart with the NAND
-first, and the fine and tracking banks. A channel across the middle carries the stage inputs
+first, the fine and tracking banks, the ``dco_clk`` buffer and the tracking drivers. A channel across the middle carries the stage inputs
 ``a2``, ``a3`` and ``fb`` on Metal4 from the columns to the banks.
 
 Ring stages
@@ -83,36 +83,50 @@ and the varactors' sources and drains (``fine_s0`` to ``fine_s6``). The varactor
 tied to their bus by Metal3 stubs, one for every 32 fingers and at least one a bit.
 
 The tracking bank stands over the channel, with the varactors on ``fb`` next to it and one row of
-inverters above them, the NMOS over their own vss line and the PMOS under the vdd rail. Each bit's
-row holds, from the left, its switch over its varactor, the predriver, the dummy gates and the
-input inverter, on which ``track<k>`` lands from the top edge. Every device's gates are joined by a
-poly bar at one height across the row, so a Metal1 line there carries ``track_i<k>`` across the
-predriver and dummy gates and ``track_p<k>`` along the switch's. Each driver's drains meet on a
-Metal2 line in the gap to its left, with a cut down onto the gate line there. The predriver and
-dummy gates of every bit sit in a slot as wide as bit 5's pair (9.01 um), and the ``track_i``
-line spans the slot, so every ``track_i`` has the same wire. The slot makes the bank 17.8 um wider
-than pairs placed side by side would. In the extracted layout of commit e7e9a14 the wiring
-capacitance of the ``track_i`` lines still differs by up to 1.35 fF, following the number of gate
-fingers on each line, which the schematic sets:
-
-===  ======================  ================  ================
-bit  predriver and dummy     ``track_i``       ``track_p``
-     fingers, each kind      (fF)              (fF)
-===  ======================  ================  ================
-0    10                      4.59              0.90
-1    7                       4.19              1.14
-2    7                       4.17              1.76
-3    10                      4.57              2.88
-4    12                      4.88              5.46
-5    16                      5.48              10.63
-6    16                      5.52              20.97
-===  ======================  ================  ================
+switches above them, the NMOS over their own vss line and the PMOS under the vdd rail. The bits
+stand in reverse order, bit 6 first, so that bit 0 is next to the drivers. Each bit's x range is
+as wide as its varactor, and a Metal3 line in it joins the switch drains and the varactor's
+sources and drains (``track_s0`` to ``track_s6``).
 
 The ``dco_clk`` buffer stands right of the tracking bank and takes ``fb`` from its bus by a 1.6 um
-stub. Each bus runs only from its first tap to its last, ``a2`` from the first stage's output
+stub. Its output drops into the channel and runs to the right edge on ``fb``'s track, past the
+bus's end. Each bus runs only from its first tap to its last, ``a2`` from the first stage's output
 spine to the second stub of fine bit 6 (119.7 um), ``a3`` from the second stage's (106.1 um), and
-``fb`` from the NAND's ``fb`` spine to the buffer (186.0 um). The shields run the whole channel,
+``fb`` from the NAND's ``fb`` spine to the buffer (121.5 um). The shields run the whole channel,
 tied to vss at both ends.
+
+The tracking drivers follow the buffer in the switches' row, off the path of ``fb``, one block
+11.93 um wide for each bit, bit 0 first. Each block holds, from the left, the predriver, the dummy
+gates and the input inverter, on which ``track<k>`` lands from the top edge. The gates of every
+device are joined by a poly bar at one height across the row, so a Metal1 line there carries
+``track_i<k>`` across the predriver and dummy gates. Each driver's drains meet on a Metal2 line in
+the gap to its left. The predriver and dummy gates of every bit sit in a slot as wide as bit 5's
+pair (9.01 um), and the ``track_i`` line spans the slot, so every ``track_i`` has the same wire.
+Each ``track_p<k>`` runs on a Metal4 line of its own from its predriver to its switch's gate bar,
+seven lines 0.48 um apart between the varactors and the switches. A line runs from 6.7 um for bit
+0 to 135.9 um for bit 6.
+
+In the extracted layout of commit cf37633 the ``track_i`` lines differ by up to 1.32 fF, following
+the number of gate fingers on each line, which the schematic sets. The ``track_p`` lines carry
+far more than the drawing of commit e7e9a14 put on them, mostly to their neighbouring lines:
+
+===  ======================  ================  ================  ==================
+bit  predriver and dummy     ``track_i``       ``track_p``       ``track_p``,
+     fingers, each kind      (fF)              (fF)              e7e9a14 (fF)
+===  ======================  ================  ================  ==================
+0    10                      4.64              3.78              0.90
+1    7                       4.24              8.53              1.14
+2    7                       4.23              14.90             1.76
+3    10                      4.62              22.43             2.88
+4    12                      4.93              32.58             5.46
+5    16                      5.54              47.43             10.63
+6    16                      5.56              47.74             20.97
+===  ======================  ================  ================  ==================
+
+Neighbouring ``track_p`` lines share 1.45 fF between bits 0 and 1 and 20.17 fF between bits 5 and
+6. The predrivers are sized for the schematic's loads, so bits 0 to 3 now carry more wire
+against their switch gates than bits 5 and 6, and the bits no longer switch quite alike. The carry
+bench has not been run on this drawing.
 
 Supply
 ------
@@ -124,8 +138,9 @@ resized drawing drew 4.58 mA on average and 5.77 mA at its peak (a run of
 ``benches/dco_core_tune.py``'s deck with a peak measure, commit 33bc012). The supply current of
 this drawing's extracted core has not been measured. From the LEF's sheet resistances we estimate about 4 mV of drop
 along each rail from its pin to the far column. The fine bank's vdd line, the tracking bank's vss
-line and the buffer's two lines are tied to the rails by Metal3 straps at both ends of the banks,
-and the band inverters' lines by straps at the left edge.
+line, the drivers' vss line and the buffer's vss line are tied to the rails by Metal3 straps at
+the left end of the banks and the right edge. The buffer's vdd line has a strap of its own between
+the buffer and the drivers, and the band inverters' lines have straps at the left edge.
 
 Ports
 -----
@@ -137,7 +152,7 @@ en                Metal2   left edge, into ``R1``
 band_sel0 to 7    Metal4   left edge, on each band's N gate line
 fine0 to 6        Metal4   bottom edge, over each fine bit
 track0 to 6       Metal4   top edge, over each tracking bit's input inverter
-dco_clk           Metal4   right edge
+dco_clk           Metal4   right edge, in the channel on ``fb``'s track
 vdd, vss          Metal2   left end of each rail
 ================  =======  ======================================================
 
@@ -146,7 +161,7 @@ Checks
 
 LVS refuses ideal elements, so ``make layout`` writes ``build/netlist/dco_core_lvs.spice``, the
 schematic's netlist with its ``C_wire_`` lines removed, and ``signoff/dco_core.toml`` names it. CI
-runs ``signoff run signoff/dco_core.toml`` whole. On the drawing of commit e7e9a14 the kit's deck
+runs ``signoff run signoff/dco_core.toml`` whole. On the drawing of commit cf37633 the kit's deck
 finds no DRC violation, and 166 devices and 26 ports match, ``R1`` at 1.1 by 0.5 um included. The
 24 devices whose finger width is off the grid are drawn narrower than the schematic by the PCell's
 floor:
@@ -170,8 +185,8 @@ Extracted core
 --------------
 
 ``signoff extract signoff/dco_core.toml dco_core`` writes ``build/extracted/dco_core.spice`` with
-capacitance only. The figures in this section come from the extracted layout of commit e7e9a14
-(1,373 devices, 507 capacitors). Each ring node's extracted capacitance, summed over every
+capacitance only. The figures in this section come from the extracted layout of commit cf37633
+(1,373 devices, 583 capacitors). Each ring node's extracted capacitance, summed over every
 capacitor on the node, against the schematic's wire-load estimate:
 
 =====  =========  ====================  =====================  ===============
@@ -181,18 +196,18 @@ node   extracted  of it, across its     of it, to the other    schematic
 n1     32.7       13.1                  1.8                    5.4
 n2     29.6       13.1                  2.3                    5.4
 n3     29.4       13.2                  2.1                    5.4
-a2     95.7       13.1                  23.2                   19.6
-a3     89.6       13.1                  29.6                   19.6
-fb     79.9       13.2                  10.2                   23.8
+a2     95.7       13.1                  23.3                   19.6
+a3     89.6       13.1                  29.8                   19.6
+fb     73.7       13.2                  10.5                   23.8
 =====  =========  ====================  =====================  ===============
 
-The buses into the banks carry most of it, 27 to 39 fF to vss each and 20.2 fF between ``a2`` and
+The buses into the banks carry most of it, 32 to 39 fF to vss each and 20.2 fF between ``a2`` and
 ``a3``, whose buses are neighbours and whose varactor rows lie side by side along the fine bank.
-``a3`` and ``fb`` share 7.3 fF. ``fb`` has the longest bus and the most to vss, but no
-neighbouring varactor row. ``n1`` carries 4.7 fF to ``s1`` inside the NAND's series pair, which
+``a3`` and ``fb`` share 7.6 fF, and ``fb`` and ``dco_clk`` 0.1 fF. ``fb`` has no neighbouring varactor row. ``n1`` carries 4.7 fF to ``s1`` inside the NAND's series pair, which
 the other stages do not have. The earlier, resized drawing (commit 33bc012) read 43.2, 39.0 and
 38.4 fF on the ``n`` nodes and 122.9, 117.8 and 94.4 fF on ``a2``, ``a3`` and ``fb``, with its
-buses running to the core's right end.
+buses running to the core's right end. The drawing of commit e7e9a14, with the drivers in each
+tracking bit's row, ran ``fb`` 186.0 um and read 79.9 fF on it.
 
 The tuning bench ran on the extracted netlist, band edges only, one ngspice thread per run
 (``python3 benches/dco_core_tune.py --corner C --quick --netlist build/extracted/dco_core.spice``).
@@ -203,19 +218,20 @@ The schematic column is the model bench on the schematic with its estimated wire
 corner   code                extracted   schematic  target   CPU (s)
                              (MHz)       (MHz)               extracted
 =======  ==================  ==========  =========  =======  ===========
-slow     0                   987.1       1118.7     >= 990   1109
-fast     band 7, fine 127    329.4       352.9      <= 410   1141
+slow     0                   990.7       1118.7     >= 990   1217
+fast     band 7, fine 127    330.8       352.9      <= 410   1260
 =======  ==================  ==========  =========  =======  ===========
 
-Code 0 at slow misses the 990 MHz that the design review asks for in DR30 by 2.9 MHz. The same
-runs read code 0 at fast as 1975.0 MHz and the last code at slow as 167.6 MHz, so the extracted
-core still spans 450 to 900 MHz at both corners, with code 0 at slow 9.7 % above 900 MHz. From the
-band edges alone they put the widest gap between 450 and 900 MHz at 1.15 fine steps at slow and
-0.98 at fast, where the specification allows one, so the extracted core would miss the gap row at
-slow. The band steps read 17.8 to 18.7 % at slow and 17.1 to 18.5 % at fast, against a fine LSB of
+Code 0 at slow meets the 990 MHz that the design review asks for in DR30 by 0.7 MHz. The drawing
+of commit e7e9a14 read 987.1 MHz there. The same runs read code 0 at fast as 1982.1 MHz and the
+last code at slow as 168.3 MHz, so the extracted core spans 450 to 900 MHz at both corners, with
+code 0 at slow 10.1 % above 900 MHz. From the band edges alone they put the widest gap between 450
+and 900 MHz at 1.15 fine steps at slow and 0.97 at fast, where the specification allows one, so
+the extracted core would miss the gap row at slow. The band steps read 17.8 to 18.7 % at slow and 17.0 to 18.5 % at fast, against a fine LSB of
 0.22 to 0.24 % and 0.25 to 0.27 %.
 
-The carry bench steps the tracking code from 63 to 64 and back three periods later, at 24 phases
+The carry bench figures below come from the drawing of commit e7e9a14, before the drivers moved
+and their ``track_p`` lines grew. The bench steps the tracking code from 63 to 64 and back three periods later, at 24 phases
 over one DCO period, at the code nearest 900 MHz (``python3 benches/track_carry.py --corner C
 --netlist build/extracted/dco_core.spice``). The widest spread is the largest peak-to-peak of any
 run's periods, from two periods before the first step to three after the second, and its phase is
@@ -235,5 +251,5 @@ Still open
 
 - the ``dco`` bench row of ``signoff/dco_core.limits.toml`` on the extracted core, at three corners
 - the extracted core in the loop, in place of the schematic
-- code 0 at slow on the extracted core, 2.9 MHz short of 990 MHz
+- the carry bench on the extracted core of this drawing, with its longer ``track_p`` lines
 - the planted layout fault
