@@ -124,9 +124,8 @@ bit  predriver and dummy     ``track_i``       ``track_p``       ``track_p``,
 ===  ======================  ================  ================  ==================
 
 Neighbouring ``track_p`` lines share 1.45 fF between bits 0 and 1 and 20.17 fF between bits 5 and
-6. The predrivers are sized for the schematic's loads, so bits 0 to 3 now carry more wire
-against their switch gates than bits 5 and 6, and the bits no longer switch quite alike. The carry
-bench has not been run on this drawing.
+6. The predrivers are sized for the schematic's loads, so bits 0 to 3 carry more wire against
+their switch gates than bits 5 and 6. The carry bench below reads no worse for it.
 
 Supply
 ------
@@ -230,20 +229,21 @@ and 900 MHz at 1.15 fine steps at slow and 0.97 at fast, where the specification
 the extracted core would miss the gap row at slow. The band steps read 17.8 to 18.7 % at slow and 17.0 to 18.5 % at fast, against a fine LSB of
 0.22 to 0.24 % and 0.25 to 0.27 %.
 
-The carry bench figures below come from the drawing of commit e7e9a14, before the drivers moved
-and their ``track_p`` lines grew. The bench steps the tracking code from 63 to 64 and back three periods later, at 24 phases
+The carry bench steps the tracking code from 63 to 64 and back three periods later, at 24 phases
 over one DCO period, at the code nearest 900 MHz (``python3 benches/track_carry.py --corner C
---netlist build/extracted/dco_core.spice``). The widest spread is the largest peak-to-peak of any
-run's periods, from two periods before the first step to three after the second, and its phase is
-that run's step after the last rising edge of ``dco_clk``:
+--netlist build/extracted/dco_core.spice``, the bench of b1c978b on the extracted layout of commit
+cf37633, deterministic). The widest spread is the largest peak-to-peak of any run's periods, from
+two periods before the first step to three after the second, and its phase is that run's step
+after the last rising edge of ``dco_clk``. The drawing of commit e7e9a14 read 4.49, 5.35 and
+6.65 ps.
 
 =======  ================  =====  ==============  ============  ==========  =======
 corner   code              MHz    spread, no      widest        its phase   CPU (s)
                                   step (ps)       spread (ps)   (ps)
 =======  ================  =====  ==============  ============  ==========  =======
-typical  band 2, fine 17   897.1  0.40            4.49          882.5       1061
-slow     band 0, fine 32   896.7  0.71            5.35          1068.7      1025
-fast     band 4, fine 5    898.5  0.91            6.65          927.5       1087
+typical  band 2, fine 18   897.7  0.39            4.34          1067.5      958
+slow     band 0, fine 33   897.3  1.13            5.63          975.1       910
+fast     band 4, fine 6    898.7  0.62            3.81          1020.0      950
 =======  ================  =====  ==============  ============  ==========  =======
 
 Still open
@@ -251,5 +251,4 @@ Still open
 
 - the ``dco`` bench row of ``signoff/dco_core.limits.toml`` on the extracted core, at three corners
 - the extracted core in the loop, in place of the schematic
-- the carry bench on the extracted core of this drawing, with its longer ``track_p`` lines
 - the planted layout fault

@@ -1227,3 +1227,10 @@ inverters with a floating output read 7.9 to 11.4 ps over the three corners, and
 32.3 ps at fast (16 step times), so the dummies are MOS capacitors on the rails. The bench now reads
 4.2, 4.1 and 4.9 ps at typical, slow and fast on the schematic (bench of b1c978b on the schematic
 of f5080b3, deterministic).
+
+The drivers were first drawn in each tracking bit's row beside its switch (commit e7e9a14). That
+made the bank 64.5 um wider and ``fb``'s bus 186.0 um long instead of 121.5 um, and the extracted
+core ran code 0 at slow at 987.1 MHz, under the 990 MHz of DR30. The drivers now stand in a block
+past the ``dco_clk`` buffer with their ``track_p`` lines running back to the switches, ``fb`` is
+121.5 um again and code 0 at slow reads 990.7 MHz. The extracted core of that drawing (cf37633)
+reads 4.3, 5.6 and 3.8 ps on the carry bench.
