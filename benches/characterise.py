@@ -283,6 +283,13 @@ def dco_deck_head(title, header, netlist, vdd, loads):
             ""]
 
 
+def dco_core_instance():
+    """The core's instance lines, every port on the node of its own name."""
+    return ["xdco_core en " + " ".join(f"band_sel{bit}" for bit in range(BANDS)),
+            "+ " + " ".join(f"fine{bit}" for bit in range(FINE_BITS)),
+            "+ " + " ".join(f"track{bit}" for bit in range(TRACK_BITS)) + " dco_clk vdd 0 dco_core"]
+
+
 def dco_deck(name, header, netlist, vdd, codes, periods, loads, step=None):
     """One deck that runs each code in turn from a stopped ring and writes NAME_k.raw.
 
@@ -297,9 +304,7 @@ def dco_deck(name, header, netlist, vdd, codes, periods, loads, step=None):
     for pin in bits:
         lines += [f"v{pin} {pin}_drive 0 dc 0", f"r{pin} {pin}_drive {pin} 1k"]
     lines += ["",
-              "xdco_core en " + " ".join(f"band_sel{bit}" for bit in range(BANDS)),
-              "+ " + " ".join(f"fine{bit}" for bit in range(FINE_BITS)),
-              "+ " + " ".join(f"track{bit}" for bit in range(TRACK_BITS)) + " dco_clk vdd 0 dco_core",
+              *dco_core_instance(),
               spicebench.OPTION_LINE,
               ".control",
               "set num_threads=1",
@@ -465,9 +470,7 @@ def stepped_deck(name, header, netlist, vdd, codes, times, stop, loads, step):
         for bit in range(width):
             lines += restart.level_source(f"{bus}{bit}", points(bit), vdd)
     lines += ["",
-              "xdco_core en " + " ".join(f"band_sel{bit}" for bit in range(BANDS)),
-              "+ " + " ".join(f"fine{bit}" for bit in range(FINE_BITS)),
-              "+ " + " ".join(f"track{bit}" for bit in range(TRACK_BITS)) + " dco_clk vdd 0 dco_core",
+              *dco_core_instance(),
               "",
               f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
               spicebench.OPTION_LINE,
@@ -604,9 +607,7 @@ def restart_deck(name, header, netlist, vdd, comparisons, loads, max_step=RESTAR
     lines += restart.reference_driver()
     lines += ["",
               "xring_enable ref_clk run track_mode en arm clear ref_cmp vdd 0 ring_enable",
-              "xdco_core en " + " ".join(f"band_sel{bit}" for bit in range(BANDS)),
-              "+ " + " ".join(f"fine{bit}" for bit in range(FINE_BITS)),
-              "+ " + " ".join(f"track{bit}" for bit in range(TRACK_BITS)) + " dco_clk vdd 0 dco_core",
+              *dco_core_instance(),
               "xdivider dco_clk n0 n1 n2 n3 n4 clear div_clk vdd 0 divider",
               "cpin_ref_clk ref_clk 0 5f",
               ""]

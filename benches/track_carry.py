@@ -66,9 +66,7 @@ def carry_deck(name, header, netlist, vdd, loads, band, fine, steps, stop, max_s
     lines = characterise.dco_deck_head(f"tracking carry, {name}", header, netlist, vdd, loads)
     lines += code_lines(band, fine, vdd) + track_lines(steps, vdd)
     lines += ["",
-              "xdco_core en " + " ".join(f"band_sel{bit}" for bit in range(BANDS)),
-              "+ " + " ".join(f"fine{bit}" for bit in range(FINE_BITS)),
-              "+ " + " ".join(f"track{bit}" for bit in range(TRACK_BITS)) + " dco_clk vdd 0 dco_core",
+              *characterise.dco_core_instance(),
               spicebench.OPTION_LINE,
               ".control",
               "set num_threads=1",
