@@ -38,16 +38,16 @@ passives). Every block and loop run takes one simulator setting, trapezoidal int
 
 ### Specification rows
 
-"CI run" is `signoff run signoff/tulvane.toml` inside `.ci/run` on a clean clone of commit 6c55e11,
+"CI run" is `signoff run signoff/tulvane.toml` inside `.ci/run` on a clean clone of commit 1059f4d,
 with every bench at every corner, run on two cores of this machine (`taskset -c 0,1`) as on a
-two-core CI machine, with the rest of the machine idle. It ended in SIGNOFF OPEN with 3 of 3 faults
-caught, and its CPU time is in the simulation-time section below. The same run signed
-`signoff/dco_core.toml`, the drawn core, to SIGNOFF OPEN: no DRC violation, 126 devices and 26 ports
-matched by LVS, and its one row, the DCO bench on the extracted core, not built yet. The schematic
-differs from that of the run of eab44b7 only in `R1`, now 1.1 by 0.5 um. The DCO, detector and
-monitor rows and the model's relock and lock times read as they did then, within the last digit or
-two. The tracking bandwidth reads 1.62 MHz at typical against 1.44 then, and the loop rows moved as
-the design notes describe.
+two-core CI machine, with the rest of the machine idle but for one pytest run of 84 s. Its spec group failed on one item alone: the pending row of the loop-lock row had nothing under it, because the loop now locks and settles at every corner, and that row has since been removed. Every other failure was on the pending list. Its bench CPU time is
+in the simulation-time section below. The same run signed `signoff/dco_core.toml`, the drawn core,
+to SIGNOFF OPEN: no DRC violation, 166 devices and 26 ports matched by LVS, and its one row, the
+DCO bench on the extracted core, not built yet. The schematic differs from that of the run of
+6c55e11 only in the tracking lines' drivers, which leave every static DCO figure as it was. The
+DCO, detector and monitor rows and the model's relock and lock times read as they did then, within
+the last digit. The tracking bandwidth reads 1.52 to 1.55 MHz against 1.47 to 1.62 then, and the
+loop rows moved as the paragraph under the table says.
 
 The loop bench runs the whole loop on transistors at each corner, at N = 18 at slow and N = 9 at
 typical and fast: a warm start from the preset word that the model's search finds, a reference step
@@ -67,43 +67,40 @@ form, so every corner has its whole run.
 | DCO at search code 0 | at least 900 MHz | 1568.6 | 1118.7 | 2160.8 | transistors | CI run, bench `model` |
 | DCO at the last search code | at most 450 MHz | 258.4 | 184.8 | 352.9 | transistors | CI run, bench `model` |
 | wrong-way code steps | 0 | 0 | 0 | 0 | transistors | CI run, bench `model` |
-| widest gap over 450 to 900 MHz, bound from measured codes | at most 1 fine step | 0.991 | 0.939 | 0.988 | transistors | CI run, bench `model` |
+| widest gap over 450 to 900 MHz, bound from measured codes | at most 1 fine step | 0.992 | 0.940 | 0.988 | transistors | CI run, bench `model` |
 | DCO table at its check codes, worst error | at most 0.5 fine step | 0.16 | 0.13 | 0.14 | transistors and model | CI run, bench `model` |
 | fine bank wrong-way steps, 10 mismatch samples | 0 | 0 (smallest step 0.229 %) | | | transistors | CI run, bench `fine_bank` |
 | relock 9 to 18, worst of the stress set | at most 40 cycles | 38 | 40 | 38 | model | CI run, bench `model` |
 | cold start to lock, N = 18 (stretch) | 22 cycles | 33 | 33 | 33 | model | CI run, bench `model` |
-| tracking bandwidth, 2 ps modulation, no random jitter | at most 2.5 MHz | 1.62 | 1.47 | 1.58 | model | CI run, bench `model` |
+| tracking bandwidth, 2 ps modulation, no random jitter | at most 2.5 MHz | 1.52 | 1.55 | 1.53 | model | CI run, bench `model` |
 | random jitter, 100 kHz to 25 MHz | 15 ps rms | not built | | | | |
 | cold start locks and holds, N = 18 | lock held | yes, at 33 cycles | | | transistors | CI run, bench `coldstart` |
 | loop power at 900 MHz | 20 mW | analog share 3.57 mW; logic share not built | | | transistors | CI run, bench `coldstart` |
-| whole loop locks, settles a 100 ps step inside its allowance and answers both decision signs | lock held | yes, settled in 28 of 31 periods | no, not settled in the 28 periods that its allowance of 17 runs to, lock released once | yes, in 12 of 28 | transistors | CI run, bench `loop` |
-| period deviation, p-p, ten periods after the step has settled | at most 40 ps | 7.1 | 17.1 | 5.4 | transistors | CI run, bench `loop` |
-| static phase error, mean of the ten judged periods | at most 60 ps | +3.7 | +7.9 | -3.9 | transistors | CI run, bench `loop` |
+| whole loop locks, settles a 100 ps step inside its allowance and answers both decision signs | lock held | yes, settled in 28 of 35 periods | yes, in 13 of 17 | yes, in 12 of 27 | transistors | CI run, bench `loop` |
+| period deviation, p-p, ten periods after the step has settled | at most 40 ps | 7.1 | 4.4 | 5.5 | transistors | CI run, bench `loop` |
+| period deviation, p-p, DCO core with the tracking code stepped 63 to 64 and back at 24 times over one period | at most 40 ps | 4.2 | 4.1 | 4.9 | transistors | CI run, bench `track_carry` |
+| static phase error, mean of the ten judged periods | at most 60 ps | +3.4 | +15.8 | -0.3 | transistors | CI run, bench `loop` |
 | monitor flags in the loop run | 0 | 0 | 0 | 0 | transistors | CI run, bench `loop` |
-| model against the transistor run after the step | at most 20 % | 24.2 | no figure, the run did not settle | 96.5 | model and transistors | CI run, bench `loop` |
+| model against the transistor run after the step | at most 20 % | 21.9 | 36.4 | 94.7 | model and transistors | CI run, bench `loop` |
 | detector offset, 20 mismatch samples, worst | at most 60 ps | 8.87 | | | transistors | CI run, bench `bbpd` |
 | monitor detects a 5 % step, bound over the window spacing from steps up and down at 1, 1.5 and 5.5 periods into a window | at most 20 cycles | 16.09 (worst step point 12.09) | 16.11 (12.11) | 16.08 (12.08) | transistors | CI run, bench `monitor` |
 | monitor threshold less the worst count error at 450 MHz | at least 1 count | 3 | 3 | 3 | transistors | CI run, bench `monitor` |
 | logic bench failures, reset unknowns, invariant violations | 0, 0, 0 | 0, 0, 0 (166 cocotb cases, 129 checks, and 0 lock-on-lost-phase and slow-recapture violations) | | | RTL and model | CI run, bench `logic` |
 | setup and hold slack, route violations | 0 | not built | | | | |
 
-Two loop rows are not met and stand on the pending list. At slow the transistor loop raises lock
-with its phase near -226 ps and the tracking code above balance, so the 100 ps step swings the
-phase to +209 ps and the gears bring it back slowly, where the model from the same start settles
-in 2 periods. On the way back the run reaches 20 equal decisions in the lock gear, which releases
-lock (DR46): the filter steps up to gear 1, the code moves from 67 to 58, and lock rises again the
-next period with the ring running. The run ends 28 periods after the step, as its allowance of 17
-sets, before it has settled, so `loop.locked` reads 0. The model's agreement misses at typical
-(24.2 %) and fast (96.5 %). Both are a lock flag raised while the phase still swings, and the
-figures are far more sensitive than the circuit: with `R1` 1.07 um wide instead of 1.1 um, 3 %
-more resistance, the two-core CI run of 5c9201d read 151.7 % at fast and no figure at typical,
-whose run settled in 28 periods against a model allowance of 22 (`doc/design_notes.rst`). Started from the transistors'
-own state at the step, the model still missed in earlier runs (45.5 % at typical, 71.6 % at fast),
-because the table puts the ring 0.03 to 0.2 % slower than it runs in the loop. The relock row is
-met at slow with no margin (40 cycles). On tables from the same bench at `reltol` 1e-4 it read 41,
-and it read 41 as well with the schematic's widths moved onto the 5 nm grid.
+One loop row is not met and stands on the pending list. The model's agreement misses at every
+corner (21.9 % at typical, 36.4 % at slow and 94.7 % at fast). Each run raises lock while the phase
+still swings, and the figures are far more sensitive than the circuit: the tracking-line drivers,
+which leave the ring's frequency as it was, took slow from a run that did not settle inside its
+allowance (CI run of 6c55e11) to one that settles in 13 of 17 periods. With `R1` 1.07 um wide
+instead of 1.1 um, 3 % more resistance, the two-core CI run of 5c9201d read 151.7 % at fast
+(`doc/design_notes.rst`). Started from the transistors' own state at the step, the model still
+misses (42.4 % at typical, 64.4 % at fast), because the table puts the ring 0.03 to 0.2 % slower
+than it runs in the loop. The relock row is met at slow with no margin (40 cycles). On tables from
+the same bench at `reltol` 1e-4 it read 41, and it read 41 as well with the schematic's widths
+moved onto the 5 nm grid.
 
-The widest DCO gap is met with almost no margin at typical and fast (0.991 and 0.988 fine steps).
+The widest DCO gap is met with almost no margin at typical and fast (0.992 and 0.988 fine steps).
 The same bench read 0.936 and 0.926 at `reltol` 1e-4, so that margin is within the simulator
 setting's own error, which the pending list records (DR44).
 
@@ -209,6 +206,7 @@ machine idle, as each bench printed them and `benches/cpu_table.py` collects the
 | `monitor`, a locked 450 MHz run, six step runs and a stopped DCO | typical, slow, fast | 801, 695, 887 | |
 | `bbpd`, detector offset | 20 samples | 211 | |
 | `fine_bank` | 10 samples | 60 | |
+| `track_carry`, band edges, one undisturbed run and 24 stepped runs | typical, slow, fast | 141, 138, 123 | |
 | `logic` | once | under 10 | |
 | faults: the model bench again at three corners, `bbpd` again at 20 samples, the logic bench | | 463, 206, under 10 | |
 | `signoff/dco_core.toml`: DRC, LVS and extraction of the drawn core, with `make layout` | | about 21 (outside this run, commit 5c49021) | |
@@ -229,7 +227,7 @@ output buffer. The budget leaves 28.7 CPU-minutes today, but the same benches re
 in the run of eab44b7, so a bench change should still be costed against that run.
 
 Benches outside CI: `make coldstart` (the main job) 1,494 CPU-seconds at 7b5cdeb, 28.9 a reference period, `make restart` about 6 CPU-minutes a corner, `make reset_in_tracking` 10 at
-typical (24 runs of 24 CPU-seconds and its DCO code search), `make crossings` 51 at c4d0785, and `make loop_sweep` an estimated 4
+typical (24 runs of 24 CPU-seconds and its DCO code search), `make crossings` 51 at c4d0785, `make track_carry_extracted` about 16 a corner (910 to 958 CPU-seconds on the extracted core of cf37633), and `make loop_sweep` an estimated 4
 CPU-hours. The loop sweep has not been run with the present bench. The six cases below ran with the
 bench's former two-run form (ten locked transistor cycles beside a settling run with a behavioural
 DCO, divider and monitor counter), whose model was fitted to the run, so they are a record of that
