@@ -206,13 +206,13 @@ machine idle, as each bench printed them and `benches/cpu_table.py` collects the
 | `monitor`, a locked 450 MHz run, six step runs and a stopped DCO | typical, slow, fast | 801, 695, 887 | |
 | `bbpd`, detector offset | 20 samples | 211 | |
 | `fine_bank` | 10 samples | 60 | |
-| `track_carry`, band edges, one undisturbed run and 24 stepped runs | typical, slow, fast | 141, 138, 123 | |
+| `track_carry`, band edges, one undisturbed run and 24 stepped runs (CI run of 1059f4d) | typical, slow, fast | 141, 138, 123 | |
 | `logic` | once | under 10 | |
 | faults: the model bench again at three corners, `bbpd` again at 20 samples, the logic bench | | 463, 206, under 10 | |
 | `signoff/dco_core.toml`: DRC, LVS and extraction of the drawn core, with `make layout` | | about 21 (outside this run, commit 5c49021) | |
 | total of the bench runs | | 6,994 (116.6 minutes) | |
 
-The whole of `.ci/run` of 6c55e11 took 121.3 CPU-minutes (the shell's children, user and system
+In the CI run of 1059f4d, whose CPU total had not been read when this section was written, the carry bench added 6.7 CPU-minutes, which puts the estimate at about 128 of the 150. The whole of `.ci/run` of 6c55e11 took 121.3 CPU-minutes (the shell's children, user and system
 time, with the builds, pytest, cocotb and both configurations), inside its budget of 150, and
 `make check` took 62 minutes of wall time. The run of eab44b7 had taken 147.7 CPU-minutes, 143.0 of
 them bench runs, and 75.5 minutes. Most of the difference is the loop and monitor benches: the loop
